@@ -1,0 +1,40 @@
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= typ_1p20V_25C
+
+.PHONY: all netlists unit test loop tune quad behavioural clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+build/cells/%.spice: cells/%.sch tools/netlist
+	tools/netlist $< $@
+
+# one first-cut bench at one corner: make bench-ring_core_bands CORNER=slow_1p14V_125C
+bench-%: netlists
+	tools/bench benches/cells/$*.sp $(CORNER)
+
+# the whole transistor loop at one corner, with its lock figures
+loop: netlists
+	signoff sim signoff/anitri.toml loop --corner $(CORNER)
+
+tune: netlists
+	signoff sim signoff/anitri.toml tune --corner $(CORNER)
+
+quad: netlists
+	signoff sim signoff/anitri.toml quad --corner $(CORNER)
+
+behavioural:
+	tools/bench benches/behavioural/loop_behavioural.sp $(CORNER)
+
+unit:
+	python3 -m unittest discover -s tests -p 'test_*.py'
+
+test: netlists unit
+	@cat signoff/pending
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build

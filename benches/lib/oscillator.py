@@ -1,0 +1,107 @@
+"""The oscillator with its real loads, stepped through bands and control voltages in one transient."""
+import measure
+
+FIRST_NS = 20.0
+SEGMENT_NS = 14.0
+SETTLE_NS = 5.0
+EDGE_NS = 0.05
+
+
+def bit_sources(name, values, starts, vdd):
+    """PWL sources for each bit of a code that changes at the segment starts."""
+    lines = []
+    for bit in range(len(name[1])):
+        points = []
+        level = None
+        for start, value in zip(starts, values):
+            new = vdd if (value >> bit) & 1 else 0.0
+            if level is None:
+                points.append(f"0 {new}")
+            elif new != level:
+                points.append(f"{start:.3f}n {level}")
+                points.append(f"{start + EDGE_NS:.3f}n {new}")
+            level = new
+        lines.append(f"v{name[0]}{bit} {name[0]}{bit} 0 pwl({' '.join(points)})")
+    return lines
+
+
+def starts(count):
+    return [0.0] + [FIRST_NS + SEGMENT_NS * index for index in range(count - 1)]
+
+
+def stop_ns(count):
+    return FIRST_NS + SEGMENT_NS * (count - 1)
+
+
+def deck(includes, vdd, bands, controls, title="oscillator with its real loads"):
+    """Loaded oscillator stepped through (band, vctrl) pairs; vctrl in volts."""
+    if len(bands) != len(controls) or not bands:
+        raise ValueError("one control voltage for each band")
+    begin = starts(len(bands))
+    lines = [title, includes.rstrip(), f"vdd vdd 0 {vdd}", "vdrv vdrv 0 {vdd}".replace("{vdd}", str(vdd))]
+    lines += bit_sources(("b", "012345"), bands, begin, vdd)
+
+    points = []
+    for start, control in zip(begin, controls):
+        if points:
+            points.append(f"{start:.3f}n {points[-1].split()[1]}")
+            points.append(f"{start + EDGE_NS:.3f}n {control}")
+        else:
+            points.append(f"0 {control}")
+    lines.append(f"vctrl vctrl 0 pwl({' '.join(points)})")
+
+    lines += [
+        "xvco vctrl b0 b1 b2 b3 b4 b5 vbn ph0 ph90 ph180 ph270 vdd 0 vco",
+        "xbias vbn vbp vdd 0 bias",
+        "xbuf0 ph0 clk0 vdd 0 output_buffer",
+        "xbuf90 ph90 clk90 vdd 0 output_buffer",
+        "xbuf180 ph180 clk180 vdd 0 output_buffer",
+        "xbuf270 ph270 clk270 vdd 0 output_buffer",
+        "cl0 clk0 0 200f",
+        "cl90 clk90 0 200f",
+        "cl180 clk180 0 200f",
+        "cl270 clk270 0 200f",
+        "vp4 p 0 0",
+        "xdiv ph0 p p vdrv p fb vdd 0 divider",
+        "xdivd90 ph90 0 0 dd90 dm90 vdd 0 div23_tspc",
+        "xdivd180 ph180 0 0 dd180 dm180 vdd 0 div23_tspc",
+        "xdivd270 ph270 0 0 dd270 dm270 vdd 0 div23_tspc",
+        "xpre ph90 mon vdd 0 prescaler",
+        "xpred0 ph0 pd0 vdd 0 prescaler",
+        "xpred180 ph180 pd180 vdd 0 prescaler",
+        "xpred270 ph270 pd270 vdd 0 prescaler",
+        "xwph0 ph0 0 cparasitic c=8f",
+        "xwph90 ph90 0 cparasitic c=8f",
+        "xwph180 ph180 0 cparasitic c=8f",
+        "xwph270 ph270 0 cparasitic c=8f",
+        ".control",
+        "save v(clk0) v(clk90) v(clk180) v(clk270) i(vdd) i(vctrl)",
+        f"tran 10p {stop_ns(len(bands)):.3f}n 0 20p",
+        "wrdata oscillator.dat v(clk0) v(clk90) v(clk180) v(clk270) i(vdd) i(vctrl)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def segment_frequencies(time, clock, level, count):
+    """Output frequency in each segment, from rising edges after the segment has settled."""
+    edges = measure.crossings(time, clock, level, rising=True)
+    begin = starts(count)
+    result = []
+    for index in range(count):
+        low = (begin[index] + (FIRST_NS - 8.0 if index == 0 else SETTLE_NS)) * 1e-9
+        high = (begin[index] + (FIRST_NS if index == 0 else SEGMENT_NS)) * 1e-9
+        inside = [edge for edge in edges if low <= edge < high]
+        if len(inside) < 4:
+            raise measure.MeasureError(f"segment {index}: {len(inside)} edges, the oscillator did not run")
+        result.append(measure.frequency(inside))
+    return result
+
+
+def segment_edges(time, clock, level, count, index):
+    edges = measure.crossings(time, clock, level, rising=True)
+    begin = starts(count)
+    low = (begin[index] + (FIRST_NS - 8.0 if index == 0 else SETTLE_NS)) * 1e-9
+    high = (begin[index] + (FIRST_NS if index == 0 else SEGMENT_NS)) * 1e-9
+    return [edge for edge in edges if low <= edge < high]

@@ -1,0 +1,81 @@
+"""Running ngspice decks inside a signoff run folder."""
+import glob
+import os
+import re
+import shutil
+import subprocess
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+LEVELS = ["ring_core.sp", "vco.sp", "divider.sp", "anitri.sp"]
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+
+
+class SpiceError(Exception):
+    pass
+
+
+def environment():
+    """The corner's header, netlist and run folder, which signoff sets."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SpiceError("not set: " + " ".join(missing) + " (run through signoff sim or signoff run)")
+    return {name: os.environ[name] for name in names}
+
+
+def includes(env):
+    """Include lines for the header, the leaf cells, kit standard cells and the levels above."""
+    lines = [f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
+    with open(env["SIGNOFF_NETLIST"]) as handle:
+        netlist = handle.read().lower()
+    if ".subckt sg13g2_dfrbp_1" not in netlist:
+        lines.append(".include " + os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref",
+                                                "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice"))
+    for level in LEVELS:
+        path = os.path.join(ROOT, "spice", level)
+        if not os.path.exists(path):
+            raise SpiceError(f"missing SPICE level {path}")
+        lines.append(f".include {path}")
+    return "\n".join(lines) + "\n"
+
+
+def prepare(folder):
+    os.makedirs(folder, exist_ok=True)
+    source = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
+    shutil.copy(source, os.path.join(folder, ".spiceinit"))
+    with open(os.path.join(folder, ".spiceinit"), "a") as handle:
+        handle.write("\nset num_threads=1\n")
+
+
+def run(folder, name, deck):
+    """Run one deck in folder; return its log. Any error or failed measure raises."""
+    prepare(folder)
+    path = os.path.join(folder, name + ".sp")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, env=environment,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, name + ".log"), "w") as handle:
+        handle.write(log)
+    problems = [line for line in log.splitlines()
+                if re.search(r"\berror\b|failed|aborted|timestep too small|singular matrix", line, re.I)]
+    if result.returncode != 0 or problems:
+        raise SpiceError(f"{name}: ngspice exit {result.returncode}: " + "; ".join(problems[:5]))
+    return log
+
+
+def figures(log):
+    """The `name = number` lines of a log, last value of each name."""
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def cleanup(folder, pattern):
+    for path in glob.glob(os.path.join(folder, pattern)):
+        os.remove(path)

@@ -1,0 +1,48 @@
+#!/usr/bin/env python3
+"""Output quadrature of the loaded oscillator, at the bands that fall inside 0.80 to 1.00 GHz."""
+import os
+import resource
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
+import measure  # noqa: E402
+import oscillator  # noqa: E402
+import spice  # noqa: E402
+
+BANDS = [8, 16, 24, 32, 40, 48]
+LOWEST_HZ, HIGHEST_HZ = 0.80e9, 1.00e9
+
+
+def main():
+    env = spice.environment()
+    folder = env["SIGNOFF_DIR"]
+    vdd = float(env["SIGNOFF_VDD"])
+    controls = [0.5 * vdd] * len(BANDS)
+
+    spice.run(folder, "quad", oscillator.deck(spice.includes(env), vdd, BANDS, controls))
+    time, columns = measure.read_table(os.path.join(folder, "oscillator.dat"), 6)
+    found = oscillator.segment_frequencies(time, columns[0], vdd / 2, len(BANDS))
+    worst = None
+    for index, frequency in enumerate(found):
+        if not LOWEST_HZ <= frequency <= HIGHEST_HZ:
+            continue
+        phases = [oscillator.segment_edges(time, columns[output], vdd / 2, len(BANDS), index)
+                  for output in range(4)]
+        spacings = measure.spacings_deg(phases)
+        error = measure.worst_departure(spacings, 90.0)
+        print(f"quad_band = {BANDS[index]}")
+        print(f"quad_freq_ghz = {frequency / 1e9:.4f}")
+        worst = error if worst is None else max(worst, error)
+    if worst is None:
+        raise measure.MeasureError("no probed band falls inside 0.80 to 1.00 GHz")
+    print(f"phase_error_deg = {worst:.3f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"quad_cpu_min = {(used.ru_utime + used.ru_stime) / 60:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SpiceError, measure.MeasureError, OSError, ValueError) as error:
+        print(f"quad bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

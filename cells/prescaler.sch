@@ -1,0 +1,161 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -400 0 0 0 {name=p1 lab=in}
+C {opin.sym} -300 50 0 0 {name=p2 lab=out}
+C {iopin.sym} -400 100 0 0 {name=p3 lab=vdd}
+C {iopin.sym} -400 150 0 0 {name=p4 lab=vss}
+T {first toggle, clocked by in} 0 -120 0 0 0.3 0.3 {}
+T {same widths as the divider's first cell, for the 1.2 GHz slow-corner input} 0 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 0 0 0 {name=l1 lab=q1}
+C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=vdd}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=x1}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 0 0 0 {name=MP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 230 0 0 0 {name=l5 lab=in}
+C {lab_pin.sym} 270 -30 0 1 {name=l6 lab=x1}
+C {lab_pin.sym} 270 30 0 1 {name=l7 lab=a1}
+C {lab_pin.sym} 270 0 0 1 {name=l8 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=MP3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 0 0 0 {name=l9 lab=in}
+C {lab_pin.sym} 520 -30 0 1 {name=l10 lab=vdd}
+C {lab_pin.sym} 520 30 0 1 {name=l11 lab=b1}
+C {lab_pin.sym} 520 0 0 1 {name=l12 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 0 0 0 {name=MP4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 730 0 0 0 {name=l13 lab=b1}
+C {lab_pin.sym} 770 -30 0 1 {name=l14 lab=vdd}
+C {lab_pin.sym} 770 30 0 1 {name=l15 lab=q1}
+C {lab_pin.sym} 770 0 0 1 {name=l16 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 300 0 0 {name=l17 lab=q1}
+C {lab_pin.sym} 20 270 0 1 {name=l18 lab=a1}
+C {lab_pin.sym} 20 330 0 1 {name=l19 lab=vss}
+C {lab_pin.sym} 20 300 0 1 {name=l20 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 300 0 0 {name=MN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 230 300 0 0 {name=l21 lab=a1}
+C {lab_pin.sym} 270 270 0 1 {name=l22 lab=b1}
+C {lab_pin.sym} 270 330 0 1 {name=l23 lab=y1}
+C {lab_pin.sym} 270 300 0 1 {name=l24 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 300 0 0 {name=MN3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 300 0 0 {name=l25 lab=in}
+C {lab_pin.sym} 520 270 0 1 {name=l26 lab=y1}
+C {lab_pin.sym} 520 330 0 1 {name=l27 lab=vss}
+C {lab_pin.sym} 520 300 0 1 {name=l28 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 300 0 0 {name=MN4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 730 300 0 0 {name=l29 lab=in}
+C {lab_pin.sym} 770 270 0 1 {name=l30 lab=q1}
+C {lab_pin.sym} 770 330 0 1 {name=l31 lab=z1}
+C {lab_pin.sym} 770 300 0 1 {name=l32 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=MN5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 300 0 0 {name=l33 lab=b1}
+C {lab_pin.sym} 1020 270 0 1 {name=l34 lab=z1}
+C {lab_pin.sym} 1020 330 0 1 {name=l35 lab=vss}
+C {lab_pin.sym} 1020 300 0 1 {name=l36 lab=vss}
+T {second toggle, clocked by q1} 0 480 0 0 0.3 0.3 {}
+T {near-minimum devices at half rate and below} 0 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MP5 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 600 0 0 {name=l37 lab=q2}
+C {lab_pin.sym} 20 570 0 1 {name=l38 lab=vdd}
+C {lab_pin.sym} 20 630 0 1 {name=l39 lab=x2}
+C {lab_pin.sym} 20 600 0 1 {name=l40 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 600 0 0 {name=MP6 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 230 600 0 0 {name=l41 lab=q1}
+C {lab_pin.sym} 270 570 0 1 {name=l42 lab=x2}
+C {lab_pin.sym} 270 630 0 1 {name=l43 lab=a2}
+C {lab_pin.sym} 270 600 0 1 {name=l44 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 600 0 0 {name=MP7 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 600 0 0 {name=l45 lab=q1}
+C {lab_pin.sym} 520 570 0 1 {name=l46 lab=vdd}
+C {lab_pin.sym} 520 630 0 1 {name=l47 lab=b2}
+C {lab_pin.sym} 520 600 0 1 {name=l48 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 600 0 0 {name=MP8 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 730 600 0 0 {name=l49 lab=b2}
+C {lab_pin.sym} 770 570 0 1 {name=l50 lab=vdd}
+C {lab_pin.sym} 770 630 0 1 {name=l51 lab=q2}
+C {lab_pin.sym} 770 600 0 1 {name=l52 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=MN6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 900 0 0 {name=l53 lab=q2}
+C {lab_pin.sym} 20 870 0 1 {name=l54 lab=a2}
+C {lab_pin.sym} 20 930 0 1 {name=l55 lab=vss}
+C {lab_pin.sym} 20 900 0 1 {name=l56 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 900 0 0 {name=MN7 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 230 900 0 0 {name=l57 lab=a2}
+C {lab_pin.sym} 270 870 0 1 {name=l58 lab=b2}
+C {lab_pin.sym} 270 930 0 1 {name=l59 lab=y2}
+C {lab_pin.sym} 270 900 0 1 {name=l60 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 900 0 0 {name=MN8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 900 0 0 {name=l61 lab=q1}
+C {lab_pin.sym} 520 870 0 1 {name=l62 lab=y2}
+C {lab_pin.sym} 520 930 0 1 {name=l63 lab=vss}
+C {lab_pin.sym} 520 900 0 1 {name=l64 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 900 0 0 {name=MN9 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 730 900 0 0 {name=l65 lab=q1}
+C {lab_pin.sym} 770 870 0 1 {name=l66 lab=q2}
+C {lab_pin.sym} 770 930 0 1 {name=l67 lab=z2}
+C {lab_pin.sym} 770 900 0 1 {name=l68 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 900 0 0 {name=MN10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 900 0 0 {name=l69 lab=b2}
+C {lab_pin.sym} 1020 870 0 1 {name=l70 lab=z2}
+C {lab_pin.sym} 1020 930 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} 1020 900 0 1 {name=l72 lab=vss}
+T {third toggle, clocked by q2} 0 1080 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MP9 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 1200 0 0 {name=l73 lab=q3}
+C {lab_pin.sym} 20 1170 0 1 {name=l74 lab=vdd}
+C {lab_pin.sym} 20 1230 0 1 {name=l75 lab=x3}
+C {lab_pin.sym} 20 1200 0 1 {name=l76 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 1200 0 0 {name=MP10 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 230 1200 0 0 {name=l77 lab=q2}
+C {lab_pin.sym} 270 1170 0 1 {name=l78 lab=x3}
+C {lab_pin.sym} 270 1230 0 1 {name=l79 lab=a3}
+C {lab_pin.sym} 270 1200 0 1 {name=l80 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 1200 0 0 {name=MP11 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 1200 0 0 {name=l81 lab=q2}
+C {lab_pin.sym} 520 1170 0 1 {name=l82 lab=vdd}
+C {lab_pin.sym} 520 1230 0 1 {name=l83 lab=b3}
+C {lab_pin.sym} 520 1200 0 1 {name=l84 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 1200 0 0 {name=MP12 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 730 1200 0 0 {name=l85 lab=b3}
+C {lab_pin.sym} 770 1170 0 1 {name=l86 lab=vdd}
+C {lab_pin.sym} 770 1230 0 1 {name=l87 lab=q3}
+C {lab_pin.sym} 770 1200 0 1 {name=l88 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MN11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 1500 0 0 {name=l89 lab=q3}
+C {lab_pin.sym} 20 1470 0 1 {name=l90 lab=a3}
+C {lab_pin.sym} 20 1530 0 1 {name=l91 lab=vss}
+C {lab_pin.sym} 20 1500 0 1 {name=l92 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 1500 0 0 {name=MN12 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 230 1500 0 0 {name=l93 lab=a3}
+C {lab_pin.sym} 270 1470 0 1 {name=l94 lab=b3}
+C {lab_pin.sym} 270 1530 0 1 {name=l95 lab=y3}
+C {lab_pin.sym} 270 1500 0 1 {name=l96 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1500 0 0 {name=MN13 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 1500 0 0 {name=l97 lab=q2}
+C {lab_pin.sym} 520 1470 0 1 {name=l98 lab=y3}
+C {lab_pin.sym} 520 1530 0 1 {name=l99 lab=vss}
+C {lab_pin.sym} 520 1500 0 1 {name=l100 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 1500 0 0 {name=MN14 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 730 1500 0 0 {name=l101 lab=q2}
+C {lab_pin.sym} 770 1470 0 1 {name=l102 lab=q3}
+C {lab_pin.sym} 770 1530 0 1 {name=l103 lab=z3}
+C {lab_pin.sym} 770 1500 0 1 {name=l104 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1500 0 0 {name=MN15 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 1500 0 0 {name=l105 lab=b3}
+C {lab_pin.sym} 1020 1470 0 1 {name=l106 lab=z3}
+C {lab_pin.sym} 1020 1530 0 1 {name=l107 lab=vss}
+C {lab_pin.sym} 1020 1500 0 1 {name=l108 lab=vss}
+T {static output, because q3 floats while q2 is low} 1250 1080 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 1200 0 0 {name=MP13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1230 1200 0 0 {name=l109 lab=q3}
+C {lab_pin.sym} 1270 1170 0 1 {name=l110 lab=vdd}
+C {lab_pin.sym} 1270 1230 0 1 {name=l111 lab=out}
+C {lab_pin.sym} 1270 1200 0 1 {name=l112 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 1500 0 0 {name=MN16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1230 1500 0 0 {name=l113 lab=q3}
+C {lab_pin.sym} 1270 1470 0 1 {name=l114 lab=out}
+C {lab_pin.sym} 1270 1530 0 1 {name=l115 lab=vss}
+C {lab_pin.sym} 1270 1500 0 1 {name=l116 lab=vss}
