@@ -77,6 +77,7 @@ def loop_deck(includes, vdd, band, reference_delay_ns, release_ns, stop_ns, with
         "cl180 clk180 0 200f",
         "cl270 clk270 0 200f",
         "xmon mon_q mon_qn mon_clk mon_qn vdrv vdrv 0 sg13g2_dfrbp_1",
+        oscillator.start_line("xip.xvco", vdd),
         ".control",
         "save " + " ".join(save),
         f"tran 10p {stop_ns:.4f}n 0 20p",

@@ -13,11 +13,12 @@ BANDS = 64
 TARGET_HZ = 1.0e9
 LOAD_BANDS = (16, 32, 48)
 LOAD_WINDOW_NS = 6.0
+SEGMENT_NS = 9.0
 
 
 def vctrl_load(time, current, count, low, high):
     """Charge drawn from the vctrl source at each low-to-high step, over the voltage step, in pF."""
-    begin = oscillator.starts(count)
+    begin = oscillator.starts(count, SEGMENT_NS)
     values = []
     for band in LOAD_BANDS:
         index = 2 * band + 1
@@ -38,9 +39,9 @@ def main():
         bands += [band, band]
         controls += [low, high]
 
-    spice.run(folder, "tune", oscillator.deck(spice.includes(env), vdd, bands, controls))
+    spice.run(folder, "tune", oscillator.deck(spice.includes(env), vdd, bands, controls, SEGMENT_NS))
     time, columns = measure.read_table(os.path.join(folder, "oscillator.dat"), 6)
-    found = oscillator.segment_frequencies(time, columns[0], vdd / 2, len(bands))
+    found = oscillator.segment_frequencies(time, columns[0], vdd / 2, len(bands), SEGMENT_NS)
     at_low, at_high = found[0::2], found[1::2]
 
     print(f"fmin_ghz = {at_low[-1] / 1e9:.5f}")

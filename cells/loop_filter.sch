@@ -49,11 +49,11 @@ C {lab_pin.sym} 1500 270 0 0 {name=l23 lab=vp}
 C {lab_pin.sym} 1500 330 0 0 {name=l24 lab=vss}
 
 T {r3 and c3} 1780 -120 0 0 0.3 0.3 {}
-T {c3 plus the oscillator control load makes 0.8 pf, resize c3 when that load is known} 1780 -90 0 0 0.2 0.2 {}
+T {0.16 pf, the oscillator control load of about 0.63 pf makes up the 0.8 pf} 1780 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1800 0 0 0 {name=R3 w=1e-6 l=17.25e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 -30 0 0 {name=l25 lab=vp}
 C {lab_pin.sym} 1800 30 0 0 {name=l26 lab=vctrl}
-C {sg13g2_pr/cap_cmim.sym} 1800 300 0 0 {name=C3 model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 300 0 0 {name=C3 model=cap_cmim w=10.4e-6 l=10.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 270 0 0 {name=l27 lab=vctrl}
 C {lab_pin.sym} 1800 330 0 0 {name=l28 lab=vss}
 

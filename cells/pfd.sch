@@ -19,6 +19,8 @@ C {lab_pin.sym} 90 180 0 1 {name=l9 lab=dn_q}
 C {lab_pin.sym} 90 200 0 1 {name=l10 lab=dn_qn}
 
 T {reset} 240 40 0 0 0.3 0.3 {}
+T {no added delay, the flops' own reset path
+gives 280 to 530 ps of reset pulse} 400 80 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_nand2_1.sym} 300 100 0 0 {name=xreset VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 240 80 0 0 {name=l11 lab=up_q}
 C {lab_pin.sym} 240 120 0 0 {name=l12 lab=dn_q}
@@ -39,6 +41,8 @@ C {lab_pin.sym} 260 400 0 0 {name=l24 lab=dn_q}
 C {lab_pin.sym} 340 400 0 1 {name=l25 lab=dnb}
 
 T {either pulse active} 240 520 0 0 0.3 0.3 {}
+T {window flops clock on the end of the pulse and
+sample whether its delayed copy had tripped} 240 660 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 300 600 0 0 {name=xidle VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 240 580 0 0 {name=l26 lab=up_q}
 C {lab_pin.sym} 240 620 0 0 {name=l27 lab=dn_q}
@@ -48,6 +52,7 @@ C {lab_pin.sym} 460 600 0 0 {name=l29 lab=idle}
 C {lab_pin.sym} 540 600 0 1 {name=l30 lab=busy}
 
 T {narrow window} 660 520 0 0 0.3 0.3 {}
+T {14 kohm and 96 fF trip near 1.1 ns of error} 860 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 600 0 0 {name=rnarrow w=0.5e-6 l=27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 570 0 0 {name=l31 lab=busy}
 C {lab_pin.sym} 700 630 0 0 {name=l32 lab=narrow_rc}
@@ -65,6 +70,7 @@ C {lab_pin.sym} 1290 580 0 1 {name=l40 lab=narrow}
 C {lab_pin.sym} 1290 600 0 1 {name=l41 lab=narrow_qn}
 
 T {wide window} 660 720 0 0 0.3 0.3 {}
+T {35 kohm and 216 fF trip near 5.3 ns of error} 860 720 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 800 0 0 {name=rwide w=0.5e-6 l=68e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 770 0 0 {name=l42 lab=busy}
 C {lab_pin.sym} 700 830 0 0 {name=l43 lab=wide_rc}

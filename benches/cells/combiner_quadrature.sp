@@ -1,7 +1,7 @@
 four combiners and swing amplifiers on a twelve-phase ring stand-in, spacing and duty at 1.0 GHz
 .include corner.spice
 
-.param ring_high={vdd-0.05} ring_low=0.25 node_res=5k node_cap=50f
+.param ring_high={vdd-0.05} ring_low=0.05 node_res=8k node_cap=50f
 .param ring_rate=333.33meg
 .param tring={1/ring_rate}
 

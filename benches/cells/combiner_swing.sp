@@ -1,8 +1,8 @@
 combiner and swing amplifier, ph0 swing and duty at 0.8 and 1.0 GHz
 .include corner.spice
 
-* ring node stand-in: kit inverter between reduced rails, then the node's own r and c
-.param ring_high={vdd-0.05} ring_low=0.25 node_res=5k node_cap=50f
+* ring node stand-in: kit inverter, then the node's own r and c for sine-like edges
+.param ring_high={vdd-0.05} ring_low=0.05 node_res=8k node_cap=50f
 .param ring_slow=266.67meg ring_fast=333.33meg
 .param tslow={1/ring_slow} tfast={1/ring_fast}
 

@@ -2,42 +2,41 @@
 .include corner.spice
 
 vsupply vdd 0 {vdd}
-vground vss 0 0
 
 * one reference cycle per phase error, fb minus ref in ns:
 * 0 0.005 -0.005 0.01 -0.01 0.02 -0.02 0.05 -0.05 0.1 -0.1 0.5 -0.5 2
 vref_src ref_src 0 pulse({vdd} 0 10n 100p 100p 10n 20n)
 vfb_src fb_src 0 pwl(
 + 0 {vdd}
-+ 10.000n {vdd} 10.100n 0 20.000n 0 20.100n {vdd}
-+ 30.005n {vdd} 30.105n 0 40.005n 0 40.105n {vdd}
-+ 49.995n {vdd} 50.095n 0 59.995n 0 60.095n {vdd}
-+ 70.010n {vdd} 70.110n 0 80.010n 0 80.110n {vdd}
-+ 89.990n {vdd} 90.090n 0 99.990n 0 100.090n {vdd}
-+ 110.020n {vdd} 110.120n 0 120.020n 0 120.120n {vdd}
-+ 129.980n {vdd} 130.080n 0 139.980n 0 140.080n {vdd}
-+ 150.050n {vdd} 150.150n 0 160.050n 0 160.150n {vdd}
-+ 169.950n {vdd} 170.050n 0 179.950n 0 180.050n {vdd}
-+ 190.100n {vdd} 190.200n 0 200.100n 0 200.200n {vdd}
-+ 209.900n {vdd} 210.000n 0 219.900n 0 220.000n {vdd}
-+ 230.500n {vdd} 230.600n 0 240.500n 0 240.600n {vdd}
-+ 249.500n {vdd} 249.600n 0 259.500n 0 259.600n {vdd}
-+ 272.000n {vdd} 272.100n 0 282.000n 0 282.100n {vdd} )
-xref_drive ref ref_src vdd vss sg13g2_inv_1
-xfb_drive fb fb_src vdd vss sg13g2_inv_1
++ 10.000n {vdd} 10.100n 0 19.500n 0 19.600n {vdd}
++ 30.005n {vdd} 30.105n 0 39.505n 0 39.605n {vdd}
++ 49.995n {vdd} 50.095n 0 59.495n 0 59.595n {vdd}
++ 70.010n {vdd} 70.110n 0 79.510n 0 79.610n {vdd}
++ 89.990n {vdd} 90.090n 0 99.490n 0 99.590n {vdd}
++ 110.020n {vdd} 110.120n 0 119.520n 0 119.620n {vdd}
++ 129.980n {vdd} 130.080n 0 139.480n 0 139.580n {vdd}
++ 150.050n {vdd} 150.150n 0 159.550n 0 159.650n {vdd}
++ 169.950n {vdd} 170.050n 0 179.450n 0 179.550n {vdd}
++ 190.100n {vdd} 190.200n 0 199.600n 0 199.700n {vdd}
++ 209.900n {vdd} 210.000n 0 219.400n 0 219.500n {vdd}
++ 230.500n {vdd} 230.600n 0 240.000n 0 240.100n {vdd}
++ 249.500n {vdd} 249.600n 0 259.000n 0 259.100n {vdd}
++ 272.000n {vdd} 272.100n 0 281.500n 0 281.600n {vdd} )
+xref_drive ref ref_src vdd 0 sg13g2_inv_1
+xfb_drive fb fb_src vdd 0 sg13g2_inv_1
 
-xpfd ref fb up upb dn dnb narrow wide vdd vss pfd
+xpfd ref fb up upb dn dnb narrow wide vdd 0 pfd
 
 * pump switch gates and synchroniser inputs
-.subckt switch_gate g vss
-xload vss g vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+.subckt switch_gate g
+xload 0 g 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 .ends
-xl1 up vss switch_gate
-xl2 upb vss switch_gate
-xl3 dn vss switch_gate
-xl4 dnb vss switch_gate
-xs1 narrow_sync narrow vdd vss sg13g2_inv_1
-xs2 wide_sync wide vdd vss sg13g2_inv_1
+xl1 up switch_gate
+xl2 upb switch_gate
+xl3 dn switch_gate
+xl4 dnb switch_gate
+xs1 narrow_sync narrow vdd 0 sg13g2_inv_1
+xs2 wide_sync wide vdd 0 sg13g2_inv_1
 
 .control
 tran 5p 290n 0 20p
@@ -54,6 +53,8 @@ while cycle lt length(error_ps)
   if cycle eq 0
     let reset_ps = up_width*1e12
     let reset_dn_ps = dn_width*1e12
+    meas tran reset_low trig v(xpfd.reset_n) val=$&half fall=1 td=$&start targ v(xpfd.reset_n) val=$&half rise=1 td=$&start
+    let reset_low_ps = reset_low*1e12
   end
   let cycle = cycle + 1
 end
@@ -77,9 +78,15 @@ let gain_at_5ps = (updn_ps[1] - updn_ps[2])/10
 let gain_at_2ns = (updn_ps[13] - updn_ps[0])/2000
 print reset_ps
 print reset_dn_ps
+print reset_low_ps
 print offset_ps
 print gain_at_5ps
 print gain_at_2ns
 print dead_zone_ps
+
+* supply power over the two zero-error cycles, drivers and loads included
+meas tran supply_current avg i(vsupply) from=10n to=30n
+let power_uw = -supply_current*mean(v(vdd))*1e6
+print power_uw
 .endc
 .end

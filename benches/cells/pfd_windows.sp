@@ -2,39 +2,38 @@
 .include corner.spice
 
 vsupply vdd 0 {vdd}
-vground vss 0 0
 
 * reference and two feedback clocks, one drifting late and one early by 0.2 ns a cycle
 .param t0=10n tedge=100p
 vref_src ref_src 0 pulse({vdd} 0 {t0} {tedge} {tedge} 10n 20n)
 vlate_src late_src 0 pulse({vdd} 0 {t0} {tedge} {tedge} 10n 20.2n)
 vearly_src early_src 0 pulse({vdd} 0 {t0} {tedge} {tedge} 10n 19.8n)
-xref_drive ref ref_src vdd vss sg13g2_inv_1
-xlate_drive fb_late late_src vdd vss sg13g2_inv_1
-xearly_drive fb_early early_src vdd vss sg13g2_inv_1
+xref_drive ref ref_src vdd 0 sg13g2_inv_1
+xlate_drive fb_late late_src vdd 0 sg13g2_inv_1
+xearly_drive fb_early early_src vdd 0 sg13g2_inv_1
 
 * fb later than ref
-xlate ref fb_late up_l upb_l dn_l dnb_l narrow_l wide_l vdd vss pfd
+xlate ref fb_late up_l upb_l dn_l dnb_l narrow_l wide_l vdd 0 pfd
 
 * fb earlier than ref
-xearly ref fb_early up_e upb_e dn_e dnb_e narrow_e wide_e vdd vss pfd
+xearly ref fb_early up_e upb_e dn_e dnb_e narrow_e wide_e vdd 0 pfd
 
 * pump switch gates and synchroniser inputs
-.subckt switch_gate g vss
-xload vss g vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+.subckt switch_gate g
+xload 0 g 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 .ends
-xl1 up_l vss switch_gate
-xl2 upb_l vss switch_gate
-xl3 dn_l vss switch_gate
-xl4 dnb_l vss switch_gate
-xl5 up_e vss switch_gate
-xl6 upb_e vss switch_gate
-xl7 dn_e vss switch_gate
-xl8 dnb_e vss switch_gate
-xs1 narrow_l_sync narrow_l vdd vss sg13g2_inv_1
-xs2 wide_l_sync wide_l vdd vss sg13g2_inv_1
-xs3 narrow_e_sync narrow_e vdd vss sg13g2_inv_1
-xs4 wide_e_sync wide_e vdd vss sg13g2_inv_1
+xl1 up_l switch_gate
+xl2 upb_l switch_gate
+xl3 dn_l switch_gate
+xl4 dnb_l switch_gate
+xl5 up_e switch_gate
+xl6 upb_e switch_gate
+xl7 dn_e switch_gate
+xl8 dnb_e switch_gate
+xs1 narrow_l_sync narrow_l vdd 0 sg13g2_inv_1
+xs2 wide_l_sync wide_l vdd 0 sg13g2_inv_1
+xs3 narrow_e_sync narrow_e vdd 0 sg13g2_inv_1
+xs4 wide_e_sync wide_e vdd 0 sg13g2_inv_1
 
 .control
 tran 20p 900n 0 100p

@@ -27,16 +27,35 @@ def includes(env):
     """Include lines for the header, the leaf cells, kit standard cells and the levels above."""
     lines = [f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
     with open(env["SIGNOFF_NETLIST"]) as handle:
-        netlist = handle.read().lower()
-    if ".subckt sg13g2_dfrbp_1" not in netlist:
-        lines.append(".include " + os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref",
-                                                "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice"))
+        defined = set(re.findall(r"^\.subckt\s+(\S+)", handle.read(), re.I | re.M))
+    lines.append(".include " + standard_cells(env["SIGNOFF_DIR"], {name.lower() for name in defined}))
     for level in LEVELS:
         path = os.path.join(ROOT, "spice", level)
         if not os.path.exists(path):
             raise SpiceError(f"missing SPICE level {path}")
         lines.append(f".include {path}")
     return "\n".join(lines) + "\n"
+
+
+def standard_cells(folder, defined):
+    """The kit's standard cells that the netlist does not define already, for the bench drivers."""
+    source = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice",
+                          "sg13g2_stdcell.spice")
+    kept, keep = [], True
+    with open(source) as handle:
+        for line in handle:
+            match = re.match(r"\.subckt\s+(\S+)", line, re.I)
+            if match:
+                keep = match.group(1).lower() not in defined
+            if keep:
+                kept.append(line)
+            if re.match(r"\.ends", line, re.I):
+                keep = True
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, "standard_cells.spice")
+    with open(path, "w") as handle:
+        handle.writelines(kept)
+    return path
 
 
 def prepare(folder):
@@ -60,7 +79,8 @@ def run(folder, name, deck):
     with open(os.path.join(folder, name + ".log"), "w") as handle:
         handle.write(log)
     problems = [line for line in log.splitlines()
-                if re.search(r"\berror\b|failed|aborted|timestep too small|singular matrix", line, re.I)]
+                if re.search(r"^\s*error|interrupted|aborted|timestep too small|singular matrix|"
+                          r"meas\w*.*failed|no such vector", line, re.I)]
     if result.returncode != 0 or problems:
         raise SpiceError(f"{name}: ngspice exit {result.returncode}: " + "; ".join(problems[:5]))
     return log

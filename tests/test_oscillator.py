@@ -1,0 +1,56 @@
+import math
+import os
+import sys
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "lib"))
+import measure  # noqa: E402
+import oscillator  # noqa: E402
+
+
+def stepped_sine(frequencies, segment_ns, step=2e-12):
+    """A sine whose frequency changes at each segment start, phase kept continuous."""
+    begin = oscillator.starts(len(frequencies), segment_ns)
+    stop = oscillator.stop_ns(len(frequencies), segment_ns) * 1e-9
+    time, value, phase, index = [], [], 0.0, 0
+    moment = 0.0
+    while moment <= stop:
+        while index + 1 < len(begin) and moment >= begin[index + 1] * 1e-9:
+            index += 1
+        time.append(moment)
+        value.append(0.6 + 0.6 * math.sin(phase))
+        phase += 2 * math.pi * frequencies[index] * step
+        moment += step
+    return time, value
+
+
+class Segments(unittest.TestCase):
+    def test_each_segment_reads_its_own_frequency(self):
+        for frequencies in ([1.0e9, 0.6e9, 1.4e9], [1.4e9, 0.6e9, 1.0e9]):
+            time, value = stepped_sine(frequencies, 9.0)
+            found = oscillator.segment_frequencies(time, value, 0.6, 3, 9.0)
+            for got, want in zip(found, frequencies):
+                self.assertAlmostEqual(got / want, 1.0, delta=2e-3)
+
+    def test_stopped_oscillator_fails(self):
+        time, value = stepped_sine([1.0e9, 0.0, 1.0e9], 9.0)
+        with self.assertRaises(measure.MeasureError):
+            oscillator.segment_frequencies(time, value, 0.6, 3, 9.0)
+
+
+class Sources(unittest.TestCase):
+    def test_bits_follow_the_code(self):
+        lines = oscillator.bit_sources(("b", "012345"), [5, 6], [0.0, 20.0], 1.2)
+        self.assertEqual(len(lines), 6)
+        self.assertEqual(lines[0], "vb0 b0 0 pwl(0 1.2 20.000n 1.2 20.050n 0.0)")
+        self.assertEqual(lines[1], "vb1 b1 0 pwl(0 0.0 20.000n 0.0 20.050n 1.2)")
+        self.assertEqual(lines[2], "vb2 b2 0 pwl(0 1.2)")
+        self.assertEqual(lines[5], "vb5 b5 0 pwl(0 0.0)")
+
+    def test_deck_needs_one_control_per_band(self):
+        with self.assertRaises(ValueError):
+            oscillator.deck("", 1.2, [1, 2], [0.6])
+
+
+if __name__ == "__main__":
+    unittest.main()

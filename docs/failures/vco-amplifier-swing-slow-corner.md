@@ -1,3 +1,3 @@
-# Amplifier short of full swing at the slow corner
+# Amplifier short of full swing and duty on the real ring
 
-A self-biased gain stage followed by a single inverter reached only 0.06 to 1.03 V at 1.0 GHz at slow_1p14V_125C when the combined node carried 0.2 V of swing. A second inverter with the same p to n ratio was placed between the gain stage and the output inverter, which gives full swing at 0.8 and 1.0 GHz at every corner. The amplifier now inverts, which the vco level accounts for only through the relative order of the four phases.
+The real ring's nodes are near-sinusoidal and rail to rail. Three tied inverters add such inputs almost linearly, so little third harmonic is left. On the vco_phases testbench the combined node carried only 0.13 V at typical and 43 mV at slow_1p14V_125C. One self-biased gain stage and two inverters then gave 42.7 % duty at typical and 24 % duty with a 0.81 V swing at the slow corner. Two changes fixed it. The combiner's nmos was widened to the full 1 um the ring allows, which gives a p to n ratio of 2 and 0.16 to 0.20 V of combined swing. A second AC-coupled, self-biased stage was used in place of the middle inverter, so the stage that sets the duty cycle swings rail to rail. The outputs are now full swing at every corner with 45.9 to 50.4 % duty. A single feedback resistor around all three inverters was also tried, and it oscillated on its own with a DC input, so it was dropped.
