@@ -13,7 +13,7 @@ BANDS = 64
 TARGET_HZ = 1.0e9
 LOAD_BANDS = (16, 32, 48)
 LOAD_WINDOW_NS = 6.0
-SEGMENT_NS = 9.0
+SEGMENT_NS = 10.0
 
 
 def vctrl_load(time, current, count, low, high):

@@ -27,16 +27,17 @@ C {lab_pin.sym} 240 120 0 0 {name=l12 lab=dn_q}
 C {lab_pin.sym} 360 100 0 1 {name=l13 lab=reset_n}
 
 T {pump switch drivers} 240 -260 0 0 0.3 0.3 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 300 -100 0 0 {name=xup_drive VDD=vdd VSS=vss prefix=sg13g2_}
+T {inv_4, each switch gate line is about 130 fF} 240 -235 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 300 -100 0 0 {name=xup_drive VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 260 -100 0 0 {name=l18 lab=up_qn}
 C {lab_pin.sym} 340 -100 0 1 {name=l19 lab=up}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 300 -200 0 0 {name=xupb_drive VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 300 -200 0 0 {name=xupb_drive VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 260 -200 0 0 {name=l20 lab=up_q}
 C {lab_pin.sym} 340 -200 0 1 {name=l21 lab=upb}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 300 300 0 0 {name=xdn_drive VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 300 300 0 0 {name=xdn_drive VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 260 300 0 0 {name=l22 lab=dn_qn}
 C {lab_pin.sym} 340 300 0 1 {name=l23 lab=dn}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 300 400 0 0 {name=xdnb_drive VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 300 400 0 0 {name=xdnb_drive VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 260 400 0 0 {name=l24 lab=dn_q}
 C {lab_pin.sym} 340 400 0 1 {name=l25 lab=dnb}
 

@@ -27,15 +27,15 @@ def stepped_sine(frequencies, segment_ns, step=2e-12):
 class Segments(unittest.TestCase):
     def test_each_segment_reads_its_own_frequency(self):
         for frequencies in ([1.0e9, 0.6e9, 1.4e9], [1.4e9, 0.6e9, 1.0e9]):
-            time, value = stepped_sine(frequencies, 9.0)
-            found = oscillator.segment_frequencies(time, value, 0.6, 3, 9.0)
+            time, value = stepped_sine(frequencies, 10.0)
+            found = oscillator.segment_frequencies(time, value, 0.6, 3, 10.0)
             for got, want in zip(found, frequencies):
                 self.assertAlmostEqual(got / want, 1.0, delta=2e-3)
 
     def test_stopped_oscillator_fails(self):
-        time, value = stepped_sine([1.0e9, 0.0, 1.0e9], 9.0)
+        time, value = stepped_sine([1.0e9, 0.0, 1.0e9], 10.0)
         with self.assertRaises(measure.MeasureError):
-            oscillator.segment_frequencies(time, value, 0.6, 3, 9.0)
+            oscillator.segment_frequencies(time, value, 0.6, 3, 10.0)
 
 
 class Sources(unittest.TestCase):

@@ -3,8 +3,9 @@ import measure
 
 FIRST_NS = 20.0
 SEGMENT_NS = 14.0
-SETTLE_NS = 3.5
+SETTLE_NS = 4.5
 EDGE_NS = 0.05
+RAMP_NS = 1.0
 
 # ring node voltages one cycle into oscillation at 1.2 V, by phase; the ring does not yet
 # leave its DC operating point by itself, so every deck starts it from here
@@ -63,7 +64,7 @@ def deck(includes, vdd, bands, controls, segment_ns=SEGMENT_NS, title="oscillato
     for start, control in zip(begin, controls):
         if points:
             points.append(f"{start:.3f}n {points[-1].split()[1]}")
-            points.append(f"{start + EDGE_NS:.3f}n {control}")
+            points.append(f"{start + RAMP_NS:.3f}n {control}")
         else:
             points.append(f"0 {control}")
     lines.append(f"vctrl vctrl 0 pwl({' '.join(points)})")
