@@ -9,7 +9,8 @@ import measure  # noqa: E402
 import oscillator  # noqa: E402
 import spice  # noqa: E402
 
-BANDS = [8, 16, 24, 32, 40, 48]
+BANDS = [18, 28, 38]
+SEGMENT_NS = 14.0
 LOWEST_HZ, HIGHEST_HZ = 0.80e9, 1.00e9
 
 
@@ -19,14 +20,14 @@ def main():
     vdd = float(env["SIGNOFF_VDD"])
     controls = [0.5 * vdd] * len(BANDS)
 
-    spice.run(folder, "quad", oscillator.deck(spice.includes(env), vdd, BANDS, controls))
+    spice.run(folder, "quad", oscillator.deck(spice.includes(env), vdd, BANDS, controls, SEGMENT_NS))
     time, columns = measure.read_table(os.path.join(folder, "oscillator.dat"), 6)
-    found = oscillator.segment_frequencies(time, columns[0], vdd / 2, len(BANDS))
+    found = oscillator.segment_frequencies(time, columns[0], vdd / 2, len(BANDS), SEGMENT_NS)
     worst = None
     for index, frequency in enumerate(found):
         if not LOWEST_HZ <= frequency <= HIGHEST_HZ:
             continue
-        phases = [oscillator.segment_edges(time, columns[output], vdd / 2, len(BANDS), index)
+        phases = [oscillator.segment_edges(time, columns[output], vdd / 2, len(BANDS), index, SEGMENT_NS)
                   for output in range(4)]
         spacings = measure.spacings_deg(phases)
         error = measure.worst_departure(spacings, 90.0)

@@ -8,7 +8,7 @@ T {beta multiplier} -40 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=mmirror l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=vbp}
-C {lab_pin.sym} 20 -170 0 0 {name=l3 lab=vbn}
+C {lab_pin.sym} 20 -170 0 0 {name=l3 lab=core}
 C {lab_pin.sym} 20 -200 0 1 {name=l4 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=mreference_p l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -230 0 0 {name=l5 lab=vdd}
@@ -16,40 +16,57 @@ C {lab_pin.sym} 180 -200 0 0 {name=l6 lab=vbp}
 C {lab_pin.sym} 220 -170 0 0 {name=l7 lab=vbp}
 C {lab_pin.sym} 220 -200 0 1 {name=l8 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -60 0 0 {name=mreference_n l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -90 0 0 {name=l9 lab=vbn}
-C {lab_pin.sym} -20 -60 0 0 {name=l10 lab=vbn}
+C {lab_pin.sym} 20 -90 0 0 {name=l9 lab=core}
+C {lab_pin.sym} -20 -60 0 0 {name=l10 lab=core}
 C {lab_pin.sym} 20 -30 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 20 -60 0 1 {name=l12 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -60 0 0 {name=mwide l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -90 0 0 {name=l13 lab=vbp}
-C {lab_pin.sym} 180 -60 0 0 {name=l14 lab=vbn}
+C {lab_pin.sym} 180 -60 0 0 {name=l14 lab=core}
 C {lab_pin.sym} 220 -30 0 0 {name=l15 lab=degenerate}
 C {lab_pin.sym} 220 -60 0 1 {name=l16 lab=vss}
 C {sg13g2_pr/rppd.sym} 220 60 0 0 {name=rdegenerate w=1e-6 l=39e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 220 30 0 0 {name=l17 lab=degenerate}
 C {lab_pin.sym} 220 90 0 0 {name=l18 lab=vss}
-T {diode sizes are the bias contract
+T {unit diode sizes as in the bias contract
 four times wider sets the vgs difference
 resistor sets 10 uA at typical} 280 -120 0 0 0.2 0.2 {}
 
 T {start-up} 400 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -200 0 0 {name=mstart_pullup l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -200 0 0 {name=mstart_pullup l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -230 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 480 -200 0 0 {name=l20 lab=vss}
 C {lab_pin.sym} 520 -170 0 0 {name=l21 lab=start}
 C {lab_pin.sym} 520 -200 0 1 {name=l22 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -60 0 0 {name=mstart_sense l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -90 0 0 {name=l23 lab=start}
-C {lab_pin.sym} 480 -60 0 0 {name=l24 lab=vbn}
+C {lab_pin.sym} 480 -60 0 0 {name=l24 lab=core}
 C {lab_pin.sym} 520 -30 0 0 {name=l25 lab=vss}
 C {lab_pin.sym} 520 -60 0 1 {name=l26 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -130 0 0 {name=mstart_inject l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -160 0 0 {name=l27 lab=vbp}
 C {lab_pin.sym} 680 -130 0 0 {name=l28 lab=start}
-C {lab_pin.sym} 720 -100 0 0 {name=l29 lab=vbn}
+C {lab_pin.sym} 720 -100 0 0 {name=l29 lab=core}
 C {lab_pin.sym} 720 -130 0 1 {name=l30 lab=vss}
-T {long weak pullup, well under a microamp
-sense pulls start low once vbn carries current} 560 -20 0 0 0.2 0.2 {}
+T {weak pullup of a few microamps, so the core starts
+within a 100 ns supply ramp at the slow corner
+sense pulls start low once the core carries current} 560 -20 0 0 0.2 0.2 {}
+
+T {vbn driver} 900 -300 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=msource_vbn l=1u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -230 0 0 {name=l35 lab=vdd}
+C {lab_pin.sym} 980 -200 0 0 {name=l36 lab=vbp}
+C {lab_pin.sym} 1020 -170 0 0 {name=l37 lab=vbn}
+C {lab_pin.sym} 1020 -200 0 1 {name=l38 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -60 0 0 {name=mdiode_vbn l=1u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -90 0 0 {name=l39 lab=vbn}
+C {lab_pin.sym} 980 -60 0 0 {name=l40 lab=vbn}
+C {lab_pin.sym} 1020 -30 0 0 {name=l41 lab=vss}
+C {lab_pin.sym} 1020 -60 0 1 {name=l42 lab=vss}
+T {ten units mirrored into ten unit diodes
+gives the unit voltage from a tenth of the impedance,
+because the ring tails hang about 4 pF on vbn
+and kick it when the ring starts} 1060 -120 0 0 0.2 0.2 {}
 
 T {decoupling} 400 80 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 500 180 0 0 {name=cvbn model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
@@ -58,7 +75,8 @@ C {lab_pin.sym} 500 210 0 0 {name=l32 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 650 180 0 0 {name=cvbp model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 650 150 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 650 210 0 0 {name=l34 lab=vbp}
-T {about 1 pF each against switching kick from the ring tails} 720 180 0 0 0.2 0.2 {}
+T {about 1 pF each against ripple from the ring tails
+more on vbn slows its recovery from the start kick} 720 180 0 0 0.2 0.2 {}
 
 C {opin.sym} -300 -280 0 0 {name=p1 lab=vbn}
 C {opin.sym} -300 -250 0 0 {name=p2 lab=vbp}

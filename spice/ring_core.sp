@@ -1,7 +1,7 @@
 * Ring b runs 30 deg behind ring a. Every stage's pmos pair takes the other
-* ring's node 30 deg ahead of its own nmos input. The rings also hold a static
-* latched state, which the DC operating point finds, so a transient must start
-* from the 12-phase .ic of the ring benches.
+* ring's node 30 deg ahead of its own nmos input. A noiseless transient rests on
+* the balanced DC point, which is unstable, so benches start the rings with a
+* small kick or an initial condition.
 
 .subckt ring_core vctrl b0 b1 b2 b3 b4 b5 vbn ph000 ph030 ph060 ph090 ph120 ph150
 + ph180 ph210 ph240 ph270 ph300 ph330 vdd vss

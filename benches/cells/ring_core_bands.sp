@@ -5,19 +5,20 @@ ring core frequency over the bank at mid-window control voltage
 vdd vdd 0 {vdd}
 vring vring 0 {vdd}
 vss vss 0 0
-* forty unit diodes at forty units keep vbn at the unit voltage but stiff,
-* because the six tails load it with about 4 pF and kick it at start-up
-ibias vdd vbn 400u
-xbias vbn vbn vss vss sg13_lv_nmos w=80u l=1u ng=40
+xbias vbn vbp vdd vss bias
 vctrl vctrl 0 {0.5*vdd}
 
+* the circuit is exactly symmetric, so a noiseless run needs a kick to leave
+* its balanced point: 1 uA for 100 ps into one node
+ikick 0 ph000 pulse(0 1u 0.5n 10p 10p 100p)
+
 * band code through kit buffers: band 0, 1, 32, 63 in turn
-vc0 c0 0 pwl(0 0 25n 0 25.1n {vdd} 50n {vdd} 50.1n 0 95n 0 95.1n {vdd})
-vc1 c1 0 pwl(0 0 95n 0 95.1n {vdd})
-vc2 c2 0 pwl(0 0 95n 0 95.1n {vdd})
-vc3 c3 0 pwl(0 0 95n 0 95.1n {vdd})
-vc4 c4 0 pwl(0 0 95n 0 95.1n {vdd})
-vc5 c5 0 pwl(0 0 50n 0 50.1n {vdd})
+vc0 c0 0 pwl(0 0 70n 0 70.1n {vdd} 95n {vdd} 95.1n 0 140n 0 140.1n {vdd})
+vc1 c1 0 pwl(0 0 140n 0 140.1n {vdd})
+vc2 c2 0 pwl(0 0 140n 0 140.1n {vdd})
+vc3 c3 0 pwl(0 0 140n 0 140.1n {vdd})
+vc4 c4 0 pwl(0 0 140n 0 140.1n {vdd})
+vc5 c5 0 pwl(0 0 95n 0 95.1n {vdd})
 xd0 b0 c0 vdd vss sg13g2_buf_2
 xd1 b1 c1 vdd vss sg13g2_buf_2
 xd2 b2 c2 vdd vss sg13g2_buf_2
@@ -46,28 +47,29 @@ xl270 ph270 vdd vss combiner_input
 xl300 ph300 vdd vss combiner_input
 xl330 ph330 vdd vss combiner_input
 
-* start in the 30 deg mode
-.ic v(ph000)=1.05 v(ph030)=0.99 v(ph060)=0.83 v(ph090)=0.6 v(ph120)=0.38 v(ph150)=0.21
-+ v(ph180)=0.15 v(ph210)=0.21 v(ph240)=0.38 v(ph270)=0.6 v(ph300)=0.83 v(ph330)=0.99
-
 .control
-tran 20p 155n
+tran 20p 185n
 
 * six differential cycles in each band window
-meas tran a0 when v(ph000)=v(ph180) rise=1 td=6n
-meas tran z0 when v(ph000)=v(ph180) rise=7 td=6n
-meas tran a1 when v(ph000)=v(ph180) rise=1 td=31n
-meas tran z1 when v(ph000)=v(ph180) rise=7 td=31n
-meas tran a32 when v(ph000)=v(ph180) rise=1 td=58n
-meas tran z32 when v(ph000)=v(ph180) rise=7 td=58n
-meas tran a63 when v(ph000)=v(ph180) rise=1 td=105n
-meas tran z63 when v(ph000)=v(ph180) rise=7 td=105n
+meas tran a0 when v(ph000)=v(ph180) rise=1 td=56n
+meas tran z0 when v(ph000)=v(ph180) rise=7 td=56n
+meas tran a1 when v(ph000)=v(ph180) rise=1 td=76n
+meas tran z1 when v(ph000)=v(ph180) rise=7 td=76n
+meas tran a32 when v(ph000)=v(ph180) rise=1 td=101n
+meas tran z32 when v(ph000)=v(ph180) rise=7 td=101n
+meas tran a63 when v(ph000)=v(ph180) rise=1 td=146n
+meas tran z63 when v(ph000)=v(ph180) rise=7 td=146n
 let f_band0_ghz = 6/(z0-a0)/1e9
 let f_band1_ghz = 6/(z1-a1)/1e9
 let f_band32_ghz = 6/(z32-a32)/1e9
 let f_band63_ghz = 6/(z63-a63)/1e9
 let ratio = f_band0_ghz/f_band63_ghz
 let step_pct = 100*(f_band0_ghz-f_band1_ghz)/f_band0_ghz
+
+* band 0 drift from 30 ns after the kick against 55 ns, as vbn recovers
+meas tran ae when v(ph000)=v(ph180) rise=1 td=30.5n
+meas tran ze when v(ph000)=v(ph180) rise=7 td=30.5n
+let settle_pct = 100*abs(6/(ze-ae)/1e9-f_band0_ghz)/f_band0_ghz
 
 * ring b lag behind ring a, expected 30 deg
 let t0 = a0
@@ -95,6 +97,7 @@ echo "ratio = $&ratio"
 echo "step_pct = $&step_pct"
 echo "phase_band0_deg = $&phase_band0_deg"
 echo "phase_band63_deg = $&phase_band63_deg"
+echo "settle_pct = $&settle_pct"
 echo "ring_power_mw = $&ring_power_mw"
 .endc
 .end

@@ -5,22 +5,24 @@ ring core tuning over the comparator window and control load
 vdd vdd 0 {vdd}
 vring vring 0 {vdd}
 vss vss 0 0
-* forty unit diodes at forty units keep vbn at the unit voltage but stiff
-ibias vdd vbn 400u
-xbias vbn vbn vss vss sg13_lv_nmos w=80u l=1u ng=40
+xbias vbn vbp vdd vss bias
+
+* the circuit is exactly symmetric, so a noiseless run needs a kick to leave
+* its balanced point: 1 uA for 100 ps into one node
+ikick 0 ph000 pulse(0 1u 0.5n 10p 10p 100p)
 
 * control voltage through an rppd like the filter's last resistor: window low, mid, high, mid
-vsrc vsource 0 pwl(0 {0.3*vdd} 40n {0.3*vdd} 40.2n {0.5*vdd} 80n {0.5*vdd} 80.2n {0.7*vdd}
-+ 120n {0.7*vdd} 120.2n {0.5*vdd})
+vsrc vsource 0 pwl(0 {0.3*vdd} 60n {0.3*vdd} 60.2n {0.5*vdd} 100n {0.5*vdd} 100.2n {0.7*vdd}
++ 140n {0.7*vdd} 140.2n {0.5*vdd})
 xr3 vsource vctrl vss rppd w=0.5u l=9u
 
-* band code through kit buffers, band 32 then band 16 from 120 ns
+* band code through kit buffers, band 32 then band 16 from 140 ns
 vc0 c0 0 pwl(0 0)
 vc1 c1 0 pwl(0 0)
 vc2 c2 0 pwl(0 0)
 vc3 c3 0 pwl(0 0)
-vc4 c4 0 pwl(0 0 120n 0 120.1n {vdd})
-vc5 c5 0 pwl(0 {vdd} 120n {vdd} 120.1n 0)
+vc4 c4 0 pwl(0 0 140n 0 140.1n {vdd})
+vc5 c5 0 pwl(0 {vdd} 140n {vdd} 140.1n 0)
 xd0 b0 c0 vdd vss sg13g2_buf_2
 xd1 b1 c1 vdd vss sg13g2_buf_2
 xd2 b2 c2 vdd vss sg13g2_buf_2
@@ -49,24 +51,20 @@ xl270 ph270 vdd vss combiner_input
 xl300 ph300 vdd vss combiner_input
 xl330 ph330 vdd vss combiner_input
 
-* start in the 30 deg mode
-.ic v(ph000)=1.05 v(ph030)=0.99 v(ph060)=0.83 v(ph090)=0.6 v(ph120)=0.38 v(ph150)=0.21
-+ v(ph180)=0.15 v(ph210)=0.21 v(ph240)=0.38 v(ph270)=0.6 v(ph300)=0.83 v(ph330)=0.99
-
 .control
 * middle band, six cycles a window
-tran 20p 160n
+tran 20p 180n
 let vdd_v = v(vdd)[0]
 let vlo = 0.3*vdd_v
 let vhi = 0.7*vdd_v
-meas tran a1 when v(ph000)=v(ph180) rise=1 td=12n
-meas tran z1 when v(ph000)=v(ph180) rise=7 td=12n
-meas tran a2 when v(ph000)=v(ph180) rise=1 td=52n
-meas tran z2 when v(ph000)=v(ph180) rise=7 td=52n
-meas tran a3 when v(ph000)=v(ph180) rise=1 td=92n
-meas tran z3 when v(ph000)=v(ph180) rise=7 td=92n
-meas tran a4 when v(ph000)=v(ph180) rise=1 td=132n
-meas tran z4 when v(ph000)=v(ph180) rise=7 td=132n
+meas tran a1 when v(ph000)=v(ph180) rise=1 td=32n
+meas tran z1 when v(ph000)=v(ph180) rise=7 td=32n
+meas tran a2 when v(ph000)=v(ph180) rise=1 td=72n
+meas tran z2 when v(ph000)=v(ph180) rise=7 td=72n
+meas tran a3 when v(ph000)=v(ph180) rise=1 td=112n
+meas tran z3 when v(ph000)=v(ph180) rise=7 td=112n
+meas tran a4 when v(ph000)=v(ph180) rise=1 td=152n
+meas tran z4 when v(ph000)=v(ph180) rise=7 td=152n
 let f32_lo_ghz = 6/(z1-a1)/1e9
 let f32_mid_ghz = 6/(z2-a2)/1e9
 let f32_hi_ghz = 6/(z3-a3)/1e9
@@ -119,9 +117,9 @@ let l2 = bit2*vdd_v
 let l3 = bit3*vdd_v
 let l4 = bit4*vdd_v
 let l5 = bit5*vdd_v
-* bit 0 flips at 120 ns for the neighbour band
+* bit 0 flips at 140 ns for the neighbour band
 let n0 = (1-bit0)*vdd_v
-alter @vc0[pwl] = [ 0 $&l0 120n $&l0 120.1n $&n0 ]
+alter @vc0[pwl] = [ 0 $&l0 140n $&l0 140.1n $&n0 ]
 alter @vc1[pwl] = [ 0 $&l1 ]
 alter @vc2[pwl] = [ 0 $&l2 ]
 alter @vc3[pwl] = [ 0 $&l3 ]
@@ -129,18 +127,18 @@ alter @vc4[pwl] = [ 0 $&l4 ]
 alter @vc5[pwl] = [ 0 $&l5 ]
 
 * band nearest 0.333 GHz
-tran 20p 160n
+tran 20p 180n
 let vdd_v = v(vdd)[0]
 let vlo = 0.3*vdd_v
 let vhi = 0.7*vdd_v
-meas tran a1 when v(ph000)=v(ph180) rise=1 td=12n
-meas tran z1 when v(ph000)=v(ph180) rise=7 td=12n
-meas tran a2 when v(ph000)=v(ph180) rise=1 td=52n
-meas tran z2 when v(ph000)=v(ph180) rise=7 td=52n
-meas tran a3 when v(ph000)=v(ph180) rise=1 td=92n
-meas tran z3 when v(ph000)=v(ph180) rise=7 td=92n
-meas tran a4 when v(ph000)=v(ph180) rise=1 td=132n
-meas tran z4 when v(ph000)=v(ph180) rise=7 td=132n
+meas tran a1 when v(ph000)=v(ph180) rise=1 td=32n
+meas tran z1 when v(ph000)=v(ph180) rise=7 td=32n
+meas tran a2 when v(ph000)=v(ph180) rise=1 td=72n
+meas tran z2 when v(ph000)=v(ph180) rise=7 td=72n
+meas tran a3 when v(ph000)=v(ph180) rise=1 td=112n
+meas tran z3 when v(ph000)=v(ph180) rise=7 td=112n
+meas tran a4 when v(ph000)=v(ph180) rise=1 td=152n
+meas tran z4 when v(ph000)=v(ph180) rise=7 td=152n
 let f333_lo_ghz = 6/(z1-a1)/1e9
 let f333_mid_ghz = 6/(z2-a2)/1e9
 let f333_hi_ghz = 6/(z3-a3)/1e9

@@ -7,15 +7,14 @@ SETTLE_NS = 4.5
 EDGE_NS = 0.05
 RAMP_NS = 1.0
 
-# ring node voltages one cycle into oscillation at 1.2 V, by phase; the ring does not yet
-# leave its DC operating point by itself, so every deck starts it from here
-START = {0: 1.05, 30: 0.99, 60: 0.83, 90: 0.6, 120: 0.38, 150: 0.21, 180: 0.15, 210: 0.21,
-         240: 0.38, 270: 0.6, 300: 0.83, 330: 0.99}
+# a noiseless run rests on the ring's balanced point, which is unstable, so one node is
+# held off balance for the operating point and released at time zero
+KICK_SHARE = 0.7
 
 
 def start_line(vco, vdd):
-    """The .ic line that starts the ring of the vco instance at path vco."""
-    return ".ic " + " ".join(f"v({vco}.ring{angle:03d})={volts * vdd / 1.2:.4f}" for angle, volts in START.items())
+    """The .ic line that kicks the ring of the vco instance at path vco."""
+    return f".ic v({vco}.ring000)={KICK_SHARE * vdd:.4f}"
 
 
 def bit_sources(name, values, starts, vdd):
