@@ -78,6 +78,7 @@ def loop_deck(includes, vdd, band, reference_delay_ns, release_ns, stop_ns, with
         "cl270 clk270 0 200f",
         "xmon mon_q mon_qn mon_clk mon_qn vdrv vdrv 0 sg13g2_dfrbp_1",
         oscillator.start_line("xip.xvco", vdd),
+        ".option rshunt=1e9",
         ".control",
         "save " + " ".join(save),
         f"tran 10p {stop_ns:.4f}n 0 20p",

@@ -1,4 +1,6 @@
 """The oscillator with its real loads, stepped through bands and control voltages in one transient."""
+import math
+
 import measure
 
 FIRST_NS = 20.0
@@ -7,14 +9,17 @@ SETTLE_NS = 4.5
 EDGE_NS = 0.05
 RAMP_NS = 1.0
 
-# a noiseless run rests on the ring's balanced point, which is unstable, so one node is
-# held off balance for the operating point and released at time zero
-KICK_SHARE = 0.7
-
-
+# The ring's balanced point is unstable but hard for the operating point to find, and a
+# noiseless run can rest on it, so every deck holds the twelve nodes on one cycle of a
+# 30 deg oscillation for the operating point and releases them at time zero. The TSPC
+# dividers' floating nodes need rshunt for that operating point to converge.
 def start_line(vco, vdd):
-    """The .ic line that kicks the ring of the vco instance at path vco."""
-    return f".ic v({vco}.ring000)={KICK_SHARE * vdd:.4f}"
+    """The .ic line that starts the ring of the vco instance at path vco."""
+    nodes = []
+    for angle in range(0, 360, 30):
+        volts = vdd * (0.5 + 0.375 * math.cos(math.radians(angle)))
+        nodes.append(f"v({vco}.ring{angle:03d})={volts:.4f}")
+    return ".ic " + " ".join(nodes)
 
 
 def bit_sources(name, values, starts, vdd):
@@ -93,6 +98,7 @@ def deck(includes, vdd, bands, controls, segment_ns=SEGMENT_NS, title="oscillato
         "xwph180 ph180 0 cparasitic c=8f",
         "xwph270 ph270 0 cparasitic c=8f",
         start_line("xvco", vdd),
+        ".option rshunt=1e9",
         ".control",
         "save v(clk0) v(clk90) v(clk180) v(clk270) i(vdd) i(vctrl)",
         f"tran 10p {stop_ns(len(bands), segment_ns):.3f}n 0 20p",
