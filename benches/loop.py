@@ -27,7 +27,7 @@ def start_band(env, includes, vdd, folder):
     low, mid, high = 0.3 * vdd, 0.5 * vdd, 0.7 * vdd
     probe = [16, 48]
     log = spice.run(folder, "start_probe", oscillator.deck(includes, vdd, probe, [mid, mid]))
-    time, columns = measure.read_table(os.path.join(folder, "oscillator.dat"), 6)
+    time, columns = measure.read_table(os.path.join(folder, "oscillator.dat"), oscillator.COLUMNS)
     found = oscillator.segment_frequencies(time, columns[0], vdd / 2, len(probe))
     period = [1 / value for value in found]
     slope = (period[1] - period[0]) / (probe[1] - probe[0])
@@ -37,7 +37,7 @@ def start_band(env, includes, vdd, folder):
     bands = [guess - 1, guess, guess + 1, guess, guess]
     controls = [mid, mid, mid, low, high]
     log += spice.run(folder, "start_bands", oscillator.deck(includes, vdd, bands, controls))
-    time, columns = measure.read_table(os.path.join(folder, "oscillator.dat"), 6)
+    time, columns = measure.read_table(os.path.join(folder, "oscillator.dat"), oscillator.COLUMNS)
     found = oscillator.segment_frequencies(time, columns[0], vdd / 2, len(bands))
     best = min(range(3), key=lambda index: abs(found[index] - TARGET_HZ))
     band = bands[best]

@@ -40,8 +40,8 @@ def main():
         controls += [low, high]
 
     spice.run(folder, "tune", oscillator.deck(spice.includes(env), vdd, bands, controls, SEGMENT_NS))
-    time, columns = measure.read_table(os.path.join(folder, "oscillator.dat"), 6)
-    found = oscillator.segment_frequencies(time, columns[0], vdd / 2, len(bands), SEGMENT_NS)
+    time, columns = measure.read_table(os.path.join(folder, "oscillator.dat"), oscillator.COLUMNS)
+    found = oscillator.ring_frequencies(time, columns[6:12], vdd / 2, len(bands), SEGMENT_NS)
     at_low, at_high = found[0::2], found[1::2]
 
     print(f"fmin_ghz = {at_low[-1] / 1e9:.5f}")

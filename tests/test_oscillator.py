@@ -54,3 +54,19 @@ class Sources(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Ring(unittest.TestCase):
+    def test_six_nodes_give_three_times_the_ring(self):
+        step, stop, ring = 5e-12, oscillator.stop_ns(2, 10.0) * 1e-9, 0.3e9
+        time = [index * step for index in range(int(stop / step) + 1)]
+        nodes = [[0.6 + 0.45 * math.cos(2 * math.pi * ring * moment - math.radians(angle)) for moment in time]
+                 for angle in range(0, 360, 60)]
+        for found in oscillator.ring_frequencies(time, nodes, 0.6, 2, 10.0):
+            self.assertAlmostEqual(found / (3 * ring), 1.0, delta=5e-3)
+
+    def test_still_ring_fails(self):
+        time = [index * 1e-11 for index in range(4000)]
+        nodes = [[0.6] * len(time) for _ in range(6)]
+        with self.assertRaises(measure.MeasureError):
+            oscillator.ring_frequencies(time, nodes, 0.6, 2, 10.0)

@@ -22,6 +22,10 @@ def start_line(vco, vdd):
     return ".ic " + " ".join(nodes)
 
 
+RING_NODES = " ".join(f"v({{vco}}.ring{angle:03d})" for angle in range(0, 360, 60))
+COLUMNS = 12
+
+
 def bit_sources(name, values, starts, vdd):
     """PWL sources for each bit of a code that changes at the segment starts."""
     lines = []
@@ -100,9 +104,10 @@ def deck(includes, vdd, bands, controls, segment_ns=SEGMENT_NS, title="oscillato
         start_line("xvco", vdd),
         ".option rshunt=1e9",
         ".control",
-        "save v(clk0) v(clk90) v(clk180) v(clk270) i(vdd) i(vctrl)",
+        "save v(clk0) v(clk90) v(clk180) v(clk270) i(vdd) i(vctrl) " + RING_NODES.replace("{vco}", "xvco"),
         f"tran 10p {stop_ns(len(bands), segment_ns):.3f}n 0 20p",
-        "wrdata oscillator.dat v(clk0) v(clk90) v(clk180) v(clk270) i(vdd) i(vctrl)",
+        "wrdata oscillator.dat v(clk0) v(clk90) v(clk180) v(clk270) i(vdd) i(vctrl) "
+        + RING_NODES.replace("{vco}", "xvco"),
         ".endc",
         ".end",
     ]
@@ -119,6 +124,20 @@ def segment_frequencies(time, clock, level, count, segment_ns=SEGMENT_NS):
         if len(inside) < 3:
             raise measure.MeasureError(f"segment {index}: {len(inside)} edges, the oscillator did not run")
         result.append(measure.frequency(inside))
+    return result
+
+
+def ring_frequencies(time, nodes, level, count, segment_ns=SEGMENT_NS):
+    """Output frequency in each segment, as three times the ring's, from the rising crossings
+    of six ring nodes 60 deg apart; this holds where the output chain cannot follow."""
+    edges = sorted(edge for node in nodes for edge in measure.crossings(time, node, level, rising=True))
+    result = []
+    for index in range(count):
+        low, high = window(index, count, segment_ns)
+        inside = [edge for edge in edges if low <= edge < high]
+        if len(inside) < 7:
+            raise measure.MeasureError(f"segment {index}: {len(inside)} ring crossings, the ring did not run")
+        result.append(3.0 * measure.frequency(inside) / len(nodes))
     return result
 
 
