@@ -44,35 +44,53 @@ C {lab_pin.sym} 2200 -30 0 0 {name=a23 lab=lad1}
 C {lab_pin.sym} 2200 30 0 0 {name=a24 lab=vss}
 
 T {unit current reference} -20 260 0 0 0.3 0.3 {}
-T {nine segments of exactly the r1 segment, iu = v(lad6) / (9 segments) = 22 ua, so icp times r1 = (10 + g) 2/9 vdd} -20 290 0 0 0.2 0.2 {}
+T {fifteen segments of exactly the r1 segment, iu = v(lad6) / (15 segments), so icp times r1 = (10 + g) 2/15 vdd} -20 290 0 0 0.2 0.2 {}
 T {to rescale iu move the a1 input to another tap or change the segment count} -20 315 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RR9 w=1e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 370 0 0 {name=b13 lab=vr}
-C {lab_pin.sym} 0 430 0 0 {name=b14 lab=rref8}
-C {sg13g2_pr/rppd.sym} 200 400 0 0 {name=RR8 w=1e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 370 0 0 {name=b15 lab=rref8}
-C {lab_pin.sym} 200 430 0 0 {name=b16 lab=rref7}
-C {sg13g2_pr/rppd.sym} 400 400 0 0 {name=RR7 w=1e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 370 0 0 {name=b17 lab=rref7}
-C {lab_pin.sym} 400 430 0 0 {name=b18 lab=rref6}
-C {sg13g2_pr/rppd.sym} 600 400 0 0 {name=RR6 w=1e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 370 0 0 {name=b19 lab=rref6}
-C {lab_pin.sym} 600 430 0 0 {name=b20 lab=rref5}
-C {sg13g2_pr/rppd.sym} 800 400 0 0 {name=RR5 w=1e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 370 0 0 {name=b21 lab=rref5}
-C {lab_pin.sym} 800 430 0 0 {name=b22 lab=rref4}
-C {sg13g2_pr/rppd.sym} 1000 400 0 0 {name=RR4 w=1e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 370 0 0 {name=b23 lab=rref4}
-C {lab_pin.sym} 1000 430 0 0 {name=b24 lab=rref3}
-C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=RR3 w=1e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 370 0 0 {name=b25 lab=rref3}
-C {lab_pin.sym} 1200 430 0 0 {name=b26 lab=rref2}
-C {sg13g2_pr/rppd.sym} 1400 400 0 0 {name=RR2 w=1e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1400 370 0 0 {name=b27 lab=rref2}
-C {lab_pin.sym} 1400 430 0 0 {name=b28 lab=rref1}
-C {sg13g2_pr/rppd.sym} 1600 400 0 0 {name=RR1 w=1e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1600 370 0 0 {name=b29 lab=rref1}
-C {lab_pin.sym} 1600 430 0 0 {name=b30 lab=vss}
+C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RR15 w=1e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 370 0 0 {name=b1 lab=vr}
+C {lab_pin.sym} 0 430 0 0 {name=b2 lab=rref14}
+C {sg13g2_pr/rppd.sym} 200 400 0 0 {name=RR14 w=1e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 370 0 0 {name=b3 lab=rref14}
+C {lab_pin.sym} 200 430 0 0 {name=b4 lab=rref13}
+C {sg13g2_pr/rppd.sym} 400 400 0 0 {name=RR13 w=1e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 370 0 0 {name=b5 lab=rref13}
+C {lab_pin.sym} 400 430 0 0 {name=b6 lab=rref12}
+C {sg13g2_pr/rppd.sym} 600 400 0 0 {name=RR12 w=1e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 370 0 0 {name=b7 lab=rref12}
+C {lab_pin.sym} 600 430 0 0 {name=b8 lab=rref11}
+C {sg13g2_pr/rppd.sym} 800 400 0 0 {name=RR11 w=1e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 370 0 0 {name=b9 lab=rref11}
+C {lab_pin.sym} 800 430 0 0 {name=b10 lab=rref10}
+C {sg13g2_pr/rppd.sym} 1000 400 0 0 {name=RR10 w=1e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 370 0 0 {name=b11 lab=rref10}
+C {lab_pin.sym} 1000 430 0 0 {name=b12 lab=rref9}
+C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=RR9 w=1e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 370 0 0 {name=b13 lab=rref9}
+C {lab_pin.sym} 1200 430 0 0 {name=b14 lab=rref8}
+C {sg13g2_pr/rppd.sym} 1400 400 0 0 {name=RR8 w=1e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 370 0 0 {name=b15 lab=rref8}
+C {lab_pin.sym} 1400 430 0 0 {name=b16 lab=rref7}
+C {sg13g2_pr/rppd.sym} 1600 400 0 0 {name=RR7 w=1e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 370 0 0 {name=b17 lab=rref7}
+C {lab_pin.sym} 1600 430 0 0 {name=b18 lab=rref6}
+C {sg13g2_pr/rppd.sym} 1800 400 0 0 {name=RR6 w=1e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 370 0 0 {name=b19 lab=rref6}
+C {lab_pin.sym} 1800 430 0 0 {name=b20 lab=rref5}
+C {sg13g2_pr/rppd.sym} 2000 400 0 0 {name=RR5 w=1e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 370 0 0 {name=b21 lab=rref5}
+C {lab_pin.sym} 2000 430 0 0 {name=b22 lab=rref4}
+C {sg13g2_pr/rppd.sym} 2200 400 0 0 {name=RR4 w=1e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2200 370 0 0 {name=b23 lab=rref4}
+C {lab_pin.sym} 2200 430 0 0 {name=b24 lab=rref3}
+C {sg13g2_pr/rppd.sym} 2400 400 0 0 {name=RR3 w=1e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 370 0 0 {name=b25 lab=rref3}
+C {lab_pin.sym} 2400 430 0 0 {name=b26 lab=rref2}
+C {sg13g2_pr/rppd.sym} 2600 400 0 0 {name=RR2 w=1e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2600 370 0 0 {name=b27 lab=rref2}
+C {lab_pin.sym} 2600 430 0 0 {name=b28 lab=rref1}
+C {sg13g2_pr/rppd.sym} 2800 400 0 0 {name=RR1 w=1e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2800 370 0 0 {name=b29 lab=rref1}
+C {lab_pin.sym} 2800 430 0 0 {name=b30 lab=vss}
 
 T {a1, nmos input so its pmos load sits near vgp and the systematic offset stays small} -20 660 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MA1T l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -101,7 +119,7 @@ C {lab_pin.sym} 820 770 0 0 {name=c18 lab=vdd}
 C {lab_pin.sym} 820 830 0 0 {name=c19 lab=vgp}
 C {lab_pin.sym} 820 800 0 0 {name=c20 lab=vdd}
 T {one unit, drives the reference segments} 960 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 800 0 0 {name=MPREF l=1u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 800 0 0 {name=MPREF l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 800 0 0 {name=c21 lab=vgp}
 C {lab_pin.sym} 1020 770 0 0 {name=c22 lab=vdd}
 C {lab_pin.sym} 1020 830 0 0 {name=c23 lab=vr}
@@ -111,103 +129,103 @@ C {sg13g2_pr/cap_cmim.sym} 1200 800 0 0 {name=CGP model=cap_cmim w=36e-6 l=36e-6
 C {lab_pin.sym} 1200 770 0 0 {name=c25 lab=vgp}
 C {lab_pin.sym} 1200 830 0 0 {name=c26 lab=vdd}
 
-T {up sources, unit w=32u l=1u at 22 ua, base of ten units and binary bits} -20 1060 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MUB l=1u w=320u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {up sources, unit w=20u l=1u, base of ten units and binary bits} -20 1060 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MUB l=1u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 1200 0 0 {name=d1 lab=gpb}
 C {lab_pin.sym} 20 1170 0 0 {name=d2 lab=vdd}
 C {lab_pin.sym} 20 1230 0 0 {name=d3 lab=nup}
 C {lab_pin.sym} 20 1200 0 0 {name=d4 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1200 0 0 {name=MU0 l=1u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1200 0 0 {name=MU0 l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 1200 0 0 {name=d5 lab=gp0}
 C {lab_pin.sym} 220 1170 0 0 {name=d6 lab=vdd}
 C {lab_pin.sym} 220 1230 0 0 {name=d7 lab=nup}
 C {lab_pin.sym} 220 1200 0 0 {name=d8 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1200 0 0 {name=MU1 l=1u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1200 0 0 {name=MU1 l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 1200 0 0 {name=d9 lab=gp1}
 C {lab_pin.sym} 420 1170 0 0 {name=d10 lab=vdd}
 C {lab_pin.sym} 420 1230 0 0 {name=d11 lab=nup}
 C {lab_pin.sym} 420 1200 0 0 {name=d12 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1200 0 0 {name=MU2 l=1u w=128u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1200 0 0 {name=MU2 l=1u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 1200 0 0 {name=d13 lab=gp2}
 C {lab_pin.sym} 620 1170 0 0 {name=d14 lab=vdd}
 C {lab_pin.sym} 620 1230 0 0 {name=d15 lab=nup}
 C {lab_pin.sym} 620 1200 0 0 {name=d16 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1200 0 0 {name=MU3 l=1u w=256u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1200 0 0 {name=MU3 l=1u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 1200 0 0 {name=d17 lab=gp3}
 C {lab_pin.sym} 820 1170 0 0 {name=d18 lab=vdd}
 C {lab_pin.sym} 820 1230 0 0 {name=d19 lab=nup}
 C {lab_pin.sym} 820 1200 0 0 {name=d20 lab=vdd}
 T {replica, one unit each side} 960 1060 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1200 0 0 {name=MRP l=1u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1200 0 0 {name=MRP l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 1200 0 0 {name=d21 lab=vgp}
 C {lab_pin.sym} 1020 1170 0 0 {name=d22 lab=vdd}
 C {lab_pin.sym} 1020 1230 0 0 {name=d23 lab=rpu}
 C {lab_pin.sym} 1020 1200 0 0 {name=d24 lab=vdd}
 T {switches scaled to 1/15 of the steering pair, the drop at g = 5} 1760 1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1200 0 0 {name=MRPS l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1200 0 0 {name=MRPS l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 1200 0 0 {name=d25 lab=vss}
 C {lab_pin.sym} 1820 1170 0 0 {name=d26 lab=rpu}
 C {lab_pin.sym} 1820 1230 0 0 {name=d27 lab=x}
 C {lab_pin.sym} 1820 1200 0 0 {name=d28 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1600 0 0 {name=MRNS l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1600 0 0 {name=MRNS l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 1600 0 0 {name=d29 lab=vdd}
 C {lab_pin.sym} 1820 1570 0 0 {name=d30 lab=x}
 C {lab_pin.sym} 1820 1630 0 0 {name=d31 lab=rdn}
 C {lab_pin.sym} 1820 1600 0 0 {name=d32 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1600 0 0 {name=MRN l=2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1600 0 0 {name=MRN l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 1600 0 0 {name=d33 lab=vgn}
 C {lab_pin.sym} 1020 1570 0 0 {name=d34 lab=rdn}
 C {lab_pin.sym} 1020 1630 0 0 {name=d35 lab=vss}
 C {lab_pin.sym} 1020 1600 0 0 {name=d36 lab=vss}
 
 T {steering pair, wide because the switch source follows vp and loses overdrive} 1360 1060 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1200 0 0 {name=MSUP l=0.13u w=75u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1200 0 0 {name=MSUP l=0.13u w=48u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 1200 0 0 {name=e1 lab=upb}
 C {lab_pin.sym} 1420 1170 0 0 {name=e2 lab=nup}
 C {lab_pin.sym} 1420 1230 0 0 {name=e3 lab=vp}
 C {lab_pin.sym} 1420 1200 0 0 {name=e4 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1200 0 0 {name=MSUI l=0.13u w=75u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1200 0 0 {name=MSUI l=0.13u w=48u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 1200 0 0 {name=e5 lab=up}
 C {lab_pin.sym} 1620 1170 0 0 {name=e6 lab=nup}
 C {lab_pin.sym} 1620 1230 0 0 {name=e7 lab=idle}
 C {lab_pin.sym} 1620 1200 0 0 {name=e8 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1600 0 0 {name=MSDN l=0.13u w=37.5u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1600 0 0 {name=MSDN l=0.13u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 1600 0 0 {name=e9 lab=dn}
 C {lab_pin.sym} 1420 1570 0 0 {name=e10 lab=vp}
 C {lab_pin.sym} 1420 1630 0 0 {name=e11 lab=ndn}
 C {lab_pin.sym} 1420 1600 0 0 {name=e12 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1600 0 0 {name=MSDI l=0.13u w=37.5u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1600 0 0 {name=MSDI l=0.13u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1600 0 0 {name=e13 lab=dnb}
 C {lab_pin.sym} 1620 1570 0 0 {name=e14 lab=idle}
 C {lab_pin.sym} 1620 1630 0 0 {name=e15 lab=ndn}
 C {lab_pin.sym} 1620 1600 0 0 {name=e16 lab=vss}
 T {keeps idle still through a one-sided pulse} 1960 1700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 1600 0 0 {name=CIDLE model=cap_cmim w=48e-6 l=48e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 1600 0 0 {name=CIDLE model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 1570 0 0 {name=e17 lab=idle}
 C {lab_pin.sym} 2000 1630 0 0 {name=e18 lab=vss}
 
-T {down sinks, unit w=16u l=2u, gate set by a2 so down matches up at vp} -20 1460 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=MDB l=2u w=160u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {down sinks, unit w=10u l=2u, gate set by a2 so down matches up at vp} -20 1460 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=MDB l=2u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 1600 0 0 {name=f1 lab=gnb}
 C {lab_pin.sym} 20 1570 0 0 {name=f2 lab=ndn}
 C {lab_pin.sym} 20 1630 0 0 {name=f3 lab=vss}
 C {lab_pin.sym} 20 1600 0 0 {name=f4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1600 0 0 {name=MD0 l=2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1600 0 0 {name=MD0 l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 1600 0 0 {name=f5 lab=gn0}
 C {lab_pin.sym} 220 1570 0 0 {name=f6 lab=ndn}
 C {lab_pin.sym} 220 1630 0 0 {name=f7 lab=vss}
 C {lab_pin.sym} 220 1600 0 0 {name=f8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1600 0 0 {name=MD1 l=2u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1600 0 0 {name=MD1 l=2u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 1600 0 0 {name=f9 lab=gn1}
 C {lab_pin.sym} 420 1570 0 0 {name=f10 lab=ndn}
 C {lab_pin.sym} 420 1630 0 0 {name=f11 lab=vss}
 C {lab_pin.sym} 420 1600 0 0 {name=f12 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1600 0 0 {name=MD2 l=2u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1600 0 0 {name=MD2 l=2u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 1600 0 0 {name=f13 lab=gn2}
 C {lab_pin.sym} 620 1570 0 0 {name=f14 lab=ndn}
 C {lab_pin.sym} 620 1630 0 0 {name=f15 lab=vss}
 C {lab_pin.sym} 620 1600 0 0 {name=f16 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1600 0 0 {name=MD3 l=2u w=128u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1600 0 0 {name=MD3 l=2u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 1600 0 0 {name=f17 lab=gn3}
 C {lab_pin.sym} 820 1570 0 0 {name=f18 lab=ndn}
 C {lab_pin.sym} 820 1630 0 0 {name=f19 lab=vss}
@@ -218,14 +236,13 @@ C {lab_pin.sym} 1200 1570 0 0 {name=f21 lab=vgn}
 C {lab_pin.sym} 1200 1630 0 0 {name=f22 lab=vss}
 
 T {gain code, each group gated at its source gates so the steering path carries no series switch} -20 1860 0 0 0.3 0.3 {}
-T {gates 2u wide so a source gate kicked by a steering edge settles well inside a reference period} -20 1900 0 0 0.2 0.2 {}
 T {base} -120 2000 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2000 0 0 {name=MGBPN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2000 0 0 {name=MGBPN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 2000 0 0 {name=g1 lab=presetb}
 C {lab_pin.sym} 20 1970 0 0 {name=g2 lab=vgp}
 C {lab_pin.sym} 20 2030 0 0 {name=g3 lab=gpb}
 C {lab_pin.sym} 20 2000 0 0 {name=g4 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 2000 0 0 {name=MGBPP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2000 0 0 {name=MGBPP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 2000 0 0 {name=g5 lab=preset}
 C {lab_pin.sym} 220 1970 0 0 {name=g6 lab=vgp}
 C {lab_pin.sym} 220 2030 0 0 {name=g7 lab=gpb}
@@ -235,12 +252,12 @@ C {lab_pin.sym} 380 2000 0 0 {name=g9 lab=presetb}
 C {lab_pin.sym} 420 1970 0 0 {name=g10 lab=vdd}
 C {lab_pin.sym} 420 2030 0 0 {name=g11 lab=gpb}
 C {lab_pin.sym} 420 2000 0 0 {name=g12 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 2000 0 0 {name=MGBNN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2000 0 0 {name=MGBNN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 2000 0 0 {name=g13 lab=presetb}
 C {lab_pin.sym} 620 1970 0 0 {name=g14 lab=vgn}
 C {lab_pin.sym} 620 2030 0 0 {name=g15 lab=gnb}
 C {lab_pin.sym} 620 2000 0 0 {name=g16 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 2000 0 0 {name=MGBNP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2000 0 0 {name=MGBNP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 2000 0 0 {name=g17 lab=preset}
 C {lab_pin.sym} 820 1970 0 0 {name=g18 lab=vgn}
 C {lab_pin.sym} 820 2030 0 0 {name=g19 lab=gnb}
@@ -252,12 +269,12 @@ C {lab_pin.sym} 1020 2030 0 0 {name=g23 lab=vss}
 C {lab_pin.sym} 1020 2000 0 0 {name=g24 lab=vss}
 
 T {bit 0} -120 2300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2300 0 0 {name=MG0PN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2300 0 0 {name=MG0PN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 2300 0 0 {name=h1 lab=en0}
 C {lab_pin.sym} 20 2270 0 0 {name=h2 lab=vgp}
 C {lab_pin.sym} 20 2330 0 0 {name=h3 lab=gp0}
 C {lab_pin.sym} 20 2300 0 0 {name=h4 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 2300 0 0 {name=MG0PP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2300 0 0 {name=MG0PP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 2300 0 0 {name=h5 lab=enb0}
 C {lab_pin.sym} 220 2270 0 0 {name=h6 lab=vgp}
 C {lab_pin.sym} 220 2330 0 0 {name=h7 lab=gp0}
@@ -267,12 +284,12 @@ C {lab_pin.sym} 380 2300 0 0 {name=h9 lab=en0}
 C {lab_pin.sym} 420 2270 0 0 {name=h10 lab=vdd}
 C {lab_pin.sym} 420 2330 0 0 {name=h11 lab=gp0}
 C {lab_pin.sym} 420 2300 0 0 {name=h12 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 2300 0 0 {name=MG0NN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2300 0 0 {name=MG0NN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 2300 0 0 {name=h13 lab=en0}
 C {lab_pin.sym} 620 2270 0 0 {name=h14 lab=vgn}
 C {lab_pin.sym} 620 2330 0 0 {name=h15 lab=gn0}
 C {lab_pin.sym} 620 2300 0 0 {name=h16 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 2300 0 0 {name=MG0NP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2300 0 0 {name=MG0NP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 2300 0 0 {name=h17 lab=enb0}
 C {lab_pin.sym} 820 2270 0 0 {name=h18 lab=vgn}
 C {lab_pin.sym} 820 2330 0 0 {name=h19 lab=gn0}
@@ -284,12 +301,12 @@ C {lab_pin.sym} 1020 2330 0 0 {name=h23 lab=vss}
 C {lab_pin.sym} 1020 2300 0 0 {name=h24 lab=vss}
 
 T {bit 1} -120 2600 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2600 0 0 {name=MG1PN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2600 0 0 {name=MG1PN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 2600 0 0 {name=i1 lab=en1}
 C {lab_pin.sym} 20 2570 0 0 {name=i2 lab=vgp}
 C {lab_pin.sym} 20 2630 0 0 {name=i3 lab=gp1}
 C {lab_pin.sym} 20 2600 0 0 {name=i4 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 2600 0 0 {name=MG1PP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2600 0 0 {name=MG1PP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 2600 0 0 {name=i5 lab=enb1}
 C {lab_pin.sym} 220 2570 0 0 {name=i6 lab=vgp}
 C {lab_pin.sym} 220 2630 0 0 {name=i7 lab=gp1}
@@ -299,12 +316,12 @@ C {lab_pin.sym} 380 2600 0 0 {name=i9 lab=en1}
 C {lab_pin.sym} 420 2570 0 0 {name=i10 lab=vdd}
 C {lab_pin.sym} 420 2630 0 0 {name=i11 lab=gp1}
 C {lab_pin.sym} 420 2600 0 0 {name=i12 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 2600 0 0 {name=MG1NN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2600 0 0 {name=MG1NN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 2600 0 0 {name=i13 lab=en1}
 C {lab_pin.sym} 620 2570 0 0 {name=i14 lab=vgn}
 C {lab_pin.sym} 620 2630 0 0 {name=i15 lab=gn1}
 C {lab_pin.sym} 620 2600 0 0 {name=i16 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 2600 0 0 {name=MG1NP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2600 0 0 {name=MG1NP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 2600 0 0 {name=i17 lab=enb1}
 C {lab_pin.sym} 820 2570 0 0 {name=i18 lab=vgn}
 C {lab_pin.sym} 820 2630 0 0 {name=i19 lab=gn1}
@@ -316,12 +333,12 @@ C {lab_pin.sym} 1020 2630 0 0 {name=i23 lab=vss}
 C {lab_pin.sym} 1020 2600 0 0 {name=i24 lab=vss}
 
 T {bit 2} -120 2900 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2900 0 0 {name=MG2PN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2900 0 0 {name=MG2PN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 2900 0 0 {name=j1 lab=en2}
 C {lab_pin.sym} 20 2870 0 0 {name=j2 lab=vgp}
 C {lab_pin.sym} 20 2930 0 0 {name=j3 lab=gp2}
 C {lab_pin.sym} 20 2900 0 0 {name=j4 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 2900 0 0 {name=MG2PP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2900 0 0 {name=MG2PP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 2900 0 0 {name=j5 lab=enb2}
 C {lab_pin.sym} 220 2870 0 0 {name=j6 lab=vgp}
 C {lab_pin.sym} 220 2930 0 0 {name=j7 lab=gp2}
@@ -331,12 +348,12 @@ C {lab_pin.sym} 380 2900 0 0 {name=j9 lab=en2}
 C {lab_pin.sym} 420 2870 0 0 {name=j10 lab=vdd}
 C {lab_pin.sym} 420 2930 0 0 {name=j11 lab=gp2}
 C {lab_pin.sym} 420 2900 0 0 {name=j12 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 2900 0 0 {name=MG2NN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2900 0 0 {name=MG2NN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 2900 0 0 {name=j13 lab=en2}
 C {lab_pin.sym} 620 2870 0 0 {name=j14 lab=vgn}
 C {lab_pin.sym} 620 2930 0 0 {name=j15 lab=gn2}
 C {lab_pin.sym} 620 2900 0 0 {name=j16 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 2900 0 0 {name=MG2NP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2900 0 0 {name=MG2NP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 2900 0 0 {name=j17 lab=enb2}
 C {lab_pin.sym} 820 2870 0 0 {name=j18 lab=vgn}
 C {lab_pin.sym} 820 2930 0 0 {name=j19 lab=gn2}
@@ -348,12 +365,12 @@ C {lab_pin.sym} 1020 2930 0 0 {name=j23 lab=vss}
 C {lab_pin.sym} 1020 2900 0 0 {name=j24 lab=vss}
 
 T {bit 3} -120 3200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3200 0 0 {name=MG3PN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3200 0 0 {name=MG3PN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 3200 0 0 {name=k1 lab=en3}
 C {lab_pin.sym} 20 3170 0 0 {name=k2 lab=vgp}
 C {lab_pin.sym} 20 3230 0 0 {name=k3 lab=gp3}
 C {lab_pin.sym} 20 3200 0 0 {name=k4 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 3200 0 0 {name=MG3PP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 3200 0 0 {name=MG3PP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 3200 0 0 {name=k5 lab=enb3}
 C {lab_pin.sym} 220 3170 0 0 {name=k6 lab=vgp}
 C {lab_pin.sym} 220 3230 0 0 {name=k7 lab=gp3}
@@ -363,12 +380,12 @@ C {lab_pin.sym} 380 3200 0 0 {name=k9 lab=en3}
 C {lab_pin.sym} 420 3170 0 0 {name=k10 lab=vdd}
 C {lab_pin.sym} 420 3230 0 0 {name=k11 lab=gp3}
 C {lab_pin.sym} 420 3200 0 0 {name=k12 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 3200 0 0 {name=MG3NN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 3200 0 0 {name=MG3NN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 3200 0 0 {name=k13 lab=en3}
 C {lab_pin.sym} 620 3170 0 0 {name=k14 lab=vgn}
 C {lab_pin.sym} 620 3230 0 0 {name=k15 lab=gn3}
 C {lab_pin.sym} 620 3200 0 0 {name=k16 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 3200 0 0 {name=MG3NP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 3200 0 0 {name=MG3NP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 3200 0 0 {name=k17 lab=enb3}
 C {lab_pin.sym} 820 3170 0 0 {name=k18 lab=vgn}
 C {lab_pin.sym} 820 3230 0 0 {name=k19 lab=gn3}
@@ -496,7 +513,7 @@ C {lab_pin.sym} 1420 4270 0 0 {name=o54 lab=vgn}
 C {lab_pin.sym} 1420 4330 0 0 {name=o55 lab=vss}
 C {lab_pin.sym} 1420 4300 0 0 {name=o56 lab=vss}
 
-T {a3, unity-gain buffer from vp to idle, same core as a2 with output mirrors at 4 to recover idle within a reference period} -20 4560 0 0 0.3 0.3 {}
+T {a3, unity-gain buffer from vp to idle, same core as a2 with full-size output mirrors} -20 4560 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 4700 0 0 {name=MA3NT l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 4700 0 0 {name=q1 lab=vbn}
 C {lab_pin.sym} 20 4670 0 0 {name=q2 lab=a3ns}
@@ -557,12 +574,12 @@ C {lab_pin.sym} 980 5000 0 0 {name=q45 lab=a3nd2}
 C {lab_pin.sym} 1020 4970 0 0 {name=q46 lab=a3pd}
 C {lab_pin.sym} 1020 5030 0 0 {name=q47 lab=vss}
 C {lab_pin.sym} 1020 5000 0 0 {name=q48 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 5000 0 0 {name=MA3PO l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 5000 0 0 {name=MA3PO l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 5000 0 0 {name=q49 lab=a3pd}
 C {lab_pin.sym} 1220 4970 0 0 {name=q50 lab=vdd}
 C {lab_pin.sym} 1220 5030 0 0 {name=q51 lab=idle}
 C {lab_pin.sym} 1220 5000 0 0 {name=q52 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 5000 0 0 {name=MA3NO l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 5000 0 0 {name=MA3NO l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 5000 0 0 {name=q53 lab=a3nd}
 C {lab_pin.sym} 1420 4970 0 0 {name=q54 lab=idle}
 C {lab_pin.sym} 1420 5030 0 0 {name=q55 lab=vss}

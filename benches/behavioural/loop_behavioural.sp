@@ -2,7 +2,7 @@ anitri loop on behavioural blocks
 * kept as a bench outside the IP: ideal pump, oscillator and divider close the loop
 * around the first-cut filter before any transistor block is swapped in
 
-.param fref=50e6 ndiv=20 kvco=60e6 f0=1e9 v0=0.6 icp=333e-6
+.param fref=50e6 ndiv=20 kvco=100e6 f0=1e9 v0=0.6 icp=200e-6
 .param r1=12k c1=50p c2=0.55p r3=4.5k c3=0.8p
 .param perr=2e-9
 

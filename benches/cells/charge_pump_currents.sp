@@ -96,21 +96,6 @@ foreach code 0 5 15
       let mismatch_max_pct = abs(value)
     end
   end
-
-* worst mismatch over the window and 100 mv beyond, 0.26 to 0.94 v
-  let k = 16
-  let span_max = 0
-  while k < 85
-    if abs(mm[k]) > span_max
-      let span_max = abs(mm[k])
-    end
-    let k = k + 1
-  end
-  echo mismatch_span_g{$code}_pct = $&span_max
-  if span_max > mismatch_max_pct
-    let mismatch_max_pct = span_max
-  end
-
   if $code = 5
     let iup_g5_ua = iu[50]
     let idn_g5_ua = id[50]

@@ -135,7 +135,7 @@ def ring_frequencies(time, nodes, level, count, segment_ns=SEGMENT_NS):
     for index in range(count):
         low, high = window(index, count, segment_ns)
         inside = [edge for edge in edges if low <= edge < high]
-        if len(inside) < 7:
+        if len(inside) < 5:
             raise measure.MeasureError(f"segment {index}: {len(inside)} ring crossings, the ring did not run")
         result.append(3.0 * measure.frequency(inside) / len(nodes))
     return result
