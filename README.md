@@ -22,7 +22,31 @@ Each leaf block is one xschem schematic in `cells/`, and the levels above it (`r
 
 ## Results
 
-RESULTS_TABLE
+All figures are from noiseless transients of the schematic with estimated wire loads, run by `signoff sim signoff/anitri.toml BENCH --corner CORNER` at the commit that carries this table. Nothing here comes from the model or from an extracted layout, and no random jitter is given.
+
+| Row | Limit | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C | Bench | Status |
+|---|---|---|---|---|---|---|
+| lock_typical (lock_error_ns) | at most 0.5 ns | 1.754 | | | loop | missed |
+| lock_corners (lock_error_ns) | at most 0.5 ns | 1.754 | 3.294 | 1.202 | loop | missed |
+| power (power_mw, locked near 1.0 GHz) | at most 15 mW | 6.73 | 5.54 | 8.12 | loop | met at typical |
+| range_low (fmin_ghz) | at most 0.80 GHz | 0.545 | 0.522 | 0.615 | tune | met |
+| range_high (fmax_ghz) | at least 1.00 GHz | 1.597 | 1.592 | 1.709 | tune | met |
+| band_overlap (overlap_pct, worst pair) | at least 30 % | 139.6 | 42.9 | 383.2 | tune | met |
+| quadrature (phase_error_deg, mismatch) | at most 5 deg | 5.2 to 6.9 (3 samples) | | | quad | missed |
+
+Design data from the same runs:
+
+| Figure | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C | Bench |
+|---|---|---|---|---|
+| band at 1.0 GHz (band_at_1ghz) | 19 | 18 | 24 | tune |
+| oscillator gain at that band (kvco_mhz_per_v) | 117 | 78 | 166 | tune |
+| varactor swing over the window (swing_lsb) | 3.21 | 1.73 | 5.48 | tune |
+| largest band step (band_step_max_pct) | 2.64 | 2.94 | 2.36 | tune |
+| control load on vctrl (vctrl_load_pf) | 0.476 | 0.418 | 0.567 | tune |
+| start band and vctrl for 1.0 GHz (start_band, start_vctrl_v) | 20, 0.716 | 19, 0.570 | 26, 0.690 | loop |
+| quadrature without mismatch (phase_error_deg) | 0.34 | | | quad |
+
+The typical tune figures come from a run that counted clk0 edges; the slow and fast runs count the ring's six phases, which CI uses at every corner, because at the slow corner the swing amplifier does not follow band 0 at 1.6 GHz. The lock and power figures come from runs of 40 reference cycles after the preset release with an initial phase error of 1.9 ns. The loop slips one cycle after the release at typical and is still settling when the run ends, so the lock rows are missed. The first loop of the project, before the ring stage's latch was removed and the bias was made stiff, held 0.49 ns over the same window at typical.
 
 Every figure above comes from a noiseless transient of the schematic with estimated wire loads. No figure comes from the model or from an extracted layout yet. Items that are not met or not built are listed, with their reasons, in `signoff/pending`, which CI prints.
 
@@ -30,7 +54,12 @@ Every figure above comes from a noiseless transient of the schematic with estima
 
 | Bench | What it runs | CPU minutes |
 |---|---|---|
-CPU_TABLE
+| loop | start band search, then the whole transistor deck at N = 20 for 40 reference cycles after the preset release | 28.6 (typ), 24.9 (slow), 37.0 (fast) |
+| tune | one transient through all 64 bands at both window ends | 21.8 (typ), 21.5 (slow), 26.9 (fast) |
+| quad | three bands at mid-window, each of 20 mismatch samples at typical | 1.0 to 1.4 a sample |
+| first-cut block benches | one block each, at one corner | under 3 each |
+
+The loop takes more than 30 CPU minutes at the fast corner, so the specification's two-run method is due there once the behavioural oscillator and dividers are fitted; it is not built yet.
 
 The first-cut block benches are plain ngspice decks in `benches/cells/`, run with `make bench-NAME` at the typical corner or with `CORNER=...`. Their figures are design data and are not held to limits. The deck `benches/behavioural/loop_behavioural.sp` closes the loop on ideal blocks around the first filter and is kept outside the IP (`make behavioural`).
 
