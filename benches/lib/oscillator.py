@@ -114,31 +114,28 @@ def deck(includes, vdd, bands, controls, segment_ns=SEGMENT_NS, title="oscillato
     return "\n".join(lines) + "\n"
 
 
-def segment_frequencies(time, clock, level, count, segment_ns=SEGMENT_NS):
-    """Output frequency in each segment, from rising edges after the segment has settled."""
-    edges = measure.crossings(time, clock, level, rising=True)
+def per_segment(edges, count, segment_ns, least):
+    """Edge rate in each segment's settled part, from at least `least` edges."""
     result = []
     for index in range(count):
         low, high = window(index, count, segment_ns)
         inside = [edge for edge in edges if low <= edge < high]
-        if len(inside) < 3:
+        if len(inside) < least:
             raise measure.MeasureError(f"segment {index}: {len(inside)} edges, the oscillator did not run")
         result.append(measure.frequency(inside))
     return result
+
+
+def segment_frequencies(time, clock, level, count, segment_ns=SEGMENT_NS):
+    """Output frequency in each segment, from rising edges after the segment has settled."""
+    return per_segment(measure.crossings(time, clock, level, rising=True), count, segment_ns, 3)
 
 
 def ring_frequencies(time, nodes, level, count, segment_ns=SEGMENT_NS):
     """Output frequency in each segment, as three times the ring's, from the rising crossings
     of six ring nodes 60 deg apart; this holds where the output chain cannot follow."""
     edges = sorted(edge for node in nodes for edge in measure.crossings(time, node, level, rising=True))
-    result = []
-    for index in range(count):
-        low, high = window(index, count, segment_ns)
-        inside = [edge for edge in edges if low <= edge < high]
-        if len(inside) < 5:
-            raise measure.MeasureError(f"segment {index}: {len(inside)} ring crossings, the ring did not run")
-        result.append(3.0 * measure.frequency(inside) / len(nodes))
-    return result
+    return [3.0 * rate / len(nodes) for rate in per_segment(edges, count, segment_ns, 5)]
 
 
 def segment_edges(time, clock, level, count, index, segment_ns=SEGMENT_NS):
