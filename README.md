@@ -46,7 +46,7 @@ Design data from the same runs:
 | start band and vctrl for 1.0 GHz (start_band, start_vctrl_v) | 20, 0.716 | 19, 0.570 | 26, 0.690 | loop |
 | quadrature without mismatch (phase_error_deg) | 0.34 | | | quad |
 
-The quadrature samples come from the CI run of `signoff run signoff/anitri.toml`; in two of its 20 samples the operating point did not converge, so those samples gave no figure. The typical tune figures come from a run that counted clk0 edges; the slow and fast runs count the ring's six phases, which CI uses at every corner, because at the slow corner the swing amplifier does not follow band 0 at 1.6 GHz. The lock and power figures come from runs of 40 reference cycles after the preset release with an initial phase error of 1.9 ns. The loop slips one cycle after the release at typical and is still settling when the run ends, so the lock rows are missed. The first loop of the project, before the ring stage's latch was removed and the bias was made stiff, held 0.49 ns over the same window at typical.
+The quadrature samples come from the CI run of `signoff run signoff/anitri.toml`; in two of its 20 samples the operating point did not converge, so those samples gave no figure. The typical tune figures come from a run that counted clk0 edges; the slow and fast runs count the ring's six phases, which CI uses at every corner, because at the slow corner the swing amplifier does not follow band 0 at 1.6 GHz. The lock and power figures come from runs of 40 reference cycles after the preset release with an initial phase error of 1.9 ns. The loop slips one cycle after the release at typical and is still settling when the run ends, so the lock rows are missed. The cause is that preset does not clear the PFD, which then starts one feedback edge ahead (see the failure notes). The first loop of the project, before the ring stage's latch was removed and the bias was made stiff, held 0.49 ns over the same window at typical.
 
 Every figure above comes from a noiseless transient of the schematic with estimated wire loads. No figure comes from the model or from an extracted layout yet. Items that are not met or not built are listed, with their reasons, in `signoff/pending`, which CI prints.
 

@@ -1,5 +1,7 @@
 # Loop slips a cycle after the preset release
 
-After the ring stage was given a symmetric load and the bias a stiff vbn, the transistor loop at the typical corner (loop bench, schematic) no longer pulls in. With the reference 1.9 ns ahead of the feedback edge, vctrl falls from 0.60 V to 0.08 V over the first eight reference cycles instead of rising, the loop slips one cycle, and it then closes slowly, still 1.0 ns off after 40 cycles. The slow corner rails vctrl above the window and the fast corner ends 1.2 ns off.
+After the ring stage was given a symmetric load and the bias a stiff vbn, the transistor loop at the typical corner (loop bench, schematic) no longer pulls in. With the reference 1.7 to 1.9 ns ahead of the feedback edge, vctrl falls from 0.60 V to 0.08 V over the first eight reference cycles instead of rising, the loop slips one cycle, and it then closes slowly, still 1.0 ns off after 40 cycles. The slow corner rails vctrl above the window and the fast corner ends 1.2 ns off.
 
-What was ruled out: the pump has no idle leak (0.02 nA into vp at 0.4, 0.6 and 0.8 V), and the PFD, pump and filter alone, driven by buffered 50 MHz edges 2 ns apart, raise vctrl by 0.28 V in six cycles as they should, with either pump. The oscillator's gain is positive at every corner in the tune bench. The cause lies in the closed loop itself (the divider's one-period feedback pulse into the PFD, the PFD's stronger pump drivers added at the same time, or the start from the twelve-phase pattern) and is not found yet. The next run must save up, dn and vp in the loop deck to see which pulses the pump really gets.
+The cause is the PFD's state at the release. A short run of the typical loop deck that saved up, dn and vp showed up high for only 0.4 ns after each reference edge (the reset pulse) and dn high from each feedback edge to the next reference edge, about 18 ns. The dn flip-flop was already set when preset was released, because the PFD ran freely during preset and an early feedback edge from the divider's start had left it one edge ahead. The PFD therefore read the 1.7 ns lag as an 18 ns lead and pumped down until the loop slipped. The first loop of the project started with the flip-flops the other way round by chance. The pump was not at fault: it has no idle leak, and the PFD, pump and filter alone raise vctrl by 0.28 V in six cycles from a clean start.
+
+Fix, not yet built: preset must hold both PFD flip-flops in reset (the reset gate becomes an a21oi of the two Q outputs and preset), so that the first edges after the release are compared from a clean state. The pfd cell gains a preset input, and the lock detector's rule to stay clear while preset is asserted follows the same reasoning.
