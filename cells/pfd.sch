@@ -21,10 +21,13 @@ C {lab_pin.sym} 90 200 0 1 {name=l10 lab=dn_qn}
 T {reset} 240 40 0 0 0.3 0.3 {}
 T {no added delay, the flops' own reset path
 gives 280 to 530 ps of reset pulse} 400 80 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 300 100 0 0 {name=xreset VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 240 80 0 0 {name=l11 lab=up_q}
-C {lab_pin.sym} 240 120 0 0 {name=l12 lab=dn_q}
-C {lab_pin.sym} 360 100 0 1 {name=l13 lab=reset_n}
+T {preset holds both flops clear, so the first
+edges after release are compared from idle} 400 140 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_a21oi_1.sym} 320 100 0 0 {name=xreset VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 240 60 0 0 {name=l11 lab=up_q}
+C {lab_pin.sym} 240 100 0 0 {name=l12 lab=dn_q}
+C {lab_pin.sym} 240 140 0 0 {name=l14 lab=preset}
+C {lab_pin.sym} 400 100 0 1 {name=l13 lab=reset_n}
 
 T {pump switch drivers} 240 -260 0 0 0.3 0.3 {}
 T {inv_4, each switch gate line is about 130 fF} 240 -235 0 0 0.2 0.2 {}
@@ -90,6 +93,7 @@ C {lab_pin.sym} 1290 800 0 1 {name=l52 lab=wide_qn}
 
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=ref}
 C {ipin.sym} -400 -170 0 0 {name=p2 lab=fb}
+C {ipin.sym} -400 -140 0 0 {name=p11 lab=preset}
 C {opin.sym} -300 -200 0 0 {name=p3 lab=up}
 C {opin.sym} -300 -170 0 0 {name=p4 lab=upb}
 C {opin.sym} -300 -140 0 0 {name=p5 lab=dn}

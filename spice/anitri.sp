@@ -28,7 +28,7 @@ xpred180 ph180 pd180_out vdd vss prescaler
 xpred270 ph270 pd270_out vdd vss prescaler
 
 * phase detector, pump and filter
-xpfd ref_clk fb_clk up upb dn dnb narrow wide vdd vss pfd
+xpfd ref_clk fb_clk preset up upb dn dnb narrow wide vdd vss pfd
 xcp up upb dn dnb g0 g1 g2 g3 preset vp vbn vbp vdd vss charge_pump
 xlf vp vctrl vss loop_filter
 

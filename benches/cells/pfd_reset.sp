@@ -25,7 +25,7 @@ vfb_src fb_src 0 pwl(
 xref_drive ref ref_src vdd 0 sg13g2_inv_1
 xfb_drive fb fb_src vdd 0 sg13g2_inv_1
 
-xpfd ref fb up upb dn dnb narrow wide vdd 0 pfd
+xpfd ref fb 0 up upb dn dnb narrow wide vdd 0 pfd
 
 * pump switch gates and synchroniser inputs
 .subckt switch_gate g

@@ -13,10 +13,10 @@ xlate_drive fb_late late_src vdd 0 sg13g2_inv_1
 xearly_drive fb_early early_src vdd 0 sg13g2_inv_1
 
 * fb later than ref
-xlate ref fb_late up_l upb_l dn_l dnb_l narrow_l wide_l vdd 0 pfd
+xlate ref fb_late 0 up_l upb_l dn_l dnb_l narrow_l wide_l vdd 0 pfd
 
 * fb earlier than ref
-xearly ref fb_early up_e upb_e dn_e dnb_e narrow_e wide_e vdd 0 pfd
+xearly ref fb_early 0 up_e upb_e dn_e dnb_e narrow_e wide_e vdd 0 pfd
 
 * pump switch gates and synchroniser inputs
 .subckt switch_gate g
