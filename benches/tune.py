@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""All 64 bands at both window ends in one transient of the loaded oscillator."""
+"""All 64 bands at both window ends, in four transients of the loaded oscillator run side by side."""
 import os
 import resource
 import sys
@@ -10,19 +10,39 @@ import oscillator  # noqa: E402
 import spice  # noqa: E402
 
 BANDS = 64
+CHUNKS = 4
+SEGMENTS = 2 * BANDS
+CHUNK_SEGMENTS = SEGMENTS // CHUNKS
 TARGET_HZ = 1.0e9
 LOAD_BANDS = (16, 32, 48)
 LOAD_WINDOW_NS = 6.0
 SEGMENT_NS = 10.0
 
+# Each chunk after the first starts two bands early and drops their readings. The ring is
+# still speeding up 20 ns after the start, so a chunk's first band would read up to 0.6 %
+# slow and the overlaps at the chunk boundaries would be off by tens of percent.
+LEAD_SEGMENTS = 4
 
-def vctrl_load(time, current, count, low, high):
-    """Charge drawn from the vctrl source at each low-to-high step, over the voltage step, in pF."""
-    begin = oscillator.starts(count, SEGMENT_NS)
+
+def sequence(low, high):
+    """Bands and control voltages of the whole run, each band at the low then the high window end."""
+    bands, controls = [], []
+    for band in range(BANDS):
+        bands += [band, band]
+        controls += [low, high]
+    return bands, controls
+
+
+def vctrl_load(runs, low, high):
+    """Charge drawn from the vctrl source at each low-to-high step, over the voltage step, in pF.
+    runs holds each chunk's time and vctrl current."""
+    if len(runs) != CHUNKS:
+        raise measure.MeasureError(f"{len(runs)} chunk runs, expected {CHUNKS}")
     values = []
     for band in LOAD_BANDS:
-        index = 2 * band + 1
-        start = begin[index] * 1e-9
+        chunk, index = oscillator.locate(2 * band + 1, CHUNK_SEGMENTS, LEAD_SEGMENTS)
+        time, current = runs[chunk]
+        start = oscillator.starts(index + 1, SEGMENT_NS)[index] * 1e-9
         stop = start + LOAD_WINDOW_NS * 1e-9
         charge = -measure.mean_power(time, current, 1.0, start, stop) * (stop - start)
         values.append(charge / (high - low) * 1e12)
@@ -34,35 +54,45 @@ def main():
     folder = env["SIGNOFF_DIR"]
     vdd = float(env["SIGNOFF_VDD"])
     low, high = 0.3 * vdd, 0.7 * vdd
-    bands, controls = [], []
-    for band in range(BANDS):
-        bands += [band, band]
-        controls += [low, high]
+    bands, controls = sequence(low, high)
 
-    spice.run(folder, "tune", oscillator.deck(spice.includes(env), vdd, bands, controls, SEGMENT_NS))
-    time, columns = measure.read_table(os.path.join(folder, "oscillator.dat"), oscillator.COLUMNS)
-    found = oscillator.ring_frequencies(time, columns[6:12], vdd / 2, len(bands), SEGMENT_NS)
+    # four decks side by side
+    includes = spice.includes(env)
+    jobs, counts = [], []
+    for chunk in range(CHUNKS):
+        begin, end = oscillator.chunk_segments(chunk, SEGMENTS, CHUNK_SEGMENTS, LEAD_SEGMENTS)
+        place = os.path.join(folder, f"bands{chunk * CHUNK_SEGMENTS // 2:02d}")
+        spice.cleanup(place, "oscillator.dat")
+        jobs.append((place, "tune", oscillator.deck(includes, vdd, bands[begin:end], controls[begin:end], SEGMENT_NS)))
+        counts.append(end - begin)
+    spice.run_together(jobs)
+
+    # segment frequencies of all chunks
+    runs, chunks = [], []
+    for (place, _, _), count in zip(jobs, counts):
+        time, columns = measure.read_table(os.path.join(place, "oscillator.dat"), oscillator.COLUMNS)
+        runs.append((time, columns[5]))
+        chunks.append(oscillator.ring_frequencies(time, columns[6:12], vdd / 2, count, SEGMENT_NS))
+    found = oscillator.join(chunks, SEGMENTS, CHUNK_SEGMENTS, LEAD_SEGMENTS)
     at_low, at_high = found[0::2], found[1::2]
 
-    print(f"fmin_ghz = {at_low[-1] / 1e9:.5f}")
-    print(f"fmax_ghz = {at_high[0] / 1e9:.5f}")
+    lines = [f"fmin_ghz = {at_low[-1] / 1e9:.5f}", f"fmax_ghz = {at_high[0] / 1e9:.5f}"]
     shares = measure.band_overlaps(at_low, at_high)
-    for share in shares:
-        if share is not None:
-            print(f"overlap_pct = {share:.2f}")
-    print(f"reversed_steps = {sum(1 for share in shares if share is None)}")
+    lines += [f"overlap_pct = {share:.2f}" for share in shares if share is not None]
+    lines.append(f"reversed_steps = {sum(1 for share in shares if share is None)}")
 
     steps = [100.0 * (at_low[band] - at_low[band + 1]) / at_low[band] for band in range(BANDS - 1)]
-    print(f"band_step_max_pct = {max(steps):.3f}")
-    print(f"band_step_min_pct = {min(steps):.3f}")
+    lines.append(f"band_step_max_pct = {max(steps):.3f}")
+    lines.append(f"band_step_min_pct = {min(steps):.3f}")
     nearest = min(range(BANDS), key=lambda band: abs((at_low[band] + at_high[band]) / 2 - TARGET_HZ))
     gain = (at_high[nearest] - at_low[nearest]) / (high - low)
-    print(f"band_at_1ghz = {nearest}")
-    print(f"kvco_mhz_per_v = {gain / 1e6:.2f}")
-    print(f"swing_lsb = {(at_high[nearest] - at_low[nearest]) / (at_low[nearest - 1] - at_low[nearest]):.3f}")
-    print(f"vctrl_load_pf = {vctrl_load(time, columns[5], len(bands), low, high):.4f}")
+    lines.append(f"band_at_1ghz = {nearest}")
+    lines.append(f"kvco_mhz_per_v = {gain / 1e6:.2f}")
+    lines.append(f"swing_lsb = {(at_high[nearest] - at_low[nearest]) / (at_low[nearest - 1] - at_low[nearest]):.3f}")
+    lines.append(f"vctrl_load_pf = {vctrl_load(runs, low, high):.4f}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"tune_cpu_min = {(used.ru_utime + used.ru_stime) / 60:.2f}")
+    lines.append(f"tune_cpu_min = {(used.ru_utime + used.ru_stime) / 60:.2f}")
+    print("\n".join(lines))
 
 
 if __name__ == "__main__":

@@ -52,6 +52,59 @@ class Sources(unittest.TestCase):
             oscillator.deck("", 1.2, [1, 2], [0.6])
 
 
+class Chunks(unittest.TestCase):
+    def test_chunk_decks_start_early_by_the_lead(self):
+        found = [oscillator.chunk_segments(chunk, 128, 32, 4) for chunk in range(4)]
+        self.assertEqual(found, [(0, 32), (28, 64), (60, 96), (92, 128)])
+        self.assertEqual(oscillator.chunk_segments(2, 70, 32, 4), (60, 70))
+        with self.assertRaises(ValueError):
+            oscillator.chunk_segments(4, 128, 32, 4)
+
+    def test_segment_lands_in_its_chunk_after_the_lead(self):
+        self.assertEqual(oscillator.locate(0, 32, 4), (0, 0))
+        self.assertEqual(oscillator.locate(31, 32, 4), (0, 31))
+        self.assertEqual(oscillator.locate(32, 32, 4), (1, 4))
+        self.assertEqual(oscillator.locate(33, 32, 4), (1, 5))
+        self.assertEqual(oscillator.locate(97, 32, 4), (3, 5))
+        self.assertEqual(oscillator.locate(127, 32, 4), (3, 35))
+        self.assertEqual(oscillator.locate(33, 32, 0), (1, 1))
+        with self.assertRaises(ValueError):
+            oscillator.locate(-1, 32, 4)
+
+    def test_join_drops_the_lead_and_keeps_order(self):
+        whole = [10.0 * segment for segment in range(128)]
+        chunks = [whole[begin:end] for begin, end in
+                  (oscillator.chunk_segments(chunk, 128, 32, 4) for chunk in range(4))]
+        self.assertEqual(oscillator.join(chunks, 128, 32, 4), whole)
+        self.assertEqual(oscillator.join([[0, 1, 2], [1, 2, 3, 4, 5], [4, 5, 6, 7]], 8, 3, 2),
+                         [0, 1, 2, 3, 4, 5, 6, 7])
+
+    def test_swapped_chunks_come_out_swapped(self):
+        whole = list(range(128))
+        chunks = [whole[begin:end] for begin, end in
+                  (oscillator.chunk_segments(chunk, 128, 32, 4) for chunk in range(4))]
+        chunks[1], chunks[2] = chunks[2], chunks[1]
+        joined = oscillator.join(chunks, 128, 32, 4)
+        self.assertEqual(joined[32:64], whole[64:96])
+        self.assertEqual(joined[64:96], whole[32:64])
+
+    def test_missing_or_short_chunk_fails(self):
+        whole = list(range(128))
+        full = [whole[begin:end] for begin, end in
+                (oscillator.chunk_segments(chunk, 128, 32, 4) for chunk in range(4))]
+        cases = {
+            "missing": full[:3],
+            "none": full[:2] + [None] + full[3:],
+            "short": full[:1] + [full[1][:-1]] + full[2:],
+            "without lead": full[:1] + [full[1][4:]] + full[2:],
+            "long": full[:3] + [full[3] + [0]],
+            "empty": [],
+        }
+        for name, chunks in cases.items():
+            with self.subTest(case=name), self.assertRaises(measure.MeasureError):
+                oscillator.join(chunks, 128, 32, 4)
+
+
 if __name__ == "__main__":
     unittest.main()
 

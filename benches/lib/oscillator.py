@@ -114,6 +114,36 @@ def deck(includes, vdd, bands, controls, segment_ns=SEGMENT_NS, title="oscillato
     return "\n".join(lines) + "\n"
 
 
+def chunk_segments(chunk, count, size, lead):
+    """First and end segment of one chunk's deck: its own `size` segments after up to `lead` before them."""
+    first = chunk * size
+    if chunk < 0 or first >= count:
+        raise ValueError(f"no chunk {chunk} in {count} segments in chunks of {size}")
+    return max(0, first - lead), min(count, first + size)
+
+
+def locate(segment, size, lead):
+    """Chunk of a segment of the whole sequence, and the segment's index in that chunk's deck."""
+    if segment < 0 or size < 1:
+        raise ValueError(f"no segment {segment} in chunks of {size}")
+    chunk, index = divmod(segment, size)
+    return chunk, index + min(lead, chunk * size)
+
+
+def join(chunks, count, size, lead):
+    """Every chunk's per-segment results without its lead-in, in order, as one list of `count`."""
+    if len(chunks) != -(-count // size):
+        raise measure.MeasureError(f"{len(chunks)} chunk results for {count} segments in chunks of {size}")
+    joined = []
+    for index, chunk in enumerate(chunks):
+        begin, end = chunk_segments(index, count, size, lead)
+        if chunk is None or len(chunk) != end - begin:
+            found = "none" if chunk is None else len(chunk)
+            raise measure.MeasureError(f"chunk {index}: {found} segment results, expected {end - begin}")
+        joined += chunk[index * size - begin:]
+    return joined
+
+
 def per_segment(edges, count, segment_ns, least):
     """Edge rate in each segment's settled part, from at least `least` edges."""
     result = []

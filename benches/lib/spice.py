@@ -1,4 +1,5 @@
 """Running ngspice decks inside a signoff run folder."""
+import concurrent.futures
 import glob
 import os
 import re
@@ -84,6 +85,22 @@ def run(folder, name, deck):
     if result.returncode != 0 or problems:
         raise SpiceError(f"{name}: ngspice exit {result.returncode}: " + "; ".join(problems[:5]))
     return log
+
+
+def run_together(jobs):
+    """Run (folder, name, deck) jobs side by side, one ngspice each; return their logs in order.
+    Raises once all have ended if any failed."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        pending = [pool.submit(run, *job) for job in jobs]
+    logs, failures = [], []
+    for job, future in zip(jobs, pending):
+        try:
+            logs.append(future.result())
+        except (SpiceError, OSError) as error:
+            failures.append(f"{job[0]}: {error}")
+    if failures:
+        raise SpiceError("; ".join(failures))
+    return logs
 
 
 def figures(log):
