@@ -78,7 +78,38 @@ C {lab_pin.sym} 650 210 0 0 {name=l34 lab=vbp}
 T {about 1 pF each against ripple from the ring tails
 more on vbn slows its recovery from the start kick} 720 180 0 0 0.2 0.2 {}
 
+T {varactor gate bias} 400 320 0 0 0.3 0.3 {}
+T {7/8 vdd from eight equal rppd segments, about 15 ua} 400 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 440 0 0 {name=rvar8 w=1e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 410 0 0 {name=lv0 lab=vdd}
+C {lab_pin.sym} 400 470 0 0 {name=lv1 lab=vvar}
+C {sg13g2_pr/rppd.sym} 550 440 0 0 {name=rvar7 w=1e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 550 410 0 0 {name=lv2 lab=vvar}
+C {lab_pin.sym} 550 470 0 0 {name=lv3 lab=vvar_tap6}
+C {sg13g2_pr/rppd.sym} 700 440 0 0 {name=rvar6 w=1e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 410 0 0 {name=lv4 lab=vvar_tap6}
+C {lab_pin.sym} 700 470 0 0 {name=lv5 lab=vvar_tap5}
+C {sg13g2_pr/rppd.sym} 850 440 0 0 {name=rvar5 w=1e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 850 410 0 0 {name=lv6 lab=vvar_tap5}
+C {lab_pin.sym} 850 470 0 0 {name=lv7 lab=vvar_tap4}
+C {sg13g2_pr/rppd.sym} 1000 440 0 0 {name=rvar4 w=1e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 410 0 0 {name=lv8 lab=vvar_tap4}
+C {lab_pin.sym} 1000 470 0 0 {name=lv9 lab=vvar_tap3}
+C {sg13g2_pr/rppd.sym} 1150 440 0 0 {name=rvar3 w=1e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1150 410 0 0 {name=lv10 lab=vvar_tap3}
+C {lab_pin.sym} 1150 470 0 0 {name=lv11 lab=vvar_tap2}
+C {sg13g2_pr/rppd.sym} 1300 440 0 0 {name=rvar2 w=1e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1300 410 0 0 {name=lv12 lab=vvar_tap2}
+C {lab_pin.sym} 1300 470 0 0 {name=lv13 lab=vvar_tap1}
+C {sg13g2_pr/rppd.sym} 1450 440 0 0 {name=rvar1 w=1e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1450 410 0 0 {name=lv14 lab=vvar_tap1}
+C {lab_pin.sym} 1450 470 0 0 {name=lv15 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1700 440 0 0 {name=cvvar model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1700 410 0 0 {name=lv20 lab=vvar}
+C {lab_pin.sym} 1700 470 0 0 {name=lv21 lab=vss}
+
 C {opin.sym} -300 -280 0 0 {name=p1 lab=vbn}
 C {opin.sym} -300 -250 0 0 {name=p2 lab=vbp}
+C {opin.sym} -300 -235 0 0 {name=p5 lab=vvar}
 C {iopin.sym} -300 -220 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -300 -190 0 0 {name=p4 lab=vss}

@@ -90,3 +90,21 @@ under their own keys.
      - Any write of N restarts the sequencer, the lock detector is held clear while preset is
        asserted, and a monitor count off by 2 or more clears locked.
      - Logic bench case changing N while locked, pending.
+   * - R-12
+     - The first transistor loop ran its PFD freely during preset. A feedback edge from the divider's
+       start left the down flip-flop set at the release, so a 1.9 ns lag was read as an 18 ns lead
+       and the loop slipped a cycle.
+     - high
+     - Preset holds both PFD flip-flops in reset (the reset gate is an a21oi of the two outputs and
+       preset).
+     - loop bench at every corner; pfd_reset and pfd_windows benches with preset low.
+   * - R-13
+     - The first varactor (gate on the ring node, channel on vctrl) has its C-V step near 0.2 V. At
+       typical, band 19, the output gain falls from 271 MHz/V at the window's low end to 13 MHz/V at
+       its high end. Each pump pulse of the first loop lifted vctrl into the flat top, so the loop
+       settled slowly and missed its lock figure.
+     - high
+     - The varactor gates are AC-coupled through cap_cmim and biased at 7/8 of vdd through rhigh, which
+       centres the step on the window.
+     - varactor_tuning bench and the tune bench's oscillator gain. The project's own row on the gain
+       ratio across the window (at most 1.5 to 1) waits for the varactor bench.

@@ -78,8 +78,8 @@ def deck(includes, vdd, bands, controls, segment_ns=SEGMENT_NS, title="oscillato
     lines.append(f"vctrl vctrl 0 pwl({' '.join(points)})")
 
     lines += [
-        "xvco vctrl b0 b1 b2 b3 b4 b5 vbn ph0 ph90 ph180 ph270 vdd 0 vco",
-        "xbias vbn vbp vdd 0 bias",
+        "xvco vctrl b0 b1 b2 b3 b4 b5 vbn vvar ph0 ph90 ph180 ph270 vdd 0 vco",
+        "xbias vbn vbp vvar vdd 0 bias",
         "xbuf0 ph0 clk0 vdd 0 output_buffer",
         "xbuf90 ph90 clk90 vdd 0 output_buffer",
         "xbuf180 ph180 clk180 vdd 0 output_buffer",

@@ -4,4 +4,4 @@ After the ring stage was given a symmetric load and the bias a stiff vbn, the tr
 
 The cause is the PFD's state at the release. A short run of the typical loop deck that saved up, dn and vp showed up high for only 0.4 ns after each reference edge (the reset pulse) and dn high from each feedback edge to the next reference edge, about 18 ns. The dn flip-flop was already set when preset was released, because the PFD ran freely during preset and an early feedback edge from the divider's start had left it one edge ahead. The PFD therefore read the 1.7 ns lag as an 18 ns lead and pumped down until the loop slipped. The first loop of the project started with the flip-flops the other way round by chance. The pump was not at fault: it has no idle leak, and the PFD, pump and filter alone raise vctrl by 0.28 V in six cycles from a clean start.
 
-Fix, not yet built: preset must hold both PFD flip-flops in reset (the reset gate becomes an a21oi of the two Q outputs and preset), so that the first edges after the release are compared from a clean state. The pfd cell gains a preset input, and the lock detector's rule to stay clear while preset is asserted follows the same reasoning.
+The fix is built: preset holds both PFD flip-flops in reset. The reset gate became an a21oi of the two Q outputs and preset, and the pfd cell gained a preset input. The first loop run after the change (loop bench, typical, schematic) compared its first edges from idle and did not slip. It still settled slowly, reaching 0.54 ns over the last 20 cycles, for the reason given in the note on the varactor's gain collapse.
