@@ -5,6 +5,7 @@ import resource
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
+import calibration  # noqa: E402
 import measure  # noqa: E402
 import oscillator  # noqa: E402
 import spice  # noqa: E402
@@ -14,46 +15,45 @@ REFERENCE_HZ = 50e6
 DIVIDE = 20
 PHASE_ERROR_NS = 2.0
 HOLD_CYCLES = 20
-RUN_CYCLES = 40
+RUN_CYCLES = 36
 LOCK_NS = 0.5
+CROSSOVER_HZ = 2.2e6
 
 
 def code_sources(prefix, value, width, vdd):
     return [f"v{prefix}{bit} {prefix}{bit} 0 {vdd if (value >> bit) & 1 else 0}" for bit in range(width)]
 
 
-def start_band(env, includes, vdd, folder):
-    """Band whose mid-window frequency is nearest the target, and the control voltage for the target."""
+def start_point(includes, vdd, folder):
+    """Band whose mid-window frequency is nearest the target, the control voltage for the target
+    in it and the local oscillator gain there."""
     low, mid, high = 0.3 * vdd, 0.5 * vdd, 0.7 * vdd
     probe = [16, 48]
-    log = spice.run(folder, "start_probe", oscillator.deck(includes, vdd, probe, [mid, mid]))
+    spice.run(folder, "start_probe", oscillator.deck(includes, vdd, probe, [mid, mid]))
     time, columns = measure.read_table(os.path.join(folder, "oscillator.dat"), oscillator.COLUMNS)
-    found = oscillator.segment_frequencies(time, columns[0], vdd / 2, len(probe))
+    found = oscillator.ring_frequencies(time, columns[6:12], vdd / 2, len(probe))
     period = [1 / value for value in found]
     slope = (period[1] - period[0]) / (probe[1] - probe[0])
     guess = round(probe[0] + (1 / TARGET_HZ - period[0]) / slope)
     guess = min(max(guess, 1), 62)
 
-    bands = [guess - 1, guess, guess + 1, guess, guess]
-    controls = [mid, mid, mid, low, high]
-    log += spice.run(folder, "start_bands", oscillator.deck(includes, vdd, bands, controls))
+    # frequencies from the ring's own phases, because the output chain cannot follow the fastest bands
+    # at the slow corner, and the first segment only lets the ring settle
+    bands = [guess, guess - 1, guess, guess + 1, guess, guess]
+    controls = [mid, mid, mid, mid, low, high]
+    spice.run(folder, "start_bands", oscillator.deck(includes, vdd, bands, controls))
     time, columns = measure.read_table(os.path.join(folder, "oscillator.dat"), oscillator.COLUMNS)
-    found = oscillator.segment_frequencies(time, columns[0], vdd / 2, len(bands))
+    found = oscillator.ring_frequencies(time, columns[6:12], vdd / 2, len(bands))[1:]
     best = min(range(3), key=lambda index: abs(found[index] - TARGET_HZ))
-    band = bands[best]
-    if band != guess:
-        return band, mid, found[best]
-
-    tuning = sorted([(low, found[3]), (mid, found[1]), (high, found[4])], key=lambda pair: pair[1])
-    control = mid
-    for (v1, f1), (v2, f2) in zip(tuning, tuning[1:]):
-        if f1 <= TARGET_HZ <= f2 and f2 > f1:
-            control = v1 + (TARGET_HZ - f1) * (v2 - v1) / (f2 - f1)
-    return band, control, found[1]
+    tuning = [(low, found[3]), (mid, found[1]), (high, found[4])]
+    if best == 1:
+        control, gain = calibration.control_for(tuning, TARGET_HZ)
+    else:
+        control, gain = mid, (found[4] - found[3]) / (high - low)
+    return guess - 1 + best, control, gain, found[best]
 
 
-def loop_deck(includes, vdd, band, reference_delay_ns, release_ns, stop_ns, with_reference, save):
-    gain = band >> 2
+def loop_deck(includes, vdd, band, gain, reference_delay_ns, release_ns, stop_ns, with_reference, save):
     period_ns = 1e9 / REFERENCE_HZ
     lines = ["anitri loop at N = 20", includes.rstrip(), f"vdd vdd 0 {vdd}", f"vdrv vdrv 0 {vdd}"]
     if with_reference:
@@ -95,13 +95,16 @@ def main():
     vdd = float(env["SIGNOFF_VDD"])
     includes = spice.includes(env)
 
-    band, control, start_hz = start_band(env, includes, vdd, folder)
+    band, control, kvco, start_hz = start_point(includes, vdd, folder)
+    code = calibration.pump_code(kvco, vdd, DIVIDE, CROSSOVER_HZ)
     print(f"start_band = {band}")
     print(f"start_vctrl_v = {control:.4f}")
     print(f"start_freq_ghz = {start_hz / 1e9:.5f}")
+    print(f"start_kvco_mhz_per_v = {kvco / 1e6:.2f}")
+    print(f"pump_code = {code}")
 
     period_ns = 1e9 / REFERENCE_HZ
-    spice.run(folder, "loop_prerun", loop_deck(includes, vdd, band, 0, 1e6, 70.0, False, ["v(fb_clk)"]))
+    spice.run(folder, "loop_prerun", loop_deck(includes, vdd, band, code, 0, 1e6, 70.0, False, ["v(fb_clk)"]))
     time, (feedback,) = measure.read_table(os.path.join(folder, "loop.dat"), 1)
     edges = [edge for edge in measure.crossings(time, feedback, vdd / 2) if edge > 45e-9]
     if not edges:
@@ -112,7 +115,7 @@ def main():
     stop_ns = first_ns + RUN_CYCLES * period_ns + 5.0
 
     save = ["v(ref_clk)", "v(fb_clk)", "i(vdd)", "v(xip.vctrl)", "v(hi)", "v(lo)", "v(narrow)", "v(wide)"]
-    spice.run(folder, "loop", loop_deck(includes, vdd, band, delay_ns, release_ns, stop_ns, True, save))
+    spice.run(folder, "loop", loop_deck(includes, vdd, band, code, delay_ns, release_ns, stop_ns, True, save))
     time, columns = measure.read_table(os.path.join(folder, "loop.dat"), len(save))
     reference = [edge for edge in measure.crossings(time, columns[0], vdd / 2) if edge > first_ns * 1e-9 - 1e-9]
     feedback = measure.crossings(time, columns[1], vdd / 2)
