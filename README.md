@@ -18,48 +18,51 @@ Anitri is a clock generator IP for the core clock of a many-core accelerator, on
                                  |        logic (codes, preset, lock, monitor) |
 ```
 
-Each leaf block is one xschem schematic in `cells/`, and the levels above it (`ring_core`, `vco`, `divider`, `anitri`) are hand-written SPICE in `spice/`, with estimated wire loads as the kit's `cparasitic`. The 14 leaf cells are `ring_stage`, `varactor_pair`, `cap_bank`, `combiner`, `swing_amplifier`, `output_buffer`, `div23_tspc`, `div23`, `prescaler`, `pfd`, `charge_pump`, `loop_filter`, `bias` and `window_comparator`. The logic, the real-number model and the drawn rings are not built yet.
+Each leaf block is one xschem schematic in `cells/`, and the levels above it (`ring_core`, `vco`, `divider`, `anitri`) are hand-written SPICE in `spice/`, with estimated wire loads as the kit's `cparasitic`. The 14 leaf cells are `ring_stage`, `varactor_pair`, `cap_bank`, `combiner`, `swing_amplifier`, `output_buffer`, `div23_tspc`, `div23`, `prescaler`, `pfd`, `charge_pump`, `loop_filter`, `bias` and `window_comparator`. Each varactor's gate is AC-coupled from its ring node through a MIM capacitor and biased at 7/8 of vdd from a ladder in the bias cell, which puts the varactor's C-V step in the middle of the comparator window. The logic, the real-number model and the drawn rings are not built yet.
 
 ## Results
 
-All figures are from noiseless transients of the schematic with estimated wire loads, run by `signoff sim signoff/anitri.toml BENCH --corner CORNER` at the commit that carries this table. Nothing here comes from the model or from an extracted layout, and no random jitter is given.
+Every figure below comes from a noiseless transient of the schematic with estimated wire loads, made by `bash .ci/run` on a clean clone of the commit that carries this table (`signoff run signoff/anitri.toml`), unless the Bench column names another run. Nothing here comes from the model or from an extracted layout, and no random jitter is given.
 
 | Row | Limit | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C | Bench | Status |
 |---|---|---|---|---|---|---|
-| lock_typical (lock_error_ns) | at most 0.5 ns | 1.754 | | | loop | missed |
-| lock_corners (lock_error_ns) | at most 0.5 ns | 1.754 | 3.294 | 1.202 | loop | missed |
-| power (power_mw, locked near 1.0 GHz) | at most 15 mW | 6.73 | 5.54 | 8.12 | loop | met at typical |
-| range_low (fmin_ghz) | at most 0.80 GHz | 0.545 | 0.522 | 0.615 | tune | met |
-| range_high (fmax_ghz) | at least 1.00 GHz | 1.597 | 1.592 | 1.709 | tune | met |
-| band_overlap (overlap_pct, worst pair) | at least 30 % | 139.6 | 42.9 | 383.2 | tune | met |
-| quadrature (phase_error_deg, mismatch) | at most 5 deg | 0.51 to 8.14 (18 of 20 samples) | | | quad | missed |
+| lock_typical (lock_error_ns) | at most 0.5 ns | 0.472 | | | loop | met |
+| lock_corners (lock_error_ns) | at most 0.5 ns | 0.472 | 2.248 | 0.577 | loop | missed at slow and fast |
+| power (power_mw, locked near 1.0 GHz) | at most 15 mW | 6.57 | 5.28 | 7.89 | loop | met at typical |
+| range_low (fmin_ghz) | at most 0.80 GHz | 0.572 | 0.549 | 0.651 | tune | met |
+| range_high (fmax_ghz) | at least 1.00 GHz | 1.831 | 1.830 | 1.915 | tune | met |
+| band_overlap (overlap_pct, worst pair) | at least 30 % | 320.7 | 247.0 | 501.1 | tune | met |
+| quadrature (phase_error_deg, mismatch) | at most 5 deg | 3.8 to 12.0 (16 of 20 samples) | | | quad | missed |
 
 Design data from the same runs:
 
 | Figure | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C | Bench |
 |---|---|---|---|---|
-| band at 1.0 GHz (band_at_1ghz) | 19 | 18 | 24 | tune |
-| oscillator gain at that band (kvco_mhz_per_v) | 117 | 78 | 166 | tune |
-| varactor swing over the window (swing_lsb) | 3.21 | 1.73 | 5.48 | tune |
-| largest band step (band_step_max_pct) | 2.64 | 2.94 | 2.36 | tune |
-| control load on vctrl (vctrl_load_pf) | 0.476 | 0.418 | 0.567 | tune |
-| start band and vctrl for 1.0 GHz (start_band, start_vctrl_v) | 20, 0.716 | 19, 0.570 | 26, 0.690 | loop |
-| quadrature without mismatch (phase_error_deg) | 0.34 | | | quad |
+| band at 1.0 GHz (band_at_1ghz) | 23 | 22 | 30 | tune |
+| oscillator gain across the window at that band (kvco_mhz_per_v) | 204 | 199 | 191 | tune |
+| varactor swing over the window (swing_lsb) | 6.36 | 4.90 | 6.86 | tune |
+| largest band step (band_step_max_pct) | 2.67 | 2.95 | 2.29 | tune |
+| control load on vctrl (vctrl_load_pf) | 0.445 | 0.408 | 0.504 | tune |
+| start band, vctrl and local gain for 1.0 GHz | 23, 0.562 V, 216 MHz/V | 23, 0.613 V, 169 MHz/V | 29, 0.609 V, 164 MHz/V | loop |
+| pump code from the measured gain (pump_code) | 0 | 1 | 0 | loop |
+| settling to within 0.5 ns (lock_settle_ns) | 340 | not reached | 420 | loop |
 
-The quadrature samples come from the CI run of `signoff run signoff/anitri.toml`; in two of its 20 samples the operating point did not converge, so those samples gave no figure. The typical tune figures come from a run that counted clk0 edges; the slow and fast runs count the ring's six phases, which CI uses at every corner, because at the slow corner the swing amplifier does not follow band 0 at 1.6 GHz. The lock and power figures come from runs of 40 reference cycles after the preset release with an initial phase error of 1.9 ns. The loop slips one cycle after the release at typical and is still settling when the run ends, so the lock rows are missed. The cause is that preset does not clear the PFD, which then starts one feedback edge ahead (see the failure notes). The first loop of the project, before the ring stage's latch was removed and the bias was made stiff, held 0.49 ns over the same window at typical.
+The loop bench finds the band whose mid-window frequency is nearest 1.0 GHz from the ring's own phases, reads the local oscillator gain at the control voltage for 1.0 GHz, and sets the pump code that would put the crossover at 2.2 MHz. The gain is near 160 to 170 MHz/V at every corner, so the code sits at its floor (10 units) or one above it. The loop then runs 36 reference cycles from the preset release, with the reference 1.9 ns ahead of the first feedback edge and preset holding vp at the window's centre. lock_error_ns is the largest edge error over the last 20 cycles.
 
-Every figure above comes from a noiseless transient of the schematic with estimated wire loads. No figure comes from the model or from an extracted layout yet. Items that are not met or not built are listed, with their reasons, in `signoff/pending`, which CI prints.
+The lock at typical settles in 340 ns after an undershoot to 0.65 ns and then relaxes with the filter zero's time constant of about 0.6 us, so it meets its limit with little margin (0.472 ns against 0.5 ns). The fast corner undershoots to 0.75 ns and is still inside that slow tail at the end of the run. The tail comes from the start: preset holds vctrl at the window's centre while lock lies 20 to 50 mV away, so C1 must also be charged through the integral path. The pump code sits at its floor of 10 units, which at this gain puts the crossover near 2.7 MHz, ten times the zero. At the slow corner the feedback edges alternate by about 0.45 ns from one reference cycle to the next, which points at the divider (see the failure notes). The quadrature samples that converged spread from 3.8 to 12.0 deg, worse than the first varactor's 0.51 to 8.14 deg, because the centred varactor works at its steepest slope, where its mismatch moves the node capacitance most. Four of the 20 samples found no operating point.
+
+Items that are not met or not built are listed, with their reasons, in `signoff/pending`, which CI prints.
 
 ## Benches
 
-| Bench | What it runs | CPU minutes |
+| Bench | What it runs | CPU minutes in CI |
 |---|---|---|
-| loop | start band search, then the whole transistor deck at N = 20 for 40 reference cycles after the preset release | 28.6 (typ), 24.9 (slow), 37.0 (fast) |
-| tune | one transient through all 64 bands at both window ends | 21.8 (typ), 21.5 (slow), 26.9 (fast) |
-| quad | three bands at mid-window, each of 20 mismatch samples at typical | 1.0 to 1.4 a sample |
+| loop | start band and gain from two short oscillator runs, a 70 ns pre-run, then the whole transistor deck at N = 20 for 36 reference cycles after the preset release | 26.4 (typ), 23.3 (slow), 31.2 (fast) |
+| tune | all 64 bands at both window ends, in four transients side by side (bands 0 to 15, 16 to 31, 32 to 47, 48 to 63), each after the first led in by the two bands before it | 27.4 (typ), 25.0 (slow), 33.0 (fast), about 8 minutes of wall time each |
+| quad | three bands at mid-window, 20 mismatch samples at typical | 0.95 to 1.74 a sample |
 | first-cut block benches | one block each, at one corner | under 3 each |
 
-The loop takes more than 30 CPU minutes at the fast corner, so the specification's two-run method is due there once the behavioural oscillator and dividers are fitted; it is not built yet.
+The clean-clone `bash .ci/run` that made the table took 55 minutes of wall time on 8 cores and 275 CPU minutes in all, which is over the budget of about 200. The specification rows took 43 minutes and the fault run 12. The planted varactor fault (its channel tied to vss) reruns the tune bench at the three corners after the specification rows, and it was caught on band_overlap. The loop takes more than 30 CPU minutes at the fast corner, so the specification's two-run method is due there once the behavioural oscillator and dividers are fitted. It is not built yet.
 
 The first-cut block benches are plain ngspice decks in `benches/cells/`, run with `make bench-NAME` at the typical corner or with `CORNER=...`. Their figures are design data and are not held to limits. The deck `benches/behavioural/loop_behavioural.sp` closes the loop on ideal blocks around the first filter and is kept outside the IP (`make behavioural`).
 
