@@ -22,7 +22,7 @@ Each leaf block is one xschem schematic in `cells/`, and the levels above it (`r
 
 ## Results
 
-Every figure below comes from a noiseless transient of the schematic with estimated wire loads, made by `bash .ci/run` on a clean clone of the commit that carries this table (`signoff run signoff/anitri.toml`), unless the Bench column names another run. Nothing here comes from the model or from an extracted layout, and no random jitter is given.
+Every figure below comes from a noiseless transient of the schematic with estimated wire loads, made by `bash .ci/run` (`signoff run signoff/anitri.toml`) on a clean clone of commit a5512d4. Later commits changed only documents and the wording of the pending list. Nothing here comes from the model or from an extracted layout, and no random jitter is given.
 
 | Row | Limit | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C | Bench | Status |
 |---|---|---|---|---|---|---|
