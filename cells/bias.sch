@@ -104,6 +104,8 @@ C {lab_pin.sym} 1300 470 0 0 {name=lv13 lab=vvar_tap1}
 C {sg13g2_pr/rppd.sym} 1450 440 0 0 {name=rvar1 w=1e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1450 410 0 0 {name=lv14 lab=vvar_tap1}
 C {lab_pin.sym} 1450 470 0 0 {name=lv15 lab=vss}
+T {about 0.6 pF holds vvar against
+the ripple coupled through the gates} 1760 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1700 440 0 0 {name=cvvar model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1700 410 0 0 {name=lv20 lab=vvar}
 C {lab_pin.sym} 1700 470 0 0 {name=lv21 lab=vss}
