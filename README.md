@@ -81,4 +81,4 @@ Then `make` builds the netlists, `make loop` runs the whole transistor loop at t
 
 ## Design failures
 
-Each design failure met on the way has a short note with its cause and fix in `docs/failures/`. The design review of the plan is in `doc/design_review.rst`.
+Each design failure met on the way has a short note with its cause and fix in `doc/failures/`. The design review of the plan is in `doc/design_review.rst`.
