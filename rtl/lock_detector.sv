@@ -19,12 +19,14 @@ module lock_detector #(
   logic [5:0] inside_cycles;
   logic [3:0] outside_cycles;
   logic       armed;
+  logic       count_hold;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       inside_cycles <= 6'd0;
       outside_cycles <= 4'd0;
       armed <= 1'b0;
+      count_hold <= 1'b0;
       locked <= 1'b0;
       loss <= 1'b0;
     end else begin
@@ -34,11 +36,16 @@ module lock_detector #(
         inside_cycles <= 6'd0;
         outside_cycles <= 4'd0;
         armed <= 1'b0;
+        count_hold <= 1'b0;
         locked <= 1'b0;
       end else if (!locked) begin
         outside_cycles <= 4'd0;
         armed <= 1'b0;
-        if (ref_lost || !narrow)
+        if (count_valid && !count_flag)
+          count_hold <= 1'b0;
+
+        // after a loss on the count, the phase windows alone cannot declare lock again
+        if (ref_lost || !narrow || count_hold)
           inside_cycles <= 6'd0;
         else if (inside_cycles == 6'(LOCK_CYCLES - 1)) begin
           inside_cycles <= 6'd0;
@@ -51,6 +58,9 @@ module lock_detector #(
         // the first count after lock may have started before it, so only later counts clear lock
         if (count_valid)
           armed <= 1'b1;
+
+        if (count_valid && count_flag && armed)
+          count_hold <= 1'b1;
 
         if (ref_lost || (!wide && outside_cycles == 4'(LOSS_CYCLES - 1))
             || (count_valid && count_flag && armed)) begin
