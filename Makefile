@@ -3,7 +3,7 @@ NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typ_1p20V_25C
 
-.PHONY: all netlists unit test loop tune quad behavioural clean
+.PHONY: all netlists unit test loop tune quad behavioural logic-tests logic-synth clean
 
 all: netlists
 
@@ -28,6 +28,14 @@ quad: netlists
 
 behavioural:
 	tools/bench benches/behavioural/loop_behavioural.sp $(CORNER)
+
+# reset test and directed testbenches of the logic, in Icarus
+logic-tests:
+	rtl/tests/run_reset.sh
+	rtl/tests/run_directed.sh
+
+logic-synth:
+	yosys -q -p "read_slang rtl/*.sv --top anitri_logic; synth -top anitri_logic; tee -o build/logic_synth.txt stat"
 
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py'
