@@ -1,26 +1,352 @@
 Logic
 =====
 
-The logic is not built yet. This page holds the rules that its modules must keep, as found by the
-design review, so that the first RTL carries them.
+The logic calibrates the oscillator, decides lock, follows the die's temperature with the cap bank
+and watches both clocks. It is synthesisable SystemVerilog in ``rtl/``, one module a file, with the
+top ``anitri_logic``. Most of it runs on the 50 MHz reference (ref_clk). Only the edge counter of
+the frequency monitor and its watchdog run on mon_clk, the output divided by 8 in the prescaler.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 70
+
+   * - Module
+     - Clock
+     - Function
+   * - ``sequencer``
+     - ref
+     - Band search, walk, gain measurement, preset and pump code, then band steps while tracking
+   * - ``frequency_monitor``
+     - ref and mon
+     - Counts mon_clk over 32, 64 or 128 reference cycles, flags a count off 8N by 2 or more, times
+       the reference
+   * - ``lock_detector``
+     - ref
+     - Declares and loses lock from the PFD's phase windows and the monitor's count
+   * - ``drift_tracker``
+     - ref
+     - Steps the band by one when vctrl leaves the comparator window, flags the bank's end stops
+   * - ``registers``
+     - ref
+     - APB3 slave and the count watchdog
+   * - ``sync2``, ``reset_sync``
+     - any
+     - Two-flop synchroniser, reset asserted asynchronously and released synchronously
+   * - ``anitri_logic``
+     - both
+     - Top, input synchronisers and the monitor's sharing between the sequencer and monitor mode
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Port
+     - Direction
+     - Meaning
+   * - ref_clk, mon_clk
+     - in
+     - Reference (50 MHz) and output divided by 8
+   * - rst_n
+     - in
+     - Active-low reset, synchronised separately in each clock domain
+   * - psel, penable, pwrite, paddr[4:0], pwdata[15:0]
+     - in
+     - APB3 request
+   * - prdata[15:0], pready, pslverr
+     - out
+     - APB3 response. pready is always 1
+   * - hi, lo
+     - in
+     - Window comparators on vctrl (hi above the window's high end, lo below its low end)
+   * - narrow, wide
+     - in
+     - PFD's sampled phase windows, 1 when the edges are inside the window this cycle
+   * - band[5:0]
+     - out
+     - Cap bank code, 0 is the fastest band
+   * - gain[4:0]
+     - out
+     - Pump code. Pump current is (code + 6) unit currents
+   * - p[3:0]
+     - out
+     - Divider modulus control, N = 16 + p
+   * - preset, preset_tap[1:0]
+     - out
+     - Preset of vctrl and the PFD, with the tap (0 window low, 1 centre, 2 window high)
+   * - locked
+     - out
+     - Lock state, cleared at once by a stopped reference
+   * - fmon_alarm
+     - out
+     - A count missing for two windows, or the reference stopped
+
+hi, lo, narrow and wide are asynchronous and pass through two flip-flops before use. The reset of
+every domain is asserted asynchronously and released synchronously, so a domain whose clock is not
+running stays in reset.
 
 Sequencer
 ---------
 
-After enable the sequencer waits for the bias, asserts preset and searches the 6-bit band from the
-coarse bits down with the frequency monitor's count (16-cycle windows for band[5:2], 64-cycle
-windows for band[1:0]). A binary decision that a count misreads by one cannot be undone by the
-later bits, because at N = 16 one count of a 16-cycle window is 3.1 % while a band is about 1.3 %.
-The search is therefore followed by a walk of one band at a time with 64-cycle counts, which stops
-at the band with the smallest count error, and only then by the verifying window. cal_fail is set
-when the verified count lies outside its tolerance or when no count arrives within two windows.
+Setting enable starts the sequencer. It waits 25 reference cycles for the bias, asserts preset at
+the centre tap and searches the band code from bit 5 down. Each trial sets the next bit and counts
+the monitor over 32 reference cycles for band[5:2] and 64 cycles for band[1:0]. A count at or above
+the target (4N or 8N) means the trial band is too fast, so the bit stays set, and a lower count
+clears it.
 
-Any write of the divide ratio restarts the sequencer from the search.
+A binary decision that a count misreads by one cannot be undone by the later bits, because one
+count of a 32-cycle window at N = 16 is 1.6 % while a band is about 1.3 to 2.7 %. The search is
+therefore followed by a walk at the centre tap with 64-cycle counts. The walk counts the searched
+band, then steps one band at a time towards the target (a count above 8N raises the code). It keeps
+the band with the smallest count error and stops when the error grows, when the error changes sign,
+when it reaches zero, or after three steps. When the error grows, the band returns to the best one.
+
+Next, preset moves to the low tap and the high tap in turn, with a 128-cycle count at each
+(c_low and c_high). The pump code follows from them::
+
+   units = round(GAIN_CONSTANT * N / (c_high - c_low))
+   gain  = units - 6 + trim, saturated to 0..31
+
+GAIN_CONSTANT is a parameter of the sequencer (default 21.5) held in 1/256 steps. The division is a
+six-step restoring division that runs while the preset holds the centre tap. The centre tap is held
+for 70 reference cycles (three times R1 C1) so that C1 follows, and preset is then released. trim is
+signed and adds to the code at once, also after calibration.
+
+cal_fail is set, and preset is held at the centre tap, in any of these cases:
+
+* the walk ends at band 0 or band 63 with the target beyond it by 2 counts or more of a 64-cycle
+  window. An error of one count at an end stop is within the count's resolution, so the tap counts
+  then decide.
+* the target count 16N does not lie strictly between c_low and c_high.
+* units - 6 lies outside 0 to 31.
+* no count arrives within two windows (the count watchdog below).
+
+Clearing enable returns the sequencer to idle and releases preset. Any write of the divide ratio
+restarts the sequencer from the search with preset asserted, as does a write of the restart bit.
+After release the sequencer applies the drift tracker's steps to the band.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 12 63
+
+   * - Parameter
+     - Default
+     - Use
+   * - GAIN_CONSTANT
+     - 21.5
+     - 2 pi fc 0.4 / (kappa 3.125e6), with fc = 2.2 MHz and kappa = 0.0823
+   * - BIAS_CYCLES
+     - 25
+     - Bias start before preset (0.5 us)
+   * - BAND_SETTLE
+     - 2
+     - Cycles after a band change before a count starts
+   * - TAP_SETTLE
+     - 4
+     - Cycles after a tap change before a count starts
+   * - HOLD_CYCLES
+     - 70
+     - Centre tap held before release (1.4 us)
+   * - WALK_STEPS
+     - 3
+     - Most band steps in the walk
+
+.. list-table:: Sequencer states (status register field)
+   :header-rows: 1
+   :widths: 10 20 70
+
+   * - Code
+     - State
+     - Activity
+   * - 0
+     - idle
+     - enable clear, preset released
+   * - 1
+     - bias
+     - waiting for the bias
+   * - 2
+     - search
+     - coarse to fine band search
+   * - 3
+     - walk
+     - one band at a time
+   * - 4
+     - low tap
+     - 128-cycle count at the window's low tap
+   * - 5
+     - high tap
+     - 128-cycle count at the window's high tap
+   * - 6
+     - hold
+     - gain division, centre tap held for C1
+   * - 7
+     - track
+     - preset released, lock detector and drift tracker running
+   * - 8
+     - fail
+     - cal_fail set, preset held at the centre tap
+
+Frequency monitor
+-----------------
+
+The window is timed in the ref domain. A start pulse, accepted when the monitor is idle, raises a
+gate for 32, 64 or 128 reference cycles (window_select 0, 1, 2). The gate crosses to the mon_clk
+domain through two flip-flops, and mon_clk edges are counted while it is high, so the count is
+correct to within one edge. The expected count for a locked output is 4N, 8N or 16N. When the gate falls the
+mon domain toggles a flag, which crosses back through two flip-flops. The ref domain then copies the
+count, which stays still until the next gate, and pulses count_valid for one cycle. busy is high
+from the start to the count, and abort returns the ref side to idle.
+
+In monitor mode (64-cycle windows) count_flag is set with the count when it differs from 8N by 2
+or more. The top runs monitor mode, back to back, whenever the sequencer is not calibrating.
+
+The reference watchdog runs on mon_clk. The ref domain toggles a heartbeat every two cycles, and
+ref_lost is set after 63 mon_clk cycles without a heartbeat edge (about 0.3 us in the fastest
+band and 0.9 us in the slowest). ref_lost clears only after 16 heartbeat edges, so the ref domain has time to
+see it when the reference returns. The module compiles alone in Icarus with ``sync2`` and
+``reset_sync`` and makes its own reset in both domains.
 
 Lock detector
 -------------
 
-Lock is declared after 32 reference cycles inside the narrow window and lost after 8 cycles outside
-the wide window. The detector is held clear while preset is asserted. A monitor count that differs
-from 8N by 2 or more clears locked at once, because a loop that slips by a fixed fraction of a
-period can fall inside the wide window often enough to hide the slip.
+The detector runs only while the sequencer is tracking, so it is held clear during preset. Lock is
+declared after 32 consecutive reference cycles inside the narrow window and lost after 8
+consecutive cycles outside the wide window. A flagged monitor count clears locked at once, because
+a loop that slips by a fixed fraction of a period can fall inside the wide window often enough to
+hide the slip. The first count after lock is not used, because its window may have begun before the
+loop settled. After a loss on a count, lock is not declared again until a count without the flag
+has arrived. A stopped reference (ref_lost) also clears lock. Every loss sets the sticky loss bit,
+and a restart or a change of N, which clear lock through preset, do not.
+
+The top output locked is the detector's state with ref_lost from the mon domain masked in, because
+a stopped reference freezes the ref domain.
+
+Drift tracker
+-------------
+
+While the sequencer is tracking and the loop is locked, the tracker steps the band by one after hi
+or lo has held for 8 consecutive reference cycles, then holds off for 100 cycles (2 us). hi means
+vctrl is above the window and the oscillator is too slow, so the band code falls. lo raises it. A
+step asked for beyond band 0 sets end_fast and one beyond band 63 sets end_slow, and no step is
+made. A step in the other direction clears the flag, and so does preset.
+
+Registers
+---------
+
+The APB3 slave answers at once (pready 1). Registers sit at word addresses. An access to any other
+address, and a write of N outside 16 to 20, return pslverr and change nothing. Reads of unmapped
+addresses return 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 10 16 52
+
+   * - Address
+     - Register
+     - Access
+     - Bits
+     - Meaning
+   * - 0x00
+     - CONTROL
+     - RW
+     - [0] enable, [1] restart
+     - enable starts calibration, clearing it returns to idle. Writing 1 to restart together with
+       enable restarts the sequencer. restart reads 0
+   * - 0x04
+     - DIVIDE
+     - RW
+     - [4:0] N
+     - Divide ratio, 16 to 20, reset 20. Every accepted write restarts the sequencer. p = N - 16
+   * - 0x08
+     - STATUS
+     - R, W1C
+     - see below
+     - [0] locked, [1] loss (sticky, W1C), [2] cal_fail, [3] ref_lost (sticky, W1C), [4] end_fast,
+       [5] end_slow, [6] fmon_alarm from the count watchdog, [7] preset, [11:8] sequencer state
+   * - 0x0C
+     - BAND
+     - R
+     - [5:0]
+     - Band code
+   * - 0x10
+     - GAIN
+     - R, RW
+     - [4:0] R, [13:8] RW
+     - Pump code in use, and the signed trim (two's complement, -32 to 31, reset 0)
+   * - 0x14
+     - COUNT
+     - R
+     - [11:0], [15]
+     - Last monitor count and its flag
+
+The count watchdog runs in the ref domain. It times every window from its start and, when no count
+has arrived within two windows of the size in flight, pulses abort to the monitor and count_late to
+the sequencer and raises fmon_alarm. The alarm clears with the next count. fmon_alarm at the top is
+this alarm or ref_lost.
+
+Verification
+------------
+
+``make logic-tests`` runs the reset test and the directed testbenches in Icarus Verilog 13
+(``iverilog -g2012``). Each runner fails when a file does not compile, a simulation ends in error,
+or its result line is missing. The reset test applies reset with both clocks running, checks every
+output bit of ``anitri_logic`` for X or Z during reset, for ten cycles after release and across
+reads of every register address, and prints ``reset_unknowns``.
+
+The logic testbench drives ``anitri_logic`` with an ideal digital oscillator. Band b runs at
+1.9 GHz times 0.981 to the power b, scaled by a speed factor, the taps sit at the centre and 3 %
+either side, the loop holds the target up to 1 % outside the window, and hi, lo, narrow and wide
+follow from the target's place in the window. The loop settles at once after release, so the lock
+times below leave out the architecture's 1.5 us of settling.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 54 20
+
+   * - Testbench
+     - Cases
+     - Result
+   * - reset_test
+     - every output during and after reset
+     - reset_unknowns = 0
+   * - drift_tracker_test
+     - step direction for hi and lo, 7 against 8 cycles, a broken run, the 100-cycle hold-off to the
+       cycle, end stops and their flags, disable
+     - 20 pass, 0 fail
+   * - lock_detector_test
+     - held clear, 31 against 32 cycles, 7 against 8 cycles outside, flagged counts, relock only
+       after a good count, ref_lost, preset without a loss
+     - 17 pass, 0 fail
+   * - frequency_monitor_test
+     - counts at N = 16 to 20 in all three windows, flag at plus and minus 2 %, none at 0.4 % or in
+       a 128-cycle window, reference stopped and restarted, mon_clk stopped and abort
+     - 158 pass, 0 fail
+   * - logic_test
+     - calibration and lock at N = 16 to 20 with three counter phases, the target swept across a
+       band step in eight places at N = 16 and 20, cal_fail above the fastest and below the slowest
+       band, mon_clk stopped in calibration and while locked, reference stopped while locked, a
+       write of N while locked, a slip hidden from the phase windows, drift in both directions,
+       trim, pslverr, disable
+     - 258 pass, 0 fail
+
+Every calibration in the logic testbench ended within one band of the band nearest the target and
+with the target inside the chosen band's window. Lock came 16.5 to 18.0 us after the enable write.
+Against the architecture's lock table (section Budgets) the search took 6.8 us rather than 5.7,
+because every window costs about 12 reference cycles of hand-over (gate and count synchronisers,
+settling and the start), and a walk of two steps adds a third 64-cycle window. With 1.5 us of loop
+settling the worst case would be 19.5 us against the 20 us limit.
+
+With the taps at only 2 % either side of the centre, the 4 % span that the architecture (section
+Loop dynamics) asks of the varactor, units lies near 34 at every N. A one-count error in the tap
+counts at N = 16 then gives 38, and the run ends in cal_fail on the code range. The logic testbench
+keeps this case and it occurred at 1 of 8 target positions. The gain code has room at a 4 % span
+only if the varactor gives more.
+
+Synthesis with Yosys (``make logic-synth``, generic cells) gives 1937 cells, of which 296 are
+flip-flops. ``verilator --lint-only -Wall`` reports only unused bits of pwdata. No timing, no
+gate-level simulation and no closed-loop run with the real-number models was made here.
+
+A planted fault, ``tests/faults/drift_direction.patch``, swaps the drift tracker's step
+directions. Applied to a copy, it failed 10 checks of drift_tracker_test and 6 of logic_test.

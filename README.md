@@ -18,7 +18,7 @@ Anitri is a clock generator IP for the core clock of a many-core accelerator, on
                                  |        logic (codes, preset, lock, monitor) |
 ```
 
-Each leaf block is one xschem schematic in `cells/`, and the levels above it (`ring_core`, `vco`, `divider`, `anitri`) are hand-written SPICE in `spice/`, with estimated wire loads as the kit's `cparasitic`. The 14 leaf cells are `ring_stage`, `varactor_pair`, `cap_bank`, `combiner`, `swing_amplifier`, `output_buffer`, `div23_tspc`, `div23`, `prescaler`, `pfd`, `charge_pump`, `loop_filter`, `bias` and `window_comparator`. Each varactor's gate is AC-coupled from its ring node through a MIM capacitor and biased at 7/8 of vdd from a ladder in the bias cell, which puts the varactor's C-V step in the middle of the comparator window. The logic, the real-number model and the drawn rings are not built yet.
+Each leaf block is one xschem schematic in `cells/`, and the levels above it (`ring_core`, `vco`, `divider`, `anitri`) are hand-written SPICE in `spice/`, with estimated wire loads as the kit's `cparasitic`. The 14 leaf cells are `ring_stage`, `varactor_pair`, `cap_bank`, `combiner`, `swing_amplifier`, `output_buffer`, `div23_tspc`, `div23`, `prescaler`, `pfd`, `charge_pump`, `loop_filter`, `bias` and `window_comparator`. Each varactor's gate is AC-coupled from its ring node through a MIM capacitor and biased at 7/8 of vdd from a ladder in the bias cell, which puts the varactor's C-V step in the middle of the comparator window. The logic is in `rtl/`, and the Logic page of the documentation describes it. The real-number model and the drawn rings are not built yet.
 
 ## Results
 
@@ -68,7 +68,7 @@ The first-cut block benches are plain ngspice decks in `benches/cells/`, run wit
 
 ## Tools
 
-The project needs ngspice 45, xschem, the IHP SG13G2 PDK under `PDK_ROOT`, Python 3.11 and the sign-off command `signoff`, which runs the benches at every corner and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45, xschem, Icarus Verilog 13 and Yosys (for the logic), the IHP SG13G2 PDK under `PDK_ROOT`, Python 3.11 and the sign-off command `signoff`, which runs the benches at every corner and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Set-up:
 
@@ -77,7 +77,7 @@ export PDK_ROOT=/opt/pdk PDK=ihp-sg13g2
 mkdir -p "$HOME/.xschem"
 ```
 
-Then `make` builds the netlists, `make loop` runs the whole transistor loop at the typical corner (`CORNER=` picks another) and prints its lock figures, and `make test` runs the unit tests of the measurement code and `signoff run` on every configuration in `signoff/`. CI runs `bash .ci/run`, which calls `make test`.
+Then `make` builds the netlists, `make loop` runs the whole transistor loop at the typical corner (`CORNER=` picks another) and prints its lock figures, `make logic-tests` runs the reset test and the directed testbenches of the logic in Icarus, and `make test` runs the unit tests of the measurement code and `signoff run` on every configuration in `signoff/`. CI runs `bash .ci/run`, which calls `make test`.
 
 ## Design failures
 
