@@ -35,6 +35,7 @@ logic-tests:
 	rtl/tests/run_directed.sh
 
 logic-synth:
+	mkdir -p build
 	yosys -q -p "read_slang rtl/*.sv --top anitri_logic; synth -top anitri_logic; tee -o build/logic_synth.txt stat"
 
 unit:
