@@ -252,6 +252,7 @@ module loop_tb;
     check(fmon_alarm === 1'b1, "fmon_alarm not raised within 5 us of the reference stopping");
     #2000;
     ref_running = 1'b1;
+    repeat (4) @(posedge ref_clk);
     read_status(status);
     figure("ref_lost", status[STATUS_REF_LOST]);
     check(status[STATUS_REF_LOST], "ref_lost not recorded in the status register");

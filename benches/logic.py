@@ -1,0 +1,108 @@
+#!/usr/bin/env python3
+"""Closed-loop logic bench: every case of the model testbench around the logic, and the logic's reset test."""
+
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import simulate  # noqa: E402
+
+TYPICAL = "typ_1p20V_25C"
+CORNERS = (TYPICAL, "slow_1p14V_125C", "fast_1p26V_m40C")
+START_PHASES = range(8)
+
+
+def cases():
+    """(label, case, parameter corner, plusargs) of every run."""
+    runs = []
+    for corner in CORNERS:
+        for ratio in (16, 20):
+            runs.append((f"lock N={ratio} {corner}", "lock", corner, {"divide": ratio}))
+    runs += [
+        ("target above the fastest band", "cal_above", TYPICAL, {"ref_frequency": 100e6, "divide": 20}),
+        ("target below the slowest band", "cal_below", TYPICAL, {"ref_frequency": 30e6, "divide": 16}),
+        ("mon_clk stopped", "mon_stopped", TYPICAL, {}),
+        ("ref_clk stopped", "ref_stopped", TYPICAL, {}),
+        ("change of N while locked", "divide_change", TYPICAL, {}),
+    ]
+    for ratio in (16, 20):
+        for start in START_PHASES:
+            runs.append((f"band edge N={ratio} counter phase {start}", "band_edge", TYPICAL,
+                         {"divide": ratio, "start_phase": start}))
+    runs += [
+        ("fast end stop while heating", "end_fast", TYPICAL, {"temperature_ramp": 1}),
+        ("slow end stop while cooling", "end_slow", TYPICAL, {"temperature_ramp": 1}),
+        ("temperature ramp", "drift", TYPICAL, {"temperature_ramp": 1}),
+    ]
+    return runs
+
+
+def reset_test(folder):
+    """The logic's reset test in Icarus; returns its count of unknown outputs."""
+    binary = folder / "reset_test.vvp"
+    sources = [ROOT / "rtl" / "tests" / "reset_test.sv"] + sorted((ROOT / "rtl").glob("*.sv"))
+    built = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(s) for s in sources],
+                           capture_output=True, text=True)
+    if built.returncode != 0:
+        raise simulate.SimulationError("reset test does not compile:\n" + built.stdout + built.stderr)
+    ran = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=300, cwd=folder)
+    (folder / "reset_test.log").write_text(ran.stdout + ran.stderr)
+    found = re.findall(r"^reset_unknowns = (\d+)\s*$", ran.stdout, re.M)
+    if ran.returncode != 0 or len(found) != 1:
+        raise simulate.SimulationError("reset test gave no single reset_unknowns line")
+    return int(found[0])
+
+
+def main():
+    header = os.environ.get("SIGNOFF_HEADER")
+    if header and not pathlib.Path(header).is_file():
+        print(f"SIGNOFF_HEADER names a missing file: {header}", file=sys.stderr)
+        return 1
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    bench = simulate.LoopBench(folder / "loop")
+
+    failures = 0
+    runs = 0
+    misses = []
+    worst_edge = 0.0
+    try:
+        for index, (label, case, corner, plusargs) in enumerate(cases()):
+            parameters = ROOT / "model" / "params" / corner
+            try:
+                figures = bench.run(case, parameters, plusargs, log_name=f"{index:02d}_{case}.log")
+            except simulate.CheckFailure as failure:
+                figures = failure.figures
+                failed = max(1, int(figures.get("checks_failed", 0)), len(failure.failures))
+                failures += failed
+                misses.append(label)
+                for line in failure.failures:
+                    print(f"  {label}: {line}")
+            runs += 1
+            shown = ", ".join(f"{name} {value:g}" for name, value in figures.items()
+                              if name not in ("checks", "checks_failed"))
+            print(f"case {label}: {shown}")
+            if case == "band_edge" and "lock_us" in figures:
+                worst_edge = max(worst_edge, figures["lock_us"])
+        unknowns = reset_test(folder)
+    except (simulate.SimulationError, subprocess.TimeoutExpired) as error:
+        print(f"logic bench: run could not complete: {error}", file=sys.stderr)
+        return 1
+
+    print(f"band edge with the counter phase swept: worst lock {worst_edge:g} us")
+    print(f"cases missed: {', '.join(misses) if misses else 'none'}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu seconds: {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"failures = {failures}")
+    print(f"cases = {runs}")
+    print(f"reset_unknowns = {unknowns}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
