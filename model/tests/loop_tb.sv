@@ -189,6 +189,9 @@ module loop_tb;
     check(error < 1e-4 && error > -1e-4, "output frequency off N times the reference");
     #5000;
     check(locked === 1'b1, "lock lost in the 5 us after lock");
+    frequency_error(100, error);
+    figure("settled_error_ppm", error * 1e6);
+    check(error < 1e-5 && error > -1e-5, "output frequency off N times the reference 5 us after lock");
     read_status(status);
     check(!status[STATUS_CAL_FAIL], "cal_fail set on a lock case");
   endtask
