@@ -3,7 +3,7 @@ NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typ_1p20V_25C
 
-.PHONY: all netlists unit test loop tune quad behavioural clean
+.PHONY: all netlists unit test loop tune quad behavioural logic params clean
 
 all: netlists
 
@@ -25,6 +25,13 @@ tune: netlists
 
 quad: netlists
 	signoff sim signoff/anitri.toml quad --corner $(CORNER)
+
+# closed-loop logic bench on the real-number model
+logic:
+	python3 benches/logic.py
+
+params:
+	python3 model/make_params.py
 
 behavioural:
 	tools/bench benches/behavioural/loop_behavioural.sp $(CORNER)

@@ -1,0 +1,240 @@
+Real-number model
+=================
+
+The real-number model closes the loop around the logic (``anitri_logic``) with one SystemVerilog
+module for each analog block in ``model/``. The blocks exchange real values through real ports and
+are written as their equations read. They run in Icarus Verilog 13 (``iverilog -g2012``), which
+compiles the whole testbench in about a second and supports real ports, automatic tasks forked with
+``join_none`` and string handling for the oscillator table. The logic's own reset test runs in the same
+simulator. Verilator 5 would run faster but needs a C++ build of about a minute for every run folder,
+and the drift ramp already runs in well under a minute in Icarus.
+
+Every time is kept in nanoseconds at a precision of 1 fs. Parameters are read in SI units.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Module
+     - Equation
+   * - ``pfd``
+     - A rising ``ref_clk`` edge sets ``up`` and a rising ``fb_clk`` edge sets ``dn``. Once both are
+       set, both clear ``reset_delay`` later, and edges that arrive during that pulse or while
+       ``preset`` is asserted are lost. At the second edge of a pair, ``narrow`` = (t2 - t1 <
+       ``narrow_window``) and ``wide`` = (t2 - t1 < ``wide_window``). A lone edge clears ``narrow``
+       after ``narrow_window`` and ``wide`` after ``wide_window``.
+   * - ``charge_pump``
+     - i = (code + ``offset_units``) x ``unit_current`` x (up - dn), with code the logic's ``gain``.
+   * - ``preset_switch``
+     - While ``preset`` is asserted, i = (v_tap - vp) / ``preset_resistance`` into the pump node, with
+       v_tap = ``tap_low``, ``tap_centre`` or ``tap_high`` for ``preset_tap`` = 0, 1 or 2.
+   * - ``loop_filter``
+     - C1 dv1/dt = (vp - v1) / R1, C2 dvp/dt = i + i_preset - (vp - v1) / R1 - (vp - vctrl) / R3,
+       C3 dvctrl/dt = (vp - vctrl) / R3.
+   * - ``window_comparator``
+     - ``hi`` = vctrl > ``window_high``, ``lo`` = vctrl < ``window_low``.
+   * - ``oscillator``
+     - f = F(band, vctrl) x (1 + tc (T - 25) + tc2 (T - 25)^2), with F interpolated linearly in vctrl
+       from the oscillator table and held at the table's end voltages. The phase in output cycles
+       grows as phi(t) = phi(t0) + f (t - t0), with f held between updates.
+   * - ``divider``
+     - ``fb_clk`` rises ``divider_delay`` after phi reaches each multiple of N = 16 + p and stays high
+       for N/2 cycles (rounded down). N is taken at each rising edge.
+   * - ``prescaler``
+     - ``mon_clk`` toggles when phi reaches 0.25 + 4k, because it is fed from the 90 degree output,
+       so its frequency is f / 8.
+
+The filter is solved exactly between updates. With its inputs held, the state moves as
+x(t + h) = exp(A h) x(t) + A^-1 (exp(A h) - I) b, which is summed as a series of twelve terms over
+pieces short enough that the largest row sum of A times the piece stays under 0.5. The matrix for the
+fixed step (``time_step``, 0.25 ns by default) is cached and renewed when the preset conductance
+changes. The filter updates at every change of pump current or preset and at every fixed step, and the
+oscillator sees vctrl at those instants. A step of 0.25 ns is short against the poles at 41 and 90 MHz
+(time constants of 3.9 and 1.8 ns).
+
+Divided clocks are made from the phase, never from output edges. At every oscillator update, the
+divider and the prescaler compute the time at which phi reaches their next transition,
+t = t0 + (phi_next - phi(t0)) / f, and wait for it. A later update replaces the pending wait.
+
+Parameters
+----------
+
+Every model parameter is a plusarg in SI units, read with ``$value$plusargs``. The oscillator table is
+named by ``+osc_table=PATH``. Its first line is ``# volts V0 V1 ... Vk`` with the control voltages in
+ascending order, and each of the next 64 lines is ``band F0 F1 ... Fk`` with the output frequency in Hz
+at 25 C, for bands 0 to 63. A missing, short, unordered or unreadable table stops the run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 22 22 24
+
+   * - Plusarg
+     - Unit
+     - typ_1p20V_25C
+     - slow_1p14V_125C
+     - fast_1p26V_m40C
+   * - vdd
+     - V
+     - 1.20
+     - 1.14
+     - 1.26
+   * - window_low, tap_low
+     - V
+     - 0.36
+     - 0.342
+     - 0.378
+   * - tap_centre
+     - V
+     - 0.60
+     - 0.57
+     - 0.63
+   * - window_high, tap_high
+     - V
+     - 0.84
+     - 0.798
+     - 0.882
+   * - unit_current
+     - A
+     - 8.2e-6
+     - 7.79e-6
+     - 8.61e-6
+   * - offset_units
+     - units
+     - 6
+     - 6
+     - 6
+   * - r1, c1, c2, r3
+     - Ohm, F
+     - 12e3, 39e-12, 0.32e-12, 2.2e3
+     - same
+     - same
+   * - c3 (own 0.35 pF and the control load)
+     - F
+     - 0.795e-12
+     - 0.758e-12
+     - 0.854e-12
+   * - reset_delay
+     - s
+     - 379e-12
+     - 531e-12
+     - 278e-12
+   * - narrow_window, wide_window
+     - s
+     - 1e-9, 5e-9
+     - same
+     - same
+   * - divider_delay
+     - s
+     - 0.5e-9
+     - 0.7e-9
+     - 0.4e-9
+   * - temp_coefficient, temp_coefficient2
+     - 1/K, 1/K^2
+     - -1e-3, 0
+     - same
+     - same
+   * - temperature
+     - C
+     - 25
+     - 125
+     - -40
+   * - temperature_ramp
+     - C/us
+     - 0 (fixed)
+     - same
+     - same
+
+``preset_resistance`` (Ohm, 2 kOhm by default) is read by the preset switch in the same way and is
+not written by the parameter sets.
+
+Each corner has its own folder in ``model/params/``, which holds ``plusargs.txt`` (one
+``+name=value`` a line, ``#`` starting a comment) and ``osc_table.txt``. The sets now committed are
+placeholders, written by ``model/make_params.py`` from figures of the schematic: the range at the window's
+ends from the tune bench (fmin, fmax), the oscillator gain at the 1 GHz band, the largest band step,
+the control load, the filter values and the PFD reset pulse. Band centres fall from the fastest to the
+slowest band by steps that shrink linearly from the largest measured step. Each band's tuning curve
+has the measured relative gain inside the window and half of it outside. The temperature coefficient
+(-0.1 %/K) and the divider delays are assumed values, and the table is divided by the temperature
+factor at the corner's own temperature, so that the corner's figures hold there. The fitting bench
+replaces these sets with fitted ones in the same format and folders.
+
+Runner
+------
+
+``model/simulate.py`` compiles the testbench with the models and ``rtl/`` into one run folder and
+runs one case there. ``LoopBench(folder).run(case, parameters, plusargs)`` returns the figures that
+the case prints as ``name = number`` lines. It raises ``SimulationError`` on a compile error, a
+non-zero exit, a time-out, a missing figure or a figure that is not a number, and ``CheckFailure``
+(which keeps the figures) when a check of the case failed. Extra plusargs are placed ahead of the
+parameter set, so they override it. From the shell::
+
+    python3 model/simulate.py lock model/params/typ_1p20V_25C build/model/run +divide=16
+
+Closed-loop cases
+-----------------
+
+The testbench (``model/tests/loop_tb.sv``) selects its case with ``+case=NAME``. Bench settings are
+``+divide`` (N), ``+ref_frequency`` (Hz, 50 MHz by default), ``+start_phase`` (the oscillator's
+starting phase in output cycles, which sets the counter phase) and ``+time_step``. Lock time runs from
+the write of the enable bit to the rising edge of ``locked``. The logic bench (``benches/logic.py``)
+runs every case below at the typical set, the lock case also at the slow and fast sets, and then the
+logic's reset test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 40
+
+   * - Case
+     - Set-up and checks
+     - Result at typ_1p20V_25C
+   * - ``lock``
+     - N = 16 and 20 from enable. Lock within 60 us, output within 100 ppm of N times the reference
+       over the 100 cycles after the lock flag and within 10 ppm 5 us later, no loss and no cal_fail
+     - 18.76 us (band 37, code 8) at N = 16 and 18.06 us (band 24, code 8) at N = 20
+   * - ``cal_above``
+     - 100 MHz reference at N = 20, a target of 2 GHz above the fastest band. cal_fail and no lock
+     - cal_fail set at band 0
+   * - ``cal_below``
+     - 30 MHz reference at N = 16, a target of 0.48 GHz below the slowest band. cal_fail and no lock
+     - cal_fail set at band 63
+   * - ``mon_stopped``
+     - ``mon_clk`` held low after lock. ``fmon_alarm`` within 10 us
+     - alarm after 1.76 us
+   * - ``ref_stopped``
+     - ``ref_clk`` stopped after lock. ``locked`` cleared and ``fmon_alarm`` raised within 5 us,
+       ref_lost in the status register once the reference returns
+     - 0.57 us, ref_lost recorded
+   * - ``divide_change``
+     - N written from 20 to 16 while locked. ``locked`` cleared within 1 us, relock within 60 us at
+       16 times the reference
+     - relock after 17.4 us in band 37
+   * - ``band_edge``
+     - The temperature puts the target halfway between two adjacent bands at the centre tap, and the
+       counter phase is swept over one prescaler period (``start_phase`` 0 to 7). Lock within 60 us
+     - worst 18.82 us at N = 16 (band 37) and at N = 20 (band 24 or 25)
+   * - ``end_fast``
+     - The target in band 1 at -40 C, then heated to 60 C at 1 C/us. The band ends at 0 without
+       wrapping, never rises, and end_fast is set
+     - band 0, end_fast set
+   * - ``end_slow``
+     - The target in band 62 at 125 C, then cooled to 25 C at 1 C/us. The band ends at 63 without
+       wrapping, never falls, and end_slow is set
+     - band 63, end_slow set
+   * - ``drift``
+     - Lock at N = 20 and -40 C, then -40 to 125 C and back at 1 C/us (330 us). No slip, no loss of
+       lock, and the output back within 0.5 % in 2 us after every band step
+     - 0 slips, 0 losses, 0.099 us, 12 band steps
+
+A cycle slip is counted when the phase error, (phi - phi0) / N minus the count of reference edges since
+the ramp began, moves one reference period away from where it stood after the last slip. The recovery
+of a band step ends with the last feedback period, between that step and the next, whose mean output
+frequency lies more than 0.5 % from N times the reference. A loss is a falling edge of ``locked``.
+
+The lock case at N = 16 with the slow corner's set is a listed miss. The output is 138 ppm off its
+target over the 100 cycles after the lock flag, because C1 is still settling from the centre tap, and
+exactly on target 5 us later. All the figures above come from the model with the placeholder
+parameter sets, run by the logic bench in about 2 CPU minutes, of which the drift ramp takes about
+40 s.
