@@ -27,6 +27,7 @@ def cases():
         ("target above the fastest band", "cal_above", TYPICAL, {"ref_frequency": 100e6, "divide": 20}),
         ("target below the slowest band", "cal_below", TYPICAL, {"ref_frequency": 30e6, "divide": 16}),
         ("mon_clk stopped", "mon_stopped", TYPICAL, {}),
+        ("monitor count 2 % high while locked", "mon_offset", TYPICAL, {}),
         ("ref_clk stopped", "ref_stopped", TYPICAL, {}),
         ("change of N while locked", "divide_change", TYPICAL, {}),
     ]

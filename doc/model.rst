@@ -192,7 +192,7 @@ logic's reset test.
      - Result at typ_1p20V_25C
    * - ``lock``
      - N = 16 and 20 from enable. Lock within 60 us, output within 100 ppm of N times the reference
-       over the 100 cycles after the lock flag and within 10 ppm 5 us later, no loss and no cal_fail
+       over the 100 cycles after the lock flag and within 10 ppm 5 us later, no loss, no cal_fail and lock shown in the status register
      - 18.76 us (band 37, code 8) at N = 16 and 18.06 us (band 24, code 8) at N = 20
    * - ``cal_above``
      - 100 MHz reference at N = 20, a target of 2 GHz above the fastest band. cal_fail and no lock
@@ -203,6 +203,10 @@ logic's reset test.
    * - ``mon_stopped``
      - ``mon_clk`` held low after lock. ``fmon_alarm`` within 10 us
      - alarm after 1.76 us
+   * - ``mon_offset``
+     - ``mon_clk`` replaced after lock by a clock 2 % above the output's eighth, while the loop stays
+       locked. ``locked`` cleared within 8 us and the loss recorded in the status register
+     - lock cleared after 1.94 us, loss recorded
    * - ``ref_stopped``
      - ``ref_clk`` stopped after lock. ``locked`` cleared and ``fmon_alarm`` raised within 5 us,
        ref_lost in the status register once the reference returns

@@ -20,6 +20,7 @@ EXPECTED = {
     "cal_above": ("cal_fail", "band"),
     "cal_below": ("cal_fail", "band"),
     "mon_stopped": ("alarm_us",),
+    "mon_offset": ("loss_us", "loss_flag"),
     "ref_stopped": ("alarm_us", "ref_lost"),
     "divide_change": ("relock_us", "frequency_error_ppm"),
     "band_edge": ("lock_us", "band", "code"),

@@ -7,6 +7,7 @@ module loop_tb;
   localparam logic [4:0] DIVIDE  = 5'h04;
   localparam logic [4:0] STATUS  = 5'h08;
   localparam STATUS_LOCKED   = 0;
+  localparam STATUS_LOSS     = 1;
   localparam STATUS_CAL_FAIL = 2;
   localparam STATUS_REF_LOST = 3;
   localparam STATUS_END_FAST = 4;
@@ -194,6 +195,7 @@ module loop_tb;
     check(error < 1e-5 && error > -1e-5, "output frequency off N times the reference 5 us after lock");
     read_status(status);
     check(!status[STATUS_CAL_FAIL], "cal_fail set on a lock case");
+    check(status[STATUS_LOCKED], "status register does not show the lock");
   endtask
 
   task automatic calibration_fail_case(input int ratio);
@@ -233,6 +235,40 @@ module loop_tb;
     figure("alarm_us", ($realtime - start) * 1e-3);
     check(fmon_alarm === 1'b1, "fmon_alarm not raised within 10 us of mon_clk stopping");
     release mon_clk;
+  endtask
+
+  // mon_clk replaced by a clock 2 % fast while the loop itself stays locked
+  logic offset_clk = 1'b0;
+  bit   offset_running = 1'b0;
+
+  task automatic monitor_offset_case;
+    real lock_us;
+    real start;
+    bit got_lock;
+    logic [15:0] status;
+    start_loop(20, lock_us, got_lock, 60.0);
+    check(got_lock, "no lock before the monitor input was offset");
+    offset_running = 1'b1;
+    fork
+      while (offset_running) begin
+        #(4e9 / (20 * ref_frequency * 1.02));
+        offset_clk = !offset_clk;
+      end
+    join_none
+    force mon_clk = offset_clk;
+    start = $realtime;
+    fork
+      wait (locked === 1'b0);
+      #8000;
+    join_any
+    disable fork;
+    figure("loss_us", ($realtime - start) * 1e-3);
+    check(locked === 1'b0, "locked still asserted 8 us after the monitor count went 2 % high");
+    offset_running = 1'b0;
+    release mon_clk;
+    read_status(status);
+    figure("loss_flag", status[STATUS_LOSS]);
+    check(status[STATUS_LOSS], "loss not recorded in the status register");
   endtask
 
   task automatic reference_stopped_case;
@@ -462,6 +498,8 @@ module loop_tb;
       calibration_fail_case(divide_ratio);
     else if (case_name == "mon_stopped")
       monitor_stopped_case();
+    else if (case_name == "mon_offset")
+      monitor_offset_case();
     else if (case_name == "ref_stopped")
       reference_stopped_case();
     else if (case_name == "divide_change")
