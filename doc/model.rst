@@ -178,7 +178,8 @@ Closed-loop cases
 
 The testbench (``model/tests/loop_tb.sv``) selects its case with ``+case=NAME``. Bench settings are
 ``+divide`` (N), ``+ref_frequency`` (Hz, 50 MHz by default), ``+start_phase`` (the oscillator's
-starting phase in output cycles, which sets the counter phase) and ``+time_step``. Lock time runs from
+starting phase in output cycles, which sets the counter phase) and ``+time_step``. The ramp cases take
+their rate from ``temperature_ramp``, and a set that holds the temperature fixed (0) runs them at 1 C/us. Lock time runs from
 the write of the enable bit to the rising edge of ``locked``. The logic bench (``benches/logic.py``)
 runs every case below at the typical set, the lock case also at the slow and fast sets, and then the
 logic's reset test.
@@ -239,6 +240,8 @@ frequency lies more than 0.5 % from N times the reference. A loss is a falling e
 
 The lock case at N = 16 with the slow corner's set is a listed miss. The output is 138 ppm off its
 target over the 100 cycles after the lock flag, because C1 is still settling from the centre tap, and
-exactly on target 5 us later. All the figures above come from the model with the placeholder
+exactly on target 5 us later. The lock at N = 20 with the typical set gave the same lock time and
+band at fixed steps of 0.1, 0.25 and 0.5 ns, with the frequency error after lock within 0.6 ppm, and
+the drift figures at 0.1 ns equalled those at 0.25 ns. All the figures above come from the model with the placeholder
 parameter sets, run by the logic bench in about 2 CPU minutes, of which the drift ramp takes about
 40 s.
