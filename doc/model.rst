@@ -239,8 +239,11 @@ of a band step ends with the last feedback period, between that step and the nex
 frequency lies more than 0.5 % from N times the reference. A loss is a falling edge of ``locked``.
 
 The lock case at N = 16 with the slow corner's set is a listed miss. The output is 138 ppm off its
-target over the 100 cycles after the lock flag, because C1 is still settling from the centre tap, and
-exactly on target 5 us later. The lock at N = 20 with the typical set gave the same lock time and
+target over the 100 cycles after the lock flag and exactly on target 5 us later. C1 is still settling
+when lock is declared. At the preset release it holds 0.587 V, 17 mV above the centre tap, because the
+hold of 70 reference cycles (1.4 us) after the high tap of the gain measurement is only 2.5 time
+constants of C1 with R1 and the assumed 2 kOhm preset switch. The loop then pulls vctrl through
+0.561 V at the lock flag to its final 0.569 V. The lock at N = 20 with the typical set gave the same lock time and
 band at fixed steps of 0.1, 0.25 and 0.5 ns, with the frequency error after lock within 0.6 ppm, and
 the drift figures at 0.1 ns equalled those at 0.25 ns. All the figures above come from the model with the placeholder
 parameter sets, run by the logic bench in about 2 CPU minutes, of which the drift ramp takes about
