@@ -90,7 +90,7 @@ module sequencer #(
   assign tap_span = count_high - count_low;
 
   // pump code with the signed trim, saturated
-  assign trimmed = code + trim;
+  assign trimmed = {code[6], code} + {{2{trim[5]}}, trim};
   assign gain = (trimmed < 0) ? 5'd0 : (trimmed > 31) ? 5'd31 : trimmed[4:0];
 
   assign active = (state == SEARCH) || (state == WALK) || (state == TAP_LOW)

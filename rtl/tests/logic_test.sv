@@ -39,8 +39,9 @@ module logic_test;
   int passes = 0;
   int failures = 0;
 
-  // ideal oscillator: band 0 fastest, window taps at -2 %, 0 and +2 %, loop holds to +-3 %
+  // ideal oscillator: band 0 fastest, taps at the window's ends and centre, loop holds 1 % past the ends
   real speed = 1.0;
+  real half_span = 0.03;
   real offset = 0.0;
   bit  force_windows = 1'b0;
   bit  ref_stopped = 1'b0;
@@ -59,14 +60,18 @@ module logic_test;
     return target() / centre(band);
   endfunction
 
+  function automatic bit inside_window;
+    return ratio() >= 1.0 - half_span && ratio() <= 1.0 + half_span;
+  endfunction
+
   function automatic real output_frequency;
     real f;
     if (preset)
-      f = centre(band) * ((preset_tap == 2'd0) ? 0.98 : (preset_tap == 2'd2) ? 1.02 : 1.0);
-    else if (ratio() > 1.03)
-      f = centre(band) * 1.03;
-    else if (ratio() < 0.97)
-      f = centre(band) * 0.97;
+      f = centre(band) * ((preset_tap == 2'd0) ? 1.0 - half_span : (preset_tap == 2'd2) ? 1.0 + half_span : 1.0);
+    else if (ratio() > 1.01 + half_span)
+      f = centre(band) * (1.01 + half_span);
+    else if (ratio() < 0.99 - half_span)
+      f = centre(band) * (0.99 - half_span);
     else
       f = target();
     return f * (1.0 + offset);
@@ -74,9 +79,10 @@ module logic_test;
 
   // comparators and phase windows, sampled every nanosecond because the model reads globals
   always #1 begin
-    hi = !preset && (ratio() > 1.02);
-    lo = !preset && (ratio() < 0.98);
-    narrow = force_windows || (!preset && ratio() >= 0.97 && ratio() <= 1.03 && offset == 0.0);
+    hi = !preset && (ratio() > 1.0 + half_span);
+    lo = !preset && (ratio() < 1.0 - half_span);
+    narrow = force_windows
+          || (!preset && ratio() >= 0.99 - half_span && ratio() <= 1.01 + half_span && offset == 0.0);
     wide = narrow;
   end
 
@@ -136,6 +142,7 @@ module logic_test;
 
   task automatic restart_part(input int n);
     speed = 1.0;
+    half_span = 0.03;
     offset = 0.0;
     force_windows = 1'b0;
     mon_stopped = 1'b0;
@@ -176,7 +183,7 @@ module logic_test;
     real span;
     int units_low;
     int units_high;
-    span = 3.2e-7 * 0.04 * centre(band);
+    span = 3.2e-7 * 2.0 * half_span * centre(band);
     units_low = $rtoi(21.5 * (16 + p) / (span + 2.0) + 0.5);
     units_high = $rtoi(21.5 * (16 + p) / ((span > 3.0) ? span - 2.0 : 1.0) + 0.5);
     low = (units_low - 6 < 0) ? 0 : (units_low - 6 > 31) ? 31 : units_low - 6;
@@ -194,6 +201,7 @@ module logic_test;
   int          gain_high;
   int          band_before;
   int          gain_before;
+  int          code_failures;
 
   initial begin
     // calibration and lock at every ratio, with the monitor clock's phase moved
@@ -213,7 +221,7 @@ module logic_test;
         check(p == n - 16, "p follows N");
         check(!preset, "preset released");
         check(band >= ideal - 1 && band <= ideal + 1, $sformatf("band near the best at N = %0d", n));
-        check(ratio() >= 0.98 && ratio() <= 1.02, $sformatf("target inside the band's window at N = %0d", n));
+        check(inside_window(), $sformatf("target inside the band's window at N = %0d", n));
         check(gain >= gain_low && gain <= gain_high, $sformatf("pump code at N = %0d", n));
         apb_read(STATUS, value);
         check(value[0] && !value[1] && !value[2] && value[11:8] == TRACK, "status after lock");
@@ -226,7 +234,45 @@ module logic_test;
         check(value[11:0] >= 8 * n - 1 && value[11:0] <= 8 * n + 1 && !value[15], "monitor count after lock");
         check(!fmon_alarm, "no alarm while locked");
       end
+
+    // target swept across a band step in eight places
+    for (n = 16; n <= 20; n += 4)
+      for (phase_index = 0; phase_index < 8; phase_index++) begin
+        restart_part(n);
+        speed = 1.0 / (0.981 ** (phase_index / 8.0));
+        repeat (phase_index) #2.9;
+        write(CONTROL, 16'h0001);
+        wait_locked(25000.0, elapsed);
+        ideal = best_band();
+        $display("N = %0d step position %0d/8: band %0d (best %0d), gain %0d, lock %.2f us",
+                 n, phase_index, band, ideal, gain, elapsed / 1000.0);
+        if (elapsed > worst_lock) worst_lock = elapsed;
+        check(locked && elapsed <= 20000.0, $sformatf("lock within 20 us, N = %0d position %0d", n, phase_index));
+        check(band >= ideal - 1 && band <= ideal + 1 && inside_window(),
+              $sformatf("band inside the window, N = %0d position %0d", n, phase_index));
+      end
     $display("worst lock time %.2f us", worst_lock / 1000.0);
+
+    // window spanning only 4 %, where units sit near 34 and a count of error can pass 37
+    half_span = 0.02;
+    code_failures = 0;
+    for (phase_index = 0; phase_index < 8; phase_index++) begin
+      restart_part(16);
+      half_span = 0.02;
+      speed = 1.0 / (0.981 ** (phase_index / 8.0));
+      repeat (phase_index) #2.9;
+      write(CONTROL, 16'h0001);
+      wait_locked(25000.0, elapsed);
+      apb_read(STATUS, value);
+      if (!locked) begin
+        code_failures++;
+        $display("N = 16 4 %% span position %0d/8: cal_fail, units %0d", phase_index, dut.sequencer.units);
+      end
+      check(locked || (value[2] && dut.sequencer.units > 6'd37),
+            $sformatf("4 %% span position %0d locks or fails on the code range", phase_index));
+    end
+    $display("code range cal_fail at a 4 %% span = %0d of 8", code_failures);
+    half_span = 0.03;
 
     // target above the fastest band
     restart_part(20);
@@ -315,7 +361,7 @@ module logic_test;
     write(CONTROL, 16'h0001);
     wait_locked(25000.0, elapsed);
     band_before = band;
-    speed = speed * ratio() / 0.975;
+    speed = speed * ratio() / (0.995 - half_span);
     #200;
     check(lo, "lo once the ring runs fast");
     #3000;
@@ -324,7 +370,7 @@ module logic_test;
 
     // die heating makes the ring slower
     band_before = band;
-    speed = speed * ratio() / 1.025;
+    speed = speed * ratio() / (1.005 + half_span);
     #200;
     check(hi, "hi once the ring runs slow");
     #3000;

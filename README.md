@@ -61,7 +61,7 @@ Items that are not met or not built are listed, with their reasons, in `signoff/
 | tune | all 64 bands at both window ends, in four transients side by side (bands 0 to 15, 16 to 31, 32 to 47, 48 to 63), each after the first led in by the two bands before it | 27.4 (typ), 25.0 (slow), 33.0 (fast), about 8 minutes of wall time each |
 | quad | three bands at mid-window, 20 mismatch samples at typical | 0.95 to 1.74 a sample |
 | first-cut block benches | one block each, at one corner | under 3 each |
-| logic | the closed-loop testbench on the real-number model with placeholder parameters (31 runs, the drift ramp among them) and the logic's reset test in Icarus, one corner | 2.1 |
+| logic | the closed-loop testbench on the real-number model with placeholder parameters (31 runs, the drift ramp among them) and the logic's reset test in Icarus, one corner | 2.5 |
 
 The clean-clone `bash .ci/run` that made the table took 55 minutes of wall time on 8 cores and 275 CPU minutes in all, which is over the budget of about 200. The specification rows took 43 minutes and the fault run 12. A second clean-clone run on a later commit gave the same figures in 52 minutes. Both clones lay outside the project's folder, so their lock check had no locked files to compare and read N/A; `signoff lock` run in the checkout passed. A clean-clone run beside the locked files was started at the end of the session and had not finished when it closed, so its wall time is not recorded here. The tune bench's time-out was then raised from 60 to 70 minutes, twice its 33 CPU minutes at the fast corner. The planted varactor fault (its channel tied to vss) reruns the tune bench at the three corners after the specification rows, and it was caught on band_overlap. The loop takes more than 30 CPU minutes at the fast corner, so the specification's two-run method is due there once the behavioural oscillator and dividers are fitted. It is not built yet.
 
