@@ -233,6 +233,62 @@ logic's reset test.
        lock, and the output back within 0.5 % in 2 us after every band step
      - 0 slips, 0 losses, 0.099 us, 12 band steps
 
+The lock case at each corner's set gave these figures (model, placeholder parameters):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 14 10 10 18 18
+
+   * - Set
+     - N
+     - lock_us
+     - band
+     - code
+     - error after lock (ppm)
+     - error 5 us later (ppm)
+   * - typ_1p20V_25C
+     - 16
+     - 18.76
+     - 37
+     - 8
+     - 82
+     - 0
+   * - typ_1p20V_25C
+     - 20
+     - 18.06
+     - 24
+     - 8
+     - 34
+     - 0
+   * - slow_1p14V_125C
+     - 16
+     - 16.60
+     - 34
+     - 10
+     - 138 (miss)
+     - 0
+   * - slow_1p14V_125C
+     - 20
+     - 17.94
+     - 22
+     - 9
+     - -31
+     - 0
+   * - fast_1p26V_m40C
+     - 16
+     - 18.56
+     - 48
+     - 9
+     - 87
+     - 0
+   * - fast_1p26V_m40C
+     - 20
+     - 18.82
+     - 31
+     - 8
+     - 83
+     - 0
+
 A cycle slip is counted when the phase error, (phi - phi0) / N minus the count of reference edges since
 the ramp began, moves one reference period away from where it stood after the last slip. The recovery
 of a band step ends with the last feedback period, between that step and the next, whose mean output
