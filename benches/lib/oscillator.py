@@ -12,7 +12,9 @@ RAMP_NS = 1.0
 # The ring's balanced point is unstable but hard for the operating point to find, and a
 # noiseless run can rest on it, so every deck holds the twelve nodes on one cycle of a
 # 30 deg oscillation for the operating point and releases them at time zero. The TSPC
-# dividers' floating nodes need rshunt for that operating point to converge.
+# dividers' floating nodes need rshunt for that operating point to converge. It is 10 Mohm
+# because at 1 Gohm and at 100 Mohm some mismatch samples still ended in nan under gmin and
+# source stepping.
 def start_line(vco, vdd):
     """The .ic line that starts the ring of the vco instance at path vco."""
     nodes = []
@@ -102,7 +104,7 @@ def deck(includes, vdd, bands, controls, segment_ns=SEGMENT_NS, title="oscillato
         "xwph180 ph180 0 cparasitic c=8f",
         "xwph270 ph270 0 cparasitic c=8f",
         start_line("xvco", vdd),
-        ".option rshunt=1e9",
+        ".option rshunt=1e7",
         ".control",
         "save v(clk0) v(clk90) v(clk180) v(clk270) i(vdd) i(vctrl) " + RING_NODES.replace("{vco}", "xvco"),
         f"tran 10p {stop_ns(len(bands), segment_ns):.3f}n 0 20p",
