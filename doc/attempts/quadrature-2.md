@@ -22,11 +22,11 @@ The threshold spreads are from the kit's mismatch model (3.9 mV um for the nmos 
 
 ## Where the error came from
 
-Before the change, runs of seed 1 with the kit's mismatch switched off (mm_ok=0) in all but one group of blocks gave the following worst spacing errors at band 28. Note that switching a group off changes the random draws of the blocks that follow it in the netlist, so each figure is a separate draw of that group, not a share of the same sample.
+Before the change, runs of seed 1 with the kit's mismatch switched off (mm_ok=0) in all but one group of blocks gave the following worst spacing errors at band 28. Note that switching a group off can change the random draws of the blocks that follow it in the deck, so each figure is best read as a separate draw of that group, not as a share of the same sample.
 
 | Mismatch left on | Worst spacing error at band 28 |
 |---|---|
-| all blocks | 9.89 deg |
+| all blocks | 9.89 deg (worst of bands 28 and 36) |
 | ring stage, varactor and bank | 1.65 deg |
 | combiner, amplifier, buffer and dividers | 7.54 deg |
 | swing amplifier alone | 4.02 deg |
@@ -36,7 +36,25 @@ Before the change, runs of seed 1 with the kit's mismatch switched off (mm_ok=0)
 
 The swing amplifier dominated, because each self-biased stage turns its own trip point offset into a shift of the output crossing of about pi times the offset over vdd, in radians of the output.
 
-With the new sizes, seed 2 (the worst sample at 5.47 deg) gave 4.69 deg with the varactor's mismatch switched off and 1.13 deg with the ring stage's switched off. The ring stage is now the largest part of what remains, and the varactor is not the dominant one. The ring stage's input pair already has the smallest threshold spread in the stage (1.0 mV at 36/0.4 um), while its pmos loads and coupling pair are at 4/0.26 and 3/0.26 um (2.2 and 2.5 mV), and any added gate area in the stage adds to the ring node capacitance that sets the band range.
+With the new sizes, seed 2 is the worst sample (5.47 deg at band 28, 4.85 deg at band 36). The blocks that come after the ring stages and varactors in the deck draw their mismatch later, so switching those off leaves the ring's own draws unchanged. These runs of seed 2 show that the ring stage and the varactor now carry nearly all of the error.
+
+| Seed 2, mismatch left on | Band 28 | Band 36 |
+|---|---|---|
+| all blocks | 5.47 deg | 4.85 deg |
+| all but the buffers, dividers and bias | 5.71 deg | 4.77 deg |
+| ring stage, varactor, bank and combiner | 5.02 deg | 3.78 deg |
+| ring stage and varactor | 5.01 deg | 4.08 deg |
+
+Scratch copies of seed 2 with one group's devices at four times the gate area (same draws, so each offset falls by half) gave the following. Each also moves the frequency, so the bands are not at the same place.
+
+| Seed 2, four times the gate area in | Band 28 | Band 36 |
+|---|---|---|
+| ring input pair, 72/0.8 um | 4.03 deg (0.551 GHz) | 4.22 deg (0.512 GHz) |
+| ring pmos loads and coupling pair, at 0.52 um | 4.68 deg (0.735 GHz) | 3.40 deg (0.667 GHz) |
+| varactor, 12/1 um | 4.84 deg (0.794 GHz) | 4.72 deg (0.712 GHz) |
+| combiner and both amplifier stages | 3.82 deg (0.837 GHz) | 5.12 deg (0.766 GHz) |
+
+No single group explains the remaining error, and the varactor does not dominate it. The ring stage's input pair already has the smallest threshold spread in the stage (1.0 mV at 36/0.4 um) against 2.2 and 2.5 mV for its pmos loads and coupling pair, and more gate area anywhere in the stage adds to the ring node capacitance that sets the band range.
 
 ## Runs
 
@@ -62,4 +80,4 @@ At the slow corner the output chain now follows band 0 up to 1.18 GHz at clk0, w
 
 ## Next
 
-The ring stage's pmos loads and coupling pair need more gate area at the same strength, with the node capacitance that this adds taken back from the bank or the input pair's length, and the range rechecked at slow and fast.
+The ring stage's input pair, pmos loads and coupling pair all need more gate area at the same strength, and the varactor some too. The node capacitance that this adds must be taken back from the bank, and the range rechecked at slow and fast.
