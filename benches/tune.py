@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""All 64 bands at both window ends, in four transients of the loaded oscillator run side by side."""
+"""All 64 bands at both window ends, in four transients of the loaded oscillator run side by side,
+then the local gain across the window in the bands nearest 0.80 and 1.00 GHz."""
 import os
 import resource
 import sys
@@ -8,6 +9,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib
 import measure  # noqa: E402
 import oscillator  # noqa: E402
 import spice  # noqa: E402
+import tuning  # noqa: E402
 
 BANDS = 64
 CHUNKS = 4
@@ -22,6 +24,10 @@ SEGMENT_NS = 10.0
 # still speeding up 20 ns after the start, so a chunk's first band would read up to 0.6 %
 # slow and the overlaps at the chunk boundaries would be off by tens of percent.
 LEAD_SEGMENTS = 4
+
+# local gain at the window's low end, centre and high end, in the bands nearest these
+GAIN_TARGETS_HZ = (0.80e9, 1.00e9)
+GAIN_CENTRES = (0.3, 0.5, 0.7)
 
 
 def sequence(low, high):
@@ -90,6 +96,22 @@ def main():
     lines.append(f"kvco_mhz_per_v = {gain / 1e6:.2f}")
     lines.append(f"swing_lsb = {(at_high[nearest] - at_low[nearest]) / (at_low[nearest - 1] - at_low[nearest]):.3f}")
     lines.append(f"vctrl_load_pf = {vctrl_load(runs, low, high):.4f}")
+
+    # local gains in the bands nearest 0.80 and 1.00 GHz
+    chosen = [min(range(BANDS), key=lambda band: abs((at_low[band] + at_high[band]) / 2 - target))
+              for target in GAIN_TARGETS_HZ]
+    place = os.path.join(folder, "gains")
+    spice.cleanup(place, "oscillator.dat")
+    swept_bands, swept_controls = tuning.band_sweeps(chosen, vdd, GAIN_CENTRES)
+    spice.run(place, "gains", oscillator.deck(includes, vdd, swept_bands, swept_controls, SEGMENT_NS))
+    time, columns = measure.read_table(os.path.join(place, "oscillator.dat"), oscillator.COLUMNS)
+    found = oscillator.ring_frequencies(time, columns[6:12], vdd / 2, len(swept_bands), SEGMENT_NS)
+    for target, band, gains in zip(GAIN_TARGETS_HZ, chosen, tuning.split_gains(found, chosen, vdd, GAIN_CENTRES)):
+        name = f"{target / 1e9:.2f}".replace(".", "p")
+        lines.append(f"gain_band_{name} = {band}")
+        for place_name, gain in zip(("low", "centre", "high"), gains):
+            lines.append(f"gain_{name}_{place_name}_mhz_per_v = {gain / 1e6:.2f}")
+        lines.append(f"gain_ratio_{name} = {tuning.gain_ratio(gains):.4f}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     lines.append(f"tune_cpu_min = {(used.ru_utime + used.ru_stime) / 60:.2f}")
     print("\n".join(lines))

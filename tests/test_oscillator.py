@@ -105,6 +105,16 @@ class Chunks(unittest.TestCase):
                 oscillator.join(chunks, 128, 32, 4)
 
 
+
+class Deck(unittest.TestCase):
+    def test_options_join_the_option_line(self):
+        plain = oscillator.deck("", 1.2, [20, 21], [0.36, 0.84])
+        damped = oscillator.deck("", 1.2, [20, 21], [0.36, 0.84], options="xmu=0.4")
+        self.assertIn(".option rshunt=1e9\n", plain)
+        self.assertIn(".option rshunt=1e9 xmu=0.4\n", damped)
+        self.assertEqual(plain.replace(".option rshunt=1e9\n", ""), damped.replace(".option rshunt=1e9 xmu=0.4\n", ""))
+
+
 if __name__ == "__main__":
     unittest.main()
 

@@ -60,8 +60,8 @@ def window(index, count, segment_ns=SEGMENT_NS):
     return (begin + SETTLE_NS) * 1e-9, (begin + segment_ns) * 1e-9
 
 
-def deck(includes, vdd, bands, controls, segment_ns=SEGMENT_NS, title="oscillator with its real loads"):
-    """Loaded oscillator stepped through (band, vctrl) pairs; vctrl in volts."""
+def deck(includes, vdd, bands, controls, segment_ns=SEGMENT_NS, title="oscillator with its real loads", options=""):
+    """Loaded oscillator stepped through (band, vctrl) pairs; vctrl in volts; options go on the .option line."""
     if len(bands) != len(controls) or not bands:
         raise ValueError("one control voltage for each band")
     begin = starts(len(bands), segment_ns)
@@ -78,8 +78,8 @@ def deck(includes, vdd, bands, controls, segment_ns=SEGMENT_NS, title="oscillato
     lines.append(f"vctrl vctrl 0 pwl({' '.join(points)})")
 
     lines += [
-        "xvco vctrl b0 b1 b2 b3 b4 b5 vbn vvar ph0 ph90 ph180 ph270 vdd 0 vco",
-        "xbias vbn vbp vvar vdd 0 bias",
+        "xvco vctrl b0 b1 b2 b3 b4 b5 vbn vvar_low vvar_high ph0 ph90 ph180 ph270 vdd 0 vco",
+        "xbias vbn vbp vvar_low vvar_high vdd 0 bias",
         "xbuf0 ph0 clk0 vdd 0 output_buffer",
         "xbuf90 ph90 clk90 vdd 0 output_buffer",
         "xbuf180 ph180 clk180 vdd 0 output_buffer",
@@ -102,7 +102,7 @@ def deck(includes, vdd, bands, controls, segment_ns=SEGMENT_NS, title="oscillato
         "xwph180 ph180 0 cparasitic c=8f",
         "xwph270 ph270 0 cparasitic c=8f",
         start_line("xvco", vdd),
-        ".option rshunt=1e9",
+        (".option rshunt=1e9 " + options).rstrip(),
         ".control",
         "save v(clk0) v(clk90) v(clk180) v(clk270) i(vdd) i(vctrl) " + RING_NODES.replace("{vco}", "xvco"),
         f"tran 10p {stop_ns(len(bands), segment_ns):.3f}n 0 20p",

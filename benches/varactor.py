@@ -1,0 +1,61 @@
+#!/usr/bin/env python3
+"""Local gain of the loaded oscillator across the comparator window, in the band nearest 1.0 GHz."""
+import os
+import resource
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
+import measure  # noqa: E402
+import oscillator  # noqa: E402
+import spice  # noqa: E402
+import tuning  # noqa: E402
+
+TARGET_HZ = 1.0e9
+PROBE_BANDS = [12, 20, 28, 36]
+LAST_BAND = 63
+SEGMENT_NS = 10.0
+
+# Trapezoidal steps with xmu at 0.4 damp the ringing of the stiff node inside each MIM
+# capacitor; at the default 0.5 a band step at the fast corner can end in "timestep too small".
+OPTIONS = "xmu=0.4"
+
+
+def frequencies(env, folder, name, bands, controls):
+    vdd = float(env["SIGNOFF_VDD"])
+    place = os.path.join(folder, name)
+    spice.cleanup(place, "oscillator.dat")
+    spice.run(place, name, oscillator.deck(spice.includes(env), vdd, bands, controls, SEGMENT_NS, options=OPTIONS))
+    time, columns = measure.read_table(os.path.join(place, "oscillator.dat"), oscillator.COLUMNS)
+    return oscillator.ring_frequencies(time, columns[6:12], vdd / 2, len(bands), SEGMENT_NS)
+
+
+def main():
+    env = spice.environment()
+    folder = env["SIGNOFF_DIR"]
+    vdd = float(env["SIGNOFF_VDD"])
+
+    # band probe at the window centre
+    probed = frequencies(env, folder, "probe", PROBE_BANDS, [0.5 * vdd] * len(PROBE_BANDS))
+    band = tuning.nearest_band(PROBE_BANDS, probed, TARGET_HZ, LAST_BAND)
+
+    # sweep across the window
+    controls = tuning.sweep(vdd)
+    found = frequencies(env, folder, "sweep", [band] * len(controls), controls)
+    gains = tuning.local_gains(controls, found, vdd)
+
+    lines = [f"band = {band}"]
+    lines += [f"probe{index + 1}_ghz = {frequency / 1e9:.5f}" for index, frequency in enumerate(probed)]
+    lines += [f"freq{index + 1}_ghz = {frequency / 1e9:.5f}" for index, frequency in enumerate(found)]
+    lines += [f"gain{index + 1}_mhz_per_v = {gain / 1e6:.2f}" for index, gain in enumerate(gains)]
+    lines.append(f"gain_ratio = {tuning.gain_ratio(gains):.4f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    lines.append(f"varactor_cpu_min = {(used.ru_utime + used.ru_stime) / 60:.2f}")
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SpiceError, measure.MeasureError, OSError, ValueError) as error:
+        print(f"varactor bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

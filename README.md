@@ -18,7 +18,7 @@ Anitri is a clock generator IP for the core clock of a many-core accelerator, on
                                  |        logic (codes, preset, lock, monitor) |
 ```
 
-Each leaf block is one xschem schematic in `cells/`, and the levels above it (`ring_core`, `vco`, `divider`, `anitri`) are hand-written SPICE in `spice/`, with estimated wire loads as the kit's `cparasitic`. The 14 leaf cells are `ring_stage`, `varactor_pair`, `cap_bank`, `combiner`, `swing_amplifier`, `output_buffer`, `div23_tspc`, `div23`, `prescaler`, `pfd`, `charge_pump`, `loop_filter`, `bias` and `window_comparator`. Each varactor's gate is AC-coupled from its ring node through a MIM capacitor and biased at 7/8 of vdd from a ladder in the bias cell, which puts the varactor's C-V step in the middle of the comparator window. The logic, the real-number model and the drawn rings are not built yet.
+Each leaf block is one xschem schematic in `cells/`, and the levels above it (`ring_core`, `vco`, `divider`, `anitri`) are hand-written SPICE in `spice/`, with estimated wire loads as the kit's `cparasitic`. The 14 leaf cells are `ring_stage`, `varactor_pair`, `cap_bank`, `combiner`, `swing_amplifier`, `output_buffer`, `div23_tspc`, `div23`, `prescaler`, `pfd`, `charge_pump`, `loop_filter`, `bias` and `window_comparator`. Each ring node carries two varactors whose gates are AC-coupled through MIM capacitors and biased from the bias cell at 5/8 of vdd and at vdd, which puts their C-V steps near the two ends of the comparator window, so their sum gives a nearly flat gain across it. The logic, the real-number model and the drawn rings are not built yet.
 
 ## Results
 
@@ -58,11 +58,12 @@ Items that are not met or not built are listed, with their reasons, in `signoff/
 | Bench | What it runs | CPU minutes in CI |
 |---|---|---|
 | loop | start band and gain from two short oscillator runs, a 70 ns pre-run, then the whole transistor deck at N = 20 for 36 reference cycles after the preset release | 26.4 (typ), 23.3 (slow), 31.2 (fast) |
-| tune | all 64 bands at both window ends, in four transients side by side (bands 0 to 15, 16 to 31, 32 to 47, 48 to 63), each after the first led in by the two bands before it | 27.4 (typ), 25.0 (slow), 33.0 (fast), about 8 minutes of wall time each |
+| tune | all 64 bands at both window ends, in four transients side by side (bands 0 to 15, 16 to 31, 32 to 47, 48 to 63), each after the first led in by the two bands before it, then one transient for the local gain at the window's ends and centre in the bands nearest 0.80 and 1.00 GHz | 27.4 (typ), 25.0 (slow), 33.0 (fast), about 8 minutes of wall time each |
 | quad | three bands at mid-window, 20 mismatch samples at typical | 0.95 to 1.74 a sample |
+| varactor | a probe of bands 12, 20, 28 and 36 at mid-window, then the band nearest 1.0 GHz at 0.25 to 0.75 vdd in steps of 0.1 vdd, giving the local gain at 0.3 to 0.7 vdd | 2.7 (typ), 2.3 (slow), 3.4 (fast), by signoff sim on this machine |
 | first-cut block benches | one block each, at one corner | under 3 each |
 
-The clean-clone `bash .ci/run` that made the table took 55 minutes of wall time on 8 cores and 275 CPU minutes in all, which is over the budget of about 200. The specification rows took 43 minutes and the fault run 12. A second clean-clone run on a later commit gave the same figures in 52 minutes. Both clones lay outside the project's folder, so their lock check had no locked files to compare and read N/A; `signoff lock` run in the checkout passed. A clean-clone run beside the locked files was started at the end of the session and had not finished when it closed, so its wall time is not recorded here. The tune bench's time-out was then raised from 60 to 70 minutes, twice its 33 CPU minutes at the fast corner. The planted varactor fault (its channel tied to vss) reruns the tune bench at the three corners after the specification rows, and it was caught on band_overlap. The loop takes more than 30 CPU minutes at the fast corner, so the specification's two-run method is due there once the behavioural oscillator and dividers are fitted. It is not built yet.
+The clean-clone `bash .ci/run` that made the table took 55 minutes of wall time on 8 cores and 275 CPU minutes in all, which is over the budget of about 200. The specification rows took 43 minutes and the fault run 12. A second clean-clone run on a later commit gave the same figures in 52 minutes. Both clones lay outside the project's folder, so their lock check had no locked files to compare and read N/A; `signoff lock` run in the checkout passed. A clean-clone run beside the locked files was started at the end of the session and had not finished when it closed, so its wall time is not recorded here. The tune bench's time-out was then raised from 60 to 70 minutes, twice its 33 CPU minutes at the fast corner. The planted varactor fault then had its channel tied to vss and reran the tune bench at the three corners. It now ties the high varactors' channels to vvar_low and reruns the varactor bench, where it is caught on varactor_ratio. The loop takes more than 30 CPU minutes at the fast corner, so the specification's two-run method is due there once the behavioural oscillator and dividers are fitted. It is not built yet.
 
 The first-cut block benches are plain ngspice decks in `benches/cells/`, run with `make bench-NAME` at the typical corner or with `CORNER=...`. Their figures are design data and are not held to limits. The deck `benches/behavioural/loop_behavioural.sp` closes the loop on ideal blocks around the first filter and is kept outside the IP (`make behavioural`).
 
