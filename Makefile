@@ -3,7 +3,7 @@ NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typ_1p20V_25C
 
-.PHONY: all netlists unit test loop tune quad behavioural clean
+.PHONY: all netlists unit test loop tune quad monitor behavioural clean
 
 all: netlists
 
@@ -25,6 +25,9 @@ tune: netlists
 
 quad: netlists
 	signoff sim signoff/anitri.toml quad --corner $(CORNER)
+
+monitor: netlists
+	signoff sim signoff/anitri.toml monitor --corner $(CORNER)
 
 behavioural:
 	tools/bench benches/behavioural/loop_behavioural.sp $(CORNER)

@@ -1,0 +1,127 @@
+#!/usr/bin/env python3
+"""Frequency monitor readings through the transistor prescaler, with the counter co-simulated in Icarus."""
+import os
+import resource
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
+import monitor_reading  # noqa: E402
+import spice  # noqa: E402
+
+REFERENCE_HZ = 50e6
+INPUTS = [(16, 0.0), (16, 0.02), (16, -0.02), (20, 0.0), (20, 0.02), (20, -0.02)]
+SOURCES = ["benches/monitor_harness.sv", "rtl/frequency_monitor.sv", "rtl/sync2.sv", "rtl/reset_sync.sv"]
+RELEASE_NS = 20.0
+STOP_NS = 1520.0
+MONITOR_MODE = 1
+
+
+def compile_harness(folder):
+    root = os.environ.get("ROOT", spice.ROOT)
+    paths = [os.path.join(root, source) for source in SOURCES]
+    missing = [path for path in paths if not os.path.exists(path)]
+    if missing:
+        raise spice.SpiceError("missing Verilog source " + " ".join(missing))
+    result = subprocess.run(["iverilog", "-g2012", "-s", "monitor_harness", "-o", "monitor.vvp"] + paths,
+                            cwd=folder, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise spice.SpiceError("iverilog: " + (result.stdout + result.stderr).strip())
+
+
+def label(divide, offset):
+    name = {0.0: "exact", 0.02: "high", -0.02: "low"}[offset]
+    return f"{divide}_{name}"
+
+
+def deck(includes, vdd, divide, offset):
+    period_ps = 1e12 / (divide * REFERENCE_HZ * (1 + offset))
+    reference_ps = 1e12 / REFERENCE_HZ
+    bits = [(divide >> bit) & 1 for bit in range(4, -1, -1)]
+    select = [(MONITOR_MODE >> bit) & 1 for bit in (1, 0)]
+    lines = [
+        f"monitor at N = {divide}, input {1 + offset:.2f} x {divide} x 50 MHz",
+        includes.rstrip(),
+        f"vdd vdd 0 {vdd}",
+        f"vdrv vdrv 0 {vdd}",
+        "",
+        "* oscillator phase: swing amplifier fed from a 500 ohm source",
+        f"vclk clock_source 0 pulse(0 {vdd} 300p 50p 50p {period_ps / 2 - 50:.6f}p {period_ps:.6f}p)",
+        "rclk clock_source comb90 500",
+        "xamp comb90 ph90 vdd 0 swing_amplifier",
+        "",
+        "* loads on the phase as in the core",
+        "xbuf ph90 clk90 vdd 0 output_buffer",
+        "cpin clk90 0 200f",
+        "xdummy ph90 0 0 dummy_out dummy_mod vdd 0 div23_tspc",
+        "xwire_core ph90 0 cparasitic c=8f",
+        "xwire_vco ph90 0 cparasitic c=5f",
+        "",
+        "* prescaler and the logic's clock input",
+        "xpre ph90 mon_clk vdd 0 prescaler",
+        "xwire_mon mon_clk 0 cparasitic c=10f",
+        "xclock_input mon_buffered mon_clk vdrv 0 sg13g2_buf_1",
+        "",
+        "* reference",
+        f"vref reference_source 0 pulse(0 {vdd} 5n 50p 50p {reference_ps / 2 - 50:.3f}p {reference_ps:.3f}p)",
+        "xref ref_clk reference_source vdrv 0 sg13g2_buf_4",
+        "",
+        "* logic controls",
+        f"vrst rst_n 0 pwl(0 0 {RELEASE_NS}n 0 {RELEASE_NS + 0.05}n {vdd})",
+        f"vstart start 0 {vdd}",
+        f"vws1 ws1 0 {select[0] * vdd}",
+        f"vws0 ws0 0 {select[1] * vdd}",
+    ]
+    lines += [f"vd{4 - index} d{4 - index} 0 {bit * vdd}" for index, bit in enumerate(bits)]
+    analog = "ref_clk mon_clk rst_n start ws1 ws0 d4 d3 d2 d1 d0"
+    digital = " ".join(name + "_d" for name in analog.split())
+    lines += [
+        "",
+        "* counter in Icarus",
+        f"abridge [{analog}] [{digital}] threshold",
+        f".model threshold adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p",
+        f"acounter [{digital}] [count_valid count_flag] counter",
+        '.model counter d_cosim simulation="ivlng" sim_args=["monitor.vvp"]',
+        "",
+        ".control",
+        # XSPICE drops trtol to 1 for the whole circuit when any A device is present, which
+        # doubles the run; keep the default of the other benches
+        "set xtrtol=7",
+        f"tran 10p {STOP_NS}n 0 20p uic",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    env = spice.environment()
+    folder = env["SIGNOFF_DIR"]
+    vdd = float(env["SIGNOFF_VDD"])
+    includes = spice.includes(env)
+    compile_harness(folder)
+
+    readings = {}
+    for divide, offset in INPUTS:
+        name = "monitor_" + label(divide, offset)
+        log = spice.run(folder, name, deck(includes, vdd, divide, offset))
+        count, flag = monitor_reading.first_reading(log, divide)
+        readings[(divide, offset)] = (count, flag)
+        print(f"count_{label(divide, offset)} = {count}")
+        print(f"flag_{label(divide, offset)} = {flag}")
+        sys.stdout.flush()
+
+    count_error, offset_flag, false_flag = monitor_reading.figures(readings)
+    print(f"count_error = {count_error}")
+    print(f"offset_flag = {offset_flag}")
+    print(f"false_flag = {false_flag}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"monitor_cpu_min = {(used.ru_utime + used.ru_stime) / 60:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SpiceError, monitor_reading.ReadingError, OSError, ValueError) as error:
+        print(f"monitor bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

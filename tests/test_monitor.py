@@ -1,0 +1,73 @@
+import os
+import sys
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "lib"))
+import monitor_reading  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+
+
+def case(name):
+    with open(os.path.join(CASES, name)) as handle:
+        return handle.read()
+
+
+class Readings(unittest.TestCase):
+    def test_first_window_is_taken(self):
+        self.assertEqual(monitor_reading.first_reading(case("monitor_good.log"), 20), (160, 0))
+
+    def test_flag_is_read(self):
+        log = "monitor_reading divide 16 count 131 flag 1 lost 0 at 1465000 ps\n"
+        self.assertEqual(monitor_reading.first_reading(log, 16), (131, 1))
+
+    def test_bad_logs_fail(self):
+        for name in ("monitor_garbled.log", "monitor_missing.log", "monitor_lost.log"):
+            with self.subTest(name=name), self.assertRaises(monitor_reading.ReadingError):
+                monitor_reading.first_reading(case(name), 16)
+
+    def test_wrong_divide_fails(self):
+        with self.assertRaises(monitor_reading.ReadingError):
+            monitor_reading.first_reading(case("monitor_good.log"), 16)
+
+    def test_truncated_line_fails(self):
+        with self.assertRaises(monitor_reading.ReadingError):
+            monitor_reading.first_reading("monitor_reading divide 20 count 160 flag\n", 20)
+
+
+def readings(exact16=(128, 0), high16=(131, 1), low16=(125, 1),
+             exact20=(160, 0), high20=(163, 1), low20=(157, 1)):
+    return {(16, 0.0): exact16, (16, 0.02): high16, (16, -0.02): low16,
+            (20, 0.0): exact20, (20, 0.02): high20, (20, -0.02): low20}
+
+
+class Figures(unittest.TestCase):
+    def test_exact_counts(self):
+        self.assertEqual(monitor_reading.figures(readings()), (0, 1, 0))
+
+    def test_count_off_by_two_either_way(self):
+        self.assertEqual(monitor_reading.figures(readings(exact16=(130, 1)))[0], 2)
+        self.assertEqual(monitor_reading.figures(readings(exact20=(158, 1)))[0], 2)
+
+    def test_worst_count_in_both_orders(self):
+        self.assertEqual(monitor_reading.figures(readings(exact16=(129, 0), exact20=(157, 1)))[0], 3)
+        self.assertEqual(monitor_reading.figures(readings(exact16=(125, 1), exact20=(161, 0)))[0], 3)
+
+    def test_missed_offset_flag_in_both_orders(self):
+        self.assertEqual(monitor_reading.figures(readings(high16=(129, 0)))[1], 0)
+        self.assertEqual(monitor_reading.figures(readings(low20=(159, 0)))[1], 0)
+
+    def test_false_flag_in_both_orders(self):
+        self.assertEqual(monitor_reading.figures(readings(exact16=(128, 1)))[2], 1)
+        self.assertEqual(monitor_reading.figures(readings(exact20=(160, 1)))[2], 1)
+
+    def test_missing_inputs_fail(self):
+        only_exact = {key: value for key, value in readings().items() if key[1] == 0}
+        only_offset = {key: value for key, value in readings().items() if key[1] != 0}
+        for partial in (only_exact, only_offset, {}):
+            with self.subTest(size=len(partial)), self.assertRaises(monitor_reading.ReadingError):
+                monitor_reading.figures(partial)
+
+
+if __name__ == "__main__":
+    unittest.main()
