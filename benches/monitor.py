@@ -85,7 +85,7 @@ def deck(includes, vdd, divide, offset):
         "",
         ".control",
         # XSPICE drops trtol to 1 for the whole circuit when any A device is present, which
-        # doubles the run; keep the default of the other benches
+        # makes the run half as long again; keep the default of the other benches
         "set xtrtol=7",
         f"tran 10p {STOP_NS}n 0 20p uic",
         ".endc",

@@ -51,6 +51,27 @@ The loop bench finds the band whose mid-window frequency is nearest 1.0 GHz from
 
 The lock at typical settles in 340 ns after an undershoot to 0.65 ns and then relaxes with the filter zero's time constant of about 0.6 us, so it meets its limit with little margin (0.472 ns against 0.5 ns). The fast corner undershoots to 0.75 ns and is still inside that slow tail at the end of the run. The tail comes from the start: preset holds vctrl at the window's centre while lock lies 20 to 50 mV away, so C1 must also be charged through the integral path. The pump code sits at its floor of 10 units, which at this gain puts the crossover near 2.7 MHz, ten times the zero. At the slow corner the feedback edges alternate by about 0.45 ns from one reference cycle to the next, which points at the divider (see the failure notes). The quadrature samples that converged spread from 3.8 to 12.0 deg, worse than the first varactor's 0.51 to 8.14 deg, because the centred varactor works at its steepest slope, where its mismatch moves the node capacitance most. Four of the 20 samples found no operating point.
 
+### Frequency monitor
+
+The monitor rows come from the monitor bench, run with `signoff sim` at each corner on commit de0ae45 (later commits changed only comments and documents), not from a CI run. The prescaler, the swing amplifier that drives it and its loads are schematic, and the counter is the frequency_monitor RTL co-simulated in Icarus. Each count is the first 64-cycle window after reset.
+
+| Row | Limit | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C | Status |
+|---|---|---|---|---|---|
+| monitor_count (count_error) | at most 1 count | 0 | 0 | 0 | met |
+| monitor_flag (offset_flag) | at least 1 | 1 | 1 | 1 | met |
+| monitor_quiet (false_flag) | at most 0 | 0 | 0 | 0 | met |
+
+| Input | Expected (8N) | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C |
+|---|---|---|---|---|
+| 0.800 GHz, N = 16 | 128 | 128 | 128 | 128 |
+| 0.816 GHz, N = 16 | 130.56 | 130, flagged | 130, flagged | 131, flagged |
+| 0.784 GHz, N = 16 | 125.44 | 126, flagged | 126, flagged | 125, flagged |
+| 1.000 GHz, N = 20 | 160 | 160 | 160 | 160 |
+| 1.020 GHz, N = 20 | 163.2 | 164, flagged | 164, flagged | 163, flagged |
+| 0.980 GHz, N = 20 | 156.8 | 157, flagged | 157, flagged | 156, flagged |
+
+The monitor flags a count that differs from 8N by 2 or more, so at N = 16 a 2 % offset that reads 130 or 126, as at typical and slow, is caught with no count of margin. Neither exact input raised the flag.
+
 Items that are not met or not built are listed, with their reasons, in `signoff/pending`, which CI prints.
 
 ## Benches
@@ -60,9 +81,12 @@ Items that are not met or not built are listed, with their reasons, in `signoff/
 | loop | start band and gain from two short oscillator runs, a 70 ns pre-run, then the whole transistor deck at N = 20 for 36 reference cycles after the preset release | 26.4 (typ), 23.3 (slow), 31.2 (fast) |
 | tune | all 64 bands at both window ends, in four transients side by side (bands 0 to 15, 16 to 31, 32 to 47, 48 to 63), each after the first led in by the two bands before it | 27.4 (typ), 25.0 (slow), 33.0 (fast), about 8 minutes of wall time each |
 | quad | three bands at mid-window, 20 mismatch samples at typical | 0.95 to 1.74 a sample |
+| monitor | the prescaler with its driver and loads, and the counter co-simulated in Icarus, for six inputs (0.80 and 1.00 GHz exact and 2 % either side), one 1.52 us transient each | 14.1 (typ), 15.3 (slow), 17.1 (fast), with `signoff sim` |
 | first-cut block benches | one block each, at one corner | under 3 each |
 
 The clean-clone `bash .ci/run` that made the table took 55 minutes of wall time on 8 cores and 275 CPU minutes in all, which is over the budget of about 200. The specification rows took 43 minutes and the fault run 12. A second clean-clone run on a later commit gave the same figures in 52 minutes. Both clones lay outside the project's folder, so their lock check had no locked files to compare and read N/A; `signoff lock` run in the checkout passed. A clean-clone run beside the locked files was started at the end of the session and had not finished when it closed, so its wall time is not recorded here. The tune bench's time-out was then raised from 60 to 70 minutes, twice its 33 CPU minutes at the fast corner. The planted varactor fault (its channel tied to vss) reruns the tune bench at the three corners after the specification rows, and it was caught on band_overlap. The loop takes more than 30 CPU minutes at the fast corner, so the specification's two-run method is due there once the behavioural oscillator and dividers are fitted. It is not built yet.
+
+The monitor bench drives the prescaler as the core does. A 50 ps pulse source with 500 ohm of source resistance feeds a swing amplifier, whose output (ph90) also carries an output buffer with 200 fF on its pin, a dummy first divider stage and the estimated wire loads. The prescaler output (mon_clk) carries its wire load and a kit buffer that stands for the logic's clock input. The reference (50 MHz from a kit buffer), reset, start, window_select (64 cycles) and divide (N) enter the frequency_monitor through adc_bridge thresholds at vdd/2 with 1 ps delays, and the counter runs in Icarus inside ngspice through d_cosim. The harness (`benches/monitor_harness.sv`) prints each reading into the ngspice log, and the bench compiles it with the RTL into its own run folder. A reading that is missing, garbled, for another N or taken while the watchdog reports a lost reference fails the bench. Note that ngspice lowers trtol to 1 for the whole circuit when any XSPICE device is present, which makes the run half as long again, so the deck sets xtrtol back to the default of the other benches.
 
 The first-cut block benches are plain ngspice decks in `benches/cells/`, run with `make bench-NAME` at the typical corner or with `CORNER=...`. Their figures are design data and are not held to limits. The deck `benches/behavioural/loop_behavioural.sp` closes the loop on ideal blocks around the first filter and is kept outside the IP (`make behavioural`).
 
