@@ -3,7 +3,7 @@ NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typ_1p20V_25C
 
-.PHONY: all netlists unit test loop tune quad behavioural logic logic-tests logic-synth params clean
+.PHONY: all netlists unit test loop tune quad monitor behavioural logic logic-tests logic-synth params clean
 
 all: netlists
 
@@ -32,6 +32,9 @@ logic:
 
 params:
 	python3 model/make_params.py
+
+monitor: netlists
+	signoff sim signoff/anitri.toml monitor --corner $(CORNER)
 
 behavioural:
 	tools/bench benches/behavioural/loop_behavioural.sp $(CORNER)
