@@ -28,6 +28,7 @@ LEAD_SEGMENTS = 4
 # local gain at the window's low end, centre and high end, in the bands nearest these
 GAIN_TARGETS_HZ = (0.80e9, 1.00e9)
 GAIN_CENTRES = (0.3, 0.5, 0.7)
+GAIN_LEAD = 2
 
 
 def sequence(low, high):
@@ -102,11 +103,11 @@ def main():
               for target in GAIN_TARGETS_HZ]
     place = os.path.join(folder, "gains")
     spice.cleanup(place, "oscillator.dat")
-    swept_bands, swept_controls = tuning.band_sweeps(chosen, vdd, GAIN_CENTRES)
+    swept_bands, swept_controls = tuning.band_sweeps(chosen, vdd, GAIN_CENTRES, lead=GAIN_LEAD)
     spice.run(place, "gains", oscillator.deck(includes, vdd, swept_bands, swept_controls, SEGMENT_NS))
     time, columns = measure.read_table(os.path.join(place, "oscillator.dat"), oscillator.COLUMNS)
     found = oscillator.ring_frequencies(time, columns[6:12], vdd / 2, len(swept_bands), SEGMENT_NS)
-    for target, band, gains in zip(GAIN_TARGETS_HZ, chosen, tuning.split_gains(found, chosen, vdd, GAIN_CENTRES)):
+    for target, band, gains in zip(GAIN_TARGETS_HZ, chosen, tuning.split_gains(found, chosen, vdd, GAIN_CENTRES, lead=GAIN_LEAD)):
         name = f"{target / 1e9:.2f}".replace(".", "p")
         lines.append(f"gain_band_{name} = {band}")
         for place_name, gain in zip(("low", "centre", "high"), gains):

@@ -14,6 +14,7 @@ TARGET_HZ = 1.0e9
 PROBE_BANDS = [12, 20, 28, 36]
 LAST_BAND = 63
 SEGMENT_NS = 10.0
+LEAD = 2
 
 # Trapezoidal steps with xmu at 0.4 damp the ringing of the stiff node inside each MIM
 # capacitor; at the default 0.5 a band step at the fast corner can end in "timestep too small".
@@ -39,9 +40,10 @@ def main():
     band = tuning.nearest_band(PROBE_BANDS, probed, TARGET_HZ, LAST_BAND)
 
     # sweep across the window
-    controls = tuning.sweep(vdd)
-    found = frequencies(env, folder, "sweep", [band] * len(controls), controls)
-    gains = tuning.local_gains(controls, found, vdd)
+    bands, controls = tuning.band_sweeps([band], vdd, lead=LEAD)
+    swept = frequencies(env, folder, "sweep", bands, controls)
+    found = swept[LEAD:]
+    gains = tuning.split_gains(swept, [band], vdd, lead=LEAD)[0]
 
     lines = [f"band = {band}"]
     lines += [f"probe{index + 1}_ghz = {frequency / 1e9:.5f}" for index, frequency in enumerate(probed)]

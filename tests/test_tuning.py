@@ -106,6 +106,20 @@ class Bands(unittest.TestCase):
             self.assertAlmostEqual(low / 1e6, 200 + 200 * (share * 1.2 - 0.6), places=6)
             self.assertAlmostEqual((high - low) / 1e6, 100, places=6)
 
+    def test_lead_segments_run_and_dropped(self):
+        chosen = [40, 20]
+        bands, controls = tuning.band_sweeps(chosen, 1.2, (0.3, 0.5, 0.7), lead=2)
+        self.assertEqual(bands, [40] * 8 + [20] * 8)
+        self.assertEqual(controls[:3], [controls[2]] * 3)
+        self.assertAlmostEqual(controls[8], 0.30, places=9)
+        # lead segments read far off, as a ring still starting would, and must not reach the gains
+        found = [curve(volts) for volts in controls]
+        found[0] = found[1] = found[8] = found[9] = 1e6
+        first, second = tuning.split_gains(found, chosen, 1.2, (0.3, 0.5, 0.7), lead=2)
+        for share, gain in zip((0.3, 0.5, 0.7), first):
+            self.assertAlmostEqual(gain / 1e6, 200 + 200 * (share * 1.2 - 0.6), places=6)
+        self.assertEqual(first, second)
+
     def test_short_run_fails(self):
         bands, controls = tuning.band_sweeps([40, 20], 1.2, (0.3, 0.5, 0.7))
         with self.assertRaises(measure.MeasureError):

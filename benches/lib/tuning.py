@@ -74,21 +74,24 @@ def nearest_band(bands, frequencies, target, last):
     return min(last, max(0, int(round(band))))
 
 
-def band_sweeps(bands, vdd, centres=CENTRES, half_step=HALF_STEP):
+# The ring speeds up for about 20 ns after its start and after a band step, so each band's sweep
+# begins with `lead` segments at its first control voltage that are run and never measured.
+def band_sweeps(bands, vdd, centres=CENTRES, half_step=HALF_STEP, lead=0):
     """Bands and control voltages of one run that sweeps each band in turn."""
     controls = sweep(vdd, centres, half_step)
     sequence_bands, sequence_controls = [], []
     for band in bands:
-        sequence_bands += [band] * len(controls)
-        sequence_controls += controls
+        sequence_bands += [band] * (lead + len(controls))
+        sequence_controls += [controls[0]] * lead + controls
     return sequence_bands, sequence_controls
 
 
-def split_gains(frequencies, bands, vdd, centres=CENTRES, half_step=HALF_STEP):
-    """Local gains of each band of a band_sweeps run, one list per band."""
+def split_gains(frequencies, bands, vdd, centres=CENTRES, half_step=HALF_STEP, lead=0):
+    """Local gains of each band of a band_sweeps run, one list per band, lead segments dropped."""
     controls = sweep(vdd, centres, half_step)
-    if len(frequencies) != len(bands) * len(controls):
+    length = lead + len(controls)
+    if len(frequencies) != len(bands) * length:
         raise measure.MeasureError(f"{len(frequencies)} frequencies for {len(bands)} swept bands")
-    return [local_gains(controls, frequencies[index * len(controls):(index + 1) * len(controls)], vdd,
+    return [local_gains(controls, frequencies[index * length + lead:(index + 1) * length], vdd,
                         centres, half_step)
             for index in range(len(bands))]
