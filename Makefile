@@ -3,7 +3,7 @@ NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typ_1p20V_25C
 
-.PHONY: all netlists unit test loop tune quad behavioural clean
+.PHONY: all netlists unit test loop tune quad noise behavioural clean
 
 all: netlists
 
@@ -25,6 +25,10 @@ tune: netlists
 
 quad: netlists
 	signoff sim signoff/anitri.toml quad --corner $(CORNER)
+
+# jitter estimate at the three corners, with the phase-noise plot
+noise: netlists
+	python3 model/noise_budget.py typ_1p20V_25C slow_1p14V_125C fast_1p26V_m40C
 
 behavioural:
 	tools/bench benches/behavioural/loop_behavioural.sp $(CORNER)

@@ -1,0 +1,3 @@
+* corner slow_1p14V_125C
+.temp 125
+.param vdd=1.14
