@@ -28,6 +28,7 @@ KICK_FLAT = 10e-12
 KICK_CHARGE = KICK_AMPS * (KICK_EDGE + KICK_FLAT)
 KICK_CYCLES = 2
 SETTLE_NS = 20.0
+LONGEST_PERIOD_NS = 3.1
 STEP = 10e-12
 FROZEN_POINTS = 24
 BIAS_STEP = 5e-3
@@ -122,9 +123,9 @@ def ring_phase_noise(offset, density, q_max):
     return 10.0 * np.log10(density / (2.0 * q_max ** 2 * (2.0 * math.pi * offset) ** 2))
 
 
-def flicker_corner(offset, density):
-    """Offset where the ring's weighted density is twice its white part, read at the top offset."""
-    excess = np.asarray(density) / density[-1] - 1.0
+def flicker_corner(offset, density, white):
+    """Offset where the ring's weighted density is twice its white part, with 1/f beyond the ends."""
+    excess = np.asarray(density) / white - 1.0
     below = np.nonzero(excess <= 1.0)[0]
     if below.size == 0:
         return float(offset[-1] * excess[-1])
@@ -172,7 +173,7 @@ def open_loop(frequencies, loop):
         -s / (2.0 * loop["reference"])) / loop["divide"]
 
 
-def edge_jitter(vdd, slew, gates, temperature):
+def edge_jitter(slew, gates, temperature):
     """Rms timing error per edge of `gates` gates, each with kT/C noise on GATE_CAP."""
     return math.sqrt(gates * BOLTZMANN * temperature / GATE_CAP) / slew
 
@@ -183,8 +184,8 @@ def sources_at_output(frequencies, loop, ring_dbc, bias_dbc, pump, temperature, 
     gain = loop_transfer(frequencies, loop)
     output = loop["reference"] * loop["divide"]
     duty = PUMP_ON * loop["reference"]
-    # the pump conducts for PUMP_ON each reference cycle: noise faster than that pulse scales
-    # with the duty, slower noise with its square
+    # the pump conducts for PUMP_ON each reference cycle, so noise faster than that pulse
+    # scales with the duty and slower noise with its square
     pump_top = pump[1][-1]
     pump = duty * pump_top + duty ** 2 * (spectrum_at(pump[0], pump[1], frequencies) - pump_top)
     resistors = 4.0 * BOLTZMANN * temperature * (loop["r1"] * gain["r1"] + loop["r3"] * gain["r3"])
@@ -344,7 +345,7 @@ def cpu_seconds():
 
 def ring_measurement(includes, vdd, folder, band, control):
     """ISF, node charge and device noise of the ring at one corner, from its own runs."""
-    stop = (SETTLE_NS + KICK_CYCLES * (KICKS + 1) * 3.1) * 1e-9
+    stop = (SETTLE_NS + KICK_CYCLES * (KICKS + 1) * LONGEST_PERIOD_NS) * 1e-9
     spice.run(folder, "ring_reference", ring_deck(includes, vdd, band, control, stop, [], "ring_reference"))
     time, columns = measure.read_table(os.path.join(folder, "ring_reference.dat"), 16)
     level = vdd / 2.0
@@ -379,15 +380,14 @@ def ring_measurement(includes, vdd, folder, band, control):
         rows = [read_spectrum(os.path.join(folder, f"{name}{index:02d}.dat")) for index in range(FROZEN_POINTS)]
         frequencies = rows[0][0]
         spectra[name] = np.array([row[1] for row in rows])
-    offset = offsets()
+    offset = np.append(offsets(), frequencies[-1])
     node, harmonics = node_weights(grid, gamma, points, frequencies, spectra["frozen"], offset)
     # the bias cell's share comes on every node at once, so the twelve nodes add in amplitude
     shared = np.maximum(spectra["biased"] - spectra["frozen"], 0.0)
     bias_node = node_weights(grid, gamma, points, frequencies, shared, offset)[0]
     nodes = len(ANGLES)
 
-    # the shared bias noise counts all twelve nodes in amplitude, so check that sum against the
-    # ring's frequency step for a step of vbn in two short transients
+    # check the amplitude sum against the frequency step for a step of vbn in two short transients
     if len(currents) != 2 * FROZEN_POINTS:
         raise NoiseError(f"ring_frozen: {len(currents)} node currents, expected {2 * FROZEN_POINTS}")
     step = np.interp(grid, points, np.array(currents[1::2]) - np.array(currents[0::2]), period=2.0 * math.pi)
@@ -411,7 +411,8 @@ def ring_measurement(includes, vdd, folder, band, control):
     slopes = np.abs(np.gradient(ph0, time))[tail]
     power = vdd * -float(np.mean(np.array(columns[15])[tail]))
     return {"period": period, "gamma_rms": gamma_rms, "gamma_dc": gamma_dc, "q_max": q_max,
-            "capacitance": capacitance, "own": nodes * (node + harmonics), "bias": nodes ** 2 * bias_node,
+            "capacitance": capacitance, "own": nodes * (node[:-1] + harmonics), "bias": nodes ** 2 * bias_node[:-1],
+            "own_white": nodes * (node[-1] + harmonics), "bias_white": nodes ** 2 * bias_node[-1],
             "slew": float(slopes.max()), "power": power, "grid": grid, "gamma": gamma,
             "phases": phases, "shifts": shifts, "vbn_step_predicted": predicted * 3.0,
             "vbn_step_measured": measured * 3.0}
@@ -454,8 +455,8 @@ def estimate(includes, vdd, folder, loop):
     free = ring_phase_noise(frequencies, ring["own"] + ring["bias"], ring["q_max"]) + to_output
     at_1mhz = float(np.interp(6.0, np.log10(frequencies), free)) - to_output + 20.0 * math.log10(3.0)
     own_at_1mhz = float(np.interp(6.0, np.log10(frequencies), own)) - to_output + 20.0 * math.log10(3.0)
-    divider_edge = edge_jitter(vdd, ring["slew"], DIVIDER_GATES, temperature)
-    buffer_edge = edge_jitter(vdd, ring["slew"], BUFFER_GATES, temperature)
+    divider_edge = edge_jitter(ring["slew"], DIVIDER_GATES, temperature)
+    buffer_edge = edge_jitter(ring["slew"], BUFFER_GATES, temperature)
     spectra = sources_at_output(frequencies, loop, own, bias, pump["spectrum"], temperature, divider_edge,
                                 buffer_edge)
     shares = {name: jitter(frequencies, spectrum, output) * 1e12 for name, spectrum in spectra.items()}
@@ -467,8 +468,9 @@ def estimate(includes, vdd, folder, loop):
         "ring_frequency_hz": carrier,
         "fom_db": figure_of_merit(at_1mhz, carrier, 1e6, ring["power"]),
         "fom_own_db": figure_of_merit(own_at_1mhz, carrier, 1e6, ring["power"]),
-        "flicker_corner_hz": flicker_corner(frequencies, ring["own"] + ring["bias"]),
-        "flicker_corner_own_hz": flicker_corner(frequencies, ring["own"]),
+        "flicker_corner_hz": flicker_corner(frequencies, ring["own"] + ring["bias"],
+                                            ring["own_white"] + ring["bias_white"]),
+        "flicker_corner_own_hz": flicker_corner(frequencies, ring["own"], ring["own_white"]),
         "gamma_rms": ring["gamma_rms"], "gamma_dc": ring["gamma_dc"], "q_max_c": ring["q_max"],
         "node_capacitance_f": ring["capacitance"], "power_mw": ring["power"] * 1e3,
         "vbn_gain_isf_hz_per_v": ring["vbn_step_predicted"] / BIAS_STEP,

@@ -102,8 +102,9 @@ class Sensitivity(unittest.TestCase):
 
     def test_flicker_corner_of_a_one_over_f_rise(self):
         offset = budget.offsets()
-        self.assertAlmostEqual(budget.flicker_corner(offset, 1.0 + 3e5 / offset) / 3e5, 1.0, delta=0.01)
-        self.assertAlmostEqual(budget.flicker_corner(offset, 1.0 + 2e3 / offset) / 2e3, 1.0, delta=0.01)
+        for corner in (3e5, 2e3, 60e6, 400e6):
+            found = budget.flicker_corner(offset, 1.0 + corner / offset, 1.0)
+            self.assertAlmostEqual(found / corner, 1.0, delta=0.01)
 
     def test_figure_of_merit(self):
         self.assertAlmostEqual(budget.figure_of_merit(-100.0, 1e9, 1e6, 1e-3), 160.0, delta=1e-9)

@@ -79,6 +79,8 @@ mkdir -p "$HOME/.xschem"
 
 Then `make` builds the netlists, `make loop` runs the whole transistor loop at the typical corner (`CORNER=` picks another) and prints its lock figures, and `make test` runs the unit tests of the measurement code and `signoff run` on every configuration in `signoff/`. CI runs `bash .ci/run`, which calls `make test`.
 
+`make noise` runs the noise budget at the three corners and prints its jitter estimate by source. Its method and its figures, all estimates from the schematic ring and a model loop, are in `doc/noise.rst`.
+
 ## Design failures
 
 Each design failure met on the way has a short note with its cause and fix in `doc/failures/`. The design review of the plan is in `doc/design_review.rst`.
