@@ -1,0 +1,264 @@
+Noise budget
+============
+
+The loop's random jitter is estimated, never simulated, because ngspice has no periodic noise
+analysis and its devices are silent in transient. ``model/noise_budget.py`` combines the impulse
+sensitivity function (ISF) of the schematic ring, the device noise of the ring at points of its
+cycle, the noise of the charge pump and a linear model of the locked loop. Every figure on this
+page is an estimate. The ring's figures come from the schematic ring (noiseless transients and
+``.noise`` of the vco with estimated wire loads), and the loop's from the linear model with the
+plan's filter. None comes from the real-number model or from an extracted layout.
+
+Ring phase noise
+----------------
+
+Impulse sensitivity
+~~~~~~~~~~~~~~~~~~~
+
+The vco and the bias cell run in the band nearest 1.0 GHz at the centre of the window
+(vctrl = 0.6 V, band 23 at typical, 22 at slow and 30 at fast). The dividers, prescalers and output
+buffers sit behind the swing amplifiers and load only the four outputs, so each output carries
+20 fF instead, which makes the run about three times faster. Two transients are run with a
+maximum step of 10 ps. The second adds 24 charge kicks of 3 fC (200 uA for 15 ps) on ring000, one
+every 2 1/24 ring cycles, so that the kicks step once across the cycle. The mean shift of the
+mid-level crossings of all twelve ring nodes in the cycle after each kick, against the run without
+kicks, gives that kick's phase step. Both runs drift by the same amount while the bias settles,
+which the difference removes.
+
+The node capacitance is the kick's charge over the voltage step it leaves on ring000, and q_max is
+that capacitance times half the node's peak-to-peak swing. The ISF is then
+Gamma(x) = delta_phi(x) q_max / delta_q, with x = 0 at the rising mid-level crossing of ring000.
+Only the product Gamma / q_max enters the phase noise, so the choice of swing for q_max changes
+Gamma_rms but not L(f).
+
+Device noise
+~~~~~~~~~~~~
+
+The ring core is frozen at 24 points of one cycle. Every ring node is held at its voltage from the
+transient through a noiseless 1 Ohm resistor (ngspice's ``noisy=0``), and ``.noise`` from 1 kHz to
+1 GHz reads the short-circuit noise current of ring000 at each point. The run is made twice, once
+with vbn and vvar held by ideal sources (the ring's own devices) and once with the bias cell
+driving them. The difference between the two is the noise of the shared tail bias.
+
+The weighting follows Hajimiri and Lee, "A General Theory of Phase Noise in Electrical
+Oscillators" (IEEE Journal of Solid-State Circuits, 1998), section III, on white noise, 1/f noise
+and cyclostationary sources. With S(x, f) the noise current density of the point x of the cycle,
+the mean of Gamma sees the density at the offset itself, and its harmonics see the density at
+1 GHz, which stands for the white noise near the carrier's harmonics::
+
+    S_node(f) = [mean(Gamma(x) sqrt(S(x, f)))]^2
+                + mean(Gamma(x)^2 S(x, 1 GHz)) - [mean(Gamma(x) sqrt(S(x, 1 GHz)))]^2
+
+    S_ring(f) = 12 S_node(f) + 144 [mean(Gamma(x) sqrt(S_bias(x, f)))]^2
+
+    L_ring(f) = S_ring(f) / (2 q_max^2 (2 pi f)^2)
+
+The twelve nodes' own devices are independent, so their powers add. The bias noise reaches all
+twelve nodes at once, so their amplitudes add, and its harmonic terms cancel around the ring and
+are left out. The output runs at three times the ring, which adds 20 log10(3) = 9.5 dB, and L(f)
+is scaled from the measured frequency to exactly 1.0 GHz.
+
+The coherent sum for the bias is checked in every run. Two short transients with vbn forced at its
+own value and 5 mV above give the ring's frequency step, and the ISF, weighted with the change of
+ring000's current for the same step at the 24 frozen points, predicts it. The estimate fails when
+the two differ by more than 25 %.
+
+Figure of merit
+~~~~~~~~~~~~~~~
+
+FoM = -L(1 MHz) + 20 log10(f0 / 1 MHz) - 10 log10(P / 1 mW), with f0 and L(f) at the output and P
+the supply power of the vco and the bias cell in the run without kicks. The FoM is the same when
+read at the ring's own frequency.
+
+Loop
+----
+
+The linear model holds the PFD gain Icp / 2 pi, the exact third-order network (C2 in parallel
+with R1 and C1 in series, then R3 and C3), the oscillator 2 pi Kvco / s, the divider 1 / N and a
+half-period sampling delay. Each source reaches the output phase through its own transfer:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Input
+     - Transfer to the output
+   * - ring and bias
+     - free-running L(f) at the output
+     - 1 / (1 + G), high-pass
+   * - pump
+     - noise current into vp
+     - Z(s) 2 pi Kvco / s / (1 + G)
+   * - filter resistors
+     - 4 kTR in series with R1 and with R3
+     - their own network transfer to vctrl, then as the pump
+   * - reference and divider
+     - phase at the PFD input
+     - G N / (1 + G), low-pass with a gain of N in band
+
+G is the open-loop gain. The sources are set as follows:
+
+- Pump: ``.noise`` of the charge pump with both switches on and vp held at 0.6 V, scaled to Icp
+  from the up current of the same deck. The pump conducts for about 0.3 ns each reference cycle,
+  an assumed reset width. Noise faster than that pulse is scaled by the duty (0.015) and slower
+  noise by its square.
+- Filter resistors: 4kTR of R1 and R3 at the corner's temperature.
+- Reference: an assumed 50 MHz crystal at -150 dBc/Hz, flat over the band.
+- Divider and buffers: kT/C noise of 10 fF on six gates (divider) and three gates (buffers), over
+  the output's edge rate from the ring run. This is a stated estimate, not a simulation.
+
+Each spectrum is integrated from 10 kHz to 100 MHz at the 1.0 GHz output, and the rms jitter is
+sqrt(2 integral L df) / (2 pi f0).
+
+Results
+-------
+
+The loop parameters are those of the plan: Icp of 14 units of 8.2 uA (115 uA), R1 12 kOhm,
+C1 39 pF, C2 0.32 pF, R3 2.2 kOhm, C3 0.8 pF, Kvco 200 MHz/V, N = 20 and a 50 MHz reference.
+Every figure is an estimate from one run of ``make noise`` by hand with the code of commit 357edef
+(schematic ring, model loop). It has not been run in CI.
+
+Ring, free-running:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p14V_125C
+     - fast_1p26V_m40C
+   * - output frequency (GHz)
+     - 1.008
+     - 1.014
+     - 0.983
+   * - Gamma_rms, Gamma_dc
+     - 0.172, -0.024
+     - 0.125, -0.002
+     - 0.168, -0.021
+   * - node capacitance, q_max (fF, fC)
+     - 298, 122
+     - 250, 93
+     - 342, 139
+   * - vco and bias power (mW)
+     - 4.27
+     - 3.43
+     - 5.29
+   * - L(1 MHz) at the output (dBc/Hz)
+     - -72.4
+     - -78.2
+     - -73.5
+   * - FoM (dB)
+     - 126.2
+     - 133.0
+     - 126.1
+   * - FoM of the ring's own devices, without the bias (dB)
+     - 153.2
+     - 153.3
+     - 153.5
+   * - 1/f^3 corner (MHz)
+     - 82
+     - 30
+     - 117
+   * - 1/f^3 corner of the ring's own devices (kHz)
+     - 26
+     - 148
+     - 65
+   * - vbn gain at the output, ISF and transient (GHz/V)
+     - 7.59, 7.28
+     - 2.78, 3.19
+     - 8.70, 8.45
+
+Jitter from 10 kHz to 100 MHz at 1.0 GHz, locked (ps rms):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - typ_1p20V_25C
+     - slow_1p14V_125C
+     - fast_1p26V_m40C
+     - Budget
+   * - ring, own devices
+     - 2.46
+     - 2.64
+     - 2.11
+     - 7.0 (ring)
+   * - ring, shared tail bias
+     - 43.2
+     - 21.2
+     - 40.2
+     - within the ring's 7.0
+   * - pump
+     - 0.41
+     - 0.45
+     - 0.38
+     - 1.5
+   * - filter resistors
+     - 0.45
+     - 0.52
+     - 0.40
+     - 1.0
+   * - reference
+     - 0.31
+     - 0.31
+     - 0.31
+     - 1.0
+   * - divider and buffers
+     - 0.06
+     - 0.37
+     - 0.04
+     - 1.0
+   * - total
+     - 43.2
+     - 21.3
+     - 40.3
+     - 7.4, limit 12
+
+The corners took 3.8 (typical), 4.3 (slow) and 4.0 (fast) CPU minutes of ngspice, within the
+model bench's 5 minutes a corner, on a machine shared with other runs.
+
+.. image:: plots/phase_noise_by_source.png
+
+The plot shows the estimated phase noise by source at typical and the total at each corner, from
+the same run of ``make noise``. The shared bias lies almost on the typical total.
+
+The ring's own devices meet the ring line of 7 ps with room to spare, at a FoM near 153 dB. The
+estimate misses the 12 ps limit at every corner, and the FoM misses the 158 dB of the budget,
+because of the shared tail bias. vbn comes from a diode-connected 20/1 um nmos beside a 25 by 25 um
+MIM capacitor, so the flicker noise of the bias cell reaches all six tails unfiltered, and the
+output moves by 7.3 GHz per volt of vbn at typical. The bias share is smallest at slow, where that
+gain is 3.2 GHz/V against 8.4 GHz/V at fast.
+
+The effect of a filter was tried in the model only, on the saved spectra of the same runs. A
+first-order low-pass on the bias noise at 10 kHz takes the bias share to 0.9, 0.5 and 0.8 ps and
+the totals to 2.7, 2.8 and 2.4 ps (typical, slow, fast). A low-pass at 100 kHz gives totals of 7.2,
+4.4 and 6.5 ps. An RC filter on vbn between the bias cell and the tails' gates is therefore the fix
+that the estimate points at. It has not been drawn or simulated.
+
+Not counted
+-----------
+
+- The varactor's bias (vvar) modulates the node capacitance, and the frozen runs see only the
+  small current it drives through the coupling capacitor, so that path is missing.
+- The combiners' and swing amplifiers' own noise, supply noise and substrate noise.
+- The PFD's own gate noise, the flicker noise of the divider and buffers, and the crystal's
+  close-in noise.
+- The ring runs at 1.008 GHz rather than 1.0 GHz, and its L(f) is scaled by 20 log10 of the ratio.
+
+Running it
+----------
+
+``make noise`` runs the three corners and rewrites ``doc/plots/phase_noise_by_source.png``, which
+needs matplotlib. The decks, data and each corner's ``noise.json`` go under ``build/noise/``. The
+model bench calls the estimate directly at each corner:
+
+.. code-block:: python
+
+    noise_budget.estimate(includes, vdd, folder, loop) -> dict
+
+``includes`` are the corner's include lines as ``spice.includes`` gives them, and ``folder`` is the
+run folder. ``loop`` holds ``icp`` (A), ``r1``, ``c1``, ``c2``, ``r3``, ``c3``, ``kvco`` (Hz/V),
+``divide`` and ``reference`` (Hz), and may hold ``band`` and ``vctrl`` for the ring's runs. The
+result holds ``jitter_ps``, ``sources_ps`` (one figure for each source),
+``ring_phase_noise_dbc_1mhz``, ``fom_db``, ``flicker_corner_hz``, ``gamma_rms``, ``gamma_dc``,
+``power_mw``, the vbn check and the spectra. Any failed run or failed check raises.
