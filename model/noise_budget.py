@@ -291,7 +291,9 @@ def temperature_of(includes):
             found = re.search(r"^\.temp\s+(\S+)", handle.read(), re.M | re.I)
         if found:
             return float(found.group(1)) + 273.15
-    raise NoiseError("no .temp in the corner's includes")
+    if os.environ.get("SIGNOFF_TEMP"):
+        return float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    raise NoiseError("no .temp in the corner's includes and no SIGNOFF_TEMP")
 
 
 def kick_shifts(reference, kicked, period, kicks):

@@ -195,8 +195,16 @@ class Readings(unittest.TestCase):
 
     def test_temperature_from_the_corner_header(self):
         self.assertAlmostEqual(budget.temperature_of(f".include {CASES}/header_hot.sp\n"), 398.15, delta=1e-9)
-        with self.assertRaises(budget.NoiseError):
-            budget.temperature_of(f".include {CASES}/noise_good.dat\n")
+        saved = os.environ.pop("SIGNOFF_TEMP", None)
+        try:
+            with self.assertRaises(budget.NoiseError):
+                budget.temperature_of(f".include {CASES}/noise_good.dat\n")
+            os.environ["SIGNOFF_TEMP"] = "-40"
+            self.assertAlmostEqual(budget.temperature_of(f".include {CASES}/noise_good.dat\n"), 233.15, delta=1e-9)
+        finally:
+            os.environ.pop("SIGNOFF_TEMP", None)
+            if saved is not None:
+                os.environ["SIGNOFF_TEMP"] = saved
 
     def test_loop_without_its_parameters_fails(self):
         with self.assertRaises(budget.NoiseError):
