@@ -3,7 +3,7 @@ NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typ_1p20V_25C
 
-.PHONY: all netlists unit test loop tune quad monitor behavioural logic logic-tests logic-synth params clean
+.PHONY: all netlists unit test loop tune quad monitor noise behavioural logic logic-tests logic-synth params clean
 
 all: netlists
 
@@ -35,6 +35,10 @@ params:
 
 monitor: netlists
 	signoff sim signoff/anitri.toml monitor --corner $(CORNER)
+
+# jitter estimate at the three corners, with the phase-noise plot
+noise: netlists
+	python3 model/noise_budget.py typ_1p20V_25C slow_1p14V_125C fast_1p26V_m40C
 
 behavioural:
 	tools/bench benches/behavioural/loop_behavioural.sp $(CORNER)
