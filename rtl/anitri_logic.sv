@@ -54,6 +54,8 @@ module anitri_logic #(
   logic              count_valid;
   logic              count_flag;
   logic              count_late;
+  logic              mode_window;
+  logic              mon_abort;
   logic              alarm;
 
   logic              step_up;
@@ -95,9 +97,19 @@ module anitri_logic #(
   assign mon_start = sequencer_active ? sequencer_start : 1'b1;
   assign mon_window = sequencer_active ? sequencer_window : 2'd1;
 
+  // a monitor mode window still in flight is dropped when calibration starts, to avoid a wait of
+  // up to 64 cycles before the first trial
+  always_ff @(posedge ref_clk or negedge rst_ref_n)
+    if (!rst_ref_n)
+      mode_window <= 1'b0;
+    else if (mon_start && !mon_busy && !count_late)
+      mode_window <= !sequencer_active;
+
+  assign mon_abort = count_late || (sequencer_active && mode_window && mon_busy);
+
   frequency_monitor frequency_monitor (
     .ref_clk, .mon_clk, .rst_n,
-    .window_select(mon_window), .start(mon_start), .abort(count_late), .divide,
+    .window_select(mon_window), .start(mon_start), .abort(mon_abort), .divide,
     .count, .count_valid, .count_flag, .busy(mon_busy), .ref_lost(ref_lost_mon)
   );
 

@@ -3,9 +3,10 @@
 module sequencer #(
   parameter real GAIN_CONSTANT = 21.5,
   parameter BIAS_CYCLES = 25,
-  parameter BAND_SETTLE = 2,
-  parameter TAP_SETTLE = 4,
-  parameter HOLD_CYCLES = 70,
+  parameter BAND_SETTLE = 1,
+  parameter TAP_SETTLE = 1,
+  parameter GATE_MARGIN = 2,
+  parameter HOLD_CYCLES = 135,
   parameter WALK_STEPS = 3
 ) (
   input  logic              clk,
@@ -69,7 +70,16 @@ module sequencer #(
   logic               dividing;
   logic signed [6:0]  code;
   logic               enable_last;
+  logic               replay;
+  logic [5:0]         trial1_band;
+  logic [11:0]        trial1_count;
+  logic [5:0]         trial0_band;
+  logic [11:0]        trial0_count;
+  logic [5:0]         searched;
+  logic [5:0]         next_band;
+  logic               next_known;
 
+  logic [11:0]        measured;
   logic [12:0]        target;
   logic signed [13:0] error;
   logic [12:0]        error_size;
@@ -80,8 +90,13 @@ module sequencer #(
   logic [12:0]        tap_target;
   logic [11:0]        tap_span;
 
+  // the walk reuses the 64-cycle counts of the last two search trials
+  assign measured = !replay ? count : (band == trial0_band) ? trial0_count : trial1_count;
+  assign searched = (error < 0) ? {band[5:1], 1'b0} : band;
+  assign next_band = too_fast ? band + 6'd1 : band - 6'd1;
+  assign next_known = (next_band == trial0_band) || (next_band == trial1_band);
   assign target = {6'd0, divide, 2'd0} << mon_window;
-  assign error = $signed({2'b00, count}) - $signed({1'b0, target});
+  assign error = $signed({2'b00, measured}) - $signed({1'b0, target});
   assign error_size = (error < 0) ? 13'(-error) : 13'(error);
   assign too_fast = (error > 0);
   assign at_slow_end = (band == 6'd63);
@@ -93,9 +108,13 @@ module sequencer #(
   assign trimmed = {code[6], code} + {{2{trim[5]}}, trim};
   assign gain = (trimmed < 0) ? 5'd0 : (trimmed > 31) ? 5'd31 : trimmed[4:0];
 
-  assign active = (state == SEARCH) || (state == WALK) || (state == TAP_LOW)
+  assign active = (state == BIAS) || (state == SEARCH) || (state == WALK) || (state == TAP_LOW)
                || (state == TAP_HIGH) || (state == HOLD);
   assign tracking = (state == TRACK);
+
+  // the start is combinational, so the gate rises on the next edge
+  assign mon_start = ((state == SEARCH) || (state == WALK) || (state == TAP_LOW) || (state == TAP_HIGH))
+                  && enable && !restart && !waiting && !replay && timer == 8'd0 && !mon_busy;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -116,15 +135,18 @@ module sequencer #(
       dividing <= 1'b0;
       code <= 7'sd0;
       enable_last <= 1'b0;
+      replay <= 1'b0;
+      trial1_band <= 6'd0;
+      trial1_count <= 12'd0;
+      trial0_band <= 6'd0;
+      trial0_count <= 12'd0;
       band <= 6'd32;
       preset <= 1'b0;
       preset_tap <= TAP_CENTRE_CODE;
-      mon_start <= 1'b0;
       mon_window <= WINDOW_64;
       cal_fail <= 1'b0;
     end else begin
       enable_last <= enable;
-      mon_start <= 1'b0;
       if (timer != 8'd0)
         timer <= timer - 8'd1;
 
@@ -133,6 +155,7 @@ module sequencer #(
         preset <= 1'b0;
         preset_tap <= TAP_CENTRE_CODE;
         waiting <= 1'b0;
+        replay <= 1'b0;
         dividing <= 1'b0;
       end else if ((enable && !enable_last) || (restart && state == IDLE)) begin
         state <= BIAS;
@@ -148,6 +171,7 @@ module sequencer #(
         preset_tap <= TAP_CENTRE_CODE;
         timer <= 8'(BAND_SETTLE);
         waiting <= 1'b0;
+        replay <= 1'b0;
         dividing <= 1'b0;
         cal_fail <= 1'b0;
       end else begin
@@ -165,28 +189,43 @@ module sequencer #(
             end
 
           SEARCH, WALK, TAP_LOW, TAP_HIGH:
-            if (!waiting) begin
-              if (timer == 8'd0 && !mon_busy) begin
-                mon_start <= 1'b1;
-                waiting <= 1'b1;
-              end
-            end else if (count_late) begin
+            if (mon_start) begin
+              waiting <= 1'b1;
+              // tap windows time their own gate
+              if (state == TAP_LOW || state == TAP_HIGH)
+                timer <= 8'd128 + 8'(GATE_MARGIN);
+            end else if (waiting && count_late) begin
               state <= FAIL;
               cal_fail <= 1'b1;
               preset_tap <= TAP_CENTRE_CODE;
               waiting <= 1'b0;
-            end else if (count_valid) begin
+            end else if (waiting && !count_valid) begin
+              // the next tap goes on two cycles after the gate closes, when the mon domain has
+              // counted its last edge, so it settles while the count crosses back
+              if (timer == 8'd1 && state == TAP_LOW)
+                preset_tap <= TAP_HIGH_CODE;
+              else if (timer == 8'd1 && state == TAP_HIGH)
+                preset_tap <= TAP_CENTRE_CODE;
+            end else if (waiting || replay) begin
               waiting <= 1'b0;
+              replay <= 1'b0;
               case (state)
                 SEARCH: begin
                   // a count above target means too fast, so the bit stays set
                   if (error < 0)
                     band[bit_index] <= 1'b0;
+                  if (bit_index == 3'd1) begin
+                    trial1_band <= band;
+                    trial1_count <= count;
+                  end
                   if (bit_index == 3'd0) begin
+                    trial0_band <= band;
+                    trial0_count <= count;
                     state <= WALK;
                     mon_window <= WINDOW_64;
                     steps <= 2'd0;
                     timer <= 8'(BAND_SETTLE);
+                    replay <= (searched == band) || (searched == trial1_band);
                   end else begin
                     band[bit_index - 3'd1] <= 1'b1;
                     bit_index <= bit_index - 3'd1;
@@ -220,9 +259,10 @@ module sequencer #(
                         timer <= 8'(TAP_SETTLE);
                       end
                     end else begin
-                      band <= too_fast ? band + 6'd1 : band - 6'd1;
+                      band <= next_band;
                       steps <= steps + 2'd1;
                       timer <= 8'(BAND_SETTLE);
+                      replay <= next_known;
                     end
                   end else begin
                     band <= best_band;
@@ -236,7 +276,7 @@ module sequencer #(
                   count_low <= count;
                   state <= TAP_HIGH;
                   preset_tap <= TAP_HIGH_CODE;
-                  timer <= 8'(TAP_SETTLE);
+                  timer <= 8'd0;
                 end
 
                 default: begin
