@@ -102,6 +102,8 @@ therefore followed by a walk at the centre tap with 64-cycle counts. The walk co
 band, then steps one band at a time towards the target (a count above 8N raises the code). It keeps
 the band with the smallest count error and stops when the error grows, when the error changes sign,
 when it reaches zero, or after three steps. When the error grows, the band returns to the best one.
+The trials for band[1] and band[0] are 64-cycle counts, so their two counts are kept and the walk
+uses them again instead of counting those bands a second time.
 
 Next, preset moves to the low tap and the high tap in turn, with a 128-cycle count at each
 (c_low and c_high). The pump code follows from them::
@@ -110,9 +112,13 @@ Next, preset moves to the low tap and the high tap in turn, with a 128-cycle cou
    gain  = units - 6 + trim, saturated to 0..31
 
 GAIN_CONSTANT is a parameter of the sequencer (default 21.5) held in 1/256 steps. The division is a
-six-step restoring division that runs while the preset holds the centre tap. The centre tap is held
-for 70 reference cycles (three times R1 C1) so that C1 follows, and preset is then released. trim is
-signed and adds to the code at once, also after calibration.
+six-step restoring division that runs while the preset holds the centre tap. Each tap window times
+its own gate, and the preset moves to the next tap (high after low, centre after high) two cycles
+after the gate closes, so the tap settles while the count crosses back. The centre tap is then held
+for HOLD_CYCLES after the high tap's count arrives, which is about 139 cycles (2.8 us) from the tap
+change. That is five time constants of C1 with R1 and the 2 kOhm preset switch (14 kOhm and 39 pF),
+and C1 ends within 2 mV of the centre tap. preset is then released. trim is signed and adds to the
+code at once, also after calibration.
 
 cal_fail is set, and preset is held at the centre tap, in any of these cases:
 
@@ -141,17 +147,52 @@ After release the sequencer applies the drift tracker's steps to the band.
      - 25
      - Bias start before preset (0.5 us)
    * - BAND_SETTLE
-     - 2
-     - Cycles after a band change before a count starts
+     - 1
+     - Cycles after a band change before the start. The gate then reaches the counter at least 40 ns
+       after the change, where the ring of the transistor bank settles in about 20 ns and the model's
+       oscillator at once
    * - TAP_SETTLE
-     - 4
-     - Cycles after a tap change before a count starts
+     - 1
+     - Cycles after the move to the low tap before the start. vctrl follows the tap within a few ns
+       (R3 C3 is 1.7 ns), while the slower pull of C1 is common to both tap counts
+   * - GATE_MARGIN
+     - 2
+     - Cycles after the gate of a tap window closes before the tap moves. The mon domain counts its
+       last edge two mon_clk cycles (at most 21 ns in a tap window) after the gate falls
    * - HOLD_CYCLES
-     - 70
-     - Centre tap held before release (1.4 us)
+     - 135
+     - Centre tap held after the high tap's count, before release (2.7 us)
    * - WALK_STEPS
      - 3
      - Most band steps in the walk
+
+Every count costs its window plus about seven reference cycles of hand-over:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 58
+
+   * - Step
+     - Cycles
+     - Need
+   * - Band change to gate
+     - 2
+     - BAND_SETTLE, then one edge for the monitor to take the start, which is combinational
+   * - Gate into the mon domain
+     - 1 or less
+     - Two mon_clk flip-flops. Both edges of the gate are delayed alike, so the window keeps its length
+   * - End of count and toggle
+     - 1 or less
+     - One mon_clk cycle after the synchronised gate falls
+   * - Toggle into the ref domain
+     - 2
+     - Two ref_clk flip-flops
+   * - Count captured, count_valid
+     - 1
+     - The count is copied only after the toggle has crossed, so it is never caught while it moves
+   * - Sequencer decision
+     - 1
+     - Band, tap or state from the count
 
 .. list-table:: Sequencer states (status register field)
    :header-rows: 1
@@ -200,7 +241,10 @@ count, which stays still until the next gate, and pulses count_valid for one cyc
 from the start to the count, and abort returns the ref side to idle.
 
 In monitor mode (64-cycle windows) count_flag is set with the count when it differs from 8N by 2
-or more. The top runs monitor mode, back to back, whenever the sequencer is not calibrating.
+or more. The top runs monitor mode, back to back, whenever the sequencer is not calibrating. A
+monitor mode window still in flight when calibration starts (the bias state, or a restart) is
+aborted, so the first trial does not wait up to 64 cycles for it. The aborted window's toggle
+arrives while the next gate is open and is ignored.
 
 The reference watchdog runs on mon_clk. The ref domain toggles a heartbeat every two cycles, and
 ref_lost is set after 63 mon_clk cycles without a heartbeat edge (about 0.3 us in the fastest
@@ -332,21 +376,74 @@ times below leave out the architecture's 1.5 us of settling.
      - 258 pass, 0 fail
 
 Every calibration in the logic testbench ended within one band of the band nearest the target and
-with the target inside the chosen band's window. Lock came 16.5 to 18.0 us after the enable write.
-Against the architecture's lock table (section Budgets) the search took 6.8 us rather than 5.7,
-because every window costs about 12 reference cycles of hand-over (gate and count synchronisers,
-settling and the start), and a walk of two steps adds a third 64-cycle window. With 1.5 us of loop
-settling the worst case would be 19.5 us against the 20 us limit.
+with the target inside the chosen band's window. Lock came 15.2 to 16.7 us after the enable write.
+
+The closed-loop lock time was taken with the real-number models and each corner's placeholder set
+(model testbench, cases ``lock`` and ``band_edge``, ``start_phase`` 0, 2, 4 and 6, 48 runs). The
+band_edge case puts the target halfway between two bands. Lock time runs from the enable write to
+the lock flag and includes the loop's settling after release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 8 22 22 22
+
+   * - Set
+     - N
+     - First sequencer (us)
+     - This sequencer (us)
+     - Largest error after lock (ppm)
+   * - typ_1p20V_25C
+     - 16
+     - 18.66 to 18.82
+     - 15.82 to 16.02
+     - 85
+   * - typ_1p20V_25C
+     - 20
+     - 18.04 to 18.82
+     - 16.68 to 17.48
+     - 87
+   * - slow_1p14V_125C
+     - 16
+     - 16.60 to 19.04
+     - 15.30 to 17.62
+     - 86
+   * - slow_1p14V_125C
+     - 20
+     - 17.92 to 18.82
+     - 15.94 to 17.22
+     - 88
+   * - fast_1p26V_m40C
+     - 16
+     - 16.48 to 18.82
+     - 15.48 to 18.20
+     - 98
+   * - fast_1p26V_m40C
+     - 20
+     - 18.02 to 18.82
+     - 16.66 to 16.74
+     - 83
+
+The worst lock is 18.20 us against the 20 us limit. It has a walk that counts two bands that the search
+did not count at 64 cycles, and it spends 0.5 us on the bias, 6.0 us on the search,
+2.8 us on the walk, 5.4 us on the two tap counts, 2.8 us on the centre hold and 0.7 us from release to
+the lock flag. With the first sequencer, 4 of the 48 runs missed the error check after lock (up to
+152 ppm at N = 16 with the slow set), because C1 was released 17 mV above the centre tap. None missed
+here. The error after lock now comes from the loop's settling towards the band's own lock voltage,
+so the 98 ppm at the fast set leaves little room under 100 ppm.
 
 With the taps at only 2 % either side of the centre, the 4 % span that the architecture (section
 Loop dynamics) asks of the varactor, units lies near 34 at every N. A one-count error in the tap
 counts at N = 16 then gives 38, and the run ends in cal_fail on the code range. The logic testbench
-keeps this case and it occurred at 1 of 8 target positions. The gain code has room at a 4 % span
+keeps this case and it occurred at 2 of 8 target positions. The gain code has room at a 4 % span
 only if the varactor gives more.
 
-Synthesis with Yosys (``make logic-synth``, generic cells) gives 1937 cells, of which 296 are
-flip-flops. ``verilator --lint-only -Wall`` reports only unused bits of pwdata. No timing, no
-gate-level simulation and no closed-loop run with the real-number models was made here.
+Synthesis with Yosys (``make logic-synth``, generic cells) gives 2069 cells, of which 333 are
+flip-flops. ``verilator --lint-only -Wall`` reports only unused bits of pwdata. The logic bench
+(``signoff sim signoff/anitri.toml logic``) gave failures = 0 in 31 cases and reset_unknowns = 0.
+No timing and no gate-level simulation was made.
 
 A planted fault, ``tests/faults/drift_direction.patch``, swaps the drift tracker's step
-directions. Applied to a copy, it failed 10 checks of drift_tracker_test and 6 of logic_test.
+directions. Applied to a copy, it failed 10 checks of drift_tracker_test and 6 of logic_test with
+the first sequencer. With this sequencer the logic bench on a patched copy gave failures = 9, all in
+the temperature ramp (749 slips, one loss of lock) and the two end stop cases, and every other case
+passed.

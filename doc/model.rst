@@ -194,7 +194,7 @@ logic's reset test.
    * - ``lock``
      - N = 16 and 20 from enable. Lock within 60 us, output within 100 ppm of N times the reference
        over the 100 cycles after the lock flag and within 10 ppm 5 us later, no loss, no cal_fail and lock shown in the status register
-     - 18.76 us (band 37, code 8) at N = 16 and 18.06 us (band 24, code 8) at N = 20
+     - 15.96 us (band 37, code 8) at N = 16 and 17.36 us (band 24, code 8) at N = 20
    * - ``cal_above``
      - 100 MHz reference at N = 20, a target of 2 GHz above the fastest band. cal_fail and no lock
      - cal_fail set at band 0
@@ -203,23 +203,23 @@ logic's reset test.
      - cal_fail set at band 63
    * - ``mon_stopped``
      - ``mon_clk`` held low after lock. ``fmon_alarm`` within 10 us
-     - alarm after 1.76 us
+     - alarm after 2.6 us
    * - ``mon_offset``
      - ``mon_clk`` replaced after lock by a clock 2 % above the output's eighth, while the loop stays
        locked. ``locked`` cleared within 8 us and the loss recorded in the status register
-     - lock cleared after 1.94 us, loss recorded
+     - lock cleared after 1.4 us, loss recorded
    * - ``ref_stopped``
      - ``ref_clk`` stopped after lock. ``locked`` cleared and ``fmon_alarm`` raised within 5 us,
        ref_lost in the status register once the reference returns
-     - 0.57 us, ref_lost recorded
+     - 0.54 us, ref_lost recorded
    * - ``divide_change``
      - N written from 20 to 16 while locked. ``locked`` cleared within 1 us, relock within 60 us at
        16 times the reference
-     - relock after 17.4 us in band 37
+     - relock after 15.8 us in band 37
    * - ``band_edge``
      - The temperature puts the target halfway between two adjacent bands at the centre tap, and the
        counter phase is swept over one prescaler period (``start_phase`` 0 to 7). Lock within 60 us
-     - worst 18.82 us at N = 16 (band 37) and at N = 20 (band 24 or 25)
+     - worst 16.02 us at N = 16 (band 37 or 38) and 17.42 us at N = 20 (band 24 or 25)
    * - ``end_fast``
      - The target in band 1 at -40 C, then heated to 60 C at 1 C/us. The band ends at 0 without
        wrapping, never rises, and end_fast is set
@@ -248,44 +248,44 @@ The lock case at each corner's set gave these figures (model, placeholder parame
      - error 5 us later (ppm)
    * - typ_1p20V_25C
      - 16
-     - 18.76
+     - 15.96
      - 37
      - 8
-     - 82
+     - 85
      - 0
    * - typ_1p20V_25C
      - 20
-     - 18.06
+     - 17.36
      - 24
      - 8
-     - 34
+     - 84
      - 0
    * - slow_1p14V_125C
      - 16
-     - 16.60
+     - 15.30
      - 34
-     - 10
-     - 138 (miss)
+     - 9
+     - 2
      - 0
    * - slow_1p14V_125C
      - 20
-     - 17.94
+     - 15.94
      - 22
-     - 9
-     - -31
+     - 10
+     - 88
      - 0
    * - fast_1p26V_m40C
      - 16
-     - 18.56
+     - 18.20
      - 48
      - 9
-     - 87
+     - 66
      - 0
    * - fast_1p26V_m40C
      - 20
-     - 18.82
+     - 16.74
      - 31
-     - 8
+     - 9
      - 83
      - 0
 
@@ -294,12 +294,16 @@ the ramp began, moves one reference period away from where it stood after the la
 of a band step ends with the last feedback period, between that step and the next, whose mean output
 frequency lies more than 0.5 % from N times the reference. A loss is a falling edge of ``locked``.
 
-The lock case at N = 16 with the slow corner's set is a listed miss. The output is 138 ppm off its
-target over the 100 cycles after the lock flag and exactly on target 5 us later. C1 is still settling
-when lock is declared. At the preset release it holds 0.587 V, 17 mV above the centre tap, because the
-hold of 70 reference cycles (1.4 us) after the high tap of the gain measurement is only 2.5 time
-constants of C1 with R1 and the assumed 2 kOhm preset switch. The loop then pulls vctrl through
-0.561 V at the lock flag to its final 0.569 V. The lock at N = 20 with the typical set gave the same lock time and
+The error after lock comes mostly from the loop's own settling, because the preset leaves C1 at the
+centre tap and the chosen band can need vctrl up to about 60 mV away from it. Swept over the counter
+phase (``start_phase`` 0, 2, 4 and 6 at each set), the largest error after lock was 98 ppm (fast set,
+N = 16, band 47), so that check has little margin. An earlier sequencer released the preset after a
+hold of 1.4 us, 2.5 time constants of C1 with R1 and the assumed 2 kOhm preset switch, and left C1
+17 mV above the centre tap. The lock at N = 16 with the slow set then read 138 ppm and missed. The
+hold is now five time constants (see the logic page, section Sequencer), and C1 is released within
+2 mV of the centre tap.
+
+With the earlier sequencer, the lock at N = 20 with the typical set gave the same lock time and
 band at fixed steps of 0.1, 0.25 and 0.5 ns, with the frequency error after lock within 0.6 ppm, and
 the drift figures at 0.1 ns equalled those at 0.25 ns. All the figures above come from the model with the placeholder
 parameter sets, run by the logic bench in about 2 CPU minutes, of which the drift ramp takes about

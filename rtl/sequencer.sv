@@ -3,10 +3,10 @@
 module sequencer #(
   parameter real GAIN_CONSTANT = 21.5,
   parameter BIAS_CYCLES = 25,
-  parameter BAND_SETTLE = 1,
-  parameter TAP_SETTLE = 1,
-  parameter GATE_MARGIN = 2,
-  parameter HOLD_CYCLES = 135,
+  parameter BAND_SETTLE = 1,    // ring settles in 20 ns
+  parameter TAP_SETTLE = 1,     // vctrl settles in a few ns
+  parameter GATE_MARGIN = 2,    // last counted edge is two mon cycles after the gate
+  parameter HOLD_CYCLES = 135,  // five time constants of C1 with R1 and the switch
   parameter WALK_STEPS = 3
 ) (
   input  logic              clk,
