@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and were given only the
 requirements and the plan. Each finding below comes with the case that fails, and the fix was taken
 into the plan. A second reading of the plan and the specification added R-10 and R-11, which were
-worked by hand and not simulated. Findings whose test is not built yet stand in the sign-off pending list
+worked by hand and not simulated. The first transistor loop was then read in the same way, with its
+oscillator swept across the comparator window at the three corners, and the revised plan was read
+once more by a reviewer with no part in it. Those findings are R-12 onward. Findings whose test is not built yet stand in the sign-off pending list
 under their own keys.
 
 .. list-table::
@@ -63,18 +65,20 @@ under their own keys.
        missing monitor clock hangs the sequencer.
      - medium
      - Coarse-to-fine search over 6 bits, a verifying window, cal_fail on a bad or missing count.
-     - Logic bench cases, pending.
+     - Logic bench cases with the target above the fastest and below the slowest band (cal_fail) and with
+       mon_clk stopped.
    * - R-8
      - A stopped reference freezes the lock detector and the monitor, so locked stays high while
        vctrl rails.
      - medium
      - Watchdogs in both clock domains clear locked and raise fmon_alarm.
-     - Logic bench cases, pending.
+     - Logic bench cases with ref_clk stopped and with mon_clk stopped.
    * - R-9
      - The ring's jitter line assumed a thermally limited ring (FoM 165 dB).
      - medium
      - Ring budgeted at 7 ps with a FoM of 158 dB, total 7.4 ps, checked against the first noise bench.
-     - Model bench jitter row, pending.
+     - Noise budget (estimate) with the ring's FoM and the phase noise by source. The jitter row of
+       the model bench is pending.
    * - R-10
      - At N = 16 a 16-cycle count resolves 3.1 % while a band is 1.3 %, so a count that reads low by
        one clears a bit that the later bits cannot restore. A good part then fails calibration or is
@@ -82,14 +86,14 @@ under their own keys.
      - high
      - After the binary search the sequencer walks the band one step at a time with 64-cycle counts
        until the count error is smallest, then verifies (about 6 us more).
-     - Logic bench case with the counter phase swept, pending.
+     - Logic bench case with the target at a band edge and the counter phase swept.
    * - R-11
      - A change of N while locked leaves the feedback slipping 5 ns a cycle, so one sample in five
        falls inside the wide window and locked never falls while the output is 10 to 20 % off.
      - high
      - Any write of N restarts the sequencer, the lock detector is held clear while preset is
        asserted, and a monitor count off by 2 or more clears locked.
-     - Logic bench case changing N while locked, pending.
+     - Logic bench cases changing N while locked and with the monitor count 2 % off while locked.
    * - R-12
      - The first transistor loop ran its PFD freely during preset. A feedback edge from the divider's
        start left the down flip-flop set at the release, so a 1.9 ns lag was read as an 18 ns lead
@@ -105,6 +109,46 @@ under their own keys.
        settled slowly and missed its lock figure.
      - high
      - The varactor gates are AC-coupled through cap_cmim and biased at 7/8 of vdd through rhigh, which
-       centres the step on the window.
-     - varactor_tuning bench and the tune bench's oscillator gain. The project's own row on the gain
-       ratio across the window (at most 1.5 to 1) waits for the varactor bench.
+       centres the step on the window. Each varactor was then split in two, biased at 5/8 of vdd and
+       at vdd, so the two C-V steps sit near the window's ends and the gain stays flat across it.
+     - varactor bench and the project's own varactor_ratio row (at most 1.5 to 1 at 0.3 to 0.7 of vdd,
+       every corner), and the tune bench's local gains at the window's ends and centre in the bands
+       nearest 0.80 and 1.00 GHz.
+   * - R-17
+     - A clean clone on a slower machine ran every bench about twice as slowly. The tune bench passed
+       its 30-minute time-out at every corner, the varactor fault reran it, and CI failed after 99
+       minutes.
+     - high
+     - Time-outs at least twice each bench's CPU time here, about 200 CPU minutes in all, every
+       planted fault on a short bench, and the two-run method wherever the transistor loop would pass
+       30 minutes on a machine twice as slow.
+     - Wall time of a clean-clone CI run and each bench's CPU minutes in the README. The varactor
+       fault reruns the varactor bench. The two-run method is pending.
+   * - R-18
+     - Quadrature reached 8.1 deg in the mismatch run and two of 20 samples found no operating point,
+       with near-minimum devices in the combiners and amplifiers.
+     - medium
+     - More gate area in the combiners and the first amplifier stage, and a deck start from which
+       every sample converges (10 MOhm shunts on the dividers' floating nodes).
+     - quad bench, 20 samples at typical, all converging.
+   * - R-19
+     - One count of a 64-cycle window is 6.25 MHz at any N, and the window spans only 3.4 counts at
+       0.8 GHz and slow, so the gain read from two counts is off by 17 to 29 %.
+     - high
+     - 128-cycle windows for the gain counts, and a varactor that spans at least 4 % over the window.
+     - Logic bench lock cases at each corner's parameter set, and the model bench's calibrated code.
+   * - R-20
+     - A walk that takes a band only when the target lies a count inside both window ends can accept
+       none (29 % of targets at slow, N = 16) and oscillates, and at a bank end stop it never fails.
+     - high
+     - The walk runs at the centre tap, keeps the band with the smallest count error, stops when the
+       error grows or after three steps, and sets cal_fail at an end stop with the target beyond it.
+     - Logic bench cases at both end stops, above the fastest and below the slowest band, and with
+       the counter phase swept.
+   * - R-21
+     - A 16-cycle count resolves 25 MHz, about two band steps at 0.8 GHz, so an unlucky counter phase
+       ends the search three bands off and lock comes at 21.7 us.
+     - medium
+     - 32-cycle windows for band[5:2], so the search ends within one band.
+     - Logic bench lock cases with the counter phase swept (worst 18.2 us). The model bench's
+       lock_time row is pending.
