@@ -1,0 +1,485 @@
+`timescale 1ns / 1fs
+
+module loop_tb;
+
+  // register map of the logic
+  localparam logic [4:0] CONTROL = 5'h00;
+  localparam logic [4:0] DIVIDE  = 5'h04;
+  localparam logic [4:0] STATUS  = 5'h08;
+  localparam STATUS_LOCKED   = 0;
+  localparam STATUS_CAL_FAIL = 2;
+  localparam STATUS_REF_LOST = 3;
+  localparam STATUS_END_FAST = 4;
+  localparam STATUS_END_SLOW = 5;
+
+  logic        ref_clk = 1'b0;
+  logic        rst_n = 1'b0;
+  logic        psel = 1'b0;
+  logic        penable = 1'b0;
+  logic        pwrite = 1'b0;
+  logic [4:0]  paddr = 5'd0;
+  logic [15:0] pwdata = 16'd0;
+  wire  [15:0] prdata;
+  wire         pready;
+  wire         pslverr;
+  wire  [5:0]  band;
+  wire  [4:0]  gain;
+  wire  [3:0]  p;
+  wire         preset;
+  wire  [1:0]  preset_tap;
+  wire         locked;
+  wire         fmon_alarm;
+  wire         up;
+  wire         dn;
+  wire         narrow;
+  wire         wide;
+  wire         hi;
+  wire         lo;
+  wire         fb_clk;
+  wire         mon_clk;
+  real         current;
+  real         conductance;
+  real         tap_voltage;
+  real         vp;
+  real         vctrl;
+  real         phase;
+  real         frequency;
+  real         stamp;
+  int          updates;
+  real         temperature;
+
+  anitri_logic dut (
+    .ref_clk(ref_clk), .mon_clk(mon_clk), .rst_n(rst_n),
+    .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
+    .hi(hi), .lo(lo), .narrow(narrow), .wide(wide),
+    .prdata(prdata), .pready(pready), .pslverr(pslverr),
+    .band(band), .gain(gain), .p(p), .preset(preset), .preset_tap(preset_tap),
+    .locked(locked), .fmon_alarm(fmon_alarm)
+  );
+
+  pfd detector (.ref_clk(ref_clk), .fb_clk(fb_clk), .preset(preset), .up(up), .dn(dn),
+                .narrow(narrow), .wide(wide));
+  charge_pump pump (.up(up), .dn(dn), .gain(gain), .current(current));
+  preset_switch switch_tap (.preset(preset), .preset_tap(preset_tap), .conductance(conductance),
+                            .tap_voltage(tap_voltage));
+  loop_filter filter (.current(current), .preset_conductance(conductance),
+                      .preset_voltage(tap_voltage), .vp(vp), .vctrl(vctrl));
+  window_comparator comparators (.vctrl(vctrl), .hi(hi), .lo(lo));
+  oscillator vco (.vctrl(vctrl), .band(band), .temperature(temperature), .phase(phase),
+                  .frequency(frequency), .stamp(stamp), .updates(updates));
+  divider feedback (.phase(phase), .frequency(frequency), .stamp(stamp), .updates(updates),
+                    .p(p), .fb_clk(fb_clk));
+  prescaler monitor_divider (.phase(phase), .frequency(frequency), .stamp(stamp),
+                             .updates(updates), .mon_clk(mon_clk));
+
+  string case_name;
+  real   ref_frequency;
+  real   temperature_ramp;
+  int    divide_ratio;
+  int    checks = 0;
+  int    failures = 0;
+  bit    ref_running = 1'b1;
+
+  // reference clock
+  initial begin
+    if (!$value$plusargs("ref_frequency=%e", ref_frequency)) ref_frequency = 50e6;
+    forever begin
+      #(0.5e9 / ref_frequency);
+      if (ref_running)
+        ref_clk = !ref_clk;
+    end
+  end
+
+  task automatic check(input bit ok, input string what);
+    checks++;
+    if (!ok) begin
+      failures++;
+      $display("ASSERTION FAILED: %s: %s", case_name, what);
+    end
+  endtask
+
+  task automatic figure(input string name, input real value);
+    $display("%s = %g", name, value);
+  endtask
+
+  // apb access
+  task automatic apb_write(input logic [4:0] address, input logic [15:0] data);
+    @(posedge ref_clk);
+    #1 psel = 1'b1; pwrite = 1'b1; paddr = address; pwdata = data;
+    @(posedge ref_clk);
+    #1 penable = 1'b1;
+    @(posedge ref_clk);
+    check(!pslverr, $sformatf("write of 0x%h to 0x%h refused", data, address));
+    #1 psel = 1'b0; penable = 1'b0; pwrite = 1'b0;
+  endtask
+
+  task automatic apb_read(input logic [4:0] address, output logic [15:0] data);
+    @(posedge ref_clk);
+    #1 psel = 1'b1; pwrite = 1'b0; paddr = address;
+    @(posedge ref_clk);
+    #1 penable = 1'b1;
+    @(posedge ref_clk);
+    data = prdata;
+    #1 psel = 1'b0; penable = 1'b0;
+  endtask
+
+  task automatic read_status(output logic [15:0] status);
+    apb_read(STATUS, status);
+  endtask
+
+  // oscillator phase at this instant, in output cycles
+  function automatic real phase_now;
+    return phase + frequency * ($realtime - stamp) * 1e-9;
+  endfunction
+
+  function automatic real temperature_for_factor(input real factor);
+    real a;
+    real b;
+    real c;
+    a = vco.temp_coefficient2;
+    b = vco.temp_coefficient;
+    c = 1.0 - factor;
+    if (a == 0.0)
+      return 25.0 - c / b;
+    return 25.0 + (-b + ((b > 0.0) ? 1.0 : -1.0) * $sqrt(b * b - 4.0 * a * c)) / (2.0 * a);
+  endfunction
+
+  // enable to locked, with the time from the enable write to the lock flag
+  task automatic start_loop(input int ratio, output real lock_us, output bit got_lock,
+                            input real limit_us);
+    real start;
+    apb_write(DIVIDE, 16'(ratio));
+    apb_write(CONTROL, 16'h0001);
+    start = $realtime;
+    got_lock = 1'b0;
+    fork
+      begin
+        wait (locked === 1'b1);
+        got_lock = 1'b1;
+      end
+      #(limit_us * 1e3);
+    join_any
+    disable fork;
+    lock_us = ($realtime - start) * 1e-3;
+  endtask
+
+  // average output frequency over a number of reference cycles, against N times the reference
+  task automatic frequency_error(input int cycles, output real error);
+    real first;
+    real last;
+    @(posedge fb_clk);
+    first = $realtime;
+    repeat (cycles) @(posedge fb_clk);
+    last = $realtime;
+    error = (cycles * 1e9 / (last - first)) / ref_frequency - 1.0;
+  endtask
+
+  task automatic lock_case(input int ratio);
+    real lock_us;
+    real error;
+    bit got_lock;
+    logic [15:0] status;
+    start_loop(ratio, lock_us, got_lock, 60.0);
+    check(got_lock, $sformatf("no lock at N = %0d within 60 us", ratio));
+    figure("lock_us", lock_us);
+    figure("band", band);
+    figure("code", gain);
+    frequency_error(100, error);
+    figure("frequency_error_ppm", error * 1e6);
+    check(error < 1e-4 && error > -1e-4, "output frequency off N times the reference");
+    #5000;
+    check(locked === 1'b1, "lock lost in the 5 us after lock");
+    frequency_error(100, error);
+    figure("settled_error_ppm", error * 1e6);
+    check(error < 1e-5 && error > -1e-5, "output frequency off N times the reference 5 us after lock");
+    read_status(status);
+    check(!status[STATUS_CAL_FAIL], "cal_fail set on a lock case");
+  endtask
+
+  task automatic calibration_fail_case(input int ratio);
+    real lock_us;
+    bit got_lock;
+    bit ever_locked;
+    logic [15:0] status;
+    ever_locked = 1'b0;
+    fork
+      begin
+        start_loop(ratio, lock_us, got_lock, 40.0);
+      end
+      forever @(posedge locked) ever_locked = 1'b1;
+    join_any
+    disable fork;
+    read_status(status);
+    figure("target_ghz", ratio * ref_frequency * 1e-9);
+    figure("cal_fail", status[STATUS_CAL_FAIL]);
+    figure("band", band);
+    check(status[STATUS_CAL_FAIL], "cal_fail not set with the target beyond the bank");
+    check(!ever_locked && !got_lock, "locked asserted with the target beyond the bank");
+  endtask
+
+  task automatic monitor_stopped_case;
+    real lock_us;
+    real start;
+    bit got_lock;
+    start_loop(20, lock_us, got_lock, 60.0);
+    check(got_lock, "no lock before the output was stopped");
+    force mon_clk = 1'b0;
+    start = $realtime;
+    fork
+      wait (fmon_alarm === 1'b1);
+      #10000;
+    join_any
+    disable fork;
+    figure("alarm_us", ($realtime - start) * 1e-3);
+    check(fmon_alarm === 1'b1, "fmon_alarm not raised within 10 us of mon_clk stopping");
+    release mon_clk;
+  endtask
+
+  task automatic reference_stopped_case;
+    real lock_us;
+    real start;
+    bit got_lock;
+    logic [15:0] status;
+    start_loop(20, lock_us, got_lock, 60.0);
+    check(got_lock, "no lock before the reference was stopped");
+    @(negedge ref_clk);
+    ref_running = 1'b0;
+    start = $realtime;
+    fork
+      wait (locked === 1'b0 && fmon_alarm === 1'b1);
+      #5000;
+    join_any
+    disable fork;
+    figure("alarm_us", ($realtime - start) * 1e-3);
+    check(locked === 1'b0, "locked still asserted 5 us after the reference stopped");
+    check(fmon_alarm === 1'b1, "fmon_alarm not raised within 5 us of the reference stopping");
+    #2000;
+    ref_running = 1'b1;
+    repeat (4) @(posedge ref_clk);
+    read_status(status);
+    figure("ref_lost", status[STATUS_REF_LOST]);
+    check(status[STATUS_REF_LOST], "ref_lost not recorded in the status register");
+  endtask
+
+  task automatic divide_change_case;
+    real lock_us;
+    real relock_us;
+    real start;
+    real error;
+    bit got_lock;
+    start_loop(20, lock_us, got_lock, 60.0);
+    check(got_lock, "no lock at N = 20 before the change");
+    apb_write(DIVIDE, 16'd16);
+    start = $realtime;
+    fork
+      wait (locked === 1'b0);
+      #1000;
+    join_any
+    disable fork;
+    check(locked === 1'b0, "locked still asserted 1 us after the change of N");
+    fork
+      wait (locked === 1'b1);
+      #60000;
+    join_any
+    disable fork;
+    relock_us = ($realtime - start) * 1e-3;
+    figure("relock_us", relock_us);
+    check(locked === 1'b1, "no relock at N = 16 within 60 us");
+    frequency_error(100, error);
+    figure("frequency_error_ppm", error * 1e6);
+    check(error < 1e-4 && error > -1e-4, "output not at 16 times the reference after the change");
+    figure("band", band);
+  endtask
+
+  // the target halfway between two adjacent bands at the centre tap, set by the temperature
+  task automatic band_edge_case(input int ratio);
+    real target;
+    real centre;
+    real factor;
+    real lock_us;
+    bit got_lock;
+    int b;
+    target = ratio * ref_frequency;
+    centre = switch_tap.tap_centre;
+    b = 0;
+    while (b < 62 && vco.table_lookup(b + 1, centre) > target)
+      b++;
+    factor = target / $sqrt(vco.table_lookup(b, centre) * vco.table_lookup(b + 1, centre));
+    temperature = temperature_for_factor(factor);
+    figure("edge_band", b);
+    figure("edge_temperature", temperature);
+    start_loop(ratio, lock_us, got_lock, 60.0);
+    check(got_lock, $sformatf("no lock at N = %0d with the target at a band edge", ratio));
+    figure("lock_us", lock_us);
+    figure("band", band);
+    figure("code", gain);
+  endtask
+
+  // ramp the temperature by steps of 0.01 C until it reaches the end value
+  task automatic ramp(input real to, input real rate);
+    real step_ns;
+    step_ns = 0.01 / rate * 1e3;
+    while ((to > temperature && to - temperature > 0.005) || (to < temperature && temperature - to > 0.005)) begin
+      #(step_ns);
+      temperature = (to > temperature) ? temperature + 0.01 : temperature - 0.01;
+    end
+    temperature = to;
+  endtask
+
+  // the target inside an end band, then the die drifts past that end of the bank
+  task automatic end_stop_case(input bit fast_end);
+    int start_band;
+    int lowest;
+    int highest;
+    real lock_us;
+    bit got_lock;
+    logic [15:0] status;
+    start_band = fast_end ? 1 : 62;
+    temperature = fast_end ? -40.0 : 125.0;
+    ref_frequency = vco.output_frequency(start_band, switch_tap.tap_centre, temperature) / 20.0;
+    figure("target_ghz", ref_frequency * 20e-9);
+    start_loop(20, lock_us, got_lock, 60.0);
+    check(got_lock, "no lock next to the end of the bank");
+    figure("lock_us", lock_us);
+    lowest = band;
+    highest = band;
+    fork
+      ramp(fast_end ? 60.0 : 25.0, temperature_ramp);
+      forever @(band) begin
+        if (band < lowest) lowest = band;
+        if (band > highest) highest = band;
+      end
+    join_any
+    disable fork;
+    read_status(status);
+    figure("band", band);
+    figure("end_flag", fast_end ? status[STATUS_END_FAST] : status[STATUS_END_SLOW]);
+    if (fast_end) begin
+      check(band == 0, "band not at the fast end after heating past it");
+      check(highest <= start_band, "band moved the wrong way while heating");
+      check(status[STATUS_END_FAST], "end_fast not flagged at band 0");
+    end else begin
+      check(band == 63, "band not at the slow end after cooling past it");
+      check(lowest >= start_band, "band moved the wrong way while cooling");
+      check(status[STATUS_END_SLOW], "end_slow not flagged at band 63");
+    end
+  endtask
+
+  // -40 to 125 C and back, with slips, loss flags and recovery after each band step
+  task automatic drift_case;
+    real lock_us;
+    bit got_lock;
+    real start_phase;
+    real error;
+    real slip_reference;
+    real step_time;
+    real last_outside;
+    real last_edge;
+    real recover_us;
+    real period_frequency;
+    real target;
+    int slips;
+    int lost;
+    int steps;
+    int k;
+    temperature = -40.0;
+    start_loop(20, lock_us, got_lock, 60.0);
+    check(got_lock, "no lock at -40 C before the ramp");
+    figure("lock_us", lock_us);
+    #2000;
+    target = 20 * ref_frequency;
+    slips = 0;
+    lost = 0;
+    steps = 0;
+    recover_us = 0.0;
+    slip_reference = 0.0;
+    step_time = -1.0;
+    last_outside = -1.0;
+    k = 0;
+    @(posedge ref_clk);
+    start_phase = phase_now();
+    @(posedge fb_clk);
+    last_edge = $realtime;
+    fork
+      begin
+        ramp(125.0, temperature_ramp);
+        ramp(-40.0, temperature_ramp);
+      end
+      forever @(posedge ref_clk) begin
+        k++;
+        error = (phase_now() - start_phase) / 20.0 - k;
+        if (error - slip_reference > 1.0) begin
+          slips++;
+          slip_reference += 1.0;
+        end else if (error - slip_reference < -1.0) begin
+          slips++;
+          slip_reference -= 1.0;
+        end
+      end
+      forever @(negedge locked) lost++;
+      forever @(band) begin
+        if (step_time >= 0.0 && last_outside > step_time && last_outside - step_time > recover_us * 1e3)
+          recover_us = (last_outside - step_time) * 1e-3;
+        step_time = $realtime;
+        steps++;
+      end
+      forever @(posedge fb_clk) begin
+        period_frequency = 20.0e9 / ($realtime - last_edge);
+        last_edge = $realtime;
+        if (period_frequency > 1.005 * target || period_frequency < 0.995 * target)
+          last_outside = $realtime;
+      end
+    join_any
+    disable fork;
+    if (step_time >= 0.0 && last_outside > step_time && last_outside - step_time > recover_us * 1e3)
+      recover_us = (last_outside - step_time) * 1e-3;
+    figure("drift_slips", slips);
+    figure("drift_lost", lost);
+    figure("drift_recover_us", recover_us);
+    figure("drift_band_steps", steps);
+    check(slips == 0, "cycle slip during the ramp");
+    check(lost == 0, "loss of lock during the ramp");
+    check(recover_us <= 2.0, "output not back within 0.5 % in 2 us after a band step");
+    check(steps > 0, "no band step during the ramp");
+  endtask
+
+  initial begin
+    if (!$value$plusargs("case=%s", case_name))
+      $fatal(1, "+case=NAME is required");
+    if (!$value$plusargs("temperature=%e", temperature)) temperature = 25.0;
+    if (!$value$plusargs("temperature_ramp=%e", temperature_ramp) || temperature_ramp <= 0.0)
+      temperature_ramp = 1.0;
+    if (!$value$plusargs("divide=%d", divide_ratio)) divide_ratio = 20;
+
+    // reset released synchronously after ten reference cycles
+    repeat (10) @(posedge ref_clk);
+    rst_n = 1'b1;
+    repeat (5) @(posedge ref_clk);
+
+    if (case_name == "lock")
+      lock_case(divide_ratio);
+    else if (case_name == "cal_above" || case_name == "cal_below")
+      calibration_fail_case(divide_ratio);
+    else if (case_name == "mon_stopped")
+      monitor_stopped_case();
+    else if (case_name == "ref_stopped")
+      reference_stopped_case();
+    else if (case_name == "divide_change")
+      divide_change_case();
+    else if (case_name == "band_edge")
+      band_edge_case(divide_ratio);
+    else if (case_name == "end_fast")
+      end_stop_case(1'b1);
+    else if (case_name == "end_slow")
+      end_stop_case(1'b0);
+    else if (case_name == "drift")
+      drift_case();
+    else
+      $fatal(1, "unknown case %s", case_name);
+
+    figure("checks", checks);
+    figure("checks_failed", failures);
+    $finish;
+  end
+
+endmodule

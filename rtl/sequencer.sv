@@ -1,0 +1,303 @@
+`timescale 1ns / 1ps
+
+module sequencer #(
+  parameter real GAIN_CONSTANT = 21.5,
+  parameter BIAS_CYCLES = 25,
+  parameter BAND_SETTLE = 2,
+  parameter TAP_SETTLE = 4,
+  parameter HOLD_CYCLES = 70,
+  parameter WALK_STEPS = 3
+) (
+  input  logic              clk,
+  input  logic              rst_n,
+  input  logic              enable,
+  input  logic              restart,
+  input  logic [4:0]        divide,
+  input  logic signed [5:0] trim,
+  input  logic              step_up,
+  input  logic              step_down,
+  input  logic              mon_busy,
+  input  logic [11:0]       count,
+  input  logic              count_valid,
+  input  logic              count_late,
+  output logic              mon_start,
+  output logic [1:0]        mon_window,
+  output logic              active,
+  output logic              tracking,
+  output logic [5:0]        band,
+  output logic [4:0]        gain,
+  output logic              preset,
+  output logic [1:0]        preset_tap,
+  output logic              cal_fail,
+  output logic [3:0]        state
+);
+
+  localparam IDLE     = 4'd0;
+  localparam BIAS     = 4'd1;
+  localparam SEARCH   = 4'd2;
+  localparam WALK     = 4'd3;
+  localparam TAP_LOW  = 4'd4;
+  localparam TAP_HIGH = 4'd5;
+  localparam HOLD     = 4'd6;
+  localparam TRACK    = 4'd7;
+  localparam FAIL     = 4'd8;
+
+  localparam TAP_LOW_CODE    = 2'd0;
+  localparam TAP_CENTRE_CODE = 2'd1;
+  localparam TAP_HIGH_CODE   = 2'd2;
+
+  localparam WINDOW_32  = 2'd0;
+  localparam WINDOW_64  = 2'd1;
+  localparam WINDOW_128 = 2'd2;
+
+  // gain constant in units of 1/256
+  localparam integer GAIN_SCALED = $rtoi(GAIN_CONSTANT * 256.0 + 0.5);
+
+  logic [7:0]         timer;
+  logic               waiting;
+  logic [2:0]         bit_index;
+  logic [1:0]         steps;
+  logic               walk_up;
+  logic [5:0]         best_band;
+  logic [12:0]        best_error;
+  logic [11:0]        count_low;
+  logic [11:0]        count_high;
+  logic [25:0]        remainder;
+  logic [25:0]        denominator;
+  logic [5:0]         units;
+  logic [2:0]         division_step;
+  logic               dividing;
+  logic signed [6:0]  code;
+  logic               enable_last;
+
+  logic [12:0]        target;
+  logic signed [13:0] error;
+  logic [12:0]        error_size;
+  logic               too_fast;
+  logic               at_slow_end;
+  logic               at_fast_end;
+  logic signed [7:0]  trimmed;
+  logic [12:0]        tap_target;
+  logic [11:0]        tap_span;
+
+  assign target = {6'd0, divide, 2'd0} << mon_window;
+  assign error = $signed({2'b00, count}) - $signed({1'b0, target});
+  assign error_size = (error < 0) ? 13'(-error) : 13'(error);
+  assign too_fast = (error > 0);
+  assign at_slow_end = (band == 6'd63);
+  assign at_fast_end = (band == 6'd0);
+  assign tap_target = {4'd0, divide, 4'd0};
+  assign tap_span = count_high - count_low;
+
+  // pump code with the signed trim, saturated
+  assign trimmed = {code[6], code} + {{2{trim[5]}}, trim};
+  assign gain = (trimmed < 0) ? 5'd0 : (trimmed > 31) ? 5'd31 : trimmed[4:0];
+
+  assign active = (state == SEARCH) || (state == WALK) || (state == TAP_LOW)
+               || (state == TAP_HIGH) || (state == HOLD);
+  assign tracking = (state == TRACK);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state <= IDLE;
+      timer <= 8'd0;
+      waiting <= 1'b0;
+      bit_index <= 3'd5;
+      steps <= 2'd0;
+      walk_up <= 1'b0;
+      best_band <= 6'd32;
+      best_error <= 13'd0;
+      count_low <= 12'd0;
+      count_high <= 12'd0;
+      remainder <= 26'd0;
+      denominator <= 26'd0;
+      units <= 6'd0;
+      division_step <= 3'd0;
+      dividing <= 1'b0;
+      code <= 7'sd0;
+      enable_last <= 1'b0;
+      band <= 6'd32;
+      preset <= 1'b0;
+      preset_tap <= TAP_CENTRE_CODE;
+      mon_start <= 1'b0;
+      mon_window <= WINDOW_64;
+      cal_fail <= 1'b0;
+    end else begin
+      enable_last <= enable;
+      mon_start <= 1'b0;
+      if (timer != 8'd0)
+        timer <= timer - 8'd1;
+
+      if (!enable) begin
+        state <= IDLE;
+        preset <= 1'b0;
+        preset_tap <= TAP_CENTRE_CODE;
+        waiting <= 1'b0;
+        dividing <= 1'b0;
+      end else if ((enable && !enable_last) || (restart && state == IDLE)) begin
+        state <= BIAS;
+        timer <= 8'(BIAS_CYCLES);
+        cal_fail <= 1'b0;
+      end else if (restart && state != BIAS) begin
+        // a new divide ratio starts over from the search, the bias is already up
+        state <= SEARCH;
+        band <= 6'b100000;
+        bit_index <= 3'd5;
+        mon_window <= WINDOW_32;
+        preset <= 1'b1;
+        preset_tap <= TAP_CENTRE_CODE;
+        timer <= 8'(BAND_SETTLE);
+        waiting <= 1'b0;
+        dividing <= 1'b0;
+        cal_fail <= 1'b0;
+      end else begin
+        case (state)
+          BIAS:
+            if (timer == 8'd0) begin
+              state <= SEARCH;
+              band <= 6'b100000;
+              bit_index <= 3'd5;
+              mon_window <= WINDOW_32;
+              preset <= 1'b1;
+              preset_tap <= TAP_CENTRE_CODE;
+              timer <= 8'(BAND_SETTLE);
+              waiting <= 1'b0;
+            end
+
+          SEARCH, WALK, TAP_LOW, TAP_HIGH:
+            if (!waiting) begin
+              if (timer == 8'd0 && !mon_busy) begin
+                mon_start <= 1'b1;
+                waiting <= 1'b1;
+              end
+            end else if (count_late) begin
+              state <= FAIL;
+              cal_fail <= 1'b1;
+              preset_tap <= TAP_CENTRE_CODE;
+              waiting <= 1'b0;
+            end else if (count_valid) begin
+              waiting <= 1'b0;
+              case (state)
+                SEARCH: begin
+                  // a count above target means too fast, so the bit stays set
+                  if (error < 0)
+                    band[bit_index] <= 1'b0;
+                  if (bit_index == 3'd0) begin
+                    state <= WALK;
+                    mon_window <= WINDOW_64;
+                    steps <= 2'd0;
+                    timer <= 8'(BAND_SETTLE);
+                  end else begin
+                    band[bit_index - 3'd1] <= 1'b1;
+                    bit_index <= bit_index - 3'd1;
+                    if (bit_index == 3'd2)
+                      mon_window <= WINDOW_64;
+                    timer <= 8'(BAND_SETTLE);
+                  end
+                end
+
+                WALK:
+                  if (steps == 2'd0 || error_size < best_error) begin
+                    best_band <= band;
+                    best_error <= error_size;
+                    if (steps == 2'd0)
+                      walk_up <= too_fast;
+                    if (error == 0 || (steps != 2'd0 && too_fast != walk_up)
+                        || steps == 2'(WALK_STEPS)) begin
+                      state <= TAP_LOW;
+                      mon_window <= WINDOW_128;
+                      preset_tap <= TAP_LOW_CODE;
+                      timer <= 8'(TAP_SETTLE);
+                    end else if ((too_fast && at_slow_end) || (!too_fast && at_fast_end)) begin
+                      // the target lies beyond the bank unless it is within a count
+                      if (error_size >= 13'd2) begin
+                        state <= FAIL;
+                        cal_fail <= 1'b1;
+                      end else begin
+                        state <= TAP_LOW;
+                        mon_window <= WINDOW_128;
+                        preset_tap <= TAP_LOW_CODE;
+                        timer <= 8'(TAP_SETTLE);
+                      end
+                    end else begin
+                      band <= too_fast ? band + 6'd1 : band - 6'd1;
+                      steps <= steps + 2'd1;
+                      timer <= 8'(BAND_SETTLE);
+                    end
+                  end else begin
+                    band <= best_band;
+                    state <= TAP_LOW;
+                    mon_window <= WINDOW_128;
+                    preset_tap <= TAP_LOW_CODE;
+                    timer <= 8'(TAP_SETTLE + BAND_SETTLE);
+                  end
+
+                TAP_LOW: begin
+                  count_low <= count;
+                  state <= TAP_HIGH;
+                  preset_tap <= TAP_HIGH_CODE;
+                  timer <= 8'(TAP_SETTLE);
+                end
+
+                default: begin
+                  count_high <= count;
+                  preset_tap <= TAP_CENTRE_CODE;
+                  if (!({1'b0, count_low} < tap_target && tap_target < {1'b0, count})) begin
+                    state <= FAIL;
+                    cal_fail <= 1'b1;
+                  end else begin
+                    state <= HOLD;
+                    timer <= 8'(HOLD_CYCLES);
+                    dividing <= 1'b1;
+                    division_step <= 3'd0;
+                    units <= 6'd0;
+                  end
+                end
+              endcase
+            end
+
+          HOLD: begin
+            // units = round(GAIN_CONSTANT * N / span) by restoring division
+            if (dividing) begin
+              case (division_step)
+                3'd0: begin
+                  remainder <= 26'(GAIN_SCALED) * divide + {7'd0, tap_span, 7'd0};
+                  denominator <= {1'b0, tap_span, 13'd0};
+                  division_step <= 3'd1;
+                end
+                3'd7: begin
+                  dividing <= 1'b0;
+                  if (units < 6'd6 || units > 6'd37) begin
+                    state <= FAIL;
+                    cal_fail <= 1'b1;
+                  end else
+                    code <= 7'(units) - 7'sd6;
+                end
+                default: begin
+                  if (remainder >= denominator) begin
+                    remainder <= remainder - denominator;
+                    units <= {units[4:0], 1'b1};
+                  end else
+                    units <= {units[4:0], 1'b0};
+                  denominator <= denominator >> 1;
+                  division_step <= division_step + 3'd1;
+                end
+              endcase
+            end else if (timer == 8'd0) begin
+              state <= TRACK;
+              preset <= 1'b0;
+            end
+          end
+
+          TRACK:
+            if (step_up && !at_slow_end)
+              band <= band + 6'd1;
+            else if (step_down && !at_fast_end)
+              band <= band - 6'd1;
+
+          default: ;
+        endcase
+      end
+    end
+
+endmodule
