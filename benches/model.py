@@ -1,0 +1,549 @@
+#!/usr/bin/env python3
+"""Blocks fitted at one corner, the loop's crossover and margin in every band in use, and the
+real-number model's closed-loop cases."""
+import argparse
+import glob
+import importlib.util
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+import tomllib
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
+import fit  # noqa: E402
+import loop_gain  # noqa: E402
+import measure  # noqa: E402
+import oscillator  # noqa: E402
+import spice  # noqa: E402
+
+ROOT = spice.ROOT
+FIT_BANDS = (0, 21, 42, 63)
+FIT_SHARES = (0.3, 0.5, 0.7)
+LEAD_SEGMENTS = 2
+TEMPERATURES = (-40, 25, 125)
+TEMPERATURE_SEGMENTS = 3
+TEMPERATURE_SEGMENT_NS = 10.0
+TEMPERATURE_TARGET_HZ = 0.9e9
+LOAD_WINDOW_NS = 6.0
+TABLE_SHARES = (0.1, 0.2, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.8, 0.9)
+DIVIDES = range(16, 21)
+WINDOW_ENDS = (0.3, 0.7)
+LOW_HZ, MIDDLE_HZ = 100.0, 1e6
+
+
+def ports(netlist, cell):
+    with open(netlist) as handle:
+        text = handle.read().replace("\n+", " ")
+    match = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", text, re.I | re.M)
+    if not match:
+        raise spice.SpiceError(f"{cell} is not in {netlist}")
+    return match.group(1).split()
+
+
+def wire_loads(net, node):
+    """The estimated wire loads that the top level puts on one of its nets, moved to node."""
+    with open(os.path.join(ROOT, "spice", "anitri.sp")) as handle:
+        found = re.findall(rf"^(x\S+)\s+{net}\s+vss\s+cparasitic\s+(c=\S+)", handle.read(), re.I | re.M)
+    return [f"{name}_{node} {node} 0 cparasitic {value}" for name, value in found]
+
+
+# charge pump fixtures
+
+def gain_bits(pump_ports):
+    return sorted(port for port in pump_ports if re.fullmatch(r"g\d+", port))
+
+
+def pump_fixture(name, pump_ports, vdd, state, vp):
+    """One pump with its inputs at the levels of `state` (port to 0 or 1) and vp on node vp."""
+    lines, nodes = [], []
+    for port in pump_ports:
+        if port in ("vbn", "vbp", "vdd"):
+            nodes.append(port)
+        elif port == "vss":
+            nodes.append("0")
+        elif port == "vp":
+            nodes.append(vp)
+        else:
+            node = f"{port}_{name}"
+            lines.append(f"v{port}_{name} {node} 0 {vdd if state.get(port, 0) else 0}")
+            nodes.append(node)
+    lines.append(f"xcp_{name} {' '.join(nodes)} charge_pump")
+    return lines
+
+
+def pump_state(pump_ports, up, down, code, preset=0, tap=1):
+    state = {"up": up, "upb": 1 - up, "dn": down, "dnb": 1 - down, "preset": preset}
+    for bit, port in enumerate(gain_bits(pump_ports)):
+        state[port] = (code >> bit) & 1
+    for bit in range(2):
+        state[f"preset_tap{bit}"] = (tap >> bit) & 1
+    return state
+
+
+def pump_deck(includes, vdd, pump_ports):
+    code_max = 2 ** len(gain_bits(pump_ports)) - 1
+    middle = 0.5 * vdd
+    lines = ["charge pump currents, preset taps and vp capacitance", includes.rstrip(),
+             f"vdd vdd 0 {vdd}", "xbias vbn vbp vvar vdd 0 bias"]
+    fixtures = {"up0": (1, 0, 0), "upmax": (1, 0, code_max), "dn0": (0, 1, 0), "dnmax": (0, 1, code_max)}
+    for name, (up, down, code) in fixtures.items():
+        lines += pump_fixture(name, pump_ports, vdd, pump_state(pump_ports, up, down, code), f"vp_{name}")
+        lines.append(f"vvp_{name} vp_{name} 0 {middle}")
+    lines += pump_fixture("idle", pump_ports, vdd, pump_state(pump_ports, 0, 0, code_max // 2), "vp_idle")
+    lines.append(f"vvp_idle vp_idle 0 dc {middle} ac 1")
+    lines += wire_loads("vp", "vp_idle")
+    lines += pump_fixture("preset", pump_ports, vdd, pump_state(pump_ports, 0, 0, 0, preset=1), "vp_preset")
+
+    control = [".control", "op"]
+    for name in fixtures:
+        control += [f"let current = i(vvp_{name})", f"echo pump_{name} = $&current"]
+    if "preset_tap0" in pump_ports:
+        for tap in range(3):
+            for bit in range(2):
+                control.append(f"alter vpreset_tap{bit}_preset dc = {vdd if (tap >> bit) & 1 else 0}")
+            control += ["op", "let level = v(vp_preset)", f"echo tap{tap} = $&level"]
+    else:
+        control += ["let level = v(vp_preset)", "echo tap1 = $&level"]
+    control += [f"ac lin 1 {MIDDLE_HZ} {MIDDLE_HZ}",
+                f"let cap = -imag(i(vvp_idle))/(2*pi*{MIDDLE_HZ})", "echo vp_cap = $&cap", ".endc", ".end"]
+    return "\n".join(lines + control) + "\n", code_max
+
+
+def pump_fit(includes, vdd, folder, pump_ports):
+    deck, code_max = pump_deck(includes, vdd, pump_ports)
+    found = spice.figures(spice.run(folder, "pump", deck))
+    names = ["pump_up0", "pump_upmax", "pump_dn0", "pump_dnmax", "tap1", "vp_cap"]
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise measure.MeasureError("pump run printed no " + " ".join(missing))
+    up = fit.pump_units({0: found["pump_up0"], code_max: found["pump_upmax"]})
+    down = fit.pump_units({0: -found["pump_dn0"], code_max: -found["pump_dnmax"]})
+    result = {
+        "unit_current": (up[0] + down[0]) / 2,
+        "offset_units": (up[1] + down[1]) / 2,
+        "mismatch_pct": 200 * (up[0] - down[0]) / (up[0] + down[0]),
+        "code_max": code_max,
+        "tap_centre": found["tap1"],
+        "vp_cap": found["vp_cap"],
+        "taps": "tap0" in found,
+    }
+    if result["taps"]:
+        result["tap_low"], result["tap_high"] = found["tap0"], found["tap2"]
+    return result
+
+
+# window comparators
+
+def comparator_fit(includes, vdd, folder):
+    rise_us = 20.0
+    lines = [
+        "window comparator thresholds and input capacitance", includes.rstrip(),
+        f"vdd vdd 0 {vdd}", "xbias vbn vbp vvar vdd 0 bias",
+        f"vramp ramp 0 pwl(0 {0.1 * vdd} {rise_us}u {0.9 * vdd} {2 * rise_us}u {0.1 * vdd})",
+        "xcmp ramp hi lo vbn vdd 0 window_comparator",
+        "xsynchi hi_sync hi vdd 0 sg13g2_inv_1",
+        "xsynclo lo_sync lo vdd 0 sg13g2_inv_1",
+        f"vprobe probe 0 dc {0.5 * vdd} ac 1",
+        "xprobe probe hi_probe lo_probe vbn vdd 0 window_comparator",
+    ]
+    lines += wire_loads("vctrl", "probe")
+    lines += [
+        ".control",
+        f"ac lin 1 {MIDDLE_HZ} {MIDDLE_HZ}",
+        f"let cap = -imag(i(vprobe))/(2*pi*{MIDDLE_HZ})",
+        "echo vctrl_cap = $&cap",
+        f"tran 10n {2 * rise_us}u 0 20n",
+        "wrdata comparator.dat v(ramp) v(hi) v(lo)",
+        ".endc", ".end",
+    ]
+    found = spice.figures(spice.run(folder, "comparator", "\n".join(lines) + "\n"))
+    if "vctrl_cap" not in found:
+        raise measure.MeasureError("comparator run printed no vctrl_cap")
+    time, (ramp, hi, lo) = measure.read_table(os.path.join(folder, "comparator.dat"), 3)
+    turn = rise_us * 1e-6
+    high = fit.threshold(time, ramp, hi, vdd / 2, rising=True)
+    low = fit.threshold(time, ramp, lo, vdd / 2, rising=True, after=turn)
+    if not low < high:
+        raise measure.MeasureError(f"comparator window {low:.3f} to {high:.3f} V is empty")
+    return {"window_low": low, "window_high": high, "vctrl_cap": found["vctrl_cap"]}
+
+
+# loop filter
+
+def filter_fit(includes, folder):
+    lines = [
+        "loop filter admittance and transfer", includes.rstrip(),
+        "xopen vpa vctrla 0 loop_filter", "iopen 0 vpa dc 0 ac 1", "rdc vpa 0 1e12",
+        "xheld vpb vctrlb 0 loop_filter", "iheld 0 vpb dc 0 ac 1", "vheld vctrlb 0 dc 0.6",
+        ".control",
+    ]
+    for index, hertz in enumerate((LOW_HZ, MIDDLE_HZ)):
+        lines += [f"ac lin 1 {hertz} {hertz}", "let open = 1/v(vpa)", "let held = 1/v(vpb)",
+                  "let transfer = v(vctrla)/v(vpa)"]
+        for name in ("open", "held", "transfer"):
+            lines += [f"let part = real({name})", f"echo {name}_re_{index} = $&part",
+                      f"let part = imag({name})", f"echo {name}_im_{index} = $&part"]
+    lines += [".endc", ".end"]
+    found = spice.figures(spice.run(folder, "filter", "\n".join(lines) + "\n"))
+    points = []
+    for index, hertz in enumerate((LOW_HZ, MIDDLE_HZ)):
+        point = {"omega": 2 * math.pi * hertz}
+        for name in ("open", "held", "transfer"):
+            point[name] = fit.complex_pairs(found, name, 2)[index]
+        points.append(point)
+    return fit.filter_values(*points)
+
+
+# phase detector
+
+def pfd_fit(includes, vdd, folder, pump_ports):
+    lines = [
+        "pfd reset pulse at zero phase error", includes.rstrip(),
+        f"vdd vdd 0 {vdd}", "xbias vbn vbp vvar vdd 0 bias",
+        f"vrefsrc refsrc 0 pulse({vdd} 0 10n 50p 50p 10n 20n)",
+        f"vfbsrc fbsrc 0 pulse({vdd} 0 10n 50p 50p 10n 20n)",
+        "xrefdrv ref refsrc vdd 0 sg13g2_inv_1",
+        "xfbdrv fb fbsrc vdd 0 sg13g2_inv_1",
+        "xpfd ref fb 0 up upb dn dnb narrow wide vdd 0 pfd",
+    ]
+    nodes = []
+    for port in pump_ports:
+        if port in ("up", "upb", "dn", "dnb", "vbn", "vbp", "vdd"):
+            nodes.append(port)
+        elif port == "vss":
+            nodes.append("0")
+        elif port == "vp":
+            nodes.append("vp")
+        else:
+            nodes.append("0")
+    lines += [f"xcp {' '.join(nodes)} charge_pump", f"vvp vp 0 {0.5 * vdd}",
+              ".control", "tran 5p 75n 0 10p", "wrdata pfd.dat v(up) v(dn)", ".endc", ".end"]
+    spice.run(folder, "pfd", "\n".join(lines) + "\n")
+    time, (up, down) = measure.read_table(os.path.join(folder, "pfd.dat"), 2)
+    after = 45e-9
+    return (fit.pulse_width(time, up, vdd / 2, after) + fit.pulse_width(time, down, vdd / 2, after)) / 2
+
+
+# oscillator
+
+def oscillator_grid(includes, vdd, folder):
+    bands, controls = [FIT_BANDS[0]] * LEAD_SEGMENTS, [FIT_SHARES[0] * vdd] * LEAD_SEGMENTS
+    for band in FIT_BANDS:
+        bands += [band] * len(FIT_SHARES)
+        controls += [share * vdd for share in FIT_SHARES]
+    spice.cleanup(folder, "oscillator.dat")
+    spice.run(folder, "oscillator", oscillator.deck(includes, vdd, bands, controls))
+    time, columns = measure.read_table(os.path.join(folder, "oscillator.dat"), oscillator.COLUMNS)
+    found = oscillator.ring_frequencies(time, columns[6:12], vdd / 2, len(bands))[LEAD_SEGMENTS:]
+    count = len(FIT_SHARES)
+    grid = [found[index * count:(index + 1) * count] for index in range(len(FIT_BANDS))]
+    return grid, control_load(time, columns[5], len(bands), vdd)
+
+
+def control_load(time, current, segments, vdd):
+    """Charge that vctrl draws on its upward steps inside each band, over the window, in farads."""
+    begin = oscillator.starts(segments)
+    count = len(FIT_SHARES)
+    span = (FIT_SHARES[-1] - FIT_SHARES[0]) * vdd
+    values = []
+    for index in range(len(FIT_BANDS)):
+        charge = 0.0
+        for step in range(1, count):
+            start = begin[LEAD_SEGMENTS + index * count + step] * 1e-9
+            stop = start + LOAD_WINDOW_NS * 1e-9
+            charge -= measure.mean_power(time, current, 1.0, start, stop) * (stop - start)
+        values.append(charge / span)
+    return sum(values) / len(values)
+
+
+def temperature_fit(includes, vdd, folder, band):
+    readings = []
+    for celsius in TEMPERATURES:
+        deck = oscillator.deck(includes, vdd, [band] * TEMPERATURE_SEGMENTS, [0.5 * vdd] * TEMPERATURE_SEGMENTS,
+                               TEMPERATURE_SEGMENT_NS, title=f"oscillator at {celsius} C")
+        deck = deck.replace(".control\n", f".control\noption temp={celsius}\n", 1)
+        spice.cleanup(folder, "oscillator.dat")
+        spice.run(folder, f"oscillator_{celsius}c".replace("-", "m"), deck)
+        time, columns = measure.read_table(os.path.join(folder, "oscillator.dat"), oscillator.COLUMNS)
+        found = oscillator.ring_frequencies(time, columns[6:12], vdd / 2, TEMPERATURE_SEGMENTS,
+                                            TEMPERATURE_SEGMENT_NS)
+        readings.append((celsius, found[-1]))
+    return readings
+
+
+# loop
+
+def loop_figures(bank, values, vdd):
+    """Crossover and margin of every (N, band) pair in use, at both window ends."""
+    delay = 0.5 / loop_gain.REFERENCE_HZ
+    cases, codes = [], {}
+    for divide in DIVIDES:
+        target = divide * loop_gain.REFERENCE_HZ
+        centre = min(range(fit.BANDS), key=lambda band: abs(bank.frequency(band, 0.5 * vdd) - target))
+        for band in (centre - 1, centre, centre + 1):
+            if not 0 <= band < fit.BANDS:
+                continue
+            low_count = loop_gain.count(bank.frequency(band, values["tap_low"]))
+            high_count = loop_gain.count(bank.frequency(band, values["tap_high"]))
+            if band == centre and not loop_gain.brackets(low_count, high_count, divide):
+                raise measure.MeasureError(f"N = {divide}: band {band} counts {low_count} and {high_count} "
+                                           f"do not bracket {16 * divide}, so calibration fails")
+            code, saturated = loop_gain.pump_code(low_count, high_count, divide, values["code_max"])
+            if band == centre:
+                codes[divide] = (band, code, saturated, low_count, high_count)
+            current = (code + values["offset_units"]) * values["unit_current"]
+            for share in WINDOW_ENDS:
+                gain = bank.gain(band, share * vdd)
+                hertz, margin = loop_gain.crossover(current, values, gain, divide, delay)
+                cases.append((hertz, margin, divide, band, share, code, saturated))
+    return cases, codes
+
+
+# model runs
+
+LOCK_CASES = ("lock", "band_edge")
+LOCK_DIVIDES = (16, 20)
+COUNTER_PHASES = range(8)
+
+
+def load(name, path):
+    specification = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(module)
+    return module
+
+
+def case_figures(bench, simulate, case, parameters, plusargs):
+    try:
+        return bench.run(case, parameters, plusargs)
+    except simulate.CheckFailure as failure:
+        # the case ran, so its figures stand and the rows judge them
+        print(f"note: model case {case} {plusargs}: {failure}", file=sys.stderr)
+        return failure.figures
+    except simulate.SimulationError as error:
+        raise spice.SpiceError(f"model case {case} {plusargs}: {error}") from error
+
+
+def model_runs(parameters, folder):
+    """Lock at N = 16 and 20 over the counter phase, and the temperature ramp, on the fitted set."""
+    runner = os.path.join(ROOT, "model", "simulate.py")
+    if not os.path.exists(runner):
+        print("note: no model runner (model/simulate.py), so lock_us and the drift figures are not run",
+              file=sys.stderr)
+        return
+    simulate = load("simulate", runner)
+    bench = simulate.LoopBench(os.path.join(folder, "loop_model"))
+    worst = None
+    for case in LOCK_CASES:
+        for divide in LOCK_DIVIDES:
+            for phase in COUNTER_PHASES:
+                plusargs = {"divide": divide, "start_phase": phase}
+                figures = case_figures(bench, simulate, case, parameters, plusargs)
+                if "lock_us" not in figures:
+                    raise spice.SpiceError(f"model case {case} {plusargs} printed no lock_us")
+                if worst is None or figures["lock_us"] > worst[0]:
+                    worst = (figures["lock_us"], case, divide, phase)
+    print(f"note: slowest lock in case {worst[1]} at N = {worst[2]}, counter phase {worst[3]}")
+    print(f"lock_us = {worst[0]:.4f}")
+
+    figures = case_figures(bench, simulate, "drift", parameters, {})
+    for name in ("drift_slips", "drift_lost", "drift_recover_us"):
+        if name not in figures:
+            raise spice.SpiceError(f"model case drift printed no {name}")
+        print(f"{name} = {figures[name]:.6g}")
+
+
+def noise_estimate(includes, vdd, folder, loop):
+    path = os.path.join(ROOT, "model", "noise_budget.py")
+    if not os.path.exists(path):
+        print("note: no noise budget (model/noise_budget.py), so jitter_ps is not estimated", file=sys.stderr)
+        return
+    module = load("noise_budget", path)
+    print(f"jitter_ps = {module.estimate(includes, vdd, folder, loop):.4f}")
+
+
+# parameter set
+
+def write_parameters(folder, table, values, vdd, celsius, first_line):
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "osc_table.txt"), "w") as handle:
+        handle.write(table)
+    names = ["window_low", "window_high", "tap_low", "tap_centre", "tap_high", "unit_current", "offset_units",
+             "r1", "c1", "c2", "r3", "c3", "reset_delay", "temp_coefficient", "temp_coefficient2"]
+    lines = [first_line, f"+vdd={vdd:.6g}"]
+    lines += [f"+{name}={values[name]:.6e}" for name in names]
+    lines += [f"+temperature={celsius:g}", "+temperature_ramp=0"]
+    path = os.path.join(folder, "plusargs.txt")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def fit_blocks(env):
+    folder = env["SIGNOFF_DIR"]
+    vdd = float(env["SIGNOFF_VDD"])
+    celsius = float(env["SIGNOFF_TEMP"])
+    includes = spice.includes(env)
+    pump_ports = ports(env["SIGNOFF_NETLIST"], "charge_pump")
+
+    values = pump_fit(includes, vdd, folder, pump_ports)
+    values.update(comparator_fit(includes, vdd, folder))
+    if not values["taps"]:
+        # a pump without tap inputs presets the centre alone, so the window's ends stand in for its other taps
+        print("note: the pump has no preset tap inputs; the comparator thresholds stand in for the low and "
+              "high taps", file=sys.stderr)
+        values["tap_low"], values["tap_high"] = values["window_low"], values["window_high"]
+    own = filter_fit(includes, folder)
+    values.update(own)
+    values["reset_delay"] = pfd_fit(includes, vdd, folder, pump_ports)
+
+    grid, load = oscillator_grid(includes, vdd, folder)
+    volts = [share * vdd for share in FIT_SHARES]
+    bank = fit.Bank(list(FIT_BANDS), volts, grid)
+    values["vctrl_load"] = load
+    values["c2"] = own["c2"] + values["vp_cap"]
+    values["c3"] = own["c3"] + load + values["vctrl_cap"]
+
+    probe = min(range(fit.BANDS), key=lambda band: abs(bank.frequency(band, 0.5 * vdd) - TEMPERATURE_TARGET_HZ))
+    readings = temperature_fit(includes, vdd, folder, probe)
+    values["temp_coefficient"], values["temp_coefficient2"] = fit.temperature_coefficients(readings)
+    scale = fit.temperature_scale(values["temp_coefficient"], values["temp_coefficient2"], celsius)
+    table = fit.table_text(bank, [share * vdd for share in TABLE_SHARES], scale)
+    return values, own, bank, grid, probe, readings, table
+
+
+def report(values, own, bank, grid, probe, readings, vdd):
+    lines = [
+        f"unit_current_ua = {values['unit_current'] * 1e6:.4f}",
+        f"offset_units = {values['offset_units']:.3f}",
+        f"pump_mismatch_pct = {values['mismatch_pct']:.3f}",
+        f"unit_times_r1_ratio = {values['unit_current'] * own['r1'] / vdd:.5f}",
+        f"tap_low_v = {values['tap_low']:.4f}",
+        f"tap_centre_v = {values['tap_centre']:.4f}",
+        f"tap_high_v = {values['tap_high']:.4f}",
+        f"window_low_v = {values['window_low']:.4f}",
+        f"window_high_v = {values['window_high']:.4f}",
+        f"r1_kohm = {own['r1'] * 1e-3:.4f}",
+        f"c1_pf = {own['c1'] * 1e12:.4f}",
+        f"c2_pf = {own['c2'] * 1e12:.4f}",
+        f"r3_kohm = {own['r3'] * 1e-3:.4f}",
+        f"c3_pf = {own['c3'] * 1e12:.4f}",
+        f"vp_load_pf = {values['vp_cap'] * 1e12:.4f}",
+        f"vctrl_load_pf = {values['vctrl_load'] * 1e12:.4f}",
+        f"comparator_load_pf = {values['vctrl_cap'] * 1e12:.4f}",
+        f"reset_delay_ps = {values['reset_delay'] * 1e12:.2f}",
+        f"bank_fit_error_pct = {bank.residual * 100:.4f}",
+    ]
+    for band, row in zip(FIT_BANDS, grid):
+        lines.append(f"fmid_band{band:02d}_ghz = {row[len(row) // 2] / 1e9:.5f}")
+    lines.append(f"temperature_band = {probe}")
+    for celsius, hertz in readings:
+        lines.append(f"ftemp_{'m' if celsius < 0 else ''}{abs(celsius)}c_ghz = {hertz / 1e9:.5f}")
+    lines.append(f"temp_coefficient_ppm = {values['temp_coefficient'] * 1e6:.3f}")
+    lines.append(f"temp_coefficient2_ppm = {values['temp_coefficient2'] * 1e6:.5f}")
+    print("\n".join(lines))
+
+
+def main(target=None):
+    env = spice.environment()
+    env["SIGNOFF_TEMP"] = os.environ.get("SIGNOFF_TEMP", "25")
+    vdd = float(env["SIGNOFF_VDD"])
+    corner = env["SIGNOFF_CORNER"]
+    print(f"note: every figure comes from the model fitted to schematic blocks at {corner}")
+
+    values, own, bank, grid, probe, readings, table = fit_blocks(env)
+    report(values, own, bank, grid, probe, readings, vdd)
+
+    cases, codes = loop_figures(bank, values, vdd)
+    for divide, (band, code, saturated, low_count, high_count) in sorted(codes.items()):
+        print(f"band_n{divide} = {band}")
+        print(f"counts_n{divide} = {high_count - low_count}")
+    print(f"pump_code_n16 = {codes[16][1]}")
+    print(f"pump_code_n20 = {codes[20][1]}")
+    slowest = loop_gain.lowest(cases)
+    fastest = loop_gain.highest(cases)
+    narrowest = loop_gain.lowest([(case[1],) + case for case in cases])[1:]
+    for label, case in (("lowest", slowest), ("highest", fastest), ("least margin", narrowest)):
+        hertz, margin, divide, band, share, code, _ = case
+        print(f"note: {label}: {hertz / 1e6:.3f} MHz, {margin:.2f} deg at N = {divide}, band {band}, "
+              f"vctrl {share:.1f} vdd, pump code {code}")
+    print(f"bandwidth_mhz = {slowest[0] / 1e6:.4f}")
+    print(f"bandwidth_mhz = {fastest[0] / 1e6:.4f}")
+    print(f"phase_margin_deg = {narrowest[1]:.3f}")
+
+    folder = target or os.path.join(env["SIGNOFF_DIR"], "params")
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip() or "unknown"
+    how = "--write-params" if target else "in the model bench"
+    first = f"# generated by benches/model.py {how} at {corner} on commit {commit}, from schematic block runs"
+    write_parameters(folder, table, values, vdd, float(env["SIGNOFF_TEMP"]), first)
+
+    if not target:
+        model_runs(folder, env["SIGNOFF_DIR"])
+        loop = {"values": values, "bank": bank, "cases": cases, "codes": codes}
+        noise_estimate(spice.includes(env), vdd, env["SIGNOFF_DIR"], loop)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"model_cpu_min = {(used.ru_utime + used.ru_stime) / 60:.2f}")
+
+    saturated = [divide for divide, entry in codes.items() if entry[2]]
+    saturated += sorted({case[2] for case in cases if case[6]} - set(saturated))
+    if saturated:
+        raise measure.MeasureError("pump code saturates at N = " + ", ".join(str(n) for n in saturated))
+
+
+def hand_environment(target):
+    """Header, netlist and run folder for a run outside signoff, at the corner that names target."""
+    corner_name = os.path.basename(os.path.normpath(target))
+    with open(os.path.join(ROOT, "signoff", "anitri.limits.toml"), "rb") as handle:
+        corners = {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
+    if corner_name not in corners:
+        raise spice.SpiceError(f"{target} does not end in a corner name ({', '.join(corners)})")
+    corner = corners[corner_name]
+    folder = os.path.join(ROOT, "build", "model", corner_name)
+    os.makedirs(folder, exist_ok=True)
+    models = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "models")
+    header = [
+        f"* {corner_name}",
+        f".lib {models}/cornerMOSlv.lib mos_{corner['process']}",
+        f".lib {models}/cornerMOShv.lib mos_{corner['process']}",
+        f".lib {models}/cornerRES.lib res_{corner.get('res', 'typ')}",
+        f".lib {models}/cornerCAP.lib cap_{corner.get('cap', 'typ')}",
+        ".option seed=1",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+    ]
+    with open(os.path.join(folder, "header.spice"), "w") as handle:
+        handle.write("\n".join(header) + "\n")
+    netlists = sorted(glob.glob(os.path.join(ROOT, "build", "cells", "*.spice")))
+    if not netlists:
+        raise spice.SpiceError("no netlists in build/cells (make netlists)")
+    with open(os.path.join(folder, "cells.spice"), "w") as handle:
+        for path in netlists:
+            with open(path) as source:
+                handle.write(source.read() + "\n")
+    os.environ.update({
+        "SIGNOFF_HEADER": os.path.join(folder, "header.spice"),
+        "SIGNOFF_NETLIST": os.path.join(folder, "cells.spice"),
+        "SIGNOFF_DIR": folder,
+        "SIGNOFF_VDD": str(corner["vdd"]),
+        "SIGNOFF_CORNER": corner_name,
+        "SIGNOFF_TEMP": str(corner["temp"]),
+    })
+
+
+if __name__ == "__main__":
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--write-params", metavar="FOLDER",
+                        help="fit at the corner that names FOLDER and write its parameter set there")
+    arguments = parser.parse_args()
+    try:
+        if arguments.write_params:
+            hand_environment(arguments.write_params)
+            main(os.path.join(ROOT, arguments.write_params))
+        else:
+            main()
+    except (spice.SpiceError, measure.MeasureError, OSError, ValueError, KeyError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

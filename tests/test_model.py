@@ -1,0 +1,81 @@
+import os
+import sys
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+import model  # noqa: E402
+
+VDD = 1.2
+
+
+def bank(span=0.10):
+    """Output 1.8 GHz at band 0 falling to 0.6 GHz at band 63, tuning `span` of it across 0.36 to 0.84 V."""
+    def hertz(band, vctrl):
+        return (1.8e9 - band * 1.2e9 / 63) * (1 + span * (vctrl - 0.6) / 0.48)
+
+    volts = [0.36, 0.6, 0.84]
+    return model.fit.Bank(list(model.FIT_BANDS), volts, [[hertz(band, v) for v in volts] for band in model.FIT_BANDS])
+
+
+def values(unit=8.2e-6):
+    return {"r1": 12e3, "c1": 39e-12, "c2": 0.32e-12, "r3": 2.2e3, "c3": 0.8e-12, "unit_current": unit,
+            "offset_units": 6.0, "tap_low": 0.36, "tap_high": 0.84, "code_max": 31}
+
+
+class Loop(unittest.TestCase):
+    def test_centre_band_of_each_divide_ratio(self):
+        fitted = bank()
+        _, codes = model.loop_figures(fitted, values(), VDD)
+        for divide, (band, *_rest) in codes.items():
+            target = divide * 50e6
+            best = min(range(64), key=lambda b: abs(fitted.frequency(b, 0.6) - target))
+            self.assertEqual(band, best)
+        self.assertGreater(codes[20][0], 0)
+        self.assertLess(codes[20][0], codes[16][0])
+
+    def test_every_band_in_use_at_both_window_ends(self):
+        cases, _ = model.loop_figures(bank(), values(), VDD)
+        self.assertEqual(len(cases), 5 * 3 * 2)
+        self.assertEqual({case[4] for case in cases}, {0.3, 0.7})
+
+    def test_more_unit_current_raises_every_crossover(self):
+        low, _ = model.loop_figures(bank(), values(8.2e-6), VDD)
+        high, _ = model.loop_figures(bank(), values(16.4e-6), VDD)
+        for slow, fast in zip(low, high):
+            self.assertGreater(fast[0], 1.5 * slow[0])
+
+    def test_narrow_window_saturates_the_code(self):
+        _, codes = model.loop_figures(bank(span=0.25), values(), VDD)
+        self.assertTrue(codes[16][2])
+        self.assertEqual(codes[16][1], 0)
+
+    def test_window_that_misses_the_target_fails(self):
+        with self.assertRaises(model.measure.MeasureError):
+            model.loop_figures(bank(span=0.004), values(), VDD)
+
+
+class Fixtures(unittest.TestCase):
+    def test_pump_state_sets_the_code_bits(self):
+        ports = ["up", "upb", "dn", "dnb", "g0", "g1", "g2", "g3", "g4", "preset", "preset_tap0", "preset_tap1"]
+        state = model.pump_state(ports, 1, 0, 19, tap=2)
+        self.assertEqual([state[f"g{bit}"] for bit in range(5)], [1, 1, 0, 0, 1])
+        self.assertEqual((state["up"], state["upb"], state["dn"], state["dnb"]), (1, 0, 0, 1))
+        self.assertEqual((state["preset_tap0"], state["preset_tap1"]), (0, 1))
+
+    def test_control_load_reads_the_upward_steps(self):
+        segments = model.LEAD_SEGMENTS + len(model.FIT_BANDS) * len(model.FIT_SHARES)
+        begin = model.oscillator.starts(segments)
+        time = [index * 0.1e-9 for index in range(int(model.oscillator.stop_ns(segments) * 10) + 1)]
+        current = [0.0] * len(time)
+        for index in range(len(model.FIT_BANDS)):
+            for step in (1, 2):
+                start = begin[model.LEAD_SEGMENTS + index * 3 + step] * 1e-9
+                for point, moment in enumerate(time):
+                    if start + 1.05e-9 <= moment < start + 3.05e-9:
+                        current[point] = -0.06e-3
+        # 0.12 pC a step, two steps across 0.48 V
+        self.assertAlmostEqual(model.control_load(time, current, segments, VDD) * 1e12, 0.5, delta=0.01)
+
+
+if __name__ == "__main__":
+    unittest.main()
