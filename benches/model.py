@@ -316,12 +316,13 @@ def load(name, path):
     return module
 
 
-def case_figures(bench, simulate, case, parameters, plusargs):
+def case_figures(bench, simulate, case, parameters, plusargs, failed):
     try:
         return bench.run(case, parameters, plusargs)
     except simulate.CheckFailure as failure:
         # the case ran, so its figures stand and the rows judge them
         print(f"note: model case {case} {plusargs}: {failure}", file=sys.stderr)
+        failed.append(case)
         return failure.figures
     except simulate.SimulationError as error:
         raise spice.SpiceError(f"model case {case} {plusargs}: {error}") from error
@@ -336,12 +337,12 @@ def model_runs(parameters, folder):
         return
     simulate = load("simulate", runner)
     bench = simulate.LoopBench(os.path.join(folder, "loop_model"))
-    worst = None
+    worst, failed = None, []
     for case in LOCK_CASES:
         for divide in LOCK_DIVIDES:
             for phase in COUNTER_PHASES:
                 plusargs = {"divide": divide, "start_phase": phase}
-                figures = case_figures(bench, simulate, case, parameters, plusargs)
+                figures = case_figures(bench, simulate, case, parameters, plusargs, failed)
                 if "lock_us" not in figures:
                     raise spice.SpiceError(f"model case {case} {plusargs} printed no lock_us")
                 if worst is None or figures["lock_us"] > worst[0]:
@@ -349,11 +350,12 @@ def model_runs(parameters, folder):
     print(f"note: slowest lock in case {worst[1]} at N = {worst[2]}, counter phase {worst[3]}")
     print(f"lock_us = {worst[0]:.4f}")
 
-    figures = case_figures(bench, simulate, "drift", parameters, {})
+    figures = case_figures(bench, simulate, "drift", parameters, {}, failed)
     for name in ("drift_slips", "drift_lost", "drift_recover_us"):
         if name not in figures:
             raise spice.SpiceError(f"model case drift printed no {name}")
         print(f"{name} = {figures[name]:.6g}")
+    print(f"model_case_failures = {len(failed)}")
 
 
 def noise_estimate(includes, vdd, folder, loop):

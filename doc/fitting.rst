@@ -1,0 +1,102 @@
+Model fits
+==========
+
+The model bench (``benches/model.py``) measures every analog block on short ngspice runs of the
+schematic at its corner, writes the real-number model's parameter set from them, works out the
+loop's crossover and phase margin in every band that N = 16 to 20 use, and runs the model's
+closed-loop cases with that set. It reads nothing that another bench has made. Every figure that it
+prints comes from the model fitted to schematic blocks at the bench's corner.
+
+Block runs
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Block
+     - Run
+     - Parameters
+   * - Oscillator
+     - One transient of the loaded oscillator (the deck of the tune bench) through bands 0, 21, 42
+       and 63 at 0.3, 0.5 and 0.7 of vdd, after two lead-in segments whose readings are dropped.
+       Frequencies come from the ring's six phases.
+     - oscillator table, control load
+   * - Oscillator temperature
+     - The band nearest 0.9 GHz at mid-window, one transient at each of -40, 25 and 125 C
+     - temp_coefficient, temp_coefficient2
+   * - Charge pump
+     - Operating points at codes 0 and the top code, up and down each, with vp held at mid-supply,
+       and at each preset tap. An .ac run gives the capacitance on vp with the wire load
+     - unit_current, offset_units, tap_low, tap_centre, tap_high, part of c2
+   * - Loop filter
+     - .ac at 100 Hz and 1 MHz, with vctrl open and with vctrl held
+     - r1, c1, c2, r3, c3
+   * - Window comparator
+     - A 20 us ramp of vctrl up and down, and an .ac run of the input with the wire load
+     - window_low, window_high, part of c3
+   * - PFD
+     - Reference and feedback edges together, the real pump as the load
+     - reset_delay
+
+The output period is fitted as a line over the bank code at each control voltage, because the bank
+adds node capacitance in proportion to its code. Between the measured voltages the line's offset and
+slope follow the parabola through the three points, and outside the window they continue along the
+end slope. The bench prints the largest departure of the four measured bands from the lines
+(bank_fit_error_pct). The table is written at 0.1 to 0.9 of vdd and divided by the fitted temperature
+factor at the corner's own temperature, so that it holds at 25 C. Points outside 0.3 to 0.7 of vdd
+are extrapolated, not measured.
+
+The model's c2 is the filter's C2 with the pump's output and the wire load on vp. Its c3 is the
+filter's C3 with the oscillator's control load, the comparator's input and the wire load on vctrl.
+The oscillator's control load is the charge that vctrl draws on its two upward steps in each band,
+over the window's span, averaged over the four bands.
+
+A pump without preset tap inputs presets the window's centre alone. The comparator's thresholds then
+stand in for the low and high taps, and the bench says so.
+
+Crossover and margin
+--------------------
+
+For each N the band whose mid-window frequency lies nearest N times 50 MHz is taken with its two
+neighbours. In each of these bands the pump code is the one that the sequencer would set: the counts
+of a 128-cycle window at the low and high taps come from the fitted oscillator and are floored, the
+units are 21.5 N over their difference, rounded half up, and the code is the units less 6. The pump
+current is the code plus the measured offset, times the measured unit current. The open-loop gain of
+the third-order network with the half-period sampling delay is then evaluated with the local
+oscillator gain at 0.3 and at 0.7 of vdd. The unity-gain frequency is found by bisection, and the
+phase margin is read at that frequency.
+
+The bench prints the lowest and the highest crossover as two bandwidth_mhz lines and the lowest
+margin as phase_margin_deg. It fails when the band nearest the target does not lie between its two
+tap counts, and when a code falls outside the pump's range (pump_code_n16 and pump_code_n20 are
+printed first).
+
+Model cases
+-----------
+
+With ``model/simulate.py`` present, the bench runs the lock and band_edge cases at N = 16 and 20
+with the counter phase at each of the prescaler's 8 states and prints the slowest as lock_us, then
+the temperature ramp, which prints drift_slips, drift_lost and drift_recover_us. With
+``model/noise_budget.py`` present it prints jitter_ps from its estimate. A part that is missing
+prints a note and no figure.
+
+Parameter sets
+--------------
+
+The set goes to ``params/`` in the run folder as ``plusargs.txt`` (a ``+name=value`` a line) and
+``osc_table.txt``. narrow_window, wide_window and divider_delay are not fitted, so the model uses
+its defaults for them. The sets in ``model/params/`` that the logic bench reads are written by hand
+outside CI::
+
+    python3 benches/model.py --write-params model/params/typ_1p20V_25C
+
+The folder's name selects the corner. This mode builds its own corner header from the limits file,
+runs the same block fits and writes the set there, without the model cases.
+
+Planted fault
+-------------
+
+``tests/faults/filter_r1_double.patch`` draws the four R1 segments at the length of the pump
+ladder's segments, which doubles R1 and takes the highest crossover above 4.5 MHz. It is held to the
+bandwidth row.

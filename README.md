@@ -51,6 +51,20 @@ The loop bench finds the band whose mid-window frequency is nearest 1.0 GHz from
 
 The lock at typical settles in 340 ns after an undershoot to 0.65 ns and then relaxes with the filter zero's time constant of about 0.6 us, so it meets its limit with little margin (0.472 ns against 0.5 ns). The fast corner undershoots to 0.75 ns and is still inside that slow tail at the end of the run. The tail comes from the start: preset holds vctrl at the window's centre while lock lies 20 to 50 mV away, so C1 must also be charged through the integral path. The pump code sits at its floor of 10 units, which at this gain puts the crossover near 2.7 MHz, ten times the zero. At the slow corner the feedback edges alternate by about 0.45 ns from one reference cycle to the next, which points at the divider (see the failure notes). The quadrature samples that converged spread from 3.8 to 12.0 deg, worse than the first varactor's 0.51 to 8.14 deg, because the centred varactor works at its steepest slope, where its mismatch moves the node capacitance most. Four of the 20 samples found no operating point.
 
+The model bench was run at each corner by `signoff sim` on this branch, not yet in CI. Its figures come from the real-number model fitted to schematic blocks at that corner, with the pump and filter as they stand here (4 gain bits above 10 units, unit current times R1 of 0.132 vdd, R3 4.5 kOhm, C2 0.55 pF), and no preset taps at the window's ends, so the comparator thresholds stand in for them.
+
+| Row (figure) | Limit | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C | Status |
+|---|---|---|---|---|---|
+| bandwidth (bandwidth_mhz, lowest and highest) | 1.5 to 4.5 MHz | 3.63, 4.42 | 3.39, 4.27 | 2.56, 5.77 | missed at fast |
+| phase_margin (phase_margin_deg) | at least 55 deg | 44.2 | 42.7 | 35.8 | missed |
+| lock_time (lock_us, lock and band_edge cases, N = 16 and 20, 8 counter phases) | at most 20 us | 18.72 | 18.16 | 18.84 | met |
+| drift_slip (drift_slips) | 0 | 0 | 0 | 0 | met |
+| drift_lock (drift_lost) | 0 | 0 | 0 | 0 | met |
+| drift_recovery (drift_recover_us) | at most 2 us | 0.061 | 0.061 | 0.061 | met |
+| jitter (jitter_ps) | at most 12 ps | not run | not run | not run | no noise budget yet |
+
+Of the 33 model cases a corner, 6 (typical), 7 (slow) and 8 (fast) end with a failed check of the model's own testbench, every one of them a lock case whose output lies more than 100 ppm off N times the reference in the 100 cycles after the lock flag. The slow run printed this count as model_case_failures, and the other two were read from their logs. The planted filter fault (R1 at 24.0 kOhm) gave 5.35 to 6.18 MHz and 13.1 deg at typical.
+
 Items that are not met or not built are listed, with their reasons, in `signoff/pending`, which CI prints.
 
 ## Benches
@@ -60,6 +74,7 @@ Items that are not met or not built are listed, with their reasons, in `signoff/
 | loop | start band and gain from two short oscillator runs, a 70 ns pre-run, then the whole transistor deck at N = 20 for 36 reference cycles after the preset release | 26.4 (typ), 23.3 (slow), 31.2 (fast) |
 | tune | all 64 bands at both window ends, in four transients side by side (bands 0 to 15, 16 to 31, 32 to 47, 48 to 63), each after the first led in by the two bands before it | 27.4 (typ), 25.0 (slow), 33.0 (fast), about 8 minutes of wall time each |
 | quad | three bands at mid-window, 20 mismatch samples at typical | 0.95 to 1.74 a sample |
+| model | block fits on short runs (oscillator at 4 bands and 3 control voltages, its temperature at -40, 25 and 125 C, pump, filter, comparators, PFD), the crossover and margin in every band in use, then the real-number model's lock and drift cases (`doc/fitting.rst`) | 8.1 (typ), 8.0 (slow), 10.9 (fast), by `signoff sim` |
 | first-cut block benches | one block each, at one corner | under 3 each |
 
 The clean-clone `bash .ci/run` that made the table took 55 minutes of wall time on 8 cores and 275 CPU minutes in all, which is over the budget of about 200. The specification rows took 43 minutes and the fault run 12. A second clean-clone run on a later commit gave the same figures in 52 minutes. Both clones lay outside the project's folder, so their lock check had no locked files to compare and read N/A; `signoff lock` run in the checkout passed. A clean-clone run beside the locked files was started at the end of the session and had not finished when it closed, so its wall time is not recorded here. The tune bench's time-out was then raised from 60 to 70 minutes, twice its 33 CPU minutes at the fast corner. The planted varactor fault (its channel tied to vss) reruns the tune bench at the three corners after the specification rows, and it was caught on band_overlap. The loop takes more than 30 CPU minutes at the fast corner, so the specification's two-run method is due there once the behavioural oscillator and dividers are fitted. It is not built yet.
