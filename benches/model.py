@@ -53,7 +53,7 @@ def wire_loads(net, node):
 # charge pump fixtures
 
 def gain_bits(pump_ports):
-    return sorted(port for port in pump_ports if re.fullmatch(r"g\d+", port))
+    return sorted((port for port in pump_ports if re.fullmatch(r"g\d+", port)), key=lambda port: int(port[1:]))
 
 
 def pump_fixture(name, pump_ports, vdd, state, vp):

@@ -18,7 +18,7 @@ Anitri is a clock generator IP for the core clock of a many-core accelerator, on
                                  |        logic (codes, preset, lock, monitor) |
 ```
 
-Each leaf block is one xschem schematic in `cells/`, and the levels above it (`ring_core`, `vco`, `divider`, `anitri`) are hand-written SPICE in `spice/`, with estimated wire loads as the kit's `cparasitic`. The 14 leaf cells are `ring_stage`, `varactor_pair`, `cap_bank`, `combiner`, `swing_amplifier`, `output_buffer`, `div23_tspc`, `div23`, `prescaler`, `pfd`, `charge_pump`, `loop_filter`, `bias` and `window_comparator`. Each varactor's gate is AC-coupled from its ring node through a MIM capacitor and biased at 7/8 of vdd from a ladder in the bias cell, which puts the varactor's C-V step in the middle of the comparator window. The logic, the real-number model and the drawn rings are not built yet.
+Each leaf block is one xschem schematic in `cells/`, and the levels above it (`ring_core`, `vco`, `divider`, `anitri`) are hand-written SPICE in `spice/`, with estimated wire loads as the kit's `cparasitic`. The 14 leaf cells are `ring_stage`, `varactor_pair`, `cap_bank`, `combiner`, `swing_amplifier`, `output_buffer`, `div23_tspc`, `div23`, `prescaler`, `pfd`, `charge_pump`, `loop_filter`, `bias` and `window_comparator`. Each varactor's gate is AC-coupled from its ring node through a MIM capacitor and biased at 7/8 of vdd from a ladder in the bias cell, which puts the varactor's C-V step in the middle of the comparator window. The drawn rings and the noise budget are not built yet.
 
 ## Results
 
