@@ -86,6 +86,20 @@ The monitor rows come from the monitor bench, run with `signoff sim` at each cor
 
 The monitor flags a count that differs from 8N by 2 or more, so at N = 16 a 2 % offset that reads 130 or 126, as at typical and slow, is caught with no count of margin. Neither exact input raised the flag.
 
+The model bench was run at each corner by `signoff sim` on this branch, not yet in CI. Its figures come from the real-number model fitted to schematic blocks at that corner, with the pump and filter as they stand here (4 gain bits above 10 units, unit current times R1 of 0.132 vdd, R3 4.5 kOhm, C2 0.55 pF), and no preset taps at the window's ends, so the comparator thresholds stand in for them.
+
+| Row (figure) | Limit | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C | Status |
+|---|---|---|---|---|---|
+| bandwidth (bandwidth_mhz, lowest and highest) | 1.5 to 4.5 MHz | 3.63, 4.42 | 3.39, 4.27 | 2.56, 5.77 | missed at fast |
+| phase_margin (phase_margin_deg) | at least 55 deg | 44.2 | 42.7 | 35.8 | missed |
+| lock_time (lock_us, lock and band_edge cases, N = 16 and 20, 8 counter phases) | at most 20 us | 18.72 | 18.16 | 18.84 | met |
+| drift_slip (drift_slips) | 0 | 0 | 0 | 0 | met |
+| drift_lock (drift_lost) | 0 | 0 | 0 | 0 | met |
+| drift_recovery (drift_recover_us) | at most 2 us | 0.061 | 0.061 | 0.061 | met |
+| jitter (jitter_ps) | at most 12 ps | not run | not run | not run | no noise budget yet |
+
+Of the 33 model cases a corner, 6 (typical), 7 (slow) and 8 (fast) end with a failed check of the model's own testbench, every one of them a lock case whose output lies more than 100 ppm off N times the reference in the 100 cycles after the lock flag. The slow run printed this count as model_case_failures, and the other two were read from their logs. The planted filter fault (R1 at 24.0 kOhm) gave 5.35 to 6.18 MHz and 13.1 deg at typical.
+
 Items that are not met or not built are listed, with their reasons, in `signoff/pending`, which CI prints.
 
 ## Benches
@@ -97,6 +111,8 @@ Items that are not met or not built are listed, with their reasons, in `signoff/
 | quad | three bands at mid-window, 20 mismatch samples at typical | 0.95 to 1.74 a sample |
 | varactor | a probe of bands 12, 20, 28 and 36 at mid-window, then the band nearest 1.0 GHz at 0.25 to 0.75 vdd in steps of 0.1 vdd, giving the local gain at 0.3 to 0.7 vdd | 2.7 (typ), 2.3 (slow), 3.4 (fast), by signoff sim on this machine |
 | monitor | the prescaler with its driver and loads, and the counter co-simulated in Icarus, for six inputs (0.80 and 1.00 GHz exact and 2 % either side), one 1.52 us transient each | 14.1 (typ), 15.3 (slow), 17.1 (fast), with `signoff sim` |
+
+| model | block fits on short runs (oscillator at 4 bands and 3 control voltages, its temperature at -40, 25 and 125 C, pump, filter, comparators, PFD), the crossover and margin in every band in use, then the real-number model's lock and drift cases (`doc/fitting.rst`) | 8.1 (typ), 8.0 (slow), 10.9 (fast), by `signoff sim` |
 | first-cut block benches | one block each, at one corner | under 3 each |
 | logic | the closed-loop testbench on the real-number model with placeholder parameters (31 runs, the drift ramp among them) and the logic's reset test in Icarus, one corner | 2.5 |
 
