@@ -358,13 +358,26 @@ def model_runs(parameters, folder):
     print(f"model_case_failures = {len(failed)}")
 
 
+def noise_loop(bank, values, codes, vdd):
+    """The locked loop at 1.0 GHz (N = 20) with its calibrated code, as the noise budget takes it."""
+    band, code = codes[20][0], codes[20][1]
+    return {"icp": (code + values["offset_units"]) * values["unit_current"],
+            "r1": values["r1"], "c1": values["c1"], "c2": values["c2"], "r3": values["r3"], "c3": values["c3"],
+            "kvco": bank.gain(band, 0.5 * vdd), "divide": 20, "reference": loop_gain.REFERENCE_HZ,
+            "band": band, "vctrl": 0.5 * vdd}
+
+
 def noise_estimate(includes, vdd, folder, loop):
     path = os.path.join(ROOT, "model", "noise_budget.py")
     if not os.path.exists(path):
         print("note: no noise budget (model/noise_budget.py), so jitter_ps is not estimated", file=sys.stderr)
         return
     module = load("noise_budget", path)
-    print(f"jitter_ps = {module.estimate(includes, vdd, folder, loop):.4f}")
+    result = module.estimate(includes, vdd, os.path.join(folder, "noise"), loop)
+    for name, share in result["sources_ps"].items():
+        print(f"jitter_{name}_ps = {share:.4f}")
+    print(f"ring_fom_db = {result['fom_db']:.2f}")
+    print(f"jitter_ps = {result['jitter_ps']:.4f}")
 
 
 # parameter set
@@ -484,8 +497,7 @@ def main(target=None):
 
     if not target:
         model_runs(folder, env["SIGNOFF_DIR"])
-        loop = {"values": values, "bank": bank, "cases": cases, "codes": codes}
-        noise_estimate(spice.includes(env), vdd, env["SIGNOFF_DIR"], loop)
+        noise_estimate(spice.includes(env), vdd, env["SIGNOFF_DIR"], noise_loop(bank, values, codes, vdd))
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"model_cpu_min = {(used.ru_utime + used.ru_stime) / 60:.2f}")
 
