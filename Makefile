@@ -55,7 +55,7 @@ logic-synth:
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py'
 
-test: netlists unit
+test: netlists unit logic-tests
 	@cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
