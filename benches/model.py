@@ -43,6 +43,12 @@ def ports(netlist, cell):
     return match.group(1).split()
 
 
+def bias_line():
+    """The bias cell with every output on the net of its own port name, as the top level wires it."""
+    names = ports(os.environ["SIGNOFF_NETLIST"], "bias")
+    return "xbias " + " ".join("0" if name == "vss" else name for name in names) + " bias"
+
+
 def wire_loads(net, node):
     """The estimated wire loads that the top level puts on one of its nets, moved to node."""
     with open(os.path.join(ROOT, "spice", "anitri.sp")) as handle:
@@ -87,7 +93,7 @@ def pump_deck(includes, vdd, pump_ports):
     code_max = 2 ** len(gain_bits(pump_ports)) - 1
     middle = 0.5 * vdd
     lines = ["charge pump currents, preset taps and vp capacitance", includes.rstrip(),
-             f"vdd vdd 0 {vdd}", "xbias vbn vbp vvar vdd 0 bias"]
+             f"vdd vdd 0 {vdd}", bias_line()]
     fixtures = {"up0": (1, 0, 0), "upmax": (1, 0, code_max), "dn0": (0, 1, 0), "dnmax": (0, 1, code_max)}
     for name, (up, down, code) in fixtures.items():
         lines += pump_fixture(name, pump_ports, vdd, pump_state(pump_ports, up, down, code), f"vp_{name}")
@@ -141,7 +147,7 @@ def comparator_fit(includes, vdd, folder):
     rise_us = 20.0
     lines = [
         "window comparator thresholds and input capacitance", includes.rstrip(),
-        f"vdd vdd 0 {vdd}", "xbias vbn vbp vvar vdd 0 bias",
+        f"vdd vdd 0 {vdd}", bias_line(),
         f"vramp ramp 0 pwl(0 {0.1 * vdd} {rise_us}u {0.9 * vdd} {2 * rise_us}u {0.1 * vdd})",
         "xcmp ramp hi lo vbn vdd 0 window_comparator",
         "xsynchi hi_sync hi vdd 0 sg13g2_inv_1",
@@ -202,7 +208,7 @@ def filter_fit(includes, folder):
 def pfd_fit(includes, vdd, folder, pump_ports):
     lines = [
         "pfd reset pulse at zero phase error", includes.rstrip(),
-        f"vdd vdd 0 {vdd}", "xbias vbn vbp vvar vdd 0 bias",
+        f"vdd vdd 0 {vdd}", bias_line(),
         f"vrefsrc refsrc 0 pulse({vdd} 0 10n 50p 50p 10n 20n)",
         f"vfbsrc fbsrc 0 pulse({vdd} 0 10n 50p 50p 10n 20n)",
         "xrefdrv ref refsrc vdd 0 sg13g2_inv_1",
