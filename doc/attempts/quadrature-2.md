@@ -81,3 +81,5 @@ At the slow corner the output chain now follows band 0 up to 1.18 GHz at clk0, w
 ## Next
 
 The ring stage's input pair, pmos loads and coupling pair all need more gate area at the same strength, and the varactor some too. The node capacitance that this adds must be taken back from the bank, and the range rechecked at slow and fast.
+
+These sizes were taken back out of the design together with the split varactor, because the loop bench at typical then missed its lock figure (see the failure note on the loop that lost lock with the split varactor). The design's combiners and amplifier are the first-cut ones again, so the quadrature row stands at the figures of the first attempt.

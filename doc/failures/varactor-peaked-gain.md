@@ -9,3 +9,5 @@ In the band nearest 0.8 GHz, a short run outside the committed benches read 1.40
 The gain in the window's middle falls from about 250 to about 150 MHz/V, because each half reaches only its own shoulder there. The varactor swing over the window is still more than 2 band steps at every corner.
 
 The bench's first band probe (bands 8, 16, 24 and 32) stopped at the fast corner with "timestep too small" at a band step, on the internal node of a MIM capacitor, and the probe of bands 12, 20, 28 and 36 did the same with the planted fault applied, at a step that switches one bit. The node sits behind the capacitor's 55 mOhm series resistance and is stiff, and the trapezoidal rule lets it ring. The bench now runs with xmu at 0.4, which damps that ringing, and the same deck then finished. The tune, quad and loop benches still run at the default of 0.5, and with the split varactor (twice as many MIM capacitors on the ring nodes) they may meet the same abort.
+
+The split varactor was taken back out of the design, because with it the loop bench at typical missed its lock figure (see the failure note on the loop that lost lock with the split varactor). The varactor bench and its varactor_ratio row stay, and they now read the single centred varactor.
