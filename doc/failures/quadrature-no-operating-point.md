@@ -5,3 +5,5 @@ In the quad bench at the typical corner, some mismatch samples stopped before th
 The same deck of sample 2 converged once the dividers and prescalers were taken out, and it failed with the ring's initial condition removed as well, so the ring's start pattern is not the cause. The TSPC flip-flops have nodes that float in either clock state, and the 1 Gohm rshunt that was meant to define them was too weak to keep the stepping away from a point where a device evaluation gave nan. A start with uic was not used, because the bias cell needs about 150 ns to start from zero at the slow corner.
 
 The oscillator deck's rshunt is now 10 Mohm. A 100 Mohm rshunt cured sample 2 but not samples 4 and 7. At 10 Mohm the operating point of all 20 samples converged in a 0.2 ns transient of the full deck, and two later 20-sample quad runs converged in every sample. The added 0.1 uS on each node is far below the conductance of any node that carries a signal, and it discharges a TSPC storage node with a time constant of tens of nanoseconds, against a clock period near 1 ns.
+
+This fix left the design with the enlarged amplifiers and the split varactor, because the loop bench at typical then missed its lock figure (see the failure note on the loop that lost lock with the split varactor).
