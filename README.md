@@ -18,7 +18,7 @@ Anitri is a clock generator IP for the core clock of a many-core accelerator, on
                                  |        logic (codes, preset, lock, monitor) |
 ```
 
-Each leaf block is one xschem schematic in `cells/`, and the levels above it (`ring_core`, `vco`, `divider`, `anitri`) are hand-written SPICE in `spice/`, with estimated wire loads as the kit's `cparasitic`. The 14 leaf cells are `ring_stage`, `varactor_pair`, `cap_bank`, `combiner`, `swing_amplifier`, `output_buffer`, `div23_tspc`, `div23`, `prescaler`, `pfd`, `charge_pump`, `loop_filter`, `bias` and `window_comparator`. Each ring node carries two varactors whose gates are AC-coupled through MIM capacitors and biased from the bias cell at 5/8 of vdd and at vdd, which puts their C-V steps near the two ends of the comparator window, so their sum gives a nearly flat gain across it. The logic is SystemVerilog in `rtl/`, and real-number models of the analog blocks in `model/` close the loop around it (see `doc/model.rst`). The drawn rings are not built yet.
+Each leaf block is one xschem schematic in `cells/`, and the levels above it (`ring_core`, `vco`, `divider`, `anitri`) are hand-written SPICE in `spice/`, with estimated wire loads as the kit's `cparasitic`. The 14 leaf cells are `ring_stage`, `varactor_pair`, `cap_bank`, `combiner`, `swing_amplifier`, `output_buffer`, `div23_tspc`, `div23`, `prescaler`, `pfd`, `charge_pump`, `loop_filter`, `bias` and `window_comparator`. Each varactor's gate is AC-coupled from its ring node through a MIM capacitor and biased at 7/8 of vdd from a ladder in the bias cell, which puts the varactor's C-V step in the middle of the comparator window. The logic is SystemVerilog in `rtl/`, and real-number models of the analog blocks in `model/` close the loop around it (see `doc/model.rst`). The drawn rings are not built yet.
 
 ## Results
 
@@ -51,19 +51,7 @@ The loop bench finds the band whose mid-window frequency is nearest 1.0 GHz from
 
 The lock at typical settles in 340 ns after an undershoot to 0.65 ns and then relaxes with the filter zero's time constant of about 0.6 us, so it meets its limit with little margin (0.472 ns against 0.5 ns). The fast corner undershoots to 0.75 ns and is still inside that slow tail at the end of the run. The tail comes from the start: preset holds vctrl at the window's centre while lock lies 20 to 50 mV away, so C1 must also be charged through the integral path. The pump code sits at its floor of 10 units, which at this gain puts the crossover near 2.7 MHz, ten times the zero. At the slow corner the feedback edges alternate by about 0.45 ns from one reference cycle to the next, which points at the divider (see the failure notes). The quadrature samples that converged spread from 3.8 to 12.0 deg, worse than the first varactor's 0.51 to 8.14 deg, because the centred varactor works at its steepest slope, where its mismatch moves the node capacitance most. Four of the 20 samples found no operating point.
 
-The varactor was split across two gate bias taps after that run, so the tune, quad and loop figures above belong to the single varactor and have not been rerun. The varactor bench (schematic, signoff sim) reads a gain ratio of 1.23 at typical, 1.24 at slow and 1.25 at fast, with local gains of 125 to 174 MHz/V. A short run of a few bands at the window's two ends, outside the committed benches, gave these figures for the split varactor:
-
-| Figure | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C |
-|---|---|---|---|
-| band 0 at the window's high end, GHz | | 1.921 | 2.069 |
-| band 63 at the window's low end, GHz | | 0.582 | 0.686 |
-| near 1.0 GHz: bands, step, swing of the slower band | 26 to 27, 1.47 %, 5.1 LSB | 25 to 26, 2.15 %, 2.9 LSB | 33 to 34, 1.74 %, 4.6 LSB |
-| overlap of that pair | 411 % | 190 % | 357 % |
-| near 0.8 GHz: bands, step, swing of the slower band | 43 to 44, 2.15 %, 2.7 LSB | 40 to 41, 2.10 %, 2.4 LSB | 54 to 55, 1.19 %, 5.1 LSB |
-| overlap of that pair | 168 % | 142 % | 406 % |
-| gain ratio at 0.3 to 0.7 vdd in the slower band near 0.8 GHz | | 1.40 | 1.26 |
-
-At slow the band near 0.8 GHz reads 111 MHz/V at the window's low end against 79 to 88 elsewhere, so the ratio there has less margin than at 1.0 GHz. The tune bench's new local-gain figures will show it in every corner.
+A split varactor, larger combiners and amplifiers, and a 5-bit pump with the scaled filter were built and benched after that run, but the loop bench at typical missed its lock figure with them, so they are not in the design. The failure notes and attempt records give their figures.
 
 ### Frequency monitor
 
