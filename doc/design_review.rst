@@ -114,6 +114,31 @@ under their own keys.
      - varactor bench and the project's own varactor_ratio row (at most 1.5 to 1 at 0.3 to 0.7 of vdd,
        every corner), and the tune bench's local gains at the window's ends and centre in the bands
        nearest 0.80 and 1.00 GHz.
+   * - R-14
+     - The mid-window gain at the 1.0 GHz band spans 52 to 208 MHz/V from slow to fast, so a pump code
+       taken from band[5:2] cannot hold the loop gain inside the bandwidth row.
+     - high
+     - The sequencer measures the gain from 128-cycle counts at the window's low and high taps and sets
+       the pump code from their difference. The pump's preset switch holds vp at one of three ladder
+       taps (0.3, 0.5 and 0.7 of vdd), chosen by preset_tap[1:0].
+     - Logic bench lock cases at each corner's parameter set, and the model bench's calibrated code.
+       The pump with the three taps is not in the design yet (pending list, pump-dac).
+   * - R-15
+     - The crossover was set at 1.6 MHz for a closed-loop figure, but the bandwidth row is the
+       open-loop unity-gain frequency, so the lowest loop gain gave 1.17 MHz against a 1.5 MHz floor.
+     - high
+     - Crossover near 2.2 MHz with R1 12 kOhm, C1 39 pF, C2 0.32 pF, R3 2.2 kOhm and C3 0.8 pF with
+       the oscillator's control load.
+     - Model bench bandwidth and phase_margin rows, with the filter measured by its own .ac run at
+       each corner. The scaled filter is not in the design yet (pending list, pump-dac).
+   * - R-16
+     - A DAC of 10 to 25 units covers 2.5 to 1, while the gain over N spans 3.75 to 1, so the fast
+       corner's loop gain sits at 1.65 of nominal at code 0.
+     - high
+     - A 5-bit DAC over an offset of 6 units (6 to 37 units). The model bench fails when the chosen
+       code saturates.
+     - Model bench's calibrated code at every corner and at N = 16 and 20. The 5-bit DAC is not in
+       the design yet (pending list, pump-dac).
    * - R-17
      - A clean clone on a slower machine ran every bench about twice as slowly. The tune bench passed
        its 30-minute time-out at every corner, the varactor fault reran it, and CI failed after 99

@@ -22,97 +22,84 @@ Each leaf block is one xschem schematic in `cells/`, and the levels above it (`r
 
 ## Results
 
-Every figure below comes from a noiseless transient of the schematic with estimated wire loads, made by `bash .ci/run` (`signoff run signoff/anitri.toml`) on a clean clone of commit a5512d4. Later commits changed only documents and the wording of the pending list. Nothing here comes from the model or from an extracted layout, and no random jitter is given.
+Every figure below comes from one clean-clone `bash .ci/run` (`signoff run signoff/anitri.toml`) of commit dd3ba84, beside the locked files, on 8 cores. It took 81 minutes of wall time and 411 CPU minutes and ended in SIGNOFF FAIL on one item: the planted filter resistor fault could not be judged, because its row (bandwidth) is already missed at fast without it. That fault is now on the pending list, and no whole run was made after that change, which touched only the pending list. The specification rows ended OPEN (15 of 26 items passed), the lock check passed, and the varactor and drift-direction faults were caught. The source column says whether a figure comes from a noiseless transient of the schematic with estimated wire loads, from the real-number model fitted to schematic blocks at the same corner, or from the noise budget, which gives estimates only. Nothing comes from an extracted layout.
 
-| Row | Limit | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C | Bench | Status |
+| Row (figure) | Limit | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C | Source | Status |
 |---|---|---|---|---|---|---|
-| lock_typical (lock_error_ns) | at most 0.5 ns | 0.472 | | | loop | met |
-| lock_corners (lock_error_ns) | at most 0.5 ns | 0.472 | 2.248 | 0.577 | loop | missed at slow and fast |
-| power (power_mw, locked near 1.0 GHz) | at most 15 mW | 6.57 | 5.28 | 7.89 | loop | met at typical |
-| range_low (fmin_ghz) | at most 0.80 GHz | 0.572 | 0.549 | 0.651 | tune | met |
-| range_high (fmax_ghz) | at least 1.00 GHz | 1.831 | 1.830 | 1.915 | tune | met |
-| band_overlap (overlap_pct, worst pair) | at least 30 % | 320.7 | 247.0 | 501.1 | tune | met |
-| quadrature (phase_error_deg, mismatch) | at most 5 deg | 3.8 to 12.0 (16 of 20 samples) | | | quad | missed |
+| lock_typical (lock_error_ns) | at most 0.5 ns | 0.4720 |  |  | schematic, loop | met |
+| lock_corners (lock_error_ns) | at most 0.5 ns | 0.4720 | 2.2481 | 0.5767 | schematic, loop | missed at slow and fast |
+| power (power_mw, locked near 1.0 GHz) | at most 15 mW | 6.5672 | 5.2832 | 7.8937 | schematic, loop | met at typical |
+| range_low (fmin_ghz) | at most 0.80 GHz | 0.57203 | 0.54935 | 0.65132 | schematic, tune | met |
+| range_high (fmax_ghz) | at least 1.00 GHz | 1.83091 | 1.82957 | 1.91547 | schematic, tune | met |
+| band_overlap (overlap_pct, worst pair) | at least 30 % | 320.7 | 247.0 | 501.1 | schematic, tune | met |
+| quadrature (phase_error_deg) | at most 5 deg | 3.8 to 12.0 (16 of 20 samples) |  |  | schematic, quad | missed |
+| varactor_ratio (gain_ratio), the project's own row | at most 1.5 | 2.3844 | 1.9120 | 5.7389 | schematic, varactor | missed |
+| monitor_count (count_error) | at most 1 count | 0 | 0 | 0 | schematic prescaler, RTL counter | met |
+| monitor_flag (offset_flag) | at least 1 | 1 | 1 | 1 | schematic prescaler, RTL counter | met |
+| monitor_quiet (false_flag) | at most 0 | 0 | 0 | 0 | schematic prescaler, RTL counter | met |
+| lock_time (lock_us, worst of N = 16 and 20 over 8 counter phases) | at most 20 us | 17.6590 | 19.5590 | 16.7390 | model | met |
+| bandwidth (bandwidth_mhz, lowest and highest) | 1.5 to 4.5 MHz | 3.6340, 4.4238 | 3.3916, 4.2654 | 2.5647, 5.7731 | model | missed at fast |
+| phase_margin (phase_margin_deg) | at least 55 deg | 44.188 | 42.690 | 35.839 | model | missed |
+| jitter (jitter_ps, 10 kHz to 100 MHz) | at most 12 ps | 28.1232 | 14.4415 | 26.1943 | estimate: noise budget, schematic ring, model loop | missed |
+| drift_slip (drift_slips) | 0 | 0 | 0 | 0 | model | met |
+| drift_lock (drift_lost) | 0 | 0 | 0 | 0 | model | met |
+| logic_bench (failures) | 0 | 0 | | | model and RTL, logic | met |
+| logic_cases (cases) | at least 6 | 31 | | | model and RTL, logic | met |
+| logic_reset (reset_unknowns) | 0 | 0 | | | RTL in Icarus, logic | met |
+| drift_recovery (drift_recover_us) | at most 2 us | 0.0605651 | 0.0608907 | 0.0605258 | model | met |
 
-Design data from the same runs:
-
-| Figure | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C | Bench |
+| Design figure | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C | Source |
 |---|---|---|---|---|
-| band at 1.0 GHz (band_at_1ghz) | 23 | 22 | 30 | tune |
-| oscillator gain across the window at that band (kvco_mhz_per_v) | 204 | 199 | 191 | tune |
-| varactor swing over the window (swing_lsb) | 6.36 | 4.90 | 6.86 | tune |
-| largest band step (band_step_max_pct) | 2.67 | 2.95 | 2.29 | tune |
-| control load on vctrl (vctrl_load_pf) | 0.445 | 0.408 | 0.504 | tune |
-| start band, vctrl and local gain for 1.0 GHz | 23, 0.562 V, 216 MHz/V | 23, 0.613 V, 169 MHz/V | 29, 0.609 V, 164 MHz/V | loop |
-| pump code from the measured gain (pump_code) | 0 | 1 | 0 | loop |
-| settling to within 0.5 ns (lock_settle_ns) | 340 | not reached | 420 | loop |
+| band at 1.0 GHz (band_at_1ghz) | 23 | 22 | 30 | schematic, tune |
+| oscillator gain across the window at that band, MHz/V (kvco_mhz_per_v) | 203.77 | 198.69 | 190.59 | schematic, tune |
+| local gain ratio at 0.3, 0.5 and 0.7 vdd, band near 1.0 GHz (gain_ratio_1p00) | 2.2373 | 2.0940 | 4.3532 | schematic, tune |
+| the same near 0.8 GHz (gain_ratio_0p80) | 2.3562 | 1.8741 | 5.5706 | schematic, tune |
+| varactor swing over the window, LSB (swing_lsb) | 6.362 | 4.904 | 6.863 | schematic, tune |
+| largest band step, % (band_step_max_pct) | 2.673 | 2.954 | 2.292 | schematic, tune |
+| control load on vctrl, pF (vctrl_load_pf) | 0.4445 | 0.4083 | 0.5040 | schematic, tune |
+| loop start band (start_band) | 23 | 23 | 29 | schematic, loop |
+| loop pump code from the measured gain (pump_code) | 0 | 1 | 0 | schematic, loop |
+| calibrated pump code at N = 16 and 20 (pump_code_n16, pump_code_n20) | 12, 8 | 13, 9 | 11, 8 | model |
+| ring figure of merit with the tail bias, dB (ring_fom_db, estimate) | 126.16 | 132.97 | 126.07 | noise budget |
 
-The loop bench finds the band whose mid-window frequency is nearest 1.0 GHz from the ring's own phases, reads the local oscillator gain at the control voltage for 1.0 GHz, and sets the pump code that would put the crossover at 2.2 MHz. The local gain read this way is 216, 169 and 164 MHz/V at typical, slow and fast, so the code sits at its floor (10 units) or one above it. The loop then runs 36 reference cycles from the preset release, with the reference 1.9 ns ahead of the first feedback edge and preset holding vp at the window's centre. lock_error_ns is the largest edge error over the last 20 cycles.
+| Bench | CPU minutes, typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C |
+|---|---|---|---|
+| loop | 24.79 | 21.94 | 29.69 |
+| tune | 30.01 | 26.95 | 36.81 |
+| model | 12.12 | 11.43 | 13.18 |
+| monitor | 14.93 | 14.73 | 15.53 |
+| varactor | 2.46 | 2.22 | 2.98 |
+| quad, 20 samples at typical | 17.6 in all (0.88 to 1.59 a sample) | | |
 
-The lock at typical settles in 340 ns after an undershoot to 0.65 ns and then relaxes with the filter zero's time constant of about 0.6 us, so it meets its limit with little margin (0.472 ns against 0.5 ns). The fast corner undershoots to 0.75 ns and is still inside that slow tail at the end of the run. The tail comes from the start: preset holds vctrl at the window's centre while lock lies 20 to 50 mV away, so C1 must also be charged through the integral path. The pump code sits at its floor of 10 units, which at this gain puts the crossover near 2.7 MHz, ten times the zero. At the slow corner the feedback edges alternate by about 0.45 ns from one reference cycle to the next, which points at the divider (see the failure notes). The quadrature samples that converged spread from 3.8 to 12.0 deg, worse than the first varactor's 0.51 to 8.14 deg, because the centred varactor works at its steepest slope, where its mismatch moves the node capacitance most. Four of the 20 samples found no operating point.
+The loop bench finds the band whose mid-window frequency is nearest 1.0 GHz from the ring's own phases, reads the local oscillator gain at the control voltage for 1.0 GHz, and sets the pump code for a 2.2 MHz crossover. It then runs 36 reference cycles from the preset release, with the reference 1.9 ns ahead of the first feedback edge and preset holding vp at the window's centre, and lock_error_ns is the largest edge error over the last 20 cycles. At typical the lock settles in 340 ns after an undershoot and then relaxes with the filter zero's time constant, so it meets its limit with little margin. At the slow corner the feedback edges alternate by about 0.45 ns from one reference cycle to the next, and the fast corner is still in the slow tail at the end of the run (see the failure notes).
 
-A split varactor, larger combiners and amplifiers, and a 5-bit pump with the scaled filter were built and benched after that run, but the loop bench at typical missed its lock figure with them, so they are not in the design. The failure notes and attempt records give their figures.
+The model bench fits every block at its corner on short runs, writes the real-number model's parameters, computes the open-loop crossover and margin of the exact third-order network with half a reference period of delay in every band that N = 16 to 20 use, at both window ends, with the pump code that the sequencer's rule picks, and then runs the model with the logic (`doc/fitting.rst`, `doc/model.rst`). The margin is missed at every corner because the design still has the first filter and the 4-bit pump, and the jitter estimate is set by the flicker noise of the ring tails' shared bias (`doc/noise.rst`). The logic bench (one corner, placeholder parameter sets) gave no failed check in 31 cases, and the reset test found no unknown output.
 
-### Frequency monitor
-
-The monitor rows come from the monitor bench, run with `signoff sim` at each corner on commit de0ae45 (later commits changed only comments and documents), not from a CI run. The prescaler, the swing amplifier that drives it and its loads are schematic, and the counter is the frequency_monitor RTL co-simulated in Icarus. Each count is the first 64-cycle window after reset.
-
-| Row | Limit | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C | Status |
-|---|---|---|---|---|---|
-| monitor_count (count_error) | at most 1 count | 0 | 0 | 0 | met |
-| monitor_flag (offset_flag) | at least 1 | 1 | 1 | 1 | met |
-| monitor_quiet (false_flag) | at most 0 | 0 | 0 | 0 | met |
-
-| Input | Expected (8N) | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C |
-|---|---|---|---|---|
-| 0.800 GHz, N = 16 | 128 | 128 | 128 | 128 |
-| 0.816 GHz, N = 16 | 130.56 | 130, flagged | 130, flagged | 131, flagged |
-| 0.784 GHz, N = 16 | 125.44 | 126, flagged | 126, flagged | 125, flagged |
-| 1.000 GHz, N = 20 | 160 | 160 | 160 | 160 |
-| 1.020 GHz, N = 20 | 163.2 | 164, flagged | 164, flagged | 163, flagged |
-| 0.980 GHz, N = 20 | 156.8 | 157, flagged | 157, flagged | 156, flagged |
-
-The monitor flags a count that differs from 8N by 2 or more, so at N = 16 a 2 % offset that reads 130 or 126, as at typical and slow, is caught with no count of margin. Neither exact input raised the flag.
-
-The model bench was run at each corner by `signoff sim` on this branch, not yet in CI. Its figures come from the real-number model fitted to schematic blocks at that corner, with the pump and filter as they stand here (4 gain bits above 10 units, unit current times R1 of 0.132 vdd, R3 4.5 kOhm, C2 0.55 pF), and no preset taps at the window's ends, so the comparator thresholds stand in for them.
-
-| Row (figure) | Limit | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C | Status |
-|---|---|---|---|---|---|
-| bandwidth (bandwidth_mhz, lowest and highest) | 1.5 to 4.5 MHz | 3.63, 4.42 | 3.39, 4.27 | 2.56, 5.77 | missed at fast |
-| phase_margin (phase_margin_deg) | at least 55 deg | 44.2 | 42.7 | 35.8 | missed |
-| lock_time (lock_us, lock and band_edge cases, N = 16 and 20, 8 counter phases) | at most 20 us | 18.72 | 18.16 | 18.84 | met |
-| drift_slip (drift_slips) | 0 | 0 | 0 | 0 | met |
-| drift_lock (drift_lost) | 0 | 0 | 0 | 0 | met |
-| drift_recovery (drift_recover_us) | at most 2 us | 0.061 | 0.061 | 0.061 | met |
-| jitter (jitter_ps) | at most 12 ps | not run | not run | not run | no noise budget yet |
-
-Of the 33 model cases a corner, 6 (typical), 7 (slow) and 8 (fast) end with a failed check of the model's own testbench, every one of them a lock case whose output lies more than 100 ppm off N times the reference in the 100 cycles after the lock flag. The slow run printed this count as model_case_failures, and the other two were read from their logs. The planted filter fault (R1 at 24.0 kOhm) gave 5.35 to 6.18 MHz and 13.1 deg at typical.
+A split varactor, larger combiners and amplifiers, a 5-bit pump with three preset taps and the scaled filter, and a low-pass on the tails' bias were each built and benched after the previous landing. The split varactor met the varactor row (1.23 to 1.33), the larger devices brought the quadrature run to 1.83 to 5.47 deg with every sample converging, and the low-pass brought the jitter estimate to about 3 ps. With the first two in the design the loop bench at typical missed its lock figure (2.46 ns), with the new pump and filter it read 0.63 ns, and the low-pass stopped the ring starting after power-up, so none of them is in the design yet. The failure notes and attempt records give their figures.
 
 Items that are not met or not built are listed, with their reasons, in `signoff/pending`, which CI prints.
 
 ## Benches
 
-| Bench | What it runs | CPU minutes in CI |
-|---|---|---|
-| loop | start band and gain from two short oscillator runs, a 70 ns pre-run, then the whole transistor deck at N = 20 for 36 reference cycles after the preset release | 26.4 (typ), 23.3 (slow), 31.2 (fast) |
-| tune | all 64 bands at both window ends, in four transients side by side (bands 0 to 15, 16 to 31, 32 to 47, 48 to 63), each after the first led in by the two bands before it, then one transient for the local gain at the window's ends and centre in the bands nearest 0.80 and 1.00 GHz | 27.4 (typ), 25.0 (slow), 33.0 (fast), about 8 minutes of wall time each |
-| quad | three bands at mid-window, 20 mismatch samples at typical | 0.95 to 1.74 a sample |
-| varactor | a probe of bands 12, 20, 28 and 36 at mid-window, then the band nearest 1.0 GHz at 0.25 to 0.75 vdd in steps of 0.1 vdd, giving the local gain at 0.3 to 0.7 vdd | 2.7 (typ), 2.3 (slow), 3.4 (fast), by signoff sim on this machine |
-| monitor | the prescaler with its driver and loads, and the counter co-simulated in Icarus, for six inputs (0.80 and 1.00 GHz exact and 2 % either side), one 1.52 us transient each | 14.1 (typ), 15.3 (slow), 17.1 (fast), with `signoff sim` |
+| Bench | What it runs |
+|---|---|
+| loop | start band and gain from two short oscillator runs, a 70 ns pre-run, then the whole transistor deck at N = 20 for 36 reference cycles after the preset release |
+| tune | all 64 bands at both window ends in four transients side by side, each led in by the bands before it, then one transient for the local gain at the window's ends and centre in the bands nearest 0.80 and 1.00 GHz |
+| quad | three bands at mid-window, 20 mismatch samples at typical |
+| varactor | a probe of bands 12, 20, 28 and 36 at mid-window, then the band nearest 1.0 GHz at 0.25 to 0.75 vdd in steps of 0.1 vdd after two lead-in segments, giving the local gain at 0.3 to 0.7 vdd |
+| monitor | the prescaler with its driver and loads and the frequency_monitor RTL co-simulated in Icarus through d_cosim, for 0.80 and 1.00 GHz exact and 2 % either side |
+| model | block fits on short runs (oscillator at 4 bands and 3 control voltages, its temperature at -40, 25 and 125 C, pump, filter, comparators, PFD), crossover and margin in every band in use, the model's lock and drift cases, and the noise budget |
+| logic | the closed-loop testbench on the real-number model with each corner's placeholder parameter set (31 runs, the drift ramp among them) and the logic's reset test in Icarus, one corner |
 
-| model | block fits on short runs (oscillator at 4 bands and 3 control voltages, its temperature at -40, 25 and 125 C, pump, filter, comparators, PFD), the crossover and margin in every band in use, then the real-number model's lock and drift cases (`doc/fitting.rst`) | 8.1 (typ), 8.0 (slow), 10.9 (fast), by `signoff sim` |
-| first-cut block benches | one block each, at one corner | under 3 each |
-| logic | the closed-loop testbench on the real-number model with placeholder parameters (31 runs, the drift ramp among them) and the logic's reset test in Icarus, one corner | 2.5 |
+The monitor bench drives the prescaler as the core does. A 50 ps pulse source with 500 ohm of source resistance feeds a swing amplifier, whose output also carries an output buffer with 200 fF on its pin, a dummy first divider stage and the estimated wire loads. Note that ngspice lowers trtol to 1 for the whole circuit when any XSPICE device is present, so the deck sets xtrtol back to the default of the other benches.
 
-The clean-clone `bash .ci/run` that made the table took 55 minutes of wall time on 8 cores and 275 CPU minutes in all, which is over the budget of about 200. The specification rows took 43 minutes and the fault run 12. A second clean-clone run on a later commit gave the same figures in 52 minutes. Both clones lay outside the project's folder, so their lock check had no locked files to compare and read N/A; `signoff lock` run in the checkout passed. A clean-clone run beside the locked files was started at the end of the session and had not finished when it closed, so its wall time is not recorded here. The tune bench's time-out was then raised from 60 to 70 minutes, twice its 33 CPU minutes at the fast corner. The planted varactor fault then had its channel tied to vss and reran the tune bench at the three corners. It now ties the high varactors' channels to vvar_low and reruns the varactor bench, where it is caught on varactor_ratio. The loop takes more than 30 CPU minutes at the fast corner, so the specification's two-run method is due there once the behavioural oscillator and dividers are fitted. It is not built yet.
-
-The monitor bench drives the prescaler as the core does. A 50 ps pulse source with 500 ohm of source resistance feeds a swing amplifier, whose output (ph90) also carries an output buffer with 200 fF on its pin, a dummy first divider stage and the estimated wire loads. The prescaler output (mon_clk) carries its wire load and a kit buffer that stands for the logic's clock input. The reference (50 MHz from a kit buffer), reset, start, window_select (64 cycles) and divide (N) enter the frequency_monitor through adc_bridge thresholds at vdd/2 with 1 ps delays, and the counter runs in Icarus inside ngspice through d_cosim. The harness (`benches/monitor_harness.sv`) prints each reading into the ngspice log, and the bench compiles it with the RTL into its own run folder. A reading that is missing, garbled, for another N or taken while the watchdog reports a lost reference fails the bench. Note that ngspice lowers trtol to 1 for the whole circuit when any XSPICE device is present, which makes the run half as long again, so the deck sets xtrtol back to the default of the other benches.
+The planted faults are a varactor tied to the wrong node (caught on band_overlap, so it still reruns the tune bench, because the varactor bench's own row is missed by the design's varactor), the loop filter's R1 drawn at twice its length (caught on bandwidth) and a drift tracker that steps the wrong way (caught on logic_bench).
 
 The first-cut block benches are plain ngspice decks in `benches/cells/`, run with `make bench-NAME` at the typical corner or with `CORNER=...`. Their figures are design data and are not held to limits. The deck `benches/behavioural/loop_behavioural.sp` closes the loop on ideal blocks around the first filter and is kept outside the IP (`make behavioural`).
 
 ## Tools
 
-The project needs ngspice 45, xschem, the IHP SG13G2 PDK under `PDK_ROOT`, Python 3.11 and the sign-off command `signoff`, which runs the benches at every corner and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45 (with its d_cosim library for Icarus), xschem, Icarus Verilog, the IHP SG13G2 PDK under `PDK_ROOT`, Python 3.11 with numpy and the sign-off command `signoff`, which runs the benches at every corner and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Set-up:
 
@@ -121,7 +108,7 @@ export PDK_ROOT=/opt/pdk PDK=ihp-sg13g2
 mkdir -p "$HOME/.xschem"
 ```
 
-Then `make` builds the netlists, `make loop` runs the whole transistor loop at the typical corner (`CORNER=` picks another) and prints its lock figures, and `make test` runs the unit tests of the measurement code and `signoff run` on every configuration in `signoff/`. CI runs `bash .ci/run`, which calls `make test`.
+Then `make` builds the netlists, `make loop` runs the whole transistor loop at the typical corner (`CORNER=` picks another) and prints its lock figures, `make logic-tests` runs the logic's reset test and directed testbenches in Icarus, and `make test` runs the unit tests of the measurement code, the logic's tests and `signoff run` on every configuration in `signoff/`. CI runs `bash .ci/run`, which calls `make test`.
 
 `make noise` runs the noise budget at the three corners and prints its jitter estimate by source. Its method and its figures, all estimates from the schematic ring and a model loop, are in `doc/noise.rst`.
 
