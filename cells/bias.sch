@@ -79,18 +79,18 @@ T {about 1 pF each against ripple from the ring tails
 more on vbn slows its recovery from the start kick} 720 180 0 0 0.2 0.2 {}
 
 T {varactor gate bias} 400 320 0 0 0.3 0.3 {}
-T {7/8 vdd from eight equal rppd segments, about 15 ua} 400 345 0 0 0.2 0.2 {}
+T {5/8 vdd from eight equal rppd segments, about 15 ua} 400 345 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 440 0 0 {name=rvar8 w=1e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 410 0 0 {name=lv0 lab=vdd}
-C {lab_pin.sym} 400 470 0 0 {name=lv1 lab=vvar}
+C {lab_pin.sym} 400 470 0 0 {name=lv1 lab=vvar_tap7}
 C {sg13g2_pr/rppd.sym} 550 440 0 0 {name=rvar7 w=1e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 550 410 0 0 {name=lv2 lab=vvar}
+C {lab_pin.sym} 550 410 0 0 {name=lv2 lab=vvar_tap7}
 C {lab_pin.sym} 550 470 0 0 {name=lv3 lab=vvar_tap6}
 C {sg13g2_pr/rppd.sym} 700 440 0 0 {name=rvar6 w=1e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 410 0 0 {name=lv4 lab=vvar_tap6}
-C {lab_pin.sym} 700 470 0 0 {name=lv5 lab=vvar_tap5}
+C {lab_pin.sym} 700 470 0 0 {name=lv5 lab=vvar_low}
 C {sg13g2_pr/rppd.sym} 850 440 0 0 {name=rvar5 w=1e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 850 410 0 0 {name=lv6 lab=vvar_tap5}
+C {lab_pin.sym} 850 410 0 0 {name=lv6 lab=vvar_low}
 C {lab_pin.sym} 850 470 0 0 {name=lv7 lab=vvar_tap4}
 C {sg13g2_pr/rppd.sym} 1000 440 0 0 {name=rvar4 w=1e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 410 0 0 {name=lv8 lab=vvar_tap4}
@@ -104,14 +104,24 @@ C {lab_pin.sym} 1300 470 0 0 {name=lv13 lab=vvar_tap1}
 C {sg13g2_pr/rppd.sym} 1450 440 0 0 {name=rvar1 w=1e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1450 410 0 0 {name=lv14 lab=vvar_tap1}
 C {lab_pin.sym} 1450 470 0 0 {name=lv15 lab=vss}
-T {about 0.6 pF holds vvar against
+T {about 0.6 pF holds each gate bias against
 the ripple coupled through the gates} 1760 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1700 440 0 0 {name=cvvar model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1700 410 0 0 {name=lv20 lab=vvar}
+C {sg13g2_pr/cap_cmim.sym} 1700 440 0 0 {name=cvvar_low model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1700 410 0 0 {name=lv20 lab=vvar_low}
 C {lab_pin.sym} 1700 470 0 0 {name=lv21 lab=vss}
+
+T {vdd for the high gates, through one segment and decoupled like the low tap,
+so the gates' ripple does not reach vdd and the supply's does not reach the gates} 400 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 640 0 0 {name=rvar_high w=1e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 610 0 0 {name=lv30 lab=vdd}
+C {lab_pin.sym} 400 670 0 0 {name=lv31 lab=vvar_high}
+C {sg13g2_pr/cap_cmim.sym} 1700 640 0 0 {name=cvvar_high model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1700 610 0 0 {name=lv32 lab=vvar_high}
+C {lab_pin.sym} 1700 670 0 0 {name=lv33 lab=vss}
 
 C {opin.sym} -300 -280 0 0 {name=p1 lab=vbn}
 C {opin.sym} -300 -250 0 0 {name=p2 lab=vbp}
-C {opin.sym} -300 -235 0 0 {name=p5 lab=vvar}
+C {opin.sym} -300 -240 0 0 {name=p5 lab=vvar_low}
+C {opin.sym} -300 -230 0 0 {name=p6 lab=vvar_high}
 C {iopin.sym} -300 -220 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -300 -190 0 0 {name=p4 lab=vss}

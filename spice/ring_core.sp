@@ -3,7 +3,7 @@
 * the balanced DC point, which is unstable, so benches start the rings with a
 * small kick or an initial condition.
 
-.subckt ring_core vctrl b0 b1 b2 b3 b4 b5 vbn vvar ph000 ph030 ph060 ph090 ph120 ph150
+.subckt ring_core vctrl b0 b1 b2 b3 b4 b5 vbn vvar_low vvar_high ph000 ph030 ph060 ph090 ph120 ph150
 + ph180 ph210 ph240 ph270 ph300 ph330 vdd vss
 
 * ring a
@@ -17,12 +17,12 @@ xb2 ph030 ph210 ph000 ph180 ph090 ph270 vbn vdd vss ring_stage
 xb3 ph090 ph270 ph060 ph240 ph150 ph330 vbn vdd vss ring_stage
 
 * varactors
-xva1 ph000 ph180 vctrl vvar vss varactor_pair
-xva2 ph060 ph240 vctrl vvar vss varactor_pair
-xva3 ph120 ph300 vctrl vvar vss varactor_pair
-xvb1 ph030 ph210 vctrl vvar vss varactor_pair
-xvb2 ph090 ph270 vctrl vvar vss varactor_pair
-xvb3 ph150 ph330 vctrl vvar vss varactor_pair
+xva1 ph000 ph180 vctrl vvar_low vvar_high vss varactor_pair
+xva2 ph060 ph240 vctrl vvar_low vvar_high vss varactor_pair
+xva3 ph120 ph300 vctrl vvar_low vvar_high vss varactor_pair
+xvb1 ph030 ph210 vctrl vvar_low vvar_high vss varactor_pair
+xvb2 ph090 ph270 vctrl vvar_low vvar_high vss varactor_pair
+xvb3 ph150 ph330 vctrl vvar_low vvar_high vss varactor_pair
 
 * banks
 xka1 ph000 ph180 b0 b1 b2 b3 b4 b5 vdd vss cap_bank

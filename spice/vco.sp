@@ -1,9 +1,9 @@
 * vco: coupled ring, triple-push combiners and swing amplifiers
 
-.subckt vco vctrl b0 b1 b2 b3 b4 b5 vbn vvar ph0 ph90 ph180 ph270 vdd vss
+.subckt vco vctrl b0 b1 b2 b3 b4 b5 vbn vvar_low vvar_high ph0 ph90 ph180 ph270 vdd vss
 
 * twelve ring phases, 30 deg apart
-xring vctrl b0 b1 b2 b3 b4 b5 vbn vvar ring000 ring030 ring060 ring090 ring120 ring150
+xring vctrl b0 b1 b2 b3 b4 b5 vbn vvar_low vvar_high ring000 ring030 ring060 ring090 ring120 ring150
 + ring180 ring210 ring240 ring270 ring300 ring330 vdd vss ring_core
 
 * combiners, three ring phases 120 deg apart each

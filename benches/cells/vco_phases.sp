@@ -27,12 +27,12 @@ ibias vdd vbn 10u
 xbias vbn vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 
 * varactor gate bias from the bias cell
-xvarbias bias_vbn bias_vbp vvar vdd 0 bias
+xvarbias bias_vbn bias_vbp vvar_low vvar_high vdd 0 bias
 
 * short kick on one ring node so the symmetric ring leaves its balance point
 ikick 0 xvco.ring000 pulse(0 20u 0.1n 20p 20p 200p 1)
 
-xvco vctrl b0 b1 b2 b3 b4 b5 vbn vvar ph0 ph90 ph180 ph270 dut 0 vco
+xvco vctrl b0 b1 b2 b3 b4 b5 vbn vvar_low vvar_high ph0 ph90 ph180 ph270 dut 0 vco
 xl0 ph0 load 0 phase_load
 xl90 ph90 load 0 phase_load
 xl180 ph180 load 0 phase_load

@@ -12,7 +12,9 @@ RAMP_NS = 1.0
 # The ring's balanced point is unstable but hard for the operating point to find, and a
 # noiseless run can rest on it, so every deck holds the twelve nodes on one cycle of a
 # 30 deg oscillation for the operating point and releases them at time zero. The TSPC
-# dividers' floating nodes need rshunt for that operating point to converge.
+# dividers' floating nodes need rshunt for that operating point to converge. It is 10 Mohm
+# because at 1 Gohm and at 100 Mohm some mismatch samples still ended in nan under gmin and
+# source stepping.
 def start_line(vco, vdd):
     """The .ic line that starts the ring of the vco instance at path vco."""
     nodes = []
@@ -78,8 +80,8 @@ def deck(includes, vdd, bands, controls, segment_ns=SEGMENT_NS, title="oscillato
     lines.append(f"vctrl vctrl 0 pwl({' '.join(points)})")
 
     lines += [
-        "xvco vctrl b0 b1 b2 b3 b4 b5 vbn vvar ph0 ph90 ph180 ph270 vdd 0 vco",
-        "xbias vbn vbp vvar vdd 0 bias",
+        "xvco vctrl b0 b1 b2 b3 b4 b5 vbn vvar_low vvar_high ph0 ph90 ph180 ph270 vdd 0 vco",
+        "xbias vbn vbp vvar_low vvar_high vdd 0 bias",
         "xbuf0 ph0 clk0 vdd 0 output_buffer",
         "xbuf90 ph90 clk90 vdd 0 output_buffer",
         "xbuf180 ph180 clk180 vdd 0 output_buffer",
@@ -102,7 +104,7 @@ def deck(includes, vdd, bands, controls, segment_ns=SEGMENT_NS, title="oscillato
         "xwph180 ph180 0 cparasitic c=8f",
         "xwph270 ph270 0 cparasitic c=8f",
         start_line("xvco", vdd),
-        (".option rshunt=1e9 " + options).rstrip(),
+        (".option rshunt=1e7 " + options).rstrip(),
         ".control",
         "save v(clk0) v(clk90) v(clk180) v(clk270) i(vdd) i(vctrl) " + RING_NODES.replace("{vco}", "xvco"),
         f"tran 10p {stop_ns(len(bands), segment_ns):.3f}n 0 20p",
