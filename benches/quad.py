@@ -13,6 +13,10 @@ BANDS = [21, 28, 36]
 SEGMENT_NS = 14.0
 LOWEST_HZ, HIGHEST_HZ = 0.80e9, 1.00e9
 
+# Sample 4's operating point fails at 1 Gohm and at 300 Mohm and converges at 200 Mohm, so the
+# deck uses 100 Mohm. It lowers vvar_low by about 7 mV and reads about 0.3 % fast against the loop.
+RSHUNT_OHM = 1e8
+
 
 def main():
     env = spice.environment()
@@ -20,7 +24,8 @@ def main():
     vdd = float(env["SIGNOFF_VDD"])
     controls = [0.5 * vdd] * len(BANDS)
 
-    spice.run(folder, "quad", oscillator.deck(spice.includes(env), vdd, BANDS, controls, SEGMENT_NS))
+    spice.run(folder, "quad", oscillator.deck(spice.includes(env), vdd, BANDS, controls, SEGMENT_NS,
+                                                    rshunt_ohm=RSHUNT_OHM))
     time, columns = measure.read_table(os.path.join(folder, "oscillator.dat"), oscillator.COLUMNS)
     found = oscillator.segment_frequencies(time, columns[0], vdd / 2, len(BANDS), SEGMENT_NS)
     worst = None

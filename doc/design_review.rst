@@ -154,7 +154,8 @@ under their own keys.
        with near-minimum devices in the combiners and amplifiers.
      - medium
      - More gate area in the combiners and the first amplifier stage, and a deck start from which
-       every sample converges (rshunt of 10 MOhm, a DC path for the dividers' floating nodes).
+       every sample converges (rshunt of 100 MOhm in the quad deck alone, a DC path for the dividers'
+       floating nodes, where 10 MOhm had loaded the varactor gate bias).
      - quad bench, 20 samples at typical, all converging.
    * - R-19
      - One count of a 64-cycle window is 6.25 MHz at any N, and the window spans only 3.4 counts at

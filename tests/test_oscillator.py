@@ -110,9 +110,9 @@ class Deck(unittest.TestCase):
     def test_options_join_the_option_line(self):
         plain = oscillator.deck("", 1.2, [20, 21], [0.36, 0.84])
         damped = oscillator.deck("", 1.2, [20, 21], [0.36, 0.84], options="xmu=0.4")
-        self.assertIn(".option rshunt=1e7\n", plain)
-        self.assertIn(".option rshunt=1e7 xmu=0.4\n", damped)
-        self.assertEqual(plain.replace(".option rshunt=1e7\n", ""), damped.replace(".option rshunt=1e7 xmu=0.4\n", ""))
+        self.assertIn(".option rshunt=1e+09\n", plain)
+        self.assertIn(".option rshunt=1e+09 xmu=0.4\n", damped)
+        self.assertEqual(plain.replace(".option rshunt=1e+09\n", ""), damped.replace(".option rshunt=1e+09 xmu=0.4\n", ""))
 
 
 if __name__ == "__main__":

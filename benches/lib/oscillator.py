@@ -11,10 +11,13 @@ RAMP_NS = 1.0
 
 # The ring's balanced point is unstable but hard for the operating point to find, and a
 # noiseless run can rest on it, so every deck holds the twelve nodes on one cycle of a
-# 30 deg oscillation for the operating point and releases them at time zero. The TSPC
-# dividers' floating nodes need rshunt for that operating point to converge. It is 10 Mohm
-# because at 1 Gohm and at 100 Mohm some mismatch samples still ended in nan under gmin and
-# source stepping.
+# 30 deg oscillation for the operating point and releases them at time zero.
+#
+# rshunt is 1 Gohm, as in the loop deck. At 10 Mohm the shunts on the varactor gates and their
+# bias taps pulled vvar_low from 0.749 to 0.676 V and vvar_high from 1.199 to 1.143 V, and the
+# oscillator ran 3.4 % fast against the loop at the same vctrl.
+RSHUNT_OHM = 1e9
+
 def start_line(vco, vdd):
     """The .ic line that starts the ring of the vco instance at path vco."""
     nodes = []
@@ -62,7 +65,8 @@ def window(index, count, segment_ns=SEGMENT_NS):
     return (begin + SETTLE_NS) * 1e-9, (begin + segment_ns) * 1e-9
 
 
-def deck(includes, vdd, bands, controls, segment_ns=SEGMENT_NS, title="oscillator with its real loads", options=""):
+def deck(includes, vdd, bands, controls, segment_ns=SEGMENT_NS, title="oscillator with its real loads", options="",
+         rshunt_ohm=RSHUNT_OHM):
     """Loaded oscillator stepped through (band, vctrl) pairs; vctrl in volts; options go on the .option line."""
     if len(bands) != len(controls) or not bands:
         raise ValueError("one control voltage for each band")
@@ -104,7 +108,7 @@ def deck(includes, vdd, bands, controls, segment_ns=SEGMENT_NS, title="oscillato
         "xwph180 ph180 0 cparasitic c=8f",
         "xwph270 ph270 0 cparasitic c=8f",
         start_line("xvco", vdd),
-        (".option rshunt=1e7 " + options).rstrip(),
+        f".option rshunt={rshunt_ohm:g} {options}".rstrip(),
         ".control",
         "save v(clk0) v(clk90) v(clk180) v(clk270) i(vdd) i(vctrl) " + RING_NODES.replace("{vco}", "xvco"),
         f"tran 10p {stop_ns(len(bands), segment_ns):.3f}n 0 20p",

@@ -88,9 +88,10 @@ def run(folder, name, deck):
 
 
 def run_together(jobs):
-    """Run (folder, name, deck) jobs side by side, one ngspice each; return their logs in order.
-    Raises once all have ended if any failed."""
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+    """Run (folder, name, deck) jobs side by side, one ngspice each and no more at once than the
+    cores this process may use; return their logs in order. Raises once all have ended if any failed."""
+    workers = max(1, min(len(jobs), len(os.sched_getaffinity(0))))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         pending = [pool.submit(run, *job) for job in jobs]
     logs, failures = [], []
     for job, future in zip(jobs, pending):

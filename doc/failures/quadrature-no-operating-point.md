@@ -7,3 +7,5 @@ The same deck of sample 2 converged once the dividers and prescalers were taken 
 The oscillator deck's rshunt is now 10 Mohm. A 100 Mohm rshunt cured sample 2 but not samples 4 and 7. At 10 Mohm the operating point of all 20 samples converged in a 0.2 ns transient of the full deck, and two later 20-sample quad runs converged in every sample. The added 0.1 uS on each node is far below the conductance of any node that carries a signal, and it discharges a TSPC storage node with a time constant of tens of nanoseconds, against a clock period near 1 ns.
 
 This fix left the design with the enlarged amplifiers and the split varactor, because the loop bench at typical then missed its lock figure (see the failure note on the loop that lost lock with the split varactor).
+
+The 10 Mohm shunt later proved to load the varactor gate bias, so the oscillator ran 3.4 % fast against the loop deck (see the failure note on oscillator decks that ran fast against the loop). Every oscillator deck is back at 1 Gohm, and the quad deck alone uses 100 Mohm. At 1 Gohm only sample 4 failed its operating point, and that sample converged at 100 and 200 Mohm and failed at 300 Mohm.
