@@ -114,6 +114,11 @@ class Deck(unittest.TestCase):
         self.assertIn(".option rshunt=1e+09 xmu=0.4\n", damped)
         self.assertEqual(plain.replace(".option rshunt=1e+09\n", ""), damped.replace(".option rshunt=1e+09 xmu=0.4\n", ""))
 
+    def test_shunt_is_set_by_the_caller(self):
+        deck = oscillator.deck("", 1.2, [20, 21], [0.36, 0.84], rshunt_ohm=1e8)
+        self.assertIn(".option rshunt=1e+08\n", deck)
+        self.assertNotIn("rshunt=1e+09", deck)
+
 
 if __name__ == "__main__":
     unittest.main()
