@@ -5,3 +5,5 @@ The split varactor (two halves biased at 5/8 of vdd and at vdd) met the gain rat
 The same loop bench on the single varactor and the first-cut combiners and amplifiers gave 0.472 ns at typical again, so the design went back to them. The split varactor, the enlarged combiners and amplifiers, and the quadrature deck's 10 MOhm shunt are kept as records (doc/attempts and the varactor note) and are not in the design.
 
 The cause of the offset is not traced. The decks differ in what drives vctrl (an ideal source in the start deck, the filter's C3 node behind R3 in the loop deck) and in the shunt on every node (10 MOhm against 1 GOhm). The varactor channels sit on vctrl, so an even-order current from the unequal halves could move vctrl's ripple and the varactor's mean capacitance in the loop deck alone. The next run holds preset for 800 ns in the loop deck and prints the feedback period against time, with vctrl once from the filter and once from a source.
+
+The offset was later traced to the oscillator deck's 10 Mohm shunt, which loaded the varactor gate bias (see the failure note on oscillator decks that ran fast against the loop), and the split varactor with the enlarged combiners and amplifier is in the design again.
