@@ -18,8 +18,15 @@ Only T3 brought both samples under 5 deg. Neither group alone was enough, so the
 
 ## Whole run
 
-T3 was then run in the quad bench with all 20 samples on a scratch copy of the design.
+T3 was then run in the quad bench at the typical corner with all 20 samples (schematic, signoff sim, on a scratch copy of the design with the T3 sizes drawn into the ring stage, combiner and swing amplifier schematics). Every sample converged.
+
+| Run | Samples | Worst | Spread | Above 5 deg |
+|---|---|---|---|---|
+| design | 20 | 7.45 deg (sample 4) | 1.40 to 7.45 deg | 2 |
+| T3 | 20 | 4.59 deg (sample 4) | 1.15 to 4.59 deg | 0 |
+
+Each T3 sample took about 1.1 CPU minutes.
 
 ## Cost
 
-T3 adds ring node capacitance, so band 28 moves from 0.99 to 0.87 GHz at typical, and the bank's range must be rechecked at the slow and fast corners before the sizes can go into the design. The tune, varactor and loop benches were not run with T3.
+T3 adds ring node capacitance, so band 28 moves from 0.99 to 0.87 GHz at typical. The sizes are not in the design yet, because the tune and varactor benches at the three corners, the loop bench and the power figure must be rerun with them first. The tune, varactor and loop benches were not run with T3.
