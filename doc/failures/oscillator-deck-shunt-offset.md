@@ -15,3 +15,5 @@ The other two suspects are small. The gate bias settles with a time constant nea
 The oscillator deck now sets rshunt to 1 Gohm, as the loop deck does, so the loop's start deck, the tune and varactor benches and the model bench's oscillator fits read the same oscillator as the loop. The 10 Mohm shunt had been chosen so that every quad mismatch sample found its operating point (see the failure note on mismatch samples with no operating point). At 1 Gohm sample 4 failed again, so the quad deck alone uses 100 Mohm, which reads 0.3 % fast against 1 Gohm (samples 1, 2, 3 and 5 at band 28) and converges in all 20 samples.
 
 With the fix, the loop bench at typical (schematic, signoff sim) read band 26 at 0.6267 V from its start deck and ended its run at 0.6291 V, so the start deck and the loop deck agree within 0.04 % at 153.75 MHz/V. The loop locked from its 1.90 ns start in 180 ns, with a lock error of 0.025 ns.
+
+The same bench at the slow and fast corners ended at 0.6323 and 0.5692 V against start points of 0.6115 and 0.5883 V, which is 0.26 and 0.30 % of the target at 123.92 and 157.27 MHz/V.
