@@ -119,7 +119,24 @@ C {sg13g2_pr/cap_cmim.sym} 1700 640 0 0 {name=cvvar_high model=cap_cmim w=20e-6 
 C {lab_pin.sym} 1700 610 0 0 {name=lv32 lab=vvar_high}
 C {lab_pin.sym} 1700 670 0 0 {name=lv33 lab=vss}
 
+T {ring tail filter} 400 800 0 0 0.3 0.3 {}
+C {sg13g2_pr/rhigh.sym} 400 900 0 0 {name=rfilter_vbn w=0.5e-6 l=200e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 870 0 0 {name=lf0 lab=vbn}
+C {lab_pin.sym} 400 930 0 0 {name=lf1 lab=vbn_ring}
+C {sg13g2_pr/cap_cmim.sym} 600 900 0 0 {name=cfilter_vbn1 model=cap_cmim w=100e-6 l=100e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 870 0 0 {name=lf2 lab=vbn_ring}
+C {lab_pin.sym} 600 930 0 0 {name=lf3 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 750 900 0 0 {name=cfilter_vbn2 model=cap_cmim w=100e-6 l=100e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 750 870 0 0 {name=lf4 lab=vbn_ring}
+C {lab_pin.sym} 750 930 0 0 {name=lf5 lab=vss}
+T {about 0.6 Mohm into 30 pF puts the corner near 9 kHz, so the diode's
+flicker noise and the resistor's own noise stay below the loop bandwidth.
+the gates draw no current, so vbn_ring sits at vbn, and settles with
+an 18 us time constant after power-up. two 100 um plates, about 0.02 mm2,
+because a larger resistor with less capacitance adds more thermal noise} 850 880 0 0 0.2 0.2 {}
+
 C {opin.sym} -300 -280 0 0 {name=p1 lab=vbn}
+C {opin.sym} -300 -265 0 0 {name=p7 lab=vbn_ring}
 C {opin.sym} -300 -250 0 0 {name=p2 lab=vbp}
 C {opin.sym} -300 -240 0 0 {name=p5 lab=vvar_low}
 C {opin.sym} -300 -230 0 0 {name=p6 lab=vvar_high}

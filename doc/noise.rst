@@ -37,8 +37,10 @@ Device noise
 The ring core is frozen at 24 points of one cycle. Every ring node is held at its voltage from the
 transient through a noiseless 1 Ohm resistor (ngspice's ``noisy=0``), and ``.noise`` from 1 kHz to
 1 GHz reads the short-circuit noise current of ring000 at each point. The run is made twice, once
-with vbn and vvar held by ideal sources (the ring's own devices) and once with the bias cell
-driving them. The difference between the two is the noise of the shared tail bias.
+with the tails' gate bias (vbn_ring) and both varactor biases held by ideal sources (the ring's own
+devices) and once with the bias cell driving them. The difference between the two is the noise of
+the shared tail bias, which includes the thermal noise of the filter resistor between vbn and
+vbn_ring.
 
 The weighting follows Hajimiri and Lee, "A General Theory of Phase Noise in Electrical
 Oscillators" (IEEE Journal of Solid-State Circuits, 1998), section III, on white noise, 1/f noise
@@ -58,8 +60,8 @@ twelve nodes at once, so their amplitudes add, and its harmonic terms cancel aro
 are left out. The output runs at three times the ring, which adds 20 log10(3) = 9.5 dB, and L(f)
 is scaled from the measured frequency to exactly 1.0 GHz.
 
-The coherent sum for the bias is checked in every run. Two short transients with vbn forced at its
-own value and 5 mV above give the ring's frequency step, and the ISF, weighted with the change of
+The coherent sum for the bias is checked in every run. Two short transients with vbn_ring forced at
+its own value and 5 mV above give the ring's frequency step, and the ISF, weighted with the change of
 ring000's current for the same step at the 24 frozen points, predicts it. The estimate fails when
 the two differ by more than 25 %.
 
@@ -115,8 +117,9 @@ Results
 
 The loop parameters are those of the plan: Icp of 14 units of 8.2 uA (115 uA), R1 12 kOhm,
 C1 39 pF, C2 0.32 pF, R3 2.2 kOhm, C3 0.8 pF, Kvco 200 MHz/V, N = 20 and a 50 MHz reference.
-Every figure is an estimate from one run of ``make noise`` by hand with the code of commit 357edef
-(schematic ring, model loop). It has not been run in CI.
+Every figure is an estimate from one run of ``model/noise_budget.py`` by hand at each corner, the
+same runs that ``make noise`` makes, with the ring's tails on the filtered bias vbn_ring (schematic
+ring, model loop). It has not been run in CI.
 
 Ring, free-running:
 
@@ -128,45 +131,45 @@ Ring, free-running:
      - slow_1p14V_125C
      - fast_1p26V_m40C
    * - output frequency (GHz)
-     - 1.008
-     - 1.014
-     - 0.983
+     - 1.030
+     - 1.042
+     - 1.015
    * - Gamma_rms, Gamma_dc
-     - 0.172, -0.024
-     - 0.125, -0.002
-     - 0.168, -0.021
+     - 0.191, -0.027
+     - 0.131, -0.004
+     - 0.193, -0.022
    * - node capacitance, q_max (fF, fC)
-     - 298, 122
-     - 250, 93
-     - 342, 139
+     - 299, 114
+     - 255, 88
+     - 340, 127
    * - vco and bias power (mW)
-     - 4.27
-     - 3.43
-     - 5.29
+     - 6.17
+     - 4.66
+     - 8.50
    * - L(1 MHz) at the output (dBc/Hz)
-     - -72.4
-     - -78.2
-     - -73.5
+     - -97.3
+     - -97.7
+     - -98.1
    * - FoM (dB)
-     - 126.2
-     - 133.0
-     - 126.1
+     - 149.6
+     - 151.4
+     - 148.9
    * - FoM of the ring's own devices, without the bias (dB)
-     - 153.2
-     - 153.3
-     - 153.5
-   * - 1/f^3 corner (MHz)
-     - 82
-     - 30
-     - 117
+     - 150.1
+     - 151.5
+     - 149.7
+   * - 1/f^3 corner (kHz)
+     - 352
+     - 221
+     - 468
    * - 1/f^3 corner of the ring's own devices (kHz)
-     - 26
-     - 148
-     - 65
-   * - vbn gain at the output, ISF and transient (GHz/V)
-     - 7.59, 7.28
-     - 2.78, 3.19
-     - 8.70, 8.45
+     - 13
+     - 108
+     - 56
+   * - vbn_ring gain at the output, ISF and transient (GHz/V)
+     - 7.55, 7.06
+     - 2.84, 2.96
+     - 8.45, 7.80
 
 Jitter from 10 kHz to 100 MHz at 1.0 GHz, locked (ps rms):
 
@@ -179,14 +182,14 @@ Jitter from 10 kHz to 100 MHz at 1.0 GHz, locked (ps rms):
      - fast_1p26V_m40C
      - Budget
    * - ring, own devices
-     - 2.46
-     - 2.64
-     - 2.11
+     - 2.91
+     - 2.81
+     - 2.59
      - 7.0 (ring)
    * - ring, shared tail bias
-     - 43.2
-     - 21.2
-     - 40.2
+     - 1.16
+     - 0.45
+     - 1.29
      - within the ring's 7.0
    * - pump
      - 0.41
@@ -204,36 +207,32 @@ Jitter from 10 kHz to 100 MHz at 1.0 GHz, locked (ps rms):
      - 0.31
      - 1.0
    * - divider and buffers
-     - 0.06
-     - 0.37
      - 0.04
+     - 0.12
+     - 0.03
      - 1.0
    * - total
-     - 43.2
-     - 21.3
-     - 40.3
+     - 3.20
+     - 2.95
+     - 2.96
      - 7.4, limit 12
 
-The corners took 3.8 (typical), 4.3 (slow) and 4.0 (fast) CPU minutes of ngspice, within the
+The corners took 4.8 (typical), 4.6 (slow) and 4.2 (fast) CPU minutes of ngspice, within the
 model bench's 5 minutes a corner, on a machine shared with other runs.
 
 .. image:: plots/phase_noise_by_source.png
 
 The plot shows the estimated phase noise by source at typical and the total at each corner, from
-the same run of ``make noise``. The shared bias lies almost on the typical total.
+the same runs.
 
-The ring's own devices meet the ring line of 7 ps with room to spare, at a FoM near 153 dB. The
-estimate misses the 12 ps limit at every corner, and the FoM misses the 158 dB of the budget,
-because of the shared tail bias. vbn comes from a diode-connected 20/1 um nmos beside a 25 by 25 um
-MIM capacitor, so the flicker noise of the bias cell reaches all six tails unfiltered, and the
-output moves by 7.3 GHz per volt of vbn at typical. The bias share is smallest at slow, where that
-gain is 3.2 GHz/V against 8.4 GHz/V at fast.
-
-The effect of a filter was tried in the model only, on the saved spectra of the same runs. A
-first-order low-pass on the bias noise at 10 kHz takes the bias share to 0.9, 0.5 and 0.8 ps and
-the totals to 2.7, 2.8 and 2.4 ps (typical, slow, fast). A low-pass at 100 kHz gives totals of 7.2,
-4.4 and 6.5 ps. An RC filter on vbn between the bias cell and the tails' gates is therefore the fix
-that the estimate points at. It has not been drawn or simulated.
+The bias cell drives the tails through a low-pass filter, an rhigh of 0.5 by 200 um (about
+0.6 MOhm) onto 30 pF of cap_cmim, with its corner near 10 kHz. Without it the flicker noise of
+the diode-connected 20/1 um nmos on vbn reached all six tails, and the estimate was 43.2, 21.3 and
+40.3 ps (typical, slow, fast) from an earlier ring. With it, the shared bias contributes 0.4 to
+1.3 ps including the resistor's own thermal noise, and the estimate meets the 12 ps limit at every
+corner. The ring's own devices now set the jitter, and the FoM with the bias lies within 1 dB of
+the ring's own, about 150 dB. That is still short of the 158 dB in the budget, but the ring's
+share of the jitter is under half of its 7 ps line.
 
 Not counted
 -----------
@@ -243,7 +242,8 @@ Not counted
 - The combiners' and swing amplifiers' own noise, supply noise and substrate noise.
 - The PFD's own gate noise, the flicker noise of the divider and buffers, and the crystal's
   close-in noise.
-- The ring runs at 1.008 GHz rather than 1.0 GHz, and its L(f) is scaled by 20 log10 of the ratio.
+- The ring runs at 1.015 to 1.042 GHz rather than 1.0 GHz, and its L(f) is scaled by 20 log10 of
+  the ratio.
 
 Running it
 ----------

@@ -212,9 +212,9 @@ def ring_deck(includes, vdd, band, control, stop, kicks, name="ring", vbn=None):
     so they are left out for speed and each output carries OUTPUT_LOAD instead."""
     lines = ["ring with charge kicks", includes.rstrip(), f"vdd vdd 0 {vdd}", f"vctrl vctrl 0 {control}"]
     lines += oscillator.bit_sources(("b", "012345"), [band], [0.0], vdd)
-    lines += ["xvco vctrl b0 b1 b2 b3 b4 b5 vbn vvar ph0 ph90 ph180 ph270 vdd 0 vco",
-              "xbias vbn vbp vvar vdd 0 bias" if vbn is None else
-              f"xbias vbn_bias vbp vvar vdd 0 bias\nvbn vbn 0 {vbn:.5f}"]
+    lines += ["xvco vctrl b0 b1 b2 b3 b4 b5 vbn_ring vvar_low vvar_high ph0 ph90 ph180 ph270 vdd 0 vco",
+              "xbias vbn vbn_ring vbp vvar_low vvar_high vdd 0 bias" if vbn is None else
+              f"xbias vbn vbn_bias vbp vvar_low vvar_high vdd 0 bias\nvbn vbn_ring 0 {vbn:.5f}"]
     lines += [f"xload{phase} ph{phase} 0 cparasitic c={OUTPUT_LOAD}" for phase in (0, 90, 180, 270)]
     if kicks:
         points = ["0 0"]
@@ -225,28 +225,29 @@ def ring_deck(includes, vdd, band, control, stop, kicks, name="ring", vbn=None):
         lines.append(f"ikick 0 xvco.{KICKED} pwl({' '.join(points)})")
     nodes = " ".join(f"v(xvco.ring{angle:03d})" for angle in ANGLES)
     lines += [oscillator.start_line("xvco", vdd), ".option rshunt=1e9", ".control",
-              f"save {nodes} v(ph0) v(vbn) v(vvar) i(vdd)",
+              f"save {nodes} v(ph0) v(vbn_ring) v(vvar_low) v(vvar_high) i(vdd)",
               f"tran {STEP * 1e12:g}p {stop * 1e9:.3f}n 0 {STEP * 1e12:g}p",
-              f"wrdata {name}.dat {nodes} v(ph0) v(vbn) v(vvar) i(vdd)", ".endc", ".end"]
+              f"wrdata {name}.dat {nodes} v(ph0) v(vbn_ring) v(vvar_low) v(vvar_high) i(vdd)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def frozen_deck(includes, vdd, band, control, bias, moments, name):
     """The ring core with every node held at the voltages of each point of the cycle, through a
     noiseless 1 Ohm, so the node's short-circuit noise current reads as volts on the kicked node.
-    With bias given, vbn and vvar are held there and the bias cell's noise is left out; with None,
-    the bias cell drives them."""
+    With bias given, the tails' gates and both varactor biases are held there and the bias cell's
+    noise is left out; with None, the bias cell drives them through its filter."""
     lines = ["ring core frozen at points of its cycle", includes.rstrip(), f"vdd vdd 0 {vdd}",
              f"vctrl vctrl 0 {control}"]
     if bias is None:
-        lines.append("xbias vbn vbp vvar vdd 0 bias")
+        lines.append("xbias vbn vbn_ring vbp vvar_low vvar_high vdd 0 bias")
     else:
-        lines += [f"vbn vbn 0 {bias[0]:.5f}", f"vvar vvar 0 {bias[1]:.5f}"]
+        lines += [f"vbn vbn_ring 0 {bias[0]:.5f}", f"vvar_low vvar_low 0 {bias[1]:.5f}",
+                  f"vvar_high vvar_high 0 {bias[2]:.5f}"]
     lines += oscillator.bit_sources(("b", "012345"), [band], [0.0], vdd)
     for angle, volts in zip(ANGLES, moments[0]):
         drive = " ac 1" if angle == 0 else ""
         lines += [f"vh{angle:03d} h{angle:03d} 0 dc {volts:.5f}{drive}", f"rh{angle:03d} h{angle:03d} n{angle:03d} 1 noisy=0"]
-    lines.append("xring vctrl b0 b1 b2 b3 b4 b5 vbn vvar " + " ".join(f"n{angle:03d}" for angle in ANGLES)
+    lines.append("xring vctrl b0 b1 b2 b3 b4 b5 vbn_ring vvar_low vvar_high " + " ".join(f"n{angle:03d}" for angle in ANGLES)
                  + " vdd 0 ring_core")
     lines.append(".control")
     decade = f"dec 2 {NOISE_FREQUENCIES[0]:g} {NOISE_FREQUENCIES[-1]:g}"
@@ -268,7 +269,7 @@ def pump_deck(includes, vdd, code, control):
              f"vup up 0 {vdd}", "vupb upb 0 0", "vdn dn 0 0", f"vdnb dnb 0 {vdd}", "vpre preset 0 0",
              f"vh hold 0 dc {control} ac 1", "rh hold vp 1 noisy=0",
              "xcp up upb dn dnb g0 g1 g2 g3 preset vp vbn vbp vdd 0 charge_pump",
-             "xbias vbn vbp vvar vdd 0 bias"]
+             "xbias vbn vbn_ring vbp vvar_low vvar_high vdd 0 bias"]
     lines += oscillator.bit_sources(("g", "0123"), [code], [0.0], vdd)
     lines += [".option rshunt=1e9", ".control", "op", "print i(vh)", f"alter @vdn[dc] = {vdd}", "alter @vdnb[dc] = 0",
               f"noise v(vp) vh dec 2 {NOISE_FREQUENCIES[0]:g} {NOISE_FREQUENCIES[-1]:g}", "setplot noise1",
@@ -349,7 +350,7 @@ def ring_measurement(includes, vdd, folder, band, control):
     """ISF, node charge and device noise of the ring at one corner, from its own runs."""
     stop = (SETTLE_NS + KICK_CYCLES * (KICKS + 1) * LONGEST_PERIOD_NS) * 1e-9
     spice.run(folder, "ring_reference", ring_deck(includes, vdd, band, control, stop, [], "ring_reference"))
-    time, columns = measure.read_table(os.path.join(folder, "ring_reference.dat"), 16)
+    time, columns = measure.read_table(os.path.join(folder, "ring_reference.dat"), 17)
     level = vdd / 2.0
     starts = np.array(measure.crossings(time, columns[0], level, True))
     settled = starts[starts > SETTLE_NS * 1e-9]
@@ -361,7 +362,7 @@ def ring_measurement(includes, vdd, folder, band, control):
         raise NoiseError("ring period too long for the run's length")
 
     spice.run(folder, "ring_kicked", ring_deck(includes, vdd, band, control, time[-1], kicks, "ring_kicked"))
-    time_kicked, columns_kicked = measure.read_table(os.path.join(folder, "ring_kicked.dat"), 16)
+    time_kicked, columns_kicked = measure.read_table(os.path.join(folder, "ring_kicked.dat"), 17)
     phases, shifts, delays = kick_shifts((time, columns, level), (time_kicked, columns_kicked), period, kicks)
     capacitance = node_capacitance((time, columns), (time_kicked, columns_kicked), kicks, delays)
     tail = np.array(time) > settled[-4]
@@ -373,7 +374,7 @@ def ring_measurement(includes, vdd, folder, band, control):
     points = np.arange(FROZEN_POINTS) * 2.0 * math.pi / FROZEN_POINTS
     moments = [[float(np.interp(last + point / (2 * math.pi) * period, time, column)) for column in columns[:12]]
                for point in points]
-    bias = (float(np.mean(np.array(columns[13])[tail])), float(np.mean(np.array(columns[14])[tail])))
+    bias = tuple(float(np.mean(np.array(columns[index])[tail])) for index in (13, 14, 15))
     spectra = {}
     for name, held in (("frozen", bias), ("biased", None)):
         log = spice.run(folder, "ring_" + name, frozen_deck(includes, vdd, band, control, held, moments, name))
@@ -398,7 +399,7 @@ def ring_measurement(includes, vdd, folder, band, control):
     for index, level_vbn in enumerate((bias[0], bias[0] + BIAS_STEP)):
         name = f"ring_vbn{index}"
         spice.run(folder, name, ring_deck(includes, vdd, band, control, BIAS_RUN_NS * 1e-9, [], name, level_vbn))
-        time_step, columns_step = measure.read_table(os.path.join(folder, name + ".dat"), 16)
+        time_step, columns_step = measure.read_table(os.path.join(folder, name + ".dat"), 17)
         rising = np.array(measure.crossings(time_step, columns_step[0], level, True))
         rising = rising[rising > SETTLE_NS * 1e-9]
         if rising.size < 5:
@@ -411,7 +412,7 @@ def ring_measurement(includes, vdd, folder, band, control):
 
     ph0 = np.array(columns[12])
     slopes = np.abs(np.gradient(ph0, time))[tail]
-    power = vdd * -float(np.mean(np.array(columns[15])[tail]))
+    power = vdd * -float(np.mean(np.array(columns[16])[tail]))
     return {"period": period, "gamma_rms": gamma_rms, "gamma_dc": gamma_dc, "q_max": q_max,
             "capacitance": capacitance, "own": nodes * (node[:-1] + harmonics), "bias": nodes ** 2 * bias_node[:-1],
             "own_white": nodes * (node[-1] + harmonics), "bias_white": nodes ** 2 * bias_node[-1],

@@ -4,10 +4,10 @@
 + clk0 clk90 clk180 clk270 fb_clk mon_clk hi lo narrow wide vdd vss
 
 * bias
-xbias vbn vbp vvar_low vvar_high vdd vss bias
+xbias vbn vbn_ring vbp vvar_low vvar_high vdd vss bias
 
 * oscillator
-xvco vctrl b0 b1 b2 b3 b4 b5 vbn vvar_low vvar_high ph0 ph90 ph180 ph270 vdd vss vco
+xvco vctrl b0 b1 b2 b3 b4 b5 vbn_ring vvar_low vvar_high ph0 ph90 ph180 ph270 vdd vss vco
 
 * output buffers
 xbuf0 ph0 clk0 vdd vss output_buffer
@@ -46,6 +46,7 @@ xwdnb dnb vss cparasitic c=5f
 xwvp vp vss cparasitic c=5f
 xwvctrl vctrl vss cparasitic c=10f
 xwvbn vbn vss cparasitic c=20f
+xwvbn_ring vbn_ring vss cparasitic c=20f
 xwvbp vbp vss cparasitic c=10f
 xwvvar_low vvar_low vss cparasitic c=10f
 xwvvar_high vvar_high vss cparasitic c=10f

@@ -5,7 +5,7 @@ ring core start-up from a supply ramp, with no initial condition
 vdd vdd 0 pwl(0 0 100n {vdd})
 vring vring 0 pwl(0 0 100n {vdd})
 vss vss 0 0
-xbias vbn vbp vvar_low vvar_high vdd vss bias
+xbias vbn vbn_ring vbp vvar_low vvar_high vdd vss bias
 vctrl vctrl 0 {0.5*vdd}
 
 * the circuit is exactly symmetric, so a noiseless run needs a kick to leave
@@ -27,7 +27,7 @@ xd3 b3 c3 vdd vss sg13g2_buf_2
 xd4 b4 c4 vdd vss sg13g2_buf_2
 xd5 b5 c5 vdd vss sg13g2_buf_2
 
-xring vctrl b0 b1 b2 b3 b4 b5 vbn vvar_low vvar_high ph000 ph030 ph060 ph090 ph120 ph150 ph180 ph210
+xring vctrl b0 b1 b2 b3 b4 b5 vbn_ring vvar_low vvar_high ph000 ph030 ph060 ph090 ph120 ph150 ph180 ph210
 + ph240 ph270 ph300 ph330 vring vss ring_core
 
 * combiner inputs

@@ -14,7 +14,8 @@ RAMP_NS = 1.0
 # 30 deg oscillation for the operating point and releases them at time zero. The TSPC
 # dividers' floating nodes need rshunt for that operating point to converge. It is 10 Mohm
 # because at 1 Gohm and at 100 Mohm some mismatch samples still ended in nan under gmin and
-# source stepping.
+# source stepping. That rshunt would pull vbn_ring about 5 % below vbn through the bias
+# filter's 0.6 Mohm, so the tails take vbn here, which is the filter's own dc level.
 def start_line(vco, vdd):
     """The .ic line that starts the ring of the vco instance at path vco."""
     nodes = []
@@ -81,7 +82,7 @@ def deck(includes, vdd, bands, controls, segment_ns=SEGMENT_NS, title="oscillato
 
     lines += [
         "xvco vctrl b0 b1 b2 b3 b4 b5 vbn vvar_low vvar_high ph0 ph90 ph180 ph270 vdd 0 vco",
-        "xbias vbn vbp vvar_low vvar_high vdd 0 bias",
+        "xbias vbn vbn_ring vbp vvar_low vvar_high vdd 0 bias",
         "xbuf0 ph0 clk0 vdd 0 output_buffer",
         "xbuf90 ph90 clk90 vdd 0 output_buffer",
         "xbuf180 ph180 clk180 vdd 0 output_buffer",
