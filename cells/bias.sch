@@ -138,40 +138,26 @@ capacitance adds more thermal noise} 850 880 0 0 0.2 0.2 {}
 T {filter bypass at power-up} 400 1060 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1160 0 0 {name=mbypass l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 1130 0 0 {name=lt0 lab=vbn}
-C {lab_pin.sym} 480 1160 0 0 {name=lt1 lab=bypass}
+C {lab_pin.sym} 480 1160 0 0 {name=lt1 lab=timer}
 C {lab_pin.sym} 520 1190 0 0 {name=lt2 lab=vbn_ring}
 C {lab_pin.sym} 520 1160 0 1 {name=lt3 lab=vss}
 T {short and 2 um wide, so vbn_ring follows vbn within the bias's own start.
-it opens with vbn_ring 0.06 to 0.1 mV lower, about a hundredth of a band step} 560 1220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1100 0 0 {name=mtimer_source l=20u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 1070 0 0 {name=lt4 lab=vdd}
-C {lab_pin.sym} 780 1100 0 0 {name=lt5 lab=vbp}
-C {lab_pin.sym} 820 1130 0 0 {name=lt6 lab=timer}
-C {lab_pin.sym} 820 1100 0 1 {name=lt7 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 900 1200 0 0 {name=ctimer model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 900 1170 0 0 {name=lt8 lab=timer}
-C {lab_pin.sym} 900 1230 0 0 {name=lt9 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1100 0 0 {name=mtimer_p l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 1070 0 0 {name=lt10 lab=vdd}
-C {lab_pin.sym} 1080 1100 0 0 {name=lt11 lab=timer}
-C {lab_pin.sym} 1120 1130 0 0 {name=lt12 lab=bypass}
-C {lab_pin.sym} 1120 1100 0 1 {name=lt13 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1240 0 0 {name=mtimer_n l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 1210 0 0 {name=lt14 lab=bypass}
-C {lab_pin.sym} 1080 1240 0 0 {name=lt15 lab=timer}
-C {lab_pin.sym} 1120 1270 0 0 {name=lt16 lab=vss}
-C {lab_pin.sym} 1120 1240 0 1 {name=lt17 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1100 0 0 {name=mtimer_reset l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 1070 0 0 {name=lt18 lab=timer}
-C {lab_pin.sym} 1280 1100 0 0 {name=lt19 lab=vdd}
-C {lab_pin.sym} 1320 1130 0 0 {name=lt20 lab=vss}
-C {lab_pin.sym} 1320 1100 0 1 {name=lt21 lab=timer}
-T {a 1/20 um pmos on vbp charges 1.35 pF, so the bypass opens about 4 us after
-the bias starts. the supply must reach its range within about 5 us, because a
-slower ramp opens it while vbn still moves. the long-channel inverter lets
-the bypass open slowly, so most of its channel charge returns to vbn.
-the reset pmos sits in its own well and drains the timer to about a threshold
-when vdd falls, so a short supply dip still closes the bypass on power-up} 1380 1140 0 0 0.2 0.2 {}
+it opens with vbn_ring at most 0.12 mV lower, about a hundredth of a band step} 560 1220 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 1160 0 0 {name=ctimer model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 1130 0 0 {name=lt4 lab=vdd}
+C {lab_pin.sym} 800 1190 0 0 {name=lt5 lab=timer}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1160 0 0 {name=mtimer_sink l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 1130 0 0 {name=lt6 lab=timer}
+C {lab_pin.sym} 980 1160 0 0 {name=lt7 lab=vbn}
+C {lab_pin.sym} 1020 1190 0 0 {name=lt8 lab=vss}
+C {lab_pin.sym} 1020 1160 0 1 {name=lt9 lab=vss}
+T {5.4 pF from vdd lifts the bypass gate with the supply, and a sixteenth of a
+unit on vbn, about 0.6 uA, pulls it down once the bias runs, so the bypass
+opens slowly about 4 us later and most of its channel charge returns to vbn.
+the supply must reach its range within about 5 us, because a slower ramp
+opens the bypass while vbn still moves. the sink hangs on vbn rather than vbp
+because rshunt on a gate's internal node loads the 10 uA vbp line enough to
+move the bias in the oscillator decks, and vbn carries ten times the current} 1080 1140 0 0 0.2 0.2 {}
 
 C {opin.sym} -300 -280 0 0 {name=p1 lab=vbn}
 C {opin.sym} -300 -265 0 0 {name=p7 lab=vbn_ring}

@@ -118,8 +118,8 @@ Results
 The loop parameters are those of the plan: Icp of 14 units of 8.2 uA (115 uA), R1 12 kOhm,
 C1 39 pF, C2 0.32 pF, R3 2.2 kOhm, C3 0.8 pF, Kvco 200 MHz/V, N = 20 and a 50 MHz reference.
 Every figure is an estimate from one run of ``model/noise_budget.py`` by hand at each corner, the
-same runs that ``make noise`` makes, with the ring's tails on the filtered bias vbn_ring (schematic
-ring, model loop). It has not been run in CI.
+same runs that ``make noise`` makes, with the ring's tails on the filtered bias vbn_ring and its
+start-up bypass in the bias cell (schematic ring, model loop). It has not been run in CI.
 
 Ring, free-running:
 
@@ -159,9 +159,9 @@ Ring, free-running:
      - 151.5
      - 149.7
    * - 1/f^3 corner (kHz)
-     - 352
+     - 351
      - 221
-     - 468
+     - 467
    * - 1/f^3 corner of the ring's own devices (kHz)
      - 13
      - 108
@@ -189,7 +189,7 @@ Jitter from 10 kHz to 100 MHz at 1.0 GHz, locked (ps rms):
    * - ring, shared tail bias
      - 1.16
      - 0.45
-     - 1.29
+     - 1.28
      - within the ring's 7.0
    * - pump
      - 0.41
@@ -217,8 +217,8 @@ Jitter from 10 kHz to 100 MHz at 1.0 GHz, locked (ps rms):
      - 2.96
      - 7.4, limit 12
 
-The corners took 4.8 (typical), 4.6 (slow) and 4.2 (fast) CPU minutes of ngspice, within the
-model bench's 5 minutes a corner, on a machine shared with other runs.
+The corners took 4.1 (typical), 4.0 (slow) and 3.8 (fast) CPU minutes, within the model bench's
+5 minutes a corner, on a machine shared with other runs.
 
 .. image:: plots/phase_noise_by_source.png
 
@@ -233,6 +233,14 @@ the diode-connected 20/1 um nmos on vbn reached all six tails, and the estimate 
 corner. The ring's own devices now set the jitter, and the FoM with the bias lies within 1 dB of
 the ring's own, about 150 dB. That is still short of the 158 dB in the budget, but the ring's
 share of the jitter is under half of its 7 ps line.
+
+The filter would hold vbn_ring low for about 150 us after power-up, so a bypass across its resistor
+is closed while the bias starts and opens about 4 us later. The operating point has the bypass
+open, so every run above sees the filtered bias, and the bypass added nothing measurable to the
+estimate (3.20, 2.95 and 2.96 ps before it). These runs were made with an earlier timer for the
+bypass (a pmos on vbp). The model bench at typical with the final timer (an nmos on vbn) gave
+2.61 ps and a FoM of 149.69 dB for its own calibrated loop, the same as without the bypass. The tails' gate leakage holds vbn_ring 0.5 to 1 mV
+below vbn through the filter resistor, which the operating point includes.
 
 Not counted
 -----------

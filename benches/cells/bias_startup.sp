@@ -47,7 +47,7 @@ meas tran start_node_v find v(xbias.start) at=100u
 
 * bypass opening and vbn_ring against its value at the end
 let half = supply[length(supply)-1]/2
-meas tran open_time when v(xbias.bypass)=$&half fall=1
+meas tran open_time when v(xbias.timer)=$&half fall=1
 let open_us = open_time*1e6
 let vbn_error = abs(v(vbn) - v(vbn)[length(time)-1])
 meas tran vbn_time when vbn_error=1m cross=last
@@ -73,7 +73,7 @@ let high = supply[length(supply)-1]
 alter @vsupply[pwl] = [ 0 0 1u $&high 20u $&high 20.1u 0 23u 0 24u $&high ]
 tran 10n 40u 0 20n
 let half = v(vdd)[length(time)-1]/2
-meas tran rearm_time when v(xbias.bypass)=$&half fall=1 td=24u
+meas tran rearm_time when v(xbias.timer)=$&half fall=1 td=24u
 let rearm_us = rearm_time*1e6 - 24
 let rearm_error = abs(v(vbn_ring) - v(vbn))
 meas tran rearm_error_v find rearm_error at=$&rearm_time

@@ -50,7 +50,7 @@ let window = 100n
 let cycles = 20
 tran 40p 6u 0 40p
 let diff = v(ph000)-v(ph180)
-meas tran open_time when v(xbias.bypass)=$&half fall=1
+meas tran open_time when v(xbias.timer)=$&half fall=1
 let open_us = open_time*1e6
 
 * ring frequency in 100 ns windows
