@@ -20,18 +20,18 @@ Schematic, one run a corner with `tools/bench`. The bias_startup bench ramps the
 | vbn_ring below vbn at 100 us, tails' gate leakage (mV) | 0.70 | 0.49 | 1.03 |
 | bypass opens again after a 3 us supply dip (us after the supply returns) | 2.69 | 2.27 | 2.44 |
 | vbn_ring from vbn at that opening (mV) | 0.55 | 35 | 0.08 |
-| bypass opens, 100 ns ramp (us) | R_OPEN_TYP | 4.30 | 4.06 |
-| ring within 1 % of its frequency at 6 us (us) | R_SET_TYP | 0.8 | 0.4 |
-| ring within 0.5 % of its frequency at 6 us (us) | R_HALF_TYP | 0.9 | 0.5 |
-| ring frequency step across the opening (%) | R_STEP_TYP | -0.006 | -0.027 |
-| ring frequency at 6 us (MHz) | R_END_TYP | 354.1 | 401.0 |
-| CPU time of the ring run (min) | R_CPU_TYP | 18.9 | 24.4 |
+| bypass opens, 100 ns ramp (us) | 3.78 | 4.30 | 4.06 |
+| ring within 1 % of its frequency at 6 us (us) | 0.6 | 0.8 | 0.4 |
+| ring within 0.5 % of its frequency at 6 us (us) | 0.7 | 0.9 | 0.5 |
+| ring frequency step across the opening (%) | -0.004 | -0.006 | -0.027 |
+| ring frequency at 6 us (MHz) | 363.9 | 354.1 | 401.0 |
+| CPU time of the ring run (min) | 22.6 | 18.9 | 24.4 |
 
 The ring runs at slow and fast were made with an earlier timer (a 1/20 um pmos on vbp charging 1.35 pF into a long-channel inverter), which opened the bypass within about 0.7 us of the final timer's time with a step of similar size. They were not repeated with the final timer for lack of time.
 
 The step at the opening is about a hundredth of the largest band step (2.3 to 3.0 % at the three corners), so it does not disturb a calibration that is already counting, and it is under one count of a 128-cycle window.
 
-After the opening, vbn_ring moves with the filter's time constant to its DC level below vbn, which the tails' gate leakage (about 1 nA) sets through the filter resistor. With the vbn_ring gain of the noise budget (7.06, 2.96 and 7.80 GHz/V at the output) that is 0.5 % (typical), 0.14 % (slow) and 0.8 % (fast) of the output frequency, reached over about 50 us. The ring runs can't show this drift because they stop at 6 us, so it is computed. Counted against the frequency at that DC level, the windows bound the ring within 1 % from about 0.6 us (typical) and 0.9 us (slow). At fast they bound it within 1.3 % from 0.5 us, because the ring's frequency there still falls by 0.8 % after the opening. The loop takes the drift up in vctrl.
+After the opening, vbn_ring moves with the filter's time constant to its DC level below vbn, which the tails' gate leakage (about 1 nA) sets through the filter resistor. With the vbn_ring gain of the noise budget (7.06, 2.96 and 7.80 GHz/V at the output) that is 0.5 % (typical), 0.14 % (slow) and 0.8 % (fast) of the output frequency, reached over about 50 us. The ring runs can't show this drift because they stop at 6 us, so it is computed. Counted against the frequency at that DC level, the windows bound the ring within 1 % from 0.7 us (typical) and 0.9 us (slow). At fast they bound it within 1.3 % from 0.5 us, because the ring's frequency there still falls by 0.8 % after the opening. The loop takes the drift up in vctrl.
 
 ## Timer on vbp moved the bias in the oscillator decks
 
