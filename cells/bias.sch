@@ -119,7 +119,48 @@ C {sg13g2_pr/cap_cmim.sym} 1700 640 0 0 {name=cvvar_high model=cap_cmim w=20e-6 
 C {lab_pin.sym} 1700 610 0 0 {name=lv32 lab=vvar_high}
 C {lab_pin.sym} 1700 670 0 0 {name=lv33 lab=vss}
 
+T {ring tail filter} 400 800 0 0 0.3 0.3 {}
+C {sg13g2_pr/rhigh.sym} 400 900 0 0 {name=rfilter_vbn w=0.5e-6 l=200e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 870 0 0 {name=lf0 lab=vbn}
+C {lab_pin.sym} 400 930 0 0 {name=lf1 lab=vbn_ring}
+C {sg13g2_pr/cap_cmim.sym} 600 900 0 0 {name=cfilter_vbn1 model=cap_cmim w=100e-6 l=100e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 870 0 0 {name=lf2 lab=vbn_ring}
+C {lab_pin.sym} 600 930 0 0 {name=lf3 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 750 900 0 0 {name=cfilter_vbn2 model=cap_cmim w=100e-6 l=100e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 750 870 0 0 {name=lf4 lab=vbn_ring}
+C {lab_pin.sym} 750 930 0 0 {name=lf5 lab=vss}
+T {about 0.6 Mohm into 30 pF puts the corner near 9 kHz, so the diode's
+flicker noise and the resistor's own noise stay below the loop bandwidth.
+the tails' gate leakage, about 1 nA, holds vbn_ring 0.5 to 1 mV below vbn.
+two 100 um plates, about 0.02 mm2, because a larger resistor with less
+capacitance adds more thermal noise} 850 880 0 0 0.2 0.2 {}
+
+T {filter bypass at power-up} 400 1060 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1160 0 0 {name=mbypass l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 1130 0 0 {name=lt0 lab=vbn}
+C {lab_pin.sym} 480 1160 0 0 {name=lt1 lab=timer}
+C {lab_pin.sym} 520 1190 0 0 {name=lt2 lab=vbn_ring}
+C {lab_pin.sym} 520 1160 0 1 {name=lt3 lab=vss}
+T {short and 2 um wide, so vbn_ring follows vbn within the bias's own start.
+it opens with vbn_ring at most 0.12 mV lower, about a hundredth of a band step} 560 1220 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 1160 0 0 {name=ctimer model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 1130 0 0 {name=lt4 lab=vdd}
+C {lab_pin.sym} 800 1190 0 0 {name=lt5 lab=timer}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1160 0 0 {name=mtimer_sink l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 1130 0 0 {name=lt6 lab=timer}
+C {lab_pin.sym} 980 1160 0 0 {name=lt7 lab=vbn}
+C {lab_pin.sym} 1020 1190 0 0 {name=lt8 lab=vss}
+C {lab_pin.sym} 1020 1160 0 1 {name=lt9 lab=vss}
+T {5.4 pF from vdd lifts the bypass gate with the supply, and a sixteenth of a
+unit on vbn, about 0.6 uA, pulls it down once the bias runs, so the bypass
+opens slowly about 4 us later and most of its channel charge returns to vbn.
+the supply must reach its range within about 5 us, because a slower ramp
+opens the bypass while vbn still moves. the sink hangs on vbn rather than vbp
+because rshunt on a gate's internal node loads the 10 uA vbp line enough to
+move the bias in the oscillator decks, and vbn carries ten times the current} 1080 1140 0 0 0.2 0.2 {}
+
 C {opin.sym} -300 -280 0 0 {name=p1 lab=vbn}
+C {opin.sym} -300 -265 0 0 {name=p7 lab=vbn_ring}
 C {opin.sym} -300 -250 0 0 {name=p2 lab=vbp}
 C {opin.sym} -300 -240 0 0 {name=p5 lab=vvar_low}
 C {opin.sym} -300 -230 0 0 {name=p6 lab=vvar_high}

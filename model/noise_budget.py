@@ -212,9 +212,9 @@ def ring_deck(includes, vdd, band, control, stop, kicks, name="ring", vbn=None):
     so they are left out for speed and each output carries OUTPUT_LOAD instead."""
     lines = ["ring with charge kicks", includes.rstrip(), f"vdd vdd 0 {vdd}", f"vctrl vctrl 0 {control}"]
     lines += oscillator.bit_sources(("b", "012345"), [band], [0.0], vdd)
-    lines += ["xvco vctrl b0 b1 b2 b3 b4 b5 vbn vvar_low vvar_high ph0 ph90 ph180 ph270 vdd 0 vco",
-              "xbias vbn vbp vvar_low vvar_high vdd 0 bias" if vbn is None else
-              f"xbias vbn_bias vbp vvar_low vvar_high vdd 0 bias\nvbn vbn 0 {vbn:.5f}"]
+    lines += ["xvco vctrl b0 b1 b2 b3 b4 b5 vbn_ring vvar_low vvar_high ph0 ph90 ph180 ph270 vdd 0 vco",
+              "xbias vbn vbn_ring vbp vvar_low vvar_high vdd 0 bias" if vbn is None else
+              f"xbias vbn vbn_bias vbp vvar_low vvar_high vdd 0 bias\nvbn vbn_ring 0 {vbn:.5f}"]
     lines += [f"xload{phase} ph{phase} 0 cparasitic c={OUTPUT_LOAD}" for phase in (0, 90, 180, 270)]
     if kicks:
         points = ["0 0"]
@@ -225,9 +225,9 @@ def ring_deck(includes, vdd, band, control, stop, kicks, name="ring", vbn=None):
         lines.append(f"ikick 0 xvco.{KICKED} pwl({' '.join(points)})")
     nodes = " ".join(f"v(xvco.ring{angle:03d})" for angle in ANGLES)
     lines += [oscillator.start_line("xvco", vdd), ".option rshunt=1e9", ".control",
-              f"save {nodes} v(ph0) v(vbn) v(vvar_low) v(vvar_high) i(vdd)",
+              f"save {nodes} v(ph0) v(vbn_ring) v(vvar_low) v(vvar_high) i(vdd)",
               f"tran {STEP * 1e12:g}p {stop * 1e9:.3f}n 0 {STEP * 1e12:g}p",
-              f"wrdata {name}.dat {nodes} v(ph0) v(vbn) v(vvar_low) v(vvar_high) i(vdd)", ".endc", ".end"]
+              f"wrdata {name}.dat {nodes} v(ph0) v(vbn_ring) v(vvar_low) v(vvar_high) i(vdd)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -235,19 +235,19 @@ def frozen_deck(includes, vdd, band, control, bias, moments, name):
     """The ring core with every node held at the voltages of each point of the cycle, through a
     noiseless 1 Ohm, so the node's short-circuit noise current reads as volts on the kicked node.
     With bias given, the tails' gates and both varactor biases are held there and the bias cell's
-    noise is left out; with None, the bias cell drives them."""
+    noise is left out; with None, the bias cell drives them through its filter."""
     lines = ["ring core frozen at points of its cycle", includes.rstrip(), f"vdd vdd 0 {vdd}",
              f"vctrl vctrl 0 {control}"]
     if bias is None:
-        lines.append("xbias vbn vbp vvar_low vvar_high vdd 0 bias")
+        lines.append("xbias vbn vbn_ring vbp vvar_low vvar_high vdd 0 bias")
     else:
-        lines += [f"vbn vbn 0 {bias[0]:.5f}", f"vvar_low vvar_low 0 {bias[1]:.5f}",
+        lines += [f"vbn vbn_ring 0 {bias[0]:.5f}", f"vvar_low vvar_low 0 {bias[1]:.5f}",
                   f"vvar_high vvar_high 0 {bias[2]:.5f}"]
     lines += oscillator.bit_sources(("b", "012345"), [band], [0.0], vdd)
     for angle, volts in zip(ANGLES, moments[0]):
         drive = " ac 1" if angle == 0 else ""
         lines += [f"vh{angle:03d} h{angle:03d} 0 dc {volts:.5f}{drive}", f"rh{angle:03d} h{angle:03d} n{angle:03d} 1 noisy=0"]
-    lines.append("xring vctrl b0 b1 b2 b3 b4 b5 vbn vvar_low vvar_high " + " ".join(f"n{angle:03d}" for angle in ANGLES)
+    lines.append("xring vctrl b0 b1 b2 b3 b4 b5 vbn_ring vvar_low vvar_high " + " ".join(f"n{angle:03d}" for angle in ANGLES)
                  + " vdd 0 ring_core")
     lines.append(".control")
     decade = f"dec 2 {NOISE_FREQUENCIES[0]:g} {NOISE_FREQUENCIES[-1]:g}"
@@ -269,7 +269,7 @@ def pump_deck(includes, vdd, code, control):
              f"vup up 0 {vdd}", "vupb upb 0 0", "vdn dn 0 0", f"vdnb dnb 0 {vdd}", "vpre preset 0 0",
              f"vh hold 0 dc {control} ac 1", "rh hold vp 1 noisy=0",
              "xcp up upb dn dnb g0 g1 g2 g3 preset vp vbn vbp vdd 0 charge_pump",
-             "xbias vbn vbp vvar_low vvar_high vdd 0 bias"]
+             "xbias vbn vbn_ring vbp vvar_low vvar_high vdd 0 bias"]
     lines += oscillator.bit_sources(("g", "0123"), [code], [0.0], vdd)
     lines += [".option rshunt=1e9", ".control", "op", "print i(vh)", f"alter @vdn[dc] = {vdd}", "alter @vdnb[dc] = 0",
               f"noise v(vp) vh dec 2 {NOISE_FREQUENCIES[0]:g} {NOISE_FREQUENCIES[-1]:g}", "setplot noise1",
