@@ -18,6 +18,7 @@ HOLD_CYCLES = 20
 RUN_CYCLES = 36
 LOCK_NS = 0.5
 CROSSOVER_HZ = 2.2e6
+PRESET_TAP = 1
 
 
 def code_sources(prefix, value, width, vdd):
@@ -67,10 +68,11 @@ def loop_deck(includes, vdd, band, gain, reference_delay_ns, release_ns, stop_ns
         "xpredrv preset presrc vdrv 0 sg13g2_buf_2",
     ]
     lines += code_sources("b", band, 6, vdd)
-    lines += code_sources("g", gain, 4, vdd)
+    lines += code_sources("g", gain, 5, vdd)
+    lines += code_sources("preset_tap", PRESET_TAP, 2, vdd)
     lines += code_sources("p", DIVIDE - 16, 4, vdd)
     lines += [
-        "xip ref_clk b0 b1 b2 b3 b4 b5 g0 g1 g2 g3 p0 p1 p2 p3 preset "
+        "xip ref_clk b0 b1 b2 b3 b4 b5 g0 g1 g2 g3 g4 p0 p1 p2 p3 preset preset_tap0 preset_tap1 "
         "clk0 clk90 clk180 clk270 fb_clk mon_clk hi lo narrow wide vdd 0 anitri",
         "cl0 clk0 0 200f",
         "cl90 clk90 0 200f",

@@ -1,6 +1,6 @@
 * anitri: the analog part of the clock generator, between the logic's codes and the clock pins
 
-.subckt anitri ref_clk b0 b1 b2 b3 b4 b5 g0 g1 g2 g3 p0 p1 p2 p3 preset
+.subckt anitri ref_clk b0 b1 b2 b3 b4 b5 g0 g1 g2 g3 g4 p0 p1 p2 p3 preset preset_tap0 preset_tap1
 + clk0 clk90 clk180 clk270 fb_clk mon_clk hi lo narrow wide vdd vss
 
 * bias
@@ -29,7 +29,7 @@ xpred270 ph270 pd270_out vdd vss prescaler
 
 * phase detector, pump and filter
 xpfd ref_clk fb_clk preset up upb dn dnb narrow wide vdd vss pfd
-xcp up upb dn dnb g0 g1 g2 g3 preset vp vbn vbp vdd vss charge_pump
+xcp up upb dn dnb g0 g1 g2 g3 g4 preset preset_tap0 preset_tap1 vp vbn vbp vdd vss charge_pump
 xlf vp vctrl vss loop_filter
 
 * window comparators

@@ -45,19 +45,29 @@ class ControlFor(unittest.TestCase):
 
 
 class PumpCode(unittest.TestCase):
+    def test_unit_ratio(self):
+        self.assertAlmostEqual(calibration.UNIT_TIMES_R1, 0.08219, places=5)
+
     def test_known_crossover(self):
-        # 20 units at 1.2 V give 3.2 V of Icp R1; 3.2 V * 100 MHz/V / (2 pi 20) = 2.546 MHz
-        crossover = 20 * calibration.UNIT_TIMES_R1 * 1.2 * 100e6 / (2 * math.pi * 20)
-        self.assertEqual(calibration.pump_code(100e6, 1.2, 20, crossover), 10)
+        # 20 units at 1.2 V give 1.973 V of Icp R1; 1.973 V * 100 MHz/V / (2 pi 20) = 1.570 MHz
+        self.assertEqual(calibration.pump_code(100e6, 1.2, 20, 1.570e6), 14)
+        self.assertEqual(calibration.pump_code(100e6, 1.2, 16, 1.570e6 * 20 / 16), 14)
 
     def test_half_the_gain_doubles_the_units(self):
         crossover = 8 * calibration.UNIT_TIMES_R1 * 1.2 * 100e6 / (2 * math.pi * 20)
-        self.assertEqual(calibration.pump_code(100e6, 1.2, 20, crossover), 0)
-        self.assertEqual(calibration.pump_code(50e6, 1.2, 20, crossover), 6)
+        self.assertEqual(calibration.pump_code(100e6, 1.2, 20, crossover), 2)
+        self.assertEqual(calibration.pump_code(50e6, 1.2, 20, crossover), 10)
 
     def test_saturates_at_both_ends(self):
-        self.assertEqual(calibration.pump_code(10e6, 1.2, 20, 2.2e6), 15)
+        self.assertEqual(calibration.pump_code(10e6, 1.2, 20, 2.2e6), 31)
         self.assertEqual(calibration.pump_code(2e9, 1.2, 20, 2.2e6), 0)
+        # 37 units at the top code, 6 at the bottom
+        top = 37 * calibration.UNIT_TIMES_R1 * 1.2 * 100e6 / (2 * math.pi * 20)
+        self.assertEqual(calibration.pump_code(100e6, 1.2, 20, top), 31)
+        self.assertEqual(calibration.pump_code(100e6, 1.2, 20, top * 1.2), 31)
+        bottom = 6 * calibration.UNIT_TIMES_R1 * 1.2 * 100e6 / (2 * math.pi * 20)
+        self.assertEqual(calibration.pump_code(100e6, 1.2, 20, bottom), 0)
+        self.assertEqual(calibration.pump_code(100e6, 1.2, 20, bottom * 1.17), 1)
 
     def test_no_gain_fails(self):
         for gain in (0.0, -50e6, float("nan")):

@@ -25,14 +25,18 @@ vgs0 gs0 0 0
 vgs1 gs1 0 {vdd}
 vgs2 gs2 0 0
 vgs3 gs3 0 {vdd}
+vgs4 gs4 0 0
 vps ps 0 {vdd}
+vpt0 preset_tap0 0 {vdd}
+vpt1 preset_tap1 0 0
 xig0 g0 gs0 vddd 0 sg13g2_inv_1
 xig1 g1 gs1 vddd 0 sg13g2_inv_1
 xig2 g2 gs2 vddd 0 sg13g2_inv_1
 xig3 g3 gs3 vddd 0 sg13g2_inv_1
+xig4 g4 gs4 vddd 0 sg13g2_inv_1
 xips preset ps vddd 0 sg13g2_inv_1
 
-xpump up upb dn dnb g0 g1 g2 g3 preset vp vbn vbp vdd 0 charge_pump
+xpump up upb dn dnb g0 g1 g2 g3 g4 preset preset_tap0 preset_tap1 vp vbn vbp vdd 0 charge_pump
 vvp vp 0 0.6
 
 .control
@@ -43,21 +47,23 @@ let vp_low_v = 0
 let vp_high_v = 2
 let mismatch_max_pct = 0
 
-* static currents, up then down, over vp at codes 0, 5 and 15
-foreach code 0 5 15
+* static currents, up then down, over vp at codes 0, 10 and 31
+foreach code 0 10 31
   let b0 = 0
   let b1 = 0
   let b2 = 0
   let b3 = 0
-  if $code = 5
-    let b0 = 1
-    let b2 = 1
+  let b4 = 0
+  if $code = 10
+    let b1 = 1
+    let b3 = 1
   end
-  if $code = 15
+  if $code = 31
     let b0 = 1
     let b1 = 1
     let b2 = 1
     let b3 = 1
+    let b4 = 1
   end
   let level = $high*(1 - b0)
   alter vgs0 dc = $&level
@@ -67,6 +73,8 @@ foreach code 0 5 15
   alter vgs2 dc = $&level
   let level = $high*(1 - b3)
   alter vgs3 dc = $&level
+  let level = $high*(1 - b4)
+  alter vgs4 dc = $&level
 
   alter @vua[pulse] = [ 0 0 0 20p 20p 1n 20n ]
   alter @vuab[pulse] = [ $high $high 0 20p 20p 1n 20n ]
@@ -96,10 +104,10 @@ foreach code 0 5 15
       let mismatch_max_pct = abs(value)
     end
   end
-  if $code = 5
-    let iup_g5_ua = iu[50]
-    let idn_g5_ua = id[50]
-    let mismatch_g5_pct = mm[50]
+  if $code = 10
+    let iup_g10_ua = iu[50]
+    let idn_g10_ua = id[50]
+    let mismatch_g10_pct = mm[50]
   end
 
 * compliance, mismatch within 3 % and both currents within 10 % of their value at 0.6 v
@@ -130,37 +138,44 @@ foreach code 0 5 15
   set keep_low = "$&vp_low_v"
   set keep_high = "$&vp_high_v"
   set keep_max = "$&mismatch_max_pct"
-  if $code = 5
-    set keep_up = "$&iup_g5_ua"
-    set keep_dn = "$&idn_g5_ua"
-    set keep_mismatch = "$&mismatch_g5_pct"
+  if $code = 10
+    set keep_up = "$&iup_g10_ua"
+    set keep_dn = "$&idn_g10_ua"
+    set keep_mismatch = "$&mismatch_g10_pct"
   end
   let vp_low_v = $keep_low
   let vp_high_v = $keep_high
   let mismatch_max_pct = $keep_max
 end
-echo iup_g5_ua = $keep_up
-echo idn_g5_ua = $keep_dn
-echo mismatch_g5_pct = $keep_mismatch
+echo iup_g10_ua = $keep_up
+echo idn_g10_ua = $keep_dn
+echo mismatch_g10_pct = $keep_mismatch
 echo mismatch_max_pct = $keep_max
 echo vp_low_v = $keep_low
 echo vp_high_v = $keep_high
 
-* static power with both currents steered to idle, codes 5 and 15
+* margins of the comparator window, 0.3 to 0.7 of vdd, inside the compliance
+let margin_low_mv = 1000*(0.3*$high - $keep_low)
+let margin_high_mv = 1000*($keep_high - 0.7*$high)
+echo window_margin_low_mv = $&margin_low_mv
+echo window_margin_high_mv = $&margin_high_mv
+
+* static power with both currents steered to idle, codes 31 and 10
 alter @vua[pulse] = [ $high $high 0 20p 20p 1n 20n ]
 alter @vuab[pulse] = [ 0 0 0 20p 20p 1n 20n ]
 alter @vda[pulse] = [ $high $high 0 20p 20p 1n 20n ]
 alter @vdab[pulse] = [ 0 0 0 20p 20p 1n 20n ]
 op
-let static_power_g15_uw = -1e6*$high*vsupply#branch
-echo static_power_g15_uw = $&static_power_g15_uw
-alter vgs1 dc = $high
-alter vgs3 dc = $high
+let static_power_g31_uw = -1e6*$high*vsupply#branch
+echo static_power_g31_uw = $&static_power_g31_uw
+alter vgs0 dc = $high
+alter vgs2 dc = $high
+alter vgs4 dc = $high
 op
-let static_power_g5_uw = -1e6*$high*vsupply#branch
-echo static_power_g5_uw = $&static_power_g5_uw
+let static_power_g10_uw = -1e6*$high*vsupply#branch
+echo static_power_g10_uw = $&static_power_g10_uw
 
-* charge per cycle at code 5, 1 ns up against 200 ps down, then 200 ps each
+* charge per cycle at code 10, 1 ns up against 200 ps down, then 200 ps each
 alter @vua[pulse] = [ $high 0 2n 20p 20p 1n 20n ]
 alter @vuab[pulse] = [ 0 $high 2n 20p 20p 1n 20n ]
 alter @vda[pulse] = [ $high 0 2n 20p 20p 200p 20n ]

@@ -3,10 +3,10 @@ import math
 
 import measure
 
-# the pump's unit current is half of vdd across 15 ladder segments and R1 is 4 of them
-UNIT_TIMES_R1 = 4.0 / 30.0
-OFFSET_UNITS = 10
-CODES = 16
+# the pump's unit current is half of vdd across 73/3 segments and R1 is 4 of them
+UNIT_TIMES_R1 = 6.0 / 73.0
+OFFSET_UNITS = 6
+CODES = 32
 
 
 def control_for(tuning, target):
