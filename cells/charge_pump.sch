@@ -309,32 +309,32 @@ C {lab_pin.sym} 1200 1630 0 0 {name=f22 lab=vss}
 T {gain code, each group gated at its source gates so the steering path carries no series switch} -20 1860 0 0 0.3 0.3 {}
 T {base} -120 2000 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2000 0 0 {name=MGBPN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 2000 0 0 {name=g1 lab=presetb}
+C {lab_pin.sym} -20 2000 0 0 {name=g1 lab=vdd}
 C {lab_pin.sym} 20 1970 0 0 {name=g2 lab=vgp}
 C {lab_pin.sym} 20 2030 0 0 {name=g3 lab=gpb}
 C {lab_pin.sym} 20 2000 0 0 {name=g4 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 2000 0 0 {name=MGBPP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 2000 0 0 {name=g5 lab=preset}
+C {lab_pin.sym} 180 2000 0 0 {name=g5 lab=vss}
 C {lab_pin.sym} 220 1970 0 0 {name=g6 lab=vgp}
 C {lab_pin.sym} 220 2030 0 0 {name=g7 lab=gpb}
 C {lab_pin.sym} 220 2000 0 0 {name=g8 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 2000 0 0 {name=MGBPU l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 2000 0 0 {name=g9 lab=presetb}
+C {lab_pin.sym} 380 2000 0 0 {name=g9 lab=vdd}
 C {lab_pin.sym} 420 1970 0 0 {name=g10 lab=vdd}
 C {lab_pin.sym} 420 2030 0 0 {name=g11 lab=gpb}
 C {lab_pin.sym} 420 2000 0 0 {name=g12 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 2000 0 0 {name=MGBNN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 2000 0 0 {name=g13 lab=presetb}
+C {lab_pin.sym} 580 2000 0 0 {name=g13 lab=vdd}
 C {lab_pin.sym} 620 1970 0 0 {name=g14 lab=vgn}
 C {lab_pin.sym} 620 2030 0 0 {name=g15 lab=gnb}
 C {lab_pin.sym} 620 2000 0 0 {name=g16 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 2000 0 0 {name=MGBNP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 780 2000 0 0 {name=g17 lab=preset}
+C {lab_pin.sym} 780 2000 0 0 {name=g17 lab=vss}
 C {lab_pin.sym} 820 1970 0 0 {name=g18 lab=vgn}
 C {lab_pin.sym} 820 2030 0 0 {name=g19 lab=gnb}
 C {lab_pin.sym} 820 2000 0 0 {name=g20 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2000 0 0 {name=MGBND l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 2000 0 0 {name=g21 lab=preset}
+C {lab_pin.sym} 980 2000 0 0 {name=g21 lab=vss}
 C {lab_pin.sym} 1020 1970 0 0 {name=g22 lab=gnb}
 C {lab_pin.sym} 1020 2030 0 0 {name=g23 lab=vss}
 C {lab_pin.sym} 1020 2000 0 0 {name=g24 lab=vss}
@@ -501,43 +501,36 @@ C {lab_pin.sym} 1020 3530 0 0 {name=kb23 lab=vss}
 C {lab_pin.sym} 1020 3500 0 0 {name=kb24 lab=vss}
 
 
-T {enables, preset turns every group off} 1360 1860 0 0 0.3 0.3 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1400 2000 0 0 {name=XPI VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1360 2000 0 0 {name=m1 lab=preset}
-C {lab_pin.sym} 1440 2000 0 0 {name=m2 lab=presetb}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1400 2300 0 0 {name=XE0 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1340 2280 0 0 {name=m3 lab=g0}
-C {lab_pin.sym} 1340 2320 0 0 {name=m4 lab=presetb}
-C {lab_pin.sym} 1460 2300 0 0 {name=m5 lab=enb0}
+T {enables} 1360 1860 0 0 0.3 0.3 {}
+T {every group stays on through preset, since the pfd's preset already steers both currents to idle, and a group switched on at the release would pull vgp and vgn off for some 100 ns} 1360 1890 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1400 2300 0 0 {name=XE0 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1360 2300 0 0 {name=m3 lab=g0}
+C {lab_pin.sym} 1440 2300 0 0 {name=m5 lab=enb0}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1600 2300 0 0 {name=XF0 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1560 2300 0 0 {name=m6 lab=enb0}
 C {lab_pin.sym} 1640 2300 0 0 {name=m7 lab=en0}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1400 2600 0 0 {name=XE1 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1340 2580 0 0 {name=m8 lab=g1}
-C {lab_pin.sym} 1340 2620 0 0 {name=m9 lab=presetb}
-C {lab_pin.sym} 1460 2600 0 0 {name=m10 lab=enb1}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1400 2600 0 0 {name=XE1 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1360 2600 0 0 {name=m8 lab=g1}
+C {lab_pin.sym} 1440 2600 0 0 {name=m10 lab=enb1}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1600 2600 0 0 {name=XF1 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1560 2600 0 0 {name=m11 lab=enb1}
 C {lab_pin.sym} 1640 2600 0 0 {name=m12 lab=en1}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1400 2900 0 0 {name=XE2 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1340 2880 0 0 {name=m13 lab=g2}
-C {lab_pin.sym} 1340 2920 0 0 {name=m14 lab=presetb}
-C {lab_pin.sym} 1460 2900 0 0 {name=m15 lab=enb2}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1400 2900 0 0 {name=XE2 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1360 2900 0 0 {name=m13 lab=g2}
+C {lab_pin.sym} 1440 2900 0 0 {name=m15 lab=enb2}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1600 2900 0 0 {name=XF2 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1560 2900 0 0 {name=m16 lab=enb2}
 C {lab_pin.sym} 1640 2900 0 0 {name=m17 lab=en2}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1400 3200 0 0 {name=XE3 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1340 3180 0 0 {name=m18 lab=g3}
-C {lab_pin.sym} 1340 3220 0 0 {name=m19 lab=presetb}
-C {lab_pin.sym} 1460 3200 0 0 {name=m20 lab=enb3}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1400 3200 0 0 {name=XE3 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1360 3200 0 0 {name=m18 lab=g3}
+C {lab_pin.sym} 1440 3200 0 0 {name=m20 lab=enb3}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1600 3200 0 0 {name=XF3 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1560 3200 0 0 {name=m21 lab=enb3}
 C {lab_pin.sym} 1640 3200 0 0 {name=m22 lab=en3}
 
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1400 3500 0 0 {name=XE4 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1340 3480 0 0 {name=m143 lab=g4}
-C {lab_pin.sym} 1340 3520 0 0 {name=m144 lab=presetb}
-C {lab_pin.sym} 1460 3500 0 0 {name=m145 lab=enb4}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1400 3500 0 0 {name=XE4 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1360 3500 0 0 {name=m143 lab=g4}
+C {lab_pin.sym} 1440 3500 0 0 {name=m145 lab=enb4}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1600 3500 0 0 {name=XF4 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1560 3500 0 0 {name=m146 lab=enb4}
 C {lab_pin.sym} 1640 3500 0 0 {name=m147 lab=en4}

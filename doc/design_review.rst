@@ -108,3 +108,28 @@ under their own keys.
        centres the step on the window.
      - varactor_tuning bench and the tune bench's oscillator gain. The project's own row on the gain
        ratio across the window (at most 1.5 to 1) waits for the varactor bench.
+   * - R-14
+     - The first-cut pump code came from band[5:2], but the mid-window gain at the 1.0 GHz band is
+       52 MHz/V at slow and 208 MHz/V at fast, so a table cannot hold the loop gain within the 3 to 1
+       of the bandwidth row.
+     - high
+     - The sequencer measures the gain from counts at the window's two ends and sets the pump code.
+       The pump's preset switch holds vp at one of three ladder taps (0.3, 0.5 and 0.7 of vdd),
+       chosen by preset_tap[1:0].
+     - charge_pump_preset prints the held level of each tap and the lag of a low-to-high tap change.
+       The model bench's calibrated code and the logic bench cases are pending.
+   * - R-15
+     - The crossover was set at 1.6 MHz for a closed-loop figure, but the bandwidth row is the
+       open-loop unity-gain frequency, so the lowest loop gain gave 1.17 MHz against a 1.5 MHz floor.
+     - high
+     - Crossover near 2.2 MHz with R1 12 kOhm, C1 39 pF, C2 0.32 pF, R3 2.2 kOhm and C3 0.8 pF with
+       the oscillator's control load.
+     - loop_filter_impedance gives R1, C1, C2, R3, C3, the zero and both poles. The model bench's
+       bandwidth and phase_margin rows are pending.
+   * - R-16
+     - A DAC of 10 to 25 units covers 2.5 to 1, while the gain over N spans 3.75 to 1, so the fast
+       corner's loop gain sits at 1.65 of nominal at code 0.
+     - high
+     - A 5-bit DAC over an offset of 6 units (6 to 37 units).
+     - charge_pump_currents at codes 0, 10 and 31 at every corner, and the loop bench's pump code.
+       The model bench's saturation check is pending.

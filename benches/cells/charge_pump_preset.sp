@@ -10,9 +10,9 @@ xmbn vbn vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 ibp vbp 0 10u
 xmbp vbp vbp vddd vddd sg13_lv_pmos w=4u l=1u ng=1 m=1
 
-* up held on through the preset, which must keep the pump off
-vua ua 0 0
-vuab uab 0 {vdd}
+* pfd held in reset through the preset, so both currents go to idle
+vua ua 0 {vdd}
+vuab uab 0 0
 vda da 0 {vdd}
 vdab dab 0 0
 xiu up ua vddd 0 sg13g2_inv_4
