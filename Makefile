@@ -3,7 +3,7 @@ NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typ_1p20V_25C
 
-.PHONY: all netlists unit test loop tune quad behavioural clean
+.PHONY: all netlists unit test loop tune quad monitor behavioural logic logic-tests logic-synth params clean
 
 all: netlists
 
@@ -26,8 +26,27 @@ tune: netlists
 quad: netlists
 	signoff sim signoff/anitri.toml quad --corner $(CORNER)
 
+# closed-loop logic bench on the real-number model
+logic:
+	python3 benches/logic.py
+
+params:
+	python3 model/make_params.py
+
+monitor: netlists
+	signoff sim signoff/anitri.toml monitor --corner $(CORNER)
+
 behavioural:
 	tools/bench benches/behavioural/loop_behavioural.sp $(CORNER)
+
+# reset test and directed testbenches of the logic, in Icarus
+logic-tests:
+	rtl/tests/run_reset.sh
+	rtl/tests/run_directed.sh
+
+logic-synth:
+	mkdir -p build
+	yosys -q -p "read_slang rtl/*.sv --top anitri_logic; synth -top anitri_logic; tee -o build/logic_synth.txt stat"
 
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py'
