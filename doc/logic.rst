@@ -136,7 +136,7 @@ After release the sequencer applies the drift tracker's steps to the band.
      - Use
    * - GAIN_CONSTANT
      - 21.5
-     - 2 pi fc 0.4 / (kappa 3.125e6), with fc = 2.2 MHz and kappa = 0.0823
+     - 2 pi fc 0.4 / (kappa 3.125e6), with fc = 2.2 MHz and kappa = 6/73 (0.0822)
    * - BIAS_CYCLES
      - 25
      - Bias start before preset (0.5 us)

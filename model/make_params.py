@@ -29,7 +29,8 @@ C1 = 39e-12
 C2 = 0.32e-12
 R3 = 2.2e3
 C3_OWN = 0.35e-12
-KAPPA = 8.2e-6 * R1 / 1.20
+# the pump sets unit current times R1 to 6/73 of vdd by its resistor ratio
+KAPPA = 6.0 / 73.0
 TEMP_COEFFICIENT = -1.0e-3
 TEMP_COEFFICIENT2 = 0.0
 VOLT_FRACTIONS = (0.0, 0.15, 0.3, 0.4, 0.5, 0.6, 0.7, 0.85, 1.0)

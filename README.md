@@ -65,6 +65,35 @@ The varactor was split across two gate bias taps after that run, so the tune, qu
 
 At slow the band near 0.8 GHz reads 111 MHz/V at the window's low end against 79 to 88 elsewhere, so the ratio there has less margin than at 1.0 GHz. The tune bench's new local-gain figures will show it in every corner.
 
+### Charge pump, filter and loop
+
+The pump's unit current is half of vdd across 73/3 segments of the R1 segment (24 in series and three in parallel), and R1 is four of them, so unit current times R1 is exactly 6/73 of vdd (0.0822). The 5-bit code sits above an offset of 6 units (6 to 37 units of 8.2 uA at typical), and the calibration of the loop bench and the model use this ratio. The preset switch holds vp at 0.3, 0.5 or 0.7 of vdd on a twenty-segment ladder, selected by preset_tap[1:0] (0 low, 1 centre, 2 and 3 high). Block figures (schematic, `make bench-NAME`, with the figures at codes 0, 10 and 31):
+
+| Figure | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C | Bench |
+|---|---|---|---|---|
+| compliance, low and high end (vp_low_v, vp_high_v) | 0.15, 1.04 V | 0.19, 0.92 V | 0.13, 1.11 V | charge_pump_currents |
+| window inside the compliance, low and high end | 210, 200 mV | 152, 122 mV | 248, 228 mV | charge_pump_currents |
+| worst up and down mismatch at 0.3, 0.6 and 0.9 V | 2.0 % | 2.6 % | 2.1 % | charge_pump_currents |
+| charge error of a 1 ns pulse at code 10 | -2.4 % | -3.2 % | -1.5 % | charge_pump_currents |
+| unit current times R1 over vdd at -40, 25 and 125 C | 0.0820, 0.0823, 0.0826 | 0.0815, 0.0819, 0.0825 | 0.0823, 0.0824, 0.0827 | charge_pump_icp_r1 |
+| Icp times R1 at code 10, -40, 25 and 125 C | 1.574, 1.579, 1.587 V | 1.486, 1.495, 1.505 V | 1.659, 1.662, 1.667 V | charge_pump_icp_r1 |
+| held level of the three taps over vdd | 0.300, 0.500, 0.700 | 0.300, 0.500, 0.700 | 0.300, 0.500, 0.700 | charge_pump_preset |
+| vctrl short of a low-to-high tap change after 200 ns | 25.9 % | 28.1 % | 23.1 % | charge_pump_preset |
+
+The filter's own .ac bench gives R1 11.99 kOhm, C1 39.03 pF, C2 0.324 pF, R3 2.20 kOhm and C3 0.351 pF at typical, a zero at 340 kHz and the second pole at 41.3 MHz. With the oscillator's control load of 0.41 to 0.50 pF in C3 the third pole falls near 90 MHz. At fast the preset bench's settling time at the centre tap gave no value, so that bench fails there.
+
+Loop bench runs with `signoff sim`, one a corner, on the schematic. The first two rows are on the design before the split varactor came in, the last three on the merged design:
+
+| Run | lock_error_ns | power_mw | pump_code | start band, vctrl, local gain | vctrl at the end | CPU minutes |
+|---|---|---|---|---|---|---|
+| typical, groups off in preset | 0.637 | 6.60 | 7 | 23, 0.562 V, 216 MHz/V | 0.569 V | 23.9 |
+| typical, groups on in preset | 0.630 | 6.60 | 7 | 23, 0.562 V, 216 MHz/V | 0.569 V | 29.0 |
+| slow, groups off in preset | 4.705 | 5.27 | 11 | 23, 0.613 V, 169 MHz/V | 1.027 V | 21.9 |
+| typical, merged | 2.062 | 8.58 | 15 | 28, 0.626 V, 135 MHz/V | 0.868 V | 27.1 |
+| slow, merged | 1.201 | 6.83 | 20 | 26, 0.626 V, 112 MHz/V | 0.785 V | 24.6 |
+FASTROW
+lock_typical is missed in every run. Before the merge the typical loop settled within 420 ns and was then held above the limit by the tail of C1's charge (see the failure notes). On the merged design the loop at typical and slow ends 120 to 240 mV above the start point that the bench read from its oscillator runs, and the feedback period at the release is 20.75 ns at typical, so the oscillator in the loop deck runs about 3.5 % slower than in the start deck at the same vctrl. The start deck reads its frequencies within about 100 ns of time zero, and the loop runs for 800 ns, so a slow drift of the split varactor's gate bias is the first suspect. It was not traced. The loop then starts far from lock and is still pulling in at the end.
+
 ### Frequency monitor
 
 The monitor rows come from the monitor bench, run with `signoff sim` at each corner on commit de0ae45 (later commits changed only comments and documents), not from a CI run. The prescaler, the swing amplifier that drives it and its loads are schematic, and the counter is the frequency_monitor RTL co-simulated in Icarus. Each count is the first 64-cycle window after reset.
