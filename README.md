@@ -91,8 +91,9 @@ Loop bench runs with `signoff sim`, one a corner, on the schematic. The first tw
 | slow, groups off in preset | 4.705 | 5.27 | 11 | 23, 0.613 V, 169 MHz/V | 1.027 V | 21.9 |
 | typical, merged | 2.062 | 8.58 | 15 | 28, 0.626 V, 135 MHz/V | 0.868 V | 27.1 |
 | slow, merged | 1.201 | 6.83 | 20 | 26, 0.626 V, 112 MHz/V | 0.785 V | 24.6 |
-FASTROW
-lock_typical is missed in every run. Before the merge the typical loop settled within 420 ns and was then held above the limit by the tail of C1's charge (see the failure notes). On the merged design the loop at typical and slow ends 120 to 240 mV above the start point that the bench read from its oscillator runs, and the feedback period at the release is 20.75 ns at typical, so the oscillator in the loop deck runs about 3.5 % slower than in the start deck at the same vctrl. The start deck reads its frequencies within about 100 ns of time zero, and the loop runs for 800 ns, so a slow drift of the split varactor's gate bias is the first suspect. It was not traced. The loop then starts far from lock and is still pulling in at the end.
+| fast, merged | 1.838 | 11.20 | 12 | 35, 0.632 V, 148 MHz/V | 0.876 V | 35.5 |
+
+lock_typical is missed in every run. Before the merge the typical loop settled within 420 ns and was then held above the limit by the tail of C1's charge (see the failure notes). On the merged design the loop at every corner ends 120 to 250 mV above the start point that the bench read from its oscillator runs, and the feedback period at the release is 20.75 ns at typical, so the oscillator in the loop deck runs about 3.5 % slower than in the start deck at the same vctrl. The start deck reads its frequencies within about 100 ns of time zero, and the loop runs for 800 ns, so a slow drift of the split varactor's gate bias is the first suspect. It was not traced. The loop then starts far from lock and is still pulling in at the end.
 
 ### Frequency monitor
 

@@ -15,3 +15,5 @@ Two scratch runs of the loop deck traced it, each counting the rising edges of p
 The divider is set to N = 20 (P = 4) in every run. With the loop closed it counts 21 ph0 periods in most feedback periods, so the loop sees the oscillator as slow, raises vctrl and pulls the output to about 50 MHz times 20.6 (1.03 GHz). Each period of 20 ph0 periods is the fall of about 0.85 ns in the error. The oscillator itself runs as expected: with preset held at the high tap it gives 1.031 GHz. The fault therefore lies in the divider or in the ph0 edge that it receives once the pump and PFD are active, and the vctrl runaway follows from it. The earlier alternation by 0.45 ns was not traced and may come from the same miscount.
 
 The cause inside the divider is not traced yet. The closed-loop scratch run saved ph0 and mod0 only. The next run must save f1 to f4 and mod1 to mod3 in the closed loop, to find which 2/3 cell divides by 3 without its p bit, and compare ph0's swing and edge rate with the divider_fmax bench's source.
+
+On the merged design (split varactor, larger ring and combiner devices) the slow loop bench (pump code 20, band 26) showed no jump in any feedback period: the periods run smoothly from 20.46 ns after the release to 19.98 ns at the end. It ended 1.20 ns off for another reason, a start far from lock (see the README's loop table). Whether the larger devices removed the miscount or only moved it was not checked.
