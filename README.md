@@ -122,7 +122,7 @@ Items that are not met or not built are listed, with their reasons, in `signoff/
 
 | Bench | What it runs | CPU minutes in CI |
 |---|---|---|
-| loop | start band and gain from two short oscillator runs, a 70 ns pre-run, then the whole transistor deck at N = 20 for 36 reference cycles after the preset release | 26.4 (typ), 23.3 (slow), 31.2 (fast) |
+| loop | start band and gain from two short oscillator runs, a 70 ns pre-run, then the whole transistor deck at N = 20 for 36 reference cycles after the preset release | 26.4 (typ), 23.3 (slow), 31.2 (fast) in CI; 27.1, 24.6 and 35.5 with signoff sim on the merged design |
 | tune | all 64 bands at both window ends, in four transients side by side (bands 0 to 15, 16 to 31, 32 to 47, 48 to 63), each after the first led in by the two bands before it, then one transient for the local gain at the window's ends and centre in the bands nearest 0.80 and 1.00 GHz | 27.4 (typ), 25.0 (slow), 33.0 (fast), about 8 minutes of wall time each |
 | quad | three bands at mid-window, 20 mismatch samples at typical | 0.95 to 1.74 a sample |
 | varactor | a probe of bands 12, 20, 28 and 36 at mid-window, then the band nearest 1.0 GHz at 0.25 to 0.75 vdd in steps of 0.1 vdd, giving the local gain at 0.3 to 0.7 vdd | 2.7 (typ), 2.3 (slow), 3.4 (fast), by signoff sim on this machine |
