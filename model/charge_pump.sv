@@ -11,7 +11,7 @@ module charge_pump (
   real offset_units;
 
   initial begin
-    if (!$value$plusargs("unit_current=%e", unit_current)) unit_current = 8.2e-6;
+    if (!$value$plusargs("unit_current=%e", unit_current)) unit_current = 8.226e-6;
     if (!$value$plusargs("offset_units=%e", offset_units)) offset_units = 6.0;
     current = 0.0;
   end

@@ -29,11 +29,11 @@ module loop_filter (
   real cached_conductance;
 
   initial begin
-    if (!$value$plusargs("r1=%e", r1)) r1 = 12e3;
+    if (!$value$plusargs("r1=%e", r1)) r1 = 11.99e3;
     if (!$value$plusargs("c1=%e", c1)) c1 = 39e-12;
-    if (!$value$plusargs("c2=%e", c2)) c2 = 0.32e-12;
+    if (!$value$plusargs("c2=%e", c2)) c2 = 0.324e-12;
     if (!$value$plusargs("r3=%e", r3)) r3 = 2.2e3;
-    if (!$value$plusargs("c3=%e", c3)) c3 = 0.795e-12;
+    if (!$value$plusargs("c3=%e", c3)) c3 = 0.796e-12;
     if (!$value$plusargs("vdd=%e", vdd)) vdd = 1.2;
     if (!$value$plusargs("time_step=%e", time_step)) time_step = 0.25e-9;
     vc1 = 0.5 * vdd;

@@ -24,11 +24,11 @@ CORNERS = {
                             step=0.0229, load=0.504e-12, reset_delay=278e-12, divider_delay=0.4e-9),
 }
 
-R1 = 12e3
+R1 = 11.99e3
 C1 = 39e-12
-C2 = 0.32e-12
+C2 = 0.324e-12
 R3 = 2.2e3
-C3_OWN = 0.35e-12
+C3_OWN = 0.351e-12
 # the pump sets unit current times R1 to 6/73 of vdd by its resistor ratio
 KAPPA = 6.0 / 73.0
 TEMP_COEFFICIENT = -1.0e-3

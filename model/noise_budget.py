@@ -38,7 +38,8 @@ NOISE_FREQUENCIES = list(np.logspace(3, 9, 13))
 OUTPUT_LOAD = "20f"
 
 UNIT_AMPS = 8.2e-6
-PUMP_FLOOR_UNITS = 10
+PUMP_FLOOR_UNITS = 6
+PUMP_CODE_MAX = 31
 PUMP_ON = 0.3e-9
 REFERENCE_DBC = -150.0
 GATE_CAP = 10e-15
@@ -268,9 +269,10 @@ def pump_deck(includes, vdd, code, control):
     lines = ["charge pump noise with both sources on", includes.rstrip(), f"vdd vdd 0 {vdd}",
              f"vup up 0 {vdd}", "vupb upb 0 0", "vdn dn 0 0", f"vdnb dnb 0 {vdd}", "vpre preset 0 0",
              f"vh hold 0 dc {control} ac 1", "rh hold vp 1 noisy=0",
-             "xcp up upb dn dnb g0 g1 g2 g3 preset vp vbn vbp vdd 0 charge_pump",
+             "vtap0 preset_tap0 0 0", "vtap1 preset_tap1 0 0",
+             "xcp up upb dn dnb g0 g1 g2 g3 g4 preset preset_tap0 preset_tap1 vp vbn vbp vdd 0 charge_pump",
              "xbias vbn vbp vvar_low vvar_high vdd 0 bias"]
-    lines += oscillator.bit_sources(("g", "0123"), [code], [0.0], vdd)
+    lines += oscillator.bit_sources(("g", "01234"), [code], [0.0], vdd)
     lines += [".option rshunt=1e9", ".control", "op", "print i(vh)", f"alter @vdn[dc] = {vdd}", "alter @vdnb[dc] = 0",
               f"noise v(vp) vh dec 2 {NOISE_FREQUENCIES[0]:g} {NOISE_FREQUENCIES[-1]:g}", "setplot noise1",
               "wrdata pump.dat onoise_spectrum", ".endc", ".end"]
@@ -421,8 +423,12 @@ def ring_measurement(includes, vdd, folder, band, control):
             "vbn_step_measured": measured * 3.0}
 
 
+def pump_code(icp):
+    return min(PUMP_CODE_MAX, max(0, round(icp / UNIT_AMPS) - PUMP_FLOOR_UNITS))
+
+
 def pump_measurement(includes, vdd, folder, icp, control):
-    code = min(15, max(0, round(icp / UNIT_AMPS) - PUMP_FLOOR_UNITS))
+    code = pump_code(icp)
     log = spice.run(folder, "pump_noise", pump_deck(includes, vdd, code, control))
     found = re.search(r"i\(vh\)\s*=\s*(\S+)", log)
     if not found:

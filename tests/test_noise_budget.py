@@ -180,6 +180,19 @@ class Loop(unittest.TestCase):
         self.assertGreater(crossing, 1.5e6)
         self.assertLess(crossing, 3.5e6)
 
+    def test_pump_code_from_the_current(self):
+        self.assertEqual(budget.pump_code(20 * budget.UNIT_AMPS), 14)
+        self.assertEqual(budget.pump_code(37 * budget.UNIT_AMPS), 31)
+        self.assertEqual(budget.pump_code(60 * budget.UNIT_AMPS), 31)
+        self.assertEqual(budget.pump_code(4 * budget.UNIT_AMPS), 0)
+
+    def test_pump_deck_drives_five_gain_bits_and_the_taps(self):
+        deck = budget.pump_deck("", 1.2, 17, 0.6)
+        self.assertIn(" g4 preset preset_tap0 preset_tap1 vp ", deck)
+        self.assertIn("vg0 g0 0 pwl(0 1.2)", deck)
+        self.assertIn("vg4 g4 0 pwl(0 1.2)", deck)
+        self.assertIn("vg1 g1 0 pwl(0 0.0)", deck)
+
 
 class Readings(unittest.TestCase):
     def test_spectrum_reads_the_squared_density(self):
