@@ -103,6 +103,8 @@ def pump_deck(includes, vdd, pump_ports):
     lines += wire_loads("vp", "vp_idle")
     lines += pump_fixture("preset", pump_ports, vdd, pump_state(pump_ports, 0, 0, 0, preset=1), "vp_preset")
 
+    # a weak shunt on every node, because the ladder meets a zero pivot at slow_1p14V_125C before gmin stepping
+    lines.append(".option rshunt=1e12")
     control = [".control", "op"]
     for name in fixtures:
         control += [f"let current = i(vvp_{name})", f"echo pump_{name} = $&current"]
