@@ -27,7 +27,8 @@ Block runs
      - temp_coefficient, temp_coefficient2
    * - Charge pump
      - Operating points at codes 0 and the top code, up and down each, with vp held at mid-supply,
-       and at each preset tap. An .ac run gives the capacitance on vp with the wire load
+       and at each preset tap. An .ac run gives the capacitance on vp with the wire load. Every node
+       has a 1 TOhm shunt, because the reference ladder meets a zero pivot at slow_1p14V_125C
      - unit_current, offset_units, tap_low, tap_centre, tap_high, part of c2
    * - Loop filter
      - .ac at 100 Hz and 1 MHz, with vctrl open and with vctrl held
@@ -61,8 +62,9 @@ Crossover and margin
 For each N the band whose mid-window frequency lies nearest N times 50 MHz is taken with its two
 neighbours. In each of these bands the pump code is the one that the sequencer would set: the counts
 of a 128-cycle window at the low and high taps come from the fitted oscillator and are floored, the
-units are 21.5 N over their difference, rounded half up, and the code is the units less 6. The pump
-current is the code plus the measured offset, times the measured unit current. The open-loop gain of
+units are 21.5 N over their difference, rounded half up, and the code is the units less 6, which the
+five-bit pump takes from 0 to 31. The pump current is the code plus the measured offset, times the
+measured unit current. The open-loop gain of
 the third-order network with the half-period sampling delay is then evaluated with the local
 oscillator gain at 0.3 and at 0.7 of vdd. The unity-gain frequency is found by bisection, and the
 phase margin is read at that frequency.

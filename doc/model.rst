@@ -98,9 +98,9 @@ at 25 C, for bands 0 to 63. A missing, short, unordered or unreadable table stop
      - 0.882
    * - unit_current
      - A
-     - 8.2e-6
-     - 7.79e-6
-     - 8.61e-6
+     - 8.23e-6
+     - 7.81e-6
+     - 8.64e-6
    * - offset_units
      - units
      - 6
@@ -108,14 +108,14 @@ at 25 C, for bands 0 to 63. A missing, short, unordered or unreadable table stop
      - 6
    * - r1, c1, c2, r3
      - Ohm, F
-     - 12e3, 39e-12, 0.32e-12, 2.2e3
+     - 11.99e3, 39e-12, 0.324e-12, 2.2e3
      - same
      - same
-   * - c3 (own 0.35 pF and the control load)
+   * - c3 (own 0.351 pF and the control load)
      - F
-     - 0.795e-12
-     - 0.758e-12
-     - 0.854e-12
+     - 0.796e-12
+     - 0.759e-12
+     - 0.855e-12
    * - reset_delay
      - s
      - 379e-12
