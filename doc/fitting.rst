@@ -96,6 +96,77 @@ outside CI::
 The folder's name selects the corner. This mode builds its own corner header from the limits file,
 runs the same block fits and writes the set there, without the model cases.
 
+Results
+-------
+
+The bench was run by ``signoff sim`` at each corner on the 5-bit pump and the filter of the loop
+dynamics plan. Every figure comes from the model fitted to the schematic blocks at that corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p14V_125C
+     - fast_1p26V_m40C
+   * - unit_current (uA), offset_units
+     - 8.146, 6.09
+     - 6.953, 6.15
+     - 9.553, 6.07
+   * - unit current times R1 over vdd
+     - 0.0814
+     - 0.0818
+     - 0.0814
+   * - R1 (kOhm), C1 (pF)
+     - 11.99, 39.03
+     - 13.40, 42.95
+     - 10.74, 35.13
+   * - C2, C3 of the filter (pF)
+     - 0.324, 0.351
+     - 0.356, 0.386
+     - 0.292, 0.316
+   * - control load of the oscillator (pF)
+     - 0.357
+     - 0.333
+     - 0.397
+   * - reset_delay (ps)
+     - 427
+     - 597
+     - 312
+   * - pump code at N = 16 and 20
+     - 20, 14
+     - 25, 19
+     - 20, 14
+   * - bandwidth_mhz, lowest and highest
+     - 1.61, 2.60
+     - 1.87, 2.43
+     - 1.58, 2.78
+   * - phase_margin_deg
+     - 59.4
+     - 59.8
+     - 58.5
+   * - lock_us
+     - 18.06
+     - 17.58
+     - 16.58
+   * - drift_slips, drift_lost, drift_recover_us
+     - 0, 0, 0.121
+     - 0, 0, 0.121
+     - 6, 1, 31.9
+   * - jitter_ps
+     - 44.0
+     - 21.1
+     - 38.2
+   * - model_cpu_min
+     - 13.5
+     - 10.6
+     - 12.8
+
+At every corner the lowest crossover lies at the window's low end and the highest, with the least
+margin, at its high end, in the bands that N = 16 and 17 use. The lock case at slow misses the testbench's check of 100 ppm after the lock
+flag (124 ppm at N = 20), and the temperature ramp at fast slips. Both have failure notes.
+
 Planted fault
 -------------
 

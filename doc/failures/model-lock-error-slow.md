@@ -6,7 +6,7 @@ With the parameter set fitted at slow_1p14V_125C (five-bit pump, filter of the l
 
 ## Cause
 
-The loop is still settling when the lock flag rises. At slow the fitted R1 and C1 are 13.40 kOhm and 42.9 pF, so R1 C1 is 575 ns against 468 ns at typical, and the tail of the zero is slower. Runs of the same case with one parameter changed (N = 20, phase 7) gave:
+The loop is still settling when the lock flag rises. The lock detector needs 32 cycles inside the narrow window, and an error of 124 ppm moves the feedback edge by 2.5 ps a cycle, so a slow tail passes it. At slow the fitted R1 and C1 are 13.40 kOhm and 42.9 pF, so R1 C1 is 575 ns against 468 ns at typical, and the tail of the zero is slower. Runs of the same case with one parameter changed (N = 20, phase 7) gave:
 
 | Change | Error after lock (ppm) |
 |---|---|
