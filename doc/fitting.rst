@@ -170,6 +170,28 @@ flag (124 ppm at N = 20), and the temperature ramp at fast slips. Both have fail
 Planted fault
 -------------
 
-``tests/faults/filter_r1_double.patch`` draws the four R1 segments at the length of the pump
-ladder's segments, which doubles R1 and takes the highest crossover above 4.5 MHz. It is held to the
-bandwidth row.
+``tests/faults/filter_r1_double.patch`` draws the four R1 segments 23.1 um long in place of 11.4 um,
+which doubles R1 (24.0 kOhm fitted at typical). The crossover rises by a factor of about 1.6, not 2,
+because R1 brings the poles that it forms with C2 and with the R3 and C3 branch down towards the
+crossover. At 4.26 MHz the filter then lags by 40 deg against 21 deg at 2.6 MHz unfaulted, and the
+half-period delay adds 15 deg, so the fault is held to the phase_margin row. The model bench was run
+by ``signoff sim`` on a copy of the design with the patch applied:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Corner
+     - bandwidth_mhz, lowest and highest
+     - phase_margin_deg
+     - Unfaulted phase_margin_deg
+   * - typ_1p20V_25C
+     - 2.85, 4.25
+     - 34.8
+     - 59.4
+   * - fast_1p26V_m40C
+     - 2.84, 4.60
+     - 35.0
+     - 58.5
+
+Bandwidth under the fault is missed at the fast corner only, while the margin is missed at both.
