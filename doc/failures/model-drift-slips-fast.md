@@ -14,7 +14,15 @@ The fitted oscillator gains frequency with temperature, where the placeholder se
 | slow_1p14V_125C | 31 | 0.608 | 0.729 | 0.914 | 2539 |
 | fast_1p26V_m40C | 43 | 0.899 | 1.052 | 1.317 | 2349 |
 
-At 1 C/us the output then moves by about 2400 ppm/us. Near 1 GHz a band is about 1.5 % wide at the fast corner (fitted mid-window frequencies of bands 21 and 42), so a band is crossed every 6 to 7 us and the ramp needs about 51 band steps, close to the 54 counted. Why the loop slips after a band step at the fast corner and not at the other two has not been isolated.
+At 1 C/us the output then moves by about 2400 ppm/us. Near 1 GHz a band is about 1.5 % wide at the fast corner (fitted mid-window frequencies of bands 21 and 42), so a band is crossed every 6 to 7 us and the ramp needs about 51 band steps, close to the 54 counted. The same case run by hand on the fast set (model/simulate.py) isolates the coefficient:
+
+| Change to the fast set | Slips | Losses | Slowest return (us) | Band steps |
+|---|---|---|---|---|
+| none | 6 | 1 | 31.9 | 54 |
+| linear coefficient 1200 ppm/K, no quadratic term | 0 | 0 | 0.081 | 27 |
+| window_low and tap_low raised to 0.40 V | 6 | 1 | 32.7 | 54 |
+
+So the loop keeps up with half the fitted drift, and the slips come from the rate at which the fitted oscillator crosses its bands. Why the typical and slow sets keep up with a similar coefficient has not been isolated.
 
 ## Fix
 
