@@ -189,9 +189,14 @@ by ``signoff sim`` on a copy of the design with the patch applied:
      - 2.85, 4.25
      - 34.8
      - 59.4
+   * - slow_1p14V_125C
+     - 3.17, 3.90
+     - 34.3
+     - 59.8
    * - fast_1p26V_m40C
      - 2.84, 4.60
      - 35.0
      - 58.5
 
-Bandwidth under the fault is missed at the fast corner only, while the margin is missed at both.
+Bandwidth under the fault is missed at the fast corner only, while the margin is missed at all three,
+where it is met without the fault.
