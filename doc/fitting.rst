@@ -151,7 +151,7 @@ dynamics plan. Every figure comes from the model fitted to the schematic blocks 
      - 17.58
      - 16.58
    * - drift_slips, drift_lost, drift_recover_us
-     - 0, 0, 0.121
+     - 0, 0, 0.101
      - 0, 0, 0.121
      - 6, 1, 31.9
    * - jitter_ps
@@ -159,9 +159,14 @@ dynamics plan. Every figure comes from the model fitted to the schematic blocks 
      - 21.1
      - 38.2
    * - model_cpu_min
-     - 13.5
+     - 12.7
      - 10.6
      - 12.8
+
+The slow and fast columns were taken while each temperature run was 40 ns long. It is now 30 ns,
+read over its last 10 ns, which at typical moved the three temperature readings by 0.05 % or less,
+the linear coefficient from 2520 to 2526 ppm/K, drift_recover_us from 0.121 to 0.101 and the CPU
+time from 13.5 to 12.7 minutes, and left every other figure of the typical column unchanged.
 
 At every corner the lowest crossover lies at the window's low end and the highest, with the least
 margin, at its high end, in the bands that N = 16 and 17 use. The lock case at slow misses the testbench's check of 100 ppm after the lock
