@@ -152,21 +152,22 @@ dynamics plan. Every figure comes from the model fitted to the schematic blocks 
      - 16.58
    * - drift_slips, drift_lost, drift_recover_us
      - 0, 0, 0.101
-     - 0, 0, 0.121
-     - 6, 1, 31.9
+     - 0, 0, 0.101
+     - 11, 1, 37.3
    * - jitter_ps
      - 44.0
      - 21.1
      - 38.2
    * - model_cpu_min
      - 12.7
-     - 10.6
-     - 12.8
+     - 11.1
+     - 14.3
 
-The slow and fast columns were taken while each temperature run was 40 ns long. It is now 30 ns,
-read over its last 10 ns, which at typical moved the three temperature readings by 0.05 % or less,
-the linear coefficient from 2520 to 2526 ppm/K, drift_recover_us from 0.121 to 0.101 and the CPU
-time from 13.5 to 12.7 minutes, and left every other figure of the typical column unchanged.
+Each temperature run is 30 ns long and read over its last 10 ns. An earlier run of the bench with
+40 ns runs gave the same figures except the temperature coefficients (2520, 2539 and 2349 ppm/K),
+drift_recover_us (0.121 at typical and slow) and the fast corner's ramp (6 slips, 31.9 us), and took
+13.5, 10.6 and 12.8 CPU minutes. The slow and fast runs of the table ran side by side on a loaded
+machine, which explains why they took longer than those earlier runs.
 
 At every corner the lowest crossover lies at the window's low end and the highest, with the least
 margin, at its high end, in the bands that N = 16 and 17 use. The lock case at slow misses the testbench's check of 100 ppm after the lock

@@ -2,7 +2,7 @@
 
 ## Symptom
 
-The model bench at fast_1p26V_m40C, with the parameter set fitted to the schematic blocks there, ran the drift case (lock at N = 20 and -40 C, then -40 to 125 C and back at 1 C/us) with 6 cycle slips, one loss of lock and a slowest return to within 0.5 % of 31.9 us after a band step, against 0, 0 and 2 us. The drift tracker made 54 band steps. At typ_1p20V_25C and slow_1p14V_125C the same case gave 0 slips, no loss and 0.121 us, with 46 and 35 band steps.
+The model bench at fast_1p26V_m40C, with the parameter set fitted to the schematic blocks there, ran the drift case (lock at N = 20 and -40 C, then -40 to 125 C and back at 1 C/us) with 6 cycle slips, one loss of lock and a slowest return to within 0.5 % of 31.9 us after a band step, against 0, 0 and 2 us. The drift tracker made 54 band steps. At typ_1p20V_25C and slow_1p14V_125C the same case gave 0 slips, no loss and 0.121 us, with 46 and 35 band steps. After the temperature runs of the bench were shortened from 40 to 30 ns, the fitted coefficient at fast moved from 2349 to 2355 ppm/K and the same case gave 11 slips, one loss and 37.3 us.
 
 ## Cause
 
@@ -14,7 +14,7 @@ The fitted oscillator gains frequency with temperature, where the placeholder se
 | slow_1p14V_125C | 31 | 0.608 | 0.729 | 0.914 | 2539 |
 | fast_1p26V_m40C | 43 | 0.899 | 1.052 | 1.317 | 2349 |
 
-At 1 C/us the output then moves by about 2400 ppm/us. Near 1 GHz a band is about 1.5 % wide at the fast corner (fitted mid-window frequencies of bands 21 and 42), so a band is crossed every 6 to 7 us and the ramp needs about 51 band steps, close to the 54 counted. The same case run by hand on the fast set (model/simulate.py) isolates the coefficient:
+At 1 C/us the output then moves by about 2400 ppm/us. Near 1 GHz a band is about 1.5 % wide at the fast corner (fitted mid-window frequencies of bands 21 and 42), so a band is crossed every 6 to 7 us and the ramp needs about 51 band steps, close to the 54 counted. The same case run by hand on the fast set of the 40 ns run (model/simulate.py) isolates the coefficient:
 
 | Change to the fast set | Slips | Losses | Slowest return (us) | Band steps |
 |---|---|---|---|---|
