@@ -166,8 +166,8 @@ dynamics plan. Every figure comes from the model fitted to the schematic blocks 
 Each temperature run is 30 ns long and read over its last 10 ns. An earlier run of the bench with
 40 ns runs gave the same figures except the temperature coefficients (2520, 2539 and 2349 ppm/K),
 drift_recover_us (0.121 at typical and slow) and the fast corner's ramp (6 slips, 31.9 us), and took
-13.5, 10.6 and 12.8 CPU minutes. The slow and fast runs of the table ran side by side on a loaded
-machine, which explains why they took longer than those earlier runs.
+13.5, 10.6 and 12.8 CPU minutes, each run alone. The slow and fast runs of the table ran side by
+side on a machine shared with other runs.
 
 At every corner the lowest crossover lies at the window's low end and the highest, with the least
 margin, at its high end, in the bands that N = 16 and 17 use. The lock case at slow misses the testbench's check of 100 ppm after the lock
