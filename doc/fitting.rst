@@ -27,7 +27,8 @@ Block runs
      - temp_coefficient, temp_coefficient2
    * - Charge pump
      - Operating points at codes 0 and the top code, up and down each, with vp held at mid-supply,
-       and at each preset tap. An .ac run gives the capacitance on vp with the wire load
+       and at each preset tap. An .ac run gives the capacitance on vp with the wire load. Every node
+       has a 1 TOhm shunt, because the reference ladder meets a zero pivot at slow_1p14V_125C
      - unit_current, offset_units, tap_low, tap_centre, tap_high, part of c2
    * - Loop filter
      - .ac at 100 Hz and 1 MHz, with vctrl open and with vctrl held
@@ -61,8 +62,9 @@ Crossover and margin
 For each N the band whose mid-window frequency lies nearest N times 50 MHz is taken with its two
 neighbours. In each of these bands the pump code is the one that the sequencer would set: the counts
 of a 128-cycle window at the low and high taps come from the fitted oscillator and are floored, the
-units are 21.5 N over their difference, rounded half up, and the code is the units less 6. The pump
-current is the code plus the measured offset, times the measured unit current. The open-loop gain of
+units are 21.5 N over their difference, rounded half up, and the code is the units less 6, which the
+five-bit pump takes from 0 to 31. The pump current is the code plus the measured offset, times the
+measured unit current. The open-loop gain of
 the third-order network with the half-period sampling delay is then evaluated with the local
 oscillator gain at 0.3 and at 0.7 of vdd. The unity-gain frequency is found by bisection, and the
 phase margin is read at that frequency.
@@ -94,9 +96,113 @@ outside CI::
 The folder's name selects the corner. This mode builds its own corner header from the limits file,
 runs the same block fits and writes the set there, without the model cases.
 
+Results
+-------
+
+The bench was run by ``signoff sim`` at each corner on the 5-bit pump and the filter of the loop
+dynamics plan. Every figure comes from the model fitted to the schematic blocks at that corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p14V_125C
+     - fast_1p26V_m40C
+   * - unit_current (uA), offset_units
+     - 8.146, 6.09
+     - 6.953, 6.15
+     - 9.553, 6.07
+   * - unit current times R1 over vdd
+     - 0.0814
+     - 0.0818
+     - 0.0814
+   * - R1 (kOhm), C1 (pF)
+     - 11.99, 39.03
+     - 13.40, 42.95
+     - 10.74, 35.13
+   * - C2, C3 of the filter (pF)
+     - 0.324, 0.351
+     - 0.356, 0.386
+     - 0.292, 0.316
+   * - control load of the oscillator (pF)
+     - 0.357
+     - 0.333
+     - 0.397
+   * - reset_delay (ps)
+     - 427
+     - 597
+     - 312
+   * - pump code at N = 16 and 20
+     - 20, 14
+     - 25, 19
+     - 20, 14
+   * - bandwidth_mhz, lowest and highest
+     - 1.61, 2.60
+     - 1.87, 2.43
+     - 1.58, 2.78
+   * - phase_margin_deg
+     - 59.4
+     - 59.8
+     - 58.5
+   * - lock_us
+     - 18.06
+     - 17.58
+     - 16.58
+   * - drift_slips, drift_lost, drift_recover_us
+     - 0, 0, 0.101
+     - 0, 0, 0.101
+     - 11, 1, 37.3
+   * - jitter_ps
+     - 44.0
+     - 21.1
+     - 38.2
+   * - model_cpu_min
+     - 12.7
+     - 11.1
+     - 14.3
+
+Each temperature run is 30 ns long and read over its last 10 ns. An earlier run of the bench with
+40 ns runs gave the same figures except the temperature coefficients (2520, 2539 and 2349 ppm/K),
+drift_recover_us (0.121 at typical and slow) and the fast corner's ramp (6 slips, 31.9 us), and took
+13.5, 10.6 and 12.8 CPU minutes, each run alone. The slow and fast runs of the table ran side by
+side on a machine shared with other runs.
+
+At every corner the lowest crossover lies at the window's low end and the highest, with the least
+margin, at its high end, in the bands that N = 16 and 17 use. The lock case at slow misses the testbench's check of 100 ppm after the lock
+flag (124 ppm at N = 20), and the temperature ramp at fast slips. Both have failure notes.
+
 Planted fault
 -------------
 
-``tests/faults/filter_r1_double.patch`` draws the four R1 segments at the length of the pump
-ladder's segments, which doubles R1 and takes the highest crossover above 4.5 MHz. It is held to the
-bandwidth row.
+``tests/faults/filter_r1_double.patch`` draws the four R1 segments 23.1 um long in place of 11.4 um,
+which doubles R1 (24.0 kOhm fitted at typical). The crossover rises by a factor of about 1.6, not 2,
+because R1 brings the poles that it forms with C2 and with the R3 and C3 branch down towards the
+crossover. At 4.26 MHz the filter then lags by 40 deg against 21 deg at 2.6 MHz unfaulted, and the
+half-period delay adds 15 deg, so the fault is held to the phase_margin row. The model bench was run
+by ``signoff sim`` on a copy of the design with the patch applied:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Corner
+     - bandwidth_mhz, lowest and highest
+     - phase_margin_deg
+     - Unfaulted phase_margin_deg
+   * - typ_1p20V_25C
+     - 2.85, 4.25
+     - 34.8
+     - 59.4
+   * - slow_1p14V_125C
+     - 3.17, 3.90
+     - 34.3
+     - 59.8
+   * - fast_1p26V_m40C
+     - 2.84, 4.60
+     - 35.0
+     - 58.5
+
+Bandwidth under the fault is missed at the fast corner only, while the margin is missed at all three,
+where it is met without the fault.
