@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
-"""Whole transistor loop at one corner: find the start band, then lock from a 2 ns phase error at N = 20."""
+"""Closed loop at N = 20 by the two-run method, and a linear model of it on a phase step."""
+import importlib.util
 import os
+import re
 import resource
 import sys
 
@@ -8,6 +10,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib
 import calibration  # noqa: E402
 import measure  # noqa: E402
 import oscillator  # noqa: E402
+import phase_step  # noqa: E402
 import spice  # noqa: E402
 
 TARGET_HZ = 1.0e9
@@ -15,14 +18,30 @@ REFERENCE_HZ = 50e6
 DIVIDE = 20
 PHASE_ERROR_NS = 2.0
 HOLD_CYCLES = 20
-RUN_CYCLES = 36
 LOCK_NS = 0.5
 CROSSOVER_HZ = 2.2e6
 PRESET_TAP = 1
+FIT_SHARES = (0.3, 0.5, 0.7)
+TAP_SHARES = (0.3, 0.5, 0.7)
+LOAD_WINDOW_NS = 6.0
+SETTLE_CYCLES = 150
+SETTLE_STEP_PS = 200
+TRANSISTOR_CYCLES = 10
+STEP_EDGE = 3
+STEP_NS = 0.5
+PRERUN_NS = 70.0
+STARTED_NS = 45.0
+EDGE_SHARPNESS = 120.0
+WIRES = os.path.join(spice.ROOT, "spice", "anitri.sp")
 
 
 def code_sources(prefix, value, width, vdd):
     return [f"v{prefix}{bit} {prefix}{bit} 0 {vdd if (value >> bit) & 1 else 0}" for bit in range(width)]
+
+
+def cpu_minutes():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (used.ru_utime + used.ru_stime) / 60
 
 
 def start_point(includes, vdd, folder):
@@ -54,22 +73,144 @@ def start_point(includes, vdd, folder):
     return guess - 1 + best, control, gain, found[best]
 
 
-def loop_deck(includes, vdd, band, gain, reference_delay_ns, release_ns, stop_ns, with_reference, save):
-    period_ns = 1e9 / REFERENCE_HZ
-    lines = ["anitri loop at N = 20", includes.rstrip(), f"vdd vdd 0 {vdd}", f"vdrv vdrv 0 {vdd}"]
-    if with_reference:
-        lines.append(f"vrefsrc refsrc 0 pulse(0 {vdd} {reference_delay_ns:.4f}n 50p 50p "
-                     f"{period_ns / 2 - 0.05:.4f}n {period_ns:.4f}n)")
-    else:
-        lines.append("vrefsrc refsrc 0 0")
-    lines += [
-        "xrefdrv ref_clk refsrc vdrv 0 sg13g2_buf_4",
-        f"vpresrc presrc 0 pwl(0 {vdd} {release_ns:.4f}n {vdd} {release_ns + 0.05:.4f}n 0)",
-        "xpredrv preset presrc vdrv 0 sg13g2_buf_2",
+def model_bench():
+    path = os.path.join(spice.ROOT, "benches", "model.py")
+    specification = importlib.util.spec_from_file_location("model_bench", path)
+    module = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(module)
+    return module
+
+
+def wire_loads(nets):
+    """The estimated wire loads of spice/anitri.sp on the nets that a bench deck shares with it."""
+    with open(WIRES) as handle:
+        found = re.findall(r"^(x\S+)\s+(\S+)\s+vss\s+cparasitic\s+(c=\S+)", handle.read(), re.I | re.M)
+    return [f"{name} {net} 0 cparasitic {value}" for name, net, value in found if net in nets]
+
+
+def fit_oscillator(includes, vdd, folder, band, control):
+    """Frequency against vctrl in the start band, and the load that vctrl drives."""
+    controls = [control] + [share * vdd for share in FIT_SHARES] + [control]
+    bands = [band] * len(controls)
+    spice.cleanup(folder, "oscillator.dat")
+    spice.run(folder, "oscillator_fit", oscillator.deck(includes, vdd, bands, controls,
+                                                         title="oscillator fit in the start band"))
+    time, columns = measure.read_table(os.path.join(folder, "oscillator.dat"), oscillator.COLUMNS)
+    found = oscillator.ring_frequencies(time, columns[6:12], vdd / 2, len(controls))[1:]
+    table = sorted(zip(controls[1:], found))
+    begin = oscillator.starts(len(controls))
+    ramps = [(begin[index] * 1e-9, controls[index - 1], controls[index]) for index in range(1, len(controls))]
+    return table, phase_step.control_load(time, columns[5], ramps, LOAD_WINDOW_NS * 1e-9)
+
+
+def fit_divider(includes, vdd, folder):
+    """Delay of the feedback divider from its input edge, its count, and the delay of the kit buffer
+    that the behavioural divider drives fb_clk through."""
+    period_ns = 1e9 / TARGET_HZ
+    lines = [
+        "feedback divider at N = 20", includes.rstrip(),
+        f"vdd vdd 0 {vdd}", f"vdrv vdrv 0 {vdd}",
+        f"vclk clksrc 0 pulse(0 {vdd} 1n 50p 50p {period_ns / 2 - 0.05:.4f}n {period_ns:.4f}n)",
+        "xclkdrv fin clksrc vdrv 0 sg13g2_buf_4",
+        "xwfin fin 0 cparasitic c=8f",
     ]
+    lines += code_sources("p", DIVIDE - 16, 4, vdd)
+    lines += [
+        "xdiv fin p0 p1 p2 p3 fb vdd 0 divider",
+        "xwfb fb 0 cparasitic c=10f",
+        "xfbpfd 0 fb vdrv u ub d db n w vdd 0 pfd",
+
+        # a kit buffer behind an edge shaped like the behavioural divider's, loaded like fb_clk
+        f"bprobe probe_raw 0 v = {vdd / 2}*(1+tanh({EDGE_SHARPNESS}*sin(2*pi*time/20n)))",
+        "xprobedrv probe_out probe_raw vdrv 0 sg13g2_buf_4",
+        "xprobewire probe_out 0 cparasitic c=10f",
+        "xprobepfd 0 probe_out vdrv pu pub pd pdb pn pw vdd 0 pfd",
+        ".option rshunt=1e9",
+    ]
+    lines += control_lines(["v(fin)", "v(fb)", "v(probe_out)"], 65.0, 10, "divider")
+    spice.cleanup(folder, "divider.dat")
+    spice.run(folder, "divider", "\n".join(lines) + "\n")
+    time, (clock, divided, probe) = measure.read_table(os.path.join(folder, "divider.dat"), 3)
+    output = measure.crossings(time, clock, vdd / 2)
+    feedback = [edge for edge in measure.crossings(time, divided, vdd / 2) if edge > 20e-9]
+    delays = [edge - max(other for other in output if other <= edge) for edge in feedback]
+    if len(delays) < 2:
+        raise measure.MeasureError("fewer than two divider edges")
+    buffered = [edge - round(edge / 20e-9) * 20e-9 for edge in measure.crossings(time, probe, vdd / 2) if edge > 5e-9]
+    if not buffered:
+        raise measure.MeasureError("no edge from the buffer probe")
+    return sum(delays) / len(delays), sum(buffered) / len(buffered), phase_step.counts(feedback, output)
+
+
+def reference_line(vdd, edges_ns):
+    """The reference source: a pulse on each listed rising edge, 50 ps edges, half a period high."""
+    if not edges_ns:
+        return "vrefsrc refsrc 0 0"
+    half = 0.5e9 / REFERENCE_HZ
+    steps = {round(later - earlier, 6) for earlier, later in zip(edges_ns, edges_ns[1:])}
+    if len(steps) == 1:
+        return (f"vrefsrc refsrc 0 pulse(0 {vdd} {edges_ns[0]:.4f}n 50p 50p {half - 0.05:.4f}n "
+                f"{2 * half:.4f}n)")
+    points = ["0 0"]
+    for edge in edges_ns:
+        points += [f"{edge:.4f}n 0", f"{edge + 0.05:.4f}n {vdd}", f"{edge + half:.4f}n {vdd}",
+                   f"{edge + half + 0.05:.4f}n 0"]
+    return f"vrefsrc refsrc 0 pwl({' '.join(points)})"
+
+
+def drive_lines(vdd, edges_ns, release_ns, code, tap=PRESET_TAP):
+    lines = [f"vdd vdd 0 {vdd}", f"vdrv vdrv 0 {vdd}", reference_line(vdd, edges_ns),
+             "xrefdrv ref_clk refsrc vdrv 0 sg13g2_buf_4",
+             f"vpresrc presrc 0 pwl(0 {vdd} {release_ns:.4f}n {vdd} {release_ns + 0.05:.4f}n 0)",
+             "xpredrv preset presrc vdrv 0 sg13g2_buf_2"]
+    lines += code_sources("g", code, 5, vdd)
+    lines += code_sources("preset_tap", tap, 2, vdd)
+    return lines
+
+
+def control_lines(save, stop_ns, step_ps, name):
+    return [".control", "save " + " ".join(save), f"tran 10p {stop_ns:.4f}n 0 {step_ps}p",
+            f"wrdata {name}.dat " + " ".join(save), ".endc", ".end"]
+
+
+def settling_deck(includes, vdd, code, table, load, delay, edges_ns, release_ns, stop_ns, save,
+                  step_ps=SETTLE_STEP_PS):
+    nominal = DIVIDE * REFERENCE_HZ
+    lines = ["anitri loop at N = 20 with a behavioural oscillator and divider", includes.rstrip()]
+    lines += drive_lines(vdd, edges_ns, release_ns, code)
+    lines += [
+        "xbias vbn vbp vvar_low vvar_high vdd 0 bias",
+        "xpfd ref_clk fb_clk preset up upb dn dnb narrow wide vdd 0 pfd",
+        "xcp up upb dn dnb g0 g1 g2 g3 g4 preset preset_tap0 preset_tap1 vp vbn vbp vdd 0 charge_pump",
+        "xlf vp vctrl 0 loop_filter",
+        "xwin vctrl hi lo vbn vdd 0 window_comparator",
+    ]
+    lines += wire_loads({"ref_clk", "fb_clk", "up", "upb", "dn", "dnb", "vp", "vctrl", "vbn", "vbp",
+                         "vvar_low", "vvar_high"})
+
+    # behavioural oscillator and divider
+    # The phase is kept as its drift from 1.0 GHz, in cycles, because the whole phase would reach
+    # thousands of volts and lose its fraction to the relative tolerance. The frequency is the
+    # table's quadratic, because a pwl of the table stopped the run on a time step too small.
+    a, b, c = phase_step.quadratic(table)
+    lines += [
+        f"cload vctrl 0 {load:.4e}",
+        f"bdrift 0 drift i = 1e-9*({a - nominal:.6e}+{b:.6e}*v(vctrl)+{c:.6e}*v(vctrl)*v(vctrl))",
+        "cdrift drift 0 1n",
+        f"bdivide fb_raw 0 v = {vdd / 2}*(1+tanh({EDGE_SHARPNESS}*sin(2*pi*({nominal:.6e}*(time-{delay:.4e})"
+        f"+v(drift))/{DIVIDE})))",
+        "xfbdrv fb_clk fb_raw vdrv 0 sg13g2_buf_4",
+        ".ic v(drift)=0",
+        ".option rshunt=1e9",
+    ]
+    lines += control_lines(save, stop_ns, step_ps, "settle")
+    return "\n".join(lines) + "\n"
+
+
+def loop_deck(includes, vdd, band, code, edges_ns, release_ns, stop_ns, save, state, tap=PRESET_TAP):
+    lines = ["anitri loop at N = 20", includes.rstrip()]
+    lines += drive_lines(vdd, edges_ns, release_ns, code, tap)
     lines += code_sources("b", band, 6, vdd)
-    lines += code_sources("g", gain, 5, vdd)
-    lines += code_sources("preset_tap", PRESET_TAP, 2, vdd)
     lines += code_sources("p", DIVIDE - 16, 4, vdd)
     lines += [
         "xip ref_clk b0 b1 b2 b3 b4 b5 g0 g1 g2 g3 g4 p0 p1 p2 p3 preset preset_tap0 preset_tap1 "
@@ -80,15 +221,138 @@ def loop_deck(includes, vdd, band, gain, reference_delay_ns, release_ns, stop_ns
         "cl270 clk270 0 200f",
         "xmon mon_q mon_qn mon_clk mon_qn vdrv vdrv 0 sg13g2_dfrbp_1",
         oscillator.start_line("xip.xvco", vdd),
+        ".ic " + " ".join(f"v(xip.{node})={volts:.5f}" for node, volts in state.items()),
         ".option rshunt=1e9",
-        ".control",
-        "save " + " ".join(save),
-        f"tran 10p {stop_ns:.4f}n 0 20p",
-        "wrdata loop.dat " + " ".join(save),
-        ".endc",
-        ".end",
     ]
+    lines += control_lines(save, stop_ns, 20, "loop")
     return "\n".join(lines) + "\n"
+
+
+def first_edges(folder, name, deck, column, vdd, after_ns):
+    spice.run(folder, name, deck)
+    time, columns = measure.read_table(os.path.join(folder, name.split("_")[0] + ".dat"), column + 1)
+    edges = [edge for edge in measure.crossings(time, columns[column], vdd / 2) if edge > after_ns * 1e-9]
+    if not edges:
+        raise measure.MeasureError(f"{name}: no feedback edge after {after_ns} ns")
+    return edges, time, columns
+
+
+def loop_offset(includes, vdd, folder, band, code, table, control):
+    """Output frequency of the oscillator inside the transistor loop with preset held, over that of the
+    table at the same vctrl."""
+    state = {"vctrl": control, "vp": control, "xlf.zero": control, "xlf.r1_1": control, "xlf.r1_2": control,
+             "xlf.r1_3": control}
+    save = ["v(xip.ph0)", "v(xip.vctrl)"]
+    spice.run(folder, "loop_offset", loop_deck(includes, vdd, band, code, [], 1e6, PRERUN_NS, save, state))
+    time, (output, control_v) = measure.read_table(os.path.join(folder, "loop.dat"), 2)
+    edges = [edge for edge in measure.crossings(time, output, vdd / 2) if edge > STARTED_NS * 1e-9]
+    hertz = measure.frequency(edges)
+    volts = phase_step.mean_between(time, control_v, edges[0], edges[-1])
+    return hertz / phase_step.table_value(table, volts), volts, hertz
+
+
+def settling_run(includes, vdd, folder, code, table, load, delay):
+    period_ns = 1e9 / REFERENCE_HZ
+    save = ["v(fb_clk)"]
+    deck = settling_deck(includes, vdd, code, table, load, delay, [], 1e6, PRERUN_NS, save)
+    edges, _, _ = first_edges(folder, "settle_prerun", deck, 0, vdd, STARTED_NS)
+    first_ns = edges[0] * 1e9 - PHASE_ERROR_NS
+    release_ns = first_ns - 5.0
+    reference_ns = [first_ns + index * period_ns for index in range(SETTLE_CYCLES + 1)]
+    stop_ns = reference_ns[-1] + 5.0
+
+    save = ["v(ref_clk)", "v(fb_clk)", "v(vctrl)", "v(vp)", "v(xlf.zero)", "v(xlf.r1_1)", "v(xlf.r1_2)",
+            "v(xlf.r1_3)", "v(hi)", "v(lo)"]
+    # A run that stops on a time step too small is run once more at a quarter of the step, because
+    # the slow corner once stopped so at 200 ps inside the reference buffer.
+    for step_ps in (SETTLE_STEP_PS, SETTLE_STEP_PS // 4):
+        deck = settling_deck(includes, vdd, code, table, load, delay, reference_ns, release_ns, stop_ns, save,
+                             step_ps)
+        try:
+            spice.run(folder, "settle", deck)
+            break
+        except spice.SpiceError as error:
+            if "timestep too small" not in str(error).lower() or step_ps != SETTLE_STEP_PS:
+                raise
+            print(f"note: settling run stopped at {step_ps} ps steps ({error}), run again at {step_ps // 4} ps",
+                  file=sys.stderr)
+    print(f"settle_step_ps = {step_ps}")
+    time, columns = measure.read_table(os.path.join(folder, "settle.dat"), len(save))
+    reference = [edge for edge in measure.crossings(time, columns[0], vdd / 2) if edge > release_ns * 1e-9]
+    feedback = measure.crossings(time, columns[1], vdd / 2)
+    errors = measure.edge_errors(reference, feedback)
+    state = {"vctrl": columns[2][-1], "vp": columns[3][-1], "xlf.zero": columns[4][-1],
+             "xlf.r1_1": columns[5][-1], "xlf.r1_2": columns[6][-1], "xlf.r1_3": columns[7][-1]}
+    return {
+        "initial": errors[0],
+        "settle": phase_step.settle_time(reference, errors, LOCK_NS * 1e-9),
+        "lock": measure.lock_error(reference, feedback, HOLD_CYCLES),
+        "static": sum(errors[-HOLD_CYCLES:]) / HOLD_CYCLES,
+        "state": state,
+        "hi": columns[8][-1] > vdd / 2,
+        "lo": columns[9][-1] > vdd / 2,
+        "cycles": len(reference) - 1,
+    }
+
+
+def transistor_run(includes, vdd, folder, band, code, state, static):
+    period_ns = 1e9 / REFERENCE_HZ
+
+    # preset holds vp at the tap nearest the settled vctrl, so the release moves the loop least
+    tap = min(range(3), key=lambda index: abs(TAP_SHARES[index] * vdd - state["vctrl"]))
+    save = ["v(fb_clk)"]
+    deck = loop_deck(includes, vdd, band, code, [], 1e6, PRERUN_NS, save, state, tap)
+    edges, _, _ = first_edges(folder, "loop_prerun", deck, 0, vdd, STARTED_NS)
+
+    # the reference edge sits where the settled loop holds it against the feedback edge
+    first_ns = (edges[0] - static) * 1e9
+    release_ns = first_ns - 5.0
+    reference_ns = [first_ns + index * period_ns - (STEP_NS if index >= STEP_EDGE else 0.0)
+                    for index in range(TRANSISTOR_CYCLES + 1)]
+    stop_ns = reference_ns[-1] + 3.0
+    save = ["v(ref_clk)", "v(fb_clk)", "i(vdd)", "v(xip.vctrl)", "v(xip.up)", "v(xip.ph0)", "v(hi)", "v(lo)"]
+    deck = loop_deck(includes, vdd, band, code, reference_ns, release_ns, stop_ns, save, state, tap)
+    spice.run(folder, "loop", deck)
+    time, columns = measure.read_table(os.path.join(folder, "loop.dat"), len(save))
+    reference = [edge for edge in measure.crossings(time, columns[0], vdd / 2) if edge > release_ns * 1e-9]
+    if len(reference) != TRANSISTOR_CYCLES + 1:
+        raise measure.MeasureError(f"{len(reference)} reference edges in the transistor run")
+    feedback = measure.crossings(time, columns[1], vdd / 2)
+    errors = measure.edge_errors(reference, feedback)
+    locked = [edge for edge in feedback if reference[0] - 1e-9 < edge < reference[STEP_EDGE] - 1e-9]
+    counted = phase_step.counts(locked, measure.crossings(time, columns[5], vdd / 2))
+
+    half = 0.5 * period_ns * 1e-9
+    widths = [phase_step.high_time(time, columns[4], vdd / 2, edge - half, edge + half) for edge in reference[:-1]]
+    before = sum(widths[1:STEP_EDGE]) / (STEP_EDGE - 1)
+    settle = 2e-9
+    vctrl_before = phase_step.mean_between(time, columns[3], reference[STEP_EDGE - 1] + settle, reference[STEP_EDGE])
+    vctrl_after = phase_step.mean_between(time, columns[3], reference[STEP_EDGE] + settle, reference[STEP_EDGE + 1])
+    power = -measure.mean_power(time, columns[2], vdd, reference[0], reference[STEP_EDGE])
+    return {
+        "errors": errors,
+        "counts": counted,
+        "up_change": widths[STEP_EDGE] - before,
+        "vctrl_change": vctrl_after - vctrl_before,
+        "power": power,
+        "vctrl_end": columns[3][-1],
+        "tap": tap,
+        "hi": columns[6][-1] > vdd / 2,
+        "lo": columns[7][-1] > vdd / 2,
+    }
+
+
+def model_loop(includes, vdd, folder, code):
+    """Pump current of the code and filter values with their loads, measured the model bench's way."""
+    bench = model_bench()
+    pump = bench.pump_fit(includes, vdd, folder, bench.ports(os.environ["SIGNOFF_NETLIST"], "charge_pump"))
+    comparator = bench.comparator_fit(includes, vdd, folder)
+    values = bench.filter_fit(includes, folder)
+    wires = {net: sum(float(line.split("c=")[1].rstrip("f")) * 1e-15 for line in wire_loads({net}))
+             for net in ("vp", "vctrl")}
+    values["c2"] += pump["vp_cap"] + wires["vp"]
+    values["c3"] += comparator["vctrl_cap"] + wires["vctrl"]
+    return values, (code + pump["offset_units"]) * pump["unit_current"]
 
 
 def main():
@@ -96,6 +360,9 @@ def main():
     folder = env["SIGNOFF_DIR"]
     vdd = float(env["SIGNOFF_VDD"])
     includes = spice.includes(env)
+    print(f"note: lock_error_ns and settle_ns come from the settling run (schematic PFD, pump, filter, "
+          f"comparators and bias, behavioural oscillator and divider fitted at {env['SIGNOFF_CORNER']}); "
+          "count, correction_sign and power_mw from the transistor run (whole schematic IP)")
 
     band, control, kvco, start_hz = start_point(includes, vdd, folder)
     code = calibration.pump_code(kvco, vdd, DIVIDE, CROSSOVER_HZ)
@@ -105,43 +372,85 @@ def main():
     print(f"start_kvco_mhz_per_v = {kvco / 1e6:.2f}")
     print(f"pump_code = {code}")
 
-    period_ns = 1e9 / REFERENCE_HZ
-    spice.run(folder, "loop_prerun", loop_deck(includes, vdd, band, code, 0, 1e6, 70.0, False, ["v(fb_clk)"]))
-    time, (feedback,) = measure.read_table(os.path.join(folder, "loop.dat"), 1)
-    edges = [edge for edge in measure.crossings(time, feedback, vdd / 2) if edge > 45e-9]
-    if not edges:
-        raise measure.MeasureError("no feedback edge in the pre-run")
-    first_ns = edges[0] * 1e9 - PHASE_ERROR_NS
-    delay_ns = first_ns % period_ns
-    release_ns = first_ns - 5.0
-    stop_ns = first_ns + RUN_CYCLES * period_ns + 5.0
+    table, load = fit_oscillator(includes, vdd, folder, band, control)
+    divider_delay, buffer_delay, divided = fit_divider(includes, vdd, folder)
 
-    save = ["v(ref_clk)", "v(fb_clk)", "i(vdd)", "v(xip.vctrl)", "v(hi)", "v(lo)", "v(narrow)", "v(wide)"]
-    spice.run(folder, "loop", loop_deck(includes, vdd, band, code, delay_ns, release_ns, stop_ns, True, save))
-    time, columns = measure.read_table(os.path.join(folder, "loop.dat"), len(save))
-    reference = [edge for edge in measure.crossings(time, columns[0], vdd / 2) if edge > first_ns * 1e-9 - 1e-9]
-    feedback = measure.crossings(time, columns[1], vdd / 2)
-    errors = measure.edge_errors(reference, feedback)
-    print(f"initial_error_ns = {errors[0] * 1e9:.4f}")
-    settle = None
-    for index in range(len(errors)):
-        if all(abs(error) < LOCK_NS * 1e-9 for error in errors[index:]):
-            settle = (reference[index] - reference[0]) * 1e9
-            break
-    if settle is not None:
-        print(f"lock_settle_ns = {settle:.1f}")
-    lock = measure.lock_error(reference, feedback, HOLD_CYCLES)
-    print(f"lock_error_ns = {lock * 1e9:.4f}")
-    window = reference[-HOLD_CYCLES - 1], reference[-1]
-    power = -measure.mean_power(time, columns[2], vdd, window[0], window[1])
-    print(f"power_mw = {power * 1e3:.4f}")
-    print(f"vctrl_end_v = {columns[3][-1]:.4f}")
-    print(f"comparator_hi = {1 if columns[4][-1] > vdd / 2 else 0}")
-    print(f"comparator_lo = {1 if columns[5][-1] > vdd / 2 else 0}")
-    print(f"narrow_end = {1 if columns[6][-1] > vdd / 2 else 0}")
-    print(f"wide_end = {1 if columns[7][-1] > vdd / 2 else 0}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"loop_cpu_min = {(used.ru_utime + used.ru_stime) / 60:.2f}")
+    # The start deck's oscillator runs about 3.5 % faster than the same oscillator in the loop deck
+    # (cause not traced), so the table is scaled by the loop deck's own reading near the start point.
+    ratio, offset_volts, offset_hz = loop_offset(includes, vdd, folder, band, code, table, control)
+    table = [(volts, hertz * ratio) for volts, hertz in table]
+    for index, (volts, hertz) in enumerate(table):
+        print(f"fit_vctrl{index}_v = {volts:.4f}")
+        print(f"fit_freq{index}_ghz = {hertz / 1e9:.5f}")
+    a, b, c = phase_step.quadratic(table)
+    departure = max(abs(a + b * volts + c * volts * volts - hertz) / hertz for volts, hertz in table)
+    print(f"fit_quadratic_error_pct = {departure * 100:.4f}")
+    print(f"fit_control_load_pf = {load * 1e12:.4f}")
+    print(f"fit_divider_delay_ps = {divider_delay * 1e12:.1f}")
+    print(f"fit_buffer_delay_ps = {buffer_delay * 1e12:.1f}")
+    print(f"fit_divider_count = {min(divided)}")
+    print(f"loop_offset_vctrl_v = {offset_volts:.4f}")
+    print(f"loop_offset_freq_ghz = {offset_hz / 1e9:.5f}")
+    print(f"loop_offset_pct = {(ratio - 1) * 100:.3f}")
+    fitted_cpu = cpu_minutes()
+
+    settled = settling_run(includes, vdd, folder, code, table, load, divider_delay - buffer_delay)
+    print("lock_run = settling")
+    print(f"settle_cycles = {settled['cycles']}")
+    print(f"initial_error_ns = {settled['initial'] * 1e9:.4f}")
+    if settled["settle"] is not None:
+        print(f"settle_ns = {settled['settle'] * 1e9:.1f}")
+    print(f"lock_error_ns = {settled['lock'] * 1e9:.4f}")
+    print(f"static_error_ns = {settled['static'] * 1e9:.4f}")
+    print(f"settle_vctrl_v = {settled['state']['vctrl']:.4f}")
+    print(f"settle_comparator_hi = {int(settled['hi'])}")
+    print(f"settle_comparator_lo = {int(settled['lo'])}")
+    settling_cpu = cpu_minutes()
+    print(f"settle_cpu_min = {settling_cpu - fitted_cpu:.2f}")
+
+    transistor = transistor_run(includes, vdd, folder, band, code, settled["state"], settled["static"])
+    print(f"transistor_preset_tap = {transistor['tap']}")
+    print(f"count = {min(transistor['counts'])}")
+    print(f"count_max = {max(transistor['counts'])}")
+    print(f"step_up_width_ns = {transistor['up_change'] * 1e9:.4f}")
+    print(f"step_vctrl_mv = {transistor['vctrl_change'] * 1e3:.4f}")
+    sign = 1 if transistor["up_change"] > 0 and transistor["vctrl_change"] > 0 else -1
+    print(f"correction_sign = {sign}")
+    print(f"power_mw = {transistor['power'] * 1e3:.4f}")
+    print(f"vctrl_end_v = {transistor['vctrl_end']:.4f}")
+    print(f"comparator_hi = {int(transistor['hi'])}")
+    print(f"comparator_lo = {int(transistor['lo'])}")
+    for index, error in enumerate(transistor["errors"]):
+        print(f"transistor_error{index}_ns = {error * 1e9:.4f}")
+    transistor_cpu = cpu_minutes()
+    print(f"transistor_cpu_min = {transistor_cpu - settling_cpu:.2f}")
+
+    # linear model of the same loop: ideal PFD and pump, the fitted filter and loads, local oscillator gain
+    values, current = model_loop(includes, vdd, folder, code)
+    values["c3"] += load
+    a, b, c = phase_step.quadratic(table)
+    gain = b + 2 * c * settled["state"]["vctrl"]
+    model = phase_step.step_response(values, current, gain, DIVIDE, REFERENCE_HZ, TRANSISTOR_CYCLES + 1,
+                                     STEP_EDGE, STEP_NS * 1e-9)
+    base = sum(transistor["errors"][1:STEP_EDGE]) / (STEP_EDGE - 1)
+    measured = [error - base for error in transistor["errors"][STEP_EDGE:]]
+    expected = model[STEP_EDGE:]
+    for index, value in enumerate(expected):
+        print(f"model_error{STEP_EDGE + index}_ns = {value * 1e9:.4f}")
+    print(f"model_pump_ua = {current * 1e6:.3f}")
+    print(f"model_kvco_mhz_per_v = {gain / 1e6:.2f}")
+    print(f"model_error_pct = {phase_step.agreement_pct(measured, expected):.2f}")
+    print(f"loop_cpu_min = {cpu_minutes():.2f}")
+
+    wrong = []
+    if any(count != DIVIDE for count in divided):
+        wrong.append(f"the divider alone counted {divided}, not {DIVIDE}")
+    if any(count != DIVIDE for count in transistor["counts"]):
+        wrong.append(f"output periods a reference period {transistor['counts']}, not {DIVIDE}")
+    if sign < 0:
+        wrong.append("the transistor loop corrected the reference step with the wrong sign")
+    if wrong:
+        raise measure.MeasureError("; ".join(wrong))
 
 
 if __name__ == "__main__":

@@ -1,0 +1,7 @@
+# Transistor run drifted away from the settled state
+
+The first two-run loop bench at typical (schematic) fitted the behavioural oscillator to the start deck alone: band 28, 0.9625, 0.9952, 1.0003 and 1.0297 GHz at 0.36, 0.60, 0.626 and 0.84 V, a control load of 0.352 pF. The settling run locked at vctrl 0.6225 V (lock_error_ns 0.124 over the last 20 of 150 cycles). The transistor run started from that state by .ic and with its reference on the pre-run's feedback edge, but its feedback edge then fell behind by about 0.6 ns a cycle, reached 2.8 ns after ten cycles, and vctrl rose to 0.96 V. Inside the loop deck the oscillator ran near 0.965 GHz at the vctrl for which the start deck read 1.0 GHz.
+
+This is the offset of about 3.5 % between the start deck and the loop deck that the note on the loop starting far from lock describes. It is not traced. A 1 GOhm shunt in place of the start deck's 10 MOhm gave the same frequencies to 0.01 %, so the shunt is not the cause.
+
+The bench now reads the oscillator inside the transistor loop deck as well. A 70 ns run of the whole IP with preset held and the filter started at the start point gives the output frequency and vctrl there, and the fitted table is scaled by the ratio of that frequency to the table's at the same vctrl. The ratio is printed as loop_offset_pct. Once the offset is found and removed, the ratio should come out near one and the scaling does nothing.
