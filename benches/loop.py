@@ -342,17 +342,37 @@ def transistor_run(includes, vdd, folder, band, code, state, static):
     }
 
 
-def model_loop(includes, vdd, folder, code):
-    """Pump current of the code and filter values with their loads, measured the model bench's way."""
+def pump_fit(includes, vdd, folder, bench, code, vp):
+    """Up and down currents of the code with vp held at the settled vctrl, and the capacitance on vp."""
+    ports = bench.ports(os.environ["SIGNOFF_NETLIST"], "charge_pump")
+    lines = ["charge pump at the loop's code", includes.rstrip(), f"vdd vdd 0 {vdd}", bench.bias_line()]
+    for name, (up, down) in {"up": (1, 0), "dn": (0, 1), "idle": (0, 0)}.items():
+        lines += bench.pump_fixture(name, ports, vdd, bench.pump_state(ports, up, down, code), f"vp_{name}")
+        lines.append(f"vvp_{name} vp_{name} 0 dc {vp:.5f}" + (" ac 1" if name == "idle" else ""))
+    lines += [".control", "op", "let current = i(vvp_up)", "echo pump_up = $&current",
+              "let current = i(vvp_dn)", "echo pump_dn = $&current",
+              "ac lin 1 1e6 1e6", "let cap = -imag(i(vvp_idle))/(2*pi*1e6)", "echo vp_cap = $&cap",
+              ".endc", ".end"]
+    found = spice.figures(spice.run(folder, "pump", "\n".join(lines) + "\n"))
+    missing = [name for name in ("pump_up", "pump_dn", "vp_cap") if name not in found]
+    if missing:
+        raise measure.MeasureError("pump run printed no " + " ".join(missing))
+    if not found["pump_up"] > 0 > found["pump_dn"]:
+        raise measure.MeasureError(f"pump currents {found['pump_up']:.3e} and {found['pump_dn']:.3e} A have the wrong sign")
+    return (found["pump_up"] - found["pump_dn"]) / 2, found["vp_cap"]
+
+
+def model_loop(includes, vdd, folder, code, vp):
+    """Pump current of the code at the lock point and filter values with their loads."""
     bench = model_bench()
-    pump = bench.pump_fit(includes, vdd, folder, bench.ports(os.environ["SIGNOFF_NETLIST"], "charge_pump"))
+    current, vp_cap = pump_fit(includes, vdd, folder, bench, code, vp)
     comparator = bench.comparator_fit(includes, vdd, folder)
     values = bench.filter_fit(includes, folder)
     wires = {net: sum(float(line.split("c=")[1].rstrip("f")) * 1e-15 for line in wire_loads({net}))
              for net in ("vp", "vctrl")}
-    values["c2"] += pump["vp_cap"] + wires["vp"]
+    values["c2"] += vp_cap + wires["vp"]
     values["c3"] += comparator["vctrl_cap"] + wires["vctrl"]
-    return values, (code + pump["offset_units"]) * pump["unit_current"]
+    return values, current
 
 
 def main():
@@ -395,7 +415,6 @@ def main():
     fitted_cpu = cpu_minutes()
 
     settled = settling_run(includes, vdd, folder, code, table, load, divider_delay - buffer_delay)
-    print("lock_run = settling")
     print(f"settle_cycles = {settled['cycles']}")
     print(f"initial_error_ns = {settled['initial'] * 1e9:.4f}")
     if settled["settle"] is not None:
@@ -426,7 +445,7 @@ def main():
     print(f"transistor_cpu_min = {transistor_cpu - settling_cpu:.2f}")
 
     # linear model of the same loop: ideal PFD and pump, the fitted filter and loads, local oscillator gain
-    values, current = model_loop(includes, vdd, folder, code)
+    values, current = model_loop(includes, vdd, folder, code, settled["state"]["vp"])
     values["c3"] += load
     a, b, c = phase_step.quadratic(table)
     gain = b + 2 * c * settled["state"]["vctrl"]
