@@ -148,7 +148,8 @@ under their own keys.
        planted fault on a short bench, and the two-run method wherever the transistor loop would pass
        30 minutes on a machine twice as slow.
      - Wall time of a clean-clone CI run and each bench's CPU minutes in the README. The varactor
-       fault reruns the varactor bench. The two-run method is pending.
+       fault reruns the varactor bench. The loop bench uses the two-run method (Closed-loop bench,
+       Runs) and took 17.1 CPU minutes at typical here.
    * - R-18
      - Quadrature reached 8.1 deg in the mismatch run and two of 20 samples found no operating point,
        with near-minimum devices in the combiners and amplifiers.

@@ -100,3 +100,67 @@ C3 including the measured loads on vp and vctrl, and an oscillator of constant g
 quadratic's slope at the settled vctrl. It starts exactly in lock and is solved at 1 ps steps with
 the pump's charge spread over each step. The real-number model in ``model/`` is not used here,
 because its testbench starts from the logic's calibration and cannot start in lock.
+
+Results
+-------
+
+Every figure below is from the schematic. Typical and fast were run by ``signoff sim``. The slow
+corner was run by the same bench code outside signoff, with the corner header that the model bench
+writes for itself, and has not yet been run by ``signoff sim``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p14V_125C
+     - fast_1p26V_m40C
+   * - Start band, pump code
+     - 28, 15
+     - 26, 20
+     - 35, 12
+   * - loop_offset_pct
+     - -3.25
+     - -1.67
+     - -3.46
+   * - settle_ns (settling)
+     - 860
+     - 760
+     - 740
+   * - lock_error_ns (settling)
+     - 0.052
+     - 0.066
+     - 0.134
+   * - Settled vctrl (V)
+     - 0.868
+     - 0.770
+     - 0.871
+   * - count (transistor)
+     - 20
+     - 20
+     - 20
+   * - step_up_width_ns, step_vctrl_mv (transistor)
+     - 0.233, 21.4
+     - 0.211, 29.4
+     - 0.226, 22.4
+   * - power_mw (transistor)
+     - 8.57
+     - 6.82
+     - 11.20
+   * - model_error_pct
+     - 13.99
+     - 20.87
+     - 12.82
+   * - CPU minutes (whole bench)
+     - 17.1
+     - 20.1
+     - 24.7
+
+The settled vctrl lies above the comparator window at typical (hi asserted) and near its top at the
+other corners, because the oscillator in the loop deck runs about 3.5 % slower than the start deck says and the start band is
+chosen from the start deck. With the logic in the loop, the band would be stepped there.
+
+The transistor run's feedback error drifts by about -0.05 ns a cycle before the step, because the
+table is scaled by a reading near the start point and not at the settled vctrl. The drift goes on
+after the step and is counted in model_error_pct, which is why the slow corner reads just over 20 %.
