@@ -43,8 +43,10 @@ Runs
        a 70 ns pre-run, less the settled static error. Ten reference cycles follow the release, and
        from the fourth reference edge on every edge comes 0.5 ns early.
    * - Model
-     - Pump unit current and offset, vp and comparator capacitance and the filter's values from the
-       model bench's own block runs, and the linear loop of ``phase_step.step_response``.
+     - Up and down currents of the pump at the code in use with vp held at the settled vp, and the
+       capacitance on vp, from an operating point and an .ac run. The comparator's input capacitance
+       and the filter's values come from the model bench's own block runs. The linear loop is
+       ``phase_step.step_response``.
 
 Behavioural oscillator and divider
 ----------------------------------
