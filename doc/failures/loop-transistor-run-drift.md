@@ -4,6 +4,6 @@ The first two-run loop bench at typical (schematic) fitted the behavioural oscil
 
 This is the offset of about 3.5 % between the start deck and the loop deck that the note on the loop starting far from lock describes. It is not traced. A 1 GOhm shunt in place of the start deck's 10 MOhm gave the same frequencies to 0.01 %, so the shunt is not the cause.
 
-The bench now reads the oscillator inside the transistor loop deck as well. A 70 ns run of the whole IP with preset held and the filter started at the start point gives the output frequency and vctrl there, and the fitted table is scaled by the ratio of that frequency to the table's at the same vctrl. The ratio is printed as loop_offset_pct. Once the offset is found and removed, the ratio should come out near one and the scaling does nothing.
+The bench now reads the oscillator inside the transistor loop deck as well. A 70 ns run of the whole IP with preset held and the filter started at the start point gives the output frequency and vctrl there, and the fitted table is scaled by the ratio of that frequency to the table's at the same vctrl. The ratio is printed as loop_offset_pct, and it read -3.25 % at typical, -1.67 % at slow and -3.46 % at fast. With it the transistor runs stayed within 0.3 ns of their start over the cycles before the step, and the count and the sign of the correction came out right at every corner. Once the offset is found and removed, the ratio should come out near one and the scaling does nothing.
 
 One more difference between the decks was seen. In the start deck (band 28, typical, 10 MOhm or 1 GOhm shunt) the feedback divider gave an edge every 12 output periods, where its code asks for 20, while the same divider counted 20 in the divider fit and in the transistor loop. Its input and internal nodes therefore switch in another pattern in the start deck, and this is worth a look when the offset is traced.
