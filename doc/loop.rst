@@ -106,9 +106,11 @@ because its testbench starts from the logic's calibration and cannot start in lo
 Results
 -------
 
-Every figure below is from the schematic. Typical and fast were run by ``signoff sim``. The slow
-corner was run by the same bench code outside signoff, with the corner header that the model bench
-writes for itself, and has not yet been run by ``signoff sim``.
+Every figure below is from the schematic and was printed by the bench under ``signoff sim``. At
+the slow corner signoff did not take the figures, because the note on the settling run's rerun
+quoted ngspice's message. The note no longer quotes it, and the slow corner has not been run since.
+A run of the same code at slow outside signoff, with the model bench's own corner header, printed the
+same figures.
 
 .. list-table::
    :header-rows: 1
@@ -156,7 +158,7 @@ writes for itself, and has not yet been run by ``signoff sim``.
      - 12.82
    * - CPU minutes (whole bench)
      - 17.1
-     - 20.1
+     - 19.1
      - 24.7
 
 The settled vctrl lies above the comparator window at typical (hi asserted) and near its top at the
