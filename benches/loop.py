@@ -179,7 +179,7 @@ def settling_deck(includes, vdd, code, table, load, delay, edges_ns, release_ns,
     lines = ["anitri loop at N = 20 with a behavioural oscillator and divider", includes.rstrip()]
     lines += drive_lines(vdd, edges_ns, release_ns, code)
     lines += [
-        "xbias vbn vbp vvar_low vvar_high vdd 0 bias",
+        "xbias vbn vbn_ring vbp vvar_low vvar_high vdd 0 bias",
         "xpfd ref_clk fb_clk preset up upb dn dnb narrow wide vdd 0 pfd",
         "xcp up upb dn dnb g0 g1 g2 g3 g4 preset preset_tap0 preset_tap1 vp vbn vbp vdd 0 charge_pump",
         "xlf vp vctrl 0 loop_filter",
