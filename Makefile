@@ -16,7 +16,7 @@ build/cells/%.spice: cells/%.sch tools/netlist
 bench-%: netlists
 	tools/bench benches/cells/$*.sp $(CORNER)
 
-# the whole transistor loop at one corner, with its lock figures
+# the loop bench at one corner, with its lock figures
 loop: netlists
 	signoff sim signoff/anitri.toml loop --corner $(CORNER)
 

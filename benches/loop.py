@@ -450,13 +450,13 @@ def main():
     values["c3"] += load
     a, b, c = phase_step.quadratic(table)
     gain = b + 2 * c * settled["state"]["vctrl"]
-    model = phase_step.step_response(values, current, gain, DIVIDE, REFERENCE_HZ, TRANSISTOR_CYCLES + 1,
-                                     STEP_EDGE, STEP_NS * 1e-9)
-    base = sum(transistor["errors"][1:STEP_EDGE]) / (STEP_EDGE - 1)
-    measured = [error - base for error in transistor["errors"][STEP_EDGE:]]
-    expected = model[STEP_EDGE:]
-    for index, value in enumerate(expected):
-        print(f"model_error{STEP_EDGE + index}_ns = {value * 1e9:.4f}")
+    # both runs are taken about the settled static error, and the model starts where the transistor run did
+    measured = [error - settled["static"] for error in transistor["errors"]]
+    model = phase_step.started_response(values, current, gain, DIVIDE, REFERENCE_HZ, TRANSISTOR_CYCLES + 1,
+                                        measured[0], STEP_EDGE, STEP_NS * 1e-9)
+    for index, value in enumerate(model):
+        print(f"model_error{index}_ns = {value * 1e9:.4f}")
+    measured, expected = measured[1:], model[1:]
     print(f"model_pump_ua = {current * 1e6:.3f}")
     print(f"model_kvco_mhz_per_v = {gain / 1e6:.2f}")
     print(f"model_error_pct = {phase_step.agreement_pct(measured, expected):.2f}")

@@ -77,8 +77,9 @@ under their own keys.
      - The ring's jitter line assumed a thermally limited ring (FoM 165 dB).
      - medium
      - Ring budgeted at 7 ps with a FoM of 158 dB, total 7.4 ps, checked against the first noise bench.
-     - Noise budget (estimate) with the ring's FoM and the phase noise by source. The jitter row of
-       the model bench is pending.
+     - Noise budget (estimate) with the ring's FoM and the phase noise by source, in the model bench
+       at every corner. With the tails on their filtered bias the ring's FoM is about 149 to 151 dB,
+       below the 158 dB budgeted, but its share of the jitter is under 3 ps against its 7 ps line.
    * - R-10
      - At N = 16 a 16-cycle count resolves 3.1 % while a band is 1.3 %, so a count that reads low by
        one clears a bit that the later bits cannot restore. A good part then fails calibration or is

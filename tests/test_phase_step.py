@@ -129,6 +129,16 @@ class Quadratic(unittest.TestCase):
 
 
 class StepResponse(unittest.TestCase):
+    def test_started_response_adds_the_start_error(self):
+        plain = phase_step.step_response(FILTER, 107e-6, 216e6, 20, 50e6, 6, 3, 0.5e-9)
+        same = phase_step.started_response(FILTER, 107e-6, 216e6, 20, 50e6, 6, 0.0, 3, 0.5e-9)
+        self.assertEqual(plain, same)
+        started = phase_step.started_response(FILTER, 107e-6, 216e6, 20, 50e6, 6, -0.2e-9, 3, 0.5e-9)
+        self.assertAlmostEqual(started[0], -0.2e-9, delta=2e-12)
+        self.assertLess(abs(started[2]), 0.2e-9)
+        self.assertGreater(started[3], 0.2e-9)
+        self.assertLess(started[3], plain[3])
+
     def test_first_correction(self):
         # with C2 and C3 small the first cycle removes K (Q R1 + Q T / Ctotal) / f0 of the step
         current, gain = 107e-6, 216e6

@@ -189,6 +189,20 @@ def step_response(values, current, gain, divide, reference_hz, cycles, step_cycl
     return [feedback[index] - reference[index] for index in range(cycles)]
 
 
+def started_response(values, current, gain, divide, reference_hz, cycles, initial, step_cycle, step,
+                     time_step=1e-12):
+    """step_response of a loop whose feedback starts `initial` seconds after the reference.
+
+    The start error is a reference step at edge 0, added to the later step by superposition, so a
+    transistor run that starts slightly out of lock can be compared edge for edge.
+    """
+    stepped = step_response(values, current, gain, divide, reference_hz, cycles, step_cycle, step, time_step)
+    if initial == 0:
+        return stepped
+    start = step_response(values, current, gain, divide, reference_hz, cycles, 0, initial, time_step)
+    return [first + second for first, second in zip(start, stepped)]
+
+
 def agreement_pct(measured, model):
     """Largest difference between two responses as a percentage of the model's largest excursion."""
     if len(measured) != len(model) or not model:

@@ -7,7 +7,7 @@ Anitri is a clock generator IP for the core clock of a many-core accelerator, on
   ref_clk --->| pfd |-------->| charge |----->| loop   |---+-->| ring_core, combiners,    |----------->| output  |--> clk0..clk270
               |     |<--+     | pump   |      | filter |   |   | swing amplifiers (vco)   |            | buffers |
               +-----+   |     +--------+      +--------+   |   +--------------------------+            +---------+
-        narrow, wide |  |        ^ g[3:0], preset          |        ^ b[5:0]     | ph0        | ph90
+        narrow, wide |  |        ^ g[4:0], preset          |        ^ b[5:0]     | ph0        | ph90
                      v  |        |                         v        |            v            v
                         |        |                  +------------+  |       +---------+  +-----------+
                         |        |                  | window     |  |       | divider |  | prescaler |
@@ -18,7 +18,7 @@ Anitri is a clock generator IP for the core clock of a many-core accelerator, on
                                  |        logic (codes, preset, lock, monitor) |
 ```
 
-Each leaf block is one xschem schematic in `cells/`, and the levels above it (`ring_core`, `vco`, `divider`, `anitri`) are hand-written SPICE in `spice/`, with estimated wire loads as the kit's `cparasitic`. The 14 leaf cells are `ring_stage`, `varactor_pair`, `cap_bank`, `combiner`, `swing_amplifier`, `output_buffer`, `div23_tspc`, `div23`, `prescaler`, `pfd`, `charge_pump`, `loop_filter`, `bias` and `window_comparator`. Each varactor's gate is AC-coupled from its ring node through a MIM capacitor and biased at 7/8 of vdd from a ladder in the bias cell, which puts the varactor's C-V step in the middle of the comparator window. The logic is SystemVerilog in `rtl/`, and real-number models of the analog blocks in `model/` close the loop around it (see `doc/model.rst`). The drawn rings are not built yet.
+Each leaf block is one xschem schematic in `cells/`, and the levels above it (`ring_core`, `vco`, `divider`, `anitri`) are hand-written SPICE in `spice/`, with estimated wire loads as the kit's `cparasitic`. The 14 leaf cells are `ring_stage`, `varactor_pair`, `cap_bank`, `combiner`, `swing_amplifier`, `output_buffer`, `div23_tspc`, `div23`, `prescaler`, `pfd`, `charge_pump`, `loop_filter`, `bias` and `window_comparator`. Each varactor is split in two halves whose gates are AC-coupled from the ring node through MIM capacitors and biased at 5/8 of vdd and at vdd from a ladder in the bias cell, so the two C-V steps sit near the comparator window's ends and the local gain stays within 1.5 to 1 across the window. The ring tails take their bias through a low-pass (0.6 MOhm, 30 pF) that keeps the bias cell's flicker noise out of the ring, with a bypass that a timer in the bias cell opens about 4 us after power-up so the ring starts at once. The charge pump is a 5-bit DAC above an offset of 6 units, whose unit current times R1 is a fixed fraction of vdd (6/73), and its preset switch holds vp at 0.3, 0.5 or 0.7 of vdd. The filter (R1 12 kOhm, C1 39 pF, C2 0.32 pF, R3 2.2 kOhm, C3 0.35 pF) puts the crossover near 2.2 MHz once the sequencer has set the pump code from the measured oscillator gain. The logic is SystemVerilog in `rtl/`, and real-number models of the analog blocks in `model/` close the loop around it (see `doc/model.rst`). The drawn rings are not built yet.
 
 ## Results
 
@@ -83,7 +83,7 @@ Items that are not met or not built are listed, with their reasons, in `signoff/
 
 | Bench | What it runs |
 |---|---|
-| loop | start band and gain from two short oscillator runs, a 70 ns pre-run, then the whole transistor deck at N = 20 for 36 reference cycles after the preset release |
+| loop | by the two-run method: start band and gain from two short oscillator runs, fits of the oscillator and divider at the corner, a settling run of 150 reference cycles with the transistor PFD, pump, filter, comparators and bias around a behavioural oscillator and divider, then ten reference cycles of the whole transistor IP started in lock with a 0.5 ns reference step, compared with a linear model of the loop (`doc/loop.rst`) |
 | tune | all 64 bands at both window ends in four transients side by side, each led in by the bands before it, then one transient for the local gain at the window's ends and centre in the bands nearest 0.80 and 1.00 GHz |
 | quad | three bands at mid-window, 20 mismatch samples at typical |
 | varactor | a probe of bands 12, 20, 28 and 36 at mid-window, then the band nearest 1.0 GHz at 0.25 to 0.75 vdd in steps of 0.1 vdd after two lead-in segments, giving the local gain at 0.3 to 0.7 vdd |
@@ -93,7 +93,7 @@ Items that are not met or not built are listed, with their reasons, in `signoff/
 
 The monitor bench drives the prescaler as the core does. A 50 ps pulse source with 500 ohm of source resistance feeds a swing amplifier, whose output also carries an output buffer with 200 fF on its pin, a dummy first divider stage and the estimated wire loads. Note that ngspice lowers trtol to 1 for the whole circuit when any XSPICE device is present, so the deck sets xtrtol back to the default of the other benches.
 
-The planted faults are a varactor tied to the wrong node (caught on band_overlap, so it still reruns the tune bench, because the varactor bench's own row is missed by the design's varactor), the loop filter's R1 drawn at twice its length (caught on bandwidth) and a drift tracker that steps the wrong way (caught on logic_bench).
+The planted faults are a varactor tied to the wrong node (caught on the varactor bench's own row), the loop filter's R1 drawn at twice its length (caught on phase_margin) and a drift tracker that steps the wrong way (caught on logic_bench).
 
 The first-cut block benches are plain ngspice decks in `benches/cells/`, run with `make bench-NAME` at the typical corner or with `CORNER=...`. Their figures are design data and are not held to limits. The deck `benches/behavioural/loop_behavioural.sp` closes the loop on ideal blocks around the first filter and is kept outside the IP (`make behavioural`).
 
@@ -108,7 +108,7 @@ export PDK_ROOT=/opt/pdk PDK=ihp-sg13g2
 mkdir -p "$HOME/.xschem"
 ```
 
-Then `make` builds the netlists, `make loop` runs the whole transistor loop at the typical corner (`CORNER=` picks another) and prints its lock figures, `make logic-tests` runs the logic's reset test and directed testbenches in Icarus, and `make test` runs the unit tests of the measurement code, the logic's tests and `signoff run` on every configuration in `signoff/`. CI runs `bash .ci/run`, which calls `make test`.
+Then `make` builds the netlists, `make loop` runs the loop bench at the typical corner (`CORNER=` picks another) and prints its lock figures, `make logic-tests` runs the logic's reset test and directed testbenches in Icarus, and `make test` runs the unit tests of the measurement code, the logic's tests and `signoff run` on every configuration in `signoff/`. CI runs `bash .ci/run`, which calls `make test`.
 
 `make noise` runs the noise budget at the three corners and prints its jitter estimate by source. Its method and its figures, all estimates from the schematic ring and a model loop, are in `doc/noise.rst`.
 
