@@ -88,8 +88,8 @@ Figures
      - Supply power from the first reference edge to the step edge
    * - model_error_pct
      - transistor and model
-     - Largest difference of the feedback edge error from the step edge on, with the transistor
-       run's error before the step removed, as a percentage of the model's largest excursion
+     - Largest difference of the feedback edge error over the ten edges after the first, both
+       taken about the settling run's static error, as a percentage of the model's largest excursion
 
 The bench exits non-zero when a run fails, when the count differs from N in the divider fit or the
 transistor run, or when the correction has the wrong sign.
@@ -99,18 +99,15 @@ Linear model
 
 The model is an ideal PFD and pump with the pump current of the code in use, the filter with C2 and
 C3 including the measured loads on vp and vctrl, and an oscillator of constant gain equal to the
-quadratic's slope at the settled vctrl. It starts exactly in lock and is solved at 1 ps steps with
-the pump's charge spread over each step. The real-number model in ``model/`` is not used here,
+quadratic's slope at the settled vctrl. It starts with the transistor run's first edge error, added
+as a reference step at the first edge by superposition with the 0.5 ns step, and is solved at 1 ps
+steps with the pump's charge spread over each step. The real-number model in ``model/`` is not used here,
 because its testbench starts from the logic's calibration and cannot start in lock.
 
 Results
 -------
 
-Every figure below is from the schematic and was printed by the bench under ``signoff sim``. At
-the slow corner signoff did not take the figures, because the note on the settling run's rerun
-quoted ngspice's message. The note no longer quotes it, and the slow corner has not been run since.
-A run of the same code at slow outside signoff, with the model bench's own corner header, printed the
-same figures.
+Every figure below is from the schematic, from the clean-clone CI run of commit bf0496d.
 
 .. list-table::
    :header-rows: 1
@@ -121,50 +118,52 @@ same figures.
      - slow_1p14V_125C
      - fast_1p26V_m40C
    * - Start band, pump code
-     - 28, 15
-     - 26, 20
-     - 35, 12
+     - 25, 11
+     - 24, 17
+     - 31, 12
    * - loop_offset_pct
-     - -3.25
-     - -1.67
-     - -3.46
+     - 0.050
+     - 0.047
+     - 0.068
    * - settle_ns (settling)
-     - 860
-     - 760
-     - 740
+     - 180
+     - 100
+     - 480
    * - lock_error_ns (settling)
-     - 0.052
+     - 0.096
+     - 0.190
      - 0.066
-     - 0.134
    * - Settled vctrl (V)
-     - 0.868
-     - 0.770
-     - 0.871
+     - 0.634
+     - 0.579
+     - 0.595
    * - count (transistor)
      - 20
      - 20
      - 20
    * - step_up_width_ns, step_vctrl_mv (transistor)
-     - 0.233, 21.4
-     - 0.211, 29.4
-     - 0.226, 22.4
+     - 0.441, 23.9
+     - 0.414, 31.1
+     - 0.301, 21.8
    * - power_mw (transistor)
-     - 8.57
-     - 6.82
+     - 8.52
+     - 6.81
      - 11.20
    * - model_error_pct
-     - 13.99
-     - 20.87
-     - 12.82
-   * - CPU minutes (whole bench)
-     - 17.1
-     - 19.1
-     - 24.7
+     - 24.17
+     - 45.03
+     - 25.07
+   * - CPU minutes (settling, transistor, whole bench)
+     - 2.5, 8.8, 17.3
+     - 2.5, 8.1, 16.1
+     - 5.6, 12.8, 25.7
 
-The settled vctrl lies above the comparator window at typical (hi asserted) and near its top at the
-other corners, because the oscillator in the loop deck runs about 3.5 % slower than the start deck says and the start band is
-chosen from the start deck. With the logic in the loop, the band would be stepped there.
+The loop settles inside the comparator window at every corner, and the table scaling reads under
+0.1 %, so the start deck and the loop deck see the same oscillator. At fast the settling run was
+repeated at a 50 ps largest step after ngspice stopped on a time step too small, which doubles its
+CPU time there.
 
-The transistor run's feedback error drifts by about -0.05 ns a cycle before the step, because the
-table is scaled by a reading near the start point and not at the settled vctrl. The drift goes on
-after the step and is counted in model_error_pct, which is why the slow corner reads just over 20 %.
+model_error_pct misses at every corner. After the step the transistor loop removes about 0.2 of its
+error a cycle where the model removes 0.2 to 0.7, so the transistor loop responds as if its gain were
+lower than the fitted pump current and oscillator slope say. The cause is not traced (see the attempt
+records).

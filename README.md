@@ -22,60 +22,65 @@ Each leaf block is one xschem schematic in `cells/`, and the levels above it (`r
 
 ## Results
 
-Every figure below comes from one clean-clone `bash .ci/run` (`signoff run signoff/anitri.toml`) of commit dd3ba84, beside the locked files, on 8 cores. It took 81 minutes of wall time and 411 CPU minutes and ended in SIGNOFF FAIL on one item: the planted filter resistor fault could not be judged, because its row (bandwidth) is already missed at fast without it. That fault is now on the pending list, and no whole run was made after that change, which touched only the pending list. The specification rows ended OPEN (15 of 26 items passed), the lock check passed, and the varactor and drift-direction faults were caught. The source column says whether a figure comes from a noiseless transient of the schematic with estimated wire loads, from the real-number model fitted to schematic blocks at the same corner, or from the noise budget, which gives estimates only. Nothing comes from an extracted layout.
+Every figure below comes from one clean-clone `bash .ci/run` (`signoff run signoff/anitri.toml`) of commit bf0496d, beside the locked files, on 8 cores. It took 79 minutes of wall time and 340 CPU minutes and ended in SIGNOFF OPEN: 20 of 26 specification items passed, the lock check passed and all three planted faults were caught (the fault runs took 27 of the 79 minutes, because the filter fault reruns the 12-minute model bench at each corner). The source column says whether a figure comes from a noiseless transient of the schematic with estimated wire loads, from the real-number model fitted to schematic blocks at the same corner, or from the noise budget, which gives estimates only. Nothing comes from an extracted layout. Later commits changed documents, the pending list and the tune bench's time-out (80 to 100 minutes, twice its 45 CPU minutes at fast in this run) only.
 
 | Row (figure) | Limit | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C | Source | Status |
 |---|---|---|---|---|---|---|
-| lock_typical (lock_error_ns) | at most 0.5 ns | 0.4720 |  |  | schematic, loop | met |
-| lock_corners (lock_error_ns) | at most 0.5 ns | 0.4720 | 2.2481 | 0.5767 | schematic, loop | missed at slow and fast |
-| power (power_mw, locked near 1.0 GHz) | at most 15 mW | 6.5672 | 5.2832 | 7.8937 | schematic, loop | met at typical |
-| range_low (fmin_ghz) | at most 0.80 GHz | 0.57203 | 0.54935 | 0.65132 | schematic, tune | met |
-| range_high (fmax_ghz) | at least 1.00 GHz | 1.83091 | 1.82957 | 1.91547 | schematic, tune | met |
-| band_overlap (overlap_pct, worst pair) | at least 30 % | 320.7 | 247.0 | 501.1 | schematic, tune | met |
-| quadrature (phase_error_deg) | at most 5 deg | 3.8 to 12.0 (16 of 20 samples) |  |  | schematic, quad | missed |
-| varactor_ratio (gain_ratio), the project's own row | at most 1.5 | 2.3844 | 1.9120 | 5.7389 | schematic, varactor | missed |
+| lock_typical (lock_error_ns) | at most 0.5 ns | 0.0958 |  |  | schematic PFD, pump, filter, comparators and bias with fitted behavioural oscillator and divider (loop, settling run) | met |
+| lock_corners (lock_error_ns) | at most 0.5 ns | 0.0958 | 0.1897 | 0.0664 | the same (loop, settling run) | met |
+| model_agreement (model_error_pct) | at most 20 % | 24.17 | 45.03 | 25.07 | whole schematic IP against a linear model (loop, transistor run) | missed |
+| power (power_mw, locked near 1.0 GHz) | at most 15 mW | 8.5230 |  |  | whole schematic IP (loop, transistor run) | met |
+| range_low (fmin_ghz) | at most 0.80 GHz | 0.58166 | 0.56340 | 0.66251 | schematic, tune | met |
+| range_high (fmax_ghz) | at least 1.00 GHz | 1.84338 | 1.83239 | 1.94297 | schematic, tune | met |
+| band_overlap (overlap_pct, worst pair) | at least 30 % | 297.2 | 174.9 | 319.9 | schematic, tune | met |
+| quadrature (phase_error_deg) | at most 5 deg | 1.12 to 6.30 (19 of 20 samples) |  |  | schematic, quad | missed |
+| varactor_ratio (gain_ratio), the project's own row | at most 1.5 | 1.2104 | 1.1270 | 1.2573 | schematic, varactor | met |
 | monitor_count (count_error) | at most 1 count | 0 | 0 | 0 | schematic prescaler, RTL counter | met |
 | monitor_flag (offset_flag) | at least 1 | 1 | 1 | 1 | schematic prescaler, RTL counter | met |
 | monitor_quiet (false_flag) | at most 0 | 0 | 0 | 0 | schematic prescaler, RTL counter | met |
-| lock_time (lock_us, worst of N = 16 and 20 over 8 counter phases) | at most 20 us | 17.6590 | 19.5590 | 16.7390 | model | met |
-| bandwidth (bandwidth_mhz, lowest and highest) | 1.5 to 4.5 MHz | 3.6340, 4.4238 | 3.3916, 4.2654 | 2.5647, 5.7731 | model | missed at fast |
-| phase_margin (phase_margin_deg) | at least 55 deg | 44.188 | 42.690 | 35.839 | model | missed |
-| jitter (jitter_ps, 10 kHz to 100 MHz) | at most 12 ps | 28.1232 | 14.4415 | 26.1943 | estimate: noise budget, schematic ring, model loop | missed |
+| lock_time (lock_us, worst of N = 16 and 20 over 8 counter phases) | at most 20 us | 17.7790 | 17.8990 | 17.5790 | model | met |
+| bandwidth (bandwidth_mhz, lowest and highest) | 1.5 to 4.5 MHz | 1.7574, 2.5228 | 1.9259, 2.2718 | 1.8677, 2.3439 | model | met |
+| phase_margin (phase_margin_deg) | at least 55 deg | 59.426 | 60.421 | 60.093 | model | met |
+| jitter (jitter_ps, 10 kHz to 100 MHz) | at most 12 ps | 3.1943 | 2.8161 | 2.9055 | estimate: noise budget, schematic ring, model loop | met |
 | drift_slip (drift_slips) | 0 | 0 | 0 | 0 | model | met |
 | drift_lock (drift_lost) | 0 | 0 | 0 | 0 | model | met |
+| drift_recovery (drift_recover_us) | at most 2 us | 0.101064 | 0.12132 | 0.0806925 | model | met |
 | logic_bench (failures) | 0 | 0 | | | model and RTL, logic | met |
 | logic_cases (cases) | at least 6 | 31 | | | model and RTL, logic | met |
 | logic_reset (reset_unknowns) | 0 | 0 | | | RTL in Icarus, logic | met |
-| drift_recovery (drift_recover_us) | at most 2 us | 0.0605651 | 0.0608907 | 0.0605258 | model | met |
 
 | Design figure | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C | Source |
 |---|---|---|---|---|
-| band at 1.0 GHz (band_at_1ghz) | 23 | 22 | 30 | schematic, tune |
-| oscillator gain across the window at that band, MHz/V (kvco_mhz_per_v) | 203.77 | 198.69 | 190.59 | schematic, tune |
-| local gain ratio at 0.3, 0.5 and 0.7 vdd, band near 1.0 GHz (gain_ratio_1p00) | 2.2373 | 2.0940 | 4.3532 | schematic, tune |
-| the same near 0.8 GHz (gain_ratio_0p80) | 2.3562 | 1.8741 | 5.5706 | schematic, tune |
-| varactor swing over the window, LSB (swing_lsb) | 6.362 | 4.904 | 6.863 | schematic, tune |
-| largest band step, % (band_step_max_pct) | 2.673 | 2.954 | 2.292 | schematic, tune |
-| control load on vctrl, pF (vctrl_load_pf) | 0.4445 | 0.4083 | 0.5040 | schematic, tune |
-| loop start band (start_band) | 23 | 23 | 29 | schematic, loop |
-| loop pump code from the measured gain (pump_code) | 0 | 1 | 0 | schematic, loop |
-| calibrated pump code at N = 16 and 20 (pump_code_n16, pump_code_n20) | 12, 8 | 13, 9 | 11, 8 | model |
-| ring figure of merit with the tail bias, dB (ring_fom_db, estimate) | 126.16 | 132.97 | 126.07 | noise budget |
+| band at 1.0 GHz (band_at_1ghz) | 25 | 24 | 31 | schematic, tune |
+| oscillator gain across the window at that band, MHz/V (kvco_mhz_per_v) | 158.21 | 144.49 | 154.68 | schematic, tune |
+| local gain ratio at 0.3, 0.5 and 0.7 vdd, band near 1.0 GHz (gain_ratio_1p00) | 1.0819 | 1.1472 | 1.2588 | schematic, tune |
+| the same near 0.8 GHz (gain_ratio_0p80) | 1.0579 | 1.1323 | 1.2673 | schematic, tune |
+| varactor swing over the window, LSB (swing_lsb) | 4.917 | 3.452 | 6.042 | schematic, tune |
+| largest band step, % (band_step_max_pct) | 2.785 | 2.998 | 2.413 | schematic, tune |
+| control load on vctrl, pF (vctrl_load_pf) | 0.3943 | 0.3651 | 0.4376 | schematic, tune |
+| loop start band (start_band) | 25 | 24 | 31 | schematic, loop |
+| loop pump code from the measured gain (pump_code) | 11 | 17 | 12 | schematic, loop |
+| loop deck against the start deck, % (loop_offset_pct) | 0.050 | 0.047 | 0.068 | schematic, loop |
+| settling time to within 0.5 ns, ns (settle_ns) | 180.0 | 100.0 | 480.0 | loop, settling run |
+| feedback count a reference period (count) | 20 | 20 | 20 | schematic, loop, transistor run |
+| sign of the correction of a 0.5 ns step (correction_sign) | 1 | 1 | 1 | schematic, loop, transistor run |
+| ring figure of merit, dB (ring_fom_db, estimate) | 149.65 | 151.80 | 148.91 | noise budget |
+| calibrated pump code at N = 16 and 20 (pump_code_n16, pump_code_n20) | 17, 12 | 20, 16 | 16, 11 | model |
 
 | Bench | CPU minutes, typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C |
 |---|---|---|---|
-| loop | 24.79 | 21.94 | 29.69 |
-| tune | 30.01 | 26.95 | 36.81 |
-| model | 12.12 | 11.43 | 13.18 |
-| monitor | 14.93 | 14.73 | 15.53 |
-| varactor | 2.46 | 2.22 | 2.98 |
-| quad, 20 samples at typical | 17.6 in all (0.88 to 1.59 a sample) | | |
+| loop | 17.30 | 16.12 | 25.66 |
+| tune | 36.34 | 33.26 | 45.02 |
+| model | 12.52 | 11.92 | 12.55 |
+| monitor | 14.37 | 13.72 | 15.08 |
+| varactor | 2.49 | 2.04 | 3.15 |
+| quad, the 19 samples that ran at typical | 23.6 in all (1.14 to 1.40 a sample) | | |
 
-The loop bench finds the band whose mid-window frequency is nearest 1.0 GHz from the ring's own phases, reads the local oscillator gain at the control voltage for 1.0 GHz, and sets the pump code for a 2.2 MHz crossover. It then runs 36 reference cycles from the preset release, with the reference 1.9 ns ahead of the first feedback edge and preset holding vp at the window's centre, and lock_error_ns is the largest edge error over the last 20 cycles. At typical the lock settles in 340 ns after an undershoot and then relaxes with the filter zero's time constant, so it meets its limit with little margin. At the slow corner the feedback edges alternate by about 0.45 ns from one reference cycle to the next, and the fast corner is still in the slow tail at the end of the run (see the failure notes).
+The loop bench uses the specification's two-run method (`doc/loop.rst`). The settling run has the PFD, pump, filter, window comparators and bias as schematic transistors around a behavioural oscillator and divider fitted at the same corner, starts from preset with a 1.8 to 1.9 ns phase error and runs 150 reference cycles, and lock_error_ns is its largest edge error over the last 20. The transistor run then takes the whole schematic IP for ten reference cycles, started from the settling run's end state, and shows the divider's count of 20 and an up pulse and a vctrl rise after a 0.5 ns reference step. The loop settles inside the comparator window at every corner. model_agreement compares that transistor run with a linear model of the same loop and misses at every corner, because the transistor loop removes its error more slowly than the fitted pump current and oscillator slope predict; the cause is not traced.
 
-The model bench fits every block at its corner on short runs, writes the real-number model's parameters, computes the open-loop crossover and margin of the exact third-order network with half a reference period of delay in every band that N = 16 to 20 use, at both window ends, with the pump code that the sequencer's rule picks, and then runs the model with the logic (`doc/fitting.rst`, `doc/model.rst`). The margin is missed at every corner because the design still has the first filter and the 4-bit pump, and the jitter estimate is set by the flicker noise of the ring tails' shared bias (`doc/noise.rst`). The logic bench (one corner, placeholder parameter sets) gave no failed check in 31 cases, and the reset test found no unknown output.
+The model bench fits every block at its corner on short runs, writes the real-number model's parameters, computes the open-loop crossover and margin of the exact third-order network with half a reference period of delay in every band that N = 16 to 20 use, at both window ends, with the pump code that the sequencer's rule picks, and then runs the model with the logic (`doc/fitting.rst`, `doc/model.rst`). With the 5-bit pump and the filter of the loop dynamics plan the crossover stays between 1.76 and 2.52 MHz and the margin above 59 deg at every corner. The jitter estimate of 2.8 to 3.2 ps comes from the noise budget with the ring tails on their filtered bias (`doc/noise.rst`).
 
-A split varactor, larger combiners and amplifiers, a 5-bit pump with three preset taps and the scaled filter, and a low-pass on the tails' bias were each built and benched after the previous landing. The split varactor met the varactor row (1.23 to 1.33), the larger devices brought the quadrature run to 1.83 to 5.47 deg with every sample converging, and the low-pass brought the jitter estimate to about 3 ps. With the first two in the design the loop bench at typical missed its lock figure (2.46 ns), with the new pump and filter it read 0.63 ns, and the low-pass stopped the ring starting after power-up, so none of them is in the design yet. The failure notes and attempt records give their figures.
+The quad bench's worst sample reads 6.30 deg, and one of its 20 mismatch samples found no operating point in this run. A third sizing attempt met 5 deg on a scratch copy but slows the bank by about 12 %, so it waits for the range to be rerun with it (`doc/attempts/quadrature-3.md`).
 
 Items that are not met or not built are listed, with their reasons, in `signoff/pending`, which CI prints.
 
