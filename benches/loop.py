@@ -396,8 +396,8 @@ def main():
     table, load = fit_oscillator(includes, vdd, folder, band, control)
     divider_delay, buffer_delay, divided = fit_divider(includes, vdd, folder)
 
-    # The start deck's oscillator runs about 3.5 % faster than the same oscillator in the loop deck
-    # (cause not traced), so the table is scaled by the loop deck's own reading near the start point.
+    # The table is scaled by the loop deck's own reading near the start point, as a guard. It read
+    # 3.5 % while the oscillator decks' shunt loaded the varactor bias, and now reads under 0.1 %.
     ratio, offset_volts, offset_hz = loop_offset(includes, vdd, folder, band, code, table, control)
     table = [(volts, hertz * ratio) for volts, hertz in table]
     for index, (volts, hertz) in enumerate(table):

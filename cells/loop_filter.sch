@@ -46,7 +46,7 @@ C {lab_pin.sym} 1500 270 0 0 {name=l23 lab=vp}
 C {lab_pin.sym} 1500 330 0 0 {name=l24 lab=vss}
 
 T {r3 and c3} 1780 -120 0 0 0.3 0.3 {}
-T {0.35 pf, the oscillator's control load of 0.41 to 0.50 pf makes up the 0.8 pf} 1780 -90 0 0 0.2 0.2 {}
+T {0.35 pf, the oscillator's control load of 0.37 to 0.44 pf makes up most of the 0.8 pf} 1780 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1800 0 0 0 {name=R3 w=1e-6 l=8.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 -30 0 0 {name=l25 lab=vp}
 C {lab_pin.sym} 1800 30 0 0 {name=l26 lab=vctrl}

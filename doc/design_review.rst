@@ -26,7 +26,8 @@ under their own keys.
      - Zero near a sixth of the crossover, C1 about 90 times C2, crossover 2.0 MHz: R1 12 kOhm,
        C1 50 pF, C2 0.55 pF, R3 4.5 kOhm, C3 0.8 pF with the oscillator's control load.
      - The model bench fits R1, C1, C2, R3 and C3 by .ac at each corner, and its phase_margin row
-       reads 58.5 to 59.8 deg over the three corners with the scaled filter and the 5-bit pump.
+       reads 59.4 to 60.4 deg over the three corners with the scaled filter and the 5-bit pump
+       (clean-clone CI run of bf0496d).
    * - R-2
      - A pump current mirrored from the beta multiplier moves Icp times R1 from 0.7 to 1.6 of nominal
        over corner and temperature, and the margin drops to 43 to 52 deg at the slow corner.
@@ -123,8 +124,8 @@ under their own keys.
        the pump code from their difference. The pump's preset switch holds vp at one of three ladder
        taps (0.3, 0.5 and 0.7 of vdd), chosen by preset_tap[1:0].
      - Logic bench lock cases at each corner's parameter set, and the model bench's calibrated code.
-       The pump with the three taps is in the design, and its transistor loop is open (pending list,
-       pump-dac).
+       The pump with the three taps is in the design, and the loop bench locks with it at every
+       corner.
    * - R-15
      - The crossover was set at 1.6 MHz for a closed-loop figure, but the bandwidth row is the
        open-loop unity-gain frequency, so the lowest loop gain gave 1.17 MHz against a 1.5 MHz floor.
@@ -132,15 +133,16 @@ under their own keys.
      - Crossover near 2.2 MHz with R1 12 kOhm, C1 39 pF, C2 0.32 pF, R3 2.2 kOhm and C3 0.8 pF with
        the oscillator's control load.
      - Model bench bandwidth and phase_margin rows, with the filter measured by its own .ac run at
-       each corner. They read 1.58 to 2.78 MHz and at least 58.5 deg over the three corners.
+       each corner. They read 1.76 to 2.52 MHz and at least 59.4 deg over the three corners (clean-clone CI
+       run of bf0496d).
    * - R-16
      - A DAC of 10 to 25 units covers 2.5 to 1, while the gain over N spans 3.75 to 1, so the fast
        corner's loop gain sits at 1.65 of nominal at code 0.
      - high
      - A 5-bit DAC over an offset of 6 units (6 to 37 units). The model bench fails when the chosen
        code saturates.
-     - Model bench's calibrated code at every corner and at N = 16 and 20. The codes lie between 14
-       and 25 and none saturates.
+     - Model bench's calibrated code at every corner and at N = 16 and 20. The codes lie between 11
+       and 20 in the clean-clone CI run of bf0496d and none saturates.
    * - R-17
      - A clean clone on a slower machine ran every bench about twice as slowly. The tune bench passed
        its 30-minute time-out at every corner, the varactor fault reran it, and CI failed after 99
@@ -151,7 +153,7 @@ under their own keys.
        30 minutes on a machine twice as slow.
      - Wall time of a clean-clone CI run and each bench's CPU minutes in the README. The varactor
        fault reruns the varactor bench. The loop bench uses the two-run method (Closed-loop bench,
-       Runs) and took 17.1 CPU minutes at typical here.
+       Runs) and took 16.1 to 25.7 CPU minutes a corner in the clean-clone CI run of bf0496d.
    * - R-18
      - Quadrature reached 8.1 deg in the mismatch run and two of 20 samples found no operating point,
        with near-minimum devices in the combiners and amplifiers.

@@ -100,7 +100,10 @@ Results
 -------
 
 The bench was run by ``signoff sim`` at each corner on the 5-bit pump and the filter of the loop
-dynamics plan. Every figure comes from the model fitted to the schematic blocks at that corner.
+dynamics plan, on a copy whose ring tails still took the unfiltered bias, so its jitter and drift
+figures are those of that copy. Every figure comes from the model fitted to the schematic blocks at
+that corner. The figures of the design as it stands, from the clean-clone CI run of bf0496d, are in
+the README's results table (jitter 2.8 to 3.2 ps, no slip at any corner).
 
 .. list-table::
    :header-rows: 1

@@ -238,8 +238,11 @@ The filter would hold vbn_ring low for about 150 us after power-up, so a bypass 
 is closed while the bias starts and opens about 4 us later. The operating point has the bypass
 open, so every run above sees the filtered bias, and the bypass added nothing measurable to the
 estimate (3.20, 2.95 and 2.96 ps before it). These runs were made with an earlier timer for the
-bypass (a pmos on vbp). The model bench at typical with the final timer (an nmos on vbn) gave
-2.61 ps and a FoM of 149.69 dB for its own calibrated loop, the same as without the bypass. The tails' gate leakage holds vbn_ring 0.5 to 1 mV
+bypass (a pmos on vbp). A model bench run at typical with the final timer (an nmos on vbn), on a trial copy that still
+had the 4-bit pump, gave 2.61 ps and a FoM of 149.69 dB for its own calibrated loop. In the
+clean-clone CI run of bf0496d, with the 5-bit pump and the scaled filter, the model bench
+estimated 3.19, 2.82 and 2.91 ps at typical, slow and fast, with ring FoMs of 149.7, 151.8 and
+148.9 dB. The tails' gate leakage holds vbn_ring 0.5 to 1 mV
 below vbn through the filter resistor, which the operating point includes.
 
 Not counted

@@ -27,3 +27,5 @@ So the loop keeps up with half the fitted drift, and the slips come from the rat
 ## Fix
 
 None in the model bench. The temperature coefficient belongs to the oscillator and its bias, and the stepping rule to the drift tracker.
+
+In the clean-clone CI run of bf0496d, with the tails on their filtered bias, the model bench fitted 2460 to 2790 ppm/K and the drift case gave no slip, no loss of lock and a slowest return of 0.08 to 0.12 us at every corner. Why the fast corner slipped on the earlier fit and not on this one has not been isolated. The coefficient itself comes from the tail bias (see the note on the oscillator's temperature coefficient).

@@ -21,3 +21,5 @@ The preset hold and the distance from the centre tap are not the cause, because 
 ## Fix
 
 None yet. The lock detector can wait longer after the preset is released, or the hold can be scaled to the slow corner's R1 C1, both changes of the sequencer.
+
+In the clean-clone CI run of bf0496d, with the tails on their filtered bias, the same check failed in 10 runs at slow, 1 at fast and none at typical (model_case_failures). The case stays on the pending list.
