@@ -82,19 +82,24 @@ def frequency(edges, count=None):
     return (len(chosen) - 1) / (chosen[-1] - chosen[0])
 
 
-def mean_power(time, current, volts, start, stop):
-    """Mean power drawn from a supply over [start, stop], current positive into the circuit."""
-    if not time[0] <= start < stop <= time[-1]:
-        raise MeasureError("power window lies outside the data")
-    energy = 0.0
+def pieces(time, value, start, stop):
+    """The linear pieces of a sampled waveform inside [start, stop], as (left, right, at_left, at_right)."""
     for index in range(1, len(time)):
         left, right = max(time[index - 1], start), min(time[index], stop)
         if right <= left:
             continue
         span = time[index] - time[index - 1]
-        at_left = current[index - 1] + (current[index] - current[index - 1]) * (left - time[index - 1]) / span
-        at_right = current[index - 1] + (current[index] - current[index - 1]) * (right - time[index - 1]) / span
-        energy += 0.5 * (at_left + at_right) * (right - left)
+        at_left = value[index - 1] + (value[index] - value[index - 1]) * (left - time[index - 1]) / span
+        at_right = value[index - 1] + (value[index] - value[index - 1]) * (right - time[index - 1]) / span
+        yield left, right, at_left, at_right
+
+
+def mean_power(time, current, volts, start, stop):
+    """Mean power drawn from a supply over [start, stop], current positive into the circuit."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("power window lies outside the data")
+    energy = sum(0.5 * (at_left + at_right) * (right - left)
+                 for left, right, at_left, at_right in pieces(time, current, start, stop))
     return volts * energy / (stop - start)
 
 

@@ -32,13 +32,7 @@ def high_time(time, value, level, begin, end):
     if not time[0] <= begin < end <= time[-1]:
         raise measure.MeasureError("high-time window lies outside the data")
     total = 0.0
-    for index in range(1, len(time)):
-        left, right = max(time[index - 1], begin), min(time[index], end)
-        if right <= left:
-            continue
-        span = time[index] - time[index - 1]
-        low_value = value[index - 1] + (value[index] - value[index - 1]) * (left - time[index - 1]) / span
-        high_value = value[index - 1] + (value[index] - value[index - 1]) * (right - time[index - 1]) / span
+    for left, right, low_value, high_value in measure.pieces(time, value, begin, end):
         above_left, above_right = low_value > level, high_value > level
         if above_left and above_right:
             total += right - left

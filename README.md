@@ -22,7 +22,7 @@ Each leaf block is one xschem schematic in `cells/`, and the levels above it (`r
 
 ## Results
 
-Every figure below comes from one clean-clone `bash .ci/run` (`signoff run signoff/anitri.toml`) of commit bf0496d, beside the locked files, on 8 cores. It took 79 minutes of wall time and 340 CPU minutes and ended in SIGNOFF OPEN: 20 of 26 specification items passed, the lock check passed and all three planted faults were caught (the fault runs took 27 of the 79 minutes, because the filter fault reruns the 12-minute model bench at each corner). The source column says whether a figure comes from a noiseless transient of the schematic with estimated wire loads, from the real-number model fitted to schematic blocks at the same corner, or from the noise budget, which gives estimates only. Nothing comes from an extracted layout. Later commits changed documents, the pending list and the tune bench's time-out (80 to 100 minutes, twice its 45 CPU minutes at fast in this run) only.
+Every figure below comes from one clean-clone `bash .ci/run` (`signoff run signoff/anitri.toml`) of commit bf0496d, beside the locked files, on 8 cores. It took 79 minutes of wall time and 340 CPU minutes and ended in SIGNOFF OPEN: 20 of 26 specification items passed, the lock check passed and all three planted faults were caught (the fault runs took 27 of the 79 minutes, because the filter fault reruns the 12-minute model bench at each corner). The source column says whether a figure comes from a noiseless transient of the schematic with estimated wire loads, from the real-number model fitted to schematic blocks at the same corner, or from the noise budget, which gives estimates only. Nothing comes from an extracted layout. Later commits changed documents, the pending list, the tune bench's time-out (80 to 100 minutes, twice its 45 CPU minutes at fast in this run), a comment in the loop bench and a shared helper for the piecewise-linear integrals of the measurement code (unit tests pass, and the power figure read again from this run's typical loop data is 8.523 mW as before); no whole run was made after them.
 
 | Row (figure) | Limit | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C | Source | Status |
 |---|---|---|---|---|---|---|
