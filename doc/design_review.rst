@@ -6,8 +6,11 @@ requirements and the plan. Each finding below comes with the case that fails, an
 into the plan. A second reading of the plan and the specification added R-10 and R-11, which were
 worked by hand and not simulated. The first transistor loop was then read in the same way, with its
 oscillator swept across the comparator window at the three corners, and the revised plan was read
-once more by a reviewer with no part in it. Those findings are R-12 onward. Findings whose test is not built yet stand in the sign-off pending list
-under their own keys.
+once more by a reviewer with no part in it. Those findings are R-12 to R-21. The landed design of
+the logic, model and corners work was then read as a designer would, with short decks of its own
+cells at the typical corner and at the crossings of the specification's ranges, and the revised
+plan was read by one more reviewer with no part in it. Those findings are R-22 onward. Findings
+whose test is not built yet stand in the sign-off pending list under their own keys.
 
 .. list-table::
    :header-rows: 1
@@ -183,3 +186,106 @@ under their own keys.
      - 32-cycle windows for band[5:2], so the search ends within one band.
      - Logic bench lock cases with the counter phase swept (worst 18.2 us). The model bench's
        lock_time row is pending.
+   * - R-22
+     - At ff, 1.14 V and 125 C with bcs passives, band 63 at 0.3 vdd ran at 0.963 GHz, so 0.80 GHz
+       could not be reached, and at ss, 1.14 V and -40 C the range was 0.348 to 1.352 GHz. The bias
+       cell's weak-inversion current followed kT/q through an rppd degeneration, so the oscillator
+       gained 2350 to 2850 ppm/K and moved by 1.5 times over -40 to 125 C.
+     - high
+     - A tail current held within 8 % over -40 to 125 C at every corner, and a bank re-centred so
+       that band 63 at the window's low end stays at or under 0.76 GHz and band 0 at its high end at
+       or over 1.05 GHz at the three corners and at the crossings.
+     - range bench with its rows at -40 and 125 C and at 1.14 and 1.26 V at every corner, the tune
+       bench's range and overlap rows, the bias_temperature deck, and the passive crossings in the
+       crossings page.
+   * - R-23
+     - The pump delivered 0.68 to 0.80 of its DC current times the net width for pulse pairs of 0.1
+       to 1.0 ns at the three taps (code 11, typical), because the current sources' common drain of
+       about 0.28 pF followed vp's kick and kept a quarter of the charge. The model took the DC
+       current, so its loop gain was about 1.4 times that of the transistors.
+     - high
+     - Cascoded source and sink with small switch nodes, so the charge ratio stays within 0.97 to
+       1.03 at the lowest and highest codes, at the window's ends and centre, at every corner and at
+       1.14 V at both temperature ends. The model's fit by charge per pulse follows.
+     - pump bench with its charge rows at every corner and at 1.14 V, -40 and 125 C. The model's
+       fit by charge per pulse is pending (pump-charge-fit).
+   * - R-24
+     - The model's own lock cases failed their 100 ppm check after the lock flag in 10 runs at slow
+       and 1 at fast, because the flag rose while the loop was still in its R1 C1 tail.
+     - high
+     - A quiet count of 96 cycles in the lock detector (see R-32).
+     - Pending (model-lock-settling): model bench lock_time row and model_case_failures at every
+       corner, and a logic bench case.
+   * - R-25
+     - At slow the ring start-up deck kicked the ring 250 ns after a 100 ns supply ramp, when the
+       tails' filtered bias had reached 0.16 of its 0.46 V, and reported no start mode. No run showed
+       the oscillator starting from power-up in its 30 deg mode at any corner.
+     - high
+     - A start-up bench from a 1 us supply ramp through the bias cell's start branch, timer and
+       bypass to the ring, long enough for the slowest bias. The sequencer's bias wait follows the
+       measured start.
+     - startup bench with its mode and start-time rows at every corner. The sequencer's wait is
+       pending (lock-budget-slow).
+   * - R-26
+     - The quad bench's worst sample read 6.30 deg and one sample found no operating point. The third
+       sizing met 5 deg on a scratch copy but slowed the bank by 12 %.
+     - medium
+     - The third sizing taken into the design together with the re-centred bank of R-22.
+     - quad bench, 20 samples at typical, every sample converging.
+   * - R-27
+     - The clean-clone CI run of bf0496d took 79 minutes of wall time and 340 CPU minutes on 8
+       cores, 27 of them in the fault runs, before the drawn core and the logic's flow were added.
+     - high
+     - CI under 50 minutes of wall time and 250 CPU minutes on the same machine before the layout,
+       with the model and loop benches' independent runs side by side, the filter fault on a model
+       bench of under 10 CPU minutes a corner and the other faults on short benches.
+     - Wall time and each bench's CPU minutes of a clean-clone CI run, in the README.
+   * - R-28
+     - The closed-loop rows come from the settling run with a behavioural oscillator and divider, and
+       nothing showed the whole transistor loop locking from preset on the landed design.
+     - medium
+     - CI keeps the two-run method, and a make target runs the whole transistor loop from preset at
+       typical, with its result recorded in the loop document.
+     - Pending (transistor-loop-from-preset).
+   * - R-29
+     - A charge ratio of 0.95 with the loop gain at the low end of its budget, and a count error of
+       one count in each of the two 128-cycle gain counts, put the lowest crossover near 1.40 MHz,
+       under the 1.5 MHz floor.
+     - high
+     - The pump's charge ratio within 0.97 to 1.03, and the model bench's bandwidth and phase margin
+       computed with the measured charge ratio and each gain count off by one count in the worse
+       direction. More resolution for the gain counts if the crossover then falls under 1.6 MHz.
+     - pump bench charge rows. The model bench with the count error is pending (gain-count-error).
+   * - R-30
+     - The drift tracker adds bank capacitance as the die heats, so the oscillator gain falls to
+       0.87 to 0.96 of its calibrated value at 125 C and rises as much at -40 C, taking the loop gain
+       to 0.64 or 1.58 of nominal at the ends of the budget.
+     - high
+     - With each band step the drift tracker moves the pump code by the two bands' capacitance
+       ratio through a fractional accumulator, and the model bench evaluates bandwidth and margin at
+       -40 and 125 C after calibrating at the other end.
+     - Pending (drift-pump-code).
+   * - R-31
+     - A cascoded pump at 1.14 V leaves about 10 mV between the window's top end (0.798 V) and the up
+       side's compliance, and widening the devices would enlarge the switch nodes.
+     - high
+     - The pump bench's charge ratio at the window's ends at 1.14 V and at -40 and 125 C is the
+       compliance criterion. The window may narrow to 0.35 to 0.65 of vdd if the stack needs it.
+     - pump bench rows at 1.14 V, -40 and 125 C, at every corner.
+   * - R-32
+     - The 20 us lock budget did not close at slow: a longer bias wait, three R1 C1 of 1.73 us, a
+       walk of up to three windows, settling to 100 ppm at the lowest gain and a quiet count of about
+       96 cycles add up to 20.9 us.
+     - high
+     - A quiet count of at least 96 cycles, a walk that stops when the count error changes sign, a
+       bias wait that ends on the monitor's first count in range, and shorter gain counts if the
+       model's lock time passes 19 us.
+     - Pending (lock-budget-slow).
+   * - R-33
+     - The CPU table booked the tune bench at 55 CPU minutes against 115 measured, with no method
+       that removed simulated time, and the faults at 31 where they reran 37.
+     - high
+     - The tune bench's simulated time cut (segments of 10 ns and dummy loads reduced to the next
+       stage's input cells), booked at 75 CPU minutes, and every time-out three times the CPU time
+       measured here.
+     - README's CPU table and the wall time of a clean-clone CI run.
