@@ -13,11 +13,15 @@ REFERENCE_HZ = 50e6
 INPUTS = [(16, 0.0), (16, 0.02), (16, -0.02), (20, 0.0), (20, 0.02), (20, -0.02)]
 SOURCES = ["benches/monitor_harness.sv", "rtl/frequency_monitor.sv", "rtl/sync2.sv", "rtl/reset_sync.sv"]
 RELEASE_NS = 20.0
-STOP_NS = 1520.0
+# The first reading is printed at 1445 ns: the 64-cycle window opens on the fourth reference edge
+# after the reset, and the count crosses back through two synchronisers. A run that ends before
+# it has no reading and fails.
+STOP_NS = 1460.0
 MONITOR_MODE = 1
 
 
 def compile_harness(folder):
+    """Build monitor.vvp in folder and return its path."""
     root = os.environ.get("ROOT", spice.ROOT)
     paths = [os.path.join(root, source) for source in SOURCES]
     missing = [path for path in paths if not os.path.exists(path)]
@@ -27,6 +31,7 @@ def compile_harness(folder):
                             cwd=folder, capture_output=True, text=True)
     if result.returncode != 0:
         raise spice.SpiceError("iverilog: " + (result.stdout + result.stderr).strip())
+    return os.path.join(os.path.abspath(folder), "monitor.vvp")
 
 
 def label(divide, offset):
@@ -34,7 +39,7 @@ def label(divide, offset):
     return f"{divide}_{name}"
 
 
-def deck(includes, vdd, divide, offset):
+def deck(includes, vdd, divide, offset, harness="monitor.vvp"):
     period_ps = 1e12 / (divide * REFERENCE_HZ * (1 + offset))
     reference_ps = 1e12 / REFERENCE_HZ
     bits = [(divide >> bit) & 1 for bit in range(4, -1, -1)]
@@ -81,7 +86,7 @@ def deck(includes, vdd, divide, offset):
         f"abridge [{analog}] [{digital}] threshold",
         f".model threshold adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p",
         f"acounter [{digital}] [count_valid count_flag] counter",
-        '.model counter d_cosim simulation="ivlng" sim_args=["monitor.vvp"]',
+        f'.model counter d_cosim simulation="ivlng" sim_args=["{harness}"]',
         "",
         ".control",
         # XSPICE drops trtol to 1 for the whole circuit when any A device is present, which
@@ -99,17 +104,21 @@ def main():
     folder = env["SIGNOFF_DIR"]
     vdd = float(env["SIGNOFF_VDD"])
     includes = spice.includes(env)
-    compile_harness(folder)
+    harness = compile_harness(folder)
 
-    readings = {}
+    # the six cases side by side, each in its own folder
+    jobs = []
     for divide, offset in INPUTS:
         name = "monitor_" + label(divide, offset)
-        log = spice.run(folder, name, deck(includes, vdd, divide, offset))
+        jobs.append((os.path.join(folder, name), name, deck(includes, vdd, divide, offset, harness)))
+    logs = spice.run_together(jobs)
+
+    readings = {}
+    for (divide, offset), log in zip(INPUTS, logs):
         count, flag = monitor_reading.first_reading(log, divide)
         readings[(divide, offset)] = (count, flag)
         print(f"count_{label(divide, offset)} = {count}")
         print(f"flag_{label(divide, offset)} = {flag}")
-        sys.stdout.flush()
 
     count_error, offset_flag, false_flag = monitor_reading.figures(readings)
     print(f"count_error = {count_error}")

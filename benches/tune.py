@@ -3,6 +3,7 @@
 then the local gain across the window in the bands nearest 0.80 and 1.00 GHz."""
 import os
 import resource
+import subprocess
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
@@ -20,9 +21,13 @@ LOAD_BANDS = (16, 32, 48)
 LOAD_WINDOW_NS = 6.0
 SEGMENT_NS = 10.0
 
-# Each chunk after the first starts two bands early and drops their readings. The ring is
-# still speeding up 20 ns after the start, so a chunk's first band would read up to 0.6 %
-# slow and the overlaps at the chunk boundaries would be off by tens of percent.
+# KLU gives the same segment frequencies as the default sparse solver to five digits, with a
+# quarter less CPU time on these decks
+OPTIONS = "klu"
+
+# Each chunk after the first starts two bands early and drops their readings. The ring reads
+# high for about 100 ns after its start, by 0.2 % at 30 ns against the same band at 60 ns, and
+# the overlaps at the chunk boundaries move by up to 80 points with a lead of one segment.
 LEAD_SEGMENTS = 4
 
 # local gain at the window's low end, centre and high end, in the bands nearest these
@@ -56,6 +61,18 @@ def vctrl_load(runs, low, high):
     return sum(values) / len(values)
 
 
+def commit():
+    """Short hash of the checked-out commit, marked when tracked files differ from it."""
+    try:
+        found = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], cwd=spice.ROOT, capture_output=True,
+                               text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=spice.ROOT,
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+    return found + "+changes" if changed else found
+
+
 def main():
     env = spice.environment()
     folder = env["SIGNOFF_DIR"]
@@ -65,12 +82,14 @@ def main():
 
     # four decks side by side
     includes = spice.includes(env)
+    loads = oscillator.input_loads(env["SIGNOFF_NETLIST"])
     jobs, counts = [], []
     for chunk in range(CHUNKS):
         begin, end = oscillator.chunk_segments(chunk, SEGMENTS, CHUNK_SEGMENTS, LEAD_SEGMENTS)
         place = os.path.join(folder, f"bands{chunk * CHUNK_SEGMENTS // 2:02d}")
         spice.cleanup(place, "oscillator.dat")
-        jobs.append((place, "tune", oscillator.deck(includes, vdd, bands[begin:end], controls[begin:end], SEGMENT_NS)))
+        jobs.append((place, "tune", oscillator.deck(includes, vdd, bands[begin:end], controls[begin:end], SEGMENT_NS,
+                                                      options=OPTIONS, loads=loads)))
         counts.append(end - begin)
     spice.run_together(jobs)
 
@@ -82,6 +101,8 @@ def main():
         chunks.append(oscillator.ring_frequencies(time, columns[6:12], vdd / 2, count, SEGMENT_NS))
     found = oscillator.join(chunks, SEGMENTS, CHUNK_SEGMENTS, LEAD_SEGMENTS)
     at_low, at_high = found[0::2], found[1::2]
+    tuning.write_band_table(os.path.join(folder, tuning.BAND_TABLE), commit(), env["SIGNOFF_CORNER"], low, high,
+                            at_low, at_high)
 
     lines = [f"fmin_ghz = {at_low[-1] / 1e9:.5f}", f"fmax_ghz = {at_high[0] / 1e9:.5f}"]
     shares = measure.band_overlaps(at_low, at_high)
@@ -104,7 +125,8 @@ def main():
     place = os.path.join(folder, "gains")
     spice.cleanup(place, "oscillator.dat")
     swept_bands, swept_controls = tuning.band_sweeps(chosen, vdd, GAIN_CENTRES, lead=GAIN_LEAD)
-    spice.run(place, "gains", oscillator.deck(includes, vdd, swept_bands, swept_controls, SEGMENT_NS))
+    spice.run(place, "gains", oscillator.deck(includes, vdd, swept_bands, swept_controls, SEGMENT_NS,
+                                             options=OPTIONS, loads=loads))
     time, columns = measure.read_table(os.path.join(place, "oscillator.dat"), oscillator.COLUMNS)
     found = oscillator.ring_frequencies(time, columns[6:12], vdd / 2, len(swept_bands), SEGMENT_NS)
     for target, band, gains in zip(GAIN_TARGETS_HZ, chosen, tuning.split_gains(found, chosen, vdd, GAIN_CENTRES, lead=GAIN_LEAD)):

@@ -1,5 +1,6 @@
 import os
 import sys
+import tempfile
 import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "lib"))
@@ -124,6 +125,48 @@ class Bands(unittest.TestCase):
         bands, controls = tuning.band_sweeps([40, 20], 1.2, (0.3, 0.5, 0.7))
         with self.assertRaises(measure.MeasureError):
             tuning.split_gains([curve(volts) for volts in controls[:-1]], [40, 20], 1.2, (0.3, 0.5, 0.7))
+
+
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+
+
+class BandTable(unittest.TestCase):
+    def test_written_table_reads_back(self):
+        low = [1.9e9 - 15e6 * band for band in range(64)]
+        high = [value + 90e6 for value in low]
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, tuning.BAND_TABLE)
+            tuning.write_band_table(path, "16c5ea3", "fast_1p26V_m40C", 0.378, 0.882, low, high)
+            table = tuning.read_band_table(path)
+        self.assertEqual((table["commit"], table["corner"]), ("16c5ea3", "fast_1p26V_m40C"))
+        self.assertEqual(table["window"], (0.378, 0.882))
+        self.assertAlmostEqual(table["low"][0], 1.9e9, delta=1e3)
+        self.assertAlmostEqual(table["high"][63], 1.9e9 - 15e6 * 63 + 90e6, delta=1e3)
+        self.assertGreater(table["low"][10], table["low"][11])
+
+    def test_case_table_keeps_low_and_high_apart(self):
+        table = tuning.read_band_table(os.path.join(CASES, "tune_bands_good.txt"))
+        self.assertAlmostEqual(table["low"][1] / 1e9, 1.8772, places=6)
+        self.assertAlmostEqual(table["high"][1] / 1e9, 1.989832, places=6)
+
+    def test_bad_tables_fail(self):
+        names = ["tune_bands_garbled.txt", "tune_bands_short.txt", "tune_bands_no_commit.txt", "table_empty.dat",
+                 "no_such_table.txt"]
+        for name in names:
+            with self.subTest(name=name), self.assertRaises(measure.MeasureError):
+                tuning.read_band_table(os.path.join(CASES, name))
+
+    def test_bands_out_of_order_fail(self):
+        with open(os.path.join(CASES, "tune_bands_good.txt")) as handle:
+            lines = handle.read().splitlines()
+        lines[10], lines[11] = lines[11], lines[10]
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "swapped.txt")
+            with open(path, "w") as handle:
+                handle.write("\n".join(lines) + "\n")
+            with self.assertRaises(measure.MeasureError):
+                tuning.read_band_table(path)
 
 
 if __name__ == "__main__":

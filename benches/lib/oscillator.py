@@ -1,5 +1,6 @@
 """The oscillator with its real loads, stepped through bands and control voltages in one transient."""
 import math
+import re
 
 import measure
 
@@ -65,9 +66,92 @@ def window(index, count, segment_ns=SEGMENT_NS):
     return (begin + SETTLE_NS) * 1e-9, (begin + segment_ns) * 1e-9
 
 
+# the phases' loads as in the IP
+LOADS = [
+    "xbuf0 ph0 clk0 vdd 0 output_buffer",
+    "xbuf90 ph90 clk90 vdd 0 output_buffer",
+    "xbuf180 ph180 clk180 vdd 0 output_buffer",
+    "xbuf270 ph270 clk270 vdd 0 output_buffer",
+    "cl0 clk0 0 200f",
+    "cl90 clk90 0 200f",
+    "cl180 clk180 0 200f",
+    "cl270 clk270 0 200f",
+    "vp4 p 0 0",
+    "xdiv ph0 p p vdrv p fb vdd 0 divider",
+    "xdivd90 ph90 0 0 dd90 dm90 vdd 0 div23_tspc",
+    "xdivd180 ph180 0 0 dd180 dm180 vdd 0 div23_tspc",
+    "xdivd270 ph270 0 0 dd270 dm270 vdd 0 div23_tspc",
+    "xpre ph90 mon vdd 0 prescaler",
+    "xpred0 ph0 pd0 vdd 0 prescaler",
+    "xpred180 ph180 pd180 vdd 0 prescaler",
+    "xpred270 ph270 pd270 vdd 0 prescaler",
+    "xwph0 ph0 0 cparasitic c=8f",
+    "xwph90 ph90 0 cparasitic c=8f",
+    "xwph180 ph180 0 cparasitic c=8f",
+    "xwph270 ph270 0 cparasitic c=8f",
+]
+
+
+def input_loads(netlist):
+    """LOADS with every divider and prescaler cut to its input cell, for benches that read only the ring.
+
+    The feedback divider keeps its first div23_tspc, which with p0 low divides by two as the dummies do,
+    and each prescaler keeps its first stage (see first_stage). netlist is the corner's cell netlist."""
+    stage = first_stage(netlist, "prescaler", "in")
+    kept = [line for line in LOADS if not line.startswith(("vp4 ", "xdiv ", "xpre"))]
+    return stage + kept + [
+        "xdiv ph0 0 0 fb fb_mod vdd 0 div23_tspc",
+        "xpre ph90 vdd 0 prescaler_first_stage",
+        "xpred0 ph0 vdd 0 prescaler_first_stage",
+        "xpred180 ph180 vdd 0 prescaler_first_stage",
+        "xpred270 ph270 vdd 0 prescaler_first_stage",
+    ]
+
+
+def first_stage(netlist, cell, pin):
+    """A subcircuit CELL_first_stage holding the transistors of cell that are clocked by pin, with every
+    transistor channel-connected to them, as the cell's netlist gives them.
+
+    The stage must drive every gate inside it, so that it runs on its own as it does in the cell; a gate
+    on a net from outside the stage fails, since the cut would then change the input's load."""
+    try:
+        with open(netlist) as handle:
+            text = handle.read().replace("\n+", " ")
+    except OSError as error:
+        raise measure.MeasureError(f"cannot read {netlist}: {error}") from error
+    match = re.search(rf"^\.subckt\s+{cell}\s+(.*?)$(.*?)^\.ends", text, re.I | re.M | re.S)
+    if not match:
+        raise measure.MeasureError(f"no subcircuit {cell} in {netlist}")
+    ports = match.group(1).split()
+    if pin not in ports:
+        raise measure.MeasureError(f"{cell} has no pin {pin}")
+    devices = [line.split() for line in match.group(2).splitlines()
+               if line[:1] in "xXmM" and len(line.split()) > 5 and "mos" in line.split()[5].lower()]
+
+    chosen = [device for device in devices if device[2] == pin]
+    if not chosen:
+        raise measure.MeasureError(f"no transistor of {cell} is clocked by {pin}")
+    inside = set()
+    while True:
+        inside = {node for device in chosen for node in (device[1], device[3]) if node not in ports}
+        grown = [device for device in devices if device in chosen or device[1] in inside or device[3] in inside]
+        if len(grown) == len(chosen):
+            break
+        chosen = grown
+    for device in chosen:
+        if device[2] != pin and device[2] not in inside:
+            raise measure.MeasureError(f"{device[0]} of {cell} is driven from outside its first stage")
+        if device[4] not in ports:
+            raise measure.MeasureError(f"{device[0]} of {cell} has its body off the rails")
+    used = [port for port in ports if any(port in device[1:5] for device in chosen)]
+    return ([f".subckt {cell}_first_stage {' '.join(used)}"] + [" ".join(device) for device in chosen]
+            + [".ends"])
+
+
 def deck(includes, vdd, bands, controls, segment_ns=SEGMENT_NS, title="oscillator with its real loads", options="",
-         rshunt_ohm=RSHUNT_OHM):
-    """Loaded oscillator stepped through (band, vctrl) pairs; vctrl in volts; options go on the .option line."""
+         rshunt_ohm=RSHUNT_OHM, loads=None):
+    """Loaded oscillator stepped through (band, vctrl) pairs; vctrl in volts; options go on the .option line.
+    loads replaces the IP's loads on the four phases (LOADS), for example with input_loads()."""
     if len(bands) != len(controls) or not bands:
         raise ValueError("one control voltage for each band")
     begin = starts(len(bands), segment_ns)
@@ -86,27 +170,9 @@ def deck(includes, vdd, bands, controls, segment_ns=SEGMENT_NS, title="oscillato
     lines += [
         "xvco vctrl b0 b1 b2 b3 b4 b5 vbn_ring vvar_low vvar_high ph0 ph90 ph180 ph270 vdd 0 vco",
         "xbias vbn vbn_ring vbp vvar_low vvar_high vdd 0 bias",
-        "xbuf0 ph0 clk0 vdd 0 output_buffer",
-        "xbuf90 ph90 clk90 vdd 0 output_buffer",
-        "xbuf180 ph180 clk180 vdd 0 output_buffer",
-        "xbuf270 ph270 clk270 vdd 0 output_buffer",
-        "cl0 clk0 0 200f",
-        "cl90 clk90 0 200f",
-        "cl180 clk180 0 200f",
-        "cl270 clk270 0 200f",
-        "vp4 p 0 0",
-        "xdiv ph0 p p vdrv p fb vdd 0 divider",
-        "xdivd90 ph90 0 0 dd90 dm90 vdd 0 div23_tspc",
-        "xdivd180 ph180 0 0 dd180 dm180 vdd 0 div23_tspc",
-        "xdivd270 ph270 0 0 dd270 dm270 vdd 0 div23_tspc",
-        "xpre ph90 mon vdd 0 prescaler",
-        "xpred0 ph0 pd0 vdd 0 prescaler",
-        "xpred180 ph180 pd180 vdd 0 prescaler",
-        "xpred270 ph270 pd270 vdd 0 prescaler",
-        "xwph0 ph0 0 cparasitic c=8f",
-        "xwph90 ph90 0 cparasitic c=8f",
-        "xwph180 ph180 0 cparasitic c=8f",
-        "xwph270 ph270 0 cparasitic c=8f",
+    ]
+    lines += loads or LOADS
+    lines += [
         start_line("xvco", vdd),
         f".option rshunt={rshunt_ohm:g} {options}".rstrip(),
         ".control",

@@ -95,3 +95,57 @@ def split_gains(frequencies, bands, vdd, centres=CENTRES, half_step=HALF_STEP, l
     return [local_gains(controls, frequencies[index * length + lead:(index + 1) * length], vdd,
                         centres, half_step)
             for index in range(len(bands))]
+
+
+BAND_TABLE = "tune_bands.txt"
+
+
+def write_band_table(path, commit, corner, low_volts, high_volts, at_low, at_high):
+    """Each band's frequency at the window's low and high end, with the run's commit and corner."""
+    if len(at_low) != len(at_high) or not at_low:
+        raise measure.MeasureError("a band table needs one low and one high frequency for each band")
+    lines = [f"# commit {commit}", f"# corner {corner}", f"# window {low_volts:.4f} {high_volts:.4f} V",
+             "# band low_ghz high_ghz"]
+    lines += [f"{band} {low / 1e9:.6f} {high / 1e9:.6f}" for band, (low, high) in enumerate(zip(at_low, at_high))]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def read_band_table(path, bands=64):
+    """The commit, corner, window and per-band low and high frequencies (Hz) of a band table."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise measure.MeasureError(f"cannot read {path}: {error}") from error
+    header, rows = {}, []
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0] == "#":
+            if len(fields) >= 3 and fields[1] in ("commit", "corner", "window"):
+                header[fields[1]] = fields[2:]
+            continue
+        if len(fields) != 3:
+            raise measure.MeasureError(f"{path}:{number}: {len(fields)} fields, expected 3")
+        try:
+            band, low, high = int(fields[0]), float(fields[1]), float(fields[2])
+        except ValueError as error:
+            raise measure.MeasureError(f"{path}:{number}: {error}") from error
+        if band != len(rows):
+            raise measure.MeasureError(f"{path}:{number}: band {band}, expected {len(rows)}")
+        if not (0 < low < 100 and 0 < high < 100):
+            raise measure.MeasureError(f"{path}:{number}: frequency out of range")
+        rows.append((low * 1e9, high * 1e9))
+    missing = [name for name in ("commit", "corner", "window") if name not in header]
+    if missing:
+        raise measure.MeasureError(f"{path}: no {' or '.join(missing)} line")
+    if len(rows) != bands:
+        raise measure.MeasureError(f"{path}: {len(rows)} bands, expected {bands}")
+    try:
+        window = (float(header["window"][0]), float(header["window"][1]))
+    except (ValueError, IndexError) as error:
+        raise measure.MeasureError(f"{path}: garbled window line") from error
+    return {"commit": " ".join(header["commit"]), "corner": header["corner"][0], "window": window,
+            "low": [low for low, _ in rows], "high": [high for _, high in rows]}
