@@ -138,3 +138,43 @@ class Ring(unittest.TestCase):
         nodes = [[0.6] * len(time) for _ in range(6)]
         with self.assertRaises(measure.MeasureError):
             oscillator.ring_frequencies(time, nodes, 0.6, 2, 10.0)
+
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+
+
+class FirstStage(unittest.TestCase):
+    def test_prescaler_keeps_its_first_flip_flop(self):
+        lines = oscillator.first_stage(os.path.join(CASES, "first_stage_cells.spice"), "prescaler", "in")
+        self.assertEqual(lines[0], ".subckt prescaler_first_stage in vdd vss")
+        self.assertEqual(lines[-1], ".ends")
+        names = sorted(line.split()[0] for line in lines[1:-1])
+        self.assertEqual(names, ["XMN1", "XMN2", "XMN3", "XMN4", "XMN5", "XMP1", "XMP2", "XMP3", "XMP4"])
+        self.assertIn("XMN4 q1 in z1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1", lines)
+
+    def test_cell_with_gates_driven_from_outside_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            oscillator.first_stage(os.path.join(CASES, "first_stage_cells.spice"), "div23_tspc", "fin")
+
+    def test_missing_cell_pin_or_file_fails(self):
+        path = os.path.join(CASES, "first_stage_cells.spice")
+        for cell, pin, where in (("divider", "fin", path), ("prescaler", "clk", path),
+                                 ("prescaler", "in", os.path.join(CASES, "no_such_cells.spice"))):
+            with self.subTest(cell=cell, pin=pin), self.assertRaises(measure.MeasureError):
+                oscillator.first_stage(where, cell, pin)
+
+    def test_input_loads_cut_every_divider_and_prescaler(self):
+        loads = oscillator.input_loads(os.path.join(CASES, "first_stage_cells.spice"))
+        instances = [line for line in loads if line.startswith("x")]
+        self.assertFalse([line for line in instances if line.endswith((" divider", " prescaler"))])
+        self.assertEqual(sum(line.endswith(" div23_tspc") for line in instances), 4)
+        self.assertEqual(sum(line.endswith(" prescaler_first_stage") for line in instances), 4)
+        self.assertEqual(sum(line.endswith(" output_buffer") for line in instances), 4)
+        for phase in ("ph0", "ph90", "ph180", "ph270"):
+            self.assertEqual(sum(line.split()[1] == phase for line in instances), 4)
+
+    def test_default_deck_keeps_the_ip_loads(self):
+        deck = oscillator.deck("", 1.2, [20, 21], [0.36, 0.84])
+        self.assertIn("xdiv ph0 p p vdrv p fb vdd 0 divider\n", deck)
+        self.assertIn("xpred270 ph270 pd270 vdd 0 prescaler\n", deck)
+        self.assertNotIn("first_stage", deck)
