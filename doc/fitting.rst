@@ -18,7 +18,7 @@ Block runs
      - Run
      - Parameters
    * - Oscillator
-     - One transient of the loaded oscillator (the deck of the tune bench) through bands 0, 21, 42
+     - One transient of the oscillator with the IP's loads on its phases through bands 0, 21, 42
        and 63 at 0.3, 0.5 and 0.7 of vdd, after two lead-in segments whose readings are dropped.
        Frequencies come from the ring's six phases.
      - oscillator table, control load

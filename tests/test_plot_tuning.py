@@ -1,3 +1,4 @@
+import importlib.util
 import os
 import shutil
 import sys
@@ -56,6 +57,13 @@ class Run(unittest.TestCase):
         fake_run(self.folder, corners=("typ_1p20V_25C", "typ_1p20V_25C", "fast_1p26V_m40C"))
         with self.assertRaises(plot_tuning.measure.MeasureError):
             plot_tuning.read_run(self.folder)
+
+    @unittest.skipUnless(importlib.util.find_spec("matplotlib"), "matplotlib is not installed")
+    def test_plot_is_small(self):
+        fake_run(self.folder)
+        path = os.path.join(self.folder, "tuning_curves.png")
+        plot_tuning.plot(plot_tuning.read_run(self.folder), path)
+        self.assertLess(os.path.getsize(path), 100_000)
 
 
 if __name__ == "__main__":

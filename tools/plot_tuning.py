@@ -53,7 +53,7 @@ def plot(tables, path):
         axes.axhline(target, color="black", linewidth=0.8, linestyle="--")
         axes.text(63.5, target, f" {target:.2f} GHz", fontsize=7, va="center")
     commit = next(iter(tables.values()))["commit"]
-    axes.set_title(f"Tune bench at commit {commit}: schematic with estimated wire loads", fontsize=9)
+    axes.set_title(f"Tuning curves, tune bench at commit {commit}, schematic with estimated wire loads", fontsize=8)
     axes.set_xlabel("band, b[5:0]")
     axes.set_ylabel("output frequency (GHz)")
     axes.set_xlim(-1, 70)
