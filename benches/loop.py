@@ -44,18 +44,27 @@ def cpu_minutes():
     return (used.ru_utime + used.ru_stime) / 60
 
 
-def start_point(includes, vdd, folder):
+PROBE_BANDS = (16, 48)
+
+
+def probe_deck(includes, vdd):
+    return oscillator.deck(includes, vdd, list(PROBE_BANDS), [0.5 * vdd] * len(PROBE_BANDS))
+
+
+def start_guess(folder, vdd):
+    """Band whose period, on the line through the probe bands, is the target's."""
+    time, columns = measure.read_table(os.path.join(folder, "oscillator.dat"), oscillator.COLUMNS)
+    found = oscillator.ring_frequencies(time, columns[6:12], vdd / 2, len(PROBE_BANDS))
+    period = [1 / value for value in found]
+    slope = (period[1] - period[0]) / (PROBE_BANDS[1] - PROBE_BANDS[0])
+    guess = round(PROBE_BANDS[0] + (1 / TARGET_HZ - period[0]) / slope)
+    return min(max(guess, 1), 62)
+
+
+def start_point(includes, vdd, folder, guess):
     """Band whose mid-window frequency is nearest the target, the control voltage for the target
     in it and the local oscillator gain there."""
     low, mid, high = 0.3 * vdd, 0.5 * vdd, 0.7 * vdd
-    probe = [16, 48]
-    spice.run(folder, "start_probe", oscillator.deck(includes, vdd, probe, [mid, mid]))
-    time, columns = measure.read_table(os.path.join(folder, "oscillator.dat"), oscillator.COLUMNS)
-    found = oscillator.ring_frequencies(time, columns[6:12], vdd / 2, len(probe))
-    period = [1 / value for value in found]
-    slope = (period[1] - period[0]) / (probe[1] - probe[0])
-    guess = round(probe[0] + (1 / TARGET_HZ - period[0]) / slope)
-    guess = min(max(guess, 1), 62)
 
     # frequencies from the ring's own phases, because the output chain cannot follow the fastest bands
     # at the slow corner, and the first segment only lets the ring settle
@@ -88,13 +97,18 @@ def wire_loads(nets):
     return [f"{name} {net} 0 cparasitic {value}" for name, net, value in found if net in nets]
 
 
-def fit_oscillator(includes, vdd, folder, band, control):
+def fit_controls(vdd, control):
+    return [control] + [share * vdd for share in FIT_SHARES] + [control]
+
+
+def fit_deck(includes, vdd, band, control):
+    controls = fit_controls(vdd, control)
+    return oscillator.deck(includes, vdd, [band] * len(controls), controls, title="oscillator fit in the start band")
+
+
+def fit_oscillator(folder, vdd, control):
     """Frequency against vctrl in the start band, and the load that vctrl drives."""
-    controls = [control] + [share * vdd for share in FIT_SHARES] + [control]
-    bands = [band] * len(controls)
-    spice.cleanup(folder, "oscillator.dat")
-    spice.run(folder, "oscillator_fit", oscillator.deck(includes, vdd, bands, controls,
-                                                         title="oscillator fit in the start band"))
+    controls = fit_controls(vdd, control)
     time, columns = measure.read_table(os.path.join(folder, "oscillator.dat"), oscillator.COLUMNS)
     found = oscillator.ring_frequencies(time, columns[6:12], vdd / 2, len(controls))[1:]
     table = sorted(zip(controls[1:], found))
@@ -103,9 +117,9 @@ def fit_oscillator(includes, vdd, folder, band, control):
     return table, phase_step.control_load(time, columns[5], ramps, LOAD_WINDOW_NS * 1e-9)
 
 
-def fit_divider(includes, vdd, folder):
-    """Delay of the feedback divider from its input edge, its count, and the delay of the kit buffer
-    that the behavioural divider drives fb_clk through."""
+def divider_deck(includes, vdd):
+    """The feedback divider at N = 20, and a kit buffer behind an edge shaped like the behavioural
+    divider's."""
     period_ns = 1e9 / TARGET_HZ
     lines = [
         "feedback divider at N = 20", includes.rstrip(),
@@ -128,8 +142,12 @@ def fit_divider(includes, vdd, folder):
         ".option rshunt=1e9",
     ]
     lines += control_lines(["v(fin)", "v(fb)", "v(probe_out)"], 65.0, 10, "divider")
-    spice.cleanup(folder, "divider.dat")
-    spice.run(folder, "divider", "\n".join(lines) + "\n")
+    return "\n".join(lines) + "\n"
+
+
+def fit_divider(folder, vdd):
+    """Delay of the feedback divider from its input edge, its count, and the delay of the kit buffer
+    that the behavioural divider drives fb_clk through."""
     time, (clock, divided, probe) = measure.read_table(os.path.join(folder, "divider.dat"), 3)
     output = measure.crossings(time, clock, vdd / 2)
     feedback = [edge for edge in measure.crossings(time, divided, vdd / 2) if edge > 20e-9]
@@ -237,18 +255,25 @@ def first_edges(folder, name, deck, column, vdd, after_ns):
     return edges, time, columns
 
 
-def loop_offset(includes, vdd, folder, band, code, table, control):
-    """Output frequency of the oscillator inside the transistor loop with preset held, over that of the
-    table at the same vctrl."""
+def offset_deck(includes, vdd, band, code, control):
+    """The whole IP with preset held and the filter started at the start point."""
     state = {"vctrl": control, "vp": control, "xlf.zero": control, "xlf.r1_1": control, "xlf.r1_2": control,
              "xlf.r1_3": control}
-    save = ["v(xip.ph0)", "v(xip.vctrl)"]
-    spice.run(folder, "loop_offset", loop_deck(includes, vdd, band, code, [], 1e6, PRERUN_NS, save, state))
-    time, (output, control_v) = measure.read_table(os.path.join(folder, "loop.dat"), 2)
+    save = ["v(xip.ph0)", "v(xip.vctrl)", "v(fb_clk)"]
+    return loop_deck(includes, vdd, band, code, [], 1e6, PRERUN_NS, save, state)
+
+
+def loop_offset(folder, vdd, table):
+    """Output frequency of the oscillator inside the transistor loop with preset held, over that of the
+    table at the same vctrl, and the feedback edges once the IP has started."""
+    time, (output, control_v, feedback) = measure.read_table(os.path.join(folder, "loop.dat"), 3)
     edges = [edge for edge in measure.crossings(time, output, vdd / 2) if edge > STARTED_NS * 1e-9]
     hertz = measure.frequency(edges)
     volts = phase_step.mean_between(time, control_v, edges[0], edges[-1])
-    return hertz / phase_step.table_value(table, volts), volts, hertz
+    started = [edge for edge in measure.crossings(time, feedback, vdd / 2) if edge > STARTED_NS * 1e-9]
+    if not started:
+        raise measure.MeasureError(f"loop_offset: no feedback edge after {STARTED_NS} ns")
+    return hertz / phase_step.table_value(table, volts), volts, hertz, started
 
 
 def settling_run(includes, vdd, folder, code, table, load, delay):
@@ -296,14 +321,18 @@ def settling_run(includes, vdd, folder, code, table, load, delay):
     }
 
 
-def transistor_run(includes, vdd, folder, band, code, state, static):
-    period_ns = 1e9 / REFERENCE_HZ
+def preset_tap(vdd, vctrl):
+    """The preset tap nearest the settled vctrl, so the release moves the loop least."""
+    return min(range(3), key=lambda index: abs(TAP_SHARES[index] * vdd - vctrl))
 
-    # preset holds vp at the tap nearest the settled vctrl, so the release moves the loop least
-    tap = min(range(3), key=lambda index: abs(TAP_SHARES[index] * vdd - state["vctrl"]))
-    save = ["v(fb_clk)"]
-    deck = loop_deck(includes, vdd, band, code, [], 1e6, PRERUN_NS, save, state, tap)
-    edges, _, _ = first_edges(folder, "loop_prerun", deck, 0, vdd, STARTED_NS)
+
+TRANSISTOR_SAVE = ["v(ref_clk)", "v(fb_clk)", "i(vdd)", "v(xip.vctrl)", "v(xip.up)", "v(xip.ph0)", "v(hi)", "v(lo)"]
+
+
+def transistor_deck(includes, vdd, band, code, state, static, edges, tap):
+    """The whole IP started in lock, and its reference edges in ns; edges are the feedback edges of a
+    run with the same preset held."""
+    period_ns = 1e9 / REFERENCE_HZ
 
     # the reference edge sits where the settled loop holds it against the feedback edge
     first_ns = (edges[0] - static) * 1e9
@@ -311,10 +340,13 @@ def transistor_run(includes, vdd, folder, band, code, state, static):
     reference_ns = [first_ns + index * period_ns - (STEP_NS if index >= STEP_EDGE else 0.0)
                     for index in range(TRANSISTOR_CYCLES + 1)]
     stop_ns = reference_ns[-1] + 3.0
-    save = ["v(ref_clk)", "v(fb_clk)", "i(vdd)", "v(xip.vctrl)", "v(xip.up)", "v(xip.ph0)", "v(hi)", "v(lo)"]
-    deck = loop_deck(includes, vdd, band, code, reference_ns, release_ns, stop_ns, save, state, tap)
-    spice.run(folder, "loop", deck)
-    time, columns = measure.read_table(os.path.join(folder, "loop.dat"), len(save))
+    deck = loop_deck(includes, vdd, band, code, reference_ns, release_ns, stop_ns, TRANSISTOR_SAVE, state, tap)
+    return deck, release_ns
+
+
+def transistor_read(folder, vdd, release_ns, tap):
+    period_ns = 1e9 / REFERENCE_HZ
+    time, columns = measure.read_table(os.path.join(folder, "loop.dat"), len(TRANSISTOR_SAVE))
     reference = [edge for edge in measure.crossings(time, columns[0], vdd / 2) if edge > release_ns * 1e-9]
     if len(reference) != TRANSISTOR_CYCLES + 1:
         raise measure.MeasureError(f"{len(reference)} reference edges in the transistor run")
@@ -343,8 +375,8 @@ def transistor_run(includes, vdd, folder, band, code, state, static):
     }
 
 
-def pump_fit(includes, vdd, folder, bench, code, vp):
-    """Up and down currents of the code with vp held at the settled vctrl, and the capacitance on vp."""
+def pump_deck(includes, vdd, bench, code, vp):
+    """Up and down currents of the code with vp held at the settled vp, and the capacitance on vp."""
     ports = bench.ports(os.environ["SIGNOFF_NETLIST"], "charge_pump")
     lines = ["charge pump at the loop's code", includes.rstrip(), f"vdd vdd 0 {vdd}", bench.bias_line()]
     for name, (up, down) in {"up": (1, 0), "dn": (0, 1), "idle": (0, 0)}.items():
@@ -354,7 +386,11 @@ def pump_fit(includes, vdd, folder, bench, code, vp):
               "let current = i(vvp_dn)", "echo pump_dn = $&current",
               "ac lin 1 1e6 1e6", "let cap = -imag(i(vvp_idle))/(2*pi*1e6)", "echo vp_cap = $&cap",
               ".endc", ".end"]
-    found = spice.figures(spice.run(folder, "pump", "\n".join(lines) + "\n"))
+    return "\n".join(lines) + "\n"
+
+
+def pump_read(log):
+    found = spice.figures(log)
     missing = [name for name in ("pump_up", "pump_dn", "vp_cap") if name not in found]
     if missing:
         raise measure.MeasureError("pump run printed no " + " ".join(missing))
@@ -363,17 +399,21 @@ def pump_fit(includes, vdd, folder, bench, code, vp):
     return (found["pump_up"] - found["pump_dn"]) / 2, found["vp_cap"]
 
 
-def model_loop(includes, vdd, folder, code, vp):
-    """Pump current of the code at the lock point and filter values with their loads."""
-    bench = model_bench()
-    current, vp_cap = pump_fit(includes, vdd, folder, bench, code, vp)
-    comparator = bench.comparator_fit(includes, vdd, folder)
-    values = bench.filter_fit(includes, folder)
+def model_loop(values, comparator_cap, current, vp_cap):
+    """Filter values with the pump's, the comparator's and the wires' loads on vp and vctrl."""
     wires = {net: sum(float(line.split("c=")[1].rstrip("f")) * 1e-15 for line in wire_loads({net}))
              for net in ("vp", "vctrl")}
+    values = dict(values)
     values["c2"] += vp_cap + wires["vp"]
-    values["c3"] += comparator["vctrl_cap"] + wires["vctrl"]
-    return values, current
+    values["c3"] += comparator_cap + wires["vctrl"]
+    return values
+
+
+def side_by_side(folder, decks):
+    """Run {name: deck} side by side, each in its own folder; return {name: (folder, log)}."""
+    folders = {name: os.path.join(folder, name) for name in decks}
+    logs = spice.run_together([(folders[name], name, deck) for name, deck in decks.items()])
+    return {name: (folders[name], log) for name, log in zip(decks, logs)}
 
 
 def main():
@@ -385,7 +425,17 @@ def main():
           f"comparators and bias, behavioural oscillator and divider fitted at {env['SIGNOFF_CORNER']}); "
           "count, correction_sign and power_mw from the transistor run (whole schematic IP)")
 
-    band, control, kvco, start_hz = start_point(includes, vdd, folder)
+    # runs that need nothing from another
+    bench = model_bench()
+    first = side_by_side(folder, {"start_probe": probe_deck(includes, vdd), "divider": divider_deck(includes, vdd),
+                                  "comparator": bench.comparator_deck(includes, vdd, ramp=False),
+                                  "filter": bench.filter_deck(includes)})
+    guess = start_guess(first["start_probe"][0], vdd)
+    divider_delay, buffer_delay, divided = fit_divider(first["divider"][0], vdd)
+    comparator_cap = bench.comparator_load(first["comparator"][1])
+    filter_values = bench.filter_read(first["filter"][1])
+
+    band, control, kvco, start_hz = start_point(includes, vdd, os.path.join(folder, "start_bands"), guess)
     code = calibration.pump_code(kvco, vdd, DIVIDE, CROSSOVER_HZ)
     print(f"start_band = {band}")
     print(f"start_vctrl_v = {control:.4f}")
@@ -393,12 +443,14 @@ def main():
     print(f"start_kvco_mhz_per_v = {kvco / 1e6:.2f}")
     print(f"pump_code = {code}")
 
-    table, load = fit_oscillator(includes, vdd, folder, band, control)
-    divider_delay, buffer_delay, divided = fit_divider(includes, vdd, folder)
+    # oscillator fit and loop offset in the start band
+    second = side_by_side(folder, {"oscillator_fit": fit_deck(includes, vdd, band, control),
+                                   "loop_offset": offset_deck(includes, vdd, band, code, control)})
+    table, load = fit_oscillator(second["oscillator_fit"][0], vdd, control)
 
     # The table is scaled by the loop deck's own reading near the start point, as a guard. It read
     # 3.5 % while the oscillator decks' shunt loaded the varactor bias, and now reads under 0.1 %.
-    ratio, offset_volts, offset_hz = loop_offset(includes, vdd, folder, band, code, table, control)
+    ratio, offset_volts, offset_hz, held_edges = loop_offset(second["loop_offset"][0], vdd, table)
     table = [(volts, hertz * ratio) for volts, hertz in table]
     for index, (volts, hertz) in enumerate(table):
         print(f"fit_vctrl{index}_v = {volts:.4f}")
@@ -414,8 +466,10 @@ def main():
     print(f"loop_offset_freq_ghz = {offset_hz / 1e9:.5f}")
     print(f"loop_offset_pct = {(ratio - 1) * 100:.3f}")
     fitted_cpu = cpu_minutes()
+    print(f"fit_cpu_min = {fitted_cpu:.2f}")
 
-    settled = settling_run(includes, vdd, folder, code, table, load, divider_delay - buffer_delay)
+    settled = settling_run(includes, vdd, os.path.join(folder, "settle"), code, table, load,
+                           divider_delay - buffer_delay)
     print(f"settle_cycles = {settled['cycles']}")
     print(f"initial_error_ns = {settled['initial'] * 1e9:.4f}")
     if settled["settle"] is not None:
@@ -428,7 +482,17 @@ def main():
     settling_cpu = cpu_minutes()
     print(f"settle_cpu_min = {settling_cpu - fitted_cpu:.2f}")
 
-    transistor = transistor_run(includes, vdd, folder, band, code, settled["state"], settled["static"])
+    # The offset run holds preset on the same tap and its feedback edges serve as the transistor
+    # run's pre-run. The filter's start differs from the settled state by a few mV only, and with
+    # vp held on the tap the edges after 45 ns barely move. Another tap needs its own pre-run.
+    tap = preset_tap(vdd, settled["state"]["vctrl"])
+    if tap != PRESET_TAP:
+        deck = loop_deck(includes, vdd, band, code, [], 1e6, PRERUN_NS, ["v(fb_clk)"], settled["state"], tap)
+        held_edges, _, _ = first_edges(os.path.join(folder, "loop_prerun"), "loop_prerun", deck, 0, vdd, STARTED_NS)
+    deck, release_ns = transistor_deck(includes, vdd, band, code, settled["state"], settled["static"], held_edges, tap)
+    third = side_by_side(folder, {"loop": deck, "pump": pump_deck(includes, vdd, bench, code, settled["state"]["vp"])})
+    transistor = transistor_read(third["loop"][0], vdd, release_ns, tap)
+    current, vp_cap = pump_read(third["pump"][1])
     print(f"transistor_preset_tap = {transistor['tap']}")
     print(f"count = {min(transistor['counts'])}")
     print(f"count_max = {max(transistor['counts'])}")
@@ -446,7 +510,7 @@ def main():
     print(f"transistor_cpu_min = {transistor_cpu - settling_cpu:.2f}")
 
     # linear model of the same loop: ideal PFD and pump, the fitted filter and loads, local oscillator gain
-    values, current = model_loop(includes, vdd, folder, code, settled["state"]["vp"])
+    values = model_loop(filter_values, comparator_cap, current, vp_cap)
     values["c3"] += load
     a, b, c = phase_step.quadratic(table)
     gain = b + 2 * c * settled["state"]["vctrl"]

@@ -2,6 +2,7 @@
 """Blocks fitted at one corner, the loop's crossover and margin in every band in use, and the
 real-number model's closed-loop cases."""
 import argparse
+import concurrent.futures
 import glob
 import importlib.util
 import math
@@ -21,6 +22,7 @@ import spice  # noqa: E402
 
 ROOT = spice.ROOT
 FIT_BANDS = (0, 21, 42, 63)
+GRID_CHUNKS = ((0, 21), (42, 63))
 FIT_SHARES = (0.3, 0.5, 0.7)
 LEAD_SEGMENTS = 2
 TEMPERATURES = (-40, 25, 125)
@@ -32,6 +34,8 @@ TABLE_SHARES = (0.1, 0.2, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.8, 
 DIVIDES = range(16, 21)
 WINDOW_ENDS = (0.3, 0.7)
 LOW_HZ, MIDDLE_HZ = 100.0, 1e6
+PFD_STOP_NS = 53.0
+PFD_AFTER_NS = 45.0
 
 
 def ports(netlist, cell):
@@ -120,9 +124,8 @@ def pump_deck(includes, vdd, pump_ports):
     return "\n".join(lines + control) + "\n", code_max
 
 
-def pump_fit(includes, vdd, folder, pump_ports):
-    deck, code_max = pump_deck(includes, vdd, pump_ports)
-    found = spice.figures(spice.run(folder, "pump", deck))
+def pump_read(log, code_max):
+    found = spice.figures(log)
     names = ["pump_up0", "pump_upmax", "pump_dn0", "pump_dnmax", "tap1", "vp_cap"]
     missing = [name for name in names if name not in found]
     if missing:
@@ -145,43 +148,55 @@ def pump_fit(includes, vdd, folder, pump_ports):
 
 # window comparators
 
-def comparator_fit(includes, vdd, folder):
-    rise_us = 20.0
-    lines = [
-        "window comparator thresholds and input capacitance", includes.rstrip(),
-        f"vdd vdd 0 {vdd}", bias_line(),
-        f"vramp ramp 0 pwl(0 {0.1 * vdd} {rise_us}u {0.9 * vdd} {2 * rise_us}u {0.1 * vdd})",
-        "xcmp ramp hi lo vbn vdd 0 window_comparator",
-        "xsynchi hi_sync hi vdd 0 sg13g2_inv_1",
-        "xsynclo lo_sync lo vdd 0 sg13g2_inv_1",
-        f"vprobe probe 0 dc {0.5 * vdd} ac 1",
-        "xprobe probe hi_probe lo_probe vbn vdd 0 window_comparator",
-    ]
+COMPARATOR_RISE_US = 20.0
+
+
+def comparator_deck(includes, vdd, ramp=True):
+    """The comparator's input capacitance by .ac, and with ramp its thresholds on a slow ramp up and down."""
+    lines = ["window comparator thresholds and input capacitance", includes.rstrip(), f"vdd vdd 0 {vdd}", bias_line()]
+    if ramp:
+        rise = COMPARATOR_RISE_US
+        lines += [
+            f"vramp ramp 0 pwl(0 {0.1 * vdd} {rise}u {0.9 * vdd} {2 * rise}u {0.1 * vdd})",
+            "xcmp ramp hi lo vbn vdd 0 window_comparator",
+            "xsynchi hi_sync hi vdd 0 sg13g2_inv_1",
+            "xsynclo lo_sync lo vdd 0 sg13g2_inv_1",
+        ]
+    lines += [f"vprobe probe 0 dc {0.5 * vdd} ac 1", "xprobe probe hi_probe lo_probe vbn vdd 0 window_comparator"]
     lines += wire_loads("vctrl", "probe")
     lines += [
         ".control",
         f"ac lin 1 {MIDDLE_HZ} {MIDDLE_HZ}",
         f"let cap = -imag(i(vprobe))/(2*pi*{MIDDLE_HZ})",
         "echo vctrl_cap = $&cap",
-        f"tran 10n {2 * rise_us}u 0 20n",
-        "wrdata comparator.dat v(ramp) v(hi) v(lo)",
-        ".endc", ".end",
     ]
-    found = spice.figures(spice.run(folder, "comparator", "\n".join(lines) + "\n"))
+    if ramp:
+        lines += [f"tran 10n {2 * COMPARATOR_RISE_US}u 0 20n", "wrdata comparator.dat v(ramp) v(hi) v(lo)"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def comparator_load(log):
+    found = spice.figures(log)
     if "vctrl_cap" not in found:
         raise measure.MeasureError("comparator run printed no vctrl_cap")
+    return found["vctrl_cap"]
+
+
+def comparator_read(folder, log, vdd):
+    cap = comparator_load(log)
     time, (ramp, hi, lo) = measure.read_table(os.path.join(folder, "comparator.dat"), 3)
-    turn = rise_us * 1e-6
+    turn = COMPARATOR_RISE_US * 1e-6
     high = fit.threshold(time, ramp, hi, vdd / 2, rising=True)
     low = fit.threshold(time, ramp, lo, vdd / 2, rising=True, after=turn)
     if not low < high:
         raise measure.MeasureError(f"comparator window {low:.3f} to {high:.3f} V is empty")
-    return {"window_low": low, "window_high": high, "vctrl_cap": found["vctrl_cap"]}
+    return {"window_low": low, "window_high": high, "vctrl_cap": cap}
 
 
 # loop filter
 
-def filter_fit(includes, folder):
+def filter_deck(includes):
     lines = [
         "loop filter admittance and transfer", includes.rstrip(),
         "xopen vpa vctrla 0 loop_filter", "iopen 0 vpa dc 0 ac 1", "rdc vpa 0 1e12",
@@ -195,7 +210,11 @@ def filter_fit(includes, folder):
             lines += [f"let part = real({name})", f"echo {name}_re_{index} = $&part",
                       f"let part = imag({name})", f"echo {name}_im_{index} = $&part"]
     lines += [".endc", ".end"]
-    found = spice.figures(spice.run(folder, "filter", "\n".join(lines) + "\n"))
+    return "\n".join(lines) + "\n"
+
+
+def filter_read(log):
+    found = spice.figures(log)
     points = []
     for index, hertz in enumerate((LOW_HZ, MIDDLE_HZ)):
         point = {"omega": 2 * math.pi * hertz}
@@ -207,7 +226,7 @@ def filter_fit(includes, folder):
 
 # phase detector
 
-def pfd_fit(includes, vdd, folder, pump_ports):
+def pfd_deck(includes, vdd, pump_ports):
     lines = [
         "pfd reset pulse at zero phase error", includes.rstrip(),
         f"vdd vdd 0 {vdd}", bias_line(),
@@ -227,59 +246,76 @@ def pfd_fit(includes, vdd, folder, pump_ports):
             nodes.append("vp")
         else:
             nodes.append("0")
+
+    # the pulse is read on the third edge pair at 50 ns, so the run stops once it has ended
     lines += [f"xcp {' '.join(nodes)} charge_pump", f"vvp vp 0 {0.5 * vdd}",
-              ".control", "tran 5p 75n 0 10p", "wrdata pfd.dat v(up) v(dn)", ".endc", ".end"]
-    spice.run(folder, "pfd", "\n".join(lines) + "\n")
+              ".control", f"tran 5p {PFD_STOP_NS:g}n 0 10p", "wrdata pfd.dat v(up) v(dn)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pfd_read(folder, vdd):
     time, (up, down) = measure.read_table(os.path.join(folder, "pfd.dat"), 2)
-    after = 45e-9
+    after = PFD_AFTER_NS * 1e-9
     return (fit.pulse_width(time, up, vdd / 2, after) + fit.pulse_width(time, down, vdd / 2, after)) / 2
 
 
 # oscillator
 
-def oscillator_grid(includes, vdd, folder):
-    bands, controls = [FIT_BANDS[0]] * LEAD_SEGMENTS, [FIT_SHARES[0] * vdd] * LEAD_SEGMENTS
-    for band in FIT_BANDS:
+def grid_steps(chunk):
+    bands, shares = [chunk[0]] * LEAD_SEGMENTS, [FIT_SHARES[0]] * LEAD_SEGMENTS
+    for band in chunk:
         bands += [band] * len(FIT_SHARES)
-        controls += [share * vdd for share in FIT_SHARES]
-    spice.cleanup(folder, "oscillator.dat")
-    spice.run(folder, "oscillator", oscillator.deck(includes, vdd, bands, controls))
+        shares += list(FIT_SHARES)
+    return bands, shares
+
+
+def grid_deck(includes, vdd, chunk):
+    bands, shares = grid_steps(chunk)
+    return oscillator.deck(includes, vdd, bands, [share * vdd for share in shares],
+                           title=f"oscillator in bands {' '.join(str(band) for band in chunk)}")
+
+
+def grid_read(folder, vdd, chunk):
+    """Frequencies of each band of a chunk at the fit's control voltages, and each band's control load."""
+    segments = len(grid_steps(chunk)[0])
     time, columns = measure.read_table(os.path.join(folder, "oscillator.dat"), oscillator.COLUMNS)
-    found = oscillator.ring_frequencies(time, columns[6:12], vdd / 2, len(bands))[LEAD_SEGMENTS:]
+    found = oscillator.ring_frequencies(time, columns[6:12], vdd / 2, segments)[LEAD_SEGMENTS:]
     count = len(FIT_SHARES)
-    grid = [found[index * count:(index + 1) * count] for index in range(len(FIT_BANDS))]
-    return grid, control_load(time, columns[5], len(bands), vdd)
+    rows = [found[index * count:(index + 1) * count] for index in range(len(chunk))]
+    return rows, control_load(time, columns[5], segments, len(chunk), vdd)
 
 
-def control_load(time, current, segments, vdd):
-    """Charge that vctrl draws on its upward steps inside each band, over the window, in farads."""
+def control_load(time, current, segments, bands, vdd):
+    """Charge that vctrl draws on its upward steps inside each band, over the window, in farads,
+    one value for each of the deck's bands."""
     begin = oscillator.starts(segments)
     count = len(FIT_SHARES)
     span = (FIT_SHARES[-1] - FIT_SHARES[0]) * vdd
     values = []
-    for index in range(len(FIT_BANDS)):
+    for index in range(bands):
         charge = 0.0
         for step in range(1, count):
             start = begin[LEAD_SEGMENTS + index * count + step] * 1e-9
             stop = start + LOAD_WINDOW_NS * 1e-9
             charge -= measure.mean_power(time, current, 1.0, start, stop) * (stop - start)
         values.append(charge / span)
-    return sum(values) / len(values)
+    return values
 
 
-def temperature_fit(includes, vdd, folder, band):
-    readings = []
-    for celsius in TEMPERATURES:
-        deck = oscillator.deck(includes, vdd, [band] * TEMPERATURE_SEGMENTS, [0.5 * vdd] * TEMPERATURE_SEGMENTS,
-                               TEMPERATURE_SEGMENT_NS, title=f"oscillator at {celsius} C")
-        deck = deck.replace(".control\n", f".control\noption temp={celsius}\n", 1)
-        spice.cleanup(folder, "oscillator.dat")
-        spice.run(folder, f"oscillator_{celsius}c".replace("-", "m"), deck)
-        time, columns = measure.read_table(os.path.join(folder, "oscillator.dat"), oscillator.COLUMNS)
-        found = oscillator.ring_frequencies(time, columns[6:12], vdd / 2, TEMPERATURE_SEGMENTS,
-                                            TEMPERATURE_SEGMENT_NS)
-        readings.append((celsius, found[-1]))
-    return readings
+def temperature_deck(includes, vdd, band, celsius):
+    deck = oscillator.deck(includes, vdd, [band] * TEMPERATURE_SEGMENTS, [0.5 * vdd] * TEMPERATURE_SEGMENTS,
+                           TEMPERATURE_SEGMENT_NS, title=f"oscillator at {celsius} C")
+    return deck.replace(".control\n", f".control\noption temp={celsius}\n", 1)
+
+
+def temperature_name(celsius):
+    return f"oscillator_{celsius}c".replace("-", "m")
+
+
+def temperature_read(folder, vdd):
+    time, columns = measure.read_table(os.path.join(folder, "oscillator.dat"), oscillator.COLUMNS)
+    found = oscillator.ring_frequencies(time, columns[6:12], vdd / 2, TEMPERATURE_SEGMENTS, TEMPERATURE_SEGMENT_NS)
+    return found[-1]
 
 
 # loop
@@ -324,9 +360,9 @@ def load(name, path):
     return module
 
 
-def case_figures(bench, simulate, case, parameters, plusargs, failed):
+def case_figures(bench, simulate, case, parameters, plusargs, failed, log=None):
     try:
-        return bench.run(case, parameters, plusargs)
+        return bench.run(case, parameters, plusargs, log_name=log)
     except simulate.CheckFailure as failure:
         # the case ran, so its figures stand and the rows judge them
         print(f"note: model case {case} {plusargs}: {failure}", file=sys.stderr)
@@ -345,20 +381,32 @@ def model_runs(parameters, folder):
         return
     simulate = load("simulate", runner)
     bench = simulate.LoopBench(os.path.join(folder, "loop_model"))
-    worst, failed = None, []
-    for case in LOCK_CASES:
-        for divide in LOCK_DIVIDES:
-            for phase in COUNTER_PHASES:
-                plusargs = {"divide": divide, "start_phase": phase}
-                figures = case_figures(bench, simulate, case, parameters, plusargs, failed)
-                if "lock_us" not in figures:
-                    raise spice.SpiceError(f"model case {case} {plusargs} printed no lock_us")
-                if worst is None or figures["lock_us"] > worst[0]:
-                    worst = (figures["lock_us"], case, divide, phase)
+    try:
+        bench.compile()
+    except simulate.SimulationError as error:
+        raise spice.SpiceError(f"model testbench: {error}") from error
+
+    # every case has its own log and shares only the compiled testbench, so they run side by side
+    runs = [(case, {"divide": divide, "start_phase": phase}, f"{case}_n{divide}_phase{phase}.log")
+            for case in LOCK_CASES for divide in LOCK_DIVIDES for phase in COUNTER_PHASES]
+    runs.append(("drift", {}, "drift.log"))
+    failed = []
+    workers = max(1, min(len(runs), len(os.sched_getaffinity(0))))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        pending = [pool.submit(case_figures, bench, simulate, case, parameters, plusargs, failed, log)
+                   for case, plusargs, log in runs]
+    results = [future.result() for future in pending]
+
+    worst = None
+    for (case, plusargs, _), figures in zip(runs[:-1], results):
+        if "lock_us" not in figures:
+            raise spice.SpiceError(f"model case {case} {plusargs} printed no lock_us")
+        if worst is None or figures["lock_us"] > worst[0]:
+            worst = (figures["lock_us"], case, plusargs["divide"], plusargs["start_phase"])
     print(f"note: slowest lock in case {worst[1]} at N = {worst[2]}, counter phase {worst[3]}")
     print(f"lock_us = {worst[0]:.4f}")
 
-    figures = case_figures(bench, simulate, "drift", parameters, {}, failed)
+    figures = results[-1]
     for name in ("drift_slips", "drift_lost", "drift_recover_us"):
         if name not in figures:
             raise spice.SpiceError(f"model case drift printed no {name}")
@@ -376,16 +424,20 @@ def noise_loop(bank, values, codes, vdd):
 
 
 def noise_estimate(includes, vdd, folder, loop):
+    """The noise budget's figures as lines to print, or none when the budget is missing."""
     path = os.path.join(ROOT, "model", "noise_budget.py")
     if not os.path.exists(path):
         print("note: no noise budget (model/noise_budget.py), so jitter_ps is not estimated", file=sys.stderr)
-        return
+        return []
     module = load("noise_budget", path)
-    result = module.estimate(includes, vdd, os.path.join(folder, "noise"), loop)
-    for name, share in result["sources_ps"].items():
-        print(f"jitter_{name}_ps = {share:.4f}")
-    print(f"ring_fom_db = {result['fom_db']:.2f}")
-    print(f"jitter_ps = {result['jitter_ps']:.4f}")
+    try:
+        result = module.estimate(includes, vdd, os.path.join(folder, "noise"), loop)
+    except module.NoiseError as error:
+        raise measure.MeasureError(f"noise budget: {error}") from error
+    lines = [f"jitter_{name}_ps = {share:.4f}" for name, share in result["sources_ps"].items()]
+    lines.append(f"ring_fom_db = {result['fom_db']:.2f}")
+    lines.append(f"jitter_ps = {result['jitter_ps']:.4f}")
+    return lines
 
 
 # parameter set
@@ -404,37 +456,51 @@ def write_parameters(folder, table, values, vdd, celsius, first_line):
         handle.write("\n".join(lines) + "\n")
 
 
-def fit_blocks(env):
-    folder = env["SIGNOFF_DIR"]
-    vdd = float(env["SIGNOFF_VDD"])
-    celsius = float(env["SIGNOFF_TEMP"])
-    includes = spice.includes(env)
-    pump_ports = ports(env["SIGNOFF_NETLIST"], "charge_pump")
+def fit_blocks(includes, vdd, folder, pump_ports):
+    """Every block run that needs nothing from another, side by side, each in its own folder."""
+    pump, code_max = pump_deck(includes, vdd, pump_ports)
+    decks = {"pump": pump, "comparator": comparator_deck(includes, vdd), "filter": filter_deck(includes),
+             "pfd": pfd_deck(includes, vdd, pump_ports)}
+    for chunk in GRID_CHUNKS:
+        decks["oscillator_" + "_".join(str(band) for band in chunk)] = grid_deck(includes, vdd, chunk)
+    folders = {name: os.path.join(folder, name) for name in decks}
+    logs = dict(zip(decks, spice.run_together([(folders[name], name, deck) for name, deck in decks.items()])))
 
-    values = pump_fit(includes, vdd, folder, pump_ports)
-    values.update(comparator_fit(includes, vdd, folder))
+    values = pump_read(logs["pump"], code_max)
+    values.update(comparator_read(folders["comparator"], logs["comparator"], vdd))
     if not values["taps"]:
         # a pump without tap inputs presets the centre alone, so the window's ends stand in for its other taps
         print("note: the pump has no preset tap inputs; the comparator thresholds stand in for the low and "
               "high taps", file=sys.stderr)
         values["tap_low"], values["tap_high"] = values["window_low"], values["window_high"]
-    own = filter_fit(includes, folder)
+    own = filter_read(logs["filter"])
     values.update(own)
-    values["reset_delay"] = pfd_fit(includes, vdd, folder, pump_ports)
+    values["reset_delay"] = pfd_read(folders["pfd"], vdd)
 
-    grid, load = oscillator_grid(includes, vdd, folder)
+    grid, loads = [], []
+    for chunk in GRID_CHUNKS:
+        rows, chunk_loads = grid_read(folders["oscillator_" + "_".join(str(band) for band in chunk)], vdd, chunk)
+        grid += rows
+        loads += chunk_loads
     volts = [share * vdd for share in FIT_SHARES]
     bank = fit.Bank(list(FIT_BANDS), volts, grid)
-    values["vctrl_load"] = load
+    values["vctrl_load"] = sum(loads) / len(loads)
     values["c2"] = own["c2"] + values["vp_cap"]
-    values["c3"] = own["c3"] + load + values["vctrl_cap"]
+    values["c3"] = own["c3"] + values["vctrl_load"] + values["vctrl_cap"]
+    return values, own, bank, grid
 
+
+def fit_temperature(includes, vdd, folder, bank, values, celsius):
+    """The band nearest 0.9 GHz at each temperature side by side, and the table at 25 C."""
     probe = min(range(fit.BANDS), key=lambda band: abs(bank.frequency(band, 0.5 * vdd) - TEMPERATURE_TARGET_HZ))
-    readings = temperature_fit(includes, vdd, folder, probe)
+    jobs = [(os.path.join(folder, temperature_name(temperature)), temperature_name(temperature),
+             temperature_deck(includes, vdd, probe, temperature)) for temperature in TEMPERATURES]
+    spice.run_together(jobs)
+    readings = [(temperature, temperature_read(job[0], vdd)) for temperature, job in zip(TEMPERATURES, jobs)]
     values["temp_coefficient"], values["temp_coefficient2"] = fit.temperature_coefficients(readings)
     scale = fit.temperature_scale(values["temp_coefficient"], values["temp_coefficient2"], celsius)
     table = fit.table_text(bank, [share * vdd for share in TABLE_SHARES], scale)
-    return values, own, bank, grid, probe, readings, table
+    return probe, readings, table
 
 
 def report(values, own, bank, grid, probe, readings, vdd):
@@ -473,39 +539,51 @@ def main(target=None):
     env = spice.environment()
     env["SIGNOFF_TEMP"] = os.environ.get("SIGNOFF_TEMP", "25")
     vdd = float(env["SIGNOFF_VDD"])
+    celsius = float(env["SIGNOFF_TEMP"])
     corner = env["SIGNOFF_CORNER"]
+    folder = env["SIGNOFF_DIR"]
     print(f"note: every figure comes from the model fitted to schematic blocks at {corner}")
 
-    values, own, bank, grid, probe, readings, table = fit_blocks(env)
-    report(values, own, bank, grid, probe, readings, vdd)
-
+    # the includes write standard_cells.spice, so they are made once before any run starts
+    includes = spice.includes(env)
+    values, own, bank, grid = fit_blocks(includes, vdd, folder, ports(env["SIGNOFF_NETLIST"], "charge_pump"))
     cases, codes = loop_figures(bank, values, vdd)
-    for divide, (band, code, saturated, low_count, high_count) in sorted(codes.items()):
-        print(f"band_n{divide} = {band}")
-        print(f"counts_n{divide} = {high_count - low_count}")
-    print(f"pump_code_n16 = {codes[16][1]}")
-    print(f"pump_code_n20 = {codes[20][1]}")
-    slowest = loop_gain.lowest(cases)
-    fastest = loop_gain.highest(cases)
-    narrowest = loop_gain.lowest([(case[1],) + case for case in cases])[1:]
-    for label, case in (("lowest", slowest), ("highest", fastest), ("least margin", narrowest)):
-        hertz, margin, divide, band, share, code, _ = case
-        print(f"note: {label}: {hertz / 1e6:.3f} MHz, {margin:.2f} deg at N = {divide}, band {band}, "
-              f"vctrl {share:.1f} vdd, pump code {code}")
-    print(f"bandwidth_mhz = {slowest[0] / 1e6:.4f}")
-    print(f"bandwidth_mhz = {fastest[0] / 1e6:.4f}")
-    print(f"phase_margin_deg = {narrowest[1]:.3f}")
 
-    folder = target or os.path.join(env["SIGNOFF_DIR"], "params")
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "unknown"
-    how = "--write-params" if target else "in the model bench"
-    first = f"# generated by benches/model.py {how} at {corner} on commit {commit}, from schematic block runs"
-    write_parameters(folder, table, values, vdd, float(env["SIGNOFF_TEMP"]), first)
+    # the noise budget needs the calibrated loop only, so it runs beside the temperature fit and the model
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as side:
+        noise = None
+        if not target:
+            noise = side.submit(noise_estimate, includes, vdd, folder, noise_loop(bank, values, codes, vdd))
+        probe, readings, table = fit_temperature(includes, vdd, folder, bank, values, celsius)
+        report(values, own, bank, grid, probe, readings, vdd)
 
-    if not target:
-        model_runs(folder, env["SIGNOFF_DIR"])
-        noise_estimate(spice.includes(env), vdd, env["SIGNOFF_DIR"], noise_loop(bank, values, codes, vdd))
+        for divide, (band, code, saturated, low_count, high_count) in sorted(codes.items()):
+            print(f"band_n{divide} = {band}")
+            print(f"counts_n{divide} = {high_count - low_count}")
+        print(f"pump_code_n16 = {codes[16][1]}")
+        print(f"pump_code_n20 = {codes[20][1]}")
+        slowest = loop_gain.lowest(cases)
+        fastest = loop_gain.highest(cases)
+        narrowest = loop_gain.lowest([(case[1],) + case for case in cases])[1:]
+        for label, case in (("lowest", slowest), ("highest", fastest), ("least margin", narrowest)):
+            hertz, margin, divide, band, share, code, _ = case
+            print(f"note: {label}: {hertz / 1e6:.3f} MHz, {margin:.2f} deg at N = {divide}, band {band}, "
+                  f"vctrl {share:.1f} vdd, pump code {code}")
+        print(f"bandwidth_mhz = {slowest[0] / 1e6:.4f}")
+        print(f"bandwidth_mhz = {fastest[0] / 1e6:.4f}")
+        print(f"phase_margin_deg = {narrowest[1]:.3f}")
+
+        parameters = target or os.path.join(folder, "params")
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                                text=True).stdout.strip() or "unknown"
+        how = "--write-params" if target else "in the model bench"
+        first = f"# generated by benches/model.py {how} at {corner} on commit {commit}, from schematic block runs"
+        write_parameters(parameters, table, values, vdd, celsius, first)
+
+        if not target:
+            model_runs(parameters, folder)
+            for line in noise.result():
+                print(line)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"model_cpu_min = {(used.ru_utime + used.ru_stime) / 60:.2f}")
 

@@ -349,10 +349,9 @@ def cpu_seconds():
 # estimate
 
 def ring_measurement(includes, vdd, folder, band, control):
-    """ISF, node charge and device noise of the ring at one corner, from its own runs."""
-    stop = (SETTLE_NS + KICK_CYCLES * (KICKS + 1) * LONGEST_PERIOD_NS) * 1e-9
-    spice.run(folder, "ring_reference", ring_deck(includes, vdd, band, control, stop, [], "ring_reference"))
-    time, columns = measure.read_table(os.path.join(folder, "ring_reference.dat"), 17)
+    """ISF, node charge and device noise of the ring at one corner, from its own runs. The run
+    ring_reference must have been made in its own folder under folder."""
+    time, columns = measure.read_table(os.path.join(folder, "ring_reference", "ring_reference.dat"), 17)
     level = vdd / 2.0
     starts = np.array(measure.crossings(time, columns[0], level, True))
     settled = starts[starts > SETTLE_NS * 1e-9]
@@ -362,27 +361,35 @@ def ring_measurement(includes, vdd, folder, band, control):
     kicks = [settled[0] + index * (KICK_CYCLES + 1.0 / KICKS) * period for index in range(KICKS)]
     if kicks[-1] + KICK_CYCLES * period > time[-1]:
         raise NoiseError("ring period too long for the run's length")
-
-    spice.run(folder, "ring_kicked", ring_deck(includes, vdd, band, control, time[-1], kicks, "ring_kicked"))
-    time_kicked, columns_kicked = measure.read_table(os.path.join(folder, "ring_kicked.dat"), 17)
-    phases, shifts, delays = kick_shifts((time, columns, level), (time_kicked, columns_kicked), period, kicks)
-    capacitance = node_capacitance((time, columns), (time_kicked, columns_kicked), kicks, delays)
     tail = np.array(time) > settled[-4]
-    node = np.array(columns[0])[tail]
-    q_max = capacitance * (node.max() - node.min()) / 2.0
-    grid, gamma, gamma_rms, gamma_dc = sensitivity(phases, shifts, KICK_CHARGE, q_max)
-
     last = settled[-2]
     points = np.arange(FROZEN_POINTS) * 2.0 * math.pi / FROZEN_POINTS
     moments = [[float(np.interp(last + point / (2 * math.pi) * period, time, column)) for column in columns[:12]]
                for point in points]
     bias = tuple(float(np.mean(np.array(columns[index])[tail])) for index in (13, 14, 15))
+
+    # the kicked, frozen and vbn step runs need only the reference run, so they go side by side
+    decks = {"ring_kicked": ring_deck(includes, vdd, band, control, time[-1], kicks, "ring_kicked"),
+             "ring_frozen": frozen_deck(includes, vdd, band, control, bias, moments, "frozen"),
+             "ring_biased": frozen_deck(includes, vdd, band, control, None, moments, "biased")}
+    for index, level_vbn in enumerate((bias[0], bias[0] + BIAS_STEP)):
+        name = f"ring_vbn{index}"
+        decks[name] = ring_deck(includes, vdd, band, control, BIAS_RUN_NS * 1e-9, [], name, level_vbn)
+    logs = dict(zip(decks, spice.run_together([(os.path.join(folder, name), name, deck)
+                                               for name, deck in decks.items()])))
+
+    time_kicked, columns_kicked = measure.read_table(os.path.join(folder, "ring_kicked", "ring_kicked.dat"), 17)
+    phases, shifts, delays = kick_shifts((time, columns, level), (time_kicked, columns_kicked), period, kicks)
+    capacitance = node_capacitance((time, columns), (time_kicked, columns_kicked), kicks, delays)
+    node = np.array(columns[0])[tail]
+    q_max = capacitance * (node.max() - node.min()) / 2.0
+    grid, gamma, gamma_rms, gamma_dc = sensitivity(phases, shifts, KICK_CHARGE, q_max)
+
+    currents = [float(value) for value in re.findall(r"^i\(vh000\)\s*=\s*(\S+)", logs["ring_frozen"], re.M)]
     spectra = {}
-    for name, held in (("frozen", bias), ("biased", None)):
-        log = spice.run(folder, "ring_" + name, frozen_deck(includes, vdd, band, control, held, moments, name))
-        if held is not None:
-            currents = [float(value) for value in re.findall(r"^i\(vh000\)\s*=\s*(\S+)", log, re.M)]
-        rows = [read_spectrum(os.path.join(folder, f"{name}{index:02d}.dat")) for index in range(FROZEN_POINTS)]
+    for name in ("frozen", "biased"):
+        rows = [read_spectrum(os.path.join(folder, "ring_" + name, f"{name}{index:02d}.dat"))
+                for index in range(FROZEN_POINTS)]
         frequencies = rows[0][0]
         spectra[name] = np.array([row[1] for row in rows])
     offset = np.append(offsets(), frequencies[-1])
@@ -398,10 +405,9 @@ def ring_measurement(includes, vdd, folder, band, control):
     step = np.interp(grid, points, np.array(currents[1::2]) - np.array(currents[0::2]), period=2.0 * math.pi)
     predicted = nodes * float(np.mean(gamma * step)) / (2.0 * math.pi * q_max)
     rates = []
-    for index, level_vbn in enumerate((bias[0], bias[0] + BIAS_STEP)):
+    for index in range(2):
         name = f"ring_vbn{index}"
-        spice.run(folder, name, ring_deck(includes, vdd, band, control, BIAS_RUN_NS * 1e-9, [], name, level_vbn))
-        time_step, columns_step = measure.read_table(os.path.join(folder, name + ".dat"), 17)
+        time_step, columns_step = measure.read_table(os.path.join(folder, name, name + ".dat"), 17)
         rising = np.array(measure.crossings(time_step, columns_step[0], level, True))
         rising = rising[rising > SETTLE_NS * 1e-9]
         if rising.size < 5:
@@ -427,9 +433,7 @@ def pump_code(icp):
     return min(PUMP_CODE_MAX, max(0, round(icp / UNIT_AMPS) - PUMP_FLOOR_UNITS))
 
 
-def pump_measurement(includes, vdd, folder, icp, control):
-    code = pump_code(icp)
-    log = spice.run(folder, "pump_noise", pump_deck(includes, vdd, code, control))
+def pump_measurement(folder, log, code, icp):
     found = re.search(r"i\(vh\)\s*=\s*(\S+)", log)
     if not found:
         raise NoiseError("pump_noise: no up current in the log")
@@ -452,8 +456,15 @@ def estimate(includes, vdd, folder, loop):
     spent = cpu_seconds()
     temperature = temperature_of(includes)
     control = loop.get("vctrl", CONTROL)
-    pump = pump_measurement(includes, vdd, folder, loop["icp"], control)
-    ring = ring_measurement(includes, vdd, folder, loop.get("band", BAND), control)
+    band = loop.get("band", BAND)
+    code = pump_code(loop["icp"])
+    stop = (SETTLE_NS + KICK_CYCLES * (KICKS + 1) * LONGEST_PERIOD_NS) * 1e-9
+    jobs = [(os.path.join(folder, "pump_noise"), "pump_noise", pump_deck(includes, vdd, code, control)),
+            (os.path.join(folder, "ring_reference"), "ring_reference",
+             ring_deck(includes, vdd, band, control, stop, [], "ring_reference"))]
+    logs = spice.run_together(jobs)
+    pump = pump_measurement(jobs[0][0], logs[0], code, loop["icp"])
+    ring = ring_measurement(includes, vdd, folder, band, control)
 
     carrier = 3.0 / ring["period"]
     output = loop["reference"] * loop["divide"]

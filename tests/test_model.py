@@ -1,6 +1,7 @@
 import os
 import sys
 import unittest
+from unittest import mock
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
 import model  # noqa: E402
@@ -63,18 +64,36 @@ class Fixtures(unittest.TestCase):
         self.assertEqual((state["preset_tap0"], state["preset_tap1"]), (0, 1))
 
     def test_control_load_reads_the_upward_steps(self):
-        segments = model.LEAD_SEGMENTS + len(model.FIT_BANDS) * len(model.FIT_SHARES)
+        bands = len(model.GRID_CHUNKS[0])
+        segments = model.LEAD_SEGMENTS + bands * len(model.FIT_SHARES)
         begin = model.oscillator.starts(segments)
         time = [index * 0.1e-9 for index in range(int(model.oscillator.stop_ns(segments) * 10) + 1)]
         current = [0.0] * len(time)
-        for index in range(len(model.FIT_BANDS)):
+        for index, amps in enumerate((-0.06e-3, -0.03e-3)):
             for step in (1, 2):
                 start = begin[model.LEAD_SEGMENTS + index * 3 + step] * 1e-9
                 for point, moment in enumerate(time):
                     if start + 1.05e-9 <= moment < start + 3.05e-9:
-                        current[point] = -0.06e-3
-        # 0.12 pC a step, two steps across 0.48 V
-        self.assertAlmostEqual(model.control_load(time, current, segments, VDD) * 1e12, 0.5, delta=0.01)
+                        current[point] = amps
+        # 0.12 and 0.06 pC a step, two steps across 0.48 V
+        loads = model.control_load(time, current, segments, bands, VDD)
+        self.assertEqual(len(loads), bands)
+        self.assertAlmostEqual(loads[0] * 1e12, 0.5, delta=0.01)
+        self.assertAlmostEqual(loads[1] * 1e12, 0.25, delta=0.01)
+
+    def test_grid_chunks_cover_the_fit_bands_in_order(self):
+        self.assertEqual(tuple(band for chunk in model.GRID_CHUNKS for band in chunk), model.FIT_BANDS)
+        bands, shares = model.grid_steps(model.GRID_CHUNKS[1])
+        self.assertEqual(bands[:model.LEAD_SEGMENTS], [model.GRID_CHUNKS[1][0]] * model.LEAD_SEGMENTS)
+        self.assertEqual(bands[model.LEAD_SEGMENTS:], [42, 42, 42, 63, 63, 63])
+        self.assertEqual(shares[model.LEAD_SEGMENTS:], list(model.FIT_SHARES) * 2)
+
+    def test_comparator_deck_without_the_ramp_has_no_transient(self):
+        with mock.patch.object(model, "bias_line", return_value="xbias vbn vbn_ring vbp vvar_low vvar_high vdd 0 bias"):
+            self.assertIn("tran ", model.comparator_deck("", VDD))
+            deck = model.comparator_deck("", VDD, ramp=False)
+        self.assertNotIn("tran ", deck)
+        self.assertIn("echo vctrl_cap", deck)
 
 
 if __name__ == "__main__":
