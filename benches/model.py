@@ -22,7 +22,10 @@ import spice  # noqa: E402
 
 ROOT = spice.ROOT
 FIT_BANDS = (0, 21, 42, 63)
-GRID_CHUNKS = ((0, 21), (42, 63))
+
+# The grid stays one deck. A reading depends on the segments before it, and a deck that starts
+# at band 42 read it 0.04 % low, which moved a sequencer count and the pump code.
+GRID_CHUNKS = (FIT_BANDS,)
 FIT_SHARES = (0.3, 0.5, 0.7)
 LEAD_SEGMENTS = 2
 TEMPERATURES = (-40, 25, 125)

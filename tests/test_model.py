@@ -64,7 +64,7 @@ class Fixtures(unittest.TestCase):
         self.assertEqual((state["preset_tap0"], state["preset_tap1"]), (0, 1))
 
     def test_control_load_reads_the_upward_steps(self):
-        bands = len(model.GRID_CHUNKS[0])
+        bands = 2
         segments = model.LEAD_SEGMENTS + bands * len(model.FIT_SHARES)
         begin = model.oscillator.starts(segments)
         time = [index * 0.1e-9 for index in range(int(model.oscillator.stop_ns(segments) * 10) + 1)]
@@ -83,8 +83,8 @@ class Fixtures(unittest.TestCase):
 
     def test_grid_chunks_cover_the_fit_bands_in_order(self):
         self.assertEqual(tuple(band for chunk in model.GRID_CHUNKS for band in chunk), model.FIT_BANDS)
-        bands, shares = model.grid_steps(model.GRID_CHUNKS[1])
-        self.assertEqual(bands[:model.LEAD_SEGMENTS], [model.GRID_CHUNKS[1][0]] * model.LEAD_SEGMENTS)
+        bands, shares = model.grid_steps((42, 63))
+        self.assertEqual(bands[:model.LEAD_SEGMENTS], [42] * model.LEAD_SEGMENTS)
         self.assertEqual(bands[model.LEAD_SEGMENTS:], [42, 42, 42, 63, 63, 63])
         self.assertEqual(shares[model.LEAD_SEGMENTS:], list(model.FIT_SHARES) * 2)
 
