@@ -24,7 +24,8 @@ PRESET_TAP = 1
 FIT_SHARES = (0.3, 0.5, 0.7)
 TAP_SHARES = (0.3, 0.5, 0.7)
 LOAD_WINDOW_NS = 6.0
-SETTLE_CYCLES = 150
+# the settling run is inside its steady spread of edge errors by cycle 40 at every corner
+SETTLE_CYCLES = 60
 SETTLE_STEP_PS = 200
 TRANSISTOR_CYCLES = 10
 STEP_EDGE = 3

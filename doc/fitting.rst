@@ -37,7 +37,8 @@ Block runs
      - A 20 us ramp of vctrl up and down, and an .ac run of the input with the wire load
      - window_low, window_high, part of c3
    * - PFD
-     - Reference and feedback edges together, the real pump as the load
+     - Reference and feedback edges together, the real pump as the load, for 53 ns. The pulse is
+       read on the edges at 50 ns.
      - reset_delay
 
 The output period is fitted as a line over the bank code at each control voltage, because the bank
@@ -82,6 +83,22 @@ with the counter phase at each of the prescaler's 8 states and prints the slowes
 the temperature ramp, which prints drift_slips, drift_lost and drift_recover_us. With
 ``model/noise_budget.py`` present it prints jitter_ps from its estimate. A part that is missing
 prints a note and no figure.
+
+Run order
+---------
+
+Each ngspice run has its own folder, and no more runs go at once than the bench has cores. The
+pump, comparator, filter and PFD runs start side by side with the oscillator grid. The grid is one
+deck, because a reading depends on the segments before it. A trial that split it into two decks of
+two bands, each with its own lead-in, read band 42 0.04 % low at typical. That moved a sequencer
+count, so the bandwidth figures became 1.843 and 2.484 MHz (1.757 and 2.523 from the single deck)
+and five model cases failed their checks.
+
+Once the grid is read, the three temperature runs go side by side. The noise budget needs only the
+calibrated loop, so it starts at the same time in a thread of its own and runs beside the
+temperature runs and the model cases. Its own runs go side by side where they can: the pump's noise
+with the reference ring run, then the kicked ring, the frozen and biased points and the two vbn
+steps. The model cases share the compiled testbench and run side by side, each with its own log.
 
 Parameter sets
 --------------

@@ -32,21 +32,40 @@ Runs
        the input edge and its count. A kit buffer behind an edge shaped like the behavioural
        divider's, with the PFD and wire load of fb_clk, gives the buffer's own delay.
    * - Loop offset
-     - The whole IP for 70 ns with preset held and the filter started at the start point. Its output
-       frequency over the table's at the same vctrl scales the table (loop_offset_pct).
+     - The whole IP for 70 ns with preset held on the centre tap and the filter started at the start
+       point. Its output frequency over the table's at the same vctrl scales the table
+       (loop_offset_pct). Its first feedback edge after 45 ns places the transistor run's reference.
    * - Settling
      - A 70 ns pre-run finds the feedback edge. The reference then leads it by 2 ns, preset is
-       released 5 ns before the first reference edge, and the loop runs for 150 reference cycles.
+       released 5 ns before the first reference edge, and the loop runs for 60 reference cycles.
    * - Transistor
      - The whole IP with vctrl, vp and the filter's inner nodes set by .ic to the settling run's
-       end, preset on the tap nearest that vctrl, and the reference placed on the feedback edge of
-       a 70 ns pre-run, less the settled static error. Ten reference cycles follow the release, and
+       end, preset on the tap nearest that vctrl, and the reference placed on the loop offset run's
+       feedback edge, less the settled static error. Ten reference cycles follow the release, and
        from the fourth reference edge on every edge comes 0.5 ns early.
    * - Model
      - Up and down currents of the pump at the code in use with vp held at the settled vp, and the
        capacitance on vp, from an operating point and an .ac run. The comparator's input capacitance
-       and the filter's values come from the model bench's own block runs. The linear loop is
-       ``phase_step.step_response``.
+       and the filter's values come from .ac runs of the model bench's decks, the comparator's
+       without its ramp. The linear loop is ``phase_step.step_response``.
+
+Run order
+---------
+
+Every run has its own folder, and no more runs go at once than the bench has cores. Four runs need
+nothing from another and start side by side: the probe of the start point, the divider fit and the
+.ac runs of the comparator and the filter. The start band's run follows. The oscillator fit and the
+loop offset run then go side by side, and after the settling run the transistor run goes beside the
+pump's operating point.
+
+The transistor run has no pre-run of its own. With preset held on the same tap, the loop offset
+run is the same deck as the transistor run up to the release, except for the filter's start, which
+lies within a few mV of the settled state. A settled vctrl nearer another tap would need a pre-run
+from the settled state, and the bench makes one in that case.
+
+Of the settling run, only the last 20 cycles and the end state are read. The loop is inside its
+steady spread of edge errors by cycle 40 at every corner (settle_ns of 100 to 480 ns), so the run
+stops after 60 cycles.
 
 Behavioural oscillator and divider
 ----------------------------------
