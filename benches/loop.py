@@ -24,13 +24,15 @@ PRESET_TAP = 1
 FIT_SHARES = (0.3, 0.5, 0.7)
 TAP_SHARES = (0.3, 0.5, 0.7)
 LOAD_WINDOW_NS = 6.0
-# the settling run is inside its steady spread of edge errors by cycle 40 at every corner
-SETTLE_CYCLES = 60
+SETTLE_CYCLES = 150
 SETTLE_STEP_PS = 200
 TRANSISTOR_CYCLES = 10
 STEP_EDGE = 3
 STEP_NS = 0.5
 PRERUN_NS = 70.0
+
+# the divider's edges after 20 ns come at about 24 and 44 ns, and two give its delay and one count
+DIVIDER_STOP_NS = 46.0
 STARTED_NS = 45.0
 EDGE_SHARPNESS = 120.0
 WIRES = os.path.join(spice.ROOT, "spice", "anitri.sp")
@@ -142,7 +144,7 @@ def divider_deck(includes, vdd):
         "xprobepfd 0 probe_out vdrv pu pub pd pdb pn pw vdd 0 pfd",
         ".option rshunt=1e9",
     ]
-    lines += control_lines(["v(fin)", "v(fb)", "v(probe_out)"], 65.0, 10, "divider")
+    lines += control_lines(["v(fin)", "v(fb)", "v(probe_out)"], DIVIDER_STOP_NS, 10, "divider")
     return "\n".join(lines) + "\n"
 
 
