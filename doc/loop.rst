@@ -37,7 +37,7 @@ Runs
        (loop_offset_pct). Its first feedback edge after 45 ns places the transistor run's reference.
    * - Settling
      - A 70 ns pre-run finds the feedback edge. The reference then leads it by 2 ns, preset is
-       released 5 ns before the first reference edge, and the loop runs for 60 reference cycles.
+       released 5 ns before the first reference edge, and the loop runs for 150 reference cycles.
    * - Transistor
      - The whole IP with vctrl, vp and the filter's inner nodes set by .ic to the settling run's
        end, preset on the tap nearest that vctrl, and the reference placed on the loop offset run's
@@ -63,9 +63,9 @@ run is the same deck as the transistor run up to the release, except for the fil
 lies within a few mV of the settled state. A settled vctrl nearer another tap would need a pre-run
 from the settled state, and the bench makes one in that case.
 
-Of the settling run, only the last 20 cycles and the end state are read. The loop is inside its
-steady spread of edge errors by cycle 40 at every corner (settle_ns of 100 to 480 ns), so the run
-stops after 60 cycles.
+The settling run keeps its 150 cycles. At fast the error undershoots to -0.73 ns by the 14th cycle
+and then relaxes with R1 C1, about 20 reference cycles there, so a trial of 60 cycles still read
+-0.18 to -0.08 ns over its last 20 and gave lock_error_ns of 0.176 against 0.066 from 150 cycles.
 
 Behavioural oscillator and divider
 ----------------------------------

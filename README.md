@@ -76,7 +76,7 @@ Every figure below comes from one clean-clone `bash .ci/run` (`signoff run signo
 | varactor | 2.49 | 2.04 | 3.15 |
 | quad, the 19 samples that ran at typical | 23.6 in all (1.14 to 1.40 a sample) | | |
 
-The loop bench uses the specification's two-run method (`doc/loop.rst`). The settling run has the PFD, pump, filter, window comparators and bias as schematic transistors around a behavioural oscillator and divider fitted at the same corner, starts from preset with a 1.8 to 1.9 ns phase error and runs 150 reference cycles (60 since that run), and lock_error_ns is its largest edge error over the last 20. The transistor run then takes the whole schematic IP for ten reference cycles, started from the settling run's end state, and shows the divider's count of 20 and an up pulse and a vctrl rise after a 0.5 ns reference step. The loop settles inside the comparator window at every corner. model_agreement compares that transistor run with a linear model of the same loop and misses at every corner, because the transistor loop removes its error more slowly than the fitted pump current and oscillator slope predict; the cause is not traced.
+The loop bench uses the specification's two-run method (`doc/loop.rst`). The settling run has the PFD, pump, filter, window comparators and bias as schematic transistors around a behavioural oscillator and divider fitted at the same corner, starts from preset with a 1.8 to 1.9 ns phase error and runs 150 reference cycles, and lock_error_ns is its largest edge error over the last 20. The transistor run then takes the whole schematic IP for ten reference cycles, started from the settling run's end state, and shows the divider's count of 20 and an up pulse and a vctrl rise after a 0.5 ns reference step. The loop settles inside the comparator window at every corner. model_agreement compares that transistor run with a linear model of the same loop and misses at every corner, because the transistor loop removes its error more slowly than the fitted pump current and oscillator slope predict; the cause is not traced.
 
 The model bench fits every block at its corner on short runs, writes the real-number model's parameters, computes the open-loop crossover and margin of the exact third-order network with half a reference period of delay in every band that N = 16 to 20 use, at both window ends, with the pump code that the sequencer's rule picks, and then runs the model with the logic (`doc/fitting.rst`, `doc/model.rst`). With the 5-bit pump and the filter of the loop dynamics plan the crossover stays between 1.76 and 2.52 MHz and the margin above 59 deg at every corner. The jitter estimate of 2.8 to 3.2 ps comes from the noise budget with the ring tails on their filtered bias (`doc/noise.rst`).
 
@@ -88,7 +88,7 @@ Items that are not met or not built are listed, with their reasons, in `signoff/
 
 | Bench | What it runs |
 |---|---|
-| loop | by the two-run method: start band and gain from two short oscillator runs, fits of the oscillator and divider at the corner, a settling run of 60 reference cycles with the transistor PFD, pump, filter, comparators and bias around a behavioural oscillator and divider, then ten reference cycles of the whole transistor IP started in lock with a 0.5 ns reference step, compared with a linear model of the loop (`doc/loop.rst`) |
+| loop | by the two-run method: start band and gain from two short oscillator runs, fits of the oscillator and divider at the corner, a settling run of 150 reference cycles with the transistor PFD, pump, filter, comparators and bias around a behavioural oscillator and divider, then ten reference cycles of the whole transistor IP started in lock with a 0.5 ns reference step, compared with a linear model of the loop (`doc/loop.rst`) |
 | tune | all 64 bands at both window ends in four transients side by side, each led in by the bands before it, then one transient for the local gain at the window's ends and centre in the bands nearest 0.80 and 1.00 GHz |
 | quad | three bands at mid-window, 20 mismatch samples at typical |
 | varactor | a probe of bands 12, 20, 28 and 36 at mid-window, then the band nearest 1.0 GHz at 0.25 to 0.75 vdd in steps of 0.1 vdd after two lead-in segments, giving the local gain at 0.3 to 0.7 vdd |
