@@ -485,9 +485,9 @@ def main():
     settling_cpu = cpu_minutes()
     print(f"settle_cpu_min = {settling_cpu - fitted_cpu:.2f}")
 
-    # The offset run holds preset on the same tap and its feedback edges serve as the transistor
-    # run's pre-run. The filter's start differs from the settled state by a few mV only, and with
-    # vp held on the tap the edges after 45 ns barely move. Another tap needs its own pre-run.
+    # The offset run holds preset on the same tap, and its feedback edges stand in for a pre-run of
+    # the transistor deck. Its filter starts a few mV from the settled state, which moved the first
+    # edge after 45 ns by 13 ps at typical. Another tap needs a pre-run of its own.
     tap = preset_tap(vdd, settled["state"]["vctrl"])
     if tap != PRESET_TAP:
         deck = loop_deck(includes, vdd, band, code, [], 1e6, PRERUN_NS, ["v(fb_clk)"], settled["state"], tap)

@@ -250,7 +250,7 @@ def pfd_deck(includes, vdd, pump_ports):
         else:
             nodes.append("0")
 
-    # the pulse is read on the third edge pair at 50 ns, so the run stops once it has ended
+    # the run stops once the pulse read at 50 ns has ended
     lines += [f"xcp {' '.join(nodes)} charge_pump", f"vvp vp 0 {0.5 * vdd}",
               ".control", f"tran 5p {PFD_STOP_NS:g}n 0 10p", "wrdata pfd.dat v(up) v(dn)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -389,7 +389,7 @@ def model_runs(parameters, folder):
     except simulate.SimulationError as error:
         raise spice.SpiceError(f"model testbench: {error}") from error
 
-    # every case has its own log and shares only the compiled testbench, so they run side by side
+    # cases side by side on one compiled testbench, each with its own log
     runs = [(case, {"divide": divide, "start_phase": phase}, f"{case}_n{divide}_phase{phase}.log")
             for case in LOCK_CASES for divide in LOCK_DIVIDES for phase in COUNTER_PHASES]
     runs.append(("drift", {}, "drift.log"))
@@ -547,12 +547,12 @@ def main(target=None):
     folder = env["SIGNOFF_DIR"]
     print(f"note: every figure comes from the model fitted to schematic blocks at {corner}")
 
-    # the includes write standard_cells.spice, so they are made once before any run starts
+    # Made once, because spice.includes rewrites standard_cells.spice, which the runs side by side read.
     includes = spice.includes(env)
     values, own, bank, grid = fit_blocks(includes, vdd, folder, ports(env["SIGNOFF_NETLIST"], "charge_pump"))
     cases, codes = loop_figures(bank, values, vdd)
 
-    # the noise budget needs the calibrated loop only, so it runs beside the temperature fit and the model
+    # noise budget beside the temperature fit and the model cases
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as side:
         noise = None
         if not target:

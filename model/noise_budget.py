@@ -368,7 +368,7 @@ def ring_measurement(includes, vdd, folder, band, control):
                for point in points]
     bias = tuple(float(np.mean(np.array(columns[index])[tail])) for index in (13, 14, 15))
 
-    # the kicked, frozen and vbn step runs need only the reference run, so they go side by side
+    # kicked, frozen and vbn step runs side by side
     decks = {"ring_kicked": ring_deck(includes, vdd, band, control, time[-1], kicks, "ring_kicked"),
              "ring_frozen": frozen_deck(includes, vdd, band, control, bias, moments, "frozen"),
              "ring_biased": frozen_deck(includes, vdd, band, control, None, moments, "biased")}
