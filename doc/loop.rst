@@ -60,8 +60,10 @@ pump's operating point.
 
 The transistor run has no pre-run of its own. With preset held on the same tap, the loop offset
 run is the same deck as the transistor run up to the release, except for the filter's start, which
-lies within a few mV of the settled state. A settled vctrl nearer another tap would need a pre-run
-from the settled state, and the bench makes one in that case.
+lies within a few mV of the settled state. At typical a pre-run from the settled state, run once by
+hand, put its first feedback edge after 45 ns at 63.713 ns against 63.699 ns in the loop offset run.
+The reference therefore lands 13 ps from where a separate pre-run would put it. A settled vctrl nearer
+another tap would need a pre-run from the settled state, and the bench makes one in that case.
 
 The settling run keeps its 150 cycles. At fast the error undershoots to -0.73 ns by the 14th cycle
 and then relaxes with R1 C1, about 20 reference cycles there, so a trial of 60 cycles still read
