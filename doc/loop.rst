@@ -184,6 +184,71 @@ The loop settles inside the comparator window at every corner, and the table sca
 repeated at a 50 ps largest step after ngspice stopped on a time step too small, which doubles its
 CPU time there.
 
+The bench was then changed to run its independent runs side by side and to take the transistor
+run's reference from the loop offset run. It was run by ``signoff sim`` on one core at typical and
+fast, so its runs followed one another there and the CPU time is the measure. The wall time on eight
+cores is the sum of the longest run of each step (the start probe, the start band's run, the loop
+offset run, the settling run and the transistor run), taken from the same runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Figure (schematic)
+     - typ_1p20V_25C, bf0496d
+     - typ_1p20V_25C, side by side
+     - fast_1p26V_m40C, bf0496d
+     - fast_1p26V_m40C, side by side
+   * - Start band, pump code, loop_offset_pct
+     - 25, 11, 0.050
+     - 25, 11, 0.050
+     - 31, 12, 0.068
+     - 31, 12, 0.068
+   * - settle_ns, lock_error_ns (settling)
+     - 180, 0.0958
+     - 180, 0.0958
+     - 480, 0.0664
+     - 480, 0.0664
+   * - count, correction_sign (transistor)
+     - 20, 1
+     - 20, 1
+     - 20, 1
+     - 20, 1
+   * - step_up_width_ns, step_vctrl_mv (transistor)
+     - 0.441, 23.9
+     - 0.448, 23.8
+     - 0.301, 21.8
+     - 0.310, 21.7
+   * - power_mw (transistor)
+     - 8.5230
+     - 8.5236
+     - 11.20
+     - 11.2017
+   * - model_error_pct
+     - 24.17
+     - 24.16
+     - 25.07
+     - 24.14
+   * - CPU minutes (fits, settling, transistor, whole bench)
+     - 17.3 in all
+     - 5.86, 2.40, 8.08, 16.33
+     - 25.7 in all
+     - 7.65, 5.08, 7.68, 20.41
+   * - Wall minutes on eight cores
+     - 17.3
+     - about 14.3
+     - 25.7
+     - about 17.9
+
+The fits and the settling run give the same figures as before. The transistor run's figures move
+because its reference is placed on the loop offset run's feedback edge, 13 ps from the separate
+pre-run's at typical. The step figures move by up to 0.01 ns and 0.1 mV, and model_error_pct by 0.01
+at typical and by 0.93 at fast (25.07 to 24.14), where it still misses. The typical run still stopped the divider fit at
+65 ns (0.83 CPU minutes), and the divider's delay and count read the same on the edges before 46 ns.
+The transistor run now takes 7.7 to 8.1 CPU minutes, and the whole IP's ten cycles with their 45 to
+65 ns start hold most of the bench's time. The settling run at fast still stops on a time step too
+small at 200 ps and reruns at 50 ps.
+
 model_error_pct misses at every corner. After the step the transistor loop removes about 0.2 of its
 error a cycle where the model removes 0.2 to 0.7, so the transistor loop responds as if its gain were
 lower than the fitted pump current and oscillator slope say. The cause is not traced (see the attempt
