@@ -100,6 +100,58 @@ temperature runs and the model cases. Its own runs go side by side where they ca
 with the reference ring run, then the kicked ring, the frozen and biased points and the two vbn
 steps. The model cases share the compiled testbench and run side by side, each with its own log.
 
+The bench was run by ``signoff sim`` on one core, where its runs follow one another and the CPU
+time is the measure. At typical the bench before this change, run alone, spent these CPU minutes:
+the oscillator grid 3.08, the temperature runs 0.51 to 0.54 each, the pump 0.30, the PFD 0.40 (0.29
+now that it stops at 53 ns), the comparator 0.03, the model cases 1.76 in all, and the noise budget
+3.93, of which the reference ring run took 1.47, the kicked ring run 1.48 and the two vbn steps
+0.45 and 0.43. On eight cores the longest chain is the grid followed by the reference and kicked
+ring runs, and the wall time below is that chain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Model bench (figures from the model fitted to schematic blocks)
+     - typ_1p20V_25C, before
+     - typ_1p20V_25C, side by side
+     - fast_1p26V_m40C, before
+     - fast_1p26V_m40C, side by side
+   * - bandwidth_mhz, lowest and highest
+     - 1.7574, 2.5228
+     - not run
+     - 1.8677, 2.3439
+     - 1.8677, 2.3439
+   * - phase_margin_deg, lock_us
+     - 59.426, 17.7790
+     - not run
+     - 60.093, 17.5790
+     - 60.093, 17.5790
+   * - jitter_ps (estimate), drift_recover_us, model_case_failures
+     - 3.1943, 0.101064, 0
+     - not run
+     - 2.9055, 0.0806925, 1
+     - 2.9055, 0.0806925, 1
+   * - CPU minutes
+     - 11.09 (12.52 in the CI run)
+     - not run
+     - 12.55 (CI run)
+     - 12.74
+   * - Wall minutes on eight cores
+     - 11.2
+     - about 6.1
+     - 12.6
+     - about 7.5
+
+The figures before the change at typical come from a run of the previous bench on one core, those at
+fast from the clean-clone CI run of bf0496d. Every figure at fast reads the same with the runs side
+by side, because the decks and their order inside each run are unchanged. The final bench was
+not run at typical. In the trial with the split grid there, bands 0 and 21 and the pump, comparator,
+filter and PFD fits read exactly as before. The CPU time
+did not fall, because every run is still made and the noise budget (3.9 minutes) and the model
+cases (1.8 minutes) are fixed by their methods, so the bench stays above 9 CPU minutes a corner. The
+fast run shared the machine with other benches, which raises its CPU time by a few percent.
+
 Parameter sets
 --------------
 
