@@ -28,9 +28,10 @@ Runs
        0.7 of vdd. Frequencies come from the ring's six phases, and the control load is the charge
        drawn on each vctrl ramp over 6 ns.
    * - Divider fit
-     - The feedback divider at N = 20 driven at 1.0 GHz through a kit buffer, giving its delay from
-       the input edge and its count. A kit buffer behind an edge shaped like the behavioural
-       divider's, with the PFD and wire load of fb_clk, gives the buffer's own delay.
+     - The feedback divider at N = 20 driven at 1.0 GHz through a kit buffer for 46 ns, giving its
+       delay from the input edge on its two edges after 20 ns and its count between them. A kit
+       buffer behind an edge shaped like the behavioural divider's, with the PFD and wire load of
+       fb_clk, gives the buffer's own delay.
    * - Loop offset
      - The whole IP for 70 ns with preset held on the centre tap and the filter started at the start
        point. Its output frequency over the table's at the same vctrl scales the table
@@ -58,11 +59,11 @@ nothing from another and start side by side: the probe of the start point, the d
 loop offset run then go side by side, and after the settling run the transistor run goes beside the
 pump's operating point.
 
-The transistor run has no pre-run of its own. With preset held on the same tap, the loop offset
-run is the same deck as the transistor run up to the release, except for the filter's start, which
-lies within a few mV of the settled state. At typical a pre-run from the settled state, run once by
-hand, put its first feedback edge after 45 ns at 63.713 ns against 63.699 ns in the loop offset run.
-The reference therefore lands 13 ps from where a separate pre-run would put it. A settled vctrl nearer
+The transistor run has no pre-run of its own. With preset held on the same tap, the loop offset run
+is the same deck as the transistor run up to the release, except for the filter's start, which lies
+within a few mV of the settled state. At typical a pre-run from the settled state, run once by hand,
+put its first feedback edge after 45 ns at 63.713 ns against 63.699 ns in the loop offset run. The
+reference therefore lands 13 ps from where a separate pre-run would put it. A settled vctrl nearer
 another tap would need a pre-run from the settled state, and the bench makes one in that case.
 
 The settling run keeps its 150 cycles. At fast the error undershoots to -0.73 ns by the 14th cycle
@@ -243,11 +244,11 @@ offset run, the settling run and the transistor run), taken from the same runs.
 The fits and the settling run give the same figures as before. The transistor run's figures move
 because its reference is placed on the loop offset run's feedback edge, 13 ps from the separate
 pre-run's at typical. The step figures move by up to 0.01 ns and 0.1 mV, and model_error_pct by 0.01
-at typical and by 0.93 at fast (25.07 to 24.14), where it still misses. The typical run still stopped the divider fit at
-65 ns (0.83 CPU minutes), and the divider's delay and count read the same on the edges before 46 ns.
-The transistor run now takes 7.7 to 8.1 CPU minutes, and the whole IP's ten cycles with their 45 to
-65 ns start hold most of the bench's time. The settling run at fast still stops on a time step too
-small at 200 ps and reruns at 50 ps.
+at typical and by 0.93 at fast (25.07 to 24.14), where it still misses. The typical run still
+stopped the divider fit at 65 ns (0.83 CPU minutes), and the divider's delay and count read the same
+on the edges before 46 ns. The transistor run now takes 7.7 to 8.1 CPU minutes, and the whole IP's
+ten cycles with their 45 to 65 ns start hold most of the bench's time. The settling run at fast
+still stops on a time step too small at 200 ps and reruns at 50 ps.
 
 model_error_pct misses at every corner. After the step the transistor loop removes about 0.2 of its
 error a cycle where the model removes 0.2 to 0.7, so the transistor loop responds as if its gain were

@@ -22,7 +22,7 @@ Each leaf block is one xschem schematic in `cells/`, and the levels above it (`r
 
 ## Results
 
-Every figure below comes from one clean-clone `bash .ci/run` (`signoff run signoff/anitri.toml`) of commit bf0496d, beside the locked files, on 8 cores. It took 79 minutes of wall time and 340 CPU minutes and ended in SIGNOFF OPEN: 20 of 26 specification items passed, the lock check passed and all three planted faults were caught (the fault runs took 27 of the 79 minutes, because the filter fault reruns the 12-minute model bench at each corner). The source column says whether a figure comes from a noiseless transient of the schematic with estimated wire loads, from the real-number model fitted to schematic blocks at the same corner, or from the noise budget, which gives estimates only. Nothing comes from an extracted layout. Later commits changed documents, the pending list, the tune bench's time-out (80 to 100 minutes, twice its 45 CPU minutes at fast in this run), a comment in the loop bench and a shared helper for the piecewise-linear integrals of the measurement code (unit tests pass, and the power figure read again from this run's typical loop data is 8.523 mW as before); no whole run was made after them.
+Every figure below comes from one clean-clone `bash .ci/run` (`signoff run signoff/anitri.toml`) of commit bf0496d, beside the locked files, on 8 cores. It took 79 minutes of wall time and 340 CPU minutes and ended in SIGNOFF OPEN: 20 of 26 specification items passed, the lock check passed and all three planted faults were caught (the fault runs took 27 of the 79 minutes, because the filter fault reruns the 12-minute model bench at each corner). The source column says whether a figure comes from a noiseless transient of the schematic with estimated wire loads, from the real-number model fitted to schematic blocks at the same corner, or from the noise budget, which gives estimates only. Nothing comes from an extracted layout. Later commits changed documents, the pending list, the tune bench's time-out (80 to 100 minutes, twice its 45 CPU minutes at fast in this run), a comment in the loop bench and a shared helper for the piecewise-linear integrals of the measurement code (unit tests pass, and the power figure read again from this run's typical loop data is 8.523 mW as before); no whole run was made after them. The model and loop benches were then changed to run their independent runs side by side. The model bench gives the same figures at fast and the loop bench the same fit and settling figures at typical and fast, with the transistor run's figures moved by its reference placement (`doc/fitting.rst`, `doc/loop.rst`).
 
 | Row (figure) | Limit | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C | Source | Status |
 |---|---|---|---|---|---|---|
@@ -88,7 +88,7 @@ Items that are not met or not built are listed, with their reasons, in `signoff/
 
 | Bench | What it runs |
 |---|---|
-| loop | by the two-run method: start band and gain from two short oscillator runs, fits of the oscillator and divider at the corner, a settling run of 150 reference cycles with the transistor PFD, pump, filter, comparators and bias around a behavioural oscillator and divider, then ten reference cycles of the whole transistor IP started in lock with a 0.5 ns reference step, compared with a linear model of the loop (`doc/loop.rst`) |
+| loop | by the two-run method, with runs that need nothing from each other side by side: start band and gain from two short oscillator runs, fits of the oscillator and divider at the corner, a settling run of 150 reference cycles with the transistor PFD, pump, filter, comparators and bias around a behavioural oscillator and divider, then ten reference cycles of the whole transistor IP started in lock with a 0.5 ns reference step, compared with a linear model of the loop (`doc/loop.rst`) |
 | tune | all 64 bands at both window ends in four transients side by side, each led in by the bands before it, then one transient for the local gain at the window's ends and centre in the bands nearest 0.80 and 1.00 GHz |
 | quad | three bands at mid-window, 20 mismatch samples at typical |
 | varactor | a probe of bands 12, 20, 28 and 36 at mid-window, then the band nearest 1.0 GHz at 0.25 to 0.75 vdd in steps of 0.1 vdd after two lead-in segments, giving the local gain at 0.3 to 0.7 vdd |
