@@ -278,3 +278,6 @@ by ``signoff sim`` on a copy of the design with the patch applied:
 
 Bandwidth under the fault is missed at the fast corner only, while the margin is missed at all three,
 where it is met without the fault.
+
+With its runs side by side, the bench on a patched copy at typical gave 24.01 kOhm, bandwidth_mhz
+of 3.07 and 4.12 and phase_margin_deg of 35.2, so the fault still fails phase_margin.
