@@ -37,7 +37,8 @@ Block runs
      - A 20 us ramp of vctrl up and down, and an .ac run of the input with the wire load
      - window_low, window_high, part of c3
    * - PFD
-     - Reference and feedback edges together, the real pump as the load
+     - Reference and feedback edges together, the real pump as the load, for 53 ns. The pulse is
+       read on the edges at 50 ns.
      - reset_delay
 
 The output period is fitted as a line over the bank code at each control voltage, because the bank
@@ -82,6 +83,74 @@ with the counter phase at each of the prescaler's 8 states and prints the slowes
 the temperature ramp, which prints drift_slips, drift_lost and drift_recover_us. With
 ``model/noise_budget.py`` present it prints jitter_ps from its estimate. A part that is missing
 prints a note and no figure.
+
+Run order
+---------
+
+Each ngspice run has its own folder, and no more runs go at once than the bench has cores. The
+pump, comparator, filter and PFD runs start side by side with the oscillator grid. The grid is one
+deck, because a reading depends on the segments before it. A trial that split it into two decks of
+two bands, each with its own lead-in, read band 42 0.04 % low at typical. That moved a sequencer
+count, so the bandwidth figures became 1.843 and 2.484 MHz (1.757 and 2.523 from the single deck)
+and five model cases failed their checks.
+
+Once the grid is read, the three temperature runs go side by side. The noise budget needs only the
+calibrated loop, so it starts at the same time in a thread of its own and runs beside the
+temperature runs and the model cases. Its own runs go side by side where they can: the pump's noise
+with the reference ring run, then the kicked ring, the frozen and biased points and the two vbn
+steps. The model cases share the compiled testbench and run side by side, each with its own log.
+
+The bench was run by ``signoff sim`` on one core, where its runs follow one another and the CPU
+time is the measure. At typical the bench before this change, run alone, spent these CPU minutes:
+the oscillator grid 3.08, the temperature runs 0.51 to 0.54 each, the pump 0.30, the PFD 0.40 (0.29
+now that it stops at 53 ns), the comparator 0.03, the model cases 1.76 in all, and the noise budget
+3.93, of which the reference ring run took 1.47, the kicked ring run 1.48 and the two vbn steps
+0.45 and 0.43. On eight cores the longest chain is the grid followed by the reference and kicked
+ring runs, and the wall time below is that chain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Model bench (figures from the model fitted to schematic blocks)
+     - typ_1p20V_25C, before
+     - typ_1p20V_25C, side by side
+     - fast_1p26V_m40C, before
+     - fast_1p26V_m40C, side by side
+   * - bandwidth_mhz, lowest and highest
+     - 1.7574, 2.5228
+     - not run
+     - 1.8677, 2.3439
+     - 1.8677, 2.3439
+   * - phase_margin_deg, lock_us
+     - 59.426, 17.7790
+     - not run
+     - 60.093, 17.5790
+     - 60.093, 17.5790
+   * - jitter_ps (estimate), drift_recover_us, model_case_failures
+     - 3.1943, 0.101064, 0
+     - not run
+     - 2.9055, 0.0806925, 1
+     - 2.9055, 0.0806925, 1
+   * - CPU minutes
+     - 11.09 (12.52 in the CI run)
+     - not run
+     - 12.55 (CI run)
+     - 12.74
+   * - Wall minutes on eight cores
+     - 11.2
+     - about 6.1
+     - 12.6
+     - about 7.5
+
+The figures before the change at typical come from a run of the previous bench on one core, those at
+fast from the clean-clone CI run of bf0496d. Every figure at fast reads the same with the runs side
+by side, because the decks and their order inside each run are unchanged. The final bench was
+not run at typical. In the trial with the split grid there, bands 0 and 21 and the pump, comparator,
+filter and PFD fits read exactly as before. The CPU time
+did not fall, because every run is still made and the noise budget (3.9 minutes) and the model
+cases (1.8 minutes) are fixed by their methods, so the bench stays above 9 CPU minutes a corner. The
+fast run shared the machine with other benches, which raises its CPU time by a few percent.
 
 Parameter sets
 --------------
@@ -209,3 +278,6 @@ by ``signoff sim`` on a copy of the design with the patch applied:
 
 Bandwidth under the fault is missed at the fast corner only, while the margin is missed at all three,
 where it is met without the fault.
+
+With its runs side by side, the bench on a patched copy at typical gave 24.01 kOhm, bandwidth_mhz
+of 3.07 and 4.12 and phase_margin_deg of 35.2, so the fault still fails phase_margin.

@@ -28,25 +28,47 @@ Runs
        0.7 of vdd. Frequencies come from the ring's six phases, and the control load is the charge
        drawn on each vctrl ramp over 6 ns.
    * - Divider fit
-     - The feedback divider at N = 20 driven at 1.0 GHz through a kit buffer, giving its delay from
-       the input edge and its count. A kit buffer behind an edge shaped like the behavioural
-       divider's, with the PFD and wire load of fb_clk, gives the buffer's own delay.
+     - The feedback divider at N = 20 driven at 1.0 GHz through a kit buffer for 46 ns, giving its
+       delay from the input edge on its two edges after 20 ns and its count between them. A kit
+       buffer behind an edge shaped like the behavioural divider's, with the PFD and wire load of
+       fb_clk, gives the buffer's own delay.
    * - Loop offset
-     - The whole IP for 70 ns with preset held and the filter started at the start point. Its output
-       frequency over the table's at the same vctrl scales the table (loop_offset_pct).
+     - The whole IP for 70 ns with preset held on the centre tap and the filter started at the start
+       point. Its output frequency over the table's at the same vctrl scales the table
+       (loop_offset_pct). Its first feedback edge after 45 ns places the transistor run's reference.
    * - Settling
      - A 70 ns pre-run finds the feedback edge. The reference then leads it by 2 ns, preset is
        released 5 ns before the first reference edge, and the loop runs for 150 reference cycles.
    * - Transistor
      - The whole IP with vctrl, vp and the filter's inner nodes set by .ic to the settling run's
-       end, preset on the tap nearest that vctrl, and the reference placed on the feedback edge of
-       a 70 ns pre-run, less the settled static error. Ten reference cycles follow the release, and
+       end, preset on the tap nearest that vctrl, and the reference placed on the loop offset run's
+       feedback edge, less the settled static error. Ten reference cycles follow the release, and
        from the fourth reference edge on every edge comes 0.5 ns early.
    * - Model
      - Up and down currents of the pump at the code in use with vp held at the settled vp, and the
        capacitance on vp, from an operating point and an .ac run. The comparator's input capacitance
-       and the filter's values come from the model bench's own block runs. The linear loop is
-       ``phase_step.step_response``.
+       and the filter's values come from .ac runs of the model bench's decks, the comparator's
+       without its ramp. The linear loop is ``phase_step.step_response``.
+
+Run order
+---------
+
+Every run has its own folder, and no more runs go at once than the bench has cores. Four runs need
+nothing from another and start side by side: the probe of the start point, the divider fit and the
+.ac runs of the comparator and the filter. The start band's run follows. The oscillator fit and the
+loop offset run then go side by side, and after the settling run the transistor run goes beside the
+pump's operating point.
+
+The transistor run has no pre-run of its own. With preset held on the same tap, the loop offset run
+is the same deck as the transistor run up to the release, except for the filter's start, which lies
+within a few mV of the settled state. At typical a pre-run from the settled state, run once by hand,
+put its first feedback edge after 45 ns at 63.713 ns against 63.699 ns in the loop offset run. The
+reference therefore lands 13 ps from where a separate pre-run would put it. A settled vctrl nearer
+another tap would need a pre-run from the settled state, and the bench makes one in that case.
+
+The settling run keeps its 150 cycles. At fast the error undershoots to -0.73 ns by the 14th cycle
+and then relaxes with R1 C1, about 20 reference cycles there, so a trial of 60 cycles still read
+-0.18 to -0.08 ns over its last 20 and gave lock_error_ns of 0.176 against 0.066 from 150 cycles.
 
 Behavioural oscillator and divider
 ----------------------------------
@@ -162,6 +184,71 @@ The loop settles inside the comparator window at every corner, and the table sca
 0.1 %, so the start deck and the loop deck see the same oscillator. At fast the settling run was
 repeated at a 50 ps largest step after ngspice stopped on a time step too small, which doubles its
 CPU time there.
+
+The bench was then changed to run its independent runs side by side and to take the transistor
+run's reference from the loop offset run. It was run by ``signoff sim`` on one core at typical and
+fast, so its runs followed one another there and the CPU time is the measure. The wall time on eight
+cores is the sum of the longest run of each step (the start probe, the start band's run, the loop
+offset run, the settling run and the transistor run), taken from the same runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Figure (schematic)
+     - typ_1p20V_25C, bf0496d
+     - typ_1p20V_25C, side by side
+     - fast_1p26V_m40C, bf0496d
+     - fast_1p26V_m40C, side by side
+   * - Start band, pump code, loop_offset_pct
+     - 25, 11, 0.050
+     - 25, 11, 0.050
+     - 31, 12, 0.068
+     - 31, 12, 0.068
+   * - settle_ns, lock_error_ns (settling)
+     - 180, 0.0958
+     - 180, 0.0958
+     - 480, 0.0664
+     - 480, 0.0664
+   * - count, correction_sign (transistor)
+     - 20, 1
+     - 20, 1
+     - 20, 1
+     - 20, 1
+   * - step_up_width_ns, step_vctrl_mv (transistor)
+     - 0.441, 23.9
+     - 0.448, 23.8
+     - 0.301, 21.8
+     - 0.310, 21.7
+   * - power_mw (transistor)
+     - 8.5230
+     - 8.5236
+     - 11.20
+     - 11.2017
+   * - model_error_pct
+     - 24.17
+     - 24.16
+     - 25.07
+     - 24.14
+   * - CPU minutes (fits, settling, transistor, whole bench)
+     - 17.3 in all
+     - 5.86, 2.40, 8.08, 16.33
+     - 25.7 in all
+     - 7.65, 5.08, 7.68, 20.41
+   * - Wall minutes on eight cores
+     - 17.3
+     - about 14.3
+     - 25.7
+     - about 17.9
+
+The fits and the settling run give the same figures as before. The transistor run's figures move
+because its reference is placed on the loop offset run's feedback edge, 13 ps from the separate
+pre-run's at typical. The step figures move by up to 0.01 ns and 0.1 mV, and model_error_pct by 0.01
+at typical and by 0.93 at fast (25.07 to 24.14), where it still misses. The typical run still
+stopped the divider fit at 65 ns (0.83 CPU minutes), and the divider's delay and count read the same
+on the edges before 46 ns. The transistor run now takes 7.7 to 8.1 CPU minutes, and the whole IP's
+ten cycles with their 45 to 65 ns start hold most of the bench's time. The settling run at fast
+still stops on a time step too small at 200 ps and reruns at 50 ps.
 
 model_error_pct misses at every corner. After the step the transistor loop removes about 0.2 of its
 error a cycle where the model removes 0.2 to 0.7, so the transistor loop responds as if its gain were
