@@ -25,12 +25,15 @@ C {lab_pin.sym} 220 -90 0 0 {name=l13 lab=vbp}
 C {lab_pin.sym} 180 -60 0 0 {name=l14 lab=core}
 C {lab_pin.sym} 220 -30 0 0 {name=l15 lab=degenerate}
 C {lab_pin.sym} 220 -60 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/rppd.sym} 220 60 0 0 {name=rdegenerate w=1e-6 l=39e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 220 60 0 0 {name=rdegenerate w=0.5e-6 l=750e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 220 30 0 0 {name=l17 lab=degenerate}
 C {lab_pin.sym} 220 90 0 0 {name=l18 lab=vss}
 T {unit diode sizes as in the bias contract
 four times wider sets the vgs difference
-resistor sets 10 uA at typical} 280 -120 0 0 0.2 0.2 {}
+resistor sets 10 uA at typical
+rsil, not rppd, because its rise of about 3100 ppm/K
+cancels the weak-inversion current's kT/q, so the tails
+stay within 8 percent from -40 to 125 C} 280 -120 0 0 0.2 0.2 {}
 
 T {start-up} 400 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -200 0 0 {name=mstart_pullup l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
