@@ -1,0 +1,178 @@
+Crossings
+=========
+
+The three corners of the limits file pair slow transistors with a hot die, a low supply and
+worst-case passives, and fast transistors with a cold die, a high supply and best-case passives.
+The specification's ranges also allow the crossings of these, and before the corners count as
+closed each block's shortest bench is run once at them, outside CI. A block that stops working or
+misses its design figure at a crossing is listed in the pending list with its figure.
+
+Crossing headers
+----------------
+
+``tools/corner_header.py`` writes the header of a corner of the limits file, or of a crossing
+whose name spells out its process, supply, temperature and passives. ``ss_1p14V_m40C_wcs`` is slow
+transistors at 1.14 V and -40 C with worst-case rppd, rsil, rhigh and cap_cmim. A second suffix
+sets the capacitors apart from the resistors (``ff_1p26V_m40C_wcs_bcs``), and a name with no
+suffix takes the typical passives. Any first-cut deck then runs at a crossing with, for example::
+
+    make bench-prescaler_divide CORNER=ss_1p14V_m40C_wcs
+
+The crossings below were run:
+
+=====================  =======  =======  ======  ==========  ====================================
+Crossing               Process  vdd (V)  T (C)   Passives    Case
+=====================  =======  =======  ======  ==========  ====================================
+ss_1p14V_m40C_wcs      ss       1.14     -40     wcs         slow and cold
+ff_1p14V_125C_bcs      ff       1.14     125     bcs         fast and hot at low supply
+ss_1p14V_125C_bcs      ss       1.14     125     bcs         slow transistors, fast passives
+ff_1p26V_m40C_wcs      ff       1.26     -40     wcs         fast transistors, slow passives
+=====================  =======  =======  ======  ==========  ====================================
+
+Unchanged blocks
+----------------
+
+Each block's first-cut deck in ``benches/cells/`` was run once at each crossing on the schematic
+with estimated wire loads, one ngspice run on one core. The divider's speed search and the PFD's
+windows take about three minutes each, so they were run at the slow and cold crossing only, and
+the shorter ratio and reset decks everywhere.
+
+Design figures
+~~~~~~~~~~~~~~
+
+================  ==============================  ==============================================
+Block             Deck                            Design figure
+================  ==============================  ==============================================
+Divider           divider_ratios                  divides by exactly N = 16 to 20 at 1 GHz
+Divider           divider_fmax                    divides N = 16, 17 and 20 above 1.05 GHz
+Prescaler         prescaler_divide                divides by 8 at 1.02 GHz and at 2 GHz
+PFD               pfd_reset                       no dead zone at 5 ps, reset pulse within the
+                                                  0.55 ns of both pump currents that the pump
+                                                  was sized for (531 ps at the slow corner)
+PFD               pfd_windows                     narrow window about 1 ns, wide about 5 ns
+Window            window_comparator_thresholds    thresholds at 0.3 and 0.7 of vdd
+Output buffer     output_buffer_swing             full swing into 200 fF
+Filter            loop_filter_impedance           zero near 0.34 MHz, R1 C1 and C2 as planned
+Combiner          combiner_swing                  full swing at the amplifier output, duty
+                                                  near 50 % at 0.8 and 1.0 GHz
+================  ==============================  ==============================================
+
+Results
+~~~~~~~
+
+Figures from the schematic. "Works" means that the block does its function at the crossing,
+"meets" that it also holds its design figure.
+
+=============  ====================  ===================================================  =====  =====
+Deck           Crossing              Figures                                              Works  Meets
+=============  ====================  ===================================================  =====  =====
+divider        ss_1p14V_m40C_wcs     N = 16 to 20 exact, 12.2 fF input, 227 ps delay      yes    yes
+_ratios
+divider        ff_1p14V_125C_bcs     N = 16 to 20 exact, 13.1 fF input, 154 ps delay      yes    yes
+_ratios
+divider        ss_1p14V_125C_bcs     N = 16 to 20 exact, 12.2 fF input, 231 ps delay      yes    yes
+_ratios
+divider        ff_1p26V_m40C_wcs     N = 16 to 20 exact, 13.4 fF input, 124 ps delay      yes    yes
+_ratios
+divider_fmax   ss_1p14V_m40C_wcs     1.6 GHz                                              yes    yes
+prescaler      ss_1p14V_m40C_wcs     8 at 1.02 GHz, 8.05 at 2 GHz (8 from the 7th edge)   yes    yes
+_divide
+prescaler      ff_1p14V_125C_bcs     8 at 1.02 GHz, 8 at 2 GHz, 4.2 fF input              yes    yes
+_divide
+prescaler      ss_1p14V_125C_bcs     8 at 1.02 GHz, 8 at 2 GHz, 3.9 fF input              yes    yes
+_divide
+prescaler      ff_1p26V_m40C_wcs     8 at 1.02 GHz, 8 at 2 GHz, 5.0 fF input              yes    yes
+_divide
+pfd_reset      ss_1p14V_m40C_wcs     reset 588 ps, no dead zone, gain 1.010 at 5 ps       yes    no
+pfd_reset      ff_1p14V_125C_bcs     reset 406 ps, no dead zone, gain 0.932 at 5 ps       yes    yes
+pfd_reset      ss_1p14V_125C_bcs     reset 608 ps, no dead zone, gain 0.990 at 5 ps       yes    no
+pfd_reset      ff_1p26V_m40C_wcs     reset 320 ps, no dead zone, gain 0.994 at 5 ps       yes    yes
+pfd_windows    ss_1p14V_m40C_wcs     narrow 1.3 ns, wide 6.1 ns (0.2 ns steps)            yes    no
+window         ss_1p14V_m40C_wcs     0.699 and 0.300 of vdd, hysteresis 13 and 14 mV      yes    yes
+window         ff_1p14V_125C_bcs     0.698 and 0.299 of vdd, hysteresis 14 and 15 mV      yes    yes
+window         ss_1p14V_125C_bcs     0.698 and 0.300 of vdd, hysteresis 13 and 14 mV      yes    yes
+window         ff_1p26V_m40C_wcs     0.699 and 0.299 of vdd, hysteresis 18 and 18 mV      yes    yes
+buffer         ss_1p14V_m40C_wcs     swing 1.19 V, rise 136 ps, fall 126 ps               yes    yes
+buffer         ff_1p14V_125C_bcs     swing 1.18 V, rise 88 ps, fall 89 ps                 yes    yes
+buffer         ss_1p14V_125C_bcs     swing 1.18 V, rise 131 ps, fall 123 ps               yes    yes
+buffer         ff_1p26V_m40C_wcs     swing 1.30 V, rise 78 ps, fall 75 ps                 yes    yes
+filter         ss_1p14V_m40C_wcs     zero 284 kHz, R1 13.1 kOhm, C1 42.9 pF, C2 0.356 pF  yes    yes
+filter         ff_1p14V_125C_bcs     zero 411 kHz, R1 11.0 kOhm, C1 35.2 pF, C2 0.292 pF  yes    yes
+filter         ss_1p14V_125C_bcs     zero 411 kHz, R1 11.0 kOhm, C1 35.2 pF, C2 0.292 pF  yes    yes
+filter         ff_1p26V_m40C_wcs     zero 284 kHz, R1 13.1 kOhm, C1 42.9 pF, C2 0.356 pF  yes    yes
+combiner       ss_1p14V_m40C_wcs     swing 1.22 V, duty 47.9 and 48.2 %                   yes    yes
+combiner       ff_1p14V_125C_bcs     swing 1.17 V, duty 47.7 and 47.8 %                   yes    yes
+combiner       ss_1p14V_125C_bcs     swing 1.19 V, duty 48.2 and 48.4 %                   yes    yes
+combiner       ff_1p26V_m40C_wcs     swing 1.31 V, duty 47.7 and 47.8 %                   yes    yes
+=============  ====================  ===================================================  =====  =====
+
+The window, buffer and combiner rows give the lower and upper threshold, and the duty at 0.8 and
+1.0 GHz. The filter contains only rppd and cap_cmim, so its figures follow the passive corner
+alone and equal those of the corner with the same passives.
+
+At 2 GHz in the slow and cold crossing the deck reads 8.05 from the third to the seventh output
+edge of its 34 ns run. A copy of the deck run to 120 ns gave exactly 8 from the seventh to the
+eleventh and from the eleventh to the 27th edge, so the prescaler divides correctly and the
+early edges still carry its start from 0 V. The deck reads its 2 GHz ratio too soon after the
+start at this crossing.
+
+Two cases miss their design figure:
+
+- The PFD's zero-error reset pulse is 588 ps (slow and cold) and 608 ps (slow transistors with
+  fast passives), longer than the 531 ps of the slow corner. Both pump currents are on for that
+  long each cycle, so the pump's charge figures need a run with the longer pulse.
+- The PFD's windows are 1.3 and 6.1 ns wide in the slow and cold crossing, against about 1 and
+  5 ns. A wide window of 6 ns lets the lock detector hold its flag over a larger phase error
+  before it declares a loss.
+
+Oscillator, bias, pump and start-up
+-----------------------------------
+
+The crossings of the oscillator's range, the bias cell's temperature figures and the pump's charge
+ratio come from their own benches and are added here.
+
+Start-up
+~~~~~~~~
+
+The startup bench (``benches/startup.py``) ramps the supply from 0 to vdd in 1 us with every node
+at 0 V, and the bias cell starts through its own start branch. The ring tails take vbn_ring, which
+the closed bypass holds on vbn, and the ring starts from the bias's rise with no kick and no
+initial condition. The band code is 32, the sequencer's value after reset, from kit buffers on the
+ramping supply, and vctrl follows the centre tap (half of vdd). The vco drives its real loads:
+four output buffers into 200 fF, the divider at N = 20 on 0 deg, the prescaler on 90 deg, and the
+dummy first divider cells and prescalers on the other phases, with the estimated wire loads.
+The transient runs with trap from 0 V (uic) and stops 0.1 us after the bias cell's timer node
+falls through half of vdd, the point at which the bypass is taken as open.
+
+The rising zero crossings of ring000 minus ring180 (ring a) and ring030 minus ring210 (ring b)
+mark the cycles, and each cycle's period and peak-to-peak swing are read. A crossing counts only
+after the signal has been below -50 mV and reaches +50 mV, so a ring that has not started counts
+no cycle. The final period and swing are the medians of the last 20 cycles before the bypass
+opens, and the ring is steady from the first cycle after which every cycle up to the opening stays
+within 1 % in period and 5 % in swing. The mode is the delay of ring b's crossing after ring a's,
+in degrees of the cycle, from that point to the end of the run, and the figure is the cycle
+farthest from 30 deg. A ring that does not start, a timer that does not fall or a run that ends
+too soon fails the bench.
+
+==================  ===========  =======================================================
+Row                 Limit        Reason
+==================  ===========  =======================================================
+startup_time        max 0.64 us  The lock budget books 1.5 us from enable for the
+                                 monitor's first count in range. That is two 32-cycle
+                                 windows (1.28 us) and the count's handshake. The first
+                                 window may see the ring settling, so the ring must be
+                                 steady one window (0.64 us) after enable, and enable
+                                 can come at the end of the supply ramp.
+startup_mode        25 to 35 deg The other states of the coupled rings are the 210 deg
+                                 mode and latched states. The band rejects them and
+                                 leaves room for the unequal loads on the four phases.
+==================  ===========  =======================================================
+
+The 1 % period tolerance is under one count of a 32-cycle window (12.5 MHz of output, 1.25 % at
+1.0 GHz), so the first count in range is also the final one.
+
+The bench also prints the time at which the bypass opens (from the start of the ramp), the cycles
+counted after it, whether every one of them keeps its period and swing within the same
+tolerances (runs_through_bypass), the period step across the opening and the output frequency.
+
+STARTUP_RESULTS
