@@ -6,24 +6,24 @@ S {}
 E {}
 T {coupling cap about four times the gain stage gate} -60 -150 0 0 0.2 0.2 {}
 T {bottom plate on the driven side} -60 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CC1 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CC1 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=sense}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=in}
-T {about 26 kohm, so the input settles in about 5 ns with the larger cc1 and gate} 160 -150 0 0 0.2 0.2 {}
+T {about 26 kohm, so the input settles in about 10 ns with cc1 and the gate} 160 -150 0 0 0.2 0.2 {}
 T {a linear feedback resistor keeps mean(sense) = mean(amplified),} 160 -130 0 0 0.2 0.2 {}
 T {which pulls the duty cycle toward 50 %} 160 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=RF1 w=0.5e-6 l=25e-6 model=rppd body=vss spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 200 -30 0 0 {name=l3 lab=sense}
 C {lab_pin.sym} 200 30 0 0 {name=l4 lab=amplified}
 T {first self-biased gain stage} 360 -150 0 0 0.2 0.2 {}
-T {four times the first cut's gate area, because its trip point and delay} 360 -130 0 0 0.2 0.2 {}
+T {eight times the first cut's gate area, because its trip point and delay} 360 -130 0 0 0.2 0.2 {}
 T {mismatch move the output crossing directly, and l=0.2u cuts the length spread by a third} 360 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -60 0 0 {name=MPA l=0.2u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -60 0 0 {name=MPA l=0.2u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -60 0 0 {name=l11 lab=sense}
 C {lab_pin.sym} 420 -90 0 0 {name=l12 lab=vdd}
 C {lab_pin.sym} 420 -60 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 420 -30 0 0 {name=l14 lab=amplified}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 60 0 0 {name=MNA l=0.2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 60 0 0 {name=MNA l=0.2u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 60 0 0 {name=l15 lab=sense}
 C {lab_pin.sym} 420 30 0 0 {name=l16 lab=amplified}
 C {lab_pin.sym} 420 60 0 0 {name=l17 lab=vss}
