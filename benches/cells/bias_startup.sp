@@ -18,12 +18,12 @@ xload_n 0 vbn 0 0 sg13_lv_nmos w=100u l=1u ng=50 m=1
 xload_p vdd vbp vdd vdd sg13_lv_pmos w=100u l=1u ng=50 m=1
 
 * the six ring tails on vbn_ring, whose gate leakage sets the filter's dc drop
-xtail1 0 vbn_ring 0 0 sg13_lv_nmos w=82u l=1u ng=41 m=1
-xtail2 0 vbn_ring 0 0 sg13_lv_nmos w=82u l=1u ng=41 m=1
-xtail3 0 vbn_ring 0 0 sg13_lv_nmos w=82u l=1u ng=41 m=1
-xtail4 0 vbn_ring 0 0 sg13_lv_nmos w=82u l=1u ng=41 m=1
-xtail5 0 vbn_ring 0 0 sg13_lv_nmos w=82u l=1u ng=41 m=1
-xtail6 0 vbn_ring 0 0 sg13_lv_nmos w=82u l=1u ng=41 m=1
+xtail1 0 vbn_ring 0 0 sg13_lv_nmos w=72u l=1u ng=36 m=1
+xtail2 0 vbn_ring 0 0 sg13_lv_nmos w=72u l=1u ng=36 m=1
+xtail3 0 vbn_ring 0 0 sg13_lv_nmos w=72u l=1u ng=36 m=1
+xtail4 0 vbn_ring 0 0 sg13_lv_nmos w=72u l=1u ng=36 m=1
+xtail5 0 vbn_ring 0 0 sg13_lv_nmos w=72u l=1u ng=36 m=1
+xtail6 0 vbn_ring 0 0 sg13_lv_nmos w=72u l=1u ng=36 m=1
 
 .control
 tran 10n 100u 0 20n

@@ -9,7 +9,7 @@ xbias vbn vbn_ring vbp vvar_low vvar_high vdd 0 bias
 
 * one unit and one ring tail, drains where they sit in use
 xunit_n sink_node vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
-xtail tail_node vbn_ring 0 0 sg13_lv_nmos w=82u l=1u ng=41 m=1
+xtail tail_node vbn_ring 0 0 sg13_lv_nmos w=72u l=1u ng=36 m=1
 
 .option rshunt=1e9
 .control
