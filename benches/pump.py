@@ -34,6 +34,10 @@ OPTIONS = "reltol=1e-5 rshunt=1e12"
 # the oscillator's control load on vctrl, 0.39 pf of cap_cmim
 LOAD_SIDE = 16.08e-6
 
+# The probe sits between the pump and the filter, and vp is still relaxing through r1 when a
+# window ends, so the charge left on the pump's own vp capacitance is added from an ac run.
+CAP_HZ = 10e6
+
 
 def sequence():
     """Net widths in ns of the pairs in run order, up leading for a positive width, after a first
@@ -101,15 +105,18 @@ def charge_deck(includes, vdd, pump_ports, code, level):
             continue
         name = pump_charge.pair_name(width)
         begin = start - LEAD_NS * 1e-9
-        control += [f"meas tran {name} integ i(vprobe) from={begin:.6e} to={begin + PERIOD_NS * 1e-9:.6e}",
-                    f"echo {name} = $&{name}"]
+        end = begin + PERIOD_NS * 1e-9
+        control += [f"meas tran {name} integ i(vprobe) from={begin:.6e} to={end:.6e}",
+                    f"meas tran {name}_begin find v(vp) at={begin:.6e}",
+                    f"meas tran {name}_end find v(vp) at={end:.6e}"]
+        control += [f"echo {measured} = $&{measured}" for measured in (name, f"{name}_begin", f"{name}_end")]
     control += [".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
 
 def current_deck(includes, vdd, pump_ports, levels):
-    lines = ["charge pump DC currents at the window's levels", includes.rstrip(), f"vdd vdd 0 {vdd}",
-             model.bias_line()]
+    lines = ["charge pump DC currents and idle vp capacitance at the window's levels", includes.rstrip(),
+             f"vdd vdd 0 {vdd}", model.bias_line()]
     fixtures = []
     for code in CODES:
         for side, (up, down) in (("up", (1, 0)), ("dn", (0, 1))):
@@ -118,13 +125,22 @@ def current_deck(includes, vdd, pump_ports, levels):
             lines += model.pump_fixture(name, pump_ports, vdd, model.pump_state(pump_ports, up, down, code),
                                         f"vp_{name}")
             lines.append(f"vvp_{name} vp_{name} 0 {0.5 * vdd}")
+    for code in CODES:
+        name = f"idle{code}"
+        lines += model.pump_fixture(name, pump_ports, vdd, model.pump_state(pump_ports, 0, 0, code), f"vp_{name}")
+        lines += model.wire_loads("vp", f"vp_{name}")
+        lines.append(f"vvp_{name} vp_{name} 0 dc {0.5 * vdd} ac 1")
     lines.append(".option rshunt=1e12")
     control = [".control"]
     for index, level in enumerate(levels):
         control += [f"alter vvp_{name} dc = {level * vdd:.5f}" for name in fixtures]
+        control += [f"alter vvp_idle{code} dc = {level * vdd:.5f}" for code in CODES]
         control.append("op")
         for name in fixtures:
             control += [f"let current = i(vvp_{name})", f"echo i_{name}_{index} = $&current"]
+        control.append(f"ac lin 1 {CAP_HZ:g} {CAP_HZ:g}")
+        for code in CODES:
+            control += [f"let cap = -imag(i(vvp_idle{code}))/(2*pi*{CAP_HZ:g})", f"echo c_idle{code}_{index} = $&cap"]
     control += [".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
@@ -154,13 +170,17 @@ def main():
         down = currents.get(f"i_dn{code}_{index}")
         if up is None or down is None:
             raise measure.MeasureError(f"no DC current at code {code}, level {level}")
+        capacitance = currents.get(f"c_idle{code}_{index}")
+        if capacitance is None:
+            raise measure.MeasureError(f"no vp capacitance at code {code}, level {level}")
         found = spice.figures(log)
-        charge = pump_charge.charges(found, widths)
+        charge = pump_charge.charges(found, widths, capacitance)
         by_width = pump_charge.ratios(charge, up, -down)
         label = f"u{OFFSET_UNITS + code}_v{round(level * 100)}"
         print(f"i_up_{label}_ua = {up * 1e6:.3f}")
         print(f"i_dn_{label}_ua = {-down * 1e6:.3f}")
         print(f"offset_{label}_fc = {charge[0] * 1e15:.4f}")
+        print(f"vp_cap_{label}_ff = {capacitance * 1e15:.2f}")
         for width, ratio in sorted(by_width.items()):
             side = "up" if width > 0 else "dn"
             print(f"ratio_{label}_{side}{round(abs(width) * 1000)}ps = {ratio:.4f}")

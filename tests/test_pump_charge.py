@@ -10,6 +10,9 @@ import spice  # noqa: E402
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 WIDTHS = [0, 0.05, -0.05, 1.0, -1.0]
 
+# 100 fF of pump capacitance on vp, which the 1 ns pairs leave 0.1 V away from where they began
+CAP = 100e-15
+
 
 def read(name):
     with open(os.path.join(CASES, name)) as handle:
@@ -19,7 +22,7 @@ def read(name):
 class Ratios(unittest.TestCase):
     def test_known_answer(self):
         # 100 uA up and 100 uA down over a 2 fC offset: 0.98 and 1.02 at 50 ps, 1.02 and 0.98 at 1 ns
-        charge = pump_charge.charges(read("pump_charge_good.log"), WIDTHS)
+        charge = pump_charge.charges(read("pump_charge_good.log"), WIDTHS, CAP)
         found = pump_charge.ratios(charge, 100e-6, 100e-6)
         self.assertAlmostEqual(found[0.05], 0.98, places=6)
         self.assertAlmostEqual(found[-0.05], 1.02, places=6)
@@ -27,8 +30,15 @@ class Ratios(unittest.TestCase):
         self.assertAlmostEqual(found[-1.0], 0.98, places=6)
         self.assertAlmostEqual(pump_charge.offset(charge), 2e-15)
 
+    def test_held_charge_is_added_with_its_sign(self):
+        charge = pump_charge.charges(read("pump_charge_good.log"), WIDTHS, CAP)
+        self.assertAlmostEqual(charge[1.0], 104e-15, delta=1e-20)
+        self.assertAlmostEqual(charge[-1.0], -96e-15, delta=1e-20)
+        without = pump_charge.charges(read("pump_charge_good.log"), WIDTHS, 1e-21)
+        self.assertLess(pump_charge.ratios(without, 100e-6, 100e-6)[1.0], 0.93)
+
     def test_each_side_takes_its_own_current(self):
-        charge = pump_charge.charges(read("pump_charge_good.log"), WIDTHS)
+        charge = pump_charge.charges(read("pump_charge_good.log"), WIDTHS, CAP)
         found = pump_charge.ratios(charge, 100e-6, 50e-6)
         self.assertAlmostEqual(found[1.0], 1.02, places=6)
         self.assertAlmostEqual(found[-1.0], 1.96, places=6)
@@ -52,18 +62,23 @@ class Ratios(unittest.TestCase):
 class BadInput(unittest.TestCase):
     def test_missing_pair_fails(self):
         with self.assertRaises(measure.MeasureError):
-            pump_charge.charges(read("pump_charge_missing.log"), WIDTHS)
+            pump_charge.charges(read("pump_charge_missing.log"), WIDTHS, CAP)
 
     def test_garbled_line_fails(self):
         with self.assertRaises(measure.MeasureError):
-            pump_charge.charges(read("pump_charge_garbled.log"), WIDTHS)
+            pump_charge.charges(read("pump_charge_garbled.log"), WIDTHS, CAP)
 
     def test_non_finite_charge_fails(self):
         with self.assertRaises(measure.MeasureError):
-            pump_charge.charges({"q_zero": float("nan")}, [0])
+            pump_charge.charges({"q_zero": float("nan"), "q_zero_begin": 0.6, "q_zero_end": 0.6}, [0], CAP)
+
+    def test_no_capacitance_fails(self):
+        for capacitance in (0.0, -1e-15, float("nan")):
+            with self.subTest(capacitance=capacitance), self.assertRaises(measure.MeasureError):
+                pump_charge.charges(read("pump_charge_good.log"), WIDTHS, capacitance)
 
     def test_no_current_fails(self):
-        charge = pump_charge.charges(read("pump_charge_good.log"), WIDTHS)
+        charge = pump_charge.charges(read("pump_charge_good.log"), WIDTHS, CAP)
         with self.assertRaises(measure.MeasureError):
             pump_charge.ratios(charge, 0.0, 100e-6)
         with self.assertRaises(measure.MeasureError):

@@ -12,17 +12,24 @@ def pair_name(width_ns):
     return f"q_{side}{round(abs(width_ns) * 1000):d}ps"
 
 
-def charges(figures, widths_ns, prefix=""):
-    """Charge of every pair, in C, from the figures of one run; missing or non-finite ones fail."""
+def charges(figures, widths_ns, capacitance):
+    """Charge of every pair in C: the probe current's integral over its window, plus the charge
+    that the pump's own vp capacitance (F) still holds at the window's end. Missing or non-finite
+    figures and a capacitance that is not positive fail."""
+    if not capacitance > 0:
+        raise measure.MeasureError(f"vp capacitance {capacitance} F is not positive")
     found = {}
     for width in widths_ns:
-        name = prefix + pair_name(width)
-        if name not in figures:
-            raise measure.MeasureError(f"no figure {name}")
-        value = figures[name]
-        if not math.isfinite(value):
-            raise measure.MeasureError(f"{name} is {value}")
-        found[width] = value
+        name = pair_name(width)
+        values = []
+        for measured in (name, f"{name}_begin", f"{name}_end"):
+            if measured not in figures:
+                raise measure.MeasureError(f"no figure {measured}")
+            if not math.isfinite(figures[measured]):
+                raise measure.MeasureError(f"{measured} is {figures[measured]}")
+            values.append(figures[measured])
+        probe, begin, end = values
+        found[width] = probe + capacitance * (end - begin)
     return found
 
 
