@@ -1,14 +1,21 @@
 # Pump charge kept by the source node
 
-The pump bench puts pulse pairs of known net width on the landed pump's switch gates through kit inverters, with the filter, 0.39 pF of cap_cmim on vctrl for the oscillator's control load and the bias cell, and compares the charge of each pair with that of a zero-width pair. The charge increment was 0.54 to 0.88 of the DC current times the net width at typical, where the loop's design takes it as 1. The model bench fits the pump by its DC current, so the transistor loop runs at about 0.7 of the model's gain, which accounts for most of the difference in model_agreement.
+The pump bench puts pulse pairs of known net width on the landed pump's switch gates through kit inverters, with the filter, 0.39 pF of cap_cmim on vctrl for the oscillator's control load and the bias cell, and compares the charge of each pair with that of a zero-width pair. The charge increment was 0.59 to 0.91 of the DC current times the net width at typical, where the loop's design takes it as 1. The model bench fits the pump by its DC current, so the transistor loop runs at about 0.7 of the model's gain, which accounts for most of the difference in model_agreement.
 
 | Corner | charge_ratio_min | charge_ratio_max | offset_charge_fc |
 |---|---|---|---|
-| typ_1p20V_25C | 0.536 | 0.876 | 7.01 |
-| slow_1p14V_125C | 0.564 | 0.848 | 4.63 |
-| fast_1p26V_m40C | 0.524 | 0.859 | 8.87 |
+| typ_1p20V_25C | 0.591 | 0.912 | 7.19 |
+| typ, 1.14 V, -40 C | 0.614 | 0.919 | 6.91 |
+| typ, 1.14 V, 125 C | 0.577 | 0.881 | 4.81 |
+| slow_1p14V_125C | 0.601 | 0.891 | 4.82 |
+| slow, 1.14 V, -40 C | 0.615 | 0.908 | 5.54 |
+| fast_1p26V_m40C | 0.558 | 0.893 | 9.08 |
+| fast, 1.14 V, -40 C | 0.584 | 0.897 | 8.04 |
+| fast, 1.14 V, 125 C | 0.562 | 0.869 | -4.31 |
+| slow transistors, bcs passives | 0.581 | 0.883 | 4.90 |
+| fast transistors, wcs passives | 0.574 | 0.893 | 7.97 |
 
-These come from the pump bench on the schematic, over 6 and 37 units, 0.3, 0.5 and 0.7 of vdd, and net widths of 0.05, 0.2 and 1 ns with either side leading.
+These come from the pump bench on the schematic, over 6 and 37 units, 0.3, 0.5 and 0.7 of vdd, and net widths of 0.05, 0.2 and 1 ns with either side leading. The two passive crossings were run from a scratch configuration. With the window at 0.35 to 0.65 of vdd the same pump gives 0.628 to 0.859 (typical, 1.14 V, -40 C), 0.577 to 0.855 (typical, 1.14 V, 125 C) and 0.592 to 0.890 (slow), so narrowing the window does not help this pump.
 
 ## Cause
 
@@ -16,6 +23,6 @@ The up sources' common drain (nup) holds about 0.28 pF behind 444 um of L = 1 um
 
 ## Fix
 
-No fix reached the row, and the landed pump is kept. Two cascoded pumps were tried (see the attempt records of pump_charge_low). Both put the steering pair at the sources' drains and a cascode on each branch, so that the source drains no longer follow vp. They reached 0.66 to 0.89 at typical, against 0.54 to 0.88, but two effects remained at the switch edges. The idle cascode's source node sits lower than the conducting one and the switch gates kick it, so nup dips at each turn-on and recovers over about a nanosecond, and part of that recovery falls after the pulse. The cascodes also take drain voltage from the sources, which moved the DC current at 37 units by 6.5 to 8 %.
+No fix reached the row, and the landed pump is kept. Two cascoded pumps were tried (see the attempt records of pump_charge_low). Both put the steering pair at the sources' drains and a cascode on each branch, so that the source drains no longer follow vp. They reached 0.69 to 0.96 at typical, against 0.61 to 0.72 for the landed pump at the same codes and levels, but two effects remained at the switch edges. The idle cascode's source node sits lower than the conducting one and the switch gates kick it, so nup dips at each turn-on and recovers over about a nanosecond, and part of that recovery falls after the pulse. The cascodes also take drain voltage from the sources, which moved the DC current at 37 units by 6.5 to 8 %.
 
 Two limits of the row itself were found on the way. A 1 ns pulse at 37 units kicks vp by about 0.3 V, so at the window's ends vp leaves any cascoded up or down side's compliance during the pulse, whatever the switch node. A cascode also needs about 0.15 V of the 0.34 V that lies above 0.7 of vdd at 1.14 V. The next design should hold nup and ndn still at the edges (a capacitor of a few pF on each, or a regulated cascode) and keep the sources at the reference's drain voltage, and the row's widths at the top code or C2 should be set against the kick.
