@@ -1,0 +1,69 @@
+"""Charge per pulse pair of the charge pump against its DC current."""
+import math
+
+import measure
+
+
+def pair_name(width_ns):
+    """Figure name of the charge for one pair, up leading for a positive width."""
+    if width_ns == 0:
+        return "q_zero"
+    side = "up" if width_ns > 0 else "dn"
+    return f"q_{side}{round(abs(width_ns) * 1000):d}ps"
+
+
+def charges(figures, widths_ns, capacitance):
+    """Charge of every pair in C: the probe current's integral over its window, plus the charge
+    that the pump's own vp capacitance (F) still holds at the window's end. Missing or non-finite
+    figures and a capacitance that is not positive fail."""
+    if not capacitance > 0:
+        raise measure.MeasureError(f"vp capacitance {capacitance} F is not positive")
+    found = {}
+    for width in widths_ns:
+        name = pair_name(width)
+        values = []
+        for measured in (name, f"{name}_begin", f"{name}_end"):
+            if measured not in figures:
+                raise measure.MeasureError(f"no figure {measured}")
+            if not math.isfinite(figures[measured]):
+                raise measure.MeasureError(f"{measured} is {figures[measured]}")
+            values.append(figures[measured])
+        probe, begin, end = values
+        found[width] = probe + capacitance * (end - begin)
+    return found
+
+
+def offset(charge_by_width):
+    """Charge of the pair with no net width, the static offset of the pump."""
+    if 0 not in charge_by_width:
+        raise measure.MeasureError("no zero-width pair")
+    return charge_by_width[0]
+
+
+def ratios(charge_by_width, up_current, down_current):
+    """Charge increment over the zero-width pair, divided by the DC current times the net width.
+
+    up_current and down_current are the magnitudes of the DC currents in A at the run's vp.
+    Returns a dict of net width (ns, signed) to ratio."""
+    if not (up_current > 0 and down_current > 0):
+        raise measure.MeasureError(f"DC currents {up_current} and {down_current} A are not both positive")
+    zero = offset(charge_by_width)
+    found = {}
+    for width, charge in charge_by_width.items():
+        if width == 0:
+            continue
+        current = up_current if width > 0 else down_current
+        found[width] = (charge - zero) / (current * width * 1e-9)
+    if not found:
+        raise measure.MeasureError("no pair with a net width")
+    return found
+
+
+def extremes(values):
+    """Smallest and largest of a non-empty collection of ratios."""
+    values = list(values)
+    if not values:
+        raise measure.MeasureError("no ratios")
+    if any(not math.isfinite(value) for value in values):
+        raise measure.MeasureError("a ratio is not finite")
+    return min(values), max(values)
