@@ -32,9 +32,31 @@ The bias cell alone (the bias_temperature deck, a DC sweep of temperature) gives
 
 ## Fix
 
-The fix was built and benched on a trial copy of the bias cell and is not in the design yet. In it the degeneration resistor (rdegenerate) is rsil. Its resistance rises about 3100 ppm/K, which nearly cancels kT/q near room temperature, so the unit current stays within 8 % over -40 to 125 C at every corner. The length was set for the same 25 C current as before at typical, so the bank sees the same frequencies there. At 25 C band 43 at fast runs 4 % faster and band 31 at slow 2.6 % slower than before, following the corner spread of rsil against rppd. The pump's unit current comes from vdd across its own rppd and does not move.
+The bias cell's degeneration resistor (rdegenerate) is now rsil, 0.5 um by 750 um, in place of the rppd. Its resistance rises about 3100 ppm/K, which nearly cancels kT/q near room temperature, so the unit current and every tail mirrored from it stay flat over -40 to 125 C. The length gives the same 25 C unit current as before at typical. The pump's unit current comes from vdd across its own rppd and does not move.
 
-The oscillator deck with the trial bias cell gives:
+The bias_temperature deck (a DC sweep of temperature, one ring tail of 36 units with its drain held at 0.25 V, schematic) gives:
+
+| Corner | Unit at -40 C (uA) | Unit at 25 C (uA) | Unit at 125 C (uA) | Tail at -40 C (uA) | Tail at 25 C (uA) | Tail at 125 C (uA) | Tail spread | vbn at -40 / 25 / 125 C (V) |
+|---|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C | 10.88 | 10.34 | 10.37 | 329.8 | 319.7 | 327.4 | 3.2 % | 0.436 / 0.417 / 0.392 |
+| slow_1p14V_125C | 8.25 | 7.96 | 8.12 | 247.2 | 243.9 | 255.7 | 4.8 % | 0.463 / 0.442 / 0.413 |
+| fast_1p26V_m40C | 14.41 | 13.55 | 13.41 | 441.6 | 421.9 | 423.3 | 4.7 % | 0.413 / 0.396 / 0.378 |
+
+The spread is the largest tail current over the smallest, less one, and the limit is 8 %. With the tails at their former 41 units the same deck gave 364 to 376 uA at typical, 278 to 291 uA at slow and 480 to 503 uA at fast. The tails are now 36 units, because the bank was re-centred on the flat current (see the attempt record on quadrature, fourth attempt).
+
+The oscillator deck (the loaded oscillator of the tune bench, schematic) was run in band 13, the band nearest 1.0 GHz at typical, at 0.5 vdd at each corner's process and supply and at three temperatures. Each figure is read from 24.5 to 30 ns after the ring's start.
+
+| Corner | -40 C (GHz) | 25 C (GHz) | 125 C (GHz) | 125 C over -40 C | Linear coefficient (ppm/K) |
+|---|---|---|---|---|---|
+| typ_1p20V_25C | 0.998 | 0.993 | 1.055 | 1.057 | 345 |
+| slow_1p14V_125C | 0.768 | 0.772 | 0.842 | 1.097 | 585 |
+| fast_1p26V_m40C | 1.312 | 1.291 | 1.332 | 1.016 | 97 |
+
+The linear coefficient is the 165 K difference over the 25 C frequency. On the former bias the same deck gave 2539 to 2852 ppm/K. The remaining rise at slow and typical comes from the ring devices themselves, and at fast the current's small fall toward 125 C nearly cancels it. With a band about 1.5 % wide near 1 GHz, the temperature ramp now crosses about 4 bands at typical, 5 at slow and 1 at fast.
+
+## Trial figures
+
+These figures were taken on a trial copy of the bias cell with rsil, before the change, with the tails at 41 units and the quadrature sizing of the second attempt.
 
 | Corner | Band | Bias | -40 C mid (GHz) | 25 C mid (GHz) | 125 C mid (GHz) | 125 C over -40 C | Linear coefficient (ppm/K) |
 |---|---|---|---|---|---|---|---|
@@ -45,9 +67,7 @@ The oscillator deck with the trial bias cell gives:
 | slow_1p14V_125C | 31 | rppd | 0.563 | 0.686 | 0.885 | 1.573 | 2852 |
 | slow_1p14V_125C | 31 | rsil | 0.651 | 0.668 | 0.740 | 1.136 | 802 |
 
-The linear coefficient is the 165 K difference over the 25 C frequency. With a band about 1.5 % wide near 1 GHz, the ramp now crosses about 6 bands at typical, 3 at fast and 9 at slow, against about 27 to 31 before in this deck.
-
-The bias_startup bench was run again on both resistors:
+The bias_startup bench was run on both resistors:
 
 | Corner | Resistor | Unit current (uA) | Start (us) | Filter bypass open (us) | vbn_ring last within 1 mV (us) | Power (uW) |
 |---|---|---|---|---|---|---|
@@ -58,22 +78,10 @@ The bias_startup bench was run again on both resistors:
 | fast_1p26V_m40C | rppd | 10.30 | 1.02 | 3.91 | 3.15 | 174 |
 | fast_1p26V_m40C | rsil | 14.40 | 0.99 | 3.13 | 8.29 | 235 |
 
-At slow the bypass opens later because its sink is a fraction of the lower unit current. That is on the safe side of the supply ramp limit given in the note on the bias filter start-up. At fast the unit current is now 40 % higher at -40 C, and vbn_ring ends 1.46 mV below vbn against 1.03 mV before. Because that offset is larger than the bench's 1 mV settling band, vbn_ring is counted as settled only at 8.29 us, after the filter's slow approach, where it was 3.15 us on rppd.
+At slow the bypass opens later because its sink is a fraction of the lower unit current. That is on the safe side of the supply ramp limit given in the note on the bias filter start-up. At fast the unit current is 40 % higher at -40 C, and vbn_ring ends 1.46 mV below vbn against 1.03 mV before. Because that offset is larger than the bench's 1 mV settling band, vbn_ring is counted as settled only at 8.29 us, after the filter's slow approach, where it was 3.15 us on rppd. The bias_startup bench was not run again with the tails at 36 units.
 
-The varactor bench with the trial bias cell gives these gain ratios across the window, each in the band nearest 1.0 GHz at mid-window (limit 1.5):
+## Effect on band choice and open points
 
-| Corner | Band | Swept frequencies (GHz) | Gain ratio |
-|---|---|---|---|
-| typ_1p20V_25C | 25 | 0.953 to 1.050 | 1.21 |
-| fast_1p26V_m40C | 50 | 0.939 to 1.010 | 1.20 |
-| slow_1p14V_125C | 16 | 0.940 to 1.046 | 1.10 |
+Because the current no longer follows temperature, every corner runs at about its 25 C speed at its own temperature. The slow corner at 125 C is now the slowest case the tune bench sees, and the fast corner at 125 C and 1.26 V sets the low end of the range. The bank was re-centred for this (see the attempt record on quadrature, fourth attempt, and the range bench's rows at the crossings). The model parameter sets fitted before this change no longer describe the oscillator, and the loop and model benches were not rerun with it.
 
-## Effect on band choice
-
-Because the current no longer follows temperature, every corner now runs at about its 25 C speed at its own temperature. In band 43 at fast_1p26V_m40C the output runs at 1.052 GHz at -40 C where it ran at 0.851 GHz. In band 31 at slow_1p14V_125C it runs at 0.740 GHz at 125 C where it ran at 0.885 GHz. At slow band 16 already reaches 1.0 GHz, so the bank keeps its reach at the top of the range. The low end of the range at fast was not checked, and the model parameter sets fitted before this change no longer describe the oscillator. The tune, loop and model benches have not been rerun on the new bias cell.
-
-The ring_startup bench at slow_1p14V_125C fails with either resistor. With rppd the ring starts in a 215 to 223 deg mode, and with rsil it has grown to no more than 0.4 mV by 300 ns in bands 0, 21 and 63. With a 100 ns supply ramp at slow, vbn_ring reaches 0.159 V (rppd) and 0.116 V (rsil) at the 250 ns kick, against 0.458 and 0.413 V at 2 us, so the kick meets a ring with a fraction of a microamp in each tail unit. The bias start at slow has to be made faster, or the kick placed later, before this bench can judge the ring on either resistor.
-
-At typ_1p20V_25C the ring_startup bench passes on rppd and fails on rsil. The start times agree within 0.3 ns in bands 0, 21 and 63 (42.2, 33.8 and 31.2 ns on rsil), but in band 63 on rsil the measure of the second ring's lag finds no crossing between its start at 291 ns and the end of the run at 300 ns, so the mode is not reported. A band 63 ring period is about 15 ns, so the run is likely too short for that measure rather than the ring wrong, but this was not run longer.
-
-The trial bias cell stays out of the design until the tune, loop and model benches have been rerun with it, because every corner then runs at about its 25 C speed at its own temperature and the low end of the range at the fast corner moves up by about a fifth. The drift case of the model bench met its rows at typical and fast on the design's own bias (rppd) once the tails took the filtered bias.
+The ring_startup bench at slow_1p14V_125C failed with either resistor on the trial copy. With rppd the ring started in a 215 to 223 deg mode, and with rsil it had grown to no more than 0.4 mV by 300 ns in bands 0, 21 and 63, because with a 100 ns supply ramp at slow vbn_ring reaches only 0.116 V (rsil) at the 250 ns kick against 0.413 V at 2 us. At typical the bench passed on rppd, and on rsil the measure of the second ring's lag in band 63 found no crossing before the end of the 300 ns run, which is likely too short for a band 63 period of about 15 ns. The ring_startup bench was not run on the design's bias.
