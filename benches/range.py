@@ -13,15 +13,15 @@ SLOWEST, FASTEST = 63, 0
 LOW, HIGH = 0.3, 0.7
 SEGMENT_NS = 14.0
 
-# Band 63 is read in the deck's 20 ns start segment, from 12 ns on, where the ring has settled
-# (later band 63 segments read within 0.06 % of it at typical), which keeps each run near 0.7 CPU
-# minutes. Band 0 gets a 14 ns segment because all six bits and vctrl step together before it.
-LEAD = 0
+# Band 63 runs through the 20 ns start before the segment that is read, so the ring has settled
+# (a later band 63 segment reads within 0.06 % of it at typical). Segments are 14 ns because band 63
+# at slow and -40 C runs near 0.36 GHz, under the five ring edges that 10 ns would need.
+LEAD = 1
 
 
 def sequence(vdd, low=LOW, high=HIGH, lead=LEAD):
-    """Bands and control voltages: the slowest band at the low end, in 1 + lead segments, then the
-    fastest band at the high end."""
+    """Bands and control voltages: the slowest band at the low end after its lead-in, then the fastest
+    band at the high end."""
     bands = [SLOWEST] * (lead + 1) + [FASTEST]
     controls = [low * vdd] * (lead + 1) + [high * vdd]
     return bands, controls

@@ -19,7 +19,7 @@ CHUNK_SEGMENTS = SEGMENTS // CHUNKS
 TARGET_HZ = 1.0e9
 LOAD_BANDS = (16, 32, 48)
 LOAD_WINDOW_NS = 6.0
-SEGMENT_NS = 10.0
+SEGMENT_NS = 13.0
 
 # KLU gives the same segment frequencies as the default sparse solver to five digits, with a
 # quarter less CPU time on these decks

@@ -33,10 +33,10 @@ def write_run(path, rings, step=5e-12):
 
 
 class Sequence(unittest.TestCase):
-    def test_slowest_band_at_the_low_end_first(self):
+    def test_slowest_band_leads_at_the_low_end(self):
         bands, controls = range_bench.sequence(1.2)
-        self.assertEqual(bands, [63, 0])
-        self.assertEqual([round(value, 6) for value in controls], [0.36, 0.84])
+        self.assertEqual(bands, [63, 63, 0])
+        self.assertEqual([round(value, 6) for value in controls], [0.36, 0.36, 0.84])
 
     def test_window_ends_follow_the_supply(self):
         _, controls = range_bench.sequence(1.14, low=0.35, high=0.65)
@@ -51,19 +51,19 @@ class Ends(unittest.TestCase):
             write_run(path, rings)
             return range_bench.ends(path, VDD)
 
-    def test_three_times_the_ring(self):
-        lowest, highest = self.read([0.25e9, 0.35e9])
+    def test_three_times_the_ring_after_the_lead(self):
+        lowest, highest = self.read([0.30e9, 0.25e9, 0.35e9])
         self.assertAlmostEqual(lowest / 0.75e9, 1.0, delta=3e-3)
         self.assertAlmostEqual(highest / 1.05e9, 1.0, delta=3e-3)
 
     def test_swapped_bands_come_out_swapped(self):
-        lowest, highest = self.read([0.35e9, 0.25e9])
+        lowest, highest = self.read([0.30e9, 0.35e9, 0.25e9])
         self.assertAlmostEqual(lowest / 1.05e9, 1.0, delta=3e-3)
         self.assertAlmostEqual(highest / 0.75e9, 1.0, delta=3e-3)
 
     def test_stopped_ring_fails(self):
         with self.assertRaises(measure.MeasureError):
-            self.read([0.25e9, 0.0])
+            self.read([0.30e9, 0.25e9, 0.0])
 
     def test_missing_or_garbled_run_fails(self):
         for path in (os.path.join(CASES, "no_such_run.dat"), os.path.join(CASES, "range_garbled.dat")):

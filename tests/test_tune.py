@@ -30,11 +30,11 @@ class Chunks(unittest.TestCase):
                 self.assertEqual((bands[index], controls[index]), (band, control))
 
     def test_load_reads_the_step_into_the_high_end(self):
-        # band 16 high is segment 5 of its chunk's deck, 60 to 70 ns
+        # band 16 high is segment 5 of its chunk's deck, 72 to 85 ns
         time = [index * 1e-9 for index in range(371)]
         runs = []
         for chunk in range(tune.CHUNKS):
-            current = [-(chunk + 1) * 1e-4 if 60e-9 <= moment <= 70e-9 else 0.0 for moment in time]
+            current = [-(chunk + 1) * 1e-4 if 72e-9 <= moment <= 85e-9 else 0.0 for moment in time]
             runs.append((time, current))
         want = (2 + 3 + 4) / 3 * 1e-4 * 6e-9 / 0.4 * 1e12
         self.assertAlmostEqual(tune.vctrl_load(runs, 0.3, 0.7), want, places=9)
