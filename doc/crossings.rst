@@ -128,8 +128,52 @@ Two cases miss their design figure:
 Oscillator, bias, pump and start-up
 -----------------------------------
 
-The crossings of the oscillator's range, the bias cell's temperature figures and the pump's charge
-ratio come from their own benches and are added here.
+Range
+~~~~~
+
+The range bench (``benches/range.py``) reads band 63 at the window's low end (0.3 vdd) and band 0
+at its high end (0.7 vdd) on the loaded oscillator, and its rows run at -40 and 125 C and at 1.14
+and 1.26 V at each corner. Those runs cover the slow and cold crossing and the fast and hot crossing
+at low supply. The figures below are output frequencies from ``signoff sim`` of the range bench on
+commit 5a5ce10 (schematic with estimated wire loads), 0.5 to 1.0 CPU minutes a run.
+
+==================  =====  =======  ================  ================
+Corner              T (C)  vdd (V)  band 63 low (GHz)  band 0 high (GHz)
+==================  =====  =======  ================  ================
+typ_1p20V_25C       -40    1.14     0.479             1.344
+typ_1p20V_25C       -40    1.26     0.517             1.439
+typ_1p20V_25C       125    1.14     0.523             1.412
+typ_1p20V_25C       125    1.26     0.543             1.445
+slow_1p14V_125C     -40    1.14     0.355             1.122
+slow_1p14V_125C     -40    1.26     0.387             1.214
+slow_1p14V_125C     125    1.14     0.395             1.201
+slow_1p14V_125C     125    1.26     0.414             1.236
+fast_1p26V_m40C     -40    1.14     0.661             1.654
+fast_1p26V_m40C     -40    1.26     0.703             1.744
+fast_1p26V_m40C     125    1.14     0.701             1.683
+fast_1p26V_m40C     125    1.26     0.723             1.717
+==================  =====  =======  ================  ================
+
+Band 63 stays at or under 0.723 GHz and band 0 at or over 1.122 GHz, so the range holds with at
+least 5 % margin at each end (0.76 and 1.05 GHz). The passive crossings (slow transistors with bcs
+passives, fast with wcs) were not run on the range bench.
+
+Bias
+~~~~
+
+The bias cell's degeneration is rsil, so the ring tails' current is flat in temperature. The
+bias_temperature deck (DC sweep, one tail of 36 units with its drain at 0.25 V, schematic) gives a
+spread of 3.2 % at typ_1p20V_25C, 4.8 % at slow_1p14V_125C and 4.7 % at fast_1p26V_m40C over -40
+to 125 C, against 8 %. The deck was not run at the four crossings.
+
+Pump
+~~~~
+
+The pump bench (``benches/pump.py``) was run once at the passive crossings through a scratch
+configuration outside the repository. Slow transistors with bcs passives gave a charge ratio of
+0.581 to 0.883, and fast transistors with wcs passives 0.574 to 0.893, as at the corners. The pump
+misses its charge rows at every corner and crossing (see the failure note on pump charge sharing).
+The PFD's longer reset pulse at the slow crossings (above) was not run on the pump bench.
 
 Start-up
 ~~~~~~~~
@@ -175,4 +219,7 @@ The bench also prints the time at which the bypass opens (from the start of the 
 counted after it, whether every one of them keeps its period and swing within the same
 tolerances (runs_through_bypass), the period step across the opening and the output frequency.
 
-STARTUP_RESULTS
+The startup bench did not finish within its 30-minute time-out at typ_1p20V_25C or
+slow_1p14V_125C on one core, because it simulates the running ring for several microseconds until
+the bypass opens. It is therefore not in the sign-off configuration and its rows are not judged,
+and it was not run at the crossings.
