@@ -2,6 +2,7 @@
 """Frequency monitor readings through the transistor prescaler, with the counter co-simulated in Icarus."""
 import os
 import resource
+import shutil
 import subprocess
 import sys
 
@@ -21,7 +22,6 @@ MONITOR_MODE = 1
 
 
 def compile_harness(folder):
-    """Build monitor.vvp in folder and return its path."""
     root = os.environ.get("ROOT", spice.ROOT)
     paths = [os.path.join(root, source) for source in SOURCES]
     missing = [path for path in paths if not os.path.exists(path)]
@@ -31,7 +31,6 @@ def compile_harness(folder):
                             cwd=folder, capture_output=True, text=True)
     if result.returncode != 0:
         raise spice.SpiceError("iverilog: " + (result.stdout + result.stderr).strip())
-    return os.path.join(os.path.abspath(folder), "monitor.vvp")
 
 
 def label(divide, offset):
@@ -39,7 +38,7 @@ def label(divide, offset):
     return f"{divide}_{name}"
 
 
-def deck(includes, vdd, divide, offset, harness="monitor.vvp"):
+def deck(includes, vdd, divide, offset):
     period_ps = 1e12 / (divide * REFERENCE_HZ * (1 + offset))
     reference_ps = 1e12 / REFERENCE_HZ
     bits = [(divide >> bit) & 1 for bit in range(4, -1, -1)]
@@ -86,7 +85,7 @@ def deck(includes, vdd, divide, offset, harness="monitor.vvp"):
         f"abridge [{analog}] [{digital}] threshold",
         f".model threshold adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p",
         f"acounter [{digital}] [count_valid count_flag] counter",
-        f'.model counter d_cosim simulation="ivlng" sim_args=["{harness}"]',
+        '.model counter d_cosim simulation="ivlng" sim_args=["monitor.vvp"]',
         "",
         ".control",
         # XSPICE drops trtol to 1 for the whole circuit when any A device is present, which
@@ -104,13 +103,17 @@ def main():
     folder = env["SIGNOFF_DIR"]
     vdd = float(env["SIGNOFF_VDD"])
     includes = spice.includes(env)
-    harness = compile_harness(folder)
+    compile_harness(folder)
 
     # the six cases side by side, each in its own folder
+    # d_cosim hung with the harness named by an absolute path, so each folder gets its own copy
     jobs = []
     for divide, offset in INPUTS:
         name = "monitor_" + label(divide, offset)
-        jobs.append((os.path.join(folder, name), name, deck(includes, vdd, divide, offset, harness)))
+        place = os.path.join(folder, name)
+        os.makedirs(place, exist_ok=True)
+        shutil.copy(os.path.join(folder, "monitor.vvp"), place)
+        jobs.append((place, name, deck(includes, vdd, divide, offset)))
     logs = spice.run_together(jobs)
 
     readings = {}

@@ -76,6 +76,15 @@ Every figure below comes from one clean-clone `bash .ci/run` (`signoff run signo
 | varactor | 2.49 | 2.04 | 3.15 |
 | quad, the 19 samples that ran at typical | 23.6 in all (1.14 to 1.40 a sample) | | |
 
+The tune and monitor benches were then cut in CPU time. The table gives single runs of the bench on two cores of the same machine with other work running, before (16c5ea3) and after the cut, at the corners that were run. The figures agree with the earlier code: at typical every band frequency within 0.003 %, overlaps within 0.4 points and gain ratios within 0.001, at fast the row and design figures of the tune bench within the last digit of the table above, and every monitor count and flag unchanged at typical and fast. The slow corner was not run after the cut.
+
+| Bench, single run | typ_1p20V_25C | fast_1p26V_m40C |
+|---|---|---|
+| tune before | 24.96 | |
+| tune after | 17.97 | 21.76 |
+| monitor before | 13.13 | 15.18 |
+| monitor after | 11.96 | 12.62 |
+
 The loop bench uses the specification's two-run method (`doc/loop.rst`). The settling run has the PFD, pump, filter, window comparators and bias as schematic transistors around a behavioural oscillator and divider fitted at the same corner, starts from preset with a 1.8 to 1.9 ns phase error and runs 150 reference cycles, and lock_error_ns is its largest edge error over the last 20. The transistor run then takes the whole schematic IP for ten reference cycles, started from the settling run's end state, and shows the divider's count of 20 and an up pulse and a vctrl rise after a 0.5 ns reference step. The loop settles inside the comparator window at every corner. model_agreement compares that transistor run with a linear model of the same loop and misses at every corner, because the transistor loop removes its error more slowly than the fitted pump current and oscillator slope predict; the cause is not traced.
 
 The model bench fits every block at its corner on short runs, writes the real-number model's parameters, computes the open-loop crossover and margin of the exact third-order network with half a reference period of delay in every band that N = 16 to 20 use, at both window ends, with the pump code that the sequencer's rule picks, and then runs the model with the logic (`doc/fitting.rst`, `doc/model.rst`). With the 5-bit pump and the filter of the loop dynamics plan the crossover stays between 1.76 and 2.52 MHz and the margin above 59 deg at every corner. The jitter estimate of 2.8 to 3.2 ps comes from the noise budget with the ring tails on their filtered bias (`doc/noise.rst`).
@@ -89,12 +98,16 @@ Items that are not met or not built are listed, with their reasons, in `signoff/
 | Bench | What it runs |
 |---|---|
 | loop | by the two-run method: start band and gain from two short oscillator runs, fits of the oscillator and divider at the corner, a settling run of 150 reference cycles with the transistor PFD, pump, filter, comparators and bias around a behavioural oscillator and divider, then ten reference cycles of the whole transistor IP started in lock with a 0.5 ns reference step, compared with a linear model of the loop (`doc/loop.rst`) |
-| tune | all 64 bands at both window ends in four transients side by side, each led in by the bands before it, then one transient for the local gain at the window's ends and centre in the bands nearest 0.80 and 1.00 GHz |
+| tune | all 64 bands at both window ends in four transients side by side, each led in by the two bands before it, then one transient for the local gain at the window's ends and centre in the bands nearest 0.80 and 1.00 GHz, with the dividers and prescalers on the phases cut to their input cells |
 | quad | three bands at mid-window, 20 mismatch samples at typical |
 | varactor | a probe of bands 12, 20, 28 and 36 at mid-window, then the band nearest 1.0 GHz at 0.25 to 0.75 vdd in steps of 0.1 vdd after two lead-in segments, giving the local gain at 0.3 to 0.7 vdd |
-| monitor | the prescaler with its driver and loads and the frequency_monitor RTL co-simulated in Icarus through d_cosim, for 0.80 and 1.00 GHz exact and 2 % either side |
+| monitor | the prescaler with its driver and loads and the frequency_monitor RTL co-simulated in Icarus through d_cosim, for 0.80 and 1.00 GHz exact and 2 % either side, six runs side by side that stop 15 ns after the first reading |
 | model | block fits on short runs (oscillator at 4 bands and 3 control voltages, its temperature at -40, 25 and 125 C, pump, filter, comparators, PFD), crossover and margin in every band in use, the model's lock and drift cases, and the noise budget |
 | logic | the closed-loop testbench on the real-number model with each corner's placeholder parameter set (31 runs, the drift ramp among them) and the logic's reset test in Icarus, one corner |
+
+The tune bench reads only the ring nodes, so each phase carries the input cells of its loads and nothing behind them. The feedback divider is cut to its first div23_tspc, which with P = 0 divides by two as the dummies do, and each prescaler to its first flip-flop, which the bench takes from the corner's prescaler netlist. The decks use ngspice's KLU solver. Against the IP's full loads and the default solver, the segment frequencies of bands 0 to 15 at typical agree to 0.003 %. The bench writes each band's frequency at the two window ends to `tune_bands.txt` in its run folder, with the commit it ran on.
+
+Each oscillator deck reads high for about 100 ns after its start, so every chunk of the tune bench after the first is led in by the two bands before it. A lead of one segment moved the first band of a chunk by 0.21 to 0.24 % and the overlaps at the chunk boundaries by up to 80 points at typical. Note that even the two-band lead leaves the first pair of each chunk apart from its neighbours (297 and 298 % for bands 48 and 49 and for bands 32 and 33, against about 390 % for the even pairs around them, typical), and these boundary pairs give the worst band_overlap figure at typical.
 
 The monitor bench drives the prescaler as the core does. A 50 ps pulse source with 500 ohm of source resistance feeds a swing amplifier, whose output also carries an output buffer with 200 fF on its pin, a dummy first divider stage and the estimated wire loads. Note that ngspice lowers trtol to 1 for the whole circuit when any XSPICE device is present, so the deck sets xtrtol back to the default of the other benches.
 
@@ -104,7 +117,7 @@ The first-cut block benches are plain ngspice decks in `benches/cells/`, run wit
 
 ## Tools
 
-The project needs ngspice 45 (with its d_cosim library for Icarus), xschem, Icarus Verilog, the IHP SG13G2 PDK under `PDK_ROOT`, Python 3.11 with numpy and the sign-off command `signoff`, which runs the benches at every corner and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45 (with its d_cosim library for Icarus), xschem, Icarus Verilog, the IHP SG13G2 PDK under `PDK_ROOT`, Python 3.11 with numpy (and matplotlib for the plots) and the sign-off command `signoff`, which runs the benches at every corner and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Set-up:
 
@@ -114,6 +127,8 @@ mkdir -p "$HOME/.xschem"
 ```
 
 Then `make` builds the netlists, `make loop` runs the loop bench at the typical corner (`CORNER=` picks another) and prints its lock figures, `make logic-tests` runs the logic's reset test and directed testbenches in Icarus, and `make test` runs the unit tests of the measurement code, the logic's tests and `signoff run` on every configuration in `signoff/`. CI runs `bash .ci/run`, which calls `make test`.
+
+`python3 tools/plot_tuning.py build/signoff/anitri` draws the tune bench's band tables of a whole run at the three corners into `doc/plots/tuning_curves.png`, with the commit of the run in its title.
 
 `make noise` runs the noise budget at the three corners and prints its jitter estimate by source. Its method and its figures, all estimates from the schematic ring and a model loop, are in `doc/noise.rst`.
 
