@@ -9,7 +9,7 @@ import measure  # noqa: E402
 import oscillator  # noqa: E402
 import spice  # noqa: E402
 
-BANDS = [21, 28, 36]
+BANDS = [14, 19, 24]
 SEGMENT_NS = 14.0
 LOWEST_HZ, HIGHEST_HZ = 0.80e9, 1.00e9
 
