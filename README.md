@@ -22,65 +22,58 @@ Each leaf block is one xschem schematic in `cells/`, and the levels above it (`r
 
 ## Results
 
-Every figure below comes from one clean-clone `bash .ci/run` (`signoff run signoff/anitri.toml`) of commit bf0496d, beside the locked files, on 8 cores. It took 79 minutes of wall time and 340 CPU minutes and ended in SIGNOFF OPEN: 20 of 26 specification items passed, the lock check passed and all three planted faults were caught (the fault runs took 27 of the 79 minutes, because the filter fault reruns the 12-minute model bench at each corner). The source column says whether a figure comes from a noiseless transient of the schematic with estimated wire loads, from the real-number model fitted to schematic blocks at the same corner, or from the noise budget, which gives estimates only. Nothing comes from an extracted layout. Later commits changed documents, the pending list, the tune bench's time-out (80 to 100 minutes, twice its 45 CPU minutes at fast in this run), a comment in the loop bench and a shared helper for the piecewise-linear integrals of the measurement code (unit tests pass, and the power figure read again from this run's typical loop data is 8.523 mW as before); no whole run was made after them. The model and loop benches were then changed to run their independent runs side by side. The model bench gives the same figures at fast and the loop bench the same fit and settling figures at typical and fast, with the transistor run's figures moved by its reference placement (`doc/fitting.rst`, `doc/loop.rst`).
+Every figure below comes from one clean-clone `bash .ci/run` (`signoff run signoff/anitri.toml`) of commit 09220d2, beside the locked files, on 8 cores. It took 52.8 minutes of wall time, 39.4 of them in the specification rows and 13.2 in the fault runs, and ended in SIGNOFF FAIL: the model bench at fast stopped before its figures, so its seven rows were not measured there, and the filter fault could not be judged on phase_margin at fast. The varactor and drift-direction faults were caught. Those rows and the filter fault were then put on the pending list, where they stand with their reasons. The source column says whether a figure comes from a noiseless transient of the schematic with estimated wire loads, from the real-number model fitted to schematic blocks at the same corner, or from the noise budget, which gives estimates only. Nothing comes from an extracted layout. After that run the quad bench's probed bands were moved onto the re-centred bank (its 20 samples were then run with `signoff sim`, see the quadrature attempt records), the pending list was brought in line with the run, and documents and the tuning-curve plot were added; no whole run was made after them.
 
 | Row (figure) | Limit | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C | Source | Status |
 |---|---|---|---|---|---|---|
-| lock_typical (lock_error_ns) | at most 0.5 ns | 0.0958 |  |  | schematic PFD, pump, filter, comparators and bias with fitted behavioural oscillator and divider (loop, settling run) | met |
-| lock_corners (lock_error_ns) | at most 0.5 ns | 0.0958 | 0.1897 | 0.0664 | the same (loop, settling run) | met |
-| model_agreement (model_error_pct) | at most 20 % | 24.17 | 45.03 | 25.07 | whole schematic IP against a linear model (loop, transistor run) | missed |
-| power (power_mw, locked near 1.0 GHz) | at most 15 mW | 8.5230 |  |  | whole schematic IP (loop, transistor run) | met |
-| range_low (fmin_ghz) | at most 0.80 GHz | 0.58166 | 0.56340 | 0.66251 | schematic, tune | met |
-| range_high (fmax_ghz) | at least 1.00 GHz | 1.84338 | 1.83239 | 1.94297 | schematic, tune | met |
-| band_overlap (overlap_pct, worst pair) | at least 30 % | 297.2 | 174.9 | 319.9 | schematic, tune | met |
-| quadrature (phase_error_deg) | at most 5 deg | 1.12 to 6.30 (19 of 20 samples) |  |  | schematic, quad | missed |
-| varactor_ratio (gain_ratio), the project's own row | at most 1.5 | 1.2104 | 1.1270 | 1.2573 | schematic, varactor | met |
-| monitor_count (count_error) | at most 1 count | 0 | 0 | 0 | schematic prescaler, RTL counter | met |
-| monitor_flag (offset_flag) | at least 1 | 1 | 1 | 1 | schematic prescaler, RTL counter | met |
-| monitor_quiet (false_flag) | at most 0 | 0 | 0 | 0 | schematic prescaler, RTL counter | met |
-| lock_time (lock_us, worst of N = 16 and 20 over 8 counter phases) | at most 20 us | 17.7790 | 17.8990 | 17.5790 | model | met |
-| bandwidth (bandwidth_mhz, lowest and highest) | 1.5 to 4.5 MHz | 1.7574, 2.5228 | 1.9259, 2.2718 | 1.8677, 2.3439 | model | met |
-| phase_margin (phase_margin_deg) | at least 55 deg | 59.426 | 60.421 | 60.093 | model | met |
-| jitter (jitter_ps, 10 kHz to 100 MHz) | at most 12 ps | 3.1943 | 2.8161 | 2.9055 | estimate: noise budget, schematic ring, model loop | met |
-| drift_slip (drift_slips) | 0 | 0 | 0 | 0 | model | met |
-| drift_lock (drift_lost) | 0 | 0 | 0 | 0 | model | met |
-| drift_recovery (drift_recover_us) | at most 2 us | 0.101064 | 0.12132 | 0.0806925 | model | met |
-| logic_bench (failures) | 0 | 0 | | | model and RTL, logic | met |
-| logic_cases (cases) | at least 6 | 31 | | | model and RTL, logic | met |
-| logic_reset (reset_unknowns) | 0 | 0 | | | RTL in Icarus, logic | met |
+| lock_typical (lock_error_ns) | at most 0.5 ns | 0.1093 |  |  | schematic PFD, pump, filter, comparators and bias with fitted behavioural oscillator and divider (loop, settling run) | met |
+| lock_corners (lock_error_ns) | at most 0.5 ns | 0.1093 | 0.0972 | 0.1675 | the same (loop, settling run) | met |
+| model_agreement (model_error_pct) | at most 20 % | 17.13 | 15.48 | 10.58 | whole schematic IP against a linear model of the loop (loop, transistor run) | met |
+| power (power_mw, locked near 1.0 GHz) | at most 15 mW | 11.441 |  |  | whole schematic IP (loop, transistor run) | met |
+| range_low (fmin_ghz) | at most 0.80 GHz | 0.49738 | 0.39413 | 0.70446 | schematic, tune | met |
+| range_high (fmax_ghz) | at least 1.00 GHz | 1.37227 | 1.19674 | 1.74074 | schematic, tune | met |
+| band_overlap (overlap_pct, worst pair) | at least 30 % | 277.71 | 151.91 | 311.57 | schematic, tune | met |
+| range_low_crossing (fmin_ghz at -40 and 125 C, 1.14 and 1.26 V), the project's own | at most 0.80 GHz | 0.5433 | 0.4142 | 0.7228 | schematic, range | met |
+| range_high_crossing (fmax_ghz, same), the project's own | at least 1.00 GHz | 1.3435 | 1.1218 | 1.6538 | schematic, range | met |
+| quadrature (phase_error_deg) | at most 5 deg | 1.21 to 7.98 (19 of 20 samples, after the run) |  |  | schematic, quad | missed |
+| varactor_ratio (gain_ratio), the project's own | at most 1.5 | 1.2175 | 1.1274 | 1.2044 | schematic, varactor | met |
+| pump_charge_low (charge_ratio_min), the project's own | at least 0.97 | 0.5915 | see the pending list | 0.5422 | schematic, pump | missed |
+| pump_charge_high (charge_ratio_max), the project's own | at most 1.03 | 0.918 | | | schematic, pump | met (0.884 to 0.918) |
+| pump_charge_low_supply and _high_supply (1.14 V, -40 and 125 C) | 0.97 to 1.03 | | | | schematic, pump | low missed (0.562 to 0.618), high met (0.856 to 0.913) |
+| monitor_count, monitor_flag, monitor_quiet | 1 count, flag, no false flag | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | schematic prescaler, RTL counter | met |
+| lock_time (lock_us) | at most 20 us | 17.759 | 18.979 | not measured | model | pending at fast |
+| bandwidth (bandwidth_mhz, lowest and highest) | 1.5 to 4.5 MHz | 1.748, 2.511 | 1.708, 2.504 | not measured (1.868, 2.493 in the bench's notes) | model | pending at fast |
+| phase_margin (phase_margin_deg) | at least 55 deg | 59.47 | 58.79 | not measured (59.45 in the notes) | model | pending at fast |
+| jitter (jitter_ps, 10 kHz to 100 MHz) | at most 12 ps | 3.057 | 4.575 | not measured | estimate: noise budget, schematic ring, model loop | pending at fast |
+| drift_slip, drift_lock, drift_recovery | 0, 0, 2 us | 0, 0, 0.081 | 0, 0, 0.102 | not measured | model | pending at fast |
+| logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 31, 0 | | | model and RTL, logic | met |
+
+The model bench at fast exits before its figures: with the temperature-flat tail the fast corner's oscillator is no longer monotonic in temperature, so its band-edge case finds no edge temperature and its drift case sees no band step. These rows are on the pending list until the model is refitted to the repaired blocks. The pump misses its charge rows at every corner because the current sources' common drain (about 0.28 pF) follows vp's kick during a pulse (`doc/failures/pump-charge-sharing.md`, two attempts recorded).
 
 | Design figure | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C | Source |
 |---|---|---|---|---|
-| band at 1.0 GHz (band_at_1ghz) | 25 | 24 | 31 | schematic, tune |
-| oscillator gain across the window at that band, MHz/V (kvco_mhz_per_v) | 158.21 | 144.49 | 154.68 | schematic, tune |
-| local gain ratio at 0.3, 0.5 and 0.7 vdd, band near 1.0 GHz (gain_ratio_1p00) | 1.0819 | 1.1472 | 1.2588 | schematic, tune |
-| the same near 0.8 GHz (gain_ratio_0p80) | 1.0579 | 1.1323 | 1.2673 | schematic, tune |
-| varactor swing over the window, LSB (swing_lsb) | 4.917 | 3.452 | 6.042 | schematic, tune |
-| largest band step, % (band_step_max_pct) | 2.785 | 2.998 | 2.413 | schematic, tune |
-| control load on vctrl, pF (vctrl_load_pf) | 0.3943 | 0.3651 | 0.4376 | schematic, tune |
-| loop start band (start_band) | 25 | 24 | 31 | schematic, loop |
-| loop pump code from the measured gain (pump_code) | 11 | 17 | 12 | schematic, loop |
-| loop deck against the start deck, % (loop_offset_pct) | 0.050 | 0.047 | 0.068 | schematic, loop |
-| settling time to within 0.5 ns, ns (settle_ns) | 180.0 | 100.0 | 480.0 | loop, settling run |
-| feedback count a reference period (count) | 20 | 20 | 20 | schematic, loop, transistor run |
-| sign of the correction of a 0.5 ns step (correction_sign) | 1 | 1 | 1 | schematic, loop, transistor run |
-| ring figure of merit, dB (ring_fom_db, estimate) | 149.65 | 151.80 | 148.91 | noise budget |
-| calibrated pump code at N = 16 and 20 (pump_code_n16, pump_code_n20) | 17, 12 | 20, 16 | 16, 11 | model |
+| band at 1.0 GHz (band_at_1ghz) | 13 | 5 | 32 | schematic, tune |
+| local gain ratio at 0.3, 0.5 and 0.7 vdd, band near 1.0 GHz (gain_ratio_1p00) | 1.1151 | 1.0984 | 1.1175 | schematic, tune |
+| varactor swing over the window, LSB (swing_lsb) | 4.957 | 4.466 | 4.306 | schematic, tune |
+| largest band step, % (band_step_max_pct) | 2.256 | 2.601 | 1.906 | schematic, tune |
+| loop start band and pump code | 13, 10 | 5, 8 | 32, 17 | schematic, loop |
+| settling time to within 0.5 ns, ns (settle_ns) | 180 | 580 | 100 | loop, settling run |
+| feedback count and correction sign | 20, 1 | 20, 1 | 20, 1 | schematic, loop, transistor run |
+| ring tail current over -40 to 125 C | within 3.2 % | within 4.8 % | within 4.7 % | schematic, bias_temperature deck |
+
+The tuning curves of this run are in `doc/plots/tuning_curves.png`, drawn by `tools/plot_tuning.py` from the tune bench's band tables.
 
 | Bench | CPU minutes, typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C |
 |---|---|---|---|
-| loop | 17.30 | 16.12 | 25.66 |
-| tune | 36.34 | 33.26 | 45.02 |
-| model | 12.52 | 11.92 | 12.55 |
-| monitor | 14.37 | 13.72 | 15.08 |
-| varactor | 2.49 | 2.04 | 3.15 |
-| quad, the 19 samples that ran at typical | 23.6 in all (1.14 to 1.40 a sample) | | |
+| tune | 21.65 | 19.85 | 29.67 |
+| loop | 16.28 | 15.02 | 19.26 |
+| monitor | 13.73 | 13.50 | 14.55 |
+| model | 12.32 | 11.80 | exited early |
+| varactor | 2.55 | 2.30 | 3.25 |
+| range, four supply and temperature runs | 3.43 | 3.46 | 4.71 |
+| pump, the corner and its two 1.14 V runs | 5.12 | 5.00 | 5.04 |
 
-The loop bench uses the specification's two-run method (`doc/loop.rst`). The settling run has the PFD, pump, filter, window comparators and bias as schematic transistors around a behavioural oscillator and divider fitted at the same corner, starts from preset with a 1.8 to 1.9 ns phase error and runs 150 reference cycles, and lock_error_ns is its largest edge error over the last 20. The transistor run then takes the whole schematic IP for ten reference cycles, started from the settling run's end state, and shows the divider's count of 20 and an up pulse and a vctrl rise after a 0.5 ns reference step. The loop settles inside the comparator window at every corner. model_agreement compares that transistor run with a linear model of the same loop and misses at every corner, because the transistor loop removes its error more slowly than the fitted pump current and oscillator slope predict; the cause is not traced.
-
-The model bench fits every block at its corner on short runs, writes the real-number model's parameters, computes the open-loop crossover and margin of the exact third-order network with half a reference period of delay in every band that N = 16 to 20 use, at both window ends, with the pump code that the sequencer's rule picks, and then runs the model with the logic (`doc/fitting.rst`, `doc/model.rst`). With the 5-bit pump and the filter of the loop dynamics plan the crossover stays between 1.76 and 2.52 MHz and the margin above 59 deg at every corner. The jitter estimate of 2.8 to 3.2 ps comes from the noise budget with the ring tails on their filtered bias (`doc/noise.rst`).
-
-The quad bench's worst sample reads 6.30 deg, and one of its 20 mismatch samples found no operating point in this run. A third sizing attempt met 5 deg on a scratch copy but slows the bank by about 12 %, so it waits for the range to be rerun with it (`doc/attempts/quadrature-3.md`).
+The tune bench now reads 13 ns segments, because band 63 at slow runs near 0.39 GHz with the flat tail and 10 ns left fewer than five ring edges in its read window (`doc/failures/tune-slow-band-63-edges.md`). The model and loop benches run their independent runs side by side, and the monitor bench its six cases, but the model, loop and monitor benches stay above the CPU budget of the plan (about 9, 12 and 5 minutes a corner).
 
 Items that are not met or not built are listed, with their reasons, in `signoff/pending`, which CI prints.
 
