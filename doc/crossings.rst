@@ -119,7 +119,7 @@ start at this crossing.
 Two cases miss their design figure:
 
 - The PFD's zero-error reset pulse is 588 ps (slow and cold) and 608 ps (slow transistors with
-  fast passives), longer than the 531 ps of the slow corner. Both pump currents are on for that
+  fast passives). The pfd_reset deck at slow_1p14V_125C itself reads 608 ps, so these crossings are no worse than the slow corner, but every one of them is longer than the 531 ps that the pump and the note on the PFD reset width were sized for. Both pump currents are on for that
   long each cycle, so the pump's charge figures need a run with the longer pulse.
 - The PFD's windows are 1.3 and 6.1 ns wide in the slow and cold crossing, against about 1 and
   5 ns. A wide window of 6 ns lets the lock detector hold its flag over a larger phase error

@@ -114,9 +114,9 @@ ring runs, and the wall time below is that chain.
 
    * - Model bench (figures from the model fitted to schematic blocks)
      - typ_1p20V_25C, before
-     - typ_1p20V_25C, side by side
+     - typ_1p20V_25C, side by side, cells of 16c5ea3
      - fast_1p26V_m40C, before
-     - fast_1p26V_m40C, side by side
+     - fast_1p26V_m40C, side by side, cells of 16c5ea3
    * - bandwidth_mhz, lowest and highest
      - 1.7574, 2.5228
      - not run

@@ -197,9 +197,9 @@ offset run, the settling run and the transistor run), taken from the same runs.
 
    * - Figure (schematic)
      - typ_1p20V_25C, bf0496d
-     - typ_1p20V_25C, side by side
+     - typ_1p20V_25C, side by side, cells of 16c5ea3
      - fast_1p26V_m40C, bf0496d
-     - fast_1p26V_m40C, side by side
+     - fast_1p26V_m40C, side by side, cells of 16c5ea3
    * - Start band, pump code, loop_offset_pct
      - 25, 11, 0.050
      - 25, 11, 0.050

@@ -37,7 +37,7 @@ Every figure below comes from one clean-clone `bash .ci/run` (`signoff run signo
 | range_high_crossing (fmax_ghz, same), the project's own | at least 1.00 GHz | 1.3435 | 1.1218 | 1.6538 | schematic, range | met |
 | quadrature (phase_error_deg) | at most 5 deg | 1.21 to 7.98 (19 of 20 samples, after the run) |  |  | schematic, quad | missed |
 | varactor_ratio (gain_ratio), the project's own | at most 1.5 | 1.2175 | 1.1274 | 1.2044 | schematic, varactor | met |
-| pump_charge_low (charge_ratio_min), the project's own | at least 0.97 | 0.5915 | see the pending list | 0.5422 | schematic, pump | missed |
+| pump_charge_low (charge_ratio_min), the project's own | at least 0.97 | 0.5915 | 0.5884 | 0.5422 | schematic, pump | missed |
 | pump_charge_high (charge_ratio_max), the project's own | at most 1.03 | 0.918 | | | schematic, pump | met (0.884 to 0.918) |
 | pump_charge_low_supply and _high_supply (1.14 V, -40 and 125 C) | 0.97 to 1.03 | | | | schematic, pump | low missed (0.562 to 0.618), high met (0.856 to 0.913) |
 | monitor_count, monitor_flag, monitor_quiet | 1 count, flag, no false flag | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | schematic prescaler, RTL counter | met |
