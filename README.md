@@ -22,7 +22,7 @@ Each leaf block is one xschem schematic in `cells/`, and the levels above it (`r
 
 ## Results
 
-Every figure below comes from one clean-clone `bash .ci/run` (`signoff run signoff/anitri.toml`) of commit 09220d2, beside the locked files, on 8 cores. It took 52.8 minutes of wall time, 39.4 of them in the specification rows and 13.2 in the fault runs, and ended in SIGNOFF FAIL: the model bench at fast stopped before its figures, so its seven rows were not measured there, and the filter fault could not be judged on phase_margin at fast. The varactor and drift-direction faults were caught. Those rows and the filter fault were then put on the pending list, where they stand with their reasons. The source column says whether a figure comes from a noiseless transient of the schematic with estimated wire loads, from the real-number model fitted to schematic blocks at the same corner, or from the noise budget, which gives estimates only. Nothing comes from an extracted layout. After that run the quad bench's probed bands were moved onto the re-centred bank (its 20 samples were then run with `signoff sim`, see the quadrature attempt records), the pending list was brought in line with the run, and documents and the tuning-curve plot were added; no whole run was made after them.
+Every figure below comes from one clean-clone `bash .ci/run` (`signoff run signoff/anitri.toml`) of commit 09220d2, beside the locked files, on 8 cores. It took 52.8 minutes of wall time, 39.4 of them in the specification rows and 13.2 in the fault runs, and ended in SIGNOFF FAIL: the model bench at fast stopped before its figures, so its seven rows were not measured there, and the filter fault could not be judged on phase_margin at fast. The varactor and drift-direction faults were caught. Those rows and the filter fault were then put on the pending list, where they stand with their reasons. A second clean-clone `bash .ci/run` of commit 67bb441, which has those pending rows, the quad bench on bands 14, 19 and 24 and longer monitor and range time-outs, took 51.4 minutes of wall time on the same 8 cores (36.9 in the specification rows, 14.4 in the fault runs) and ended in SIGNOFF OPEN. Every figure that both runs made was the same, and in it the quad bench read 1.21 to 7.98 deg over 19 of 20 samples, with sample 16 finding no operating point. The source column says whether a figure comes from a noiseless transient of the schematic with estimated wire loads, from the real-number model fitted to schematic blocks at the same corner, or from the noise budget, which gives estimates only. Nothing comes from an extracted layout. After that run the quad bench's probed bands were moved onto the re-centred bank (its 20 samples were then run with `signoff sim`, see the quadrature attempt records), the pending list was brought in line with the run, and documents and the tuning-curve plot were added; no whole run was made after them.
 
 | Row (figure) | Limit | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C | Source | Status |
 |---|---|---|---|---|---|---|
@@ -35,7 +35,7 @@ Every figure below comes from one clean-clone `bash .ci/run` (`signoff run signo
 | band_overlap (overlap_pct, worst pair) | at least 30 % | 277.71 | 151.91 | 311.57 | schematic, tune | met |
 | range_low_crossing (fmin_ghz at -40 and 125 C, 1.14 and 1.26 V), the project's own | at most 0.80 GHz | 0.5433 | 0.4142 | 0.7228 | schematic, range | met |
 | range_high_crossing (fmax_ghz, same), the project's own | at least 1.00 GHz | 1.3435 | 1.1218 | 1.6538 | schematic, range | met |
-| quadrature (phase_error_deg) | at most 5 deg | 1.21 to 7.98 (19 of 20 samples, after the run) |  |  | schematic, quad | missed |
+| quadrature (phase_error_deg) | at most 5 deg | 1.21 to 7.98 (19 of 20 samples, run of 67bb441) |  |  | schematic, quad | missed |
 | varactor_ratio (gain_ratio), the project's own | at most 1.5 | 1.2175 | 1.1274 | 1.2044 | schematic, varactor | met |
 | pump_charge_low (charge_ratio_min), the project's own | at least 0.97 | 0.5915 | 0.5884 | 0.5422 | schematic, pump | missed |
 | pump_charge_high (charge_ratio_max), the project's own | at most 1.03 | 0.918 | | | schematic, pump | met (0.884 to 0.918) |
