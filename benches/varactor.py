@@ -16,16 +16,19 @@ LAST_BAND = 63
 SEGMENT_NS = 10.0
 LEAD = 2
 
+# The dividers and prescalers are cut to their input cells, since only the ring is read.
 # Trapezoidal steps with xmu at 0.4 damp the ringing of the stiff node inside each MIM
 # capacitor; at the default 0.5 a band step at the fast corner can end in "timestep too small".
-OPTIONS = "xmu=0.4"
+OPTIONS = "xmu=0.4 klu"
 
 
 def frequencies(env, folder, name, bands, controls):
     vdd = float(env["SIGNOFF_VDD"])
     place = os.path.join(folder, name)
     spice.cleanup(place, "oscillator.dat")
-    spice.run(place, name, oscillator.deck(spice.includes(env), vdd, bands, controls, SEGMENT_NS, options=OPTIONS))
+    loads = oscillator.input_loads(env["SIGNOFF_NETLIST"])
+    spice.run(place, name, oscillator.deck(spice.includes(env), vdd, bands, controls, SEGMENT_NS, options=OPTIONS,
+                                           loads=loads))
     time, columns = measure.read_table(os.path.join(place, "oscillator.dat"), oscillator.COLUMNS)
     return oscillator.ring_frequencies(time, columns[6:12], vdd / 2, len(bands), SEGMENT_NS)
 
