@@ -155,8 +155,30 @@ fast_1p26V_m40C     125    1.26     0.723             1.717
 ==================  =====  =======  ================  ================
 
 Band 63 stays at or under 0.723 GHz and band 0 at or over 1.122 GHz, so the range holds with at
-least 5 % margin at each end (0.76 and 1.05 GHz). The passive crossings (slow transistors with bcs
-passives, fast with wcs) were not run on the range bench.
+least 5 % margin at each end (0.76 and 1.05 GHz).
+
+The passive crossings were run on the same bench from a scratch configuration that holds only these
+two corners and the range bench, on commit e2cf3bc (schematic, input-cell loads as in the tune
+bench, 0.5 to 0.7 CPU minutes a run). ``ss_1p14V_125C_bcs`` is slow transistors with bcs resistors,
+capacitors and HBTs, and ``ff_1p26V_m40C_wcs`` is fast transistors with wcs passives, each at the
+four temperature and supply combinations.
+
+==================  =====  =======  ================  ================
+Crossing            T (C)  vdd (V)  band 63 low (GHz)  band 0 high (GHz)
+==================  =====  =======  ================  ================
+ss_1p14V_125C_bcs   -40    1.14     0.535             1.495
+ss_1p14V_125C_bcs   -40    1.26     0.580             1.595
+ss_1p14V_125C_bcs   125    1.14     0.560             1.532
+ss_1p14V_125C_bcs   125    1.26     0.599             1.623
+ff_1p26V_m40C_wcs   -40    1.14     0.447             1.271
+ff_1p26V_m40C_wcs   -40    1.26     0.477             1.353
+ff_1p26V_m40C_wcs   125    1.14     0.493             1.317
+ff_1p26V_m40C_wcs   125    1.26     0.511             1.362
+==================  =====  =======  ================  ================
+
+Both hold the range with more margin than the slow and fast corners, because the rsil bias current
+and the bank's MIM capacitance follow the passives. The slow transistors with bcs passives run
+faster than the typical corner.
 
 Bias
 ~~~~
