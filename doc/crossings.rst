@@ -186,7 +186,20 @@ Bias
 The bias cell's degeneration is rsil, so the ring tails' current is flat in temperature. The
 bias_temperature deck (DC sweep, one tail of 36 units with its drain at 0.25 V, schematic) gives a
 spread of 3.2 % at typ_1p20V_25C, 4.8 % at slow_1p14V_125C and 4.7 % at fast_1p26V_m40C over -40
-to 125 C, against 8 %. The deck was not run at the four crossings.
+to 125 C, against 8 %. At the four crossings (``make bench-bias_temperature CORNER=...`` on
+commit e2cf3bc, schematic) the tail current reads as follows.
+
+==================  ===========  ==========  ===========  ======
+Crossing            -40 C (uA)   25 C (uA)   125 C (uA)   Spread
+==================  ===========  ==========  ===========  ======
+ss_1p14V_m40C_wcs   247.2        243.9       255.7        4.8 %
+ff_1p14V_125C_bcs   416.0        399.7       404.5        4.1 %
+ss_1p14V_125C_bcs   369.6        358.2       367.7        3.2 %
+ff_1p26V_m40C_wcs   300.6        291.4       297.5        3.2 %
+==================  ===========  ==========  ===========  ======
+
+The spread is the largest over the smallest current in the sweep's three read points, and it stays
+within 8 % at every crossing.
 
 Pump
 ~~~~
