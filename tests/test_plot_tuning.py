@@ -1,4 +1,3 @@
-import importlib.util
 import os
 import shutil
 import sys
@@ -58,7 +57,6 @@ class Run(unittest.TestCase):
         with self.assertRaises(plot_tuning.measure.MeasureError):
             plot_tuning.read_run(self.folder)
 
-    @unittest.skipUnless(importlib.util.find_spec("matplotlib"), "matplotlib is not installed")
     def test_plot_is_small(self):
         fake_run(self.folder)
         path = os.path.join(self.folder, "tuning_curves.png")
