@@ -25,6 +25,8 @@ DELAY_S = 10e-9
 
 def kick(units, width_s, vdd, c2=C2, step_s=1e-12):
     """Largest excursion of vp in V for `units` of current lasting width_s, from rest."""
+    if not (units > 0 and width_s > 0 and vdd > 0 and c2 > 0):
+        raise ValueError(f"no kick for {units} units, {width_s} s, {vdd} V, C2 {c2} F")
     current = units * UNIT * vdd / R1
     cvp, cvc = c2 + VP_LOAD, C3 + VCTRL_LOAD
     vp = zero = vc = 0.0

@@ -19,6 +19,10 @@ The pump was written as a SPICE subcircuit with the landed cell's ports, put in 
 | | | | | 37, 0.5 | 0.76 to 0.90 | 302.4, 297.5 |
 | | | | | 37, 0.7 | 0.65 to 0.79 | 296.7, 297.1 |
 | 6 | as 5 | as 5 | single input pair | 6, 0.5 | 0.95 to 1.51 | 49.2, 47.9 |
+| 7 | as 5 | rails set open loop, 0.40 V under and 0.37 V over a buffered copy of vp | unity buffers, output mirrors 8 to 1 | 6, 0.5 | 0.95 to 1.07 | 49.2, 45.3 |
+| | | | | 37, 0.5 | 0.81 to 0.95 | 300.3, 266.7 |
+| | | | | all six | -1.22 to 4.97 | 48.0 to 304.2, 44.1 to 266.7 |
+| 8 | 48/0.13, 48/0.13 um | as 7, the down rail 0.12 V higher | as 7 | all six | -0.66 to 3.55 | 47.9 to 304.2, 44.6 to 285.7 |
 
 On the same bench and corner the landed pump gives 0.60 to 0.64 at 6 units and 0.64 to 0.73 at 37 units (0.5 vdd), 0.59 to 0.70 at 37 units and 0.7 vdd, and DC currents of 49.5 and 303.5 uA up, 49.8 and 300.8 uA down at 0.5 vdd (pump bench, typ_1p20V_25C, commit 768b1cb). Variant 4 was variant 5 with the offsets taken from idle, whose level the bench's DC fixture pulls down with the idle side's full current, so its DC down current at 37 units read 7 % low.
 
@@ -28,7 +32,9 @@ At 0.5 vdd the saturated switches removed most of the loss at 6 units, and the 1
 - The rails drift while the pump switches. The drivers put the gates' charge into the rail at every edge (an estimated 6 uA on average at the bench's 12 ns period), which the 1 to 1 amplifier of variant 1 could not carry off, so vcasp rose from 0.25 to 0.33 V over 100 ns and nup with it. With the stronger amplifiers the rails held, but in variants 5 and 6 the amplifier core that the pump uses for a3 left nup and ndn 70 to 100 mV short of their targets, so the switches' headroom was not what was set.
 - An offset large enough for the 37-unit kicks takes the sources' or the sinks' headroom at the window's ends. With 0.20 V, ndn sat at 0.16 V at 0.3 vdd and the down current fell to 22 uA at 6 units. With 0.15 V (variants 1 to 3) the 37-unit ratio at 0.5 vdd was 0.66 to 1.01 and fell with the pulse's width, as the kick takes the switch to vp out of saturation.
 
-No variant is better than the landed pump at every level, and the DC down current at 6 units moved by 2.7 to 5.5 % in every variant, so the landed pump is kept. Best figures at typ_1p20V_25C: 0.96 to 1.02 for the 1 ns pulses at 6 units and 0.5 vdd (variant 5), and 0.75 for the worst 37-unit pulse at 0.5 vdd (variants 1 and 5), against 0.60 and 0.64 for the landed pump.
+Variants 7 and 8 set each rail open loop, at a fixed number of rppd segments from a buffered copy of vp, through a unity buffer of the a3 type, so that nup and ndn sit one switch gate-source voltage from the rail and the switches' headroom grows with the code. This gave the best spread at 0.5 vdd (0.95 to 1.07 at 6 units, 0.81 to 0.95 at 37 units), but the buffers lagged their inputs by 76 mV (vcasp, input near 0.24 V) and 117 mV (vcasn, input near 0.94 V), and ndn sat at 0.24 V at 37 units. The sinks (6/2 um a unit) need about 0.3 V at 37 units (see the compliance sweep below), so the down current fell to 266.7 uA. At the window's ends it lost its balance. Raising the down rail in variant 8 starved the 6-unit switch instead, and at 0.3 vdd both variants left offset charges of 16 to 107 fC a pair, so vp drifted through the run and the ratios there mean little. Variant 7 also took 2.52 CPU minutes for the bench at typical, against 1.75 for the landed pump. The sinks' headroom, not the switch, limits the down side at the window's low end.
+
+No variant is better than the landed pump at every level, and the DC down current at 6 units moved by 2.7 to 9.1 % in every variant, so the landed pump is kept. Best figures at typ_1p20V_25C and 0.5 vdd: 0.95 to 1.07 at 6 units and 0.81 to 0.95 at 37 units (variant 7), against 0.60 to 0.64 and 0.64 to 0.73 for the landed pump, with the down current 9 to 11 % low.
 
 ## Compliance of the kick
 

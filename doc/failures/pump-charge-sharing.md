@@ -23,6 +23,8 @@ The up sources' common drain (nup) holds about 0.28 pF behind 444 um of L = 1 um
 
 ## Fix
 
-No fix reached the row, and the landed pump is kept. Two cascoded pumps were tried (see the attempt records of pump_charge_low). Both put the steering pair at the sources' drains and a cascode on each branch, so that the source drains no longer follow vp. They reached 0.69 to 0.96 at typical, against 0.61 to 0.72 for the landed pump at the same codes and levels, but two effects remained at the switch edges. The idle cascode's source node sits lower than the conducting one and the switch gates kick it, so nup dips at each turn-on and recovers over about a nanosecond, and part of that recovery falls after the pulse. The cascodes also take drain voltage from the sources, which moved the DC current at 37 units by 6.5 to 8 %.
+No fix reached the row, and the landed pump is kept. Two cascoded pumps were tried first (see the attempt records of pump_charge_low). Both put the steering pair at the sources' drains and a cascode on each branch, so that the source drains no longer follow vp. They reached 0.69 to 0.96 at typical, against 0.61 to 0.72 for the landed pump at the same codes and levels, but two effects remained at the switch edges. The idle cascode's source node sits lower than the conducting one and the switch gates kick it, so nup dips at each turn-on and recovers over about a nanosecond, and part of that recovery falls after the pulse. The cascodes also take drain voltage from the sources, which moved the DC current at 37 units by 6.5 to 8 %.
 
-Two limits of the row itself were found on the way. A 1 ns pulse at 37 units kicks vp by about 0.3 V, so at the window's ends vp leaves any cascoded up or down side's compliance during the pulse, whatever the switch node. A cascode also needs about 0.15 V of the 0.34 V that lies above 0.7 of vdd at 1.14 V. The next design should hold nup and ndn still at the edges (a capacitor of a few pF on each, or a regulated cascode) and keep the sources at the reference's drain voltage, and the row's widths at the top code or C2 should be set against the kick.
+A third attempt made the steering pair itself the cascode: both switches run in saturation with their gates driven between vdd and a regulated rail, so nup and ndn sit a gate-source voltage from the rail whichever branch conducts, and no node follows vp and hands its charge to idle. At 0.5 vdd it reached 0.95 to 1.07 at 6 units and 0.81 to 0.95 at 37 units (typical). It did not land, for three reasons. Every switch edge steps the rail by the gate charge over the rail capacitance, and at 6 units nup and ndn settle from that step over about 0.3 ns, so the short pulses at 6 units read up to 1.5. The amplifier core used for a3 lags its input by 70 to 120 mV when the input sits near a rail, so the rails were not where they were set. And the sinks need about 0.3 V at 37 units, which leaves no room for a saturated switch at 0.3 vdd, so the DC down current fell by 3 to 11 %.
+
+Two limits of the row itself were found on the way. A 1 ns pulse at 37 units kicks vp by about 0.3 V, so at the window's ends vp leaves any cascoded up or down side's compliance during the pulse, whatever the switch node. A cascode also needs about 0.15 V of the 0.34 V that lies above 0.7 of vdd at 1.14 V. The compliance analysis of the third attempt's record puts numbers on this. For a pulse short against R1 C2, the kick is the code's units times (6/73) vdd times the width over R1 C2, whatever the filter's impedance level, so an ideal pump at 37 units kicks vp by 0.44 V in 1 ns (0.13 V in 0.2 ns) at 1.20 V. On the landed pump's DC curves this leaves the down side's compliance at every level and the up side's from 0.5 vdd, and takes vp past a rail at the window's ends, and the 0.2 ns down pulse at 37 units leaves it at 0.3 vdd. Every 0.05 ns pulse stays within it, and so does every 6-unit pulse but the 1 ns down pulse at 0.3 vdd (0.97). Raising C2 to 0.48 pF takes the phase margin to 55.3 deg at 1.37 of nominal gain and only brings the kick to 0.36 V. The next design needs sinks with less drain voltage (about 0.3 V at 37 units now) before any switch can be saturated at 0.3 vdd, rails whose step at a switch edge is small against the 6-unit charge, and a row whose widths at the top code carry no more charge than the pump's compliance allows (about 0.16 ns at 37 units, the charge of 1 ns at 6 units).
