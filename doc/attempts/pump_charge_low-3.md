@@ -1,6 +1,6 @@
 # pump_charge_low, attempt 3
 
-The steering pair itself was made the cascode. Each switch runs in saturation, with its gate driven between vdd (off) and a bias rail (on) by its own inverter, so the sources' common drain (nup) sits one gate-source voltage above the rail whichever branch conducts, and the drain of the switch to vp is vp itself. No node follows vp during a pulse and hands its charge to idle afterwards. The down side is the mirror image (ndn, NMOS switches, rail vcasn). An amplifier on each side holds nup at a fixed offset above a copy of vp and ndn at the same offset below it, by moving the rail, which carries a cap_cmim of 1.35 to 5.4 pF. The offset is a unit current through rppd segments of the reference's size, so it is a fraction of vdd like the unit current times R1.
+The steering pair itself was made the cascode. Each switch runs in saturation, with its gate driven between vdd (off) and a bias rail (on) by its own inverter, so the sources' common drain (nup) sits one gate-source voltage above the rail whichever branch conducts, and the drain of the switch to vp is vp itself. No node follows vp during a pulse and hands its charge to idle afterwards. The down side is the mirror image (ndn, NMOS switches, rail vcasn). An amplifier on each side holds nup at a fixed offset above a copy of vp (idle, or a buffer of vp) and ndn at the same offset below it, by moving the rail, which carries a cap_cmim of 1.35 to 5.4 pF. The offset is a unit current through rppd segments of the reference's size, so it is a fraction of vdd like the unit current times R1.
 
 The pump was written as a SPICE subcircuit with the landed cell's ports, put in place of the cell in the pump bench's netlist, and run on the pump bench's decks at typ_1p20V_25C (schematic, base commit 768b1cb), usually at 0.5 vdd only. The variants were not drawn in xschem.
 
@@ -32,13 +32,13 @@ At 0.5 vdd the saturated switches removed most of the loss at 6 units, and the 1
 - The rails drift while the pump switches. The drivers put the gates' charge into the rail at every edge (an estimated 6 uA on average at the bench's 12 ns period), which the 1 to 1 amplifier of variant 1 could not carry off, so vcasp rose from 0.25 to 0.33 V over 100 ns and nup with it. With the stronger amplifiers the rails held, but in variants 5 and 6 the amplifier core that the pump uses for a3 left nup and ndn 70 to 100 mV short of their targets, so the switches' headroom was not what was set.
 - An offset large enough for the 37-unit kicks takes the sources' or the sinks' headroom at the window's ends. With 0.20 V, ndn sat at 0.16 V at 0.3 vdd and the down current fell to 22 uA at 6 units. With 0.15 V (variants 1 to 3) the 37-unit ratio at 0.5 vdd was 0.66 to 1.01 and fell with the pulse's width, as the kick takes the switch to vp out of saturation.
 
-Variants 7 and 8 set each rail open loop, at a fixed number of rppd segments from a buffered copy of vp, through a unity buffer of the a3 type, so that nup and ndn sit one switch gate-source voltage from the rail and the switches' headroom grows with the code. This gave the best spread at 0.5 vdd (0.95 to 1.07 at 6 units, 0.81 to 0.95 at 37 units), but the buffers lagged their inputs by 76 mV (vcasp, input near 0.24 V) and 117 mV (vcasn, input near 0.94 V), and ndn sat at 0.24 V at 37 units. The sinks (6/2 um a unit) need about 0.3 V at 37 units (see the compliance sweep below), so the down current fell to 266.7 uA. At the window's ends it lost its balance. Raising the down rail in variant 8 starved the 6-unit switch instead, and at 0.3 vdd both variants left offset charges of 16 to 107 fC a pair, so vp drifted through the run and the ratios there mean little. Variant 7 also took 2.52 CPU minutes for the bench at typical, against 1.75 for the landed pump. The sinks' headroom, not the switch, limits the down side at the window's low end.
+Variants 7 and 8 set each rail open loop, at a fixed number of rppd segments from a buffered copy of vp, through a unity buffer of the a3 type, so that nup and ndn sit one switch gate-source voltage from the rail and the switches' headroom grows with the code. This gave the best spread at 0.5 vdd (0.95 to 1.07 at 6 units, 0.81 to 0.95 at 37 units), but the buffers lagged their inputs by 76 mV (vcasp, input near 0.24 V) and 117 mV (vcasn, input near 0.94 V), and ndn sat at 0.24 V at 37 units. The sinks (6/2 um a unit) need about 0.3 V at 37 units (see the compliance sweep below), so the down current fell to 266.7 uA. Variant 7 lost its balance at the window's ends. Raising the down rail in variant 8 starved the 6-unit switch instead, and at 0.3 vdd both variants left offset charges of 16 to 107 fC a pair, so vp drifted through the run and the ratios there mean little. Variant 7 also took 2.52 CPU minutes for the bench at typical, against 1.75 for the landed pump. The sinks' headroom, not the switch, limits the down side at the window's low end.
 
 No variant is better than the landed pump at every level, and the DC down current at 6 units moved by 2.7 to 9.1 % in every variant, so the landed pump is kept. Best figures at typ_1p20V_25C and 0.5 vdd: 0.95 to 1.07 at 6 units and 0.81 to 0.95 at 37 units (variant 7), against 0.60 to 0.64 and 0.64 to 0.73 for the landed pump, with the down current 9 to 11 % low.
 
 ## Compliance of the kick
 
-For a pulse much shorter than R1 C2, the kick on vp is the pulse's charge over the capacitance on vp, and the charge is the code's units times (6/73) vdd / R1 times the width. The kick in volts is therefore the units times (6/73) vdd times the width over R1 C2, whatever the impedance level of the filter, and only a lower second pole or a smaller unit fraction of vdd can shrink it. The table gives the peak kick of an ideal pump, delivering the full current for the net width, into the filter with C2, the loads on vp (0.11 pF) and vctrl (0.40 pF), from `tools/pump_kick.py` (model). The landed pump delivers less charge, so its measured kick at 37 units and 1 ns was about 0.3 V.
+For a pulse much shorter than R1 C2, the kick on vp is the pulse's charge over the capacitance on vp, and the charge is the code's units times (6/73) vdd / R1 times the width. The kick in volts is therefore the units times (6/73) vdd times the width over R1 C2, whatever the impedance level of the filter, and only a longer R1 C2 (a lower pole) or a smaller unit fraction of vdd can shrink it. The table gives the peak kick of an ideal pump, delivering the full current for the net width, into the filter with C2, the loads on vp (0.11 pF) and vctrl (0.40 pF), from `tools/pump_kick.py` (model). The landed pump delivers less charge, so its measured kick at 37 units and 1 ns was about 0.3 V.
 
 | C2 (pF) | Units | 0.05 ns | 0.2 ns | 1 ns |
 |---|---|---|---|---|
@@ -49,7 +49,7 @@ For a pulse much shorter than R1 C2, the kick on vp is the pulse's charge over t
 
 These are at 1.20 V. At 1.14 V they are 5 % lower.
 
-The landed pump's DC current was swept against vp with its up side on and with its down side on (the a2 loop's output held at its settled level, as it is through a pulse), at 6 and 37 units, at typ_1p20V_25C and at 1.14 V, -40 and 125 C (schematic, pump bench's fixtures, commit 768b1cb). The table gives the current at the kick's peak over the current at the level. A point is out of compliance when that falls under 0.97.
+The landed pump's DC current was swept against vp with its up side on and with its down side on (the a2 loop's output held at its settled level, as it is through a pulse), at 6 and 37 units, at typ_1p20V_25C and at 1.14 V, -40 and 125 C (schematic, pump bench's fixtures, commit 768b1cb). The table gives the current at the peak of the model's kick over the current at the level. A point is out of compliance when that falls under 0.97.
 
 | Supply, temperature | Units | Net width (ns) | up at 0.3 | up at 0.5 | up at 0.7 | down at 0.3 | down at 0.5 | down at 0.7 |
 |---|---|---|---|---|---|---|---|---|
@@ -65,4 +65,4 @@ The landed pump's DC current was swept against vp with its up side on and with i
 
 Every pulse of 0.05 ns, and every pulse at 6 units, stays at 0.97 or above at every level, but for the 1 ns down pulse at 6 units and 0.3 vdd, which reads 0.966 to 0.973. At 37 units the 1 ns pulse leaves the pump's compliance at every level on one side at least (the up side from 0.5 vdd, the down side at every level, and vp would pass a rail at the window's ends), and the 0.2 ns down pulse leaves it at 0.3 vdd at all three runs. A pump with a cascode or a saturated switch needs about 0.15 V more on each side, and with it even the 0.05 ns pulses at 0.7 vdd (up) and 0.3 vdd (down) fall to 0.88 to 0.97 on this sweep. At 1.14 V the up side at 0.7 vdd has 0.34 V of headroom and the kick of a 1 ns pulse at 37 units is 0.42 V, so no source of any kind holds its current there.
 
-C2 cannot buy this back. The filter analysis in the same tool, with the loop gain set for 2.2 MHz at nominal, gives a phase margin of 56.8 deg at 1.37 of nominal gain with C2 = 0.32 pF, 55.3 deg with 0.48 pF and 53.8 deg with 0.64 pF (typical passives), against the specification's 55 deg, while the kick only falls from 440 to 361 and 305 mV. Narrowing the window to 0.35 to 0.65 vdd gains 0.06 V at each end, which does not cover a 0.42 V kick either. What would bring the row within reach is a net width at 37 units that carries no more charge than 1 ns at 6 units, about 0.16 ns, whose kick is 98 mV at 1.14 V.
+C2 cannot buy this back. The filter analysis in the same tool, with the loop gain set for 2.2 MHz at nominal, gives a phase margin of 56.8 deg at 1.37 of nominal gain with C2 = 0.32 pF, 55.3 deg with 0.48 pF and 53.8 deg with 0.64 pF (typical passives), against the specification's 55 deg, while the kick only falls from 440 to 361 and 305 mV. Narrowing the window to 0.35 to 0.65 vdd gains 0.06 V at each end, which does not cover a 0.42 V kick either. The kick comes down to that of the 6-unit pulses only if the net width at 37 units carries no more charge than 1 ns at 6 units, about 0.16 ns (98 mV at 1.14 V), and the down side at 0.3 vdd then still needs sinks that work with less drain voltage.

@@ -27,4 +27,4 @@ No fix reached the row, and the landed pump is kept. Two cascoded pumps were tri
 
 A third attempt made the steering pair itself the cascode: both switches run in saturation with their gates driven between vdd and a regulated rail, so nup and ndn sit a gate-source voltage from the rail whichever branch conducts, and no node follows vp and hands its charge to idle. At 0.5 vdd it reached 0.95 to 1.07 at 6 units and 0.81 to 0.95 at 37 units (typical). It did not land, for three reasons. Every switch edge steps the rail by the gate charge over the rail capacitance, and at 6 units nup and ndn settle from that step over about 0.3 ns, so the short pulses at 6 units read up to 1.5. The amplifier core used for a3 lags its input by 70 to 120 mV when the input sits near a rail, so the rails were not where they were set. And the sinks need about 0.3 V at 37 units, which leaves no room for a saturated switch at 0.3 vdd, so the DC down current fell by 3 to 11 %.
 
-Two limits of the row itself were found on the way. A 1 ns pulse at 37 units kicks vp by about 0.3 V, so at the window's ends vp leaves any cascoded up or down side's compliance during the pulse, whatever the switch node. A cascode also needs about 0.15 V of the 0.34 V that lies above 0.7 of vdd at 1.14 V. The compliance analysis of the third attempt's record puts numbers on this. For a pulse short against R1 C2, the kick is the code's units times (6/73) vdd times the width over R1 C2, whatever the filter's impedance level, so an ideal pump at 37 units kicks vp by 0.44 V in 1 ns (0.13 V in 0.2 ns) at 1.20 V. On the landed pump's DC curves this leaves the down side's compliance at every level and the up side's from 0.5 vdd, and takes vp past a rail at the window's ends, and the 0.2 ns down pulse at 37 units leaves it at 0.3 vdd. Every 0.05 ns pulse stays within it, and so does every 6-unit pulse but the 1 ns down pulse at 0.3 vdd (0.97). Raising C2 to 0.48 pF takes the phase margin to 55.3 deg at 1.37 of nominal gain and only brings the kick to 0.36 V. The next design needs sinks with less drain voltage (about 0.3 V at 37 units now) before any switch can be saturated at 0.3 vdd, rails whose step at a switch edge is small against the 6-unit charge, and a row whose widths at the top code carry no more charge than the pump's compliance allows (about 0.16 ns at 37 units, the charge of 1 ns at 6 units).
+Two limits of the row itself were found on the way. A 1 ns pulse at 37 units kicks vp by about 0.3 V, so at the window's ends vp leaves any cascoded up or down side's compliance during the pulse, whatever the switch node. A cascode also needs about 0.15 V of the 0.34 V that lies above 0.7 of vdd at 1.14 V. The compliance analysis of the third attempt's record puts numbers on this. For a pulse short against R1 C2, the kick is the code's units times (6/73) vdd times the width over R1 C2, whatever the filter's impedance level, so an ideal pump at 37 units kicks vp by 0.44 V in 1 ns (0.13 V in 0.2 ns) at 1.20 V. On the landed pump's DC curves this leaves the down side's compliance at every level and the up side's from 0.5 vdd, and takes vp past a rail at the window's ends, and the 0.2 ns down pulse at 37 units leaves it at 0.3 vdd. Every 0.05 ns pulse stays within it, and so does every 6-unit pulse but the 1 ns down pulse at 0.3 vdd (0.97). Raising C2 to 0.48 pF takes the phase margin to 55.3 deg at 1.37 of nominal gain and only brings the kick to 0.36 V. The next design needs sinks with less drain voltage (about 0.3 V at 37 units now) before any switch can be saturated at 0.3 vdd, rails whose step at a switch edge is small against the 6-unit charge, and, for the 1 ns pulses, a row whose widths at the top code carry no more charge than 1 ns at 6 units (about 0.16 ns at 37 units).
