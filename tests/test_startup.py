@@ -11,11 +11,17 @@ import ring_start  # noqa: E402
 import startup  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases")
-COLUMNS = len(startup.PROBES)
+COLUMNS = len(startup.RING_PROBES)
+CELLS = os.path.join(CASES, "startup_cells.spice")
 
 
 def good():
     return measure.read_table(os.path.join(CASES, "startup_good.dat"), COLUMNS)
+
+
+def ramp(time, columns, drift=0.0):
+    edges_a, edges_b, found = startup.ramp_cycles(time, columns)
+    return startup.ramp_figures(edges_a, edges_b, found, time[-1], drift)
 
 
 def two_rings(lag_deg, period=1e-9, stop=40e-9, step=10e-12):
@@ -25,47 +31,197 @@ def two_rings(lag_deg, period=1e-9, stop=40e-9, step=10e-12):
     return time, first, second
 
 
-class Figures(unittest.TestCase):
+def stepped_rings(periods, lag_deg=30.0, step=20e-12, skip=None):
+    """Ring a and ring b as wrdata columns, with the period of ring a given at each moment by
+    periods(moment) and both rings held for the cycle that starts at or after skip."""
+    windows = startup.gain_windows()
+    stop = windows[-1][1] * 1e-9
+    time, phase, ring_a, ring_b = [], 0.0, [], []
+    held_from = None
+    for index in range(int(round(stop / step)) + 1):
+        moment = index * step
+        if skip is not None and held_from is None and moment >= skip and math.sin(phase) < 0 <= math.sin(
+                phase + 2 * math.pi * step / periods(moment)):
+            held_from = moment
+        held = held_from is not None and moment < held_from + periods(moment)
+        if not held:
+            phase += 2 * math.pi * step / periods(moment)
+        time.append(moment)
+        ring_a.append(math.sin(phase))
+        ring_b.append(math.sin(phase - math.radians(lag_deg)))
+    half = [0.6] * len(time)
+    columns = [[0.6 + value / 2 for value in ring_a], [0.6 - value / 2 for value in ring_a],
+               [0.6 + value / 2 for value in ring_b], [0.6 - value / 2 for value in ring_b]]
+    return time, columns, half
+
+
+def step_periods(base, stepped):
+    (_, up), (_, down), _ = startup.gain_windows()
+    return lambda moment: stepped if up * 1e-9 <= moment < down * 1e-9 else base
+
+
+def opening_table(vdd=1.2, step_mv=-0.1, creep_mv=1.0):
+    """Timer at vdd falling through vdd / 2 at 3.05 us, vbn_ring creeping up by creep_mv with a 0.2 us
+    time constant from 1 us, and a step of step_mv at 3.0 us."""
+    time = [index * 5e-9 for index in range(int(round(3.2e-6 / 5e-9)) + 1)]
+    timer = [vdd if moment < 3.0e-6 else max(0.0, vdd * (1 - (moment - 3.0e-6) / 0.1e-6)) for moment in time]
+    vbn_ring = [0.40 + creep_mv * 1e-3 * (1 - math.exp(-max(0.0, moment - 1e-6) / 0.2e-6))
+                + (step_mv * 1e-3 if moment >= 3.0e-6 else 0.0) for moment in time]
+    return time, [timer, [0.41] * len(time), vbn_ring, [vdd] * len(time)]
+
+
+class Ramp(unittest.TestCase):
     def test_known_start(self):
-        time, columns = good()
-        found = dict(startup.figures(time, columns, 1.2))
+        found = ramp(*good())
         self.assertGreaterEqual(found["startup_us"], 0.39)
         self.assertLessEqual(found["startup_us"], 0.43)
         self.assertAlmostEqual(found["mode_deg"], 30.0, delta=1.0)
-        self.assertAlmostEqual(found["bypass_open_us"], 2.05, delta=0.003)
-        self.assertEqual(found["runs_through_bypass"], 1)
-        self.assertAlmostEqual(found["output_ghz"], 0.12, delta=0.001)
-        self.assertAlmostEqual(found["ring_swing_v"], 1.6, delta=0.03)
+        self.assertAlmostEqual(3e-9 / found["period"], 0.12, delta=0.001)
+        self.assertAlmostEqual(found["swing"], 1.6, delta=0.03)
+
+    def test_drift_narrows_the_tolerance_either_sign(self):
+        time, columns = good()
+        plain = ramp(time, columns)["startup_us"]
+        for drift in (0.005, -0.005):
+            with self.subTest(drift=drift):
+                later = ramp(time, columns, drift)["startup_us"]
+                self.assertGreater(later - plain, 0.05)
+                self.assertLess(later - plain, 0.1)
+        with self.assertRaises(measure.MeasureError):
+            ramp(time, columns, 0.01)
 
     def test_wrong_mode_reads_210(self):
         time, columns = good()
         columns[2], columns[3] = columns[3], columns[2]
-        found = dict(startup.figures(time, columns, 1.2))
-        self.assertAlmostEqual(found["mode_deg"], 210.0, delta=1.0)
+        self.assertAlmostEqual(ramp(time, columns)["mode_deg"], 210.0, delta=1.0)
 
     def test_ring_that_never_starts_fails(self):
         time, columns = good()
         for index in range(4):
             columns[index] = [0.6] * len(time)
         with self.assertRaises(measure.MeasureError):
-            startup.figures(time, columns, 1.2)
+            ramp(time, columns)
 
-    def test_timer_that_never_falls_fails(self):
+    def test_run_stopped_early_fails(self):
         time, columns = good()
-        columns[4] = [min(1.2, moment / 1e-6 * 1.2) for moment in time]
+        kept = next(index for index, moment in enumerate(time) if moment > 1.9e-6)
         with self.assertRaises(measure.MeasureError):
-            startup.figures(time, columns, 1.2)
+            ramp(time[:kept], [column[:kept] for column in columns])
 
-    def test_run_stopped_at_the_opening_fails(self):
-        time, columns = good()
-        kept = next(index for index, moment in enumerate(time) if moment > 2.06e-6)
+    def test_reference_start(self):
+        found = [(index * 1e-9, 1e-9, 1.0) for index in range(30)]
+        self.assertAlmostEqual(startup.reference_start(found, 30e-9), 10e-9)
+        self.assertAlmostEqual(startup.reference_start(found, 29.5e-9), 9e-9)
         with self.assertRaises(measure.MeasureError):
-            startup.figures(time[:kept], [column[:kept] for column in columns], 1.2)
+            startup.reference_start(found[:10], 30e-9)
 
     def test_bad_tables_fail(self):
         for name in ("startup_garbled.dat", "startup_missing.dat", "table_good.dat"):
             with self.subTest(name=name), self.assertRaises(measure.MeasureError):
                 measure.read_table(os.path.join(CASES, name), COLUMNS)
+
+
+class Opening(unittest.TestCase):
+    def test_known_opening_drift_and_step(self):
+        time, columns = opening_table()
+        found = startup.opening_figures(time, columns, 1.2, 1.2e-6)
+        self.assertAlmostEqual(found["opened"], 3.05e-6, delta=5e-9)
+        creep_left = 1e-3 * math.exp(-0.2e-6 / 0.2e-6)
+        self.assertAlmostEqual(found["drift"], creep_left, delta=0.02e-3)
+        self.assertAlmostEqual(found["step"], -0.1e-3, delta=0.01e-3)
+
+    def test_step_sign_and_largest_move(self):
+        time, columns = opening_table(step_mv=-2.0, creep_mv=0.5)
+        found = startup.opening_figures(time, columns, 1.2, 1.2e-6)
+        self.assertLess(found["drift"], -1.5e-3)
+        self.assertAlmostEqual(found["step"], -2.0e-3, delta=0.01e-3)
+
+    def test_opening_before_the_ramp_run_ends_fails(self):
+        time, columns = opening_table()
+        with self.assertRaises(measure.MeasureError):
+            startup.opening_figures(time, columns, 1.2, 2.5e-6)
+
+    def test_timer_that_never_falls_fails(self):
+        time, columns = opening_table()
+        columns[0] = [1.2] * len(time)
+        with self.assertRaises(measure.MeasureError):
+            startup.opening_figures(time, columns, 1.2, 1.2e-6)
+
+
+class Gain(unittest.TestCase):
+    def test_known_gain_both_signs(self):
+        for stepped, sign in ((3.96e-9, 1), (4.04e-9, -1)):
+            with self.subTest(stepped=stepped):
+                time, columns, _ = stepped_rings(step_periods(4e-9, stepped))
+                found = startup.gain_figures(time, columns)
+                expected = (4e-9 / stepped - 1) / (startup.STEP_MV * 1e-3)
+                self.assertAlmostEqual(found["gain_per_v"], expected, delta=0.03 * abs(expected))
+                self.assertEqual(math.copysign(1, found["gain_per_v"]), sign)
+                self.assertEqual(found["odd_cycles"], 0)
+                self.assertAlmostEqual(found["mode_deg"], 30.0, delta=1.0)
+
+    def test_lost_cycle_counts(self):
+        (_, up), _, _ = startup.gain_windows()
+        time, columns, _ = stepped_rings(step_periods(4e-9, 3.96e-9), skip=(up + 2) * 1e-9)
+        self.assertGreaterEqual(startup.gain_figures(time, columns)["odd_cycles"], 1)
+
+    def test_stopped_ring_fails(self):
+        time, columns, half = stepped_rings(step_periods(4e-9, 3.96e-9))
+        with self.assertRaises(measure.MeasureError):
+            startup.gain_figures(time, [half] * 4)
+
+
+class Combined(unittest.TestCase):
+    def test_figures_scale_the_opening_by_the_gain(self):
+        ramp_time, ramp_columns = good()
+        stretch = 2.5e-6 / 3.2e-6
+        time, columns = opening_table(step_mv=-0.2, creep_mv=0.1)
+        opening = ([moment / stretch for moment in time], columns)
+        gain_time, gain_columns, _ = stepped_rings(step_periods(4e-9, 3.96e-9))
+        found = dict(startup.figures((ramp_time, ramp_columns), opening, (gain_time, gain_columns), 1.2))
+        gain = (4e-9 / 3.96e-9 - 1) / 2e-3
+        self.assertAlmostEqual(found["tail_gain_pct_per_mv"], 0.1 * gain, delta=0.003 * gain)
+        self.assertAlmostEqual(found["bypass_step_pct"], 100 * gain * -0.2e-3, delta=0.003)
+        self.assertAlmostEqual(found["bias_drift_pct"], 100 * gain * found["bias_drift_mv"] * 1e-3, delta=1e-6)
+        self.assertAlmostEqual(found["mode_deg"], 30.0, delta=1.0)
+
+
+class Cells(unittest.TestCase):
+    def test_tail_cell(self):
+        lines = ring_start.tail_cell(CELLS)
+        self.assertEqual(lines[0], ".subckt ring_stage_tail drain vbn vss")
+        self.assertEqual(lines[1:-1], ["XMT drain vbn vss vss sg13_lv_nmos w=72u l=1u ng=36 m=1"])
+
+    def test_split_or_missing_tail_fails(self):
+        for cell in ("ring_stage_split", "ring_stage_floating", "absent"):
+            with self.subTest(cell=cell), self.assertRaises(measure.MeasureError):
+                ring_start.tail_cell(CELLS, cell)
+
+    def test_amplifier_without_its_output_stage(self):
+        lines = ring_start.without_output(CELLS)
+        self.assertEqual(lines[0], ".subckt swing_amplifier_input in vdd vss")
+        names = [line.split()[0] for line in lines[1:-1]]
+        self.assertEqual(names, ["XCC1", "XRF1", "XMPA", "XMNA", "XCC2", "XRF2", "XMPM", "XMNM"])
+        with self.assertRaises(measure.MeasureError):
+            ring_start.without_output(CELLS, pin="nowhere")
+
+    def test_cut_level(self):
+        lines = ring_start.cut_level(CELLS, "level_case", CELLS)
+        self.assertEqual(lines[0], ".subckt level_case_cut in out vdd vss")
+        self.assertIn("xamp0 in vdd vss swing_amplifier_input", lines)
+        self.assertIn("xamp1 mid vdd vss swing_amplifier_input", lines)
+        self.assertIn("xw mid vss cparasitic c=5f", lines)
+        with self.assertRaises(measure.MeasureError):
+            ring_start.cut_level(CELLS, "ring_stage", CELLS)
+        with self.assertRaises(measure.MeasureError):
+            ring_start.cut_level(os.path.join(CASES, "missing.spice"), "level_case", CELLS)
+
+    def test_value_at(self):
+        time = [0.0, 1.0, 2.0]
+        self.assertAlmostEqual(ring_start.value_at(time, [0.0, 2.0, 0.0], 0.25), 0.5)
+        self.assertAlmostEqual(ring_start.value_at(time, [0.0, 2.0, 0.0], 1.5), 1.0)
+        with self.assertRaises(measure.MeasureError):
+            ring_start.value_at(time, [0.0, 2.0, 0.0], 2.5)
 
 
 class Mode(unittest.TestCase):

@@ -1,7 +1,11 @@
 """Start-up of the coupled rings: cycles, settling to steady oscillation and the coupled mode."""
+import re
 import statistics
 
 import measure
+
+# ngspice's notes when a deck's own stop breakpoint ends a tran or resume
+STOPS = r"^\s*(tran )?simulation interrupted\s*$|condition met|pause requested"
 
 
 def rising_edges(time, value, hysteresis):
@@ -99,3 +103,89 @@ def falling_time(time, value, level, after=0.0):
         if before > level >= now:
             return time[index - 1] + (before - level) / (before - now) * (time[index] - time[index - 1])
     raise measure.MeasureError(f"no fall through {level:.3f} V after {after * 1e6:.3f} us")
+
+
+def value_at(time, value, moment):
+    """value at a moment inside the run, by linear interpolation."""
+    if len(time) != len(value) or len(time) < 2:
+        raise measure.MeasureError("interpolation needs two equal vectors of two points or more")
+    if not time[0] <= moment <= time[-1]:
+        raise measure.MeasureError(f"{moment * 1e6:.3f} us lies outside the run")
+    for index in range(1, len(time)):
+        if time[index] >= moment:
+            span = time[index] - time[index - 1]
+            if span <= 0:
+                return value[index]
+            return value[index - 1] + (value[index] - value[index - 1]) * (moment - time[index - 1]) / span
+    return value[-1]
+
+
+def tail_cell(netlist, cell="ring_stage", pin="vbn"):
+    """A subcircuit CELL_tail (drain, gate, vss) of the transistors of cell whose gate is pin, as the
+    cell's netlist gives them, so a deck can hang the tails' own gate load on the bias."""
+    ports, body = subcircuit(netlist, cell)
+    devices = [line.split() for line in body
+               if line[:1] in "xXmM" and len(line.split()) > 5 and "mos" in line.split()[5].lower()]
+    chosen = [device for device in devices if device[2] == pin]
+    if not chosen:
+        raise measure.MeasureError(f"no transistor of {cell} has its gate on {pin}")
+    drains = {device[1] for device in chosen}
+    if len(drains) != 1 or any(device[3] != "vss" or device[4] != "vss" for device in chosen):
+        raise measure.MeasureError(f"the {pin} transistors of {cell} are not one tail to vss")
+    drain = drains.pop()
+    if drain in ports:
+        raise measure.MeasureError(f"the tail of {cell} drives its port {drain}")
+    lines = [f".subckt {cell}_tail drain {pin} vss"]
+    lines += [" ".join([device[0], "drain"] + device[2:]) for device in chosen]
+    return lines + [".ends"]
+
+
+def without_output(netlist, cell="swing_amplifier", pin="out"):
+    """A subcircuit CELL_input holding cell's devices with no terminal on its output pin, so the stage
+    that drives the pin and whatever the pin drives are cut and the stages before it keep their load."""
+    ports, body = subcircuit(netlist, cell)
+    if pin not in ports:
+        raise measure.MeasureError(f"{cell} has no pin {pin}")
+    devices = [line.split() for line in body if line.strip() and line[0] in "xXmMcCrR"]
+    kept = [device for device in devices if pin not in device[1:5]]
+    if len(kept) == len(devices):
+        raise measure.MeasureError(f"nothing of {cell} drives {pin}")
+    return ([f".subckt {cell}_input {' '.join(port for port in ports if port != pin)}"]
+            + [" ".join(device) for device in kept] + [".ends"])
+
+
+def cut_level(path, name, netlist, cell="swing_amplifier", pin="out"):
+    """The SPICE level `name` from path as NAME_cut, with every instance of cell calling CELL_input
+    without its pin, which leaves that net of the level to its wire load alone."""
+    ports = subcircuit(netlist, cell)[0]
+    if pin not in ports:
+        raise measure.MeasureError(f"{cell} has no pin {pin}")
+    position = 1 + ports.index(pin)
+    level_ports, body = subcircuit(path, name)
+    lines, cut = [f".subckt {name}_cut {' '.join(level_ports)}"], 0
+    for line in body:
+        fields = line.split()
+        if fields and fields[0][:1] in "xX" and fields[-1] == cell:
+            if len(fields) != len(ports) + 2:
+                raise measure.MeasureError(f"{fields[0]} of {name} has {len(fields) - 2} nodes, {cell} has {len(ports)}")
+            del fields[position]
+            fields[-1] = cell + "_input"
+            cut += 1
+        if fields:
+            lines.append(" ".join(fields))
+    if not cut:
+        raise measure.MeasureError(f"{name} has no instance of {cell}")
+    return lines + [".ends"]
+
+
+def subcircuit(path, name):
+    """Ports and body lines of subcircuit name in the file at path, continuation lines joined."""
+    try:
+        with open(path) as handle:
+            text = handle.read().replace("\n+", " ")
+    except OSError as error:
+        raise measure.MeasureError(f"cannot read {path}: {error}") from error
+    match = re.search(rf"^\.subckt\s+{name}\s+(.*?)$(.*?)^\.ends", text, re.I | re.M | re.S)
+    if not match:
+        raise measure.MeasureError(f"no subcircuit {name} in {path}")
+    return match.group(1).split(), match.group(2).splitlines()

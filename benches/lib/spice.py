@@ -67,8 +67,9 @@ def prepare(folder):
         handle.write("\nset num_threads=1\n")
 
 
-def run(folder, name, deck):
-    """Run one deck in folder; return its log. Any error or failed measure raises."""
+def run(folder, name, deck, expected=None):
+    """Run one deck in folder; return its log. Any error or failed measure raises, except lines that
+    match the regular expression `expected`, such as the notes of a deck's own stop breakpoints."""
     prepare(folder)
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as handle:
@@ -81,18 +82,19 @@ def run(folder, name, deck):
         handle.write(log)
     problems = [line for line in log.splitlines()
                 if re.search(r"^\s*error|interrupted|aborted|timestep too small|singular matrix|"
-                          r"meas\w*.*failed|no such vector", line, re.I)]
+                          r"meas\w*.*failed|no such vector", line, re.I)
+                and not (expected and re.search(expected, line, re.I))]
     if result.returncode != 0 or problems:
         raise SpiceError(f"{name}: ngspice exit {result.returncode}: " + "; ".join(problems[:5]))
     return log
 
 
-def run_together(jobs):
+def run_together(jobs, expected=None):
     """Run (folder, name, deck) jobs side by side, one ngspice each and no more at once than the
     cores this process may use; return their logs in order. Raises once all have ended if any failed."""
     workers = max(1, min(len(jobs), len(os.sched_getaffinity(0))))
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        pending = [pool.submit(run, *job) for job in jobs]
+        pending = [pool.submit(run, *job, expected) for job in jobs]
     logs, failures = [], []
     for job, future in zip(jobs, pending):
         try:
