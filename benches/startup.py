@@ -4,7 +4,7 @@ side by side.
 
 ramp: the bias cell, the band code from kit buffers and the oscillator, whose phases drive the input
 cells of their loads, from 0 V with no kick. The bias starts through its own start branch, the closed
-bypass holds the tails on vbn, and the run ends 0.65 us after the ramp. It gives the time to steady
+bypass holds the tails on vbn, and the run ends 0.8 us after the ramp. It gives the time to steady
 oscillation and the coupled mode. It ends microseconds before the timer opens the bypass, so it shows
 nothing of the opening, and its final cycles are steady only as far as the bias stays where it is.
 
@@ -35,7 +35,7 @@ import spice  # noqa: E402
 
 RAMP_US = 1.0
 BAND = 32
-RING_STOP_US = RAMP_US + 1.0
+RING_STOP_US = RAMP_US + 0.8
 PAST_OPENING_US = 0.1
 LONGEST_US = 10.0
 HYSTERESIS_V = 0.05
@@ -56,9 +56,9 @@ OPENING_LEAD_US = 1.0
 # The tail bias steps up and back, and the gain is read against the mean of the periods before and
 # after, because the ring still drifts by about 0.1 % a cycle for some 20 ns after its start.
 STEP_MV = 2.0
-GAIN_LEAD_NS = 28.0
-GAIN_WINDOW_NS = 15.0
-GAIN_SETTLE_NS = 6.0
+GAIN_LEAD_NS = 16.0
+GAIN_WINDOW_NS = 16.0
+GAIN_SETTLE_NS = 5.0
 
 RING_PROBES = ["v(xvco.ring000)", "v(xvco.ring180)", "v(xvco.ring030)", "v(xvco.ring210)", "v(xbias.timer)",
                "v(vbn)", "v(vbn_ring)", "v(vdd)"]
@@ -157,7 +157,7 @@ def gain_deck(includes, vdd, cut):
         ".option method=trap xmu=0.4 klu",
         ".control",
         "save " + " ".join(GAIN_PROBES),
-        f"tran 10p {stop}n 0 20p",
+        f"tran 10p {stop}n 0 40p",
         "wrdata gain.dat " + " ".join(GAIN_PROBES),
         ".endc",
         ".end",

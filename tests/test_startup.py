@@ -104,7 +104,7 @@ class Ramp(unittest.TestCase):
 
     def test_run_stopped_early_fails(self):
         time, columns = good()
-        kept = next(index for index, moment in enumerate(time) if moment > 1.9e-6)
+        kept = next(index for index, moment in enumerate(time) if moment > (startup.RING_STOP_US - 0.05) * 1e-6)
         with self.assertRaises(measure.MeasureError):
             ramp(time[:kept], [column[:kept] for column in columns])
 
