@@ -2,19 +2,19 @@
 """Oscillator start-up from a 1 us supply ramp, in three runs that need nothing from each other and run
 side by side.
 
-ramp: the bias cell, the band code from kit buffers and the oscillator, whose phases drive the input
-cells of their loads, from 0 V with no kick. The bias starts through its own start branch, the closed
-bypass holds the tails on vbn, and the run ends 0.8 us after the ramp. It gives the time to steady
-oscillation and the coupled mode. It ends microseconds before the timer opens the bypass, so it shows
-nothing of the opening, and its final cycles are steady only as far as the bias stays where it is.
+ramp: the bias cell, the band code from kit buffers and the oscillator with its swing amplifiers cut
+before their output stage, from 0 V with no kick. The bias starts through its own start branch, the
+closed bypass holds the tails on vbn, and the run ends 0.8 us after the ramp. It gives the time to
+steady oscillation and the coupled mode. It ends 1.2 us or more before the timer opens the bypass, so
+it shows nothing of the opening, and its last cycles are final only as far as the bias stays put.
 
 opening: the bias cell alone, with the ring tails' own devices on vbn_ring, from the same ramp to 0.1 us
 after the timer node falls through half the supply. It gives the time of the opening and how far
 vbn_ring moves from the end of the ramp run to past the opening. It has no ring in it.
 
-gain: the oscillator at its operating point, with vbn_ring stepped by 2 mV on the tails' gates. It
-gives the ring's frequency change per volt on its tail bias and shows the ring running through a step
-of its tail bias, cycle by cycle, in its mode.
+gain: the oscillator at its operating point, with vbn_ring stepped by 2 mV on the tails' gates and
+back. It gives the ring's frequency change per volt on its tail bias and shows the ring running
+through a step of its tail bias, cycle by cycle, in its mode.
 
 The ring sees the bias cell through vbn_ring alone (vvar_low and vvar_high carry no current), and it
 follows a change there within a few cycles, while the opening takes microseconds. The frequency step at
@@ -24,7 +24,6 @@ cycles would then not be the final oscillation.
 """
 import os
 import resource
-import statistics
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
