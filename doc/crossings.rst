@@ -137,22 +137,22 @@ and 1.26 V at each corner. Those runs cover the slow and cold crossing and the f
 at low supply. The figures below are output frequencies from ``signoff sim`` of the range bench on
 commit 5a5ce10 (schematic with estimated wire loads), 0.5 to 1.0 CPU minutes a run.
 
-==================  =====  =======  ================  ================
+==================  =====  =======  =================  =================
 Corner              T (C)  vdd (V)  band 63 low (GHz)  band 0 high (GHz)
-==================  =====  =======  ================  ================
-typ_1p20V_25C       -40    1.14     0.479             1.344
-typ_1p20V_25C       -40    1.26     0.517             1.439
-typ_1p20V_25C       125    1.14     0.523             1.412
-typ_1p20V_25C       125    1.26     0.543             1.445
-slow_1p14V_125C     -40    1.14     0.355             1.122
-slow_1p14V_125C     -40    1.26     0.387             1.214
-slow_1p14V_125C     125    1.14     0.395             1.201
-slow_1p14V_125C     125    1.26     0.414             1.236
-fast_1p26V_m40C     -40    1.14     0.661             1.654
-fast_1p26V_m40C     -40    1.26     0.703             1.744
-fast_1p26V_m40C     125    1.14     0.701             1.683
-fast_1p26V_m40C     125    1.26     0.723             1.717
-==================  =====  =======  ================  ================
+==================  =====  =======  =================  =================
+typ_1p20V_25C       -40    1.14     0.479              1.344
+typ_1p20V_25C       -40    1.26     0.517              1.439
+typ_1p20V_25C       125    1.14     0.523              1.412
+typ_1p20V_25C       125    1.26     0.543              1.445
+slow_1p14V_125C     -40    1.14     0.355              1.122
+slow_1p14V_125C     -40    1.26     0.387              1.214
+slow_1p14V_125C     125    1.14     0.395              1.201
+slow_1p14V_125C     125    1.26     0.414              1.236
+fast_1p26V_m40C     -40    1.14     0.661              1.654
+fast_1p26V_m40C     -40    1.26     0.703              1.744
+fast_1p26V_m40C     125    1.14     0.701              1.683
+fast_1p26V_m40C     125    1.26     0.723              1.717
+==================  =====  =======  =================  =================
 
 Band 63 stays at or under 0.723 GHz and band 0 at or over 1.122 GHz, so the range holds with at
 least 5 % margin at each end (0.76 and 1.05 GHz). The passive crossings (slow transistors with bcs
@@ -178,48 +178,107 @@ The PFD's longer reset pulse at the slow crossings (above) was not run on the pu
 Start-up
 ~~~~~~~~
 
-The startup bench (``benches/startup.py``) ramps the supply from 0 to vdd in 1 us with every node
-at 0 V, and the bias cell starts through its own start branch. The ring tails take vbn_ring, which
-the closed bypass holds on vbn, and the ring starts from the bias's rise with no kick and no
-initial condition. The band code is 32, the sequencer's value after reset, from kit buffers on the
-ramping supply, and vctrl follows the centre tap (half of vdd). The vco drives its real loads:
-four output buffers into 200 fF, the divider at N = 20 on 0 deg, the prescaler on 90 deg, and the
-dummy first divider cells and prescalers on the other phases, with the estimated wire loads.
-The transient runs with trap from 0 V (uic) and stops 0.1 us after the bias cell's timer node
-falls through half of vdd, the point at which the bypass is taken as open.
+The startup bench (``benches/startup.py``) shows the oscillator starting from a 1 us supply ramp
+through the bias cell's own start branch, with no kick and no initial condition. Running the ring
+until the bias cell's timer opens the tails' low-pass bypass, 3 to 6 us after power-up, took 35 to
+40 CPU minutes a corner, so the bench makes three runs that need nothing from each other and runs
+them side by side.
+
+=======  =================================================  ==============================================
+Run      Circuit and stimulus                               Shows
+=======  =================================================  ==============================================
+ramp     bias cell, band 32 from kit buffers on the         the ring starting on its own, its time to
+         ramping supply, oscillator, vctrl at half vdd;     steady oscillation and its coupled mode
+         supply and vctrl ramped from 0 V in 1 us, run to
+         1.8 us from 0 V with trap (uic)
+opening  bias cell with the ring tails' own six devices on  the time of the opening, and how far vbn_ring
+         vbn_ring, drains at a quarter of vdd; the same     moves after the ramp run's last cycles and
+         ramp, run to 0.1 us after the timer node falls     across the opening
+         through half vdd
+gain     oscillator and bias cell at their operating        the ring's frequency change per mV of tail
+         point, with vbn_ring at the tails' gates stepped   bias, and the ring running through a step of
+         up by 2 mV and back                                its bias cycle by cycle in its mode
+=======  =================================================  ==============================================
+
+In the ramp and gain runs each swing amplifier keeps its two self-biased input stages and loses its
+output inverter, so the output buffers, the divider, the prescaler and their dummies behind it are
+left out. The ring still drives the combiners, and each combiner drives its amplifier's first stage
+through the coupling capacitor, so the ring and the combiner outputs carry the load they have in the
+IP. The bench's figures are read on the rings alone.
+
+The ring sees the bias cell through vbn_ring alone. The varactor bias taps carry no DC current, and
+vbn and vbp do not reach the oscillator. A change of vbn_ring sets the ring's new period within a few
+cycles (gain run), while vbn_ring moves over microseconds in the opening run. The ring's frequency
+moves after the ramp run and across the opening are therefore the opening run's moves of vbn_ring
+times the gain run's gain. The split rests on three checks:
+
+- The opening run's vbn_ring matches the ramp run's at 1.8 us (bias_match_mv), so the tails' gate
+  load is the one the ring presents.
+- The last 20 cycles of the ramp run stand for the final oscillation. The largest move of vbn_ring
+  from the first of them to 0.1 us after the opening, times the gain, is their remaining drift
+  (bias_drift_pct). It is taken off the 1 % period tolerance before the settling is judged, and a
+  drift of 1 % or more fails the bench.
+- The gain run counts every ring cycle across its step and back. A cycle whose period lies outside
+  both plateaus by more than 1 % counts in step_odd_cycles, so a lost or doubled cycle shows there.
+
+The split does not show the ring during the opening itself, which is never simulated with the ring
+in the circuit. The opening run's tails sit at a fixed drain voltage, not on the ring's moving tail
+node. The gain run starts from the operating point, where the bypass is open and vbn_ring sits under
+its closed-bypass value by the tails' gate leakage through the filter resistor (about 0.5 to 1 mV),
+so its gain is read about 1 mV from the start-up bias. The mode is read over the ramp run's steady
+cycles and across the gain run's step, not across the opening.
 
 The rising zero crossings of ring000 minus ring180 (ring a) and ring030 minus ring210 (ring b)
 mark the cycles, and each cycle's period and peak-to-peak swing are read. A crossing counts only
 after the signal has been below -50 mV and reaches +50 mV, so a ring that has not started counts
-no cycle. The final period and swing are the medians of the last 20 cycles before the bypass
-opens, and the ring is steady from the first cycle after which every cycle up to the opening stays
-within 1 % in period and 5 % in swing. The mode is the delay of ring b's crossing after ring a's,
-in degrees of the cycle, from that point to the end of the run, and the figure is the cycle
-farthest from 30 deg. A ring that does not start, a timer that does not fall or a run that ends
-too soon fails the bench.
+no cycle. The final period and swing are the medians of the ramp run's last 20 cycles, and the ring
+is steady from the first cycle after which every cycle stays within the period tolerance (1 % less
+the drift) and 5 % in swing. The mode is the delay of ring b's crossing after ring a's, in degrees
+of the cycle, from that point to the end of the run, and the figure is the cycle farthest from
+30 deg. A ring that does not start, a timer that does not fall, an opening before the ramp run's
+last cycles or a run that ends too soon fails the bench.
 
-==================  ===========  =======================================================
-Row                 Limit        Reason
-==================  ===========  =======================================================
-startup_time        max 0.64 us  The lock budget books 1.5 us from enable for the
-                                 monitor's first count in range. That is two 32-cycle
-                                 windows (1.28 us) and the count's handshake. The first
-                                 window may see the ring settling, so the ring must be
-                                 steady one window (0.64 us) after enable, and enable
-                                 can come at the end of the supply ramp.
-startup_mode        25 to 35 deg The other states of the coupled rings are the 210 deg
-                                 mode and latched states. The band rejects them and
-                                 leaves room for the unequal loads on the four phases.
-==================  ===========  =======================================================
+===================  ============  ======================================================
+Row                  Limit         Reason
+===================  ============  ======================================================
+startup_time         max 0.5 us    The sequencer waits 25 reference cycles (BIAS_CYCLES,
+                                   0.5 us) after enable before its first count, and
+                                   enable can come at the end of the supply ramp. The
+                                   lock budget books 1.5 us for this wait.
+startup_mode         25 to 35 deg  The other states of the coupled rings are the 210 deg
+                                   mode and latched states. The band rejects them and
+                                   leaves room for the unequal loads on the four phases.
+===================  ============  ======================================================
 
 The 1 % period tolerance is under one count of a 32-cycle window (12.5 MHz of output, 1.25 % at
-1.0 GHz), so the first count in range is also the final one.
+1.0 GHz), so a count taken on a steady ring is also the final one.
 
-The bench also prints the time at which the bypass opens (from the start of the ramp), the cycles
-counted after it, whether every one of them keeps its period and swing within the same
-tolerances (runs_through_bypass), the period step across the opening and the output frequency.
+The figures below come from ``signoff sim`` of the startup bench at each corner on commit 22921dd
+(schematic with estimated wire loads); later commits change only documents and the bench's docstring.
+bypass_step is vbn_ring's change from 1 us before the timer node crosses half vdd to 0.1 us after it.
 
-The startup bench did not finish within its 30-minute time-out at typ_1p20V_25C or
-slow_1p14V_125C on one core, because it simulates the running ring for several microseconds until
-the bypass opens. It is therefore not in the sign-off configuration and its rows are not judged,
-and it was not run at the crossings.
+==========================================  =============  ===============  ===============
+Figure                                      typ_1p20V_25C  slow_1p14V_125C  fast_1p26V_m40C
+==========================================  =============  ===============  ===============
+startup_us, from the end of the ramp        0.221          0.502            0.072
+mode_deg, worst steady cycle                30.008         30.005           30.007
+steady cycles read for the mode             144            60               248
+output frequency, band 32, half vdd (GHz)   0.748          0.612            1.024
+ring swing, ring a (V)                      1.535          1.348            1.619
+bypass opens, from the start of the ramp    4.376 us       5.906 us         3.036 us
+bias_match_mv, ramp against opening run     -0.003         -0.028           0.002
+bias_drift_mv after the last cycles         -0.029         0.506            -0.049
+bias_drift_pct                              -0.016         0.230            -0.030
+bypass_step_mv                              -0.020         -0.009           -0.045
+bypass_step_pct                             -0.011         -0.004           -0.027
+tail gain (% of frequency a mV)             0.567          0.455            0.604
+step_odd_cycles, gain run                   0              0                0
+step_mode_deg, gain run                     30.28          29.83            30.31
+CPU minutes, three runs                     2.42           1.36             3.74
+==========================================  =============  ===============  ===============
+
+The ring starts on its own and settles in its 30 deg mode at every corner, and the opening moves it by
+0.03 % at most, well under one count. startup_time misses at slow by 2 ns, under one ring cycle,
+because the tail bias is still closing in through the filter's 30 pF (see the failure note on the
+bias wait at slow). The three corners take 7.52 CPU minutes together, and the bench's time-out is
+three times the fast corner's. The bench was not run at the crossings.
