@@ -1,13 +1,17 @@
 import math
 import os
+import stat
 import sys
+import tempfile
 import unittest
+from unittest import mock
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import measure  # noqa: E402
 import ring_start  # noqa: E402
+import spice  # noqa: E402
 import startup  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -222,6 +226,34 @@ class Cells(unittest.TestCase):
         self.assertAlmostEqual(ring_start.value_at(time, [0.0, 2.0, 0.0], 1.5), 1.0)
         with self.assertRaises(measure.MeasureError):
             ring_start.value_at(time, [0.0, 2.0, 0.0], 2.5)
+
+
+class StopNotes(unittest.TestCase):
+    """spice.run on a stand-in ngspice that prints the given log lines and exits with the given code."""
+
+    def run_with(self, lines, code=0, expected=ring_start.STOPS):
+        with tempfile.TemporaryDirectory() as folder:
+            program = os.path.join(folder, "ngspice")
+            with open(program, "w") as handle:
+                handle.write("#!/bin/sh\n" + "".join(f"echo '{line}'\n" for line in lines) + f"exit {code}\n")
+            os.chmod(program, os.stat(program).st_mode | stat.S_IXUSR)
+            path = folder + os.pathsep + os.environ.get("PATH", "")
+            with mock.patch.dict(os.environ, {"PATH": path}), \
+                    mock.patch.object(spice, "prepare", lambda place: os.makedirs(place, exist_ok=True)):
+                return spice.run(os.path.join(folder, "run"), "deck", "title\n.end\n", expected)
+
+    def test_own_stops_pass_only_when_expected(self):
+        notes = ["7 : condition met: stop  when time > 6e-06", "doAnalyses: pause requested", "",
+                 "simulation interrupted"]
+        self.assertIn("simulation interrupted", self.run_with(notes))
+        with self.assertRaises(spice.SpiceError):
+            self.run_with(notes, expected=None)
+
+    def test_errors_still_fail(self):
+        for lines, code in ((["simulation interrupted", "error: bypass timer not lifted by the supply"], 0),
+                            (["timestep too small"], 0), (["simulation interrupted"], 1)):
+            with self.subTest(lines=lines, code=code), self.assertRaises(spice.SpiceError):
+                self.run_with(lines, code)
 
 
 class Mode(unittest.TestCase):
