@@ -190,7 +190,7 @@ Run      Circuit and stimulus                               Shows
 ramp     bias cell, band 32 from kit buffers on the         the ring starting on its own, its time to
          ramping supply, oscillator, vctrl at half vdd;     steady oscillation and its coupled mode
          supply and vctrl ramped from 0 V in 1 us, run to
-         1.8 us from 0 V with trap (uic)
+         1.8 us with trap from 0 V (uic)
 opening  bias cell with the ring tails' own six devices on  the time of the opening, and how far vbn_ring
          vbn_ring, drains at a quarter of vdd; the same     moves after the ramp run's last cycles and
          ramp, run to 0.1 us after the timer node falls     across the opening
@@ -204,7 +204,11 @@ In the ramp and gain runs each swing amplifier keeps its two self-biased input s
 output inverter, so the output buffers, the divider, the prescaler and their dummies behind it are
 left out. The ring still drives the combiners, and each combiner drives its amplifier's first stage
 through the coupling capacitor, so the ring and the combiner outputs carry the load they have in the
-IP. The bench's figures are read on the rings alone.
+IP. The bench's figures are read on the rings alone. A scratch copy of the ramp run at typ_1p20V_25C
+with the amplifiers whole, driving the divider's first cell, the dummy divider cells, the prescalers'
+first stages and the output buffers' first inverters, run to 2.0 us with a 100 ps step limit and
+without KLU, read 0.220 us, 30.006 deg, 0.748 GHz and 1.535 V of ring swing, against 0.221 us,
+30.008 deg, 0.748 GHz and 1.535 V from the bench. It took 9.9 CPU minutes.
 
 The ring sees the bias cell through vbn_ring alone. The varactor bias taps carry no DC current, and
 vbn and vbp do not reach the oscillator. A change of vbn_ring sets the ring's new period within a few
@@ -221,8 +225,14 @@ times the gain run's gain. The split rests on three checks:
 - The gain run counts every ring cycle across its step and back. A cycle whose period lies outside
   both plateaus by more than 1 % counts in step_odd_cycles, so a lost or doubled cycle shows there.
 
-The split does not show the ring during the opening itself, which is never simulated with the ring
-in the circuit. The opening run's tails sit at a fixed drain voltage, not on the ring's moving tail
+The bench does not show the ring during the opening itself, which none of its runs simulates with
+the ring in the circuit. A scratch copy of the ramp run at fast_1p26V_m40C was run on to 3.15 us,
+0.1 us past the opening (about 8 CPU minutes on one core). Its timer crossed half vdd at 3.035 us, as
+in the opening run, and its 493 cycles from 1.7 us on kept their period within 2.93103 to 2.93200 ns
+and their lag within 29.999 to 30.001 deg, with no cycle lost across the opening. The period read
+over 0.1 us after the opening against 0.1 us a microsecond before it gave a step of -0.029 %, against
+the bench's -0.027 %, and against the ramp run's last 0.1 us a drift of -0.031 %, against the
+bench's -0.030 %. The opening run's tails sit at a fixed drain voltage, not on the ring's moving tail
 node. The gain run starts from the operating point, where the bypass is open and vbn_ring sits under
 its closed-bypass value by the tails' gate leakage through the filter resistor (about 0.5 to 1 mV),
 so its gain is read about 1 mV from the start-up bias. The mode is read over the ramp run's steady
