@@ -136,7 +136,8 @@ def gain_windows():
     """Read windows in ns: before the step up, on the step, after the step back."""
     up = GAIN_LEAD_NS + GAIN_WINDOW_NS
     down = up + GAIN_SETTLE_NS + GAIN_WINDOW_NS
-    return [(GAIN_LEAD_NS, up), (up + GAIN_SETTLE_NS, down), (down + GAIN_SETTLE_NS, down + GAIN_SETTLE_NS + GAIN_WINDOW_NS)]
+    back = down + GAIN_SETTLE_NS
+    return [(GAIN_LEAD_NS, up), (up + GAIN_SETTLE_NS, down), (back, back + GAIN_WINDOW_NS)]
 
 
 def gain_deck(includes, vdd, cut):
@@ -204,14 +205,15 @@ def ramp_figures(edges_a, edges_b, found, end, drift=0.0):
 
 def opening_figures(time, columns, vdd, reference):
     """Opening time, vbn_ring's largest move from `reference` (the start of the ramp run's last cycles,
-    seconds) to the end of the run and its step from OPENING_LEAD_US before the opening to the end, in volts."""
+    seconds) to the end of the run and its step from OPENING_LEAD_US before the opening to the end, in
+    volts."""
     timer, vbn_ring = columns[0], columns[2]
     opened = ring_start.falling_time(time, timer, vdd / 2, after=RAMP_US * 1e-6)
     if time[-1] < opened + 0.5 * PAST_OPENING_US * 1e-6:
         raise measure.MeasureError("the opening run ended too soon after the bypass opened")
     if opened - OPENING_LEAD_US * 1e-6 < reference:
-        raise measure.MeasureError(f"the bypass opened at {opened * 1e6:.3f} us, before the ramp run's end "
-                                   f"and {OPENING_LEAD_US} us")
+        raise measure.MeasureError(f"the bypass opened at {opened * 1e6:.3f} us, less than {OPENING_LEAD_US} us "
+                                   "after the ramp run's last cycles began")
     start = ring_start.value_at(time, vbn_ring, reference)
     moves = [value - start for moment, value in zip(time, vbn_ring) if moment >= reference]
     drift = max(moves, key=abs)
@@ -222,7 +224,8 @@ def opening_figures(time, columns, vdd, reference):
 def mean_period(edges, begin, end):
     chosen = [edge for edge in edges if begin <= edge <= end]
     if len(chosen) < 3:
-        raise measure.MeasureError(f"{len(chosen)} ring edges from {begin * 1e9:.1f} to {end * 1e9:.1f} ns, need 3")
+        raise measure.MeasureError(f"{len(chosen)} ring edges from {begin * 1e9:.1f} to {end * 1e9:.1f} ns, "
+                                   "need 3")
     return (chosen[-1] - chosen[0]) / (len(chosen) - 1)
 
 

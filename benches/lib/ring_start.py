@@ -167,7 +167,8 @@ def cut_level(path, name, netlist, cell="swing_amplifier", pin="out"):
         fields = line.split()
         if fields and fields[0][:1] in "xX" and fields[-1] == cell:
             if len(fields) != len(ports) + 2:
-                raise measure.MeasureError(f"{fields[0]} of {name} has {len(fields) - 2} nodes, {cell} has {len(ports)}")
+                raise measure.MeasureError(f"{fields[0]} of {name} has {len(fields) - 2} nodes, "
+                                           f"{cell} has {len(ports)}")
             del fields[position]
             fields[-1] = cell + "_input"
             cut += 1
