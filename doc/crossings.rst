@@ -264,7 +264,8 @@ The 1 % period tolerance is under one count of a 32-cycle window (12.5 MHz of ou
 1.0 GHz), so a count taken on a steady ring is also the final one.
 
 The figures below come from ``signoff sim`` of the startup bench at each corner on commit 22921dd
-(schematic with estimated wire loads); later commits change only documents and the bench's docstring.
+(schematic with estimated wire loads). Later commits change only documents and the bench's docstring
+and messages, and the slow corner run again on 8f38963 gave the same figures.
 bypass_step is vbn_ring's change from 1 us before the timer node crosses half vdd to 0.1 us after it.
 
 ==========================================  =============  ===============  ===============
