@@ -286,8 +286,8 @@ last cycles or a run that ends too soon fails the bench.
 ===================  ============  ======================================================
 Row                  Limit         Reason
 ===================  ============  ======================================================
-startup_time         max 0.5 us    The sequencer waits 25 reference cycles (BIAS_CYCLES,
-                                   0.5 us) after enable before its first count, and
+startup_time         max 0.64 us   The sequencer waits 32 reference cycles (BIAS_CYCLES,
+                                   0.64 us) after enable before its first count, and
                                    enable can come at the end of the supply ramp. The
                                    lock budget books 1.5 us for this wait.
 startup_mode         25 to 35 deg  The other states of the coupled rings are the 210 deg

@@ -144,8 +144,8 @@ After release the sequencer applies the drift tracker's steps to the band.
      - 21.5
      - 2 pi fc 0.4 / (kappa 3.125e6), with fc = 2.2 MHz and kappa = 6/73 (0.0822)
    * - BIAS_CYCLES
-     - 25
-     - Bias start before preset (0.5 us)
+     - 32
+     - Bias start before preset (0.64 us)
    * - BAND_SETTLE
      - 1
      - Cycles after a band change before the start. The gate then reaches the counter at least 40 ns

@@ -2,7 +2,7 @@
 
 module sequencer #(
   parameter real GAIN_CONSTANT = 21.5,
-  parameter BIAS_CYCLES = 25,
+  parameter BIAS_CYCLES = 32,
   parameter BAND_SETTLE = 1,    // ring settles in 20 ns
   parameter TAP_SETTLE = 1,     // vctrl settles in a few ns
   parameter GATE_MARGIN = 2,    // last counted edge is two mon cycles after the gate

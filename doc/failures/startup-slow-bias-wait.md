@@ -11,9 +11,6 @@ Times count from the start of the ramp, and the values before the opening are th
 
 ## Fix
 
-No change was made to the cells or the logic. Two fixes are open:
+The sequencer's bias wait grows from 25 to 32 reference cycles (0.64 us), one 32-cycle window, which the lock budget's 1.5 us for this wait covers, and startup_time is held to the new wait. vbn_ring is then 0.73 mV from its final value at slow, 0.33 % of frequency. The slow corner's 0.502 us then has 0.14 us of margin. The lock time grows by the same 0.14 us at every corner.
 
-- The sequencer's bias wait grows to 32 reference cycles (0.64 us), one 32-cycle window, which the lock budget's 1.5 us for this wait covers. vbn_ring is then 0.73 mV from its final value at slow, 0.33 % of frequency, and startup_time is then held to the new wait.
-- The bias cell charges the filter faster, for example a wider bypass, which removes the series part but not vbn's own slew onto 30 pF. A stronger vbn mirror during start-up would need a second timed branch.
-
-The first is the smaller change, and the second moves the bias's noise and the timer, which the bias_startup figures of the note on the filtered tail bias would then have to repeat.
+A faster charge of the filter by the bias cell (a wider bypass) was not taken. It removes only the bypass's series part, not vbn's own slew onto 30 pF, and it would move the bias's noise and the timer.
