@@ -25,7 +25,7 @@ def main():
     controls = [0.5 * vdd] * len(BANDS)
 
     spice.run(folder, "quad", oscillator.deck(spice.includes(env), vdd, BANDS, controls, SEGMENT_NS,
-                                                    rshunt_ohm=RSHUNT_OHM))
+                                                    rshunt_ohm=RSHUNT_OHM, hold_phases=True))
     time, columns = measure.read_table(os.path.join(folder, "oscillator.dat"), oscillator.COLUMNS)
     found = oscillator.segment_frequencies(time, columns[0], vdd / 2, len(BANDS), SEGMENT_NS)
     worst = None

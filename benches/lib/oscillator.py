@@ -28,6 +28,15 @@ def start_line(vco, vdd):
     return ".ic " + " ".join(nodes)
 
 
+# The swing amplifiers are self-biased, so the operating point puts the four phases near mid-rail,
+# where every TSPC stage of the dividers and prescalers they clock conducts and each divider's
+# loop closes. Holding the phases at the rails opens those loops, and the hold is released at
+# time zero like the ring's.
+def phase_hold_line(vdd):
+    """The .ic line that holds the four phases at the rails for the operating point."""
+    return f".ic v(ph0)={vdd:.4f} v(ph90)={vdd:.4f} v(ph180)=0 v(ph270)=0"
+
+
 RING_NODES = " ".join(f"v({{vco}}.ring{angle:03d})" for angle in range(0, 360, 60))
 COLUMNS = 12
 
@@ -149,9 +158,10 @@ def first_stage(netlist, cell, pin):
 
 
 def deck(includes, vdd, bands, controls, segment_ns=SEGMENT_NS, title="oscillator with its real loads", options="",
-         rshunt_ohm=RSHUNT_OHM, loads=None):
+         rshunt_ohm=RSHUNT_OHM, loads=None, hold_phases=False):
     """Loaded oscillator stepped through (band, vctrl) pairs; vctrl in volts; options go on the .option line.
-    loads replaces the IP's loads on the four phases (LOADS), for example with input_loads()."""
+    loads replaces the IP's loads on the four phases (LOADS), for example with input_loads().
+    hold_phases adds phase_hold_line() to the operating point."""
     if len(bands) != len(controls) or not bands:
         raise ValueError("one control voltage for each band")
     begin = starts(len(bands), segment_ns)
@@ -172,8 +182,10 @@ def deck(includes, vdd, bands, controls, segment_ns=SEGMENT_NS, title="oscillato
         "xbias vbn vbn_ring vbp vvar_low vvar_high vdd 0 bias",
     ]
     lines += loads or LOADS
+    lines.append(start_line("xvco", vdd))
+    if hold_phases:
+        lines.append(phase_hold_line(vdd))
     lines += [
-        start_line("xvco", vdd),
         f".option rshunt={rshunt_ohm:g} {options}".rstrip(),
         ".control",
         "save v(clk0) v(clk90) v(clk180) v(clk270) i(vdd) i(vctrl) " + RING_NODES.replace("{vco}", "xvco"),
