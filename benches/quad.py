@@ -13,8 +13,9 @@ BANDS = [14, 19, 24]
 SEGMENT_NS = 14.0
 LOWEST_HZ, HIGHEST_HZ = 0.80e9, 1.00e9
 
-# Sample 4's operating point fails at 1 Gohm and at 300 Mohm and converges at 200 Mohm, so the
-# deck uses 100 Mohm. It lowers vvar_low by about 7 mV and reads about 0.3 % fast against the loop.
+# The deck keeps the 100 Mohm of the earlier quad runs, so their figures stay comparable. It lowers
+# vvar_low by about 7 mV and reads about 0.3 % fast against the loop. With the phases held the
+# operating point converges at 1 Gohm as well.
 RSHUNT_OHM = 1e8
 
 

@@ -119,6 +119,21 @@ class Deck(unittest.TestCase):
         self.assertIn(".option rshunt=1e+08\n", deck)
         self.assertNotIn("rshunt=1e+09", deck)
 
+    def test_phases_held_only_when_asked(self):
+        plain = oscillator.deck("", 1.1, [20, 21], [0.33, 0.77])
+        held = oscillator.deck("", 1.1, [20, 21], [0.33, 0.77], hold_phases=True)
+        self.assertNotIn("v(ph0)", plain)
+        hold = ".ic v(ph0)=1.1000 v(ph90)=1.1000 v(ph180)=0 v(ph270)=0"
+        self.assertEqual(held.replace(hold + "\n", ""), plain)
+        lines = held.splitlines()
+        self.assertEqual(lines.index(hold), lines.index(oscillator.start_line("xvco", 1.1)) + 1)
+        self.assertLess(lines.index(hold), lines.index(".control"))
+
+    def test_held_phases_follow_the_supply(self):
+        for vdd in (1.14, 1.26):
+            values = dict(part.split("=") for part in oscillator.phase_hold_line(vdd).split()[1:])
+            self.assertEqual(values, {"v(ph0)": f"{vdd:.4f}", "v(ph90)": f"{vdd:.4f}", "v(ph180)": "0", "v(ph270)": "0"})
+
 
 if __name__ == "__main__":
     unittest.main()

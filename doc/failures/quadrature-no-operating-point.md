@@ -1,11 +1,26 @@
 # Mismatch samples with no operating point
 
-In the quad bench at the typical corner, some mismatch samples stopped before the transient with gmin stepping and source stepping both failed and every node voltage at nan, vctrl and vdd included. With the combiner and swing amplifier of the second attempt, samples 4 and 7 failed this way, and with the first-cut devices sample 2 did too.
+## Symptom
 
-The same deck of sample 2 converged once the dividers and prescalers were taken out, and it failed with the ring's initial condition removed as well, so the ring's start pattern is not the cause. The TSPC flip-flops have nodes that float in either clock state, and the 1 Gohm rshunt that was meant to define them was too weak to keep the stepping away from a point where a device evaluation gave nan. A start with uic was not used, because the bias cell needs about 150 ns to start from zero at the slow corner.
+In the quad bench at the typical corner, some mismatch samples stopped before the transient with gmin stepping and source stepping both failed and every node voltage at nan, vctrl and vdd included. The failing samples changed with the design and the deck's shunt: samples 2, 4 and 7 with earlier sizings, sample 4 at a 1 Gohm shunt, and sample 16 with the third quadrature sizing and the re-centred bank (transient op, trouble with node xvco.ring180). The samples that did converge needed dynamic gmin stepping, and the operating point alone took 9.3 CPU seconds in sample 2 and 41 before failing in sample 16.
 
-The oscillator deck's rshunt is now 10 Mohm. A 100 Mohm rshunt cured sample 2 but not samples 4 and 7. At 10 Mohm the operating point of all 20 samples converged in a 0.2 ns transient of the full deck, and two later 20-sample quad runs converged in every sample. The added 0.1 uS on each node is far below the conductance of any node that carries a signal, and it discharges a TSPC storage node with a time constant of tens of nanoseconds, against a clock period near 1 ns.
+## Cause
 
-This fix left the design with the enlarged amplifiers and the split varactor, because the loop bench at typical then missed its lock figure (see the failure note on the loop that lost lock with the split varactor).
+The swing amplifiers are self-biased through their feedback resistors, so at the operating point their output inverters sit near their trip point and the four phases rest between the rails. In the operating point of sample 2 they were at 0.41, 0.43, 0.70 and 0.60 V. The phases clock the feedback divider, the three dummy div23_tspc cells and the four prescalers. With the clock between the rails every TSPC stage conducts at once, so the loop of each divider and prescaler (output back to its first stage) closes as a chain of inverting stages with high gain. That loop has several solutions, some of them on very steep device curves, and the gmin and source stepping of ngspice can step into one where a device evaluation gives nan. The mismatch draw only decides which sample lands there.
 
-The 10 Mohm shunt later proved to load the varactor gate bias, so the oscillator ran 3.4 % fast against the loop deck (see the failure note on oscillator decks that ran fast against the loop). Every oscillator deck is back at 1 Gohm, and the quad deck alone uses 100 Mohm. At 1 Gohm only sample 4 failed its operating point, and that sample converged at 100 and 200 Mohm and failed at 300 Mohm.
+Earlier, the same deck of sample 2 converged once the dividers and prescalers were taken out, and it failed with the ring's initial condition removed as well, so the ring's start pattern is not the cause. A shunt on every node made the loops softer and helped some samples, which is why the quad deck ran at 100 Mohm. That shunt loads the varactor gate bias, and it fixed the symptom of one sample at a time without removing the cause.
+
+## Fix
+
+The quad deck now holds the four phases at the rails for the operating point (ph0 and ph90 at vdd, ph180 and ph270 at ground) with a second .ic line, and releases them at time zero together with the ring. Either clock level opens each TSPC loop, so the stages downstream of the phases have a single solution. The hold sits after the amplifiers' self-biased stages, so their bias points and the ring are as before, and the output inverters take the phases over within the first nanoseconds of the 20 ns first segment. The oscillator's frequency and the design are unchanged.
+
+The hold is an option of the oscillator deck that only the quad bench sets. The decks of the tune (band chunks), range, varactor, loop (start-band probe) and model (oscillator fit) benches were written before and after the change at typical and are the same byte for byte.
+
+| Run of the operating point (0.2 ns transient, typical, schematic) | Converged | CPU seconds |
+|---|---|---|
+| sample 16, 100 Mohm, phases free | no | 41 |
+| sample 2, 100 Mohm, phases free | yes, with gmin stepping | 9.3 |
+| samples 1 to 20, 100 Mohm, phases held | every sample | 3.4 to 4.6 |
+| samples 2, 4, 7 and 16, 1 Gohm, phases held | every sample | 3.6 to 4.1 |
+
+The 100 Mohm shunt was kept in the quad deck, so the bench reads the same oscillator as before. With the phases held, the deck also converges at the 1 Gohm of the other oscillator decks in the samples that failed there before.
