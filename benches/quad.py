@@ -13,11 +13,6 @@ BANDS = [14, 19, 24]
 SEGMENT_NS = 14.0
 LOWEST_HZ, HIGHEST_HZ = 0.80e9, 1.00e9
 
-# The deck keeps the 100 Mohm of the earlier quad runs, so their figures stay comparable. It lowers
-# vvar_low by about 7 mV and reads about 0.3 % fast against the loop. With the phases held the
-# operating point converges at 1 Gohm as well.
-RSHUNT_OHM = 1e8
-
 
 def main():
     env = spice.environment()
@@ -26,7 +21,7 @@ def main():
     controls = [0.5 * vdd] * len(BANDS)
 
     spice.run(folder, "quad", oscillator.deck(spice.includes(env), vdd, BANDS, controls, SEGMENT_NS,
-                                                    rshunt_ohm=RSHUNT_OHM, hold_phases=True))
+                                                    hold_phases=True))
     time, columns = measure.read_table(os.path.join(folder, "oscillator.dat"), oscillator.COLUMNS)
     found = oscillator.segment_frequencies(time, columns[0], vdd / 2, len(BANDS), SEGMENT_NS)
     worst = None
