@@ -162,8 +162,8 @@ whose test is not built yet stand in the sign-off pending list under their own k
        with near-minimum devices in the combiners and amplifiers.
      - medium
      - More gate area in the combiners and the first amplifier stage, and a deck start from which
-       every sample converges (rshunt of 100 MOhm in the quad deck alone, a DC path for the dividers'
-       floating nodes, where 10 MOhm had loaded the varactor gate bias).
+       every sample converges (the four phases held at the rails for the operating point, which
+       opens the TSPC loops of the dividers and prescalers, at the 1 GOhm shunt of the other decks).
      - quad bench, 20 samples at typical, all converging.
    * - R-19
      - One count of a 64-cycle window is 6.25 MHz at any N, and the window spans only 3.4 counts at

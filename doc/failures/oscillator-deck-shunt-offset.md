@@ -17,3 +17,5 @@ The oscillator deck now sets rshunt to 1 Gohm, as the loop deck does, so the loo
 With the fix, the loop bench at typical (schematic, signoff sim) read band 26 at 0.6267 V from its start deck and ended its run at 0.6291 V, so the start deck and the loop deck agree within 0.04 % at 153.75 MHz/V. The loop locked from its 1.90 ns start in 180 ns, with a lock error of 0.025 ns.
 
 The same bench at the slow and fast corners ended at 0.6323 and 0.5692 V against start points of 0.6115 and 0.5883 V, which is 0.26 and 0.30 % of the target at 123.92 and 157.27 MHz/V.
+
+The quad deck's 0.3 % did not hold once the bias cell had its rsil degeneration and the ring tails were cut to 36 bias units. In scratch runs of the quad deck of commit b7eca2f at typical without mismatch (schematic, phases held), band 14 at 0.6 V ran at 0.854 GHz with 100 Mohm and at 0.974 GHz with 1 Gohm, because the shunts pulled the tails' filtered bias vbn_ring from 0.414 to 0.391 V at the operating point (vvar_low moved only from 0.749 to 0.742 V). The quad deck is now at 1 Gohm as well, since holding the four phases for the operating point lets every sample converge there (see the failure note on mismatch samples with no operating point).

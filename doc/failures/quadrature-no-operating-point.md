@@ -12,15 +12,15 @@ Earlier, the same deck of sample 2 converged once the dividers and prescalers we
 
 ## Fix
 
-The quad deck now holds the four phases at the rails for the operating point (ph0 and ph90 at vdd, ph180 and ph270 at ground) with a second .ic line, and releases them at time zero together with the ring. Either clock level opens each TSPC loop, so the stages downstream of the phases have a single solution. The hold sits after the amplifiers' self-biased stages, so their bias points and the ring are as before, and the output inverters take the phases over within the first nanoseconds of the 20 ns first segment. The oscillator's frequency and the design are unchanged.
+The quad deck now holds the four phases at the rails for the operating point (ph0 and ph90 at vdd, ph180 and ph270 at ground) with a second .ic line, and releases them at time zero together with the ring. Either clock level opens each TSPC loop, so the stages downstream of the phases have a single solution. The hold sits after the amplifiers' self-biased stages, so their bias points and the ring are as before, and the four clock outputs run in order from about 2 ns into the 20 ns first segment (sample 1). The design is unchanged.
 
 The hold is an option of the oscillator deck that only the quad bench sets. The decks of the tune (band chunks), range, varactor, loop (start-band probe) and model (oscillator fit) benches were written before and after the change at typical and are the same byte for byte.
 
-| Run of the operating point (0.2 ns transient, typical, schematic) | Converged | CPU seconds |
+| Operating point, scratch quad deck of 768b1cb (0.2 ns transient, typical, schematic) | Converged | CPU seconds |
 |---|---|---|
 | sample 16, 100 Mohm, phases free | no | 41 |
 | sample 2, 100 Mohm, phases free | yes, with gmin stepping | 9.3 |
 | samples 1 to 20, 100 Mohm, phases held | every sample | 3.4 to 4.6 |
 | samples 2, 4, 7 and 16, 1 Gohm, phases held | every sample | 3.6 to 4.1 |
 
-The 100 Mohm shunt was kept in the quad deck, so the bench reads the same oscillator as before. With the phases held, the deck also converges at the 1 Gohm of the other oscillator decks in the samples that failed there before.
+With the phases held the quad deck no longer needs its own shunt, so it is back at the 1 Gohm of the other oscillator decks. The 100 Mohm shunt had slowed the ring by 12 % at typical (see the failure note on oscillator decks that ran fast against the loop). The quad bench at typ_1p20V_25C (schematic, `signoff sim` of commit 85e6e9e, 20 samples) then found the operating point in every sample, in 0.71 to 0.82 CPU minutes a sample and 15.1 in all, against 1.18 a sample before. Its figures are in the fifth quadrature attempt record.
