@@ -12,6 +12,7 @@ import spice  # noqa: E402
 BANDS = [14, 19, 24]
 SEGMENT_NS = 14.0
 LOWEST_HZ, HIGHEST_HZ = 0.80e9, 1.00e9
+RING_CYCLE = 3
 
 
 def main():
@@ -30,10 +31,16 @@ def main():
             continue
         phases = [oscillator.segment_edges(time, columns[output], vdd / 2, len(BANDS), index, SEGMENT_NS)
                   for output in range(4)]
-        spacings = measure.spacings_deg(phases)
+        # triple push repeats its edges once a ring cycle, so read whole ring cycles only
+        spacings, rings = measure.spacings_deg(phases, RING_CYCLE)
         error = measure.worst_departure(spacings, 90.0)
         print(f"quad_band = {BANDS[index]}")
         print(f"quad_freq_ghz = {frequency / 1e9:.4f}")
+        print(f"quad_ring_cycles = {rings}")
+        for phase, spacing in zip((0, 90, 180, 270), spacings):
+            print(f"quad_from_{phase}_deg = {spacing:.3f}")
+        print(f"quad_sum_deg = {sum(spacings):.3f}")
+        print(f"quad_band_error_deg = {error:.3f}")
         worst = error if worst is None else max(worst, error)
     if worst is None:
         raise measure.MeasureError("no probed band falls inside 0.80 to 1.00 GHz")

@@ -103,27 +103,42 @@ def mean_power(time, current, volts, start, stop):
     return volts * energy / (stop - start)
 
 
-def spacings_deg(phases):
-    """Spacing in degrees from each phase's rising edge to the next phase's, over common cycles.
+def spacings_deg(phases, repeat, fewest=2):
+    """Mean spacing in degrees from each phase's rising edge to the next phase's, over whole patterns.
 
-    phases holds the rising edges of the 0, 90, 180 and 270 deg outputs in that order.
-    Returns the mean spacing of each adjacent pair (3 to 0 wraps) in degrees.
+    phases holds the rising edges of the 0, 90, 180 and 270 deg outputs in that order, and the
+    edges repeat every `repeat` output cycles. The span runs from the first 0 deg edge over the
+    most whole patterns the edges allow, at least `fewest`, and is the same for every phase.
+    Returns the spacing of each adjacent pair (3 to 0 wraps) and the number of patterns read.
     """
-    if len(phases) < 2 or any(len(edges) < 3 for edges in phases):
-        raise MeasureError("spacings need every phase with three edges or more")
-    period = 1.0 / frequency(phases[0])
-    spacings = []
-    for index, edges in enumerate(phases):
-        following = phases[(index + 1) % len(phases)]
+    if repeat < 1 or fewest < 1:
+        raise MeasureError("spacings need a pattern of one cycle or more")
+    if len(phases) < 2:
+        raise MeasureError("spacings need two phases or more")
+    for edges in phases:
+        if any(not math.isfinite(edge) for edge in edges):
+            raise MeasureError("an edge time is not finite")
+        if any(later <= earlier for earlier, later in zip(edges, edges[1:])):
+            raise MeasureError("edge times do not rise")
+
+    reference = phases[0]
+    for patterns in range((len(reference) - 1) // repeat, fewest - 1, -1):
+        cycles = patterns * repeat
+        begin, end = reference[0], reference[cycles]
+        chosen = [[edge for edge in edges if begin <= edge < end] for edges in phases]
+        if any(len(edges) != cycles for edges in chosen):
+            raise MeasureError("a phase has more or fewer edges than the 0 deg phase over the span")
         delays = []
-        for edge in edges[1:-1]:
-            later = [other - edge for other in following if other > edge]
-            if later:
-                delays.append(later[0])
-        if not delays:
-            raise MeasureError("no following edge to measure a spacing")
-        spacings.append(360.0 * (sum(delays) / len(delays)) / period)
-    return spacings
+        for index, edges in enumerate(chosen):
+            following = phases[(index + 1) % len(phases)]
+            pair = [next((other - edge for other in following if other > edge), None) for edge in edges]
+            if None in pair:
+                break
+            delays.append(sum(pair) / cycles)
+        else:
+            period = (end - begin) / cycles
+            return [360.0 * delay / period for delay in delays], patterns
+    raise MeasureError(f"the edges hold fewer than {fewest} whole patterns of {repeat} cycles")
 
 
 def worst_departure(values, target):
