@@ -91,18 +91,93 @@ class Phases(unittest.TestCase):
         return [[index * period + shift / 360.0 * period for index in range(12)] for shift in shifts_deg]
 
     def test_exact_quadrature(self):
-        spacings = measure.spacings_deg(self.phases([0, 90, 180, 270]))
+        spacings, patterns = measure.spacings_deg(self.phases([0, 90, 180, 270]), 1)
+        self.assertEqual(patterns, 11)
         for spacing in spacings:
             self.assertAlmostEqual(spacing, 90.0, places=6)
 
     def test_skewed_phase_in_both_orders(self):
         for shifts, worst in (([0, 95, 180, 270], 5.0), ([0, 90, 174, 270], 6.0)):
-            spacings = measure.spacings_deg(self.phases(shifts))
+            spacings, _ = measure.spacings_deg(self.phases(shifts), 3)
             self.assertAlmostEqual(measure.worst_departure(spacings, 90.0), worst, places=6)
 
     def test_swapped_phases_show(self):
-        spacings = measure.spacings_deg(self.phases([0, 270, 180, 90]))
+        spacings, _ = measure.spacings_deg(self.phases([0, 270, 180, 90]), 3)
         self.assertAlmostEqual(measure.worst_departure(spacings, 90.0), 180.0, places=6)
+
+
+# each output cycle of a ring cycle has its own period and spacings
+JITTER_DEG = [0.0, 20.0, -15.0]
+SWINGS_DEG = [[4.0, -6.0, 2.0], [-6.0, 6.0, 0.0], [0.0, 5.0, -5.0]]
+
+
+def ring_pattern(means_deg, cycles, first=0):
+    """Rising edges of four outputs whose pair spacings average means_deg over each ring cycle."""
+    period = 1e-9
+    phases = [[] for _ in range(4)]
+    for cycle in range(first, first + cycles):
+        step = cycle % 3
+        edge = cycle + JITTER_DEG[step] / 360.0
+        phases[0].append(edge * period)
+        for pair in range(3):
+            edge += (means_deg[pair] + SWINGS_DEG[pair][step]) / 360.0
+            phases[pair + 1].append(edge * period)
+    return phases
+
+
+def plain_mean_deg(phases, pair, cycles):
+    period = 1e-9
+    delays = [min(other - edge for other in phases[(pair + 1) % 4] if other > edge) for edge in phases[pair][:cycles]]
+    return 360.0 * sum(delays) / len(delays) / period
+
+
+class RingCycles(unittest.TestCase):
+    MEANS = [96.0, 86.0, 90.0, 88.0]
+
+    def test_partial_ring_cycle_reads_wrong(self):
+        phases = ring_pattern(self.MEANS, 12)
+        self.assertAlmostEqual(plain_mean_deg(phases, 3, 6), 88.0, places=6)
+        self.assertGreater(abs(plain_mean_deg(phases, 3, 4) - 88.0), 5.0)
+
+    def test_whole_ring_cycles_read_right(self):
+        for cycles in range(7, 13):
+            for first in range(3):
+                with self.subTest(cycles=cycles, first=first):
+                    spacings, patterns = measure.spacings_deg(ring_pattern(self.MEANS, cycles, first), 3)
+                    self.assertEqual(patterns, (cycles - 1) // 3)
+                    for spacing, mean in zip(spacings, self.MEANS):
+                        self.assertAlmostEqual(spacing, mean, places=6)
+                    self.assertAlmostEqual(sum(spacings), 360.0, places=6)
+
+    def test_worst_in_both_orders(self):
+        for means, worst in (([96.0, 86.0, 90.0, 88.0], 6.0), ([94.0, 83.0, 90.0, 93.0], 7.0)):
+            with self.subTest(means=means):
+                spacings, _ = measure.spacings_deg(ring_pattern(means, 9), 3)
+                self.assertAlmostEqual(measure.worst_departure(spacings, 90.0), worst, places=6)
+
+    def test_swapped_order_breaks_the_sum(self):
+        phases = ring_pattern(self.MEANS, 9)
+        spacings, _ = measure.spacings_deg([phases[0], phases[3], phases[2], phases[1]], 3)
+        self.assertGreater(abs(sum(spacings) - 360.0), 300.0)
+        self.assertGreater(measure.worst_departure(spacings, 90.0), 90.0)
+
+    def test_fewer_than_two_ring_cycles_fail(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.spacings_deg(ring_pattern(self.MEANS, 6), 3)
+        spacings, patterns = measure.spacings_deg(ring_pattern(self.MEANS, 7), 3)
+        self.assertEqual(patterns, 2)
+
+    def test_garbled_edges_fail(self):
+        phases = ring_pattern(self.MEANS, 9)
+        missing = [phases[0], phases[1][:4] + phases[1][5:], phases[2], phases[3]]
+        extra = [phases[0], phases[1], sorted(phases[2] + [phases[2][3] + 0.1e-9]), phases[3]]
+        backwards = [phases[0], phases[1], phases[2][::-1], phases[3]]
+        not_a_number = [phases[0], phases[1], phases[2], phases[3][:2] + [math.nan] + phases[3][3:]]
+        empty = [phases[0], [], phases[2], phases[3]]
+        for name, garbled in (("missing", missing), ("extra", extra), ("backwards", backwards),
+                              ("nan", not_a_number), ("empty", empty), ("one phase", phases[:1])):
+            with self.subTest(name=name), self.assertRaises(measure.MeasureError):
+                measure.spacings_deg(garbled, 3)
 
 
 if __name__ == "__main__":
