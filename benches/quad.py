@@ -12,10 +12,7 @@ import spice  # noqa: E402
 BANDS = [14, 19, 24]
 SEGMENT_NS = 14.0
 LOWEST_HZ, HIGHEST_HZ = 0.80e9, 1.00e9
-
-# Sample 4's operating point fails at 1 Gohm and at 300 Mohm and converges at 200 Mohm, so the
-# deck uses 100 Mohm. It lowers vvar_low by about 7 mV and reads about 0.3 % fast against the loop.
-RSHUNT_OHM = 1e8
+RING_CYCLE = 3
 
 
 def main():
@@ -25,7 +22,7 @@ def main():
     controls = [0.5 * vdd] * len(BANDS)
 
     spice.run(folder, "quad", oscillator.deck(spice.includes(env), vdd, BANDS, controls, SEGMENT_NS,
-                                                    rshunt_ohm=RSHUNT_OHM))
+                                                    hold_phases=True))
     time, columns = measure.read_table(os.path.join(folder, "oscillator.dat"), oscillator.COLUMNS)
     found = oscillator.segment_frequencies(time, columns[0], vdd / 2, len(BANDS), SEGMENT_NS)
     worst = None
@@ -34,10 +31,16 @@ def main():
             continue
         phases = [oscillator.segment_edges(time, columns[output], vdd / 2, len(BANDS), index, SEGMENT_NS)
                   for output in range(4)]
-        spacings = measure.spacings_deg(phases)
+        # triple push repeats its edges once a ring cycle, so read whole ring cycles only
+        spacings, rings = measure.spacings_deg(phases, RING_CYCLE)
         error = measure.worst_departure(spacings, 90.0)
         print(f"quad_band = {BANDS[index]}")
         print(f"quad_freq_ghz = {frequency / 1e9:.4f}")
+        print(f"quad_ring_cycles = {rings}")
+        for phase, spacing in zip((0, 90, 180, 270), spacings):
+            print(f"quad_from_{phase}_deg = {spacing:.3f}")
+        print(f"quad_sum_deg = {sum(spacings):.3f}")
+        print(f"quad_band_error_deg = {error:.3f}")
         worst = error if worst is None else max(worst, error)
     if worst is None:
         raise measure.MeasureError("no probed band falls inside 0.80 to 1.00 GHz")
