@@ -324,7 +324,27 @@ CPU minutes, three runs                     2.42           1.36             3.74
 ==========================================  =============  ===============  ===============
 
 The ring starts on its own and settles in its 30 deg mode at every corner, and the opening moves it by
-0.03 % at most, well under one count. startup_time misses at slow by 2 ns, under one ring cycle,
-because the tail bias is still closing in through the filter's 30 pF (see the failure note on the
-bias wait at slow). The three corners take 7.52 CPU minutes together, and the bench's time-out is
-three times the fast corner's. The bench was not run at the crossings.
+0.03 % at most, well under one count. At slow the ring is steady 0.502 us after the ramp, because the
+tail bias is still closing in through the filter's 30 pF, so the sequencer's bias wait was raised
+from 25 to 32 reference cycles (0.64 us, see the failure note on the bias wait at slow). The three
+corners take 7.52 CPU minutes together, and the bench's time-out is three times the fast corner's.
+
+At the four crossings the bench ran from a scratch configuration holding only the crossings and the
+startup bench, on commit 2ea5b6d (schematic). At ``ss_1p14V_m40C_wcs`` the bench stopped, because
+the ring was still drifting by 2.78 % at the end of its ramp run, so that crossing was run again
+with the ramp run 2.5 us long instead of 0.8 us past the ramp (a scratch copy of the bench, 8.3 CPU
+minutes).
+
+===================  ==========  ========  ===========  ==============  ==========
+Crossing             startup_us  mode_deg  output GHz   bypass opens    step
+===================  ==========  ========  ===========  ==============  ==========
+ss_1p14V_m40C_wcs    0.988       30.003    0.545        5.384 us        0.085 %
+ff_1p14V_125C_bcs    0.121       30.034    1.022        3.322 us        -0.025 %
+ss_1p14V_125C_bcs    0.402       30.006    0.849        3.829 us        0.009 %
+ff_1p26V_m40C_wcs    0.123       30.010    0.728        4.586 us        -0.020 %
+===================  ==========  ========  ===========  ==============  ==========
+
+The mode holds at every crossing and no cycle is lost at the opening. At the slow and cold crossing
+the ring is steady only 0.988 us after the ramp, past the 0.64 us bias wait, because the bias cell's
+weak-inversion mirror charges the filter's 30 pF more slowly in the cold. This case stands on the
+pending list until the sequencer's wait ends on the monitor's first count in range.
