@@ -330,7 +330,7 @@ from 25 to 32 reference cycles (0.64 us, see the failure note on the bias wait a
 corners take 7.52 CPU minutes together, and the bench's time-out is three times the fast corner's.
 
 At the four crossings the bench ran from a scratch configuration holding only the crossings and the
-startup bench, on commit 2ea5b6d (schematic). At ``ss_1p14V_m40C_wcs`` the bench stopped, because
+startup bench, on commit 39b30dc (schematic). At ``ss_1p14V_m40C_wcs`` the bench stopped, because
 the ring was still drifting by 2.78 % at the end of its ramp run, so that crossing was run again
 with the ramp run 2.5 us long instead of 0.8 us past the ramp (a scratch copy of the bench, 8.3 CPU
 minutes).
