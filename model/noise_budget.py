@@ -21,12 +21,16 @@ BOLTZMANN = 1.380649e-23
 ANGLES = list(range(0, 360, 30))
 KICKED = "ring000"
 
-KICKS = 24
+# Twelve kicks sample the ISF every 30 deg, which resolves its shape and halves the two longest runs.
+KICKS = 12
 KICK_AMPS = 200e-6
 KICK_EDGE = 5e-12
 KICK_FLAT = 10e-12
 KICK_CHARGE = KICK_AMPS * (KICK_EDGE + KICK_FLAT)
 KICK_CYCLES = 2
+# kicks planned from the fitted oscillator's period run beside the reference run while the period
+# read from it lies this close; otherwise the kicked run is made again after it
+KICK_PLAN_TOLERANCE = 0.01
 SETTLE_NS = 20.0
 LONGEST_PERIOD_NS = 3.1
 STEP = 10e-12
@@ -225,7 +229,7 @@ def ring_deck(includes, vdd, band, control, stop, kicks, name="ring", vbn=None):
                 points.append(f"{(start + moment) * 1e9:.4f}n {amps:g}")
         lines.append(f"ikick 0 xvco.{KICKED} pwl({' '.join(points)})")
     nodes = " ".join(f"v(xvco.ring{angle:03d})" for angle in ANGLES)
-    lines += [oscillator.start_line("xvco", vdd), ".option rshunt=1e9", ".control",
+    lines += [oscillator.start_line("xvco", vdd), ".option rshunt=1e9 klu", ".control",
               f"save {nodes} v(ph0) v(vbn_ring) v(vvar_low) v(vvar_high) i(vdd)",
               f"tran {STEP * 1e12:g}p {stop * 1e9:.3f}n 0 {STEP * 1e12:g}p",
               f"wrdata {name}.dat {nodes} v(ph0) v(vbn_ring) v(vvar_low) v(vvar_high) i(vdd)", ".endc", ".end"]
@@ -348,9 +352,17 @@ def cpu_seconds():
 
 # estimate
 
-def ring_measurement(includes, vdd, folder, band, control):
+def planned_kicks(period):
+    """Kick times (s) stepping once across the cycle of a ring of the given period (s), from one
+    period after the settling time."""
+    first = SETTLE_NS * 1e-9 + period
+    return [first + index * (KICK_CYCLES + 1.0 / KICKS) * period for index in range(KICKS)]
+
+
+def ring_measurement(includes, vdd, folder, band, control, planned=None):
     """ISF, node charge and device noise of the ring at one corner, from its own runs. The run
-    ring_reference must have been made in its own folder under folder."""
+    ring_reference must have been made in its own folder under folder, and with planned (the kick
+    times of a ring_kicked run made beside it) that run too."""
     time, columns = measure.read_table(os.path.join(folder, "ring_reference", "ring_reference.dat"), 17)
     level = vdd / 2.0
     starts = np.array(measure.crossings(time, columns[0], level, True))
@@ -358,7 +370,7 @@ def ring_measurement(includes, vdd, folder, band, control):
     if settled.size < 10:
         raise NoiseError(f"{settled.size} ring cycles after settling, the ring did not run")
     period = float(np.mean(np.diff(settled)))
-    kicks = [settled[0] + index * (KICK_CYCLES + 1.0 / KICKS) * period for index in range(KICKS)]
+    kicks, planned = choose_kicks(planned, settled[0], period)
     if kicks[-1] + KICK_CYCLES * period > time[-1]:
         raise NoiseError("ring period too long for the run's length")
     tail = np.array(time) > settled[-4]
@@ -368,10 +380,11 @@ def ring_measurement(includes, vdd, folder, band, control):
                for point in points]
     bias = tuple(float(np.mean(np.array(columns[index])[tail])) for index in (13, 14, 15))
 
-    # kicked, frozen and vbn step runs side by side
-    decks = {"ring_kicked": ring_deck(includes, vdd, band, control, time[-1], kicks, "ring_kicked"),
-             "ring_frozen": frozen_deck(includes, vdd, band, control, bias, moments, "frozen"),
+    # frozen and vbn step runs side by side, with the kicked run when its planned kicks missed
+    decks = {"ring_frozen": frozen_deck(includes, vdd, band, control, bias, moments, "frozen"),
              "ring_biased": frozen_deck(includes, vdd, band, control, None, moments, "biased")}
+    if planned is None:
+        decks["ring_kicked"] = ring_deck(includes, vdd, band, control, time[-1], kicks, "ring_kicked")
     for index, level_vbn in enumerate((bias[0], bias[0] + BIAS_STEP)):
         name = f"ring_vbn{index}"
         decks[name] = ring_deck(includes, vdd, band, control, BIAS_RUN_NS * 1e-9, [], name, level_vbn)
@@ -429,6 +442,18 @@ def ring_measurement(includes, vdd, folder, band, control):
             "vbn_step_measured": measured * 3.0}
 
 
+def planned_period(kicks):
+    return (kicks[1] - kicks[0]) / (KICK_CYCLES + 1.0 / KICKS)
+
+
+def choose_kicks(planned, first_edge, period):
+    """The planned kicks while their period lies within KICK_PLAN_TOLERANCE of the measured one, else
+    kicks stepped from the first settled edge; returns the kicks and the planned ones that stand."""
+    if planned is not None and abs(planned_period(planned) / period - 1.0) <= KICK_PLAN_TOLERANCE:
+        return list(planned), planned
+    return [first_edge + index * (KICK_CYCLES + 1.0 / KICKS) * period for index in range(KICKS)], None
+
+
 def pump_code(icp):
     return min(PUMP_CODE_MAX, max(0, round(icp / UNIT_AMPS) - PUMP_FLOOR_UNITS))
 
@@ -448,7 +473,8 @@ def estimate(includes, vdd, folder, loop):
     """Jitter estimate (ps rms, 10 kHz to 100 MHz at the output) of the locked loop at one corner,
     with the ring's phase noise at 1 MHz, its figure of merit, its flicker corner and each source's
     share. loop holds icp, r1, c1, c2, r3, c3, kvco (Hz/V), divide and reference in SI units, and
-    may hold band and vctrl for the ring's runs."""
+    may hold band and vctrl for the ring's runs, and frequency (the fitted output frequency there,
+    Hz) to run the kicked ring beside the reference run."""
     missing = [key for key in PLAN if key not in loop]
     if missing:
         raise NoiseError("loop lacks " + " ".join(missing))
@@ -462,9 +488,17 @@ def estimate(includes, vdd, folder, loop):
     jobs = [(os.path.join(folder, "pump_noise"), "pump_noise", pump_deck(includes, vdd, code, control)),
             (os.path.join(folder, "ring_reference"), "ring_reference",
              ring_deck(includes, vdd, band, control, stop, [], "ring_reference"))]
+    planned = None
+    if loop.get("frequency"):
+        planned = planned_kicks(3.0 / loop["frequency"])
+        if planned[-1] + KICK_CYCLES * 3.0 / loop["frequency"] > stop:
+            planned = None
+    if planned is not None:
+        jobs.append((os.path.join(folder, "ring_kicked"), "ring_kicked",
+                     ring_deck(includes, vdd, band, control, stop, planned, "ring_kicked")))
     logs = spice.run_together(jobs)
     pump = pump_measurement(jobs[0][0], logs[0], code, loop["icp"])
-    ring = ring_measurement(includes, vdd, folder, band, control)
+    ring = ring_measurement(includes, vdd, folder, band, control, planned)
 
     carrier = 3.0 / ring["period"]
     output = loop["reference"] * loop["divide"]

@@ -23,7 +23,7 @@ EXPECTED = {
     "mon_offset": ("loss_us", "loss_flag"),
     "ref_stopped": ("alarm_us", "ref_lost"),
     "divide_change": ("relock_us", "frequency_error_ppm"),
-    "band_edge": ("lock_us", "band", "code"),
+    "band_edge": ("edge_found",),
     "end_fast": ("band", "end_flag"),
     "end_slow": ("band", "end_flag"),
     "drift": ("drift_slips", "drift_lost", "drift_recover_us"),

@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module lock_detector #(
-  parameter LOCK_CYCLES = 32,
+  parameter LOCK_CYCLES = 64,  // the R1 C1 tail after release is inside 100 ppm by then
   parameter LOSS_CYCLES = 8
 ) (
   input  logic clk,

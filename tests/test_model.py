@@ -96,5 +96,48 @@ class Fixtures(unittest.TestCase):
         self.assertIn("echo vctrl_cap", deck)
 
 
+class CaseLines(unittest.TestCase):
+    DRIFT = {"drift_slips": 0, "drift_lost": 0, "drift_recover_us": 0.059, "drift_band_steps": 1}
+
+    def runs(self):
+        return [("lock", {"divide": 16, "start_phase": 0}, "a.log"),
+                ("band_edge", {"divide": 20, "start_phase": 3}, "b.log"),
+                ("band_edge", {"divide": 16, "start_phase": 5}, "c.log")]
+
+    def figures(self, lines):
+        return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines if not line.startswith("note")}
+
+    def test_slowest_lock_in_both_orders(self):
+        results = [{"lock_us": 17.2}, {"edge_found": 1, "lock_us": 18.5}, {"edge_found": 1, "lock_us": 16.9}]
+        lines = model.case_lines(self.runs(), results, self.DRIFT)
+        self.assertEqual(self.figures(lines)["lock_us"], 18.5)
+        self.assertIn("note: slowest lock in case band_edge at N = 20, counter phase 3", lines)
+        results = [{"lock_us": 18.5}, {"edge_found": 1, "lock_us": 17.2}, {"edge_found": 1, "lock_us": 16.9}]
+        lines = model.case_lines(self.runs(), results, self.DRIFT)
+        self.assertEqual(self.figures(lines)["lock_us"], 18.5)
+        self.assertIn("note: slowest lock in case lock at N = 16, counter phase 0", lines)
+
+    def test_band_edge_without_an_edge_is_counted_apart(self):
+        results = [{"lock_us": 17.2}, {"edge_found": 0}, {"edge_found": 1, "lock_us": 16.9}]
+        lines = model.case_lines(self.runs(), results, self.DRIFT)
+        figures = self.figures(lines)
+        self.assertEqual(figures["band_edge_without_edge"], 1)
+        self.assertEqual(figures["lock_us"], 17.2)
+        self.assertTrue(any(line.startswith("note: band_edge at N = 20: no temperature") for line in lines))
+        self.assertEqual(figures["drift_band_steps"], 1)
+        self.assertEqual(figures["drift_recover_us"], 0.059)
+
+    def test_missing_figures_fail(self):
+        with self.assertRaises(model.spice.SpiceError):
+            model.case_lines(self.runs(), [{"lock_us": 17.2}, {"lock_us": 18.0}, {"edge_found": 0}], self.DRIFT)
+        with self.assertRaises(model.spice.SpiceError):
+            model.case_lines(self.runs(), [{}, {"edge_found": 0}, {"edge_found": 0}], self.DRIFT)
+        with self.assertRaises(model.spice.SpiceError):
+            model.case_lines(self.runs(), [{"lock_us": 17.2}, {"edge_found": 0}, {"edge_found": 0}],
+                             {"drift_slips": 0, "drift_lost": 0, "drift_recover_us": 0.1})
+        with self.assertRaises(model.spice.SpiceError):
+            model.case_lines(self.runs()[1:], [{"edge_found": 0}, {"edge_found": 0}], self.DRIFT)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -139,6 +139,30 @@ class Kicks(unittest.TestCase):
             self.assertAlmostEqual(found, want, delta=0.01)
         self.assertAlmostEqual(delays[1], -steps[0] * period / (2 * math.pi), delta=1e-13)
 
+    def test_planned_kicks_step_once_across_the_cycle(self):
+        period = 3e-9
+        kicks = budget.planned_kicks(period)
+        self.assertEqual(len(kicks), budget.KICKS)
+        self.assertAlmostEqual(kicks[0], budget.SETTLE_NS * 1e-9 + period, delta=1e-15)
+        self.assertAlmostEqual(budget.planned_period(kicks), period, delta=1e-15)
+        phases = sorted(((kick - kicks[0]) / period) % 1.0 for kick in kicks)
+        for index, phase in enumerate(phases):
+            self.assertAlmostEqual(phase, index / budget.KICKS, delta=1e-9)
+
+    def test_planned_kicks_stand_only_near_the_measured_period(self):
+        planned = budget.planned_kicks(3e-9)
+        kicks, kept = budget.choose_kicks(planned, 21e-9, 3e-9 * 1.005)
+        self.assertIs(kept, planned)
+        self.assertEqual(kicks, planned)
+        for measured in (3e-9 * 1.02, 3e-9 / 1.02):
+            kicks, kept = budget.choose_kicks(planned, 21e-9, measured)
+            self.assertIsNone(kept)
+            self.assertAlmostEqual(kicks[0], 21e-9, delta=1e-15)
+            self.assertAlmostEqual(budget.planned_period(kicks), measured, delta=1e-15)
+        kicks, kept = budget.choose_kicks(None, 21e-9, 3e-9)
+        self.assertIsNone(kept)
+        self.assertAlmostEqual(kicks[1] - kicks[0], (budget.KICK_CYCLES + 1 / budget.KICKS) * 3e-9, delta=1e-15)
+
     def test_stopped_ring_fails(self):
         period = 3e-9
         kicks = [3e-9, 9.25e-9]

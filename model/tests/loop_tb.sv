@@ -133,17 +133,74 @@ module loop_tb;
     return phase + frequency * ($realtime - stamp) * 1e-9;
   endfunction
 
-  function automatic real temperature_for_factor(input real factor);
+  // ends of the specification's temperature range
+  localparam real COLD = -40.0;
+  localparam real HOT = 125.0;
+
+  // temperatures inside the range at which the temperature factor equals factor, count of them
+  // in first and second
+  task automatic temperatures_for_factor(input real factor, output int count, output real first,
+                                         output real second);
     real a;
     real b;
     real c;
+    real root;
+    real discriminant;
     a = vco.temp_coefficient2;
     b = vco.temp_coefficient;
     c = 1.0 - factor;
-    if (a == 0.0)
-      return 25.0 - c / b;
-    return 25.0 + (-b + ((b > 0.0) ? 1.0 : -1.0) * $sqrt(b * b - 4.0 * a * c)) / (2.0 * a);
-  endfunction
+    count = 0;
+    if (a == 0.0) begin
+      if (b != 0.0) begin
+        root = 25.0 - c / b;
+        if (root >= COLD && root <= HOT) begin
+          first = root;
+          count = 1;
+        end
+      end
+      return;
+    end
+    discriminant = b * b - 4.0 * a * c;
+    if (discriminant < 0.0)
+      return;
+    for (int sign = -1; sign <= 1; sign += 2) begin
+      root = 25.0 + (-b + sign * $sqrt(discriminant)) / (2.0 * a);
+      if (root >= COLD && root <= HOT) begin
+        if (count == 0)
+          first = root;
+        else
+          second = root;
+        count++;
+      end
+    end
+  endtask
+
+  // the temperature nearest 25 C inside the range that puts the target halfway between two
+  // adjacent bands at the centre tap; found stays clear when no temperature does
+  task automatic find_band_edge(input real target, output int edge_band, output real edge_temperature,
+                                output bit found);
+    real centre;
+    real first;
+    real second;
+    real root;
+    int count;
+    centre = switch_tap.tap_centre;
+    found = 1'b0;
+    edge_band = 0;
+    edge_temperature = 25.0;
+    for (int b = 0; b < 63; b++) begin
+      temperatures_for_factor(target / $sqrt(vco.table_lookup(b, centre) * vco.table_lookup(b + 1, centre)),
+                              count, first, second);
+      for (int k = 0; k < count; k++) begin
+        root = (k == 0) ? first : second;
+        if (!found || (root - 25.0) * (root - 25.0) < (edge_temperature - 25.0) * (edge_temperature - 25.0)) begin
+          found = 1'b1;
+          edge_band = b;
+          edge_temperature = root;
+        end
+      end
+    end
+  endtask
 
   // enable to locked, with the time from the enable write to the lock flag
   task automatic start_loop(input int ratio, output real lock_us, output bit got_lock,
@@ -329,21 +386,22 @@ module loop_tb;
 
   // the target halfway between two adjacent bands at the centre tap, set by the temperature
   task automatic band_edge_case(input int ratio);
-    real target;
-    real centre;
-    real factor;
     real lock_us;
+    real edge_temperature;
     bit got_lock;
-    int b;
-    target = ratio * ref_frequency;
-    centre = switch_tap.tap_centre;
-    b = 0;
-    while (b < 62 && vco.table_lookup(b + 1, centre) > target)
-      b++;
-    factor = target / $sqrt(vco.table_lookup(b, centre) * vco.table_lookup(b + 1, centre));
-    temperature = temperature_for_factor(factor);
-    figure("edge_band", b);
-    figure("edge_temperature", temperature);
+    bit found;
+    int edge_band;
+    find_band_edge(ratio * ref_frequency, edge_band, edge_temperature, found);
+    figure("edge_found", found);
+    if (!found) begin
+      // a flat oscillator can keep every band edge outside the range, so the case has nothing to lock
+      $display("note: no temperature from %0.0f to %0.0f C puts %0.4g GHz halfway between two bands",
+               COLD, HOT, ratio * ref_frequency * 1e-9);
+      return;
+    end
+    temperature = edge_temperature;
+    figure("edge_band", edge_band);
+    figure("edge_temperature", edge_temperature);
     start_loop(ratio, lock_us, got_lock, 60.0);
     check(got_lock, $sformatf("no lock at N = %0d with the target at a band edge", ratio));
     figure("lock_us", lock_us);
@@ -401,7 +459,25 @@ module loop_tb;
     end
   endtask
 
-  // -40 to 125 C and back, with slips, loss flags and recovery after each band step
+  // largest change of the temperature factor over the range seen from one end of it, as a log ratio
+  // so that both ends of a monotonic oscillator give the same
+  function automatic real factor_excursion(input real from);
+    real start;
+    real change;
+    real largest;
+    start = vco.temperature_factor(from);
+    largest = 0.0;
+    for (real t = COLD; t <= HOT + 0.25; t += 0.5) begin
+      change = $ln(vco.temperature_factor(t) / start);
+      if (change < 0.0)
+        change = -change;
+      if (change > largest)
+        largest = change;
+    end
+    return largest;
+  endfunction
+
+  // a full ramp over the range and back, with slips, loss flags and recovery after each band step
   task automatic drift_case;
     real lock_us;
     bit got_lock;
@@ -414,13 +490,32 @@ module loop_tb;
     real recover_us;
     real period_frequency;
     real target;
+    real start;
+    real far;
     int slips;
     int lost;
     int steps;
     int k;
-    temperature = -40.0;
+    int start_band;
+
+    // The ramp starts at the end of the range from which the oscillator moves furthest, and the
+    // target sits at the centre tap of the band nearest 20 times the reference there. A flat or
+    // non-monotonic oscillator then still pushes vctrl through a window end.
+    start = (factor_excursion(HOT) > factor_excursion(COLD) + 1e-9) ? HOT : COLD;
+    far = (start == HOT) ? COLD : HOT;
+    temperature = start;
+    start_band = 0;
+    for (int b = 1; b < 64; b++)
+      if ((vco.output_frequency(b, switch_tap.tap_centre, start) - 20.0 * ref_frequency) ** 2
+          < (vco.output_frequency(start_band, switch_tap.tap_centre, start) - 20.0 * ref_frequency) ** 2)
+        start_band = b;
+    ref_frequency = vco.output_frequency(start_band, switch_tap.tap_centre, start) / 20.0;
+    figure("drift_start_temperature", start);
+    figure("drift_excursion_pct", ($exp(factor_excursion(start)) - 1.0) * 100.0);
+    figure("target_ghz", 20.0 * ref_frequency * 1e-9);
+
     start_loop(20, lock_us, got_lock, 60.0);
-    check(got_lock, "no lock at -40 C before the ramp");
+    check(got_lock, $sformatf("no lock at %0.0f C before the ramp", start));
     figure("lock_us", lock_us);
     #2000;
     target = 20 * ref_frequency;
@@ -438,8 +533,8 @@ module loop_tb;
     last_edge = $realtime;
     fork
       begin
-        ramp(125.0, temperature_ramp);
-        ramp(-40.0, temperature_ramp);
+        ramp(far, temperature_ramp);
+        ramp(start, temperature_ramp);
       end
       forever @(posedge ref_clk) begin
         k++;

@@ -13,6 +13,8 @@ module lock_detector_test;
   logic locked;
   logic loss;
 
+  localparam QUIET = 64;
+
   int passes = 0;
   int failures = 0;
   int losses = 0;
@@ -49,7 +51,7 @@ module lock_detector_test;
   task automatic declare;
     narrow = 1'b1;
     wide = 1'b1;
-    cycles(34);
+    cycles(QUIET + 2);
   endtask
 
   initial begin
@@ -62,22 +64,22 @@ module lock_detector_test;
     cycles(64);
     check(!locked, "no lock while held clear");
 
-    // 31 cycles inside the narrow window are not enough
+    // one cycle short of the quiet count is not enough
     run = 1'b1;
     narrow = 1'b0;
     cycles(2);
     narrow = 1'b1;
-    cycles(31);
+    cycles(QUIET - 1);
     narrow = 1'b0;
     cycles(2);
-    check(!locked, "no lock after 31 cycles");
+    check(!locked, "no lock one cycle short of the quiet count");
 
-    // 32 cycles declare lock
+    // the quiet count declares lock
     narrow = 1'b1;
-    cycles(31);
-    check(!locked, "no lock at the 31st cycle");
+    cycles(QUIET - 1);
+    check(!locked, "no lock at the cycle before the quiet count");
     cycles(1);
-    check(locked, "lock at the 32nd cycle");
+    check(locked, "lock at the last cycle of the quiet count");
 
     // 7 cycles outside the wide window are tolerated
     narrow = 1'b0;
@@ -107,13 +109,13 @@ module lock_detector_test;
     count_pulse(1'b1);
     cycles(1);
     check(!locked && losses == 1, "flagged count loses lock at once");
-    cycles(40);
+    cycles(QUIET + 8);
     check(!locked, "no lock from the windows alone after a flagged count");
     count_pulse(1'b1);
-    cycles(40);
+    cycles(QUIET + 8);
     check(!locked, "no lock after a second flagged count");
     count_pulse(1'b0);
-    cycles(33);
+    cycles(QUIET + 1);
     check(locked, "lock again after a good count");
 
     // a lost reference loses lock
@@ -122,7 +124,7 @@ module lock_detector_test;
     ref_lost = 1'b1;
     cycles(2);
     check(!locked && losses == 1, "ref_lost loses lock");
-    cycles(40);
+    cycles(QUIET + 8);
     check(!locked, "no lock while ref_lost");
     ref_lost = 1'b0;
 
