@@ -362,8 +362,8 @@ LOCK_DIVIDES = (16, 20)
 COUNTER_PHASES = range(8)
 
 # The filter is solved exactly between steps, and at fast the lock and drift cases gave the same
-# lock times, bands, codes and drift figures at 0.5 ns as at 0.25 ns in 40 % less CPU time.
-MODEL_TIME_STEP = 0.5e-9
+# lock times, bands, codes and drift figures at 1 ns as at 0.25 ns in half the CPU time.
+MODEL_TIME_STEP = 1e-9
 
 
 def load(name, path):

@@ -18,9 +18,9 @@ Block runs
      - Run
      - Parameters
    * - Oscillator
-     - One transient of the oscillator with the IP's loads on its phases through bands 0, 21, 42
-       and 63 at 0.3, 0.5 and 0.7 of vdd, after two lead-in segments whose readings are dropped.
-       Frequencies come from the ring's six phases.
+     - One transient of the oscillator through bands 0, 21, 42 and 63 at 0.3, 0.5 and 0.7 of vdd,
+       after two lead-in segments whose readings are dropped. Frequencies come from the ring's six
+       phases.
      - oscillator table, control load
    * - Oscillator temperature
      - The band nearest 0.9 GHz at mid-window, one transient at each of -40, 25 and 125 C
@@ -40,6 +40,12 @@ Block runs
      - Reference and feedback edges together, the real pump as the load, for 53 ns. The pulse is
        read on the edges at 50 ns.
      - reset_delay
+
+The oscillator runs read only the ring's nodes and the current into vctrl, so the output buffers
+and their loads stay on the phases while the dividers and prescalers are cut to their input cells,
+as in the tune bench, and KLU solves them. At fast_1p26V_m40C this left every grid frequency within
+0.002 % and every temperature reading unchanged to five digits, and the grid's CPU time fell from
+5.1 to 2.9 minutes.
 
 The output period is fitted as a line over the bank code at each control voltage, because the bank
 adds node capacitance in proportion to its code. Between the measured voltages the line's offset and
@@ -80,9 +86,14 @@ Model cases
 
 With ``model/simulate.py`` present, the bench runs the lock and band_edge cases at N = 16 and 20
 with the counter phase at each of the prescaler's 8 states and prints the slowest as lock_us, then
-the temperature ramp, which prints drift_slips, drift_lost and drift_recover_us. With
-``model/noise_budget.py`` present it prints jitter_ps from its estimate. A part that is missing
-prints a note and no figure.
+the temperature ramp, which prints drift_slips, drift_lost, drift_recover_us and drift_band_steps.
+The cases run at a fixed step of 0.5 ns (see the model page). A band_edge run that finds no
+temperature from -40 to 125 C at which the target lies halfway between two bands has nothing to
+lock. The bench leaves it out of lock_us, says so in a note and counts it in band_edge_without_edge,
+so a flat oscillator reads neither as a pass nor as a failure. The ramp starts at the end of the
+range from which the fitted temperature factor moves furthest, so that it steps the band at every
+corner. With ``model/noise_budget.py`` present it prints jitter_ps from its estimate. A part that is
+missing prints a note and no figure.
 
 Run order
 ---------

@@ -256,8 +256,10 @@ Lock detector
 -------------
 
 The detector runs only while the sequencer is tracking, so it is held clear during preset. Lock is
-declared after 32 consecutive reference cycles inside the narrow window and lost after 8
-consecutive cycles outside the wide window. A flagged monitor count clears locked at once, because
+declared after 64 consecutive reference cycles inside the narrow window and lost after 8
+consecutive cycles outside the wide window. Lock is not declared earlier, because the loop is still in
+the tail of R1 C1 after the preset is released, and with 32 cycles the model at the fast corner read
+the output up to 112 ppm off over the 100 cycles after the flag. A flagged monitor count clears locked at once, because
 a loop that slips by a fixed fraction of a period can fall inside the wide window often enough to
 hide the slip. The first count after lock is not used, because its window may have begun before the
 loop settled. After a loss on a count, lock is not declared again until a count without the flag
@@ -360,7 +362,7 @@ times below leave out the architecture's 1.5 us of settling.
        cycle, end stops and their flags, disable
      - 20 pass, 0 fail
    * - lock_detector_test
-     - held clear, 31 against 32 cycles, 7 against 8 cycles outside, flagged counts, relock only
+     - held clear, 63 against 64 cycles, 7 against 8 cycles outside, flagged counts, relock only
        after a good count, ref_lost, preset without a loss
      - 17 pass, 0 fail
    * - frequency_monitor_test
@@ -376,7 +378,8 @@ times below leave out the architecture's 1.5 us of settling.
      - 258 pass, 0 fail
 
 Every calibration in the logic testbench ended within one band of the band nearest the target and
-with the target inside the chosen band's window. Lock came 15.2 to 16.7 us after the enable write.
+with the target inside the chosen band's window. Lock came 15.2 to 16.7 us after the enable write
+with the quiet count of 32 cycles, and the worst lock was 17.32 us with 64.
 
 The closed-loop lock time was taken with the real-number models and each corner's placeholder set
 (model testbench, cases ``lock`` and ``band_edge``, ``start_phase`` 0, 2, 4 and 6, 48 runs). The
@@ -429,7 +432,10 @@ did not count at 64 cycles, and it spends 0.5 us on the bias, 6.0 us on the sear
 the lock flag. With the first sequencer, 4 of the 48 runs missed the error check after lock (up to
 152 ppm at N = 16 with the slow set), because C1 was released 17 mV above the centre tap. None missed
 here. The error after lock now comes from the loop's settling towards the band's own lock voltage,
-so the 98 ppm at the fast set leaves little room under 100 ppm.
+so the 98 ppm at the fast set leaves little room under 100 ppm. The table above was taken with a quiet
+count of 32 cycles. With 64, the logic bench (``signoff sim``, commit d1ff9a1) gave 15.9 to 18.8 us
+for its six lock runs, at most 16.3 ppm after lock, and a worst band_edge lock of 18.06 us at the
+typical set.
 
 With the taps at only 2 % either side of the centre, the 4 % span that the architecture (section
 Loop dynamics) asks of the varactor, units lies near 34 at every N. A one-count error in the tap

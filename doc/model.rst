@@ -218,8 +218,12 @@ logic's reset test.
      - relock after 15.8 us in band 37
    * - ``band_edge``
      - The temperature puts the target halfway between two adjacent bands at the centre tap, and the
-       counter phase is swept over one prescaler period (``start_phase`` 0 to 7). Lock within 60 us
-     - worst 16.02 us at N = 16 (band 37 or 38) and 17.42 us at N = 20 (band 24 or 25)
+       counter phase is swept over one prescaler period (``start_phase`` 0 to 7). Of every pair of
+       adjacent bands and both roots of the temperature factor, the temperature inside -40 to 125 C
+       nearest 25 C is taken (edge_found = 1, edge_band, edge_temperature). Lock within 60 us. When no
+       temperature in the range gives an edge, the case prints edge_found = 0 and a note and does not
+       lock
+     - worst 16.66 us at N = 16 (band 37 or 38) and 18.06 us at N = 20 (band 24 or 25)
    * - ``end_fast``
      - The target in band 1 at -40 C, then heated to 60 C at 1 C/us. The band ends at 0 without
        wrapping, never rises, and end_fast is set
@@ -229,11 +233,14 @@ logic's reset test.
        wrapping, never falls, and end_slow is set
      - band 63, end_slow set
    * - ``drift``
-     - Lock at N = 20 and -40 C, then -40 to 125 C and back at 1 C/us (330 us). No slip, no loss of
-       lock, and the output back within 0.5 % in 2 us after every band step
-     - 0 slips, 0 losses, 0.099 us, 12 band steps
+     - Lock at N = 20 at the end of -40 to 125 C from which the temperature factor moves furthest
+       (-40 C when both ends give the same), with the target at the centre tap of the band nearest
+       1.0 GHz there, then to the other end and back at 1 C/us (330 us). No slip, no loss of lock, at
+       least one band step, and the output back within 0.5 % in 2 us after every band step
+     - start at -40 C, 0 slips, 0 losses, 0.099 us, 12 band steps
 
-The lock case at each corner's set gave these figures (model, placeholder parameters):
+The lock case at each corner's set gave these figures (model, placeholder parameters, logic bench
+run by ``signoff sim`` on commit d1ff9a1, lock detector's quiet count of 64 cycles).
 
 .. list-table::
    :header-rows: 1
@@ -248,45 +255,45 @@ The lock case at each corner's set gave these figures (model, placeholder parame
      - error 5 us later (ppm)
    * - typ_1p20V_25C
      - 16
-     - 15.96
+     - 16.60
      - 37
      - 8
-     - 85
+     - 16
      - 0
    * - typ_1p20V_25C
      - 20
-     - 17.36
+     - 18.00
      - 24
      - 8
-     - 84
+     - 16
      - 0
    * - slow_1p14V_125C
      - 16
-     - 15.30
+     - 15.94
      - 34
      - 9
-     - 2
+     - 0
      - 0
    * - slow_1p14V_125C
      - 20
-     - 15.94
+     - 16.60
      - 22
      - 10
-     - 88
+     - 16
      - 0
    * - fast_1p26V_m40C
      - 16
-     - 18.20
+     - 18.84
      - 48
      - 9
-     - 66
+     - 13
      - 0
    * - fast_1p26V_m40C
      - 20
-     - 16.74
+     - 17.38
      - 31
      - 9
-     - 83
+     - 16
      - 0
 
 A cycle slip is counted when the phase error, (phi - phi0) / N minus the count of reference edges since
@@ -297,7 +304,9 @@ frequency lies more than 0.5 % from N times the reference. A loss is a falling e
 The error after lock comes mostly from the loop's own settling, because the preset leaves C1 at the
 centre tap and the chosen band can need vctrl up to about 60 mV away from it. Swept over the counter
 phase (``start_phase`` 0, 2, 4 and 6 at each set), the largest error after lock was 98 ppm (fast set,
-N = 16, band 47), so that check has little margin. An earlier sequencer released the preset after a
+N = 16, band 47) while the lock detector declared lock after 32 quiet cycles, and with the set fitted
+at fast it reached 112 ppm. With 64 quiet cycles the loop is 0.64 us further into the tail of R1 C1
+when the flag rises, and the largest error in the table above is 16 ppm. An earlier sequencer released the preset after a
 hold of 1.4 us, 2.5 time constants of C1 with R1 and the assumed 2 kOhm preset switch, and left C1
 17 mV above the centre tap. The lock at N = 16 with the slow set then read 138 ppm and missed. The
 hold is now five time constants (see the logic page, section Sequencer), and C1 is released within
@@ -305,6 +314,9 @@ hold is now five time constants (see the logic page, section Sequencer), and C1 
 
 With the earlier sequencer, the lock at N = 20 with the typical set gave the same lock time and
 band at fixed steps of 0.1, 0.25 and 0.5 ns, with the frequency error after lock within 0.6 ppm, and
-the drift figures at 0.1 ns equalled those at 0.25 ns. All the figures above come from the model with the placeholder
+the drift figures at 0.1 ns equalled those at 0.25 ns. With the set fitted at fast, the lock and
+band_edge cases gave the same lock times, bands and codes at 0.5 ns as at 0.25 ns, the error after lock
+within 0.12 ppm, and the drift case the same figures with the recovery time within 0.2 ps (0.0591475 against
+0.0591473 us) in 25 against 39 CPU seconds, so the model bench runs its cases at 0.5 ns. All the figures above come from the model with the placeholder
 parameter sets, run by the logic bench in about 2 CPU minutes, of which the drift ramp takes about
 40 s.

@@ -21,8 +21,9 @@ BOLTZMANN = 1.380649e-23
 ANGLES = list(range(0, 360, 30))
 KICKED = "ring000"
 
-# Twelve kicks sample the ISF every 30 deg, which resolves its shape and halves the two longest runs.
-KICKS = 12
+# Twelve kicks, in one run or in two interleaved runs, left the ISF's check on the vbn step 40 % and
+# 36 % short at typical.
+KICKS = 24
 KICK_AMPS = 200e-6
 KICK_EDGE = 5e-12
 KICK_FLAT = 10e-12
@@ -352,10 +353,11 @@ def cpu_seconds():
 
 # estimate
 
-def planned_kicks(period):
-    """Kick times (s) stepping once across the cycle of a ring of the given period (s), from one
-    period after the settling time."""
-    first = SETTLE_NS * 1e-9 + period
+def kick_times(period, first=None):
+    """Kick times (s) that step once across the cycle of a ring of the given period (s), from first
+    (one period after the settling time by default)."""
+    if first is None:
+        first = SETTLE_NS * 1e-9 + period
     return [first + index * (KICK_CYCLES + 1.0 / KICKS) * period for index in range(KICKS)]
 
 
@@ -451,7 +453,7 @@ def choose_kicks(planned, first_edge, period):
     kicks stepped from the first settled edge; returns the kicks and the planned ones that stand."""
     if planned is not None and abs(planned_period(planned) / period - 1.0) <= KICK_PLAN_TOLERANCE:
         return list(planned), planned
-    return [first_edge + index * (KICK_CYCLES + 1.0 / KICKS) * period for index in range(KICKS)], None
+    return kick_times(period, first_edge), None
 
 
 def pump_code(icp):
@@ -490,7 +492,7 @@ def estimate(includes, vdd, folder, loop):
              ring_deck(includes, vdd, band, control, stop, [], "ring_reference"))]
     planned = None
     if loop.get("frequency"):
-        planned = planned_kicks(3.0 / loop["frequency"])
+        planned = kick_times(3.0 / loop["frequency"])
         if planned[-1] + KICK_CYCLES * 3.0 / loop["frequency"] > stop:
             planned = None
     if planned is not None:

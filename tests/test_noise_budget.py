@@ -141,16 +141,17 @@ class Kicks(unittest.TestCase):
 
     def test_planned_kicks_step_once_across_the_cycle(self):
         period = 3e-9
-        kicks = budget.planned_kicks(period)
+        kicks = budget.kick_times(period)
         self.assertEqual(len(kicks), budget.KICKS)
         self.assertAlmostEqual(kicks[0], budget.SETTLE_NS * 1e-9 + period, delta=1e-15)
         self.assertAlmostEqual(budget.planned_period(kicks), period, delta=1e-15)
         phases = sorted(((kick - kicks[0]) / period) % 1.0 for kick in kicks)
         for index, phase in enumerate(phases):
             self.assertAlmostEqual(phase, index / budget.KICKS, delta=1e-9)
+        self.assertAlmostEqual(budget.kick_times(period, 21e-9)[0], 21e-9, delta=1e-15)
 
     def test_planned_kicks_stand_only_near_the_measured_period(self):
-        planned = budget.planned_kicks(3e-9)
+        planned = budget.kick_times(3e-9)
         kicks, kept = budget.choose_kicks(planned, 21e-9, 3e-9 * 1.005)
         self.assertIs(kept, planned)
         self.assertEqual(kicks, planned)

@@ -10,4 +10,10 @@ With the tails on the rsil bias the fast corner's oscillator is nearly flat in t
 
 ## Fix
 
-Not made. The model's refit to the repaired blocks must handle a temperature fit without a band edge inside the range (the case then has nothing to find and must say so), and the lock cases at fast must be traced on the new fit. The seven model rows stand on the pending list until then.
+The band_edge case now searches every pair of adjacent bands for a temperature inside -40 to 125 C at which the target lies halfway between them at the centre tap, on both roots of the quadratic temperature factor, and takes the one nearest 25 C. Where the old solution existed it is the same one (the typical placeholder set still gives band 37 at 24.93 C and 16.02 us at N = 16). When no temperature in the range puts the target at an edge, the case prints edge_found = 0 and a note and does not lock, and the model bench counts such runs as band_edge_without_edge and leaves them out of lock_us. They are neither a pass nor a failure.
+
+The drift case now starts the ramp at the end of the range from which the fitted temperature factor moves furthest (the other end of a monotonic oscillator's range gives the same excursion, and -40 C is kept), locks with the target at the centre tap of the band nearest 1.0 GHz there, and runs to the other end and back at 1 C/us. A flat or non-monotonic oscillator then still pushes vctrl through a window end. At fast the fit gives a factor whose minimum lies near 18 C, so the ramp starts at 125 C and the oscillator moves by 4.5 % on its way down, against a window about 6.5 % wide in the bands near 1.0 GHz. The case prints drift_start_temperature, drift_excursion_pct and drift_band_steps.
+
+The three lock cases that read the output off N times the reference had a cause of their own (see the note on the lock flag before the loop has settled at the fast corner).
+
+The model bench at fast_1p26V_m40C (signoff sim, commit d1ff9a1 with the cases above, model fitted to schematic blocks) gave edge temperatures of 64.6 C at N = 16 and 64.1 C at N = 20, no band_edge run without an edge, and in the drift case a start at 125 C, one band step, 0 slips, no loss and a return within 0.5 % after 0.059 us.

@@ -23,3 +23,5 @@ The preset hold and the distance from the centre tap are not the cause, because 
 None yet. The lock detector can wait longer after the preset is released, or the hold can be scaled to the slow corner's R1 C1, both changes of the sequencer.
 
 In the clean-clone CI run of bf0496d, with the tails on their filtered bias, the same check failed in 10 runs at slow, 1 at fast and none at typical (model_case_failures). The case stays on the pending list.
+
+The lock detector's quiet count is now 64 cycles (see the note on the lock flag before the loop has settled at the fast corner), which delays the flag by 0.64 us and took the error after lock at fast from up to 112 ppm to up to 12 ppm. The slow corner's figures with that count are in the model document.
