@@ -45,7 +45,7 @@ The oscillator runs read only the ring's nodes and the current into vctrl, so th
 and their loads stay on the phases while the dividers and prescalers are cut to their input cells,
 as in the tune bench, and KLU solves them. At fast_1p26V_m40C this left every grid frequency within
 0.002 % and every temperature reading unchanged to five digits, and the grid's CPU time fell from
-5.1 to 2.9 minutes.
+4.48 to 2.52 minutes, each run alone on one core.
 
 The output period is fitted as a line over the bank code at each control voltage, because the bank
 adds node capacitance in proportion to its code. Between the measured voltages the line's offset and
@@ -87,7 +87,7 @@ Model cases
 With ``model/simulate.py`` present, the bench runs the lock and band_edge cases at N = 16 and 20
 with the counter phase at each of the prescaler's 8 states and prints the slowest as lock_us, then
 the temperature ramp, which prints drift_slips, drift_lost, drift_recover_us and drift_band_steps.
-The cases run at a fixed step of 0.5 ns (see the model page). A band_edge run that finds no
+The cases run at a fixed step of 1 ns (see the model page). A band_edge run that finds no
 temperature from -40 to 125 C at which the target lies halfway between two bands has nothing to
 lock. The bench leaves it out of lock_us, says so in a note and counts it in band_edge_without_edge,
 so a flat oscillator reads neither as a pass nor as a failure. The ramp starts at the end of the
@@ -107,61 +107,83 @@ and five model cases failed their checks.
 
 Once the grid is read, the three temperature runs go side by side. The noise budget needs only the
 calibrated loop, so it starts at the same time in a thread of its own and runs beside the
-temperature runs and the model cases. Its own runs go side by side where they can: the pump's noise
-with the reference ring run, then the kicked ring, the frozen and biased points and the two vbn
-steps. The model cases share the compiled testbench and run side by side, each with its own log.
+temperature runs and the model cases. Its own runs go side by side where they can: the pump's noise,
+the reference ring run and the kicked ring run, whose kicks are planned from the fitted frequency,
+then the frozen and biased points and the two vbn steps. The model cases share the compiled
+testbench and run side by side, each with its own log, the 330 us ramp first.
 
-The bench was run by ``signoff sim`` on one core, where its runs follow one another and the CPU
-time is the measure. At typical the bench before this change, run alone, spent these CPU minutes:
-the oscillator grid 3.08, the temperature runs 0.51 to 0.54 each, the pump 0.30, the PFD 0.40 (0.29
-now that it stops at 53 ns), the comparator 0.03, the model cases 1.76 in all, and the noise budget
-3.93, of which the reference ring run took 1.47, the kicked ring run 1.48 and the two vbn steps
-0.45 and 0.43. On eight cores the longest chain is the grid followed by the reference and kicked
-ring runs, and the wall time below is that chain.
+The CPU time is the measure, because on one core the runs follow one another. These runs, each alone
+on one core with the decks of the model bench at fast_1p26V_m40C, took these CPU seconds:
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 15 15 15
+   :widths: 40 20 20
 
-   * - Model bench (figures from the model fitted to schematic blocks)
-     - typ_1p20V_25C, before
-     - typ_1p20V_25C, side by side, cells of 16c5ea3
-     - fast_1p26V_m40C, before
-     - fast_1p26V_m40C, side by side, cells of 16c5ea3
-   * - bandwidth_mhz, lowest and highest
-     - 1.7574, 2.5228
-     - not run
-     - 1.8677, 2.3439
-     - 1.8677, 2.3439
-   * - phase_margin_deg, lock_us
-     - 59.426, 17.7790
-     - not run
-     - 60.093, 17.5790
-     - 60.093, 17.5790
-   * - jitter_ps (estimate), drift_recover_us, model_case_failures
-     - 3.1943, 0.101064, 0
-     - not run
-     - 2.9055, 0.0806925, 1
-     - 2.9055, 0.0806925, 1
-   * - CPU minutes
-     - 11.09 (12.52 in the CI run)
-     - not run
-     - 12.55 (CI run)
-     - 12.74
-   * - Wall minutes on eight cores
-     - 11.2
-     - about 6.1
-     - 12.6
-     - about 7.5
+   * - Run at fast_1p26V_m40C
+     - Before
+     - Now
+   * - Oscillator grid (202 ns)
+     - 268.7 (full loads)
+     - 151.2 (input cells, KLU)
+   * - Each temperature run (30 ns)
+     - not run alone
+     - 18.6
+   * - Reference ring run (175 ns, KLU)
+     - not run alone
+     - 108.4, beside another run on the same core pair
+   * - Each vbn step (50 ns)
+     - not run alone
+     - 23.8
+   * - Pump, PFD
+     - not run alone
+     - 18.5, 19.5
+   * - Frozen and biased points, pump noise
+     - not run alone
+     - 3.2, 1.8, 0.9
 
-The figures before the change at typical come from a run of the previous bench on one core, those at
-fast from the clean-clone CI run of bf0496d. Every figure at fast reads the same with the runs side
-by side, because the decks and their order inside each run are unchanged. The final bench was
-not run at typical. In the trial with the split grid there, bands 0 and 21 and the pump, comparator,
-filter and PFD fits read exactly as before. The CPU time
-did not fall, because every run is still made and the noise budget (3.9 minutes) and the model
-cases (1.8 minutes) are fixed by their methods, so the bench stays above 9 CPU minutes a corner. The
-fast run shared the machine with other benches, which raises its CPU time by a few percent.
+On eight cores the longest chain is the grid, then the reference and kicked ring runs side by side,
+then the vbn steps, which at fast comes to about 4.9 minutes (151, 108 and 24 s and the bench's own
+reading of the files), against about 7.5 before. The chain of the grid, the temperature runs and the
+model cases is shorter (about 3.5 minutes, the ramp taking 20 s at 1 ns).
+
+The bench at each corner, run by ``signoff sim`` on two cores of a machine shared with other runs:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Bench run, commit
+     - typ_1p20V_25C
+     - slow_1p14V_125C
+     - fast_1p26V_m40C
+   * - CPU minutes, before (clean-clone CI run of 09220d2)
+     - 12.32
+     - 11.80
+     - exited early
+   * - CPU minutes, before, this machine (768b1cb with the new cases)
+     - not run
+     - not run
+     - 14.82
+   * - CPU minutes, 12 kicks (d1ff9a1)
+     - stopped in the noise budget
+     - 7.02
+     - 7.86
+   * - CPU minutes, now (cb64cc0)
+     - 10.46
+     - 9.71
+     - 10.50
+   * - Wall minutes on two cores, now
+     - 6.98
+     - 6.22
+     - 6.73
+
+The CPU minutes are the bench's model_cpu_min, the CPU time of every ngspice and vvp run. The runs
+of the two cores and the machine's other load raise it against the runs made alone (the same bench
+at fast read 14.82 minutes before the change here, against 12.55 in the clean-clone CI run of
+bf0496d). A trial with 12 kicks in the kicked run (100 ns, 46 and 48 s for the two ring runs at fast)
+gave 7.86 minutes at fast, but at typical the ISF from 12 kicks fell outside the budget's check (see
+the noise budget page), so the ring runs keep their 24 kicks and the fast corner stays above 9 CPU
+minutes here.
 
 Parameter sets
 --------------
@@ -179,11 +201,9 @@ runs the same block fits and writes the set there, without the model cases.
 Results
 -------
 
-The bench was run by ``signoff sim`` at each corner on the 5-bit pump and the filter of the loop
-dynamics plan, on a copy whose ring tails still took the unfiltered bias, so its jitter and drift
-figures are those of that copy. Every figure comes from the model fitted to the schematic blocks at
-that corner. The figures of the design as it stands, from the clean-clone CI run of bf0496d, are in
-the README's results table (jitter 2.8 to 3.2 ps, no slip at any corner).
+The bench was run by ``signoff sim`` at each corner on commit cb64cc0, fast_1p26V_m40C first. Every
+figure comes from the model fitted to the schematic blocks at that corner, and jitter_ps is an
+estimate of the noise budget.
 
 .. list-table::
    :header-rows: 1
@@ -194,67 +214,73 @@ the README's results table (jitter 2.8 to 3.2 ps, no slip at any corner).
      - slow_1p14V_125C
      - fast_1p26V_m40C
    * - unit_current (uA), offset_units
-     - 8.146, 6.09
-     - 6.953, 6.15
-     - 9.553, 6.07
-   * - unit current times R1 over vdd
-     - 0.0814
-     - 0.0818
-     - 0.0814
+     - 8.1460, 6.092
+     - 6.9187, 6.151
+     - 9.5732, 6.074
    * - R1 (kOhm), C1 (pF)
-     - 11.99, 39.03
-     - 13.40, 42.95
-     - 10.74, 35.13
+     - 11.9913, 39.0343
+     - 13.4044, 42.9472
+     - 10.7399, 35.1297
    * - C2, C3 of the filter (pF)
-     - 0.324, 0.351
-     - 0.356, 0.386
-     - 0.292, 0.316
+     - 0.3238, 0.3510
+     - 0.3558, 0.3860
+     - 0.2919, 0.3162
    * - control load of the oscillator (pF)
-     - 0.357
-     - 0.333
-     - 0.397
+     - 0.3985
+     - 0.3778
+     - 0.4343
    * - reset_delay (ps)
-     - 427
-     - 597
-     - 312
+     - 426.83
+     - 596.62
+     - 311.90
+   * - temperature band, -40, 25 and 125 C (GHz)
+     - 18, 0.91037, 0.90679, 0.96682
+     - 10, 0.82074, 0.82493, 0.89578
+     - 41, 0.89942, 0.88746, 0.92737
+   * - temp_coefficient (ppm/K), temp_coefficient2 (ppm/K^2)
+     - 223.956, 4.37985
+     - 385.694, 4.73260
+     - 51.580, 3.98114
    * - pump code at N = 16 and 20
-     - 20, 14
-     - 25, 19
-     - 20, 14
+     - 14, 11
+     - 12, 8
+     - 20, 16
    * - bandwidth_mhz, lowest and highest
-     - 1.61, 2.60
-     - 1.87, 2.43
-     - 1.58, 2.78
+     - 1.7479, 2.5111
+     - 1.7075, 2.5039
+     - 1.8680, 2.4936
    * - phase_margin_deg
-     - 59.4
-     - 59.8
-     - 58.5
+     - 59.466
+     - 58.791
+     - 59.448
    * - lock_us
-     - 18.06
-     - 17.58
-     - 16.58
-   * - drift_slips, drift_lost, drift_recover_us
-     - 0, 0, 0.101
-     - 0, 0, 0.101
-     - 11, 1, 37.3
-   * - jitter_ps
-     - 44.0
-     - 21.1
-     - 38.2
+     - 18.3990
+     - 19.6190
+     - 18.4990
+   * - band_edge_without_edge, model_case_failures
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - drift_slips, drift_lost, drift_recover_us, drift_band_steps
+     - 0, 0, 0.079224, 2
+     - 0, 0, 0.100983, 3
+     - 0, 0, 0.0591474, 1
+   * - jitter_ps (estimate)
+     - 2.4958
+     - 4.5414
+     - 2.2126
    * - model_cpu_min
-     - 12.7
-     - 11.1
-     - 14.3
-
-Each temperature run is 30 ns long and read over its last 10 ns. An earlier run of the bench with
-40 ns runs gave the same figures except the temperature coefficients (2520, 2539 and 2349 ppm/K),
-drift_recover_us (0.121 at typical and slow) and the fast corner's ramp (6 slips, 31.9 us), and took
-13.5, 10.6 and 12.8 CPU minutes, each run alone. The slow and fast runs of the table ran side by
-side on a machine shared with other runs.
+     - 10.46
+     - 9.71
+     - 10.50
 
 At every corner the lowest crossover lies at the window's low end and the highest, with the least
-margin, at its high end, in the bands that N = 16 and 17 use. The lock case at slow misses the testbench's check of 100 ppm after the lock
-flag (124 ppm at N = 20), and the temperature ramp at fast slips. Both have failure notes.
+margin, at its high end. Every band_edge run found an edge (at 64.6 and 64.1 C at fast, 22.6 and
+31.6 C at typical, 43.0 and 47.8 C at slow, N = 16 and 20), and every lock case read the output within
+100 ppm after the flag (at most 52 ppm, at slow). The ramp started at 125 C at every corner, because
+the fitted factor moves furthest from there (4.5 %, 6.9 % and 9.4 % at fast, typical and slow), and
+stepped the band 1, 2 and 3 times. The slowest lock, 19.62 us at slow (band_edge, N = 16), leaves 0.38
+us under the specification's 20 us.
 
 Planted fault
 -------------

@@ -315,8 +315,10 @@ hold is now five time constants (see the logic page, section Sequencer), and C1 
 With the earlier sequencer, the lock at N = 20 with the typical set gave the same lock time and
 band at fixed steps of 0.1, 0.25 and 0.5 ns, with the frequency error after lock within 0.6 ppm, and
 the drift figures at 0.1 ns equalled those at 0.25 ns. With the set fitted at fast, the lock and
-band_edge cases gave the same lock times, bands and codes at 0.5 ns as at 0.25 ns, the error after lock
-within 0.12 ppm, and the drift case the same figures with the recovery time within 0.2 ps (0.0591475 against
-0.0591473 us) in 25 against 39 CPU seconds, so the model bench runs its cases at 0.5 ns. All the figures above come from the model with the placeholder
-parameter sets, run by the logic bench in about 2 CPU minutes, of which the drift ramp takes about
-40 s.
+band_edge cases (N = 16 at counter phases 2 and 4, N = 20 at phases 0 and 7) gave the same lock times,
+bands and codes at 0.5 and 1 ns as at 0.25 ns, with the error after lock within 0.6 ppm, and the
+drift case gave the same slips, losses and band step with the recovery time within 0.2 ps, in 20 CPU
+seconds at 1 ns against 39 s at 0.25 ns. The model bench therefore runs its cases at 1 ns, where the
+oscillator's view of vctrl lags by half a step (0.5 deg at 2.5 MHz). The figures of the case and lock
+tables come from the model with the placeholder parameter sets, run by the logic bench at 0.25 ns in
+about 2 CPU minutes, of which the drift ramp takes about 40 s.

@@ -18,25 +18,28 @@ Impulse sensitivity
 The vco and the bias cell run in the band nearest 1.0 GHz at the centre of the window
 (vctrl = 0.6 V, band 23 at typical, 22 at slow and 30 at fast). The dividers, prescalers and output
 buffers sit behind the swing amplifiers and load only the four outputs, so each output carries
-20 fF instead, which makes the run about three times faster. Every transient is run with a
-maximum step of 10 ps and solved by KLU. The ring runs once without kicks and twice with 12 charge
-kicks of 3 fC (200 uA for 15 ps) on ring000, one every 2 1/12 ring cycles from one cycle after the
-20 ns start, and the second kicked run's kicks fall 1/24 of a cycle later than the first's. Together the 24
-kicks step once across the cycle in runs of 104 ns, where one run of 24 kicks took 175 ns. The mean
-shift of the mid-level crossings of all twelve ring nodes in the cycle after each kick, against the
-run without kicks, gives that kick's phase step, and the kick's phase is read from the run without
-kicks. Both runs drift by the same amount while the bias settles, which the difference removes.
+20 fF instead, which makes the run about three times faster. Two transients are run with a
+maximum step of 10 ps and solved by KLU. The second adds 24 charge kicks of 3 fC (200 uA for 15 ps)
+on ring000, one every 2 1/24 ring cycles from one cycle after the 20 ns start, so that the kicks step
+once across the cycle. The mean shift of the mid-level crossings of all twelve ring nodes in the
+cycle after each kick, against the run without kicks, gives that kick's phase step, and the kick's
+phase is read from the run without kicks. Both runs drift by the same amount while the bias
+settles, which the difference removes.
 
 When the model bench calls the budget, it passes the fitted output frequency of the chosen band, and
-the kicks are planned from that period so that the kicked runs go beside the run without kicks. The
-plan stands while the period read from the run without kicks lies within 1 % of it, and otherwise
-the kicked runs are made again with kicks stepped from its first settled edge. At fast_1p26V_m40C the
-fitted frequency of band 32 at mid-window (0.999 GHz) lay 0.17 % from the reference run's 1.001 GHz,
-and at typ_1p20V_25C the planned period lay 0.38 % from the measured one.
+the kicks are planned from that period so that the two runs go side by side. The plan stands while
+the period read from the run without kicks lies within 1 % of it, and otherwise the kicked run is
+made again with kicks stepped from that run's first settled edge. At fast_1p26V_m40C the fitted
+frequency of band 32 at mid-window (0.999 GHz) lay 0.17 % from the reference run's 1.001 GHz, and at
+typ_1p20V_25C the planned period lay 0.38 % from the measured one.
 
-A single run of 12 kicks was tried. At typ_1p20V_25C its ISF predicted 0.60 of the frequency step
-that the vbn runs measured, against 0.79 with 24 kicks, and the budget stopped on its 25 % check, so
-the ISF needs the finer sampling there.
+Twelve kicks were tried to halve the two runs. In the model bench at typ_1p20V_25C (signoff sim,
+commit d1ff9a1) the ISF from 12 kicks predicted 0.60 of the frequency step that the vbn runs measured,
+and the budget stopped on its 25 % check. Hand runs of the budget with the set fitted in that run,
+with only the kicks changed, gave 0.64 from two interleaved runs of 12 kicks, 0.60 from 12 kicks
+without KLU and 0.79 from one run of 24 kicks. The single shifts scatter by a few mrad from kick to
+kick, and kicks at nearly the same phase but at different times in the run read up to 5 mrad apart,
+so the check needs the 24 kicks of one run.
 
 The node capacitance is the kick's charge over the voltage step it leaves on ring000, and q_max is
 that capacitance times half the node's peak-to-peak swing. The ISF is then

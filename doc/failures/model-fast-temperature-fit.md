@@ -16,4 +16,4 @@ The drift case now starts the ramp at the end of the range from which the fitted
 
 The three lock cases that read the output off N times the reference had a cause of their own (see the note on the lock flag before the loop has settled at the fast corner).
 
-The model bench at fast_1p26V_m40C (signoff sim, commit d1ff9a1 with the cases above, model fitted to schematic blocks) gave edge temperatures of 64.6 C at N = 16 and 64.1 C at N = 20, no band_edge run without an edge, and in the drift case a start at 125 C, one band step, 0 slips, no loss and a return within 0.5 % after 0.059 us.
+The model bench (signoff sim, commit cb64cc0, model fitted to schematic blocks) then gave every figure at the three corners. At fast_1p26V_m40C the edge temperatures were 64.6 C at N = 16 and 64.1 C at N = 20, no band_edge run went without an edge, and the drift case started at 125 C and gave one band step, 0 slips, no loss and a return within 0.5 % after 0.059 us. Typical and slow also start at 125 C (their fitted factors have their minimum near 0 C and -15 C) and gave 2 and 3 band steps. The figures of every corner are in the fitting document, section Results.

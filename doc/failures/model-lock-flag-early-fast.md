@@ -20,4 +20,4 @@ The failing runs were repeated with the fitted fast set and only the quiet count
 
 The lock detector's quiet count (LOCK_CYCLES of `lock_detector`) is now 64 cycles, which fits the detector's 6-bit counter. It adds 0.64 us to every lock. A count of 96 would add 1.28 us and take the slow corner's lock time, 18.98 us in the clean-clone CI run of 09220d2, past the specification's 20 us. The lock detector's own testbench now checks one cycle short of the quiet count and the quiet count itself.
 
-The model bench at fast_1p26V_m40C (signoff sim, commit d1ff9a1) then gave model_case_failures = 0, with the largest error after lock 12 ppm and the slowest lock 18.50 us (band_edge, N = 20).
+The model bench (signoff sim, commit cb64cc0, model fitted to schematic blocks) then gave model_case_failures = 0 at every corner. The largest error after lock was 12 ppm at fast, 18 ppm at typical and 52 ppm at slow, and the slowest lock 18.50, 18.40 and 19.62 us. The logic bench (signoff sim, commit d1ff9a1, whose logic and testbench cb64cc0 keeps) passed with failures = 0 in 31 cases.
