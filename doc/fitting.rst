@@ -318,3 +318,8 @@ where it is met without the fault.
 
 With its runs side by side, the bench on a patched copy at typical gave 24.01 kOhm, bandwidth_mhz
 of 3.07 and 4.12 and phase_margin_deg of 35.2, so the fault still fails phase_margin.
+
+The bench of commit cb64cc0 was run by ``signoff sim`` at fast_1p26V_m40C on a copy of that commit
+with the patch applied and ``make netlists`` run. It gave R1 of 21.46 kOhm (10.74 unfaulted),
+bandwidth_mhz of 3.28 and 4.19 (1.87 and 2.49) and phase_margin_deg of 37.9 (59.4), with every
+model case passing, so the fault fails phase_margin at fast as well.
