@@ -26,9 +26,10 @@ LEAD_NS = 2.0
 RESET_NS = 0.4
 EDGE_S = 30e-12
 
-# A 20 ps step ceiling with reltol 1e-5 keeps the ratio at 50 ps within about 1.5 % of a 5 ps run.
-# At 100 ps steps it moved by 5 %. The shunt avoids the ladder's zero pivot at slow_1p14V_125C.
-STEP = "20p"
+# The shunt avoids the ladder's zero pivot at slow_1p14V_125C. Steps of 20 to 200 ps give the same
+# ratios within 0.001 now that the probe current is integrated in the deck, but reltol 1e-4 moves
+# the 50 ps ratios by up to 0.015.
+STEP = "100p"
 OPTIONS = "reltol=1e-5 rshunt=1e12"
 
 # the oscillator's control load on vctrl, 0.39 pf of cap_cmim
@@ -95,9 +96,13 @@ def charge_deck(includes, vdd, pump_ports, code, level):
     # filter and the oscillator's control load, current probe between pump and filter.
     # The operating point holds vp at the level, and c1 and vctrl follow through r1 and r3,
     # so no preset hold of three r1 c1 has to be simulated.
-    lines += ["vprobe vp vp_filter 0", "xlf vp_filter vctrl 0 loop_filter",
+    # The probe current is integrated on a capacitor rather than by meas integ, so the charge follows
+    # the simulator's own integration, which is backward Euler on the step after every pulse edge.
+    # The trapezoid over the saved points missed that by up to 0.3 fC a pair and moved with the step.
+    lines += ["vprobe vp vp_filter 0", "fsum 0 sum vprobe 1", f"csum sum 0 {pump_charge.INTEGRATOR_F:g}",
+              "xlf vp_filter vctrl 0 loop_filter",
               f"xload vctrl 0 cap_cmim w={LOAD_SIDE:.4e} l={LOAD_SIDE:.4e} m=1",
-              f".ic v(vp)={level * vdd:.5f}"]
+              f".ic v(vp)={level * vdd:.5f} v(sum)=0"]
 
     control = [".control", f"tran {STEP} {stop:.6e}"]
     for index, (start, width) in enumerate(zip(starts, order)):
@@ -106,10 +111,12 @@ def charge_deck(includes, vdd, pump_ports, code, level):
         name = pump_charge.pair_name(width)
         begin = start - LEAD_NS * 1e-9
         end = begin + PERIOD_NS * 1e-9
-        control += [f"meas tran {name} integ i(vprobe) from={begin:.6e} to={end:.6e}",
-                    f"meas tran {name}_begin find v(vp) at={begin:.6e}",
-                    f"meas tran {name}_end find v(vp) at={end:.6e}"]
-        control += [f"echo {measured} = $&{measured}" for measured in (name, f"{name}_begin", f"{name}_end")]
+        figures = []
+        for edge, at in (("begin", begin), ("end", end)):
+            control += [f"meas tran {name}_sum_{edge} find v(sum) at={at:.6e}",
+                        f"meas tran {name}_{edge} find v(vp) at={at:.6e}"]
+            figures += [f"{name}_sum_{edge}", f"{name}_{edge}"]
+        control += [f"echo {measured} = $&{measured}" for measured in figures]
     control += [".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 

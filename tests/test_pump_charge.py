@@ -37,6 +37,13 @@ class Ratios(unittest.TestCase):
         without = pump_charge.charges(read("pump_charge_good.log"), WIDTHS, 1e-21)
         self.assertLess(pump_charge.ratios(without, 100e-6, 100e-6)[1.0], 0.93)
 
+    def test_integrator_rise_is_the_probe_charge(self):
+        # a 1 fC rise over a window that began 0.5 V up on the integrator
+        figures = {"q_zero_sum_begin": 0.5, "q_zero_sum_end": 0.501, "q_zero_begin": 0.6, "q_zero_end": 0.6}
+        self.assertAlmostEqual(pump_charge.charges(figures, [0], CAP)[0], 1e-15, delta=1e-20)
+        figures["q_zero_sum_end"] = 0.499
+        self.assertAlmostEqual(pump_charge.charges(figures, [0], CAP)[0], -1e-15, delta=1e-20)
+
     def test_each_side_takes_its_own_current(self):
         charge = pump_charge.charges(read("pump_charge_good.log"), WIDTHS, CAP)
         found = pump_charge.ratios(charge, 100e-6, 50e-6)
@@ -70,7 +77,8 @@ class BadInput(unittest.TestCase):
 
     def test_non_finite_charge_fails(self):
         with self.assertRaises(measure.MeasureError):
-            pump_charge.charges({"q_zero": float("nan"), "q_zero_begin": 0.6, "q_zero_end": 0.6}, [0], CAP)
+            pump_charge.charges({"q_zero_sum_begin": 0.01, "q_zero_sum_end": float("nan"), "q_zero_begin": 0.6,
+                                 "q_zero_end": 0.6}, [0], CAP)
 
     def test_no_capacitance_fails(self):
         for capacitance in (0.0, -1e-15, float("nan")):

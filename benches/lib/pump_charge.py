@@ -3,6 +3,9 @@ import math
 
 import measure
 
+# farads of the deck's integrator on the probe current, so a volt on it is this many coulombs
+INTEGRATOR_F = 1e-12
+
 
 def pair_name(width_ns):
     """Figure name of the charge for one pair, up leading for a positive width."""
@@ -13,23 +16,23 @@ def pair_name(width_ns):
 
 
 def charges(figures, widths_ns, capacitance):
-    """Charge of every pair in C: the probe current's integral over its window, plus the charge
-    that the pump's own vp capacitance (F) still holds at the window's end. Missing or non-finite
-    figures and a capacitance that is not positive fail."""
+    """Charge of every pair in C: the integrator's rise over the pair's window, plus the charge that
+    the pump's own vp capacitance (F) still holds at the window's end. Missing or non-finite figures
+    and a capacitance that is not positive fail."""
     if not capacitance > 0:
         raise measure.MeasureError(f"vp capacitance {capacitance} F is not positive")
     found = {}
     for width in widths_ns:
         name = pair_name(width)
         values = []
-        for measured in (name, f"{name}_begin", f"{name}_end"):
+        for measured in (f"{name}_sum_begin", f"{name}_sum_end", f"{name}_begin", f"{name}_end"):
             if measured not in figures:
                 raise measure.MeasureError(f"no figure {measured}")
             if not math.isfinite(figures[measured]):
                 raise measure.MeasureError(f"{measured} is {figures[measured]}")
             values.append(figures[measured])
-        probe, begin, end = values
-        found[width] = probe + capacitance * (end - begin)
+        sum_begin, sum_end, begin, end = values
+        found[width] = INTEGRATOR_F * (sum_end - sum_begin) + capacitance * (end - begin)
     return found
 
 
