@@ -26,9 +26,9 @@ LEAD_NS = 2.0
 RESET_NS = 0.4
 EDGE_S = 30e-12
 
-# The shunt avoids the ladder's zero pivot at slow_1p14V_125C. Steps of 20 to 200 ps give the same
-# ratios within 0.001 now that the probe current is integrated in the deck, but reltol 1e-4 moves
-# the 50 ps ratios by up to 0.015.
+# With the probe current integrated in the deck, steps of 20 to 200 ps give the same ratios within
+# 0.001, but reltol 1e-4 moves the 50 ps ratios by up to 0.015. The shunt avoids the ladder's zero
+# pivot at slow_1p14V_125C.
 STEP = "100p"
 OPTIONS = "reltol=1e-5 rshunt=1e12"
 
