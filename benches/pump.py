@@ -29,7 +29,7 @@ EDGE_S = 30e-12
 # With the probe current integrated in the deck, steps of 20 to 200 ps give the same ratios within
 # 0.001, but reltol 1e-4 moves the 50 ps ratios by up to 0.015. The shunt avoids the ladder's zero
 # pivot at slow_1p14V_125C.
-STEP = "100p"
+STEP = "200p"
 OPTIONS = "reltol=1e-5 rshunt=1e12"
 
 # the oscillator's control load on vctrl, 0.39 pf of cap_cmim
