@@ -4,20 +4,20 @@ The pump bench puts pulse pairs of known net width on the landed pump's switch g
 
 | Corner | charge_ratio_min | charge_ratio_max | offset_charge_fc |
 |---|---|---|---|
-| typ_1p20V_25C | 0.592 | 0.894 | 7.19 |
-| typ, 1.14 V, -40 C | 0.618 | 0.888 | 6.66 |
+| typ_1p20V_25C | 0.591 | 0.894 | 7.19 |
+| typ, 1.14 V, -40 C | 0.617 | 0.886 | 6.66 |
 | typ, 1.14 V, 125 C | 0.581 | 0.880 | 5.87 |
-| slow_1p14V_125C | 0.598 | 0.887 | 5.63 |
-| slow, 1.14 V, -40 C | 0.620 | 0.904 | 5.30 |
-| fast_1p26V_m40C | 0.542 | 0.907 | 8.80 |
+| slow_1p14V_125C | 0.600 | 0.885 | 5.64 |
+| slow, 1.14 V, -40 C | 0.620 | 0.906 | 5.29 |
+| fast_1p26V_m40C | 0.542 | 0.906 | 8.80 |
 | fast, 1.14 V, -40 C | 0.586 | 0.899 | 7.76 |
-| fast, 1.14 V, 125 C | 0.561 | 0.855 | 5.66 |
+| fast, 1.14 V, 125 C | 0.561 | 0.854 | 5.67 |
 | slow transistors, bcs passives | 0.581 | 0.883 | 4.90 |
 | fast transistors, wcs passives | 0.574 | 0.893 | 7.97 |
 
-These come from the pump bench on the schematic, over 6 and 37 units, 0.3, 0.5 and 0.7 of vdd, and net widths of 0.05, 0.2 and 1 ns with either side leading. The eight transistor rows were run at commit b8f2982 with the landed pump. The two passive crossings were run from a scratch configuration on the earlier bench, which took the charge by the trapezoid described below, and were not run again.
+These come from the pump bench on the schematic, over 6 and 37 units, 0.3, 0.5 and 0.7 of vdd, and net widths of 0.05, 0.2 and 1 ns with either side leading. The eight transistor rows were run at commit 1f2886c with the landed pump. The two passive crossings were run from a scratch configuration on the earlier bench, which took the charge by the trapezoid described below, and were not run again.
 
-The bench integrates the probe current on a 1 pF capacitor in the deck. It used to take each pair's charge with meas integ over the saved points, but ngspice takes a backward-Euler step after every pulse edge, and the trapezoid over the saved points differs from that step by up to about 0.3 fC a pair. This is large against the 2.5 fC of a 50 ps pair at 6 units, so those ratios moved with the step ceiling (0.918 at 20 ps and 0.787 at 25 ps, typ_1p20V_25C at 0.3 vdd). With the integrator, ceilings of 20, 25, 40, 100 and 200 ps give the same ratios within 0.001, and the bench runs at 100 ps. Against the earlier bench at 20 ps, the 50 ps ratios at 6 units moved by up to 0.024 (typ_1p20V_25C, typ at 1.14 V and -40 C, fast_1p26V_m40C) and every other ratio by less than 0.01. Shortening the 12 ns period to 6 ns or leaving out the first zero-width pair moved the ratios by up to 0.09 and 0.05, so both are kept. With the window at 0.35 to 0.65 of vdd the same pump gives 0.628 to 0.859 (typical, 1.14 V, -40 C), 0.577 to 0.855 (typical, 1.14 V, 125 C) and 0.592 to 0.890 (slow), so narrowing the window does not help this pump.
+The bench integrates the probe current on a 1 pF capacitor in the deck. It used to take each pair's charge with meas integ over the saved points, but ngspice takes a backward-Euler step after every pulse edge, and the trapezoid over the saved points differs from that step by up to about 0.3 fC a pair. This is large against the 2.5 fC of a 50 ps pair at 6 units, so those ratios moved with the step ceiling (0.918 at 20 ps and 0.787 at 25 ps, typ_1p20V_25C at 0.3 vdd). With the integrator, ceilings of 20, 25, 40, 100 and 200 ps give the same ratios within 0.001, and the bench runs at 200 ps. Against the earlier bench at 20 ps, the 50 ps ratios at 6 units moved by up to 0.027 (typ_1p20V_25C and typ at 1.14 V, -40 and 125 C) and every other ratio by less than 0.01. Shortening the 12 ns period to 6 ns or leaving out the first zero-width pair moved the ratios by up to 0.09 and 0.05, so both are kept. With the window at 0.35 to 0.65 of vdd the same pump gives 0.628 to 0.859 (typical, 1.14 V, -40 C), 0.577 to 0.855 (typical, 1.14 V, 125 C) and 0.592 to 0.890 (slow), so narrowing the window does not help this pump.
 
 ## Cause
 
