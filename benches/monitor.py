@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Frequency monitor readings through the transistor prescaler, with the counter co-simulated in Icarus."""
+import math
 import os
 import resource
 import shutil
@@ -7,18 +8,28 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
+import measure  # noqa: E402
 import monitor_reading  # noqa: E402
+import oscillator  # noqa: E402
 import spice  # noqa: E402
 
 REFERENCE_HZ = 50e6
 INPUTS = [(16, 0.0), (16, 0.02), (16, -0.02), (20, 0.0), (20, 0.02), (20, -0.02)]
 SOURCES = ["benches/monitor_harness.sv", "rtl/frequency_monitor.sv", "rtl/sync2.sv", "rtl/reset_sync.sv"]
+# The reset must span the first reference edge, because the counter's flops are cleared only by a
+# falling reset or a clock edge inside it. Released at 2 ns, the heartbeat stayed unknown and the
+# watchdog flagged a lost reference.
 RELEASE_NS = 20.0
-# The first reading is printed at 1445 ns: the 64-cycle window opens on the fourth reference edge
-# after the reset, and the count crosses back through two synchronisers. A run that ends before
+# The first reading is printed at 1425 to 1445 ns: the 64-cycle window opens on the third reference
+# edge after the release, and the count crosses back through two synchronisers. A run that ends before
 # it has no reading and fails.
 STOP_NS = 1460.0
 MONITOR_MODE = 1
+EDGE_PS = 40.0
+STEPS_PER_CYCLE = 50
+# input capacitance of the dummy first divider stage on the phase, which moved the phase's edges
+# by under 1 ps against the whole stage at every corner
+DUMMY_STAGE_FF = 11.5
 
 
 def compile_harness(folder):
@@ -38,37 +49,43 @@ def label(divide, offset):
     return f"{divide}_{name}"
 
 
-def deck(includes, vdd, divide, offset):
-    period_ps = 1e12 / (divide * REFERENCE_HZ * (1 + offset))
+def deck(includes, vdd, divide, offset, cuts):
+    """cuts holds the input cells of the output buffer and of the logic's clock input."""
+    input_hz = divide * REFERENCE_HZ * (1 + offset)
+    period_ps = 1e12 / input_hz
     reference_ps = 1e12 / REFERENCE_HZ
+    sharpness = 2 * math.atanh(0.8) / (2 * math.pi * input_hz * EDGE_PS * 1e-12)
     bits = [(divide >> bit) & 1 for bit in range(4, -1, -1)]
     select = [(MONITOR_MODE >> bit) & 1 for bit in (1, 0)]
     lines = [
         f"monitor at N = {divide}, input {1 + offset:.2f} x {divide} x 50 MHz",
         includes.rstrip(),
+    ]
+    lines += cuts
+    lines += [
         f"vdd vdd 0 {vdd}",
         f"vdrv vdrv 0 {vdd}",
         "",
+        # The edges are tanh-shaped, 40 ps from 10 to 90 % as the 50 ps ramps of a pulse source,
+        # because every corner of a pulse is a breakpoint and cut the time step four times a cycle.
         "* oscillator phase: swing amplifier fed from a 500 ohm source",
-        f"vclk clock_source 0 pulse(0 {vdd} 300p 50p 50p {period_ps / 2 - 50:.6f}p {period_ps:.6f}p)",
+        f"bclk clock_source 0 v = {vdd / 2}*(1+tanh({sharpness:.4f}*sin(2*pi*{input_hz:.6e}*(time-325p))))",
         "rclk clock_source comb90 500",
         "xamp comb90 ph90 vdd 0 swing_amplifier",
         "",
-        "* loads on the phase as in the core",
-        "xbuf ph90 clk90 vdd 0 output_buffer",
-        "cpin clk90 0 200f",
-        "xdummy ph90 0 0 dummy_out dummy_mod vdd 0 div23_tspc",
+        "* loads on the phase, cut to their input cells",
+        "xbuf ph90 vdd 0 output_buffer_first_stage",
+        f"cdummy ph90 0 {DUMMY_STAGE_FF}f",
         "xwire_core ph90 0 cparasitic c=8f",
         "xwire_vco ph90 0 cparasitic c=5f",
         "",
         "* prescaler and the logic's clock input",
         "xpre ph90 mon_clk vdd 0 prescaler",
         "xwire_mon mon_clk 0 cparasitic c=10f",
-        "xclock_input mon_buffered mon_clk vdrv 0 sg13g2_buf_1",
+        "xclock_input mon_clk vdrv 0 sg13g2_buf_1_first_stage",
         "",
-        "* reference",
-        f"vref reference_source 0 pulse(0 {vdd} 5n 50p 50p {reference_ps / 2 - 50:.3f}p {reference_ps:.3f}p)",
-        "xref ref_clk reference_source vdrv 0 sg13g2_buf_4",
+        "* reference, read only by the counter",
+        f"vref ref_clk 0 pulse(0 {vdd} 5n 50p 50p {reference_ps / 2 - 50:.3f}p {reference_ps:.3f}p)",
         "",
         "* logic controls",
         f"vrst rst_n 0 pwl(0 0 {RELEASE_NS}n 0 {RELEASE_NS + 0.05}n {vdd})",
@@ -91,7 +108,7 @@ def deck(includes, vdd, divide, offset):
         # XSPICE drops trtol to 1 for the whole circuit when any A device is present, which
         # makes the run half as long again; keep the default of the other benches
         "set xtrtol=7",
-        f"tran 10p {STOP_NS}n 0 20p uic",
+        f"tran 10p {STOP_NS}n 0 {period_ps / STEPS_PER_CYCLE:.3f}p uic",
         ".endc",
         ".end",
     ]
@@ -104,6 +121,8 @@ def main():
     vdd = float(env["SIGNOFF_VDD"])
     includes = spice.includes(env)
     compile_harness(folder)
+    cuts = (oscillator.first_stage(env["SIGNOFF_NETLIST"], "output_buffer", "in")
+            + oscillator.first_stage(os.path.join(folder, "standard_cells.spice"), "sg13g2_buf_1", "A"))
 
     # the six cases side by side, each in its own folder
     # d_cosim hung with the harness named by an absolute path, so each folder gets its own copy
@@ -113,7 +132,7 @@ def main():
         place = os.path.join(folder, name)
         os.makedirs(place, exist_ok=True)
         shutil.copy(os.path.join(folder, "monitor.vvp"), place)
-        jobs.append((place, name, deck(includes, vdd, divide, offset)))
+        jobs.append((place, name, deck(includes, vdd, divide, offset, cuts)))
     logs = spice.run_together(jobs)
 
     readings = {}
@@ -134,6 +153,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SpiceError, monitor_reading.ReadingError, OSError, ValueError) as error:
+    except (spice.SpiceError, measure.MeasureError, monitor_reading.ReadingError, OSError, ValueError) as error:
         print(f"monitor bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,8 +1,13 @@
+import math
 import os
+import re
 import sys
 import unittest
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "lib"))
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import monitor  # noqa: E402
 import monitor_reading  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
@@ -71,3 +76,51 @@ class Figures(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+def phase_source(deck):
+    """The phase source's expression as a function of time in seconds."""
+    match = re.search(r"^bclk clock_source 0 v = (.*)$", deck, re.M)
+    expression = match.group(1).replace("time-325p", "time-325e-12")
+    return lambda time: eval(expression, {"tanh": math.tanh, "sin": math.sin, "pi": math.pi, "time": time})
+
+
+def crossings(source, level, start, stop, step=0.1e-12):
+    times, last = [], source(start)
+    for index in range(1, int((stop - start) / step)):
+        time = start + index * step
+        value = source(time)
+        if last < level <= value:
+            times.append(time)
+        last = value
+    return times
+
+
+class Deck(unittest.TestCase):
+    def deck(self, divide, offset, vdd=1.2):
+        return monitor.deck("* includes", vdd, divide, offset, [".subckt cut in vdd vss", ".ends"])
+
+    def test_phase_edges_are_40_ps(self):
+        for divide, offset in ((16, 0.0), (20, 0.02)):
+            with self.subTest(divide=divide, offset=offset):
+                source = phase_source(self.deck(divide, offset))
+                period = 1 / (divide * 50e6 * (1 + offset))
+                low = crossings(source, 0.12, 0, 3 * period)
+                high = crossings(source, 1.08, 0, 3 * period)
+                self.assertEqual(len(low), 3)
+                self.assertAlmostEqual((high[1] - low[1]) * 1e12, 40.0, delta=0.5)
+                self.assertAlmostEqual((low[2] - low[1]) / period, 1.0, delta=1e-3)
+
+    def test_step_is_a_fiftieth_of_the_phase_period(self):
+        for divide, offset in ((16, -0.02), (20, 0.0)):
+            with self.subTest(divide=divide, offset=offset):
+                step = re.search(r"^tran \S+ \S+ 0 (\S+)p uic$", self.deck(divide, offset), re.M).group(1)
+                period_ps = 1e12 / (divide * 50e6 * (1 + offset))
+                self.assertAlmostEqual(float(step) * 50, period_ps, delta=0.1)
+
+    def test_loads_are_cut(self):
+        deck = self.deck(20, 0.0)
+        self.assertIn(".subckt cut in vdd vss", deck)
+        self.assertNotIn("div23_tspc", deck)
+        self.assertNotIn("200f", deck)
+        self.assertIn(f"cdummy ph90 0 {monitor.DUMMY_STAGE_FF}f", deck)
