@@ -34,6 +34,10 @@ PRERUN_NS = 70.0
 # the divider's edges after 20 ns come at about 24 and 44 ns, and two give its delay and one count
 DIVIDER_STOP_NS = 46.0
 STARTED_NS = 45.0
+# In the whole IP with preset held, the feedback edges come every reference period from about 24 ns
+# and the output frequency after 20 ns stays within 0.03 %, so the held runs read from 25 ns.
+HELD_STARTED_NS = 25.0
+HELD_STOP_NS = 50.0
 EDGE_SHARPNESS = 120.0
 WIRES = os.path.join(spice.ROOT, "spice", "anitri.sp")
 
@@ -50,8 +54,8 @@ def cpu_minutes():
 PROBE_BANDS = (16, 48)
 
 
-def probe_deck(includes, vdd):
-    return oscillator.deck(includes, vdd, list(PROBE_BANDS), [0.5 * vdd] * len(PROBE_BANDS))
+def probe_deck(includes, vdd, loads):
+    return oscillator.deck(includes, vdd, list(PROBE_BANDS), [0.5 * vdd] * len(PROBE_BANDS), loads=loads)
 
 
 def start_guess(folder, vdd):
@@ -64,7 +68,7 @@ def start_guess(folder, vdd):
     return min(max(guess, 1), 62)
 
 
-def start_point(includes, vdd, folder, guess):
+def start_point(includes, vdd, folder, guess, loads):
     """Band whose mid-window frequency is nearest the target, the control voltage for the target
     in it and the local oscillator gain there."""
     low, mid, high = 0.3 * vdd, 0.5 * vdd, 0.7 * vdd
@@ -73,7 +77,7 @@ def start_point(includes, vdd, folder, guess):
     # at the slow corner, and the first segment only lets the ring settle
     bands = [guess, guess - 1, guess, guess + 1, guess, guess]
     controls = [mid, mid, mid, mid, low, high]
-    spice.run(folder, "start_bands", oscillator.deck(includes, vdd, bands, controls))
+    spice.run(folder, "start_bands", oscillator.deck(includes, vdd, bands, controls, loads=loads))
     time, columns = measure.read_table(os.path.join(folder, "oscillator.dat"), oscillator.COLUMNS)
     found = oscillator.ring_frequencies(time, columns[6:12], vdd / 2, len(bands))[1:]
     best = min(range(3), key=lambda index: abs(found[index] - TARGET_HZ))
@@ -104,9 +108,10 @@ def fit_controls(vdd, control):
     return [control] + [share * vdd for share in FIT_SHARES] + [control]
 
 
-def fit_deck(includes, vdd, band, control):
+def fit_deck(includes, vdd, band, control, loads):
     controls = fit_controls(vdd, control)
-    return oscillator.deck(includes, vdd, [band] * len(controls), controls, title="oscillator fit in the start band")
+    return oscillator.deck(includes, vdd, [band] * len(controls), controls, title="oscillator fit in the start band",
+                           loads=loads)
 
 
 def fit_oscillator(folder, vdd, control):
@@ -263,19 +268,19 @@ def offset_deck(includes, vdd, band, code, control):
     state = {"vctrl": control, "vp": control, "xlf.zero": control, "xlf.r1_1": control, "xlf.r1_2": control,
              "xlf.r1_3": control}
     save = ["v(xip.ph0)", "v(xip.vctrl)", "v(fb_clk)"]
-    return loop_deck(includes, vdd, band, code, [], 1e6, PRERUN_NS, save, state)
+    return loop_deck(includes, vdd, band, code, [], 1e6, HELD_STOP_NS, save, state)
 
 
 def loop_offset(folder, vdd, table):
     """Output frequency of the oscillator inside the transistor loop with preset held, over that of the
     table at the same vctrl, and the feedback edges once the IP has started."""
     time, (output, control_v, feedback) = measure.read_table(os.path.join(folder, "loop.dat"), 3)
-    edges = [edge for edge in measure.crossings(time, output, vdd / 2) if edge > STARTED_NS * 1e-9]
+    edges = [edge for edge in measure.crossings(time, output, vdd / 2) if edge > HELD_STARTED_NS * 1e-9]
     hertz = measure.frequency(edges)
     volts = phase_step.mean_between(time, control_v, edges[0], edges[-1])
-    started = [edge for edge in measure.crossings(time, feedback, vdd / 2) if edge > STARTED_NS * 1e-9]
+    started = [edge for edge in measure.crossings(time, feedback, vdd / 2) if edge > HELD_STARTED_NS * 1e-9]
     if not started:
-        raise measure.MeasureError(f"loop_offset: no feedback edge after {STARTED_NS} ns")
+        raise measure.MeasureError(f"loop_offset: no feedback edge after {HELD_STARTED_NS} ns")
     return hertz / phase_step.table_value(table, volts), volts, hertz, started
 
 
@@ -428,9 +433,15 @@ def main():
           f"comparators and bias, behavioural oscillator and divider fitted at {env['SIGNOFF_CORNER']}); "
           "count, correction_sign and power_mw from the transistor run (whole schematic IP)")
 
+    # The oscillator decks carry the dividers and prescalers cut to their input cells, as the tune
+    # bench does. The cut left the probe's frequencies unchanged to five digits at typical, and the
+    # loop offset run on the whole IP still scales the table.
+    loads = oscillator.input_loads(env["SIGNOFF_NETLIST"])
+
     # runs that need nothing from another
     bench = model_bench()
-    first = side_by_side(folder, {"start_probe": probe_deck(includes, vdd), "divider": divider_deck(includes, vdd),
+    first = side_by_side(folder, {"start_probe": probe_deck(includes, vdd, loads),
+                                  "divider": divider_deck(includes, vdd),
                                   "comparator": bench.comparator_deck(includes, vdd, ramp=False),
                                   "filter": bench.filter_deck(includes)})
     guess = start_guess(first["start_probe"][0], vdd)
@@ -438,7 +449,7 @@ def main():
     comparator_cap = bench.comparator_load(first["comparator"][1])
     filter_values = bench.filter_read(first["filter"][1])
 
-    band, control, kvco, start_hz = start_point(includes, vdd, os.path.join(folder, "start_bands"), guess)
+    band, control, kvco, start_hz = start_point(includes, vdd, os.path.join(folder, "start_bands"), guess, loads)
     code = calibration.pump_code(kvco, vdd, DIVIDE, CROSSOVER_HZ)
     print(f"start_band = {band}")
     print(f"start_vctrl_v = {control:.4f}")
@@ -447,7 +458,7 @@ def main():
     print(f"pump_code = {code}")
 
     # oscillator fit and loop offset in the start band
-    second = side_by_side(folder, {"oscillator_fit": fit_deck(includes, vdd, band, control),
+    second = side_by_side(folder, {"oscillator_fit": fit_deck(includes, vdd, band, control, loads),
                                    "loop_offset": offset_deck(includes, vdd, band, code, control)})
     table, load = fit_oscillator(second["oscillator_fit"][0], vdd, control)
 
@@ -490,8 +501,9 @@ def main():
     # edge after 45 ns by 13 ps at typical. Another tap needs a pre-run of its own.
     tap = preset_tap(vdd, settled["state"]["vctrl"])
     if tap != PRESET_TAP:
-        deck = loop_deck(includes, vdd, band, code, [], 1e6, PRERUN_NS, ["v(fb_clk)"], settled["state"], tap)
-        held_edges, _, _ = first_edges(os.path.join(folder, "loop_prerun"), "loop_prerun", deck, 0, vdd, STARTED_NS)
+        deck = loop_deck(includes, vdd, band, code, [], 1e6, HELD_STOP_NS, ["v(fb_clk)"], settled["state"], tap)
+        held_edges, _, _ = first_edges(os.path.join(folder, "loop_prerun"), "loop_prerun", deck, 0, vdd,
+                                       HELD_STARTED_NS)
     deck, release_ns = transistor_deck(includes, vdd, band, code, settled["state"], settled["static"], held_edges, tap)
     third = side_by_side(folder, {"loop": deck, "pump": pump_deck(includes, vdd, bench, code, settled["state"]["vp"])})
     transistor = transistor_read(third["loop"][0], vdd, release_ns, tap)

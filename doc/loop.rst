@@ -26,16 +26,17 @@ Runs
    * - Oscillator fit
      - The oscillator deck in the start band at the control voltage for 1.0 GHz and at 0.3, 0.5 and
        0.7 of vdd. Frequencies come from the ring's six phases, and the control load is the charge
-       drawn on each vctrl ramp over 6 ns.
+       drawn on each vctrl ramp over 6 ns. The oscillator decks of the start point and the fit carry
+       the dividers and prescalers cut to their input cells, as the tune bench's do.
    * - Divider fit
      - The feedback divider at N = 20 driven at 1.0 GHz through a kit buffer for 46 ns, giving its
        delay from the input edge on its two edges after 20 ns and its count between them. A kit
        buffer behind an edge shaped like the behavioural divider's, with the PFD and wire load of
        fb_clk, gives the buffer's own delay.
    * - Loop offset
-     - The whole IP for 70 ns with preset held on the centre tap and the filter started at the start
-       point. Its output frequency over the table's at the same vctrl scales the table
-       (loop_offset_pct). Its first feedback edge after 45 ns places the transistor run's reference.
+     - The whole IP for 50 ns with preset held on the centre tap and the filter started at the start
+       point. Its output frequency after 25 ns over the table's at the same vctrl scales the table
+       (loop_offset_pct). Its first feedback edge after 25 ns places the transistor run's reference.
    * - Settling
      - A 70 ns pre-run finds the feedback edge. The reference then leads it by 2 ns, preset is
        released 5 ns before the first reference edge, and the loop runs for 150 reference cycles.
@@ -65,6 +66,12 @@ within a few mV of the settled state. At typical a pre-run from the settled stat
 put its first feedback edge after 45 ns at 63.713 ns against 63.699 ns in the loop offset run. The
 reference therefore lands 13 ps from where a separate pre-run would put it. A settled vctrl nearer
 another tap would need a pre-run from the settled state, and the bench makes one in that case.
+
+The held runs read from 25 ns. In a loop offset run at typical (band 13, code 10), the feedback
+edges came at 23.6, 43.7 and 63.8 ns, every reference period after a first edge of the start, vctrl
+stayed within 1 mV from 20 ns on, and the output frequency read 0.99515 GHz over 20 to 45 ns
+against 0.99543 GHz over 45 to 70 ns. The divider fit runs at a 20 ps largest step, 50 steps of its
+1.0 GHz input.
 
 The settling run keeps its 150 cycles. At fast the error undershoots to -0.73 ns by the 14th cycle
 and then relaxes with R1 C1, about 20 reference cycles there, so a trial of 60 cycles still read
