@@ -64,6 +64,16 @@ class Offset(unittest.TestCase):
             loop.loop_offset(self.folder, VDD, [(0.36, 0.95e9), (0.6, 1.0e9)])
 
 
+class OscillatorDecks(unittest.TestCase):
+    def test_decks_carry_the_cut_loads(self):
+        loads = loop.oscillator.input_loads(os.path.join(HERE, "cases", "first_stage_cells.spice"))
+        decks = [loop.probe_deck("* includes", VDD, loads), loop.fit_deck("* includes", VDD, 13, 0.62, loads)]
+        for deck in decks:
+            instances = [line for line in deck.splitlines() if line.startswith("x")]
+            self.assertEqual(sum(line.endswith(" prescaler_first_stage") for line in instances), 4)
+            self.assertFalse([line for line in instances if line.endswith((" divider", " prescaler"))])
+
+
 class Transistor(unittest.TestCase):
     def test_nearest_tap_in_both_orders(self):
         self.assertEqual(loop.preset_tap(VDD, 0.37), 0)

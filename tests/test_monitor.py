@@ -7,8 +7,10 @@ import unittest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+import measure  # noqa: E402
 import monitor  # noqa: E402
 import monitor_reading  # noqa: E402
+import oscillator  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 
@@ -124,3 +126,20 @@ class Deck(unittest.TestCase):
         self.assertNotIn("div23_tspc", deck)
         self.assertNotIn("200f", deck)
         self.assertIn(f"cdummy ph90 0 {monitor.DUMMY_STAGE_FF}f", deck)
+
+
+class Cuts(unittest.TestCase):
+    def cut(self, cell, pin):
+        lines = oscillator.first_stage(os.path.join(CASES, "monitor_load_cells.spice"), cell, pin)
+        return lines[0], sorted(line.split()[0] for line in lines[1:-1])
+
+    def test_output_buffer_keeps_its_first_inverter(self):
+        self.assertEqual(self.cut("output_buffer", "in"),
+                         (".subckt output_buffer_first_stage in vdd vss", ["XMN1", "XMP1"]))
+
+    def test_clock_input_keeps_its_first_inverter(self):
+        self.assertEqual(self.cut("sg13g2_buf_1", "A"), (".subckt sg13g2_buf_1_first_stage A VDD VSS", ["XN0", "XP0"]))
+
+    def test_missing_cell_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            self.cut("sg13g2_buf_4", "A")
