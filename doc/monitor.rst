@@ -104,6 +104,11 @@ delays of a few ps cannot move a count.
 Results
 -------
 
+Every figure below is from the schematic, run by ``signoff sim`` at each corner on commit 6969283,
+the deck above, with the six cases side by side on two cores. The CPU minutes before are those of
+the same bench on 768b1cb, the deck with the pulse source and the whole loads, run at typical on the
+same machine, and of the clean-clone CI run of 67bb441.
+
 .. list-table::
    :header-rows: 1
    :widths: 34 22 22 22
@@ -114,21 +119,24 @@ Results
      - fast_1p26V_m40C
    * - Counts 16 exact, high, low
      - 128, 130, 126
-     -
-     -
+     - 128, 130, 126
+     - 128, 131, 125
    * - Counts 20 exact, high, low
      - 160, 164, 157
-     -
-     -
+     - 160, 163, 156
+     - 160, 163, 156
    * - count_error, offset_flag, false_flag
      - 0, 1, 0
-     -
-     -
-   * - CPU minutes before, of 768b1cb
-     - 14.06
-     -
-     -
+     - 0, 1, 0
+     - 0, 1, 0
+   * - CPU minutes before (768b1cb here, CI run of 67bb441)
+     - 14.06, 13.73
+     - 13.50 (CI run)
+     - 14.55 (CI run)
    * - CPU minutes
      - 4.58
-     -
-     -
+     - 4.42
+     - 4.64
+
+At typical the counts and flags of every case are those of the deck before the change. The bench's
+time-out is 14 minutes, three times the CPU time at fast.
