@@ -34,10 +34,6 @@ PRERUN_NS = 70.0
 # the divider's edges after 20 ns come at about 24 and 44 ns, and two give its delay and one count
 DIVIDER_STOP_NS = 46.0
 STARTED_NS = 45.0
-# In the whole IP with preset held, the feedback edges come every reference period from about 24 ns
-# and the output frequency after 20 ns stays within 0.03 %, so the held runs read from 25 ns.
-HELD_STARTED_NS = 25.0
-HELD_STOP_NS = 50.0
 EDGE_SHARPNESS = 120.0
 WIRES = os.path.join(spice.ROOT, "spice", "anitri.sp")
 
@@ -268,19 +264,19 @@ def offset_deck(includes, vdd, band, code, control):
     state = {"vctrl": control, "vp": control, "xlf.zero": control, "xlf.r1_1": control, "xlf.r1_2": control,
              "xlf.r1_3": control}
     save = ["v(xip.ph0)", "v(xip.vctrl)", "v(fb_clk)"]
-    return loop_deck(includes, vdd, band, code, [], 1e6, HELD_STOP_NS, save, state)
+    return loop_deck(includes, vdd, band, code, [], 1e6, PRERUN_NS, save, state)
 
 
 def loop_offset(folder, vdd, table):
     """Output frequency of the oscillator inside the transistor loop with preset held, over that of the
     table at the same vctrl, and the feedback edges once the IP has started."""
     time, (output, control_v, feedback) = measure.read_table(os.path.join(folder, "loop.dat"), 3)
-    edges = [edge for edge in measure.crossings(time, output, vdd / 2) if edge > HELD_STARTED_NS * 1e-9]
+    edges = [edge for edge in measure.crossings(time, output, vdd / 2) if edge > STARTED_NS * 1e-9]
     hertz = measure.frequency(edges)
     volts = phase_step.mean_between(time, control_v, edges[0], edges[-1])
-    started = [edge for edge in measure.crossings(time, feedback, vdd / 2) if edge > HELD_STARTED_NS * 1e-9]
+    started = [edge for edge in measure.crossings(time, feedback, vdd / 2) if edge > STARTED_NS * 1e-9]
     if not started:
-        raise measure.MeasureError(f"loop_offset: no feedback edge after {HELD_STARTED_NS} ns")
+        raise measure.MeasureError(f"loop_offset: no feedback edge after {STARTED_NS} ns")
     return hertz / phase_step.table_value(table, volts), volts, hertz, started
 
 
@@ -501,9 +497,8 @@ def main():
     # edge after 45 ns by 13 ps at typical. Another tap needs a pre-run of its own.
     tap = preset_tap(vdd, settled["state"]["vctrl"])
     if tap != PRESET_TAP:
-        deck = loop_deck(includes, vdd, band, code, [], 1e6, HELD_STOP_NS, ["v(fb_clk)"], settled["state"], tap)
-        held_edges, _, _ = first_edges(os.path.join(folder, "loop_prerun"), "loop_prerun", deck, 0, vdd,
-                                       HELD_STARTED_NS)
+        deck = loop_deck(includes, vdd, band, code, [], 1e6, PRERUN_NS, ["v(fb_clk)"], settled["state"], tap)
+        held_edges, _, _ = first_edges(os.path.join(folder, "loop_prerun"), "loop_prerun", deck, 0, vdd, STARTED_NS)
     deck, release_ns = transistor_deck(includes, vdd, band, code, settled["state"], settled["static"], held_edges, tap)
     third = side_by_side(folder, {"loop": deck, "pump": pump_deck(includes, vdd, bench, code, settled["state"]["vp"])})
     transistor = transistor_read(third["loop"][0], vdd, release_ns, tap)

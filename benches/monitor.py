@@ -67,7 +67,7 @@ def deck(includes, vdd, divide, offset, cuts):
         f"vdrv vdrv 0 {vdd}",
         "",
         # The edges are tanh-shaped, 40 ps from 10 to 90 % as the 50 ps ramps of a pulse source,
-        # because every corner of a pulse is a breakpoint and cut the time step four times a cycle.
+        # because every corner of a pulse is a breakpoint and cuts the time step, four times a cycle.
         "* oscillator phase: swing amplifier fed from a 500 ohm source",
         f"bclk clock_source 0 v = {vdd / 2}*(1+tanh({sharpness:.4f}*sin(2*pi*{input_hz:.6e}*(time-325p))))",
         "rclk clock_source comb90 500",

@@ -34,9 +34,9 @@ Runs
        buffer behind an edge shaped like the behavioural divider's, with the PFD and wire load of
        fb_clk, gives the buffer's own delay.
    * - Loop offset
-     - The whole IP for 50 ns with preset held on the centre tap and the filter started at the start
-       point. Its output frequency after 25 ns over the table's at the same vctrl scales the table
-       (loop_offset_pct). Its first feedback edge after 25 ns places the transistor run's reference.
+     - The whole IP for 70 ns with preset held on the centre tap and the filter started at the start
+       point. Its output frequency over the table's at the same vctrl scales the table
+       (loop_offset_pct). Its first feedback edge after 45 ns places the transistor run's reference.
    * - Settling
      - A 70 ns pre-run finds the feedback edge. The reference then leads it by 2 ns, preset is
        released 5 ns before the first reference edge, and the loop runs for 150 reference cycles.
@@ -66,12 +66,6 @@ within a few mV of the settled state. At typical a pre-run from the settled stat
 put its first feedback edge after 45 ns at 63.713 ns against 63.699 ns in the loop offset run. The
 reference therefore lands 13 ps from where a separate pre-run would put it. A settled vctrl nearer
 another tap would need a pre-run from the settled state, and the bench makes one in that case.
-
-The held runs read from 25 ns. In a loop offset run at typical (band 13, code 10), the feedback
-edges came at 23.6, 43.7 and 63.8 ns, every reference period after a first edge of the start, vctrl
-stayed within 1 mV from 20 ns on, and the output frequency read 0.99515 GHz over 20 to 45 ns
-against 0.99543 GHz over 45 to 70 ns. The divider fit runs at a 20 ps largest step, 50 steps of its
-1.0 GHz input.
 
 The settling run keeps its 150 cycles. At fast the error undershoots to -0.73 ns by the 14th cycle
 and then relaxes with R1 C1, about 20 reference cycles there, so a trial of 60 cycles still read
@@ -261,3 +255,49 @@ model_error_pct misses at every corner. After the step the transistor loop remov
 error a cycle where the model removes 0.2 to 0.7, so the transistor loop responds as if its gain were
 lower than the fitted pump current and oscillator slope say. The cause is not traced (see the attempt
 records).
+
+CPU time
+--------
+
+The oscillator decks of the start point and the fit then took the dividers and prescalers cut to
+their input cells. With the cut loads the probe at typical read 0.93889 and 0.59732 GHz in
+bands 16 and 48, the same to five digits as with the whole loads, and took 30.5 CPU seconds against
+48.1. The whole IP runs at about 1.5 CPU seconds a nanosecond, at 50 time points a nanosecond and
+4.6 Newton iterations a point, and the transistor run holds most of the bench's time.
+
+lock_error_ns is the largest of the last 20 edge errors of the settling run, and at its 200 ps
+largest step these errors scatter by about 25 ps about the static error, so one edge sets the
+figure. The settling deck of a typical run of 9536e7b was run twice more with inputs moved far below
+any physical meaning:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Settling deck, typ_1p20V_25C (schematic)
+     - lock_error_ns
+     - static_error_ns
+     - Settled vctrl (V)
+   * - As the bench wrote it
+     - 0.1639
+     - -0.0769
+     - 0.6332
+   * - Oscillator 100 Hz faster (1e-7)
+     - 0.1127
+     - -0.0737
+     - 0.6340
+   * - Divider delay 0.01 ps longer
+     - 0.0959
+     - -0.0683
+     - 0.6327
+
+Any change to the fits therefore moves lock_error_ns by tens of percent while the loop settles the
+same, and model_error_pct moves with the settled state and the reference's placement.
+
+A shorter hold of the whole IP before the release was tried and dropped. In a loop offset run at
+typical the feedback edges came every reference period from 23.6 ns and the output frequency read
+0.99515 GHz over 20 to 45 ns against 0.99543 GHz over 45 to 70 ns, so the held runs were read from
+25 ns, the loop offset run stopped at 50 ns and the transistor run started 20 ns sooner. That saved
+about 0.9 CPU minutes a corner, but at slow the transistor run then read model_error_pct = 19.83
+against 17.96 from the same settled state with the reference on the edge after 45 ns (power_mw
+7.8265 and 7.8263). The transistor loop is not yet steady 25 ns after its start there.

@@ -19,9 +19,9 @@ def square(time, hertz, delay):
 
 
 def write_offset(folder, output_hz, control, feedback_delay):
-    """A loop offset run's table: ph0, vctrl and fb_clk every 10 ps until the held run's stop."""
+    """A loop offset run's table: ph0, vctrl and fb_clk every 10 ps for 70 ns."""
     lines = []
-    for index in range(round(loop.HELD_STOP_NS * 100) + 1):
+    for index in range(7001):
         time = index * 10e-12
         values = (square(time, output_hz, 0.25e-9), control, square(time, 50e6, feedback_delay))
         lines.append(" ".join(f"{time:.6e} {value:.6e}" for value in values))
@@ -43,17 +43,17 @@ class Offset(unittest.TestCase):
         self.assertAlmostEqual(ratio, 1.002, delta=5e-4)
         self.assertAlmostEqual(volts, 0.6, places=6)
         self.assertAlmostEqual(hertz / 1e9, 1.002, delta=5e-4)
-        self.assertAlmostEqual(edges[0] * 1e9, 43.1, delta=0.02)
+        self.assertAlmostEqual(edges[0] * 1e9, 63.1, delta=0.02)
 
     def test_feedback_that_never_rises_after_the_start_fails(self):
-        write_offset(self.folder, 1.0e9, 0.6, 5e-9)
+        write_offset(self.folder, 1.0e9, 0.6, 45e-9 - 20e-9 * 3)
         table = [(0.36, 0.95e9), (0.6, 1.0e9), (0.84, 1.05e9)]
         edges = loop.loop_offset(self.folder, VDD, table)[3]
-        self.assertAlmostEqual(edges[0] * 1e9, 45.0, delta=0.02)
+        self.assertAlmostEqual(edges[0] * 1e9, 65.0, delta=0.02)
         with open(os.path.join(self.folder, "loop.dat")) as handle:
             rows = handle.read().splitlines()
         with open(os.path.join(self.folder, "loop.dat"), "w") as handle:
-            handle.write("\n".join(rows[:4400]) + "\n")
+            handle.write("\n".join(rows[:6400]) + "\n")
         with self.assertRaises(loop.measure.MeasureError):
             loop.loop_offset(self.folder, VDD, table)
 
