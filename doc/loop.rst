@@ -265,6 +265,72 @@ bands 16 and 48, the same to five digits as with the whole loads, and took 30.5 
 48.1. The whole IP runs at about 1.5 CPU seconds a nanosecond, at 50 time points a nanosecond and
 4.6 Newton iterations a point, and the transistor run holds most of the bench's time.
 
+Every figure below is from the schematic, run by ``signoff sim`` at each corner on commit 3da4e8f,
+typical first and then slow and fast side by side on two cores shared with other runs, which
+raised every CPU time by about half against the same decks run alone (the transistor run at typical
+took 10.25 CPU minutes against 6.17 for a deck 20 ns shorter run with less load). The transistor run
+at fast had not finished when this was written. The figures before are those of the clean-clone CI
+run of 67bb441. At fast the settling run stopped on a time step too small at 200 ps and ran again at
+50 ps, which it had not done in a run of 9536e7b (2.41 CPU minutes there).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure (schematic)
+     - typ_1p20V_25C
+     - slow_1p14V_125C
+     - fast_1p26V_m40C
+   * - lock_error_ns (settling)
+     - 0.1349
+     - 0.1115
+     - 0.0682
+   * - lock_error_ns (settling), before
+     - 0.1093
+     - 0.0972
+     - 0.1675
+   * - model_error_pct
+     - 17.06
+     - 16.16
+     - unfinished
+   * - model_error_pct, before
+     - 17.13
+     - 15.48
+     - 10.58
+   * - power_mw (transistor)
+     - 11.4411
+     - 7.8265
+     - unfinished
+   * - power_mw (transistor), before
+     - 11.441
+     -
+     -
+   * - Start band, pump code
+     - 13, 10
+     - 5, 8
+     - 32, 17
+   * - settle_step_ps
+     - 200
+     - 200
+     - 50
+   * - CPU minutes (fits, settling, transistor)
+     - 6.00, 3.20, 10.25
+     - 6.75, 3.59, 7.94
+     - 9.17, 7.19, unfinished
+   * - CPU minutes, whole bench
+     - 19.45
+     - 18.28
+     - unfinished
+   * - CPU minutes, whole bench, before
+     - 16.28
+     - 15.02
+     - 19.26
+
+The runs of 9536e7b, with the shorter hold, took 13.04, 12.29 and 15.11 CPU minutes at typical,
+slow and fast with less load on the cores. The bench's time-out is 75 minutes, three times the
+fast corner's fits and settling run above with the transistor run of 9536e7b at fast (7.86 CPU
+minutes) and the longer hold, about 25 CPU minutes.
+
 lock_error_ns is the largest of the last 20 edge errors of the settling run, and at its 200 ps
 largest step these errors scatter by about 25 ps about the static error, so one edge sets the
 figure. The settling deck of a typical run of 9536e7b was run twice more with inputs moved far below
