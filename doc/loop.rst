@@ -268,10 +268,10 @@ bands 16 and 48, the same to five digits as with the whole loads, and took 30.5 
 Every figure below is from the schematic, run by ``signoff sim`` at each corner on commit 3da4e8f,
 typical first and then slow and fast side by side on two cores shared with other runs, which
 raised every CPU time by about half against the same decks run alone (the transistor run at typical
-took 10.25 CPU minutes against 6.17 for a deck 20 ns shorter run with less load). The transistor run
-at fast had not finished when this was written. The figures before are those of the clean-clone CI
-run of 67bb441. At fast the settling run stopped on a time step too small at 200 ps and ran again at
-50 ps, which it had not done in a run of 9536e7b (2.41 CPU minutes there).
+took 10.25 CPU minutes against 6.17 for a deck 20 ns shorter run with less load). The figures before
+are those of the clean-clone CI run of 67bb441. At fast the settling run stopped on a time step too
+small at 200 ps and ran again at 50 ps, which it had not done in a run of 9536e7b (2.41 CPU minutes
+there).
 
 .. list-table::
    :header-rows: 1
@@ -292,7 +292,7 @@ run of 67bb441. At fast the settling run stopped on a time step too small at 200
    * - model_error_pct
      - 17.06
      - 16.16
-     - unfinished
+     - 8.86
    * - model_error_pct, before
      - 17.13
      - 15.48
@@ -300,7 +300,7 @@ run of 67bb441. At fast the settling run stopped on a time step too small at 200
    * - power_mw (transistor)
      - 11.4411
      - 7.8265
-     - unfinished
+     - 17.6544
    * - power_mw (transistor), before
      - 11.441
      -
@@ -316,20 +316,19 @@ run of 67bb441. At fast the settling run stopped on a time step too small at 200
    * - CPU minutes (fits, settling, transistor)
      - 6.00, 3.20, 10.25
      - 6.75, 3.59, 7.94
-     - 9.17, 7.19, unfinished
+     - 9.17, 7.19, 10.60
    * - CPU minutes, whole bench
      - 19.45
      - 18.28
-     - unfinished
+     - 26.96
    * - CPU minutes, whole bench, before
      - 16.28
      - 15.02
      - 19.26
 
 The runs of 9536e7b, with the shorter hold, took 13.04, 12.29 and 15.11 CPU minutes at typical,
-slow and fast with less load on the cores. The bench's time-out is 75 minutes, three times the
-fast corner's fits and settling run above with the transistor run of 9536e7b at fast (7.86 CPU
-minutes) and the longer hold, about 25 CPU minutes.
+slow and fast with less load on the cores. The bench's time-out is 81 minutes, three times the
+26.96 CPU minutes at fast above.
 
 lock_error_ns is the largest of the last 20 edge errors of the settling run, and at its 200 ps
 largest step these errors scatter by about 25 ps about the static error, so one edge sets the
