@@ -50,8 +50,8 @@ def cpu_minutes():
 PROBE_BANDS = (16, 48)
 
 
-def probe_deck(includes, vdd):
-    return oscillator.deck(includes, vdd, list(PROBE_BANDS), [0.5 * vdd] * len(PROBE_BANDS))
+def probe_deck(includes, vdd, loads):
+    return oscillator.deck(includes, vdd, list(PROBE_BANDS), [0.5 * vdd] * len(PROBE_BANDS), loads=loads)
 
 
 def start_guess(folder, vdd):
@@ -64,7 +64,7 @@ def start_guess(folder, vdd):
     return min(max(guess, 1), 62)
 
 
-def start_point(includes, vdd, folder, guess):
+def start_point(includes, vdd, folder, guess, loads):
     """Band whose mid-window frequency is nearest the target, the control voltage for the target
     in it and the local oscillator gain there."""
     low, mid, high = 0.3 * vdd, 0.5 * vdd, 0.7 * vdd
@@ -73,7 +73,7 @@ def start_point(includes, vdd, folder, guess):
     # at the slow corner, and the first segment only lets the ring settle
     bands = [guess, guess - 1, guess, guess + 1, guess, guess]
     controls = [mid, mid, mid, mid, low, high]
-    spice.run(folder, "start_bands", oscillator.deck(includes, vdd, bands, controls))
+    spice.run(folder, "start_bands", oscillator.deck(includes, vdd, bands, controls, loads=loads))
     time, columns = measure.read_table(os.path.join(folder, "oscillator.dat"), oscillator.COLUMNS)
     found = oscillator.ring_frequencies(time, columns[6:12], vdd / 2, len(bands))[1:]
     best = min(range(3), key=lambda index: abs(found[index] - TARGET_HZ))
@@ -104,9 +104,10 @@ def fit_controls(vdd, control):
     return [control] + [share * vdd for share in FIT_SHARES] + [control]
 
 
-def fit_deck(includes, vdd, band, control):
+def fit_deck(includes, vdd, band, control, loads):
     controls = fit_controls(vdd, control)
-    return oscillator.deck(includes, vdd, [band] * len(controls), controls, title="oscillator fit in the start band")
+    return oscillator.deck(includes, vdd, [band] * len(controls), controls, title="oscillator fit in the start band",
+                           loads=loads)
 
 
 def fit_oscillator(folder, vdd, control):
@@ -428,9 +429,15 @@ def main():
           f"comparators and bias, behavioural oscillator and divider fitted at {env['SIGNOFF_CORNER']}); "
           "count, correction_sign and power_mw from the transistor run (whole schematic IP)")
 
+    # The oscillator decks carry the dividers and prescalers cut to their input cells, as the tune
+    # bench does. The cut left the probe's frequencies unchanged to five digits at typical, and the
+    # loop offset run on the whole IP still scales the table.
+    loads = oscillator.input_loads(env["SIGNOFF_NETLIST"])
+
     # runs that need nothing from another
     bench = model_bench()
-    first = side_by_side(folder, {"start_probe": probe_deck(includes, vdd), "divider": divider_deck(includes, vdd),
+    first = side_by_side(folder, {"start_probe": probe_deck(includes, vdd, loads),
+                                  "divider": divider_deck(includes, vdd),
                                   "comparator": bench.comparator_deck(includes, vdd, ramp=False),
                                   "filter": bench.filter_deck(includes)})
     guess = start_guess(first["start_probe"][0], vdd)
@@ -438,7 +445,7 @@ def main():
     comparator_cap = bench.comparator_load(first["comparator"][1])
     filter_values = bench.filter_read(first["filter"][1])
 
-    band, control, kvco, start_hz = start_point(includes, vdd, os.path.join(folder, "start_bands"), guess)
+    band, control, kvco, start_hz = start_point(includes, vdd, os.path.join(folder, "start_bands"), guess, loads)
     code = calibration.pump_code(kvco, vdd, DIVIDE, CROSSOVER_HZ)
     print(f"start_band = {band}")
     print(f"start_vctrl_v = {control:.4f}")
@@ -447,7 +454,7 @@ def main():
     print(f"pump_code = {code}")
 
     # oscillator fit and loop offset in the start band
-    second = side_by_side(folder, {"oscillator_fit": fit_deck(includes, vdd, band, control),
+    second = side_by_side(folder, {"oscillator_fit": fit_deck(includes, vdd, band, control, loads),
                                    "loop_offset": offset_deck(includes, vdd, band, code, control)})
     table, load = fit_oscillator(second["oscillator_fit"][0], vdd, control)
 

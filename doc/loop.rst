@@ -26,7 +26,8 @@ Runs
    * - Oscillator fit
      - The oscillator deck in the start band at the control voltage for 1.0 GHz and at 0.3, 0.5 and
        0.7 of vdd. Frequencies come from the ring's six phases, and the control load is the charge
-       drawn on each vctrl ramp over 6 ns.
+       drawn on each vctrl ramp over 6 ns. The oscillator decks of the start point and the fit carry
+       the dividers and prescalers cut to their input cells, as the tune bench's do.
    * - Divider fit
      - The feedback divider at N = 20 driven at 1.0 GHz through a kit buffer for 46 ns, giving its
        delay from the input edge on its two edges after 20 ns and its count between them. A kit
@@ -254,3 +255,114 @@ model_error_pct misses at every corner. After the step the transistor loop remov
 error a cycle where the model removes 0.2 to 0.7, so the transistor loop responds as if its gain were
 lower than the fitted pump current and oscillator slope say. The cause is not traced (see the attempt
 records).
+
+CPU time
+--------
+
+The oscillator decks of the start point and the fit then took the dividers and prescalers cut to
+their input cells. With the cut loads the probe at typical read 0.93889 and 0.59732 GHz in
+bands 16 and 48, the same to five digits as with the whole loads, and took 30.5 CPU seconds against
+48.1. The whole IP runs at about 1.5 CPU seconds a nanosecond, at 50 time points a nanosecond and
+4.6 Newton iterations a point, and the transistor run holds most of the bench's time.
+
+Every figure below is from the schematic, run by ``signoff sim`` at each corner on commit 3da4e8f,
+typical first and then slow and fast side by side on two cores shared with other runs, which
+raised every CPU time by about half against the same decks run alone (the transistor run at typical
+took 10.25 CPU minutes against 6.17 for a deck 20 ns shorter run with less load). The figures before
+are those of the clean-clone CI run of 67bb441. At fast the settling run stopped on a time step too
+small at 200 ps and ran again at 50 ps, which it had not done in a run of 9536e7b (2.41 CPU minutes
+there).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure (schematic)
+     - typ_1p20V_25C
+     - slow_1p14V_125C
+     - fast_1p26V_m40C
+   * - lock_error_ns (settling)
+     - 0.1349
+     - 0.1115
+     - 0.0682
+   * - lock_error_ns (settling), before
+     - 0.1093
+     - 0.0972
+     - 0.1675
+   * - model_error_pct
+     - 17.06
+     - 16.16
+     - 8.86
+   * - model_error_pct, before
+     - 17.13
+     - 15.48
+     - 10.58
+   * - power_mw (transistor)
+     - 11.4411
+     - 7.8265
+     - 17.6544
+   * - power_mw (transistor), before
+     - 11.441
+     -
+     -
+   * - Start band, pump code
+     - 13, 10
+     - 5, 8
+     - 32, 17
+   * - settle_step_ps
+     - 200
+     - 200
+     - 50
+   * - CPU minutes (fits, settling, transistor)
+     - 6.00, 3.20, 10.25
+     - 6.75, 3.59, 7.94
+     - 9.17, 7.19, 10.60
+   * - CPU minutes, whole bench
+     - 19.45
+     - 18.28
+     - 26.96
+   * - CPU minutes, whole bench, before
+     - 16.28
+     - 15.02
+     - 19.26
+
+The runs of 9536e7b, with the shorter hold, took 13.04, 12.29 and 15.11 CPU minutes at typical,
+slow and fast with less load on the cores. The bench's time-out is 81 minutes, three times the
+26.96 CPU minutes at fast above.
+
+lock_error_ns is the largest of the last 20 edge errors of the settling run, and at its 200 ps
+largest step these errors scatter by about 25 ps about the static error, so one edge sets the
+figure. The settling deck of a typical run of 9536e7b was run twice more with inputs moved far below
+any physical meaning:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Settling deck, typ_1p20V_25C (schematic)
+     - lock_error_ns
+     - static_error_ns
+     - Settled vctrl (V)
+   * - As the bench wrote it
+     - 0.1639
+     - -0.0769
+     - 0.6332
+   * - Oscillator 100 Hz faster (1e-7)
+     - 0.1127
+     - -0.0737
+     - 0.6340
+   * - Divider delay 0.01 ps longer
+     - 0.0959
+     - -0.0683
+     - 0.6327
+
+Any change to the fits therefore moves lock_error_ns by tens of percent while the loop settles the
+same, and model_error_pct moves with the settled state and the reference's placement.
+
+A shorter hold of the whole IP before the release was tried and dropped. In a loop offset run at
+typical the feedback edges came every reference period from 23.6 ns and the output frequency read
+0.99515 GHz over 20 to 45 ns against 0.99543 GHz over 45 to 70 ns, so the held runs were read from
+25 ns, the loop offset run stopped at 50 ns and the transistor run started 20 ns sooner. That saved
+about 0.9 CPU minutes a corner, but at slow the transistor run then read model_error_pct = 19.83
+against 17.96 from the same settled state with the reference on the edge after 45 ns (power_mw
+7.8265 and 7.8263). The transistor loop is not yet steady 25 ns after its start there.
