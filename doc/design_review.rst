@@ -214,8 +214,8 @@ whose test is not built yet stand in the sign-off pending list under their own k
        and 1 at fast, because the flag rose while the loop was still in its R1 C1 tail.
      - high
      - A quiet count of 96 cycles in the lock detector (see R-32).
-     - Pending (model-lock-settling): model bench lock_time row and model_case_failures at every
-       corner, and a logic bench case.
+     - Model bench lock_time row and model_case_failures at every corner (0 at a quiet count of 64
+       cycles). The 96 cycles and a logic bench case are pending (model-lock-settling).
    * - R-25
      - At slow the ring start-up deck kicked the ring 250 ns after a 100 ns supply ramp, when the
        tails' filtered bias had reached 0.16 of its 0.46 V, and reported no start mode. No run showed
@@ -224,14 +224,17 @@ whose test is not built yet stand in the sign-off pending list under their own k
      - A start-up bench from a 1 us supply ramp through the bias cell's start branch, timer and
        bypass to the ring, long enough for the slowest bias. The sequencer's bias wait follows the
        measured start.
-     - startup bench with its mode and start-time rows at every corner. The sequencer's wait is
-       pending (lock-budget-slow).
+     - startup bench with its mode and start-time rows at every corner, and its runs at the four
+       crossings in the crossings page. The bias wait is 32 reference cycles. The slow and cold
+       crossing's 0.988 us start is pending (startup-crossing), and so is the wait that ends on the
+       monitor's first count (lock-budget-slow).
    * - R-26
      - The quad bench's worst sample read 6.30 deg and one sample found no operating point. The third
        sizing met 5 deg on a scratch copy but slowed the bank by 12 %.
      - medium
      - The third sizing taken into the design together with the re-centred bank of R-22.
-     - quad bench, 20 samples at typical, every sample converging.
+     - quad bench, 20 samples at typical, every sample converging with the phases held for the
+       operating point, and every spacing read over whole ring cycles.
    * - R-27
      - The clean-clone CI run of bf0496d took 79 minutes of wall time and 340 CPU minutes on 8
        cores, 27 of them in the fault runs, before the drawn core and the logic's flow were added.
