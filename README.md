@@ -83,15 +83,16 @@ Items that are not met or not built are listed, with their reasons, in `signoff/
 |---|---|
 | loop | by the two-run method, with runs that need nothing from each other side by side: start band and gain from two short oscillator runs, fits of the oscillator and divider at the corner, a settling run of 150 reference cycles with the transistor PFD, pump, filter, comparators and bias around a behavioural oscillator and divider, then ten reference cycles of the whole transistor IP started in lock with a 0.5 ns reference step, compared with a linear model of the loop (`doc/loop.rst`) |
 | tune | all 64 bands at both window ends in four transients side by side, in 13 ns segments, each led in by the two bands before it, with the dividers and prescalers on the phases cut to their input cells, then one transient for the local gain at the window's ends and centre in the bands nearest 0.80 and 1.00 GHz |
-| quad | three bands at mid-window, 20 mismatch samples at typical |
-| range | band 63 at the window's low end and band 0 at its high end on the loaded oscillator, at each corner and at -40 and 125 C and 1.14 and 1.26 V (rows of the project's own, range_low_crossing and range_high_crossing) |
-| pump | pulse pairs of known net width (0.05, 0.2 and 1 ns, either side leading) through kit inverters on the pump's switch gates, at 6 and 37 units and at 0.3, 0.5 and 0.7 vdd, into the kit filter with 0.39 pF for the oscillator's control load; the charge ratio is the charge over that of a zero-width pair, over the DC current times the net width (rows of the project's own at every corner and at 1.14 V, -40 and 125 C) |
-| varactor | a probe of bands 12, 20, 28 and 36 at mid-window, then the band nearest 1.0 GHz at 0.25 to 0.75 vdd in steps of 0.1 vdd after two lead-in segments, giving the local gain at 0.3 to 0.7 vdd |
-| monitor | the prescaler with its driver and loads and the frequency_monitor RTL co-simulated in Icarus through d_cosim, for 0.80 and 1.00 GHz exact and 2 % either side |
+| quad | three bands at mid-window, 20 mismatch samples at typical, with the four phases held at the rails for the operating point and released at time zero, each phase spacing read over whole ring cycles (three output cycles each) |
+| range | band 63 at the window's low end and band 0 at its high end on the oscillator with the dividers and prescalers cut to their input cells, at each corner and at -40 and 125 C and 1.14 and 1.26 V (rows of the project's own, range_low_crossing and range_high_crossing) |
+| pump | pulse pairs of known net width (0.05, 0.2 and 1 ns, either side leading) through kit inverters on the pump's switch gates, at 6 and 37 units and at 0.3, 0.5 and 0.7 vdd, into the kit filter with 0.39 pF for the oscillator's control load, the probe current integrated on a capacitor in the deck; the charge ratio is the charge over that of a zero-width pair, over the DC current times the net width (rows of the project's own at every corner and at 1.14 V, -40 and 125 C) |
+| varactor | on the input-cell loads, a probe of bands 12, 20, 28 and 36 at mid-window, then the band nearest 1.0 GHz at 0.25 to 0.75 vdd in steps of 0.1 vdd after two lead-in segments, giving the local gain at 0.3 to 0.7 vdd |
+| monitor | the prescaler with its driver and loads cut to their input cells and the frequency_monitor RTL co-simulated in Icarus through d_cosim, for 0.80 and 1.00 GHz exact and 2 % either side (`doc/monitor.rst`) |
+| startup | three runs side by side: the bias cell and oscillator from a 1 us supply ramp to 0.8 us past it (start time and mode), the bias cell with the ring tails' transistors across the timer's opening, and the oscillator with its tail bias stepped by 2 mV for the ring's gain, which turns the tail bias's moves into the frequency step at the opening (crossings page, Start-up) |
 | model | block fits on short runs side by side (oscillator at 4 bands and 3 control voltages, its temperature at -40, 25 and 125 C, pump, filter, comparators, PFD), crossover and margin in every band in use, the model's lock and drift cases side by side, and the noise budget beside them |
 | logic | the closed-loop testbench on the real-number model with each corner's placeholder parameter set (31 runs, the drift ramp among them) and the logic's reset test in Icarus, one corner |
 
-The monitor bench drives the prescaler as the core does. A 50 ps pulse source with 500 ohm of source resistance feeds a swing amplifier, whose output also carries an output buffer with 200 fF on its pin, a dummy first divider stage and the estimated wire loads. Note that ngspice lowers trtol to 1 for the whole circuit when any XSPICE device is present, so the deck sets xtrtol back to the default of the other benches.
+The monitor bench drives the prescaler as the core does. A source with 40 ps tanh edges and 500 ohm of source resistance feeds a swing amplifier, whose output also carries the output buffer's and the logic clock buffer's first inverters, 11.5 fF for the dummy first divider stage and the estimated wire loads. Note that ngspice lowers trtol to 1 for the whole circuit when any XSPICE device is present, so the deck sets xtrtol back to the default of the other benches.
 
 The planted faults are a varactor tied to the wrong node (caught on the varactor bench's own row), the loop filter's R1 drawn at twice its length (caught on phase_margin) and a drift tracker that steps the wrong way (caught on logic_bench).
 
@@ -99,7 +100,7 @@ The first-cut block benches are plain ngspice decks in `benches/cells/`, run wit
 
 ## Tools
 
-The project needs ngspice 45 (with its d_cosim library for Icarus), xschem, Icarus Verilog, the IHP SG13G2 PDK under `PDK_ROOT`, Python 3.11 with numpy and the sign-off command `signoff`, which runs the benches at every corner and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45 (with its d_cosim library for Icarus), xschem, Icarus Verilog, the IHP SG13G2 PDK under `PDK_ROOT`, Python 3.11 with numpy and matplotlib and the sign-off command `signoff`, which runs the benches at every corner and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Set-up:
 
