@@ -117,24 +117,29 @@ def input_loads(netlist):
     ]
 
 
+def subcircuit(path, name):
+    """Ports and body lines of subcircuit name in the file at path, continuation lines joined."""
+    try:
+        with open(path) as handle:
+            text = handle.read().replace("\n+", " ")
+    except OSError as error:
+        raise measure.MeasureError(f"cannot read {path}: {error}") from error
+    match = re.search(rf"^\.subckt\s+{name}\s+(.*?)$(.*?)^\.ends", text, re.I | re.M | re.S)
+    if not match:
+        raise measure.MeasureError(f"no subcircuit {name} in {path}")
+    return match.group(1).split(), match.group(2).splitlines()
+
+
 def first_stage(netlist, cell, pin):
     """A subcircuit CELL_first_stage holding the transistors of cell that are clocked by pin, with every
     transistor channel-connected to them, as the cell's netlist gives them.
 
     The stage must drive every gate inside it, so that it runs on its own as it does in the cell; a gate
     on a net from outside the stage fails, since the cut would then change the input's load."""
-    try:
-        with open(netlist) as handle:
-            text = handle.read().replace("\n+", " ")
-    except OSError as error:
-        raise measure.MeasureError(f"cannot read {netlist}: {error}") from error
-    match = re.search(rf"^\.subckt\s+{cell}\s+(.*?)$(.*?)^\.ends", text, re.I | re.M | re.S)
-    if not match:
-        raise measure.MeasureError(f"no subcircuit {cell} in {netlist}")
-    ports = match.group(1).split()
+    ports, body = subcircuit(netlist, cell)
     if pin not in ports:
         raise measure.MeasureError(f"{cell} has no pin {pin}")
-    devices = [line.split() for line in match.group(2).splitlines()
+    devices = [line.split() for line in body
                if line[:1] in "xXmM" and len(line.split()) > 5 and "mos" in line.split()[5].lower()]
 
     chosen = [device for device in devices if device[2] == pin]

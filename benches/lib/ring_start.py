@@ -3,6 +3,7 @@ import re
 import statistics
 
 import measure
+from oscillator import subcircuit
 
 # ngspice's notes when a deck's own stop breakpoint ends a tran or resume
 STOPS = r"^\s*(tran )?simulation interrupted\s*$|condition met|pause requested"
@@ -177,16 +178,3 @@ def cut_level(path, name, netlist, cell="swing_amplifier", pin="out"):
     if not cut:
         raise measure.MeasureError(f"{name} has no instance of {cell}")
     return lines + [".ends"]
-
-
-def subcircuit(path, name):
-    """Ports and body lines of subcircuit name in the file at path, continuation lines joined."""
-    try:
-        with open(path) as handle:
-            text = handle.read().replace("\n+", " ")
-    except OSError as error:
-        raise measure.MeasureError(f"cannot read {path}: {error}") from error
-    match = re.search(rf"^\.subckt\s+{name}\s+(.*?)$(.*?)^\.ends", text, re.I | re.M | re.S)
-    if not match:
-        raise measure.MeasureError(f"no subcircuit {name} in {path}")
-    return match.group(1).split(), match.group(2).splitlines()
