@@ -1,5 +1,4 @@
 """Start-up of the coupled rings: cycles, settling to steady oscillation and the coupled mode."""
-import re
 import statistics
 
 import measure
