@@ -22,58 +22,70 @@ Each leaf block is one xschem schematic in `cells/`, and the levels above it (`r
 
 ## Results
 
-Every figure below comes from one clean-clone `bash .ci/run` (`signoff run signoff/anitri.toml`) of commit 09220d2, beside the locked files, on 8 cores. It took 52.8 minutes of wall time, 39.4 of them in the specification rows and 13.2 in the fault runs, and ended in SIGNOFF FAIL: the model bench at fast stopped before its figures, so its seven rows were not measured there, and the filter fault could not be judged on phase_margin at fast. The varactor and drift-direction faults were caught. Those rows and the filter fault were then put on the pending list, where they stand with their reasons. A second clean-clone `bash .ci/run` of commit 67bb441, which has those pending rows, the quad bench on bands 14, 19 and 24 and longer monitor and range time-outs, took 51.4 minutes of wall time on the same 8 cores (36.9 in the specification rows, 14.4 in the fault runs) and ended in SIGNOFF OPEN. Every figure that both runs made was the same, and in it the quad bench read 1.21 to 7.98 deg over 19 of 20 samples, with sample 16 finding no operating point. The source column says whether a figure comes from a noiseless transient of the schematic with estimated wire loads, from the real-number model fitted to schematic blocks at the same corner, or from the noise budget, which gives estimates only. Nothing comes from an extracted layout. After that run the quad bench's probed bands were moved onto the re-centred bank (its 20 samples were then run with `signoff sim`, see the quadrature attempt records), the pending list was brought in line with the run, and documents and the tuning-curve plot were added; no whole run was made after them.
+Every figure below comes from one clean-clone `bash .ci/run` (`signoff run signoff/anitri.toml`) of commit 9d70e0e, beside the locked files, on 8 cores. It took 51.2 minutes of wall time, 41.7 of them in the specification rows and 9.2 in the fault runs, and ended in SIGNOFF OPEN, just over the 50-minute aim. The three planted faults were caught, the filter fault on phase_margin at every corner. The commits after it change only documents and the pending list and move the reading of a subcircuit into one function, after which the startup bench at fast and one range run (typical, -40 C, 1.14 V) were repeated with `signoff sim` and gave the same figures. The source column says whether a figure comes from a noiseless transient of the schematic with estimated wire loads, from the real-number model fitted to schematic blocks at the same corner, or from the noise budget, which gives estimates only. Nothing comes from an extracted layout.
 
 | Row (figure) | Limit | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C | Source | Status |
 |---|---|---|---|---|---|---|
-| lock_typical (lock_error_ns) | at most 0.5 ns | 0.1093 |  |  | schematic PFD, pump, filter, comparators and bias with fitted behavioural oscillator and divider (loop, settling run) | met |
-| lock_corners (lock_error_ns) | at most 0.5 ns | 0.1093 | 0.0972 | 0.1675 | the same (loop, settling run) | met |
-| model_agreement (model_error_pct) | at most 20 % | 17.13 | 15.48 | 10.58 | whole schematic IP against a linear model of the loop (loop, transistor run) | met |
+| lock_typical (lock_error_ns) | at most 0.5 ns | 0.1349 |  |  | schematic PFD, pump, filter, comparators and bias with fitted behavioural oscillator and divider (loop, settling run) | met |
+| lock_corners (lock_error_ns) | at most 0.5 ns | 0.1349 | 0.1115 | 0.0682 | the same (loop, settling run) | met |
+| model_agreement (model_error_pct) | at most 20 % | 17.06 | 16.16 | 8.86 | whole schematic IP against a linear model of the loop (loop, transistor run) | met |
 | power (power_mw, locked near 1.0 GHz) | at most 15 mW | 11.441 |  |  | whole schematic IP (loop, transistor run) | met |
 | range_low (fmin_ghz) | at most 0.80 GHz | 0.49738 | 0.39413 | 0.70446 | schematic, tune | met |
 | range_high (fmax_ghz) | at least 1.00 GHz | 1.37227 | 1.19674 | 1.74074 | schematic, tune | met |
 | band_overlap (overlap_pct, worst pair) | at least 30 % | 277.71 | 151.91 | 311.57 | schematic, tune | met |
 | range_low_crossing (fmin_ghz at -40 and 125 C, 1.14 and 1.26 V), the project's own | at most 0.80 GHz | 0.5433 | 0.4142 | 0.7228 | schematic, range | met |
 | range_high_crossing (fmax_ghz, same), the project's own | at least 1.00 GHz | 1.3435 | 1.1218 | 1.6538 | schematic, range | met |
-| quadrature (phase_error_deg) | at most 5 deg | 1.21 to 7.98 (19 of 20 samples, run of 67bb441) |  |  | schematic, quad | missed |
-| varactor_ratio (gain_ratio), the project's own | at most 1.5 | 1.2175 | 1.1274 | 1.2044 | schematic, varactor | met |
-| pump_charge_low (charge_ratio_min), the project's own | at least 0.97 | 0.5915 | 0.5884 | 0.5422 | schematic, pump | missed |
-| pump_charge_high (charge_ratio_max), the project's own | at most 1.03 | 0.918 | | | schematic, pump | met (0.884 to 0.918) |
-| pump_charge_low_supply and _high_supply (1.14 V, -40 and 125 C) | 0.97 to 1.03 | | | | schematic, pump | low missed (0.562 to 0.618), high met (0.856 to 0.913) |
+| quadrature (phase_error_deg, worst of 20 mismatch samples) | at most 5 deg | 4.291 (sample 4; 0.596 to 4.291 over 20 of 20) |  |  | schematic, quad | 4.291 (sample 4; 0.596 to 4.291 over 20 of 20)STATUS |
+| varactor_ratio (gain_ratio), the project's own | at most 1.5 | 1.2175 | 1.1274 | 1.2042 | schematic, varactor | met |
+| pump_charge_low (charge_ratio_min), the project's own | at least 0.97 | 0.5914 | 0.6004 | 0.5421 | schematic, pump | missed (three attempts recorded) |
+| pump_charge_high (charge_ratio_max), the project's own | at most 1.03 | 0.8937 | 0.8854 | 0.9063 | schematic, pump | met |
+| pump_charge_low_supply (1.14 V, -40 and 125 C), the project's own | at least 0.97 | 0.5806, 0.6171 | 0.6004, 0.6195 | 0.5609, 0.5862 | schematic, pump | missed |
+| pump_charge_high_supply (same), the project's own | at most 1.03 | 0.8798, 0.8862 | 0.8854, 0.9060 | 0.8541, 0.8986 | schematic, pump | met |
+| startup_time (startup_us), the project's own | at most 0.64 us | 0.2206 | 0.5023 | 0.0719 | schematic, startup | met |
+| startup_mode (mode_deg), the project's own | 25 to 35 deg | 30.008 | 30.005 | 30.007 | schematic, startup | met |
 | monitor_count, monitor_flag, monitor_quiet | 1 count, flag, no false flag | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | schematic prescaler, RTL counter | met |
-| lock_time (lock_us) | at most 20 us | 17.759 | 18.979 | not measured | model | pending at fast |
-| bandwidth (bandwidth_mhz, lowest and highest) | 1.5 to 4.5 MHz | 1.748, 2.511 | 1.708, 2.504 | not measured (1.868, 2.493 in the bench's notes) | model | pending at fast |
-| phase_margin (phase_margin_deg) | at least 55 deg | 59.47 | 58.79 | not measured (59.45 in the notes) | model | pending at fast |
-| jitter (jitter_ps, 10 kHz to 100 MHz) | at most 12 ps | 3.057 | 4.575 | not measured | estimate: noise budget, schematic ring, model loop | pending at fast |
-| drift_slip, drift_lock, drift_recovery | 0, 0, 2 us | 0, 0, 0.081 | 0, 0, 0.102 | not measured | model | pending at fast |
+| lock_time (lock_us) | at most 20 us | 18.559 | 19.799 | 19.819 | model | met |
+| bandwidth (bandwidth_mhz, lowest and highest) | 1.5 to 4.5 MHz | 1.748, 2.511 | 1.708, 2.504 | 1.868, 2.494 | model | met |
+| phase_margin (phase_margin_deg) | at least 55 deg | 59.47 | 58.79 | 59.45 | model | met |
+| jitter (jitter_ps, 10 kHz to 100 MHz) | at most 12 ps | 2.496 | 4.541 | 2.213 | estimate: noise budget, schematic ring, model loop | met |
+| drift_slip, drift_lock, drift_recovery | 0, 0, 2 us | 0, 0, 0.079 | 0, 0, 0.101 | 0, 0, 0.059 | model | met |
 | logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 31, 0 | | | model and RTL, logic | met |
 
-The model bench at fast exits before its figures: with the temperature-flat tail the fast corner's oscillator is no longer monotonic in temperature, so its band-edge case finds no edge temperature and its drift case sees no band step. These rows are on the pending list until the model is refitted to the repaired blocks. The pump misses its charge rows at every corner because the current sources' common drain (about 0.28 pF) follows vp's kick during a pulse (`doc/failures/pump-charge-sharing.md`, two attempts recorded).
+The pump misses its charge rows at every corner because the current sources' common drain (about 0.28 pF) follows vp's kick during a pulse (`doc/failures/pump-charge-sharing.md`). Three attempts are recorded, and the third holds an analysis of the kick: with C2 at 0.32 pF a 1 ns pulse at 37 units kicks vp by about 0.44 V, outside any pump's compliance at the window's ends. The lock time at slow and fast is within 0.2 us of its limit, because the lock detector now waits 64 quiet cycles and the sequencer 32 cycles for the bias.
 
 | Design figure | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C | Source |
 |---|---|---|---|---|
 | band at 1.0 GHz (band_at_1ghz) | 13 | 5 | 32 | schematic, tune |
-| local gain ratio at 0.3, 0.5 and 0.7 vdd, band near 1.0 GHz (gain_ratio_1p00) | 1.1151 | 1.0984 | 1.1175 | schematic, tune |
-| varactor swing over the window, LSB (swing_lsb) | 4.957 | 4.466 | 4.306 | schematic, tune |
 | largest band step, % (band_step_max_pct) | 2.256 | 2.601 | 1.906 | schematic, tune |
 | loop start band and pump code | 13, 10 | 5, 8 | 32, 17 | schematic, loop |
 | settling time to within 0.5 ns, ns (settle_ns) | 180 | 580 | 100 | loop, settling run |
-| feedback count and correction sign | 20, 1 | 20, 1 | 20, 1 | schematic, loop, transistor run |
+| start-up: bypass opening after the ramp's start, us | 4.376 | 5.906 | 3.036 | schematic, startup |
+| start-up: frequency step at the opening, % | -0.011 | -0.004 | -0.027 | schematic, startup |
 | ring tail current over -40 to 125 C | within 3.2 % | within 4.8 % | within 4.7 % | schematic, bias_temperature deck |
 
-The tuning curves of this run are in `doc/plots/tuning_curves.png`, drawn by `tools/plot_tuning.py` from the tune bench's band tables.
+The tuning curves of the clean-clone CI run of 09220d2, whose oscillator is the same, are in `doc/plots/tuning_curves.png`, drawn by `tools/plot_tuning.py` from the tune bench's band tables.
 
-| Bench | CPU minutes, typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C |
-|---|---|---|---|
-| tune | 21.65 | 19.85 | 29.67 |
-| loop | 16.28 | 15.02 | 19.26 |
-| monitor | 13.73 | 13.50 | 14.55 |
-| model | 12.32 | 11.80 | exited early |
-| varactor | 2.55 | 2.30 | 3.25 |
-| range, four supply and temperature runs | 3.43 | 3.46 | 4.71 |
-| pump, the corner and its two 1.14 V runs | 5.12 | 5.00 | 5.04 |
+| Bench | CPU minutes, typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C | Budget, three corners |
+|---|---|---|---|---|
+| tune | 24.64 | 22.21 | 33.69 | 75 |
+| quad, 20 samples at typical | 20.5 | | | 24 |
+| loop | 18.16 | 16.93 | 23.72 | 36 |
+| model | 10.75 | 10.04 | 11.89 | 27 |
+| monitor | 6.12 | 6.04 | 6.43 | 15 |
+| startup | 2.88 | 1.67 | 4.56 | 8 |
+| varactor | 1.97 | 1.77 | 2.27 | 8 |
+| range, four supply and temperature runs | 2.15 | 2.18 | 2.55 | 8 |
+| pump, the corner and its two 1.14 V runs | 3.44 | 3.51 | 3.38 | 6 |
 
-The tune bench now reads 13 ns segments, because band 63 at slow runs near 0.39 GHz with the flat tail and 10 ns left fewer than five ring edges in its read window (`doc/failures/tune-slow-band-63-edges.md`). The model and loop benches run their independent runs side by side, and the monitor bench its six cases, but the model, loop and monitor benches stay above the CPU budget of the plan (about 9, 12 and 5 minutes a corner).
+| tune | 24.64 | 22.21 | 33.69 | 75 |
+| quad, 20 samples at typical | 20.5 | | | 24 |
+| loop | 18.16 | 16.93 | 23.72 | 36 |
+| model | 10.75 | 10.04 | 11.89 | 27 |
+| monitor | 6.12 | 6.04 | 6.43 | 15 |
+| startup | 2.88 | 1.67 | 4.56 | 8 |
+| varactor | 1.97 | 1.77 | 2.27 | 8 |
+| range, four supply and temperature runs | 2.15 | 2.18 | 2.55 | 8 |
+| pump, the corner and its two 1.14 V runs | 3.44 | 3.51 | 3.38 | 6 |TEXT
 
 Items that are not met or not built are listed, with their reasons, in `signoff/pending`, which CI prints.
 
