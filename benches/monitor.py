@@ -27,9 +27,6 @@ STOP_NS = 1460.0
 MONITOR_MODE = 1
 EDGE_PS = 40.0
 STEPS_PER_CYCLE = 50
-# input capacitance of the dummy first divider stage on the phase, which moved the phase's edges
-# by under 1 ps against the whole stage at every corner
-DUMMY_STAGE_FF = 11.5
 
 
 def compile_harness(folder):
@@ -75,7 +72,7 @@ def deck(includes, vdd, divide, offset, cuts):
         "",
         "* loads on the phase, cut to their input cells",
         "xbuf ph90 vdd 0 output_buffer_first_stage",
-        f"cdummy ph90 0 {DUMMY_STAGE_FF}f",
+        "xdummy ph90 0 0 dummy_out dummy_mod vdd 0 div23_tspc",
         "xwire_core ph90 0 cparasitic c=8f",
         "xwire_vco ph90 0 cparasitic c=5f",
         "",

@@ -40,7 +40,7 @@ The loads on ph90 are cut to their input cells:
    * - Output buffer into 200 fF
      - Its first inverter (``oscillator.first_stage``)
    * - Dummy first divider stage (div23_tspc)
-     - Its input capacitance, 11.5 fF
+     - Unchanged
    * - Wire loads of the core and the oscillator
      - Unchanged, 8 fF and 5 fF
    * - The logic's clock input (sg13g2_buf_1) on mon_clk
@@ -97,7 +97,10 @@ ph90 crossings of half of vdd after 50 ns, and every single edge lies within 0.2
      - 6.7
 
 Removing the dummy stage altogether moved the edges by 9 ps, and its input capacitance puts them
-back within 1 ps at every corner. The tanh source moves the edges by about 2 ps, a fixed delay,
+back within 1 ps at every corner. The deck has since put the whole dummy stage back, because an
+ideal capacitor in place of a block's input is not a device of the kit. The results below were run
+with the 11.5 fF in its place, and the deck with the whole stage was run once at typical after
+them (end of this page). The tanh source moves the edges by about 2 ps, a fixed delay,
 and the coarser step by about 1.5 ps more. The monitor counts edges in a 1.28 us window, so
 delays of a few ps cannot move a count.
 
@@ -138,5 +141,10 @@ same machine, and of the clean-clone CI run of 67bb441.
      - 4.42
      - 4.64
 
-At typical the counts and flags of every case are those of the deck before the change. The bench's
-time-out is 14 minutes, three times the CPU time at fast.
+At typical the counts and flags of every case are those of the deck before the change.
+
+With the whole dummy stage back (``signoff sim`` at typ_1p20V_25C on the commit after ac6e40a,
+schematic) the counts and flags are again 128, 130, 126 and 160, 164, 157 with count_error 0,
+offset_flag 1 and false_flag 0, in 11.25 CPU minutes, because the dummy stage's flip-flop takes
+about as much time as the rest of the deck. The bench's time-out is 36 minutes, about three times
+that. The other corners were not run with the whole stage.

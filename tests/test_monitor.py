@@ -123,9 +123,8 @@ class Deck(unittest.TestCase):
     def test_loads_are_cut(self):
         deck = self.deck(20, 0.0)
         self.assertIn(".subckt cut in vdd vss", deck)
-        self.assertNotIn("div23_tspc", deck)
         self.assertNotIn("200f", deck)
-        self.assertIn(f"cdummy ph90 0 {monitor.DUMMY_STAGE_FF}f", deck)
+        self.assertIn("xdummy ph90 0 0 dummy_out dummy_mod vdd 0 div23_tspc", deck)
 
 
 class Cuts(unittest.TestCase):

@@ -22,7 +22,7 @@ Each leaf block is one xschem schematic in `cells/`, and the levels above it (`r
 
 ## Results
 
-Every figure below comes from one clean-clone `bash .ci/run` (`signoff run signoff/anitri.toml`) of commit 9d70e0e, beside the locked files, on 8 cores. It took 51.2 minutes of wall time, 41.7 of them in the specification rows and 9.2 in the fault runs, and ended in SIGNOFF OPEN, just over the 50-minute aim. The three planted faults were caught, the filter fault on phase_margin at every corner. The commits after it change only documents and the pending list and move the reading of a subcircuit into one function, after which the startup bench at fast and one range run (typical, -40 C, 1.14 V) were repeated with `signoff sim` and gave the same figures. The source column says whether a figure comes from a noiseless transient of the schematic with estimated wire loads, from the real-number model fitted to schematic blocks at the same corner, or from the noise budget, which gives estimates only. Nothing comes from an extracted layout.
+Every figure below comes from one clean-clone `bash .ci/run` (`signoff run signoff/anitri.toml`) of commit 9d70e0e, beside the locked files, on 8 cores. It took 51.2 minutes of wall time, 41.7 of them in the specification rows and 9.2 in the fault runs, and ended in SIGNOFF OPEN, just over the 50-minute aim. The three planted faults were caught, the filter fault on phase_margin at every corner. The commits after it change documents and the pending list, move the reading of a subcircuit into one function (after which the startup bench at fast and one range run at typical, -40 C, 1.14 V were repeated with `signoff sim` and gave the same figures), put the monitor bench's whole dummy divider stage back and raise six time-outs (see below). The source column says whether a figure comes from a noiseless transient of the schematic with estimated wire loads, from the real-number model fitted to schematic blocks at the same corner, or from the noise budget, which gives estimates only. Nothing comes from an extracted layout.
 
 | Row (figure) | Limit | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C | Source | Status |
 |---|---|---|---|---|---|---|
@@ -77,15 +77,9 @@ The tuning curves of the clean-clone CI run of 09220d2, whose oscillator is the 
 | range, four supply and temperature runs | 2.15 | 2.18 | 2.55 | 8 |
 | pump, the corner and its two 1.14 V runs | 3.44 | 3.51 | 3.38 | 6 |
 
-| tune | 24.64 | 22.21 | 33.69 | 75 |
-| quad, 20 samples at typical | 20.5 | | | 24 |
-| loop | 18.16 | 16.93 | 23.72 | 36 |
-| model | 10.75 | 10.04 | 11.89 | 27 |
-| monitor | 6.12 | 6.04 | 6.43 | 15 |
-| startup | 2.88 | 1.67 | 4.56 | 8 |
-| varactor | 1.97 | 1.77 | 2.27 | 8 |
-| range, four supply and temperature runs | 2.15 | 2.18 | 2.55 | 8 |
-| pump, the corner and its two 1.14 V runs | 3.44 | 3.51 | 3.38 | 6 |TEXT
+The specification rows took about 245 CPU minutes in all and the fault runs about 40 more (the filter fault's three model runs, the varactor fault's three varactor runs and the logic bench), so the whole run took about 285 against the plan's 250 before the layout. The tune, loop and pump benches stay over their budgets. The wall time is set by the loop bench at fast, a chain of runs that need each other's results (about 24 CPU minutes): signoff starts it after the tune, quad, monitor and model runs, so it ends near the 42nd minute. The CPU minutes of a run beside the others read 10 to 40 % higher than the same run alone (a quad sample takes 0.7 to 0.8 in a `signoff sim` of its own and 0.9 to 1.4 in CI). The run of 9966734 before it, with the same design and a quad time-out of 3 minutes, took 49.1 minutes and failed, because the first two quad samples timed out on wall time beside the tune bench's twelve transients.
+
+The range, varactor and loop benches' oscillator decks now cut the dividers and prescalers on the phases to their input cells, as the tune bench does, and read the same to five digits. The monitor bench's output buffer and clock buffer are cut the same way (`doc/monitor.rst`). In this run its dummy divider stage was an ideal 11.5 fF capacitor. After the run the whole stage was put back, because an ideal capacitor is not a device of the kit. At typical the bench then gave the same counts in 11.25 CPU minutes against 6.12, so the monitor is over its budget again, and the next CI run is expected to be about two minutes longer. After the run the time-outs of the tune, varactor, model, pump, startup and monitor benches were also raised to at least three times their CPU time in it. The pump bench integrates its probe current on a capacitor in the deck at a 200 ps step ceiling, and the model bench's oscillator runs use the input cells and KLU. No clean-clone CI run was made of the head after these changes.
 
 Items that are not met or not built are listed, with their reasons, in `signoff/pending`, which CI prints.
 
@@ -104,7 +98,7 @@ Items that are not met or not built are listed, with their reasons, in `signoff/
 | model | block fits on short runs side by side (oscillator at 4 bands and 3 control voltages, its temperature at -40, 25 and 125 C, pump, filter, comparators, PFD), crossover and margin in every band in use, the model's lock and drift cases side by side, and the noise budget beside them |
 | logic | the closed-loop testbench on the real-number model with each corner's placeholder parameter set (31 runs, the drift ramp among them) and the logic's reset test in Icarus, one corner |
 
-The monitor bench drives the prescaler as the core does. A source with 40 ps tanh edges and 500 ohm of source resistance feeds a swing amplifier, whose output also carries the output buffer's and the logic clock buffer's first inverters, 11.5 fF for the dummy first divider stage and the estimated wire loads. Note that ngspice lowers trtol to 1 for the whole circuit when any XSPICE device is present, so the deck sets xtrtol back to the default of the other benches.
+The monitor bench drives the prescaler as the core does. A source with 40 ps tanh edges and 500 ohm of source resistance feeds a swing amplifier, whose output also carries the output buffer's and the logic clock buffer's first inverters, a dummy first divider stage and the estimated wire loads. Note that ngspice lowers trtol to 1 for the whole circuit when any XSPICE device is present, so the deck sets xtrtol back to the default of the other benches.
 
 The planted faults are a varactor tied to the wrong node (caught on the varactor bench's own row), the loop filter's R1 drawn at twice its length (caught on phase_margin) and a drift tracker that steps the wrong way (caught on logic_bench).
 
