@@ -143,7 +143,7 @@ same machine, and of the clean-clone CI run of 67bb441.
 
 At typical the counts and flags of every case are those of the deck before the change.
 
-With the whole dummy stage back (``signoff sim`` at typ_1p20V_25C on the commit after ac6e40a,
+With the whole dummy stage back (``signoff sim`` at typ_1p20V_25C with the deck of commit 4b1e2d4,
 schematic) the counts and flags are again 128, 130, 126 and 160, 164, 157 with count_error 0,
 offset_flag 1 and false_flag 0, in 11.25 CPU minutes, because the dummy stage's flip-flop takes
 about as much time as the rest of the deck. The bench's time-out is 36 minutes, about three times
