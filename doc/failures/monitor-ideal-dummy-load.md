@@ -10,4 +10,4 @@ The dummy stage's flip-flop takes about as much simulation time as the rest of t
 
 ## Fix
 
-The whole div23_tspc is back in the deck. At typ_1p20V_25C the counts and flags are unchanged (128, 130, 126 and 160, 164, 157), and the bench takes 11.25 CPU minutes a corner, over its budget of about 5. A first-stage cut of the divider cell, as the tune bench keeps for its dividers, is the next place to save that time.
+The whole div23_tspc is back in the deck. At typ_1p20V_25C the counts and flags are unchanged (128, 130, 126 and 160, 164, 157), and the bench takes 11.25 CPU minutes a corner, over its budget of about 5. A first-stage cut of the divider cell, as the tune bench makes of its prescalers, is the next place to save that time.
