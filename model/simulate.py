@@ -6,6 +6,7 @@ import pathlib
 import re
 import subprocess
 import sys
+import threading
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TESTBENCH = ROOT / "model" / "tests" / "loop_tb.sv"
@@ -89,6 +90,23 @@ def read_parameters(folder):
     return plusargs
 
 
+# parameters of the logic that a set gives, taken at compile time; plusarg name and testbench parameter
+COMPILED = {"base_capacitance": "BASE_CAPACITANCE"}
+
+
+def compiled_parameters(folder):
+    """The compile-time parameters of one parameter folder, as {testbench parameter: value}."""
+    values = {}
+    for item in read_parameters(folder):
+        name, _, value = item[1:].partition("=")
+        if name in COMPILED:
+            values[COMPILED[name]] = float(value)
+    missing = sorted(set(COMPILED) - {name for name, key in COMPILED.items() if key in values})
+    if missing:
+        raise SimulationError(f"{pathlib.Path(folder) / 'plusargs.txt'} gives no {', '.join(missing)}")
+    return values
+
+
 def format_plusargs(extra):
     if not extra:
         return []
@@ -104,24 +122,31 @@ class LoopBench:
         self.folder = pathlib.Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         self.sources = sources
-        self.binary = None
+        self.binaries = {}
+        self.lock = threading.Lock()
 
-    def compile(self):
-        if self.binary is not None:
-            return self.binary
-        sources = self.sources or ([TESTBENCH] + sorted((ROOT / "model").glob("*.sv"))
-                                   + sorted((ROOT / "rtl").glob("*.sv")))
-        binary = self.folder / "loop_tb.vvp"
-        result = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(s) for s in sources],
-                                capture_output=True, text=True)
-        (self.folder / "compile.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0 or not binary.is_file():
-            raise SimulationError("testbench does not compile:\n" + result.stdout + result.stderr)
-        self.binary = binary
-        return binary
+    def compile(self, parameters):
+        """The testbench built with the compile-time parameters of one set, once for each distinct set."""
+        values = compiled_parameters(parameters)
+        key = tuple(sorted(values.items()))
+        with self.lock:
+            if key in self.binaries:
+                return self.binaries[key]
+            sources = self.sources or ([TESTBENCH] + sorted((ROOT / "model").glob("*.sv"))
+                                       + sorted((ROOT / "rtl").glob("*.sv")))
+            binary = self.folder / f"loop_tb_{len(self.binaries)}.vvp"
+            overrides = [f"-Ploop_tb.{name}={value!r}" for name, value in key]
+            result = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + overrides
+                                    + [str(s) for s in sources], capture_output=True, text=True)
+            (self.folder / f"compile_{len(self.binaries)}.log").write_text(
+                " ".join(overrides) + "\n" + result.stdout + result.stderr)
+            if result.returncode != 0 or not binary.is_file():
+                raise SimulationError("testbench does not compile:\n" + result.stdout + result.stderr)
+            self.binaries[key] = binary
+            return binary
 
     def run(self, case, parameters, plusargs=None, timeout=900, expect=None, log_name=None):
-        binary = self.compile()
+        binary = self.compile(parameters)
         # the first match of a plusarg wins, so the extra ones go ahead of the parameter set
         arguments = [f"+case={case}"] + format_plusargs(plusargs) + read_parameters(parameters)
         log = self.folder / (log_name or f"{case}.log")

@@ -1,7 +1,10 @@
 `timescale 1ns / 1ps
 
 module anitri_logic #(
-  parameter real GAIN_CONSTANT = 21.5
+  parameter real GAIN_CONSTANT = 21.5,
+  // Band 0's total capacitance in bank steps, offset over slope of the period's line in the band
+  // code at the centre tap. The default is the model bench's bank fit at typ_1p20V_25C.
+  parameter real BASE_CAPACITANCE = 40.08
 ) (
   input  logic        ref_clk,
   input  logic        mon_clk,
@@ -60,6 +63,8 @@ module anitri_logic #(
 
   logic              step_up;
   logic              step_down;
+  logic [4:0]        calibrated;
+  logic signed [6:0] code_shift;
   logic              end_fast;
   logic              end_slow;
   logic              lock_state;
@@ -86,11 +91,11 @@ module anitri_logic #(
 
   sequencer #(.GAIN_CONSTANT(GAIN_CONSTANT)) sequencer (
     .clk(ref_clk), .rst_n(rst_ref_n),
-    .enable, .restart, .divide, .trim, .step_up, .step_down,
+    .enable, .restart, .divide, .trim, .code_shift, .step_up, .step_down,
     .mon_busy, .count, .count_valid, .count_late,
     .mon_start(sequencer_start), .mon_window(sequencer_window),
     .active(sequencer_active), .tracking,
-    .band, .gain, .preset, .preset_tap, .cal_fail, .state(sequencer_state)
+    .band, .gain, .calibrated, .preset, .preset_tap, .cal_fail, .state(sequencer_state)
   );
 
   // the monitor runs back to back 64-cycle windows whenever the sequencer leaves it free
@@ -113,10 +118,10 @@ module anitri_logic #(
     .count, .count_valid, .count_flag, .busy(mon_busy), .ref_lost(ref_lost_mon)
   );
 
-  drift_tracker drift_tracker (
+  drift_tracker #(.BASE_CAPACITANCE(BASE_CAPACITANCE)) drift_tracker (
     .clk(ref_clk), .rst_n(rst_ref_n),
     .enable(tracking && lock_state), .clear(preset),
-    .hi(hi_sync), .lo(lo_sync), .band,
+    .hi(hi_sync), .lo(lo_sync), .band, .calibrated, .code_shift,
     .step_up, .step_down, .end_fast, .end_slow
   );
 

@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module lock_detector #(
-  parameter LOCK_CYCLES = 64,  // the R1 C1 tail after release is inside 100 ppm by then
+  parameter LOCK_CYCLES = 96,  // the R1 C1 tail after release is inside 100 ppm by then
   parameter LOSS_CYCLES = 8
 ) (
   input  logic clk,
@@ -16,14 +16,14 @@ module lock_detector #(
   output logic loss
 );
 
-  logic [5:0] inside_cycles;
+  logic [6:0] inside_cycles;
   logic [3:0] outside_cycles;
   logic       armed;
   logic       count_hold;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      inside_cycles <= 6'd0;
+      inside_cycles <= 7'd0;
       outside_cycles <= 4'd0;
       armed <= 1'b0;
       count_hold <= 1'b0;
@@ -33,7 +33,7 @@ module lock_detector #(
       loss <= 1'b0;
 
       if (!run) begin
-        inside_cycles <= 6'd0;
+        inside_cycles <= 7'd0;
         outside_cycles <= 4'd0;
         armed <= 1'b0;
         count_hold <= 1'b0;
@@ -46,12 +46,12 @@ module lock_detector #(
 
         // after a loss on the count, the phase windows alone cannot declare lock again
         if (ref_lost || !narrow || count_hold)
-          inside_cycles <= 6'd0;
-        else if (inside_cycles == 6'(LOCK_CYCLES - 1)) begin
-          inside_cycles <= 6'd0;
+          inside_cycles <= 7'd0;
+        else if (inside_cycles == 7'(LOCK_CYCLES - 1)) begin
+          inside_cycles <= 7'd0;
           locked <= 1'b1;
         end else
-          inside_cycles <= inside_cycles + 6'd1;
+          inside_cycles <= inside_cycles + 7'd1;
       end else begin
         outside_cycles <= wide ? 4'd0 : outside_cycles + 4'd1;
 

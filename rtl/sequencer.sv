@@ -2,7 +2,9 @@
 
 module sequencer #(
   parameter real GAIN_CONSTANT = 21.5,
-  parameter BIAS_CYCLES = 32,
+  // a 64-cycle count of 56 to 304 is 0.35 to 1.9 GHz
+  parameter RUNNING_LOW = 56,
+  parameter RUNNING_HIGH = 304,
   parameter BAND_SETTLE = 1,    // ring settles in 20 ns
   parameter TAP_SETTLE = 1,     // vctrl settles in a few ns
   parameter GATE_MARGIN = 2,    // last counted edge is two mon cycles after the gate
@@ -15,6 +17,7 @@ module sequencer #(
   input  logic              restart,
   input  logic [4:0]        divide,
   input  logic signed [5:0] trim,
+  input  logic signed [6:0] code_shift,
   input  logic              step_up,
   input  logic              step_down,
   input  logic              mon_busy,
@@ -27,6 +30,7 @@ module sequencer #(
   output logic              tracking,
   output logic [5:0]        band,
   output logic [4:0]        gain,
+  output logic [4:0]        calibrated,
   output logic              preset,
   output logic [1:0]        preset_tap,
   output logic              cal_fail,
@@ -87,6 +91,8 @@ module sequencer #(
   logic               at_slow_end;
   logic               at_fast_end;
   logic signed [7:0]  trimmed;
+  logic               running;
+  logic               second_window;
   logic [12:0]        tap_target;
   logic [11:0]        tap_span;
 
@@ -104,8 +110,14 @@ module sequencer #(
   assign tap_target = {4'd0, divide, 4'd0};
   assign tap_span = count_high - count_low;
 
-  // pump code with the signed trim, saturated
-  assign trimmed = {code[6], code} + {{2{trim[5]}}, trim};
+  // The bank gives 0.37 to 1.84 GHz over the corners with vctrl anywhere in 0.1 to 0.9 vdd. A
+  // count outside that, with some room, comes from a ring that is stopped, partly started or not
+  // yet in its mode, so the wait goes on with another window.
+  assign running = count >= 12'(RUNNING_LOW) && count <= 12'(RUNNING_HIGH);
+
+  // pump code with the drift tracker's shift and the signed trim, saturated
+  assign calibrated = code[4:0];
+  assign trimmed = {code[6], code} + {code_shift[6], code_shift} + {{2{trim[5]}}, trim};
   assign gain = (trimmed < 0) ? 5'd0 : (trimmed > 31) ? 5'd31 : trimmed[4:0];
 
   assign active = (state == BIAS) || (state == SEARCH) || (state == WALK) || (state == TAP_LOW)
@@ -113,7 +125,7 @@ module sequencer #(
   assign tracking = (state == TRACK);
 
   // the start is combinational, so the gate rises on the next edge
-  assign mon_start = ((state == SEARCH) || (state == WALK) || (state == TAP_LOW) || (state == TAP_HIGH))
+  assign mon_start = ((state == BIAS) || (state == SEARCH) || (state == WALK) || (state == TAP_LOW) || (state == TAP_HIGH))
                   && enable && !restart && !waiting && !replay && timer == 8'd0 && !mon_busy;
 
   always_ff @(posedge clk or negedge rst_n)
@@ -145,6 +157,7 @@ module sequencer #(
       preset_tap <= TAP_CENTRE_CODE;
       mon_window <= WINDOW_64;
       cal_fail <= 1'b0;
+      second_window <= 1'b0;
     end else begin
       enable_last <= enable;
       if (timer != 8'd0)
@@ -159,7 +172,9 @@ module sequencer #(
         dividing <= 1'b0;
       end else if ((enable && !enable_last) || (restart && state == IDLE)) begin
         state <= BIAS;
-        timer <= 8'(BIAS_CYCLES);
+        mon_window <= WINDOW_64;
+        waiting <= 1'b0;
+        second_window <= 1'b0;
         cal_fail <= 1'b0;
       end else if (restart && state != BIAS) begin
         // a new divide ratio starts over from the search, the bias is already up
@@ -176,8 +191,21 @@ module sequencer #(
         cal_fail <= 1'b0;
       end else begin
         case (state)
+          // The bias starts at power-up, so the wait ends on the first count of a running ring. A
+          // ring that starts late spoils one window at most, so the second count out of range fails.
           BIAS:
-            if (timer == 8'd0) begin
+            if (mon_start)
+              waiting <= 1'b1;
+            else if (waiting && (count_late || (count_valid && !running && second_window))) begin
+              state <= FAIL;
+              cal_fail <= 1'b1;
+              preset <= 1'b1;
+              preset_tap <= TAP_CENTRE_CODE;
+              waiting <= 1'b0;
+            end else if (waiting && count_valid && !running) begin
+              waiting <= 1'b0;
+              second_window <= 1'b1;
+            end else if (waiting && count_valid) begin
               state <= SEARCH;
               band <= 6'b100000;
               bit_index <= 3'd5;

@@ -48,6 +48,15 @@ class Bank(unittest.TestCase):
         bent[1] = [value * 1.01 for value in bent[1]]
         self.assertGreater(fit.Bank(CODES, VOLTS, bent).residual, 0.003)
 
+    def test_base_capacitance_is_offset_over_slope(self):
+        bank = fit.Bank(CODES, VOLTS, grid())
+        # at 0.6 V the period is 0.43 ns plus 10.8 ps a code, and at 0.36 V 0.49528 ns plus 11.28 ps
+        self.assertAlmostEqual(bank.base_capacitance(0.6), 0.43e-9 / 10.8e-12, places=6)
+        self.assertAlmostEqual(bank.base_capacitance(0.36), 0.49528e-9 / 11.28e-12, places=6)
+        falling = [[1 / (1e-9 - band * 1e-12) for _ in VOLTS] for band in CODES]
+        with self.assertRaises(measure.MeasureError):
+            fit.Bank(CODES, VOLTS, falling).base_capacitance(0.6)
+
     def test_garbled_inputs_fail(self):
         good = grid()
         cases = [

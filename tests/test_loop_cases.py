@@ -42,7 +42,6 @@ class LoopCases(unittest.TestCase):
     def setUpClass(cls):
         cls.folder = pathlib.Path(tempfile.mkdtemp())
         cls.bench = simulate.LoopBench(cls.folder / "run")
-        cls.bench.compile()
 
     @classmethod
     def tearDownClass(cls):
@@ -56,7 +55,8 @@ class LoopCases(unittest.TestCase):
         (folder / "osc_table.txt").write_text("\n".join(rows) + "\n")
         (folder / "plusargs.txt").write_text(
             "+vdd=1.2\n+window_low=0.36\n+window_high=0.84\n+tap_low=0.36\n+tap_centre=0.6\n+tap_high=0.84\n"
-            f"+temp_coefficient={linear:.6e}\n+temp_coefficient2={quadratic:.6e}\n+temperature=25\n")
+            f"+temp_coefficient={linear:.6e}\n+temp_coefficient2={quadratic:.6e}\n+temperature=25\n"
+            "+base_capacitance=50\n")
         return folder
 
     def run_case(self, case, parameters, plusargs):

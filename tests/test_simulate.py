@@ -76,7 +76,7 @@ class RunChecks(unittest.TestCase):
         return simulate.LoopBench(folder / "run", sources=[source])
 
     def parameters(self, folder):
-        (folder / "plusargs.txt").write_text("+vdd=1.2\n")
+        (folder / "plusargs.txt").write_text("+vdd=1.2\n+base_capacitance=40.5\n")
         (folder / "osc_table.txt").write_text("# volts 0 1\n")
         return folder
 
@@ -101,6 +101,16 @@ class RunChecks(unittest.TestCase):
             with self.assertRaises(simulate.CheckFailure) as caught:
                 failing.run("drift", parameters)
             self.assertEqual(caught.exception.figures["drift_slips"], 1)
+
+    def test_compiled_parameter_required(self):
+        with tempfile.TemporaryDirectory() as name:
+            folder = pathlib.Path(name)
+            parameters = self.parameters(folder)
+            self.assertEqual(simulate.compiled_parameters(parameters), {"BASE_CAPACITANCE": 40.5})
+            (folder / "plusargs.txt").write_text("+vdd=1.2\n")
+            bench = self.bench(folder, '    $display("checks = 0");\n    $display("checks_failed = 0");\n')
+            with self.assertRaises(simulate.SimulationError):
+                bench.run("lock", parameters, expect=())
 
     def test_compile_error_raises(self):
         with tempfile.TemporaryDirectory() as name:

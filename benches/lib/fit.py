@@ -49,6 +49,15 @@ class Bank:
             raise measure.MeasureError(f"band {band} at {vctrl:.3f} V has no positive period in the fit")
         return 1.0 / period
 
+    def base_capacitance(self, vctrl):
+        """Band 0's total capacitance in bank steps: the period's offset over its slope in the code,
+        since the period of a ring is proportional to its capacitance."""
+        offset, slope = self._terms(vctrl)
+        if slope <= 0 or offset <= 0:
+            raise measure.MeasureError(f"the bank fit at {vctrl:.3f} V has offset {offset:.3e} s and slope "
+                                       f"{slope:.3e} s a code, so no capacitance law")
+        return offset / slope
+
     def gain(self, band, vctrl):
         """Local output gain dF/dvctrl in Hz/V."""
         low, high = self.volts[0], self.volts[-1]

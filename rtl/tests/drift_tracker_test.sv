@@ -9,6 +9,8 @@ module drift_tracker_test;
   logic       hi = 1'b0;
   logic       lo = 1'b0;
   logic [5:0] band = 6'd30;
+  logic [4:0] calibrated = 5'd14;
+  logic signed [6:0] code_shift;
   logic       step_up;
   logic       step_down;
   logic       end_fast;
@@ -69,6 +71,21 @@ module drift_tracker_test;
   endtask
 
   int start_cycle;
+
+  // pump units scaled by the bank's total capacitance, less the calibrated units
+  function automatic int expected_shift(input int from, input int to);
+    real units;
+    units = calibrated + 6;
+    return $rtoi(units * (dut.BASE_CAPACITANCE + to) / (dut.BASE_CAPACITANCE + from) + 0.5) - (calibrated + 6);
+  endfunction
+
+  task automatic move_band(input int to);
+    while (band != to) begin
+      @(negedge clk);
+      band = (to > band) ? band + 6'd1 : band - 6'd1;
+    end
+    idle(2);
+  endtask
 
   initial begin
     #55 rst_n = 1'b1;
@@ -170,6 +187,34 @@ module drift_tracker_test;
     lo = 1'b0;
     idle(3);
     check(ups == 0, "disable stops a pending step");
+
+    // the pump code follows the band's capacitance from the calibrated band
+    band = 6'd30;
+    calibrated = 5'd14;
+    @(negedge clk) clear = 1'b1;
+    idle(2);
+    clear = 1'b0;
+    idle(2);
+    check(code_shift == 0, "no code shift at the calibrated band");
+    move_band(33);
+    check(code_shift == expected_shift(30, 33) && code_shift == 1,
+          $sformatf("code shift after three steps up (got %0d)", code_shift));
+    move_band(40);
+    check(code_shift == expected_shift(30, 40) && code_shift == 3,
+          $sformatf("code shift after ten steps up (got %0d)", code_shift));
+    move_band(20);
+    check(code_shift == expected_shift(30, 20) && code_shift == -3,
+          $sformatf("code shift after ten steps down (got %0d)", code_shift));
+    move_band(0);
+    check(code_shift == expected_shift(30, 0),
+          $sformatf("code shift at band 0 (got %0d, %0d expected)", code_shift, expected_shift(30, 0)));
+    calibrated = 5'd31;
+    @(negedge clk) clear = 1'b1;
+    idle(2);
+    clear = 1'b0;
+    move_band(63);
+    check(code_shift == expected_shift(0, 63) && code_shift == 58,
+          $sformatf("code shift from band 0 to 63 at code 31 (got %0d)", code_shift));
 
     $display("drift_tracker_test pass = %0d fail = %0d", passes, failures);
     if (failures != 0)

@@ -13,7 +13,7 @@ module lock_detector_test;
   logic locked;
   logic loss;
 
-  localparam QUIET = 64;
+  localparam QUIET = 96;
 
   int passes = 0;
   int failures = 0;

@@ -285,7 +285,7 @@ module logic_test;
 
     // target below the slowest band
     restart_part(16);
-    speed = 3.0;
+    speed = 1.6;
     write(CONTROL, 16'h0001);
     #25000;
     apb_read(STATUS, value);
