@@ -36,6 +36,13 @@ def cases():
             runs.append((f"band edge N={ratio} counter phase {start}", "band_edge", TYPICAL,
                          {"divide": ratio, "start_phase": start}))
     runs += [
+        ("walk stops on the change of sign N=16", "walk", TYPICAL, {"divide": 16, "start_phase": 3}),
+        ("walk stops on the change of sign N=20", "walk", TYPICAL, {"divide": 20}),
+        ("ring started 0.988 us after enable", "bias_late", TYPICAL, {}),
+        ("ring stopped through the bias wait", "bias_no_count", TYPICAL, {}),
+        ("pump code steps with the band", "code_step", TYPICAL, {"temperature_ramp": 2}),
+    ]
+    runs += [
         ("fast end stop while heating", "end_fast", TYPICAL, {"temperature_ramp": 1}),
         ("slow end stop while cooling", "end_slow", TYPICAL, {"temperature_ramp": 1}),
         ("temperature ramp", "drift", TYPICAL, {"temperature_ramp": 1}),

@@ -17,7 +17,7 @@ FAILURE = re.compile(r"^(ASSERTION FAILED|ERROR|FATAL)\b")
 # figures that every case must print, and those of each case
 COMMON = ("checks", "checks_failed")
 EXPECTED = {
-    "lock": ("lock_us", "band", "code", "frequency_error_ppm"),
+    "lock": ("lock_us", "band", "code", "frequency_error_ppm", "release_to_100ppm_us", "release_to_flag_us"),
     "cal_above": ("cal_fail", "band"),
     "cal_below": ("cal_fail", "band"),
     "mon_stopped": ("alarm_us",),
@@ -25,9 +25,13 @@ EXPECTED = {
     "ref_stopped": ("alarm_us", "ref_lost"),
     "divide_change": ("relock_us", "frequency_error_ppm"),
     "band_edge": ("edge_found",),
+    "walk": ("edge_found", "walk_decisions", "walk_sign_change", "walk_after_sign"),
+    "bias_late": ("bias_counts", "bias_wait_us", "cal_fail", "lock_us"),
+    "bias_no_count": ("bias_counts", "bias_wait_us", "cal_fail"),
+    "code_step": ("band_steps", "code_checks", "code_misses", "code_lowest", "code_highest"),
     "end_fast": ("band", "end_flag"),
     "end_slow": ("band", "end_flag"),
-    "drift": ("drift_slips", "drift_lost", "drift_recover_us"),
+    "drift": ("drift_slips", "drift_lost", "drift_recover_us", "drift_code_misses"),
 }
 
 

@@ -1,6 +1,8 @@
 `timescale 1ns / 1fs
 
-module loop_tb;
+module loop_tb #(
+  parameter real BASE_CAPACITANCE = 40.08
+);
 
   // register map of the logic
   localparam logic [4:0] CONTROL = 5'h00;
@@ -12,6 +14,16 @@ module loop_tb;
   localparam STATUS_REF_LOST = 3;
   localparam STATUS_END_FAST = 4;
   localparam STATUS_END_SLOW = 5;
+
+  // sequencer states
+  localparam IDLE = 0;
+  localparam BIAS = 1;
+  localparam WALK = 3;
+  localparam FAIL = 8;
+  localparam STATES = 9;
+
+  // slowest start-up that the start-up bench measured, at the slow, cold, low-supply crossing
+  localparam real SLOWEST_START_US = 0.988;
 
   logic        ref_clk = 1'b0;
   logic        rst_n = 1'b0;
@@ -49,7 +61,7 @@ module loop_tb;
   int          updates;
   real         temperature;
 
-  anitri_logic dut (
+  anitri_logic #(.BASE_CAPACITANCE(BASE_CAPACITANCE)) dut (
     .ref_clk(ref_clk), .mon_clk(mon_clk), .rst_n(rst_n),
     .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
     .hi(hi), .lo(lo), .narrow(narrow), .wide(wide),
@@ -102,6 +114,90 @@ module loop_tb;
   task automatic figure(input string name, input real value);
     $display("%s = %g", name, value);
   endtask
+
+  // time in each sequencer state from the enable write
+  real state_us [STATES];
+  real state_since;
+  int  last_state = IDLE;
+  bit  tracing = 1'b0;
+
+  always @(dut.sequencer_state) begin
+    if (tracing && last_state < STATES)
+      state_us[last_state] += ($realtime - state_since) * 1e-3;
+    state_since = $realtime;
+    last_state = dut.sequencer_state;
+  end
+
+  task automatic start_trace;
+    foreach (state_us[index])
+      state_us[index] = 0.0;
+    state_since = $realtime;
+    last_state = dut.sequencer_state;
+    tracing = 1'b1;
+  endtask
+
+  task automatic print_trace;
+    string names [STATES] = '{"idle", "bias", "search", "walk", "tap_low", "tap_high", "hold", "track", "fail"};
+    if (last_state < STATES)
+      state_us[last_state] += ($realtime - state_since) * 1e-3;
+    state_since = $realtime;
+    tracing = 1'b0;
+    for (int index = BIAS; index < STATES; index++)
+      figure({"state_", names[index], "_us"}, state_us[index]);
+  endtask
+
+  // every decision of the walk, and those after the count error changed sign or reached zero
+  int walk_decisions;
+  int walk_after_sign;
+  bit walk_sign_seen;
+  bit walk_too_fast;
+
+  always @(posedge ref_clk)
+    if (dut.sequencer.state == WALK && !dut.sequencer.mon_start
+        && !(dut.sequencer.waiting && dut.sequencer.count_late)
+        && (dut.sequencer.waiting ? dut.sequencer.count_valid : dut.sequencer.replay)) begin
+      if (walk_sign_seen)
+        walk_after_sign++;
+      if (walk_decisions == 0)
+        walk_too_fast = dut.sequencer.error > 0;
+      else if (dut.sequencer.error == 0 || (dut.sequencer.error > 0) != walk_too_fast)
+        walk_sign_seen = 1'b1;
+      walk_decisions++;
+    end
+
+  // per-cycle output frequency from the preset's release, the last cycle off by 100 ppm or more
+  real release_time;
+  real last_unsettled;
+  real last_fb_edge;
+  real flag_time;
+  real flag_worst;
+  int  flag_cycles;
+  int  narrow_misses;
+
+  always @(negedge preset) begin
+    release_time = $realtime;
+    last_unsettled = $realtime;
+    last_fb_edge = -1.0;
+  end
+
+  always @(posedge fb_clk) begin
+    real error;
+    if (last_fb_edge >= 0.0) begin
+      error = 1e9 / ($realtime - last_fb_edge) / ref_frequency - 1.0;
+      if (error >= 1e-4 || error <= -1e-4)
+        last_unsettled = $realtime;
+      if (flag_cycles > 0) begin
+        if (error > flag_worst) flag_worst = error;
+        if (-error > flag_worst) flag_worst = -error;
+        flag_cycles--;
+      end
+    end
+    last_fb_edge = $realtime;
+  end
+
+  always @(posedge ref_clk)
+    if (flag_cycles > 0 && !narrow)
+      narrow_misses++;
 
   // apb access
   task automatic apb_write(input logic [4:0] address, input logic [15:0] data);
@@ -207,8 +303,12 @@ module loop_tb;
                             input real limit_us);
     real start;
     apb_write(DIVIDE, 16'(ratio));
+    walk_decisions = 0;
+    walk_after_sign = 0;
+    walk_sign_seen = 1'b0;
     apb_write(CONTROL, 16'h0001);
     start = $realtime;
+    start_trace();
     got_lock = 1'b0;
     fork
       begin
@@ -232,6 +332,21 @@ module loop_tb;
     error = (cycles * 1e9 / (last - first)) / ref_frequency - 1.0;
   endtask
 
+  // from the flag, 100 cycles of the output within 100 ppm and the phase inside the narrow window
+  task automatic settled_check;
+    flag_time = $realtime;
+    flag_worst = 0.0;
+    narrow_misses = 0;
+    flag_cycles = 100;
+    wait (flag_cycles == 0);
+    figure("release_to_100ppm_us", (last_unsettled - release_time) * 1e-3);
+    figure("release_to_flag_us", (flag_time - release_time) * 1e-3);
+    figure("flag_worst_ppm", flag_worst * 1e6);
+    figure("flag_narrow_misses", narrow_misses);
+    check(last_unsettled < flag_time, "lock flag before the output stayed within 100 ppm");
+    check(narrow_misses == 0, "phase outside the narrow window after the lock flag");
+  endtask
+
   task automatic lock_case(input int ratio);
     real lock_us;
     real error;
@@ -242,6 +357,11 @@ module loop_tb;
     figure("lock_us", lock_us);
     figure("band", band);
     figure("code", gain);
+    print_trace();
+    check(state_us[BIAS] > SLOWEST_START_US, "bias wait not longer than the slowest start");
+    fork
+      settled_check();
+    join_none
     frequency_error(100, error);
     figure("frequency_error_ppm", error * 1e6);
     check(error < 1e-4 && error > -1e-4, "output frequency off N times the reference");
@@ -385,7 +505,7 @@ module loop_tb;
   endtask
 
   // the target halfway between two adjacent bands at the centre tap, set by the temperature
-  task automatic band_edge_case(input int ratio);
+  task automatic band_edge_case(input int ratio, input bit walk_checks);
     real lock_us;
     real edge_temperature;
     bit got_lock;
@@ -397,6 +517,7 @@ module loop_tb;
       // a flat oscillator can keep every band edge outside the range, so the case has nothing to lock
       $display("note: no temperature from %0.0f to %0.0f C puts %0.4g GHz halfway between two bands",
                COLD, HOT, ratio * ref_frequency * 1e-9);
+      check(!walk_checks, "no band edge for the walk");
       return;
     end
     temperature = edge_temperature;
@@ -407,6 +528,76 @@ module loop_tb;
     figure("lock_us", lock_us);
     figure("band", band);
     figure("code", gain);
+    print_trace();
+    figure("walk_decisions", walk_decisions);
+    figure("walk_sign_change", walk_sign_seen);
+    figure("walk_after_sign", walk_after_sign);
+    check(walk_after_sign == 0, "the walk went on after the count error changed sign");
+    if (walk_checks) begin
+      check(walk_sign_seen, "no change of sign in a walk across a band edge");
+      check(band == edge_band || band == edge_band + 1, "walk ended away from the two bands at the edge");
+    end
+    if (got_lock)
+      settled_check();
+  endtask
+
+  // the ring held still after enable, as at power-up
+  task automatic bias_wait_case(input real start_us);
+    real lock_us;
+    real start;
+    real left_bias;
+    int counts;
+    int running;
+    bit got_lock;
+    bit ever_locked;
+    logic [15:0] status;
+    force mon_clk = 1'b0;
+    counts = 0;
+    running = 0;
+    left_bias = -1.0;
+    ever_locked = 1'b0;
+    fork
+      begin
+        wait (dut.sequencer_state == BIAS);
+        start = $realtime;
+        if (start_us <= 10.0) begin
+          #(start_us * 1e3);
+          release mon_clk;
+        end
+      end
+      forever @(posedge ref_clk)
+        if (dut.sequencer_state == BIAS && dut.count_valid) begin
+          counts++;
+          if (dut.sequencer.running)
+            running++;
+        end
+      begin
+        wait (dut.sequencer_state != IDLE);
+        wait (dut.sequencer_state != BIAS);
+        left_bias = $realtime;
+      end
+      forever @(posedge locked) ever_locked = 1'b1;
+    join_none
+    start_loop(20, lock_us, got_lock, start_us > 10.0 ? 10.0 : 60.0);
+    disable fork;
+    release mon_clk;
+    read_status(status);
+    figure("ring_start_us", start_us);
+    figure("bias_counts", counts);
+    figure("bias_wait_us", left_bias < 0.0 ? -1.0 : (left_bias - start) * 1e-3);
+    figure("cal_fail", status[STATUS_CAL_FAIL]);
+    if (start_us > 10.0) begin
+      check(status[STATUS_CAL_FAIL] && status[11:8] == FAIL, "no cal_fail without a count");
+      check(preset === 1'b1 && preset_tap == 2'd1, "preset not held at the centre tap on cal_fail");
+      check(!ever_locked, "locked asserted without a count");
+      check(left_bias > 0.0 && (left_bias - start) * 1e-3 < 3.0, "the wait did not end within two windows");
+    end else begin
+      check(got_lock, "no lock after a late start");
+      check(!status[STATUS_CAL_FAIL], "cal_fail after a late start");
+      check((left_bias - start) * 1e-3 > start_us, "the wait ended before the ring started");
+      check(counts == 2 && running == 1, "the wait did not end on the first count in range");
+      figure("lock_us", lock_us);
+    end
   endtask
 
   // ramp the temperature by steps of 0.01 C until it reaches the end value
@@ -457,6 +648,87 @@ module loop_tb;
       check(lowest >= start_band, "band moved the wrong way while cooling");
       check(status[STATUS_END_SLOW], "end_slow not flagged at band 63");
     end
+  endtask
+
+  // The pump code follows the band from the calibrated code and band, the bank's capacitance being
+  // linear in the code. Either neighbour of a half code passes.
+  int code_units;
+  int code_band;
+  int code_checks;
+  int code_misses;
+  int code_lowest;
+  int code_highest;
+
+  function automatic bit code_follows(input int code_now, input int at_band);
+    real exact;
+    exact = code_units * (BASE_CAPACITANCE + at_band) / (BASE_CAPACITANCE + code_band) - 6.0;
+    if (exact > 31.0) exact = 31.0;
+    if (exact < 0.0) exact = 0.0;
+    return (code_now - exact) <= 0.501 && (exact - code_now) <= 0.501;
+  endfunction
+
+  task automatic follow_code;
+    code_units = gain + 6;
+    code_band = band;
+    code_checks = 0;
+    code_misses = 0;
+    code_lowest = gain;
+    code_highest = gain;
+    forever begin
+      @(band);
+      repeat (3) @(posedge ref_clk);
+      code_checks++;
+      if (!code_follows(gain, band)) begin
+        code_misses++;
+        $display("note: code %0d at band %0d, calibrated %0d at band %0d", gain, band, code_units - 6, code_band);
+      end
+      if (gain < code_lowest) code_lowest = gain;
+      if (gain > code_highest) code_highest = gain;
+    end
+  endtask
+
+  task automatic code_figures(input string prefix);
+    figure({prefix, "code_checks"}, code_checks);
+    figure({prefix, "code_misses"}, code_misses);
+    figure({prefix, "code_lowest"}, code_lowest);
+    figure({prefix, "code_highest"}, code_highest);
+    check(code_misses == 0, "pump code off the bank's capacitance ratio after a band step");
+  endtask
+
+  // locked at 25 C, then the die heated or cooled towards the end that moves the oscillator most
+  task automatic code_step_case;
+    real lock_us;
+    real far;
+    real hot_change;
+    real cold_change;
+    int start_band;
+    int steps;
+    bit got_lock;
+    hot_change = $ln(vco.temperature_factor(HOT) / vco.temperature_factor(25.0));
+    cold_change = $ln(vco.temperature_factor(COLD) / vco.temperature_factor(25.0));
+    far = (hot_change * hot_change >= cold_change * cold_change) ? HOT : COLD;
+    start_loop(20, lock_us, got_lock, 60.0);
+    check(got_lock, "no lock before the ramp");
+    figure("lock_us", lock_us);
+    start_band = band;
+    steps = 0;
+    fork
+      ramp(far, temperature_ramp);
+      follow_code();
+      forever @(band) steps++;
+    join_any
+    disable fork;
+    figure("ramp_end_temperature", far);
+    figure("band_start", start_band);
+    figure("band", band);
+    figure("band_steps", steps);
+    figure("code", gain);
+    code_figures("");
+    check(steps >= 2, "fewer than two band steps in the ramp");
+    check(code_highest != code_lowest, "pump code did not move with the band");
+    check((band > start_band) == (gain > code_units - 6) || gain == code_units - 6,
+          "pump code moved against the band");
+    check(locked === 1'b1, "lock lost in the ramp");
   endtask
 
   // largest change of the temperature factor over the range seen from one end of it, as a log ratio
@@ -548,6 +820,7 @@ module loop_tb;
         end
       end
       forever @(negedge locked) lost++;
+      follow_code();
       forever @(band) begin
         if (step_time >= 0.0 && last_outside > step_time && last_outside - step_time > recover_us * 1e3)
           recover_us = (last_outside - step_time) * 1e-3;
@@ -568,6 +841,7 @@ module loop_tb;
     figure("drift_lost", lost);
     figure("drift_recover_us", recover_us);
     figure("drift_band_steps", steps);
+    code_figures("drift_");
     check(slips == 0, "cycle slip during the ramp");
     check(lost == 0, "loss of lock during the ramp");
     check(recover_us <= 2.0, "output not back within 0.5 % in 2 us after a band step");
@@ -600,7 +874,15 @@ module loop_tb;
     else if (case_name == "divide_change")
       divide_change_case();
     else if (case_name == "band_edge")
-      band_edge_case(divide_ratio);
+      band_edge_case(divide_ratio, 1'b0);
+    else if (case_name == "walk")
+      band_edge_case(divide_ratio, 1'b1);
+    else if (case_name == "bias_late")
+      bias_wait_case(SLOWEST_START_US);
+    else if (case_name == "bias_no_count")
+      bias_wait_case(1e3);
+    else if (case_name == "code_step")
+      code_step_case();
     else if (case_name == "end_fast")
       end_stop_case(1'b1);
     else if (case_name == "end_slow")
