@@ -8,7 +8,7 @@ module sequencer #(
   parameter BAND_SETTLE = 1,    // ring settles in 20 ns
   parameter TAP_SETTLE = 1,     // vctrl settles in a few ns
   parameter GATE_MARGIN = 2,    // last counted edge is two mon cycles after the gate
-  parameter HOLD_CYCLES = 135,  // five time constants of C1 with R1 and the switch
+  parameter HOLD_CYCLES = 88,   // three time constants of C1 with R1 and the switch at slow
   parameter WALK_STEPS = 3
 ) (
   input  logic              clk,
