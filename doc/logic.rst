@@ -25,7 +25,8 @@ the frequency monitor and its watchdog run on mon_clk, the output divided by 8 i
      - Declares and loses lock from the PFD's phase windows and the monitor's count
    * - ``drift_tracker``
      - ref
-     - Steps the band by one when vctrl leaves the comparator window, flags the bank's end stops
+     - Steps the band by one when vctrl leaves the comparator window and moves the pump code with the
+       band's capacitance, flags the bank's end stops
    * - ``registers``
      - ref
      - APB3 slave and the count watchdog
@@ -90,8 +91,17 @@ running stays in reset.
 Sequencer
 ---------
 
-Setting enable starts the sequencer. It waits 25 reference cycles for the bias, asserts preset at
-the centre tap and searches the band code from bit 5 down. Each trial sets the next bit and counts
+Setting enable starts the sequencer. The bias and the ring start at power-up, so the sequencer
+does not wait a fixed time but for the ring to run. It starts a 64-cycle count at once and waits for
+a count in range, which is 56 to 304 (0.35 to 1.9 GHz). The bank gives 0.37 to 1.84 GHz over the
+corners with vctrl anywhere from 0.1 to 0.9 of vdd, so a count outside the range comes from a ring
+that is stopped, has started inside the window or is not yet in its mode. Another window then
+follows. The wait is at least one window and its hand-over (1.42 us), which is longer than the
+slowest start measured on the start-up bench (0.502 us at slow and 0.988 us at the slow, cold,
+low-supply crossing with the worst-case passives). A ring that starts late spoils one window at most,
+so a second count out of range sets cal_fail, and so does the count watchdog when no count arrives
+within two windows. After a count in range the sequencer asserts preset at the centre tap and
+searches the band code from bit 5 down. Each trial sets the next bit and counts
 the monitor over 32 reference cycles for band[5:2] and 64 cycles for band[1:0]. A count at or above
 the target (4N or 8N) means the trial band is too fast, so the bit stays set, and a lower count
 clears it.
@@ -109,15 +119,19 @@ Next, preset moves to the low tap and the high tap in turn, with a 128-cycle cou
 (c_low and c_high). The pump code follows from them::
 
    units = round(GAIN_CONSTANT * N / (c_high - c_low))
-   gain  = units - 6 + trim, saturated to 0..31
+   gain  = units - 6 + shift + trim, saturated to 0..31
+
+shift is the drift tracker's move of the code with the band (see Drift tracker) and is 0 until the
+first band step after release.
 
 GAIN_CONSTANT is a parameter of the sequencer (default 21.5) held in 1/256 steps. The division is a
 six-step restoring division that runs while the preset holds the centre tap. Each tap window times
 its own gate, and the preset moves to the next tap (high after low, centre after high) two cycles
 after the gate closes, so the tap settles while the count crosses back. The centre tap is then held
-for HOLD_CYCLES after the high tap's count arrives, which is about 139 cycles (2.8 us) from the tap
-change. That is five time constants of C1 with R1 and the 2 kOhm preset switch (14 kOhm and 39 pF),
-and C1 ends within 2 mV of the centre tap. preset is then released. trim is signed and adds to the
+for HOLD_CYCLES after the high tap's count arrives, which is about 92 cycles (1.84 us) from the tap
+change. That is three time constants of C1 with R1 and the 2 kOhm preset switch at the slow corner,
+so C1 ends within 5 % of its first offset from the centre tap, and the model's lock cases still settle
+before the lock flag at every corner (see Verification). preset is then released. trim is signed and adds to the
 code at once, also after calibration.
 
 cal_fail is set, and preset is held at the centre tap, in any of these cases:
@@ -127,7 +141,8 @@ cal_fail is set, and preset is held at the centre tap, in any of these cases:
   then decide.
 * the target count 16N does not lie strictly between c_low and c_high.
 * units - 6 lies outside 0 to 31.
-* no count arrives within two windows (the count watchdog below).
+* no count arrives within two windows (the count watchdog below), also in the wait for the ring.
+* the wait for the ring reads a second count out of range.
 
 Clearing enable returns the sequencer to idle and releases preset. Any write of the divide ratio
 restarts the sequencer from the search with preset asserted, as does a write of the restart bit.
@@ -143,9 +158,9 @@ After release the sequencer applies the drift tracker's steps to the band.
    * - GAIN_CONSTANT
      - 21.5
      - 2 pi fc 0.4 / (kappa 3.125e6), with fc = 2.2 MHz and kappa = 6/73 (0.0822)
-   * - BIAS_CYCLES
-     - 32
-     - Bias start before preset (0.64 us)
+   * - RUNNING_LOW, RUNNING_HIGH
+     - 56, 304
+     - Range of a 64-cycle count that ends the wait for the ring (0.35 to 1.9 GHz)
    * - BAND_SETTLE
      - 1
      - Cycles after a band change before the start. The gate then reaches the counter at least 40 ns
@@ -160,8 +175,8 @@ After release the sequencer applies the drift tracker's steps to the band.
      - Cycles after the gate of a tap window closes before the tap moves. The mon domain counts its
        last edge two mon_clk cycles (at most 21 ns in a tap window) after the gate falls
    * - HOLD_CYCLES
-     - 135
-     - Centre tap held after the high tap's count, before release (2.7 us)
+     - 88
+     - Centre tap held after the high tap's count, before release (1.76 us)
    * - WALK_STEPS
      - 3
      - Most band steps in the walk
@@ -206,7 +221,7 @@ Every count costs its window plus about seven reference cycles of hand-over:
      - enable clear, preset released
    * - 1
      - bias
-     - waiting for the bias
+     - waiting for a count in range from the ring
    * - 2
      - search
      - coarse to fine band search
@@ -256,10 +271,13 @@ Lock detector
 -------------
 
 The detector runs only while the sequencer is tracking, so it is held clear during preset. Lock is
-declared after 64 consecutive reference cycles inside the narrow window and lost after 8
+declared after 96 consecutive reference cycles inside the narrow window and lost after 8
 consecutive cycles outside the wide window. Lock is not declared earlier, because the loop is still in
-the tail of R1 C1 after the preset is released, and with 32 cycles the model at the fast corner read
-the output up to 112 ppm off over the 100 cycles after the flag. A flagged monitor count clears locked at once, because
+the tail of R1 C1 after the preset is released. The phase comes inside the narrow window well before
+the output frequency stays within 100 ppm, so the quiet count alone must cover the tail. With 32
+cycles the model at the fast corner read the output up to 112 ppm off over the 100 cycles after the
+flag, and with 64 the flag came about 1.3 us after release while the slowest case at slow needed
+2.5 us to stay within 100 ppm. A flagged monitor count clears locked at once, because
 a loop that slips by a fixed fraction of a period can fall inside the wide window often enough to
 hide the slip. The first count after lock is not used, because its window may have begun before the
 loop settled. After a loss on a count, lock is not declared again until a count without the flag
@@ -277,6 +295,30 @@ or lo has held for 8 consecutive reference cycles, then holds off for 100 cycles
 vctrl is above the window and the oscillator is too slow, so the band code falls. lo raises it. A
 step asked for beyond band 0 sets end_fast and one beyond band 63 sets end_slow, and no step is
 made. A step in the other direction clears the flag, and so does preset.
+
+The oscillator's gain at a held frequency is inversely proportional to the ring's total capacitance,
+and the band steps while tracking move that capacitance as the die heats and cools. The tracker
+therefore moves the pump current in proportion to the capacitance, so the loop gain stays at its
+calibrated value. The period of the ring is linear in the band code (the bank fit of the model bench,
+described in the model document), so the total capacitance of band b is proportional to
+BASE_CAPACITANCE + b, where BASE_CAPACITANCE is band 0's capacitance in bank steps. While preset is
+asserted the tracker holds the calibrated pump units (code + 6) and the increment::
+
+   increment = (code + 6) / (BASE_CAPACITANCE + band)
+
+with 16 fractional bits, taken from a table of 2^16 / (BASE_CAPACITANCE + b) that is fixed at
+elaboration. Every step of the band after release adds or subtracts the increment in a fractional
+accumulator, and the shift added to the pump code is the rounded accumulator less the calibrated
+units (clipped at +63, past which the code saturates anyway). The pump current after any number of
+steps is therefore (code + 6) (BASE_CAPACITANCE + b) / (BASE_CAPACITANCE + b_calibrated), within
+half a code.
+
+BASE_CAPACITANCE is a parameter of ``anitri_logic``. It is the offset over the slope of the line
+that the model bench's bank fit gives for the period against the band code at the centre tap, and
+the model bench writes it into its parameter set as base_capacitance. The default of 40.08 is the
+fit at typ_1p20V_25C (model bench, clean-clone run of 9d70e0e). The fits at slow_1p14V_125C and
+fast_1p26V_m40C gave 34.00 and 48.42, so with the default the move at a step is off by at most 21 %
+of the step's capacitance change (at band 0 at fast), which is under 0.6 % of the loop gain a step.
 
 Registers
 ---------
@@ -359,10 +401,11 @@ times below leave out the architecture's 1.5 us of settling.
      - reset_unknowns = 0
    * - drift_tracker_test
      - step direction for hi and lo, 7 against 8 cycles, a broken run, the 100-cycle hold-off to the
-       cycle, end stops and their flags, disable
-     - 20 pass, 0 fail
+       cycle, end stops and their flags, disable, the pump code's shift after 3 and 10 steps up, 10
+       down, down to band 0 and from band 0 to 63 at code 31
+     - 26 pass, 0 fail
    * - lock_detector_test
-     - held clear, 63 against 64 cycles, 7 against 8 cycles outside, flagged counts, relock only
+     - held clear, 95 against 96 cycles, 7 against 8 cycles outside, flagged counts, relock only
        after a good count, ref_lost, preset without a loss
      - 17 pass, 0 fail
    * - frequency_monitor_test
