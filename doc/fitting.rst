@@ -190,7 +190,9 @@ Parameter sets
 
 The set goes to ``params/`` in the run folder as ``plusargs.txt`` (a ``+name=value`` a line) and
 ``osc_table.txt``. narrow_window, wide_window and divider_delay are not fitted, so the model uses
-its defaults for them. The sets in ``model/params/`` that the logic bench reads are written by hand
+its defaults for them. base_capacitance is the bank fit's offset over its slope at the centre tap,
+band 0's total capacitance in bank steps, which the logic's drift tracker needs for its pump code
+(the logic document, section Drift tracker). The bench prints it with the other figures. The sets in ``model/params/`` that the logic bench reads are written by hand
 outside CI::
 
     python3 benches/model.py --write-params model/params/typ_1p20V_25C

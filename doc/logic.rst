@@ -421,78 +421,167 @@ times below leave out the architecture's 1.5 us of settling.
      - 258 pass, 0 fail
 
 Every calibration in the logic testbench ended within one band of the band nearest the target and
-with the target inside the chosen band's window. Lock came 15.2 to 16.7 us after the enable write
-with the quiet count of 32 cycles, and the worst lock was 17.32 us with 64.
+with the target inside the chosen band's window. The worst lock was 17.94 us after the enable write.
 
-The closed-loop lock time was taken with the real-number models and each corner's placeholder set
-(model testbench, cases ``lock`` and ``band_edge``, ``start_phase`` 0, 2, 4 and 6, 48 runs). The
-band_edge case puts the target halfway between two bands. Lock time runs from the enable write to
-the lock flag and includes the loop's settling after release.
+The model testbench (``model/tests/loop_tb.sv``) closes the loop around ``anitri_logic`` with the
+real-number models. It is compiled with the set's base_capacitance as BASE_CAPACITANCE, and it traces
+the time spent in each sequencer state from the enable write. Every lock and band_edge run checks
+that the flag rises after the output stays within 100 ppm, with the output frequency taken over every
+reference cycle from the release, and that the phase stays inside the narrow window over the 100
+cycles after the flag. The cases that the logic bench adds are these:
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 8 22 22 22
+   :widths: 18 82
+
+   * - Case
+     - Checks
+   * - walk
+     - the target halfway between two bands, so the walk crosses it. The count error changes sign,
+       the walk makes no decision after the change, and it ends on one of the two bands
+   * - bias_late
+     - mon_clk held still for 0.988 us after enable, the slowest start on the start-up bench. The
+       wait reads one count out of range and then one in range, ends later than the ring's start and
+       locks without cal_fail
+   * - bias_no_count
+     - mon_clk held still throughout. cal_fail is set, the sequencer is in its fail state with preset
+       at the centre tap, the wait ends within 3 us and locked never rises
+   * - code_step
+     - locked at 25 C, then heated or cooled at 2 C/us to the end of the range that moves the
+       oscillator most. Two band steps or more, and after each step the pump code within half a code
+       of (code + 6) (BASE_CAPACITANCE + b) / (BASE_CAPACITANCE + b_calibrated) - 6
+   * - drift
+     - the same check of the pump code after every band step of the temperature ramp
+
+The model bench (``signoff sim signoff/anitri.toml model --corner CORNER``, commit 3e22f8b) runs the
+lock and band_edge cases at N = 16 and 20 with counter phases 0 to 7 on its fitted set, and the
+temperature ramp. Lock time runs from the enable write to the flag.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 11 11 14 14 14 14
 
    * - Set
-     - N
-     - First sequencer (us)
-     - This sequencer (us)
-     - Largest error after lock (ppm)
+     - lock_us
+     - Fastest lock (us)
+     - Least time from 100 ppm to the flag (us)
+     - model_case_failures
+     - base_capacitance
+     - Drift slips, losses, recovery (us), band steps
    * - typ_1p20V_25C
-     - 16
-     - 18.66 to 18.82
-     - 15.82 to 16.02
-     - 85
-   * - typ_1p20V_25C
-     - 20
-     - 18.04 to 18.82
-     - 16.68 to 17.48
-     - 87
+     - 18.979
+     - 16.699
+     - 0.52
+     - 0
+     - 40.08
+     - 0, 0, 0.079, 2
    * - slow_1p14V_125C
-     - 16
-     - 16.60 to 19.04
-     - 15.30 to 17.62
-     - 86
-   * - slow_1p14V_125C
-     - 20
-     - 17.92 to 18.82
-     - 15.94 to 17.22
-     - 88
+     - 18.979
+     - 16.559
+     - 0.28
+     - 0
+     - 34.00
+     - 0, 0, 0.101, 3
    * - fast_1p26V_m40C
-     - 16
-     - 16.48 to 18.82
-     - 15.48 to 18.20
-     - 98
-   * - fast_1p26V_m40C
-     - 20
-     - 18.02 to 18.82
-     - 16.66 to 16.74
-     - 83
+     - 19.619
+     - 18.459
+     - 0.88
+     - 0
+     - 48.42
+     - 0, 0, 0.059, 1
 
-The worst lock is 18.20 us against the 20 us limit. It has a walk that counts two bands that the search
-did not count at 64 cycles, and it spends 0.5 us on the bias, 6.0 us on the search,
-2.8 us on the walk, 5.4 us on the two tap counts, 2.8 us on the centre hold and 0.7 us from release to
-the lock flag. With the first sequencer, 4 of the 48 runs missed the error check after lock (up to
-152 ppm at N = 16 with the slow set), because C1 was released 17 mV above the centre tap. None missed
-here. The error after lock now comes from the loop's settling towards the band's own lock voltage,
-so the 98 ppm at the fast set leaves little room under 100 ppm. The table above was taken with a quiet
-count of 32 cycles. With 64, the logic bench (``signoff sim``, commit d1ff9a1) gave 15.9 to 18.8 us
-for its six lock runs, at most 16.3 ppm after lock, and a worst band_edge lock of 18.06 us at the
-typical set.
+The slowest lock is 19.619 us at fast (band_edge, N = 20, counter phase 5), 0.62 us over the 19 us
+at which the architecture shortens the gain counts. It spends the time in the sequencer's states as
+follows:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - State
+     - Model, fast (us)
+     - Budget (us)
+   * - bias, one 64-cycle count in range
+     - 1.40
+     - 1.5
+   * - search, four 32-cycle and two 64-cycle counts
+     - 5.92
+     - 5.7
+   * - walk, the searched band and one step, both counted afresh
+     - 2.80
+     - 2.8
+   * - low and high tap, two 128-cycle counts
+     - 5.38
+     - 5.5
+   * - hold at the centre tap
+     - 1.78
+     - 1.75
+   * - track, release to the flag
+     - 2.32
+     - 2.0
+
+Every ramp checked the pump code after each band step and found it within half a code of the
+capacitance ratio. The fitted oscillators move by about 9 % or less over the range, so the ramps
+made one to three band steps and the code moved by one at most (12 to 13 at typical, 8 to 9 at slow,
+17 throughout at fast).
+
+The quiet count of 96 was set against the 100 ppm point. With the fitted set at slow the output
+stayed within 100 ppm 0.32 to 2.52 us after release, and the flag came 1.98 to 2.98 us after it, at
+least 0.28 us later. A quiet count of 64 would have put the flag 0.64 us earlier, before the 100 ppm
+point in 12 of the 32 runs there.
+
+Before the centre hold was shortened from 135 cycles, holds of 135, 88, 84 and 60 cycles were run
+on the lock and band_edge cases (N = 16 and 20, counter phases 0 to 7, 32 runs a set) with the fitted
+sets of the clean-clone run of 9d70e0e at the three corners and the logic of this document
+otherwise. Every run kept the flag after the 100 ppm point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - HOLD_CYCLES
+     - typ_1p20V_25C, worst lock (us), least margin (us)
+     - slow_1p14V_125C
+     - fast_1p26V_m40C
+   * - 135
+     - 19.939, 0.50
+     - 19.819, 0.26
+     - 21.379, 0.88
+   * - 88
+     - 18.979, 0.52
+     - 18.979, 0.28
+     - 19.619, 0.88
+   * - 84
+     - 18.859, 0.62
+     - 18.819, 0.26
+     - 19.579, 0.88
+   * - 60
+     - 18.439, 0.52
+     - 18.539, 0.44
+     - 19.259, 0.88
+
+88 cycles is three time constants of C1 at slow, as the architecture's lock-time budget books it.
+Shorter holds also kept the flag after the 100 ppm point in the model, which has not been run on
+the transistor loop, so the hold stays at the three time constants of the budget.
 
 With the taps at only 2 % either side of the centre, the 4 % span that the architecture (section
 Loop dynamics) asks of the varactor, units lies near 34 at every N. A one-count error in the tap
 counts at N = 16 then gives 38, and the run ends in cal_fail on the code range. The logic testbench
-keeps this case and it occurred at 2 of 8 target positions. The gain code has room at a 4 % span
+keeps this case and it occurred at 1 of 8 target positions. The gain code has room at a 4 % span
 only if the varactor gives more.
 
-Synthesis with Yosys (``make logic-synth``, generic cells) gives 2069 cells, of which 333 are
-flip-flops. ``verilator --lint-only -Wall`` reports only unused bits of pwdata. The logic bench
-(``signoff sim signoff/anitri.toml logic``) gave failures = 0 in 31 cases and reset_unknowns = 0.
-No timing and no gate-level simulation was made.
+Synthesis with Yosys (``make logic-synth``, generic cells) gives 3036 cells, of which 381 are
+flip-flops, against 2069 before the drift tracker gained its reciprocal table, multiplier and
+accumulator. ``verilator --lint-only -Wall`` reports only unused bits of pwdata.
+
+The logic bench (``signoff sim signoff/anitri.toml logic``, commit 3e22f8b) gave failures = 0 in 36
+cases and reset_unknowns = 0 in 3.3 CPU minutes. With the placeholder sets its lock runs took 16.52
+to 18.04 us and its band_edge runs at most 18.66 us, the late ring locked after a wait of 2.82 us
+(two counts), the stopped ring set cal_fail after 2.64 us, the code_step ramp made 3 band steps with
+the code from 9 to 8, and the temperature ramp made 12 band steps with the code between 6 and 8,
+every one within half a code of the capacitance ratio. No timing and no gate-level simulation was made.
 
 A planted fault, ``tests/faults/drift_direction.patch``, swaps the drift tracker's step
-directions. Applied to a copy, it failed 10 checks of drift_tracker_test and 6 of logic_test with
-the first sequencer. With this sequencer the logic bench on a patched copy gave failures = 9, all in
-the temperature ramp (749 slips, one loss of lock) and the two end stop cases, and every other case
-passed.
+directions. The logic bench on a patched copy of commit 745a1bd gave failures = 10 in four cases:
+the temperature ramp (719 slips, one loss of lock, 278 us out of 0.5 %), the two end stop cases, and
+code_step, which lost lock when the band moved the wrong way. Every other case passed.

@@ -150,6 +150,12 @@ at 25 C, for bands 0 to 63. A missing, short, unordered or unreadable table stop
 ``preset_resistance`` (Ohm, 2 kOhm by default) is read by the preset switch in the same way and is
 not written by the parameter sets.
 
+``base_capacitance`` (band 0's total capacitance in bank steps) is not a plusarg of the models but a
+parameter of the logic. The runner reads it from the set and compiles the testbench with it as
+BASE_CAPACITANCE, once for each distinct value, and a set without it fails. The placeholder sets
+take it from the same line fit of their own tables (31.24, 29.15 and 35.66 at typical, slow and
+fast).
+
 Each corner has its own folder in ``model/params/``, which holds ``plusargs.txt`` (one
 ``+name=value`` a line, ``#`` starting a comment) and ``osc_table.txt``. The sets now committed are
 placeholders, written by ``model/make_params.py`` from figures of the schematic: the range at the window's

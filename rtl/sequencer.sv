@@ -125,7 +125,8 @@ module sequencer #(
   assign tracking = (state == TRACK);
 
   // the start is combinational, so the gate rises on the next edge
-  assign mon_start = ((state == BIAS) || (state == SEARCH) || (state == WALK) || (state == TAP_LOW) || (state == TAP_HIGH))
+  assign mon_start = ((state == BIAS) || (state == SEARCH) || (state == WALK) || (state == TAP_LOW)
+                    || (state == TAP_HIGH))
                   && enable && !restart && !waiting && !replay && timer == 8'd0 && !mon_busy;
 
   always_ff @(posedge clk or negedge rst_n)

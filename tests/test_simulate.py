@@ -86,6 +86,8 @@ class RunChecks(unittest.TestCase):
             parameters = self.parameters(folder)
             good = self.bench(folder, '    $display("lock_us = 12.5");\n    $display("band = 3");\n'
                                       '    $display("code = 8");\n    $display("frequency_error_ppm = 1");\n'
+                                      '    $display("release_to_100ppm_us = 1.5");\n'
+                                      '    $display("release_to_flag_us = 2.1");\n'
                                       '    $display("checks = 6");\n    $display("checks_failed = 0");\n')
             self.assertEqual(good.run("lock", parameters)["lock_us"], 12.5)
             with self.assertRaises(simulate.SimulationError):
@@ -97,6 +99,7 @@ class RunChecks(unittest.TestCase):
             failing = self.bench(folder, '    $display("ASSERTION FAILED: drift: cycle slip");\n'
                                          '    $display("drift_slips = 1");\n    $display("drift_lost = 0");\n'
                                          '    $display("drift_recover_us = 0.4");\n'
+                                         '    $display("drift_code_misses = 0");\n'
                                          '    $display("checks = 7");\n    $display("checks_failed = 1");\n')
             with self.assertRaises(simulate.CheckFailure) as caught:
                 failing.run("drift", parameters)
