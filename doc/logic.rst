@@ -276,8 +276,8 @@ consecutive cycles outside the wide window. Lock is not declared earlier, becaus
 the tail of R1 C1 after the preset is released. The phase comes inside the narrow window well before
 the output frequency stays within 100 ppm, so the quiet count alone must cover the tail. With 32
 cycles the model at the fast corner read the output up to 112 ppm off over the 100 cycles after the
-flag, and with 64 the flag came about 1.3 us after release while the slowest case at slow needed
-2.5 us to stay within 100 ppm. A flagged monitor count clears locked at once, because
+flag. With 64 the flag would have come before the 100 ppm point in at least 12 of the model's 32
+lock runs at slow (see Verification). A flagged monitor count clears locked at once, because
 a loop that slips by a fixed fraction of a period can fall inside the wide window often enough to
 hide the slip. The first count after lock is not used, because its window may have begun before the
 loop settled. After a loss on a count, lock is not declared again until a count without the flag
@@ -527,8 +527,8 @@ made one to three band steps and the code moved by one at most (12 to 13 at typi
 
 The quiet count of 96 was set against the 100 ppm point. With the fitted set at slow the output
 stayed within 100 ppm 0.32 to 2.52 us after release, and the flag came 1.98 to 2.98 us after it, at
-least 0.28 us later. A quiet count of 64 would have put the flag 0.64 us earlier, before the 100 ppm
-point in 12 of the 32 runs there.
+least 0.28 us later. A quiet count of 64 would have put the flag at least 0.64 us earlier, before the 100 ppm
+point in at least 12 of the 32 runs there.
 
 Before the centre hold was shortened from 135 cycles, holds of 135, 88, 84 and 60 cycles were run
 on the lock and band_edge cases (N = 16 and 20, counter phases 0 to 7, 32 runs a set) with the fitted

@@ -56,6 +56,20 @@ class PlaceholderTable(unittest.TestCase):
         self.assertAlmostEqual(float(values["unit_current"]) * 11.99e3 / 1.26, 0.08219, places=5)
         self.assertTrue(math.isclose(float(values["temperature"]), -40.0))
 
+    def test_base_capacitance_from_the_table(self):
+        # least-squares line of the period over the code at the centre column, fitted here afresh
+        plusargs, table = make_params.build("slow_1p14V_125C")
+        values = dict(line[1:].split("=") for line in plusargs.splitlines()[1:])
+        volts, rows = read_table(table)
+        periods = [1.0 / row[volts.index(0.57)] for row in rows]
+        mean_code = 31.5
+        mean_period = sum(periods) / 64
+        slope = (sum((code - mean_code) * (period - mean_period) for code, period in enumerate(periods))
+                 / sum((code - mean_code) ** 2 for code in range(64)))
+        offset = mean_period - slope * mean_code
+        self.assertAlmostEqual(float(values["base_capacitance"]), offset / slope, places=3)
+        self.assertGreater(float(values["base_capacitance"]), 20.0)
+
 
 if __name__ == "__main__":
     unittest.main()
