@@ -316,7 +316,7 @@ half a code.
 BASE_CAPACITANCE is a parameter of ``anitri_logic``. It is the offset over the slope of the line
 that the model bench's bank fit gives for the period against the band code at the centre tap, and
 the model bench writes it into its parameter set as base_capacitance. The default of 40.08 is the
-fit at typ_1p20V_25C (model bench, clean-clone run of 9d70e0e). The fits at slow_1p14V_125C and
+fit at typ_1p20V_25C (model bench, clean-clone run of 9d70e0e, and 40.0765 again at commit 3e22f8b). The fits at slow_1p14V_125C and
 fast_1p26V_m40C gave 34.00 and 48.42, so with the default the move at a step is off by at most 21 %
 of the step's capacitance change (at band 0 at fast), which is under 0.6 % of the loop gain a step.
 
@@ -415,7 +415,7 @@ times below leave out the architecture's 1.5 us of settling.
    * - logic_test
      - calibration and lock at N = 16 to 20 with three counter phases, the target swept across a
        band step in eight places at N = 16 and 20, cal_fail above the fastest and below the slowest
-       band, mon_clk stopped in calibration and while locked, reference stopped while locked, a
+       band (speed 0.5 and 1.6, which keep band 32 inside the wait's range), mon_clk stopped in calibration and while locked, reference stopped while locked, a
        write of N while locked, a slip hidden from the phase windows, drift in both directions,
        trim, pslverr, disable
      - 258 pass, 0 fail
