@@ -236,7 +236,7 @@ def loop_deck(includes, vdd, band, code, edges_ns, release_ns, stop_ns, save, st
     lines += code_sources("p", DIVIDE - 16, 4, vdd)
     lines += [
         "xip ref_clk b0 b1 b2 b3 b4 b5 g0 g1 g2 g3 g4 p0 p1 p2 p3 preset preset_tap0 preset_tap1 "
-        "clk0 clk90 clk180 clk270 fb_clk mon_clk hi lo narrow wide vdd 0 anitri",
+        "clk0 clk90 clk180 clk270 fb_clk mon_clk mon_state1 mon_state2 mon_state3 hi lo narrow wide vdd 0 anitri",
         "cl0 clk0 0 200f",
         "cl90 clk90 0 200f",
         "cl180 clk180 0 200f",

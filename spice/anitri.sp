@@ -1,7 +1,7 @@
 * anitri: the analog part of the clock generator, between the logic's codes and the clock pins
 
 .subckt anitri ref_clk b0 b1 b2 b3 b4 b5 g0 g1 g2 g3 g4 p0 p1 p2 p3 preset preset_tap0 preset_tap1
-+ clk0 clk90 clk180 clk270 fb_clk mon_clk hi lo narrow wide vdd vss
++ clk0 clk90 clk180 clk270 fb_clk mon_clk mon_state1 mon_state2 mon_state3 hi lo narrow wide vdd vss
 
 * bias
 xbias vbn vbn_ring vbp vvar_low vvar_high vdd vss bias
@@ -22,10 +22,12 @@ xdivd180 ph180 vss vss dd180_out dd180_mod vdd vss div23_tspc
 xdivd270 ph270 vss vss dd270_out dd270_mod vdd vss div23_tspc
 
 * monitor prescaler on 90 deg, dummies on the other phases
-xpre ph90 mon_clk vdd vss prescaler
-xpred0 ph0 pd0_out vdd vss prescaler
-xpred180 ph180 pd180_out vdd vss prescaler
-xpred270 ph270 pd270_out vdd vss prescaler
+* Each of the prescaler's four flip-flops is clocked by the phase, so nothing short of the whole
+* counter loads a phase as the monitor's does. The dummies are the same cell with its state left open.
+xpre ph90 mon_clk mon_state1 mon_state2 mon_state3 vdd vss prescaler
+xpred0 ph0 pd0_s0 pd0_s1 pd0_s2 pd0_s3 vdd vss prescaler
+xpred180 ph180 pd180_s0 pd180_s1 pd180_s2 pd180_s3 vdd vss prescaler
+xpred270 ph270 pd270_s0 pd270_s1 pd270_s2 pd270_s3 vdd vss prescaler
 
 * phase detector, pump and filter
 xpfd ref_clk fb_clk preset up upb dn dnb narrow wide vdd vss pfd
@@ -39,6 +41,9 @@ xwin vctrl hi lo vbn vdd vss window_comparator
 xwref ref_clk vss cparasitic c=10f
 xwfb fb_clk vss cparasitic c=10f
 xwmon mon_clk vss cparasitic c=10f
+xwmon1 mon_state1 vss cparasitic c=10f
+xwmon2 mon_state2 vss cparasitic c=10f
+xwmon3 mon_state3 vss cparasitic c=10f
 xwup up vss cparasitic c=5f
 xwupb upb vss cparasitic c=5f
 xwdn dn vss cparasitic c=5f

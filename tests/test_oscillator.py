@@ -167,6 +167,18 @@ class FirstStage(unittest.TestCase):
         self.assertEqual(names, ["XMN1", "XMN2", "XMN3", "XMN4", "XMN5", "XMP1", "XMP2", "XMP3", "XMP4"])
         self.assertIn("XMN4 q1 in z1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1", lines)
 
+    def test_johnson_prescaler_keeps_its_ring_and_the_gate_it_reads(self):
+        lines = oscillator.first_stage(os.path.join(CASES, "johnson_prescaler.spice"), "prescaler", "in")
+        self.assertEqual(lines[0], ".subckt prescaler_first_stage in vdd vss")
+        names = {line.split()[0] for line in lines[1:-1]}
+        self.assertEqual(len(names), 44)
+        for flop in range(4):
+            self.assertIn(f"XMND{flop}", names)
+        self.assertTrue({"XMPG1", "XMNG3", "XMPO2", "XMNO2"} <= names)
+        self.assertFalse({"XMPO0", "XMNO0", "XMPO1", "XMPO3"} & names)
+        # s2 is read by the correction gate, so it stays a node inside the cut
+        self.assertIn("XMNO2 s2 r2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1", lines)
+
     def test_cell_with_gates_driven_from_outside_fails(self):
         with self.assertRaises(measure.MeasureError):
             oscillator.first_stage(os.path.join(CASES, "first_stage_cells.spice"), "div23_tspc", "fin")
@@ -191,5 +203,5 @@ class FirstStage(unittest.TestCase):
     def test_default_deck_keeps_the_ip_loads(self):
         deck = oscillator.deck("", 1.2, [20, 21], [0.36, 0.84])
         self.assertIn("xdiv ph0 p p vdrv p fb vdd 0 divider\n", deck)
-        self.assertIn("xpred270 ph270 pd270 vdd 0 prescaler\n", deck)
+        self.assertIn("xpred270 ph270 pd270 pd270_1 pd270_2 pd270_3 vdd 0 prescaler\n", deck)
         self.assertNotIn("first_stage", deck)

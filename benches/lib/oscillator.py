@@ -90,10 +90,10 @@ LOADS = [
     "xdivd90 ph90 0 0 dd90 dm90 vdd 0 div23_tspc",
     "xdivd180 ph180 0 0 dd180 dm180 vdd 0 div23_tspc",
     "xdivd270 ph270 0 0 dd270 dm270 vdd 0 div23_tspc",
-    "xpre ph90 mon vdd 0 prescaler",
-    "xpred0 ph0 pd0 vdd 0 prescaler",
-    "xpred180 ph180 pd180 vdd 0 prescaler",
-    "xpred270 ph270 pd270 vdd 0 prescaler",
+    "xpre ph90 mon mon1 mon2 mon3 vdd 0 prescaler",
+    "xpred0 ph0 pd0 pd0_1 pd0_2 pd0_3 vdd 0 prescaler",
+    "xpred180 ph180 pd180 pd180_1 pd180_2 pd180_3 vdd 0 prescaler",
+    "xpred270 ph270 pd270 pd270_1 pd270_2 pd270_3 vdd 0 prescaler",
     "xwph0 ph0 0 cparasitic c=8f",
     "xwph90 ph90 0 cparasitic c=8f",
     "xwph180 ph180 0 cparasitic c=8f",
@@ -105,7 +105,8 @@ def input_loads(netlist):
     """LOADS with every divider and prescaler cut to its input cell, for benches that read only the ring.
 
     The feedback divider keeps its first div23_tspc, which with p0 low divides by two as the dummies do,
-    and each prescaler keeps its first stage (see first_stage). netlist is the corner's cell netlist."""
+    and each prescaler keeps its four clocked flip-flops with the gate that closes their ring (see first_stage),
+    without the output inverters that only the logic reads. netlist is the corner's cell netlist."""
     stage = first_stage(netlist, "prescaler", "in")
     kept = [line for line in LOADS if not line.startswith(("vp4 ", "xdiv ", "xpre"))]
     return stage + kept + [
@@ -132,22 +133,28 @@ def subcircuit(path, name):
 
 def first_stage(netlist, cell, pin):
     """A subcircuit CELL_first_stage holding the transistors of cell that are clocked by pin, with every
-    transistor channel-connected to them, as the cell's netlist gives them.
+    transistor channel-connected to them and every static gate that drives a gate inside them, as the
+    cell's netlist gives them.
 
     The stage must drive every gate inside it, so that it runs on its own as it does in the cell; a gate
-    on a net from outside the stage fails, since the cut would then change the input's load."""
+    on a net that nothing in the cell drives fails, since the cut would then change the input's load. An
+    output pin that a gate inside the stage reads stays inside, as a node of its own."""
     ports, body = subcircuit(netlist, cell)
     if pin not in ports:
         raise measure.MeasureError(f"{cell} has no pin {pin}")
     devices = [line.split() for line in body
                if line[:1] in "xXmM" and len(line.split()) > 5 and "mos" in line.split()[5].lower()]
+    rails = {device[4] for device in devices}
+    driven = {node for device in devices for node in (device[1], device[3])}
 
     chosen = [device for device in devices if device[2] == pin]
     if not chosen:
         raise measure.MeasureError(f"no transistor of {cell} is clocked by {pin}")
-    inside = set()
     while True:
-        inside = {node for device in chosen for node in (device[1], device[3]) if node not in ports}
+        # a pin that a chosen gate reads and the cell drives is kept inside
+        read = {device[2] for device in chosen if device[2] != pin and device[2] in driven - rails}
+        inside = {node for device in chosen for node in (device[1], device[3])
+                  if node not in ports or node in read} | read
         grown = [device for device in devices if device in chosen or device[1] in inside or device[3] in inside]
         if len(grown) == len(chosen):
             break
@@ -157,7 +164,7 @@ def first_stage(netlist, cell, pin):
             raise measure.MeasureError(f"{device[0]} of {cell} is driven from outside its first stage")
         if device[4] not in ports:
             raise measure.MeasureError(f"{device[0]} of {cell} has its body off the rails")
-    used = [port for port in ports if any(port in device[1:5] for device in chosen)]
+    used = [port for port in ports if port not in inside and any(port in device[1:5] for device in chosen)]
     return ([f".subckt {cell}_first_stage {' '.join(used)}"] + [" ".join(device) for device in chosen]
             + [".ends"])
 
