@@ -1,10 +1,11 @@
 `timescale 1ns / 1ps
 
 module anitri_logic #(
-  parameter real GAIN_CONSTANT = 21.5
+  parameter real GAIN_CONSTANT = 86.0
 ) (
   input  logic        ref_clk,
   input  logic        mon_clk,
+  input  logic [3:1]  mon_state,
   input  logic        rst_n,
   input  logic        psel,
   input  logic        penable,
@@ -108,7 +109,7 @@ module anitri_logic #(
   assign mon_abort = count_late || (sequencer_active && mode_window && mon_busy);
 
   frequency_monitor frequency_monitor (
-    .ref_clk, .mon_clk, .rst_n,
+    .ref_clk, .mon_clk, .mon_state, .rst_n,
     .window_select(mon_window), .start(mon_start), .abort(mon_abort), .divide,
     .count, .count_valid, .count_flag, .busy(mon_busy), .ref_lost(ref_lost_mon)
   );

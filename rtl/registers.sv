@@ -138,7 +138,7 @@ module registers (
       count_late <= 1'b0;
 
       if (mon_busy && !mon_busy_last)
-        watched_window <= (window_last == 2'd3) ? 2'd2 : window_last;
+        watched_window <= (window_last == 2'd3) ? 2'd1 : window_last;
 
       if (!mon_busy)
         watchdog <= 9'd0;

@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module sequencer #(
-  parameter real GAIN_CONSTANT = 21.5,
+  parameter real GAIN_CONSTANT = 86.0,
   parameter BIAS_CYCLES = 32,
   parameter BAND_SETTLE = 1,    // ring settles in 20 ns
   parameter TAP_SETTLE = 1,     // vctrl settles in a few ns
@@ -49,7 +49,8 @@ module sequencer #(
 
   localparam WINDOW_32  = 2'd0;
   localparam WINDOW_64  = 2'd1;
-  localparam WINDOW_128 = 2'd2;
+  // 64 reference cycles, counted in oscillator cycles
+  localparam WINDOW_TAP = 2'd3;
 
   // gain constant in units of 1/256
   localparam integer GAIN_SCALED = $rtoi(GAIN_CONSTANT * 256.0 + 0.5);
@@ -101,7 +102,7 @@ module sequencer #(
   assign too_fast = (error > 0);
   assign at_slow_end = (band == 6'd63);
   assign at_fast_end = (band == 6'd0);
-  assign tap_target = {4'd0, divide, 4'd0};
+  assign tap_target = {2'd0, divide, 6'd0};
   assign tap_span = count_high - count_low;
 
   // pump code with the signed trim, saturated
@@ -193,7 +194,7 @@ module sequencer #(
               waiting <= 1'b1;
               // tap windows time their own gate
               if (state == TAP_LOW || state == TAP_HIGH)
-                timer <= 8'd128 + 8'(GATE_MARGIN);
+                timer <= 8'd64 + 8'(GATE_MARGIN);
             end else if (waiting && count_late) begin
               state <= FAIL;
               cal_fail <= 1'b1;
@@ -244,7 +245,7 @@ module sequencer #(
                     if (error == 0 || (steps != 2'd0 && too_fast != walk_up)
                         || steps == 2'(WALK_STEPS)) begin
                       state <= TAP_LOW;
-                      mon_window <= WINDOW_128;
+                      mon_window <= WINDOW_TAP;
                       preset_tap <= TAP_LOW_CODE;
                       timer <= 8'(TAP_SETTLE);
                     end else if ((too_fast && at_slow_end) || (!too_fast && at_fast_end)) begin
@@ -254,7 +255,7 @@ module sequencer #(
                         cal_fail <= 1'b1;
                       end else begin
                         state <= TAP_LOW;
-                        mon_window <= WINDOW_128;
+                        mon_window <= WINDOW_TAP;
                         preset_tap <= TAP_LOW_CODE;
                         timer <= 8'(TAP_SETTLE);
                       end
@@ -267,7 +268,7 @@ module sequencer #(
                   end else begin
                     band <= best_band;
                     state <= TAP_LOW;
-                    mon_window <= WINDOW_128;
+                    mon_window <= WINDOW_TAP;
                     preset_tap <= TAP_LOW_CODE;
                     timer <= 8'(TAP_SETTLE + BAND_SETTLE);
                   end

@@ -66,20 +66,21 @@ class ThirdOrder(unittest.TestCase):
 
 
 class Sequencer(unittest.TestCase):
-    def test_counts_floor_a_128_cycle_window(self):
-        self.assertEqual(loop_gain.count(1.0e9), 320)
-        self.assertEqual(loop_gain.count(1.0e9 - 1.0), 319)
-        self.assertEqual(loop_gain.count(0.8e9 + 3.2e6), 257)
+    def test_counts_floor_the_cycles_of_a_64_cycle_window(self):
+        self.assertEqual(loop_gain.count(1.0e9), 1280)
+        self.assertEqual(loop_gain.count(1.0e9 - 1.0), 1279)
+        self.assertEqual(loop_gain.count(0.8e9 + 0.79e6), 1025)
+        self.assertEqual(loop_gain.count(1.7407e9), 2228)
 
     def test_code_from_the_count_span(self):
-        self.assertEqual(loop_gain.pump_code(305, 336, 20, 31), (8, False))
-        self.assertEqual(loop_gain.pump_code(250, 262, 16, 31), (23, False))
+        self.assertEqual(loop_gain.pump_code(1220, 1344, 20, 31), (8, False))
+        self.assertEqual(loop_gain.pump_code(1000, 1048, 16, 31), (23, False))
         self.assertEqual(loop_gain.pump_code(0, 4, 1, 31, constant=10, offset=0), (3, False))
 
     def test_saturation_both_ways(self):
-        self.assertEqual(loop_gain.pump_code(250, 350, 16, 31), (0, True))
-        self.assertEqual(loop_gain.pump_code(300, 306, 20, 31), (31, True))
-        self.assertEqual(loop_gain.pump_code(300, 310, 20, 15), (15, True))
+        self.assertEqual(loop_gain.pump_code(1000, 1400, 16, 31), (0, True))
+        self.assertEqual(loop_gain.pump_code(1200, 1224, 20, 31), (31, True))
+        self.assertEqual(loop_gain.pump_code(1200, 1240, 20, 15), (15, True))
 
     def test_no_span_fails(self):
         for low, high in ((320, 320), (330, 310)):
@@ -87,9 +88,9 @@ class Sequencer(unittest.TestCase):
                 loop_gain.pump_code(low, high, 20, 31)
 
     def test_brackets(self):
-        self.assertTrue(loop_gain.brackets(300, 340, 20))
-        self.assertFalse(loop_gain.brackets(320, 340, 20))
-        self.assertFalse(loop_gain.brackets(300, 320, 20))
+        self.assertTrue(loop_gain.brackets(1200, 1360, 20))
+        self.assertFalse(loop_gain.brackets(1280, 1360, 20))
+        self.assertFalse(loop_gain.brackets(1200, 1280, 20))
 
 
 class Worst(unittest.TestCase):

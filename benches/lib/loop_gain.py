@@ -6,10 +6,9 @@ import math
 import measure
 
 REFERENCE_HZ = 50e6
-GAIN_CONSTANT = 21.5
+GAIN_CONSTANT = 86.0
 SEQUENCER_OFFSET = 6
-GAIN_WINDOW_CYCLES = 128
-PRESCALE = 8
+GAIN_WINDOW_CYCLES = 64
 
 
 def open_loop(omega, current, filter_values, gain_hz, divide, delay):
@@ -55,8 +54,10 @@ def crossover(current, filter_values, gain_hz, divide, delay, low=1e3, high=1e9)
 
 
 def count(frequency, reference=REFERENCE_HZ):
-    """Monitor count of a 128-cycle window: the prescaled output's edges, floored."""
-    return math.floor(frequency / PRESCALE * GAIN_WINDOW_CYCLES / reference)
+    """Monitor count of a 64-cycle tap window: the oscillator's cycles, floored. The logic reads the
+    cycles from the prescaler's edge count and state at both ends of the window, so its count is this
+    one or one more, as the window falls on the oscillator's phase."""
+    return math.floor(frequency * GAIN_WINDOW_CYCLES / reference)
 
 
 def pump_code(low_count, high_count, divide, code_max, constant=GAIN_CONSTANT, offset=SEQUENCER_OFFSET):
@@ -73,7 +74,7 @@ def pump_code(low_count, high_count, divide, code_max, constant=GAIN_CONSTANT, o
 
 def brackets(low_count, high_count, divide):
     """The sequencer's band check: the target count lies between the two tap counts."""
-    return low_count < 16 * divide < high_count
+    return low_count < GAIN_WINDOW_CYCLES * divide < high_count
 
 
 def lowest(values):

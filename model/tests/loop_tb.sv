@@ -38,6 +38,7 @@ module loop_tb;
   wire         lo;
   wire         fb_clk;
   wire         mon_clk;
+  wire  [3:1]  mon_state;
   real         current;
   real         conductance;
   real         tap_voltage;
@@ -50,7 +51,7 @@ module loop_tb;
   real         temperature;
 
   anitri_logic dut (
-    .ref_clk(ref_clk), .mon_clk(mon_clk), .rst_n(rst_n),
+    .ref_clk(ref_clk), .mon_clk(mon_clk), .mon_state(mon_state), .rst_n(rst_n),
     .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
     .hi(hi), .lo(lo), .narrow(narrow), .wide(wide),
     .prdata(prdata), .pready(pready), .pslverr(pslverr),
@@ -71,7 +72,7 @@ module loop_tb;
   divider feedback (.phase(phase), .frequency(frequency), .stamp(stamp), .updates(updates),
                     .p(p), .fb_clk(fb_clk));
   prescaler monitor_divider (.phase(phase), .frequency(frequency), .stamp(stamp),
-                             .updates(updates), .mon_clk(mon_clk));
+                             .updates(updates), .mon_clk(mon_clk), .mon_state(mon_state));
 
   string case_name;
   real   ref_frequency;

@@ -4,6 +4,7 @@ module frequency_monitor_test;
 
   logic        ref_clk = 1'b0;
   logic        mon_clk = 1'b0;
+  logic [3:1]  mon_state = 3'b101;
   logic        rst_n = 1'b0;
   logic [1:0]  window_select = 2'd1;
   logic        start = 1'b0;
@@ -15,7 +16,7 @@ module frequency_monitor_test;
   logic        busy;
   logic        ref_lost;
 
-  real mon_half = 4.0;
+  real step = 1.0;
   bit  ref_running = 1'b1;
   bit  mon_running = 1'b1;
   int  passes = 0;
@@ -24,7 +25,22 @@ module frequency_monitor_test;
   frequency_monitor dut (.*);
 
   always #10 if (ref_running) ref_clk = ~ref_clk;
-  always #(mon_half) if (mon_running) mon_clk = ~mon_clk;
+
+  // prescaler state, one step an output cycle, bits 1 and 3 inverted as the cell gives them
+  int position = 7;
+  always #(step) if (mon_running) begin
+    position = (position + 1) % 8;
+    case (position)
+      0: {mon_state, mon_clk} = 4'b1011;
+      1: {mon_state, mon_clk} = 4'b1001;
+      2: {mon_state, mon_clk} = 4'b1101;
+      3: {mon_state, mon_clk} = 4'b0101;
+      4: {mon_state, mon_clk} = 4'b0100;
+      5: {mon_state, mon_clk} = 4'b0110;
+      6: {mon_state, mon_clk} = 4'b0010;
+      default: {mon_state, mon_clk} = 4'b1010;
+    endcase
+  end
 
   task automatic check(input bit condition, input string label);
     if (condition)
@@ -52,8 +68,11 @@ module frequency_monitor_test;
   endtask
 
   // output frequency in Hz, mon_clk is an eighth of it
+  real output_hz = 1.0e9;
   task automatic set_output(input real frequency);
-    mon_half = 0.5e9 * 8.0 / frequency;
+    // the step rounds to the 1 ps precision, so the rate is taken back from it
+    step = $rtoi(1.0e12 / frequency + 0.5) / 1000.0;
+    output_hz = 1.0e9 / step;
   endtask
 
   function automatic int distance(input int a, input int b);
@@ -65,6 +84,8 @@ module frequency_monitor_test;
   int size;
   int repeat_index;
   int expected;
+  real exact;
+  real rates[] = '{0.3941e9, 0.8e9, 0.80039e9, 0.9999e9, 1.0e9, 1.3723e9, 1.7407e9};
 
   initial begin
     #95 rst_n = 1'b1;
@@ -82,6 +103,20 @@ module frequency_monitor_test;
           check(distance(count, expected) <= 1, $sformatf("count N=%0d window %0d", n, 32 << size));
           check(!count_flag, $sformatf("no flag N=%0d window %0d", n, 32 << size));
         end
+    end
+
+    // oscillator cycles over 64 reference cycles, within one cycle, at rates off the reference's grid
+    foreach (rates[index]) begin
+      set_output(rates[index]);
+      for (repeat_index = 0; repeat_index < 4; repeat_index++) begin
+        #(2.3 * repeat_index + 0.7 * index);
+        measure(2'd3, arrived);
+        exact = 64.0 * 20.0e-9 * output_hz;
+        check(arrived, "cycle count arrives");
+        check(count >= exact - 1.0 && count <= exact + 1.0,
+              $sformatf("cycle count %0d at %0.4f GHz, exact %0.2f", count, output_hz * 1e-9, exact));
+        check(!count_flag, "no flag on a cycle count");
+      end
     end
 
     // two percent off in both directions

@@ -13,6 +13,7 @@ module logic_test;
 
   logic        ref_clk = 1'b0;
   logic        mon_clk = 1'b0;
+  logic [3:1]  mon_state = 3'b101;
   logic        rst_n = 1'b0;
   logic        psel = 1'b0;
   logic        penable = 1'b0;
@@ -47,6 +48,7 @@ module logic_test;
   bit  ref_stopped = 1'b0;
   bit  mon_stopped = 1'b0;
   real mon_phase = 0.0;
+  int  position = 7;
 
   function automatic real centre(input int b);
     return speed * 1.9e9 * (0.981 ** b);
@@ -90,10 +92,21 @@ module logic_test;
 
   initial begin
     #(mon_phase);
+    // prescaler state, one step an output cycle, bits 1 and 3 inverted as the cell gives them
     forever begin
       if (mon_stopped) @(negedge mon_stopped);
-      #(4.0e9 / output_frequency());
-      mon_clk = ~mon_clk;
+      #(1.0e9 / output_frequency());
+      position = (position + 1) % 8;
+      case (position)
+        0: {mon_state, mon_clk} = 4'b1011;
+        1: {mon_state, mon_clk} = 4'b1001;
+        2: {mon_state, mon_clk} = 4'b1101;
+        3: {mon_state, mon_clk} = 4'b0101;
+        4: {mon_state, mon_clk} = 4'b0100;
+        5: {mon_state, mon_clk} = 4'b0110;
+        6: {mon_state, mon_clk} = 4'b0010;
+        default: {mon_state, mon_clk} = 4'b1010;
+      endcase
     end
   end
 
@@ -183,9 +196,9 @@ module logic_test;
     real span;
     int units_low;
     int units_high;
-    span = 3.2e-7 * 2.0 * half_span * centre(band);
-    units_low = $rtoi(21.5 * (16 + p) / (span + 2.0) + 0.5);
-    units_high = $rtoi(21.5 * (16 + p) / ((span > 3.0) ? span - 2.0 : 1.0) + 0.5);
+    span = 1.28e-6 * 2.0 * half_span * centre(band);
+    units_low = $rtoi(86.0 * (16 + p) / (span + 2.0) + 0.5);
+    units_high = $rtoi(86.0 * (16 + p) / ((span > 3.0) ? span - 2.0 : 1.0) + 0.5);
     low = (units_low - 6 < 0) ? 0 : (units_low - 6 > 31) ? 31 : units_low - 6;
     high = (units_high - 6 < 0) ? 0 : (units_high - 6 > 31) ? 31 : units_high - 6;
   endtask

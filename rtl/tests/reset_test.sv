@@ -4,6 +4,7 @@ module reset_test;
 
   logic        ref_clk = 1'b0;
   logic        mon_clk = 1'b0;
+  logic [3:1]  mon_state = 3'b101;
   logic        rst_n = 1'b1;
   logic        psel = 1'b0;
   logic        penable = 1'b0;
@@ -31,6 +32,7 @@ module reset_test;
 
   always #10 ref_clk = ~ref_clk;
   always #4 mon_clk = ~mon_clk;
+  always #1 mon_state = {mon_state[2:1], ~mon_state[3]};
 
   // every output bit, counted once for each sample
   task automatic sample(input string phase);
