@@ -77,8 +77,11 @@ def deck(includes, vdd, divide, offset, cuts):
         "xwire_vco ph90 0 cparasitic c=5f",
         "",
         "* prescaler and the logic's clock input",
-        "xpre ph90 mon_clk vdd 0 prescaler",
+        "xpre ph90 mon_clk mon_state1 mon_state2 mon_state3 vdd 0 prescaler",
         "xwire_mon mon_clk 0 cparasitic c=10f",
+        "xwire_state1 mon_state1 0 cparasitic c=10f",
+        "xwire_state2 mon_state2 0 cparasitic c=10f",
+        "xwire_state3 mon_state3 0 cparasitic c=10f",
         "xclock_input mon_clk vdrv 0 sg13g2_buf_1_first_stage",
         "",
         "* reference, read only by the counter",
@@ -91,7 +94,7 @@ def deck(includes, vdd, divide, offset, cuts):
         f"vws0 ws0 0 {select[1] * vdd}",
     ]
     lines += [f"vd{4 - index} d{4 - index} 0 {bit * vdd}" for index, bit in enumerate(bits)]
-    analog = "ref_clk mon_clk rst_n start ws1 ws0 d4 d3 d2 d1 d0"
+    analog = "ref_clk mon_clk mon_state3 mon_state2 mon_state1 rst_n start ws1 ws0 d4 d3 d2 d1 d0"
     digital = " ".join(name + "_d" for name in analog.split())
     lines += [
         "",
@@ -133,16 +136,20 @@ def main():
     logs = spice.run_together(jobs)
 
     readings = {}
+    cycles = {}
     for (divide, offset), log in zip(INPUTS, logs):
-        count, flag = monitor_reading.first_reading(log, divide)
+        count, flag, cycles[(divide, offset)] = monitor_reading.first_window(log, divide)
         readings[(divide, offset)] = (count, flag)
         print(f"count_{label(divide, offset)} = {count}")
         print(f"flag_{label(divide, offset)} = {flag}")
+        print(f"cycles_{label(divide, offset)} = {cycles[(divide, offset)]}")
 
     count_error, offset_flag, false_flag = monitor_reading.figures(readings)
     print(f"count_error = {count_error}")
     print(f"offset_flag = {offset_flag}")
     print(f"false_flag = {false_flag}")
+    # oscillator cycles over the same window, from the prescaler's state, against the input's exact count
+    print(f"cycle_error = {monitor_reading.cycle_error(cycles):.2f}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"monitor_cpu_min = {(used.ru_utime + used.ru_stime) / 60:.2f}")
 

@@ -25,8 +25,13 @@ class Readings(unittest.TestCase):
         self.assertEqual(monitor_reading.first_reading(case("monitor_good.log"), 20), (160, 0))
 
     def test_flag_is_read(self):
-        log = "monitor_reading divide 16 count 131 flag 1 lost 0 at 1465000 ps\n"
+        log = "monitor_reading divide 16 count 131 flag 1 lost 0 cycles 1044 at 1465000 ps\n"
         self.assertEqual(monitor_reading.first_reading(log, 16), (131, 1))
+        self.assertEqual(monitor_reading.first_window(log, 16), (131, 1, 1044))
+
+    def test_reading_without_cycles_fails(self):
+        with self.assertRaises(monitor_reading.ReadingError):
+            monitor_reading.first_reading("monitor_reading divide 16 count 128 flag 0 lost 0 at 1465000 ps\n", 16)
 
     def test_bad_logs_fail(self):
         for name in ("monitor_garbled.log", "monitor_missing.log", "monitor_lost.log"):
@@ -46,6 +51,23 @@ def readings(exact16=(128, 0), high16=(131, 1), low16=(125, 1),
              exact20=(160, 0), high20=(163, 1), low20=(157, 1)):
     return {(16, 0.0): exact16, (16, 0.02): high16, (16, -0.02): low16,
             (20, 0.0): exact20, (20, 0.02): high20, (20, -0.02): low20}
+
+
+class Cycles(unittest.TestCase):
+    def test_exact_cycles_in_both_orders(self):
+        cycles = {(16, 0.0): 1024, (16, 0.02): 1045, (20, -0.02): 1254}
+        self.assertAlmostEqual(monitor_reading.cycle_error(cycles), 0.52)
+        cycles = {(20, -0.02): 1256, (16, 0.0): 1023}
+        self.assertAlmostEqual(monitor_reading.cycle_error(cycles), 1.6)
+        self.assertAlmostEqual(monitor_reading.cycle_error(dict(reversed(list(cycles.items())))), 1.6)
+
+    def test_a_prescaled_count_is_far_off(self):
+        self.assertAlmostEqual(monitor_reading.cycle_error({(20, 0.0): 160}), 1120)
+        self.assertAlmostEqual(monitor_reading.cycle_error({(20, 0.0): 2560}), 1280)
+
+    def test_no_cycles_fail(self):
+        with self.assertRaises(monitor_reading.ReadingError):
+            monitor_reading.cycle_error({})
 
 
 class Figures(unittest.TestCase):
