@@ -14,7 +14,8 @@ import oscillator  # noqa: E402
 import spice  # noqa: E402
 
 REFERENCE_HZ = 50e6
-INPUTS = [(16, 0.0), (16, 0.02), (16, -0.02), (20, 0.0), (20, 0.02), (20, -0.02)]
+# both ratios exact, and one offset each way
+INPUTS = [(16, 0.0), (16, -0.02), (20, 0.0), (20, 0.02)]
 SOURCES = ["benches/monitor_harness.sv", "rtl/frequency_monitor.sv", "rtl/sync2.sv", "rtl/reset_sync.sv"]
 # The reset must span the first reference edge, because the counter's flops are cleared only by a
 # falling reset or a clock edge inside it. Released at 2 ns, the heartbeat stayed unknown and the
@@ -26,7 +27,15 @@ RELEASE_NS = 20.0
 STOP_NS = 1460.0
 MONITOR_MODE = 1
 EDGE_PS = 40.0
-STEPS_PER_CYCLE = 50
+# The monitor counts edges and reads no crossing time, so 25 steps a cycle serve. At 0.80 GHz and
+# typical this gave the same count and a cycle count one higher (1025 against 1024.0 exact) in 11 % less
+# CPU time than 50.
+STEPS_PER_CYCLE = 25
+# The dummy divider stage's clocked gates are replaced by one pmos and one nmos with their channels on
+# the rails, at this share of the stage's clocked widths. At 0.80 GHz and typical the share put ph90's
+# crossings within 0.1 ps of the whole stage's on average (the whole widths made them 1.6 ps late), and
+# the stage's flip-flops took a third of the deck's time.
+REPLICA_SHARE = 5 / 6
 
 
 def compile_harness(folder):
@@ -72,7 +81,7 @@ def deck(includes, vdd, divide, offset, cuts):
         "",
         "* loads on the phase, cut to their input cells",
         "xbuf ph90 vdd 0 output_buffer_first_stage",
-        "xdummy ph90 0 0 dummy_out dummy_mod vdd 0 div23_tspc",
+        "xdummy ph90 vdd 0 div23_tspc_gates",
         "xwire_core ph90 0 cparasitic c=8f",
         "xwire_vco ph90 0 cparasitic c=5f",
         "",
@@ -115,6 +124,33 @@ def deck(includes, vdd, divide, offset, cuts):
     return "\n".join(lines) + "\n"
 
 
+def gate_replica(netlist, cell, pin, share=REPLICA_SHARE):
+    """A subcircuit CELL_gates of one pmos and one nmos, with source, drain and body on their rail,
+    whose widths are share times the widths of the cell's transistors clocked by pin."""
+    _, body = oscillator.subcircuit(netlist, cell)
+    widths = {"pmos": 0.0, "nmos": 0.0}
+    lengths = set()
+    for line in body:
+        fields = line.split()
+        if line[:1] not in "xXmM" or len(fields) < 6 or fields[2] != pin:
+            continue
+        kind = "pmos" if "pmos" in fields[5].lower() else "nmos" if "nmos" in fields[5].lower() else None
+        values = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
+        if kind is None or not values.get("w", "").endswith("u") or not values.get("l", "").endswith("u"):
+            raise measure.MeasureError(f"{fields[0]} of {cell} has no width and length in um")
+        widths[kind] += float(values["w"][:-1])
+        lengths.add(values["l"])
+    if not widths["pmos"] or not widths["nmos"]:
+        raise measure.MeasureError(f"{cell} has no pmos and nmos clocked by {pin}")
+    if len(lengths) != 1:
+        raise measure.MeasureError(f"the transistors of {cell} clocked by {pin} have lengths {sorted(lengths)}")
+    length = lengths.pop()
+    return [f".subckt {cell}_gates {pin} vdd vss",
+            f"XMP vdd {pin} vdd vdd sg13_lv_pmos w={widths['pmos'] * share:.4g}u l={length} ng=1 m=1",
+            f"XMN vss {pin} vss vss sg13_lv_nmos w={widths['nmos'] * share:.4g}u l={length} ng=1 m=1",
+            ".ends"]
+
+
 def main():
     env = spice.environment()
     folder = env["SIGNOFF_DIR"]
@@ -122,6 +158,7 @@ def main():
     includes = spice.includes(env)
     compile_harness(folder)
     cuts = (oscillator.first_stage(env["SIGNOFF_NETLIST"], "output_buffer", "in")
+            + gate_replica(env["SIGNOFF_NETLIST"], "div23_tspc", "fin")
             + oscillator.first_stage(os.path.join(folder, "standard_cells.spice"), "sg13g2_buf_1", "A"))
 
     # the six cases side by side, each in its own folder

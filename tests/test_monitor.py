@@ -135,18 +135,38 @@ class Deck(unittest.TestCase):
                 self.assertAlmostEqual((high[1] - low[1]) * 1e12, 40.0, delta=0.5)
                 self.assertAlmostEqual((low[2] - low[1]) / period, 1.0, delta=1e-3)
 
-    def test_step_is_a_fiftieth_of_the_phase_period(self):
+    def test_step_is_a_twenty_fifth_of_the_phase_period(self):
         for divide, offset in ((16, -0.02), (20, 0.0)):
             with self.subTest(divide=divide, offset=offset):
                 step = re.search(r"^tran \S+ \S+ 0 (\S+)p uic$", self.deck(divide, offset), re.M).group(1)
                 period_ps = 1e12 / (divide * 50e6 * (1 + offset))
-                self.assertAlmostEqual(float(step) * 50, period_ps, delta=0.1)
+                self.assertAlmostEqual(float(step) * 25, period_ps, delta=0.1)
 
     def test_loads_are_cut(self):
         deck = self.deck(20, 0.0)
         self.assertIn(".subckt cut in vdd vss", deck)
         self.assertNotIn("200f", deck)
-        self.assertIn("xdummy ph90 0 0 dummy_out dummy_mod vdd 0 div23_tspc", deck)
+        self.assertIn("xdummy ph90 vdd 0 div23_tspc_gates", deck)
+        self.assertNotIn(" div23_tspc\n", deck)
+
+
+class Replica(unittest.TestCase):
+    def test_clocked_widths_of_the_dummy_stage(self):
+        lines = monitor.gate_replica(os.path.join(CASES, "first_stage_cells.spice"), "div23_tspc", "fin", share=1.0)
+        self.assertEqual(lines[0], ".subckt div23_tspc_gates fin vdd vss")
+        self.assertEqual(lines[1], "XMP vdd fin vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=1")
+        self.assertEqual(lines[2], "XMN vss fin vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1")
+        self.assertEqual(lines[-1], ".ends")
+
+    def test_share_scales_both(self):
+        lines = monitor.gate_replica(os.path.join(CASES, "first_stage_cells.spice"), "div23_tspc", "fin")
+        self.assertIn(" w=5u ", lines[1])
+        self.assertIn(" w=2.5u ", lines[2])
+
+    def test_missing_cell_or_pin_fails(self):
+        for cell, pin in (("div23_tspc", "clk"), ("no_such_cell", "fin")):
+            with self.subTest(cell=cell, pin=pin), self.assertRaises(measure.MeasureError):
+                monitor.gate_replica(os.path.join(CASES, "first_stage_cells.spice"), cell, pin)
 
 
 class Cuts(unittest.TestCase):
