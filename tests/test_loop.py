@@ -70,8 +70,8 @@ class OscillatorDecks(unittest.TestCase):
         decks = [loop.probe_deck("* includes", VDD, loads), loop.fit_deck("* includes", VDD, 13, 0.62, loads)]
         for deck in decks:
             instances = [line for line in deck.splitlines() if line.startswith("x")]
-            self.assertEqual(sum(line.endswith(" prescaler_first_stage") for line in instances), 4)
-            self.assertFalse([line for line in instances if line.endswith((" divider", " prescaler"))])
+            self.assertEqual(sum(line.endswith(" prescaler") for line in instances), 4)
+            self.assertFalse([line for line in instances if line.endswith((" divider", "_first_stage"))])
 
 
 class Transistor(unittest.TestCase):

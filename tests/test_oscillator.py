@@ -167,18 +167,6 @@ class FirstStage(unittest.TestCase):
         self.assertEqual(names, ["XMN1", "XMN2", "XMN3", "XMN4", "XMN5", "XMP1", "XMP2", "XMP3", "XMP4"])
         self.assertIn("XMN4 q1 in z1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1", lines)
 
-    def test_johnson_prescaler_keeps_its_ring_and_the_gate_it_reads(self):
-        lines = oscillator.first_stage(os.path.join(CASES, "johnson_prescaler.spice"), "prescaler", "in")
-        self.assertEqual(lines[0], ".subckt prescaler_first_stage in vdd vss")
-        names = {line.split()[0] for line in lines[1:-1]}
-        self.assertEqual(len(names), 44)
-        for flop in range(4):
-            self.assertIn(f"XMND{flop}", names)
-        self.assertTrue({"XMPG1", "XMNG3", "XMPO2", "XMNO2"} <= names)
-        self.assertFalse({"XMPO0", "XMNO0", "XMPO1", "XMPO3"} & names)
-        # s2 is read by the correction gate, so it stays a node inside the cut
-        self.assertIn("XMNO2 s2 r2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1", lines)
-
     def test_cell_with_gates_driven_from_outside_fails(self):
         with self.assertRaises(measure.MeasureError):
             oscillator.first_stage(os.path.join(CASES, "first_stage_cells.spice"), "div23_tspc", "fin")
@@ -190,12 +178,13 @@ class FirstStage(unittest.TestCase):
             with self.subTest(cell=cell, pin=pin), self.assertRaises(measure.MeasureError):
                 oscillator.first_stage(where, cell, pin)
 
-    def test_input_loads_cut_every_divider_and_prescaler(self):
+    def test_input_loads_cut_every_divider_and_keep_the_prescalers(self):
         loads = oscillator.input_loads(os.path.join(CASES, "first_stage_cells.spice"))
         instances = [line for line in loads if line.startswith("x")]
-        self.assertFalse([line for line in instances if line.endswith((" divider", " prescaler"))])
+        self.assertFalse([line for line in instances if line.endswith((" divider", "_first_stage"))])
         self.assertEqual(sum(line.endswith(" div23_tspc") for line in instances), 4)
-        self.assertEqual(sum(line.endswith(" prescaler_first_stage") for line in instances), 4)
+        self.assertEqual(sum(line.endswith(" prescaler") for line in instances), 4)
+        self.assertIn("xpre ph90 mon mon1 mon2 mon3 vdd 0 prescaler", instances)
         self.assertEqual(sum(line.endswith(" output_buffer") for line in instances), 4)
         for phase in ("ph0", "ph90", "ph180", "ph270"):
             self.assertEqual(sum(line.split()[1] == phase for line in instances), 4)

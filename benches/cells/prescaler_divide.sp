@@ -13,10 +13,13 @@ vclk clk 0 pulse(0 {vdd} 0 50p 50p {tper/2-50p} {tper})
 xdrive drive clk vdd vss sg13g2_inv_2
 vsense drive in 0
 
-xdut in out vpre vss prescaler
+xdut in out s1 s2 s3 vpre vss prescaler
 
-* monitor counter flip-flop as load
+* the logic's flip-flops as loads, clocked by mon_clk and sampling the state bits
 xload q qn out vdd vdd vdd vss sg13g2_dfrbp_1
+xload1 q1 qn1 clk s1 vdd vdd vss sg13g2_dfrbp_1
+xload2 q2 qn2 clk s2 vdd vdd vss sg13g2_dfrbp_1
+xload3 q3 qn3 clk s3 vdd vdd vss sg13g2_dfrbp_1
 
 .control
 * The dynamic nodes have no dc solution, so every run starts from uic.

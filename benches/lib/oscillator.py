@@ -102,20 +102,14 @@ LOADS = [
 
 
 def input_loads(netlist):
-    """LOADS with every divider and prescaler cut to its input cell, for benches that read only the ring.
+    """LOADS with every divider cut to its input cell, for benches that read only the ring.
 
-    The feedback divider keeps its first div23_tspc, which with p0 low divides by two as the dummies do,
-    and each prescaler keeps its four clocked flip-flops with the gate that closes their ring (see first_stage),
-    without the output inverters that only the logic reads. netlist is the corner's cell netlist."""
-    stage = first_stage(netlist, "prescaler", "in")
-    kept = [line for line in LOADS if not line.startswith(("vp4 ", "xdiv ", "xpre"))]
-    return stage + kept + [
-        "xdiv ph0 0 0 fb fb_mod vdd 0 div23_tspc",
-        "xpre ph90 vdd 0 prescaler_first_stage",
-        "xpred0 ph0 vdd 0 prescaler_first_stage",
-        "xpred180 ph180 vdd 0 prescaler_first_stage",
-        "xpred270 ph270 vdd 0 prescaler_first_stage",
-    ]
+    The feedback divider keeps its first div23_tspc, which with p0 low divides by two as the dummies do.
+    The prescalers stay whole, because each of their four flip-flops is clocked by the phase: without
+    its output inverters the counter moved the oscillator by 13 ppm at typical. netlist is the corner's
+    cell netlist, which the divider's cut does not need."""
+    kept = [line for line in LOADS if not line.startswith(("vp4 ", "xdiv "))]
+    return kept + ["xdiv ph0 0 0 fb fb_mod vdd 0 div23_tspc"]
 
 
 def subcircuit(path, name):
@@ -133,28 +127,22 @@ def subcircuit(path, name):
 
 def first_stage(netlist, cell, pin):
     """A subcircuit CELL_first_stage holding the transistors of cell that are clocked by pin, with every
-    transistor channel-connected to them and every static gate that drives a gate inside them, as the
-    cell's netlist gives them.
+    transistor channel-connected to them, as the cell's netlist gives them.
 
     The stage must drive every gate inside it, so that it runs on its own as it does in the cell; a gate
-    on a net that nothing in the cell drives fails, since the cut would then change the input's load. An
-    output pin that a gate inside the stage reads stays inside, as a node of its own."""
+    on a net from outside the stage fails, since the cut would then change the input's load."""
     ports, body = subcircuit(netlist, cell)
     if pin not in ports:
         raise measure.MeasureError(f"{cell} has no pin {pin}")
     devices = [line.split() for line in body
                if line[:1] in "xXmM" and len(line.split()) > 5 and "mos" in line.split()[5].lower()]
-    rails = {device[4] for device in devices}
-    driven = {node for device in devices for node in (device[1], device[3])}
 
     chosen = [device for device in devices if device[2] == pin]
     if not chosen:
         raise measure.MeasureError(f"no transistor of {cell} is clocked by {pin}")
+    inside = set()
     while True:
-        # a pin that a chosen gate reads and the cell drives is kept inside
-        read = {device[2] for device in chosen if device[2] != pin and device[2] in driven - rails}
-        inside = {node for device in chosen for node in (device[1], device[3])
-                  if node not in ports or node in read} | read
+        inside = {node for device in chosen for node in (device[1], device[3]) if node not in ports}
         grown = [device for device in devices if device in chosen or device[1] in inside or device[3] in inside]
         if len(grown) == len(chosen):
             break
@@ -164,7 +152,7 @@ def first_stage(netlist, cell, pin):
             raise measure.MeasureError(f"{device[0]} of {cell} is driven from outside its first stage")
         if device[4] not in ports:
             raise measure.MeasureError(f"{device[0]} of {cell} has its body off the rails")
-    used = [port for port in ports if port not in inside and any(port in device[1:5] for device in chosen)]
+    used = [port for port in ports if any(port in device[1:5] for device in chosen)]
     return ([f".subckt {cell}_first_stage {' '.join(used)}"] + [" ".join(device) for device in chosen]
             + [".ends"])
 
