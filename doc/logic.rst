@@ -3,8 +3,10 @@ Logic
 
 The logic calibrates the oscillator, decides lock, follows the die's temperature with the cap bank
 and watches both clocks. It is synthesisable SystemVerilog in ``rtl/``, one module a file, with the
-top ``anitri_logic``. Most of it runs on the 50 MHz reference (ref_clk). Only the edge counter of
+top ``anitri_logic``. Most of it runs on the 50 MHz reference (ref_clk). Only the edge counters of
 the frequency monitor and its watchdog run on mon_clk, the output divided by 8 in the prescaler.
+mon_clk is one bit of the prescaler's Johnson state, and the monitor samples the other three bits
+to count the output's own cycles.
 
 .. list-table::
    :header-rows: 1
@@ -18,8 +20,8 @@ the frequency monitor and its watchdog run on mon_clk, the output divided by 8 i
      - Band search, walk, gain measurement, preset and pump code, then band steps while tracking
    * - ``frequency_monitor``
      - ref and mon
-     - Counts mon_clk over 32, 64 or 128 reference cycles, flags a count off 8N by 2 or more, times
-       the reference
+     - Counts mon_clk over 32, 64 or 128 reference cycles, or the output's cycles over 64, flags a
+       count off 8N by 2 or more, times the reference
    * - ``lock_detector``
      - ref
      - Declares and loses lock from the PFD's phase windows and the monitor's count
@@ -49,6 +51,9 @@ Ports
    * - ref_clk, mon_clk
      - in
      - Reference (50 MHz) and output divided by 8
+   * - mon_state[3:1]
+     - in
+     - The prescaler's other three state bits, asynchronous to both clocks
    * - rst_n
      - in
      - Active-low reset, synchronised separately in each clock domain
@@ -105,13 +110,16 @@ when it reaches zero, or after three steps. When the error grows, the band retur
 The trials for band[1] and band[0] are 64-cycle counts, so their two counts are kept and the walk
 uses them again instead of counting those bands a second time.
 
-Next, preset moves to the low tap and the high tap in turn, with a 128-cycle count at each
-(c_low and c_high). The pump code follows from them::
+Next, preset moves to the low tap and the high tap in turn, and the monitor counts the output's
+cycles over 64 reference cycles at each (c_low and c_high, window_select 3). One count is 0.78 MHz
+of output at any N. The pump code follows from them::
 
    units = round(GAIN_CONSTANT * N / (c_high - c_low))
    gain  = units - 6 + trim, saturated to 0..31
 
-GAIN_CONSTANT is a parameter of the sequencer (default 21.5) held in 1/256 steps. The division is a
+GAIN_CONSTANT is a parameter of the sequencer (default 86.0) held in 1/256 steps. It is four times
+the constant of the 128-cycle prescaled counts that the taps used before, so the code is the same
+for the same gain. The division is a
 six-step restoring division that runs while the preset holds the centre tap. Each tap window times
 its own gate, and the preset moves to the next tap (high after low, centre after high) two cycles
 after the gate closes, so the tap settles while the count crosses back. The centre tap is then held
@@ -125,7 +133,7 @@ cal_fail is set, and preset is held at the centre tap, in any of these cases:
 * the walk ends at band 0 or band 63 with the target beyond it by 2 counts or more of a 64-cycle
   window. An error of one count at an end stop is within the count's resolution, so the tap counts
   then decide.
-* the target count 16N does not lie strictly between c_low and c_high.
+* the target count 64N does not lie strictly between c_low and c_high.
 * units - 6 lies outside 0 to 31.
 * no count arrives within two windows (the count watchdog below).
 
@@ -141,8 +149,8 @@ After release the sequencer applies the drift tracker's steps to the band.
      - Default
      - Use
    * - GAIN_CONSTANT
-     - 21.5
-     - 2 pi fc 0.4 / (kappa 3.125e6), with fc = 2.2 MHz and kappa = 6/73 (0.0822)
+     - 86.0
+     - 2 pi fc 0.4 / (kappa 0.78125e6), with fc = 2.2 MHz and kappa = 6/73 (0.0822)
    * - BIAS_CYCLES
      - 32
      - Bias start before preset (0.64 us)
@@ -157,8 +165,9 @@ After release the sequencer applies the drift tracker's steps to the band.
        (R3 C3 is 1.7 ns), while the slower pull of C1 is common to both tap counts
    * - GATE_MARGIN
      - 2
-     - Cycles after the gate of a tap window closes before the tap moves. The mon domain counts its
-       last edge two mon_clk cycles (at most 21 ns in a tap window) after the gate falls
+     - Cycles after a tap window closes before the tap moves. The cycle count is sampled on the
+       closing edge itself, and the gated count that runs beside it takes its last edge two mon_clk
+       cycles (at most 21 ns) after the gate falls
    * - HOLD_CYCLES
      - 135
      - Centre tap held after the high tap's count, before release (2.7 us)
@@ -215,10 +224,10 @@ Every count costs its window plus about seven reference cycles of hand-over:
      - one band at a time
    * - 4
      - low tap
-     - 128-cycle count at the window's low tap
+     - cycle count over 64 reference cycles at the window's low tap
    * - 5
      - high tap
-     - 128-cycle count at the window's high tap
+     - cycle count over 64 reference cycles at the window's high tap
    * - 6
      - hold
      - gain division, centre tap held for C1
@@ -239,6 +248,19 @@ correct to within one edge. The expected count for a locked output is 4N, 8N or 
 mon domain toggles a flag, which crosses back through two flip-flops. The ref domain then copies the
 count, which stays still until the next gate, and pulses count_valid for one cycle. busy is high
 from the start to the count, and abort returns the ref side to idle.
+
+With window_select 3 the window is 64 reference cycles and the count is the output's cycles in it,
+exact to one cycle. The prescaler is a Johnson counter, so its state (mon_clk and mon_state[3:1])
+gives the output cycles since mon_clk last rose, and mon_clk's own edges are counted by a counter on
+its rising edge. A second register takes that counter's value on every falling edge. The ref domain
+samples the state and both registers on every edge, passes the state through a second flip-flop,
+and keeps the register that has been still for at least two output cycles: the rising-edge counter
+from two to five steps after mon_clk rose, the falling-edge copy for the other four. A Johnson code
+changes one bit a step, so a sample taken while a bit moves resolves to the old or the new step, and
+the register chosen cannot be moving, so its first flip-flop never decides a value that is kept. The
+count is 8 times the edge count plus the step, taken at the window's two ends and subtracted modulo
+8192. It is handed over with the gated count, whose toggle arrives at least one cycle after it, and
+count_flag stays low.
 
 In monitor mode (64-cycle windows) count_flag is set with the count when it differs from 8N by 2
 or more. The top runs monitor mode, back to back, whenever the sequencer is not calibrating. A
@@ -328,7 +350,7 @@ addresses return 0.
      - Last monitor count and its flag
 
 The count watchdog runs in the ref domain. It times every window from its start and, when no count
-has arrived within two windows of the size in flight, pulses abort to the monitor and count_late to
+has arrived within two windows of the size in flight (a cycle count's window is 64 cycles), pulses abort to the monitor and count_late to
 the sequencer and raises fmon_alarm. The alarm clears with the next count. fmon_alarm at the top is
 this alarm or ref_lost.
 
@@ -366,9 +388,11 @@ times below leave out the architecture's 1.5 us of settling.
        after a good count, ref_lost, preset without a loss
      - 17 pass, 0 fail
    * - frequency_monitor_test
-     - counts at N = 16 to 20 in all three windows, flag at plus and minus 2 %, none at 0.4 % or in
-       a 128-cycle window, reference stopped and restarted, mon_clk stopped and abort
-     - 158 pass, 0 fail
+     - counts at N = 16 to 20 in all three windows, cycle counts within one cycle at seven rates
+       from 0.394 to 1.741 GHz with the window moved across the output's phase, flag at plus and
+       minus 2 %, none at 0.4 % or in a 128-cycle window, reference stopped and restarted, mon_clk
+       stopped and abort
+     - 242 pass, 0 fail
    * - logic_test
      - calibration and lock at N = 16 to 20 with three counter phases, the target swept across a
        band step in eight places at N = 16 and 20, cal_fail above the fastest and below the slowest
