@@ -403,7 +403,9 @@ times below leave out the architecture's 1.5 us of settling.
 
 Every calibration in the logic testbench ended within one band of the band nearest the target and
 with the target inside the chosen band's window. Lock came 15.2 to 16.7 us after the enable write
-with the quiet count of 32 cycles, and the worst lock was 17.32 us with 64.
+with the quiet count of 32 cycles, and the worst lock was 17.32 us with 64. With the tap counts in
+64-cycle windows of oscillator cycles the worst lock is 14.88 us (``make logic-tests`` on commit
+c455ebf).
 
 The closed-loop lock time was taken with the real-number models and each corner's placeholder set
 (model testbench, cases ``lock`` and ``band_edge``, ``start_phase`` 0, 2, 4 and 6, 48 runs). The

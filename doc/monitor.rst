@@ -1,5 +1,71 @@
+Prescaler and monitor bench
+===========================
+
+The prescaler (``cells/prescaler.sch``) is a self-correcting Johnson counter of four TSPC
+flip-flops, all clocked by ph90, which divides by 8 and steps through eight states that differ in
+one bit. Each flip-flop is the div23_tspc's plain three-stage TSPC cell, which stores the inverse of
+its input, so bits 1 and 3 are held inverted and every link of the ring but the first is a wire. A
+static AOI gate ahead of the first flip-flop, d0 = !((r0 & s2) | r3), gives the ring's one inversion
+and sends the eight unused states back into the count within five input cycles (checked from every
+one of the 16 states at fast and 1.75 GHz). The four states leave through static inverters, because
+each TSPC output floats while ph90 is low.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Pin
+     - Direction
+     - Meaning
+   * - in
+     - in
+     - ph90 (or another phase for a dummy)
+   * - s0
+     - out
+     - mon_clk, rises once every 8 input cycles
+   * - s1, s2, s3
+     - out
+     - mon_state[3:1]. With bits 1 and 3 inverted the four bits count 1000, 1100, 1110, 1111, 0111,
+       0011, 0001, 0000 (s0 first) from the input cycle in which mon_clk rises
+   * - vdd, vss
+     - supply
+     -
+
+The dummies on ph0, ph180 and ph270 are the same cell with its state left open. Every flip-flop is
+clocked by the phase, so a smaller cell would not load the phase as the monitor's does
+(``doc/failures/prescaler-cut-johnson.md``), and the oscillator decks keep the whole cells too.
+
+.. list-table:: Cell bench ``benches/cells/prescaler_divide.sp``, schematic, commit f6a949e
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p14V_125C
+     - fast_1p26V_m40C
+   * - Ratio at 1.02 and 2 GHz
+     - 8, 8
+     - 8, 8
+     - 8, 8
+   * - Supply power at 1.02 GHz (mW)
+     - 0.0176
+     - 0.0154
+     - 0.0203
+   * - Input capacitance (fF)
+     - 6.70
+     - 6.16
+     - 7.10
+
+The supply power leaves out the input's own charge, which the phase's driver supplies (6.7 fF at
+1.2 V and 1.02 GHz is about 0.010 mW more), so the cell takes about 0.03 mW against its budget of
+0.4 mW. The ripple prescaler before it read 4.12 fF and 0.0189 mW at typical. In a test deck with
+a kit inverter driving the input, the counter divided by 8 up to 1.8 GHz at slow_1p14V_125C and
+3.0 GHz at fast_1p26V_m40C, against the 1.20 and 1.74 GHz that band 0 reaches at the window's high
+end. An oscillator deck at typical (band 13 at 0.6 V) ran 98 ppm slower with the Johnson prescalers
+on the four phases than with the ripple prescalers, and took about half as much CPU time again.
+
 Monitor bench
-=============
+-------------
 
 The monitor bench (``benches/monitor.py``) judges the frequency monitor through the transistor
 prescaler. A swing amplifier, fed from a 500 ohm source, drives ph90 into the prescaler as the core
