@@ -174,7 +174,7 @@ module frequency_monitor #(
       fall_edges <= rise_edges;
 
   // ref domain: cycle count from the prescaler's state and the edge count
-  // The state is a Johnson code, so a sample taken as one bit moves is the old or the new step,
+  // the state is a Johnson code, so a sample taken as one bit moves is the old or the new step,
   // and the second flop resolves it. Each edge count is sampled on the same edge but used only in
   // the half of the mon cycle where it has held still for two oscillator cycles, so its first flop
   // never resolves a moving value that is kept.
