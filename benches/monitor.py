@@ -161,7 +161,7 @@ def main():
             + gate_replica(env["SIGNOFF_NETLIST"], "div23_tspc", "fin")
             + oscillator.first_stage(os.path.join(folder, "standard_cells.spice"), "sg13g2_buf_1", "A"))
 
-    # the six cases side by side, each in its own folder
+    # the four cases side by side, each in its own folder
     # d_cosim hung with the harness named by an absolute path, so each folder gets its own copy
     jobs = []
     for divide, offset in INPUTS:

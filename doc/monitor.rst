@@ -164,40 +164,52 @@ window, so delays of a few ps cannot move a count.
 Results
 -------
 
-Every figure below is from the schematic, run by ``signoff sim`` on commit cea574a with the deck
-above and the four cases side by side, typical and fast at the same time on three cores beside
-other runs.
+Every figure below is from the schematic, run by ``signoff sim`` one corner at a time on three cores
+(typical and slow on commit 34119dd, fast on 93af294, whose bench is that of cea574a), with the four
+cases side by side.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 34 22 22 22
 
    * - Figure (schematic)
      - typ_1p20V_25C
+     - slow_1p14V_125C
      - fast_1p26V_m40C
    * - Counts 16 exact, low
+     - 128, 126
      - 128, 126
      - 128, 126
    * - Counts 20 exact, high
      - 160, 163
      - 160, 163
+     - 160, 163
    * - Cycle counts 16 exact, low
+     - 1024, 1004
      - 1024, 1004
      - 1024, 1003
    * - Cycle counts 20 exact, high
      - 1280, 1305
      - 1280, 1305
+     - 1280, 1305
    * - count_error, offset_flag, false_flag
+     - 0, 1, 0
      - 0, 1, 0
      - 0, 1, 0
    * - cycle_error (cycles)
      - 0.60
      - 0.60
+     - 0.60
    * - CPU minutes
-     - 4.92
-     - 5.38
+     - 5.19
+     - 4.06
+     - 4.76
 
-The slow corner was not run. On commit c455ebf, with the six cases, the whole dummy stage and a
-step of a fiftieth of the period, the bench read the same counts at typical (128, 131, 126 and 160,
+Other runs shared the machine, and the CPU minutes of the same deck move by about 10 % with
+their load: on cea574a, with typical and fast run at the same time, typical took 4.92 and fast 5.38.
+The bench's time-out of 17 minutes is three times the largest of these.
+
+On commit c455ebf, with the six cases, the whole dummy stage and a step of a fiftieth of the
+period, the bench read the same counts at typical (128, 131, 126 and 160,
 163, 156, flags as expected) and cycle counts of 1024, 1044, 1003 and 1280, 1305, 1254, within 0.6
 of exact, in 13.98 CPU minutes (``doc/failures/monitor-johnson-cpu-time.md``).

@@ -18,5 +18,7 @@ stage was gone, and the dummy stage's three flip-flops took a third of the whole
 The dummy stage is replaced by its twelve clocked gates as one pmos and one nmos of the kit at 5/6 of
 their widths, which put the ph90 crossings within 0.1 ps of the whole stage on average. The bench
 runs four cases (both ratios exact, 2 % low at N = 16 and 2 % high at N = 20) at 25 steps a cycle,
-since it counts edges and reads no crossing time. On commit cea574a it took 4.92 CPU minutes at
-typical and 5.38 at fast, both run beside other work, with the same counts as before.
+since it counts edges and reads no crossing time. Run one corner at a time it took 5.19 CPU minutes
+at typical, 4.06 at slow and 4.76 at fast (commits 34119dd and 93af294), with the same counts as
+before. Typical stays near the aim of 5, and the time moves by about 10 % with the load of other
+runs on the machine.
