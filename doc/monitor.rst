@@ -61,7 +61,7 @@ The supply power leaves out the input's own charge, which the phase's driver sup
 0.4 mW. The ripple prescaler before it read 4.12 fF and 0.0189 mW at typical. In a test deck with
 a kit inverter driving the input, the counter divided by 8 up to 1.8 GHz at slow_1p14V_125C and
 3.0 GHz at fast_1p26V_m40C, against the 1.20 and 1.74 GHz that band 0 reaches at the window's high
-end. An oscillator deck at typical (band 13 at 0.6 V, dividers cut to their input cells) ran 98 ppm
+end. An oscillator deck at typical (band 13 at 0.6 V, dividers cut to their input cells) ran 96 ppm
 slower with the whole Johnson prescalers on the four phases than with the ripple prescalers cut to
 their first stage, read 0.993560 GHz against 0.993558 GHz with every load whole, and took 40.8 CPU
 seconds against 32.3, so the oscillator decks of the tune, range, varactor, loop and model benches
