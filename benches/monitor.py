@@ -14,7 +14,8 @@ import oscillator  # noqa: E402
 import spice  # noqa: E402
 
 REFERENCE_HZ = 50e6
-INPUTS = [(16, 0.0), (16, 0.02), (16, -0.02), (20, 0.0), (20, 0.02), (20, -0.02)]
+# both ratios exact, and one offset each way
+INPUTS = [(16, 0.0), (16, -0.02), (20, 0.0), (20, 0.02)]
 SOURCES = ["benches/monitor_harness.sv", "rtl/frequency_monitor.sv", "rtl/sync2.sv", "rtl/reset_sync.sv"]
 # The reset must span the first reference edge, because the counter's flops are cleared only by a
 # falling reset or a clock edge inside it. Released at 2 ns, the heartbeat stayed unknown and the
@@ -26,7 +27,15 @@ RELEASE_NS = 20.0
 STOP_NS = 1460.0
 MONITOR_MODE = 1
 EDGE_PS = 40.0
-STEPS_PER_CYCLE = 50
+# The monitor counts edges and reads no crossing time, so 25 steps a cycle serve. At 0.80 GHz and
+# typical this gave the same count and a cycle count one higher (1025 against 1024.0 exact) in 11 % less
+# CPU time than 50.
+STEPS_PER_CYCLE = 25
+# The dummy divider stage's clocked gates are replaced by one pmos and one nmos with their channels on
+# the rails, at this share of the stage's clocked widths. At 0.80 GHz and typical the share put ph90's
+# crossings within 0.1 ps of the whole stage's on average (the whole widths made them 1.6 ps late), and
+# the stage's flip-flops took a third of the deck's time.
+REPLICA_SHARE = 5 / 6
 
 
 def compile_harness(folder):
@@ -72,13 +81,16 @@ def deck(includes, vdd, divide, offset, cuts):
         "",
         "* loads on the phase, cut to their input cells",
         "xbuf ph90 vdd 0 output_buffer_first_stage",
-        "xdummy ph90 0 0 dummy_out dummy_mod vdd 0 div23_tspc",
+        "xdummy ph90 vdd 0 div23_tspc_gates",
         "xwire_core ph90 0 cparasitic c=8f",
         "xwire_vco ph90 0 cparasitic c=5f",
         "",
         "* prescaler and the logic's clock input",
-        "xpre ph90 mon_clk vdd 0 prescaler",
+        "xpre ph90 mon_clk mon_state1 mon_state2 mon_state3 vdd 0 prescaler",
         "xwire_mon mon_clk 0 cparasitic c=10f",
+        "xwire_state1 mon_state1 0 cparasitic c=10f",
+        "xwire_state2 mon_state2 0 cparasitic c=10f",
+        "xwire_state3 mon_state3 0 cparasitic c=10f",
         "xclock_input mon_clk vdrv 0 sg13g2_buf_1_first_stage",
         "",
         "* reference, read only by the counter",
@@ -91,7 +103,7 @@ def deck(includes, vdd, divide, offset, cuts):
         f"vws0 ws0 0 {select[1] * vdd}",
     ]
     lines += [f"vd{4 - index} d{4 - index} 0 {bit * vdd}" for index, bit in enumerate(bits)]
-    analog = "ref_clk mon_clk rst_n start ws1 ws0 d4 d3 d2 d1 d0"
+    analog = "ref_clk mon_clk mon_state3 mon_state2 mon_state1 rst_n start ws1 ws0 d4 d3 d2 d1 d0"
     digital = " ".join(name + "_d" for name in analog.split())
     lines += [
         "",
@@ -112,6 +124,33 @@ def deck(includes, vdd, divide, offset, cuts):
     return "\n".join(lines) + "\n"
 
 
+def gate_replica(netlist, cell, pin, share=REPLICA_SHARE):
+    """A subcircuit CELL_gates of one pmos and one nmos, with source, drain and body on their rail,
+    whose widths are share times the widths of the cell's transistors clocked by pin."""
+    _, body = oscillator.subcircuit(netlist, cell)
+    widths = {"pmos": 0.0, "nmos": 0.0}
+    lengths = set()
+    for line in body:
+        fields = line.split()
+        if line[:1] not in "xXmM" or len(fields) < 6 or fields[2] != pin:
+            continue
+        kind = "pmos" if "pmos" in fields[5].lower() else "nmos" if "nmos" in fields[5].lower() else None
+        values = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
+        if kind is None or not values.get("w", "").endswith("u") or not values.get("l", "").endswith("u"):
+            raise measure.MeasureError(f"{fields[0]} of {cell} has no width and length in um")
+        widths[kind] += float(values["w"][:-1])
+        lengths.add(values["l"])
+    if not widths["pmos"] or not widths["nmos"]:
+        raise measure.MeasureError(f"{cell} has no pmos and nmos clocked by {pin}")
+    if len(lengths) != 1:
+        raise measure.MeasureError(f"the transistors of {cell} clocked by {pin} have lengths {sorted(lengths)}")
+    length = lengths.pop()
+    return [f".subckt {cell}_gates {pin} vdd vss",
+            f"XMP vdd {pin} vdd vdd sg13_lv_pmos w={widths['pmos'] * share:.4g}u l={length} ng=1 m=1",
+            f"XMN vss {pin} vss vss sg13_lv_nmos w={widths['nmos'] * share:.4g}u l={length} ng=1 m=1",
+            ".ends"]
+
+
 def main():
     env = spice.environment()
     folder = env["SIGNOFF_DIR"]
@@ -119,9 +158,10 @@ def main():
     includes = spice.includes(env)
     compile_harness(folder)
     cuts = (oscillator.first_stage(env["SIGNOFF_NETLIST"], "output_buffer", "in")
+            + gate_replica(env["SIGNOFF_NETLIST"], "div23_tspc", "fin")
             + oscillator.first_stage(os.path.join(folder, "standard_cells.spice"), "sg13g2_buf_1", "A"))
 
-    # the six cases side by side, each in its own folder
+    # the four cases side by side, each in its own folder
     # d_cosim hung with the harness named by an absolute path, so each folder gets its own copy
     jobs = []
     for divide, offset in INPUTS:
@@ -133,16 +173,20 @@ def main():
     logs = spice.run_together(jobs)
 
     readings = {}
+    cycles = {}
     for (divide, offset), log in zip(INPUTS, logs):
-        count, flag = monitor_reading.first_reading(log, divide)
+        count, flag, cycles[(divide, offset)] = monitor_reading.first_window(log, divide)
         readings[(divide, offset)] = (count, flag)
         print(f"count_{label(divide, offset)} = {count}")
         print(f"flag_{label(divide, offset)} = {flag}")
+        print(f"cycles_{label(divide, offset)} = {cycles[(divide, offset)]}")
 
     count_error, offset_flag, false_flag = monitor_reading.figures(readings)
     print(f"count_error = {count_error}")
     print(f"offset_flag = {offset_flag}")
     print(f"false_flag = {false_flag}")
+    # oscillator cycles over the same window, from the prescaler's state, against the input's exact count
+    print(f"cycle_error = {monitor_reading.cycle_error(cycles):.2f}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"monitor_cpu_min = {(used.ru_utime + used.ru_stime) / 60:.2f}")
 

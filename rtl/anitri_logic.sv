@@ -1,13 +1,14 @@
 `timescale 1ns / 1ps
 
 module anitri_logic #(
-  parameter real GAIN_CONSTANT = 21.5,
+  parameter real GAIN_CONSTANT = 86.0,
   // Band 0's total capacitance in bank steps, offset over slope of the period's line in the band
   // code at the centre tap. The default is the model bench's bank fit at typ_1p20V_25C.
   parameter real BASE_CAPACITANCE = 40.08
 ) (
   input  logic        ref_clk,
   input  logic        mon_clk,
+  input  logic [3:1]  mon_state,
   input  logic        rst_n,
   input  logic        psel,
   input  logic        penable,
@@ -113,7 +114,7 @@ module anitri_logic #(
   assign mon_abort = count_late || (sequencer_active && mode_window && mon_busy);
 
   frequency_monitor frequency_monitor (
-    .ref_clk, .mon_clk, .rst_n,
+    .ref_clk, .mon_clk, .mon_state, .rst_n,
     .window_select(mon_window), .start(mon_start), .abort(mon_abort), .divide,
     .count, .count_valid, .count_flag, .busy(mon_busy), .ref_lost(ref_lost_mon)
   );

@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module sequencer #(
-  parameter real GAIN_CONSTANT = 21.5,
+  parameter real GAIN_CONSTANT = 86.0,
   // a 64-cycle count of 56 to 304 is 0.35 to 1.9 GHz
   parameter RUNNING_LOW = 56,
   parameter RUNNING_HIGH = 304,
@@ -53,7 +53,8 @@ module sequencer #(
 
   localparam WINDOW_32  = 2'd0;
   localparam WINDOW_64  = 2'd1;
-  localparam WINDOW_128 = 2'd2;
+  // 64 reference cycles, counted in oscillator cycles
+  localparam WINDOW_TAP = 2'd3;
 
   // gain constant in units of 1/256
   localparam integer GAIN_SCALED = $rtoi(GAIN_CONSTANT * 256.0 + 0.5);
@@ -107,7 +108,7 @@ module sequencer #(
   assign too_fast = (error > 0);
   assign at_slow_end = (band == 6'd63);
   assign at_fast_end = (band == 6'd0);
-  assign tap_target = {4'd0, divide, 4'd0};
+  assign tap_target = {2'd0, divide, 6'd0};
   assign tap_span = count_high - count_low;
 
   // The bank gives 0.37 to 1.84 GHz over the corners with vctrl anywhere in 0.1 to 0.9 vdd. A
@@ -222,7 +223,7 @@ module sequencer #(
               waiting <= 1'b1;
               // tap windows time their own gate
               if (state == TAP_LOW || state == TAP_HIGH)
-                timer <= 8'd128 + 8'(GATE_MARGIN);
+                timer <= 8'd64 + 8'(GATE_MARGIN);
             end else if (waiting && count_late) begin
               state <= FAIL;
               cal_fail <= 1'b1;
@@ -273,7 +274,7 @@ module sequencer #(
                     if (error == 0 || (steps != 2'd0 && too_fast != walk_up)
                         || steps == 2'(WALK_STEPS)) begin
                       state <= TAP_LOW;
-                      mon_window <= WINDOW_128;
+                      mon_window <= WINDOW_TAP;
                       preset_tap <= TAP_LOW_CODE;
                       timer <= 8'(TAP_SETTLE);
                     end else if ((too_fast && at_slow_end) || (!too_fast && at_fast_end)) begin
@@ -283,7 +284,7 @@ module sequencer #(
                         cal_fail <= 1'b1;
                       end else begin
                         state <= TAP_LOW;
-                        mon_window <= WINDOW_128;
+                        mon_window <= WINDOW_TAP;
                         preset_tap <= TAP_LOW_CODE;
                         timer <= 8'(TAP_SETTLE);
                       end
@@ -296,7 +297,7 @@ module sequencer #(
                   end else begin
                     band <= best_band;
                     state <= TAP_LOW;
-                    mon_window <= WINDOW_128;
+                    mon_window <= WINDOW_TAP;
                     preset_tap <= TAP_LOW_CODE;
                     timer <= 8'(TAP_SETTLE + BAND_SETTLE);
                   end

@@ -178,12 +178,13 @@ class FirstStage(unittest.TestCase):
             with self.subTest(cell=cell, pin=pin), self.assertRaises(measure.MeasureError):
                 oscillator.first_stage(where, cell, pin)
 
-    def test_input_loads_cut_every_divider_and_prescaler(self):
+    def test_input_loads_cut_every_divider_and_keep_the_prescalers(self):
         loads = oscillator.input_loads(os.path.join(CASES, "first_stage_cells.spice"))
         instances = [line for line in loads if line.startswith("x")]
-        self.assertFalse([line for line in instances if line.endswith((" divider", " prescaler"))])
+        self.assertFalse([line for line in instances if line.endswith((" divider", "_first_stage"))])
         self.assertEqual(sum(line.endswith(" div23_tspc") for line in instances), 4)
-        self.assertEqual(sum(line.endswith(" prescaler_first_stage") for line in instances), 4)
+        self.assertEqual(sum(line.endswith(" prescaler") for line in instances), 4)
+        self.assertIn("xpre ph90 mon mon1 mon2 mon3 vdd 0 prescaler", instances)
         self.assertEqual(sum(line.endswith(" output_buffer") for line in instances), 4)
         for phase in ("ph0", "ph90", "ph180", "ph270"):
             self.assertEqual(sum(line.split()[1] == phase for line in instances), 4)
@@ -191,5 +192,5 @@ class FirstStage(unittest.TestCase):
     def test_default_deck_keeps_the_ip_loads(self):
         deck = oscillator.deck("", 1.2, [20, 21], [0.36, 0.84])
         self.assertIn("xdiv ph0 p p vdrv p fb vdd 0 divider\n", deck)
-        self.assertIn("xpred270 ph270 pd270 vdd 0 prescaler\n", deck)
+        self.assertIn("xpred270 ph270 pd270 pd270_1 pd270_2 pd270_3 vdd 0 prescaler\n", deck)
         self.assertNotIn("first_stage", deck)

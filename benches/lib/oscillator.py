@@ -90,10 +90,10 @@ LOADS = [
     "xdivd90 ph90 0 0 dd90 dm90 vdd 0 div23_tspc",
     "xdivd180 ph180 0 0 dd180 dm180 vdd 0 div23_tspc",
     "xdivd270 ph270 0 0 dd270 dm270 vdd 0 div23_tspc",
-    "xpre ph90 mon vdd 0 prescaler",
-    "xpred0 ph0 pd0 vdd 0 prescaler",
-    "xpred180 ph180 pd180 vdd 0 prescaler",
-    "xpred270 ph270 pd270 vdd 0 prescaler",
+    "xpre ph90 mon mon1 mon2 mon3 vdd 0 prescaler",
+    "xpred0 ph0 pd0 pd0_1 pd0_2 pd0_3 vdd 0 prescaler",
+    "xpred180 ph180 pd180 pd180_1 pd180_2 pd180_3 vdd 0 prescaler",
+    "xpred270 ph270 pd270 pd270_1 pd270_2 pd270_3 vdd 0 prescaler",
     "xwph0 ph0 0 cparasitic c=8f",
     "xwph90 ph90 0 cparasitic c=8f",
     "xwph180 ph180 0 cparasitic c=8f",
@@ -102,19 +102,14 @@ LOADS = [
 
 
 def input_loads(netlist):
-    """LOADS with every divider and prescaler cut to its input cell, for benches that read only the ring.
+    """LOADS with every divider cut to its input cell, for benches that read only the ring.
 
-    The feedback divider keeps its first div23_tspc, which with p0 low divides by two as the dummies do,
-    and each prescaler keeps its first stage (see first_stage). netlist is the corner's cell netlist."""
-    stage = first_stage(netlist, "prescaler", "in")
-    kept = [line for line in LOADS if not line.startswith(("vp4 ", "xdiv ", "xpre"))]
-    return stage + kept + [
-        "xdiv ph0 0 0 fb fb_mod vdd 0 div23_tspc",
-        "xpre ph90 vdd 0 prescaler_first_stage",
-        "xpred0 ph0 vdd 0 prescaler_first_stage",
-        "xpred180 ph180 vdd 0 prescaler_first_stage",
-        "xpred270 ph270 vdd 0 prescaler_first_stage",
-    ]
+    The feedback divider keeps its first div23_tspc, which with p0 low divides by two as the dummies do.
+    The prescalers stay whole, because each of their four flip-flops is clocked by the phase: without
+    its output inverters the counter moved the oscillator by 13 ppm at typical. netlist is the corner's
+    cell netlist, which the divider's cut does not need."""
+    kept = [line for line in LOADS if not line.startswith(("vp4 ", "xdiv "))]
+    return kept + ["xdiv ph0 0 0 fb fb_mod vdd 0 div23_tspc"]
 
 
 def subcircuit(path, name):
