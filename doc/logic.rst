@@ -445,8 +445,8 @@ times below leave out the architecture's 1.5 us of settling.
      - 258 pass, 0 fail
 
 Every calibration in the logic testbench ended within one band of the band nearest the target and
-with the target inside the chosen band's window. The worst lock was LOGICLOCK us after the enable
-write (``make logic-tests`` on commit LOGICCOMMIT).
+with the target inside the chosen band's window. The worst lock was 15.28 us after the enable
+write (``make logic-tests`` on commit cb26132).
 
 The model testbench (``model/tests/loop_tb.sv``) closes the loop around ``anitri_logic`` with the
 real-number models. It is compiled with the set's base_capacitance as BASE_CAPACITANCE, and it traces
