@@ -61,7 +61,8 @@ Results
 ~~~~~~~
 
 Figures from the schematic. "Works" means that the block does its function at the crossing,
-"meets" that it also holds its design figure.
+"meets" that it also holds its design figure. The prescaler rows are of the Johnson divide-by-8,
+run with ``make bench-prescaler_divide`` on commit cb26132, about 0.9 CPU minutes a run.
 
 =============  ====================  ===================================================  =====  =====
 Deck           Crossing              Figures                                              Works  Meets
@@ -75,13 +76,13 @@ _ratios
 divider        ff_1p26V_m40C_wcs     N = 16 to 20 exact, 13.4 fF input, 124 ps delay      yes    yes
 _ratios
 divider_fmax   ss_1p14V_m40C_wcs     1.6 GHz                                              yes    yes
-prescaler      ss_1p14V_m40C_wcs     8 at 1.02 GHz, 8.05 at 2 GHz (8 from the 7th edge)   yes    yes
+prescaler      ss_1p14V_m40C_wcs     8 at 1.02 GHz, 8 at 2 GHz, 6.2 fF input, 15.0 uW     yes    yes
 _divide
-prescaler      ff_1p14V_125C_bcs     8 at 1.02 GHz, 8 at 2 GHz, 4.2 fF input              yes    yes
+prescaler      ff_1p14V_125C_bcs     8 at 1.02 GHz, 8 at 2 GHz, 7.0 fF input, 17.0 uW     yes    yes
 _divide
-prescaler      ss_1p14V_125C_bcs     8 at 1.02 GHz, 8 at 2 GHz, 3.9 fF input              yes    yes
+prescaler      ss_1p14V_125C_bcs     8 at 1.02 GHz, 8 at 2 GHz, 6.2 fF input, 15.4 uW     yes    yes
 _divide
-prescaler      ff_1p26V_m40C_wcs     8 at 1.02 GHz, 8 at 2 GHz, 5.0 fF input              yes    yes
+prescaler      ff_1p26V_m40C_wcs     8 at 1.02 GHz, 8 at 2 GHz, 7.1 fF input, 20.3 uW     yes    yes
 _divide
 pfd_reset      ss_1p14V_m40C_wcs     reset 588 ps, no dead zone, gain 1.010 at 5 ps       yes    no
 pfd_reset      ff_1p14V_125C_bcs     reset 406 ps, no dead zone, gain 0.932 at 5 ps       yes    yes
