@@ -379,28 +379,47 @@ def transistor_read(folder, vdd, release_ns, tap):
     }
 
 
+PUMP_PAIRS_NS = (0.05, 0.2, 0.5)
+
+
 def pump_deck(includes, vdd, bench, code, vp):
-    """Up and down currents of the code with vp held at the settled vp, and the capacitance on vp."""
+    """Pulse pairs of the code from the settled vp into the filter, as the pump bench drives them,
+    with the pump's DC currents and the capacitance on vp at that vp."""
+    import pump
+
     ports = bench.ports(os.environ["SIGNOFF_NETLIST"], "charge_pump")
-    lines = ["charge pump at the loop's code", includes.rstrip(), f"vdd vdd 0 {vdd}", bench.bias_line()]
+    deck = pump.charge_deck(includes, vdd, ports, code, vp / vdd, PUMP_PAIRS_NS)
+    lines = []
     for name, (up, down) in {"up": (1, 0), "dn": (0, 1), "idle": (0, 0)}.items():
         lines += bench.pump_fixture(name, ports, vdd, bench.pump_state(ports, up, down, code), f"vp_{name}")
         lines.append(f"vvp_{name} vp_{name} 0 dc {vp:.5f}" + (" ac 1" if name == "idle" else ""))
-    lines += [".control", "op", "let current = i(vvp_up)", "echo pump_up = $&current",
-              "let current = i(vvp_dn)", "echo pump_dn = $&current",
-              "ac lin 1 1e6 1e6", "let cap = -imag(i(vvp_idle))/(2*pi*1e6)", "echo vp_cap = $&cap",
-              ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    control = ["op", "let current = i(vvp_up)", "echo pump_up = $&current",
+               "let current = i(vvp_dn)", "echo pump_dn = $&current",
+               "ac lin 1 1e6 1e6", "let cap = -imag(i(vvp_idle))/(2*pi*1e6)", "echo vp_cap = $&cap"]
+    fixtures = "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n"
+    if deck.count(".control\n") != 1:
+        raise spice.SpiceError("the pump bench's charge deck has no single control block")
+    return deck.replace(".control\n", fixtures, 1)
 
 
 def pump_read(log):
+    """Current that the pulses deliver at the settled vp (charge over net width) and the pump's own
+    capacitance on vp. The DC current and their ratio are printed beside them."""
+    import pump_charge
+
     found = spice.figures(log)
     missing = [name for name in ("pump_up", "pump_dn", "vp_cap") if name not in found]
     if missing:
         raise measure.MeasureError("pump run printed no " + " ".join(missing))
     if not found["pump_up"] > 0 > found["pump_dn"]:
         raise measure.MeasureError(f"pump currents {found['pump_up']:.3e} and {found['pump_dn']:.3e} A have the wrong sign")
-    return (found["pump_up"] - found["pump_dn"]) / 2, found["vp_cap"]
+    wires = sum(float(line.split("c=")[1].rstrip("f")) * 1e-15 for line in wire_loads({"vp"}))
+    charge = pump_charge.charges(found, pump_charge.pair_widths(PUMP_PAIRS_NS), found["vp_cap"] + wires)
+    current = pump_charge.effective_current(charge)
+    direct = (found["pump_up"] - found["pump_dn"]) / 2
+    print(f"model_pump_dc_ua = {direct * 1e6:.3f}")
+    print(f"model_charge_ratio = {current / direct:.4f}")
+    return current, found["vp_cap"]
 
 
 def model_loop(values, comparator_cap, current, vp_cap):

@@ -40,11 +40,11 @@ LOAD_SIDE = 16.08e-6
 CAP_HZ = 10e6
 
 
-def sequence():
+def sequence(widths_ns=WIDTHS_NS):
     """Net widths in ns of the pairs in run order, up leading for a positive width, after a first
     zero-width pair that lets idle and the bias settle."""
     order = [0, 0]
-    for width in WIDTHS_NS:
+    for width in widths_ns:
         order += [width, -width]
     return order
 
@@ -61,8 +61,8 @@ def drive(name, pulses, vdd, high):
     return [f"v{name}s {name}s 0 pwl({text})", f"xi{name} {name} {name}s vdd 0 sg13g2_inv_4"]
 
 
-def charge_deck(includes, vdd, pump_ports, code, level):
-    order = sequence()
+def charge_deck(includes, vdd, pump_ports, code, level, widths_ns=WIDTHS_NS, reset_ns=RESET_NS):
+    order = sequence(widths_ns)
     starts = [(START_NS + index * PERIOD_NS) * 1e-9 for index in range(len(order))]
     stop = starts[-1] + (PERIOD_NS - LEAD_NS) * 1e-9
 
@@ -72,7 +72,7 @@ def charge_deck(includes, vdd, pump_ports, code, level):
     # pulse pairs as the pfd makes them, the leading side first and both reset together
     ups, downs = [], []
     for start, width in zip(starts, order):
-        reset = start + abs(width) * 1e-9 + RESET_NS * 1e-9
+        reset = start + abs(width) * 1e-9 + reset_ns * 1e-9
         ups.append((start + max(0.0, -width) * 1e-9, reset))
         downs.append((start + max(0.0, width) * 1e-9, reset))
     lines += drive("up", ups, vdd, 1) + drive("upb", ups, vdd, 0)

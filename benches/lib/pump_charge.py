@@ -70,3 +70,26 @@ def extremes(values):
     if any(not math.isfinite(value) for value in values):
         raise measure.MeasureError("a ratio is not finite")
     return min(values), max(values)
+
+
+def pair_widths(widths_ns):
+    """Signed net widths of a deck's pairs as charges() reads them, the zero-width pair first."""
+    return [0] + [sign * width for width in widths_ns for sign in (1, -1)]
+
+
+def effective_current(charge_by_width):
+    """Current in A that the pulses deliver: the charge over that of the zero-width pair, divided by
+    the net width, averaged over every pair of either side. A pair whose charge runs against its
+    side fails, because the pump would then push the loop the wrong way."""
+    zero = offset(charge_by_width)
+    currents = []
+    for width, charge in charge_by_width.items():
+        if width == 0:
+            continue
+        current = (charge - zero) / (width * 1e-9)
+        if not math.isfinite(current) or current <= 0:
+            raise measure.MeasureError(f"the pair of {width} ns delivers {current:.3e} A")
+        currents.append(current)
+    if not currents:
+        raise measure.MeasureError("no pair with a net width")
+    return sum(currents) / len(currents)
