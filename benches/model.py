@@ -15,9 +15,11 @@ import tomllib
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
 import fit  # noqa: E402
+import gain_spread  # noqa: E402
 import loop_gain  # noqa: E402
 import measure  # noqa: E402
 import oscillator  # noqa: E402
+import pump_charge  # noqa: E402
 import spice  # noqa: E402
 
 ROOT = spice.ROOT
@@ -37,8 +39,16 @@ TABLE_SHARES = (0.1, 0.2, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.8, 
 DIVIDES = range(16, 21)
 WINDOW_ENDS = (0.3, 0.7)
 LOW_HZ, MIDDLE_HZ = 100.0, 1e6
-PFD_STOP_NS = 53.0
-PFD_AFTER_NS = 45.0
+
+# The pulse at 30 ns read the same as the one at 50 ns to 1e-7 at slow_1p14V_125C, so the run
+# stops after the second pair.
+PFD_STOP_NS = 33.0
+PFD_AFTER_NS = 25.0
+
+# pulse pairs near lock, at the window's ends and centre
+CHARGE_SHARES = (0.3, 0.5, 0.7)
+CHARGE_PAIRS_NS = (0.05, 0.2)
+ENDS_C = (-40, 125)
 
 # The oscillator runs read only the ring's nodes and the control current, so the dividers and
 # prescalers on the phases are cut to their input cells and KLU solves them, as in the tune bench.
@@ -126,6 +136,11 @@ def pump_deck(includes, vdd, pump_ports):
             control += ["op", "let level = v(vp_preset)", f"echo tap{tap} = $&level"]
     else:
         control += ["let level = v(vp_preset)", "echo tap1 = $&level"]
+    for share in CHARGE_SHARES:
+        control += [f"alter vvp_{name} dc = {share * vdd:.5f}" for name in fixtures]
+        control.append("op")
+        for name in fixtures:
+            control += [f"let current = i(vvp_{name})", f"echo pump_{name}_{round(share * 100)} = $&current"]
     control += [f"ac lin 1 {MIDDLE_HZ} {MIDDLE_HZ}",
                 f"let cap = -imag(i(vvp_idle))/(2*pi*{MIDDLE_HZ})", "echo vp_cap = $&cap", ".endc", ".end"]
     return "\n".join(lines + control) + "\n", code_max
@@ -150,7 +165,50 @@ def pump_read(log, code_max):
     }
     if result["taps"]:
         result["tap_low"], result["tap_high"] = found["tap0"], found["tap2"]
+    direct = {}
+    for share in CHARGE_SHARES:
+        for code, label in ((0, "0"), (code_max, "max")):
+            names = [f"pump_up{label}_{round(share * 100)}", f"pump_dn{label}_{round(share * 100)}"]
+            missing = [name for name in names if name not in found]
+            if missing:
+                raise measure.MeasureError("pump run printed no " + " ".join(missing))
+            direct[(code, share)] = (found[names[0]] - found[names[1]]) / 2
+    result["direct"] = direct
     return result
+
+
+# pulse pairs
+
+def charge_name(code, share):
+    return f"charge_c{code}_v{round(share * 100)}"
+
+
+def charge_jobs(includes, vdd, folder, pump_ports, code_max, reset):
+    """The pump bench's pulse-pair deck at both ends of the code and at each level, with both sides
+    on for the fitted reset pulse."""
+    import pump
+
+    jobs = []
+    for code in (0, code_max):
+        for share in CHARGE_SHARES:
+            name = charge_name(code, share)
+            deck = pump.charge_deck(includes, vdd, pump_ports, code, share, CHARGE_PAIRS_NS, reset * 1e9)
+            jobs.append((os.path.join(folder, name), name, deck))
+    return jobs
+
+
+def charge_read(logs, values, vdd):
+    """Charge fit of the pump from the pulse-pair runs, and each run's charge ratio against the DC
+    current at its own vp. The pump's vp capacitance at mid-supply stands in at every level."""
+    currents, ratios = {}, {}
+    for (code, share), log in zip([(code, share) for code in (0, values["code_max"]) for share in CHARGE_SHARES], logs):
+        charge = pump_charge.charges(spice.figures(log), pump_charge.pair_widths(CHARGE_PAIRS_NS), values["vp_cap"])
+        currents[(code, share * vdd)] = pump_charge.effective_current(charge)
+        direct = values["direct"][(code, share)]
+        if not direct > 0:
+            raise measure.MeasureError(f"DC current {direct:.3e} A at code {code}, {share} vdd is not positive")
+        ratios[(code, share)] = currents[(code, share * vdd)] / direct
+    return pump_charge.ChargeFit(currents), ratios
 
 
 # window comparators
@@ -329,30 +387,87 @@ def temperature_read(folder, vdd):
 
 # loop
 
-def loop_figures(bank, values, vdd):
-    """Crossover and margin of every (N, band) pair in use, at both window ends."""
+def nearest_band(bank, hertz, vdd):
+    return min(range(fit.BANDS), key=lambda band: abs(bank.frequency(band, 0.5 * vdd) - hertz))
+
+
+def loop_figures(calibrated, running, values, vdd, current, variants=("counted",)):
+    """Crossover and margin of every (N, band) pair in use, at both window ends, with the code that
+    the counts in the calibrated bank give and the gain of the running bank. current(code, vp) is
+    the pump's current. At another temperature the drift tracker holds the target, so each band
+    moves by as many bands as the centre does. Each case is (hertz, margin, N, band, share, code,
+    saturated, variant)."""
     delay = 0.5 / loop_gain.REFERENCE_HZ
     cases, codes = [], {}
     for divide in DIVIDES:
         target = divide * loop_gain.REFERENCE_HZ
-        centre = min(range(fit.BANDS), key=lambda band: abs(bank.frequency(band, 0.5 * vdd) - target))
+        centre = nearest_band(calibrated, target, vdd)
+        moved = nearest_band(running, target, vdd) - centre
         for band in (centre - 1, centre, centre + 1):
-            if not 0 <= band < fit.BANDS:
+            if not (0 <= band < fit.BANDS and 0 <= band + moved < fit.BANDS):
                 continue
-            low_count = loop_gain.count(bank.frequency(band, values["tap_low"]))
-            high_count = loop_gain.count(bank.frequency(band, values["tap_high"]))
+            low_hz = calibrated.frequency(band, values["tap_low"])
+            high_hz = calibrated.frequency(band, values["tap_high"])
+            found = gain_spread.counted_codes(low_hz, high_hz, divide, values["code_max"])
+            low_count, high_count = found["counted"][2:]
             if band == centre and not loop_gain.brackets(low_count, high_count, divide):
                 raise measure.MeasureError(f"N = {divide}: band {band} counts {low_count} and {high_count} "
                                            f"do not bracket {16 * divide}, so calibration fails")
-            code, saturated = loop_gain.pump_code(low_count, high_count, divide, values["code_max"])
             if band == centre:
-                codes[divide] = (band, code, saturated, low_count, high_count)
-            current = (code + values["offset_units"]) * values["unit_current"]
-            for share in WINDOW_ENDS:
-                gain = bank.gain(band, share * vdd)
-                hertz, margin = loop_gain.crossover(current, values, gain, divide, delay)
-                cases.append((hertz, margin, divide, band, share, code, saturated))
+                codes[divide] = (band, found["counted"][0], found["counted"][1], low_count, high_count)
+            for variant in variants:
+                code, saturated = found[variant][:2]
+                for share in WINDOW_ENDS:
+                    gain = running.gain(band + moved, share * vdd)
+                    hertz, margin = loop_gain.crossover(current(code, share * vdd), values, gain, divide, delay)
+                    cases.append((hertz, margin, divide, band + moved, share, code, saturated, variant))
     return cases, codes
+
+
+def spread_cases(bank, values, vdd, celsius):
+    """Families of loop cases: the pump at its DC current and at its charge per pulse, the count
+    error, and each end of the temperature range after calibration at the other."""
+    def direct(code, volts):
+        return (code + values["offset_units"]) * values["unit_current"]
+
+    charge = values["charge"].current
+    families = {"dc": loop_figures(bank, bank, values, vdd, direct)[0]}
+    families["charge"], codes = loop_figures(bank, bank, values, vdd, charge)
+    families["count_error"] = loop_figures(bank, bank, values, vdd, charge, ("low_gain", "high_gain"))[0]
+    factor = temperature_factor(values, celsius)
+    for start, end in ((ENDS_C[1], ENDS_C[0]), (ENDS_C[0], ENDS_C[1])):
+        calibrated = gain_spread.ScaledBank(bank, temperature_factor(values, start) / factor)
+        running = gain_spread.ScaledBank(bank, temperature_factor(values, end) / factor)
+        name = f"at_{end}c".replace("-", "m")
+        families[name] = loop_figures(calibrated, running, values, vdd, charge,
+                                      ("counted", "low_gain", "high_gain"))[0]
+    return families, codes
+
+
+def temperature_factor(values, celsius):
+    return fit.temperature_scale(values["temp_coefficient"], values["temp_coefficient2"], celsius)
+
+
+def spread_lines(families):
+    """Notes and figures of each family, then the rows' figures: the worst over every family but
+    the DC current's."""
+    lines = []
+    for name, cases in families.items():
+        slowest, fastest, narrowest = gain_spread.extremes(cases)
+        for label, case in (("lowest", slowest), ("highest", fastest), ("least margin", narrowest)):
+            hertz, margin, divide, band, share, code, saturated, variant = case
+            lines.append(f"note: {name} {label}: {hertz / 1e6:.3f} MHz, {margin:.2f} deg at N = {divide}, band {band}, "
+                         f"vctrl {share:.1f} vdd, pump code {code} ({variant.replace('_', ' ')}"
+                         f"{', saturated' if saturated else ''})")
+        lines.append(f"crossover_low_{name}_mhz = {slowest[0] / 1e6:.4f}")
+        lines.append(f"crossover_high_{name}_mhz = {fastest[0] / 1e6:.4f}")
+        lines.append(f"margin_{name}_deg = {narrowest[1]:.3f}")
+    judged = [case for name, cases in families.items() if name != "dc" for case in cases]
+    slowest, fastest, narrowest = gain_spread.extremes(judged)
+    lines.append(f"bandwidth_mhz = {slowest[0] / 1e6:.4f}")
+    lines.append(f"bandwidth_mhz = {fastest[0] / 1e6:.4f}")
+    lines.append(f"phase_margin_deg = {narrowest[1]:.3f}")
+    return lines
 
 
 # model runs
@@ -452,7 +567,7 @@ def case_lines(runs, results, drift):
 def noise_loop(bank, values, codes, vdd):
     """The locked loop at 1.0 GHz (N = 20) with its calibrated code, as the noise budget takes it."""
     band, code = codes[20][0], codes[20][1]
-    return {"icp": (code + values["offset_units"]) * values["unit_current"],
+    return {"icp": values["charge"].current(code, 0.5 * vdd),
             "r1": values["r1"], "c1": values["c1"], "c2": values["c2"], "r3": values["r3"], "c3": values["c3"],
             "kvco": bank.gain(band, 0.5 * vdd), "divide": 20, "reference": loop_gain.REFERENCE_HZ,
             "band": band, "vctrl": 0.5 * vdd, "frequency": bank.frequency(band, 0.5 * vdd)}
@@ -478,6 +593,9 @@ def noise_estimate(includes, vdd, folder, loop):
 # parameter set
 
 def write_parameters(folder, table, values, vdd, celsius, first_line):
+    """The model's parameter set, with the pump at its charge per pulse at mid-supply."""
+    values = dict(values)
+    values["unit_current"], values["offset_units"] = values["charge"].terms(0.5 * vdd)
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "osc_table.txt"), "w") as handle:
         handle.write(table)
@@ -526,6 +644,12 @@ def fit_blocks(includes, vdd, folder, pump_ports):
     return values, own, bank, grid
 
 
+def fit_charge(includes, vdd, folder, pump_ports, values):
+    """The pulse-pair runs side by side, once the PFD's reset pulse is known."""
+    jobs = charge_jobs(includes, vdd, folder, pump_ports, values["code_max"], values["reset_delay"])
+    values["charge"], values["charge_ratios"] = charge_read(spice.run_together(jobs), values, vdd)
+
+
 def fit_temperature(includes, vdd, folder, bank, values, celsius):
     """The band nearest 0.9 GHz at each temperature side by side, and the table at 25 C."""
     probe = min(range(fit.BANDS), key=lambda band: abs(bank.frequency(band, 0.5 * vdd) - TEMPERATURE_TARGET_HZ))
@@ -560,6 +684,8 @@ def report(values, own, bank, grid, probe, readings, vdd):
         f"vctrl_load_pf = {values['vctrl_load'] * 1e12:.4f}",
         f"comparator_load_pf = {values['vctrl_cap'] * 1e12:.4f}",
         f"reset_delay_ps = {values['reset_delay'] * 1e12:.2f}",
+        f"charge_unit_current_ua = {values['charge'].terms(0.5 * vdd)[0] * 1e6:.4f}",
+        f"charge_offset_units = {values['charge'].terms(0.5 * vdd)[1]:.3f}",
         f"bank_fit_error_pct = {bank.residual * 100:.4f}",
     ]
     for band, row in zip(FIT_BANDS, grid):
@@ -569,6 +695,10 @@ def report(values, own, bank, grid, probe, readings, vdd):
         lines.append(f"ftemp_{'m' if celsius < 0 else ''}{abs(celsius)}c_ghz = {hertz / 1e9:.5f}")
     lines.append(f"temp_coefficient_ppm = {values['temp_coefficient'] * 1e6:.3f}")
     lines.append(f"temp_coefficient2_ppm = {values['temp_coefficient2'] * 1e6:.5f}")
+    for (code, share), ratio in sorted(values["charge_ratios"].items()):
+        lines.append(f"fit_charge_ratio_c{code}_v{round(share * 100)} = {ratio:.4f}")
+    lines.append(f"fit_charge_ratio_min = {min(values['charge_ratios'].values()):.4f}")
+    lines.append(f"fit_charge_ratio_max = {max(values['charge_ratios'].values()):.4f}")
     print("\n".join(lines))
 
 
@@ -583,8 +713,10 @@ def main(target=None):
 
     # Made once, because spice.includes rewrites standard_cells.spice, which the runs side by side read.
     includes = spice.includes(env)
-    values, own, bank, grid = fit_blocks(includes, vdd, folder, ports(env["SIGNOFF_NETLIST"], "charge_pump"))
-    cases, codes = loop_figures(bank, values, vdd)
+    pump_ports = ports(env["SIGNOFF_NETLIST"], "charge_pump")
+    values, own, bank, grid = fit_blocks(includes, vdd, folder, pump_ports)
+    fit_charge(includes, vdd, folder, pump_ports, values)
+    codes = loop_figures(bank, bank, values, vdd, values["charge"].current)[1]
 
     # noise budget beside the temperature fit and the model cases
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as side:
@@ -593,22 +725,15 @@ def main(target=None):
             noise = side.submit(noise_estimate, includes, vdd, folder, noise_loop(bank, values, codes, vdd))
         probe, readings, table = fit_temperature(includes, vdd, folder, bank, values, celsius)
         report(values, own, bank, grid, probe, readings, vdd)
+        families, codes = spread_cases(bank, values, vdd, celsius)
 
         for divide, (band, code, saturated, low_count, high_count) in sorted(codes.items()):
             print(f"band_n{divide} = {band}")
             print(f"counts_n{divide} = {high_count - low_count}")
         print(f"pump_code_n16 = {codes[16][1]}")
         print(f"pump_code_n20 = {codes[20][1]}")
-        slowest = loop_gain.lowest(cases)
-        fastest = loop_gain.highest(cases)
-        narrowest = loop_gain.lowest([(case[1],) + case for case in cases])[1:]
-        for label, case in (("lowest", slowest), ("highest", fastest), ("least margin", narrowest)):
-            hertz, margin, divide, band, share, code, _ = case
-            print(f"note: {label}: {hertz / 1e6:.3f} MHz, {margin:.2f} deg at N = {divide}, band {band}, "
-                  f"vctrl {share:.1f} vdd, pump code {code}")
-        print(f"bandwidth_mhz = {slowest[0] / 1e6:.4f}")
-        print(f"bandwidth_mhz = {fastest[0] / 1e6:.4f}")
-        print(f"phase_margin_deg = {narrowest[1]:.3f}")
+        for line in spread_lines(families):
+            print(line)
 
         parameters = target or os.path.join(folder, "params")
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
@@ -624,8 +749,10 @@ def main(target=None):
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"model_cpu_min = {(used.ru_utime + used.ru_stime) / 60:.2f}")
 
+    # Only the codes as counted at the corner must stay inside the DAC. A code one count off or
+    # calibrated at the other temperature end is clamped as the sequencer clamps it, and its note says so.
     saturated = [divide for divide, entry in codes.items() if entry[2]]
-    saturated += sorted({case[2] for case in cases if case[6]} - set(saturated))
+    saturated += sorted({case[2] for case in families["charge"] if case[6]} - set(saturated))
     if saturated:
         raise measure.MeasureError("pump code saturates at N = " + ", ".join(str(n) for n in saturated))
 

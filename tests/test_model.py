@@ -23,10 +23,17 @@ def values(unit=8.2e-6):
             "offset_units": 6.0, "tap_low": 0.36, "tap_high": 0.84, "code_max": 31}
 
 
+def figures(fitted, found, variants=("counted",)):
+    def current(code, volts):
+        return (code + found["offset_units"]) * found["unit_current"]
+
+    return model.loop_figures(fitted, fitted, found, VDD, current, variants)
+
+
 class Loop(unittest.TestCase):
     def test_centre_band_of_each_divide_ratio(self):
         fitted = bank()
-        _, codes = model.loop_figures(fitted, values(), VDD)
+        _, codes = figures(fitted, values())
         for divide, (band, *_rest) in codes.items():
             target = divide * 50e6
             best = min(range(64), key=lambda b: abs(fitted.frequency(b, 0.6) - target))
@@ -35,24 +42,86 @@ class Loop(unittest.TestCase):
         self.assertLess(codes[20][0], codes[16][0])
 
     def test_every_band_in_use_at_both_window_ends(self):
-        cases, _ = model.loop_figures(bank(), values(), VDD)
+        cases, _ = figures(bank(), values())
         self.assertEqual(len(cases), 5 * 3 * 2)
         self.assertEqual({case[4] for case in cases}, {0.3, 0.7})
 
     def test_more_unit_current_raises_every_crossover(self):
-        low, _ = model.loop_figures(bank(), values(8.2e-6), VDD)
-        high, _ = model.loop_figures(bank(), values(16.4e-6), VDD)
+        low, _ = figures(bank(), values(8.2e-6))
+        high, _ = figures(bank(), values(16.4e-6))
         for slow, fast in zip(low, high):
             self.assertGreater(fast[0], 1.5 * slow[0])
 
     def test_narrow_window_saturates_the_code(self):
-        _, codes = model.loop_figures(bank(span=0.25), values(), VDD)
+        _, codes = figures(bank(span=0.25), values())
         self.assertTrue(codes[16][2])
         self.assertEqual(codes[16][1], 0)
 
     def test_window_that_misses_the_target_fails(self):
         with self.assertRaises(model.measure.MeasureError):
-            model.loop_figures(bank(span=0.004), values(), VDD)
+            figures(bank(span=0.004), values())
+
+
+def spread_values(ratio=0.7, linear=2e-4):
+    found = values()
+    amps = {(code, volts): ratio * (code + 6.0) * 8.2e-6 for code in (0, 31) for volts in (0.36, 0.6, 0.84)}
+    found.update({"charge": model.pump_charge.ChargeFit(amps), "temp_coefficient": linear, "temp_coefficient2": 0.0})
+    return found
+
+
+class Spread(unittest.TestCase):
+    def test_charge_ratio_scales_the_crossover(self):
+        families, _ = model.spread_cases(bank(), spread_values(), VDD, 25.0)
+        for direct, charged in zip(families["dc"], families["charge"]):
+            self.assertEqual(direct[2:5], charged[2:5])
+            self.assertLess(charged[0], 0.85 * direct[0])
+            self.assertGreater(charged[0], 0.6 * direct[0])
+
+    def test_count_error_widens_both_ends(self):
+        families, _ = model.spread_cases(bank(), spread_values(), VDD, 25.0)
+        low, high, narrow = model.gain_spread.extremes(families["charge"])
+        error_low, error_high, error_narrow = model.gain_spread.extremes(families["count_error"])
+        self.assertLess(error_low[0], low[0])
+        self.assertEqual(error_low[7], "low_gain")
+        self.assertGreater(error_high[0], high[0])
+        self.assertEqual(error_high[7], "high_gain")
+        self.assertLessEqual(error_narrow[1], narrow[1])
+
+    def test_hot_end_after_cold_calibration_has_less_gain(self):
+        # The window spans less in slower bands, as a bank that adds capacitance does. The bank runs
+        # 3.3 % slower at -40 C and 5 % faster at 125 C, so each end runs in a band of its own.
+        def hertz(band, vctrl):
+            return (1.8e9 - band * 1.2e9 / 63) * (1 + 0.12 * (1 - band / 80) * (vctrl - 0.6) / 0.48)
+
+        volts = [0.36, 0.6, 0.84]
+        shrinking = model.fit.Bank(list(model.FIT_BANDS), volts,
+                                   [[hertz(band, v) for v in volts] for band in model.FIT_BANDS])
+        families, _ = model.spread_cases(shrinking, spread_values(linear=5e-4), VDD, 25.0)
+
+        def counted(name):
+            return [case for case in families[name] if case[7] == "counted"]
+
+        here = model.gain_spread.extremes(counted("charge"))
+        hot = model.gain_spread.extremes(counted("at_125c"))
+        cold = model.gain_spread.extremes(counted("at_m40c"))
+        self.assertLess(hot[0][0], 0.97 * here[0][0])
+        self.assertGreater(cold[1][0], 1.03 * here[1][0])
+        self.assertGreater(max(case[3] for case in counted("at_125c")), max(case[3] for case in counted("charge")))
+
+    def test_rows_skip_the_dc_family_in_either_order(self):
+        families, _ = model.spread_cases(bank(), spread_values(), VDD, 25.0)
+        worst = min(case[0] for name, cases in families.items() if name != "dc" for case in cases)
+        for order in (list(families), list(families)[::-1]):
+            lines = model.spread_lines({name: families[name] for name in order})
+            rows = [line for line in lines if line.startswith("bandwidth_mhz")]
+            self.assertEqual(rows[0], f"bandwidth_mhz = {worst / 1e6:.4f}")
+            self.assertIn("crossover_low_dc_mhz", " ".join(lines))
+
+    def test_missing_charge_fit_fails(self):
+        found = spread_values()
+        del found["charge"]
+        with self.assertRaises(KeyError):
+            model.spread_cases(bank(), found, VDD, 25.0)
 
 
 class Fixtures(unittest.TestCase):

@@ -101,3 +101,56 @@ class BadInput(unittest.TestCase):
             pump_charge.extremes([])
         with self.assertRaises(measure.MeasureError):
             pump_charge.extremes([1.0, float("inf")])
+
+
+class Effective(unittest.TestCase):
+    # 100 uA up and 80 uA down over a 2 fC offset
+    CHARGE = {0: 2e-15, 0.05: 7e-15, -0.05: -2e-15, 0.2: 22e-15, -0.2: -14e-15}
+
+    def test_known_current(self):
+        self.assertAlmostEqual(pump_charge.effective_current(self.CHARGE), 90e-6, delta=1e-12)
+
+    def test_pair_widths_name_both_sides(self):
+        self.assertEqual(pump_charge.pair_widths([0.05, 0.2]), [0, 0.05, -0.05, 0.2, -0.2])
+
+    def test_pair_against_its_side_fails(self):
+        swapped = {**self.CHARGE, -0.2: 30e-15}
+        with self.assertRaises(measure.MeasureError):
+            pump_charge.effective_current(swapped)
+
+    def test_no_zero_or_no_width_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            pump_charge.effective_current({0.05: 7e-15})
+        with self.assertRaises(measure.MeasureError):
+            pump_charge.effective_current({0: 2e-15})
+
+    def test_pairs_read_from_a_log(self):
+        charge = pump_charge.charges(read("pump_charge_good.log"), WIDTHS, CAP)
+        # 0.98 and 1.02 of 100 uA at 50 ps, 1.02 and 0.98 at 1 ns
+        self.assertAlmostEqual(pump_charge.effective_current(charge), 100e-6, delta=1e-10)
+
+
+class Fit(unittest.TestCase):
+    # 8 uA a code above 6 units at 0.36 V, 6 uA a code above 4 units at 0.84 V
+    CURRENTS = {(0, 0.36): 48e-6, (31, 0.36): 296e-6, (0, 0.84): 24e-6, (31, 0.84): 210e-6}
+
+    def test_known_lines_and_middle(self):
+        found = pump_charge.ChargeFit(self.CURRENTS)
+        self.assertAlmostEqual(found.current(10, 0.36), 128e-6, delta=1e-12)
+        self.assertAlmostEqual(found.current(10, 0.84), 84e-6, delta=1e-12)
+        unit, offset = found.terms(0.6)
+        self.assertAlmostEqual(unit, 7e-6, delta=1e-12)
+        self.assertAlmostEqual(offset, 5.0, places=9)
+
+    def test_held_beyond_the_levels(self):
+        found = pump_charge.ChargeFit(self.CURRENTS)
+        self.assertAlmostEqual(found.current(10, 0.2), found.current(10, 0.36), delta=1e-15)
+        self.assertAlmostEqual(found.current(10, 1.0), found.current(10, 0.84), delta=1e-15)
+
+    def test_one_code_or_falling_current_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            pump_charge.ChargeFit({(0, 0.36): 48e-6, (0, 0.84): 24e-6})
+        with self.assertRaises(measure.MeasureError):
+            pump_charge.ChargeFit({(0, 0.36): 296e-6, (31, 0.36): 48e-6})
+        with self.assertRaises(measure.MeasureError):
+            pump_charge.ChargeFit({})

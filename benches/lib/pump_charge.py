@@ -1,6 +1,7 @@
 """Charge per pulse pair of the charge pump against its DC current."""
 import math
 
+import fit
 import measure
 
 # farads of the deck's integrator on the probe current, so a volt on it is this many coulombs
@@ -93,3 +94,38 @@ def effective_current(charge_by_width):
     if not currents:
         raise measure.MeasureError("no pair with a net width")
     return sum(currents) / len(currents)
+
+
+class ChargeFit:
+    """Current that the pulses deliver over the code and vp: a line over the code at each measured
+    vp, whose unit and offset are linear in vp between the measured levels and held beyond them."""
+
+    def __init__(self, currents):
+        """currents maps (code, vp in V) to the effective current in A, at two codes or more at each vp."""
+        levels = sorted({volts for _, volts in currents})
+        if not levels:
+            raise measure.MeasureError("no pulse-pair currents to fit")
+        self.levels, self.units, self.offsets = levels, [], []
+        for level in levels:
+            unit, offset = fit.pump_units({code: amps for (code, volts), amps in currents.items() if volts == level})
+            self.units.append(unit)
+            self.offsets.append(offset)
+
+    def terms(self, volts):
+        """Unit current and offset in units at vp."""
+        if volts <= self.levels[0]:
+            return self.units[0], self.offsets[0]
+        if volts >= self.levels[-1]:
+            return self.units[-1], self.offsets[-1]
+        for index in range(len(self.levels) - 1):
+            low, high = self.levels[index], self.levels[index + 1]
+            if volts <= high:
+                share = (volts - low) / (high - low)
+                unit = self.units[index] + share * (self.units[index + 1] - self.units[index])
+                offset = self.offsets[index] + share * (self.offsets[index + 1] - self.offsets[index])
+                return unit, offset
+        raise measure.MeasureError(f"vp {volts} V outside the fit")
+
+    def current(self, code, volts):
+        unit, offset = self.terms(volts)
+        return unit * (code + offset)
