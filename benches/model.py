@@ -136,7 +136,10 @@ def pump_deck(includes, vdd, pump_ports):
             control += ["op", "let level = v(vp_preset)", f"echo tap{tap} = $&level"]
     else:
         control += ["let level = v(vp_preset)", "echo tap1 = $&level"]
+    # mid-supply is the first operating point's
     for share in CHARGE_SHARES:
+        if share == 0.5:
+            continue
         control += [f"alter vvp_{name} dc = {share * vdd:.5f}" for name in fixtures]
         control.append("op")
         for name in fixtures:
@@ -168,7 +171,8 @@ def pump_read(log, code_max):
     direct = {}
     for share in CHARGE_SHARES:
         for code, label in ((0, "0"), (code_max, "max")):
-            names = [f"pump_up{label}_{round(share * 100)}", f"pump_dn{label}_{round(share * 100)}"]
+            level = "" if share == 0.5 else f"_{round(share * 100)}"
+            names = [f"pump_up{label}{level}", f"pump_dn{label}{level}"]
             missing = [name for name in names if name not in found]
             if missing:
                 raise measure.MeasureError("pump run printed no " + " ".join(missing))

@@ -26,10 +26,16 @@ Block runs
      - The band nearest 0.9 GHz at mid-window, one transient at each of -40, 25 and 125 C
      - temp_coefficient, temp_coefficient2
    * - Charge pump
-     - Operating points at codes 0 and the top code, up and down each, with vp held at mid-supply,
-       and at each preset tap. An .ac run gives the capacitance on vp with the wire load. Every node
-       has a 1 TOhm shunt, because the reference ladder meets a zero pivot at slow_1p14V_125C
-     - unit_current, offset_units, tap_low, tap_centre, tap_high, part of c2
+     - Operating points at codes 0 and the top code, up and down each, with vp held at 0.3, 0.5 and
+       0.7 of vdd, and at each preset tap. An .ac run gives the capacitance on vp with the wire load.
+       Every node has a 1 TOhm shunt, because the reference ladder meets a zero pivot at
+       slow_1p14V_125C
+     - DC current, tap_low, tap_centre, tap_high, part of c2
+   * - Pulse pairs
+     - The pump bench's pulse-pair deck at codes 0 and the top code, from vp at 0.3, 0.5 and 0.7 of
+       vdd, into the filter and the oscillator's control load. Pairs of 0.05 and 0.2 ns net width
+       lead on either side, and both sides then stay on for the fitted reset pulse.
+     - unit_current, offset_units
    * - Loop filter
      - .ac at 100 Hz and 1 MHz, with vctrl open and with vctrl held
      - r1, c1, c2, r3, c3
@@ -37,8 +43,8 @@ Block runs
      - A 20 us ramp of vctrl up and down, and an .ac run of the input with the wire load
      - window_low, window_high, part of c3
    * - PFD
-     - Reference and feedback edges together, the real pump as the load, for 53 ns. The pulse is
-       read on the edges at 50 ns.
+     - Reference and feedback edges together, the real pump as the load, for 33 ns. The pulse is
+       read on the edges at 30 ns.
      - reset_delay
 
 The oscillator runs read only the ring's nodes and the current into vctrl, so the output buffers
@@ -60,6 +66,18 @@ filter's C3 with the oscillator's control load, the comparator's input and the w
 The oscillator's control load is the charge that vctrl draws on its two upward steps in each band,
 over the window's span, averaged over the four bands.
 
+The pump is fitted by the charge that a pulse pair delivers, not by its DC current, because the
+current sources' common drain follows vp's kick during a pulse and keeps part of the charge (see the
+failure note on the pump's charge sharing). In each pulse-pair run the charge of every pair, less
+that of the zero-width pair, is divided by its net width, and the mean over the four pairs is the
+effective current at that code and vp. The pump's own capacitance on vp at mid-supply stands in at
+every level for the charge still held on vp at the end of a pair. At each level a line over the code
+gives a unit current and an offset, which are interpolated linearly in vp between the levels and held
+beyond them. The parameter set takes them at mid-supply. The bench prints each run's effective
+current over the DC current at the same code and vp (``fit_charge_ratio_c0_v30`` and so on) and
+their extremes (fit_charge_ratio_min, fit_charge_ratio_max), next to the DC fit's unit_current_ua and
+offset_units and the charge fit's charge_unit_current_ua and charge_offset_units.
+
 A pump without preset tap inputs presets the window's centre alone. The comparator's thresholds then
 stand in for the low and high taps, and the bench says so.
 
@@ -67,19 +85,51 @@ Crossover and margin
 --------------------
 
 For each N the band whose mid-window frequency lies nearest N times 50 MHz is taken with its two
-neighbours. In each of these bands the pump code is the one that the sequencer would set: the counts
-of a 128-cycle window at the low and high taps come from the fitted oscillator and are floored, the
-units are 21.5 N over their difference, rounded half up, and the code is the units less 6, which the
-five-bit pump takes from 0 to 31. The pump current is the code plus the measured offset, times the
-measured unit current. The open-loop gain of
-the third-order network with the half-period sampling delay is then evaluated with the local
-oscillator gain at 0.3 and at 0.7 of vdd. The unity-gain frequency is found by bisection, and the
-phase margin is read at that frequency.
+neighbours. In each of these bands the pump code is the one that the sequencer would set from the
+counts at the low and high taps, which come from the fitted oscillator through the count and code
+functions of ``benches/lib/loop_gain.py``. The pump current is the effective current of that code at
+the window's end. The open-loop gain of the third-order network with the half-period sampling delay
+is evaluated with the local oscillator gain at 0.3 and at 0.7 of vdd. The unity-gain frequency is
+found by bisection, and the phase margin is read at that frequency.
 
-The bench prints the lowest and the highest crossover as two bandwidth_mhz lines and the lowest
-margin as phase_margin_deg. It fails when the band nearest the target does not lie between its two
-tap counts, and when a code falls outside the pump's range (pump_code_n16 and pump_code_n20 are
-printed first).
+The evaluation is made for each family of cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 44 38
+
+   * - Family
+     - Pump code
+     - Bank and pump current
+   * - ``dc``
+     - As counted
+     - The bank at the corner, the pump's DC current. Printed for comparison, not judged.
+   * - ``charge``
+     - As counted
+     - The bank at the corner, the effective current
+   * - ``count_error``
+     - With the low tap's count one count lower and the high tap's one count higher (low gain), and
+       with the reverse (high gain)
+     - The bank at the corner, the effective current
+   * - ``at_m40c``, ``at_125c``
+     - Counted in the bank at the other end of -40 to 125 C, as counted and one count off either way
+     - The bank at this end, in the band that holds the target, the effective current
+
+One count is the least significant bit of the count function, found as its smallest rise over a
+sweep of 2 % either side of the low tap's frequency, so a finer count moves the codes by less with
+no change to the bench. The bank at a temperature is the fitted bank times the fitted temperature
+factor there, over the factor at the corner's own temperature. The drift tracker holds the target by
+stepping the band while the code stays as calibrated, so at the running end each band lies as many
+bands from the target's band as it did at calibration. The charge fit of the corner is used at both
+ends, because the pulse pairs are run at the corner's temperature only.
+
+For each family the bench prints crossover_low_NAME_mhz, crossover_high_NAME_mhz and
+margin_NAME_deg, each with a note that names its case. The lowest and the highest crossover and the
+least margin over every family except ``dc`` are printed as the two bandwidth_mhz lines and
+phase_margin_deg. The bench fails when the band nearest the target does not lie between its two tap
+counts, and when a code as counted at the corner falls outside the pump's range (pump_code_n16 and
+pump_code_n20 are printed first). A code one count off or calibrated at the other end is clamped to
+the range, as the sequencer clamps it, and its note says so.
 
 Model cases
 -----------
@@ -99,14 +149,15 @@ Run order
 ---------
 
 Each ngspice run has its own folder, and no more runs go at once than the bench has cores. The
-pump, comparator, filter and PFD runs start side by side with the oscillator grid. The grid is one
+pump, comparator, filter and PFD runs start side by side with the oscillator grid. The six
+pulse-pair runs follow side by side once the PFD's reset pulse is read. The grid is one
 deck, because a reading depends on the segments before it. A trial that split it into two decks of
 two bands, each with its own lead-in, read band 42 0.04 % low at typical. That moved a sequencer
 count, so the bandwidth figures became 1.843 and 2.484 MHz (1.757 and 2.523 from the single deck)
 and five model cases failed their checks.
 
-Once the grid is read, the three temperature runs go side by side. The noise budget needs only the
-calibrated loop, so it starts at the same time in a thread of its own and runs beside the
+Once the grid and the pulse pairs are read, the three temperature runs go side by side. The noise
+budget needs only the calibrated loop and the charge fit, so it starts at the same time in a thread of its own and runs beside the
 temperature runs and the model cases. Its own runs go side by side where they can: the pump's noise,
 the reference ring run and the kicked ring run, whose kicks are planned from the fitted frequency,
 then the frozen and biased points and the two vbn steps. The model cases share the compiled

@@ -46,8 +46,9 @@ Runs
        feedback edge, less the settled static error. Ten reference cycles follow the release, and
        from the fourth reference edge on every edge comes 0.5 ns early.
    * - Model
-     - Up and down currents of the pump at the code in use with vp held at the settled vp, and the
-       capacitance on vp, from an operating point and an .ac run. The comparator's input capacitance
+     - The pump bench's pulse pairs at the code in use from the settled vp (0.05, 0.2 and 0.5 ns net
+       width on either side, both sides then on for 0.4 ns), and in the same deck the DC currents at
+       the settled vp and the capacitance on vp from an operating point and an .ac run. The comparator's input capacitance
        and the filter's values come from .ac runs of the model bench's decks, the comparator's
        without its ramp. The linear loop is ``phase_step.step_response``.
 
@@ -120,12 +121,15 @@ transistor run, or when the correction has the wrong sign.
 Linear model
 ------------
 
-The model is an ideal PFD and pump with the pump current of the code in use, the filter with C2 and
+The model is an ideal PFD and pump with the effective current of the code in use (the charge of
+each pulse pair less that of a zero-width pair, over its net width, averaged over the six pairs), the
+filter with C2 and
 C3 including the measured loads on vp and vctrl, and an oscillator of constant gain equal to the
 quadratic's slope at the settled vctrl. It starts with the transistor run's first edge error, added
 as a reference step at the first edge by superposition with the 0.5 ns step, and is solved at 1 ps
 steps with the pump's charge spread over each step. The real-number model in ``model/`` is not used here,
-because its testbench starts from the logic's calibration and cannot start in lock.
+because its testbench starts from the logic's calibration and cannot start in lock. The bench prints the effective current as model_pump_ua, the DC current as model_pump_dc_ua and
+their ratio as model_charge_ratio.
 
 Results
 -------

@@ -159,7 +159,11 @@ slowest band by steps that shrink linearly from the largest measured step. Each 
 has the measured relative gain inside the window and half of it outside. The temperature coefficient
 (-0.1 %/K) and the divider delays are assumed values, and the table is divided by the temperature
 factor at the corner's own temperature, so that the corner's figures hold there. The fitting bench
-replaces these sets with fitted ones in the same format and folders.
+replaces these sets with fitted ones in the same format and folders. A fitted set takes
+``unit_current`` and ``offset_units`` from the charge that the schematic pump delivers in short pulse
+pairs at mid-supply, not from its DC current, so the model's pump moves vp as the transistor pump does
+near lock (see the model fits page, section Block runs). The placeholder sets above still hold the DC
+figures.
 
 Runner
 ------
