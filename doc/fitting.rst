@@ -252,9 +252,11 @@ runs the same block fits and writes the set there, without the model cases.
 Results
 -------
 
-The bench was run by ``signoff sim`` at each corner on commit cb64cc0, fast_1p26V_m40C first. Every
-figure comes from the model fitted to the schematic blocks at that corner, and jitter_ps is an
-estimate of the noise budget.
+The bench was run by ``signoff sim`` at each corner, typical on commit 77f25fb and slow and fast on
+ddc76d0, which differ only in one repeated operating point of the pump. Every figure comes from the
+model fitted to the schematic blocks at that corner, and jitter_ps is an estimate of the noise budget.
+The block fits that the charge fit leaves alone (the filter, the comparators, the PFD, the oscillator
+and its temperature) read the same as in the run of cb64cc0 before it.
 
 .. list-table::
    :header-rows: 1
@@ -264,74 +266,105 @@ estimate of the noise budget.
      - typ_1p20V_25C
      - slow_1p14V_125C
      - fast_1p26V_m40C
-   * - unit_current (uA), offset_units
+   * - unit_current (uA), offset_units, DC fit
      - 8.1460, 6.092
      - 6.9187, 6.151
      - 9.5732, 6.074
-   * - R1 (kOhm), C1 (pF)
-     - 11.9913, 39.0343
-     - 13.4044, 42.9472
-     - 10.7399, 35.1297
-   * - C2, C3 of the filter (pF)
-     - 0.3238, 0.3510
-     - 0.3558, 0.3860
-     - 0.2919, 0.3162
-   * - control load of the oscillator (pF)
-     - 0.3985
-     - 0.3778
-     - 0.4343
-   * - reset_delay (ps)
-     - 426.83
-     - 596.62
-     - 311.90
-   * - temperature band, -40, 25 and 125 C (GHz)
-     - 18, 0.91037, 0.90679, 0.96682
-     - 10, 0.82074, 0.82493, 0.89578
-     - 41, 0.89942, 0.88746, 0.92737
-   * - temp_coefficient (ppm/K), temp_coefficient2 (ppm/K^2)
-     - 223.956, 4.37985
-     - 385.694, 4.73260
-     - 51.580, 3.98114
+   * - charge_unit_current_ua, charge_offset_units
+     - 5.7657, 5.316
+     - 5.2313, 5.304
+     - 6.0674, 5.692
+   * - fit_charge_ratio_min, fit_charge_ratio_max
+     - 0.6177, 0.7863
+     - 0.6520, 0.8019
+     - 0.5939, 0.7992
    * - pump code at N = 16 and 20
      - 14, 11
      - 12, 8
      - 20, 16
+   * - counts across the window at N = 16 and 20
+     - 17, 26
+     - 19, 30
+     - 13, 20
+   * - lowest and highest crossover (MHz), least margin (deg): DC current
+     - 1.7479, 2.5111, 59.47
+     - 1.7075, 2.5039, 58.79
+     - 1.8680, 2.4936, 59.45
+   * - lowest and highest crossover (MHz), least margin (deg): charge, as counted
+     - 1.2981, 1.6236, 63.33
+     - 1.3058, 1.6988, 63.72
+     - 1.3532, 1.5450, 61.26
+   * - lowest and highest crossover (MHz), least margin (deg): charge, one count off
+     - 1.1829, 1.7587, 62.99
+     - 1.1759, 1.9166, 62.61
+     - 1.2007, 1.6980, 60.50
+   * - lowest and highest crossover (MHz), least margin (deg): at -40 C, calibrated at 125 C
+     - 1.2450, 1.9077, 62.48
+     - 1.3268, 2.0186, 62.02
+     - 1.2270, 1.7851, 60.66
+   * - lowest and highest crossover (MHz), least margin (deg): at 125 C, calibrated at -40 C
+     - 1.1289, 1.6795, 62.89
+     - 1.1104, 1.6988, 63.72
+     - 1.1682, 1.6422, 60.27
    * - bandwidth_mhz, lowest and highest
-     - 1.7479, 2.5111
-     - 1.7075, 2.5039
-     - 1.8680, 2.4936
+     - 1.1289, 1.9077
+     - 1.1104, 2.0186
+     - 1.1682, 1.7851
    * - phase_margin_deg
-     - 59.466
-     - 58.791
-     - 59.448
+     - 62.479
+     - 62.018
+     - 60.273
    * - lock_us
-     - 18.3990
-     - 19.6190
-     - 18.4990
+     - 17.6790
+     - 19.4590
+     - 19.9590
    * - band_edge_without_edge, model_case_failures
      - 0, 0
      - 0, 0
      - 0, 0
    * - drift_slips, drift_lost, drift_recover_us, drift_band_steps
-     - 0, 0, 0.079224, 2
-     - 0, 0, 0.100983, 3
-     - 0, 0, 0.0591474, 1
+     - 0, 0, 0.11891, 2
+     - 0, 0, 0.121252, 3
+     - 0, 0, 0.0788588, 1
    * - jitter_ps (estimate)
-     - 2.4958
-     - 4.5414
-     - 2.2126
+     - 2.9451
+     - 5.2023
+     - 2.8320
    * - model_cpu_min
-     - 10.46
-     - 9.71
-     - 10.50
+     - 10.83
+     - 11.10
+     - 11.73
 
-At every corner the lowest crossover lies at the window's low end and the highest, with the least
-margin, at its high end. Every band_edge run found an edge (at 64.6 and 64.1 C at fast, 22.6 and
-31.6 C at typical, 43.0 and 47.8 C at slow, N = 16 and 20), and every lock case read the output within
-100 ppm after the flag (at most 52 ppm, at slow). The ramp started at 125 C at every corner, because
-the fitted factor moves furthest from there (4.5 %, 6.9 % and 9.4 % at fast, typical and slow), and
-stepped the band 1, 2 and 3 times. The slowest lock, 19.62 us at slow (band_edge, N = 16), leaves 0.38
-us under the specification's 20 us.
+The pulse pairs deliver 0.59 to 0.80 of the pump's DC current over both ends of the code and 0.3 to
+0.7 of vdd, so with the codes as counted the crossover falls by about a quarter from the DC current's
+at every corner, and the lowest reads 1.30 to 1.35 MHz. One count of error in each window, at the
+present 128-cycle count of 13 to 30 counts across the window, takes the lowest crossover to 1.18 to
+1.20 MHz and raises the highest to 1.70 to 1.92 MHz. A loop calibrated at -40 C and run at 125 C
+reaches 1.11 to 1.17 MHz, which sets the lower bandwidth_mhz at every corner, and one calibrated at
+125 C and run at -40 C gives the higher one at typical and slow (1.91 and 2.02 MHz). bandwidth_mhz
+therefore misses the specification's 1.5 MHz floor at the three corners (see the failure note on the
+crossover with the pump at its charge per pulse). The least margin rises to 60.3 to 62.5 deg, because
+the crossover moves away from the filter's poles. At fast it lies at the lowest crossover, where the
+zero near 0.34 MHz takes its share.
+
+The model cases run with the charge fit's unit current and offset, so the model's loop has the lower
+gain too. lock_us fell to 17.68 and 19.46 us at typical and slow and rose to 19.96 us at fast
+(band_edge at N = 16, counter phase 5), 0.04 us under the specification's 20 us. Every band_edge run
+found an edge and every case passed its checks. The jitter estimate rose by 0.4 to 0.7 ps with the
+lower loop gain.
+
+The pulse-pair runs take about 5.5 CPU seconds each (typical, run alone), 33 s for the six, and the
+pump's operating points at 0.3 and 0.7 of vdd add a few seconds. The PFD run was shortened from 53 to
+33 ns, because the pulse at 30 ns read the same as the one at 50 ns to 1e-7 at slow. The bench still
+takes 10.8 to 11.7 CPU minutes, over the aim of 9, and its longest chain on eight cores (the grid,
+the pulse pairs, the noise budget's ring runs and its vbn steps) stays near 5 minutes against the aim
+of 4. The noise budget's ring runs (about 4.5 CPU minutes) and the oscillator grid (about 2.5) hold
+most of it. The typical run shared its core with the loop bench for most of its time, and the slow
+run with a trial oscillator deck for about 2 minutes. A grid split into a deck of bands 0 and 21 and
+a deck of bands 42 and 63, the second led in by band 21 at 0.5 and 0.7 of vdd as in the single deck,
+would shorten the chain by about a minute, but at typical it read band 42 at 0.3 of vdd 0.033 % away
+from the single deck and the other five points by up to 0.021 %, enough to move a count, so the grid
+stays one deck.
 
 Planted fault
 -------------

@@ -370,3 +370,17 @@ typical the feedback edges came every reference period from 23.6 ns and the outp
 about 0.9 CPU minutes a corner, but at slow the transistor run then read model_error_pct = 19.83
 against 17.96 from the same settled state with the reference on the edge after 45 ns (power_mw
 7.8265 and 7.8263). The transistor loop is not yet steady 25 ns after its start there.
+
+Pump at its charge per pulse
+----------------------------
+
+The linear model then took the pump at the current that its pulse pairs deliver from the settled vp,
+in place of the DC current there. The bench was run by ``signoff sim`` at typ_1p20V_25C on commit
+11d406f (schematic, with the model as described above). The pulse pairs gave 86.31 uA against the
+DC current's 131.33 uA at code 10 and 0.631 V (model_charge_ratio 0.6572), and model_error_pct fell
+from 17.06 to 11.84. The model now removes the error more slowly than the transistor loop, where it
+removed it faster before: the last three edge errors after the step read 0.063, 0.014 and -0.026 ns on
+transistors and 0.161, 0.119 and 0.083 ns in the model. Every other figure read as in the run of
+3da4e8f (lock_error_ns 0.1349, power_mw 11.4411, start band 13 and code 10), and the bench took 17.76
+CPU minutes (fits 5.44, settling 3.06, transistor run and pulse pairs 9.26). Slow and fast were not
+run with the change.
