@@ -48,7 +48,7 @@ PFD_AFTER_NS = 25.0
 # pulse pairs near lock, at the window's ends and centre
 CHARGE_SHARES = (0.3, 0.5, 0.7)
 CHARGE_PAIRS_NS = (0.05, 0.2)
-ENDS_C = (-40, 125)
+TEMPERATURE_ENDS = (-40, 125)
 
 # The oscillator runs read only the ring's nodes and the control current, so the dividers and
 # prescalers on the phases are cut to their input cells and KLU solves them, as in the tune bench.
@@ -205,8 +205,12 @@ def charge_read(logs, values, vdd):
     """Charge fit of the pump from the pulse-pair runs, and each run's charge ratio against the DC
     current at its own vp. The pump's vp capacitance at mid-supply stands in at every level."""
     currents, ratios = {}, {}
-    for (code, share), log in zip([(code, share) for code in (0, values["code_max"]) for share in CHARGE_SHARES], logs):
-        charge = pump_charge.charges(spice.figures(log), pump_charge.pair_widths(CHARGE_PAIRS_NS), values["vp_cap"])
+    runs = [(code, share) for code in (0, values["code_max"]) for share in CHARGE_SHARES]
+    if len(logs) != len(runs):
+        raise measure.MeasureError(f"{len(logs)} pulse-pair logs for {len(runs)} runs")
+    widths = pump_charge.pair_widths(CHARGE_PAIRS_NS)
+    for (code, share), log in zip(runs, logs):
+        charge = pump_charge.charges(spice.figures(log), widths, values["vp_cap"])
         currents[(code, share * vdd)] = pump_charge.effective_current(charge)
         direct = values["direct"][(code, share)]
         if not direct > 0:
@@ -439,7 +443,7 @@ def spread_cases(bank, values, vdd, celsius):
     families["charge"], codes = loop_figures(bank, bank, values, vdd, charge)
     families["count_error"] = loop_figures(bank, bank, values, vdd, charge, ("low_gain", "high_gain"))[0]
     factor = temperature_factor(values, celsius)
-    for start, end in ((ENDS_C[1], ENDS_C[0]), (ENDS_C[0], ENDS_C[1])):
+    for start, end in ((TEMPERATURE_ENDS[1], TEMPERATURE_ENDS[0]), (TEMPERATURE_ENDS[0], TEMPERATURE_ENDS[1])):
         calibrated = gain_spread.ScaledBank(bank, temperature_factor(values, start) / factor)
         running = gain_spread.ScaledBank(bank, temperature_factor(values, end) / factor)
         name = f"at_{end}c".replace("-", "m")

@@ -8,6 +8,7 @@ import unittest
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "benches"))
 import loop  # noqa: E402
+import pump_charge  # noqa: E402
 
 VDD = 1.2
 
@@ -98,3 +99,27 @@ class Transistor(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class PulsePump(unittest.TestCase):
+    def log(self, amps, up=130e-6, down=-132e-6, offset=3e-15):
+        lines = [f"pump_up = {up}", f"pump_dn = {down}", "vp_cap = 1e-13"]
+        for width in pump_charge.pair_widths(loop.PUMP_PAIRS_NS):
+            name = pump_charge.pair_name(width)
+            charge = offset + amps * width * 1e-9
+            lines += [f"{name}_sum_begin = 0", f"{name}_sum_end = {charge / 1e-12:.9e}",
+                      f"{name}_begin = 0.63", f"{name}_end = 0.63"]
+        return "\n".join(lines) + "\n"
+
+    def test_known_current_from_the_pairs(self):
+        current, capacitance = loop.pump_read(self.log(86e-6))
+        self.assertAlmostEqual(current, 86e-6, delta=1e-11)
+        self.assertAlmostEqual(capacitance, 1e-13)
+
+    def test_wrong_sign_or_missing_figure_fails(self):
+        with self.assertRaises(loop.measure.MeasureError):
+            loop.pump_read(self.log(86e-6, up=-130e-6))
+        with self.assertRaises(loop.measure.MeasureError):
+            loop.pump_read(self.log(86e-6).replace("vp_cap", "vp_cop"))
+        with self.assertRaises(loop.measure.MeasureError):
+            loop.pump_read(self.log(86e-6).replace("q_up500ps_end", "q_up500ps_nd"))

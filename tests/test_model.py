@@ -124,6 +124,38 @@ class Spread(unittest.TestCase):
             model.spread_cases(bank(), found, VDD, 25.0)
 
 
+def pair_log(amps, offset=2e-15):
+    """A pulse-pair log whose pairs deliver amps times their net width above a fixed offset."""
+    lines = []
+    for width in model.pump_charge.pair_widths(model.CHARGE_PAIRS_NS):
+        name = model.pump_charge.pair_name(width)
+        charge = offset + amps * width * 1e-9
+        lines += [f"{name}_sum_begin = 0.1", f"{name}_sum_end = {0.1 + charge / 1e-12:.9e}",
+                  f"{name}_begin = 0.6", f"{name}_end = 0.6"]
+    return "\n".join(lines) + "\n"
+
+
+class Charge(unittest.TestCase):
+    def found(self):
+        direct = {(code, share): amps for share in model.CHARGE_SHARES for code, amps in ((0, 50e-6), (31, 300e-6))}
+        return {"code_max": 31, "vp_cap": 100e-15, "direct": direct}
+
+    def test_known_ratio_and_fit(self):
+        logs = [pair_log(amps) for amps in (40e-6,) * 3 + (250e-6,) * 3]
+        fitted, ratios = model.charge_read(logs, self.found(), VDD)
+        self.assertAlmostEqual(ratios[(0, 0.3)], 0.8, places=6)
+        self.assertAlmostEqual(ratios[(31, 0.7)], 250 / 300, places=6)
+        self.assertAlmostEqual(fitted.current(10, 0.6), 40e-6 + 10 * 210e-6 / 31, delta=1e-12)
+
+    def test_missing_log_or_figure_fails(self):
+        logs = [pair_log(40e-6)] * 3 + [pair_log(250e-6)] * 3
+        with self.assertRaises(model.measure.MeasureError):
+            model.charge_read(logs[:5], self.found(), VDD)
+        garbled = logs[:5] + [logs[5].replace("q_dn200ps_sum_end", "q_dn200ps_sum_nd")]
+        with self.assertRaises(model.measure.MeasureError):
+            model.charge_read(garbled, self.found(), VDD)
+
+
 class Fixtures(unittest.TestCase):
     def test_pump_state_sets_the_code_bits(self):
         ports = ["up", "upb", "dn", "dnb", "g0", "g1", "g2", "g3", "g4", "preset", "preset_tap0", "preset_tap1"]
