@@ -256,7 +256,7 @@ The bench was run by ``signoff sim`` at each corner, typical on commit 77f25fb a
 ddc76d0, which differ only in one repeated operating point of the pump. Every figure comes from the
 model fitted to the schematic blocks at that corner, and jitter_ps is an estimate of the noise budget.
 The block fits that the charge fit leaves alone (the filter, the comparators, the PFD, the oscillator
-and its temperature) read the same as in the run of cb64cc0 before it.
+and its temperature) read the same as in the run of cb64cc0 before it to the digits shown.
 
 .. list-table::
    :header-rows: 1
@@ -270,6 +270,30 @@ and its temperature) read the same as in the run of cb64cc0 before it.
      - 8.1460, 6.092
      - 6.9187, 6.151
      - 9.5732, 6.074
+   * - R1 (kOhm), C1 (pF)
+     - 11.9913, 39.0343
+     - 13.4044, 42.9472
+     - 10.7399, 35.1297
+   * - C2, C3 of the filter (pF)
+     - 0.3238, 0.3510
+     - 0.3558, 0.3860
+     - 0.2919, 0.3162
+   * - control load of the oscillator (pF)
+     - 0.3985
+     - 0.3778
+     - 0.4343
+   * - reset_delay (ps)
+     - 426.83
+     - 596.62
+     - 311.90
+   * - temperature band, -40, 25 and 125 C (GHz)
+     - 18, 0.91037, 0.90679, 0.96682
+     - 10, 0.82074, 0.82493, 0.89578
+     - 41, 0.89942, 0.88746, 0.92737
+   * - temp_coefficient (ppm/K), temp_coefficient2 (ppm/K^2)
+     - 223.956, 4.37985
+     - 385.694, 4.73260
+     - 51.580, 3.98114
    * - charge_unit_current_ua, charge_offset_units
      - 5.7657, 5.316
      - 5.2313, 5.304
