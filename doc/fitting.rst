@@ -142,7 +142,10 @@ temperature from -40 to 125 C at which the target lies halfway between two bands
 lock. The bench leaves it out of lock_us, says so in a note and counts it in band_edge_without_edge,
 so a flat oscillator reads neither as a pass nor as a failure. The ramp starts at the end of the
 range from which the fitted temperature factor moves furthest, so that it steps the band at every
-corner. With ``model/noise_budget.py`` present it prints jitter_ps from its estimate. A part that is
+corner. With ``model/noise_budget.py`` present it prints jitter_ps from its estimate. The budget takes the effective current of
+the code at N = 20 at mid-supply as its Icp. It picks its own pump noise run's code from that current
+and its 8.2 uA unit, which puts the run some codes below the calibrated code, and scales the noise to
+the current. A part that is
 missing prints a note and no figure.
 
 Run order
@@ -431,3 +434,10 @@ The bench of commit cb64cc0 was run by ``signoff sim`` at fast_1p26V_m40C on a c
 with the patch applied and ``make netlists`` run. It gave R1 of 21.46 kOhm (10.74 unfaulted),
 bandwidth_mhz of 3.28 and 4.19 (1.87 and 2.49) and phase_margin_deg of 37.9 (59.4), with every
 model case passing, so the fault fails phase_margin at fast as well.
+
+With the pump at its charge per pulse, the bench of commit 450f986 was run by ``signoff sim`` at
+typ_1p20V_25C on a copy with the patch applied and ``make netlists`` run. It gave R1 of 24.01 kOhm,
+bandwidth_mhz of 2.03 and 3.24 and phase_margin_deg of 44.2 (62.5 unfaulted), the least margin from
+a loop calibrated at 125 C and run at -40 C. With the codes as counted at the corner the margin read
+48.7 deg. The fault therefore still fails phase_margin, while bandwidth_mhz, which misses unfaulted,
+lies inside its range under the fault. Slow and fast were not run with the patch.
