@@ -439,5 +439,6 @@ With the pump at its charge per pulse, the bench of commit 450f986 was run by ``
 typ_1p20V_25C on a copy with the patch applied and ``make netlists`` run. It gave R1 of 24.01 kOhm,
 bandwidth_mhz of 2.03 and 3.24 and phase_margin_deg of 44.2 (62.5 unfaulted), the least margin from
 a loop calibrated at 125 C and run at -40 C. With the codes as counted at the corner the margin read
-48.7 deg. The fault therefore still fails phase_margin, while bandwidth_mhz, which misses unfaulted,
+48.7 deg. Six model cases failed their checks, and the bench took 9.98 CPU minutes alone on one
+core. The fault therefore still fails phase_margin, while bandwidth_mhz, which misses unfaulted,
 lies inside its range under the fault. Slow and fast were not run with the patch.

@@ -3,8 +3,8 @@ temperature."""
 import loop_gain
 import measure
 
-# Each count is taken on a sweep of this share either side, fine enough for several points a count
-# even with three more bits.
+# The sweep puts several points in every count even with three more bits, so no step of the count
+# is missed.
 SWEEP_SHARE = 0.02
 SWEEP_POINTS = 4000
 
