@@ -256,7 +256,9 @@ Results
 -------
 
 The bench was run by ``signoff sim`` at each corner, typical on commit 77f25fb and slow and fast on
-ddc76d0, which differ only in one repeated operating point of the pump. Every figure comes from the
+ddc76d0, which differ only in one repeated operating point of the pump. The bench of 0ced2e9, which
+adds a check on the count of pulse-pair logs, gave every figure of the table again at typical, in
+10.63 CPU minutes alone on one core. Every figure comes from the
 model fitted to the schematic blocks at that corner, and jitter_ps is an estimate of the noise budget.
 The block fits that the charge fit leaves alone (the filter, the comparators, the PFD, the oscillator
 and its temperature) read the same as in the run of cb64cc0 before it to the digits shown.
@@ -383,7 +385,7 @@ lower loop gain.
 The pulse-pair runs take about 5.5 CPU seconds each (typical, run alone), 33 s for the six, and the
 pump's operating points at 0.3 and 0.7 of vdd add a few seconds. The PFD run was shortened from 53 to
 33 ns, because the pulse at 30 ns read the same as the one at 50 ns to 1e-7 at slow. The bench still
-takes 10.8 to 11.7 CPU minutes, over the aim of 9, and its longest chain on eight cores (the grid,
+takes 10.6 to 11.7 CPU minutes, over the aim of 9, and its longest chain on eight cores (the grid,
 the pulse pairs, the noise budget's ring runs and its vbn steps) stays near 5 minutes against the aim
 of 4. The noise budget's ring runs (about 4.5 CPU minutes) and the oscillator grid (about 2.5) hold
 most of it. The typical run shared its core with the loop bench for most of its time, and the slow
