@@ -26,10 +26,16 @@ Block runs
      - The band nearest 0.9 GHz at mid-window, one transient at each of -40, 25 and 125 C
      - temp_coefficient, temp_coefficient2
    * - Charge pump
-     - Operating points at codes 0 and the top code, up and down each, with vp held at mid-supply,
-       and at each preset tap. An .ac run gives the capacitance on vp with the wire load. Every node
-       has a 1 TOhm shunt, because the reference ladder meets a zero pivot at slow_1p14V_125C
-     - unit_current, offset_units, tap_low, tap_centre, tap_high, part of c2
+     - Operating points at codes 0 and the top code, up and down each, with vp held at 0.3, 0.5 and
+       0.7 of vdd, and at each preset tap. An .ac run gives the capacitance on vp with the wire load.
+       Every node has a 1 TOhm shunt, because the reference ladder meets a zero pivot at
+       slow_1p14V_125C
+     - DC current, tap_low, tap_centre, tap_high, part of c2
+   * - Pulse pairs
+     - The pump bench's pulse-pair deck at codes 0 and the top code, from vp at 0.3, 0.5 and 0.7 of
+       vdd, into the filter and the oscillator's control load. Pairs of 0.05 and 0.2 ns net width
+       lead on either side, and both sides then stay on for the fitted reset pulse.
+     - unit_current, offset_units
    * - Loop filter
      - .ac at 100 Hz and 1 MHz, with vctrl open and with vctrl held
      - r1, c1, c2, r3, c3
@@ -37,8 +43,8 @@ Block runs
      - A 20 us ramp of vctrl up and down, and an .ac run of the input with the wire load
      - window_low, window_high, part of c3
    * - PFD
-     - Reference and feedback edges together, the real pump as the load, for 53 ns. The pulse is
-       read on the edges at 50 ns.
+     - Reference and feedback edges together, the real pump as the load, for 33 ns. The pulse is
+       read on the edges at 30 ns.
      - reset_delay
 
 The oscillator runs read only the ring's nodes and the current into vctrl, so the output buffers
@@ -60,6 +66,18 @@ filter's C3 with the oscillator's control load, the comparator's input and the w
 The oscillator's control load is the charge that vctrl draws on its two upward steps in each band,
 over the window's span, averaged over the four bands.
 
+The pump is fitted by the charge that a pulse pair delivers, not by its DC current, because the
+current sources' common drain follows vp's kick during a pulse and keeps part of the charge (see the
+failure note on the pump's charge sharing). In each pulse-pair run the charge of every pair, less
+that of the zero-width pair, is divided by its net width, and the mean over the four pairs is the
+effective current at that code and vp. The pump's own capacitance on vp at mid-supply stands in at
+every level for the charge still held on vp at the end of a pair. At each level a line over the code
+gives a unit current and an offset, which are interpolated linearly in vp between the levels and held
+beyond them. The parameter set takes them at mid-supply. The bench prints each run's effective
+current over the DC current at the same code and vp (``fit_charge_ratio_c0_v30`` and so on) and
+their extremes (fit_charge_ratio_min, fit_charge_ratio_max), next to the DC fit's unit_current_ua and
+offset_units and the charge fit's charge_unit_current_ua and charge_offset_units.
+
 A pump without preset tap inputs presets the window's centre alone. The comparator's thresholds then
 stand in for the low and high taps, and the bench says so.
 
@@ -67,19 +85,51 @@ Crossover and margin
 --------------------
 
 For each N the band whose mid-window frequency lies nearest N times 50 MHz is taken with its two
-neighbours. In each of these bands the pump code is the one that the sequencer would set: the counts
-of a 128-cycle window at the low and high taps come from the fitted oscillator and are floored, the
-units are 21.5 N over their difference, rounded half up, and the code is the units less 6, which the
-five-bit pump takes from 0 to 31. The pump current is the code plus the measured offset, times the
-measured unit current. The open-loop gain of
-the third-order network with the half-period sampling delay is then evaluated with the local
-oscillator gain at 0.3 and at 0.7 of vdd. The unity-gain frequency is found by bisection, and the
-phase margin is read at that frequency.
+neighbours. In each of these bands the pump code is the one that the sequencer would set from the
+counts at the low and high taps, which come from the fitted oscillator through the count and code
+functions of ``benches/lib/loop_gain.py``. The pump current is the effective current of that code at
+the window's end. The open-loop gain of the third-order network with the half-period sampling delay
+is evaluated with the local oscillator gain at 0.3 and at 0.7 of vdd. The unity-gain frequency is
+found by bisection, and the phase margin is read at that frequency.
 
-The bench prints the lowest and the highest crossover as two bandwidth_mhz lines and the lowest
-margin as phase_margin_deg. It fails when the band nearest the target does not lie between its two
-tap counts, and when a code falls outside the pump's range (pump_code_n16 and pump_code_n20 are
-printed first).
+The evaluation is made for each family of cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 44 38
+
+   * - Family
+     - Pump code
+     - Bank and pump current
+   * - ``dc``
+     - As counted
+     - The bank at the corner, the pump's DC current. Printed for comparison, not judged.
+   * - ``charge``
+     - As counted
+     - The bank at the corner, the effective current
+   * - ``count_error``
+     - With the low tap's count one count lower and the high tap's one count higher (low gain), and
+       with the reverse (high gain)
+     - The bank at the corner, the effective current
+   * - ``at_m40c``, ``at_125c``
+     - Counted in the bank at the other end of -40 to 125 C, as counted and one count off either way
+     - The bank at this end, in the band that holds the target, the effective current
+
+One count is the least significant bit of the count function, found as its smallest rise over a
+sweep of 2 % either side of the low tap's frequency, so a finer count moves the codes by less with
+no change to the bench. The bank at a temperature is the fitted bank times the fitted temperature
+factor there, over the factor at the corner's own temperature. The drift tracker holds the target by
+stepping the band while the code stays as calibrated, so at the running end each band lies as many
+bands from the target's band as it did at calibration. The charge fit of the corner is used at both
+ends, because the pulse pairs are run at the corner's temperature only.
+
+For each family the bench prints crossover_low_NAME_mhz, crossover_high_NAME_mhz and
+margin_NAME_deg, each with a note that names its case. The lowest and the highest crossover and the
+least margin over every family except ``dc`` are printed as the two bandwidth_mhz lines and
+phase_margin_deg. The bench fails when the band nearest the target does not lie between its two tap
+counts, and when a code as counted at the corner falls outside the pump's range (pump_code_n16 and
+pump_code_n20 are printed first). A code one count off or calibrated at the other end is clamped to
+the range, as the sequencer clamps it, and its note says so.
 
 Model cases
 -----------
@@ -92,21 +142,25 @@ temperature from -40 to 125 C at which the target lies halfway between two bands
 lock. The bench leaves it out of lock_us, says so in a note and counts it in band_edge_without_edge,
 so a flat oscillator reads neither as a pass nor as a failure. The ramp starts at the end of the
 range from which the fitted temperature factor moves furthest, so that it steps the band at every
-corner. With ``model/noise_budget.py`` present it prints jitter_ps from its estimate. A part that is
+corner. With ``model/noise_budget.py`` present it prints jitter_ps from its estimate. The budget takes the effective current of
+the code at N = 20 at mid-supply as its Icp. It picks its own pump noise run's code from that current
+and its 8.2 uA unit, which puts the run some codes below the calibrated code, and scales the noise to
+the current. A part that is
 missing prints a note and no figure.
 
 Run order
 ---------
 
 Each ngspice run has its own folder, and no more runs go at once than the bench has cores. The
-pump, comparator, filter and PFD runs start side by side with the oscillator grid. The grid is one
+pump, comparator, filter and PFD runs start side by side with the oscillator grid. The six
+pulse-pair runs follow side by side once the PFD's reset pulse is read. The grid is one
 deck, because a reading depends on the segments before it. A trial that split it into two decks of
 two bands, each with its own lead-in, read band 42 0.04 % low at typical. That moved a sequencer
 count, so the bandwidth figures became 1.843 and 2.484 MHz (1.757 and 2.523 from the single deck)
 and five model cases failed their checks.
 
-Once the grid is read, the three temperature runs go side by side. The noise budget needs only the
-calibrated loop, so it starts at the same time in a thread of its own and runs beside the
+Once the grid and the pulse pairs are read, the three temperature runs go side by side. The noise
+budget needs only the calibrated loop and the charge fit, so it starts at the same time in a thread of its own and runs beside the
 temperature runs and the model cases. Its own runs go side by side where they can: the pump's noise,
 the reference ring run and the kicked ring run, whose kicks are planned from the fitted frequency,
 then the frozen and biased points and the two vbn steps. The model cases share the compiled
@@ -203,9 +257,13 @@ runs the same block fits and writes the set there, without the model cases.
 Results
 -------
 
-The bench was run by ``signoff sim`` at each corner on commit cb64cc0, fast_1p26V_m40C first. Every
-figure comes from the model fitted to the schematic blocks at that corner, and jitter_ps is an
-estimate of the noise budget.
+The bench was run by ``signoff sim`` at each corner, typical on commit 77f25fb and slow and fast on
+ddc76d0, which differ only in one repeated operating point of the pump. The bench of 0ced2e9, which
+adds a check on the count of pulse-pair logs, gave every figure of the table again at typical, in
+10.63 CPU minutes alone on one core. Every figure comes from the
+model fitted to the schematic blocks at that corner, and jitter_ps is an estimate of the noise budget.
+The block fits that the charge fit leaves alone (the filter, the comparators, the PFD, the oscillator
+and its temperature) read the same as in the run of cb64cc0 before it to the digits shown.
 
 .. list-table::
    :header-rows: 1
@@ -215,7 +273,7 @@ estimate of the noise budget.
      - typ_1p20V_25C
      - slow_1p14V_125C
      - fast_1p26V_m40C
-   * - unit_current (uA), offset_units
+   * - unit_current (uA), offset_units, DC fit
      - 8.1460, 6.092
      - 6.9187, 6.151
      - 9.5732, 6.074
@@ -243,46 +301,101 @@ estimate of the noise budget.
      - 223.956, 4.37985
      - 385.694, 4.73260
      - 51.580, 3.98114
+   * - charge_unit_current_ua, charge_offset_units
+     - 5.7657, 5.316
+     - 5.2313, 5.304
+     - 6.0674, 5.692
+   * - fit_charge_ratio_min, fit_charge_ratio_max
+     - 0.6177, 0.7863
+     - 0.6520, 0.8019
+     - 0.5939, 0.7992
    * - pump code at N = 16 and 20
      - 14, 11
      - 12, 8
      - 20, 16
+   * - counts across the window at N = 16 and 20
+     - 17, 26
+     - 19, 30
+     - 13, 20
+   * - lowest and highest crossover (MHz), least margin (deg): DC current
+     - 1.7479, 2.5111, 59.47
+     - 1.7075, 2.5039, 58.79
+     - 1.8680, 2.4936, 59.45
+   * - lowest and highest crossover (MHz), least margin (deg): charge, as counted
+     - 1.2981, 1.6236, 63.33
+     - 1.3058, 1.6988, 63.72
+     - 1.3532, 1.5450, 61.26
+   * - lowest and highest crossover (MHz), least margin (deg): charge, one count off
+     - 1.1829, 1.7587, 62.99
+     - 1.1759, 1.9166, 62.61
+     - 1.2007, 1.6980, 60.50
+   * - lowest and highest crossover (MHz), least margin (deg): at -40 C, calibrated at 125 C
+     - 1.2450, 1.9077, 62.48
+     - 1.3268, 2.0186, 62.02
+     - 1.2270, 1.7851, 60.66
+   * - lowest and highest crossover (MHz), least margin (deg): at 125 C, calibrated at -40 C
+     - 1.1289, 1.6795, 62.89
+     - 1.1104, 1.6988, 63.72
+     - 1.1682, 1.6422, 60.27
    * - bandwidth_mhz, lowest and highest
-     - 1.7479, 2.5111
-     - 1.7075, 2.5039
-     - 1.8680, 2.4936
+     - 1.1289, 1.9077
+     - 1.1104, 2.0186
+     - 1.1682, 1.7851
    * - phase_margin_deg
-     - 59.466
-     - 58.791
-     - 59.448
+     - 62.479
+     - 62.018
+     - 60.273
    * - lock_us
-     - 18.3990
-     - 19.6190
-     - 18.4990
+     - 17.6790
+     - 19.4590
+     - 19.9590
    * - band_edge_without_edge, model_case_failures
      - 0, 0
      - 0, 0
      - 0, 0
    * - drift_slips, drift_lost, drift_recover_us, drift_band_steps
-     - 0, 0, 0.079224, 2
-     - 0, 0, 0.100983, 3
-     - 0, 0, 0.0591474, 1
+     - 0, 0, 0.11891, 2
+     - 0, 0, 0.121252, 3
+     - 0, 0, 0.0788588, 1
    * - jitter_ps (estimate)
-     - 2.4958
-     - 4.5414
-     - 2.2126
+     - 2.9451
+     - 5.2023
+     - 2.8320
    * - model_cpu_min
-     - 10.46
-     - 9.71
-     - 10.50
+     - 10.83
+     - 11.10
+     - 11.73
 
-At every corner the lowest crossover lies at the window's low end and the highest, with the least
-margin, at its high end. Every band_edge run found an edge (at 64.6 and 64.1 C at fast, 22.6 and
-31.6 C at typical, 43.0 and 47.8 C at slow, N = 16 and 20), and every lock case read the output within
-100 ppm after the flag (at most 52 ppm, at slow). The ramp started at 125 C at every corner, because
-the fitted factor moves furthest from there (4.5 %, 6.9 % and 9.4 % at fast, typical and slow), and
-stepped the band 1, 2 and 3 times. The slowest lock, 19.62 us at slow (band_edge, N = 16), leaves 0.38
-us under the specification's 20 us.
+The pulse pairs deliver 0.59 to 0.80 of the pump's DC current over both ends of the code and 0.3 to
+0.7 of vdd, so with the codes as counted the crossover falls by about a quarter from the DC current's
+at every corner, and the lowest reads 1.30 to 1.35 MHz. One count of error in each window, at the
+present 128-cycle count of 13 to 30 counts across the window, takes the lowest crossover to 1.18 to
+1.20 MHz and raises the highest to 1.70 to 1.92 MHz. A loop calibrated at -40 C and run at 125 C
+reaches 1.11 to 1.17 MHz, which sets the lower bandwidth_mhz at every corner, and one calibrated at
+125 C and run at -40 C gives the higher one at typical and slow (1.91 and 2.02 MHz). bandwidth_mhz
+therefore misses the specification's 1.5 MHz floor at the three corners (see the failure note on the
+crossover with the pump at its charge per pulse). The least margin rises to 60.3 to 62.5 deg, because
+the crossover moves away from the filter's poles. At fast it lies at the lowest crossover, where the
+zero near 0.34 MHz takes its share.
+
+The model cases run with the charge fit's unit current and offset, so the model's loop has the lower
+gain too. lock_us fell to 17.68 and 19.46 us at typical and slow and rose to 19.96 us at fast
+(band_edge at N = 16, counter phase 5), 0.04 us under the specification's 20 us. Every band_edge run
+found an edge and every case passed its checks. The jitter estimate rose by 0.4 to 0.7 ps with the
+lower loop gain.
+
+The pulse-pair runs take about 5.5 CPU seconds each (typical, run alone), 33 s for the six, and the
+pump's operating points at 0.3 and 0.7 of vdd add a few seconds. The PFD run was shortened from 53 to
+33 ns, because the pulse at 30 ns read the same as the one at 50 ns to 1e-7 at slow. The bench still
+takes 10.6 to 11.7 CPU minutes, over the aim of 9, and its longest chain on eight cores (the grid,
+the pulse pairs, the noise budget's ring runs and its vbn steps) stays near 5 minutes against the aim
+of 4. The noise budget's ring runs (about 4.5 CPU minutes) and the oscillator grid (about 2.5) hold
+most of it. The typical run shared its core with the loop bench for most of its time, and the slow
+run with a trial oscillator deck for about 2 minutes. A grid split into a deck of bands 0 and 21 and
+a deck of bands 42 and 63, the second led in by band 21 at 0.5 and 0.7 of vdd as in the single deck,
+would shorten the chain by about a minute, but at typical it read band 42 at 0.3 of vdd 0.033 % away
+from the single deck and the other five points by up to 0.021 %, enough to move a count, so the grid
+stays one deck.
 
 Planted fault
 -------------
@@ -325,3 +438,11 @@ The bench of commit cb64cc0 was run by ``signoff sim`` at fast_1p26V_m40C on a c
 with the patch applied and ``make netlists`` run. It gave R1 of 21.46 kOhm (10.74 unfaulted),
 bandwidth_mhz of 3.28 and 4.19 (1.87 and 2.49) and phase_margin_deg of 37.9 (59.4), with every
 model case passing, so the fault fails phase_margin at fast as well.
+
+With the pump at its charge per pulse, the bench of commit 450f986 was run by ``signoff sim`` at
+typ_1p20V_25C on a copy with the patch applied and ``make netlists`` run. It gave R1 of 24.01 kOhm,
+bandwidth_mhz of 2.03 and 3.24 and phase_margin_deg of 44.2 (62.5 unfaulted), the least margin from
+a loop calibrated at 125 C and run at -40 C. With the codes as counted at the corner the margin read
+48.7 deg. Six model cases failed their checks, and the bench took 9.98 CPU minutes alone on one
+core. The fault therefore still fails phase_margin, while bandwidth_mhz, which misses unfaulted,
+lies inside its range under the fault. Slow and fast were not run with the patch.

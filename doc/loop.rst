@@ -46,8 +46,9 @@ Runs
        feedback edge, less the settled static error. Ten reference cycles follow the release, and
        from the fourth reference edge on every edge comes 0.5 ns early.
    * - Model
-     - Up and down currents of the pump at the code in use with vp held at the settled vp, and the
-       capacitance on vp, from an operating point and an .ac run. The comparator's input capacitance
+     - The pump bench's pulse pairs at the code in use from the settled vp (0.05, 0.2 and 0.5 ns net
+       width on either side, both sides then on for 0.4 ns), and in the same deck the DC currents at
+       the settled vp and the capacitance on vp from an operating point and an .ac run. The comparator's input capacitance
        and the filter's values come from .ac runs of the model bench's decks, the comparator's
        without its ramp. The linear loop is ``phase_step.step_response``.
 
@@ -120,12 +121,15 @@ transistor run, or when the correction has the wrong sign.
 Linear model
 ------------
 
-The model is an ideal PFD and pump with the pump current of the code in use, the filter with C2 and
+The model is an ideal PFD and pump with the effective current of the code in use (the charge of
+each pulse pair less that of a zero-width pair, over its net width, averaged over the six pairs), the
+filter with C2 and
 C3 including the measured loads on vp and vctrl, and an oscillator of constant gain equal to the
 quadratic's slope at the settled vctrl. It starts with the transistor run's first edge error, added
 as a reference step at the first edge by superposition with the 0.5 ns step, and is solved at 1 ps
 steps with the pump's charge spread over each step. The real-number model in ``model/`` is not used here,
-because its testbench starts from the logic's calibration and cannot start in lock.
+because its testbench starts from the logic's calibration and cannot start in lock. The bench prints the effective current as model_pump_ua, the DC current as model_pump_dc_ua and
+their ratio as model_charge_ratio.
 
 Results
 -------
@@ -366,3 +370,17 @@ typical the feedback edges came every reference period from 23.6 ns and the outp
 about 0.9 CPU minutes a corner, but at slow the transistor run then read model_error_pct = 19.83
 against 17.96 from the same settled state with the reference on the edge after 45 ns (power_mw
 7.8265 and 7.8263). The transistor loop is not yet steady 25 ns after its start there.
+
+Pump at its charge per pulse
+----------------------------
+
+The linear model then took the pump at the current that its pulse pairs deliver from the settled vp,
+in place of the DC current there. The bench was run by ``signoff sim`` at typ_1p20V_25C on commit
+11d406f (schematic, with the model as described above). The pulse pairs gave 86.31 uA against the
+DC current's 131.33 uA at code 10 and 0.631 V (model_charge_ratio 0.6572), and model_error_pct fell
+from 17.06 to 11.84. The model now removes the error more slowly than the transistor loop, where it
+removed it faster before: the last three edge errors after the step read 0.063, 0.014 and -0.026 ns on
+transistors and 0.161, 0.119 and 0.083 ns in the model. Every other figure read as in the run of
+3da4e8f (lock_error_ns 0.1349, power_mw 11.4411, start band 13 and code 10), and the bench took 17.76
+CPU minutes (fits 5.44, settling 3.06, transistor run and pulse pairs 9.26). Slow and fast were not
+run with the change.
