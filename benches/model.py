@@ -399,12 +399,22 @@ def nearest_band(bank, hertz, vdd):
     return min(range(fit.BANDS), key=lambda band: abs(bank.frequency(band, 0.5 * vdd) - hertz))
 
 
-def loop_figures(calibrated, running, values, vdd, current, variants=("counted",)):
+def tracked_code(code, band, moved, base, code_max, offset=loop_gain.SEQUENCER_OFFSET):
+    """The pump code after the drift tracker has stepped the bank by moved bands from band: the
+    units follow the total capacitance, base + band in bank steps, and round to the nearest unit."""
+    if not base > 0:
+        raise measure.MeasureError(f"base capacitance {base} is not positive")
+    units = round((code + offset) * (base + band + moved) / (base + band))
+    return min(max(units - offset, 0), code_max)
+
+
+def loop_figures(calibrated, running, values, vdd, current, variants=("counted",), base=None):
     """Crossover and margin of every (N, band) pair in use, at both window ends, with the code that
     the counts in the calibrated bank give and the gain of the running bank. current(code, vp) is
     the pump's current. At another temperature the drift tracker holds the target, so each band
-    moves by as many bands as the centre does. Each case is (hertz, margin, N, band, share, code,
-    saturated, variant)."""
+    moves by as many bands as the centre does, and with base (the bank's base capacitance) given
+    the code follows the band as the tracker moves it. Each case is (hertz, margin, N, band, share,
+    code, saturated, variant)."""
     delay = 0.5 / loop_gain.REFERENCE_HZ
     cases, codes = [], {}
     for divide in DIVIDES:
@@ -420,11 +430,13 @@ def loop_figures(calibrated, running, values, vdd, current, variants=("counted",
             low_count, high_count = found["counted"][2:]
             if band == centre and not loop_gain.brackets(low_count, high_count, divide):
                 raise measure.MeasureError(f"N = {divide}: band {band} counts {low_count} and {high_count} "
-                                           f"do not bracket {16 * divide}, so calibration fails")
+                                           f"do not bracket {loop_gain.GAIN_WINDOW_CYCLES * divide}, so calibration fails")
             if band == centre:
                 codes[divide] = (band, found["counted"][0], found["counted"][1], low_count, high_count)
             for variant in variants:
                 code, saturated = found[variant][:2]
+                if base is not None and moved:
+                    code = tracked_code(code, band, moved, base, values["code_max"])
                 for share in WINDOW_ENDS:
                     gain = running.gain(band + moved, share * vdd)
                     hertz, margin = loop_gain.crossover(current(code, share * vdd), values, gain, divide, delay)
@@ -448,7 +460,8 @@ def spread_cases(bank, values, vdd, celsius):
         running = gain_spread.ScaledBank(bank, temperature_factor(values, end) / factor)
         name = f"at_{end}c".replace("-", "m")
         families[name] = loop_figures(calibrated, running, values, vdd, charge,
-                                      ("counted", "low_gain", "high_gain"))[0]
+                                      ("counted", "low_gain", "high_gain"),
+                                      calibrated.bank.base_capacitance(values["tap_centre"]))[0]
     return families, codes
 
 

@@ -20,7 +20,7 @@ def bank(span=0.10):
 
 def values(unit=8.2e-6):
     return {"r1": 12e3, "c1": 39e-12, "c2": 0.32e-12, "r3": 2.2e3, "c3": 0.8e-12, "unit_current": unit,
-            "offset_units": 6.0, "tap_low": 0.36, "tap_high": 0.84, "code_max": 31}
+            "offset_units": 6.0, "tap_low": 0.36, "tap_centre": 0.6, "tap_high": 0.84, "code_max": 31}
 
 
 def figures(fitted, found, variants=("counted",)):
@@ -107,6 +107,8 @@ class Spread(unittest.TestCase):
         self.assertLess(hot[0][0], 0.97 * here[0][0])
         self.assertGreater(cold[1][0], 1.03 * here[1][0])
         self.assertGreater(max(case[3] for case in counted("at_125c")), max(case[3] for case in counted("charge")))
+        # the hot end runs in slower bands, so the drift tracker has raised the code
+        self.assertGreater(max(case[5] for case in counted("at_125c")), max(case[5] for case in counted("charge")))
 
     def test_rows_skip_the_dc_family_in_either_order(self):
         families, _ = model.spread_cases(bank(), spread_values(), VDD, 25.0)
@@ -195,6 +197,22 @@ class Fixtures(unittest.TestCase):
             deck = model.comparator_deck("", VDD, ramp=False)
         self.assertNotIn("tran ", deck)
         self.assertIn("echo vctrl_cap", deck)
+
+
+class TrackedCode(unittest.TestCase):
+    def test_code_follows_the_capacitance(self):
+        # 16 units at band 10 with a base of 40 steps, five bands slower: 16 * 55 / 50 = 17.6 units
+        self.assertEqual(model.tracked_code(10, 10, 5, 40.0, 31), 12)
+        # five bands faster: 16 * 45 / 50 = 14.4 units
+        self.assertEqual(model.tracked_code(10, 10, -5, 40.0, 31), 8)
+
+    def test_code_saturates(self):
+        self.assertEqual(model.tracked_code(30, 0, 40, 40.0, 31), 31)
+        self.assertEqual(model.tracked_code(0, 30, -30, 40.0, 31), 0)
+
+    def test_base_must_be_positive(self):
+        with self.assertRaises(model.measure.MeasureError):
+            model.tracked_code(10, 10, 5, 0.0, 31)
 
 
 class CaseLines(unittest.TestCase):
