@@ -69,28 +69,10 @@ C {lab_pin.sym} 3800 -30 0 0 {name=a39 lab=lad1}
 C {lab_pin.sym} 3800 30 0 0 {name=a40 lab=vss}
 
 T {unit current reference} -20 260 0 0 0.3 0.3 {}
-T {24 segments in series with three in parallel, each exactly the r1 segment, 73/3 segments in all} -20 290 0 0 0.2 0.2 {}
-T {icp times r1 = (6 + g) 6/73 vdd} -20 315 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RR24 w=1e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 370 0 0 {name=b41 lab=vr}
-C {lab_pin.sym} 0 430 0 0 {name=b42 lab=rref23}
-C {sg13g2_pr/rppd.sym} 200 400 0 0 {name=RR23 w=1e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 370 0 0 {name=b43 lab=rref23}
-C {lab_pin.sym} 200 430 0 0 {name=b44 lab=rref22}
-C {sg13g2_pr/rppd.sym} 400 400 0 0 {name=RR22 w=1e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 370 0 0 {name=b45 lab=rref22}
-C {lab_pin.sym} 400 430 0 0 {name=b46 lab=rref21}
-C {sg13g2_pr/rppd.sym} 600 400 0 0 {name=RR21 w=1e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 370 0 0 {name=b47 lab=rref21}
-C {lab_pin.sym} 600 430 0 0 {name=b48 lab=rref20}
-C {sg13g2_pr/rppd.sym} 800 400 0 0 {name=RR20 w=1e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 370 0 0 {name=b49 lab=rref20}
-C {lab_pin.sym} 800 430 0 0 {name=b50 lab=rref19}
-C {sg13g2_pr/rppd.sym} 1000 400 0 0 {name=RR19 w=1e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 370 0 0 {name=b51 lab=rref19}
-C {lab_pin.sym} 1000 430 0 0 {name=b52 lab=rref18}
+T {18 segments in series, each exactly the r1 segment} -20 290 0 0 0.2 0.2 {}
+T {icp times r1 = (6 + g) vdd/9 dc, and the pump delivers about 0.74 of that charge per pulse, so the loop sees the (6 + g) 6/73 vdd that the sequencer's gain constant takes} -20 315 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=RR18 w=1e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 370 0 0 {name=b53 lab=rref18}
+C {lab_pin.sym} 1200 370 0 0 {name=b53 lab=vr}
 C {lab_pin.sym} 1200 430 0 0 {name=b54 lab=rref17}
 C {sg13g2_pr/rppd.sym} 1400 400 0 0 {name=RR17 w=1e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 370 0 0 {name=b55 lab=rref17}
@@ -142,16 +124,7 @@ C {lab_pin.sym} 4400 370 0 0 {name=b85 lab=rref2}
 C {lab_pin.sym} 4400 430 0 0 {name=b86 lab=rref1}
 C {sg13g2_pr/rppd.sym} 4600 400 0 0 {name=RR1 w=1e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4600 370 0 0 {name=b87 lab=rref1}
-C {lab_pin.sym} 4600 430 0 0 {name=b88 lab=rrefp}
-C {sg13g2_pr/rppd.sym} 0 540 0 0 {name=RRP1 w=1e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 510 0 0 {name=b89 lab=rrefp}
-C {lab_pin.sym} 0 570 0 0 {name=b90 lab=vss}
-C {sg13g2_pr/rppd.sym} 200 540 0 0 {name=RRP2 w=1e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 510 0 0 {name=b91 lab=rrefp}
-C {lab_pin.sym} 200 570 0 0 {name=b92 lab=vss}
-C {sg13g2_pr/rppd.sym} 400 540 0 0 {name=RRP3 w=1e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 510 0 0 {name=b93 lab=rrefp}
-C {lab_pin.sym} 400 570 0 0 {name=b94 lab=vss}
+C {lab_pin.sym} 4600 430 0 0 {name=b88 lab=vss}
 
 T {a1, nmos input so its pmos load sits near vgp and the systematic offset stays small} -20 660 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MA1T l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -31,7 +31,7 @@ C1 = 39e-12
 C2 = 0.324e-12
 R3 = 2.2e3
 C3_OWN = 0.351e-12
-# the pump sets unit current times R1 to 6/73 of vdd by its resistor ratio
+# the pump's charge per pulse sets unit current times R1 to 6/73 of vdd
 KAPPA = 6.0 / 73.0
 TEMP_COEFFICIENT = -1.0e-3
 TEMP_COEFFICIENT2 = 0.0

@@ -44,9 +44,14 @@ class ControlFor(unittest.TestCase):
             calibration.control_for([(0.6, 1e9), (0.6, 1.1e9)], 1e9)
 
 
+EFFECTIVE = calibration.UNIT_TIMES_R1 * calibration.CHARGE_RATIO
+
+
 class PumpCode(unittest.TestCase):
     def test_unit_ratio(self):
-        self.assertAlmostEqual(calibration.UNIT_TIMES_R1, 0.08219, places=5)
+        # 4 of 18 segments at half of vdd, and 0.74 of that delivered a pulse
+        self.assertAlmostEqual(calibration.UNIT_TIMES_R1, 0.11111, places=5)
+        self.assertAlmostEqual(calibration.UNIT_TIMES_R1 * calibration.CHARGE_RATIO, 0.08222, places=5)
 
     def test_known_crossover(self):
         # 20 units at 1.2 V give 1.973 V of Icp R1; 1.973 V * 100 MHz/V / (2 pi 20) = 1.570 MHz
@@ -54,7 +59,7 @@ class PumpCode(unittest.TestCase):
         self.assertEqual(calibration.pump_code(100e6, 1.2, 16, 1.570e6 * 20 / 16), 14)
 
     def test_half_the_gain_doubles_the_units(self):
-        crossover = 8 * calibration.UNIT_TIMES_R1 * 1.2 * 100e6 / (2 * math.pi * 20)
+        crossover = 8 * EFFECTIVE * 1.2 * 100e6 / (2 * math.pi * 20)
         self.assertEqual(calibration.pump_code(100e6, 1.2, 20, crossover), 2)
         self.assertEqual(calibration.pump_code(50e6, 1.2, 20, crossover), 10)
 
@@ -62,10 +67,10 @@ class PumpCode(unittest.TestCase):
         self.assertEqual(calibration.pump_code(10e6, 1.2, 20, 2.2e6), 31)
         self.assertEqual(calibration.pump_code(2e9, 1.2, 20, 2.2e6), 0)
         # 37 units at the top code, 6 at the bottom
-        top = 37 * calibration.UNIT_TIMES_R1 * 1.2 * 100e6 / (2 * math.pi * 20)
+        top = 37 * EFFECTIVE * 1.2 * 100e6 / (2 * math.pi * 20)
         self.assertEqual(calibration.pump_code(100e6, 1.2, 20, top), 31)
         self.assertEqual(calibration.pump_code(100e6, 1.2, 20, top * 1.2), 31)
-        bottom = 6 * calibration.UNIT_TIMES_R1 * 1.2 * 100e6 / (2 * math.pi * 20)
+        bottom = 6 * EFFECTIVE * 1.2 * 100e6 / (2 * math.pi * 20)
         self.assertEqual(calibration.pump_code(100e6, 1.2, 20, bottom), 0)
         self.assertEqual(calibration.pump_code(100e6, 1.2, 20, bottom * 1.17), 1)
 

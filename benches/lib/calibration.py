@@ -3,8 +3,10 @@ import math
 
 import measure
 
-# the pump's unit current is half of vdd across 73/3 segments and R1 is 4 of them
-UNIT_TIMES_R1 = 6.0 / 73.0
+# The pump's unit current is half of vdd across 18 segments and R1 is 4 of them, and the pump
+# delivers about 0.74 of its DC current times the net width, so the loop sees 6/73 of vdd a unit.
+UNIT_TIMES_R1 = 1.0 / 9.0
+CHARGE_RATIO = 0.74
 OFFSET_UNITS = 6
 CODES = 32
 
@@ -35,5 +37,5 @@ def pump_code(gain, vdd, divide, crossover):
     """
     if gain <= 0 or not math.isfinite(gain):
         raise measure.MeasureError(f"oscillator gain {gain} Hz/V is not positive")
-    units = 2 * math.pi * crossover * divide / (UNIT_TIMES_R1 * vdd * gain)
+    units = 2 * math.pi * crossover * divide / (UNIT_TIMES_R1 * CHARGE_RATIO * vdd * gain)
     return min(max(round(units) - OFFSET_UNITS, 0), CODES - 1)

@@ -197,8 +197,8 @@ module logic_test;
     int units_low;
     int units_high;
     span = 1.28e-6 * 2.0 * half_span * centre(band);
-    units_low = $rtoi(86.0 * (16 + p) / (span + 2.0) + 0.5);
-    units_high = $rtoi(86.0 * (16 + p) / ((span > 3.0) ? span - 2.0 : 1.0) + 0.5);
+    units_low = $rtoi(dut.GAIN_CONSTANT * (16 + p) / (span + 2.0) + 0.5);
+    units_high = $rtoi(dut.GAIN_CONSTANT * (16 + p) / ((span > 3.0) ? span - 2.0 : 1.0) + 0.5);
     low = (units_low - 6 < 0) ? 0 : (units_low - 6 > 31) ? 31 : units_low - 6;
     high = (units_high - 6 < 0) ? 0 : (units_high - 6 > 31) ? 31 : units_high - 6;
   endtask
