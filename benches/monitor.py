@@ -124,33 +124,6 @@ def deck(includes, vdd, divide, offset, cuts):
     return "\n".join(lines) + "\n"
 
 
-def gate_replica(netlist, cell, pin, share=REPLICA_SHARE):
-    """A subcircuit CELL_gates of one pmos and one nmos, with source, drain and body on their rail,
-    whose widths are share times the widths of the cell's transistors clocked by pin."""
-    _, body = oscillator.subcircuit(netlist, cell)
-    widths = {"pmos": 0.0, "nmos": 0.0}
-    lengths = set()
-    for line in body:
-        fields = line.split()
-        if line[:1] not in "xXmM" or len(fields) < 6 or fields[2] != pin:
-            continue
-        kind = "pmos" if "pmos" in fields[5].lower() else "nmos" if "nmos" in fields[5].lower() else None
-        values = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
-        if kind is None or not values.get("w", "").endswith("u") or not values.get("l", "").endswith("u"):
-            raise measure.MeasureError(f"{fields[0]} of {cell} has no width and length in um")
-        widths[kind] += float(values["w"][:-1])
-        lengths.add(values["l"])
-    if not widths["pmos"] or not widths["nmos"]:
-        raise measure.MeasureError(f"{cell} has no pmos and nmos clocked by {pin}")
-    if len(lengths) != 1:
-        raise measure.MeasureError(f"the transistors of {cell} clocked by {pin} have lengths {sorted(lengths)}")
-    length = lengths.pop()
-    return [f".subckt {cell}_gates {pin} vdd vss",
-            f"XMP vdd {pin} vdd vdd sg13_lv_pmos w={widths['pmos'] * share:.4g}u l={length} ng=1 m=1",
-            f"XMN vss {pin} vss vss sg13_lv_nmos w={widths['nmos'] * share:.4g}u l={length} ng=1 m=1",
-            ".ends"]
-
-
 def main():
     env = spice.environment()
     folder = env["SIGNOFF_DIR"]
@@ -158,7 +131,7 @@ def main():
     includes = spice.includes(env)
     compile_harness(folder)
     cuts = (oscillator.first_stage(env["SIGNOFF_NETLIST"], "output_buffer", "in")
-            + gate_replica(env["SIGNOFF_NETLIST"], "div23_tspc", "fin")
+            + oscillator.gate_replica(env["SIGNOFF_NETLIST"], "div23_tspc", "fin", REPLICA_SHARE)
             + oscillator.first_stage(os.path.join(folder, "standard_cells.spice"), "sg13g2_buf_1", "A"))
 
     # the four cases side by side, each in its own folder

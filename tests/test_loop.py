@@ -66,12 +66,12 @@ class Offset(unittest.TestCase):
 
 class OscillatorDecks(unittest.TestCase):
     def test_decks_carry_the_cut_loads(self):
-        loads = loop.oscillator.input_loads(os.path.join(HERE, "cases", "first_stage_cells.spice"))
+        loads = loop.oscillator.input_loads(os.path.join(HERE, "cases", "johnson_cells.spice"))
         decks = [loop.probe_deck("* includes", VDD, loads), loop.fit_deck("* includes", VDD, 13, 0.62, loads)]
         for deck in decks:
             instances = [line for line in deck.splitlines() if line.startswith("x")]
-            self.assertEqual(sum(line.endswith(" prescaler") for line in instances), 4)
-            self.assertFalse([line for line in instances if line.endswith((" divider", "_first_stage"))])
+            self.assertEqual(sum(line.endswith(" prescaler_gates") for line in instances), 4)
+            self.assertFalse([line for line in instances if line.endswith((" divider", " prescaler"))])
 
 
 class Transistor(unittest.TestCase):

@@ -152,21 +152,22 @@ class Deck(unittest.TestCase):
 
 class Replica(unittest.TestCase):
     def test_clocked_widths_of_the_dummy_stage(self):
-        lines = monitor.gate_replica(os.path.join(CASES, "first_stage_cells.spice"), "div23_tspc", "fin", share=1.0)
+        lines = oscillator.gate_replica(os.path.join(CASES, "first_stage_cells.spice"), "div23_tspc", "fin", 1.0)
         self.assertEqual(lines[0], ".subckt div23_tspc_gates fin vdd vss")
         self.assertEqual(lines[1], "XMP vdd fin vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=1")
         self.assertEqual(lines[2], "XMN vss fin vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1")
         self.assertEqual(lines[-1], ".ends")
 
     def test_share_scales_both(self):
-        lines = monitor.gate_replica(os.path.join(CASES, "first_stage_cells.spice"), "div23_tspc", "fin")
+        lines = oscillator.gate_replica(os.path.join(CASES, "first_stage_cells.spice"), "div23_tspc", "fin",
+                                         monitor.REPLICA_SHARE)
         self.assertIn(" w=5u ", lines[1])
         self.assertIn(" w=2.5u ", lines[2])
 
     def test_missing_cell_or_pin_fails(self):
         for cell, pin in (("div23_tspc", "clk"), ("no_such_cell", "fin")):
             with self.subTest(cell=cell, pin=pin), self.assertRaises(measure.MeasureError):
-                monitor.gate_replica(os.path.join(CASES, "first_stage_cells.spice"), cell, pin)
+                oscillator.gate_replica(os.path.join(CASES, "first_stage_cells.spice"), cell, pin, 1.0)
 
 
 class Cuts(unittest.TestCase):

@@ -178,19 +178,46 @@ class FirstStage(unittest.TestCase):
             with self.subTest(cell=cell, pin=pin), self.assertRaises(measure.MeasureError):
                 oscillator.first_stage(where, cell, pin)
 
-    def test_input_loads_cut_every_divider_and_keep_the_prescalers(self):
-        loads = oscillator.input_loads(os.path.join(CASES, "first_stage_cells.spice"))
+    def test_input_loads_cut_every_divider_and_replace_the_prescalers(self):
+        loads = oscillator.input_loads(os.path.join(CASES, "johnson_cells.spice"))
         instances = [line for line in loads if line.startswith("x")]
-        self.assertFalse([line for line in instances if line.endswith((" divider", "_first_stage"))])
+        self.assertFalse([line for line in instances if line.endswith((" divider", " prescaler"))])
         self.assertEqual(sum(line.endswith(" div23_tspc") for line in instances), 4)
-        self.assertEqual(sum(line.endswith(" prescaler") for line in instances), 4)
-        self.assertIn("xpre ph90 mon mon1 mon2 mon3 vdd 0 prescaler", instances)
+        self.assertEqual(sum(line.endswith(" prescaler_gates") for line in instances), 4)
+        self.assertIn("xpre ph90 vdd 0 prescaler_gates", instances)
         self.assertEqual(sum(line.endswith(" output_buffer") for line in instances), 4)
         for phase in ("ph0", "ph90", "ph180", "ph270"):
             self.assertEqual(sum(line.split()[1] == phase for line in instances), 4)
+        self.assertEqual(sum(line.startswith(".subckt prescaler_gates") for line in loads), 1)
 
     def test_default_deck_keeps_the_ip_loads(self):
         deck = oscillator.deck("", 1.2, [20, 21], [0.36, 0.84])
         self.assertIn("xdiv ph0 p p vdrv p fb vdd 0 divider\n", deck)
         self.assertIn("xpred270 ph270 pd270 pd270_1 pd270_2 pd270_3 vdd 0 prescaler\n", deck)
         self.assertNotIn("first_stage", deck)
+
+
+class PrescalerGates(unittest.TestCase):
+    path = os.path.join(CASES, "johnson_cells.spice")
+
+    def test_sixteen_clocked_gates_of_the_johnson_prescaler(self):
+        lines = oscillator.gate_replica(self.path, "prescaler", "in", 1.0)
+        self.assertEqual(lines, [".subckt prescaler_gates in vdd vss",
+                                 "XMP vdd in vdd vdd sg13_lv_pmos w=2.8u l=0.13u ng=1 m=1",
+                                 "XMN vss in vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 m=1",
+                                 ".ends"])
+
+    def test_multiplier_and_share_scale_the_width(self):
+        lines = oscillator.gate_replica(self.path, "clocked_pair", "in", 0.5)
+        self.assertIn(" w=0.5u ", lines[1])
+        self.assertIn(" w=0.125u ", lines[2])
+
+    def test_mixed_lengths_fail(self):
+        with self.assertRaises(measure.MeasureError):
+            oscillator.gate_replica(self.path, "mixed_lengths", "in", 1.0)
+
+    def test_missing_cell_pin_or_file_fails(self):
+        for cell, pin, where in (("divider", "in", self.path), ("prescaler", "clk", self.path),
+                                 ("prescaler", "in", os.path.join(CASES, "no_such_cells.spice"))):
+            with self.subTest(cell=cell, pin=pin), self.assertRaises(measure.MeasureError):
+                oscillator.gate_replica(where, cell, pin, 1.0)

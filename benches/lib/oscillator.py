@@ -101,15 +101,48 @@ LOADS = [
 ]
 
 
+# Every prescaler is its clocked gates alone, one pmos and one nmos with their channels on the
+# rails at the widths of the cell's sixteen clocked transistors. In the loop-style deck (bands 13
+# and 63 at typ_1p20V_25C, 32 and 63 at fast_1p26V_m40C, 0.45 to 0.55 vdd) the ring read within
+# 6.2 ppm and its local gain within 0.08 % of the whole cells, and the deck took 68 CPU seconds at
+# typical against 95.
 def input_loads(netlist):
-    """LOADS with every divider cut to its input cell, for benches that read only the ring.
+    """LOADS with every divider cut to its input cell and every prescaler to its clocked gates, for
+    benches that read only the ring.
 
     The feedback divider keeps its first div23_tspc, which with p0 low divides by two as the dummies do.
-    The prescalers stay whole, because each of their four flip-flops is clocked by the phase: without
-    its output inverters the counter moved the oscillator by 13 ppm at typical. netlist is the corner's
-    cell netlist, which the divider's cut does not need."""
-    kept = [line for line in LOADS if not line.startswith(("vp4 ", "xdiv "))]
-    return kept + ["xdiv ph0 0 0 fb fb_mod vdd 0 div23_tspc"]
+    netlist is the corner's cell netlist, from which the prescaler's gates are read."""
+    kept = [line for line in LOADS if not line.startswith(("vp4 ", "xdiv ", "xpre"))]
+    gates = [f"{line.split()[0]} {line.split()[1]} vdd 0 prescaler_gates" for line in LOADS if line.startswith("xpre")]
+    return (kept + ["xdiv ph0 0 0 fb fb_mod vdd 0 div23_tspc"] + gates
+            + gate_replica(netlist, "prescaler", "in", 1.0))
+
+
+def gate_replica(netlist, cell, pin, share):
+    """A subcircuit CELL_gates of one pmos and one nmos, with source, drain and body on their rail,
+    whose widths are share times the widths of the cell's transistors clocked by pin."""
+    _, body = subcircuit(netlist, cell)
+    widths = {"pmos": 0.0, "nmos": 0.0}
+    lengths = set()
+    for line in body:
+        fields = line.split()
+        if line[:1] not in "xXmM" or len(fields) < 6 or fields[2] != pin:
+            continue
+        kind = "pmos" if "pmos" in fields[5].lower() else "nmos" if "nmos" in fields[5].lower() else None
+        values = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
+        if kind is None or not values.get("w", "").endswith("u") or not values.get("l", "").endswith("u"):
+            raise measure.MeasureError(f"{fields[0]} of {cell} has no width and length in um")
+        widths[kind] += float(values["w"][:-1]) * float(values.get("m", "1"))
+        lengths.add(values["l"])
+    if not widths["pmos"] or not widths["nmos"]:
+        raise measure.MeasureError(f"{cell} has no pmos and nmos clocked by {pin}")
+    if len(lengths) != 1:
+        raise measure.MeasureError(f"the transistors of {cell} clocked by {pin} have lengths {sorted(lengths)}")
+    length = lengths.pop()
+    return [f".subckt {cell}_gates {pin} vdd vss",
+            f"XMP vdd {pin} vdd vdd sg13_lv_pmos w={widths['pmos'] * share:.4g}u l={length} ng=1 m=1",
+            f"XMN vss {pin} vss vss sg13_lv_nmos w={widths['nmos'] * share:.4g}u l={length} ng=1 m=1",
+            ".ends"]
 
 
 def subcircuit(path, name):
