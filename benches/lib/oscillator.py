@@ -104,8 +104,8 @@ LOADS = [
 # Every prescaler is its clocked gates alone, one pmos and one nmos with their channels on the
 # rails at the widths of the cell's sixteen clocked transistors. In the loop-style deck (bands 13
 # and 63 at typ_1p20V_25C, 32 and 63 at fast_1p26V_m40C, 0.45 to 0.55 vdd) the ring read within
-# 6.2 ppm and its local gain within 0.08 % of the whole cells, and the deck took 68 CPU seconds at
-# typical against 95.
+# 6.2 ppm and its local gain within 0.08 % of the whole cells, and the deck took 68 to 77 CPU seconds
+# at typical against 95 to 98.
 def input_loads(netlist):
     """LOADS with every divider cut to its input cell and every prescaler to its clocked gates, for
     benches that read only the ring.
