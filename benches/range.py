@@ -14,7 +14,7 @@ LOW, HIGH = 0.3, 0.7
 SEGMENT_NS = 14.0
 
 # The dividers on the phases are cut to their input cells, as in the tune bench, since only the ring
-# is read. The prescalers stay whole, because all four of their flip-flops are clocked by the phase.
+# is read, and the prescalers to their clocked gates.
 # Fast at 125 C and 1.14 V read the same to five digits with the full loads.
 # Band 63 runs through the 20 ns start before the segment that is read, so the ring has settled
 # (a later band 63 segment reads within 0.06 % of it at typical). Segments are 14 ns because band 63

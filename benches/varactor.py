@@ -16,7 +16,7 @@ LAST_BAND = 63
 SEGMENT_NS = 10.0
 LEAD = 2
 
-# The dividers are cut to their input cells, since only the ring is read, and the prescalers stay whole.
+# The dividers are cut to their input cells and the prescalers to their clocked gates, since only the ring is read.
 # Trapezoidal steps with xmu at 0.4 damp the ringing of the stiff node inside each MIM
 # capacitor; at the default 0.5 a band step at the fast corner can end in "timestep too small".
 OPTIONS = "xmu=0.4 klu"
