@@ -207,15 +207,18 @@ whose test is not built yet stand in the sign-off pending list under their own k
      - Cascoded source and sink with small switch nodes, so the charge ratio stays within 0.97 to
        1.03 at the lowest and highest codes, at the window's ends and centre, at every corner and at
        1.14 V at both temperature ends. The model's fit by charge per pulse follows.
-     - pump bench with its charge rows at every corner and at 1.14 V, -40 and 125 C. The model's
-       fit by charge per pulse is pending (pump-charge-fit).
+     - pump bench with its charge rows at every corner and at 1.14 V, -40 and 125 C (missed, three
+       attempts recorded). The model bench fits the pump by its charge per pulse pair at each
+       corner, and the pump's unit current comes from 18 reference segments in place of 73/3, so
+       the charge per pulse gives the loop gain that the sequencer's constant takes.
    * - R-24
      - The model's own lock cases failed their 100 ppm check after the lock flag in 10 runs at slow
        and 1 at fast, because the flag rose while the loop was still in its R1 C1 tail.
      - high
      - A quiet count of 96 cycles in the lock detector (see R-32).
-     - Model bench lock_time row and model_case_failures at every corner (0 at a quiet count of 64
-       cycles). The 96 cycles and a logic bench case are pending (model-lock-settling).
+     - Model bench lock_time row and model_case_failures at every corner with a quiet count of 96
+       cycles, each lock case checking that the flag rises after the output stays within 100 ppm,
+       and the logic bench's settled-flag case.
    * - R-25
      - At slow the ring start-up deck kicked the ring 250 ns after a 100 ns supply ramp, when the
        tails' filtered bias had reached 0.16 of its 0.46 V, and reported no start mode. No run showed
@@ -225,9 +228,9 @@ whose test is not built yet stand in the sign-off pending list under their own k
        bypass to the ring, long enough for the slowest bias. The sequencer's bias wait follows the
        measured start.
      - startup bench with its mode and start-time rows at every corner, and its runs at the four
-       crossings in the crossings page. The bias wait is 32 reference cycles. The slow and cold
-       crossing's 0.988 us start is pending (startup-crossing), and so is the wait that ends on the
-       monitor's first count (lock-budget-slow).
+       crossings in the crossings page. The sequencer's wait ends on the monitor's first count in
+       range (1.42 us at the shortest), longer than the slow and cold crossing's 0.988 us start,
+       and the logic bench's bias_late and bias_no_count cases.
    * - R-26
      - The quad bench's worst sample read 6.30 deg and one sample found no operating point. The third
        sizing met 5 deg on a scratch copy but slowed the bank by 12 %.
@@ -258,7 +261,10 @@ whose test is not built yet stand in the sign-off pending list under their own k
      - The pump's charge ratio within 0.97 to 1.03, and the model bench's bandwidth and phase margin
        computed with the measured charge ratio and each gain count off by one count in the worse
        direction. More resolution for the gain counts if the crossover then falls under 1.6 MHz.
-     - pump bench charge rows. The model bench with the count error is pending (gain-count-error).
+     - Model bench bandwidth and phase_margin rows, over the pump at its charge per pulse, each
+       gain count one count off both ways, and both temperature ends after calibration at the
+       other. The gain counts read the Johnson prescaler's state in 64-cycle windows, so one count
+       is 0.78 MHz of output.
    * - R-30
      - The drift tracker adds bank capacitance as the die heats, so the oscillator gain falls to
        0.87 to 0.96 of its calibrated value at 125 C and rises as much at -40 C, taking the loop gain
@@ -267,7 +273,9 @@ whose test is not built yet stand in the sign-off pending list under their own k
      - With each band step the drift tracker moves the pump code by the two bands' capacitance
        ratio through a fractional accumulator, and the model bench evaluates bandwidth and margin at
        -40 and 125 C after calibrating at the other end.
-     - Pending (drift-pump-code).
+     - Logic bench code_step case and the drift case's code check, and the model bench's loop
+       figures at -40 and 125 C after calibration at the other end, with the code moved as the
+       drift tracker moves it.
    * - R-31
      - A cascoded pump at 1.14 V leaves about 10 mV between the window's top end (0.798 V) and the up
        side's compliance, and widening the devices would enlarge the switch nodes.
@@ -283,7 +291,9 @@ whose test is not built yet stand in the sign-off pending list under their own k
      - A quiet count of at least 96 cycles, a walk that stops when the count error changes sign, a
        bias wait that ends on the monitor's first count in range, and shorter gain counts if the
        model's lock time passes 19 us.
-     - Pending (lock-budget-slow).
+     - Model bench lock_time row at every corner, and the logic bench's walk, bias_late and
+       bias_no_count cases. The gain counts were shortened to 64-cycle windows that read the
+       prescaler's state.
    * - R-33
      - The CPU table booked the tune bench at 55 CPU minutes against 115 measured, with no method
        that removed simulated time, and the faults at 31 where they reran 37.
