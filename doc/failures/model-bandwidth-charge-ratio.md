@@ -8,4 +8,4 @@ The landed pump delivers 0.62 to 0.79 of its DC current in pulse pairs of 0.05 a
 
 ## Fix
 
-The gain constant could not carry the ratio: at the 4 % window span that the varactor must give, a constant scaled by 1/0.72 asks for 46 to 47 units, past the DAC's 37 (logic testbench, code range case). The pump's unit current was raised instead. Its reference now has 18 segments in series, each exactly the R1 segment, in place of 24 with three in parallel (73/3), so the DC current times R1 is (6 + g) vdd/9, and at the charge ratio of about 0.74 the loop sees the (6 + g) 6/73 vdd that the sequencer's constant takes. The codes are unchanged. The gain counts now read the prescaler's state in 64-cycle windows, so one count is 0.78 MHz and the count error is a few percent. With both, the model bench (schematic blocks, `signoff sim` on commit e605242 at typical and slow, on the gate-load merge after it at fast) reads a lowest crossover of 1.693, 1.613 and 1.672 MHz and a highest of 2.169, 2.300 and 2.063 MHz at typ, slow and fast over the charge, count-error and temperature families, with margins of 61.3, 60.2 and 61.1 deg. The pump's charge ratio itself stays missed (0.545 at typical with the larger current).
+The gain constant could not carry the ratio: at the 4 % window span that the varactor must give, a constant scaled by 1/0.72 asks for 46 to 47 units, past the DAC's 37 (logic testbench, code range case). The pump's unit current was raised instead. Its reference now has 18 segments in series, each exactly the R1 segment, in place of 24 with three in parallel (73/3), so the DC current times R1 is (6 + g) vdd/9, and at the charge ratio of about 0.74 the loop sees the (6 + g) 6/73 vdd that the sequencer's constant takes. The codes are unchanged. The gain counts now read the prescaler's state in 64-cycle windows, so one count is 0.78 MHz and the count error is a few percent. With both, the model bench (schematic blocks, `signoff sim` on commit e605242 at typical and slow, d8bb173 at fast) reads a lowest crossover of 1.693, 1.613 and 1.672 MHz and a highest of 2.169, 2.300 and 2.063 MHz at typ, slow and fast over the charge, count-error and temperature families, with margins of 61.3, 60.2 and 61.1 deg. The pump's charge ratio itself stays missed (0.545 at typical with the larger current).
