@@ -3,7 +3,7 @@ NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typ_1p20V_25C
 
-.PHONY: all netlists unit test loop tune quad monitor noise behavioural logic logic-tests logic-synth params clean
+.PHONY: all netlists unit test loop loop-transistor tune quad monitor noise behavioural logic logic-tests logic-synth params clean
 
 all: netlists
 
@@ -19,6 +19,10 @@ bench-%: netlists
 # the loop bench at one corner, with its lock figures
 loop: netlists
 	signoff sim signoff/anitri.toml loop --corner $(CORNER)
+
+# the whole transistor IP from preset release at typical, outside CI (about 50 CPU minutes)
+loop-transistor: netlists
+	signoff sim benches/loop_transistor.toml loop_transistor --corner typ_1p20V_25C --out build/loop_transistor
 
 tune: netlists
 	signoff sim signoff/anitri.toml tune --corner $(CORNER)

@@ -190,13 +190,14 @@ def drive_lines(vdd, edges_ns, release_ns, code, tap=PRESET_TAP):
     return lines
 
 
-def control_lines(save, stop_ns, step_ps, name):
-    return [".control", "save " + " ".join(save), f"tran 10p {stop_ns:.4f}n 0 {step_ps}p",
+def control_lines(save, stop_ns, step_ps, name, options=""):
+    return ([f".option {options}"] if options else []) + [
+            ".control", "save " + " ".join(save), f"tran 10p {stop_ns:.4f}n 0 {step_ps}p",
             f"wrdata {name}.dat " + " ".join(save), ".endc", ".end"]
 
 
 def settling_deck(includes, vdd, code, table, load, delay, edges_ns, release_ns, stop_ns, save,
-                  step_ps=SETTLE_STEP_PS):
+                  step_ps=SETTLE_STEP_PS, options=""):
     nominal = DIVIDE * REFERENCE_HZ
     lines = ["anitri loop at N = 20 with a behavioural oscillator and divider", includes.rstrip()]
     lines += drive_lines(vdd, edges_ns, release_ns, code)
@@ -225,11 +226,11 @@ def settling_deck(includes, vdd, code, table, load, delay, edges_ns, release_ns,
         ".ic v(drift)=0",
         ".option rshunt=1e9",
     ]
-    lines += control_lines(save, stop_ns, step_ps, "settle")
+    lines += control_lines(save, stop_ns, step_ps, "settle", options)
     return "\n".join(lines) + "\n"
 
 
-def loop_deck(includes, vdd, band, code, edges_ns, release_ns, stop_ns, save, state, tap=PRESET_TAP):
+def loop_deck(includes, vdd, band, code, edges_ns, release_ns, stop_ns, save, state, tap=PRESET_TAP, options=""):
     lines = ["anitri loop at N = 20", includes.rstrip()]
     lines += drive_lines(vdd, edges_ns, release_ns, code, tap)
     lines += code_sources("b", band, 6, vdd)
@@ -246,7 +247,7 @@ def loop_deck(includes, vdd, band, code, edges_ns, release_ns, stop_ns, save, st
         ".ic " + " ".join(f"v(xip.{node})={volts:.5f}" for node, volts in state.items()),
         ".option rshunt=1e9",
     ]
-    lines += control_lines(save, stop_ns, 20, "loop")
+    lines += control_lines(save, stop_ns, 20, "loop", options)
     return "\n".join(lines) + "\n"
 
 
