@@ -8,6 +8,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
 import calibration  # noqa: E402
+import lock_transient  # noqa: E402
 import measure  # noqa: E402
 import oscillator  # noqa: E402
 import phase_step  # noqa: E402
@@ -31,6 +32,9 @@ STEP_EDGE = 3
 STEP_NS = 0.5
 PRERUN_NS = 70.0
 
+# KLU on every deck of the bench, as the tune bench uses it
+SOLVER = "klu"
+
 # the divider's edges after 20 ns come at about 24 and 44 ns, and two give its delay and one count
 DIVIDER_STOP_NS = 46.0
 STARTED_NS = 45.0
@@ -51,7 +55,8 @@ PROBE_BANDS = (16, 48)
 
 
 def probe_deck(includes, vdd, loads):
-    return oscillator.deck(includes, vdd, list(PROBE_BANDS), [0.5 * vdd] * len(PROBE_BANDS), loads=loads)
+    return oscillator.deck(includes, vdd, list(PROBE_BANDS), [0.5 * vdd] * len(PROBE_BANDS), loads=loads,
+                           options=SOLVER)
 
 
 def start_guess(folder, vdd):
@@ -73,7 +78,7 @@ def start_point(includes, vdd, folder, guess, loads):
     # at the slow corner, and the first segment only lets the ring settle
     bands = [guess, guess - 1, guess, guess + 1, guess, guess]
     controls = [mid, mid, mid, mid, low, high]
-    spice.run(folder, "start_bands", oscillator.deck(includes, vdd, bands, controls, loads=loads))
+    spice.run(folder, "start_bands", oscillator.deck(includes, vdd, bands, controls, loads=loads, options=SOLVER))
     time, columns = measure.read_table(os.path.join(folder, "oscillator.dat"), oscillator.COLUMNS)
     found = oscillator.ring_frequencies(time, columns[6:12], vdd / 2, len(bands))[1:]
     best = min(range(3), key=lambda index: abs(found[index] - TARGET_HZ))
@@ -107,7 +112,7 @@ def fit_controls(vdd, control):
 def fit_deck(includes, vdd, band, control, loads):
     controls = fit_controls(vdd, control)
     return oscillator.deck(includes, vdd, [band] * len(controls), controls, title="oscillator fit in the start band",
-                           loads=loads)
+                           loads=loads, options=SOLVER)
 
 
 def fit_oscillator(folder, vdd, control):
@@ -145,7 +150,7 @@ def divider_deck(includes, vdd):
         "xprobepfd 0 probe_out vdrv pu pub pd pdb pn pw vdd 0 pfd",
         ".option rshunt=1e9",
     ]
-    lines += control_lines(["v(fin)", "v(fb)", "v(probe_out)"], DIVIDER_STOP_NS, 10, "divider")
+    lines += control_lines(["v(fin)", "v(fb)", "v(probe_out)"], DIVIDER_STOP_NS, 10, "divider", SOLVER)
     return "\n".join(lines) + "\n"
 
 
@@ -197,7 +202,7 @@ def control_lines(save, stop_ns, step_ps, name, options=""):
 
 
 def settling_deck(includes, vdd, code, table, load, delay, edges_ns, release_ns, stop_ns, save,
-                  step_ps=SETTLE_STEP_PS, options=""):
+                  step_ps=SETTLE_STEP_PS, options=SOLVER):
     nominal = DIVIDE * REFERENCE_HZ
     lines = ["anitri loop at N = 20 with a behavioural oscillator and divider", includes.rstrip()]
     lines += drive_lines(vdd, edges_ns, release_ns, code)
@@ -230,7 +235,8 @@ def settling_deck(includes, vdd, code, table, load, delay, edges_ns, release_ns,
     return "\n".join(lines) + "\n"
 
 
-def loop_deck(includes, vdd, band, code, edges_ns, release_ns, stop_ns, save, state, tap=PRESET_TAP, options=""):
+def loop_deck(includes, vdd, band, code, edges_ns, release_ns, stop_ns, save, state, tap=PRESET_TAP,
+              options=SOLVER):
     lines = ["anitri loop at N = 20", includes.rstrip()]
     lines += drive_lines(vdd, edges_ns, release_ns, code, tap)
     lines += code_sources("b", band, 6, vdd)
@@ -323,6 +329,9 @@ def settling_run(includes, vdd, folder, code, table, load, delay):
         "hi": columns[8][-1] > vdd / 2,
         "lo": columns[9][-1] > vdd / 2,
         "cycles": len(reference) - 1,
+        "reference": reference,
+        "errors": errors,
+        "controls": lock_transient.sample(time, columns[2], reference),
     }
 
 
@@ -490,6 +499,8 @@ def main():
     print(f"settle_vctrl_v = {settled['state']['vctrl']:.4f}")
     print(f"settle_comparator_hi = {int(settled['hi'])}")
     print(f"settle_comparator_lo = {int(settled['lo'])}")
+    lock_transient.write(os.path.join(folder, "settle", lock_transient.NAME), spice.commit(), env["SIGNOFF_CORNER"],
+                         settled["reference"], settled["errors"], settled["controls"])
     settling_cpu = cpu_minutes()
     print(f"settle_cpu_min = {settling_cpu - fitted_cpu:.2f}")
 

@@ -3,7 +3,6 @@
 then the local gain across the window in the bands nearest 0.80 and 1.00 GHz."""
 import os
 import resource
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
@@ -61,18 +60,6 @@ def vctrl_load(runs, low, high):
     return sum(values) / len(values)
 
 
-def commit():
-    """Short hash of the checked-out commit, marked when tracked files differ from it."""
-    try:
-        found = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], cwd=spice.ROOT, capture_output=True,
-                               text=True, check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=spice.ROOT,
-                                 capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown"
-    return found + "+changes" if changed else found
-
-
 def main():
     env = spice.environment()
     folder = env["SIGNOFF_DIR"]
@@ -101,7 +88,7 @@ def main():
         chunks.append(oscillator.ring_frequencies(time, columns[6:12], vdd / 2, count, SEGMENT_NS))
     found = oscillator.join(chunks, SEGMENTS, CHUNK_SEGMENTS, LEAD_SEGMENTS)
     at_low, at_high = found[0::2], found[1::2]
-    tuning.write_band_table(os.path.join(folder, tuning.BAND_TABLE), commit(), env["SIGNOFF_CORNER"], low, high,
+    tuning.write_band_table(os.path.join(folder, tuning.BAND_TABLE), spice.commit(), env["SIGNOFF_CORNER"], low, high,
                             at_low, at_high)
 
     lines = [f"fmin_ghz = {at_low[-1] / 1e9:.5f}", f"fmax_ghz = {at_high[0] / 1e9:.5f}"]

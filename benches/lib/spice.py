@@ -106,6 +106,18 @@ def run_together(jobs, expected=None):
     return logs
 
 
+def commit():
+    """Short hash of the checked-out commit, marked when tracked files differ from it."""
+    try:
+        found = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], cwd=ROOT, capture_output=True,
+                               text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+    return found + "+changes" if changed else found
+
+
 def figures(log):
     """The `name = number` lines of a log, last value of each name."""
     found = {}
