@@ -201,20 +201,25 @@ def control_lines(save, stop_ns, step_ps, name, options=""):
             f"wrdata {name}.dat " + " ".join(save), ".endc", ".end"]
 
 
-def settling_deck(includes, vdd, code, table, load, delay, edges_ns, release_ns, stop_ns, save,
-                  step_ps=SETTLE_STEP_PS, options=SOLVER):
-    nominal = DIVIDE * REFERENCE_HZ
-    lines = ["anitri loop at N = 20 with a behavioural oscillator and divider", includes.rstrip()]
-    lines += drive_lines(vdd, edges_ns, release_ns, code)
-    lines += [
+def loop_blocks():
+    """The bias, PFD, pump, filter and window comparators of the IP, with their wire loads."""
+    lines = [
         "xbias vbn vbn_ring vbp vvar_low vvar_high vdd 0 bias",
         "xpfd ref_clk fb_clk preset up upb dn dnb narrow wide vdd 0 pfd",
         "xcp up upb dn dnb g0 g1 g2 g3 g4 preset preset_tap0 preset_tap1 vp vbn vbp vdd 0 charge_pump",
         "xlf vp vctrl 0 loop_filter",
         "xwin vctrl hi lo vbn vdd 0 window_comparator",
     ]
-    lines += wire_loads({"ref_clk", "fb_clk", "up", "upb", "dn", "dnb", "vp", "vctrl", "vbn", "vbp",
-                         "vvar_low", "vvar_high"})
+    return lines + wire_loads({"ref_clk", "fb_clk", "up", "upb", "dn", "dnb", "vp", "vctrl", "vbn", "vbp",
+                               "vvar_low", "vvar_high"})
+
+
+def settling_deck(includes, vdd, code, table, load, delay, edges_ns, release_ns, stop_ns, save,
+                  step_ps=SETTLE_STEP_PS, options=SOLVER):
+    nominal = DIVIDE * REFERENCE_HZ
+    lines = ["anitri loop at N = 20 with a behavioural oscillator and divider", includes.rstrip()]
+    lines += drive_lines(vdd, edges_ns, release_ns, code)
+    lines += loop_blocks()
 
     # behavioural oscillator and divider
     # The phase is kept as its drift from 1.0 GHz, in cycles, because the whole phase would reach

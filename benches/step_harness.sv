@@ -1,0 +1,48 @@
+`timescale 1ns / 1ps
+
+module step_harness #(
+  parameter logic [5:0] START_BAND = 6'd13
+) (
+  input  logic ref_clk,
+  input  logic rst_n,
+  input  logic hi,
+  input  logic lo,
+  output logic stepped_up,
+  output logic stepped_down
+);
+
+  logic       hi_sync;
+  logic       lo_sync;
+  logic [5:0] band;
+  logic       step_up;
+  logic       step_down;
+  logic       end_fast;
+  logic       end_slow;
+
+  // the comparators reach the tracker through the logic's own synchronisers
+  sync2 hi_sync_stage (.clk(ref_clk), .rst_n(rst_n), .d(hi), .q(hi_sync));
+  sync2 lo_sync_stage (.clk(ref_clk), .rst_n(rst_n), .d(lo), .q(lo_sync));
+
+  drift_tracker tracker (
+    .clk(ref_clk), .rst_n(rst_n), .enable(1'b1), .clear(1'b0),
+    .hi(hi_sync), .lo(lo_sync), .band,
+    .step_up, .step_down, .end_fast, .end_slow
+  );
+
+  // band register as the sequencer holds it while tracking
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n)
+      band <= START_BAND;
+    else if (step_up && band != 6'd63)
+      band <= band + 6'd1;
+    else if (step_down && band != 6'd0)
+      band <= band - 6'd1;
+
+  assign stepped_up = band > START_BAND;
+  assign stepped_down = band < START_BAND;
+
+  always @(posedge ref_clk)
+    if (step_up || step_down)
+      $display("band_step %s from band %0d at %0.3f ns", step_up ? "up" : "down", band, $realtime);
+
+endmodule
