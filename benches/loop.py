@@ -440,6 +440,7 @@ def main():
     folder = env["SIGNOFF_DIR"]
     vdd = float(env["SIGNOFF_VDD"])
     includes = spice.includes(env)
+    commit = spice.commit()
     print(f"note: lock_error_ns and settle_ns come from the settling run (schematic PFD, pump, filter, "
           f"comparators and bias, behavioural oscillator and divider fitted at {env['SIGNOFF_CORNER']}); "
           "count, correction_sign and power_mw from the transistor run (whole schematic IP)")
@@ -504,7 +505,7 @@ def main():
     print(f"settle_vctrl_v = {settled['state']['vctrl']:.4f}")
     print(f"settle_comparator_hi = {int(settled['hi'])}")
     print(f"settle_comparator_lo = {int(settled['lo'])}")
-    lock_transient.write(os.path.join(folder, "settle", lock_transient.NAME), spice.commit(), env["SIGNOFF_CORNER"],
+    lock_transient.write(os.path.join(folder, "settle", lock_transient.NAME), commit, env["SIGNOFF_CORNER"],
                          settled["reference"], settled["errors"], settled["controls"])
     settling_cpu = cpu_minutes()
     print(f"settle_cpu_min = {settling_cpu - fitted_cpu:.2f}")
