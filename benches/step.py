@@ -146,7 +146,7 @@ def run_step(folder, deck_for):
 
 
 def logged_steps(log):
-    return re.findall(r"band_step (up|down) from band (\d+) at ([0-9.]+) ns", log)
+    return re.findall(r"band_step\s+(up|down) from band (\d+) at ([0-9.]+) ns", log)
 
 
 def main():
