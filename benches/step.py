@@ -22,14 +22,14 @@ SOURCES = ["benches/step_harness.sv", "rtl/drift_tracker.sv", "rtl/sync2.sv"]
 FIT_SHARES = (0.3, 0.5, 0.7)
 RELOCK_PCT = 0.5
 
-# The loop starts locked 30 mV above the window's low end, and the oscillator's drift then carries the
-# locked vctrl to 30 mV below it. The ramp is far faster than any die heats, but still 0.6 us long,
-# which keeps the loop's tracking error under 0.1 ns before the comparator fires.
-START_ABOVE_V = 0.03
-END_BELOW_V = 0.03
+# The loop starts locked 15 mV above the low comparator's threshold, and the oscillator's drift then
+# carries the locked vctrl to 15 mV below it. The ramp is far faster than any die heats, and the loop
+# lags it by about 0.2 ns when the comparator fires; at 30 mV either side over 0.6 us it lagged by 0.5 ns.
+START_ABOVE_V = 0.015
+END_BELOW_V = 0.015
 HOLD_NS = 100.0
-RAMP_NS = 600.0
-STOP_NS = 3000.0
+RAMP_NS = 800.0
+STOP_NS = 2700.0
 RESET_NS = 30.0
 STEP_PS = 200
 
@@ -121,8 +121,8 @@ def step_deck(includes, vdd, code, fits, drift, load, delay, edges_ns, state, st
         ".model bank dac_bridge out_low=0 out_high=1 t_rise=100p t_fall=100p",
         ".option rshunt=1e9 " + loop.SOLVER,
         ".control",
-        # XSPICE drops trtol to 1 for the whole circuit, as in the monitor bench
-        "set xtrtol=7",
+        # XSPICE drops trtol to 1 for the whole circuit. It is kept there, because at the other benches' 7
+        # the steps crossed the feedback edge at the 200 ps ceiling and the edges fell on the step grid.
         "save " + " ".join(SAVE),
         f"tran 10p {STOP_NS:.4f}n 0 {step_ps}p",
         "wrdata step.dat " + " ".join(SAVE),
@@ -160,9 +160,12 @@ def main():
           f"step and divider, fitted at {env['SIGNOFF_CORNER']}), with the drift tracker RTL co-simulated in "
           "Icarus; the whole transistor IP would need about 75 CPU minutes for the 3 us run")
 
-    # start band and divider side by side
+    # start band, divider and comparator thresholds side by side
+    bench = loop.model_bench()
     first = loop.side_by_side(folder, {"start_probe": loop.probe_deck(includes, vdd, loads),
-                                       "divider": loop.divider_deck(includes, vdd)})
+                                       "divider": loop.divider_deck(includes, vdd),
+                                       "comparator": bench.comparator_deck(includes, vdd)})
+    window = bench.comparator_read(first["comparator"][0], first["comparator"][1], vdd)
     band = loop.start_guess(first["start_probe"][0], vdd)
     divider_delay, buffer_delay, divided = loop.fit_divider(first["divider"][0], vdd)
     if any(count != loop.DIVIDE for count in divided):
@@ -181,13 +184,14 @@ def main():
     step_pct = 100 * (1 - value(fits[1], low) / value(fits[0], low))
 
     nominal = loop.DIVIDE * loop.REFERENCE_HZ
-    start_v, end_v = low + START_ABOVE_V, low - END_BELOW_V
+    start_v, end_v = window["window_low"] + START_ABOVE_V, window["window_low"] - END_BELOW_V
     drift = (nominal / value(fits[0], start_v) - 1, nominal / value(fits[0], end_v) - 1)
     print(f"start_band = {band}")
     print(f"pump_code = {code}")
     print(f"band_step_pct = {step_pct:.3f}")
     print(f"fit_kvco_mhz_per_v = {gain / 1e6:.2f}")
     print(f"fit_control_load_pf = {load * 1e12:.4f}")
+    print(f"comparator_low_v = {window['window_low']:.4f}")
     print(f"start_vctrl_v = {start_v:.4f}")
     print(f"drift_start_pct = {drift[0] * 100:.4f}")
     print(f"drift_end_pct = {drift[1] * 100:.4f}")
