@@ -158,7 +158,8 @@ def main():
     print("note: relock_us, peak_error_ns and slip come from the settling-run method (schematic PFD, pump, "
           "filter, window comparators and bias, behavioural oscillator of the two bands either side of the "
           f"step and divider, fitted at {env['SIGNOFF_CORNER']}), with the drift tracker RTL co-simulated in "
-          "Icarus; the whole transistor IP would need about 75 CPU minutes for the 3 us run")
+          "Icarus; the whole transistor IP, at about 1.7 CPU seconds a nanosecond, would need about "
+          f"{STOP_NS * 1.7 / 60:.0f} CPU minutes for the run")
 
     # start band, divider and comparator thresholds side by side
     bench = loop.model_bench()

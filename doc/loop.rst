@@ -366,3 +366,105 @@ typical the feedback edges came every reference period from 23.6 ns and the outp
 about 0.9 CPU minutes a corner, but at slow the transistor run then read model_error_pct = 19.83
 against 17.96 from the same settled state with the reference on the edge after 45 ns (power_mw
 7.8265 and 7.8263). The transistor loop is not yet steady 25 ns after its start there.
+
+Band step
+---------
+
+The step bench (``benches/step.py``) measures band_step_typical at the typical corner. A locked loop
+is carried across the low end of the comparator window by the oscillator's drift, the low comparator
+fires, the drift tracker steps the bank up by one band, and the bench reads the time until the
+output frequency is back within 0.5 % of 1.0 GHz. The whole transistor IP runs at about 1.7 CPU
+seconds a nanosecond with KLU (see the whole transistor loop below), so the 2.7 us run would take
+about 76 CPU minutes, and the bench uses the settling run's method. The PFD, charge pump, loop filter, window comparators and bias cell are
+schematic transistors, and the oscillator and divider are behavioural, fitted at the corner. The
+drift tracker is the RTL module as it stands, co-simulated in Icarus through d_cosim with one input
+vector (ref_clk, rst_n, hi, lo) and one output vector (the bank's step up and step down) in a
+harness (``benches/step_harness.sv``). The harness passes hi and lo through the logic's two-flop
+synchronisers and holds the band register as the sequencer does while tracking.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Run
+     - Content
+   * - Start band, divider, comparator
+     - Side by side: the loop bench's probe of bands 16 and 48, giving the band nearest 1.0 GHz, the
+       divider fit, and the model bench's comparator deck, whose slow ramp gives the low threshold.
+   * - Band fit
+     - One oscillator deck with the start band and the band above it, each at 0.3, 0.5 and 0.7 of
+       vdd after a lead-in segment that is not read. A quadratic through each band's three points
+       gives its frequency against vctrl, and the ramps in the start band give the control load.
+       The pump code is set from the start band's gain over the window, as the sequencer measures it.
+   * - Step
+     - Filter nodes set by .ic to 15 mV above the low threshold, reference edges on the feedback
+       edges of a drift of zero, preset released at 1 ns and the tracker's reset at 30 ns. The
+       oscillator's frequency is multiplied by a drift factor that holds for 100 ns and then rises
+       over 800 ns to the value at which the locked vctrl would sit 15 mV below the threshold. The
+       tracker's step output blends the two bands' fits. The run lasts 2.7 us.
+
+The drift is far faster than the die's, but slow against the loop. In a trial of 30 mV either side
+over 600 ns the loop lagged the ramp by 0.5 ns when the comparator fired, and the ramp above keeps
+the lag near 0.2 ns. The bench fails when the low comparator fires before the ramp, when the high
+comparator fires, when the bank steps down or more than once, when the tracker logs a step other
+than one up from the start band, and when the output is not back within 0.5 % at the end.
+
+The step run keeps the trtol of 1 that XSPICE sets, because at 7 the 200 ps steps crossed the
+behavioural divider's edge and every feedback edge fell on the step grid (see the failure note on the
+band step's feedback edge).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Figure
+     - Meaning
+   * - relock_us
+     - Time from the bank's step to the last moment the oscillator's frequency lies outside 0.5 %
+       of N times the reference
+   * - peak_error_ns
+     - Largest feedback-to-reference edge error after the step, with its sign
+   * - slip
+     - 1 when the feedback edge nearest a reference edge does not advance by exactly one edge from
+       one reference edge to the next
+   * - drift_error_ns
+     - Largest edge error during the drift, before the step
+   * - comparator_fired_vctrl_v
+     - vctrl when the low comparator first fires
+
+Every figure below is from the schematic blocks with estimated wire loads around the behavioural
+oscillator, run by ``signoff sim`` at typical on commit 760bf3b on one core shared with a loop run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure (step, typ_1p20V_25C)
+     - Value
+   * - Start band, pump code
+     - 13, 10
+   * - Band step at 0.3 vdd (band_step_pct)
+     - 1.682 %
+   * - Low threshold (comparator deck), vctrl when it fired in the loop
+     - 0.3587 V, 0.3573 V
+   * - Comparator fired, bank stepped
+     - 0.547 us, 0.761 us
+   * - drift_error_ns
+     - 0.222
+   * - peak_error_ns
+     - 1.123
+   * - slip
+     - 0
+   * - relock_us
+     - 0.502
+   * - Settled vctrl after the step
+     - 0.450 V
+   * - CPU minutes (fits, step run, whole bench)
+     - 3.20, 5.09, 8.28
+
+The bank stepped 214 ns after the comparator fired: two synchroniser cycles, eight cycles of
+persistence and the band register. The frequency fell by 1.7 % at the step and was back within
+0.5 % after 0.50 us, against the 2 us of the specification's row and the architecture's estimate of
+well under 1 us. The phase error peaked at 1.12 ns, inside the 5 ns wide window, and no cycle was
+slipped. The drift tracker on main does not yet move the pump code with the band, so the loop gain
+after the step is that of the start band's code.
