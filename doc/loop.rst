@@ -327,8 +327,7 @@ there).
      - 19.26
 
 The runs of 9536e7b, with the shorter hold, took 13.04, 12.29 and 15.11 CPU minutes at typical,
-slow and fast with less load on the cores. The bench's time-out is 81 minutes, three times the
-26.96 CPU minutes at fast above.
+slow and fast with less load on the cores.
 
 lock_error_ns is the largest of the last 20 edge errors of the settling run, and at its 200 ps
 largest step these errors scatter by about 25 ps about the static error, so one edge sets the
@@ -468,3 +467,131 @@ persistence and the band register. The frequency fell by 1.7 % at the step and w
 well under 1 us. The phase error peaked at 1.12 ns, inside the 5 ns wide window, and no cycle was
 slipped. The drift tracker on main does not yet move the pump code with the band, so the loop gain
 after the step is that of the start band's code.
+
+Whole transistor loop from preset
+---------------------------------
+
+``make loop-transistor`` runs the whole schematic IP (``spice/anitri.sp``) at typical from preset
+release until lock, outside CI. It is run by ``signoff sim`` on ``benches/loop_transistor.toml``,
+which is kept out of ``signoff/`` so that CI does not pick it up. The script
+(``benches/loop_transistor.py``) finds the start band and pump code as the loop bench does, runs
+the whole IP for 70 ns with preset held on the centre tap for its first feedback edge after 45 ns,
+and then starts the reference 2 ns ahead of that edge as the settling run does, with preset released
+5 ns before the first reference edge. The transistor decks use KLU. The settling run's 150 cycles
+would take about 85 CPU minutes here, so the run is cut to 80 reference cycles, which still show the
+settling to 0.5 ns, the R1 C1 tail and the 20 cycles that lock_error_ns reads.
+
+Every figure below is from the whole schematic IP with estimated wire loads, run once by
+``make loop-transistor`` on commit 6f7d70e on one core. The settling run of the loop bench at the
+same corner (commit a6803b6) is beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure (typ_1p20V_25C)
+     - Whole transistor loop
+     - Settling run
+   * - Start band, pump code
+     - 13, 10
+     - 13, 10
+   * - Edge error at the first reference edge (ns)
+     - 1.887
+     - 1.904
+   * - settle_ns (to within 0.5 ns)
+     - 140
+     - 180
+   * - lock_error_ns (last 20 cycles)
+     - 0.0601
+     - 0.1072
+   * - static_error_ns (mean of the last 20)
+     - -0.0599
+     - -0.0755
+   * - vctrl at the end (V)
+     - 0.629
+     - 0.634
+   * - Reference cycles
+     - 80
+     - 150
+   * - CPU minutes (fits, pre-run, lock run, whole)
+     - 1.62, 2.04, 46.79, 50.46
+     - 3.05 for the settling run
+
+The edge error falls without overshoot from 1.89 ns, passes 0.5 ns between the seventh and eighth
+reference edges, and stays between -0.0615 and -0.0596 ns over the last 40 cycles, so the loop has
+locked well before the run ends. The whole IP at its 20 ps step ceiling gives smooth edges, while the
+settling run's largest error of the last 20 comes from an edge crossed in a 135 ps step (see the
+failure note on the band step's feedback edge). The lock run took 1.69 CPU seconds a nanosecond.
+
+KLU
+---
+
+Every deck of the bench now runs with KLU (``.option klu``), as the tune bench's do. The figures
+before are from the clean-clone CI run of 9d70e0e, whose loop bench, cells and levels are those of
+the runs after, and its CPU split at fast is that run's. The runs after were made by ``signoff sim``
+on one core shared with one other run, at typical on commit a6803b6 and at fast on a565509. Every
+figure is from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Figure (schematic)
+     - typ_1p20V_25C, before
+     - typ_1p20V_25C, KLU
+     - fast_1p26V_m40C, before
+     - fast_1p26V_m40C, KLU
+   * - Start band, pump code
+     - 13, 10
+     - 13, 10
+     - 32, 17
+     - 32, 17
+   * - lock_error_ns (settling)
+     - 0.1349
+     - 0.1072
+     - 0.0682
+     - 0.0751
+   * - model_error_pct
+     - 17.06
+     - 16.71
+     - 8.86
+     - 8.84
+   * - power_mw (transistor)
+     - 11.441
+     - 11.4409
+     - 17.6544
+     - 17.6544
+   * - count (transistor)
+     - 20
+     - 20
+     - 20
+     - 20
+   * - settle_step_ps
+     - 200
+     - 200
+     - 50
+     - 200
+   * - CPU minutes (fits, settling, transistor)
+     -
+     - 5.07, 3.05, 7.60
+     - 7.4, 6.5, 9.9
+     - 7.30, 3.39, 9.78
+   * - CPU minutes, whole bench
+     - 18.16
+     - 15.71
+     - 23.72
+     - 20.47
+
+The settling run at fast now finishes at its 200 ps step ceiling, where the default solver stopped
+on a time step too small and ran again at 50 ps, and this saves about 3 CPU minutes there. The fits
+and the transistor run take about the same time with either solver. The count and power_mw are
+unchanged and model_error_pct moves by 2 % at most. lock_error_ns moves by 21 % at typical and 10 %
+at fast. This is the scatter that one feedback edge crossed in a large step gives (see the failure
+note on the band step's feedback edge), not a change of the settled loop. The bench's time-out is
+61 minutes, three times the 20.47 CPU minutes at fast. The slow corner was not run with KLU.
+
+The pre-runs keep their lengths. The settling pre-run is behavioural and takes seconds, the divider
+fit already stops at 46 ns, and a shorter hold of the loop offset run moved model_error_pct at slow
+(see above). Runs that need nothing from each other already go side by side, so on enough cores the
+bench's wall time is the chain of the start probe, the start band's run, the loop offset run, the
+settling run and the transistor run, of which the transistor run takes about half.
