@@ -117,6 +117,21 @@ Figures
 The bench exits non-zero when a run fails, when the count differs from N in the divider fit or the
 transistor run, or when the correction has the wrong sign.
 
+Lock transient
+--------------
+
+.. image:: plots/lock_transient.png
+   :alt: edge error and vctrl at each reference edge of the settling run at typical
+
+The plot shows the settling run of the loop bench at typical, from the schematic PFD, pump, filter,
+comparators and bias around the behavioural oscillator and divider. The bench writes the edge error
+and vctrl at each reference edge, with its commit and corner, to ``settle/lock_transient.txt`` in its
+run folder, and ``python3 tools/plot_lock.py RUN`` draws them into
+``doc/plots/lock_transient.png`` (``--corner`` picks another corner, ``RUN`` is the output folder of
+``signoff sim`` or ``signoff run``). The plot's title names the run's bench, corner and commit. The plot
+in this document is from the typical run of commit c48ad3f by ``signoff sim``, whose lock_error_ns
+(0.1072) and settle_ns (180) are those of the run of a6803b6 in the KLU table below.
+
 Linear model
 ------------
 
