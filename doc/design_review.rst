@@ -249,7 +249,9 @@ whose test is not built yet stand in the sign-off pending list under their own k
      - medium
      - CI keeps the two-run method, and a make target runs the whole transistor loop from preset at
        typical, with its result recorded in the loop document.
-     - Pending (transistor-loop-from-preset).
+     - ``make loop-transistor``, run once at typical on 6f7d70e (whole schematic IP, 80 reference
+       cycles from preset release): settle_ns 140, lock_error_ns 0.0601, 50.46 CPU minutes, recorded
+       in the loop document.
    * - R-29
      - A charge ratio of 0.95 with the loop gain at the low end of its budget, and a count error of
        one count in each of the two 128-cycle gain counts, put the lowest crossover near 1.40 MHz,

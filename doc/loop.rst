@@ -597,7 +597,9 @@ figure is from the schematic.
      - 23.72
      - 20.47
 
-The settling run at fast now finishes at its 200 ps step ceiling, where the default solver stopped
+A second run at typical on commit c48ad3f, on a core of its own, gave the same figures in 15.25 CPU
+minutes (5.67 for the fits, 2.79 for the settling run and 6.79 for the transistor run). The
+settling run at fast now finishes at its 200 ps step ceiling, where the default solver stopped
 on a time step too small and ran again at 50 ps, and this saves about 3 CPU minutes there. The fits
 and the transistor run take about the same time with either solver. The count and power_mw are
 unchanged and model_error_pct moves by 2 % at most. lock_error_ns moves by 21 % at typical and 10 %
