@@ -447,7 +447,8 @@ band step's feedback edge).
      - vctrl when the low comparator first fires
 
 Every figure below is from the schematic blocks with estimated wire loads around the behavioural
-oscillator, run by ``signoff sim`` at typical on commit 760bf3b on one core shared with a loop run.
+oscillator, run by ``signoff sim`` at typical on commit 760bf3b on one core shared with a loop run,
+and again on 0f571f4 on a core of its own, which gave the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -473,14 +474,15 @@ oscillator, run by ``signoff sim`` at typical on commit 760bf3b on one core shar
      - 0.502
    * - Settled vctrl after the step
      - 0.450 V
-   * - CPU minutes (fits, step run, whole bench)
-     - 3.20, 5.09, 8.28
+   * - CPU minutes (fits, step run, whole bench), shared core and own core
+     - 3.20, 5.09, 8.28 and 2.29, 4.07, 6.36
 
 The bank stepped 214 ns after the comparator fired: two synchroniser cycles, eight cycles of
 persistence and the band register. The frequency fell by 1.7 % at the step and was back within
 0.5 % after 0.50 us, against the 2 us of the specification's row and the architecture's estimate of
 well under 1 us. The phase error peaked at 1.12 ns, inside the 5 ns wide window, and no cycle was
-slipped. The drift tracker on main does not yet move the pump code with the band, so the loop gain
+slipped. The bench's time-out is 25 minutes, three times the 8.28 CPU minutes of the run on the
+shared core. The drift tracker on main does not yet move the pump code with the band, so the loop gain
 after the step is that of the start band's code.
 
 Whole transistor loop from preset
