@@ -477,13 +477,14 @@ and again on 0f571f4 on a core of its own, which gave the same figures.
    * - CPU minutes (fits, step run, whole bench), shared core and own core
      - 3.20, 5.09, 8.28 and 2.29, 4.07, 6.36
 
-The bank stepped 214 ns after the comparator fired: two synchroniser cycles, eight cycles of
-persistence and the band register. The frequency fell by 1.7 % at the step and was back within
-0.5 % after 0.50 us, against the 2 us of the specification's row and the architecture's estimate of
-well under 1 us. The phase error peaked at 1.12 ns, inside the 5 ns wide window, and no cycle was
-slipped. The bench's time-out is 25 minutes, three times the 8.28 CPU minutes of the run on the
-shared core. The drift tracker on main does not yet move the pump code with the band, so the loop gain
-after the step is that of the start band's code.
+The bank stepped 214 ns after the comparator fired, which is two synchroniser cycles, eight cycles
+of persistence and the band register. The output frequency fell to 1.79 % under the target at the
+step, overshot to 0.74 % over it, and was back within 0.5 % for good 0.50 us after the step. The
+specification's row allows 2 us, and the architecture estimates well under 1 us. The phase error
+peaked at 1.12 ns, inside the 5 ns wide window, and no cycle was slipped. The bench's time-out is
+25 minutes, three times the 8.28 CPU minutes of the run on the shared core. The drift tracker on
+main does not yet move the pump code with the band, so the loop gain after the step is that of the
+start band's code.
 
 Whole transistor loop from preset
 ---------------------------------
