@@ -32,7 +32,7 @@ STEP_EDGE = 3
 STEP_NS = 0.5
 PRERUN_NS = 70.0
 
-# KLU on every deck of the bench, as the tune bench uses it
+# KLU, as the tune bench uses it
 SOLVER = "klu"
 
 # the divider's edges after 20 ns come at about 24 and 44 ns, and two give its delay and one count
@@ -150,7 +150,8 @@ def divider_deck(includes, vdd):
         "xprobepfd 0 probe_out vdrv pu pub pd pdb pn pw vdd 0 pfd",
         ".option rshunt=1e9",
     ]
-    lines += control_lines(["v(fin)", "v(fb)", "v(probe_out)"], DIVIDER_STOP_NS, 10, "divider", SOLVER)
+    # the default solver, because KLU warned of a singular matrix in this deck at slow
+    lines += control_lines(["v(fin)", "v(fb)", "v(probe_out)"], DIVIDER_STOP_NS, 10, "divider")
     return "\n".join(lines) + "\n"
 
 
