@@ -544,7 +544,10 @@ failure note on the band step's feedback edge). The lock run took 1.69 CPU secon
 KLU
 ---
 
-Every deck of the bench now runs with KLU (``.option klu``), as the tune bench's do. The figures
+Every deck of the bench but the divider fit now runs with KLU (``.option klu``), as the tune
+bench's do. The divider fit had KLU too in the typical and fast runs below, but at slow it then
+warned of a singular matrix inside the PFD that loads the divider (see the failure note on the
+divider fit under KLU), so it keeps the default solver. The figures
 before are from the clean-clone CI run of 9d70e0e, whose loop bench, cells and levels are those of
 the runs after, and its CPU split at fast is that run's. The runs after were made by ``signoff sim``
 on one core shared with one other run, at typical on commit a6803b6 and at fast on a565509. Every
