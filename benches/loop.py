@@ -32,7 +32,8 @@ STEP_EDGE = 3
 STEP_NS = 0.5
 PRERUN_NS = 70.0
 
-# KLU, as the tune bench uses it
+# KLU on the oscillator and settling decks, as the tune bench uses it. The divider fit and the whole
+# IP keep the default solver, because at slow KLU warned of a singular matrix in both.
 SOLVER = "klu"
 
 # the divider's edges after 20 ns come at about 24 and 44 ns, and two give its delay and one count
@@ -150,7 +151,6 @@ def divider_deck(includes, vdd):
         "xprobepfd 0 probe_out vdrv pu pub pd pdb pn pw vdd 0 pfd",
         ".option rshunt=1e9",
     ]
-    # the default solver, because KLU warned of a singular matrix in this deck at slow
     lines += control_lines(["v(fin)", "v(fb)", "v(probe_out)"], DIVIDER_STOP_NS, 10, "divider")
     return "\n".join(lines) + "\n"
 
@@ -242,7 +242,7 @@ def settling_deck(includes, vdd, code, table, load, delay, edges_ns, release_ns,
 
 
 def loop_deck(includes, vdd, band, code, edges_ns, release_ns, stop_ns, save, state, tap=PRESET_TAP,
-              options=SOLVER):
+              options=""):
     lines = ["anitri loop at N = 20", includes.rstrip()]
     lines += drive_lines(vdd, edges_ns, release_ns, code, tap)
     lines += code_sources("b", band, 6, vdd)
