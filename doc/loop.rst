@@ -544,10 +544,11 @@ failure note on the band step's feedback edge). The lock run took 1.69 CPU secon
 KLU
 ---
 
-Every deck of the bench but the divider fit now runs with KLU (``.option klu``), as the tune
-bench's do. The divider fit had KLU too in the typical and fast runs below, but at slow it then
-warned of a singular matrix inside the PFD that loads the divider (see the failure note on the
-divider fit under KLU), so it keeps the default solver. The figures
+The oscillator decks and the settling run of the bench now run with KLU (``.option klu``), as the
+tune bench's do. In the typical and fast runs below every deck had KLU, but at slow KLU then warned
+of a singular matrix in the divider fit and in the loop offset run (see the failure note on the loop
+bench under KLU), so the divider fit and the decks of the whole IP keep the default solver. The
+figures
 before are from the clean-clone CI run of 9d70e0e, whose loop bench, cells and levels are those of
 the runs after, and its CPU split at fast is that run's. The runs after were made by ``signoff sim``
 on one core shared with one other run, at typical on commit a6803b6 and at fast on a565509. Every
@@ -611,7 +612,9 @@ and the transistor run take about the same time with either solver. The count an
 unchanged and model_error_pct moves by 2 % at most. lock_error_ns moves by 21 % at typical and 10 %
 at fast. This is the scatter that one feedback edge crossed in a large step gives (see the failure
 note on the band step's feedback edge), not a change of the settled loop. The bench's time-out is
-61 minutes, three times the 20.47 CPU minutes at fast. The slow corner was not run with KLU.
+61 minutes, three times the 20.47 CPU minutes at fast. The head, with the default solver back on
+the divider fit and the whole IP, has not been run at typical or fast, so its lock_error_ns there
+can move by the scatter above.
 
 The pre-runs keep their lengths. The settling pre-run is behavioural and takes seconds, the divider
 fit already stops at 46 ns, and a shorter hold of the loop offset run moved model_error_pct at slow
