@@ -546,9 +546,10 @@ KLU
 
 The oscillator decks and the settling run of the bench now run with KLU (``.option klu``), as the
 tune bench's do. In the typical and fast runs below every deck had KLU, but at slow KLU then warned
-of a singular matrix in the divider fit and in the loop offset run (see the failure note on the loop
-bench under KLU), so the divider fit and the decks of the whole IP keep the default solver. The
-figures
+of a singular matrix in the divider fit, the loop offset run and the settling pre-run (see the
+failure note on the loop bench under KLU). The divider fit and the decks of the whole IP therefore
+keep the default solver, and the settling run falls back to it when its pre-run warns so
+(settle_klu = 0). The figures
 before are from the clean-clone CI run of 9d70e0e, whose loop bench, cells and levels are those of
 the runs after, and its CPU split at fast is that run's. The runs after were made by ``signoff sim``
 on one core shared with one other run, at typical on commit a6803b6 and at fast on a565509. Every
