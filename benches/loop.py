@@ -32,8 +32,8 @@ STEP_EDGE = 3
 STEP_NS = 0.5
 PRERUN_NS = 70.0
 
-# KLU on the oscillator and settling decks, as the tune bench uses it. The divider fit and the whole
-# IP keep the default solver, because at slow KLU warned of a singular matrix in both.
+# KLU on the oscillator decks, as the tune bench uses it. The divider fit, the settling run and the
+# whole IP keep the default solver, because at slow KLU warned of a singular matrix in each.
 SOLVER = "klu"
 
 # the divider's edges after 20 ns come at about 24 and 44 ns, and two give its delay and one count
@@ -216,7 +216,7 @@ def loop_blocks():
 
 
 def settling_deck(includes, vdd, code, table, load, delay, edges_ns, release_ns, stop_ns, save,
-                  step_ps=SETTLE_STEP_PS, options=SOLVER):
+                  step_ps=SETTLE_STEP_PS, options=""):
     nominal = DIVIDE * REFERENCE_HZ
     lines = ["anitri loop at N = 20 with a behavioural oscillator and divider", includes.rstrip()]
     lines += drive_lines(vdd, edges_ns, release_ns, code)
