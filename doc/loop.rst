@@ -544,16 +544,12 @@ failure note on the band step's feedback edge). The lock run took 1.69 CPU secon
 KLU
 ---
 
-The oscillator decks and the settling run of the bench now run with KLU (``.option klu``), as the
-tune bench's do. In the typical and fast runs below every deck had KLU, but at slow KLU then warned
-of a singular matrix in the divider fit, the loop offset run and the settling pre-run (see the
-failure note on the loop bench under KLU). The divider fit and the decks of the whole IP therefore
-keep the default solver, and the settling run falls back to it when its pre-run warns so
-(settle_klu = 0). The figures
+KLU (``.option klu``) was tried on every deck of the bench. Only the oscillator decks (the start
+probe, the start band's run and the oscillator fit) keep it, as the tune bench's do. The figures
 before are from the clean-clone CI run of 9d70e0e, whose loop bench, cells and levels are those of
-the runs after, and its CPU split at fast is that run's. The runs after were made by ``signoff sim``
-on one core shared with one other run, at typical on commit a6803b6 and at fast on a565509. Every
-figure is from the schematic.
+the runs after, and its CPU split at fast is that run's. The trial runs were made by ``signoff sim``
+on one core shared with one other run, at typical on commit a6803b6 and at fast on a565509, with
+KLU on every deck. Every figure is from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -605,17 +601,23 @@ figure is from the schematic.
      - 23.72
      - 20.47
 
-A second run at typical on commit c48ad3f, on a core of its own, gave the same figures in 15.25 CPU
-minutes (5.67 for the fits, 2.79 for the settling run and 6.79 for the transistor run). The
-settling run at fast now finishes at its 200 ps step ceiling, where the default solver stopped
-on a time step too small and ran again at 50 ps, and this saves about 3 CPU minutes there. The fits
-and the transistor run take about the same time with either solver. The count and power_mw are
-unchanged and model_error_pct moves by 2 % at most. lock_error_ns moves by 21 % at typical and 10 %
-at fast. This is the scatter that one feedback edge crossed in a large step gives (see the failure
-note on the band step's feedback edge), not a change of the settled loop. The bench's time-out is
-61 minutes, three times the 20.47 CPU minutes at fast. The head, with the default solver back on
-the divider fit and the whole IP, has not been run at typical or fast, so its lock_error_ns there
-can move by the scatter above.
+A second typical run with KLU everywhere, on commit c48ad3f and on a core of its own, gave the same
+figures in 15.25 CPU minutes (5.67 for the fits, 2.79 for the settling run and 6.79 for the
+transistor run). At fast the settling run then finished at its 200 ps step ceiling, where the
+default solver had stopped on a time step too small and run again at 50 ps, which saved about 3 CPU
+minutes. The fits and the transistor run took about the same time with either solver. The count and
+power_mw did not move and model_error_pct moved by 2 % at most, but lock_error_ns moved by 21 % at
+typical and 10 % at fast. That is the scatter that one feedback edge crossed in a large step gives
+(see the failure note on the band step's feedback edge), not a change of the settled loop.
+
+At slow KLU warned of a singular matrix in the divider fit, the loop offset run and the settling
+pre-run in turn (see the failure note on the loop bench under KLU). With those decks on the default
+solver (commit 7da6860, settling pre-run falling back on the warning) slow gave lock_error_ns 0.1115
+and settle_ns 580, as before. The same commit at typical, with KLU on the settling run, stopped on a
+time step too small at 200 ps and ran again at 50 ps (5.72 CPU minutes for the settling run) and gave
+lock_error_ns 0.0760. KLU on the settling run therefore neither saves time reliably nor keeps the
+figure, and the divider fit, the settling run and the decks of the whole IP keep the default solver.
+The bench's time-out is 71 minutes, three times the 23.72 CPU minutes of the CI run at fast.
 
 The pre-runs keep their lengths. The settling pre-run is behavioural and takes seconds, the divider
 fit already stops at 46 ns, and a shorter hold of the loop offset run moved model_error_pct at slow
