@@ -296,18 +296,8 @@ def loop_offset(folder, vdd, table):
 def settling_run(includes, vdd, folder, code, table, load, delay):
     period_ns = 1e9 / REFERENCE_HZ
     save = ["v(fb_clk)"]
-    # At slow KLU warned of a singular matrix in the pre-run, and the corner then runs on the default solver
-    solver = SOLVER
-    try:
-        deck = settling_deck(includes, vdd, code, table, load, delay, [], 1e6, PRERUN_NS, save, options=solver)
-        edges, _, _ = first_edges(folder, "settle_prerun", deck, 0, vdd, STARTED_NS)
-    except spice.SpiceError as error:
-        if "singular matrix" not in str(error).lower():
-            raise
-        print("note: settling pre-run did not finish with KLU, run again with the default solver", file=sys.stderr)
-        solver = ""
-        deck = settling_deck(includes, vdd, code, table, load, delay, [], 1e6, PRERUN_NS, save, options=solver)
-        edges, _, _ = first_edges(folder, "settle_prerun", deck, 0, vdd, STARTED_NS)
+    deck = settling_deck(includes, vdd, code, table, load, delay, [], 1e6, PRERUN_NS, save)
+    edges, _, _ = first_edges(folder, "settle_prerun", deck, 0, vdd, STARTED_NS)
     first_ns = edges[0] * 1e9 - PHASE_ERROR_NS
     release_ns = first_ns - 5.0
     reference_ns = [first_ns + index * period_ns for index in range(SETTLE_CYCLES + 1)]
@@ -319,7 +309,7 @@ def settling_run(includes, vdd, folder, code, table, load, delay):
     # the slow corner once stopped so at 200 ps inside the reference buffer.
     for step_ps in (SETTLE_STEP_PS, SETTLE_STEP_PS // 4):
         deck = settling_deck(includes, vdd, code, table, load, delay, reference_ns, release_ns, stop_ns, save,
-                             step_ps, solver)
+                             step_ps)
         try:
             spice.run(folder, "settle", deck)
             break
@@ -330,7 +320,6 @@ def settling_run(includes, vdd, folder, code, table, load, delay):
             print(f"note: settling run did not finish at {step_ps} ps steps, run again at {step_ps // 4} ps",
                   file=sys.stderr)
     print(f"settle_step_ps = {step_ps}")
-    print(f"settle_klu = {int(solver == SOLVER)}")
     time, columns = measure.read_table(os.path.join(folder, "settle.dat"), len(save))
     reference = [edge for edge in measure.crossings(time, columns[0], vdd / 2) if edge > release_ns * 1e-9]
     feedback = measure.crossings(time, columns[1], vdd / 2)
