@@ -618,7 +618,11 @@ and settle_ns 580, as before. The same commit at typical, with KLU on the settli
 time step too small at 200 ps and ran again at 50 ps (5.72 CPU minutes for the settling run) and gave
 lock_error_ns 0.0760. KLU on the settling run therefore neither saves time reliably nor keeps the
 figure, and the divider fit, the settling run and the decks of the whole IP keep the default solver.
-The bench's time-out is 71 minutes, three times the 23.72 CPU minutes of the CI run at fast.
+On commit 787b6e0, with KLU on the oscillator decks only, typical gave settle_ns 180 and
+lock_error_ns 0.0983 at the 200 ps step ceiling, with 5.32 CPU minutes for the fits and 3.00 for the
+settling run. The oscillator decks' small change of the fitted table moves lock_error_ns by that
+scatter too. The head was not run at slow or fast. The bench's time-out is 71 minutes, three times
+the 23.72 CPU minutes of the CI run at fast.
 
 The pre-runs keep their lengths. The settling pre-run is behavioural and takes seconds, the divider
 fit already stops at 46 ns, and a shorter hold of the loop offset run moved model_error_pct at slow
