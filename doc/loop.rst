@@ -619,8 +619,9 @@ time step too small at 200 ps and ran again at 50 ps (5.72 CPU minutes for the s
 lock_error_ns 0.0760. KLU on the settling run therefore neither saves time reliably nor keeps the
 figure, and the divider fit, the settling run and the decks of the whole IP keep the default solver.
 On commit 787b6e0, with KLU on the oscillator decks only, typical gave settle_ns 180 and
-lock_error_ns 0.0983 at the 200 ps step ceiling, with 5.32 CPU minutes for the fits and 3.00 for the
-settling run. The oscillator decks' small change of the fitted table moves lock_error_ns by that
+lock_error_ns 0.0983 at the 200 ps step ceiling, count 20, power_mw 11.4413 and model_error_pct 15.60,
+in 15.79 CPU minutes on two cores (5.32 for the fits, 3.00 for the settling run and 7.47 for the
+transistor run). The oscillator decks' small change of the fitted table moves lock_error_ns by that
 scatter too. The head was not run at slow or fast. The bench's time-out is 71 minutes, three times
 the 23.72 CPU minutes of the CI run at fast.
 
