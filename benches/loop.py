@@ -8,6 +8,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
 import calibration  # noqa: E402
+import lock_transient  # noqa: E402
 import measure  # noqa: E402
 import oscillator  # noqa: E402
 import phase_step  # noqa: E402
@@ -31,6 +32,10 @@ STEP_EDGE = 3
 STEP_NS = 0.5
 PRERUN_NS = 70.0
 
+# KLU on the oscillator decks, as the tune bench uses it. The divider fit, the settling run and the
+# whole IP keep the default solver, because at slow KLU warned of a singular matrix in each.
+SOLVER = "klu"
+
 # the divider's edges after 20 ns come at about 24 and 44 ns, and two give its delay and one count
 DIVIDER_STOP_NS = 46.0
 STARTED_NS = 45.0
@@ -51,7 +56,8 @@ PROBE_BANDS = (16, 48)
 
 
 def probe_deck(includes, vdd, loads):
-    return oscillator.deck(includes, vdd, list(PROBE_BANDS), [0.5 * vdd] * len(PROBE_BANDS), loads=loads)
+    return oscillator.deck(includes, vdd, list(PROBE_BANDS), [0.5 * vdd] * len(PROBE_BANDS), loads=loads,
+                           options=SOLVER)
 
 
 def start_guess(folder, vdd):
@@ -73,7 +79,7 @@ def start_point(includes, vdd, folder, guess, loads):
     # at the slow corner, and the first segment only lets the ring settle
     bands = [guess, guess - 1, guess, guess + 1, guess, guess]
     controls = [mid, mid, mid, mid, low, high]
-    spice.run(folder, "start_bands", oscillator.deck(includes, vdd, bands, controls, loads=loads))
+    spice.run(folder, "start_bands", oscillator.deck(includes, vdd, bands, controls, loads=loads, options=SOLVER))
     time, columns = measure.read_table(os.path.join(folder, "oscillator.dat"), oscillator.COLUMNS)
     found = oscillator.ring_frequencies(time, columns[6:12], vdd / 2, len(bands))[1:]
     best = min(range(3), key=lambda index: abs(found[index] - TARGET_HZ))
@@ -107,7 +113,7 @@ def fit_controls(vdd, control):
 def fit_deck(includes, vdd, band, control, loads):
     controls = fit_controls(vdd, control)
     return oscillator.deck(includes, vdd, [band] * len(controls), controls, title="oscillator fit in the start band",
-                           loads=loads)
+                           loads=loads, options=SOLVER)
 
 
 def fit_oscillator(folder, vdd, control):
@@ -190,25 +196,31 @@ def drive_lines(vdd, edges_ns, release_ns, code, tap=PRESET_TAP):
     return lines
 
 
-def control_lines(save, stop_ns, step_ps, name):
-    return [".control", "save " + " ".join(save), f"tran 10p {stop_ns:.4f}n 0 {step_ps}p",
+def control_lines(save, stop_ns, step_ps, name, options=""):
+    return ([f".option {options}"] if options else []) + [
+            ".control", "save " + " ".join(save), f"tran 10p {stop_ns:.4f}n 0 {step_ps}p",
             f"wrdata {name}.dat " + " ".join(save), ".endc", ".end"]
 
 
-def settling_deck(includes, vdd, code, table, load, delay, edges_ns, release_ns, stop_ns, save,
-                  step_ps=SETTLE_STEP_PS):
-    nominal = DIVIDE * REFERENCE_HZ
-    lines = ["anitri loop at N = 20 with a behavioural oscillator and divider", includes.rstrip()]
-    lines += drive_lines(vdd, edges_ns, release_ns, code)
-    lines += [
+def loop_blocks():
+    """The bias, PFD, pump, filter and window comparators of the IP, with their wire loads."""
+    lines = [
         "xbias vbn vbn_ring vbp vvar_low vvar_high vdd 0 bias",
         "xpfd ref_clk fb_clk preset up upb dn dnb narrow wide vdd 0 pfd",
         "xcp up upb dn dnb g0 g1 g2 g3 g4 preset preset_tap0 preset_tap1 vp vbn vbp vdd 0 charge_pump",
         "xlf vp vctrl 0 loop_filter",
         "xwin vctrl hi lo vbn vdd 0 window_comparator",
     ]
-    lines += wire_loads({"ref_clk", "fb_clk", "up", "upb", "dn", "dnb", "vp", "vctrl", "vbn", "vbp",
-                         "vvar_low", "vvar_high"})
+    return lines + wire_loads({"ref_clk", "fb_clk", "up", "upb", "dn", "dnb", "vp", "vctrl", "vbn", "vbp",
+                               "vvar_low", "vvar_high"})
+
+
+def settling_deck(includes, vdd, code, table, load, delay, edges_ns, release_ns, stop_ns, save,
+                  step_ps=SETTLE_STEP_PS, options=""):
+    nominal = DIVIDE * REFERENCE_HZ
+    lines = ["anitri loop at N = 20 with a behavioural oscillator and divider", includes.rstrip()]
+    lines += drive_lines(vdd, edges_ns, release_ns, code)
+    lines += loop_blocks()
 
     # behavioural oscillator and divider
     # The phase is kept as its drift from 1.0 GHz, in cycles, because the whole phase would reach
@@ -225,11 +237,12 @@ def settling_deck(includes, vdd, code, table, load, delay, edges_ns, release_ns,
         ".ic v(drift)=0",
         ".option rshunt=1e9",
     ]
-    lines += control_lines(save, stop_ns, step_ps, "settle")
+    lines += control_lines(save, stop_ns, step_ps, "settle", options)
     return "\n".join(lines) + "\n"
 
 
-def loop_deck(includes, vdd, band, code, edges_ns, release_ns, stop_ns, save, state, tap=PRESET_TAP):
+def loop_deck(includes, vdd, band, code, edges_ns, release_ns, stop_ns, save, state, tap=PRESET_TAP,
+              options=""):
     lines = ["anitri loop at N = 20", includes.rstrip()]
     lines += drive_lines(vdd, edges_ns, release_ns, code, tap)
     lines += code_sources("b", band, 6, vdd)
@@ -246,7 +259,7 @@ def loop_deck(includes, vdd, band, code, edges_ns, release_ns, stop_ns, save, st
         ".ic " + " ".join(f"v(xip.{node})={volts:.5f}" for node, volts in state.items()),
         ".option rshunt=1e9",
     ]
-    lines += control_lines(save, stop_ns, 20, "loop")
+    lines += control_lines(save, stop_ns, 20, "loop", options)
     return "\n".join(lines) + "\n"
 
 
@@ -322,6 +335,9 @@ def settling_run(includes, vdd, folder, code, table, load, delay):
         "hi": columns[8][-1] > vdd / 2,
         "lo": columns[9][-1] > vdd / 2,
         "cycles": len(reference) - 1,
+        "reference": reference,
+        "errors": errors,
+        "controls": lock_transient.sample(time, columns[2], reference),
     }
 
 
@@ -444,6 +460,7 @@ def main():
     folder = env["SIGNOFF_DIR"]
     vdd = float(env["SIGNOFF_VDD"])
     includes = spice.includes(env)
+    commit = spice.commit()
     print(f"note: lock_error_ns and settle_ns come from the settling run (schematic PFD, pump, filter, "
           f"comparators and bias, behavioural oscillator and divider fitted at {env['SIGNOFF_CORNER']}); "
           "count, correction_sign and power_mw from the transistor run (whole schematic IP)")
@@ -508,6 +525,8 @@ def main():
     print(f"settle_vctrl_v = {settled['state']['vctrl']:.4f}")
     print(f"settle_comparator_hi = {int(settled['hi'])}")
     print(f"settle_comparator_lo = {int(settled['lo'])}")
+    lock_transient.write(os.path.join(folder, "settle", lock_transient.NAME), commit, env["SIGNOFF_CORNER"],
+                         settled["reference"], settled["errors"], settled["controls"])
     settling_cpu = cpu_minutes()
     print(f"settle_cpu_min = {settling_cpu - fitted_cpu:.2f}")
 

@@ -118,6 +118,22 @@ Figures
 The bench exits non-zero when a run fails, when the count differs from N in the divider fit or the
 transistor run, or when the correction has the wrong sign.
 
+Lock transient
+--------------
+
+.. image:: plots/lock_transient.png
+   :alt: edge error and vctrl at each reference edge of the settling run at typical
+
+The plot shows the settling run of the loop bench at typical, from the schematic PFD, pump, filter,
+comparators and bias around the behavioural oscillator and divider. The bench writes the edge error
+and vctrl at each reference edge, with its commit and corner, to ``settle/lock_transient.txt`` in its
+run folder, and ``python3 tools/plot_lock.py RUN`` draws them into
+``doc/plots/lock_transient.png`` (``--corner`` picks another corner, ``RUN`` is the output folder of
+``signoff sim`` or ``signoff run``). The plot's title names the run's bench, corner and commit. The plot
+in this document is from the typical run of commit c48ad3f by ``signoff sim``, a trial that ran the
+settling run with KLU, whose lock_error_ns (0.1072) and settle_ns (180) are those of the run of
+a6803b6 in the KLU table below.
+
 Linear model
 ------------
 
@@ -331,8 +347,7 @@ there).
      - 19.26
 
 The runs of 9536e7b, with the shorter hold, took 13.04, 12.29 and 15.11 CPU minutes at typical,
-slow and fast with less load on the cores. The bench's time-out is 81 minutes, three times the
-26.96 CPU minutes at fast above.
+slow and fast with less load on the cores.
 
 lock_error_ns is the largest of the last 20 edge errors of the settling run, and at its 200 ps
 largest step these errors scatter by about 25 ps about the static error, so one edge sets the
@@ -384,3 +399,252 @@ transistors and 0.161, 0.119 and 0.083 ns in the model. Every other figure read 
 3da4e8f (lock_error_ns 0.1349, power_mw 11.4411, start band 13 and code 10), and the bench took 17.76
 CPU minutes (fits 5.44, settling 3.06, transistor run and pulse pairs 9.26). Slow and fast were not
 run with the change.
+
+Band step
+---------
+
+The step bench (``benches/step.py``) measures band_step_typical at the typical corner. A locked loop
+is carried across the low end of the comparator window by the oscillator's drift, the low comparator
+fires, the drift tracker steps the bank up by one band, and the bench reads the time until the
+output frequency is back within 0.5 % of 1.0 GHz. The whole transistor IP runs at about 1.7 CPU
+seconds a nanosecond with KLU (see the whole transistor loop below), so the 2.7 us run would take
+about 76 CPU minutes, and the bench uses the settling run's method. The PFD, charge pump, loop filter, window comparators and bias cell are
+schematic transistors, and the oscillator and divider are behavioural, fitted at the corner. The
+drift tracker is the RTL module as it stands, co-simulated in Icarus through d_cosim with one input
+vector (ref_clk, rst_n, hi, lo) and one output vector (the bank's step up and step down) in a
+harness (``benches/step_harness.sv``). The harness passes hi and lo through the logic's two-flop
+synchronisers and holds the band register as the sequencer does while tracking.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Run
+     - Content
+   * - Start band, divider, comparator
+     - Side by side: the loop bench's probe of bands 16 and 48, giving the band nearest 1.0 GHz, the
+       divider fit, and the model bench's comparator deck, whose slow ramp gives the low threshold.
+   * - Band fit
+     - One oscillator deck with the start band and the band above it, each at 0.3, 0.5 and 0.7 of
+       vdd after a lead-in segment that is not read. A quadratic through each band's three points
+       gives its frequency against vctrl, and the ramps in the start band give the control load.
+       The pump code is set from the start band's gain over the window, as the sequencer measures it.
+   * - Step
+     - Filter nodes set by .ic to 15 mV above the low threshold, reference edges on the feedback
+       edges of a drift of zero, preset released at 1 ns and the tracker's reset at 30 ns. The
+       oscillator's frequency is multiplied by a drift factor that holds for 100 ns and then rises
+       over 800 ns to the value at which the locked vctrl would sit 15 mV below the threshold. The
+       tracker's step output blends the two bands' fits. The run lasts 2.7 us.
+
+The drift is far faster than the die's, but slow against the loop. In a trial of 30 mV either side
+over 600 ns the loop lagged the ramp by 0.5 ns when the comparator fired, and the ramp above keeps
+the lag near 0.2 ns. The bench fails when the low comparator fires before the ramp, when the high
+comparator fires, when the bank steps down or more than once, when the tracker logs a step other
+than one up from the start band, and when the output is not back within 0.5 % at the end.
+
+The step run keeps the trtol of 1 that XSPICE sets, because at 7 the 200 ps steps crossed the
+behavioural divider's edge and every feedback edge fell on the step grid (see the failure note on the
+band step's feedback edge).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Figure
+     - Meaning
+   * - relock_us
+     - Time from the bank's step to the last moment the oscillator's frequency lies outside 0.5 %
+       of N times the reference
+   * - peak_error_ns
+     - Largest feedback-to-reference edge error after the step, with its sign
+   * - slip
+     - 1 when the feedback edge nearest a reference edge does not advance by exactly one edge from
+       one reference edge to the next
+   * - drift_error_ns
+     - Largest edge error during the drift, before the step
+   * - comparator_fired_vctrl_v
+     - vctrl when the low comparator first fires
+
+Every figure below is from the schematic blocks with estimated wire loads around the behavioural
+oscillator, run by ``signoff sim`` at typical on commit 760bf3b on one core shared with a loop run,
+and again on 0f571f4 on a core of its own, which gave the same figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure (step, typ_1p20V_25C)
+     - Value
+   * - Start band, pump code
+     - 13, 10
+   * - Band step at 0.3 vdd (band_step_pct)
+     - 1.682 %
+   * - Low threshold (comparator deck), vctrl when it fired in the loop
+     - 0.3587 V, 0.3573 V
+   * - Comparator fired, bank stepped
+     - 0.547 us, 0.761 us
+   * - drift_error_ns
+     - 0.222
+   * - peak_error_ns
+     - 1.123
+   * - slip
+     - 0
+   * - relock_us
+     - 0.502
+   * - Settled vctrl after the step
+     - 0.450 V
+   * - CPU minutes (fits, step run, whole bench), shared core and own core
+     - 3.20, 5.09, 8.28 and 2.29, 4.07, 6.36
+
+The bank stepped 214 ns after the comparator fired, which is two synchroniser cycles, eight cycles
+of persistence and the band register. The output frequency fell to 1.79 % under the target at the
+step, overshot to 0.74 % over it, and was back within 0.5 % for good 0.50 us after the step. The
+specification's row allows 2 us, and the architecture estimates well under 1 us. The phase error
+peaked at 1.12 ns, inside the 5 ns wide window, and no cycle was slipped. The bench's time-out is
+25 minutes, three times the 8.28 CPU minutes of the run on the shared core. The drift tracker on
+main does not yet move the pump code with the band, so the loop gain after the step is that of the
+start band's code.
+
+Whole transistor loop from preset
+---------------------------------
+
+``make loop-transistor`` runs the whole schematic IP (``spice/anitri.sp``) at typical from preset
+release until lock, outside CI. It is run by ``signoff sim`` on ``benches/loop_transistor.toml``,
+which is kept out of ``signoff/`` so that CI does not pick it up. The script
+(``benches/loop_transistor.py``) finds the start band and pump code as the loop bench does, runs
+the whole IP for 70 ns with preset held on the centre tap for its first feedback edge after 45 ns,
+and then starts the reference 2 ns ahead of that edge as the settling run does, with preset released
+5 ns before the first reference edge. The transistor decks use KLU. The settling run's 150 cycles
+would take about 85 CPU minutes here, so the run is cut to 80 reference cycles, which still show the
+settling to 0.5 ns, the R1 C1 tail and the 20 cycles that lock_error_ns reads.
+
+Every figure below is from the whole schematic IP with estimated wire loads, run once by
+``make loop-transistor`` on commit 6f7d70e on one core. The settling run of the loop bench at the
+same corner (commit a6803b6) is beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure (typ_1p20V_25C)
+     - Whole transistor loop
+     - Settling run
+   * - Start band, pump code
+     - 13, 10
+     - 13, 10
+   * - Edge error at the first reference edge (ns)
+     - 1.887
+     - 1.904
+   * - settle_ns (to within 0.5 ns)
+     - 140
+     - 180
+   * - lock_error_ns (last 20 cycles)
+     - 0.0601
+     - 0.1072
+   * - static_error_ns (mean of the last 20)
+     - -0.0599
+     - -0.0755
+   * - vctrl at the end (V)
+     - 0.629
+     - 0.634
+   * - Reference cycles
+     - 80
+     - 150
+   * - CPU minutes (fits, pre-run, lock run, whole)
+     - 1.62, 2.04, 46.79, 50.46
+     - 3.05 for the settling run
+
+The edge error falls without overshoot from 1.89 ns, passes 0.5 ns between the seventh and eighth
+reference edges, and stays between -0.0615 and -0.0596 ns over the last 40 cycles, so the loop has
+locked well before the run ends. The whole IP at its 20 ps step ceiling gives smooth edges, while the
+settling run's largest error of the last 20 comes from an edge crossed in a 135 ps step (see the
+failure note on the band step's feedback edge). The lock run took 1.69 CPU seconds a nanosecond.
+
+KLU
+---
+
+KLU (``.option klu``) was tried on every deck of the bench. Only the oscillator decks (the start
+probe, the start band's run and the oscillator fit) keep it, as the tune bench's do. The figures
+before are from the clean-clone CI run of 9d70e0e, whose loop bench, cells and levels are those of
+the runs after, and its CPU split at fast is that run's. The trial runs were made by ``signoff sim``
+on one core shared with one other run, at typical on commit a6803b6 and at fast on a565509, with
+KLU on every deck. Every figure is from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Figure (schematic)
+     - typ_1p20V_25C, before
+     - typ_1p20V_25C, KLU
+     - fast_1p26V_m40C, before
+     - fast_1p26V_m40C, KLU
+   * - Start band, pump code
+     - 13, 10
+     - 13, 10
+     - 32, 17
+     - 32, 17
+   * - lock_error_ns (settling)
+     - 0.1349
+     - 0.1072
+     - 0.0682
+     - 0.0751
+   * - model_error_pct
+     - 17.06
+     - 16.71
+     - 8.86
+     - 8.84
+   * - power_mw (transistor)
+     - 11.441
+     - 11.4409
+     - 17.6544
+     - 17.6544
+   * - count (transistor)
+     - 20
+     - 20
+     - 20
+     - 20
+   * - settle_step_ps
+     - 200
+     - 200
+     - 50
+     - 200
+   * - CPU minutes (fits, settling, transistor)
+     -
+     - 5.07, 3.05, 7.60
+     - 7.4, 6.5, 9.9
+     - 7.30, 3.39, 9.78
+   * - CPU minutes, whole bench
+     - 18.16
+     - 15.71
+     - 23.72
+     - 20.47
+
+A second typical run with KLU everywhere, on commit c48ad3f and on a core of its own, gave the same
+figures in 15.25 CPU minutes (5.67 for the fits, 2.79 for the settling run and 6.79 for the
+transistor run). At fast the settling run then finished at its 200 ps step ceiling, where the
+default solver had stopped on a time step too small and run again at 50 ps, which saved about 3 CPU
+minutes. The fits and the transistor run took about the same time with either solver. The count and
+power_mw did not move and model_error_pct moved by 2 % at most, but lock_error_ns moved by 21 % at
+typical and 10 % at fast. That is the scatter that one feedback edge crossed in a large step gives
+(see the failure note on the band step's feedback edge), not a change of the settled loop.
+
+At slow KLU warned of a singular matrix in the divider fit, the loop offset run and the settling
+pre-run in turn (see the failure note on the loop bench under KLU). With those decks on the default
+solver (commit 7da6860, settling pre-run falling back on the warning) slow gave lock_error_ns 0.1115
+and settle_ns 580, as before. The same commit at typical, with KLU on the settling run, stopped on a
+time step too small at 200 ps and ran again at 50 ps (5.72 CPU minutes for the settling run) and gave
+lock_error_ns 0.0760. KLU on the settling run therefore neither saves time reliably nor keeps the
+figure, and the divider fit, the settling run and the decks of the whole IP keep the default solver.
+On commit 787b6e0, with KLU on the oscillator decks only, typical gave settle_ns 180 and
+lock_error_ns 0.0983 at the 200 ps step ceiling, count 20, power_mw 11.4413 and model_error_pct 15.60,
+in 15.79 CPU minutes on two cores (5.32 for the fits, 3.00 for the settling run and 7.47 for the
+transistor run). The oscillator decks' small change of the fitted table moves lock_error_ns by that
+scatter too. The head was not run at slow or fast. The bench's time-out is 71 minutes, three times
+the 23.72 CPU minutes of the CI run at fast.
+
+The pre-runs keep their lengths. The settling pre-run is behavioural and takes seconds, the divider
+fit already stops at 46 ns, and a shorter hold of the loop offset run moved model_error_pct at slow
+(see above). Runs that need nothing from each other already go side by side, so on enough cores the
+bench's wall time is the chain of the start probe, the start band's run, the loop offset run, the
+settling run and the transistor run, of which the transistor run takes about half.
