@@ -34,14 +34,14 @@ RESET_NS = 30.0
 STEP_PS = 200
 
 
-def compile_harness(folder, band):
+def compile_harness(folder, band, code):
     paths = [os.path.join(spice.ROOT, source) for source in SOURCES]
     missing = [path for path in paths if not os.path.exists(path)]
     if missing:
         raise spice.SpiceError("missing Verilog source " + " ".join(missing))
     os.makedirs(folder, exist_ok=True)
     result = subprocess.run(["iverilog", "-g2012", "-s", "step_harness", f"-Pstep_harness.START_BAND={band}",
-                             "-o", "step.vvp"] + paths, cwd=folder, capture_output=True, text=True)
+                             f"-Pstep_harness.START_CODE={code}", "-o", "step.vvp"] + paths, cwd=folder, capture_output=True, text=True)
     if result.returncode != 0:
         raise spice.SpiceError("iverilog: " + (result.stdout + result.stderr).strip())
 
@@ -149,6 +149,11 @@ def logged_steps(log):
     return re.findall(r"band_step\s+(up|down) from band (\d+) at ([0-9.]+) ns", log)
 
 
+def code_shifts(log):
+    """Pump code shifts that the drift tracker logged, in order."""
+    return [int(value) for value in re.findall(r"code_shift\s+(-?\d+) at [0-9.]+ ns", log)]
+
+
 def main():
     env = spice.environment()
     folder = env["SIGNOFF_DIR"]
@@ -206,7 +211,7 @@ def main():
     state = {"vctrl": start_v, "vp": start_v, "xlf.zero": start_v, "xlf.r1_1": start_v, "xlf.r1_2": start_v,
              "xlf.r1_3": start_v}
     place = os.path.join(folder, "step")
-    compile_harness(place, band)
+    compile_harness(place, band, code)
 
     log, step_ps = run_step(place, lambda step_ps: step_deck(includes, vdd, code, fits, drift, load,
                                                              divider_delay - buffer_delay, edges_ns, state, step_ps))
@@ -234,9 +239,13 @@ def main():
     steps = logged_steps(log)
     if len(steps) != 1 or steps[0][:2] != ("up", str(band)):
         raise measure.MeasureError(f"the drift tracker logged {steps or 'no step'}, not one step up from band {band}")
+    shifts = code_shifts(log)
+    if any(shifts):
+        raise measure.MeasureError(f"the drift tracker moved the pump code by {shifts}, which the deck holds")
     threshold = lock_transient.sample(time, control, fired[:1])[0]
     before = [abs(error) for edge, error in zip(reference, errors) if HOLD_NS * 1e-9 < edge < stepped]
 
+    print(f"code_shift = {shifts[-1] if shifts else 0}")
     print(f"comparator_fired_us = {fired[0] * 1e6:.4f}")
     print(f"comparator_fired_vctrl_v = {threshold:.4f}")
     print(f"band_stepped_us = {stepped * 1e6:.4f}")

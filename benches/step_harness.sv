@@ -1,7 +1,8 @@
 `timescale 1ns / 1ps
 
 module step_harness #(
-  parameter logic [5:0] START_BAND = 6'd13
+  parameter logic [5:0] START_BAND = 6'd13,
+  parameter logic [4:0] START_CODE = 5'd10
 ) (
   input  logic ref_clk,
   input  logic rst_n,
@@ -18,6 +19,8 @@ module step_harness #(
   logic       step_down;
   logic       end_fast;
   logic       end_slow;
+  logic signed [6:0] code_shift;
+  logic signed [6:0] code_shift_last;
 
   // the comparators reach the tracker through the logic's own synchronisers
   sync2 hi_sync_stage (.clk(ref_clk), .rst_n(rst_n), .d(hi), .q(hi_sync));
@@ -25,8 +28,8 @@ module step_harness #(
 
   drift_tracker tracker (
     .clk(ref_clk), .rst_n(rst_n), .enable(1'b1), .clear(1'b0),
-    .hi(hi_sync), .lo(lo_sync), .band,
-    .step_up, .step_down, .end_fast, .end_slow
+    .hi(hi_sync), .lo(lo_sync), .band, .calibrated(START_CODE),
+    .code_shift, .step_up, .step_down, .end_fast, .end_slow
   );
 
   // band register as the sequencer holds it while tracking
@@ -44,5 +47,12 @@ module step_harness #(
   always @(posedge ref_clk)
     if (step_up || step_down)
       $display("band_step %s from band %0d at %0.3f ns", step_up ? "up" : "down", band, $realtime);
+
+  // the deck holds the pump code, so a shift is reported and fails the bench
+  always @(posedge ref_clk) begin
+    code_shift_last <= code_shift;
+    if (rst_n && code_shift !== code_shift_last)
+      $display("code_shift %0d at %0.3f ns", code_shift, $realtime);
+  end
 
 endmodule

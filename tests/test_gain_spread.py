@@ -8,9 +8,18 @@ import gain_spread  # noqa: E402
 import loop_gain  # noqa: E402
 import measure  # noqa: E402
 
-# 310.55 and 330.55 counts of the present 128-cycle window, 2484.4 and 2644.4 of one with three more bits
+# 310.55 and 330.55 counts of a 128-cycle window of mon_clk, 2484.4 and 2644.4 of one with three more bits
 LOW_HZ = 310.55 / 3.2e-7
 HIGH_HZ = 330.55 / 3.2e-7
+MON_CONSTANT = 21.5
+
+
+def coarse(hertz):
+    return math.floor(hertz * 3.2e-7)
+
+
+def coarse_code(low, high, divide, code_max):
+    return loop_gain.pump_code(low, high, divide, code_max, constant=MON_CONSTANT)
 
 
 def finer(hertz):
@@ -39,7 +48,7 @@ class Step(unittest.TestCase):
 class Codes(unittest.TestCase):
     def test_known_codes_one_count_either_way(self):
         # 21.5 x 20 over spans of 20, 22 and 18 counts: 22, 20 and 24 units, less the offset of 6
-        found = gain_spread.counted_codes(LOW_HZ, HIGH_HZ, 20, 31)
+        found = gain_spread.counted_codes(LOW_HZ, HIGH_HZ, 20, 31, coarse, coarse_code)
         self.assertEqual(found["counted"], (16, False, 310, 330))
         self.assertEqual(found["low_gain"], (14, False, 309, 331))
         self.assertEqual(found["high_gain"], (18, False, 311, 329))
@@ -47,7 +56,7 @@ class Codes(unittest.TestCase):
     def test_finer_count_moves_the_code_less(self):
         # spans of 160, 162 and 158 eighths: 22, 21 and 22 units
         def code(low, high, divide, code_max):
-            return loop_gain.pump_code(low / 8, high / 8, divide, code_max)
+            return coarse_code(low / 8, high / 8, divide, code_max)
 
         found = gain_spread.counted_codes(LOW_HZ, HIGH_HZ, 20, 31, finer, code)
         self.assertEqual(found["counted"], (16, False, 2484, 2644))

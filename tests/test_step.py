@@ -17,6 +17,11 @@ class Log(unittest.TestCase):
     def test_no_step(self):
         self.assertEqual(step.logged_steps("monitor_reading divide 20 count 160 flag 0\n"), [])
 
+    def test_code_shifts_in_order_with_sign(self):
+        log = "code_shift 0 at 40.000 ns\nband_step up from band 13 at 660.302 ns\ncode_shift -1 at 700.000 ns\n"
+        self.assertEqual(step.code_shifts(log), [0, -1])
+        self.assertEqual(step.code_shifts("code_shift x at 1 ns\n"), [])
+
 
 class Deck(unittest.TestCase):
     def test_bands_blend_on_the_step(self):
