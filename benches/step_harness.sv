@@ -21,13 +21,21 @@ module step_harness #(
   logic       end_slow;
   logic signed [6:0] code_shift;
   logic signed [6:0] code_shift_last;
+  logic       started;
 
   // the comparators reach the tracker through the logic's own synchronisers
   sync2 hi_sync_stage (.clk(ref_clk), .rst_n(rst_n), .d(hi), .q(hi_sync));
   sync2 lo_sync_stage (.clk(ref_clk), .rst_n(rst_n), .d(lo), .q(lo_sync));
 
+  // the first cycle after reset stands in for the preset, which loads the tracker's code
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n)
+      started <= 1'b0;
+    else
+      started <= 1'b1;
+
   drift_tracker tracker (
-    .clk(ref_clk), .rst_n(rst_n), .enable(1'b1), .clear(1'b0),
+    .clk(ref_clk), .rst_n(rst_n), .enable(1'b1), .clear(!started),
     .hi(hi_sync), .lo(lo_sync), .band, .calibrated(START_CODE),
     .code_shift, .step_up, .step_down, .end_fast, .end_slow
   );
