@@ -59,7 +59,7 @@ module step_harness #(
   // the deck holds the pump code, so a shift is reported and fails the bench
   always @(posedge ref_clk) begin
     code_shift_last <= code_shift;
-    if (rst_n && code_shift !== code_shift_last)
+    if (started && code_shift !== code_shift_last)
       $display("code_shift %0d at %0.3f ns", code_shift, $realtime);
   end
 
