@@ -466,8 +466,11 @@ band step's feedback edge).
      - vctrl when the low comparator first fires
 
 Every figure below is from the schematic blocks with estimated wire loads around the behavioural
-oscillator, run by ``signoff sim`` at typical on commit 760bf3b on one core shared with a loop run,
-and again on 0f571f4 on a core of its own, which gave the same figures.
+oscillator, run by ``signoff sim`` at typical on commit 9640612, with the pump's unit current from 18
+reference segments and the drift tracker that moves the pump code with the band. The harness loads
+the tracker's code on the first cycle after reset, as the preset does in the logic, and the bench
+fails when the tracker moves the code, because the deck holds the pump's code bits. One band step
+from band 13 moves 16 units by 0.30, so the code stays.
 
 .. list-table::
    :header-rows: 1
@@ -478,32 +481,30 @@ and again on 0f571f4 on a core of its own, which gave the same figures.
    * - Start band, pump code
      - 13, 10
    * - Band step at 0.3 vdd (band_step_pct)
-     - 1.682 %
-   * - Low threshold (comparator deck), vctrl when it fired in the loop
-     - 0.3587 V, 0.3573 V
+     - 1.683 %
+   * - vctrl when the low comparator fired in the loop
+     - 0.3603 V
    * - Comparator fired, bank stepped
-     - 0.547 us, 0.761 us
+     - 0.531 us, 0.741 us
    * - drift_error_ns
-     - 0.222
+     - 0.180
    * - peak_error_ns
-     - 1.123
-   * - slip
-     - 0
+     - 0.890
+   * - slip, code_shift
+     - 0, 0
    * - relock_us
-     - 0.502
+     - 0.422
    * - Settled vctrl after the step
      - 0.450 V
-   * - CPU minutes (fits, step run, whole bench), shared core and own core
-     - 3.20, 5.09, 8.28 and 2.29, 4.07, 6.36
+   * - CPU minutes (fits, step run, whole bench)
+     - 2.26, 3.49, 5.75
 
-The bank stepped 214 ns after the comparator fired, which is two synchroniser cycles, eight cycles
-of persistence and the band register. The output frequency fell to 1.79 % under the target at the
-step, overshot to 0.74 % over it, and was back within 0.5 % for good 0.50 us after the step. The
-specification's row allows 2 us, and the architecture estimates well under 1 us. The phase error
-peaked at 1.12 ns, inside the 5 ns wide window, and no cycle was slipped. The bench's time-out is
-25 minutes, three times the 8.28 CPU minutes of the run on the shared core. The drift tracker on
-main does not yet move the pump code with the band, so the loop gain after the step is that of the
-start band's code.
+The bank stepped 210 ns after the comparator fired, which is two synchroniser cycles, eight cycles
+of persistence and the band register. The output was back within 0.5 % for good 0.42 us after the
+step. The specification's row allows 2 us, and the architecture estimates well under 1 us. The phase
+error peaked at 0.89 ns, inside the 5 ns wide window, and no cycle was slipped. An earlier run on
+commit 0f571f4, with the pump's older reference, read 0.502 us and a peak of 1.12 ns. The bench's
+time-out is 27 minutes, three times its CPU time with room for a run beside others.
 
 Whole transistor loop from preset
 ---------------------------------
