@@ -31,6 +31,22 @@ class Tables(unittest.TestCase):
                 measure.read_table(os.path.join(CASES, name), 2)
 
 
+class HeadedTables(unittest.TestCase):
+    def test_header_and_numbered_rows(self):
+        header, rows = measure.read_headed(os.path.join(CASES, "lock_transient_good.txt"), ("commit", "corner"), 3)
+        self.assertEqual(header, {"commit": ["6f7d70e"], "corner": ["typ_1p20V_25C"]})
+        self.assertEqual(rows[0], (5, ["0.000", "2.00000", "0.60000"]))
+
+    def test_missing_header_wrong_width_or_file_fail(self):
+        good = os.path.join(CASES, "lock_transient_good.txt")
+        with self.assertRaises(measure.MeasureError):
+            measure.read_headed(good, ("commit", "window"), 3)
+        with self.assertRaises(measure.MeasureError):
+            measure.read_headed(good, ("commit",), 2)
+        with self.assertRaises(measure.MeasureError):
+            measure.read_headed(os.path.join(CASES, "missing.txt"), ("commit",), 3)
+
+
 class Edges(unittest.TestCase):
     def test_sine_frequency(self):
         time, value = sampled(lambda moment: math.sin(2 * math.pi * 1e9 * moment), 20e-9, 5e-12)

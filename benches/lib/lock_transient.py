@@ -34,29 +34,14 @@ def write(path, commit, corner, reference, errors, controls):
 
 def read(path):
     """The commit, corner and columns (ns, ns, V) of a lock transient table."""
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise measure.MeasureError(f"cannot read {path}: {error}") from error
-    header, rows = {}, []
-    for number, line in enumerate(text.splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if fields[0] == "#":
-            if len(fields) == 3 and fields[1] in ("commit", "corner"):
-                header[fields[1]] = fields[2]
-            continue
-        if len(fields) != 3:
-            raise measure.MeasureError(f"{path}:{number}: {len(fields)} fields, expected 3")
+    header, found = measure.read_headed(path, ("commit", "corner"), 3)
+    rows = []
+    for number, fields in found:
         try:
             rows.append(tuple(float(field) for field in fields))
         except ValueError as error:
             raise measure.MeasureError(f"{path}:{number}: {error}") from error
-    missing = [name for name in ("commit", "corner") if name not in header]
-    if missing:
-        raise measure.MeasureError(f"{path}: no {' or '.join(missing)} line")
+    header = {name: values[0] for name, values in header.items()}
     if len(rows) < 2:
         raise measure.MeasureError(f"{path}: {len(rows)} rows, need two or more")
     if any(later[0] <= earlier[0] for earlier, later in zip(rows, rows[1:])):

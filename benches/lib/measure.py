@@ -33,6 +33,33 @@ def read_table(path, count):
     return time, columns
 
 
+def read_headed(path, keys, columns):
+    """Header lines ("# key value ...") named in keys and the numbered rows of a text table, each row
+    (line number, fields) with exactly `columns` fields. A file that cannot be read or a row of
+    another width fails."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    header, rows = {}, []
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0] == "#":
+            if len(fields) >= 3 and fields[1] in keys:
+                header[fields[1]] = fields[2:]
+            continue
+        if len(fields) != columns:
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {columns}")
+        rows.append((number, fields))
+    missing = [name for name in keys if name not in header]
+    if missing:
+        raise MeasureError(f"{path}: no {' or '.join(missing)} line")
+    return header, rows
+
+
 def crossings(time, value, level, rising=True):
     """Times where value crosses level in one direction, by linear interpolation."""
     if len(time) != len(value) or len(time) < 2:

@@ -113,22 +113,9 @@ def write_band_table(path, commit, corner, low_volts, high_volts, at_low, at_hig
 
 def read_band_table(path, bands=64):
     """The commit, corner, window and per-band low and high frequencies (Hz) of a band table."""
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise measure.MeasureError(f"cannot read {path}: {error}") from error
-    header, rows = {}, []
-    for number, line in enumerate(text.splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if fields[0] == "#":
-            if len(fields) >= 3 and fields[1] in ("commit", "corner", "window"):
-                header[fields[1]] = fields[2:]
-            continue
-        if len(fields) != 3:
-            raise measure.MeasureError(f"{path}:{number}: {len(fields)} fields, expected 3")
+    header, found = measure.read_headed(path, ("commit", "corner", "window"), 3)
+    rows = []
+    for number, fields in found:
         try:
             band, low, high = int(fields[0]), float(fields[1]), float(fields[2])
         except ValueError as error:
@@ -138,9 +125,6 @@ def read_band_table(path, bands=64):
         if not (0 < low < 100 and 0 < high < 100):
             raise measure.MeasureError(f"{path}:{number}: frequency out of range")
         rows.append((low * 1e9, high * 1e9))
-    missing = [name for name in ("commit", "corner", "window") if name not in header]
-    if missing:
-        raise measure.MeasureError(f"{path}: no {' or '.join(missing)} line")
     if len(rows) != bands:
         raise measure.MeasureError(f"{path}: {len(rows)} bands, expected {bands}")
     try:
