@@ -66,3 +66,7 @@ The landed pump's DC current was swept against vp with its up side on and with i
 Every pulse of 0.05 ns, and every pulse at 6 units, stays at 0.97 or above at every level, but for the 1 ns down pulse at 6 units and 0.3 vdd, which reads 0.966 to 0.973. At 37 units the 1 ns pulse leaves the pump's compliance at every level on one side at least (the up side from 0.5 vdd, the down side at every level, and vp would pass a rail at the window's ends), and the 0.2 ns down pulse leaves it at 0.3 vdd at all three runs. A pump with a cascode or a saturated switch needs about 0.15 V more on each side, and with it even the 0.05 ns pulses at 0.7 vdd (up) and 0.3 vdd (down) fall to 0.88 to 0.97 on this sweep. At 1.14 V the up side at 0.7 vdd has 0.34 V of headroom and the kick of a 1 ns pulse at 37 units is 0.42 V, so no source of any kind holds its current there.
 
 C2 cannot buy this back. The filter analysis in the same tool, with the loop gain set for 2.2 MHz at nominal, gives a phase margin of 56.8 deg at 1.37 of nominal gain with C2 = 0.32 pF, 55.3 deg with 0.48 pF and 53.8 deg with 0.64 pF (typical passives), against the specification's 55 deg, while the kick only falls from 440 to 361 and 305 mV. Narrowing the window to 0.35 to 0.65 vdd gains 0.06 V at each end, which does not cover a 0.42 V kick either. The kick comes down to that of the 6-unit pulses only if the net width at 37 units carries no more charge than 1 ns at 6 units, about 0.16 ns (98 mV at 1.14 V), and the down side at 0.3 vdd then still needs sinks that work with less drain voltage.
+
+## After the attempts
+
+The pump's unit current was later raised by 73/54 (its reference went from 73/3 to 18 segments), so that the charge it delivers per pulse pair gives the loop gain that the sequencer's constant takes. That was a loop-gain fix, not an attempt at this row. It scales every kick above by the same 1.35, so the 1 ns pulse at 37 units now kicks vp by about 0.59 V, and the pump bench at typ_1p20V_25C on commit e605242 read charge_ratio_min 0.5447 (0.5244 to 0.5559 at 1.14 V, -40 and 125 C) and charge_ratio_max 0.8589 (schematic).
