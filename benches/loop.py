@@ -28,6 +28,8 @@ LOAD_WINDOW_NS = 6.0
 SETTLE_CYCLES = 150
 SETTLE_STEP_PS = 200
 TRANSISTOR_CYCLES = 10
+TRANSISTOR_STEP_PS = 20
+TRANSISTOR_RETRY_STEP_PS = 10
 STEP_EDGE = 3
 STEP_NS = 0.5
 PRERUN_NS = 70.0
@@ -242,7 +244,7 @@ def settling_deck(includes, vdd, code, table, load, delay, edges_ns, release_ns,
 
 
 def loop_deck(includes, vdd, band, code, edges_ns, release_ns, stop_ns, save, state, tap=PRESET_TAP,
-              options=""):
+              options="", step_ps=TRANSISTOR_STEP_PS):
     lines = ["anitri loop at N = 20", includes.rstrip()]
     lines += drive_lines(vdd, edges_ns, release_ns, code, tap)
     lines += code_sources("b", band, 6, vdd)
@@ -259,7 +261,7 @@ def loop_deck(includes, vdd, band, code, edges_ns, release_ns, stop_ns, save, st
         ".ic " + " ".join(f"v(xip.{node})={volts:.5f}" for node, volts in state.items()),
         ".option rshunt=1e9",
     ]
-    lines += control_lines(save, stop_ns, 20, "loop", options)
+    lines += control_lines(save, stop_ns, step_ps, "loop", options)
     return "\n".join(lines) + "\n"
 
 
@@ -349,7 +351,7 @@ def preset_tap(vdd, vctrl):
 TRANSISTOR_SAVE = ["v(ref_clk)", "v(fb_clk)", "i(vdd)", "v(xip.vctrl)", "v(xip.up)", "v(xip.ph0)", "v(hi)", "v(lo)"]
 
 
-def transistor_deck(includes, vdd, band, code, state, static, edges, tap):
+def transistor_deck(includes, vdd, band, code, state, static, edges, tap, step_ps=TRANSISTOR_STEP_PS):
     """The whole IP started in lock, and its reference edges in ns; edges are the feedback edges of a
     run with the same preset held."""
     period_ns = 1e9 / REFERENCE_HZ
@@ -360,7 +362,8 @@ def transistor_deck(includes, vdd, band, code, state, static, edges, tap):
     reference_ns = [first_ns + index * period_ns - (STEP_NS if index >= STEP_EDGE else 0.0)
                     for index in range(TRANSISTOR_CYCLES + 1)]
     stop_ns = reference_ns[-1] + 3.0
-    deck = loop_deck(includes, vdd, band, code, reference_ns, release_ns, stop_ns, TRANSISTOR_SAVE, state, tap)
+    deck = loop_deck(includes, vdd, band, code, reference_ns, release_ns, stop_ns, TRANSISTOR_SAVE, state, tap,
+                     step_ps=step_ps)
     return deck, release_ns
 
 
@@ -537,8 +540,23 @@ def main():
     if tap != PRESET_TAP:
         deck = loop_deck(includes, vdd, band, code, [], 1e6, PRERUN_NS, ["v(fb_clk)"], settled["state"], tap)
         held_edges, _, _ = first_edges(os.path.join(folder, "loop_prerun"), "loop_prerun", deck, 0, vdd, STARTED_NS)
+    # At slow the whole IP stopped once on a timestep too small at 174 ns with a 20 ps ceiling, so a
+    # run that stops so is run again at 10 ps, and the note says which step made the figures.
+    pump = pump_deck(includes, vdd, bench, code, settled["state"]["vp"])
     deck, release_ns = transistor_deck(includes, vdd, band, code, settled["state"], settled["static"], held_edges, tap)
-    third = side_by_side(folder, {"loop": deck, "pump": pump_deck(includes, vdd, bench, code, settled["state"]["vp"])})
+    try:
+        third = side_by_side(folder, {"loop": deck, "pump": pump})
+        step_ps = TRANSISTOR_STEP_PS
+    except spice.SpiceError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        step_ps = TRANSISTOR_RETRY_STEP_PS
+        print(f"note: the transistor run stopped on a timestep too small at a {TRANSISTOR_STEP_PS} ps ceiling "
+              f"and was run again at {step_ps} ps", file=sys.stderr)
+        deck, release_ns = transistor_deck(includes, vdd, band, code, settled["state"], settled["static"],
+                                           held_edges, tap, step_ps)
+        third = side_by_side(folder, {"loop": deck, "pump": pump})
+    print(f"transistor_step_ps = {step_ps}")
     transistor = transistor_read(third["loop"][0], vdd, release_ns, tap)
     current, vp_cap = pump_read(third["pump"][1])
     print(f"transistor_preset_tap = {transistor['tap']}")
