@@ -130,9 +130,8 @@ and vctrl at each reference edge, with its commit and corner, to ``settle/lock_t
 run folder, and ``python3 tools/plot_lock.py RUN`` draws them into
 ``doc/plots/lock_transient.png`` (``--corner`` picks another corner, ``RUN`` is the output folder of
 ``signoff sim`` or ``signoff run``). The plot's title names the run's bench, corner and commit. The plot
-in this document is from the typical run of commit c48ad3f by ``signoff sim``, a trial that ran the
-settling run with KLU, whose lock_error_ns (0.1072) and settle_ns (180) are those of the run of
-a6803b6 in the KLU table below.
+in this document is from the typical run of the clean-clone CI run of commit 0148e3f (lock_error_ns
+0.1227, settle_ns 120).
 
 Linear model
 ------------
