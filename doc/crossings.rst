@@ -287,10 +287,10 @@ last cycles or a run that ends too soon fails the bench.
 ===================  ============  ======================================================
 Row                  Limit         Reason
 ===================  ============  ======================================================
-startup_time         max 0.64 us   The sequencer waits 32 reference cycles (BIAS_CYCLES,
-                                   0.64 us) after enable before its first count, and
-                                   enable can come at the end of the supply ramp. The
-                                   lock budget books 1.5 us for this wait.
+startup_time         max 0.64 us   The limit was the sequencer's first fixed wait of 32
+                                   reference cycles. The wait now ends on the monitor's
+                                   first count in range, 1.42 us at the shortest, and
+                                   the row keeps its limit.
 startup_mode         25 to 35 deg  The other states of the coupled rings are the 210 deg
                                    mode and latched states. The band rejects them and
                                    leaves room for the unequal loads on the four phases.

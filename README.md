@@ -22,64 +22,64 @@ Each leaf block is one xschem schematic in `cells/`, and the levels above it (`r
 
 ## Results
 
-Every figure below comes from one clean-clone `bash .ci/run` (`signoff run signoff/anitri.toml`) of commit 9d70e0e, beside the locked files, on 8 cores. It took 51.2 minutes of wall time, 41.7 of them in the specification rows and 9.2 in the fault runs, and ended in SIGNOFF OPEN, just over the 50-minute aim. The three planted faults were caught, the filter fault on phase_margin at every corner. The commits after it change documents and the pending list, move the reading of a subcircuit into one function (after which the startup bench at fast and one range run at typical, -40 C, 1.14 V were repeated with `signoff sim` and gave the same figures), put the monitor bench's whole dummy divider stage back and raise six time-outs (see below). The source column says whether a figure comes from a noiseless transient of the schematic with estimated wire loads, from the real-number model fitted to schematic blocks at the same corner, or from the noise budget, which gives estimates only. Nothing comes from an extracted layout.
+Every figure below comes from one clean-clone `bash .ci/run` (`signoff run signoff/anitri.toml`) of commit 0148e3f, beside the locked files, on 8 cores. It took 50.7 minutes of wall time, 41.7 of them in the specification rows and 8.5 in the fault runs, and 281.7 CPU minutes in all, and ended in SIGNOFF OPEN with rc 0, just over the 50-minute aim. The three planted faults were caught: the varactor fault on varactor_ratio, the filter fault on phase_margin at every corner and the drift-direction fault on logic_bench. The commits after it change only documents, a test and the reading of the plots' tables. The source column says whether a figure comes from a noiseless transient of the schematic with estimated wire loads, from the real-number model fitted to schematic blocks at the same corner, or from the noise budget, which gives estimates only. Nothing comes from an extracted layout.
 
 | Row (figure) | Limit | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C | Source | Status |
 |---|---|---|---|---|---|---|
-| lock_typical (lock_error_ns) | at most 0.5 ns | 0.1349 |  |  | schematic PFD, pump, filter, comparators and bias with fitted behavioural oscillator and divider (loop, settling run) | met |
-| lock_corners (lock_error_ns) | at most 0.5 ns | 0.1349 | 0.1115 | 0.0682 | the same (loop, settling run) | met |
-| model_agreement (model_error_pct) | at most 20 % | 17.06 | 16.16 | 8.86 | whole schematic IP against a linear model of the loop (loop, transistor run) | met |
-| power (power_mw, locked near 1.0 GHz) | at most 15 mW | 11.441 |  |  | whole schematic IP (loop, transistor run) | met |
+| lock_typical (lock_error_ns) | at most 0.5 ns | 0.1227 |  |  | schematic PFD, pump, filter, comparators and bias with fitted behavioural oscillator and divider (loop, settling run) | met |
+| lock_corners (lock_error_ns) | at most 0.5 ns | 0.1227 | 0.2006 | 0.0812 | the same (loop, settling run) | met |
+| model_agreement (model_error_pct) | at most 20 % | 10.35 | 9.75 | 17.15 | whole schematic IP against a linear model of the loop with the pump at its charge per pulse (loop, transistor run) | met |
+| power (power_mw, locked near 1.0 GHz) | at most 15 mW | 11.511 |  |  | whole schematic IP (loop, transistor run) | met |
+| band_step_typical (relock_us) | at most 2 us | 0.4221 |  |  | schematic PFD, pump, filter, comparators and bias around a behavioural oscillator of the two bands, drift tracker RTL co-simulated (step) | met |
 | range_low (fmin_ghz) | at most 0.80 GHz | 0.49738 | 0.39413 | 0.70446 | schematic, tune | met |
-| range_high (fmax_ghz) | at least 1.00 GHz | 1.37227 | 1.19674 | 1.74074 | schematic, tune | met |
-| band_overlap (overlap_pct, worst pair) | at least 30 % | 277.71 | 151.91 | 311.57 | schematic, tune | met |
-| range_low_crossing (fmin_ghz at -40 and 125 C, 1.14 and 1.26 V), the project's own | at most 0.80 GHz | 0.5433 | 0.4142 | 0.7228 | schematic, range | met |
-| range_high_crossing (fmax_ghz, same), the project's own | at least 1.00 GHz | 1.3435 | 1.1218 | 1.6538 | schematic, range | met |
-| quadrature (phase_error_deg, worst of 20 mismatch samples) | at most 5 deg | 4.291 (sample 4; 0.596 to 4.291 over 20 of 20) |  |  | schematic, quad | 4.291 (sample 4; 0.596 to 4.291 over 20 of 20)STATUS |
-| varactor_ratio (gain_ratio), the project's own | at most 1.5 | 1.2175 | 1.1274 | 1.2042 | schematic, varactor | met |
-| pump_charge_low (charge_ratio_min), the project's own | at least 0.97 | 0.5914 | 0.6004 | 0.5421 | schematic, pump | missed (three attempts recorded) |
-| pump_charge_high (charge_ratio_max), the project's own | at most 1.03 | 0.8937 | 0.8854 | 0.9063 | schematic, pump | met |
-| pump_charge_low_supply (1.14 V, -40 and 125 C), the project's own | at least 0.97 | 0.5806, 0.6171 | 0.6004, 0.6195 | 0.5609, 0.5862 | schematic, pump | missed |
-| pump_charge_high_supply (same), the project's own | at most 1.03 | 0.8798, 0.8862 | 0.8854, 0.9060 | 0.8541, 0.8986 | schematic, pump | met |
+| range_high (fmax_ghz) | at least 1.00 GHz | 1.37226 | 1.19674 | 1.74075 | schematic, tune | met |
+| band_overlap (overlap_pct, worst pair) | at least 30 % | 277.70 | 151.91 | 311.42 | schematic, tune | met |
+| range_low_crossing (fmin_ghz at -40 and 125 C, 1.14 and 1.26 V), the project's own | at most 0.80 GHz | 0.5437 | 0.4134 | 0.7228 | schematic, range | met |
+| range_high_crossing (fmax_ghz, same), the project's own | at least 1.00 GHz | 1.3441 | 1.1218 | 1.6543 | schematic, range | met |
+| quadrature (phase_error_deg, worst of 20 mismatch samples) | at most 5 deg | 4.289 (0.602 to 4.289 over 20 of 20) |  |  | schematic, quad | met |
+| varactor_ratio (gain_ratio), the project's own | at most 1.5 | 1.2188 | 1.1280 | 1.2010 | schematic, varactor | met |
+| pump_charge_low (charge_ratio_min), the project's own | at least 0.97 | 0.5447 | 0.5706 | 0.5183 | schematic, pump | missed (three attempts recorded) |
+| pump_charge_high (charge_ratio_max), the project's own | at most 1.03 | 0.8589 | 0.8667 | 0.8663 | schematic, pump | met |
+| pump_charge_low_supply (1.14 V, -40 and 125 C), the project's own | at least 0.97 | 0.5559, 0.5244 | 0.5912, 0.5706 | 0.5191, 0.4903 | schematic, pump | missed |
+| pump_charge_high_supply (same), the project's own | at most 1.03 | 0.8532, 0.8530 | 0.9085, 0.8667 | 0.8612, 0.8279 | schematic, pump | met |
 | startup_time (startup_us), the project's own | at most 0.64 us | 0.2206 | 0.5023 | 0.0719 | schematic, startup | met |
 | startup_mode (mode_deg), the project's own | 25 to 35 deg | 30.008 | 30.005 | 30.007 | schematic, startup | met |
-| monitor_count, monitor_flag, monitor_quiet | 1 count, flag, no false flag | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | schematic prescaler, RTL counter | met |
-| lock_time (lock_us) | at most 20 us | 18.559 | 19.799 | 19.819 | model | met |
-| bandwidth (bandwidth_mhz, lowest and highest) | 1.5 to 4.5 MHz | 1.748, 2.511 | 1.708, 2.504 | 1.868, 2.494 | model | met |
-| phase_margin (phase_margin_deg) | at least 55 deg | 59.47 | 58.79 | 59.45 | model | met |
-| jitter (jitter_ps, 10 kHz to 100 MHz) | at most 12 ps | 2.496 | 4.541 | 2.213 | estimate: noise budget, schematic ring, model loop | met |
+| monitor_count, monitor_flag, monitor_quiet | 1 count, flag, no false flag | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | schematic Johnson prescaler, RTL counter | met |
+| lock_time (lock_us) | at most 20 us | 16.199 | 17.119 | 17.779 | model | met |
+| bandwidth (bandwidth_mhz, lowest and highest) | 1.5 to 4.5 MHz | 1.693, 2.169 | 1.613, 2.300 | 1.672, 2.063 | model, pump at its charge per pulse, each gain count one count off, both temperature ends after calibration at the other | met |
+| phase_margin (phase_margin_deg) | at least 55 deg | 61.33 | 60.22 | 61.07 | model, the same cases | met |
+| jitter (jitter_ps, 10 kHz to 100 MHz) | at most 12 ps | 2.635 | 4.584 | 2.385 | estimate: noise budget, schematic ring, model loop | met |
 | drift_slip, drift_lock, drift_recovery | 0, 0, 2 us | 0, 0, 0.079 | 0, 0, 0.101 | 0, 0, 0.059 | model | met |
-| logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 31, 0 | | | model and RTL, logic | met |
+| logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 36, 0 | | | model and RTL, logic | met |
 
-The pump misses its charge rows at every corner because the current sources' common drain (about 0.28 pF) follows vp's kick during a pulse (`doc/failures/pump-charge-sharing.md`). Three attempts are recorded, and the third holds an analysis of the kick: with C2 at 0.32 pF a 1 ns pulse at 37 units kicks vp by about 0.44 V, outside any pump's compliance at the window's ends. The lock time at slow and fast is within 0.2 us of its limit, because the lock detector now waits 64 quiet cycles and the sequencer 32 cycles for the bias.
+The pump misses its charge rows at every corner because the current sources' common drain (about 0.28 pF) follows vp's kick during a pulse (`doc/failures/pump-charge-sharing.md`). Three attempts are recorded, and the third holds an analysis of the kick, which is out of any pump's compliance at the window's ends for a 1 ns pulse at 37 units. The loop takes the pump as it is: the model fits it by its charge per pulse (0.61 to 0.80 of its DC current in the pulse pairs of lock), and its unit current is set that much higher so that the crossover stays where the sequencer's constant puts it (`doc/failures/model-bandwidth-charge-ratio.md`). At slow the whole-IP run stopped on a timestep too small at 174 ns of its 267 ns at a 20 ps ceiling, so the bench ran it again at 10 ps, and the slow loop figures come from that run (`doc/failures/loop-transistor-timestep-slow.md`). The retry took about 10 of the slow corner's 25.7 loop CPU minutes and set the run's wall time.
 
 | Design figure | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C | Source |
 |---|---|---|---|---|
 | band at 1.0 GHz (band_at_1ghz) | 13 | 5 | 32 | schematic, tune |
-| largest band step, % (band_step_max_pct) | 2.256 | 2.601 | 1.906 | schematic, tune |
+| largest band step, % (band_step_max_pct) | 2.255 | 2.601 | 1.907 | schematic, tune |
 | loop start band and pump code | 13, 10 | 5, 8 | 32, 17 | schematic, loop |
-| settling time to within 0.5 ns, ns (settle_ns) | 180 | 580 | 100 | loop, settling run |
-| start-up: bypass opening after the ramp's start, us | 4.376 | 5.906 | 3.036 | schematic, startup |
-| start-up: frequency step at the opening, % | -0.011 | -0.004 | -0.027 | schematic, startup |
-| ring tail current over -40 to 125 C | within 3.2 % | within 4.8 % | within 4.7 % | schematic, bias_temperature deck |
+| settling time to within 0.5 ns, ns (settle_ns) | 120 | 360 | 80 | loop, settling run |
+| pump charge per pulse over its DC current in the model's fit | 0.635 to 0.778 | 0.666 to 0.793 | 0.609 to 0.798 | schematic, model bench pulse pairs |
+| lowest crossover: as counted, one count off, hot after cold calibration, MHz | 1.751, 1.719, 1.693 | 1.697, 1.696, 1.613 | 1.759, 1.707, 1.737 | model |
+| monitor cycle count error, cycles (cycle_error) | 0.60 | 0.60 | 0.60 | schematic Johnson prescaler, RTL counter |
 
-The tuning curves of the clean-clone CI run of 09220d2, whose oscillator is the same, are in `doc/plots/tuning_curves.png`, drawn by `tools/plot_tuning.py` from the tune bench's band tables.
+The tuning curves of this run are in `doc/plots/tuning_curves.png`, drawn by `tools/plot_tuning.py` from the tune bench's band tables, and the lock transient of its typical settling run in `doc/plots/lock_transient.png`, drawn by `tools/plot_lock.py`.
 
 | Bench | CPU minutes, typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C | Budget, three corners |
 |---|---|---|---|---|
-| tune | 24.64 | 22.21 | 33.69 | 75 |
-| quad, 20 samples at typical | 20.5 | | | 24 |
-| loop | 18.16 | 16.93 | 23.72 | 36 |
-| model | 10.75 | 10.04 | 11.89 | 27 |
-| monitor | 6.12 | 6.04 | 6.43 | 15 |
-| startup | 2.88 | 1.67 | 4.56 | 8 |
-| varactor | 1.97 | 1.77 | 2.27 | 8 |
-| range, four supply and temperature runs | 2.15 | 2.18 | 2.55 | 8 |
-| pump, the corner and its two 1.14 V runs | 3.44 | 3.51 | 3.38 | 6 |
+| tune | 24.47 | 22.61 | 32.33 | 75 |
+| quad, 20 samples at typical | 25.0 | | | 24 |
+| loop | 16.68 | 25.73 | 19.32 | 36 |
+| model | 10.71 | 10.00 | 11.21 | 27 |
+| monitor | 4.52 | 4.31 | 4.80 | 15 |
+| startup | 2.43 | 1.38 | 4.01 | 8 |
+| step, typical only | 6.57 | | | |
+| varactor | 1.50 | 1.29 | 2.10 | 8 |
+| range, four supply and temperature runs | 2.37 | 2.19 | 2.30 | 8 |
+| pump, the corner and its two 1.14 V runs | 3.07 | 3.03 | 2.89 | 6 |
 
-The specification rows took about 245 CPU minutes in all and the fault runs about 40 more (the filter fault's three model runs, the varactor fault's three varactor runs and the logic bench), so the whole run took about 285 against the plan's 250 before the layout. The tune, loop and pump benches stay over their budgets. The wall time is set by the loop bench at fast, a chain of runs that need each other's results (about 24 CPU minutes): signoff starts it after the tune, quad, monitor and model runs, so it ends near the 42nd minute. The CPU minutes of a run beside the others read 10 to 40 % higher than the same run alone (a quad sample takes 0.7 to 0.8 in a `signoff sim` of its own and 0.9 to 1.4 in CI). The run of 9966734 before it, with the same design and a quad time-out of 3 minutes, took 49.1 minutes and failed, because the first two quad samples timed out on wall time beside the tune bench's twelve transients.
-
-The range, varactor and loop benches' oscillator decks now cut the dividers and prescalers on the phases to their input cells, as the tune bench does, and read the same to five digits. The monitor bench's output buffer and clock buffer are cut the same way (`doc/monitor.rst`). In this run its dummy divider stage was an ideal 11.5 fF capacitor. After the run the whole stage was put back, because an ideal capacitor is not a device of the kit. At typical the bench then gave the same counts in 11.25 CPU minutes against 6.12, so the monitor is over its budget again, and the next CI run is expected to be about two minutes longer. After the run the time-outs of the tune, varactor, model, pump, startup and monitor benches were also raised to at least three times their CPU time in it. The pump bench integrates its probe current on a capacitor in the deck at a 200 ps step ceiling, and the model bench's oscillator runs use the input cells and KLU. No clean-clone CI run was made of the head after these changes.
+The specification rows took about 250 CPU minutes and the fault runs about 30 more (the filter fault's three model runs, the varactor fault's three varactor runs and the logic bench), so the whole run took 282 against the plan's 250 before the layout. The tune, quad, loop, model and pump benches stay over their budgets. The wall time is set by the loop bench at slow, whose whole-IP run was run a second time at 10 ps: in the run of 9640612 before it, where that run stopped and the bench failed, the specification rows took 37.1 minutes. The CPU minutes of a run beside the others read 10 to 40 % higher than the same run alone. The oscillator decks of the tune, range, varactor, loop and model benches cut the dividers on the phases to their input cells and the prescalers to their clocked gates, which read within 7 ppm in frequency and 0.08 % in gain of the whole cells (`doc/failures/prescaler-cut-johnson.md`).
 
 Items that are not met or not built are listed, with their reasons, in `signoff/pending`, which CI prints.
 
