@@ -240,12 +240,14 @@ def main():
     if len(steps) != 1 or steps[0][:2] != ("up", str(band)):
         raise measure.MeasureError(f"the drift tracker logged {steps or 'no step'}, not one step up from band {band}")
     shifts = code_shifts(log)
+    if not shifts:
+        raise measure.MeasureError("the harness logged no pump code, so the tracker was never loaded")
     if any(shifts):
         raise measure.MeasureError(f"the drift tracker moved the pump code by {shifts}, which the deck holds")
     threshold = lock_transient.sample(time, control, fired[:1])[0]
     before = [abs(error) for edge, error in zip(reference, errors) if HOLD_NS * 1e-9 < edge < stepped]
 
-    print(f"code_shift = {shifts[-1] if shifts else 0}")
+    print(f"code_shift = {shifts[-1]}")
     print(f"comparator_fired_us = {fired[0] * 1e6:.4f}")
     print(f"comparator_fired_vctrl_v = {threshold:.4f}")
     print(f"band_stepped_us = {stepped * 1e6:.4f}")

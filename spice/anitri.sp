@@ -22,8 +22,7 @@ xdivd180 ph180 vss vss dd180_out dd180_mod vdd vss div23_tspc
 xdivd270 ph270 vss vss dd270_out dd270_mod vdd vss div23_tspc
 
 * monitor prescaler on 90 deg, dummies on the other phases
-* Each of the prescaler's four flip-flops is clocked by the phase, so nothing short of the whole
-* counter loads a phase as the monitor's does. The dummies are the same cell with its state left open.
+* the dummies are the same cell with its state left open, so every phase carries the same load
 xpre ph90 mon_clk mon_state1 mon_state2 mon_state3 vdd vss prescaler
 xpred0 ph0 pd0_s0 pd0_s1 pd0_s2 pd0_s3 vdd vss prescaler
 xpred180 ph180 pd180_s0 pd180_s1 pd180_s2 pd180_s3 vdd vss prescaler

@@ -22,7 +22,7 @@ Each leaf block is one xschem schematic in `cells/`, and the levels above it (`r
 
 ## Results
 
-Every figure below comes from one clean-clone `bash .ci/run` (`signoff run signoff/anitri.toml`) of commit 0148e3f, beside the locked files, on 8 cores. It took 50.7 minutes of wall time, 41.7 of them in the specification rows and 8.5 in the fault runs, and 281.7 CPU minutes in all, and ended in SIGNOFF OPEN with rc 0, just over the 50-minute aim. The three planted faults were caught: the varactor fault on varactor_ratio, the filter fault on phase_margin at every corner and the drift-direction fault on logic_bench. The commits after it change only documents, the two plots redrawn from this run, the pending list's figures and the start-up row's description. The source column says whether a figure comes from a noiseless transient of the schematic with estimated wire loads, from the real-number model fitted to schematic blocks at the same corner, or from the noise budget, which gives estimates only. Nothing comes from an extracted layout.
+Every figure below comes from one clean-clone `bash .ci/run` (`signoff run signoff/anitri.toml`) of commit 0148e3f, beside the locked files, on 8 cores. It took 50.7 minutes of wall time, 41.7 of them in the specification rows and 8.5 in the fault runs, and 281.7 CPU minutes in all, and ended in SIGNOFF OPEN with rc 0, just over the 50-minute aim. The three planted faults were caught: the varactor fault on varactor_ratio, the filter fault on phase_margin at every corner and the drift-direction fault on logic_bench. The commits after it change documents, the two plots redrawn from this run, the pending list's figures and the start-up row's description, raise the loop bench's time-out from 71 to 80 minutes (three times the slow corner's 25.7 CPU minutes in this run), reword a comment in `spice/anitri.sp`, and make the step bench fail when its harness logs no pump code (after which the step bench alone was run again at typical with `signoff sim` and read the same 0.4221 us). No whole CI run was made of them. The source column says whether a figure comes from a noiseless transient of the schematic with estimated wire loads, from the real-number model fitted to schematic blocks at the same corner, or from the noise budget, which gives estimates only. Nothing comes from an extracted layout.
 
 | Row (figure) | Limit | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C | Source | Status |
 |---|---|---|---|---|---|---|
