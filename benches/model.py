@@ -40,10 +40,14 @@ DIVIDES = range(16, 21)
 WINDOW_ENDS = (0.3, 0.7)
 LOW_HZ, MIDDLE_HZ = 100.0, 1e6
 
-# The pulse at 30 ns read the same as the one at 50 ns to 1e-7 at slow_1p14V_125C, so the run
-# stops after the second pair.
-PFD_STOP_NS = 33.0
-PFD_AFTER_NS = 25.0
+# The second pair's pulse read the same as the third's to 1e-7 at slow_1p14V_125C, so the run
+# stops once the second pair's pulse has ended. The reading starts halfway between the pairs, and
+# the run holds 3 ns after the second pair, five times the slowest corner's reset pulse.
+PFD_LEAD_NS = 2.0
+PFD_PERIOD_NS = 20.0
+PFD_TAIL_NS = 3.0
+PFD_STOP_NS = PFD_LEAD_NS + PFD_PERIOD_NS + PFD_TAIL_NS
+PFD_AFTER_NS = PFD_LEAD_NS + PFD_PERIOD_NS / 2
 
 # pulse pairs near lock, at the window's ends and centre
 CHARGE_SHARES = (0.3, 0.5, 0.7)
@@ -53,6 +57,11 @@ TEMPERATURE_ENDS = (-40, 125)
 # The oscillator runs read only the ring's nodes and the control current, so the dividers and
 # prescalers on the phases are cut to their input cells and KLU solves them, as in the tune bench.
 OSCILLATOR_OPTIONS = "klu"
+
+# The four div23_tspc input cells took as much CPU time as the ring itself. Cut to their clocked
+# gates, the grid at typ_1p20V_25C read every frequency within 14 ppm and every control load within
+# 0.03 % of the whole cells, in 52 CPU seconds against 90.
+DIVIDER_CELL, DIVIDER_PIN = "div23_tspc", "fin"
 
 
 def ports(netlist, cell):
@@ -75,6 +84,25 @@ def wire_loads(net, node):
     with open(os.path.join(ROOT, "spice", "anitri.sp")) as handle:
         found = re.findall(rf"^(x\S+)\s+{net}\s+vss\s+cparasitic\s+(c=\S+)", handle.read(), re.I | re.M)
     return [f"{name}_{node} {node} 0 cparasitic {value}" for name, value in found]
+
+
+def oscillator_loads(netlist):
+    """The phases' input-cell loads with every divider input cell cut to its clocked gates."""
+    cell_ports = ports(netlist, DIVIDER_CELL)
+    pins = [cell_ports.index(name) for name in (DIVIDER_PIN, "vdd", "vss")]
+    loads, cut = [], False
+    for line in oscillator.input_loads(netlist):
+        fields = line.split()
+        if line[:1] in "xX" and fields[-1] == DIVIDER_CELL:
+            if len(fields) != len(cell_ports) + 2:
+                raise measure.MeasureError(f"{fields[0]} has {len(fields) - 2} nodes, {DIVIDER_CELL} has {len(cell_ports)}")
+            loads.append(" ".join([fields[0]] + [fields[1 + pin] for pin in pins] + [f"{DIVIDER_CELL}_gates"]))
+            cut = True
+        else:
+            loads.append(line)
+    if cut:
+        loads += oscillator.gate_replica(netlist, DIVIDER_CELL, DIVIDER_PIN, 1.0)
+    return loads
 
 
 # charge pump fixtures
@@ -110,43 +138,56 @@ def pump_state(pump_ports, up, down, code, preset=0, tap=1):
     return state
 
 
-def pump_deck(includes, vdd, pump_ports):
+def pump_decks(includes, vdd, pump_ports):
+    """Three decks, each with the bias cell and only the pumps that it reads: the DC currents at
+    both ends of the code and at each level, the preset taps, and the capacitance on vp. Every
+    operating point of this circuit ends in gmin stepping, so each pump left out of a deck saves
+    its share of every operating point."""
     code_max = 2 ** len(gain_bits(pump_ports)) - 1
     middle = 0.5 * vdd
-    lines = ["charge pump currents, preset taps and vp capacitance", includes.rstrip(),
-             f"vdd vdd 0 {vdd}", bias_line()]
+
+    def start(title):
+        # a weak shunt on every node, because the ladder meets a zero pivot at slow_1p14V_125C before gmin stepping
+        return [title, includes.rstrip(), f"vdd vdd 0 {vdd}", bias_line(), ".option rshunt=1e12"]
+
+    lines = start("charge pump currents")
     fixtures = {"up0": (1, 0, 0), "upmax": (1, 0, code_max), "dn0": (0, 1, 0), "dnmax": (0, 1, code_max)}
     for name, (up, down, code) in fixtures.items():
         lines += pump_fixture(name, pump_ports, vdd, pump_state(pump_ports, up, down, code), f"vp_{name}")
         lines.append(f"vvp_{name} vp_{name} 0 {middle}")
-    lines += pump_fixture("idle", pump_ports, vdd, pump_state(pump_ports, 0, 0, code_max // 2), "vp_idle")
-    lines.append(f"vvp_idle vp_idle 0 dc {middle} ac 1")
-    lines += wire_loads("vp", "vp_idle")
-    lines += pump_fixture("preset", pump_ports, vdd, pump_state(pump_ports, 0, 0, 0, preset=1), "vp_preset")
-
-    # a weak shunt on every node, because the ladder meets a zero pivot at slow_1p14V_125C before gmin stepping
-    lines.append(".option rshunt=1e12")
-    control = [".control", "op"]
+    lines += [".control", "op"]
     for name in fixtures:
-        control += [f"let current = i(vvp_{name})", f"echo pump_{name} = $&current"]
-    if "preset_tap0" in pump_ports:
-        for tap in range(3):
-            for bit in range(2):
-                control.append(f"alter vpreset_tap{bit}_preset dc = {vdd if (tap >> bit) & 1 else 0}")
-            control += ["op", "let level = v(vp_preset)", f"echo tap{tap} = $&level"]
-    else:
-        control += ["let level = v(vp_preset)", "echo tap1 = $&level"]
+        lines += [f"let current = i(vvp_{name})", f"echo pump_{name} = $&current"]
     # mid-supply is the first operating point's
     for share in CHARGE_SHARES:
         if share == 0.5:
             continue
-        control += [f"alter vvp_{name} dc = {share * vdd:.5f}" for name in fixtures]
-        control.append("op")
+        lines += [f"alter vvp_{name} dc = {share * vdd:.5f}" for name in fixtures]
+        lines.append("op")
         for name in fixtures:
-            control += [f"let current = i(vvp_{name})", f"echo pump_{name}_{round(share * 100)} = $&current"]
-    control += [f"ac lin 1 {MIDDLE_HZ} {MIDDLE_HZ}",
-                f"let cap = -imag(i(vvp_idle))/(2*pi*{MIDDLE_HZ})", "echo vp_cap = $&cap", ".endc", ".end"]
-    return "\n".join(lines + control) + "\n", code_max
+            lines += [f"let current = i(vvp_{name})", f"echo pump_{name}_{round(share * 100)} = $&current"]
+    decks = {"pump": "\n".join(lines + [".endc", ".end"]) + "\n"}
+
+    lines = start("charge pump preset taps")
+    lines += pump_fixture("preset", pump_ports, vdd, pump_state(pump_ports, 0, 0, 0, preset=1), "vp_preset")
+    lines.append(".control")
+    if "preset_tap0" in pump_ports:
+        for tap in range(3):
+            for bit in range(2):
+                lines.append(f"alter vpreset_tap{bit}_preset dc = {vdd if (tap >> bit) & 1 else 0}")
+            lines += ["op", "let level = v(vp_preset)", f"echo tap{tap} = $&level"]
+    else:
+        lines += ["op", "let level = v(vp_preset)", "echo tap1 = $&level"]
+    decks["pump_taps"] = "\n".join(lines + [".endc", ".end"]) + "\n"
+
+    lines = start("charge pump capacitance on vp")
+    lines += pump_fixture("idle", pump_ports, vdd, pump_state(pump_ports, 0, 0, code_max // 2), "vp_idle")
+    lines.append(f"vvp_idle vp_idle 0 dc {middle} ac 1")
+    lines += wire_loads("vp", "vp_idle")
+    lines += [".control", f"ac lin 1 {MIDDLE_HZ} {MIDDLE_HZ}",
+              f"let cap = -imag(i(vvp_idle))/(2*pi*{MIDDLE_HZ})", "echo vp_cap = $&cap", ".endc", ".end"]
+    decks["pump_load"] = "\n".join(lines) + "\n"
+    return decks, code_max
 
 
 def pump_read(log, code_max):
@@ -303,8 +344,8 @@ def pfd_deck(includes, vdd, pump_ports):
     lines = [
         "pfd reset pulse at zero phase error", includes.rstrip(),
         f"vdd vdd 0 {vdd}", bias_line(),
-        f"vrefsrc refsrc 0 pulse({vdd} 0 10n 50p 50p 10n 20n)",
-        f"vfbsrc fbsrc 0 pulse({vdd} 0 10n 50p 50p 10n 20n)",
+        f"vrefsrc refsrc 0 pulse({vdd} 0 {PFD_LEAD_NS:g}n 50p 50p {PFD_PERIOD_NS / 2:g}n {PFD_PERIOD_NS:g}n)",
+        f"vfbsrc fbsrc 0 pulse({vdd} 0 {PFD_LEAD_NS:g}n 50p 50p {PFD_PERIOD_NS / 2:g}n {PFD_PERIOD_NS:g}n)",
         "xrefdrv ref refsrc vdd 0 sg13g2_inv_1",
         "xfbdrv fb fbsrc vdd 0 sg13g2_inv_1",
         "xpfd ref fb 0 up upb dn dnb narrow wide vdd 0 pfd",
@@ -320,7 +361,6 @@ def pfd_deck(includes, vdd, pump_ports):
         else:
             nodes.append("0")
 
-    # the run stops once the pulse read at 50 ns has ended
     lines += [f"xcp {' '.join(nodes)} charge_pump", f"vvp vp 0 {0.5 * vdd}",
               ".control", f"tran 5p {PFD_STOP_NS:g}n 0 10p", "wrdata pfd.dat v(up) v(dn)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -633,16 +673,16 @@ def write_parameters(folder, table, values, vdd, celsius, first_line):
 
 def fit_blocks(includes, vdd, folder, pump_ports):
     """Every block run that needs nothing from another, side by side, each in its own folder."""
-    pump, code_max = pump_deck(includes, vdd, pump_ports)
-    decks = {"pump": pump, "comparator": comparator_deck(includes, vdd), "filter": filter_deck(includes),
-             "pfd": pfd_deck(includes, vdd, pump_ports)}
-    loads = oscillator.input_loads(os.environ["SIGNOFF_NETLIST"])
+    decks, code_max = pump_decks(includes, vdd, pump_ports)
+    decks.update({"comparator": comparator_deck(includes, vdd), "filter": filter_deck(includes),
+                  "pfd": pfd_deck(includes, vdd, pump_ports)})
+    loads = oscillator_loads(os.environ["SIGNOFF_NETLIST"])
     for chunk in GRID_CHUNKS:
         decks["oscillator_" + "_".join(str(band) for band in chunk)] = grid_deck(includes, vdd, chunk, loads)
     folders = {name: os.path.join(folder, name) for name in decks}
     logs = dict(zip(decks, spice.run_together([(folders[name], name, deck) for name, deck in decks.items()])))
 
-    values = pump_read(logs["pump"], code_max)
+    values = pump_read("\n".join(logs[name] for name in ("pump", "pump_taps", "pump_load")), code_max)
     values.update(comparator_read(folders["comparator"], logs["comparator"], vdd))
     if not values["taps"]:
         # a pump without tap inputs presets the centre alone, so the window's ends stand in for its other taps
@@ -675,7 +715,7 @@ def fit_charge(includes, vdd, folder, pump_ports, values):
 def fit_temperature(includes, vdd, folder, bank, values, celsius):
     """The band nearest 0.9 GHz at each temperature side by side, and the table at 25 C."""
     probe = min(range(fit.BANDS), key=lambda band: abs(bank.frequency(band, 0.5 * vdd) - TEMPERATURE_TARGET_HZ))
-    loads = oscillator.input_loads(os.environ["SIGNOFF_NETLIST"])
+    loads = oscillator_loads(os.environ["SIGNOFF_NETLIST"])
     jobs = [(os.path.join(folder, temperature_name(temperature)), temperature_name(temperature),
              temperature_deck(includes, vdd, probe, temperature, loads)) for temperature in TEMPERATURES]
     spice.run_together(jobs)

@@ -1,5 +1,6 @@
 import os
 import sys
+import tempfile
 import unittest
 from unittest import mock
 
@@ -260,3 +261,150 @@ class CaseLines(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class OscillatorLoads(unittest.TestCase):
+    NETLIST = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "model_load_cells.spice")
+    LOADS = ["xbuf0 ph0 clk0 vdd 0 output_buffer", "cl0 clk0 0 200f",
+             "xdivd90 ph90 0 0 dd90 dm90 vdd 0 div23_tspc", "xdiv ph0 0 0 fb fb_mod vdd 0 div23_tspc",
+             "xpre ph90 vdd 0 prescaler_gates"]
+
+    def loads(self, found=None):
+        with mock.patch.object(model.oscillator, "input_loads", return_value=found or self.LOADS):
+            return model.oscillator_loads(self.NETLIST)
+
+    def test_divider_cells_become_their_clocked_gates(self):
+        loads = self.loads()
+        self.assertIn("xdivd90 ph90 vdd 0 div23_tspc_gates", loads)
+        self.assertIn("xdiv ph0 vdd 0 div23_tspc_gates", loads)
+        self.assertFalse([line for line in loads if line.endswith(" div23_tspc")])
+        for line in self.LOADS[:2] + self.LOADS[4:]:
+            self.assertIn(line, loads)
+        body = loads[loads.index(".subckt div23_tspc_gates fin vdd vss"):]
+        # 1 and 2 um of pmos and 0.5 and 1 um of nmos clocked by fin, not 3 and 2.5 um
+        self.assertIn("w=3u", body[1])
+        self.assertIn("w=1.5u", body[2])
+        self.assertEqual(sum(line.startswith(".subckt") for line in loads), 1)
+
+    def test_loads_without_divider_cells_stay_as_they_are(self):
+        loads = self.loads(self.LOADS[:2])
+        self.assertEqual(loads, self.LOADS[:2])
+
+    def test_garbled_divider_line_or_missing_cell_fails(self):
+        with self.assertRaises(model.measure.MeasureError):
+            self.loads(["xdiv ph0 0 0 fb vdd 0 div23_tspc"])
+        missing = os.path.join(os.path.dirname(self.NETLIST), "johnson_cells.spice")
+        with mock.patch.object(model.oscillator, "input_loads", return_value=self.LOADS), \
+                self.assertRaises((model.measure.MeasureError, model.spice.SpiceError)):
+            model.oscillator_loads(missing)
+
+
+PUMP_PORTS = ["up", "upb", "dn", "dnb", "g0", "g1", "g2", "g3", "g4", "preset", "preset_tap0", "preset_tap1",
+              "vp", "vbn", "vbp", "vdd", "vss"]
+
+
+def pump_logs(unit=10e-6, offset=6.0):
+    """Logs of the three pump decks for a pump of unit amperes a code above offset units, 2 % stronger up than down."""
+    currents, taps = [], []
+    for suffix in ("", "_30", "_70"):
+        for code, label in ((0, "0"), (31, "max")):
+            amps = (code + offset) * unit
+            currents += [f"pump_up{label}{suffix} = {1.01 * amps:.6e}", f"pump_dn{label}{suffix} = {-0.99 * amps:.6e}"]
+    taps = ["tap0 = 0.36", "tap1 = 0.6", "tap2 = 0.84"]
+    return {"pump": "\n".join(currents), "pump_taps": "\n".join(taps), "pump_load": "vp_cap = 1.03e-13"}
+
+
+class PumpDecks(unittest.TestCase):
+    def decks(self):
+        with mock.patch.object(model, "bias_line", return_value="xbias vbn vbn_ring vbp vvar_low vvar_high vdd 0 bias"):
+            return model.pump_decks("", VDD, PUMP_PORTS)
+
+    def test_each_deck_holds_only_the_pumps_it_reads(self):
+        decks, code_max = self.decks()
+        self.assertEqual(code_max, 31)
+        self.assertEqual(sorted(decks), ["pump", "pump_load", "pump_taps"])
+        pumps = {name: deck.count(" charge_pump\n") for name, deck in decks.items()}
+        self.assertEqual(pumps, {"pump": 4, "pump_taps": 1, "pump_load": 1})
+        for deck in decks.values():
+            self.assertIn("xbias ", deck)
+            self.assertIn(".option rshunt=1e12", deck)
+        self.assertEqual(decks["pump"].count("\nop\n"), 3)
+        self.assertEqual(decks["pump_taps"].count("\nop\n"), 3)
+        self.assertIn("ac lin 1", decks["pump_load"])
+        self.assertNotIn("\nop\n", decks["pump_load"])
+
+    def test_joined_logs_give_the_known_pump(self):
+        logs = pump_logs()
+        found = model.pump_read("\n".join(logs.values()), 31)
+        self.assertAlmostEqual(found["unit_current"], 10e-6, delta=1e-12)
+        self.assertAlmostEqual(found["offset_units"], 6.0, places=6)
+        self.assertAlmostEqual(found["mismatch_pct"], 2.0, places=6)
+        self.assertEqual((found["tap_low"], found["tap_centre"], found["tap_high"]), (0.36, 0.6, 0.84))
+        self.assertAlmostEqual(found["vp_cap"], 1.03e-13, delta=1e-18)
+        self.assertAlmostEqual(found["direct"][(31, 0.3)], 37 * 10e-6, delta=1e-12)
+
+    def test_missing_deck_or_figure_fails(self):
+        logs = pump_logs()
+        for name in logs:
+            with self.subTest(missing=name), self.assertRaises(model.measure.MeasureError):
+                model.pump_read("\n".join(log for key, log in logs.items() if key != name), 31)
+        garbled = dict(logs, pump=logs["pump"].replace("pump_dnmax_70 =", "pump_dnmax_70 :"))
+        with self.assertRaises(model.measure.MeasureError):
+            model.pump_read("\n".join(garbled.values()), 31)
+
+
+class PhaseDetector(unittest.TestCase):
+    def write(self, pulses, stop=None):
+        """pfd.dat with up and dn high over the given (start, width) pulses in ns, 1 ps points."""
+        folder = tempfile.mkdtemp()
+        stop = stop or model.PFD_STOP_NS
+        rows = []
+        for index in range(int(stop * 1000) + 1):
+            moment = index * 1e-3
+            levels = []
+            for column in (0, 1):
+                high = any(start <= moment < start + widths[column] for start, widths in pulses)
+                levels.append(VDD if high else 0.0)
+            rows.append(f"{moment * 1e-9:.6e} {levels[0]} {moment * 1e-9:.6e} {levels[1]}")
+        with open(os.path.join(folder, "pfd.dat"), "w") as handle:
+            handle.write("\n".join(rows) + "\n")
+        return folder
+
+    def test_second_pair_is_read(self):
+        second = model.PFD_LEAD_NS + model.PFD_PERIOD_NS
+        folder = self.write([(model.PFD_LEAD_NS, (0.9, 0.9)), (second, (0.42, 0.46))])
+        self.assertAlmostEqual(model.pfd_read(folder, VDD) * 1e12, 440, delta=2)
+
+    def test_pulse_just_before_the_cut_is_left_and_just_after_is_read(self):
+        cut = model.PFD_AFTER_NS
+        folder = self.write([(cut - 0.002, (0.6, 0.6)), (cut + 2.0, (0.3, 0.3))])
+        self.assertAlmostEqual(model.pfd_read(folder, VDD) * 1e12, 300, delta=2)
+        folder = self.write([(cut + 0.002, (0.6, 0.6)), (cut + 2.0, (0.3, 0.3))])
+        self.assertAlmostEqual(model.pfd_read(folder, VDD) * 1e12, 600, delta=2)
+        folder = self.write([(cut - 0.002, (0.6, 0.6))])
+        with self.assertRaises(model.measure.MeasureError):
+            model.pfd_read(folder, VDD)
+
+    def test_pulse_cut_by_the_stop_fails(self):
+        second = model.PFD_LEAD_NS + model.PFD_PERIOD_NS
+        folder = self.write([(second, (0.5, 0.5))], stop=second + 0.3)
+        with self.assertRaises(model.measure.MeasureError):
+            model.pfd_read(folder, VDD)
+
+    def test_deck_holds_the_second_pair_and_its_pulse(self):
+        with mock.patch.object(model, "bias_line", return_value="xbias vbn vbn_ring vbp vvar_low vvar_high vdd 0 bias"):
+            deck = model.pfd_deck("", VDD, PUMP_PORTS)
+        self.assertIn(f"pulse({VDD} 0 {model.PFD_LEAD_NS:g}n 50p 50p", deck)
+        self.assertIn(f"tran 5p {model.PFD_STOP_NS:g}n", deck)
+        second = model.PFD_LEAD_NS + model.PFD_PERIOD_NS
+        self.assertLess(model.PFD_LEAD_NS + 2.0, model.PFD_AFTER_NS)
+        self.assertLess(model.PFD_AFTER_NS, second)
+        # five times the slowest corner's 0.6 ns reset pulse after the second pair
+        self.assertGreaterEqual(model.PFD_STOP_NS - second, 5 * 0.6)
+
+    def test_garbled_table_fails(self):
+        folder = self.write([(model.PFD_AFTER_NS + 1, (0.4, 0.4))])
+        with open(os.path.join(folder, "pfd.dat"), "a") as handle:
+            handle.write("2.5e-08 0.0 2.5e-08\n")
+        with self.assertRaises(model.measure.MeasureError):
+            model.pfd_read(folder, VDD)
