@@ -408,3 +408,41 @@ class PhaseDetector(unittest.TestCase):
             handle.write("2.5e-08 0.0 2.5e-08\n")
         with self.assertRaises(model.measure.MeasureError):
             model.pfd_read(folder, VDD)
+
+
+def ring_table(folder, output_hz, stop_ns, first_edge_ns, step_ns=0.005):
+    """oscillator.dat of a ring at a third of output_hz, node 0 rising through mid-rail at first_edge_ns."""
+    ring_hz = output_hz / 3
+    rows = []
+    for index in range(int(stop_ns / step_ns) + 1):
+        moment = index * step_ns * 1e-9
+        fields = []
+        for column in range(model.oscillator.COLUMNS):
+            value = 0.0
+            if column >= 6:
+                angle = 2 * model.math.pi * (ring_hz * (moment - first_edge_ns * 1e-9) - (column - 6) / 6)
+                value = VDD / 2 + 0.4 * model.math.sin(angle)
+            fields += [f"{moment:.6e}", f"{value:.6f}"]
+        rows.append(" ".join(fields))
+    with open(os.path.join(folder, "oscillator.dat"), "w") as handle:
+        handle.write("\n".join(rows) + "\n")
+
+
+class TemperatureReading(unittest.TestCase):
+    def test_edge_just_before_and_just_after_the_window(self):
+        stop = model.oscillator.stop_ns(model.TEMPERATURE_SEGMENTS, model.TEMPERATURE_SEGMENT_NS)
+        low, _ = model.oscillator.window(model.TEMPERATURE_SEGMENTS - 1, model.TEMPERATURE_SEGMENTS,
+                                         model.TEMPERATURE_SEGMENT_NS)
+        # the slowest probe lies near 0.76 GHz, the window's low end in the slowest band used
+        for output_hz in (0.76e9, 0.9e9):
+            for shift in (-0.002, 0.002):
+                with self.subTest(hertz=output_hz, shift=shift):
+                    folder = tempfile.mkdtemp()
+                    ring_table(folder, output_hz, stop, low * 1e9 + shift)
+                    self.assertAlmostEqual(model.temperature_read(folder, VDD) / output_hz, 1.0, delta=2e-4)
+
+    def test_run_that_ends_before_the_window_fails(self):
+        folder = tempfile.mkdtemp()
+        ring_table(folder, 0.9e9, 10.0, 1.0)
+        with self.assertRaises(model.measure.MeasureError):
+            model.temperature_read(folder, VDD)
