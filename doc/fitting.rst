@@ -28,8 +28,9 @@ Block runs
    * - Charge pump
      - Operating points at codes 0 and the top code, up and down each, with vp held at 0.3, 0.5 and
        0.7 of vdd, and at each preset tap. An .ac run gives the capacitance on vp with the wire load.
-       Every node has a 1 TOhm shunt, because the reference ladder meets a zero pivot at
-       slow_1p14V_125C
+       The currents, the taps and the capacitance are three decks, each with the bias cell and only
+       the pumps that it reads. Every node has a 1 TOhm shunt, because the reference ladder meets a
+       zero pivot at slow_1p14V_125C
      - DC current, tap_low, tap_centre, tap_high, part of c2
    * - Pulse pairs
      - The pump bench's pulse-pair deck at codes 0 and the top code, from vp at 0.3, 0.5 and 0.7 of
@@ -43,15 +44,25 @@ Block runs
      - A 20 us ramp of vctrl up and down, and an .ac run of the input with the wire load
      - window_low, window_high, part of c3
    * - PFD
-     - Reference and feedback edges together, the real pump as the load, for 33 ns. The pulse is
-       read on the edges at 30 ns.
+     - Reference and feedback edges together at 2 and 22 ns, the real pump as the load, for 25 ns.
+       The pulse is read on the second pair, after a cut at 12 ns.
      - reset_delay
 
 The oscillator runs read only the ring's nodes and the current into vctrl, so the output buffers
 and their loads stay on the phases while the dividers and prescalers are cut to their input cells,
 as in the tune bench, and KLU solves them. At fast_1p26V_m40C this left every grid frequency within
 0.002 % and every temperature reading unchanged to five digits, and the grid's CPU time fell from
-4.48 to 2.52 minutes, each run alone on one core.
+4.48 to 2.52 minutes, each run alone on one core. The four div23_tspc input cells are then cut to
+their clocked gates, one pmos and one nmos with their channels on the rails, as the prescalers are.
+At typ_1p20V_25C the grid read every frequency within 14 ppm and every control load within 0.03 %
+of the deck with the whole input cells, and took 52 CPU seconds against 90. A step ceiling of 40 ps
+in place of 20 ps moved the grid's frequencies by up to 0.065 % with no saving, so the ceiling
+stays at 20 ps.
+
+The PFD's reading does not depend on the start phase of any divider, because both inputs come from
+the same source. The cut halfway between the pairs lies 10 ns from both, and the run holds 3 ns
+after the second pair, five times the reset pulse at slow_1p14V_125C, so a slower PFD fails on a
+pulse that does not end rather than reading the first pair.
 
 The output period is fitted as a line over the bank code at each control voltage, because the bank
 adds node capacitance in proportion to its code. Between the measured voltages the line's offset and
@@ -152,7 +163,7 @@ Run order
 ---------
 
 Each ngspice run has its own folder, and no more runs go at once than the bench has cores. The
-pump, comparator, filter and PFD runs start side by side with the oscillator grid. The six
+three pump decks and the comparator, filter and PFD runs start side by side with the oscillator grid. The six
 pulse-pair runs follow side by side once the PFD's reset pulse is read. The grid is one
 deck, because a reading depends on the segments before it. A trial that split it into two decks of
 two bands, each with its own lead-in, read band 42 0.04 % low at typical. That moved a sequencer
@@ -166,39 +177,50 @@ the reference ring run and the kicked ring run, whose kicks are planned from the
 then the frozen and biased points and the two vbn steps. The model cases share the compiled
 testbench and run side by side, each with its own log, the 330 us ramp first.
 
-The CPU time is the measure, because on one core the runs follow one another. These runs, each alone
-on one core with the decks of the model bench at fast_1p26V_m40C, took these CPU seconds:
+The CPU time is the measure, because on one core the runs follow one another. The decks of the
+model bench at typ_1p20V_25C, each run again alone on one core, took these CPU seconds before and
+after the divider cells were cut to their gates, the pump's deck was split, the PFD's lead was
+shortened and the noise budget's step was raised to 15 ps (commits 22f52fb and 8b44481):
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20
 
-   * - Run at fast_1p26V_m40C
-     - Before
-     - Now
+   * - Run at typ_1p20V_25C
+     - 22f52fb
+     - 8b44481
    * - Oscillator grid (202 ns)
-     - 268.7 (full loads)
-     - 151.2 (input cells, KLU)
-   * - Each temperature run (30 ns)
-     - not run alone
-     - 18.6
-   * - Reference ring run (175 ns, KLU)
-     - not run alone
-     - 108.4, beside another run on the same core pair
-   * - Each vbn step (50 ns)
-     - not run alone
-     - 23.8
-   * - Pump, PFD
-     - not run alone
-     - 18.5, 19.5
-   * - Frozen and biased points, pump noise
-     - not run alone
-     - 3.2, 1.8, 0.9
+     - 90.6
+     - 53.5
+   * - Temperature runs at -40, 25 and 125 C (30 ns each)
+     - 16.2, 14.6, 16.1
+     - 10.6, 9.1, 8.6
+   * - Reference and kicked ring runs (175 ns)
+     - 68.5, 71.8
+     - 55.5, 58.8
+   * - vbn steps (50 ns each)
+     - 21.3, 20.6
+     - 16.8, 14.8
+   * - Pump operating points and .ac
+     - 29.2, one deck
+     - 6.9, 1.3 and 0.7, three decks
+   * - PFD
+     - 10.6 (33 ns)
+     - 8.1 (25 ns)
+   * - Pulse pairs, six runs
+     - 22.1
+     - 22.2
+   * - Frozen and biased points, pump noise, comparator, filter
+     - 7.7
+     - 7.7
+   * - Model cases in Icarus: the drift ramp, 32 lock and band_edge runs
+     - 18.1, 21.9
+     - not run again
 
-On eight cores the longest chain is the grid, then the reference and kicked ring runs side by side,
-then the vbn steps, which at fast comes to about 4.9 minutes (151, 108 and 24 s and the bench's own
-reading of the files), against about 7.5 before. The chain of the grid, the temperature runs and the
-model cases is shorter (about 3.5 minutes, the ramp taking 20 s at 1 ns).
+The noise budget's ring runs are still the largest part. Their length is set by the 24 kicks two
+ring cycles apart, and the reference run cannot be cut short and extended by its period, because
+its period falls by 3 ps over the run as the varactor bias settles (2.967 to 2.964 ns at typical),
+which the difference with the kicked run removes.
 
 The bench at each corner, run by ``signoff sim`` on two cores of a machine shared with other runs:
 
@@ -210,34 +232,60 @@ The bench at each corner, run by ``signoff sim`` on two cores of a machine share
      - typ_1p20V_25C
      - slow_1p14V_125C
      - fast_1p26V_m40C
-   * - CPU minutes, before (clean-clone CI run of 09220d2)
-     - 12.32
-     - 11.80
-     - exited early
-   * - CPU minutes, before, this machine (768b1cb with the new cases)
+   * - CPU minutes, clean-clone CI run of 0148e3f on eight cores
+     - 10.71
+     - 10.00
+     - 11.21
+   * - CPU minutes, 22f52fb, signoff sim alone
+     - 7.69
      - not run
      - not run
-     - 14.82
-   * - CPU minutes, 12 kicks (d1ff9a1)
-     - stopped in the noise budget
-     - 7.02
-     - 7.86
-   * - CPU minutes, now (cb64cc0)
-     - 10.46
-     - 9.71
-     - 10.50
-   * - Wall minutes on two cores, now
-     - 6.98
-     - 6.22
-     - 6.73
+   * - CPU minutes, 8b44481, signoff sim alone
+     - 5.40
+     - 4.89
+     - 5.74
+   * - Wall minutes on two cores, 8b44481
+     - 3.21
+     - 2.84
+     - 3.45
 
-The CPU minutes are the bench's model_cpu_min, the CPU time of every ngspice and vvp run. The runs
-of the two cores and the machine's other load raise it against the runs made alone (the same bench
-at fast read 14.82 minutes before the change here, against 12.55 in the clean-clone CI run of
-bf0496d). A trial with 12 kicks in the kicked run (100 ns, 46 and 48 s for the two ring runs at fast)
-gave 7.86 minutes at fast, but at typical the ISF from 12 kicks fell outside the budget's check (see
-the noise budget page), so the ring runs keep their 24 kicks and the fast corner stays above 9 CPU
-minutes here.
+The CPU minutes are the bench's model_cpu_min, the CPU time of every ngspice, iverilog and vvp run.
+A run beside the other benches of CI reads 10 to 40 % higher than the same run alone. The runs of
+8b44481 gave the rows' figures of the clean-clone CI run of 0148e3f to the digits that the results
+table of the README shows, except jitter_ps:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure, 0148e3f in CI and 8b44481
+     - typ_1p20V_25C
+     - slow_1p14V_125C
+     - fast_1p26V_m40C
+   * - lock_us
+     - 16.199, 16.199
+     - 17.119, 17.119
+     - 17.779, 17.779
+   * - bandwidth_mhz, lowest and highest
+     - 1.693, 2.169 and 1.6927, 2.1698
+     - 1.613, 2.300 and 1.6129, 2.2994
+     - 1.672, 2.063 and 1.6722, 2.0629
+   * - phase_margin_deg
+     - 61.33, 61.323
+     - 60.22, 60.220
+     - 61.07, 61.071
+   * - jitter_ps (estimate)
+     - 2.635, 2.626
+     - 4.584, 4.587
+     - 2.385, 2.380
+   * - drift_slips, drift_lost, drift_recover_us
+     - 0, 0, 0.079 and 0, 0, 0.0792
+     - 0, 0, 0.101 and 0, 0, 0.1010
+     - 0, 0, 0.059 and 0, 0, 0.0591
+   * - model_case_failures, 8b44481
+     - 0
+     - 0
+     - 0
 
 Parameter sets
 --------------
@@ -386,8 +434,9 @@ lower loop gain.
 
 The pulse-pair runs take about 5.5 CPU seconds each (typical, run alone), 33 s for the six, and the
 pump's operating points at 0.3 and 0.7 of vdd add a few seconds. The PFD run was shortened from 53 to
-33 ns, because the pulse at 30 ns read the same as the one at 50 ns to 1e-7 at slow. The bench still
-takes 10.6 to 11.7 CPU minutes, over the aim of 9, and its longest chain on eight cores (the grid,
+33 ns, because the pulse at 30 ns read the same as the one at 50 ns to 1e-7 at slow (and later to
+25 ns with the pairs at 2 and 22 ns). The bench still took 10.6 to 11.7 CPU minutes, over the aim of 9
+(4.9 to 5.7 after the cuts in the section Run order), and its longest chain on eight cores (the grid,
 the pulse pairs, the noise budget's ring runs and its vbn steps) stays near 5 minutes against the aim
 of 4. The noise budget's ring runs (about 4.5 CPU minutes) and the oscillator grid (about 2.5) hold
 most of it. The typical run shared its core with the loop bench for most of its time, and the slow
@@ -446,3 +495,10 @@ a loop calibrated at 125 C and run at -40 C. With the codes as counted at the co
 48.7 deg. Six model cases failed their checks, and the bench took 9.98 CPU minutes alone on one
 core. The fault therefore still fails phase_margin, while bandwidth_mhz, which misses unfaulted,
 lies inside its range under the fault. Slow and fast were not run with the patch.
+
+The bench of commits 22f52fb and 8b44481 was run by ``signoff sim`` at typ_1p20V_25C on copies with
+the patch applied and ``make netlists`` run. Both fitted R1 at 24.01 kOhm and read bandwidth_mhz of
+2.947 and 3.604 and lock_us of 16.68, with 19 model cases failing their checks. phase_margin_deg
+read 40.395 and 40.390 deg, the least margin at -40 C after calibration at 125 C, in N = 19 and
+band 16 at 0.7 of vdd, so the fault still fails phase_margin after the cuts. The bench took 7.62 and
+5.29 CPU minutes.

@@ -19,7 +19,7 @@ The vco and the bias cell run in the band nearest 1.0 GHz at the centre of the w
 (vctrl = 0.6 V, band 23 at typical, 22 at slow and 30 at fast). The dividers, prescalers and output
 buffers sit behind the swing amplifiers and load only the four outputs, so each output carries
 20 fF instead, which makes the run about three times faster. Two transients are run with a
-maximum step of 10 ps and solved by KLU. The second adds 24 charge kicks of 3 fC (200 uA for 15 ps)
+maximum step of 15 ps, 200 steps of the ring's 3.0 ns cycle at 1.0 GHz, and solved by KLU. The second adds 24 charge kicks of 3 fC (200 uA for 15 ps)
 on ring000, one every 2 1/24 ring cycles from one cycle after the 20 ns start, so that the kicks step
 once across the cycle. The mean shift of the mid-level crossings of all twelve ring nodes in the
 cycle after each kick, against the run without kicks, gives that kick's phase step, and the kick's
@@ -46,6 +46,12 @@ that capacitance times half the node's peak-to-peak swing. The ISF is then
 Gamma(x) = delta_phi(x) q_max / delta_q, with x = 0 at the rising mid-level crossing of ring000.
 Only the product Gamma / q_max enters the phase noise, so the choice of swing for q_max changes
 Gamma_rms but not L(f).
+
+The step was 10 ps before. With the loop of the model bench at typ_1p20V_25C, the budget at 15 ps
+read the jitter 0.3 % lower (2.626 against 2.634 ps), Gamma_rms 0.6 % lower and the ISF's
+prediction of the vbn step 0.6 % lower, and took 153 CPU seconds against 182. The output's edge
+rate, read from the samples of ph0, fell by 4 %, which raises the divider and buffer terms by as
+much (0.03 ps).
 
 Device noise
 ~~~~~~~~~~~~
