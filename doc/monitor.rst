@@ -129,6 +129,18 @@ edge inside it (a release at 2 ns left the watchdog's heartbeat unknown, and the
 a lost reference). ngspice lowers trtol to 1 when any XSPICE device is present, so the deck sets
 xtrtol to 7.
 
+CPU time
+--------
+
+Almost all of the bench's time is spent evaluating the transistors, and most of those are the
+prescaler under test (50 of the deck's 62). In the 16_low case at typ_1p20V_25C (commit 22f52fb,
+run by hand, one core), the run took 41.6 s, of which 38.1 s went to loading the matrix and 1.6 s
+to factoring and solving it, over 41477 time points (6142 rejected) and 180540 iterations. The
+same deck without the counter and its bridge took 37.2 s. The iterations follow the input's edges
+rather than the step: at a twelfth of the period the run had 25048 points but 178140 iterations and
+took 3 % less, and KLU saved 2 %. The time is therefore set by the number of input cycles in the
+64-cycle window, which the rows fix.
+
 Checks of the cuts
 ------------------
 

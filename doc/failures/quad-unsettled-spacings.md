@@ -1,0 +1,13 @@
+# Quad spacings read before the outputs settled
+
+## Symptom
+
+The quad deck of commit 22f52fb read band 14 from 12 to 20 ns after the start and bands 19 and 24 from 4.5 to 14 ns after each band step. Run by hand at typ_1p20V_25C with the same loads and the bands held 19 ns each (read 10 ns after each step), samples 1 and 2 read 2.008, 1.940, 1.881 and 2.501, 2.413, 2.389 deg in bands 14, 19 and 24, where the bench had read 2.289, 1.483, 2.175 and 2.560, 2.591, 1.801 deg. One band's error moved by up to 0.59 deg, in either direction.
+
+## Cause
+
+The spacings settle with two time constants of about 4 ns: the swing amplifiers' input capacitors, which the operating point charges at one instant of the ring's cycle, and the varactor gates' coupling capacitors. A band step disturbs both again. Read one ring cycle at a time in a run with the bands held 30 ns and more (sample 1, schematic), a spacing was still 0.36 deg off its held value 5 ns after a step, 0.25 deg after 8.5 ns and 0.1 deg after 12 ns. From the start it was 0.5 deg off after 14 ns. The design was not at fault.
+
+## Fix
+
+Each band is now read 10 ns after its step and the first from 15.5 to 24.5 ns, and the operating point puts the combined nodes at their running mean (0.375 of vdd), which took the first band from 0.5 to 0.2 deg off at 14 ns. Against runs held 30 ns, the bench's readings of samples 1 to 3 are within 0.2 deg, about the spread between two decks that differ only in the order of their lines and by 0.5 ns in the step times (one band read 2.244 and 2.480 deg). The run is 62.5 ns instead of 48, and the divider and prescalers on the phases are cut to their input cells to pay for it.
