@@ -92,16 +92,21 @@ def deck(includes, vdd, netlist, bands=BANDS):
 
 
 def band_readings(time, columns, level, count):
-    """(frequency, spacings, ring cycles) of each band, from the outputs' rising edges in its window."""
+    """(frequency, spacings, ring cycles) of each band, from the outputs' rising edges in its window.
+    A band outside 0.80 to 1.00 GHz gives its frequency alone, with no spacings and no ring cycles."""
     edges = [measure.crossings(time, column, level, rising=True) for column in columns]
     found = []
     for index, (low, high) in enumerate(windows(count)):
         phases = [[edge for edge in output if low <= edge < high] for output in edges]
         if len(phases[0]) < 3:
             raise measure.MeasureError(f"band {index}: {len(phases[0])} edges, the oscillator did not run")
+        frequency = measure.frequency(phases[0])
+        if not LOWEST_HZ <= frequency <= HIGHEST_HZ:
+            found.append((frequency, None, 0))
+            continue
         # triple push repeats its edges once a ring cycle, so read whole ring cycles only
         spacings, rings = measure.spacings_deg(phases, RING_CYCLE)
-        found.append((measure.frequency(phases[0]), spacings, rings))
+        found.append((frequency, spacings, rings))
     return found
 
 
@@ -114,7 +119,7 @@ def main():
     time, columns = measure.read_table(os.path.join(folder, "quad.dat"), len(OUTPUTS))
     worst = None
     for band, (frequency, spacings, rings) in zip(BANDS, band_readings(time, columns, vdd / 2, len(BANDS))):
-        if not LOWEST_HZ <= frequency <= HIGHEST_HZ:
+        if spacings is None:
             continue
         error = measure.worst_departure(spacings, 90.0)
         print(f"quad_band = {band}")

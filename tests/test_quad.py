@@ -60,6 +60,17 @@ class Readings(unittest.TestCase):
             for spacing, value in zip(spacings, target):
                 self.assertAlmostEqual(spacing, value, delta=0.01)
 
+    def test_band_outside_the_range_is_not_read(self):
+        shifts = [[0, 90, 180, 270], [0, 97, 180, 270], [0, 90, 180, 270]]
+        for frequencies in ([1.05e9, 0.88e9, 0.81e9], [0.97e9, 0.88e9, 0.70e9]):
+            with self.subTest(frequencies=frequencies):
+                found = quad.band_readings(*outputs(frequencies, shifts), 0.6, 3)
+                outside = 0 if frequencies[0] > quad.HIGHEST_HZ else 2
+                self.assertIsNone(found[outside][1])
+                self.assertEqual(found[outside][2], 0)
+                self.assertAlmostEqual(found[outside][0] / frequencies[outside], 1.0, places=4)
+                self.assertAlmostEqual(measure.worst_departure(found[1][1], 90.0), 7.0, delta=0.01)
+
     def test_swapped_outputs_show(self):
         shifts = [[0, 270, 180, 90]] * 3
         time, columns = outputs([0.97e9, 0.88e9, 0.81e9], shifts)
