@@ -14,3 +14,4 @@ Each band is now read 10 ns after its step and the first from 15.5 to 24.5 ns, a
 
 Over the 20 samples at typ_1p20V_25C (`signoff sim`, schematic) the bench of commit 24208eb read 0.820 to 4.690 deg, worst in sample 4, where that of 22f52fb had read 0.602 to 4.289 deg, also worst in sample 4 and the same as in the clean-clone CI run of 0148e3f. Sample 4 run by hand with the whole loads and the new timing read 4.783, 4.557 and 4.127 deg in bands 14, 19 and 24, and with the input-cell loads and the bands held 30 ns 4.764, 4.497 and 4.223 deg, so the row is met with about 0.2 deg to spare rather than 0.7. The bench took 11.6 CPU minutes for the 20 samples against 16.9 before (0.51 to 0.64 a sample against 0.76 to 0.91).
 
+The varactor gate-bias nets still move after 40 ns (vvar_low from 0.7395 V at 4 ns to 0.7436 V at 40 ns in sample 1), the slow tail that the design review found in the oscillator's static tuning. Sample 4 held 30 ns read about 4.61 deg with the ring started about 0.53 of vdd instead of 0.5, against 4.75 deg, so the reading carries about 0.15 deg from the start state until those nets are made stiffer.
