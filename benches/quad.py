@@ -15,15 +15,16 @@ RING_CYCLE = 3
 
 # The spacings settle with the swing amplifiers' input capacitors and the varactor gates' coupling,
 # about 4 ns each, and a band step disturbs them again. Read from 15.5 ns after the start and 10 ns
-# after each step, the spacings came within 0.1 deg of runs held 30 ns and more in every band.
+# after each step, the spacings came within 0.2 deg of runs held 30 ns and more in every band, about
+# the spread between two orderings of the same deck.
 FIRST_NS = 24.5
 FIRST_SETTLE_NS = 15.5
 SEGMENT_NS = 19.0
 SETTLE_NS = 10.0
-EDGE_NS = 0.05
 
 # Edges are read to a fraction of a degree (2.8 ps a degree at 1 GHz). A 20 ps ceiling read within
-# 0.04 deg of 10 ps, while 30 and 40 ps moved spacings by up to 0.3 deg and took no less time.
+# 0.04 deg of 10 ps, while 30 and 40 ps moved spacings by up to 0.3 deg and saved 7 % of the time
+# at most.
 STEP_PS = 20
 
 # The operating point puts the combined nodes at their running mean, so that the swing amplifiers'
