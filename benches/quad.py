@@ -52,16 +52,16 @@ def windows(count):
 
 
 def loads(netlist):
-    """The phases' loads as in the IP, with the feedback divider cut to its first div23_tspc and each
-    prescaler to its clocked gates. The output buffers into 200 fF and the dummy stages stay whole."""
+    """The phases' loads as in the IP, with the feedback divider and its dummies cut to the clocked gates
+    of their first div23_tspc and each prescaler to its clocked gates. The output buffers into 200 fF stay."""
     lines = []
     for phase in (0, 90, 180, 270):
         lines += [f"xbuf{phase} ph{phase} clk{phase} vdd 0 output_buffer", f"cl{phase} clk{phase} 0 200f"]
-    lines += ["xdiv ph0 0 0 fb fb_mod vdd 0 div23_tspc"]
-    lines += [f"xdivd{phase} ph{phase} 0 0 dd{phase} dm{phase} vdd 0 div23_tspc" for phase in (90, 180, 270)]
+    lines += [f"xdiv{phase} ph{phase} vdd 0 div23_tspc_gates" for phase in (0, 90, 180, 270)]
     lines += [f"xpre{phase} ph{phase} vdd 0 prescaler_gates" for phase in (0, 90, 180, 270)]
     lines += [f"xwph{phase} ph{phase} 0 cparasitic c=8f" for phase in (0, 90, 180, 270)]
-    return lines + oscillator.gate_replica(netlist, "prescaler", "in", 1.0)
+    return (lines + oscillator.gate_replica(netlist, "div23_tspc", "fin", 1.0)
+            + oscillator.gate_replica(netlist, "prescaler", "in", 1.0))
 
 
 def deck(includes, vdd, netlist, bands=BANDS):

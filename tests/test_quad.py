@@ -92,7 +92,7 @@ class Readings(unittest.TestCase):
 
 class Deck(unittest.TestCase):
     def setUp(self):
-        self.text = quad.deck(".include cells.spice\n", 1.2, os.path.join(CASES, "johnson_cells.spice"))
+        self.text = quad.deck(".include cells.spice\n", 1.2, os.path.join(CASES, "model_load_cells.spice"))
         self.lines = self.text.splitlines()
 
     def test_output_chain_stays_whole(self):
@@ -102,7 +102,9 @@ class Deck(unittest.TestCase):
 
     def test_divider_and_prescalers_cut(self):
         self.assertFalse([line for line in self.lines if line.split()[-1:] in (["divider"], ["prescaler"])])
-        self.assertEqual(len([line for line in self.lines if line.endswith(" div23_tspc")]), 4)
+        self.assertFalse([line for line in self.lines if line.endswith(" div23_tspc")])
+        self.assertEqual(len([line for line in self.lines if line.endswith(" div23_tspc_gates")]), 4)
+        self.assertIn(".subckt div23_tspc_gates fin vdd vss", self.lines)
         self.assertEqual(len([line for line in self.lines if line.endswith(" prescaler_gates")]), 4)
 
     def test_step_ceiling_and_stop(self):
