@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""All 64 bands at both window ends, in four transients of the loaded oscillator run side by side,
+"""All 64 bands at both window ends, in two transients of the loaded oscillator run side by side,
 then the local gain across the window in the bands nearest 0.80 and 1.00 GHz."""
 import os
 import resource
@@ -12,7 +12,7 @@ import spice  # noqa: E402
 import tuning  # noqa: E402
 
 BANDS = 64
-CHUNKS = 4
+CHUNKS = 2
 SEGMENTS = 2 * BANDS
 CHUNK_SEGMENTS = SEGMENTS // CHUNKS
 TARGET_HZ = 1.0e9
@@ -24,9 +24,17 @@ SEGMENT_NS = 13.0
 # quarter less CPU time on these decks
 OPTIONS = "klu"
 
+# The ring runs at 130 to 580 MHz across bands and corners, so 30 ps gives at least 57 steps a ring
+# cycle. With the ring loads at fast_1p26V_m40C, 30 ps read the 128 segments 0.005 to 0.058 % lower
+# than the input loads at 20 ps, the overlaps within 3.2 points and the local gains within 0.4 %.
+MAX_STEP_PS = 30.0
+
 # Each chunk after the first starts two bands early and drops their readings. The ring reads
 # high for about 100 ns after its start, by 0.2 % at 30 ns against the same band at 60 ns, and
-# the overlaps at the chunk boundaries move by up to 80 points with a lead of one segment.
+# the overlaps at the chunk boundaries move by up to 80 points with a lead of one segment. Even two
+# bands do not hold them: at fast_1p26V_m40C band 16 at the low end read 0.14 % lower after the
+# lead than in a continuous run and the overlap of bands 15 and 16 34 points lower, so the bands run
+# in two chunks, which also fills two cores.
 LEAD_SEGMENTS = 4
 
 # local gain at the window's low end, centre and high end, in the bands nearest these
@@ -67,16 +75,17 @@ def main():
     low, high = 0.3 * vdd, 0.7 * vdd
     bands, controls = sequence(low, high)
 
-    # four decks side by side
+    # chunks side by side
     includes = spice.includes(env)
-    loads = oscillator.input_loads(env["SIGNOFF_NETLIST"])
+    loads = oscillator.ring_loads(env["SIGNOFF_NETLIST"])
     jobs, counts = [], []
     for chunk in range(CHUNKS):
         begin, end = oscillator.chunk_segments(chunk, SEGMENTS, CHUNK_SEGMENTS, LEAD_SEGMENTS)
         place = os.path.join(folder, f"bands{chunk * CHUNK_SEGMENTS // 2:02d}")
         spice.cleanup(place, "oscillator.dat")
         jobs.append((place, "tune", oscillator.deck(includes, vdd, bands[begin:end], controls[begin:end], SEGMENT_NS,
-                                                      options=OPTIONS, loads=loads)))
+                                                      options=OPTIONS, loads=loads, outputs=oscillator.PHASES,
+                                                      max_step_ps=MAX_STEP_PS)))
         counts.append(end - begin)
     spice.run_together(jobs)
 
@@ -113,7 +122,8 @@ def main():
     spice.cleanup(place, "oscillator.dat")
     swept_bands, swept_controls = tuning.band_sweeps(chosen, vdd, GAIN_CENTRES, lead=GAIN_LEAD)
     spice.run(place, "gains", oscillator.deck(includes, vdd, swept_bands, swept_controls, SEGMENT_NS,
-                                             options=OPTIONS, loads=loads))
+                                             options=OPTIONS, loads=loads, outputs=oscillator.PHASES,
+                                             max_step_ps=MAX_STEP_PS))
     time, columns = measure.read_table(os.path.join(place, "oscillator.dat"), oscillator.COLUMNS)
     found = oscillator.ring_frequencies(time, columns[6:12], vdd / 2, len(swept_bands), SEGMENT_NS)
     for target, band, gains in zip(GAIN_TARGETS_HZ, chosen, tuning.split_gains(found, chosen, vdd, GAIN_CENTRES, lead=GAIN_LEAD)):

@@ -221,3 +221,62 @@ class PrescalerGates(unittest.TestCase):
                                  ("prescaler", "in", os.path.join(CASES, "no_such_cells.spice"))):
             with self.subTest(cell=cell, pin=pin), self.assertRaises(measure.MeasureError):
                 oscillator.gate_replica(where, cell, pin, 1.0)
+
+
+class RingLoads(unittest.TestCase):
+    path = os.path.join(CASES, "ring_load_cells.spice")
+
+    def test_buffer_keeps_its_first_inverter_and_the_second_inverters_gates(self):
+        lines = oscillator.buffer_stage(self.path)
+        self.assertEqual(lines[:5], [".subckt output_buffer_input in vdd vss",
+                                     "XMP1 middle in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 m=1",
+                                     "XMN1 middle in vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1",
+                                     "xsecond middle vdd vss output_buffer_second_gates",
+                                     ".ends"])
+        self.assertEqual(lines[5:], [".subckt output_buffer_second_gates middle vdd vss",
+                                     "XMP vdd middle vdd vdd sg13_lv_pmos w=16u l=0.13u ng=1 m=1",
+                                     "XMN vss middle vss vss sg13_lv_nmos w=8u l=0.13u ng=1 m=1",
+                                     ".ends"])
+
+    def test_buffer_whose_first_stage_drives_two_nets_fails(self):
+        for path in (os.path.join(CASES, "ring_load_split_buffer.spice"), os.path.join(CASES, "johnson_cells.spice"),
+                     os.path.join(CASES, "no_such_cells.spice")):
+            with self.subTest(path=os.path.basename(path)), self.assertRaises(measure.MeasureError):
+                oscillator.buffer_stage(path)
+
+    def test_every_phase_keeps_one_load_of_each_kind(self):
+        loads = oscillator.ring_loads(self.path)
+        instances = [line for line in loads if line.split()[1:2] and line.split()[1] in oscillator.PHASES]
+        for phase in oscillator.PHASES:
+            cells = sorted(line.split()[-1] for line in instances if line.split()[1] == phase)
+            self.assertEqual(cells, ["c=8f", "div23_tspc_gates", "output_buffer_input", "prescaler_gates"])
+        self.assertEqual(len(instances), 16)
+        self.assertFalse([line for line in loads if "clk" in line or " 200f" in line])
+        for name in ("output_buffer_input", "output_buffer_second_gates", "div23_tspc_gates", "prescaler_gates"):
+            self.assertEqual(sum(line.startswith(f".subckt {name} ") for line in loads), 1)
+
+    def test_divider_gates_take_their_share_of_the_clocked_widths(self):
+        for share, pmos, nmos in ((5 / 6, "1.667u", "1.25u"), (1.0, "2u", "1.5u"), (0.5, "1u", "0.75u")):
+            loads = oscillator.ring_loads(self.path, share)
+            start = loads.index(".subckt div23_tspc_gates fin vdd vss")
+            self.assertIn(f" w={pmos} ", loads[start + 1])
+            self.assertIn("pmos", loads[start + 1])
+            self.assertIn(f" w={nmos} ", loads[start + 2])
+            self.assertIn("nmos", loads[start + 2])
+
+    def test_deck_writes_the_outputs_asked_for_at_its_ceiling(self):
+        plain = oscillator.deck("", 1.2, [20, 21], [0.36, 0.84])
+        phases = oscillator.deck("", 1.2, [20, 21], [0.36, 0.84], outputs=oscillator.PHASES, max_step_ps=30.0)
+        self.assertIn("wrdata oscillator.dat v(clk0) v(clk90) v(clk180) v(clk270) i(vdd) i(vctrl) v(xvco.ring000)",
+                      plain)
+        self.assertIn("wrdata oscillator.dat v(ph0) v(ph90) v(ph180) v(ph270) i(vdd) i(vctrl) v(xvco.ring000)",
+                      phases)
+        self.assertIn("\ntran 10p 34.000n 0 20p\n", plain)
+        self.assertIn("\ntran 10p 34.000n 0 30p\n", phases)
+        written = [line for line in phases.splitlines() if line.startswith("wrdata")][0].split()[2:]
+        self.assertEqual(len(written), oscillator.COLUMNS)
+
+    def test_deck_needs_four_outputs_and_a_positive_ceiling(self):
+        for outputs, step in ((oscillator.PHASES[:3], 30.0), (oscillator.PHASES, 0.0), (oscillator.PHASES, -20.0)):
+            with self.subTest(outputs=outputs, step=step), self.assertRaises(ValueError):
+                oscillator.deck("", 1.2, [20, 21], [0.36, 0.84], outputs=outputs, max_step_ps=step)

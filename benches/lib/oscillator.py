@@ -37,6 +37,8 @@ def phase_hold_line(vdd):
     return f".ic v(ph0)={vdd:.4f} v(ph90)={vdd:.4f} v(ph180)=0 v(ph270)=0"
 
 
+OUTPUTS = ("clk0", "clk90", "clk180", "clk270")
+PHASES = ("ph0", "ph90", "ph180", "ph270")
 RING_NODES = " ".join(f"v({{vco}}.ring{angle:03d})" for angle in range(0, 360, 60))
 COLUMNS = 12
 
@@ -118,6 +120,45 @@ def input_loads(netlist):
             + gate_replica(netlist, "prescaler", "in", 1.0))
 
 
+# Decks that read only the ring can also cut the output buffers to their first inverter and the
+# dividers to their clocked gates. In a deck of bands 0, 13, 32 and 63 at both window ends at
+# fast_1p26V_m40C (schematic), these loads read the ring within 3 ppm of input_loads at a 5 ps
+# ceiling, and the deck took 34.5 CPU seconds against 84.8 at 20 ps. The dividers' share is the
+# monitor bench's.
+DIVIDER_SHARE = 5 / 6
+
+
+def ring_loads(netlist, divider_share=DIVIDER_SHARE):
+    """input_loads with every output buffer cut to its first inverter, the second inverter's gates as a
+    replica on its output and no 200 fF beyond, and every divider's input cell cut to its clocked gates
+    at divider_share of their widths. The clk nodes are gone, so a deck on these loads writes the
+    phases in their place (PHASES as outputs)."""
+    kept = [line for line in input_loads(netlist) if not line.startswith(("xbuf", "cl", "xdiv"))]
+    buffers = [f"xbuf{phase[2:]} {phase} vdd 0 output_buffer_input" for phase in PHASES]
+    dividers = [f"{line.split()[0]} {line.split()[1]} vdd 0 div23_tspc_gates"
+                for line in input_loads(netlist) if line.startswith("xdiv")]
+    return (buffers + dividers + kept + buffer_stage(netlist)
+            + gate_replica(netlist, "div23_tspc", "fin", divider_share))
+
+
+def buffer_stage(netlist):
+    """A subcircuit output_buffer_input (in vdd vss): the buffer's first inverter, whose output carries
+    a gate replica of the transistors that it drives in the cell."""
+    stage = first_stage(netlist, "output_buffer", "in")
+    ports, _ = subcircuit(netlist, "output_buffer")
+    inside = sorted({node for line in stage[1:-1] for node in (line.split()[1], line.split()[3])} - set(ports))
+    if len(inside) != 1:
+        raise measure.MeasureError(f"the output buffer's first stage drives {len(inside)} nets, expected one")
+    if "vdd" not in ports or "vss" not in ports:
+        raise measure.MeasureError("the output buffer has no vdd and vss pins")
+    node = inside[0]
+    replica = gate_replica(netlist, "output_buffer", node, 1.0)
+    replica[0] = replica[0].replace(".subckt output_buffer_gates", ".subckt output_buffer_second_gates")
+    head = stage[0].split()
+    return ([f".subckt output_buffer_input {' '.join(head[2:])}"] + stage[1:-1]
+            + [f"xsecond {node} vdd vss output_buffer_second_gates", ".ends"] + replica)
+
+
 def gate_replica(netlist, cell, pin, share):
     """A subcircuit CELL_gates of one pmos and one nmos, with source, drain and body on their rail,
     whose widths are share times the widths of the cell's transistors clocked by pin."""
@@ -191,10 +232,13 @@ def first_stage(netlist, cell, pin):
 
 
 def deck(includes, vdd, bands, controls, segment_ns=SEGMENT_NS, title="oscillator with its real loads", options="",
-         rshunt_ohm=RSHUNT_OHM, loads=None, hold_phases=False):
+         rshunt_ohm=RSHUNT_OHM, loads=None, hold_phases=False, outputs=OUTPUTS, max_step_ps=20.0):
     """Loaded oscillator stepped through (band, vctrl) pairs; vctrl in volts; options go on the .option line.
     loads replaces the IP's loads on the four phases (LOADS), for example with input_loads().
-    hold_phases adds phase_hold_line() to the operating point."""
+    hold_phases adds phase_hold_line() to the operating point. outputs are the four nodes written in
+    the table's first four columns, and max_step_ps is the transient's step ceiling."""
+    if len(outputs) != 4 or max_step_ps <= 0:
+        raise ValueError("four outputs and a positive step ceiling")
     if len(bands) != len(controls) or not bands:
         raise ValueError("one control voltage for each band")
     begin = starts(len(bands), segment_ns)
@@ -218,13 +262,13 @@ def deck(includes, vdd, bands, controls, segment_ns=SEGMENT_NS, title="oscillato
     lines.append(start_line("xvco", vdd))
     if hold_phases:
         lines.append(phase_hold_line(vdd))
+    written = " ".join(f"v({node})" for node in outputs) + " i(vdd) i(vctrl) " + RING_NODES.replace("{vco}", "xvco")
     lines += [
         f".option rshunt={rshunt_ohm:g} {options}".rstrip(),
         ".control",
-        "save v(clk0) v(clk90) v(clk180) v(clk270) i(vdd) i(vctrl) " + RING_NODES.replace("{vco}", "xvco"),
-        f"tran 10p {stop_ns(len(bands), segment_ns):.3f}n 0 20p",
-        "wrdata oscillator.dat v(clk0) v(clk90) v(clk180) v(clk270) i(vdd) i(vctrl) "
-        + RING_NODES.replace("{vco}", "xvco"),
+        "save " + written,
+        f"tran 10p {stop_ns(len(bands), segment_ns):.3f}n 0 {max_step_ps:g}p",
+        "wrdata oscillator.dat " + written,
         ".endc",
         ".end",
     ]
