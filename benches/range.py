@@ -13,13 +13,13 @@ SLOWEST, FASTEST = 63, 0
 LOW, HIGH = 0.3, 0.7
 SEGMENT_NS = 14.0
 
-# The dividers on the phases are cut to their input cells, as in the tune bench, since only the ring
-# is read, and the prescalers to their clocked gates.
-# Fast at 125 C and 1.14 V read the same to five digits with the full loads.
 # Band 63 runs through the 20 ns start before the segment that is read, so the ring has settled
 # (a later band 63 segment reads within 0.06 % of it at typical). Segments are 14 ns because band 63
 # at slow and -40 C runs near 0.36 GHz, under the five ring edges that 10 ns would need.
 LEAD = 1
+
+# Only the ring is read, so the deck has the tune bench's ring loads and step ceiling.
+MAX_STEP_PS = 30.0
 
 
 def sequence(vdd, low=LOW, high=HIGH, lead=LEAD):
@@ -45,9 +45,10 @@ def main():
     bands, controls = sequence(vdd)
 
     spice.cleanup(folder, "oscillator.dat")
-    loads = oscillator.input_loads(env["SIGNOFF_NETLIST"])
+    loads = oscillator.ring_loads(env["SIGNOFF_NETLIST"])
     spice.run(folder, "range", oscillator.deck(spice.includes(env), vdd, bands, controls, SEGMENT_NS,
-                                               options="klu", loads=loads))
+                                               options="klu", loads=loads, outputs=oscillator.PHASES,
+                                               max_step_ps=MAX_STEP_PS))
     lowest, highest = ends(os.path.join(folder, "oscillator.dat"), vdd)
 
     print(f"fmin_ghz = {lowest / 1e9:.5f}")

@@ -16,7 +16,11 @@ LAST_BAND = 63
 SEGMENT_NS = 10.0
 LEAD = 2
 
-# The dividers are cut to their input cells and the prescalers to their clocked gates, since only the ring is read.
+# Only the ring is read, so the deck has the tune bench's ring loads, but not its 30 ps ceiling. With
+# xmu at 0.4, 30 ps read the ring 0.16 % higher and the gain ratio 2.4 % higher at fast_1p26V_m40C,
+# while at 20 ps the ring loads read within 0.03 % and the ratio within 0.5 % of the input loads.
+MAX_STEP_PS = 20.0
+
 # Trapezoidal steps with xmu at 0.4 damp the ringing of the stiff node inside each MIM
 # capacitor; at the default 0.5 a band step at the fast corner can end in "timestep too small".
 OPTIONS = "xmu=0.4 klu"
@@ -26,9 +30,9 @@ def frequencies(env, folder, name, bands, controls):
     vdd = float(env["SIGNOFF_VDD"])
     place = os.path.join(folder, name)
     spice.cleanup(place, "oscillator.dat")
-    loads = oscillator.input_loads(env["SIGNOFF_NETLIST"])
+    loads = oscillator.ring_loads(env["SIGNOFF_NETLIST"])
     spice.run(place, name, oscillator.deck(spice.includes(env), vdd, bands, controls, SEGMENT_NS, options=OPTIONS,
-                                           loads=loads))
+                                           loads=loads, outputs=oscillator.PHASES, max_step_ps=MAX_STEP_PS))
     time, columns = measure.read_table(os.path.join(place, "oscillator.dat"), oscillator.COLUMNS)
     return oscillator.ring_frequencies(time, columns[6:12], vdd / 2, len(bands), SEGMENT_NS)
 
