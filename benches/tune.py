@@ -18,6 +18,10 @@ CHUNK_SEGMENTS = SEGMENTS // CHUNKS
 TARGET_HZ = 1.0e9
 LOAD_BANDS = (16, 32, 48)
 LOAD_WINDOW_NS = 6.0
+
+# The ring is still settling from the control step when a segment ends, so a shorter segment reads a
+# narrower window. At slow_1p14V_125C, reading only to 10 ns would raise the low end by 0.095 % on
+# average (0.67 % at most) and lower the high end by 0.048 %, 1.5 to 2 % of the window's span.
 SEGMENT_NS = 13.0
 
 # KLU gives the same segment frequencies as the default sparse solver to five digits, with a
@@ -32,7 +36,7 @@ MAX_STEP_PS = 30.0
 # Each chunk after the first starts two bands early and drops their readings. The ring reads
 # high for about 100 ns after its start, by 0.2 % at 30 ns against the same band at 60 ns, and
 # the overlaps at the chunk boundaries move by up to 80 points with a lead of one segment. Even two
-# bands do not hold them: at fast_1p26V_m40C band 16 at the low end read 0.14 % lower after the
+# bands do not hold them: at fast_1p26V_m40C band 16 at the low end read 0.18 % lower after the
 # lead than in a continuous run and the overlap of bands 15 and 16 34 points lower, so the bands run
 # in two chunks, which also fills two cores.
 LEAD_SEGMENTS = 4

@@ -133,7 +133,7 @@ def ring_loads(netlist, divider_share=DIVIDER_SHARE):
     replica on its output and no 200 fF beyond, and every divider's input cell cut to its clocked gates
     at divider_share of their widths. The clk nodes are gone, so a deck on these loads writes the
     phases in their place (PHASES as outputs)."""
-    kept = [line for line in input_loads(netlist) if not line.startswith(("xbuf", "cl", "xdiv"))]
+    kept = [line for line in input_loads(netlist) if "clk" not in line and not line.startswith("xdiv")]
     buffers = [f"xbuf{phase[2:]} {phase} vdd 0 output_buffer_input" for phase in PHASES]
     dividers = [f"{line.split()[0]} {line.split()[1]} vdd 0 div23_tspc_gates"
                 for line in input_loads(netlist) if line.startswith("xdiv")]
