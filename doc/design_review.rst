@@ -9,8 +9,12 @@ oscillator swept across the comparator window at the three corners, and the revi
 once more by a reviewer with no part in it. Those findings are R-12 to R-21. The landed design of
 the logic, model and corners work was then read as a designer would, with short decks of its own
 cells at the typical corner and at the crossings of the specification's ranges, and the revised
-plan was read by one more reviewer with no part in it. Those findings are R-22 onward. Findings
-whose test is not built yet stand in the sign-off pending list under their own keys.
+plan was read by one more reviewer with no part in it. Those findings are R-22 to R-33. The
+landed design after the repairs of the third round was read in the same way, with a clean-clone CI
+run timed on another 8-core machine and the loop and model benches run at corners and crossings
+that CI does not run, and the revised plan was read by one reviewer with no part in it. Those
+findings are R-34 to R-42. Findings whose test is not built yet stand in the sign-off pending list
+under their own keys.
 
 .. list-table::
    :header-rows: 1
@@ -304,3 +308,105 @@ whose test is not built yet stand in the sign-off pending list under their own k
        stage's input cells), booked at 75 CPU minutes, and every time-out three times the CPU time
        measured here.
      - README's CPU table and the wall time of a clean-clone CI run.
+   * - R-34
+     - The pump's charge rows asked for 0.97 to 1.03 of the DC current times the net width for
+       pulses of 0.05 to 1 ns at 37 units and at the window's ends. For a pulse short against
+       R1 C2 the kick on vp is the units times the unit current times R1 times the width over
+       R1 C2, whatever the filter's impedance level: about 0.59 V for a 1 ns pulse at 37 units
+       with the landed unit current, while 0.7 of vdd leaves 0.34 V to the rail at 1.14 V.
+     - high
+     - No fix in the pump. The two low charge rows are out of reach after three recorded attempts
+       and are printed unmet with their figures. The loop is designed on the pump's charge per
+       pulse: the model fits it from pulse pairs at each corner, the unit current is 73/54 higher
+       so that the charge per pulse gives the sequencer's loop gain, and the charge ratio's spread
+       over the pulse pairs of lock (0.61 to 0.80) is part of the gain budget.
+     - Pump bench rows, printed unmet (pump_charge_low, pump_charge_low_supply) and met
+       (pump_charge_high, pump_charge_high_supply). Model bench bandwidth and phase_margin over the
+       charge family, loop bench model_agreement. {R34}
+   * - R-35
+     - A clean-clone CI run took 289 CPU minutes and 56 minutes of wall time on 8 cores, with 5.1
+       cores busy on average. On a 2-core machine that is about 145 minutes, past the 120-minute
+       limit of CI, before the drawn core, the spur bench and the flow add their runs.
+     - high
+     - Every bench within its line of the CPU table, the tune and loop benches carrying most of the
+       cut, and the whole run under 190 CPU minutes before the drawn core, the spur bench and the
+       flow (210 with them).
+     - {R35}
+   * - R-36
+     - At slow the loop bench's whole-IP run stopped on a timestep too small at 174 ns at its
+       20 ps ceiling and ran again at 10 ps, which took 21 of the corner's 28 CPU minutes and left
+       one core busy alone for the last ten minutes of the run. The cause was not known, so the
+       same stop could come at another corner with no retry left.
+     - medium
+     - {R36FIX}
+     - {R36}
+   * - R-37
+     - The loop bench's divider fit read the feedback edges after 20 ns of a 46 ns run, which held
+       one or two edges by the divider's start phase. At a crossing of the specification's ranges
+       it held one, and the bench stopped before any loop run.
+     - medium
+     - {R37FIX}
+     - {R37}
+   * - R-38
+     - The CPU table booked the loop bench at 34 CPU minutes where it took 17 at typical and 23 at
+       fast with no retry, had no line for the build and unit tests or the spur bench, and cut the
+       tune bench by a step ceiling that its output buffers into 200 fF would hold down at every
+       output edge.
+     - high
+     - The table rebased: loop at 45, build and tests at 4, spur at 6, the tune deck's buffers cut
+       to their input cells before its ceiling is raised, and 210 CPU minutes in all.
+     - {R38}
+   * - R-39
+     - The band plan asked for 5 % range margin at the corners and crossings, but the drawn core's
+       plan asked for it at the crossings alone and quoted 11 % of extraction loss. Band 0 at
+       1.122 GHz (slow, -40 C, 1.14 V) holds 1.05 GHz only up to a loss of 6.4 %. Wiring adds fixed
+       capacitance and compresses the bank's span, so one tail-current factor that lifts band 0 at
+       the slow crossing and keeps band 63 under 0.76 GHz at the fast crossing exists only while the
+       added capacitance stays under about 0.24 of band 0's node capacitance.
+     - high
+     - The 5 % margin binds at the corners and crossings. Beyond about 0.24 the fixed capacitance
+       is cut or the bank's capacitors are scaled by the same factor, and the tail current
+       re-centres the plan. The means is chosen from the first extracted core, with each ring
+       node's extracted capacitance printed, before its layout script is frozen.
+     - Not built yet: the core bench and the range bench on the extracted core at the three corners
+       and the crossings (pending under extraction-loss).
+   * - R-40
+     - With the pump at its charge per pulse the gain budget gains a factor of 0.82 to 1.08, and the
+       calibration measures the window's mean gain, so the lowest local gain is about 2/(1 + r) of it
+       for a window gain ratio r. At the 1.5 that the varactor row allows, slow's lowest crossover
+       would fall to about 1.37 MHz. The model bench took the crossover at the window's ends only
+       and applied one charge fit at both temperature ends.
+     - high
+     - The window gain ratio held to 1.25 at 0.3 to 0.7 of vdd in the bands nearest 0.80 and
+       1.00 GHz, the model bench's crossover and margin at all five control voltages with the charge
+       fit of each temperature end, and the sequencer's target centred on the measured charge ratio.
+     - Not built yet: the varactor bench on the extracted core in both bands and the model bench
+       with the five-point grid and both temperature fits (pending under varactor-window-gain).
+   * - R-41
+     - The window paragraph claimed that the pump holds its DC current within 3 % through every
+       0.05 ns pulse and every 6-unit pulse, from a compliance sweep run before the unit current was
+       raised by 73/54. Every kick is now 1.35 times larger, and the sinks need about 0.35 V at
+       37 units against the 0.342 V of the window's low end at 1.14 V. The pump with its new
+       reference has not been run at the fast, hot, low-supply crossing, nor with the PFD's 588 to
+       608 ps reset pulse.
+     - medium
+     - The compliance sweep and the pulse-pair fit rerun at the landed current at 1.14 V, -40 and
+       125 C and at that crossing, and the window paragraph restated from them. If the down current
+       droops at 0.342 V, the window's low end rises or the sinks widen.
+     - Not built yet: the pump bench through signoff sim at 1.14 V, -40 and 125 C and at the
+       crossing, recorded in the crossings page (pending under crossings and pfd-crossing).
+   * - R-42
+     - After a full-window vctrl step the oscillator overshoots by 5 to 6 % of the step and keeps a
+       tail of 2 to 4 % for 20 ns and 0.5 % at 80 ns (slow, band 21), because the step couples
+       through the varactor channels into the shared gate-bias nets vvar_high and vvar_low, which
+       recover over about 60 and over 100 ns. The model's grid reads its control voltages in 13 ns
+       segments straight after a band change, so at slow its window span is 10 to 19 % under the
+       tune bench's, and at a crossing its lowest crossover read 1.38 MHz against the 1.5 MHz floor.
+     - high
+     - The gate-bias nets made stiff enough that a step leaves the frequency within 0.5 % of the
+       step after 20 ns, every bench that fits or reads the static tuning waits out what remains or
+       approaches each point in small steps, and the model's table is printed against a
+       long-settled run within 5 % in local gain. The varactor row also runs at the crossing
+       temperatures and supplies.
+     - Not built yet: the model bench's table against a long-settled run at each corner, and the
+       varactor row at every corner and crossing (pending under oscillator-static-tail).
