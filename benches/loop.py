@@ -29,7 +29,6 @@ SETTLE_CYCLES = 150
 SETTLE_STEP_PS = 200
 TRANSISTOR_CYCLES = 10
 TRANSISTOR_STEP_PS = 20
-TRANSISTOR_RETRY_STEP_PS = 10
 STEP_EDGE = 3
 STEP_NS = 0.5
 PRERUN_NS = 70.0
@@ -43,6 +42,17 @@ DIVIDER_STOP_NS = 46.0
 STARTED_NS = 45.0
 EDGE_SHARPNESS = 120.0
 WIRES = os.path.join(spice.ROOT, "spice", "anitri.sp")
+
+
+# The kit cells that drive the IP sit on their own ideal supply, so that i(vdd) is the IP's alone.
+# ngspice holds a source's branch current to reltol times that current, and idle cells draw only
+# about 1 uA of trap ringing, so at a breakpoint the branch never converged and the whole IP stopped
+# on a timestep too small at slow. The bleed keeps about 1 mA in the branch.
+BLEED_OHM = 1.2e3
+
+
+def driver_supply(vdd):
+    return [f"vdrv vdrv 0 {vdd}", f"rbleed vdrv 0 {BLEED_OHM:.4g}"]
 
 
 def code_sources(prefix, value, width, vdd):
@@ -135,7 +145,7 @@ def divider_deck(includes, vdd):
     period_ns = 1e9 / TARGET_HZ
     lines = [
         "feedback divider at N = 20", includes.rstrip(),
-        f"vdd vdd 0 {vdd}", f"vdrv vdrv 0 {vdd}",
+        f"vdd vdd 0 {vdd}", *driver_supply(vdd),
         f"vclk clksrc 0 pulse(0 {vdd} 1n 50p 50p {period_ns / 2 - 0.05:.4f}n {period_ns:.4f}n)",
         "xclkdrv fin clksrc vdrv 0 sg13g2_buf_4",
         "xwfin fin 0 cparasitic c=8f",
@@ -189,7 +199,7 @@ def reference_line(vdd, edges_ns):
 
 
 def drive_lines(vdd, edges_ns, release_ns, code, tap=PRESET_TAP):
-    lines = [f"vdd vdd 0 {vdd}", f"vdrv vdrv 0 {vdd}", reference_line(vdd, edges_ns),
+    lines = [f"vdd vdd 0 {vdd}", *driver_supply(vdd), reference_line(vdd, edges_ns),
              "xrefdrv ref_clk refsrc vdrv 0 sg13g2_buf_4",
              f"vpresrc presrc 0 pwl(0 {vdd} {release_ns:.4f}n {vdd} {release_ns + 0.05:.4f}n 0)",
              "xpredrv preset presrc vdrv 0 sg13g2_buf_2"]
@@ -351,7 +361,7 @@ def preset_tap(vdd, vctrl):
 TRANSISTOR_SAVE = ["v(ref_clk)", "v(fb_clk)", "i(vdd)", "v(xip.vctrl)", "v(xip.up)", "v(xip.ph0)", "v(hi)", "v(lo)"]
 
 
-def transistor_deck(includes, vdd, band, code, state, static, edges, tap, step_ps=TRANSISTOR_STEP_PS):
+def transistor_deck(includes, vdd, band, code, state, static, edges, tap):
     """The whole IP started in lock, and its reference edges in ns; edges are the feedback edges of a
     run with the same preset held."""
     period_ns = 1e9 / REFERENCE_HZ
@@ -362,8 +372,7 @@ def transistor_deck(includes, vdd, band, code, state, static, edges, tap, step_p
     reference_ns = [first_ns + index * period_ns - (STEP_NS if index >= STEP_EDGE else 0.0)
                     for index in range(TRANSISTOR_CYCLES + 1)]
     stop_ns = reference_ns[-1] + 3.0
-    deck = loop_deck(includes, vdd, band, code, reference_ns, release_ns, stop_ns, TRANSISTOR_SAVE, state, tap,
-                     step_ps=step_ps)
+    deck = loop_deck(includes, vdd, band, code, reference_ns, release_ns, stop_ns, TRANSISTOR_SAVE, state, tap)
     return deck, release_ns
 
 
@@ -540,23 +549,10 @@ def main():
     if tap != PRESET_TAP:
         deck = loop_deck(includes, vdd, band, code, [], 1e6, PRERUN_NS, ["v(fb_clk)"], settled["state"], tap)
         held_edges, _, _ = first_edges(os.path.join(folder, "loop_prerun"), "loop_prerun", deck, 0, vdd, STARTED_NS)
-    # At slow the whole IP stopped once on a timestep too small at 174 ns with a 20 ps ceiling, so a
-    # run that stops so is run again at 10 ps, and the note says which step made the figures.
     pump = pump_deck(includes, vdd, bench, code, settled["state"]["vp"])
     deck, release_ns = transistor_deck(includes, vdd, band, code, settled["state"], settled["static"], held_edges, tap)
-    try:
-        third = side_by_side(folder, {"loop": deck, "pump": pump})
-        step_ps = TRANSISTOR_STEP_PS
-    except spice.SpiceError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-        step_ps = TRANSISTOR_RETRY_STEP_PS
-        print(f"note: the transistor run stopped on a timestep too small at a {TRANSISTOR_STEP_PS} ps ceiling "
-              f"and was run again at {step_ps} ps", file=sys.stderr)
-        deck, release_ns = transistor_deck(includes, vdd, band, code, settled["state"], settled["static"],
-                                           held_edges, tap, step_ps)
-        third = side_by_side(folder, {"loop": deck, "pump": pump})
-    print(f"transistor_step_ps = {step_ps}")
+    third = side_by_side(folder, {"loop": deck, "pump": pump})
+    print(f"transistor_step_ps = {TRANSISTOR_STEP_PS}")
     transistor = transistor_read(third["loop"][0], vdd, release_ns, tap)
     current, vp_cap = pump_read(third["pump"][1])
     print(f"transistor_preset_tap = {transistor['tap']}")
