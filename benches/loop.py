@@ -37,8 +37,12 @@ PRERUN_NS = 70.0
 # whole IP keep the default solver, because at slow KLU warned of a singular matrix in each.
 SOLVER = "klu"
 
-# the divider's edges after 20 ns come at about 24 and 44 ns, and two give its delay and one count
-DIVIDER_STOP_NS = 46.0
+# The divider's first edges are read from 20 ns, once its start-up count has passed. Three feedback
+# periods after that hold three edges whatever its start phase, so its delay and two counts.
+DIVIDER_FROM_NS = 20.0
+DIVIDER_EDGES = 3
+DIVIDER_STOP_NS = DIVIDER_FROM_NS + DIVIDER_EDGES * 1e9 / REFERENCE_HZ + 1.0
+DIVIDER_STEP_PS = 20
 STARTED_NS = 45.0
 EDGE_SHARPNESS = 120.0
 WIRES = os.path.join(spice.ROOT, "spice", "anitri.sp")
@@ -163,7 +167,7 @@ def divider_deck(includes, vdd):
         "xprobepfd 0 probe_out vdrv pu pub pd pdb pn pw vdd 0 pfd",
         ".option rshunt=1e9",
     ]
-    lines += control_lines(["v(fin)", "v(fb)", "v(probe_out)"], DIVIDER_STOP_NS, 10, "divider")
+    lines += control_lines(["v(fin)", "v(fb)", "v(probe_out)"], DIVIDER_STOP_NS, DIVIDER_STEP_PS, "divider")
     return "\n".join(lines) + "\n"
 
 
@@ -172,10 +176,11 @@ def fit_divider(folder, vdd):
     that the behavioural divider drives fb_clk through."""
     time, (clock, divided, probe) = measure.read_table(os.path.join(folder, "divider.dat"), 3)
     output = measure.crossings(time, clock, vdd / 2)
-    feedback = [edge for edge in measure.crossings(time, divided, vdd / 2) if edge > 20e-9]
+    feedback = [edge for edge in measure.crossings(time, divided, vdd / 2) if edge > DIVIDER_FROM_NS * 1e-9]
+    if len(feedback) < DIVIDER_EDGES:
+        raise measure.MeasureError(f"{len(feedback)} divider edges after {DIVIDER_FROM_NS:.0f} ns, "
+                                   f"fewer than {DIVIDER_EDGES}")
     delays = [edge - max(other for other in output if other <= edge) for edge in feedback]
-    if len(delays) < 2:
-        raise measure.MeasureError("fewer than two divider edges")
     buffered = [edge - round(edge / 20e-9) * 20e-9 for edge in measure.crossings(time, probe, vdd / 2) if edge > 5e-9]
     if not buffered:
         raise measure.MeasureError("no edge from the buffer probe")

@@ -97,6 +97,54 @@ class Transistor(unittest.TestCase):
         self.assertIn("vpreset_tap0 preset_tap0 0 1.2", deck)
 
 
+class Divider(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def write(self, first_ns, stop_ns=None):
+        """1 GHz clock rising at k + 0.5 ns, feedback rising every 20 ns from first_ns, and the buffer
+        probe 60 ps after each 20 ns."""
+        stop_ns = loop.DIVIDER_STOP_NS if stop_ns is None else stop_ns
+        lines = []
+        for index in range(int(stop_ns * 100) + 1):
+            time = index * 10e-12
+            values = (square(time, 1e9, 0.5e-9), square(time, 50e6, first_ns * 1e-9 % 20e-9),
+                      square(time, 50e6, 0.06e-9))
+            lines.append(" ".join(f"{time:.6e} {value:.6e}" for value in values))
+        with open(os.path.join(self.folder, "divider.dat"), "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+
+    def test_edge_just_before_the_cut(self):
+        self.write(loop.DIVIDER_FROM_NS - 0.05)
+        delay, buffer, counted = loop.fit_divider(self.folder, VDD)
+        self.assertAlmostEqual(delay * 1e9, 0.45, delta=0.01)
+        self.assertAlmostEqual(buffer * 1e9, 0.06, delta=0.01)
+        self.assertEqual(counted, [20, 20])
+
+    def test_edge_just_after_the_cut(self):
+        self.write(loop.DIVIDER_FROM_NS + 0.05)
+        delay, buffer, counted = loop.fit_divider(self.folder, VDD)
+        self.assertAlmostEqual(delay * 1e9, 0.55, delta=0.01)
+        self.assertEqual(counted, [20, 20, 20])
+
+    def test_run_too_short_for_three_edges_fails(self):
+        self.write(loop.DIVIDER_FROM_NS - 0.05, stop_ns=46.0)
+        with self.assertRaises(loop.measure.MeasureError):
+            loop.fit_divider(self.folder, VDD)
+
+    def test_no_probe_edge_fails(self):
+        self.write(loop.DIVIDER_FROM_NS + 0.05)
+        with open(os.path.join(self.folder, "divider.dat")) as handle:
+            rows = [line.split() for line in handle]
+        with open(os.path.join(self.folder, "divider.dat"), "w") as handle:
+            handle.write("\n".join(" ".join(row[:5] + ["0"]) for row in rows) + "\n")
+        with self.assertRaises(loop.measure.MeasureError):
+            loop.fit_divider(self.folder, VDD)
+
+
 if __name__ == "__main__":
     unittest.main()
 
