@@ -13,8 +13,8 @@ import spice  # noqa: E402
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import loop  # noqa: E402
 
-# The settling run's 150 cycles would take about 75 CPU minutes on the whole IP, so the run is cut
-# to 80 cycles, which still hold the R1 C1 tail at typical and the 20 cycles that lock_error_ns reads.
+# 150 cycles would take about 75 CPU minutes on the whole IP, so the run is cut to 80 cycles, which
+# still hold the R1 C1 tail at typical and the 20 cycles that lock_error_ns reads.
 CYCLES = int(os.environ.get("LOOP_TRANSISTOR_CYCLES", "80"))
 OPTIONS = "klu"
 SAVE = ["v(ref_clk)", "v(fb_clk)", "v(xip.vctrl)", "v(hi)", "v(lo)"]

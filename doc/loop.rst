@@ -29,17 +29,18 @@ Runs
        drawn on each vctrl ramp over 6 ns. The oscillator decks of the start point and the fit carry
        the dividers and prescalers cut to their input cells, as the tune bench's do.
    * - Divider fit
-     - The feedback divider at N = 20 driven at 1.0 GHz through a kit buffer for 46 ns, giving its
-       delay from the input edge on its two edges after 20 ns and its count between them. A kit
-       buffer behind an edge shaped like the behavioural divider's, with the PFD and wire load of
-       fb_clk, gives the buffer's own delay.
+     - The feedback divider at N = 20 driven at 1.0 GHz through a kit buffer for 81 ns at a 20 ps
+       largest step, giving its delay from the input edge on its edges after 20 ns and its count
+       between them. The run holds three feedback periods after 20 ns, so it reads three edges or
+       more at any start phase of the divider. A kit buffer behind an edge shaped like the
+       behavioural divider's, with the PFD and wire load of fb_clk, gives the buffer's own delay.
    * - Loop offset
      - The whole IP for 70 ns with preset held on the centre tap and the filter started at the start
        point. Its output frequency over the table's at the same vctrl scales the table
        (loop_offset_pct). Its first feedback edge after 45 ns places the transistor run's reference.
    * - Settling
      - A 70 ns pre-run finds the feedback edge. The reference then leads it by 2 ns, preset is
-       released 5 ns before the first reference edge, and the loop runs for 150 reference cycles.
+       released 5 ns before the first reference edge, and the loop runs for 100 reference cycles.
    * - Transistor
      - The whole IP with vctrl, vp and the filter's inner nodes set by .ic to the settling run's
        end, preset on the tap nearest that vctrl, and the reference placed on the loop offset run's
@@ -68,9 +69,17 @@ put its first feedback edge after 45 ns at 63.713 ns against 63.699 ns in the lo
 reference therefore lands 13 ps from where a separate pre-run would put it. A settled vctrl nearer
 another tap would need a pre-run from the settled state, and the bench makes one in that case.
 
-The settling run keeps its 150 cycles. At fast the error undershoots to -0.73 ns by the 14th cycle
-and then relaxes with R1 C1, about 20 reference cycles there, so a trial of 60 cycles still read
--0.18 to -0.08 ns over its last 20 and gave lock_error_ns of 0.176 against 0.066 from 150 cycles.
+The settling run lasts 100 reference cycles. At fast the error undershoots after the release and
+then relaxes with R1 C1, about 20 reference cycles there, so a trial of 60 cycles still read -0.18
+to -0.08 ns over its last 20 and gave lock_error_ns of 0.176 against 0.066 from 150 cycles. By the
+80th cycle the filter's zero node has settled (see CPU time of the two-run method below).
+
+The kit cells that drive the IP's inputs in every deck of the bench (the reference and preset
+buffers, the buffer behind the behavioural divider and the flip-flop that loads mon_clk) sit on
+their own ideal supply, vdrv, so that i(vdd) holds the IP's current alone. vdrv carries a 1.2 kOhm
+bleed to ground, because the branch current of an ideal source that feeds idle cells alone is held
+to a tolerance of about 1 nA, and at slow the whole IP once stopped there on a timestep too small
+(see the failure note on the whole-IP run at slow). The bleed moves no voltage in the deck.
 
 Behavioural oscillator and divider
 ----------------------------------
@@ -643,8 +652,123 @@ transistor run). The oscillator decks' small change of the fitted table moves lo
 scatter too. The head was not run at slow or fast. The bench's time-out is 71 minutes, three times
 the 23.72 CPU minutes of the CI run at fast.
 
-The pre-runs keep their lengths. The settling pre-run is behavioural and takes seconds, the divider
-fit already stops at 46 ns, and a shorter hold of the loop offset run moved model_error_pct at slow
-(see above). Runs that need nothing from each other already go side by side, so on enough cores the
-bench's wall time is the chain of the start probe, the start band's run, the loop offset run, the
-settling run and the transistor run, of which the transistor run takes about half.
+The pre-runs keep their lengths. The settling pre-run is behavioural and takes seconds, and a
+shorter hold of the loop offset run moved model_error_pct at slow (see above). Runs that need
+nothing from each other already go side by side, so on enough cores the bench's wall time is the
+chain of the start probe, the start band's run, the loop offset run, the settling run and the
+transistor run, of which the transistor run takes about half.
+
+CPU time of the two-run method
+------------------------------
+
+At slow on commit 22f52fb, run by ``signoff sim`` on two cores, the fits took 4.04 CPU minutes
+(about 0.3 for the start probe, 0.6 for the divider fit, 0.6 each for the start band's run and the
+oscillator fit and 1.9 for the loop offset run) and the settling run of 150 cycles 2.09. The
+transistor run then stopped at 174 ns on a timestep too small at its 20 ps ceiling, and its rerun at
+10 ps took about 10 CPU minutes in CI. The whole IP runs at 1.5 to 2 CPU seconds a nanosecond, so
+its two runs (70 ns and about 267 ns) hold most of the bench's time at every corner.
+
+Three changes followed:
+
+- The drivers' supply vdrv carries a 1.2 kOhm bleed (see the failure note on the whole-IP run at
+  slow). Every whole-IP run now finishes at its 20 ps ceiling, and the rerun at 10 ps is gone, so a
+  stop fails the bench. From the same settled state at slow the transistor run read
+  model_error_pct 9.41 and power_mw 7.8759 at 20 ps, against 9.74 and 7.8749 at 10 ps.
+- The settling run lasts 100 reference cycles in place of 150. At fast a 150-cycle copy of the
+  bench's own settling deck put the filter's zero node at 0.62353 V at the 100th reference edge and
+  0.62317 V at the 150th, within 0.5 mV of its end from the 80th edge, and its first 100 cycles
+  gave the bench's figures exactly (settle_ns 80, lock_error_ns 0.0738), while its last 20 read
+  0.1197. At slow the 150 cycles of 22f52fb read lock_error_ns 0.2226 over cycles 81 to 100 and
+  0.2006 over cycles 131 to 150, with vctrl at the two edges 0.54173 and 0.54167 V.
+- The divider fit runs 81 ns at a 20 ps ceiling in place of 46 ns at 10 ps. At slow it read a delay
+  of 261.3 ps against 260.1, a buffer delay of 113.4 ps against 112.4 and counts of 20, and took 41
+  CPU seconds against 34.
+
+Every figure below is from the schematic. The figures before are from the clean-clone CI run of
+0148e3f. The figures after are from ``signoff sim`` on two cores at each corner, run one after the
+other on this commit. The fast run shared its two cores with two runs by hand for about half its
+time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - Figure (schematic)
+     - typ, before
+     - typ, after
+     - slow, before
+     - slow, after
+     - fast, before
+     - fast, after
+   * - lock_error_ns (settling)
+     - 0.1227
+     - 0.1340
+     - 0.2006
+     - 0.1667
+     - 0.0812
+     - 0.0738
+   * - settle_ns (settling)
+     - 120
+     - 120
+     - 360
+     - 360
+     - 80
+     - 80
+   * - static_error_ns (settling)
+     -
+     - -0.0732
+     - -0.1106
+     - -0.1365
+     -
+     - -0.0580
+   * - model_error_pct
+     - 10.35
+     - 11.00
+     - 9.75
+     - 14.10
+     - 17.15
+     - 13.71
+   * - power_mw (transistor)
+     - 11.511
+     - 11.5108
+     -
+     - 7.8758
+     -
+     - 17.7698
+   * - count, correction_sign (transistor)
+     - 20, 1
+     - 20, 1
+     - 20, 1
+     - 20, 1
+     - 20, 1
+     - 20, 1
+   * - transistor_step_ps
+     - 20
+     - 20
+     - 10
+     - 20
+     - 20
+     - 20
+   * - CPU minutes (fits, settling, transistor run and pulse pairs)
+     -
+     - 4.38, 1.37, 7.62
+     -
+     - 3.80, 1.34, 7.07
+     -
+     - 5.40, 1.49, 10.01
+   * - CPU minutes, whole bench
+     - 16.68
+     - 13.37
+     - 25.73
+     - 12.21
+     - 19.32
+     - 16.91
+
+At slow model_error_pct rose from 9.75 to 14.10. The 20 ps ceiling lowers it by 0.3 from the same
+settled state, and the rest follows the settling run's static error, which moved from -0.1106 to
+-0.1365 ns with the divider fit's 1 ps. That static error is the mean of 20 edge errors that
+scatter by tens of ps at the settling run's 200 ps largest step (see the failure note on the band
+step's feedback edge), and the transistor run's errors are taken about it. A 500 ps ceiling was
+tried on the slow settling deck and dropped: it took half the CPU time but read settle_ns 60,
+lock_error_ns 0.358 and a settled vctrl 38 mV below that of 200 ps, so the pump's pulses are not
+resolved there.
