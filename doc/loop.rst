@@ -514,6 +514,13 @@ error peaked at 0.89 ns, inside the 5 ns wide window, and no cycle was slipped. 
 commit 0f571f4, with the pump's older reference, read 0.502 us and a peak of 1.12 ns. The bench's
 time-out is 27 minutes, three times its CPU time with room for a run beside others.
 
+The step bench takes the loop bench's divider fit and drivers' supply. With the divider fit of 81 ns
+and the bleed on vdrv, ``signoff sim`` at typical on two cores read the same figures (relock_us
+0.4221, peak_error_ns 0.8903, drift_error_ns 0.1798, band stepped at 0.7413 us, slip 0) at the
+200 ps step ceiling in 5.19 CPU minutes (2.07 for the fits and 3.12 for the step run), against 6.57
+in the clean-clone CI run of 0148e3f. The step run keeps its 2.7 us, which follow the bank's step by
+about 2 us, because a shorter run could not read a relock time up to the row's 2 us.
+
 Whole transistor loop from preset
 ---------------------------------
 
@@ -686,8 +693,10 @@ Three changes followed:
 
 Every figure below is from the schematic. The figures before are from the clean-clone CI run of
 0148e3f. The figures after are from ``signoff sim`` on two cores at each corner, run one after the
-other on this commit. The fast run shared its two cores with two runs by hand for about half its
-time.
+other on the code of commit a459e2d. A first fast run of the same code, beside two runs by hand for about half
+its time, gave the same figures in 16.91 CPU minutes (5.40, 1.49 and 10.01), so the CPU time of one
+corner varies by about a tenth between runs. The whole IP took about 1.5 CPU seconds a nanosecond at
+slow and 2.3 at fast, where the transistor run alone took about 10 CPU minutes.
 
 .. list-table::
    :header-rows: 1
@@ -755,14 +764,14 @@ time.
      -
      - 3.80, 1.34, 7.07
      -
-     - 5.40, 1.49, 10.01
+     - 5.58, 1.66, 11.41
    * - CPU minutes, whole bench
      - 16.68
      - 13.37
      - 25.73
      - 12.21
      - 19.32
-     - 16.91
+     - 18.65
 
 At slow model_error_pct rose from 9.75 to 14.10. The 20 ps ceiling lowers it by 0.3 from the same
 settled state, and the rest follows the settling run's static error, which moved from -0.1106 to
@@ -772,3 +781,12 @@ step's feedback edge), and the transistor run's errors are taken about it. A 500
 tried on the slow settling deck and dropped: it took half the CPU time but read settle_ns 60,
 lock_error_ns 0.358 and a settled vctrl 38 mV below that of 200 ps, so the pump's pulses are not
 resolved there.
+
+At the crossing of slow with -40 C and 1.14 V (``--at temp=-40 --at vdd=1.14``), where the 46 ns
+divider fit once held a single edge (see the failure note on the divider fit), the bench on a459e2d
+read divider edges at 24.4, 44.4 and 64.4 ns, start band 2 and pump code 6, settle_ns 660,
+lock_error_ns 0.2170, static_error_ns -0.1196, count 20, correction_sign 1, power_mw 7.4995 and
+model_error_pct 8.57, with the whole-IP run at 20 ps, in 16.16 CPU minutes (4.99, 1.75 and 9.42).
+This crossing settles slowest: a 150-cycle copy of its settling deck read lock_error_ns 0.1806 and
+static_error_ns -0.0735, and its zero node moved by 1.2 mV from the 80th to the 100th reference
+edge and by 0.4 mV from the 100th to the 150th.

@@ -6,7 +6,7 @@ At the crossing of the slow corner with -40 C and 1.14 V the loop bench stopped 
 
 ## Cause
 
-The divider fit ran the feedback divider for 46 ns and read its edges after 20 ns, which skips the count that the divider makes from its operating point (at slow its first edges came at 2.4 and 12.4 ns, ten cycles apart). A 46 ns run holds two edges after 20 ns only when the first comes before 26 ns. The divider's start phase depends on its operating point, and at that crossing the first edge after 20 ns came late enough that the second fell after the run's end.
+The divider fit ran the feedback divider for 46 ns and read its edges after 20 ns, which skips the count that the divider makes from its operating point (its first two edges come ten cycles apart). A 46 ns run holds two edges after 20 ns only when the first of them comes before 26 ns, so the fit depended on the divider's start phase. At slow on 22f52fb the edges came at 2.4, 12.4, 24.4 and 44.4 ns, 1.6 ns inside that margin, and at the same crossing on a459e2d at the same times to 0.02 ns, so the stop came on an earlier state of the cells, and this commit does not reproduce it.
 
 ## Fix
 
