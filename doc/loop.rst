@@ -693,10 +693,10 @@ Three changes followed:
 
 Every figure below is from the schematic. The figures before are from the clean-clone CI run of
 0148e3f. The figures after are from ``signoff sim`` on two cores at each corner, run one after the
-other on the code of commit a459e2d. A first fast run of the same code, beside two runs by hand for about half
-its time, gave the same figures in 16.91 CPU minutes (5.40, 1.49 and 10.01), so the CPU time of one
-corner varies by about a tenth between runs. The whole IP took about 1.5 CPU seconds a nanosecond at
-slow and 2.3 at fast, where the transistor run alone took about 10 CPU minutes.
+other on the code of commit a459e2d. A first fast run of the same code, beside two runs by hand for
+about half its time, gave the same figures in 16.91 CPU minutes (5.40, 1.49 and 10.01), so the CPU
+time of one corner varies by about a tenth between runs. The whole IP took about 1.5 CPU seconds a
+nanosecond at slow and 2.3 at fast, where the transistor run alone took about 10 CPU minutes.
 
 .. list-table::
    :header-rows: 1
