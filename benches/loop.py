@@ -73,7 +73,7 @@ PROBE_BANDS = (16, 48)
 
 def probe_deck(includes, vdd, loads):
     return oscillator.deck(includes, vdd, list(PROBE_BANDS), [0.5 * vdd] * len(PROBE_BANDS), loads=loads,
-                           options=SOLVER)
+                           options=SOLVER, outputs=oscillator.PHASES)
 
 
 def start_guess(folder, vdd):
@@ -95,7 +95,8 @@ def start_point(includes, vdd, folder, guess, loads):
     # at the slow corner, and the first segment only lets the ring settle
     bands = [guess, guess - 1, guess, guess + 1, guess, guess]
     controls = [mid, mid, mid, mid, low, high]
-    spice.run(folder, "start_bands", oscillator.deck(includes, vdd, bands, controls, loads=loads, options=SOLVER))
+    spice.run(folder, "start_bands", oscillator.deck(includes, vdd, bands, controls, loads=loads, options=SOLVER,
+                                                     outputs=oscillator.PHASES))
     time, columns = measure.read_table(os.path.join(folder, "oscillator.dat"), oscillator.COLUMNS)
     found = oscillator.ring_frequencies(time, columns[6:12], vdd / 2, len(bands))[1:]
     best = min(range(3), key=lambda index: abs(found[index] - TARGET_HZ))
@@ -129,7 +130,7 @@ def fit_controls(vdd, control):
 def fit_deck(includes, vdd, band, control, loads):
     controls = fit_controls(vdd, control)
     return oscillator.deck(includes, vdd, [band] * len(controls), controls, title="oscillator fit in the start band",
-                           loads=loads, options=SOLVER)
+                           loads=loads, options=SOLVER, outputs=oscillator.PHASES)
 
 
 def fit_oscillator(folder, vdd, control):
@@ -482,10 +483,10 @@ def main():
           f"comparators and bias, behavioural oscillator and divider fitted at {env['SIGNOFF_CORNER']}); "
           "count, correction_sign and power_mw from the transistor run (whole schematic IP)")
 
-    # The oscillator decks carry the dividers and prescalers cut to their input cells, as the tune
-    # bench does. The cut left the probe's frequencies unchanged to five digits at typical, and the
-    # loop offset run on the whole IP still scales the table.
-    loads = oscillator.input_loads(env["SIGNOFF_NETLIST"])
+    # The oscillator decks carry the tune bench's ring loads (output buffers cut to their first
+    # inverter, dividers and prescalers to their clocked gates), and the loop offset run on the whole
+    # IP still scales the table.
+    loads = oscillator.ring_loads(env["SIGNOFF_NETLIST"])
 
     # runs that need nothing from another
     bench = model_bench()

@@ -27,7 +27,8 @@ Runs
      - The oscillator deck in the start band at the control voltage for 1.0 GHz and at 0.3, 0.5 and
        0.7 of vdd. Frequencies come from the ring's six phases, and the control load is the charge
        drawn on each vctrl ramp over 6 ns. The oscillator decks of the start point and the fit carry
-       the dividers and prescalers cut to their input cells, as the tune bench's do.
+       the tune bench's ring loads: each output buffer cut to its first inverter and the dividers
+       and prescalers to their clocked gates.
    * - Divider fit
      - The feedback divider at N = 20 driven at 1.0 GHz through a kit buffer for 81 ns at a 20 ps
        largest step, giving its delay from the input edge on its edges after 20 ns and its count
@@ -790,3 +791,43 @@ model_error_pct 8.57, with the whole-IP run at 20 ps, in 16.16 CPU minutes (4.99
 This crossing settles slowest: a 150-cycle copy of its settling deck read lock_error_ns 0.1806 and
 static_error_ns -0.0735, and its zero node moved by 1.2 mV from the 80th to the 100th reference
 edge and by 0.4 mV from the 100th to the 150th.
+
+The oscillator decks of the start point and the fit then took the tune bench's ring loads in place
+of the input cells. At fast the start point and the fit read within 0.004 % of the input-cell
+loads (fit_freq0_ghz 0.97000 against 0.96996, loop_offset_pct 0.039 against 0.035), and the fits
+took 3.96 CPU minutes against 5.58. The runs of commit 2bd3a97 with this change, by ``signoff sim``
+on two cores each (typical and slow side by side), read:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (schematic)
+     - typ
+     - slow
+     - fast
+   * - lock_error_ns (settling)
+     - 0.1020
+     - 0.2190
+     - 0.1652
+   * - model_error_pct
+     - 11.03
+     - 9.67
+     - 14.70
+   * - power_mw (transistor)
+     - 11.5108
+     - 7.8760
+     - 17.7700
+   * - count, correction_sign, transistor_step_ps
+     - 20, 1, 20
+     - 20, 1, 20
+     - 20, 1, 20
+   * - CPU minutes (fits, settling, whole bench)
+     - 3.97, 1.68, 13.16
+     - 3.83, 1.65, 12.21
+     - 3.96, 1.57, 17.18
+
+lock_error_ns moves by up to 0.09 ns between runs whose fits differ in the fifth digit, because the
+settling run's static error scatters with its 200 ps steps. Every value stays under the 0.5 ns of
+the specification.
+

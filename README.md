@@ -87,13 +87,13 @@ Items that are not met or not built are listed, with their reasons, in `signoff/
 
 | Bench | What it runs |
 |---|---|
-| loop | by the two-run method, with runs that need nothing from each other side by side: start band and gain from two short oscillator runs, fits of the oscillator and divider at the corner, a settling run of 150 reference cycles with the transistor PFD, pump, filter, comparators and bias around a behavioural oscillator and divider, then ten reference cycles of the whole transistor IP started in lock with a 0.5 ns reference step, compared with a linear model of the loop (`doc/loop.rst`) |
+| loop | by the two-run method, with runs that need nothing from each other side by side: start band and gain from two short oscillator runs, fits of the oscillator and divider at the corner, a settling run of 100 reference cycles with the transistor PFD, pump, filter, comparators and bias around a behavioural oscillator and divider, then ten reference cycles of the whole transistor IP started in lock with a 0.5 ns reference step, compared with a linear model of the loop (`doc/loop.rst`) |
 | step | band_step_typical by the settling-run method: the schematic PFD, pump, filter, comparators and bias around a behavioural oscillator fitted to the two bands either side of the step, the drift tracker RTL co-simulated in Icarus, a frequency drift that carries vctrl past the low comparator's threshold, and the time from the bank's step until the output is back within 0.5 % (`doc/loop.rst`, Band step) |
-| tune | all 64 bands at both window ends in four transients side by side, in 13 ns segments, each led in by the two bands before it, with the dividers on the phases cut to their input cells and the prescalers to their clocked gates, then one transient for the local gain at the window's ends and centre in the bands nearest 0.80 and 1.00 GHz |
-| quad | three bands at mid-window, 20 mismatch samples at typical, with the four phases held at the rails for the operating point and released at time zero, each phase spacing read over whole ring cycles (three output cycles each) |
-| range | band 63 at the window's low end and band 0 at its high end on the oscillator with the dividers cut to their input cells and the prescalers to their clocked gates, at each corner and at -40 and 125 C and 1.14 and 1.26 V (rows of the project's own, range_low_crossing and range_high_crossing) |
+| tune | all 64 bands at both window ends in two transients side by side at a 30 ps step ceiling, in 13 ns segments, the second led in by the two bands before it, on the ring loads (each output buffer cut to its first inverter, whose output carries the second inverter's gates, the dividers and prescalers to their clocked gates), then one transient for the local gain at the window's ends and centre in the bands nearest 0.80 and 1.00 GHz |
+| quad | three bands at mid-window, 20 mismatch samples at typical, on the output buffers into 200 fF with the dividers and prescalers on the phases cut to their clocked gates, with the four phases held at the rails and the combined nodes at their running mean for the operating point, each band read 10 ns after its step (15.5 ns after the start for the first) and each phase spacing read over whole ring cycles (three output cycles each) |
+| range | band 63 at the window's low end and band 0 at its high end on the ring loads at a 30 ps step ceiling, at each corner and at -40 and 125 C and 1.14 and 1.26 V (rows of the project's own, range_low_crossing and range_high_crossing) |
 | pump | pulse pairs of known net width (0.05, 0.2 and 1 ns, either side leading) through kit inverters on the pump's switch gates, at 6 and 37 units and at 0.3, 0.5 and 0.7 vdd, into the kit filter with 0.39 pF for the oscillator's control load, the probe current integrated on a capacitor in the deck; the charge ratio is the charge over that of a zero-width pair, over the DC current times the net width (rows of the project's own at every corner and at 1.14 V, -40 and 125 C) |
-| varactor | on the input-cell loads, a probe of bands 12, 20, 28 and 36 at mid-window, then the band nearest 1.0 GHz at 0.25 to 0.75 vdd in steps of 0.1 vdd after two lead-in segments, giving the local gain at 0.3 to 0.7 vdd |
+| varactor | on the ring loads, a probe of bands 12, 20, 28 and 36 at mid-window, then the band nearest 1.0 GHz at 0.25 to 0.75 vdd in steps of 0.1 vdd after two lead-in segments, giving the local gain at 0.3 to 0.7 vdd |
 | monitor | the Johnson prescaler with its driver and loads cut to their input cells and the frequency_monitor RTL co-simulated in Icarus through d_cosim, at 0.80 and 1.00 GHz exact, 2 % low at 0.80 and 2 % high at 1.00 GHz, reading both the gated count and the cycle count (`doc/monitor.rst`) |
 | startup | three runs side by side: the bias cell and oscillator from a 1 us supply ramp to 0.8 us past it (start time and mode), the bias cell with the ring tails' transistors across the timer's opening, and the oscillator with its tail bias stepped by 2 mV for the ring's gain, which turns the tail bias's moves into the frequency step at the opening (crossings page, Start-up) |
 | model | block fits on short runs side by side (oscillator at 4 bands and 3 control voltages, its temperature at -40, 25 and 125 C, the pump's DC current and its charge per pulse pair, filter, comparators, PFD), crossover and margin in every band in use with the pump at its charge per pulse, each gain count one count off both ways and both temperature ends after calibration at the other, the model's lock and drift cases side by side, and the noise budget beside them (`doc/fitting.rst`) |
