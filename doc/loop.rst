@@ -795,7 +795,7 @@ edge and by 0.4 mV from the 100th to the 150th.
 The oscillator decks of the start point and the fit then took the tune bench's ring loads in place
 of the input cells. At fast the start point and the fit read within 0.004 % of the input-cell
 loads (fit_freq0_ghz 0.97000 against 0.96996, loop_offset_pct 0.039 against 0.035), and the fits
-took 3.96 CPU minutes against 5.58. The runs of commit 2bd3a97 with this change, by ``signoff sim``
+took 3.96 CPU minutes against 5.58. The runs of this code (commit 153ff22), by ``signoff sim``
 on two cores each (typical and slow side by side), read:
 
 .. list-table::
