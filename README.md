@@ -22,42 +22,42 @@ Each leaf block is one xschem schematic in `cells/`, and the levels above it (`r
 
 ## Results
 
-Every figure below comes from one clean-clone `bash .ci/run` (`signoff run signoff/anitri.toml`) of commit 0148e3f, beside the locked files, on 8 cores. It took 50.7 minutes of wall time, 41.7 of them in the specification rows and 8.5 in the fault runs, and 281.7 CPU minutes in all, and ended in SIGNOFF OPEN with rc 0, just over the 50-minute aim. The three planted faults were caught: the varactor fault on varactor_ratio, the filter fault on phase_margin at every corner and the drift-direction fault on logic_bench. The commits after it change documents, the two plots redrawn from this run, the pending list's figures and the start-up row's description, raise the loop bench's time-out from 71 to 80 minutes (three times the slow corner's 25.7 CPU minutes in this run), reword a comment in `spice/anitri.sp`, and make the step bench fail when its harness logs no pump code (after which the step bench alone was run again at typical with `signoff sim` and read the same 0.4221 us). No whole CI run was made of them. The source column says whether a figure comes from a noiseless transient of the schematic with estimated wire loads, from the real-number model fitted to schematic blocks at the same corner, or from the noise budget, which gives estimates only. Nothing comes from an extracted layout.
+Every figure below comes from one clean-clone `bash .ci/run` (`signoff run signoff/anitri.toml`) of commit 65432bc, beside the locked files, on six of this machine's eight cores (`taskset`), while a second clean clone of the same commit ran on the other two. It took 37.7 minutes of wall time, 31.5 of them in the specification rows and 5.9 in the fault runs, and 174.9 CPU minutes in all (user and system time of the whole `.ci/run`, build and unit tests included), and ended in SIGNOFF OPEN with rc 0. The three planted faults were caught: the varactor fault on varactor_ratio (gain_ratio 38.8 / 33.4 / 33.1), the filter fault on phase_margin at every corner (40.4 / 35.7 / 44.4 deg) and the drift-direction fault on logic_bench (10 failures). The commits after it change documents, the pending list and the two plots, which were redrawn from this run. The source column says whether a figure comes from a noiseless transient of the schematic with estimated wire loads, from the real-number model fitted to schematic blocks at the same corner, or from the noise budget, which gives estimates only. Nothing comes from an extracted layout.
 
 | Row (figure) | Limit | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C | Source | Status |
 |---|---|---|---|---|---|---|
-| lock_typical (lock_error_ns) | at most 0.5 ns | 0.1227 |  |  | schematic PFD, pump, filter, comparators and bias with fitted behavioural oscillator and divider (loop, settling run) | met |
-| lock_corners (lock_error_ns) | at most 0.5 ns | 0.1227 | 0.2006 | 0.0812 | the same (loop, settling run) | met |
-| model_agreement (model_error_pct) | at most 20 % | 10.35 | 9.75 | 17.15 | whole schematic IP against a linear model of the loop with the pump at its charge per pulse (loop, transistor run) | met |
+| lock_typical (lock_error_ns) | at most 0.5 ns | 0.1020 |  |  | schematic PFD, pump, filter, comparators and bias with fitted behavioural oscillator and divider (loop, settling run) | met |
+| lock_corners (lock_error_ns) | at most 0.5 ns | 0.1020 | 0.2190 | 0.1652 | the same (loop, settling run) | met |
+| model_agreement (model_error_pct) | at most 20 % | 11.03 | 9.67 | 14.70 | whole schematic IP against a linear model of the loop with the pump at its charge per pulse (loop, transistor run at 20 ps at every corner) | met |
 | power (power_mw, locked near 1.0 GHz) | at most 15 mW | 11.511 |  |  | whole schematic IP (loop, transistor run) | met |
 | band_step_typical (relock_us) | at most 2 us | 0.4221 |  |  | schematic PFD, pump, filter, comparators and bias around a behavioural oscillator of the two bands, drift tracker RTL co-simulated (step) | met |
-| range_low (fmin_ghz) | at most 0.80 GHz | 0.49738 | 0.39413 | 0.70446 | schematic, tune | met |
-| range_high (fmax_ghz) | at least 1.00 GHz | 1.37226 | 1.19674 | 1.74075 | schematic, tune | met |
-| band_overlap (overlap_pct, worst pair) | at least 30 % | 277.70 | 151.91 | 311.42 | schematic, tune | met |
-| range_low_crossing (fmin_ghz at -40 and 125 C, 1.14 and 1.26 V), the project's own | at most 0.80 GHz | 0.5437 | 0.4134 | 0.7228 | schematic, range | met |
-| range_high_crossing (fmax_ghz, same), the project's own | at least 1.00 GHz | 1.3441 | 1.1218 | 1.6543 | schematic, range | met |
-| quadrature (phase_error_deg, worst of 20 mismatch samples) | at most 5 deg | 4.289 (0.602 to 4.289 over 20 of 20) |  |  | schematic, quad | met |
-| varactor_ratio (gain_ratio), the project's own | at most 1.5 | 1.2188 | 1.1280 | 1.2010 | schematic, varactor | met |
-| pump_charge_low (charge_ratio_min), the project's own | at least 0.97 | 0.5447 | 0.5706 | 0.5183 | schematic, pump | missed (three attempts recorded) |
-| pump_charge_high (charge_ratio_max), the project's own | at most 1.03 | 0.8589 | 0.8667 | 0.8663 | schematic, pump | met |
-| pump_charge_low_supply (1.14 V, -40 and 125 C), the project's own | at least 0.97 | 0.5559, 0.5244 | 0.5912, 0.5706 | 0.5191, 0.4903 | schematic, pump | missed |
-| pump_charge_high_supply (same), the project's own | at most 1.03 | 0.8532, 0.8530 | 0.9085, 0.8667 | 0.8612, 0.8279 | schematic, pump | met |
+| range_low (fmin_ghz) | at most 0.80 GHz | 0.49734 | 0.39417 | 0.70433 | schematic, tune | met |
+| range_high (fmax_ghz) | at least 1.00 GHz | 1.37206 | 1.19641 | 1.74033 | schematic, tune | met |
+| band_overlap (overlap_pct, worst pair) | at least 30 % | 278.43 | 152.33 | 333.30 | schematic, tune | met |
+| range_low_crossing (fmin_ghz at -40 and 125 C, 1.14 and 1.26 V), the project's own | at most 0.80 GHz | 0.5437 | 0.4134 | 0.7227 | schematic, range | met |
+| range_high_crossing (fmax_ghz, same), the project's own | at least 1.00 GHz | 1.3439 | 1.1217 | 1.6539 | schematic, range | met |
+| quadrature (phase_error_deg, worst of 20 mismatch samples) | at most 5 deg | 4.775 (0.785 to 4.775 over 20 of 20) |  |  | schematic, quad | met |
+| varactor_ratio (gain_ratio), the project's own | at most 1.5 | 1.2158 | 1.1275 | 1.2071 | schematic, varactor | met |
+| pump_charge_low (charge_ratio_min) | at least 0.97 | 0.5447 | 0.5706 | 0.5183 | schematic, pump | out of reach (three attempts recorded) |
+| pump_charge_high (charge_ratio_max) | at most 1.03 | 0.8589 | 0.8667 | 0.8663 | schematic, pump | met |
+| pump_charge_low_supply (1.14 V, -40 and 125 C) | at least 0.97 | 0.5559, 0.5244 | 0.5912, 0.5706 | 0.5191, 0.4903 | schematic, pump | out of reach (the same three attempts) |
+| pump_charge_high_supply (same) | at most 1.03 | 0.8532, 0.8530 | 0.9085, 0.8667 | 0.8612, 0.8279 | schematic, pump | met |
 | startup_time (startup_us), the project's own | at most 0.64 us | 0.2206 | 0.5023 | 0.0719 | schematic, startup | met |
 | startup_mode (mode_deg), the project's own | 25 to 35 deg | 30.008 | 30.005 | 30.007 | schematic, startup | met |
 | monitor_count, monitor_flag, monitor_quiet | 1 count, flag, no false flag | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | schematic Johnson prescaler, RTL counter | met |
 | lock_time (lock_us) | at most 20 us | 16.199 | 17.119 | 17.779 | model | met |
-| bandwidth (bandwidth_mhz, lowest and highest) | 1.5 to 4.5 MHz | 1.693, 2.169 | 1.613, 2.300 | 1.672, 2.063 | model, pump at its charge per pulse, each gain count one count off, both temperature ends after calibration at the other | met |
-| phase_margin (phase_margin_deg) | at least 55 deg | 61.33 | 60.22 | 61.07 | model, the same cases | met |
-| jitter (jitter_ps, 10 kHz to 100 MHz) | at most 12 ps | 2.635 | 4.584 | 2.385 | estimate: noise budget, schematic ring, model loop | met |
+| bandwidth (bandwidth_mhz, lowest and highest) | 1.5 to 4.5 MHz | 1.693, 2.170 | 1.613, 2.299 | 1.672, 2.063 | model, pump at its charge per pulse, each gain count one count off, both temperature ends after calibration at the other | met |
+| phase_margin (phase_margin_deg) | at least 55 deg | 61.32 | 60.22 | 61.07 | model, the same cases | met |
+| jitter (jitter_ps, 10 kHz to 100 MHz) | at most 12 ps | 2.626 | 4.587 | 2.380 | estimate: noise budget, schematic ring, model loop | met |
 | drift_slip, drift_lock, drift_recovery | 0, 0, 2 us | 0, 0, 0.079 | 0, 0, 0.101 | 0, 0, 0.059 | model | met |
 | logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 36, 0 | | | model and RTL, logic | met |
 
-The pump misses its charge rows at every corner because the current sources' common drain (about 0.28 pF) follows vp's kick during a pulse (`doc/failures/pump-charge-sharing.md`). Three attempts are recorded, and the third holds an analysis of the kick, which is out of any pump's compliance at the window's ends for a 1 ns pulse at 37 units. The loop takes the pump as it is: the model fits it by its charge per pulse (0.61 to 0.80 of its DC current in the pulse pairs of lock), and its unit current is set that much higher so that the crossover stays where the sequencer's constant puts it (`doc/failures/model-bandwidth-charge-ratio.md`). At slow the whole-IP run stopped on a timestep too small at 174 ns of its 267 ns at a 20 ps ceiling, so the bench ran it again at 10 ps, and the slow loop figures come from that run (`doc/failures/loop-transistor-timestep-slow.md`). The retry took about 10 of the slow corner's 25.7 loop CPU minutes and set the run's wall time.
+The pump's two low charge rows are out of reach, and they stand in the locked limits with the three attempt records and are printed unmet. For a pulse short against R1 C2 the kick on vp is the units times the unit current times R1 times the width over R1 C2, whatever the filter's impedance level, so a 1 ns pulse at 37 units kicks vp by about 0.59 V, while 0.7 of vdd leaves 0.34 V to the rail at 1.14 V (`doc/attempts/pump_charge_low-3.md`, `doc/failures/pump-charge-sharing.md`). A larger C2 lowers the kick only at the cost of the phase margin. The loop is therefore designed on the pump's charge per pulse: the model fits it from pulse pairs at each corner (0.61 to 0.80 of its DC current in the pulse pairs of lock), and its unit current is set that much higher so that the crossover stays where the sequencer's constant puts it (`doc/failures/model-bandwidth-charge-ratio.md`). The whole-IP run now completes at its 20 ps ceiling at every corner. Its stop at slow came from the testbench's drivers' supply, an ideal source whose branch held only a trap ringing of about 1 uA, and a bleed resistor on that source removed it (`doc/failures/loop-transistor-timestep-slow.md`).
 
 | Design figure | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C | Source |
 |---|---|---|---|---|
 | band at 1.0 GHz (band_at_1ghz) | 13 | 5 | 32 | schematic, tune |
-| largest band step, % (band_step_max_pct) | 2.255 | 2.601 | 1.907 | schematic, tune |
+| largest band step, % (band_step_max_pct) | 2.254 | 2.601 | 1.889 | schematic, tune |
 | loop start band and pump code | 13, 10 | 5, 8 | 32, 17 | schematic, loop |
 | settling time to within 0.5 ns, ns (settle_ns) | 120 | 360 | 80 | loop, settling run |
 | pump charge per pulse over its DC current in the model's fit | 0.635 to 0.778 | 0.666 to 0.793 | 0.609 to 0.798 | schematic, model bench pulse pairs |
@@ -66,20 +66,26 @@ The pump misses its charge rows at every corner because the current sources' com
 
 The tuning curves of this run are in `doc/plots/tuning_curves.png`, drawn by `tools/plot_tuning.py` from the tune bench's band tables, and the lock transient of its typical settling run in `doc/plots/lock_transient.png`, drawn by `tools/plot_lock.py`.
 
-| Bench | CPU minutes, typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C | Budget, three corners |
-|---|---|---|---|---|
-| tune | 24.47 | 22.61 | 32.33 | 75 |
-| quad, 20 samples at typical | 25.0 | | | 24 |
-| loop | 16.68 | 25.73 | 19.32 | 36 |
-| model | 10.71 | 10.00 | 11.21 | 27 |
-| monitor | 4.52 | 4.31 | 4.80 | 15 |
-| startup | 2.43 | 1.38 | 4.01 | 8 |
-| step, typical only | 6.57 | | | |
-| varactor | 1.50 | 1.29 | 2.10 | 8 |
-| range, four supply and temperature runs | 2.37 | 2.19 | 2.30 | 8 |
-| pump, the corner and its two 1.14 V runs | 3.07 | 3.03 | 2.89 | 6 |
+| Bench | CPU minutes, typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C | In all | Budget, three corners |
+|---|---|---|---|---|---|
+| loop | 16.60 | 15.43 | 19.06 | 51.09 | 45 |
+| tune | 7.96 | 7.07 | 10.26 | 25.29 | 36 |
+| model | 7.63 | 7.22 | 7.77 | 22.62 | 21 |
+| monitor | 3.61 | 3.41 | 3.96 | 10.98 | 8 |
+| pump, the corner and its two 1.14 V runs | 3.29 | 3.36 | 3.27 | 9.92 | 8 |
+| startup | 2.66 | 1.59 | 4.72 | 8.97 | 8 |
+| quad, 20 samples at typical | 7.91 | | | 7.91 | 14 |
+| step, typical only | 6.24 | | | 6.24 | 6 |
+| range, four supply and temperature runs | 0.96 | 0.91 | 0.97 | 2.84 | 6 |
+| varactor | 0.87 | 0.87 | 0.93 | 2.67 | 5 |
+| logic, one corner | 2.09 | | | 2.09 | 2 |
+| faults: filter (model at three corners), varactor (three corners), drift direction (logic) | | | | 23.22 | 29 with the drawn core's |
+| build, unit tests and the logic's directed tests | | | | about 1.1 | 4 |
+| Total | | | | 174.9 | 192 before the drawn core, the spur bench and the flow |
 
-The specification rows took about 250 CPU minutes and the fault runs about 30 more (the filter fault's three model runs, the varactor fault's three varactor runs and the logic bench), so the whole run took 282 against the plan's 250 before the layout. The tune, quad, loop, model and pump benches stay over their budgets. The wall time is set by the loop bench at slow, whose whole-IP run was run a second time at 10 ps: in the run of 9640612 before it, where that run stopped and the bench failed, the specification rows took 37.1 minutes. The CPU minutes of a run beside the others read 10 to 40 % higher than the same run alone. The oscillator decks of the tune, range, varactor, loop and model benches cut the dividers on the phases to their input cells and the prescalers to their clocked gates, which read within 7 ppm in frequency and 0.08 % in gain of the whole cells (`doc/failures/prescaler-cut-johnson.md`).
+The bench figures are each bench's own count of its simulators' CPU time. The specification rows took 150.6 CPU minutes and the fault runs 23.2, against 250 and 30 in the clean-clone run of 0148e3f. The tune bench runs on the ring loads at a 30 ps ceiling in two transients, and the loop bench's oscillator decks take the same loads. The model bench cuts the divider input cells to their clocked gates and splits the pump's operating points into three decks. The quad bench reads each band after its outputs settle, and its dividers and prescalers are cut to their clocked gates. The loop bench's settling run lasts 100 reference cycles. The loop, model, monitor, pump, startup and step benches stay a little over their own lines, and the total stays under the bar of 190. The order in which signoff starts the benches follows the rows of the locked limits file, not the order of the benches in `signoff/anitri.toml`, so the loop bench started about 18 minutes into the run and its slowest corner set the end of the specification rows.
+
+The second clean clone of the same commit ran beside it on two cores (`taskset -c 0,1`, so signoff and the benches took two cores), as a machine of two cores would. It ended in SIGNOFF OPEN with rc 0 and the same figures after 86.0 minutes of wall time (72.3 in the specification rows and 13.4 in the fault runs) and 166.6 CPU minutes in all, inside the 120 minutes that CI allows. Its benches took 142.9 CPU minutes (loop 47.7, tune 27.0, model 19.9, monitor 11.3, quad 9.2, pump 8.2, startup 8.0, step 5.7, range 2.3, varactor 1.9, logic 1.7) and its faults 22.7.
 
 Items that are not met or not built are listed, with their reasons, in `signoff/pending`, which CI prints.
 
