@@ -322,7 +322,7 @@ under their own keys.
        over the pulse pairs of lock (0.61 to 0.80) is part of the gain budget.
      - Pump bench rows, printed unmet (pump_charge_low, pump_charge_low_supply) and met
        (pump_charge_high, pump_charge_high_supply). Model bench bandwidth and phase_margin over the
-       charge family, loop bench model_agreement. {R34}
+       charge family, loop bench model_agreement. Pump bench rows in the clean-clone CI run of 65432bc: 0.49 to 0.59 on the low rows, at most 0.909 on the high rows.
    * - R-35
      - A clean-clone CI run took 289 CPU minutes and 56 minutes of wall time on 8 cores, with 5.1
        cores busy on average. On a 2-core machine that is about 145 minutes, past the 120-minute
@@ -331,22 +331,22 @@ under their own keys.
      - Every bench within its line of the CPU table, the tune and loop benches carrying most of the
        cut, and the whole run under 190 CPU minutes before the drawn core, the spur bench and the
        flow (210 with them).
-     - {R35}
+     - Each bench's CPU minutes in the README, from the clean-clone CI run of 65432bc: 174.9 CPU minutes and 37.7 minutes of wall time on six cores, and 166.6 CPU minutes and 86.0 minutes of wall time on two.
    * - R-36
      - At slow the loop bench's whole-IP run stopped on a timestep too small at 174 ns at its
        20 ps ceiling and ran again at 10 ps, which took 21 of the corner's 28 CPU minutes and left
        one core busy alone for the last ten minutes of the run. The cause was not known, so the
        same stop could come at another corner with no retry left.
      - medium
-     - {R36FIX}
-     - {R36}
+     - The cause was the testbench's drivers' supply, an ideal source whose branch held only a trap ringing of about 1 uA, which ngspice could not hold to its tolerance at a reference breakpoint. The supply carries a 1.2 kOhm bleed, and the rerun at 10 ps is gone, so a stopped run fails the bench.
+     - Loop bench at every corner with transistor_step_ps = 20, in the clean-clone CI run of 65432bc, and the failure note on the whole-IP run at slow.
    * - R-37
      - The loop bench's divider fit read the feedback edges after 20 ns of a 46 ns run, which held
        one or two edges by the divider's start phase. At a crossing of the specification's ranges
        it held one, and the bench stopped before any loop run.
      - medium
-     - {R37FIX}
-     - {R37}
+     - The divider fit runs 81 ns, three feedback periods after its 20 ns cut, so it holds three edges at any start phase. The model bench's PFD and temperature readings were checked for the same fault and hold their edges by construction.
+     - Unit tests with an edge just before and just after the cut (loop and model benches), and the loop bench at the slow corner at -40 C and 1.14 V by signoff sim, which read three divider edges and met every loop row (loop document).
    * - R-38
      - The CPU table booked the loop bench at 34 CPU minutes where it took 17 at typical and 23 at
        fast with no retry, had no line for the build and unit tests or the spur bench, and cut the
@@ -355,7 +355,7 @@ under their own keys.
      - high
      - The table rebased: loop at 45, build and tests at 4, spur at 6, the tune deck's buffers cut
        to their input cells before its ceiling is raised, and 210 CPU minutes in all.
-     - {R38}
+     - The CPU table of the README against the architecture's budgets, from the clean-clone CI run of 65432bc. The tune deck's buffers are cut to their first inverter before its ceiling went to 30 ps.
    * - R-39
      - The band plan asked for 5 % range margin at the corners and crossings, but the drawn core's
        plan asked for it at the crossings alone and quoted 11 % of extraction loss. Band 0 at
