@@ -22,7 +22,7 @@ Each leaf block is one xschem schematic in `cells/`, and the levels above it (`r
 
 ## Results
 
-Every figure below comes from one clean-clone `bash .ci/run` (`signoff run signoff/anitri.toml`) of commit 65432bc, beside the locked files, on six of this machine's eight cores (`taskset`), while a second clean clone of the same commit ran on the other two. It took 37.7 minutes of wall time, 31.5 of them in the specification rows and 5.9 in the fault runs, and 174.9 CPU minutes in all (user and system time of the whole `.ci/run`, build and unit tests included), and ended in SIGNOFF OPEN with rc 0. The three planted faults were caught: the varactor fault on varactor_ratio (gain_ratio 38.8 / 33.4 / 33.1), the filter fault on phase_margin at every corner (40.4 / 35.7 / 44.4 deg) and the drift-direction fault on logic_bench (10 failures). The commits after it change documents, the pending list and the two plots, which were redrawn from this run, and raise the time-outs of the tune, step, model, startup and pump benches to three times their largest CPU minutes in this run and the two-core run below (33, 19, 24, 15 and 5 minutes). No whole CI run was made of them, because a run takes about 38 minutes and the session had less than that left. The source column says whether a figure comes from a noiseless transient of the schematic with estimated wire loads, from the real-number model fitted to schematic blocks at the same corner, or from the noise budget, which gives estimates only. Nothing comes from an extracted layout.
+Every figure below comes from one clean-clone `bash .ci/run` (`signoff run signoff/anitri.toml`) of commit 65432bc, beside the locked files, on six of this machine's eight cores (`taskset`), while a second clean clone of the same commit ran on the other two. It took 37.7 minutes of wall time, 31.5 of them in the specification rows and 5.9 in the fault runs, and 174.9 CPU minutes in all (user and system time of the whole `.ci/run`, build and unit tests included), and ended in SIGNOFF OPEN with rc 0. The three planted faults were caught: the varactor fault on varactor_ratio (gain_ratio 38.8 / 33.4 / 33.1), the filter fault on phase_margin at every corner (40.4 / 35.7 / 44.4 deg) and the drift-direction fault on logic_bench (10 failures). The commits after it change documents, the pending list and the two plots, which were redrawn from this run, and raise the time-outs of the tune, step, model, startup and pump benches to three times their largest CPU minutes in this run and the two-core run below (33, 19, 24, 15 and 5 minutes). A clean-clone `bash .ci/run` of 42c4326, which carries those time-outs, then ran alone on all eight cores and ended in SIGNOFF OPEN with rc 0 and all three faults caught, after 29.4 minutes of wall time (24.0 in the specification rows and 5.0 in the fault runs) and 154.5 CPU minutes in all (user plus system time). The source column says whether a figure comes from a noiseless transient of the schematic with estimated wire loads, from the real-number model fitted to schematic blocks at the same corner, or from the noise budget, which gives estimates only. Nothing comes from an extracted layout.
 
 | Row (figure) | Limit | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C | Source | Status |
 |---|---|---|---|---|---|---|
