@@ -273,7 +273,7 @@ def loop_deck(includes, vdd, band, code, edges_ns, release_ns, stop_ns, save, st
         "cl180 clk180 0 200f",
         "cl270 clk270 0 200f",
         "xmon mon_q mon_qn mon_clk mon_qn vdrv vdrv 0 sg13g2_dfrbp_1",
-        oscillator.start_line("xip.xvco", vdd),
+        oscillator.start_line("xip.xvco.xcore", vdd),
         ".ic " + " ".join(f"v(xip.{node})={volts:.5f}" for node, volts in state.items()),
         ".option rshunt=1e9",
     ]

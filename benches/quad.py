@@ -76,7 +76,7 @@ def deck(includes, vdd, netlist, bands=BANDS):
     lines += loads(netlist)
 
     # operating point
-    lines.append(oscillator.start_line("xvco", vdd))
+    lines.append(oscillator.start_line("xvco.xcore", vdd))
     lines.append(oscillator.phase_hold_line(vdd))
     lines.append(".ic " + " ".join(f"v(xvco.comb{phase})={COMBINED_SHARE * vdd:.4f}" for phase in (0, 90, 180, 270)))
 

@@ -59,7 +59,7 @@ GAIN_LEAD_NS = 16.0
 GAIN_WINDOW_NS = 16.0
 GAIN_SETTLE_NS = 5.0
 
-RING_PROBES = ["v(xvco.ring000)", "v(xvco.ring180)", "v(xvco.ring030)", "v(xvco.ring210)", "v(xbias.timer)",
+RING_PROBES = ["v(xvco.xcore.ring000)", "v(xvco.xcore.ring180)", "v(xvco.xcore.ring030)", "v(xvco.xcore.ring210)", "v(xbias.timer)",
                "v(vbn)", "v(vbn_ring)", "v(vdd)"]
 OPENING_PROBES = ["v(xbias.timer)", "v(vbn)", "v(vbn_ring)", "v(vdd)"]
 GAIN_PROBES = RING_PROBES[:4]
@@ -153,7 +153,7 @@ def gain_deck(includes, vdd, cut):
         *band_lines(),
         "xvco vctrl b0 b1 b2 b3 b4 b5 tails vvar_low vvar_high 0 0 0 0 vdd 0 vco_cut",
         *cut,
-        oscillator.start_line("xvco", vdd),
+        oscillator.start_line("xvco.xcore", vdd),
         ".option method=trap xmu=0.4 klu",
         ".control",
         "save " + " ".join(GAIN_PROBES),

@@ -19,7 +19,7 @@ import spice  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 ANGLES = list(range(0, 360, 30))
-KICKED = "ring000"
+KICKED = "xcore.ring000"
 
 # Twelve kicks, in one run or in two interleaved runs, left the ISF's check on the vbn step 40 % and
 # 36 % short at typical.
@@ -231,8 +231,8 @@ def ring_deck(includes, vdd, band, control, stop, kicks, name="ring", vbn=None):
                                  (2 * KICK_EDGE + KICK_FLAT, 0)):
                 points.append(f"{(start + moment) * 1e9:.4f}n {amps:g}")
         lines.append(f"ikick 0 xvco.{KICKED} pwl({' '.join(points)})")
-    nodes = " ".join(f"v(xvco.ring{angle:03d})" for angle in ANGLES)
-    lines += [oscillator.start_line("xvco", vdd), ".option rshunt=1e9 klu", ".control",
+    nodes = " ".join(f"v(xvco.xcore.ring{angle:03d})" for angle in ANGLES)
+    lines += [oscillator.start_line("xvco.xcore", vdd), ".option rshunt=1e9 klu", ".control",
               f"save {nodes} v(ph0) v(vbn_ring) v(vvar_low) v(vvar_high) i(vdd)",
               f"tran {STEP * 1e12:g}p {stop * 1e9:.3f}n 0 {STEP * 1e12:g}p",
               f"wrdata {name}.dat {nodes} v(ph0) v(vbn_ring) v(vvar_low) v(vvar_high) i(vdd)", ".endc", ".end"]

@@ -33,16 +33,16 @@ xkb2 ph090 ph270 b0 b1 b2 b3 b4 b5 vdd vss cap_bank
 xkb3 ph150 ph330 b0 b1 b2 b3 b4 b5 vdd vss cap_bank
 
 * estimated wire loads
-xw000 ph000 vss cparasitic c=4f
-xw030 ph030 vss cparasitic c=4f
-xw060 ph060 vss cparasitic c=4f
-xw090 ph090 vss cparasitic c=4f
-xw120 ph120 vss cparasitic c=4f
-xw150 ph150 vss cparasitic c=4f
-xw180 ph180 vss cparasitic c=4f
-xw210 ph210 vss cparasitic c=4f
-xw240 ph240 vss cparasitic c=4f
-xw270 ph270 vss cparasitic c=4f
-xw300 ph300 vss cparasitic c=4f
-xw330 ph330 vss cparasitic c=4f
+xw000 ph000 vss cparasitic c=7f
+xw030 ph030 vss cparasitic c=7f
+xw060 ph060 vss cparasitic c=7f
+xw090 ph090 vss cparasitic c=7f
+xw120 ph120 vss cparasitic c=7f
+xw150 ph150 vss cparasitic c=7f
+xw180 ph180 vss cparasitic c=7f
+xw210 ph210 vss cparasitic c=7f
+xw240 ph240 vss cparasitic c=7f
+xw270 ph270 vss cparasitic c=7f
+xw300 ph300 vss cparasitic c=7f
+xw330 ph330 vss cparasitic c=7f
 .ends

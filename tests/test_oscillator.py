@@ -126,7 +126,7 @@ class Deck(unittest.TestCase):
         hold = ".ic v(ph0)=1.1000 v(ph90)=1.1000 v(ph180)=0 v(ph270)=0"
         self.assertEqual(held.replace(hold + "\n", ""), plain)
         lines = held.splitlines()
-        self.assertEqual(lines.index(hold), lines.index(oscillator.start_line("xvco", 1.1)) + 1)
+        self.assertEqual(lines.index(hold), lines.index(oscillator.start_line("xvco.xcore", 1.1)) + 1)
         self.assertLess(lines.index(hold), lines.index(".control"))
 
     def test_held_phases_follow_the_supply(self):
@@ -267,9 +267,9 @@ class RingLoads(unittest.TestCase):
     def test_deck_writes_the_outputs_asked_for_at_its_ceiling(self):
         plain = oscillator.deck("", 1.2, [20, 21], [0.36, 0.84])
         phases = oscillator.deck("", 1.2, [20, 21], [0.36, 0.84], outputs=oscillator.PHASES, max_step_ps=30.0)
-        self.assertIn("wrdata oscillator.dat v(clk0) v(clk90) v(clk180) v(clk270) i(vdd) i(vctrl) v(xvco.ring000)",
+        self.assertIn("wrdata oscillator.dat v(clk0) v(clk90) v(clk180) v(clk270) i(vdd) i(vctrl) v(xvco.xcore.ring000)",
                       plain)
-        self.assertIn("wrdata oscillator.dat v(ph0) v(ph90) v(ph180) v(ph270) i(vdd) i(vctrl) v(xvco.ring000)",
+        self.assertIn("wrdata oscillator.dat v(ph0) v(ph90) v(ph180) v(ph270) i(vdd) i(vctrl) v(xvco.xcore.ring000)",
                       phases)
         self.assertIn("\ntran 10p 34.000n 0 20p\n", plain)
         self.assertIn("\ntran 10p 34.000n 0 30p\n", phases)

@@ -30,7 +30,7 @@ xbias vbn vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 xvarbias bias_vbn bias_vbn_ring bias_vbp vvar_low vvar_high vdd 0 bias
 
 * short kick on one ring node so the symmetric ring leaves its balance point
-ikick 0 xvco.ring000 pulse(0 20u 0.1n 20p 20p 200p 1)
+ikick 0 xvco.xcore.ring000 pulse(0 20u 0.1n 20p 20p 200p 1)
 
 xvco vctrl b0 b1 b2 b3 b4 b5 vbn vvar_low vvar_high ph0 ph90 ph180 ph270 dut 0 vco
 xl0 ph0 load 0 phase_load
@@ -54,8 +54,8 @@ meas tran f180 when v(ph180)=$&half fall=1 td=r180
 meas tran f270 when v(ph270)=$&half fall=1 td=r270
 meas tran ph0_max max v(ph0) from=50n to=60n
 meas tran ph0_min min v(ph0) from=50n to=60n
-meas tran ring_max max v(xvco.ring000) from=50n to=60n
-meas tran ring_min min v(xvco.ring000) from=50n to=60n
+meas tran ring_max max v(xvco.xcore.ring000) from=50n to=60n
+meas tran ring_min min v(xvco.xcore.ring000) from=50n to=60n
 meas tran comb_max max v(xvco.comb0) from=50n to=60n
 meas tran comb_min min v(xvco.comb0) from=50n to=60n
 meas tran dut_current avg i(vdut) from=50n to=60n

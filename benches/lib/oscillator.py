@@ -19,12 +19,12 @@ RAMP_NS = 1.0
 # oscillator ran 3.4 % fast against the loop at the same vctrl.
 RSHUNT_OHM = 1e9
 
-def start_line(vco, vdd):
-    """The .ic line that starts the ring of the vco instance at path vco."""
+def start_line(core, vdd):
+    """The .ic line that starts the ring of the oscillator core at path core."""
     nodes = []
     for angle in range(0, 360, 30):
         volts = vdd * (0.5 + 0.375 * math.cos(math.radians(angle)))
-        nodes.append(f"v({vco}.ring{angle:03d})={volts:.4f}")
+        nodes.append(f"v({core}.ring{angle:03d})={volts:.4f}")
     return ".ic " + " ".join(nodes)
 
 
@@ -39,7 +39,7 @@ def phase_hold_line(vdd):
 
 OUTPUTS = ("clk0", "clk90", "clk180", "clk270")
 PHASES = ("ph0", "ph90", "ph180", "ph270")
-RING_NODES = " ".join(f"v({{vco}}.ring{angle:03d})" for angle in range(0, 360, 60))
+RING_NODES = " ".join(f"v({{core}}.ring{angle:03d})" for angle in range(0, 360, 60))
 COLUMNS = 12
 
 
@@ -259,10 +259,10 @@ def deck(includes, vdd, bands, controls, segment_ns=SEGMENT_NS, title="oscillato
         "xbias vbn vbn_ring vbp vvar_low vvar_high vdd 0 bias",
     ]
     lines += loads or LOADS
-    lines.append(start_line("xvco", vdd))
+    lines.append(start_line("xvco.xcore", vdd))
     if hold_phases:
         lines.append(phase_hold_line(vdd))
-    written = " ".join(f"v({node})" for node in outputs) + " i(vdd) i(vctrl) " + RING_NODES.replace("{vco}", "xvco")
+    written = " ".join(f"v({node})" for node in outputs) + " i(vdd) i(vctrl) " + RING_NODES.replace("{core}", "xvco.xcore")
     lines += [
         f".option rshunt={rshunt_ohm:g} {options}".rstrip(),
         ".control",

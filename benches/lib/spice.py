@@ -7,7 +7,7 @@ import shutil
 import subprocess
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-LEVELS = ["ring_core.sp", "vco.sp", "divider.sp", "anitri.sp"]
+LEVELS = ["ring_core.sp", "oscillator_core.sp", "vco.sp", "divider.sp", "anitri.sp"]
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 
 
