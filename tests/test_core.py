@@ -15,43 +15,35 @@ CASES = os.path.join(ROOT, "tests", "cases")
 VDD = 1.2
 
 
-def write_run(path, rings, step=5e-12):
-    """The core deck's table: six ring nodes 60 deg apart whose frequency changes at each segment."""
-    begin = oscillator.starts(len(rings), core.SEGMENT_NS)
+def write_table(path, rings, step=5e-12):
+    """Six ring nodes 60 deg apart, the ring frequency stepping at each segment start."""
+    edges = [moment * 1e-9 for moment in oscillator.starts(len(rings), core.SEGMENT_NS)[1:]]
     stop = oscillator.stop_ns(len(rings), core.SEGMENT_NS) * 1e-9
-    phase, index, moment = 0.0, 0, 0.0
+    rows, phase, moment = [], 0.0, 0.0
+    while moment <= stop:
+        rate = rings[sum(moment >= edge for edge in edges)]
+        values = [VDD / 2 + 0.4 * math.sin(phase - math.pi * node / 3) for node in range(6)]
+        rows.append(" ".join(f"{moment:.6e} {value:.6e}" for value in values))
+        phase += 2 * math.pi * rate * step
+        moment += step
     with open(path, "w") as handle:
-        while moment <= stop:
-            while index + 1 < len(begin) and moment >= begin[index + 1] * 1e-9:
-                index += 1
-            values = [VDD / 2 + 0.4 * math.sin(phase - math.radians(60 * node)) for node in range(6)]
-            handle.write(" ".join(f"{moment:.6e} {value:.6e}" for value in values) + "\n")
-            phase += 2 * math.pi * rings[index] * step
-            moment += step
+        handle.write("\n".join(rows) + "\n")
 
 
 class Ends(unittest.TestCase):
-    def read(self, rings):
-        with tempfile.TemporaryDirectory() as folder:
-            path = os.path.join(folder, "core.dat")
-            write_run(path, rings)
-            return core.ends(path, VDD)
+    def test_band_63_then_band_0_in_either_order(self):
+        for rings, expected in (([0.30e9, 0.25e9, 0.35e9], (0.75e9, 1.05e9)),
+                                ([0.30e9, 0.35e9, 0.25e9], (1.05e9, 0.75e9))):
+            with tempfile.TemporaryDirectory() as folder:
+                path = os.path.join(folder, "core.dat")
+                write_table(path, rings)
+                found = core.ends(path, VDD)
+            for value, wanted in zip(found, expected):
+                self.assertAlmostEqual(value / wanted, 1.0, delta=3e-3)
 
-    def test_three_times_the_ring_after_the_lead(self):
-        lowest, highest = self.read([0.30e9, 0.25e9, 0.35e9])
-        self.assertAlmostEqual(lowest / 0.75e9, 1.0, delta=3e-3)
-        self.assertAlmostEqual(highest / 1.05e9, 1.0, delta=3e-3)
-
-    def test_swapped_bands_come_out_swapped(self):
-        lowest, highest = self.read([0.30e9, 0.35e9, 0.25e9])
-        self.assertAlmostEqual(lowest / 1.05e9, 1.0, delta=3e-3)
-        self.assertAlmostEqual(highest / 0.75e9, 1.0, delta=3e-3)
-
-    def test_missing_table_fails(self):
+    def test_missing_or_garbled_table_fails(self):
         with self.assertRaises((measure.MeasureError, OSError)):
             core.ends(os.path.join(CASES, "no_such_core.dat"), VDD)
-
-    def test_garbled_table_fails(self):
         with self.assertRaises(measure.MeasureError):
             core.ends(os.path.join(CASES, "table_garbled.dat"), VDD)
 
