@@ -3,7 +3,7 @@ NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typ_1p20V_25C
 
-.PHONY: all netlists unit test loop loop-transistor tune quad monitor noise behavioural logic logic-tests logic-synth params clean
+.PHONY: all netlists layout unit test loop loop-transistor tune quad monitor noise behavioural logic logic-tests logic-synth params clean
 
 all: netlists
 
@@ -19,6 +19,20 @@ build/lvs/oscillator_core.spice: spice/ring_core.sp spice/oscillator_core.sp $(C
 	cat $(CORE_LEAVES) > $@
 	grep -v cparasitic spice/ring_core.sp >> $@
 	cat spice/oscillator_core.sp >> $@
+
+# the drawn core: Magic draws it, then the layers that Magic leaves out of rhigh are added
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/oscillator_core.gds build/lvs/oscillator_core.spice
+
+build/layout/oscillator_core.gds: layout/oscillator_core.tcl tools/finish_gds.py
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/oscillator_core.tcl > magic.log 2>&1
+	grep -q "^core drawn" build/layout/magic.log
+	python3 tools/finish_gds.py build/layout/oscillator_core_magic.gds $@
+
+# layout plot for the documents
+doc/plots/oscillator_core.png: build/layout/oscillator_core.gds tools/plot_layout.py
+	klayout -zz -r tools/plot_layout.py -rd gds=$< -rd png=$@
 
 # one first-cut bench at one corner: make bench-ring_core_bands CORNER=slow_1p14V_125C
 bench-%: netlists
@@ -67,7 +81,7 @@ logic-synth:
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py'
 
-test: netlists build/lvs/oscillator_core.spice unit logic-tests
+test: netlists layout unit logic-tests
 	@cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 

@@ -13,7 +13,9 @@ import ring_start  # noqa: E402
 import spice  # noqa: E402
 
 LOW, HIGH = 0.3, 0.7
-SEGMENT_NS = 14.0
+# 20 ns segments, because band 63 of the extracted core at slow runs near 0.25 GHz, under the five
+# ring edges that a 14 ns segment's settled part would hold
+SEGMENT_NS = 20.0
 MAX_STEP_PS = 20.0
 
 # band 63 twice, so that the segment read follows the 20 ns start
@@ -69,10 +71,18 @@ def deck(header, core, vdd, title):
 
 
 def ends(path, vdd):
-    """Output frequency of band 63 at the window's low end and band 0 at its high end."""
+    """Output frequency of band 63 at the window's low end and band 0 at its high end, from the
+    segments after the start."""
     time, columns = measure.read_table(path, len(RING) // 2)
-    found = oscillator.ring_frequencies(time, columns, vdd / 2, len(BANDS), SEGMENT_NS)
-    return found[1], found[2]
+    edges = sorted(edge for node in columns for edge in measure.crossings(time, node, vdd / 2, rising=True))
+    found = []
+    for index in (1, 2):
+        low, high = oscillator.window(index, len(BANDS), SEGMENT_NS)
+        inside = [edge for edge in edges if low <= edge < high]
+        if len(inside) < 5:
+            raise measure.MeasureError(f"segment {index}: {len(inside)} edges, the oscillator did not run")
+        found.append(3.0 * measure.frequency(inside) / len(columns))
+    return found[0], found[1]
 
 
 def node_capacitance(netlist, nodes):

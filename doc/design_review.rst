@@ -368,8 +368,13 @@ under their own keys.
        is cut or the bank's capacitors are scaled by the same factor, and the tail current
        re-centres the plan. The means is chosen from the first extracted core, with each ring
        node's extracted capacitance printed, before its layout script is frozen.
-     - Not built yet: the core bench and the range bench on the extracted core at the three corners
-       and the crossings (pending under extraction-loss).
+     - Core bench of the oscillator_core configuration on the first extracted core (sign-off run of
+       9e90113 with the layout script): fmax 0.810 / 0.728 / 1.034 GHz at typ / slow / fast against
+       1.375 / 1.199 / 1.745 GHz on the schematic, a loss of 39 to 41 %, with 64 to 77 fF of wiring on
+       each ring node. That is past the 0.24 that tail current alone recovers, so the means chosen is
+       to cut the fixed capacitance (the bank's bottom plates and keepers, the varactor gate nets and
+       the ring-node bus) and scale the bank's capacitors, then re-centre with the tail current. Not
+       built yet, nor the range bench on the extracted core (pending under extraction-loss).
    * - R-40
      - With the pump at its charge per pulse the gain budget gains a factor of 0.82 to 1.08, and the
        calibration measures the window's mean gain, so the lowest local gain is about 2/(1 + r) of it

@@ -41,6 +41,13 @@ class Ends(unittest.TestCase):
             for value, wanted in zip(found, expected):
                 self.assertAlmostEqual(value / wanted, 1.0, delta=3e-3)
 
+    def test_a_ring_too_slow_to_read_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "core.dat")
+            write_table(path, [0.30e9, 0.02e9, 0.35e9])
+            with self.assertRaises(measure.MeasureError):
+                core.ends(path, VDD)
+
     def test_missing_or_garbled_table_fails(self):
         with self.assertRaises((measure.MeasureError, OSError)):
             core.ends(os.path.join(CASES, "no_such_core.dat"), VDD)
@@ -71,7 +78,7 @@ class NodeCapacitance(unittest.TestCase):
 class Deck(unittest.TestCase):
     def test_bands_and_window_ends(self):
         text = core.deck("header.spice", [".include core.spice"], VDD, "core")
-        self.assertIn("vctrl vctrl 0 pwl(0 0.3600 34.000n 0.3600 35.000n 0.8400)", text)
+        self.assertIn("vctrl vctrl 0 pwl(0 0.3600 40.000n 0.3600 41.000n 0.8400)", text)
         self.assertIn(".ic v(xcore.ring000)=1.0500", text)
         self.assertIn("xamp0 comb0 vdd 0 swing_amplifier_input", text)
         self.assertIn("wrdata core.dat v(xcore.ring000) v(xcore.ring060)", text)
