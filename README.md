@@ -22,6 +22,8 @@ Each leaf block is one xschem schematic in `cells/`, and the levels above it (`r
 
 ## Results
 
+The latest clean-clone `bash .ci/run`, of commit b43c3db beside the locked files on all eight cores, ran both configurations and ended in SIGNOFF OPEN for each, with rc 0, after 29.97 minutes of wall time and 155.8 CPU minutes in all (user plus system time of the whole run). In `signoff/anitri.toml` 29 of 34 specification items passed and all three faults were caught. Its benches took loop 41.7, tune 25.2, model 17.9, monitor 9.4, quad 9.4, pump 7.9, startup 7.3, step 5.1, range 2.0, varactor 1.9 and logic 1.8 CPU minutes, and its rows read as in the table below within the runs' spread (lock_error_ns 0.1016 / 0.2190 / 0.0863 and model_error_pct 10.12 / 9.67 / 15.38 at typ / slow / fast, power 11.511 mW). In `signoff/oscillator_core.toml` the drawn core passed DRC (no violation), LVS (374 devices and 16 ports) and extraction (2123 fF of wiring), the missing-via fault was caught by LVS, and the core bench took 3.4 CPU minutes and read fmax_ghz 0.810 / 0.728 / 1.034 on the extracted core against 1.375 / 1.199 / 1.745 on the schematic, so core_fmax is pending (first attempt in `doc/attempts/core_fmax-1.md`). The commit after it adds that attempt record and this paragraph. The table below comes from the earlier run of 65432bc.
+
 Every figure below comes from one clean-clone `bash .ci/run` (`signoff run signoff/anitri.toml`) of commit 65432bc, beside the locked files, on six of this machine's eight cores (`taskset`), while a second clean clone of the same commit ran on the other two. It took 37.7 minutes of wall time, 31.5 of them in the specification rows and 5.9 in the fault runs, and 174.9 CPU minutes in all (user and system time of the whole `.ci/run`, build and unit tests included), and ended in SIGNOFF OPEN with rc 0. The three planted faults were caught: the varactor fault on varactor_ratio (gain_ratio 38.8 / 33.4 / 33.1), the filter fault on phase_margin at every corner (40.4 / 35.7 / 44.4 deg) and the drift-direction fault on logic_bench (10 failures). The commits after it change documents, the pending list and the two plots, which were redrawn from this run, and raise the time-outs of the tune, step, model, startup and pump benches to three times their largest CPU minutes in this run and the two-core run below (33, 19, 24, 15 and 5 minutes). A clean-clone `bash .ci/run` of 42c4326, which carries those time-outs, then ran alone on all eight cores and ended in SIGNOFF OPEN with rc 0 and all three faults caught, after 29.4 minutes of wall time (24.0 in the specification rows and 5.0 in the fault runs) and 154.5 CPU minutes in all (user plus system time). The source column says whether a figure comes from a noiseless transient of the schematic with estimated wire loads, from the real-number model fitted to schematic blocks at the same corner, or from the noise budget, which gives estimates only. Nothing comes from an extracted layout.
 
 | Row (figure) | Limit | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C | Source | Status |
