@@ -368,8 +368,8 @@ under their own keys.
        is cut or the bank's capacitors are scaled by the same factor, and the tail current
        re-centres the plan. The means is chosen from the first extracted core, with each ring
        node's extracted capacitance printed, before its layout script is frozen.
-     - Core bench of the oscillator_core configuration on the first extracted core (sign-off run of
-       9e90113 with the layout script): fmax 0.810 / 0.728 / 1.034 GHz at typ / slow / fast against
+     - Core bench of the oscillator_core configuration on the first extracted core (clean-clone CI
+       run of b43c3db): fmax 0.810 / 0.728 / 1.034 GHz at typ / slow / fast against
        1.375 / 1.199 / 1.745 GHz on the schematic, a loss of 39 to 41 %, with 64 to 77 fF of wiring on
        each ring node. That is past the 0.24 that tail current alone recovers, so the means chosen is
        to cut the fixed capacitance (the bank's bottom plates and keepers, the varactor gate nets and
