@@ -22,13 +22,20 @@ build/lvs/oscillator_core.spice: spice/ring_core.sp spice/oscillator_core.sp $(C
 
 # the drawn core: Magic draws it, then the layers that Magic leaves out of rhigh are added
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-layout: build/layout/oscillator_core.gds build/lvs/oscillator_core.spice
+layout: build/layout/oscillator_core.gds build/lvs/oscillator_core.spice build/merged/oscillator_core.spice
 
 build/layout/oscillator_core.gds: layout/oscillator_core.tcl tools/finish_gds.py
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/oscillator_core.tcl > magic.log 2>&1
 	grep -q "^core drawn" build/layout/magic.log
 	python3 tools/finish_gds.py build/layout/oscillator_core_magic.gds $@
+
+# the netlist that the benches simulate: Magic's extraction with each device's fingers merged,
+# since the kit models a multi-finger device by its ng and Magic writes one device a finger
+build/merged/oscillator_core.spice: build/layout/oscillator_core.gds build/lvs/oscillator_core.spice tools/merge_fingers.py
+	signoff extract -D merged= signoff/oscillator_core.toml oscillator_core
+	mkdir -p build/merged
+	python3 tools/merge_fingers.py build/extracted/oscillator_core.spice $@
 
 # layout plot for the documents
 doc/plots/oscillator_core.png: build/layout/oscillator_core.gds tools/plot_layout.py

@@ -4,7 +4,7 @@ side by side.
 
 ramp: the bias cell, the band code from kit buffers and the oscillator with its swing amplifiers cut
 before their output stage, from 0 V with no kick. The bias starts through its own start branch, the
-closed bypass holds the tails on vbn, and the run ends 0.8 us after the ramp. It gives the time to
+closed bypass holds the tails on the ring diode, and the run ends 0.8 us after the ramp. It gives the time to
 steady oscillation and the coupled mode. It ends 1.2 us or more before the timer opens the bypass, so
 it shows nothing of the opening, and its last cycles are final only as far as the bias stays put.
 
@@ -23,6 +23,7 @@ the gain run's gain. A drift beyond the period tolerance fails the bench, becaus
 cycles would then not be the final oscillation.
 """
 import os
+import re
 import resource
 import sys
 
@@ -108,7 +109,6 @@ def opening_deck(includes, vdd, tails):
         f"vtail tail 0 pwl(0 0 {RAMP_US}u {TAIL_SHARE * vdd:.4f})",
         "xbias vbn vbn_ring vbp vvar_low vvar_high vdd 0 bias",
         *tails,
-        *[f"xtail{stage} tail vbn_ring 0 ring_stage_tail" for stage in range(TAIL_STAGES)],
         ".option method=trap",
         ".control",
         "save " + " ".join(OPENING_PROBES),
@@ -281,7 +281,14 @@ def main():
     vdd = float(env["SIGNOFF_VDD"])
     includes = spice.includes(env)
     cut = oscillator_cut(env["SIGNOFF_NETLIST"])
-    tails = ring_start.tail_cell(env["SIGNOFF_NETLIST"])
+    with open(env["SIGNOFF_NETLIST"]) as handle:
+        drawn = re.search(r"^\.subckt\s+oscillator_core\s", handle.read(), re.I | re.M)
+    if drawn:
+        tails = ring_start.tail_cell(env["SIGNOFF_NETLIST"], "oscillator_core", tails=TAIL_STAGES)
+        tails += ["xtails tail vbn_ring 0 oscillator_core_tail"]
+    else:
+        tails = ring_start.tail_cell(env["SIGNOFF_NETLIST"])
+        tails += [f"xtail{stage} tail vbn_ring 0 ring_stage_tail" for stage in range(TAIL_STAGES)]
 
     # three runs side by side
     runs = {name: os.path.join(folder, name) for name in ("ramp", "opening", "gain")}

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Local gain of the loaded oscillator across the comparator window, in the band nearest 1.0 GHz."""
+"""Local gain of the loaded oscillator across the comparator window, in the bands nearest 1.0 and 0.8 GHz."""
 import os
 import resource
 import sys
@@ -10,8 +10,8 @@ import oscillator  # noqa: E402
 import spice  # noqa: E402
 import tuning  # noqa: E402
 
-TARGET_HZ = 1.0e9
-PROBE_BANDS = [12, 20, 28, 36]
+TARGETS_HZ = (1.0e9, 0.8e9)
+PROBE_BANDS = [12, 20, 28, 36, 44, 52]
 LAST_BAND = 63
 SEGMENT_NS = 10.0
 LEAD = 2
@@ -44,19 +44,24 @@ def main():
 
     # band probe at the window centre
     probed = frequencies(env, folder, "probe", PROBE_BANDS, [0.5 * vdd] * len(PROBE_BANDS))
-    band = tuning.nearest_band(PROBE_BANDS, probed, TARGET_HZ, LAST_BAND)
+    chosen = [tuning.nearest_band(PROBE_BANDS, probed, target, LAST_BAND) for target in TARGETS_HZ]
 
-    # sweep across the window
-    bands, controls = tuning.band_sweeps([band], vdd, lead=LEAD)
+    # both bands swept across the window in one run
+    bands, controls = tuning.band_sweeps(chosen, vdd, lead=LEAD)
     swept = frequencies(env, folder, "sweep", bands, controls)
-    found = swept[LEAD:]
-    gains = tuning.split_gains(swept, [band], vdd, lead=LEAD)[0]
+    gains = tuning.split_gains(swept, chosen, vdd, lead=LEAD)
+    length = len(swept) // len(chosen)
+    ratios = [tuning.gain_ratio(band_gains) for band_gains in gains]
 
-    lines = [f"band = {band}"]
-    lines += [f"probe{index + 1}_ghz = {frequency / 1e9:.5f}" for index, frequency in enumerate(probed)]
-    lines += [f"freq{index + 1}_ghz = {frequency / 1e9:.5f}" for index, frequency in enumerate(found)]
-    lines += [f"gain{index + 1}_mhz_per_v = {gain / 1e6:.2f}" for index, gain in enumerate(gains)]
-    lines.append(f"gain_ratio = {tuning.gain_ratio(gains):.4f}")
+    lines = [f"probe{index + 1}_ghz = {frequency / 1e9:.5f}" for index, frequency in enumerate(probed)]
+    for index, (suffix, band, band_gains) in enumerate(zip(("", "_low"), chosen, gains)):
+        found = swept[index * length + LEAD:(index + 1) * length]
+        lines.append(f"band{suffix} = {band}")
+        lines += [f"freq{point + 1}{suffix}_ghz = {frequency / 1e9:.5f}" for point, frequency in enumerate(found)]
+        lines += [f"gain{point + 1}{suffix}_mhz_per_v = {gain / 1e6:.2f}" for point, gain in enumerate(band_gains)]
+    lines.append(f"gain_ratio = {ratios[0]:.4f}")
+    lines.append(f"gain_ratio_low = {ratios[1]:.4f}")
+    lines.append(f"window_ratio = {max(ratios):.4f}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     lines.append(f"varactor_cpu_min = {(used.ru_utime + used.ru_stime) / 60:.2f}")
     print("\n".join(lines))

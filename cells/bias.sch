@@ -71,6 +71,21 @@ gives the unit voltage from a tenth of the impedance,
 because the ring tails hang about 4 pF on vbn
 and kick it when the ring starts} 1060 -120 0 0 0.2 0.2 {}
 
+T {ring tail driver} 1300 -300 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -200 0 0 {name=msource_ring l=1u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 -230 0 0 {name=lr0 lab=vdd}
+C {lab_pin.sym} 1280 -200 0 0 {name=lr1 lab=vbp}
+C {lab_pin.sym} 1320 -170 0 0 {name=lr2 lab=vring}
+C {lab_pin.sym} 1320 -200 0 1 {name=lr3 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -60 0 0 {name=mdiode_ring l=1u w=15u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 -90 0 0 {name=lr4 lab=vring}
+C {lab_pin.sym} 1280 -60 0 0 {name=lr5 lab=vring}
+C {lab_pin.sym} 1320 -30 0 0 {name=lr6 lab=vss}
+C {lab_pin.sym} 1320 -60 0 1 {name=lr7 lab=vss}
+T {ten units into a diode of 7.5 units, so the ring tails run a third above the
+unit current they took from vbn, which re-centres the band plan on the drawn
+core's wiring. vbn keeps the unit voltage for the pump and the comparators} 1360 -120 0 0 0.2 0.2 {}
+
 T {decoupling} 400 80 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 500 180 0 0 {name=cvbn model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 150 0 0 {name=l31 lab=vbn}
@@ -124,7 +139,7 @@ C {lab_pin.sym} 1700 670 0 0 {name=lv33 lab=vss}
 
 T {ring tail filter} 400 800 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 400 900 0 0 {name=rfilter_vbn w=0.5e-6 l=200e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 870 0 0 {name=lf0 lab=vbn}
+C {lab_pin.sym} 400 870 0 0 {name=lf0 lab=vring}
 C {lab_pin.sym} 400 930 0 0 {name=lf1 lab=vbn_ring}
 C {sg13g2_pr/cap_cmim.sym} 600 900 0 0 {name=cfilter_vbn1 model=cap_cmim w=100e-6 l=100e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 870 0 0 {name=lf2 lab=vbn_ring}
@@ -134,17 +149,17 @@ C {lab_pin.sym} 750 870 0 0 {name=lf4 lab=vbn_ring}
 C {lab_pin.sym} 750 930 0 0 {name=lf5 lab=vss}
 T {about 0.6 Mohm into 30 pF puts the corner near 9 kHz, so the diode's
 flicker noise and the resistor's own noise stay below the loop bandwidth.
-the tails' gate leakage, about 1 nA, holds vbn_ring 0.5 to 1 mV below vbn.
+the tails' gate leakage, about 1 nA, holds vbn_ring 0.5 to 1 mV below vring.
 two 100 um plates, about 0.02 mm2, because a larger resistor with less
 capacitance adds more thermal noise} 850 880 0 0 0.2 0.2 {}
 
 T {filter bypass at power-up} 400 1060 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1160 0 0 {name=mbypass l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 1130 0 0 {name=lt0 lab=vbn}
+C {lab_pin.sym} 520 1130 0 0 {name=lt0 lab=vring}
 C {lab_pin.sym} 480 1160 0 0 {name=lt1 lab=timer}
 C {lab_pin.sym} 520 1190 0 0 {name=lt2 lab=vbn_ring}
 C {lab_pin.sym} 520 1160 0 1 {name=lt3 lab=vss}
-T {short and 2 um wide, so vbn_ring follows vbn within the bias's own start.
+T {short and 2 um wide, so vbn_ring follows vring within the bias's own start.
 it opens with vbn_ring at most 0.12 mV lower, about a hundredth of a band step} 560 1220 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 1160 0 0 {name=ctimer model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 1130 0 0 {name=lt4 lab=vdd}

@@ -241,7 +241,7 @@ proc draw_varactor_pair {} {
 
 proc draw_cap_bank {} {
     set width 44.0
-    set height 34.5
+    set height 35.85
 
     # node a on the left half, node b drawn as its mirror image about x = 22
     set paint2 {{layer x1 y1 x2 y2} {
@@ -288,12 +288,12 @@ proc draw_cap_bank {} {
 
     # per bit: fingers, finger width, gate track x, riser x, cap side, cap corner
     set bits {
-        0 1 0.33  5.40  6.46  1.93  4.99 21.56
-        1 1 0.66  3.85  4.135 2.81  2.15 11.80
-        2 1 1.32  6.95  7.25  3.98  6.76 11.80
-        3 2 1.32  1.80  1.90  5.62  1.30 25.29
-        4 4 1.32 13.60 15.05  7.96 12.54 11.80
-        5 8 1.32  8.50 12.24 11.26  9.24 21.56
+        0 1 0.33  5.40  6.46  2.11  4.26 11.40
+        1 1 0.66  3.85  4.135 3.08  3.29 15.31
+        2 1 1.32  6.95  7.25  4.36  2.01 20.19
+        3 2 1.32  1.80  1.90  6.16  0.40 26.35
+        4 4 1.32 13.60 15.05  8.72  9.20 25.53
+        5 8 1.32  8.50 12.24 12.33  8.17 11.40
     }
     set diff_bottom 7.3
     set pmos_y 9.6
@@ -324,11 +324,11 @@ proc draw_cap_bank {} {
             magic::gencell sg13g2::sg13_lv_pmos $dev_p w 0.15 l 0.13 nf 1 \
                 topc 0 botc 1 viagate 0
 
-            # bit 0 is below the kit generator's 2 um minimum, legal by MIM.a
+            # cap, corner at its metal5 plate
             set left $cap_x
             if {$node eq "b"} {set left [expr {44.0 - $left - $side - 1.2}]}
             box ${left}um ${cap_y}um ${left}um ${cap_y}um
-            magic::gencell sg13g2::cap_cmim $dev_c w $side l $side wmin 1.9 lmin 1.9
+            magic::gencell sg13g2::cap_cmim $dev_c w $side l $side
         }
 
         # source and drain columns
@@ -389,10 +389,10 @@ proc draw_cap_bank {} {
 
     # top plates that miss the column are joined to it on TopMetal1
     # each fill spans the whole plate height to avoid TM1 notches
-    apply $paint2 m6 5.36 12.6 7.56 15.01
-    apply $paint2 m6 12.0 12.6 13.34 20.16
-    apply $paint2 m6 7.32 26.09 10.0 31.31
-    apply $paint2 m6 7.375 22.305 10.0 23.945
+    apply $paint2 m6 6.77 12.2 8.97 13.91
+    apply $paint2 m6 6.77 16.11 8.97 18.79
+    apply $paint2 m6 6.77 20.99 10.0 24.95
+    apply $paint2 m6 6.96 27.15 10.0 32.91
 }
 
 proc draw_combiner {} {
@@ -507,7 +507,7 @@ proc draw_guard {x1 y1 x2 y2} {
 # tile sizes, stage pins and shared rails as the procs above draw them
 set stage_height 17.6
 set varactor_height 20.0
-set bank_height 34.5
+set bank_height 35.85
 set stage_pins {outp 10.75 11.25 outn 32.75 33.25 inp 39.45 39.95 inn 4.05 4.55 pcp 38.15 38.65 pcn 5.35 5.85}
 set rails {
     ring_stage vdd m3 0.4 2.0  ring_stage vbn m3 11.92 12.52  ring_stage vss m3 15.6 17.2
@@ -527,8 +527,9 @@ foreach tile {ring_stage varactor_pair cap_bank combiner} {
 }
 load oscillator_core
 
-# slices side by side, interleaved so that every pair's taps and the combiners fall in the same span
-set order {a1 b1 a2 b2 a3 b3}
+# slices side by side; in this order each node of ring a spans as many slices as its
+# counterpart in ring b (000 and 090, 060 and 150, 120 and 030), so both rings carry the same wiring
+set order {a1 b1 a2 b3 a3 b2}
 set stages {
     a1 {ring000 ring180 ring300 ring120 ring270 ring090}
     b1 {ring030 ring210 ring330 ring150 ring300 ring120}
@@ -550,7 +551,8 @@ set top [expr {$stage_height + $varactor_height + $bank_height}]
 set right [expr {[llength $order] * $slice}]
 
 # ring-node bus under the stages: partners side by side between vss shields
-set pairs {{ring000 ring180} {ring060 ring240} {ring120 ring300} {ring030 ring210} {ring090 ring270} {ring150 ring330}}
+# counterparts in the two rings on neighbouring tracks
+set pairs {{ring000 ring180} {ring090 ring270} {ring060 ring240} {ring150 ring330} {ring120 ring300} {ring030 ring210}}
 set pitch 2.2
 set line 0.6
 set y [expr {-1.5}]
@@ -600,7 +602,7 @@ foreach name $order {
 
 # combiners under the middle slices, risers on metal4 up to their tracks
 set combiners {comb90 {ring030 ring150 ring270} comb0 {ring000 ring120 ring240}
-               comb180 {ring060 ring180 ring300} comb270 {ring090 ring210 ring330}}
+               comb270 {ring090 ring210 ring330} comb180 {ring060 ring180 ring300}}
 set comb_width 19.2
 set comb_height 11.6
 set comb_y [expr {$bus_bottom - 4.0 - $comb_height}]

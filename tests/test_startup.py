@@ -196,6 +196,20 @@ class Cells(unittest.TestCase):
         self.assertEqual(lines[0], ".subckt ring_stage_tail drain vbn vss")
         self.assertEqual(lines[1:-1], ["XMT drain vbn vss vss sg13_lv_nmos w=72u l=1u ng=36 m=1"])
 
+    def test_tails_of_a_drawn_core(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "core.spice")
+            with open(path, "w") as handle:
+                handle.write(".subckt oscillator_core ring000 vbn vss\n"
+                             "XM1 tail_a vbn vss vss sg13_lv_nmos w=72u ng=36 l=1u\n"
+                             "XM2 vss vbn tail_b vss sg13_lv_nmos w=72u ng=36 l=1u\n"
+                             "XM3 ring000 ring000 tail_a vss sg13_lv_nmos w=36u ng=18 l=0.4u\n.ends\n")
+            lines = ring_start.tail_cell(path, "oscillator_core", tails=2)
+            self.assertEqual(lines[0], ".subckt oscillator_core_tail drain vbn vss")
+            self.assertEqual([line.split()[1] for line in lines[1:-1]], ["drain", "drain"])
+            with self.assertRaises(measure.MeasureError):
+                ring_start.tail_cell(path, "oscillator_core", tails=1)
+
     def test_split_or_missing_tail_fails(self):
         for cell in ("ring_stage_split", "ring_stage_floating", "absent"):
             with self.subTest(cell=cell), self.assertRaises(measure.MeasureError):

@@ -120,21 +120,23 @@ def value_at(time, value, moment):
     return value[-1]
 
 
-def tail_cell(netlist, cell="ring_stage", pin="vbn"):
+def tail_cell(netlist, cell="ring_stage", pin="vbn", tails=1):
     """A subcircuit CELL_tail (drain, gate, vss) of the transistors of cell whose gate is pin, as the
-    cell's netlist gives them, so a deck can hang the tails' own gate load on the bias."""
+    cell's netlist gives them, so a deck can hang the tails' own gate load on the bias. A cell with
+    several stages has that many tails, whose drains all become the one drain pin."""
     ports, body = subcircuit(netlist, cell)
     devices = [line.split() for line in body
                if line[:1] in "xXmM" and len(line.split()) > 5 and "mos" in line.split()[5].lower()]
     chosen = [device for device in devices if device[2] == pin]
     if not chosen:
         raise measure.MeasureError(f"no transistor of {cell} has its gate on {pin}")
+    # an extracted finger may name its source first
+    chosen = [[d[0], d[3], d[2], d[1]] + d[4:] if d[1] == "vss" and d[3] != "vss" else d for d in chosen]
     drains = {device[1] for device in chosen}
-    if len(drains) != 1 or any(device[3] != "vss" or device[4] != "vss" for device in chosen):
-        raise measure.MeasureError(f"the {pin} transistors of {cell} are not one tail to vss")
-    drain = drains.pop()
-    if drain in ports:
-        raise measure.MeasureError(f"the tail of {cell} drives its port {drain}")
+    if len(drains) != tails or any(device[3] != "vss" or device[4] != "vss" for device in chosen):
+        raise measure.MeasureError(f"the {pin} transistors of {cell} are not {tails} tail(s) to vss")
+    if drains & set(ports):
+        raise measure.MeasureError(f"a tail of {cell} drives a port of it")
     lines = [f".subckt {cell}_tail drain {pin} vss"]
     lines += [" ".join([device[0], "drain"] + device[2:]) for device in chosen]
     return lines + [".ends"]

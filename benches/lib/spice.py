@@ -8,6 +8,8 @@ import subprocess
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 LEVELS = ["ring_core.sp", "oscillator_core.sp", "vco.sp", "divider.sp", "anitri.sp"]
+# levels that a drawn block replaces when the netlist holds it as extracted
+DRAWN = {"oscillator_core": ["ring_core.sp", "oscillator_core.sp"]}
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 
 
@@ -30,7 +32,10 @@ def includes(env):
     with open(env["SIGNOFF_NETLIST"]) as handle:
         defined = set(re.findall(r"^\.subckt\s+(\S+)", handle.read(), re.I | re.M))
     lines.append(".include " + standard_cells(env["SIGNOFF_DIR"], {name.lower() for name in defined}))
+    replaced = {level for block, levels in DRAWN.items() if block in defined for level in levels}
     for level in LEVELS:
+        if level in replaced:
+            continue
         path = os.path.join(ROOT, "spice", level)
         if not os.path.exists(path):
             raise SpiceError(f"missing SPICE level {path}")

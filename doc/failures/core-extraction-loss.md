@@ -2,12 +2,18 @@
 
 ## Symptom
 
-The first extracted oscillator core reached 0.810, 0.728 and 1.034 GHz in band 0 at the window's high end (typ, slow, fast) against 1.375, 1.199 and 1.745 GHz for the schematic with its estimated wire loads, so core_fmax is missed at typ and slow and band 63 falls to 0.268 to 0.458 GHz. Each ring node carries 64 to 77 fF of extracted wiring, against the 7 fF that the schematic estimates.
+The first extracted oscillator core reached 0.810, 0.728 and 1.034 GHz in band 0 at the window's high end (typ, slow, fast) against 1.375, 1.199 and 1.745 GHz for the schematic with its estimated wire loads, so core_fmax was missed at typ and slow and band 63 fell to 0.268 to 0.458 GHz. Each ring node carries 64 to 77 fF of extracted wiring, against the 7 fF that the schematic estimates.
 
 ## Cause
 
-Fixed capacitance that the schematic never saw. The bank's Metal5 bottom plates, whose size is set by the MIM enclosure, sit on the node through the keepers whenever a bit is off (about 17 fF in the bank tile alone), the varactors' gate nets add 6 to 8 fF of bottom plate to vss each, and the ring-node bus and its stubs run across four to six slices. At about 0.27 of band 0's node capacitance in wiring alone, the loss is past what tail current can recover without pushing band 63 over 0.76 GHz at the fast corner.
+Two causes, of which the wiring is the smaller.
+
+Magic writes every gate finger as a transistor of its own, so the core came out as 996 transistors where the schematic has 254. The kit's model divides a transistor's outer fringe capacitance by its ng, so a finger simulated alone carries the fringe of a whole device. On one 18-finger input transistor (AC at 1 GHz, typical) the split fingers read 116 fF of gate and 24.4 fF of drain capacitance, against 102 and 17.6 fF for the same device with ng = 18. The split netlist also has 216 internal gate nodes on the ring tails' bias, and the benches' 1 Gohm shunt on each of them drew 79 nA through the bias filter's 520 kOhm, which took vbn_ring 52 mV low and the ring's current from 5.06 to 4.01 mA. With the wiring removed, the split netlist still ran 9.5 % under the schematic, and it took four times the schematic's CPU time.
+
+The wiring itself, with the fingers merged, costs about 0.2 of band 0's node capacitance. A ring node reads 264 fF in band 0 and 610 fF in band 63 (20 fF added to each ring node moved the two bands by 7.1 and 3.2 %), and the extracted wiring adds about 43 fF to band 0.
 
 ## Fix
 
-Not done yet. The fixed capacitance is to be cut (bank bottom plates and keepers, varactor gate nets, a shorter bus), the bank's capacitors scaled by the remaining factor, and the plan re-centred with the tail current, with the core bench rerun at each step.
+The benches simulate Magic's extraction with each device's fingers merged back into one transistor of the same ng and the summed junction areas (tools/merge_fingers.py, the netlist that both configurations give as the core's `extracted`; signoff matches it against the schematic). That alone brought the loss to 14.7, 17.4 and 16.3 % at fmax and 3.7, 4.3 and 4.0 % at fmin (typ, slow, fast, core bench).
+
+The bank's capacitors were then scaled by 1.2 in area, which restores the span that the wiring compresses, and the ring tails' current was raised by a third with a narrower diode in the bias cell, which re-centres the plan. Both were chosen on the range bench's crossings of the extracted core: band 0 at slow, -40 C, 1.14 V moved from 0.915 to 1.087 GHz and band 63 at fast, 125 C, 1.26 V from 0.698 to 0.749 GHz. More tail current alone raises band 63 faster than band 0 (a quarter more current lifted them by 15.3 and 13.0 % at typical), so it could not have done both.
