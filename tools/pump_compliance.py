@@ -110,10 +110,10 @@ def fixture_name(side, code, level=None):
     return name if level is None else f"{name}_v{round(level * 100)}"
 
 
-def sweep_deck(includes, vdd, pump_ports, held=None):
+def sweep_deck(includes, vdd, pump_ports, levels, held=None):
     """Every fixture's vp tied through its own ammeter to one swept node. Without `held`, one up and
-    one down fixture at each code, read at the levels for the down side's settled loop output; with
-    it, one down fixture per (code, level) with that output pinned at `held`'s value."""
+    one down fixture at each code, read at `levels` (shares of vdd) for the down side's settled loop
+    output; with it, one down fixture per (code, level) with that output pinned at `held`'s value."""
     title = "charge pump DC current against vp, " + ("loop output held" if held else "loop closed")
     lines = [title, includes.rstrip(), f"vdd vdd 0 {vdd}", model.bias_line(), ".option rshunt=1e12",
              f"vsweep sweep 0 {CENTRE * vdd:.5f}"]
@@ -131,10 +131,11 @@ def sweep_deck(includes, vdd, pump_ports, held=None):
 
     control = [".control"]
     if not held:
-        for index, level in enumerate(pump.LEVELS):
+        for level in levels:
             control += [f"alter vsweep dc = {level * vdd:.5f}", "op"]
             for code in pump.CODES:
-                control += [f"let held = v(xcp_dn{code}.{HELD_NODE})", f"echo held_dn{code}_{index} = $&held"]
+                control += [f"let held = v(xcp_dn{code}.{HELD_NODE})",
+                            f"echo {fixture_name('held_dn', code, level)} = $&held"]
     control.append(f"dc vsweep {-SWEEP_BEYOND_V:g} {vdd + SWEEP_BEYOND_V:.5f} {SWEEP_STEP_V:g}")
     vectors = [f"i(vm_{name})" for name, _, _ in fixtures]
     vectors += [f"v(xcp_{name}.{'nup' if side == 'up' else 'ndn'})" for name, side, _ in fixtures]
@@ -173,9 +174,14 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--reset-ns", type=float, default=pump.RESET_NS,
                         help="time both sides stay on after the trailing edge (the pump bench's own by default)")
+    parser.add_argument("--held-levels", type=float, nargs="*", default=[],
+                        help="more levels (shares of vdd) for the down side's held sweeps")
     args = parser.parse_args()
     if not args.reset_ns > 0:
         raise ValueError(f"reset pulse {args.reset_ns} ns")
+    if any(not 0 < level < 1 for level in args.held_levels):
+        raise ValueError(f"held levels {args.held_levels} must lie between 0 and 1")
+    levels = sorted(set(pump.LEVELS) | set(args.held_levels))
 
     env = spice.environment()
     folder = env["SIGNOFF_DIR"]
@@ -186,7 +192,7 @@ def main():
           f"{os.environ.get('SIGNOFF_TEMP', 'corner')} C, {vdd} V, reset {args.reset_ns:g} ns")
 
     # closed loop, and the pulse pairs beside it
-    deck, closed_names = sweep_deck(includes, vdd, pump_ports)
+    deck, closed_names = sweep_deck(includes, vdd, pump_ports, levels)
     jobs = [(os.path.join(folder, "closed"), "closed", deck),
             (os.path.join(folder, "currents"), "currents", pump.current_deck(includes, vdd, pump_ports, pump.LEVELS))]
     cases = [(code, level) for code in pump.CODES for level in pump.LEVELS]
@@ -198,12 +204,12 @@ def main():
     settled = spice.figures(logs[0])
     held = {}
     for code in pump.CODES:
-        for index, level in enumerate(pump.LEVELS):
-            name = f"held_dn{code}_{index}"
+        for level in levels:
+            name = fixture_name("held_dn", code, level)
             if name not in settled:
                 raise measure.MeasureError(f"no {name}")
             held[(code, level)] = settled[name]
-    deck, held_names = sweep_deck(includes, vdd, pump_ports, held)
+    deck, held_names = sweep_deck(includes, vdd, pump_ports, levels, held)
     spice.run(os.path.join(folder, "held"), "held", deck)
 
     volts, closed, closed_nodes = read_sweep(os.path.join(folder, "closed", "sweep.txt"), closed_names)
