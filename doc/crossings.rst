@@ -121,7 +121,8 @@ Two cases miss their design figure:
 
 - The PFD's zero-error reset pulse is 588 ps (slow and cold) and 608 ps (slow transistors with
   fast passives). The pfd_reset deck at slow_1p14V_125C itself reads 608 ps, so these crossings are no worse than the slow corner, but every one of them is longer than the 531 ps that the pump and the note on the PFD reset width were sized for. Both pump currents are on for that
-  long each cycle, so the pump's charge figures need a run with the longer pulse.
+  long each cycle. The pump's pulse pairs with a 608 ps reset pulse are in the pump section
+  below.
 - The PFD's windows are 1.3 and 6.1 ns wide in the slow and cold crossing, against about 1 and
   5 ns. A wide window of 6 ns lets the lock detector hold its flag over a larger phase error
   before it declares a loss.
@@ -209,7 +210,119 @@ The pump bench (``benches/pump.py``) was run once at the passive crossings throu
 configuration outside the repository. Slow transistors with bcs passives gave a charge ratio of
 0.581 to 0.883, and fast transistors with wcs passives 0.574 to 0.893, as at the corners. The pump
 misses its charge rows at every corner and crossing (see the failure note on pump charge sharing).
-The PFD's longer reset pulse at the slow crossings (above) was not run on the pump bench.
+
+Compliance at 1.14 V
+^^^^^^^^^^^^^^^^^^^^
+
+The window's ends at 1.14 V are 0.342 and 0.798 V, the tightest of the supply range. The pump was
+run there at each process, at -40 and 125 C, on the schematic, at the landed unit current (vdd/9
+over R1). The pump bench ran through ``signoff sim signoff/anitri.toml pump`` with ``--at vdd=1.14``
+and each temperature on commit 283b58a, one run a condition, 0.61 to 0.90 CPU minutes each.
+``tools/pump_compliance.py`` ran through its own configuration outside CI (``signoff sim
+tools/pump_compliance.toml compliance`` and ``compliance_reset608``, same corners and ``--at``
+settings) on commit 5928e2d, 1.0 to 2.2 CPU minutes a run.
+
+The tool sweeps vp from 0.1 V under vss to 0.1 V over vdd in 2 mV steps with the up side or the down
+side on, at 6 and 37 units. The down current is set by the a2 loop, which matches the sinks to a
+replica at vp. Its output (vgn) sits on a 36 by 36 um cap_cmim and does not move within a pulse, so
+a second sweep holds vgn at the value it settled to at the level. The up sources' gate comes from
+the a1 loop on a reference of its own, which does not see vp. The 3 % point is the vp past the
+window's end on each side's own rail side where the current is 3 % under its value at that end, the
+up side from 0.798 V towards vdd and the down side from 0.342 V towards vss with vgn held. The tool
+also runs the pump bench's pulse pairs and reads the peak excursion of vp in each pair's window (the
+kick, measured on the pump, not the ideal pump's kick of the attempt record). "Kept" is the current
+at the far end of the 0.05 ns pulse's kick over the current at the level, from the same sweeps. With
+the bench's own 0.4 ns reset pulse the tool reproduces every ratio of the pump bench exactly, and
+its second bench runs the pairs with the PFD's longest zero-error reset pulse (608 ps) instead. The
+worst pair is the smallest charge ratio over the three levels and three widths on that side.
+
+==================  =======  =====  =======  =====  ====  ========  =======  =====  ======  ======
+Condition           Process  T (C)  vdd (V)  Units  Side  3 % (V)   0.05 ns  Kept   Worst   Worst
+                                                                    kick            pair,   pair,
+                                                                    (mV)            0.4 ns  608 ps
+==================  =======  =====  =======  =====  ====  ========  =======  =====  ======  ======
+tt_1p14V_m40C       tt       -40    1.14     6      up    0.926     13.7     0.998  0.641   0.671
+tt_1p14V_m40C       tt       -40    1.14     6      down  0.276     22.4     0.990  0.650   0.666
+tt_1p14V_m40C       tt       -40    1.14     37     up    0.922     38.4     0.993  0.556   0.542
+tt_1p14V_m40C       tt       -40    1.14     37     down  0.271     71.1     0.970  0.602   0.580
+tt_1p14V_125C       tt       125    1.14     6      up    0.928     10.8     0.999  0.601   0.633
+tt_1p14V_125C       tt       125    1.14     6      down  0.262     21.8     0.992  0.605   0.629
+tt_1p14V_125C       tt       125    1.14     37     up    0.915     37.5     0.994  0.524   0.518
+tt_1p14V_125C       tt       125    1.14     37     down  0.260     69.5     0.975  0.584   0.576
+ss_1p14V_m40C_wcs   ss       -40    1.14     6      up    0.927     10.2     0.998  0.648   0.678
+ss_1p14V_m40C_wcs   ss       -40    1.14     6      down  0.277     22.2     0.990  0.689   0.708
+ss_1p14V_m40C_wcs   ss       -40    1.14     37     up    0.924     32.2     0.994  0.591   0.576
+ss_1p14V_m40C_wcs   ss       -40    1.14     37     down  0.271     69.0     0.971  0.659   0.639
+slow_1p14V_125C     ss       125    1.14     6      up    0.930     9.3      0.999  0.628   0.656
+slow_1p14V_125C     ss       125    1.14     6      down  0.262     21.3     0.993  0.646   0.662
+slow_1p14V_125C     ss       125    1.14     37     up    0.916     32.7     0.995  0.571   0.562
+slow_1p14V_125C     ss       125    1.14     37     down  0.261     68.1     0.976  0.641   0.633
+ff_1p14V_m40C_bcs   ff       -40    1.14     6      up    0.926     17.7     0.997  0.639   0.671
+ff_1p14V_m40C_bcs   ff       -40    1.14     6      down  0.274     22.8     0.990  0.634   0.644
+ff_1p14V_m40C_bcs   ff       -40    1.14     37     up    0.921     44.6     0.991  0.519   0.505
+ff_1p14V_m40C_bcs   ff       -40    1.14     37     down  0.271     74.2     0.969  0.543   0.519
+ff_1p14V_125C_bcs   ff       125    1.14     6      up    0.926     11.0     0.999  0.579   0.615
+ff_1p14V_125C_bcs   ff       125    1.14     6      down  0.262     23.1     0.992  0.590   0.610
+ff_1p14V_125C_bcs   ff       125    1.14     37     up    0.915     42.2     0.993  0.490   0.484
+ff_1p14V_125C_bcs   ff       125    1.14     37     down  0.260     72.4     0.974  0.524   0.513
+==================  =======  =====  =======  =====  ====  ========  =======  =====  ======  ======
+
+The ``tt`` rows are the typical corner at 1.14 V, ``ss_1p14V_m40C_wcs`` is the slow corner at -40 C,
+and ``ff_1p14V_m40C_bcs`` and ``ff_1p14V_125C_bcs`` (the fast, hot, low-supply crossing) are the
+fast corner at 1.14 V. The smallest charge ratio of a condition is its 37-unit up row, always the 1
+ns pair at 0.7 vdd, and reads as on the pump bench (charge_ratio_min 0.4903 to 0.5912). With the 608
+ps reset pulse charge_ratio_min falls by 0.006 to 0.015 (0.4842 to 0.5758) and charge_ratio_max
+reads 0.8341 to 0.8838 against 0.8279 to 0.9085. The longer reset pulse moves the 6-unit ratios by
+-0.025 to +0.052 and the 37-unit ones by -0.040 to +0.002, the 0.05 ns kicks by at most 1.3 mV and
+the others by at most 4.4 mV.
+
+DC current
+^^^^^^^^^^
+
+With the a2 loop closed, the DC down current does not droop at 0.342 V. At 37 units it reads 1.4 to
+2.6 % above its value at the window's centre (0.0 to 0.4 % at 6 units), because the loop raises vgn
+as the sinks lose drain voltage, and it falls 3 % under the centre's value only at 0.009 to 0.045 V.
+The up current at 0.798 V is 1.7 to 2.7 % under its centre value, and its 3 % point from the centre
+lies at 0.816 to 0.869 V. The DC down current at 37 units and 0.798 V is 3.0 % (ff_1p14V_125C_bcs,
+0.9695) and 3.3 % (ff_1p14V_m40C_bcs, 0.9666) under its centre value and 2.1 to 2.8 % under it at
+the other conditions. That is a change of the pump's gain over the window, which the model's charge
+fit takes at each level, not a loss of compliance.
+
+Pulses
+^^^^^^
+
+At the window's ends every 0.05 ns pulse keeps its current within 3 % except the down pulse at 37
+units at 0.342 V, and so does every pulse at 6 units except the 1 ns down pulse. The 0.05 ns down
+pulse at 37 units moves vp down by 68 to 74 mV, against 71 to 82 mV from 0.342 V to the 3 % point,
+so its current at the kick's bottom falls by 2.4 to 3.1 %. The fall is 3.0 % at tt_1p14V_m40C and
+3.1 % at ff_1p14V_m40C_bcs, and at most 2.6 % at 125 C. At 0.798 V the 0.05 ns up pulse at 37 units
+moves vp by 32 to 45 mV against 117 to 126 mV of room, and keeps 0.991 to 0.995. The 1 ns down pulse
+at 6 units keeps 0.955 to 0.968 (84 to 104 mV kicks). At 37 units the 0.2 ns down pulse keeps 0.906
+to 0.938 and the 0.2 ns up pulse 0.977 to 0.984, and the 1 ns pulses take vp to vss (down) or to
+1.05 to 1.09 V (up), far outside compliance.
+
+The sinks' own drain (ndn) sits at 0.238 to 0.251 V at the 3 % point at 37 units (0.02 V under vp)
+and at 0.258 to 0.273 V at 6 units. The held down current does not fall at a knee. At
+ff_1p14V_m40C_bcs with vgn held at its 0.3 vdd value it rises by 7 % from 0.3 to 0.5 V of vp, where
+ndn stops following vp, so the 3 % point moves up with the level at which vgn settled. At the same
+condition the 3 % point lies 71.4, 74.4, 77.6, 81.2 and 89.9 mV under a level of 0.30, 0.32, 0.34,
+0.36 and 0.40 vdd, while the 0.05 ns kick grows from 74.2 mV at 0.3 vdd to 85.8 mV at 0.5 vdd. A
+higher low end therefore gains about 0.11 mV of room a millivolt. The 0.05 ns down pulse at 37 units
+stays within 3 % at every condition above with the low end at 0.34 vdd (about 1 mV to spare at
+ff_1p14V_m40C_bcs, by interpolation of the kick) and with 3.5 mV to spare at 0.36 vdd.
+
+Two sink variants were run with the same tool at ff_1p14V_m40C_bcs (and the first also at
+tt_1p14V_m40C and slow_1p14V_125C), each in a copy of commit 5928e2d outside the repository with the
+sinks and the a2 loop's replica sink changed alike, so the unit current stays. Sinks twice as wide
+at the same 2 um length moved the 3 % point at 0.3 vdd up by 11 to 13 mV and kept 0.966 to 0.974
+(worse than the landed pump), while charge_ratio_max fell from 0.861 to 0.779 and the worst 6-unit
+down pair from 0.634 to 0.586 (ff_1p14V_m40C_bcs). Sinks twice as wide and twice as long put the 3 %
+point at 0.257 V and kept 0.976 with a 68 mV kick, with charge_ratio_min 0.523 and charge_ratio_max
+0.793 against 0.519 and 0.861 and the worst 6-unit pairs at 0.585 against 0.634 (down) and 0.639
+(up), at four times the sinks' area. Wider sinks at their present length do not restore compliance
+at 0.342 V. Of the two means, the figures support raising the window's low end to 0.34 to 0.36 vdd
+(0.388 to 0.410 V at 1.14 V), and a longer sink is the one change to the pump that held the pulse
+within 3 % in these runs.
 
 Start-up
 ~~~~~~~~
