@@ -148,6 +148,37 @@ class Ring(unittest.TestCase):
         for found in oscillator.ring_frequencies(time, nodes, 0.6, 2, 10.0):
             self.assertAlmostEqual(found / (3 * ring), 1.0, delta=5e-3)
 
+    def test_nodes_off_their_spacing_read_the_ring_alone(self):
+        # the ring steps from 0.30 to 0.33 GHz at the second segment; nodes sit up to 4 deg off
+        step, count = 5e-12, 4
+        stop = oscillator.stop_ns(count, 10.0) * 1e-9
+        change = oscillator.starts(count, 10.0)[1] * 1e-9
+        errors = [0.0, 4.0, -3.0, 2.5, -4.0, 1.0]
+        time, phase, phases = [], 0.0, []
+        moment = 0.0
+        while moment <= stop:
+            time.append(moment)
+            phases.append(phase)
+            phase += 2 * math.pi * (0.30e9 if moment < change else 0.33e9) * step
+            moment += step
+        nodes = [[0.6 + 0.45 * math.cos(value - math.radians(angle + error)) for value in phases]
+                 for angle, error in zip(range(0, 360, 60), errors)]
+        found = oscillator.ring_frequencies(time, nodes, 0.6, count, 10.0)
+        for rate, ring in zip(found, (0.30e9, 0.33e9, 0.33e9, 0.33e9)):
+            self.assertAlmostEqual(rate / (3 * ring), 1.0, delta=4e-4)
+        # the merged edges alone are read with the nodes' errors in them
+        merged = sorted(edge for node in nodes for edge in measure.crossings(time, node, 0.6, rising=True))
+        plain = [3.0 * rate / 6 for rate in oscillator.per_segment(merged, count, 10.0, 5)]
+        self.assertGreater(max(abs(rate / (3 * 0.33e9) - 1.0) for rate in plain[1:]), 1e-3)
+
+    def test_a_node_with_no_crossing_fails(self):
+        time = [index * 1e-11 for index in range(4000)]
+        nodes = [[0.6 + 0.45 * math.cos(2 * math.pi * 0.3e9 * moment - math.radians(angle)) for moment in time]
+                 for angle in range(0, 360, 60)]
+        nodes[3] = [0.1] * len(time)
+        with self.assertRaises(measure.MeasureError):
+            oscillator.ring_frequencies(time, nodes, 0.6, 2, 10.0)
+
     def test_still_ring_fails(self):
         time = [index * 1e-11 for index in range(4000)]
         nodes = [[0.6] * len(time) for _ in range(6)]

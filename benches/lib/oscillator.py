@@ -1,4 +1,5 @@
 """The oscillator with its real loads, stepped through bands and control voltages in one transient."""
+import bisect
 import math
 import re
 
@@ -325,8 +326,39 @@ def segment_frequencies(time, clock, level, count, segment_ns=SEGMENT_NS):
 def ring_frequencies(time, nodes, level, count, segment_ns=SEGMENT_NS):
     """Output frequency in each segment, as three times the ring's, from the rising crossings
     of six ring nodes 60 deg apart; this holds where the output chain cannot follow."""
-    edges = sorted(edge for node in nodes for edge in measure.crossings(time, node, level, rising=True))
+    crossings = [measure.crossings(time, node, level, rising=True) for node in nodes]
+    edges = sorted(edge for node in aligned(crossings) for edge in node)
     return [3.0 * rate / len(nodes) for rate in per_segment(edges, count, segment_ns, 5)]
+
+
+def aligned(crossings):
+    """Each node's edges moved by its own static phase error, so that the nodes' edges fall
+    exactly 1/len apart. The drawn core's nodes sit a few degrees off their ideal spacing, and
+    a segment that holds only a few ring cycles would read that as a frequency error."""
+    first = crossings[0]
+    if len(first) < 2:
+        raise measure.MeasureError(f"{len(first)} crossings of the first node, the oscillator did not run")
+    result = [list(first)]
+    for index, edges in enumerate(crossings[1:], start=1):
+        fractions, periods = [], []
+        for edge in edges:
+            place = bisect.bisect_right(first, edge) - 1
+            if 0 <= place < len(first) - 1:
+                period = first[place + 1] - first[place]
+                fractions.append((edge - first[place]) / period - index / len(crossings))
+                periods.append((edge, period))
+        if not fractions:
+            raise measure.MeasureError(f"node {index} has no crossing between two of the first node's")
+        wrapped = sorted((fraction + 0.5) % 1.0 - 0.5 for fraction in fractions)
+        error = wrapped[len(wrapped) // 2]
+        local = dict(periods)
+        moved = []
+        for edge in edges:
+            place = min(max(bisect.bisect_right(first, edge) - 1, 0), len(first) - 2)
+            period = local.get(edge, first[place + 1] - first[place])
+            moved.append(edge - error * period)
+        result.append(moved)
+    return result
 
 
 def segment_edges(time, clock, level, count, index, segment_ns=SEGMENT_NS):
