@@ -50,7 +50,7 @@ loop: netlists
 	signoff sim signoff/anitri.toml loop --corner $(CORNER)
 
 # the whole transistor IP from preset release at typical, outside CI (about 50 CPU minutes)
-loop-transistor: netlists
+loop-transistor: netlists layout
 	signoff sim benches/loop_transistor.toml loop_transistor --corner typ_1p20V_25C --out build/loop_transistor
 
 tune: netlists
