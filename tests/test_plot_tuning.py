@@ -60,8 +60,9 @@ class Run(unittest.TestCase):
     def test_plot_is_small(self):
         fake_run(self.folder)
         path = os.path.join(self.folder, "tuning_curves.png")
-        plot_tuning.plot(plot_tuning.read_run(self.folder), path)
-        self.assertLess(os.path.getsize(path), 100_000)
+        tables = plot_tuning.read_run(self.folder)
+        plot_tuning.plot([(tables, "extracted core"), (tables, "schematic")], path)
+        self.assertLess(os.path.getsize(path), 150_000)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Tuning curves of the three corners from the tune bench's band tables of one signoff run."""
+"""Tuning curves of the three corners from the tune bench's band tables of a signoff run, and of a second\nrun beside it."""
 import argparse
 import os
 import sys
@@ -35,12 +35,7 @@ def read_run(run, corners=CORNERS):
     return tables
 
 
-def plot(tables, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as pyplot
-
-    figure, axes = pyplot.subplots(figsize=(6.4, 4.4), dpi=90)
+def draw(axes, tables, title):
     for corner, table in tables.items():
         bands = range(len(table["low"]))
         low = [value / 1e9 for value in table["low"]]
@@ -53,12 +48,24 @@ def plot(tables, path):
         axes.axhline(target, color="black", linewidth=0.8, linestyle="--")
         axes.text(63.5, target, f" {target:.2f} GHz", fontsize=7, va="center")
     commit = next(iter(tables.values()))["commit"]
-    axes.set_title(f"Tuning curves, tune bench at commit {commit}, schematic with estimated wire loads", fontsize=8)
+    axes.set_title(f"{title}, tune bench at commit {commit}", fontsize=8)
     axes.set_xlabel("band, b[5:0]")
     axes.set_ylabel("output frequency (GHz)")
     axes.set_xlim(-1, 70)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=6, loc="upper right", ncol=1)
+
+
+def plot(runs, path):
+    """runs: (tables, title) pairs, one panel each."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+
+    figure, panels = pyplot.subplots(1, len(runs), figsize=(6.4 * len(runs), 4.4), dpi=90, sharey=True,
+                                     squeeze=False)
+    for axes, (tables, title) in zip(panels[0], runs):
+        draw(axes, tables, title)
     figure.tight_layout()
     figure.savefig(path)
     pyplot.close(figure)
@@ -67,15 +74,20 @@ def plot(tables, path):
 def main():
     parser = argparse.ArgumentParser(description="tuning curves from a signoff run's tune band tables")
     parser.add_argument("run", help="output folder of the signoff run, for example build/signoff/anitri")
+    parser.add_argument("--title", default="extracted core")
+    parser.add_argument("--beside", help="a second run's folder, drawn in a panel of its own")
+    parser.add_argument("--beside-title", default="schematic with estimated wire loads")
     parser.add_argument("--plot", default=os.path.join(ROOT, "doc", "plots", "tuning_curves.png"))
     arguments = parser.parse_args()
     try:
-        tables = read_run(arguments.run)
+        runs = [(read_run(arguments.run), arguments.title)]
+        if arguments.beside:
+            runs.append((read_run(arguments.beside), arguments.beside_title))
     except measure.MeasureError as error:
         print(f"plot_tuning: {error}", file=sys.stderr)
         sys.exit(1)
     os.makedirs(os.path.dirname(os.path.abspath(arguments.plot)), exist_ok=True)
-    plot(tables, arguments.plot)
+    plot(runs, arguments.plot)
     print(f"wrote {arguments.plot}")
 
 

@@ -126,7 +126,7 @@ mkdir -p "$HOME/.xschem"
 
 Then `make` builds the netlists, `make loop` runs the loop bench at the typical corner (`CORNER=` picks another) and prints its lock figures, `make logic-tests` runs the logic's reset test and directed testbenches in Icarus, and `make test` runs the unit tests of the measurement code, the logic's tests and `signoff run` on every configuration in `signoff/`. CI runs `bash .ci/run`, which calls `make test`.
 
-`python3 tools/plot_tuning.py build/signoff/anitri` draws the tune bench's band tables of a whole run at the three corners into `doc/plots/tuning_curves.png`, with the run's commit in its title (it needs matplotlib). `make bench-NAME CORNER=ss_1p14V_m40C_wcs` runs a first-cut deck at a crossing of the specification's ranges, and the crossing runs are recorded in `doc/crossings.rst`.
+`python3 tools/plot_tuning.py build/signoff/anitri --beside OTHER_RUN` draws the tune bench's band tables of a whole run at the three corners into `doc/plots/tuning_curves.png`, with a second run (the schematic's) in a panel beside it and each run's commit in its title (it needs matplotlib). `make bench-NAME CORNER=ss_1p14V_m40C_wcs` runs a first-cut deck at a crossing of the specification's ranges, and the crossing runs are recorded in `doc/crossings.rst`.
 
 `make loop-transistor` runs the whole transistor IP from preset release at typical for 80 reference cycles, outside CI, and its result is recorded in `doc/loop.rst`. `python3 tools/plot_lock.py` draws the loop bench's settling run (`settle/lock_transient.txt` of a run folder) into `doc/plots/lock_transient.png`, naming the run.
 
