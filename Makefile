@@ -35,7 +35,7 @@ build/layout/oscillator_core.gds: layout/oscillator_core.tcl tools/finish_gds.py
 build/merged/oscillator_core.spice: build/layout/oscillator_core.gds build/lvs/oscillator_core.spice tools/merge_fingers.py
 	signoff extract -D merged= signoff/oscillator_core.toml oscillator_core
 	mkdir -p build/merged
-	python3 tools/merge_fingers.py build/extracted/oscillator_core.spice $@
+	python3 tools/merge_fingers.py build/extracted/oscillator_core.spice $@ --rf build/lvs/oscillator_core.spice
 
 # layout plot for the documents
 doc/plots/oscillator_core.png: build/layout/oscillator_core.gds tools/plot_layout.py

@@ -14,6 +14,8 @@ TARGETS_HZ = (1.0e9, 0.8e9)
 PROBE_BANDS = [12, 20, 28, 36, 44, 52]
 LAST_BAND = 63
 SEGMENT_NS = 10.0
+# band 52 runs near 0.4 GHz at slow, -40 C and 1.14 V, and a 10 ns segment holds too few edges there
+PROBE_SEGMENT_NS = 14.0
 LEAD = 2
 
 # Only the ring is read, so the deck has the tune bench's ring loads, but not its 30 ps ceiling. With
@@ -26,15 +28,15 @@ MAX_STEP_PS = 20.0
 OPTIONS = "xmu=0.4 klu"
 
 
-def frequencies(env, folder, name, bands, controls):
+def frequencies(env, folder, name, bands, controls, segment_ns=SEGMENT_NS):
     vdd = float(env["SIGNOFF_VDD"])
     place = os.path.join(folder, name)
     spice.cleanup(place, "oscillator.dat")
     loads = oscillator.ring_loads(env["SIGNOFF_NETLIST"])
-    spice.run(place, name, oscillator.deck(spice.includes(env), vdd, bands, controls, SEGMENT_NS, options=OPTIONS,
+    spice.run(place, name, oscillator.deck(spice.includes(env), vdd, bands, controls, segment_ns, options=OPTIONS,
                                            loads=loads, outputs=oscillator.PHASES, max_step_ps=MAX_STEP_PS))
     time, columns = measure.read_table(os.path.join(place, "oscillator.dat"), oscillator.COLUMNS)
-    return oscillator.ring_frequencies(time, columns[6:12], vdd / 2, len(bands), SEGMENT_NS)
+    return oscillator.ring_frequencies(time, columns[6:12], vdd / 2, len(bands), segment_ns)
 
 
 def main():
@@ -43,7 +45,7 @@ def main():
     vdd = float(env["SIGNOFF_VDD"])
 
     # band probe at the window centre
-    probed = frequencies(env, folder, "probe", PROBE_BANDS, [0.5 * vdd] * len(PROBE_BANDS))
+    probed = frequencies(env, folder, "probe", PROBE_BANDS, [0.5 * vdd] * len(PROBE_BANDS), PROBE_SEGMENT_NS)
     chosen = [tuning.nearest_band(PROBE_BANDS, probed, target, LAST_BAND) for target in TARGETS_HZ]
 
     # both bands swept across the window in one run

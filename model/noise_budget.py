@@ -240,7 +240,7 @@ def ring_deck(includes, vdd, band, control, stop, kicks, name="ring", vbn=None):
 
 
 def frozen_deck(includes, vdd, band, control, bias, moments, name):
-    """The ring core with every node held at the voltages of each point of the cycle, through a
+    """The oscillator core with every ring node held at the voltages of each point of the cycle, through a
     noiseless 1 Ohm, so the node's short-circuit noise current reads as volts on the kicked node.
     With bias given, the tails' gates and both varactor biases are held there and the bias cell's
     noise is left out; with None, the bias cell drives them through its filter."""
@@ -254,14 +254,16 @@ def frozen_deck(includes, vdd, band, control, bias, moments, name):
     lines += oscillator.bit_sources(("b", "012345"), [band], [0.0], vdd)
     for angle, volts in zip(ANGLES, moments[0]):
         drive = " ac 1" if angle == 0 else ""
-        lines += [f"vh{angle:03d} h{angle:03d} 0 dc {volts:.5f}{drive}", f"rh{angle:03d} h{angle:03d} n{angle:03d} 1 noisy=0"]
-    lines.append("xring vctrl b0 b1 b2 b3 b4 b5 vbn_ring vvar_low vvar_high " + " ".join(f"n{angle:03d}" for angle in ANGLES)
-                 + " vdd 0 ring_core")
+        lines += [f"vh{angle:03d} h{angle:03d} 0 dc {volts:.5f}{drive}",
+                  f"rh{angle:03d} h{angle:03d} xcore.ring{angle:03d} 1 noisy=0"]
+    # the drawn core keeps its ring nodes inside, so they are reached by their flattened names
+    lines.append("xcore vctrl b0 b1 b2 b3 b4 b5 vbn_ring vvar_low vvar_high comb0 comb90 comb180 comb270 vdd 0 "
+                 "oscillator_core")
     lines.append(".control")
     decade = f"dec 2 {NOISE_FREQUENCIES[0]:g} {NOISE_FREQUENCIES[-1]:g}"
     for index, volts in enumerate(moments):
         lines += [f"alter @vh{angle:03d}[dc] = {value:.5f}" for angle, value in zip(ANGLES, volts)]
-        lines += [f"noise v(n000) vh000 {decade}", "setplot noise1", f"wrdata {name}{index:02d}.dat onoise_spectrum",
+        lines += [f"noise v(xcore.ring000) vh000 {decade}", "setplot noise1", f"wrdata {name}{index:02d}.dat onoise_spectrum",
                   "destroy all"]
         if bias is not None:
             lines += ["op", "print i(vh000)", f"alter @vbn[dc] = {bias[0] + BIAS_STEP:.5f}", "op", "print i(vh000)",

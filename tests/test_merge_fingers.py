@@ -65,6 +65,19 @@ class MergeFingers(unittest.TestCase):
             self.assertIn(kept, text)
         self.assertNotIn("X0 d g s", text)
 
+    def test_rf_transistors_of_the_schematic_get_their_mode_back(self):
+        lines, _ = self.merged()
+        with open(os.path.join(CASES, "fingers_schematic.spice")) as handle:
+            counts = merge_fingers.rf_devices(handle.readlines(), "fingers")
+        self.assertEqual(counts, {("sg13_lv_nmos", "vss", ("ctl", "ctl"), 0.5e-6): 2})
+        # the case's one varactor is short of the schematic's two, so the count refuses it
+        with self.assertRaises(ValueError):
+            merge_fingers.mark_rf(lines, counts)
+        marked = merge_fingers.mark_rf(lines, {("sg13_lv_nmos", "vss", ("ctl", "ctl"), 0.5e-6): 1})
+        flagged = [line for line in marked if line.rstrip().endswith("rfmode=1")]
+        self.assertEqual(len(flagged), 1)
+        self.assertTrue(flagged[0].split()[1:4] == ["ctl", "gate", "ctl"])
+
     def test_garbled_and_empty_fail(self):
         with tempfile.TemporaryDirectory() as folder:
             out = os.path.join(folder, "out.spice")

@@ -9,7 +9,11 @@ and the summed junction areas and perimeters of each of the two nets.  The kit's
 models take given areas as they are, with no ng adjustment, so the junctions are
 unchanged.  Every other line (capacitors, resistors, MIM caps, comments) is kept as it is.
 
-usage: merge_fingers.py IN.spice OUT.spice
+Magic writes the kit's RF transistors as plain ones, so with --rf SCHEMATIC every merged device
+that matches an rfmode=1 device of the schematic (same model, bulk and length, drain and source on
+the same two ports) gets rfmode=1 back, and the count must equal the schematic's.
+
+usage: merge_fingers.py IN.spice OUT.spice [--rf SCHEMATIC.spice]
 """
 import re
 import sys
@@ -91,7 +95,85 @@ def merge(lines):
     return text, count
 
 
+def subcircuits(lines):
+    """name -> (ports, body lines) of every subcircuit, continuation lines joined."""
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] = joined[-1].rstrip("\n") + " " + line[1:]
+        else:
+            joined.append(line)
+    found, name = {}, None
+    for line in joined:
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt":
+            name = fields[1]
+            found[name] = ([field for field in fields[2:] if "=" not in field], [])
+        elif fields[0].lower().startswith(".ends"):
+            name = None
+        elif name is not None:
+            found[name][1].append(line)
+    return found
+
+
+def rf_devices(schematic, top):
+    """(signature, count) of the rfmode=1 transistors under top, with nets renamed to top's."""
+    cells = subcircuits(schematic)
+    if top not in cells:
+        raise ValueError(f"the schematic has no subcircuit {top}")
+    counts = {}
+
+    def walk(name, nets):
+        ports, body = cells[name]
+        for line in body:
+            fields = line.split()
+            words = [field for field in fields if "=" not in field]
+            if len(fields) > 5 and fields[5] in MOS:
+                params = dict(field.lower().split("=", 1) for field in fields[6:] if "=" in field)
+                if params.get("rfmode") == "1":
+                    drain, source = (nets.get(net, "") for net in (fields[1], fields[3]))
+                    if not drain or not source:
+                        raise ValueError(f"an rf transistor of {name} has an end inside the cell: {line.strip()}")
+                    key = (fields[5], nets.get(fields[4], ""), tuple(sorted((drain, source))),
+                           value(params["l"]))
+                    counts[key] = counts.get(key, 0) + int(params.get("m", "1"))
+            elif words[0][:1] in "xX" and words[-1] in cells:
+                inner = cells[words[-1]][0]
+                if len(inner) != len(words) - 2:
+                    raise ValueError(f"{words[0]} of {name} has {len(words) - 2} nets for {len(inner)} ports")
+                walk(words[-1], {port: nets.get(net, "") for port, net in zip(inner, words[1:-1])})
+
+    walk(top, {port: port for port in cells[top][0]})
+    return counts
+
+
+def mark_rf(lines, counts):
+    """rfmode=1 on each merged transistor that matches an rf signature; the counts must agree."""
+    found = dict.fromkeys(counts, 0)
+    marked = []
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0].startswith("XM"):
+            params = dict(field.split("=", 1) for field in fields[6:])
+            key = (fields[5], fields[4], tuple(sorted((fields[1], fields[3]))), value(params["l"]))
+            if key in counts:
+                found[key] += 1
+                line = line.rstrip("\n") + " rfmode=1\n"
+        marked.append(line)
+    wrong = [key for key in counts if found[key] != counts[key]]
+    if wrong:
+        raise ValueError("rf transistors: " + "; ".join(f"{key}: {found[key]} merged against {counts[key]}"
+                                                         for key in wrong))
+    return marked
+
+
 def main(argv):
+    schematic = None
+    if len(argv) == 5 and argv[3] == "--rf":
+        schematic = argv[4]
+        argv = argv[:3]
     if len(argv) != 3:
         sys.exit(__doc__)
     with open(argv[1]) as handle:
@@ -100,7 +182,11 @@ def main(argv):
         sys.exit(f"{argv[1]}: no subcircuit")
     try:
         text, count = merge(lines)
-    except ValueError as error:
+        if schematic:
+            top = next(line.split()[1] for line in lines if line.lower().startswith(".subckt"))
+            with open(schematic) as handle:
+                text = mark_rf(text, rf_devices(handle.readlines(), top))
+    except (ValueError, OSError) as error:
         sys.exit(f"{argv[1]}: {error}")
     if count == 0:
         sys.exit(f"{argv[1]}: no transistor")

@@ -16,4 +16,6 @@ The wiring itself, with the fingers merged, costs about 0.2 of band 0's node cap
 
 The benches simulate Magic's extraction with each device's fingers merged back into one transistor of the same ng and the summed junction areas (tools/merge_fingers.py, the netlist that both configurations give as the core's `extracted`; signoff matches it against the schematic). That alone brought the loss to 14.7, 17.4 and 16.3 % at fmax and 3.7, 4.3 and 4.0 % at fmin (typ, slow, fast, core bench).
 
+Magic also writes the drawn RF varactors as plain transistors, whose model has far less gate charge than the kit's RF model (rfmode = 1, which the schematic uses). On the plain model the oscillator's gain at 1.0 GHz read 89 MHz/V at typical against 126 MHz/V with rfmode = 1 (core deck, band 14, 0.45 to 0.55 vdd), and the pump code needed for the loop gain ran past the DAC at N = 16 to 19. The merge puts rfmode = 1 back on every merged transistor that matches an RF transistor of the schematic (same model, bulk and length, ends on the same ports), and fails when the counts differ.
+
 The bank's capacitors were then scaled by 1.2 in area, which restores the span that the wiring compresses, and the ring tails' current was raised by a third with a narrower diode in the bias cell, which re-centres the plan. Both were chosen on the range bench's crossings of the extracted core: band 0 at slow, -40 C, 1.14 V moved from 0.915 to 1.087 GHz and band 63 at fast, 125 C, 1.26 V from 0.698 to 0.749 GHz. More tail current alone raises band 63 faster than band 0 (a quarter more current lifted them by 15.3 and 13.0 % at typical), so it could not have done both.
