@@ -30,8 +30,11 @@ KICK_FLAT = 10e-12
 KICK_CHARGE = KICK_AMPS * (KICK_EDGE + KICK_FLAT)
 KICK_CYCLES = 2
 # kicks planned from the fitted oscillator's period run beside the reference run while the period
-# read from it lies this close; otherwise the kicked run is made again after it
-KICK_PLAN_TOLERANCE = 0.01
+# read from it lies this close; otherwise the kicked run is made again after it. Each kick's phase
+# step misses 1/24 cycle by about twice the period's error, so 24 kicks miss a whole cycle by 48
+# times it. A fitted frequency 0.43 % high at slow_1p14V_125C left a fifth of the cycle unsampled,
+# and the ISF then missed the vbn step by a third.
+KICK_PLAN_TOLERANCE = 0.002
 SETTLE_NS = 20.0
 LONGEST_PERIOD_NS = 3.1
 # 200 steps of the ring's 3.0 ns cycle at 1.0 GHz. Against 10 ps at typ_1p20V_25C the jitter read

@@ -152,10 +152,10 @@ class Kicks(unittest.TestCase):
 
     def test_planned_kicks_stand_only_near_the_measured_period(self):
         planned = budget.kick_times(3e-9)
-        kicks, kept = budget.choose_kicks(planned, 21e-9, 3e-9 * 1.005)
+        kicks, kept = budget.choose_kicks(planned, 21e-9, 3e-9 * 1.0015)
         self.assertIs(kept, planned)
         self.assertEqual(kicks, planned)
-        for measured in (3e-9 * 1.02, 3e-9 / 1.02):
+        for measured in (3e-9 * 1.0043, 3e-9 / 1.0043):
             kicks, kept = budget.choose_kicks(planned, 21e-9, measured)
             self.assertIsNone(kept)
             self.assertAlmostEqual(kicks[0], 21e-9, delta=1e-15)
