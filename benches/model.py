@@ -24,12 +24,26 @@ import spice  # noqa: E402
 
 ROOT = spice.ROOT
 FIT_BANDS = (0, 21, 42, 63)
+FIT_SHARES = (0.3, 0.4, 0.5, 0.6, 0.7)
 
-# The grid stays one deck. A reading depends on the segments before it, and a deck that starts
-# at band 42 read it 0.04 % low, which moved a sequencer count and the pump code.
-GRID_CHUNKS = (FIT_BANDS,)
-FIT_SHARES = (0.3, 0.5, 0.7)
-LEAD_SEGMENTS = 2
+# A step of vctrl kicks the varactors' gate-bias nets through the varactor channels, and they
+# recover over 60 to more than 100 ns, so a grid that stepped vctrl every 14 ns read that tail and
+# not the static tuning. Each grid deck holds its control voltage from the operating point and
+# steps only the bank.
+#
+# The grid switches its bank bits in 0.5 ns, because at the 50 ps of the other oscillator decks
+# the node behind a MIM capacitor's series resistance rang and a band step at fast_1p26V_m40C
+# stopped on a timestep too small. At 0.3 vdd there the readings moved by 0.033 % at most.
+GRID_EDGE_NS = 0.5
+
+# The settled decks check the table in the band nearest 0.9 GHz, each held at one control voltage
+# for 60 ns, which read the local gains within 1.5 % of a 200 ns hold at slow_1p14V_125C and
+# fast_1p26V_m40C. The ring's frequency still creeps by 0.1 to 0.3 % over the first 200 ns after
+# its start, nearly alike at every control voltage.
+SETTLED_SHARES = (0.3, 0.5, 0.7)
+SETTLED_NS = 60.0
+SETTLED_SEGMENT_NS = 10.0
+SETTLED_READ_NS = 10.0
 TEMPERATURES = (-40, 25, 125)
 TEMPERATURE_SEGMENTS = 2
 TEMPERATURE_SEGMENT_NS = 10.0
@@ -37,7 +51,6 @@ TEMPERATURE_TARGET_HZ = 0.9e9
 LOAD_WINDOW_NS = 6.0
 TABLE_SHARES = (0.1, 0.2, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.8, 0.9)
 DIVIDES = range(16, 21)
-WINDOW_ENDS = (0.3, 0.7)
 LOW_HZ, MIDDLE_HZ = 100.0, 1e6
 
 # The second pair's pulse read the same as the third's to 1e-7 at slow_1p14V_125C, so the run
@@ -224,39 +237,52 @@ def pump_read(log, code_max):
 
 # pulse pairs
 
-def charge_name(code, share):
-    return f"charge_c{code}_v{round(share * 100)}"
+def charge_name(code, share, celsius=None):
+    name = f"charge_c{code}_v{round(share * 100)}"
+    return name if celsius is None else name + "_" + temperature_label(celsius)
 
 
-def charge_jobs(includes, vdd, folder, pump_ports, code_max, reset):
+def charge_jobs(includes, vdd, folder, pump_ports, code_max, reset, celsius=None):
     """The pump bench's pulse-pair deck at both ends of the code and at each level, with both sides
-    on for the fitted reset pulse."""
+    on for the fitted reset pulse, at the corner's temperature or at celsius."""
     import pump
 
     jobs = []
     for code in (0, code_max):
         for share in CHARGE_SHARES:
-            name = charge_name(code, share)
+            name = charge_name(code, share, celsius)
             deck = pump.charge_deck(includes, vdd, pump_ports, code, share, CHARGE_PAIRS_NS, reset * 1e9)
+            if celsius is not None:
+                deck = at_temperature(deck, celsius)
             jobs.append((os.path.join(folder, name), name, deck))
     return jobs
 
 
-def charge_read(logs, values, vdd):
-    """Charge fit of the pump from the pulse-pair runs, and each run's charge ratio against the DC
-    current at its own vp. The pump's vp capacitance at mid-supply stands in at every level."""
-    currents, ratios = {}, {}
+def charge_currents(logs, values, vdd):
+    """Effective current of each pulse-pair run, keyed by (code, vp in V). The pump's vp capacitance
+    at mid-supply stands in at every level."""
     runs = [(code, share) for code in (0, values["code_max"]) for share in CHARGE_SHARES]
     if len(logs) != len(runs):
         raise measure.MeasureError(f"{len(logs)} pulse-pair logs for {len(runs)} runs")
     widths = pump_charge.pair_widths(CHARGE_PAIRS_NS)
+    currents = {}
     for (code, share), log in zip(runs, logs):
         charge = pump_charge.charges(spice.figures(log), widths, values["vp_cap"])
         currents[(code, share * vdd)] = pump_charge.effective_current(charge)
+    return currents
+
+
+def charge_read(logs, values, vdd):
+    """Charge fit of the pump from the pulse-pair runs, and each run's charge ratio against the DC
+    current at its own vp."""
+    currents = charge_currents(logs, values, vdd)
+    ratios = {}
+    for code, volts in currents:
+        share = next(share for share in CHARGE_SHARES if share * vdd == volts)
         direct = values["direct"][(code, share)]
         if not direct > 0:
             raise measure.MeasureError(f"DC current {direct:.3e} A at code {code}, {share} vdd is not positive")
-        ratios[(code, share)] = currents[(code, share * vdd)] / direct
+        ratios[(code, share)] = currents[(code, volts)] / direct
     return pump_charge.ChargeFit(currents), ratios
 
 
@@ -374,57 +400,107 @@ def pfd_read(folder, vdd):
 
 # oscillator
 
-def grid_steps(chunk):
-    bands, shares = [chunk[0]] * LEAD_SEGMENTS, [FIT_SHARES[0]] * LEAD_SEGMENTS
-    for band in chunk:
-        bands += [band] * len(FIT_SHARES)
-        shares += list(FIT_SHARES)
-    return bands, shares
+def grid_name(share):
+    return f"oscillator_v{round(share * 100)}"
 
 
-def grid_deck(includes, vdd, chunk, loads=None):
-    bands, shares = grid_steps(chunk)
-    return oscillator.deck(includes, vdd, bands, [share * vdd for share in shares],
-                           title=f"oscillator in bands {' '.join(str(band) for band in chunk)}",
+def slow_bank_edges(deck, bands, vdd):
+    """The deck with its bank bits switched in GRID_EDGE_NS in place of oscillator.EDGE_NS."""
+    begin = oscillator.starts(len(bands))
+    lines = deck.split("\n")
+    for bit in range(6):
+        points, level = [], None
+        for start, band in zip(begin, bands):
+            new = vdd if (band >> bit) & 1 else 0.0
+            if level is None:
+                points.append(f"0 {new}")
+            elif new != level:
+                points += [f"{start:.3f}n {level}", f"{start + GRID_EDGE_NS:.3f}n {new}"]
+            level = new
+        head = f"vb{bit} b{bit} 0 pwl("
+        found = [index for index, line in enumerate(lines) if line.startswith(head)]
+        if len(found) != 1:
+            raise spice.SpiceError(f"the oscillator deck has {len(found)} sources of bank bit {bit}")
+        lines[found[0]] = head + " ".join(points) + ")"
+    return "\n".join(lines)
+
+
+def grid_deck(includes, vdd, share, loads=None):
+    bands = list(FIT_BANDS)
+    deck = oscillator.deck(includes, vdd, bands, [share * vdd] * len(bands),
+                           title=f"oscillator at {share:g} vdd in bands {' '.join(str(band) for band in bands)}",
                            options=OSCILLATOR_OPTIONS, loads=loads)
+    return slow_bank_edges(deck, bands, vdd)
 
 
-def grid_read(folder, vdd, chunk):
-    """Frequencies of each band of a chunk at the fit's control voltages, and each band's control load."""
-    segments = len(grid_steps(chunk)[0])
+def grid_read(folder, vdd):
+    """Frequency of each fit band at the deck's control voltage."""
     time, columns = measure.read_table(os.path.join(folder, "oscillator.dat"), oscillator.COLUMNS)
-    found = oscillator.ring_frequencies(time, columns[6:12], vdd / 2, segments)[LEAD_SEGMENTS:]
-    count = len(FIT_SHARES)
-    rows = [found[index * count:(index + 1) * count] for index in range(len(chunk))]
-    return rows, control_load(time, columns[5], segments, len(chunk), vdd)
+    return oscillator.ring_frequencies(time, columns[6:12], vdd / 2, len(FIT_BANDS))
 
 
-def control_load(time, current, segments, bands, vdd):
-    """Charge that vctrl draws on its upward steps inside each band, over the window, in farads,
-    one value for each of the deck's bands."""
-    begin = oscillator.starts(segments)
-    count = len(FIT_SHARES)
-    span = (FIT_SHARES[-1] - FIT_SHARES[0]) * vdd
-    values = []
-    for index in range(bands):
-        charge = 0.0
-        for step in range(1, count):
-            start = begin[LEAD_SEGMENTS + index * count + step] * 1e-9
-            stop = start + LOAD_WINDOW_NS * 1e-9
-            charge -= measure.mean_power(time, current, 1.0, start, stop) * (stop - start)
-        values.append(charge / span)
-    return values
+def settled_name(share):
+    return f"oscillator_settled_v{round(share * 100)}"
+
+
+def settled_segments():
+    """Segments of the hold, the first of oscillator.FIRST_NS and the rest of SETTLED_SEGMENT_NS."""
+    return 1 + round((SETTLED_NS - oscillator.FIRST_NS) / SETTLED_SEGMENT_NS)
+
+
+def settled_deck(includes, vdd, band, index, loads=None):
+    """The band held at the index-th settled share from the operating point, then stepped up to the
+    next share for the control load."""
+    share = SETTLED_SHARES[index]
+    controls = [share * vdd] * settled_segments()
+    if index + 1 < len(SETTLED_SHARES):
+        controls.append(SETTLED_SHARES[index + 1] * vdd)
+    return oscillator.deck(includes, vdd, [band] * len(controls), controls, SETTLED_SEGMENT_NS,
+                           title=f"oscillator held at {share:g} vdd in band {band}", options=OSCILLATOR_OPTIONS,
+                           loads=loads)
+
+
+def settled_read(folder, vdd, stepped):
+    """Frequency over the hold's last SETTLED_READ_NS, and with stepped the charge that vctrl draws
+    after the step that follows the hold."""
+    time, columns = measure.read_table(os.path.join(folder, "oscillator.dat"), oscillator.COLUMNS)
+    edges = sorted(edge for node in columns[6:12] for edge in measure.crossings(time, node, vdd / 2, rising=True))
+    inside = [edge for edge in edges if (SETTLED_NS - SETTLED_READ_NS) * 1e-9 <= edge < SETTLED_NS * 1e-9]
+    if len(inside) < 5:
+        raise measure.MeasureError(f"{len(inside)} ring edges before {SETTLED_NS:g} ns in the settled run")
+    hertz = 3.0 * measure.frequency(inside) / 6
+    if not stepped:
+        return hertz, None
+    step = oscillator.starts(settled_segments() + 1, SETTLED_SEGMENT_NS)[-1]
+    return hertz, control_charge(time, columns[5], step)
+
+
+def control_charge(time, current, step_ns):
+    """Charge that vctrl draws in the first LOAD_WINDOW_NS after a step at step_ns, in coulombs."""
+    start = step_ns * 1e-9
+    stop = start + LOAD_WINDOW_NS * 1e-9
+    return -measure.mean_power(time, current, 1.0, start, stop) * (stop - start)
+
+
+def at_temperature(deck, celsius):
+    if ".control\n" not in deck:
+        raise spice.SpiceError("a deck run at another temperature needs a .control block")
+    return deck.replace(".control\n", f".control\noption temp={celsius}\n", 1)
+
+
+def temperature_label(celsius):
+    return f"{celsius:g}c".replace("-", "m")
 
 
 def temperature_deck(includes, vdd, band, celsius, loads=None):
     deck = oscillator.deck(includes, vdd, [band] * TEMPERATURE_SEGMENTS, [0.5 * vdd] * TEMPERATURE_SEGMENTS,
                            TEMPERATURE_SEGMENT_NS, title=f"oscillator at {celsius} C", options=OSCILLATOR_OPTIONS,
                            loads=loads)
-    return deck.replace(".control\n", f".control\noption temp={celsius}\n", 1)
+    return at_temperature(deck, celsius)
 
 
 def temperature_name(celsius):
-    return f"oscillator_{celsius}c".replace("-", "m")
+    return "oscillator_" + temperature_label(celsius)
 
 
 def temperature_read(folder, vdd):
@@ -449,7 +525,7 @@ def tracked_code(code, band, moved, base, code_max, offset=loop_gain.SEQUENCER_O
 
 
 def loop_figures(calibrated, running, values, vdd, current, variants=("counted",), base=None):
-    """Crossover and margin of every (N, band) pair in use, at both window ends, with the code that
+    """Crossover and margin of every (N, band) pair in use, at each fit voltage, with the code that
     the counts in the calibrated bank give and the gain of the running bank. current(code, vp) is
     the pump's current. At another temperature the drift tracker holds the target, so each band
     moves by as many bands as the centre does, and with base (the bank's base capacitance) given
@@ -477,7 +553,7 @@ def loop_figures(calibrated, running, values, vdd, current, variants=("counted",
                 code, saturated = found[variant][:2]
                 if base is not None and moved:
                     code = tracked_code(code, band, moved, base, values["code_max"])
-                for share in WINDOW_ENDS:
+                for share in FIT_SHARES:
                     gain = running.gain(band + moved, share * vdd)
                     hertz, margin = loop_gain.crossover(current(code, share * vdd), values, gain, divide, delay)
                     cases.append((hertz, margin, divide, band + moved, share, code, saturated, variant))
@@ -485,33 +561,55 @@ def loop_figures(calibrated, running, values, vdd, current, variants=("counted",
 
 
 def spread_cases(bank, values, vdd, celsius):
-    """Families of loop cases: the pump at its DC current and at its charge per pulse, the count
-    error, and each end of the temperature range after calibration at the other."""
+    """Families of loop cases: the pump at its DC current, at the charge ratio that the sequencer's
+    constant takes and at its charge per pulse, the count error, and each end of the temperature
+    range after calibration at the other, with the pump's charge fit at that end."""
     def direct(code, volts):
         return (code + values["offset_units"]) * values["unit_current"]
 
+    def intended(code, volts):
+        return loop_gain.CHARGE_RATIO * direct(code, volts)
+
     charge = values["charge"].current
-    families = {"dc": loop_figures(bank, bank, values, vdd, direct)[0]}
+    families = {"dc": loop_figures(bank, bank, values, vdd, direct)[0],
+                "target": loop_figures(bank, bank, values, vdd, intended)[0]}
     families["charge"], codes = loop_figures(bank, bank, values, vdd, charge)
     families["count_error"] = loop_figures(bank, bank, values, vdd, charge, ("low_gain", "high_gain"))[0]
     factor = temperature_factor(values, celsius)
     for start, end in ((TEMPERATURE_ENDS[1], TEMPERATURE_ENDS[0]), (TEMPERATURE_ENDS[0], TEMPERATURE_ENDS[1])):
         calibrated = gain_spread.ScaledBank(bank, temperature_factor(values, start) / factor)
         running = gain_spread.ScaledBank(bank, temperature_factor(values, end) / factor)
-        name = f"at_{end}c".replace("-", "m")
-        families[name] = loop_figures(calibrated, running, values, vdd, charge,
-                                      ("counted", "low_gain", "high_gain"),
-                                      calibrated.bank.base_capacitance(values["tap_centre"]))[0]
+        families["at_" + temperature_label(end)] = loop_figures(
+            calibrated, running, values, vdd, values["charge_ends"][end].current, ("counted", "low_gain", "high_gain"),
+            calibrated.bank.base_capacitance(values["tap_centre"]))[0]
     return families, codes
+
+
+def centring_lines(families, values, vdd):
+    """The pump's charge ratio in the cases as counted, and their crossover over that of the same
+    case with the pump at the constant's ratio."""
+    ratios = [values["charge"].current(case[5], case[4] * vdd)
+              / ((case[5] + values["offset_units"]) * values["unit_current"]) for case in families["charge"]]
+    intended = {case[2:6]: case[0] for case in families["target"]}
+    shifts = [100 * (case[0] / intended[case[2:6]] - 1) for case in families["charge"]]
+    return [f"charge_ratio_in_use_min = {min(ratios):.4f}",
+            f"charge_ratio_in_use_mean = {sum(ratios) / len(ratios):.4f}",
+            f"charge_ratio_in_use_max = {max(ratios):.4f}",
+            f"crossover_from_target_min_pct = {min(shifts):.3f}",
+            f"crossover_from_target_mean_pct = {sum(shifts) / len(shifts):.3f}",
+            f"crossover_from_target_max_pct = {max(shifts):.3f}"]
 
 
 def temperature_factor(values, celsius):
     return fit.temperature_scale(values["temp_coefficient"], values["temp_coefficient2"], celsius)
 
 
+UNJUDGED = ("dc", "target")
+
+
 def spread_lines(families):
     """Notes and figures of each family, then the rows' figures: the worst over every family but
-    the DC current's."""
+    the two ideal pumps'."""
     lines = []
     for name, cases in families.items():
         slowest, fastest, narrowest = gain_spread.extremes(cases)
@@ -523,7 +621,7 @@ def spread_lines(families):
         lines.append(f"crossover_low_{name}_mhz = {slowest[0] / 1e6:.4f}")
         lines.append(f"crossover_high_{name}_mhz = {fastest[0] / 1e6:.4f}")
         lines.append(f"margin_{name}_deg = {narrowest[1]:.3f}")
-    judged = [case for name, cases in families.items() if name != "dc" for case in cases]
+    judged = [case for name, cases in families.items() if name not in UNJUDGED for case in cases]
     slowest, fastest, narrowest = gain_spread.extremes(judged)
     lines.append(f"bandwidth_mhz = {slowest[0] / 1e6:.4f}")
     lines.append(f"bandwidth_mhz = {fastest[0] / 1e6:.4f}")
@@ -626,12 +724,16 @@ def case_lines(runs, results, drift):
 
 
 def noise_loop(bank, values, codes, vdd):
-    """The locked loop at 1.0 GHz (N = 20) with its calibrated code, as the noise budget takes it."""
+    """The locked loop at 1.0 GHz (N = 20) with its calibrated code, as the noise budget takes it.
+
+    No fitted frequency is passed, so the budget steps its kicks from the period of its own
+    reference run. The fitted frequency lay 0.20 to 0.43 % from that run's, beyond the 0.2 % within
+    which planned kicks cover the cycle, and a plan that misses is run twice."""
     band, code = codes[20][0], codes[20][1]
     return {"icp": values["charge"].current(code, 0.5 * vdd),
             "r1": values["r1"], "c1": values["c1"], "c2": values["c2"], "r3": values["r3"], "c3": values["c3"],
             "kvco": bank.gain(band, 0.5 * vdd), "divide": 20, "reference": loop_gain.REFERENCE_HZ,
-            "band": band, "vctrl": 0.5 * vdd, "frequency": bank.frequency(band, 0.5 * vdd)}
+            "band": band, "vctrl": 0.5 * vdd}
 
 
 def noise_estimate(includes, vdd, folder, loop):
@@ -674,11 +776,11 @@ def write_parameters(folder, table, values, vdd, celsius, first_line):
 def fit_blocks(includes, vdd, folder, pump_ports):
     """Every block run that needs nothing from another, side by side, each in its own folder."""
     decks, code_max = pump_decks(includes, vdd, pump_ports)
+    loads = oscillator_loads(os.environ["SIGNOFF_NETLIST"])
+    for share in FIT_SHARES:
+        decks[grid_name(share)] = grid_deck(includes, vdd, share, loads)
     decks.update({"comparator": comparator_deck(includes, vdd), "filter": filter_deck(includes),
                   "pfd": pfd_deck(includes, vdd, pump_ports)})
-    loads = oscillator_loads(os.environ["SIGNOFF_NETLIST"])
-    for chunk in GRID_CHUNKS:
-        decks["oscillator_" + "_".join(str(band) for band in chunk)] = grid_deck(includes, vdd, chunk, loads)
     folders = {name: os.path.join(folder, name) for name in decks}
     logs = dict(zip(decks, spice.run_together([(folders[name], name, deck) for name, deck in decks.items()])))
 
@@ -693,40 +795,73 @@ def fit_blocks(includes, vdd, folder, pump_ports):
     values.update(own)
     values["reset_delay"] = pfd_read(folders["pfd"], vdd)
 
-    grid, loads = [], []
-    for chunk in GRID_CHUNKS:
-        rows, chunk_loads = grid_read(folders["oscillator_" + "_".join(str(band) for band in chunk)], vdd, chunk)
-        grid += rows
-        loads += chunk_loads
-    volts = [share * vdd for share in FIT_SHARES]
-    bank = fit.Bank(list(FIT_BANDS), volts, grid)
-    values["vctrl_load"] = sum(loads) / len(loads)
+    columns = [grid_read(folders[grid_name(share)], vdd) for share in FIT_SHARES]
+    grid = [list(row) for row in zip(*columns)]
+    bank = fit.Bank(list(FIT_BANDS), [share * vdd for share in FIT_SHARES], grid)
     values["c2"] = own["c2"] + values["vp_cap"]
-    values["c3"] = own["c3"] + values["vctrl_load"] + values["vctrl_cap"]
     return values, own, bank, grid
 
 
-def fit_charge(includes, vdd, folder, pump_ports, values):
-    """The pulse-pair runs side by side, once the PFD's reset pulse is known."""
-    jobs = charge_jobs(includes, vdd, folder, pump_ports, values["code_max"], values["reset_delay"])
-    values["charge"], values["charge_ratios"] = charge_read(spice.run_together(jobs), values, vdd)
-
-
-def fit_temperature(includes, vdd, folder, bank, values, celsius):
-    """The band nearest 0.9 GHz at each temperature side by side, and the table at 25 C."""
-    probe = min(range(fit.BANDS), key=lambda band: abs(bank.frequency(band, 0.5 * vdd) - TEMPERATURE_TARGET_HZ))
+def fit_after_grid(includes, vdd, folder, pump_ports, values, bank, celsius):
+    """The runs that need the grid or the PFD side by side, the longest first: the settled runs and the
+    temperature runs in the band nearest 0.9 GHz, and the pulse pairs at the corner and at each end
+    of the temperature range that is not the corner's own. Returns the band, the temperature
+    readings, the settled readings and the table at 25 C."""
+    probe = nearest_band(bank, TEMPERATURE_TARGET_HZ, vdd)
     loads = oscillator_loads(os.environ["SIGNOFF_NETLIST"])
-    jobs = [(os.path.join(folder, temperature_name(temperature)), temperature_name(temperature),
-             temperature_deck(includes, vdd, probe, temperature, loads)) for temperature in TEMPERATURES]
-    spice.run_together(jobs)
-    readings = [(temperature, temperature_read(job[0], vdd)) for temperature, job in zip(TEMPERATURES, jobs)]
+    jobs = [(os.path.join(folder, settled_name(share)), settled_name(share), settled_deck(includes, vdd, probe, index, loads))
+            for index, share in enumerate(SETTLED_SHARES)]
+    jobs += [(os.path.join(folder, temperature_name(temperature)), temperature_name(temperature),
+              temperature_deck(includes, vdd, probe, temperature, loads)) for temperature in TEMPERATURES]
+    count = len(jobs)
+    ends = [end for end in TEMPERATURE_ENDS if end != celsius]
+    charges = [charge_jobs(includes, vdd, folder, pump_ports, values["code_max"], values["reset_delay"])]
+    charges += [charge_jobs(includes, vdd, folder, pump_ports, values["code_max"], values["reset_delay"], end)
+                for end in ends]
+    logs = spice.run_together(jobs + [job for group in charges for job in group])
+
+    found = [settled_read(job[0], vdd, index + 1 < len(SETTLED_SHARES))
+             for index, job in enumerate(jobs[:len(SETTLED_SHARES)])]
+    settled = [hertz for hertz, _ in found]
+    span = (SETTLED_SHARES[-1] - SETTLED_SHARES[0]) * vdd
+    values["vctrl_load"] = sum(charge for _, charge in found[:-1]) / span
+    values["c3"] = values["c3"] + values["vctrl_load"] + values["vctrl_cap"]
+    readings = [(temperature, temperature_read(job[0], vdd))
+                for temperature, job in zip(TEMPERATURES, jobs[len(SETTLED_SHARES):])]
     values["temp_coefficient"], values["temp_coefficient2"] = fit.temperature_coefficients(readings)
+
+    logs = logs[count:]
+    size = len(charges[0])
+    values["charge"], values["charge_ratios"] = charge_read(logs[:size], values, vdd)
+    values["charge_ends"] = {end: values["charge"] for end in TEMPERATURE_ENDS if end not in ends}
+    for index, end in enumerate(ends):
+        group = logs[size * (index + 1):size * (index + 2)]
+        values["charge_ends"][end] = pump_charge.ChargeFit(charge_currents(group, values, vdd))
+
     scale = fit.temperature_scale(values["temp_coefficient"], values["temp_coefficient2"], celsius)
     table = fit.table_text(bank, [share * vdd for share in TABLE_SHARES], scale)
-    return probe, readings, table
+    return probe, readings, settled, table
 
 
-def report(values, own, bank, grid, probe, readings, vdd):
+def settled_lines(bank, probe, settled, vdd):
+    """The settled run against the table in its band: frequencies and local gains at each voltage,
+    and the largest departures."""
+    volts = [share * vdd for share in SETTLED_SHARES]
+    table = [bank.frequency(probe, value) for value in volts]
+    ours, theirs, errors = fit.gain_errors(volts, table, settled)
+    lines = []
+    for share, hertz, mine, other in zip(SETTLED_SHARES, settled, ours, theirs):
+        label = round(share * 100)
+        lines += [f"settled_v{label}_ghz = {hertz / 1e9:.5f}",
+                  f"settled_gain_v{label}_mhz_per_v = {other / 1e6:.2f}",
+                  f"table_gain_v{label}_mhz_per_v = {mine / 1e6:.2f}"]
+    worst = max(abs(mine / other - 1) for mine, other in zip(table, settled))
+    lines.append(f"table_frequency_error_pct = {100 * worst:.4f}")
+    lines.append(f"table_gain_error_pct = {max(abs(error) for error in errors):.3f}")
+    return lines
+
+
+def report(values, own, bank, grid, probe, readings, settled, vdd):
     lines = [
         f"unit_current_ua = {values['unit_current'] * 1e6:.4f}",
         f"offset_units = {values['offset_units']:.3f}",
@@ -753,14 +888,19 @@ def report(values, own, bank, grid, probe, readings, vdd):
     for band, row in zip(FIT_BANDS, grid):
         lines.append(f"fmid_band{band:02d}_ghz = {row[len(row) // 2] / 1e9:.5f}")
     lines.append(f"temperature_band = {probe}")
+    lines += settled_lines(bank, probe, settled, vdd)
     for celsius, hertz in readings:
-        lines.append(f"ftemp_{'m' if celsius < 0 else ''}{abs(celsius)}c_ghz = {hertz / 1e9:.5f}")
+        lines.append(f"ftemp_{temperature_label(celsius)}_ghz = {hertz / 1e9:.5f}")
     lines.append(f"temp_coefficient_ppm = {values['temp_coefficient'] * 1e6:.3f}")
     lines.append(f"temp_coefficient2_ppm = {values['temp_coefficient2'] * 1e6:.5f}")
     for (code, share), ratio in sorted(values["charge_ratios"].items()):
         lines.append(f"fit_charge_ratio_c{code}_v{round(share * 100)} = {ratio:.4f}")
     lines.append(f"fit_charge_ratio_min = {min(values['charge_ratios'].values()):.4f}")
     lines.append(f"fit_charge_ratio_max = {max(values['charge_ratios'].values()):.4f}")
+    for end, charge in sorted(values["charge_ends"].items()):
+        unit, offset = charge.terms(0.5 * vdd)
+        lines.append(f"charge_unit_current_{temperature_label(end)}_ua = {unit * 1e6:.4f}")
+        lines.append(f"charge_offset_units_{temperature_label(end)} = {offset:.3f}")
     print("\n".join(lines))
 
 
@@ -777,16 +917,15 @@ def main(target=None):
     includes = spice.includes(env)
     pump_ports = ports(env["SIGNOFF_NETLIST"], "charge_pump")
     values, own, bank, grid = fit_blocks(includes, vdd, folder, pump_ports)
-    fit_charge(includes, vdd, folder, pump_ports, values)
+    probe, readings, settled, table = fit_after_grid(includes, vdd, folder, pump_ports, values, bank, celsius)
     codes = loop_figures(bank, bank, values, vdd, values["charge"].current)[1]
 
-    # noise budget beside the temperature fit and the model cases
+    # noise budget beside the model cases
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as side:
         noise = None
         if not target:
             noise = side.submit(noise_estimate, includes, vdd, folder, noise_loop(bank, values, codes, vdd))
-        probe, readings, table = fit_temperature(includes, vdd, folder, bank, values, celsius)
-        report(values, own, bank, grid, probe, readings, vdd)
+        report(values, own, bank, grid, probe, readings, settled, vdd)
         families, codes = spread_cases(bank, values, vdd, celsius)
 
         for divide, (band, code, saturated, low_count, high_count) in sorted(codes.items()):
@@ -794,7 +933,7 @@ def main(target=None):
             print(f"counts_n{divide} = {high_count - low_count}")
         print(f"pump_code_n16 = {codes[16][1]}")
         print(f"pump_code_n20 = {codes[20][1]}")
-        for line in spread_lines(families):
+        for line in spread_lines(families) + centring_lines(families, values, vdd):
             print(line)
 
         parameters = target or os.path.join(folder, "params")

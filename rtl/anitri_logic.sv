@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module anitri_logic #(
-  parameter real GAIN_CONSTANT = 86.0,
+  parameter real GAIN_CONSTANT = 95.0,
   // Band 0's total capacitance in bank steps, offset over slope of the period's line in the band
   // code at the centre tap. The default is the model bench's bank fit at typ_1p20V_25C.
   parameter real BASE_CAPACITANCE = 40.08

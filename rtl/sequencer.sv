@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module sequencer #(
-  parameter real GAIN_CONSTANT = 86.0,
+  parameter real GAIN_CONSTANT = 95.0,
   // a 64-cycle count of 56 to 304 is 0.35 to 1.9 GHz
   parameter RUNNING_LOW = 56,
   parameter RUNNING_HIGH = 304,

@@ -169,3 +169,61 @@ class Pulses(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class LocalGains(unittest.TestCase):
+    def test_parabola_slopes_at_each_point(self):
+        # f = 1e9 + 2e8 v + 1e8 v^2 has slope 2e8 + 2e8 v
+        volts = [0.36, 0.6, 0.84]
+        gains = fit.local_gains(volts, [1e9 + 2e8 * v + 1e8 * v * v for v in volts])
+        for value, gain in zip(volts, gains):
+            self.assertAlmostEqual(gain / (2e8 + 2e8 * value), 1.0, places=9)
+
+    def test_table_departure_at_either_end(self):
+        volts = [0.36, 0.6, 0.84]
+        table = [0.90e9, 0.92e9, 0.94e9]
+        for settled, worst in (([0.90e9, 0.92e9, 0.944e9], 2), ([0.896e9, 0.92e9, 0.94e9], 0)):
+            ours, theirs, errors = fit.gain_errors(volts, table, settled)
+            self.assertEqual(max(range(3), key=lambda index: abs(errors[index])), worst)
+            self.assertLess(errors[worst], -10)
+            self.assertAlmostEqual(ours[1], 0.04e9 / 0.48, delta=1)
+
+    def test_garbled_points_fail(self):
+        with self.assertRaises(measure.MeasureError):
+            fit.local_gains([0.36, 0.6], [0.9e9, 0.92e9])
+        with self.assertRaises(measure.MeasureError):
+            fit.local_gains([0.36, 0.6, 0.6], [0.9e9, 0.92e9, 0.93e9])
+        with self.assertRaises(measure.MeasureError):
+            fit.local_gains([0.36, 0.6, 0.84], [0.9e9, float("nan"), 0.93e9])
+        with self.assertRaises(measure.MeasureError):
+            fit.gain_errors([0.36, 0.6, 0.84], [0.9e9, 0.92e9, 0.94e9], [0.94e9, 0.92e9, 0.90e9])
+
+
+class FivePointBank(unittest.TestCase):
+    VOLTS = [0.36, 0.48, 0.6, 0.72, 0.84]
+
+    def test_quadratic_period_is_exact_at_every_voltage(self):
+        def period(band, vctrl):
+            return (0.6e-9 + band * 1e-11) * (1 - 0.08 * vctrl - 0.03 * vctrl * vctrl)
+
+        bank = fit.Bank(CODES, self.VOLTS, [[1 / period(band, v) for v in self.VOLTS] for band in CODES])
+        for vctrl in self.VOLTS + [0.42, 0.66]:
+            expected = (0.6e-9 + 20 * 1e-11) * (0.08 + 0.06 * vctrl) / period(20, vctrl) ** 2
+            self.assertAlmostEqual(bank.gain(20, vctrl) / expected, 1.0, places=9)
+
+    def test_dip_inside_the_window_leaves_the_end_gains_to_their_neighbours(self):
+        # 113, 93, 114 and 113 MHz/V across the four steps, as the settled runs read at fast
+        steps = [113e6, 93e6, 114e6, 113e6]
+        row = [0.874e9]
+        for gain in steps:
+            row.append(row[-1] + gain * 0.12)
+        bank = fit.Bank([0, 63], self.VOLTS, [row, [value * 0.5 for value in row]])
+        top = fit.lagrange_slope(self.VOLTS[2:], row[2:], self.VOLTS[-1])
+        bottom = fit.lagrange_slope(self.VOLTS[:3], row[:3], self.VOLTS[0])
+        # the bank's parabolas run through the periods, so they differ from these by under 0.6 %
+        self.assertAlmostEqual(bank.gain(0, 0.84) / top, 1.0, delta=6e-3)
+        self.assertAlmostEqual(bank.gain(0, 0.36) / bottom, 1.0, delta=6e-3)
+        self.assertAlmostEqual(bank.gain(0, 0.6) / ((93e6 + 114e6) / 2), 1.0, delta=6e-3)
+        self.assertGreater(bank.gain(0, 0.84), 105e6)
+        for vctrl, value in zip(self.VOLTS, row):
+            self.assertAlmostEqual(bank.frequency(0, vctrl) / value, 1.0, places=9)

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import sys
 import unittest
 
@@ -73,14 +74,26 @@ class Sequencer(unittest.TestCase):
         self.assertEqual(loop_gain.count(1.7407e9), 2228)
 
     def test_code_from_the_count_span(self):
-        self.assertEqual(loop_gain.pump_code(1220, 1344, 20, 31), (8, False))
-        self.assertEqual(loop_gain.pump_code(1000, 1048, 16, 31), (23, False))
+        self.assertEqual(loop_gain.pump_code(1220, 1344, 20, 31, constant=86.0), (8, False))
+        self.assertEqual(loop_gain.pump_code(1000, 1048, 16, 31, constant=86.0), (23, False))
         self.assertEqual(loop_gain.pump_code(0, 4, 1, 31, constant=10, offset=0), (3, False))
 
     def test_saturation_both_ways(self):
-        self.assertEqual(loop_gain.pump_code(1000, 1400, 16, 31), (0, True))
-        self.assertEqual(loop_gain.pump_code(1200, 1224, 20, 31), (31, True))
-        self.assertEqual(loop_gain.pump_code(1200, 1240, 20, 15), (15, True))
+        self.assertEqual(loop_gain.pump_code(1000, 1400, 16, 31, constant=86.0), (0, True))
+        self.assertEqual(loop_gain.pump_code(1200, 1224, 20, 31, constant=86.0), (31, True))
+        self.assertEqual(loop_gain.pump_code(1200, 1240, 20, 15, constant=86.0), (15, True))
+
+    def test_constant_is_the_logic_one(self):
+        root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+        for name in ("sequencer.sv", "anitri_logic.sv"):
+            with open(os.path.join(root, "rtl", name)) as handle:
+                found = re.findall(r"parameter\s+real\s+GAIN_CONSTANT\s*=\s*([0-9.]+)", handle.read())
+            self.assertEqual([float(value) for value in found], [loop_gain.GAIN_CONSTANT], name)
+
+    def test_constant_and_ratio_aim_at_the_crossover(self):
+        # Icp R1 Kvco / (2 pi N) with vdd/9 a unit across R1 and a 64-cycle count over 0.4 vdd
+        crossover = loop_gain.GAIN_CONSTANT * loop_gain.CHARGE_RATIO * loop_gain.REFERENCE_HZ / (2 * math.pi * 0.4 * 64 * 9)
+        self.assertAlmostEqual(crossover / 2.2e6, 1.0, delta=0.01)
 
     def test_no_span_fails(self):
         for low, high in ((320, 320), (330, 310)):

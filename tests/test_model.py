@@ -10,7 +10,7 @@ import model  # noqa: E402
 VDD = 1.2
 
 
-def bank(span=0.10):
+def bank(span=0.11):
     """Output 1.8 GHz at band 0 falling to 0.6 GHz at band 63, tuning `span` of it across 0.36 to 0.84 V."""
     def hertz(band, vctrl):
         return (1.8e9 - band * 1.2e9 / 63) * (1 + span * (vctrl - 0.6) / 0.48)
@@ -42,10 +42,23 @@ class Loop(unittest.TestCase):
         self.assertGreater(codes[20][0], 0)
         self.assertLess(codes[20][0], codes[16][0])
 
-    def test_every_band_in_use_at_both_window_ends(self):
+    def test_every_band_in_use_at_every_fit_voltage(self):
         cases, _ = figures(bank(), values())
-        self.assertEqual(len(cases), 5 * 3 * 2)
-        self.assertEqual({case[4] for case in cases}, {0.3, 0.7})
+        self.assertEqual(len(cases), 5 * 3 * 5)
+        self.assertEqual({case[4] for case in cases}, {0.3, 0.4, 0.5, 0.6, 0.7})
+
+    def test_gain_dip_inside_the_window_sets_the_lowest_crossover(self):
+        # the window's gain is lowest at 0.5 vdd, its ends alike
+        def hertz(band, vctrl):
+            return (1.8e9 - band * 1.2e9 / 63) * (1 + 0.10 * (vctrl - 0.6) / 0.48 + 0.05 * ((vctrl - 0.6) / 0.24) ** 3)
+
+        volts = [0.36, 0.48, 0.6, 0.72, 0.84]
+        dipped = model.fit.Bank(list(model.FIT_BANDS), volts, [[hertz(band, v) for v in volts] for band in model.FIT_BANDS])
+        cases, _ = figures(dipped, values())
+        lowest = min(cases, key=lambda case: case[0])
+        self.assertEqual(lowest[4], 0.5)
+        ends = [case[0] for case in cases if case[4] in (0.3, 0.7) and case[2:4] == lowest[2:4]]
+        self.assertLess(lowest[0], 0.9 * min(ends))
 
     def test_more_unit_current_raises_every_crossover(self):
         low, _ = figures(bank(), values(8.2e-6))
@@ -54,7 +67,7 @@ class Loop(unittest.TestCase):
             self.assertGreater(fast[0], 1.5 * slow[0])
 
     def test_narrow_window_saturates_the_code(self):
-        _, codes = figures(bank(span=0.25), values())
+        _, codes = figures(bank(span=0.30), values())
         self.assertTrue(codes[16][2])
         self.assertEqual(codes[16][1], 0)
 
@@ -63,10 +76,15 @@ class Loop(unittest.TestCase):
             figures(bank(span=0.004), values())
 
 
-def spread_values(ratio=0.7, linear=2e-4):
-    found = values()
+def charge_fit(ratio):
     amps = {(code, volts): ratio * (code + 6.0) * 8.2e-6 for code in (0, 31) for volts in (0.36, 0.6, 0.84)}
-    found.update({"charge": model.pump_charge.ChargeFit(amps), "temp_coefficient": linear, "temp_coefficient2": 0.0})
+    return model.pump_charge.ChargeFit(amps)
+
+
+def spread_values(ratio=0.7, linear=2e-4, cold=None, hot=None):
+    found = values()
+    found.update({"charge": charge_fit(ratio), "temp_coefficient": linear, "temp_coefficient2": 0.0})
+    found["charge_ends"] = {-40: charge_fit(cold or ratio), 125: charge_fit(hot or ratio)}
     return found
 
 
@@ -92,7 +110,7 @@ class Spread(unittest.TestCase):
         # The window spans less in slower bands, as a bank that adds capacitance does. The bank runs
         # 3.3 % slower at -40 C and 5 % faster at 125 C, so each end runs in a band of its own.
         def hertz(band, vctrl):
-            return (1.8e9 - band * 1.2e9 / 63) * (1 + 0.12 * (1 - band / 80) * (vctrl - 0.6) / 0.48)
+            return (1.8e9 - band * 1.2e9 / 63) * (1 + 0.14 * (1 - band / 80) * (vctrl - 0.6) / 0.48)
 
         volts = [0.36, 0.6, 0.84]
         shrinking = model.fit.Bank(list(model.FIT_BANDS), volts,
@@ -111,14 +129,47 @@ class Spread(unittest.TestCase):
         # the hot end runs in slower bands, so the drift tracker has raised the code
         self.assertGreater(max(case[5] for case in counted("at_125c")), max(case[5] for case in counted("charge")))
 
+    def test_each_end_takes_its_own_charge_fit(self):
+        same = model.spread_cases(bank(), spread_values(), VDD, 25.0)[0]
+        own = model.spread_cases(bank(), spread_values(cold=0.77, hot=0.63), VDD, 25.0)[0]
+        for name, scale in (("at_m40c", 1.1), ("at_125c", 0.9)):
+            for before, after in zip(same[name], own[name]):
+                self.assertEqual(before[2:], after[2:])
+                self.assertAlmostEqual(after[0] / before[0], scale, delta=0.04 * scale)
+        for before, after in zip(same["charge"], own["charge"]):
+            self.assertEqual(before, after)
+
+    def test_target_family_follows_the_constant_ratio(self):
+        families, _ = model.spread_cases(bank(), spread_values(ratio=model.loop_gain.CHARGE_RATIO), VDD, 25.0)
+        for intended, charged in zip(families["target"], families["charge"]):
+            self.assertAlmostEqual(intended[0], charged[0], delta=1e-6 * charged[0])
+        lines = dict(line.split(" = ") for line in model.centring_lines(families, spread_values(), VDD))
+        self.assertAlmostEqual(float(lines["crossover_from_target_mean_pct"]), 0.0, delta=0.01)
+        self.assertAlmostEqual(float(lines["charge_ratio_in_use_mean"]), 0.7, delta=1e-4)
+
+    def test_low_charge_ratio_reads_under_the_target(self):
+        found = spread_values(ratio=0.5)
+        families, _ = model.spread_cases(bank(), found, VDD, 25.0)
+        lines = dict(line.split(" = ") for line in model.centring_lines(families, found, VDD))
+        self.assertLess(float(lines["crossover_from_target_max_pct"]), -20)
+        self.assertGreater(float(lines["crossover_from_target_min_pct"]), -40)
+        self.assertAlmostEqual(float(lines["charge_ratio_in_use_min"]), 0.5, delta=1e-4)
+
     def test_rows_skip_the_dc_family_in_either_order(self):
         families, _ = model.spread_cases(bank(), spread_values(), VDD, 25.0)
-        worst = min(case[0] for name, cases in families.items() if name != "dc" for case in cases)
+        worst = min(case[0] for name, cases in families.items() if name not in model.UNJUDGED for case in cases)
         for order in (list(families), list(families)[::-1]):
             lines = model.spread_lines({name: families[name] for name in order})
             rows = [line for line in lines if line.startswith("bandwidth_mhz")]
             self.assertEqual(rows[0], f"bandwidth_mhz = {worst / 1e6:.4f}")
             self.assertIn("crossover_low_dc_mhz", " ".join(lines))
+
+    def test_rows_skip_the_target_family(self):
+        families, _ = model.spread_cases(bank(), spread_values(ratio=0.5), VDD, 25.0)
+        judged = [case[0] for name, cases in families.items() if name not in ("dc", "target") for case in cases]
+        rows = [line for line in model.spread_lines(families) if line.startswith("bandwidth_mhz")]
+        self.assertEqual(rows[1], f"bandwidth_mhz = {max(judged) / 1e6:.4f}")
+        self.assertGreater(max(case[0] for case in families["target"]), max(judged))
 
     def test_missing_charge_fit_fails(self):
         found = spread_values()
@@ -167,30 +218,59 @@ class Fixtures(unittest.TestCase):
         self.assertEqual((state["up"], state["upb"], state["dn"], state["dnb"]), (1, 0, 0, 1))
         self.assertEqual((state["preset_tap0"], state["preset_tap1"]), (0, 1))
 
-    def test_control_load_reads_the_upward_steps(self):
-        bands = 2
-        segments = model.LEAD_SEGMENTS + bands * len(model.FIT_SHARES)
-        begin = model.oscillator.starts(segments)
-        time = [index * 0.1e-9 for index in range(int(model.oscillator.stop_ns(segments) * 10) + 1)]
-        current = [0.0] * len(time)
-        for index, amps in enumerate((-0.06e-3, -0.03e-3)):
-            for step in (1, 2):
-                start = begin[model.LEAD_SEGMENTS + index * 3 + step] * 1e-9
-                for point, moment in enumerate(time):
-                    if start + 1.05e-9 <= moment < start + 3.05e-9:
-                        current[point] = amps
-        # 0.12 and 0.06 pC a step, two steps across 0.48 V
-        loads = model.control_load(time, current, segments, bands, VDD)
-        self.assertEqual(len(loads), bands)
-        self.assertAlmostEqual(loads[0] * 1e12, 0.5, delta=0.01)
-        self.assertAlmostEqual(loads[1] * 1e12, 0.25, delta=0.01)
+    def test_control_charge_reads_the_window_after_the_step(self):
+        time = [index * 0.1e-9 for index in range(1001)]
+        # 0.12 pC inside the window and a larger charge after it, which is left out
+        current = [-0.06e-3 if 41.05e-9 <= moment < 43.05e-9 else -1e-3 if 47.05e-9 <= moment < 49.05e-9 else 0.0
+                   for moment in time]
+        self.assertAlmostEqual(model.control_charge(time, current, 40.0) * 1e12, 0.12, delta=0.002)
+        with self.assertRaises(model.measure.MeasureError):
+            model.control_charge(time, current, 98.0)
 
-    def test_grid_chunks_cover_the_fit_bands_in_order(self):
-        self.assertEqual(tuple(band for chunk in model.GRID_CHUNKS for band in chunk), model.FIT_BANDS)
-        bands, shares = model.grid_steps((42, 63))
-        self.assertEqual(bands[:model.LEAD_SEGMENTS], [42] * model.LEAD_SEGMENTS)
-        self.assertEqual(bands[model.LEAD_SEGMENTS:], [42, 42, 42, 63, 63, 63])
-        self.assertEqual(shares[model.LEAD_SEGMENTS:], list(model.FIT_SHARES) * 2)
+    def test_each_grid_deck_holds_its_control_voltage(self):
+        with mock.patch.object(model.oscillator, "deck", side_effect=lambda *args, **kw: args) as deck, \
+                mock.patch.object(model, "slow_bank_edges", side_effect=lambda text, *args: text):
+            model.grid_deck("", VDD, 0.4)
+        _, _, bands, controls = deck.call_args[0]
+        self.assertEqual(bands, list(model.FIT_BANDS))
+        self.assertEqual(set(controls), {0.4 * VDD})
+        self.assertEqual(len({model.grid_name(share) for share in model.FIT_SHARES}), len(model.FIT_SHARES))
+
+    def test_grid_bank_edges_are_slowed(self):
+        deck = model.oscillator.deck("", VDD, list(model.FIT_BANDS), [0.6] * 4, loads=["x"])
+        slowed = model.slow_bank_edges(deck, list(model.FIT_BANDS), VDD).split("\n")
+        sources = {line.split()[0]: line for line in slowed if line.startswith("vb")}
+        self.assertEqual(len(sources), 6)
+        # bit 0 is high in bands 21 and 63, bit 1 in bands 42 and 63
+        self.assertEqual(sources["vb0"], "vb0 b0 0 pwl(0 0.0 20.000n 0.0 20.500n 1.2 34.000n 1.2 34.500n 0.0 "
+                                         "48.000n 0.0 48.500n 1.2)")
+        self.assertEqual(sources["vb1"], "vb1 b1 0 pwl(0 0.0 34.000n 0.0 34.500n 1.2)")
+        self.assertEqual([line for line in slowed if not line.startswith("vb")],
+                         [line for line in deck.split("\n") if not line.startswith("vb")])
+        with self.assertRaises(model.spice.SpiceError):
+            model.slow_bank_edges(deck.replace("vb3 b3", "vbx b3"), list(model.FIT_BANDS), VDD)
+
+    def test_settled_decks_hold_then_step_up(self):
+        with mock.patch.object(model.oscillator, "deck", side_effect=lambda *args, **kw: args) as deck:
+            for index in range(len(model.SETTLED_SHARES)):
+                model.settled_deck("", VDD, 17, index)
+        calls = [call[0] for call in deck.call_args_list]
+        hold = model.settled_segments()
+        self.assertEqual(model.oscillator.stop_ns(hold, model.SETTLED_SEGMENT_NS), model.SETTLED_NS)
+        for index, (_, _, bands, controls, segment) in enumerate(calls):
+            self.assertEqual(set(bands), {17})
+            self.assertEqual(controls[:hold], [model.SETTLED_SHARES[index] * VDD] * hold)
+            self.assertEqual(segment, model.SETTLED_SEGMENT_NS)
+        self.assertEqual([len(call[3]) for call in calls], [hold + 1, hold + 1, hold])
+        self.assertEqual([calls[0][3][-1], calls[1][3][-1]], [0.5 * VDD, 0.7 * VDD])
+
+    def test_other_temperature_goes_into_the_control_block(self):
+        deck = model.at_temperature("title\n.control\ntran 1p 1n\n.endc\n.end\n", -40)
+        self.assertIn(".control\noption temp=-40\ntran", deck)
+        self.assertEqual(model.charge_name(31, 0.7, -40), "charge_c31_v70_m40c")
+        self.assertEqual(model.charge_name(0, 0.3), "charge_c0_v30")
+        with self.assertRaises(model.spice.SpiceError):
+            model.at_temperature("title\ntran 1p 1n\n.end\n", 125)
 
     def test_comparator_deck_without_the_ramp_has_no_transient(self):
         with mock.patch.object(model, "bias_line", return_value="xbias vbn vbn_ring vbp vvar_low vvar_high vdd 0 bias"):
@@ -446,3 +526,66 @@ class TemperatureReading(unittest.TestCase):
         ring_table(folder, 0.9e9, 10.0, 1.0)
         with self.assertRaises(model.measure.MeasureError):
             model.temperature_read(folder, VDD)
+
+
+def stepped_table(folder, pieces, stop_ns, step_ns=0.01, current=lambda moment: 0.0):
+    """oscillator.dat of a ring whose output frequency is hertz from each (start_ns, hertz) of pieces on,
+    its phase continuous, with current(moment) into vctrl."""
+    rows, phase = [], 0.0
+    for index in range(int(stop_ns / step_ns) + 1):
+        moment = index * step_ns * 1e-9
+        if index:
+            hertz = [hertz for start, hertz in pieces if start * 1e-9 <= moment][-1]
+            phase += hertz / 3 * step_ns * 1e-9
+        fields = []
+        for column in range(model.oscillator.COLUMNS):
+            value = current(moment) if column == 5 else 0.0
+            if column >= 6:
+                value = VDD / 2 + 0.4 * model.math.sin(2 * model.math.pi * (phase - (column - 6) / 6))
+            fields += [f"{moment:.6e}", f"{value:.6e}"]
+        rows.append(" ".join(fields))
+    with open(os.path.join(folder, "oscillator.dat"), "w") as handle:
+        handle.write("\n".join(rows) + "\n")
+
+
+class SettledReading(unittest.TestCase):
+    def test_reads_the_end_of_the_hold_and_the_step(self):
+        step = model.SETTLED_NS
+        # a creep of 0.2 % that ends half a nanosecond before the read window
+        pieces = [(0.0, 0.898e9), (step - model.SETTLED_READ_NS - 0.5, 0.900e9), (step, 0.950e9)]
+
+        def current(moment):
+            return -0.06e-3 if step * 1e-9 + 1e-9 <= moment < step * 1e-9 + 3e-9 else 0.0
+
+        folder = tempfile.mkdtemp()
+        stepped_table(folder, pieces, step + model.SETTLED_SEGMENT_NS, current=current)
+        hertz, charge = model.settled_read(folder, VDD, True)
+        self.assertAlmostEqual(hertz / 0.9e9, 1.0, delta=1e-4)
+        self.assertAlmostEqual(charge * 1e12, 0.12, delta=0.002)
+        hertz, charge = model.settled_read(folder, VDD, False)
+        self.assertIsNone(charge)
+
+    def test_run_cut_short_fails(self):
+        folder = tempfile.mkdtemp()
+        stepped_table(folder, [(0.0, 0.9e9)], model.SETTLED_NS - 2 * model.SETTLED_READ_NS)
+        with self.assertRaises(model.measure.MeasureError):
+            model.settled_read(folder, VDD, False)
+        stepped_table(folder, [(0.0, 0.9e9)], model.SETTLED_NS + 2.0)
+        with self.assertRaises(model.measure.MeasureError):
+            model.settled_read(folder, VDD, True)
+
+    def test_table_against_the_settled_run(self):
+        # the settled run gains 10 % more than the table over the upper half of the window
+        table = bank()
+        volts = [share * VDD for share in model.SETTLED_SHARES]
+        own = [table.frequency(20, value) for value in volts]
+        settled = [own[0], own[1], own[1] + 1.1 * (own[2] - own[1])]
+        lines = dict(line.split(" = ") for line in model.settled_lines(table, 20, settled, VDD))
+        self.assertAlmostEqual(float(lines["table_frequency_error_pct"]),
+                               100 * (1 - own[2] / settled[2]), delta=1e-3)
+        gains = {kind: [float(lines[f"{kind}_gain_v{round(share * 100)}_mhz_per_v"]) for share in model.SETTLED_SHARES]
+                 for kind in ("table", "settled")}
+        # the table is straight, so the parabola's slopes of the settled run are 1.9, 2.1 and 2.3 halves of it
+        for table_gain, settled_gain, halves in zip(gains["table"], gains["settled"], (1.9, 2.1, 2.3)):
+            self.assertAlmostEqual(settled_gain / table_gain, halves / 2, delta=2e-3)
+        self.assertAlmostEqual(float(lines["table_gain_error_pct"]), 100 * (1 - 2 / 2.3), delta=0.02)

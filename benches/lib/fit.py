@@ -8,8 +8,10 @@ BANDS = 64
 
 class Bank:
     """Output period as a line over the bank code at each measured control voltage, both terms
-    interpolated in vctrl by the polynomial through the measured voltages and continued along
-    the end slope outside them."""
+    interpolated in vctrl by the parabola through the three measured voltages whose middle lies
+    nearest, and continued along the end parabola's slope outside them. One polynomial through five
+    voltages would swing between them, and with a gain dip inside the window it put the local gain
+    at the window's high end 20 % under that of the last two points."""
 
     def __init__(self, codes, volts, frequencies):
         if len(codes) < 2 or len(set(codes)) != len(codes):
@@ -31,15 +33,24 @@ class Bank:
                 error = abs((offset + slope * code) / period - 1.0)
                 self.residual = max(self.residual, error)
 
+    def _local(self, vctrl):
+        """Measured voltages, offsets and slopes of the parabola that serves vctrl."""
+        if len(self.volts) <= 3:
+            first = 0
+        else:
+            middle = min(range(1, len(self.volts) - 1), key=lambda index: abs(self.volts[index] - vctrl))
+            first = middle - 1
+        chosen = slice(first, first + 3)
+        return self.volts[chosen], self.offsets[chosen], self.slopes[chosen]
+
     def _terms(self, vctrl):
+        volts, offsets, slopes = self._local(vctrl)
         low, high = self.volts[0], self.volts[-1]
         if low <= vctrl <= high:
-            return (lagrange(self.volts, self.offsets, vctrl), lagrange(self.volts, self.slopes, vctrl))
+            return lagrange(volts, offsets, vctrl), lagrange(volts, slopes, vctrl)
         end = low if vctrl < low else high
-        offset = lagrange(self.volts, self.offsets, end)
-        slope = lagrange(self.volts, self.slopes, end)
-        offset += lagrange_slope(self.volts, self.offsets, end) * (vctrl - end)
-        slope += lagrange_slope(self.volts, self.slopes, end) * (vctrl - end)
+        offset = lagrange(volts, offsets, end) + lagrange_slope(volts, offsets, end) * (vctrl - end)
+        slope = lagrange(volts, slopes, end) + lagrange_slope(volts, slopes, end) * (vctrl - end)
         return offset, slope
 
     def frequency(self, band, vctrl):
@@ -60,11 +71,11 @@ class Bank:
 
     def gain(self, band, vctrl):
         """Local output gain dF/dvctrl in Hz/V."""
-        low, high = self.volts[0], self.volts[-1]
-        end = min(max(vctrl, low), high)
+        volts, offsets, slopes = self._local(vctrl)
+        end = min(max(vctrl, self.volts[0]), self.volts[-1])
         offset, slope = self._terms(vctrl)
         period = offset + slope * band
-        derivative = lagrange_slope(self.volts, self.offsets, end) + band * lagrange_slope(self.volts, self.slopes, end)
+        derivative = lagrange_slope(volts, offsets, end) + band * lagrange_slope(volts, slopes, end)
         return -derivative / (period * period)
 
 
@@ -104,6 +115,24 @@ def lagrange_slope(xs, ys, x):
             derivative += term
         total += derivative * yi
     return total
+
+
+def local_gains(volts, hertz):
+    """Slope of the parabola through three (volts, hertz) points at each of them, in Hz/V."""
+    if len(volts) != 3 or len(hertz) != 3 or len(set(volts)) != 3:
+        raise measure.MeasureError("local gains need three distinct control voltages and three frequencies")
+    if any(not math.isfinite(value) or value <= 0 for value in hertz):
+        raise measure.MeasureError("every frequency must be positive")
+    return [lagrange_slope(volts, hertz, value) for value in volts]
+
+
+def gain_errors(volts, table, settled):
+    """Local gains of the table and of a settled run at the same three voltages, and the table's
+    departure from the settled run at each, in percent. A settled gain that is not positive fails."""
+    ours, theirs = local_gains(volts, table), local_gains(volts, settled)
+    if any(not gain > 0 for gain in theirs):
+        raise measure.MeasureError("the settled run's gain is not positive across the window")
+    return ours, theirs, [100 * (mine / other - 1) for mine, other in zip(ours, theirs)]
 
 
 def table_text(bank, volts, scale=1.0):

@@ -6,7 +6,12 @@ import math
 import measure
 
 REFERENCE_HZ = 50e6
-GAIN_CONSTANT = 86.0
+
+# The sequencer's constant, as in the RTL, takes the pump at CHARGE_RATIO of its DC current times
+# the net width, so their product sets the crossover's target. The ratio is the mean over the
+# cases that the model bench evaluates at the three corners (0.59 to 0.75 of the DC current).
+GAIN_CONSTANT = 95.0
+CHARGE_RATIO = 0.67
 SEQUENCER_OFFSET = 6
 GAIN_WINDOW_CYCLES = 64
 
