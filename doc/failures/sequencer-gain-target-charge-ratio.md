@@ -10,4 +10,4 @@ Over the cases that the model bench evaluates (each N, the band nearest its targ
 
 ## Fix
 
-The constant is now 95, which takes the pump at 0.67 of its DC current and keeps the product that sets the 2.2 MHz target. The DAC's top stays free: the highest code as counted is 24 at fast (N = 16), against 31. The same bench (run folders f3_typ, f3_slow and f3_fast) then reads -6.6 to 7.1 % at typical (1.2 % on average), -2.0 to 10.7 % at slow (5.8 %) and -11.0 to 3.4 % at fast (-4.5 %), so the three corners straddle the target, and the lowest crossover is 1.742, 1.932 and 1.752 MHz. The highest crossover rises to 2.887 MHz at slow, where the margin falls to 55.99 deg against the 55 deg floor. In the logic's directed test of a window spanning only 4 %, one of the eight start positions at N = 16 now asks for 38 units and ends in cal_fail on the code range, which the test admits, where none did with the constant at 86.
+The constant is now 95, which takes the pump at 0.67 of its DC current and keeps the product that sets the 2.2 MHz target. The highest code is 22 as counted at fast (N = 16) and 24 with a count of error at 125 C, against the DAC's 31. The same bench (run folders f3_typ, f3_slow and f3_fast) then reads -6.6 to 7.1 % at typical (1.2 % on average), -2.0 to 10.7 % at slow (5.8 %) and -11.0 to 3.4 % at fast (-4.5 %), so the three corners straddle the target, and the lowest crossover is 1.742, 1.932 and 1.752 MHz. The highest crossover rises to 2.887 MHz at slow, where the margin falls to 55.99 deg against the 55 deg floor. In the logic's directed test of a window spanning only 4 %, one of the eight start positions at N = 16 now asks for 38 units and ends in cal_fail on the code range, which the test admits, where none did with the constant at 86.
