@@ -81,6 +81,9 @@ def value(fit, volts):
     return a + b * volts + c * volts * volts
 
 
+GAIN_PINS = " ".join(f"g{bit}" for bit in range(5))
+GAIN_DIGITAL = " ".join(f"g{bit}_d" for bit in range(5))
+
 SAVE = ["v(ref_clk)", "v(fb_clk)", "v(vctrl)", "v(hi)", "v(lo)", "v(stepped_up)", "v(stepped_down)",
         "v(frequency_error)"]
 
@@ -90,7 +93,9 @@ def step_deck(includes, vdd, code, fits, drift, load, delay, edges_ns, state, st
     offset at the start and at the end of the ramp, state the filter's start."""
     nominal = loop.DIVIDE * loop.REFERENCE_HZ
     lines = ["anitri band step at N = 20 with a behavioural oscillator and divider", includes.rstrip()]
-    lines += loop.drive_lines(vdd, edges_ns, 1.0, code, tap=0)
+    # the pump code comes from the harness, which adds the tracker's shift
+    lines += [line for line in loop.drive_lines(vdd, edges_ns, 1.0, code, tap=0)
+              if not re.match(r"vg\d g\d 0 ", line)]
     lines += loop.loop_blocks()
 
     # behavioural oscillator of two bands and divider, as in the loop bench's settling run
@@ -115,10 +120,12 @@ def step_deck(includes, vdd, code, fits, drift, load, delay, edges_ns, state, st
         f"vrst rst_n 0 pwl(0 0 {RESET_NS}n 0 {RESET_NS + 0.05}n {vdd})",
         f"abridge [{analog}] [{digital}] threshold",
         f".model threshold adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p",
-        "atracker [" + digital + "] [stepped_up_d stepped_down_d] tracker",
+        "atracker [" + digital + "] [stepped_up_d stepped_down_d " + GAIN_DIGITAL + "] tracker",
         '.model tracker d_cosim simulation="ivlng" sim_args=["step.vvp"]',
         "abank [stepped_up_d stepped_down_d] [stepped_up stepped_down] bank",
         ".model bank dac_bridge out_low=0 out_high=1 t_rise=100p t_fall=100p",
+        "again [" + GAIN_DIGITAL + "] [" + GAIN_PINS + "] gain",
+        f".model gain dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p",
         ".option rshunt=1e9 " + loop.SOLVER,
         ".control",
         # XSPICE drops trtol to 1 for the whole circuit. It is kept there, because at the other benches' 7
@@ -242,8 +249,6 @@ def main():
     shifts = code_shifts(log)
     if not shifts:
         raise measure.MeasureError("the harness logged no pump code, so the tracker was never loaded")
-    if any(shifts):
-        raise measure.MeasureError(f"the drift tracker moved the pump code by {shifts}, which the deck holds")
     threshold = lock_transient.sample(time, control, fired[:1])[0]
     before = [abs(error) for edge, error in zip(reference, errors) if HOLD_NS * 1e-9 < edge < stepped]
 

@@ -9,7 +9,8 @@ module step_harness #(
   input  logic hi,
   input  logic lo,
   output logic stepped_up,
-  output logic stepped_down
+  output logic stepped_down,
+  output logic [4:0] gain
 );
 
   logic       hi_sync;
@@ -21,6 +22,7 @@ module step_harness #(
   logic       end_slow;
   logic signed [6:0] code_shift;
   logic signed [6:0] code_shift_last;
+  logic signed [7:0] shifted;
   logic       started;
 
   // the comparators reach the tracker through the logic's own synchronisers
@@ -56,7 +58,10 @@ module step_harness #(
     if (step_up || step_down)
       $display("band_step %s from band %0d at %0.3f ns", step_up ? "up" : "down", band, $realtime);
 
-  // the deck holds the pump code, so a shift is reported and fails the bench
+  // pump code with the tracker's shift, saturated as the sequencer does it
+  assign shifted = {3'b000, START_CODE} + {code_shift[6], code_shift};
+  assign gain = (shifted < 0) ? 5'd0 : (shifted > 31) ? 5'd31 : shifted[4:0];
+
   always @(posedge ref_clk) begin
     code_shift_last <= code_shift;
     if (started && code_shift !== code_shift_last)
