@@ -97,29 +97,32 @@ T {about 1 pF each against ripple from the ring tails
 more on vbn slows its recovery from the start kick} 720 180 0 0 0.2 0.2 {}
 
 T {varactor gate bias} 400 320 0 0 0.3 0.3 {}
-T {5/8 vdd from eight equal rppd segments, about 15 ua} 400 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 440 0 0 {name=rvar8 w=1e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {5/8 vdd from eight equal rppd segments of about 0.8 kohm, about 180 ua at typical} 400 345 0 0 0.2 0.2 {}
+T {a full-window vctrl step kicks vvar_low by 15 to 22 mV through the varactor channels.
+with 10 kohm segments the tap recovered with a time constant near 100 ns, inside the
+loop bandwidth, and its 1.5 kohm now clears the kick within 20 ns} 2300 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 440 0 0 {name=rvar8 w=6e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 410 0 0 {name=lv0 lab=vdd}
 C {lab_pin.sym} 400 470 0 0 {name=lv1 lab=vvar_tap7}
-C {sg13g2_pr/rppd.sym} 550 440 0 0 {name=rvar7 w=1e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 550 440 0 0 {name=rvar7 w=6e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 550 410 0 0 {name=lv2 lab=vvar_tap7}
 C {lab_pin.sym} 550 470 0 0 {name=lv3 lab=vvar_tap6}
-C {sg13g2_pr/rppd.sym} 700 440 0 0 {name=rvar6 w=1e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 440 0 0 {name=rvar6 w=6e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 410 0 0 {name=lv4 lab=vvar_tap6}
 C {lab_pin.sym} 700 470 0 0 {name=lv5 lab=vvar_low}
-C {sg13g2_pr/rppd.sym} 850 440 0 0 {name=rvar5 w=1e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 850 440 0 0 {name=rvar5 w=6e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 850 410 0 0 {name=lv6 lab=vvar_low}
 C {lab_pin.sym} 850 470 0 0 {name=lv7 lab=vvar_tap4}
-C {sg13g2_pr/rppd.sym} 1000 440 0 0 {name=rvar4 w=1e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 440 0 0 {name=rvar4 w=6e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 410 0 0 {name=lv8 lab=vvar_tap4}
 C {lab_pin.sym} 1000 470 0 0 {name=lv9 lab=vvar_tap3}
-C {sg13g2_pr/rppd.sym} 1150 440 0 0 {name=rvar3 w=1e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1150 440 0 0 {name=rvar3 w=6e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1150 410 0 0 {name=lv10 lab=vvar_tap3}
 C {lab_pin.sym} 1150 470 0 0 {name=lv11 lab=vvar_tap2}
-C {sg13g2_pr/rppd.sym} 1300 440 0 0 {name=rvar2 w=1e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1300 440 0 0 {name=rvar2 w=6e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 410 0 0 {name=lv12 lab=vvar_tap2}
 C {lab_pin.sym} 1300 470 0 0 {name=lv13 lab=vvar_tap1}
-C {sg13g2_pr/rppd.sym} 1450 440 0 0 {name=rvar1 w=1e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1450 440 0 0 {name=rvar1 w=6e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1450 410 0 0 {name=lv14 lab=vvar_tap1}
 C {lab_pin.sym} 1450 470 0 0 {name=lv15 lab=vss}
 T {about 0.6 pF holds each gate bias against
@@ -128,9 +131,11 @@ C {sg13g2_pr/cap_cmim.sym} 1700 440 0 0 {name=cvvar_low model=cap_cmim w=20e-6 l
 C {lab_pin.sym} 1700 410 0 0 {name=lv20 lab=vvar_low}
 C {lab_pin.sym} 1700 470 0 0 {name=lv21 lab=vss}
 
-T {vdd for the high gates, through one segment and decoupled like the low tap,
-so the gates' ripple does not reach vdd and the supply's does not reach the gates} 400 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 640 0 0 {name=rvar_high w=1e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {vdd for the high gates through about 1.2 kohm, decoupled like the low tap,
+so the gates' ripple does not reach vdd and the supply's is filtered above about 50 MHz.
+the resistor is this low because the same vctrl step kicks vvar_high by 30 to 45 mV,
+which decayed through one 10 kohm segment with a time constant near 35 ns} 500 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 640 0 0 {name=rvar_high w=4e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 610 0 0 {name=lv30 lab=vdd}
 C {lab_pin.sym} 400 670 0 0 {name=lv31 lab=vvar_high}
 C {sg13g2_pr/cap_cmim.sym} 1700 640 0 0 {name=cvvar_high model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
