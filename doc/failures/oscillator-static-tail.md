@@ -50,3 +50,7 @@ The static tuning did not move. At slow the window ends above agree within 0.03 
 | startup, slow_1p14V_125C | startup_us, mode_deg | 0.50535, 30.004 | 0.50649, 30.004 |
 | loop, typ_1p20V_25C | lock_error_ns, model_error_pct | 0.1016, 10.12 | 0.1203, 12.79 |
 | loop, typ_1p20V_25C | power_mw, start_kvco_mhz_per_v | 11.5108, 175.70 | 11.7084, 179.13 |
+| loop, slow_1p14V_125C | lock_error_ns, model_error_pct | 0.2190, 9.67 | 0.2160, 7.31 |
+| loop, fast_1p26V_m40C | lock_error_ns, model_error_pct | 0.0863, 15.38 | 0.1608, 4.11 |
+
+The loop bench's figures before the change at slow and fast are those of the clean-clone CI run of b43c3db, whose benches are those of 283b58a and whose typical figures the run before the change repeated exactly.
