@@ -50,8 +50,8 @@ def main():
     vdd = float(env["SIGNOFF_VDD"])
     includes = spice.includes(env)
     loads = oscillator.input_loads(env["SIGNOFF_NETLIST"])
-    print("note: every figure comes from the whole schematic IP (spice/anitri.sp) with estimated wire loads, "
-          f"started at preset release, {CYCLES} reference cycles")
+    print("note: every figure comes from the whole IP (spice/anitri.sp) with the extracted oscillator core and "
+          f"the other blocks as schematics, started at preset release, {CYCLES} reference cycles")
 
     # start band and pump code as the loop bench finds them
     probe = os.path.join(folder, "start_probe")

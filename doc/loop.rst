@@ -535,47 +535,49 @@ and then starts the reference 2 ns ahead of that edge as the settling run does, 
 would take about 85 CPU minutes here, so the run is cut to 80 reference cycles, which still show the
 settling to 0.5 ns, the R1 C1 tail and the 20 cycles that lock_error_ns reads.
 
-Every figure below is from the whole schematic IP with estimated wire loads, run once by
-``make loop-transistor`` on commit 6f7d70e on one core. The settling run of the loop bench at the
-same corner (commit a6803b6) is beside it.
+Every figure below is from the whole IP with the extracted oscillator core (its fingers merged) and
+the other blocks as schematics, run once by ``make loop-transistor`` on one core, on commit 78c2d06
+with the bias cell's stiff gate biases of 8e11df3. The first record, of the whole schematic IP on
+commit 6f7d70e before the pump's reference and the Johnson prescaler, is beside it.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 30 30
 
    * - Figure (typ_1p20V_25C)
-     - Whole transistor loop
-     - Settling run
+     - Extracted core (78c2d06)
+     - Schematic (6f7d70e)
    * - Start band, pump code
-     - 13, 10
+     - 12, 16
      - 13, 10
    * - Edge error at the first reference edge (ns)
+     - 1.884
      - 1.887
-     - 1.904
    * - settle_ns (to within 0.5 ns)
+     - 380
      - 140
-     - 180
    * - lock_error_ns (last 20 cycles)
+     - 0.1230
      - 0.0601
-     - 0.1072
    * - static_error_ns (mean of the last 20)
+     - -0.0870
      - -0.0599
-     - -0.0755
    * - vctrl at the end (V)
+     - 0.536
      - 0.629
-     - 0.634
    * - Reference cycles
      - 80
-     - 150
+     - 80
    * - CPU minutes (fits, pre-run, lock run, whole)
+     - 1.09, 1.73, 42.56, 45.38
      - 1.62, 2.04, 46.79, 50.46
-     - 3.05 for the settling run
 
-The edge error falls without overshoot from 1.89 ns, passes 0.5 ns between the seventh and eighth
-reference edges, and stays between -0.0615 and -0.0596 ns over the last 40 cycles, so the loop has
-locked well before the run ends. The whole IP at its 20 ps step ceiling gives smooth edges, while the
-settling run's largest error of the last 20 comes from an edge crossed in a 135 ps step (see the
-failure note on the band step's feedback edge). The lock run took 1.69 CPU seconds a nanosecond.
+On the extracted core the edge error passes through zero after the fourth reference edge and
+undershoots to -0.72 ns near the eleventh, then relaxes with the zero's time constant; over the last
+40 cycles it lies between -0.223 and -0.053 ns, so the loop has locked but the R1 C1 tail is still
+running when the run ends. The run picks its pump code as the loop bench does, with the charge
+ratio of 0.74 that the sequencer's constant no longer takes, and the cause of the undershoot was not
+traced further.
 
 KLU
 ---
