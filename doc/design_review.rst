@@ -369,12 +369,12 @@ under their own keys.
        re-centres the plan. The means is chosen from the first extracted core, with each ring
        node's extracted capacitance printed, before its layout script is frozen.
      - Core bench of the oscillator_core configuration on the first extracted core (clean-clone CI
-       run of b43c3db): fmax 0.810 / 0.728 / 1.034 GHz at typ / slow / fast against
-       1.375 / 1.199 / 1.745 GHz on the schematic, a loss of 39 to 41 %, with 64 to 77 fF of wiring on
-       each ring node. That is past the 0.24 that tail current alone recovers, so the means chosen is
-       to cut the fixed capacitance (the bank's bottom plates and keepers, the varactor gate nets and
-       the ring-node bus) and scale the bank's capacitors, then re-centre with the tail current. Not
-       built yet, nor the range bench on the extracted core (pending under extraction-loss).
+       run of b43c3db): fmax 0.810 / 0.728 / 1.034 GHz at typ / slow / fast, a loss of 39 to 41 %.
+       Most of it came from simulating Magic's split fingers and plain varactors, not from wiring:
+       with the fingers merged and rfmode = 1 back on the varactors the loss is about 15 %, and the
+       wiring is about 0.2 of band 0's node capacitance. The bank's capacitors were scaled by 1.2 in
+       area and the ring tails raised by a third (failure note on the drawn core's extraction loss).
+       Core bench and range bench on the extracted core in the clean-clone CI run of 8742901.
    * - R-40
      - With the pump at its charge per pulse the gain budget gains a factor of 0.82 to 1.08, and the
        calibration measures the window's mean gain, so the lowest local gain is about 2/(1 + r) of it
@@ -385,8 +385,11 @@ under their own keys.
      - The window gain ratio held to 1.25 at 0.3 to 0.7 of vdd in the bands nearest 0.80 and
        1.00 GHz, the model bench's crossover and margin at all five control voltages with the charge
        fit of each temperature end, and the sequencer's target centred on the measured charge ratio.
-     - Not built yet: the varactor bench on the extracted core in both bands and the model bench
-       with the five-point grid and both temperature fits (pending under varactor-window-gain).
+     - The varactor bench reads both bands at every corner and crossing (rows varactor_window and
+       varactor_window_crossing, missed at 1.17 to 2.05 on the extracted core), and the model bench
+       takes crossover and margin at five control voltages with the charge fit of each temperature
+       end and the sequencer's constant at 95 for a ratio of 0.67. Clean-clone CI run of 8742901;
+       the model rows at slow and fast are pending there (noise budget's own check).
    * - R-41
      - The window paragraph claimed that the pump holds its DC current within 3 % through every
        0.05 ns pulse and every 6-unit pulse, from a compliance sweep run before the unit current was
@@ -398,8 +401,10 @@ under their own keys.
      - The compliance sweep and the pulse-pair fit rerun at the landed current at 1.14 V, -40 and
        125 C and at that crossing, and the window paragraph restated from them. If the down current
        droops at 0.342 V, the window's low end rises or the sinks widen.
-     - Not built yet: the pump bench through signoff sim at 1.14 V, -40 and 125 C and at the
-       crossing, recorded in the crossings page (pending under crossings and pfd-crossing).
+     - Pump compliance tool (tools/pump_compliance.py) and the pump bench through signoff sim at
+       1.14 V, -40 and 125 C at each process, at the fast, hot, low-supply crossing and with the 608 ps
+       reset, recorded in the crossings page: no DC droop at 0.342 V, the 37-unit 0.05 ns down pulse
+       falls 2.4 to 3.1 %. Raising the window's low end is not done (pending under crossings).
    * - R-42
      - After a full-window vctrl step the oscillator overshoots by 5 to 6 % of the step and keeps a
        tail of 2 to 4 % for 20 ns and 0.5 % at 80 ns (slow, band 21), because the step couples
@@ -413,5 +418,9 @@ under their own keys.
        approaches each point in small steps, and the model's table is printed against a
        long-settled run within 5 % in local gain. The varactor row also runs at the crossing
        temperatures and supplies.
-     - Not built yet: the model bench's table against a long-settled run at each corner, and the
-       varactor row at every corner and crossing (pending under oscillator-static-tail).
+     - Oscillator tail deck (tools/oscillator_tail.py, outside CI): 0.15 / 0.27 / 0.30 % of the step
+       after 20 ns at slow / typ / fast with the stiff gate biases, schematic core (failure note on
+       the oscillator's static tail). The model bench prints its table against 60 ns holds
+       (table_gain_error_pct) and the varactor rows run at every corner and crossing, in the
+       clean-clone CI run of 8742901. The other benches' short segments are pending under
+       oscillator-static-tail.

@@ -24,7 +24,25 @@ Every bench that simulates the oscillator simulates the drawn core as extracted.
 
 ## Results
 
-The latest clean-clone `bash .ci/run`, of commit b43c3db beside the locked files on all eight cores, ran both configurations and ended in SIGNOFF OPEN for each, with rc 0, after 29.97 minutes of wall time and 155.8 CPU minutes in all (user plus system time of the whole run). In `signoff/anitri.toml` 29 of 34 specification items passed and all three faults were caught. Its benches took loop 41.7, tune 25.2, model 17.9, monitor 9.4, quad 9.4, pump 7.9, startup 7.3, step 5.1, range 2.0, varactor 1.9 and logic 1.8 CPU minutes, and its rows read as in the table below within the runs' spread (lock_error_ns 0.1016 / 0.2190 / 0.0863 and model_error_pct 10.12 / 9.67 / 15.38 at typ / slow / fast, power 11.511 mW). In `signoff/oscillator_core.toml` the drawn core passed DRC (no violation), LVS (374 devices and 16 ports) and extraction (2123 fF of wiring), the missing-via fault was caught by LVS, and the core bench took 3.4 CPU minutes and read fmax_ghz 0.810 / 0.728 / 1.034 on the extracted core against 1.375 / 1.199 / 1.745 on the schematic, so core_fmax is pending (first attempt in `doc/attempts/core_fmax-1.md`). The commit after it adds that attempt record and this paragraph. The table below comes from the earlier run of 65432bc.
+The latest clean-clone `bash .ci/run`, of commit 8742901 beside the locked files on all eight cores, ran both configurations with the extracted core in the whole IP and ended with rc 0, in SIGNOFF OPEN for `signoff/anitri.toml` and SIGNOFF PASS for `signoff/oscillator_core.toml`, after 38.4 minutes of wall time and 214.3 CPU minutes in all (user plus system time of the whole run), over the 198 that the drawn core's stage allows. In `signoff/anitri.toml` 15 of 36 specification items passed, and the varactor and drift-direction faults were caught, while the filter fault stands pending because its row cannot be read at slow and fast. Its benches took tune 29.4, loop 35.1, model 21.1, varactor 20.8, monitor 11.0, quad 10.4, pump 8.9, startup 7.7, step 5.9 and range 2.3 CPU minutes as they printed them, without the runs that stopped at slow (loop, model and startup). In `signoff/oscillator_core.toml` the drawn core passed DRC, LVS, extraction and the missing-via fault, and the core bench read core_fmax as met. The figures of that run on the extracted core are below; every other row, and the table after them, still come from the schematic run of 65432bc.
+
+| Row (figure), extracted core, run of 8742901 | Limit | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C | Status |
+|---|---|---|---|---|---|
+| range_low (tune fmin_ghz) | at most 0.80 GHz | 0.5116 | 0.3957 | 0.7267 | met |
+| range_high (tune fmax_ghz) | at least 1.00 GHz | 1.3413 | 1.1210 | 1.7270 | met |
+| band_overlap (worst pair) | at least 30 % | 139.2 | 73.2 | 190.2 | met |
+| largest band step (band_step_max_pct) | design, at most 2.7 % at slow | 2.384 | 2.627 | 2.076 | met |
+| range_low_crossing, range_high_crossing (range) | 0.80 and 1.00 GHz | 0.5514, 1.3252 | 0.4205, 1.0698 | 0.7316, 1.6618 (125 C, 1.14 V stopped) | pending |
+| quadrature (worst of 20 samples) | at most 5 deg | 5.399 (1.050 to 5.399, 2 outside) | | | pending, three attempts |
+| varactor_ratio (band near 1.0 GHz) | at most 1.5 | met at every corner | | | met |
+| varactor_window, varactor_window_crossing | at most 1.25 | 1.17 to 1.33 at the corners, up to 2.05 at the crossings | | | pending |
+| lock_corners (loop lock_error_ns) | at most 0.5 ns | 0.1211 | stopped | 0.0540 | pending at slow |
+| model_agreement (loop model_error_pct) | at most 20 % | 13.37 | stopped | 9.80 | pending at slow |
+| power (loop power_mw) | at most 15 mW | 12.867 | | | met |
+| lock_time, bandwidth, phase_margin (model) | 20 us, 1.5 to 4.5 MHz, 55 deg | 16.48 us, 1.551 to 2.581 MHz, 58.6 deg | 16.62 us, 1.965 to 2.958 MHz, 54.8 deg, then stopped in the noise budget | pump code saturates at N = 16 and 17 | pending |
+| startup_time, startup_mode | 0.64 us, 25 to 35 deg | 0.343 us, 29.87 deg | stopped | 0.133 us, 29.86 deg | pending at slow |
+| band_step_typical (step relock_us) | at most 2 us | 0.8427 | | | met |
+| core_fmax (core bench, fmax_ghz) | at least 1.00 GHz | met at every corner | | | met |
 
 Every figure below comes from one clean-clone `bash .ci/run` (`signoff run signoff/anitri.toml`) of commit 65432bc, beside the locked files, on six of this machine's eight cores (`taskset`), while a second clean clone of the same commit ran on the other two. It took 37.7 minutes of wall time, 31.5 of them in the specification rows and 5.9 in the fault runs, and 174.9 CPU minutes in all (user and system time of the whole `.ci/run`, build and unit tests included), and ended in SIGNOFF OPEN with rc 0. The three planted faults were caught: the varactor fault on varactor_ratio (gain_ratio 38.8 / 33.4 / 33.1), the filter fault on phase_margin at every corner (40.4 / 35.7 / 44.4 deg) and the drift-direction fault on logic_bench (10 failures). The commits after it change documents, the pending list and the two plots, which were redrawn from this run, and raise the time-outs of the tune, step, model, startup and pump benches to three times their largest CPU minutes in this run and the two-core run below (33, 19, 24, 15 and 5 minutes). A clean-clone `bash .ci/run` of 42c4326, which carries those time-outs, then ran alone on all eight cores and ended in SIGNOFF OPEN with rc 0 and all three faults caught, after 29.4 minutes of wall time (24.0 in the specification rows and 5.0 in the fault runs) and 154.5 CPU minutes in all (user plus system time). The source column says whether a figure comes from a noiseless transient of the schematic with estimated wire loads, from the real-number model fitted to schematic blocks at the same corner, or from the noise budget, which gives estimates only. Nothing comes from an extracted layout.
 
