@@ -86,7 +86,7 @@ The pump's two low charge rows are out of reach, and they stand in the locked li
 | lowest crossover: as counted, one count off, hot after cold calibration, MHz | 1.751, 1.719, 1.693 | 1.697, 1.696, 1.613 | 1.759, 1.707, 1.737 | model |
 | monitor cycle count error, cycles (cycle_error) | 0.60 | 0.60 | 0.60 | schematic Johnson prescaler, RTL counter |
 
-The tuning curves of this run are in `doc/plots/tuning_curves.png`, drawn by `tools/plot_tuning.py` from the tune bench's band tables, and the lock transient of its typical settling run in `doc/plots/lock_transient.png`, drawn by `tools/plot_lock.py`.
+The tuning curves in `doc/plots/tuning_curves.png`, drawn by `tools/plot_tuning.py` from the tune bench's band tables, show the extracted core in the clean-clone CI run of 8742901 beside the schematic in the clean-clone CI run of b43c3db, and the lock transient of its typical settling run in `doc/plots/lock_transient.png`, drawn by `tools/plot_lock.py`.
 
 | Bench | CPU minutes, typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C | In all | Budget, three corners |
 |---|---|---|---|---|---|
