@@ -6,6 +6,8 @@ The first extracted oscillator core reached 0.810, 0.728 and 1.034 GHz in band 0
 
 ## Cause
 
+The figures below come from scratch decks of the core bench's deck (extracted core, typical, band 0 at the window's high end unless named) run on the layout of b43c3db and its extraction, and from the core and range benches run by signoff sim on the commits named.
+
 Two causes, of which the wiring is the smaller.
 
 Magic writes every gate finger as a transistor of its own, so the core came out as 996 transistors where the schematic has 254. The kit's model divides a transistor's outer fringe capacitance by its ng, so a finger simulated alone carries the fringe of a whole device. On one 18-finger input transistor (AC at 1 GHz, typical) the split fingers read 116 fF of gate and 24.4 fF of drain capacitance, against 102 and 17.6 fF for the same device with ng = 18. The split netlist also has 216 internal gate nodes on the ring tails' bias, and the benches' 1 Gohm shunt on each of them drew 79 nA through the bias filter's 520 kOhm, which took vbn_ring 52 mV low and the ring's current from 5.06 to 4.01 mA. With the wiring removed, the split netlist still ran 9.5 % under the schematic, and it took four times the schematic's CPU time.
