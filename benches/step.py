@@ -81,8 +81,9 @@ def value(fit, volts):
     return a + b * volts + c * volts * volts
 
 
-GAIN_PINS = " ".join(f"g{bit}" for bit in range(5))
-GAIN_DIGITAL = " ".join(f"g{bit}_d" for bit in range(5))
+# d_cosim takes a vector port most significant bit first
+GAIN_PINS = " ".join(f"g{bit}" for bit in reversed(range(5)))
+GAIN_DIGITAL = " ".join(f"g{bit}_d" for bit in reversed(range(5)))
 
 SAVE = ["v(ref_clk)", "v(fb_clk)", "v(vctrl)", "v(hi)", "v(lo)", "v(stepped_up)", "v(stepped_down)",
         "v(frequency_error)"]

@@ -41,7 +41,7 @@ The latest clean-clone `bash .ci/run`, of commit 8742901 beside the locked files
 | power (loop power_mw) | at most 15 mW | 12.867 | | | met |
 | lock_time, bandwidth, phase_margin (model) | 20 us, 1.5 to 4.5 MHz, 55 deg | 16.48 us, 1.551 to 2.581 MHz, 58.6 deg | 16.62 us, 1.965 to 2.958 MHz, 54.8 deg, then stopped in the noise budget | pump code saturates at N = 16 and 17 | pending |
 | startup_time, startup_mode | 0.64 us, 25 to 35 deg | 0.343 us, 29.87 deg | stopped | 0.133 us, 29.86 deg | pending at slow |
-| band_step_typical (step relock_us) | at most 2 us | 0.8427 | | | met |
+| band_step_typical (step relock_us) | at most 2 us | 0.4220 (signoff sim of the step bench after its gain bits were put in the right order; the run of 8742901 read 0.8427 with them reversed) | | | met |
 | core_fmax (core bench, fmax_ghz) | at least 1.00 GHz | met at every corner | | | met |
 
 Every figure below comes from one clean-clone `bash .ci/run` (`signoff run signoff/anitri.toml`) of commit 65432bc, beside the locked files, on six of this machine's eight cores (`taskset`), while a second clean clone of the same commit ran on the other two. It took 37.7 minutes of wall time, 31.5 of them in the specification rows and 5.9 in the fault runs, and 174.9 CPU minutes in all (user and system time of the whole `.ci/run`, build and unit tests included), and ended in SIGNOFF OPEN with rc 0. The three planted faults were caught: the varactor fault on varactor_ratio (gain_ratio 38.8 / 33.4 / 33.1), the filter fault on phase_margin at every corner (40.4 / 35.7 / 44.4 deg) and the drift-direction fault on logic_bench (10 failures). The commits after it change documents, the pending list and the two plots, which were redrawn from this run, and raise the time-outs of the tune, step, model, startup and pump benches to three times their largest CPU minutes in this run and the two-core run below (33, 19, 24, 15 and 5 minutes). A clean-clone `bash .ci/run` of 42c4326, which carries those time-outs, then ran alone on all eight cores and ended in SIGNOFF OPEN with rc 0 and all three faults caught, after 29.4 minutes of wall time (24.0 in the specification rows and 5.0 in the fault runs) and 154.5 CPU minutes in all (user plus system time). The source column says whether a figure comes from a noiseless transient of the schematic with estimated wire loads, from the real-number model fitted to schematic blocks at the same corner, or from the noise budget, which gives estimates only. Nothing comes from an extracted layout.
