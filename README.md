@@ -24,6 +24,8 @@ Every bench that simulates the oscillator simulates the drawn core as extracted.
 
 ## Results
 
+A clean-clone `CI=true bash .ci/run` of 068294e (the time-outs raised to three times the extracted core's CPU minutes) then ended with rc 0, SIGNOFF OPEN for anitri and SIGNOFF PASS for oscillator_core, after 39.5 minutes of wall time and 215.7 CPU minutes in all (12855.0 s user plus 87.8 s system), over the 210 of the architecture's table. The band step deck's bit-order fix came after it and was run by signoff sim alone.
+
 The latest clean-clone `bash .ci/run`, of commit 8742901 beside the locked files on all eight cores, ran both configurations with the extracted core in the whole IP and ended with rc 0, in SIGNOFF OPEN for `signoff/anitri.toml` and SIGNOFF PASS for `signoff/oscillator_core.toml`, after 38.4 minutes of wall time and 214.3 CPU minutes in all (user plus system time of the whole run), over the 198 that the drawn core's stage allows. In `signoff/anitri.toml` 15 of 36 specification items passed, and the varactor and drift-direction faults were caught, while the filter fault stands pending because its row cannot be read at slow and fast. Its benches took tune 29.4, loop 35.1, model 21.1, varactor 20.8, monitor 11.0, quad 10.4, pump 8.9, startup 7.7, step 5.9 and range 2.3 CPU minutes as they printed them, without the runs that stopped at slow (loop, model and startup). In `signoff/oscillator_core.toml` the drawn core passed DRC, LVS, extraction and the missing-via fault, and the core bench read core_fmax as met. The figures of that run on the extracted core are below; every other row, and the table after them, still come from the schematic run of 65432bc.
 
 | Row (figure), extracted core, run of 8742901 | Limit | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C | Status |
