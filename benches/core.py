@@ -57,7 +57,7 @@ def deck(header, core, vdd, title):
              *amplifier_input(),
              f"vdd vdd 0 {vdd}", f"vctrl vctrl 0 pwl({' '.join(points)})",
              *oscillator.bit_sources(("b", "012345"), BANDS, begin, vdd),
-             "xbias vbn vbn_ring vbp vvar_low vvar_high vdd 0 bias",
+             "xbias vbn vbn_ring vbp vvar_low vvar_high 0 vdd 0 bias",
              "xcore vctrl b0 b1 b2 b3 b4 b5 vbn_ring vvar_low vvar_high " + " ".join(COMBINED)
              + " vdd 0 oscillator_core"]
     for node in COMBINED:

@@ -223,7 +223,7 @@ def control_lines(save, stop_ns, step_ps, name, options=""):
 def loop_blocks():
     """The bias, PFD, pump, filter and window comparators of the IP, with their wire loads."""
     lines = [
-        "xbias vbn vbn_ring vbp vvar_low vvar_high vdd 0 bias",
+        "xbias vbn vbn_ring vbp vvar_low vvar_high 0 vdd 0 bias",
         "xpfd ref_clk fb_clk preset up upb dn dnb narrow wide vdd 0 pfd",
         "xcp up upb dn dnb g0 g1 g2 g3 g4 preset preset_tap0 preset_tap1 vp vbn vbp vdd 0 charge_pump",
         "xlf vp vctrl 0 loop_filter",
@@ -266,7 +266,7 @@ def loop_deck(includes, vdd, band, code, edges_ns, release_ns, stop_ns, save, st
     lines += code_sources("b", band, 6, vdd)
     lines += code_sources("p", DIVIDE - 16, 4, vdd)
     lines += [
-        "xip ref_clk b0 b1 b2 b3 b4 b5 g0 g1 g2 g3 g4 p0 p1 p2 p3 preset preset_tap0 preset_tap1 "
+        "xip ref_clk b0 b1 b2 b3 b4 b5 g0 g1 g2 g3 g4 p0 p1 p2 p3 preset preset_tap0 preset_tap1 0 "
         "clk0 clk90 clk180 clk270 fb_clk mon_clk mon_state1 mon_state2 mon_state3 hi lo narrow wide vdd 0 anitri",
         "cl0 clk0 0 200f",
         "cl90 clk90 0 200f",

@@ -87,9 +87,10 @@ def ports(netlist, cell):
 
 
 def bias_line():
-    """The bias cell with every output on the net of its own port name, as the top level wires it."""
+    """The bias cell with every output on the net of its own port name, as the top level wires it, and
+    the filter's hold low, as in lock."""
     names = ports(os.environ["SIGNOFF_NETLIST"], "bias")
-    return "xbias " + " ".join("0" if name == "vss" else name for name in names) + " bias"
+    return "xbias " + " ".join("0" if name in ("vss", "hold") else name for name in names) + " bias"
 
 
 def wire_loads(net, node):

@@ -71,7 +71,7 @@ def deck(includes, vdd, netlist, bands=BANDS):
     lines += oscillator.bit_sources(("b", "012345"), bands, begin, vdd)
     lines += [
         "xvco vctrl b0 b1 b2 b3 b4 b5 vbn_ring vvar_low vvar_high ph0 ph90 ph180 ph270 vdd 0 vco",
-        "xbias vbn vbn_ring vbp vvar_low vvar_high vdd 0 bias",
+        "xbias vbn vbn_ring vbp vvar_low vvar_high 0 vdd 0 bias",
     ]
     lines += loads(netlist)
 

@@ -187,5 +187,6 @@ C {opin.sym} -300 -265 0 0 {name=p7 lab=vbn_ring}
 C {opin.sym} -300 -250 0 0 {name=p2 lab=vbp}
 C {opin.sym} -300 -240 0 0 {name=p5 lab=vvar_low}
 C {opin.sym} -300 -230 0 0 {name=p6 lab=vvar_high}
+C {ipin.sym} -300 -210 0 0 {name=p8 lab=hold}
 C {iopin.sym} -300 -220 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -300 -190 0 0 {name=p4 lab=vss}

@@ -224,8 +224,8 @@ def ring_deck(includes, vdd, band, control, stop, kicks, name="ring", vbn=None):
     lines = ["ring with charge kicks", includes.rstrip(), f"vdd vdd 0 {vdd}", f"vctrl vctrl 0 {control}"]
     lines += oscillator.bit_sources(("b", "012345"), [band], [0.0], vdd)
     lines += ["xvco vctrl b0 b1 b2 b3 b4 b5 vbn_ring vvar_low vvar_high ph0 ph90 ph180 ph270 vdd 0 vco",
-              "xbias vbn vbn_ring vbp vvar_low vvar_high vdd 0 bias" if vbn is None else
-              f"xbias vbn vbn_bias vbp vvar_low vvar_high vdd 0 bias\nvbn vbn_ring 0 {vbn:.5f}"]
+              "xbias vbn vbn_ring vbp vvar_low vvar_high 0 vdd 0 bias" if vbn is None else
+              f"xbias vbn vbn_bias vbp vvar_low vvar_high 0 vdd 0 bias\nvbn vbn_ring 0 {vbn:.5f}"]
     lines += [f"xload{phase} ph{phase} 0 cparasitic c={OUTPUT_LOAD}" for phase in (0, 90, 180, 270)]
     if kicks:
         points = ["0 0"]
@@ -250,7 +250,7 @@ def frozen_deck(includes, vdd, band, control, bias, moments, name):
     lines = ["ring core frozen at points of its cycle", includes.rstrip(), f"vdd vdd 0 {vdd}",
              f"vctrl vctrl 0 {control}"]
     if bias is None:
-        lines.append("xbias vbn vbn_ring vbp vvar_low vvar_high vdd 0 bias")
+        lines.append("xbias vbn vbn_ring vbp vvar_low vvar_high 0 vdd 0 bias")
     else:
         lines += [f"vbn vbn_ring 0 {bias[0]:.5f}", f"vvar_low vvar_low 0 {bias[1]:.5f}",
                   f"vvar_high vvar_high 0 {bias[2]:.5f}"]
@@ -283,7 +283,7 @@ def pump_deck(includes, vdd, code, control):
              f"vh hold 0 dc {control} ac 1", "rh hold vp 1 noisy=0",
              "vtap0 preset_tap0 0 0", "vtap1 preset_tap1 0 0",
              "xcp up upb dn dnb g0 g1 g2 g3 g4 preset preset_tap0 preset_tap1 vp vbn vbp vdd 0 charge_pump",
-             "xbias vbn vbn_ring vbp vvar_low vvar_high vdd 0 bias"]
+             "xbias vbn vbn_ring vbp vvar_low vvar_high 0 vdd 0 bias"]
     lines += oscillator.bit_sources(("g", "01234"), [code], [0.0], vdd)
     lines += [".option rshunt=1e9", ".control", "op", "print i(vh)", f"alter @vdn[dc] = {vdd}", "alter @vdnb[dc] = 0",
               f"noise v(vp) vh dec 2 {NOISE_FREQUENCIES[0]:g} {NOISE_FREQUENCIES[-1]:g}", "setplot noise1",

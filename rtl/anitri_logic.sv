@@ -27,6 +27,7 @@ module anitri_logic #(
   output logic [3:0]  p,
   output logic        preset,
   output logic [1:0]  preset_tap,
+  output logic        bias_hold,
   output logic        locked,
   output logic        fmon_alarm
 );
@@ -132,6 +133,14 @@ module anitri_logic #(
     .count_valid, .count_flag, .ref_lost(ref_lost_ref),
     .locked(lock_state), .loss
   );
+
+  // The tails' bias filter stays closed from reset until the loop is released, so every calibration
+  // counts the ring on its settled bias, whatever the supply ramp or the time since power-up.
+  always_ff @(posedge ref_clk or negedge rst_ref_n)
+    if (!rst_ref_n)
+      bias_hold <= 1'b1;
+    else
+      bias_hold <= !tracking;
 
   // a stopped reference freezes the ref domain, so the mon domain flag acts directly
   assign locked = lock_state && !ref_lost_mon;

@@ -1,10 +1,10 @@
 * anitri: the analog part of the clock generator, between the logic's codes and the clock pins
 
-.subckt anitri ref_clk b0 b1 b2 b3 b4 b5 g0 g1 g2 g3 g4 p0 p1 p2 p3 preset preset_tap0 preset_tap1
+.subckt anitri ref_clk b0 b1 b2 b3 b4 b5 g0 g1 g2 g3 g4 p0 p1 p2 p3 preset preset_tap0 preset_tap1 bias_hold
 + clk0 clk90 clk180 clk270 fb_clk mon_clk mon_state1 mon_state2 mon_state3 hi lo narrow wide vdd vss
 
 * bias
-xbias vbn vbn_ring vbp vvar_low vvar_high vdd vss bias
+xbias vbn vbn_ring vbp vvar_low vvar_high bias_hold vdd vss bias
 
 * oscillator
 xvco vctrl b0 b1 b2 b3 b4 b5 vbn_ring vvar_low vvar_high ph0 ph90 ph180 ph270 vdd vss vco

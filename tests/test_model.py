@@ -273,7 +273,7 @@ class Fixtures(unittest.TestCase):
             model.at_temperature("title\ntran 1p 1n\n.end\n", 125)
 
     def test_comparator_deck_without_the_ramp_has_no_transient(self):
-        with mock.patch.object(model, "bias_line", return_value="xbias vbn vbn_ring vbp vvar_low vvar_high vdd 0 bias"):
+        with mock.patch.object(model, "bias_line", return_value="xbias vbn vbn_ring vbp vvar_low vvar_high 0 vdd 0 bias"):
             self.assertIn("tran ", model.comparator_deck("", VDD))
             deck = model.comparator_deck("", VDD, ramp=False)
         self.assertNotIn("tran ", deck)
@@ -396,7 +396,7 @@ def pump_logs(unit=10e-6, offset=6.0):
 
 class PumpDecks(unittest.TestCase):
     def decks(self):
-        with mock.patch.object(model, "bias_line", return_value="xbias vbn vbn_ring vbp vvar_low vvar_high vdd 0 bias"):
+        with mock.patch.object(model, "bias_line", return_value="xbias vbn vbn_ring vbp vvar_low vvar_high 0 vdd 0 bias"):
             return model.pump_decks("", VDD, PUMP_PORTS)
 
     def test_each_deck_holds_only_the_pumps_it_reads(self):
@@ -472,7 +472,7 @@ class PhaseDetector(unittest.TestCase):
             model.pfd_read(folder, VDD)
 
     def test_deck_holds_the_second_pair_and_its_pulse(self):
-        with mock.patch.object(model, "bias_line", return_value="xbias vbn vbn_ring vbp vvar_low vvar_high vdd 0 bias"):
+        with mock.patch.object(model, "bias_line", return_value="xbias vbn vbn_ring vbp vvar_low vvar_high 0 vdd 0 bias"):
             deck = model.pfd_deck("", VDD, PUMP_PORTS)
         self.assertIn(f"pulse({VDD} 0 {model.PFD_LEAD_NS:g}n 50p 50p", deck)
         self.assertIn(f"tran 5p {model.PFD_STOP_NS:g}n", deck)

@@ -140,7 +140,7 @@ def bias_deck(includes, vdd):
     """The bias cell alone at its operating point, for its supply current."""
     return "\n".join([
         "bias cell supply current", includes.rstrip(), f"vdd vdd 0 {vdd}",
-        "xbias vbn vbn_ring vbp vvar_low vvar_high vdd 0 bias",
+        "xbias vbn vbn_ring vbp vvar_low vvar_high 0 vdd 0 bias",
         f".option rshunt={oscillator.RSHUNT_OHM:g}",
         ".control", "op", "let bias_ua = -1e6 * i(vdd)", "print bias_ua", ".endc", ".end"]) + "\n"
 

@@ -7,7 +7,7 @@ vtest vdd_test 0 {vdd}
 vsink_node sink_node 0 {vdd/2}
 vsource_node source_node 0 {vdd/2}
 
-xbias vbn vbn_ring vbp vvar_low vvar_high vdd 0 bias
+xbias vbn vbn_ring vbp vvar_low vvar_high 0 vdd 0 bias
 
 * test mirror, one unit each way, drains held at mid supply
 xunit_n sink_node vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1

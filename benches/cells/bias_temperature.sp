@@ -5,7 +5,7 @@ vsupply vdd 0 {vdd}
 vsink_node sink_node 0 {vdd/2}
 vtail_node tail_node 0 0.25
 
-xbias vbn vbn_ring vbp vvar_low vvar_high vdd 0 bias
+xbias vbn vbn_ring vbp vvar_low vvar_high 0 vdd 0 bias
 
 * one unit and one ring tail, drains where they sit in use
 xunit_n sink_node vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1

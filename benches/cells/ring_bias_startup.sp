@@ -5,7 +5,7 @@ ring frequency from power-up through the opening of the tail bias filter bypass
 vdd vdd 0 pwl(0 0 100n {vdd})
 vring vring 0 pwl(0 0 100n {vdd})
 vss vss 0 0
-xbias vbn vbn_ring vbp vvar_low vvar_high vdd vss bias
+xbias vbn vbn_ring vbp vvar_low vvar_high vss vdd vss bias
 vctrl vctrl 0 {0.5*vdd}
 vlevel level 0 {vdd}
 

@@ -5,7 +5,7 @@ ring core frequency over the bank at mid-window control voltage
 vdd vdd 0 {vdd}
 vring vring 0 {vdd}
 vss vss 0 0
-xbias vbn vbn_ring vbp vvar_low vvar_high vdd vss bias
+xbias vbn vbn_ring vbp vvar_low vvar_high vss vdd vss bias
 vctrl vctrl 0 {0.5*vdd}
 
 * the circuit is exactly symmetric, so a noiseless run needs a kick to leave

@@ -5,7 +5,7 @@ ring core start-up from a supply ramp, with no initial condition
 vdd vdd 0 pwl(0 0 100n {vdd})
 vring vring 0 pwl(0 0 100n {vdd})
 vss vss 0 0
-xbias vbn vbn_ring vbp vvar_low vvar_high vdd vss bias
+xbias vbn vbn_ring vbp vvar_low vvar_high vss vdd vss bias
 vctrl vctrl 0 {0.5*vdd}
 
 * the circuit is exactly symmetric, so a noiseless run needs a kick to leave

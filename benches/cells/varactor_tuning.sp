@@ -5,7 +5,7 @@ ring core tuning over the comparator window and control load
 vdd vdd 0 {vdd}
 vring vring 0 {vdd}
 vss vss 0 0
-xbias vbn vbn_ring vbp vvar_low vvar_high vdd vss bias
+xbias vbn vbn_ring vbp vvar_low vvar_high vss vdd vss bias
 
 * the circuit is exactly symmetric, so a noiseless run needs a kick to leave
 * its balanced point: 1 uA for 100 ps into one node

@@ -27,7 +27,7 @@ ibias vdd vbn 10u
 xbias vbn vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 
 * varactor gate bias from the bias cell
-xvarbias bias_vbn bias_vbn_ring bias_vbp vvar_low vvar_high vdd 0 bias
+xvarbias bias_vbn bias_vbn_ring bias_vbp vvar_low vvar_high 0 vdd 0 bias
 
 * short kick on one ring node so the symmetric ring leaves its balance point
 ikick 0 xvco.xcore.ring000 pulse(0 20u 0.1n 20p 20p 200p 1)

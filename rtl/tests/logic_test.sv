@@ -32,6 +32,7 @@ module logic_test;
   logic [3:0]  p;
   logic        preset;
   logic [1:0]  preset_tap;
+  logic        bias_hold;
   logic        locked;
   logic        fmon_alarm;
 

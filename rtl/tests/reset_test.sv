@@ -23,6 +23,7 @@ module reset_test;
   logic [3:0]  p;
   logic        preset;
   logic [1:0]  preset_tap;
+  logic        bias_hold;
   logic        locked;
   logic        fmon_alarm;
 
@@ -36,8 +37,8 @@ module reset_test;
 
   // every output bit, counted once for each sample
   task automatic sample(input string phase);
-    logic [45:0] outputs;
-    outputs = {prdata, pready, pslverr, band, gain, p, preset, preset_tap, locked, fmon_alarm};
+    logic [46:0] outputs;
+    outputs = {prdata, pready, pslverr, band, gain, p, preset, preset_tap, bias_hold, locked, fmon_alarm};
     for (int i = 0; i < $bits(outputs); i++)
       if ($isunknown(outputs[i])) begin
         unknowns++;
