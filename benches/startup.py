@@ -4,13 +4,15 @@ side by side.
 
 ramp: the bias cell, the band code from kit buffers and the oscillator with its swing amplifiers cut
 before their output stage, from 0 V with no kick. The bias starts through its own start branch, the
-closed bypass holds the tails on the ring diode, and the run ends 0.8 us after the ramp. It gives the time to
+logic's bias_hold (high from its reset, from a kit buffer here) and the timer's bypass hold the tails on
+the ring diode, and the run ends 0.8 us after the ramp. It gives the time to
 steady oscillation and the coupled mode. It ends 1.2 us or more before the timer opens the bypass, so
 it shows nothing of the opening, and its last cycles are final only as far as the bias stays put.
 
-opening: the bias cell alone, with the ring tails' own devices on vbn_ring, from the same ramp to 0.1 us
-after the timer node falls through half the supply. It gives the time of the opening and how far
-vbn_ring moves from the end of the ramp run to past the opening. It has no ring in it.
+opening: the bias cell alone, with the ring tails' own devices on vbn_ring and the hold as in the ramp
+run, from the same ramp to 0.1 us after the timer node falls through half the supply. It gives the time
+of the opening and how far vbn_ring moves from the end of the ramp run to past the opening. It has no
+ring in it.
 
 gain: the oscillator at its operating point, with vbn_ring stepped by 2 mV on the tails' gates and
 back. It gives the ring's frequency change per volt on its tail bias and shows the ring running
@@ -85,7 +87,8 @@ def ramp_deck(includes, vdd, cut):
         includes.rstrip(),
         f"vsupply vdd 0 pwl(0 0 {RAMP_US}u {vdd})",
         f"vctrl vctrl 0 pwl(0 0 {RAMP_US}u {half})",
-        "xbias vbn vbn_ring vbp vvar_low vvar_high 0 vdd 0 bias",
+        "xhold hold vdd vdd 0 sg13g2_buf_1",
+        "xbias vbn vbn_ring vbp vvar_low vvar_high hold vdd 0 bias",
         *band_lines(),
         "xvco vctrl b0 b1 b2 b3 b4 b5 vbn_ring vvar_low vvar_high 0 0 0 0 vdd 0 vco_cut",
         *cut,
@@ -107,7 +110,8 @@ def opening_deck(includes, vdd, tails):
         includes.rstrip(),
         f"vsupply vdd 0 pwl(0 0 {RAMP_US}u {vdd})",
         f"vtail tail 0 pwl(0 0 {RAMP_US}u {TAIL_SHARE * vdd:.4f})",
-        "xbias vbn vbn_ring vbp vvar_low vvar_high 0 vdd 0 bias",
+        "xhold hold vdd vdd 0 sg13g2_buf_1",
+        "xbias vbn vbn_ring vbp vvar_low vvar_high hold vdd 0 bias",
         *tails,
         ".option method=trap",
         ".control",

@@ -177,11 +177,21 @@ C {lab_pin.sym} 1020 1160 0 1 {name=lt9 lab=vss}
 T {5.4 pF from vdd lifts the bypass gate with the supply, and a sixteenth of a
 unit on vbn, about 0.6 uA, pulls it down once the bias runs, so the bypass
 opens slowly about 4 us later and most of its channel charge returns to vbn.
-the supply must reach its range within about 5 us, because a slower ramp
-opens the bypass while vbn still moves. the sink hangs on vbn rather than vbp
+the gate falls toward vring, so at slow, cold corners it barely conducts, and
+the logic's hold below carries vbn_ring there. the sink hangs on vbn rather than vbp
 because rshunt on a gate's internal node loads the 10 uA vbp line enough to
 move the bias in the oscillator decks, and vbn carries ten times the current} 1080 1140 0 0 0.2 0.2 {}
 
+T {filter held closed through calibration} 400 1320 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1420 0 0 {name=mhold l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 1390 0 0 {name=lh0 lab=vring}
+C {lab_pin.sym} 480 1420 0 0 {name=lh1 lab=hold}
+C {lab_pin.sym} 520 1450 0 0 {name=lh2 lab=vbn_ring}
+C {lab_pin.sym} 520 1420 0 1 {name=lh3 lab=vss}
+T {the logic holds the filter closed from its reset until the loop is released,
+with the whole supply on the gate, so vbn_ring reaches vring within 1 us at
+every corner after any supply ramp. 4 um keeps the step at the release
+near 0.1 mV} 560 1480 0 0 0.2 0.2 {}
 C {opin.sym} -300 -280 0 0 {name=p1 lab=vbn}
 C {opin.sym} -300 -265 0 0 {name=p7 lab=vbn_ring}
 C {opin.sym} -300 -250 0 0 {name=p2 lab=vbp}

@@ -424,3 +424,9 @@ under their own keys.
        (table_gain_error_pct) and the varactor rows run at every corner and crossing, in the
        clean-clone CI run of 8742901. The other benches' short segments are pending under
        oscillator-static-tail.
+   * - R-43
+     - ss, -40 C, 1.14 V: vbn_ring 21 mV low for tens of us after power-up, so calibration set
+       cal_fail at N = 20.
+     - high
+     - bias_hold shorts the tails' filter from reset until release.
+     - settle bench rows; logic bench power-up cases

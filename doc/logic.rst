@@ -82,6 +82,9 @@ Ports
    * - preset, preset_tap[1:0]
      - out
      - Preset of vctrl and the PFD, with the tap (0 window low, 1 centre, 2 window high)
+   * - bias_hold
+     - out
+     - Closes the ring tails' bias filter. 1 from reset until the loop is released, and again from any restart
    * - locked
      - out
      - Lock state, cleared at once by a stopped reference
@@ -95,6 +98,13 @@ running stays in reset.
 
 Sequencer
 ---------
+
+rst_n must be asserted at power-up. bias_hold is then 1 and shorts the filter between the bias cell's
+ring diode and the tails' gates, so the tails sit on their final bias within 1 us of the supply after
+any ramp at every corner and crossing, and they stay there through every calibration. bias_hold falls
+one reference cycle after preset is released, when the filter takes over with its own noise corner.
+The tails' gate leakage then lowers vbn_ring by 0.2 to 0.8 mV over about 20 us, which moves the ring by
+0.06 to 0.47 % and is taken up in vctrl like a drift of temperature (settle bench).
 
 Setting enable starts the sequencer. The bias and the ring start at power-up, so the sequencer
 does not wait a fixed time but for the ring to run. It starts a 64-cycle count at once and waits for

@@ -346,12 +346,15 @@ module logic_test;
 
     // write of N while locked
     restart_part(20);
+    check(bias_hold, "bias filter held after reset");
     write(CONTROL, 16'h0001);
     wait_locked(25000.0, elapsed);
+    check(!bias_hold, "bias filter released in lock");
     band_before = band;
     write(DIVIDE, 16'd17);
     repeat (2) @(negedge ref_clk);
     check(preset && !locked, "write of N asserts preset and clears locked at once");
+    check(bias_hold, "bias filter held again through the new calibration");
     wait_locked(25000.0, elapsed);
     check(locked && p == 4'd1, "relock at N = 17");
     check(band > band_before + 5, "new band for N = 17");

@@ -46,3 +46,5 @@ After a 100 ns ramp the ring needs 0.4 to 0.8 us to come within 1 % of its frequ
 A short supply dip re-arms the timer only partly, because the falling supply couples the timer node below ground, where the sink's drain junction clamps it. After the 3 us dip in the bias_startup bench the bypass closed again, but at slow it conducted too weakly, and vbn_ring was still 35 mV from vbn when it reopened. The filter then removes that over about 100 us.
 
 Holding the bypass closed while preset is asserted as well would remove the ramp limit and re-align vbn_ring at every calibration, but it needs a preset input on the bias cell and a sequencer that asserts preset during its bias wait.
+
+The logic's bias_hold now holds the filter closed from the logic's reset until the loop is released, which removes the ramp limit and the dip's partial re-arming for every calibration (see the failure note on the tail bias at slow, cold corners).
