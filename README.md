@@ -22,6 +22,25 @@ Each leaf block is one xschem schematic in `cells/`, and the levels above it (`r
 
 Every bench that simulates the oscillator simulates the drawn core as extracted. Magic writes each gate finger as a transistor of its own, and the kit's model, which divides a device's outer fringe by its ng, then gives every finger the fringe of a whole device, and Magic also writes the RF varactors as plain transistors. `tools/merge_fingers.py` therefore merges each device's fingers back into one transistor with the summed junction areas and puts rfmode = 1 back on the varactors, and both configurations give that netlist as the core's `extracted` view, which signoff matches against the schematic (see the failure note on the drawn core's extraction loss). The extracted wiring costs about a fifth of band 0's node capacitance, so the bank's capacitors are 1.2 times the first sizing in area, which keeps the span, and the ring tails run a third above the unit current from their own diode in the bias cell, which re-centres the plan.
 
+## Pins
+
+The analog macro `anitri` (`spice/anitri.sp`) takes its codes from the logic (`doc/logic.rst`, Ports).
+
+| Pin | Direction | Meaning |
+|---|---|---|
+| ref_clk | in | 50 MHz reference |
+| b0 to b5 | in | Cap bank code, b0 the least significant bit, 0 the fastest band |
+| g0 to g4 | in | Pump code, (code + 6) unit currents |
+| p0 to p3 | in | Divider modulus control, N = 16 + p |
+| preset, preset_tap0, preset_tap1 | in | Preset of vctrl and the PFD, and its tap (window low, centre, window high) |
+| bias_hold | in | Shorts the ring tails' bias filter while 1 |
+| clk0, clk90, clk180, clk270 | out | Quadrature outputs, 0.80 to 1.00 GHz, rated for 200 fF each |
+| fb_clk | out | Feedback divider's output |
+| mon_clk, mon_state1 to mon_state3 | out | Prescaler's Johnson state, mon_clk the output divided by 8 |
+| hi, lo | out | Window comparators on vctrl |
+| narrow, wide | out | PFD's phase windows |
+| vdd, vss | supply | 1.2 V, 5 % either way |
+
 ## Results
 
 A clean-clone `CI=true bash .ci/run` of 068294e (the time-outs raised to three times the extracted core's CPU minutes) then ended with rc 0, SIGNOFF OPEN for anitri and SIGNOFF PASS for oscillator_core, after 39.5 minutes of wall time and 215.7 CPU minutes in all (12855.0 s user plus 87.8 s system), over the 210 of the architecture's table. The band step deck's bit-order fix came after it and was run by signoff sim alone.
@@ -40,8 +59,8 @@ The latest clean-clone `bash .ci/run`, of commit 8742901 beside the locked files
 | varactor_window, varactor_window_crossing | at most 1.25 | 1.17 to 1.33 at the corners, up to 2.05 at the crossings | | | pending |
 | lock_corners (loop lock_error_ns) | at most 0.5 ns | 0.1211 | stopped | 0.0540 | pending at slow |
 | model_agreement (loop model_error_pct) | at most 20 % | 13.37 | stopped | 9.80 | pending at slow |
-| power (loop power_mw) | at most 15 mW | 12.867 | | | met |
-| lock_time, bandwidth, phase_margin (model) | 20 us, 1.5 to 4.5 MHz, 55 deg | 16.48 us, 1.551 to 2.581 MHz, 58.6 deg | 16.62 us, 1.965 to 2.958 MHz, 54.8 deg, then stopped in the noise budget | pump code saturates at N = 16 and 17 | pending |
+| power (loop power_mw, with 200 fF on each clock output) | at most 15 mW | 12.867 | | | met |
+| lock_time, bandwidth, phase_margin (model) | 20 us, 1.5 to 4.5 MHz, 55 deg | 16.48 us, 1.551 to 2.581 MHz, 58.6 deg | 16.62 us, 1.965 to 2.958 MHz, 54.8 deg, then stopped in the noise budget | At fast the calibration fails at the low end of the range: at N = 16 and 17 the code that the measured gain asks for passes the DAC's 31, cal_fail is set with preset on the centre tap and the loop does not lock, and N = 18 sits at the DAC's top and fails too when its span reads a count low. | pending |
 | startup_time, startup_mode | 0.64 us, 25 to 35 deg | 0.343 us, 29.87 deg | stopped | 0.133 us, 29.86 deg | pending at slow |
 | band_step_typical (step relock_us) | at most 2 us | 0.4220 (signoff sim of the step bench after its gain bits were put in the right order; the run of 8742901 read 0.8427 with them reversed) | | | met |
 | core_fmax (core bench, fmax_ghz) | at least 1.00 GHz | met at every corner | | | met |
@@ -53,7 +72,7 @@ Every figure below comes from one clean-clone `bash .ci/run` (`signoff run signo
 | lock_typical (lock_error_ns) | at most 0.5 ns | 0.1020 |  |  | schematic PFD, pump, filter, comparators and bias with fitted behavioural oscillator and divider (loop, settling run) | met |
 | lock_corners (lock_error_ns) | at most 0.5 ns | 0.1020 | 0.2190 | 0.1652 | the same (loop, settling run) | met |
 | model_agreement (model_error_pct) | at most 20 % | 11.03 | 9.67 | 14.70 | whole schematic IP against a linear model of the loop with the pump at its charge per pulse (loop, transistor run at 20 ps at every corner) | met |
-| power (power_mw, locked near 1.0 GHz) | at most 15 mW | 11.511 |  |  | whole schematic IP (loop, transistor run) | met |
+| power (power_mw, locked near 1.0 GHz, with 200 fF on each clock output) | at most 15 mW | 11.511 |  |  | whole schematic IP (loop, transistor run) | met |
 | band_step_typical (relock_us) | at most 2 us | 0.4221 |  |  | schematic PFD, pump, filter, comparators and bias around a behavioural oscillator of the two bands, drift tracker RTL co-simulated (step) | met |
 | range_low (fmin_ghz) | at most 0.80 GHz | 0.49734 | 0.39417 | 0.70433 | schematic, tune | met |
 | range_high (fmax_ghz) | at least 1.00 GHz | 1.37206 | 1.19641 | 1.74033 | schematic, tune | met |
