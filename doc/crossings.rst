@@ -458,7 +458,44 @@ ss_1p14V_125C_bcs    0.402       30.006    0.849        3.829 us        0.009 %
 ff_1p26V_m40C_wcs    0.123       30.010    0.728        4.586 us        -0.020 %
 ===================  ==========  ========  ===========  ==============  ==========
 
-The mode holds at every crossing and no cycle is lost at the opening. At the slow and cold crossing
-the ring is steady only 0.988 us after the ramp, past the 0.64 us bias wait, because the bias cell's
-weak-inversion mirror charges the filter's 30 pF more slowly in the cold. This case stands on the
-pending list until the sequencer's wait ends on the monitor's first count in range.
+The mode holds at every crossing and no cycle is lost at the opening. These runs came before the
+logic's bias_hold, and at the slow and cold crossing the ring was steady only 0.988 us after the
+ramp, because the timer's bypass barely conducts there and the tails' bias crept in through the
+filter. With the filter held at the logic's reset value, the bench at that crossing (``signoff sim``
+at slow_1p14V_125C with temp -40 and vdd 1.14, extracted core, commit 1463f7c) read startup_us
+0.576 and mode_deg 29.83 in its own 0.8 us ramp run, with bias_drift 0.39 mV (0.26 %).
+
+Tail bias after power-up
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The settle bench (``benches/settle.py``) runs the bias cell with the tails' own six devices from a
+10 ns supply ramp, with bias_hold through a kit buffer as the logic drives it, and reads vbn_ring
+from the start of the band search (enable 1 us after the ramp, plus the sequencer's shortest wait of
+1.42 us) to the loop's release at 13 us, times the ring's tail gain from the start-up bench's gain
+run. settle_pct is the largest move over that span, offset the held value against the operating
+point in lock, and release the step 0.3 us after the release. Each of the twelve crossings of -40
+and 125 C with 1.14 and 1.26 V at each process, with that corner's passives, was run once with
+``signoff sim`` on the extracted core (commit 1463f7c, 0.22 to 0.40 CPU minutes each).
+
+=======  =======  ======  ===========  ===========  ===========  ============  ============
+Process  vdd (V)  T (C)   settle (%)   offset (mV)  offset (%)   release (%)   gain (%/mV)
+=======  =======  ======  ===========  ===========  ===========  ============  ============
+tt       1.14     -40     0.0004       0.352        0.223        -0.059        0.635
+tt       1.26     -40     0.0004       0.374        0.235        -0.066        0.630
+tt       1.14     125     0.0002       0.481        0.153        -0.031        0.319
+tt       1.26     125     0.0003       0.509        0.187        -0.041        0.368
+ss       1.14     -40     0.0005       0.152        0.102        -0.052        0.669
+ss       1.26     -40     0.0003       0.162        0.109        -0.063        0.674
+ss       1.14     125     0.0002       0.171        0.059        -0.030        0.346
+ss       1.26     125     0.0003       0.182        0.074        -0.037        0.404
+ff       1.14     -40     0.0004       0.766        0.439        -0.066        0.572
+ff       1.26     -40     0.0004       0.812        0.465        -0.075        0.572
+ff       1.14     125     0.0002       1.341        0.374        -0.039        0.279
+ff       1.26     125     0.0003       1.410        0.456        -0.052        0.323
+=======  =======  ======  ===========  ===========  ===========  ============  ============
+
+Before bias_hold shorted the filter, the same bench at ss, -40 C, 1.14 V read a move of 3.80 % with
+vbn_ring 21.4 mV under its operating point (14.3 % of frequency). A scratch copy of the deck with a
+100 us supply ramp put vbn_ring within 0.1 mV of its held value at the end of the ramp, and on it at
+enable 1 us later, at typ_1p20V_25C, ss_1p14V_m40C_wcs, ss_1p14V_125C_wcs, ff_1p26V_m40C_bcs and
+ff_1p14V_125C_bcs, so enable may follow power-up at once after any ramp.

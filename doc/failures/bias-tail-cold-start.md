@@ -14,7 +14,7 @@ The logic drives a new input of the bias cell, bias_hold, from a flip-flop that 
 
 ## Results
 
-Settle bench (`benches/settle.py`), extracted core, run by `signoff sim` on the working tree of ff41cb9 with the fix. It reads vbn_ring from the start of the band search (enable 1 us after a 10 ns ramp, plus the sequencer's shortest wait of 1.42 us) to the loop's release at 13 us, times the ring's tail gain from the start-up bench's gain run.
+Settle bench (`benches/settle.py`), extracted core, run by `signoff sim` on commit 1463f7c (the "before" column on ff41cb9). It reads vbn_ring from the start of the band search (enable 1 us after a 10 ns ramp, plus the sequencer's shortest wait of 1.42 us) to the loop's release at 13 us, times the ring's tail gain from the start-up bench's gain run.
 
 | Figure | before, slow -40 C 1.14 V | after, same | after, 12 crossings of -40/125 C and 1.14/1.26 V at tt, ss, ff |
 |---|---|---|---|
