@@ -16,6 +16,11 @@ TYPICAL = "typ_1p20V_25C"
 CORNERS = (TYPICAL, "slow_1p14V_125C", "fast_1p26V_m40C")
 START_PHASES = range(8)
 
+# slow transistors, -40 C, 1.14 V and wcs passives, where the tail bias settles slowest after power-up
+CROSSING = "ss_1p14V_m40C_wcs"
+# the lock time given to a power-up case that did not lock
+NO_LOCK_US = 60.0
+
 
 def cases():
     """(label, case, parameter corner, plusargs) of every run."""
@@ -47,7 +52,22 @@ def cases():
         ("slow end stop while cooling", "end_slow", TYPICAL, {"temperature_ramp": 1}),
         ("temperature ramp", "drift", TYPICAL, {"temperature_ramp": 1}),
     ]
+    table = simulate.bias_table(ROOT / "model" / "params" / CROSSING)
+    for ratio in (16, 20):
+        runs.append((f"power-up N={ratio} {CROSSING}", "power_up", CROSSING, {"divide": ratio, **table}))
     return runs
+
+
+def power_up_worst(results):
+    """Slowest lock of the power-up cases, NO_LOCK_US for one that did not lock or ended in cal_fail."""
+    if not results:
+        raise simulate.SimulationError("no power-up case ran")
+    times = []
+    for figures in results:
+        if "lock_us" not in figures or "cal_fail" not in figures:
+            raise simulate.SimulationError("a power-up case printed no lock_us or cal_fail")
+        times.append(NO_LOCK_US if figures["cal_fail"] else min(figures["lock_us"], NO_LOCK_US))
+    return max(times)
 
 
 def reset_test(folder):
@@ -79,6 +99,7 @@ def main():
     runs = 0
     misses = []
     worst_edge = 0.0
+    powered = []
     try:
         for index, (label, case, corner, plusargs) in enumerate(cases()):
             parameters = ROOT / "model" / "params" / corner
@@ -97,7 +118,10 @@ def main():
             print(f"case {label}: {shown}")
             if case == "band_edge" and "lock_us" in figures:
                 worst_edge = max(worst_edge, figures["lock_us"])
+            if case == "power_up":
+                powered.append(figures)
         unknowns = reset_test(folder)
+        power_up_lock = power_up_worst(powered)
     except (simulate.SimulationError, subprocess.TimeoutExpired) as error:
         print(f"logic bench: run could not complete: {error}", file=sys.stderr)
         return 1
@@ -109,6 +133,7 @@ def main():
     print(f"failures = {failures}")
     print(f"cases = {runs}")
     print(f"reset_unknowns = {unknowns}")
+    print(f"powerup_lock_us = {power_up_lock:g}")
     return 0
 
 

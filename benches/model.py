@@ -14,13 +14,18 @@ import sys
 import tomllib
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import bias_settle  # noqa: E402
+import bias_table  # noqa: E402
 import fit  # noqa: E402
 import gain_spread  # noqa: E402
 import loop_gain  # noqa: E402
 import measure  # noqa: E402
 import oscillator  # noqa: E402
 import pump_charge  # noqa: E402
+import settle  # noqa: E402
 import spice  # noqa: E402
+import startup  # noqa: E402
 
 ROOT = spice.ROOT
 FIT_BANDS = (0, 21, 42, 63)
@@ -679,16 +684,46 @@ def model_runs(parameters, folder):
     runs += [(case, {"divide": divide, "start_phase": phase, "time_step": MODEL_TIME_STEP},
               f"{case}_n{divide}_phase{phase}.log")
              for case in LOCK_CASES for divide in LOCK_DIVIDES for phase in COUNTER_PHASES]
-    failed = []
+    try:
+        table = simulate.bias_table(parameters)
+    except simulate.SimulationError as error:
+        raise spice.SpiceError(f"model testbench: {error}") from error
+    powered = [("power_up", {"divide": divide, "time_step": MODEL_TIME_STEP, **table}, f"power_up_n{divide}.log")
+               for divide in LOCK_DIVIDES]
+    failed, missed = [], []
     workers = max(1, min(len(runs), len(os.sched_getaffinity(0))))
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         pending = [pool.submit(case_figures, bench, simulate, case, parameters, plusargs, failed, log)
                    for case, plusargs, log in runs]
+        starts = [pool.submit(case_figures, bench, simulate, case, parameters, plusargs, missed, log)
+                  for case, plusargs, log in powered]
     results = [future.result() for future in pending]
 
+    # the power-up figures go first, because a set of lock cases with no lock stops the bench
+    for line in power_up_lines(powered, [future.result() for future in starts]):
+        print(line)
     for line in case_lines(runs[1:], results[1:], results[0]):
         print(line)
     print(f"model_case_failures = {len(failed)}")
+
+
+def power_up_lines(runs, results):
+    """Notes of the power-up cases, the slowest lock (a case that did not lock gives its time-out) and
+    the count of cases that ended in cal_fail."""
+    lines, worst, failing = [], None, 0
+    for (_, plusargs, _), figures in zip(runs, results):
+        missing = [name for name in ("lock_us", "cal_fail", "band", "code") if name not in figures]
+        if missing:
+            raise spice.SpiceError(f"model case power_up {plusargs} printed no {', '.join(missing)}")
+        lines.append(f"note: power-up at N = {plusargs['divide']}: lock {figures['lock_us']:.4f} us, "
+                     f"band {figures['band']:g}, code {figures['code']:g}, cal_fail {figures['cal_fail']:g}")
+        worst = figures["lock_us"] if worst is None else max(worst, figures["lock_us"])
+        failing += figures["cal_fail"] != 0
+    if worst is None:
+        raise spice.SpiceError("no power-up case ran")
+    lines.append(f"powerup_lock_us = {worst:.4f}")
+    lines.append(f"powerup_cal_fail = {failing}")
+    return lines
 
 
 def case_lines(runs, results, drift):
@@ -762,7 +797,7 @@ def write_parameters(folder, table, values, vdd, celsius, first_line):
     values["unit_current"], values["offset_units"] = values["charge"].terms(0.5 * vdd)
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "osc_table.txt"), "w") as handle:
-        handle.write(table)
+        handle.write(first_line + "\n" + table)
     names = ["window_low", "window_high", "tap_low", "tap_centre", "tap_high", "unit_current", "offset_units",
              "r1", "c1", "c2", "r3", "c3", "reset_delay", "temp_coefficient", "temp_coefficient2",
              "base_capacitance"]
@@ -774,6 +809,35 @@ def write_parameters(folder, table, values, vdd, celsius, first_line):
         handle.write("\n".join(lines) + "\n")
 
 
+# tail bias after power-up
+
+def bias_decks(includes, vdd):
+    """The settle bench's two decks: the bias cell with the tails' gates from the supply ramp, run on
+    past the hold's fall for the filter's decay, and the oscillator's gain on its tail bias."""
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    stop_us = bias_settle.RELEASE_US + bias_table.AFTER_RELEASE_US
+    return {"settle": bias_settle.deck(includes, vdd, settle.tails(netlist), stop_us=stop_us),
+            "tail_gain": startup.gain_deck(includes, vdd, startup.oscillator_cut(netlist))}
+
+
+def bias_read(folders, logs):
+    """The settle run's vectors, the operating point of vbn_ring and the ring's gain on it."""
+    time, (vbn_ring, hold) = measure.read_table(os.path.join(folders["settle"], "settle.dat"), 2)
+    gain = startup.gain_figures(*measure.read_table(os.path.join(folders["tail_gain"], "gain.dat"),
+                                                    len(startup.GAIN_PROBES)))
+    return {"time": time, "vbn_ring": vbn_ring, "hold": hold,
+            "operating": bias_settle.operating_point(logs["settle"]), "gain_per_v": gain["gain_per_v"]}
+
+
+def bias_lines(path, bias, vdd, source):
+    """Writes the tail bias table and returns its figures as lines."""
+    found = bias_table.write(path, bias["time"], bias["vbn_ring"], bias["hold"], bias["operating"],
+                             bias["gain_per_v"], vdd, source)
+    lines = [f"tail_gain_pct_per_mv = {0.1 * bias['gain_per_v']:.5g}"]
+    lines += [f"{name} = {value:.5g}" for name, value in found.items()]
+    return lines
+
+
 def fit_blocks(includes, vdd, folder, pump_ports):
     """Every block run that needs nothing from another, side by side, each in its own folder."""
     decks, code_max = pump_decks(includes, vdd, pump_ports)
@@ -782,6 +846,7 @@ def fit_blocks(includes, vdd, folder, pump_ports):
         decks[grid_name(share)] = grid_deck(includes, vdd, share, loads)
     decks.update({"comparator": comparator_deck(includes, vdd), "filter": filter_deck(includes),
                   "pfd": pfd_deck(includes, vdd, pump_ports)})
+    decks.update(bias_decks(includes, vdd))
     folders = {name: os.path.join(folder, name) for name in decks}
     logs = dict(zip(decks, spice.run_together([(folders[name], name, deck) for name, deck in decks.items()])))
 
@@ -795,6 +860,7 @@ def fit_blocks(includes, vdd, folder, pump_ports):
     own = filter_read(logs["filter"])
     values.update(own)
     values["reset_delay"] = pfd_read(folders["pfd"], vdd)
+    values["tail_bias"] = bias_read(folders, logs)
 
     columns = [grid_read(folders[grid_name(share)], vdd) for share in FIT_SHARES]
     grid = [list(row) for row in zip(*columns)]
@@ -944,8 +1010,12 @@ def main(target=None):
         values["base_capacitance"] = bank.base_capacitance(values["tap_centre"])
         print(f"base_capacitance = {values['base_capacitance']:.4f}")
         how = "--write-params" if target else "in the model bench"
-        first = f"# generated by benches/model.py {how} at {corner} on commit {commit}, from schematic block runs"
+        where = f"{corner} ({celsius:g} C, {vdd:g} V) on commit {commit}"
+        first = f"# generated by benches/model.py {how} at {where}, from schematic block runs"
         write_parameters(parameters, table, values, vdd, celsius, first)
+        source = f"benches/model.py {how} at {where}, from the settle run of the bias cell"
+        for line in bias_lines(os.path.join(parameters, "bias_table.txt"), values["tail_bias"], vdd, source):
+            print(line)
 
         if not target:
             model_runs(parameters, folder)

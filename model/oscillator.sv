@@ -4,6 +4,8 @@ module oscillator (
   input  real        vctrl,
   input  logic [5:0] band,
   input  real        temperature,
+  input  real        tail_offset,
+  input  real        tail_gain,
   output real        phase,
   output real        frequency,
   output real        stamp,
@@ -52,21 +54,33 @@ module oscillator (
     return (f > 0.0) ? f : 0.0;
   endfunction
 
+  // The gain on the tail bias is the slope at the operating point, so far below it the factor is
+  // only a first-order estimate, and it is clamped at 0 while the bias cell starts.
+  function automatic real tail_factor;
+    return (1.0 + tail_gain * tail_offset > 0.0) ? 1.0 + tail_gain * tail_offset : 0.0;
+  endfunction
+
   task automatic read_table;
     int fd;
     int status;
     int b;
     int column;
     string line;
+    string head;
     real value;
 
     fd = $fopen(table_path, "r");
     if (fd == 0)
       $fatal(1, "oscillator: cannot open osc_table %s", table_path);
 
-    // header: # volts V0 V1 ... Vk
-    status = $fgets(line, fd);
-    split(line);
+    // comment lines, then the header: # volts V0 V1 ... Vk
+    do begin
+      status = $fgets(line, fd);
+      split(line);
+      head = "";
+      if (fields.size() > 0)
+        head = fields[0];
+    end while (status != 0 && head.len() > 0 && head[0] == "#" && !(fields.size() > 1 && fields[1] == "volts"));
     if (status == 0 || fields.size() < 4 || fields[0] != "#" || fields[1] != "volts")
       $fatal(1, "oscillator: %s lacks its '# volts' line", table_path);
     points = fields.size() - 2;
@@ -103,7 +117,8 @@ module oscillator (
     fields.delete();
     start = -1;
     for (int i = 0; i <= line.len(); i++) begin
-      blank = (i == line.len()) || line[i] == " " || line[i] == "\t" || line[i] == "\n" || line[i] == "\r";
+      // Icarus reads "\r" as a plain r, so the carriage return goes by its code
+      blank = (i == line.len()) || line[i] == " " || line[i] == "\t" || line[i] == "\n" || line[i] == 8'd13;
       if (!blank && start < 0)
         start = i;
       else if (blank && start >= 0) begin
@@ -122,16 +137,16 @@ module oscillator (
     read_table();
     phase = start_phase;
     stamp = 0.0;
-    frequency = output_frequency(band, vctrl, temperature);
+    frequency = output_frequency(band, vctrl, temperature) * tail_factor();
     updates = 0;
   end
 
   // phase in output cycles, frequency held between updates
-  always @(vctrl or band or temperature)
+  always @(vctrl or band or temperature or tail_offset)
     if (points > 0) begin
       phase = phase + frequency * ($realtime - stamp) * 1e-9;
       stamp = $realtime;
-      frequency = output_frequency(band, vctrl, temperature);
+      frequency = output_frequency(band, vctrl, temperature) * tail_factor();
       updates = updates + 1;
     end
 

@@ -32,6 +32,7 @@ EXPECTED = {
     "end_fast": ("band", "end_flag"),
     "end_slow": ("band", "end_flag"),
     "drift": ("drift_slips", "drift_lost", "drift_recover_us", "drift_code_misses"),
+    "power_up": ("lock_us", "cal_fail", "band", "code"),
 }
 
 
@@ -92,6 +93,15 @@ def read_parameters(folder):
         plusargs.append(line)
     plusargs.append(f"+osc_table={table}")
     return plusargs
+
+
+def bias_table(folder):
+    """The plusarg that puts one folder's tail bias table under the oscillator. Only the power-up cases
+    take it, because every other case starts with the bias settled."""
+    table = pathlib.Path(folder).resolve() / "bias_table.txt"
+    if not table.is_file():
+        raise SimulationError(f"{pathlib.Path(folder)} lacks bias_table.txt")
+    return {"bias_table": str(table)}
 
 
 # parameters of the logic that a set gives, taken at compile time; plusarg name and testbench parameter

@@ -589,3 +589,32 @@ class SettledReading(unittest.TestCase):
         for table_gain, settled_gain, halves in zip(gains["table"], gains["settled"], (1.9, 2.1, 2.3)):
             self.assertAlmostEqual(settled_gain / table_gain, halves / 2, delta=2e-3)
         self.assertAlmostEqual(float(lines["table_gain_error_pct"]), 100 * (1 - 2 / 2.3), delta=0.02)
+
+
+class PowerUpLines(unittest.TestCase):
+    RUNS = [("power_up", {"divide": 16}, "a.log"), ("power_up", {"divide": 20}, "b.log")]
+
+    def figures(self, lines):
+        return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines if not line.startswith("note")}
+
+    def result(self, lock_us, cal_fail=0):
+        return {"lock_us": lock_us, "cal_fail": cal_fail, "band": 5, "code": 9}
+
+    def test_slowest_lock_in_both_orders(self):
+        for results in ([self.result(14.2), self.result(17.9)], [self.result(17.9), self.result(14.2)]):
+            figures = self.figures(model.power_up_lines(self.RUNS, results))
+            self.assertEqual(figures["powerup_lock_us"], 17.9)
+            self.assertEqual(figures["powerup_cal_fail"], 0)
+
+    def test_a_case_in_cal_fail_counts_and_gives_its_time_out(self):
+        lines = model.power_up_lines(self.RUNS, [self.result(14.2), self.result(60.0, cal_fail=1)])
+        figures = self.figures(lines)
+        self.assertEqual(figures["powerup_lock_us"], 60.0)
+        self.assertEqual(figures["powerup_cal_fail"], 1)
+        self.assertIn("note: power-up at N = 20: lock 60.0000 us, band 5, code 9, cal_fail 1", lines)
+
+    def test_missing_figures_fail(self):
+        with self.assertRaises(model.spice.SpiceError):
+            model.power_up_lines(self.RUNS, [self.result(14.2), {"lock_us": 15.0, "band": 5, "code": 9}])
+        with self.assertRaises(model.spice.SpiceError):
+            model.power_up_lines([], [])

@@ -147,6 +147,8 @@ def table_text(bank, volts, scale=1.0):
 def read_table(text):
     """Control voltages and the 64 rows of an oscillator table."""
     rows = [line.split() for line in text.splitlines() if line.strip()]
+    while rows and rows[0][0].startswith("#") and rows[0][:2] != ["#", "volts"]:
+        rows.pop(0)
     if not rows or rows[0][:2] != ["#", "volts"]:
         raise measure.MeasureError("an oscillator table starts with a `# volts` line")
     try:

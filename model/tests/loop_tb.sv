@@ -25,6 +25,9 @@ module loop_tb #(
   // slowest start-up that the start-up bench measured, at the slow, cold, low-supply crossing
   localparam real SLOWEST_START_US = 0.988;
 
+  // enable after power-up, as the settle bench takes it
+  localparam real POWER_UP_ENABLE_US = 1.0;
+
   logic        ref_clk = 1'b0;
   logic        rst_n = 1'b0;
   logic        psel = 1'b0;
@@ -40,6 +43,7 @@ module loop_tb #(
   wire  [3:0]  p;
   wire         preset;
   wire  [1:0]  preset_tap;
+  wire         bias_hold;
   wire         locked;
   wire         fmon_alarm;
   wire         up;
@@ -61,6 +65,8 @@ module loop_tb #(
   real         stamp;
   int          updates;
   real         temperature;
+  real         tail_offset;
+  real         tail_gain;
 
   anitri_logic #(.BASE_CAPACITANCE(BASE_CAPACITANCE)) dut (
     .ref_clk(ref_clk), .mon_clk(mon_clk), .mon_state(mon_state), .rst_n(rst_n),
@@ -68,7 +74,7 @@ module loop_tb #(
     .hi(hi), .lo(lo), .narrow(narrow), .wide(wide),
     .prdata(prdata), .pready(pready), .pslverr(pslverr),
     .band(band), .gain(gain), .p(p), .preset(preset), .preset_tap(preset_tap),
-    .locked(locked), .fmon_alarm(fmon_alarm)
+    .bias_hold(bias_hold), .locked(locked), .fmon_alarm(fmon_alarm)
   );
 
   pfd detector (.ref_clk(ref_clk), .fb_clk(fb_clk), .preset(preset), .up(up), .dn(dn),
@@ -79,8 +85,10 @@ module loop_tb #(
   loop_filter filter (.current(current), .preset_conductance(conductance),
                       .preset_voltage(tap_voltage), .vp(vp), .vctrl(vctrl));
   window_comparator comparators (.vctrl(vctrl), .hi(hi), .lo(lo));
-  oscillator vco (.vctrl(vctrl), .band(band), .temperature(temperature), .phase(phase),
-                  .frequency(frequency), .stamp(stamp), .updates(updates));
+  tail_bias ring_bias (.hold(bias_hold), .offset(tail_offset), .gain(tail_gain));
+  oscillator vco (.vctrl(vctrl), .band(band), .temperature(temperature), .tail_offset(tail_offset),
+                  .tail_gain(tail_gain), .phase(phase), .frequency(frequency), .stamp(stamp),
+                  .updates(updates));
   divider feedback (.phase(phase), .frequency(frequency), .stamp(stamp), .updates(updates),
                     .p(p), .fb_clk(fb_clk));
   prescaler monitor_divider (.phase(phase), .frequency(frequency), .stamp(stamp),
@@ -601,6 +609,56 @@ module loop_tb #(
     end
   endtask
 
+  // the filter's release and the tail bias just after it
+  real hold_fall_time = -1.0;
+  real release_offset;
+
+  always @(negedge bias_hold) begin
+    hold_fall_time = $realtime;
+    #1 release_offset = tail_offset;
+  end
+
+  // enable shortly after power-up, with the ring's tail bias still settling
+  task automatic power_up_case(input int ratio);
+    real start;
+    real lock_us;
+    real enable_offset;
+    bit got_lock;
+    logic [15:0] status;
+    apb_write(DIVIDE, 16'(ratio));
+    // the enable write ends on the second or third reference edge after it begins
+    #(POWER_UP_ENABLE_US * 1e3 - 2.5e9 / ref_frequency - $realtime);
+    apb_write(CONTROL, 16'h0001);
+    start = $realtime;
+    enable_offset = tail_offset;
+    start_trace();
+    got_lock = 1'b0;
+    fork
+      begin
+        wait (locked === 1'b1);
+        got_lock = 1'b1;
+      end
+      wait (dut.sequencer_state == FAIL);
+      #60000;
+    join_any
+    disable fork;
+    lock_us = got_lock ? ($realtime - start) * 1e-3 : 60.0;
+    read_status(status);
+    figure("enable_us", start * 1e-3);
+    figure("lock_us", lock_us);
+    figure("cal_fail", status[STATUS_CAL_FAIL]);
+    figure("band", band);
+    figure("code", gain);
+    print_trace();
+    figure("tail_offset_enable_mv", enable_offset * 1e3);
+    figure("hold_release_us", hold_fall_time < start ? -1.0 : (hold_fall_time - start) * 1e-3);
+    figure("tail_offset_release_mv", hold_fall_time < start ? 0.0 : release_offset * 1e3);
+    figure("tail_offset_lock_mv", tail_offset * 1e3);
+    check(got_lock, $sformatf("no lock at N = %0d after power-up", ratio));
+    check(lock_us <= 20.0, "lock after power-up took longer than 20 us");
+    check(!status[STATUS_CAL_FAIL], "cal_fail after power-up");
+  endtask
+
   // ramp the temperature by steps of 0.01 C until it reaches the end value
   task automatic ramp(input real to, input real rate);
     real step_ns;
@@ -857,6 +915,13 @@ module loop_tb #(
       temperature_ramp = 1.0;
     if (!$value$plusargs("divide=%d", divide_ratio)) divide_ratio = 20;
 
+    // The ring is still at power-up, so no mon_clk edge resets the monitor's domain. The reset's level
+    // clears it in silicon, and here it needs an edge, made 1 ns after time 0.
+    if (case_name == "power_up") begin
+      rst_n = 1'b1;
+      #1 rst_n = 1'b0;
+    end
+
     // reset released synchronously after ten reference cycles
     repeat (10) @(posedge ref_clk);
     rst_n = 1'b1;
@@ -890,6 +955,8 @@ module loop_tb #(
       end_stop_case(1'b0);
     else if (case_name == "drift")
       drift_case();
+    else if (case_name == "power_up")
+      power_up_case(divide_ratio);
     else
       $fatal(1, "unknown case %s", case_name);
 
