@@ -37,9 +37,17 @@ Blocks
    * - ``window_comparator``
      - ``hi`` = vctrl > ``window_high``, ``lo`` = vctrl < ``window_low``.
    * - ``oscillator``
-     - f = F(band, vctrl) x (1 + tc (T - 25) + tc2 (T - 25)^2), with F interpolated linearly in vctrl
-       from the oscillator table and held at the table's end voltages. The phase in output cycles
-       grows as phi(t) = phi(t0) + f (t - t0), with f held between updates.
+     - f = F(band, vctrl) x (1 + tc (T - 25) + tc2 (T - 25)^2) x max(0, 1 + k e), with F interpolated
+       linearly in vctrl from the oscillator table and held at the table's end voltages, and k and e
+       from ``tail_bias``. The phase in output cycles grows as phi(t) = phi(t0) + f (t - t0), with f
+       held between updates.
+   * - ``tail_bias``
+     - e, vbn_ring's distance from its operating point in lock, follows the bias table from power-up
+       while ``bias_hold`` has not yet fallen. At its first fall e steps by ``release_step`` and
+       decays as exp(-t / ``release_time_constant``). A later rise takes e back to the table's last
+       value with ``held_time_constant``. k is ``gain_per_v``, the ring's relative gain on its tail
+       bias at the operating point, so far below it the factor is a first-order estimate, clamped at
+       0 while the bias starts. Without a table e and k are 0.
    * - ``divider``
      - ``fb_clk`` rises ``divider_delay`` after phi reaches each multiple of N = 16 + p and stays high
        for N/2 cycles (rounded down). N is taken at each rising edge.
@@ -65,7 +73,17 @@ Parameters
 Every model parameter is a plusarg in SI units, read with ``$value$plusargs``. The oscillator table is
 named by ``+osc_table=PATH``. Its first line is ``# volts V0 V1 ... Vk`` with the control voltages in
 ascending order, and each of the next 64 lines is ``band F0 F1 ... Fk`` with the output frequency in Hz
-at 25 C, for bands 0 to 63. A missing, short, unordered or unreadable table stops the run.
+at 25 C, for bands 0 to 63. Comment lines may come before it. A missing, short, unordered or
+unreadable table stops the run.
+
+The bias table is named by ``+bias_table=PATH`` and is given to the power-up cases alone. It holds
+the four named values of ``tail_bias`` as ``name value`` lines and then rows of seconds since the end
+of the supply ramp and volts from the operating point. ``benches/lib/bias_table.py`` writes it from
+the settle run of the bias cell (the bias cell with the tails' gates from a 10 ns ramp, the hold high
+until 13 us, run on to 43 us): the release step and time constant from a straight line through the
+logarithm of the error from 0.3 us after the release, the held time constant from the error's last
+approach to its held value, and the rows thinned to keep interpolation within 10 ppm of frequency.
+A missing, incomplete or unreadable bias table stops the run.
 
 .. list-table::
    :header-rows: 1
@@ -169,7 +187,10 @@ replaces these sets with fitted ones in the same format and folders. A fitted se
 ``unit_current`` and ``offset_units`` from the charge that the schematic pump delivers in short pulse
 pairs at mid-supply, not from its DC current, so the model's pump moves vp as the transistor pump does
 near lock (see the model fits page, section Block runs). The placeholder sets above still hold the DC
-figures.
+figures. ``model/params/ss_1p14V_m40C_wcs`` is a fitted set, with its bias table, written by the model
+bench at slow transistors, -40 C, 1.14 V and worst-case passives (``signoff sim signoff/anitri.toml
+model --corner slow_1p14V_125C --at temp=-40 --at vdd=1.14``, then the run folder's ``params``
+copied), and each of its files names the commit in its first line.
 
 Runner
 ------
@@ -248,6 +269,12 @@ logic's reset test.
        1.0 GHz there, then to the other end and back at 1 C/us (330 us). No slip, no loss of lock, at
        least one band step, and the output back within 0.5 % in 2 us after every band step
      - start at -40 C, 0 slips, 0 losses, 0.099 us, 12 band steps
+   * - ``power_up``
+     - Power-up at time 0 with the bias table, the logic's reset from time 0 and enable written 1 us
+       later, at the divide ratio given. Lock within 20 us of enable and no cal_fail. The logic bench
+       runs it at N = 16 and 20 on the set fitted at slow transistors, -40 C and 1.14 V
+       (``model/params/ss_1p14V_m40C_wcs``), and the model bench at N = 16 and 20 at its corner
+     - set fitted at slow, -40 C, 1.14 V: 14.70 us (band 11) at N = 16 and 14.56 us (band 1) at N = 20
 
 The lock case at each corner's set gave these figures (model, placeholder parameters, logic bench
 run by ``signoff sim`` on commit d1ff9a1, lock detector's quiet count of 64 cycles).
