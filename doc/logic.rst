@@ -451,8 +451,9 @@ times below leave out the architecture's 1.5 us of settling.
        band step in eight places at N = 16 and 20, cal_fail above the fastest and below the slowest
        band (speed 0.5 and 1.6, which keep band 32 inside the wait's range), mon_clk stopped in calibration and while locked, reference stopped while locked, a
        write of N while locked, a slip hidden from the phase windows, drift in both directions,
-       trim, pslverr, disable
-     - 258 pass, 0 fail
+       trim, pslverr, disable, bias_hold high after reset, low in lock and high again after a write
+       of N
+     - 261 pass, 0 fail
 
 Every calibration in the logic testbench ended within one band of the band nearest the target and
 with the target inside the chosen band's window. The worst lock was 15.28 us after the enable
@@ -487,6 +488,10 @@ cycles after the flag. The cases that the logic bench adds are these:
        of (code + 6) (BASE_CAPACITANCE + b) / (BASE_CAPACITANCE + b_calibrated) - 6
    * - drift
      - the same check of the pump code after every band step of the temperature ramp
+   * - power_up
+     - on the set fitted at slow transistors, -40 C, 1.14 V, with its bias table: power-up at time
+       0, enable 1 us later, at N = 16 and 20. Lock within 20 us of enable and no cal_fail
+       (powerup_lock_us, the slower of the two)
 
 The model bench (``signoff sim signoff/anitri.toml model --corner CORNER``, commit 3e22f8b) runs the
 lock and band_edge cases at N = 16 and 20 with counter phases 0 to 7 on its fitted set, and the

@@ -146,8 +146,8 @@ Items that are not met or not built are listed, with their reasons, in `signoff/
 | monitor | the Johnson prescaler with its driver and loads cut to their input cells and the frequency_monitor RTL co-simulated in Icarus through d_cosim, at 0.80 and 1.00 GHz exact, 2 % low at 0.80 and 2 % high at 1.00 GHz, reading both the gated count and the cycle count (`doc/monitor.rst`) |
 | startup | three runs side by side: the bias cell and oscillator from a 1 us supply ramp to 0.8 us past it, with bias_hold at the logic's reset value (start time and mode), the bias cell with the ring tails' transistors across the timer's opening, and the oscillator with its tail bias stepped by 2 mV for the ring's gain, which turns the tail bias's moves into the frequency step at the opening (crossings page, Start-up) |
 | settle | the bias cell with the ring tails' transistors from a 10 ns supply ramp, bias_hold as the logic drives it with enable 1 us after the ramp and the loop released at 13 us, and the start-up bench's gain run, which turns vbn_ring's moves from the start of the band search to the release into frequency (rows of the project's own, bias_settle at every corner and bias_settle_crossing at slow, -40 C, 1.14 V) |
-| model | block fits on short runs side by side (oscillator at 4 bands and 3 control voltages, its temperature at -40, 25 and 125 C, the pump's DC current and its charge per pulse pair, filter, comparators, PFD), crossover and margin in every band in use with the pump at its charge per pulse, each gain count one count off both ways and both temperature ends after calibration at the other, the model's lock and drift cases side by side, and the noise budget beside them (`doc/fitting.rst`) |
-| logic | the closed-loop testbench on the real-number model with each corner's placeholder parameter set (36 runs, among them the drift ramp, the walk's stop, the wait for the ring and the pump code's step with the band) and the logic's reset test in Icarus, one corner |
+| model | block fits on short runs side by side (oscillator at 4 bands and 3 control voltages, its temperature at -40, 25 and 125 C, the pump's DC current and its charge per pulse pair, filter, comparators, PFD), crossover and margin in every band in use with the pump at its charge per pulse, each gain count one count off both ways and both temperature ends after calibration at the other, the settle bench's two decks for the tail bias after power-up, the model's lock, power-up and drift cases side by side, and the noise budget beside them (`doc/fitting.rst`) |
+| logic | the closed-loop testbench on the real-number model with each corner's placeholder parameter set (36 runs, among them the drift ramp, the walk's stop, the wait for the ring and the pump code's step with the band), two power-up runs on the set fitted at slow, -40 C, 1.14 V with its tail bias, and the logic's reset test in Icarus, one corner |
 
 The monitor bench drives the prescaler as the core does. A source with 40 ps tanh edges and 500 ohm of source resistance feeds a swing amplifier, whose output also carries the output buffer's and the logic clock buffer's first inverters, a dummy first divider stage and the estimated wire loads. Note that ngspice lowers trtol to 1 for the whole circuit when any XSPICE device is present, so the deck sets xtrtol back to the default of the other benches.
 
