@@ -23,7 +23,6 @@ import loop_gain  # noqa: E402
 import measure  # noqa: E402
 import oscillator  # noqa: E402
 import pump_charge  # noqa: E402
-import settle  # noqa: E402
 import spice  # noqa: E402
 import startup  # noqa: E402
 
@@ -816,7 +815,7 @@ def bias_decks(includes, vdd):
     past the hold's fall for the filter's decay, and the oscillator's gain on its tail bias."""
     netlist = os.environ["SIGNOFF_NETLIST"]
     stop_us = bias_settle.RELEASE_US + bias_table.AFTER_RELEASE_US
-    return {"settle": bias_settle.deck(includes, vdd, settle.tails(netlist), stop_us=stop_us),
+    return {"settle": bias_settle.deck(includes, vdd, startup.tail_lines(netlist), stop_us=stop_us),
             "tail_gain": startup.gain_deck(includes, vdd, startup.oscillator_cut(netlist))}
 
 

@@ -8,7 +8,6 @@ gain: the oscillator at its operating point with a 2 mV step on its tail bias, a
 bench, for the ring's frequency change per volt there.
 """
 import os
-import re
 import resource
 import sys
 
@@ -17,19 +16,8 @@ sys.path.insert(0, os.path.join(HERE, "lib"))
 sys.path.insert(0, HERE)
 import bias_settle  # noqa: E402
 import measure  # noqa: E402
-import ring_start  # noqa: E402
 import spice  # noqa: E402
 import startup  # noqa: E402
-
-
-def tails(netlist):
-    with open(netlist) as handle:
-        drawn = re.search(r"^\.subckt\s+oscillator_core\s", handle.read(), re.I | re.M)
-    if drawn:
-        lines = ring_start.tail_cell(netlist, "oscillator_core", tails=startup.TAIL_STAGES)
-        return lines + ["xtails tail vbn_ring 0 oscillator_core_tail"]
-    lines = ring_start.tail_cell(netlist)
-    return lines + [f"xtail{stage} tail vbn_ring 0 ring_stage_tail" for stage in range(startup.TAIL_STAGES)]
 
 
 def main():
@@ -43,7 +31,7 @@ def main():
     for name, place in runs.items():
         spice.cleanup(place, name + ".dat")
     logs = spice.run_together([
-        (runs["settle"], "settle", bias_settle.deck(includes, vdd, tails(env["SIGNOFF_NETLIST"]))),
+        (runs["settle"], "settle", bias_settle.deck(includes, vdd, startup.tail_lines(env["SIGNOFF_NETLIST"]))),
         (runs["gain"], "gain", startup.gain_deck(includes, vdd, cut)),
     ])
 

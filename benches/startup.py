@@ -76,6 +76,17 @@ def oscillator_cut(netlist):
     return ring_start.without_output(netlist) + ring_start.cut_level(level, "vco", netlist)
 
 
+def tail_lines(netlist):
+    """The six ring tails' own transistors on vbn_ring, drains on the node tail."""
+    with open(netlist) as handle:
+        drawn = re.search(r"^\.subckt\s+oscillator_core\s", handle.read(), re.I | re.M)
+    if drawn:
+        lines = ring_start.tail_cell(netlist, "oscillator_core", tails=TAIL_STAGES)
+        return lines + ["xtails tail vbn_ring 0 oscillator_core_tail"]
+    lines = ring_start.tail_cell(netlist)
+    return lines + [f"xtail{stage} tail vbn_ring 0 ring_stage_tail" for stage in range(TAIL_STAGES)]
+
+
 def band_lines():
     return [f"xd{bit} b{bit} {'vdd' if BAND >> bit & 1 else '0'} vdd 0 sg13g2_buf_2" for bit in range(6)]
 
@@ -285,14 +296,7 @@ def main():
     vdd = float(env["SIGNOFF_VDD"])
     includes = spice.includes(env)
     cut = oscillator_cut(env["SIGNOFF_NETLIST"])
-    with open(env["SIGNOFF_NETLIST"]) as handle:
-        drawn = re.search(r"^\.subckt\s+oscillator_core\s", handle.read(), re.I | re.M)
-    if drawn:
-        tails = ring_start.tail_cell(env["SIGNOFF_NETLIST"], "oscillator_core", tails=TAIL_STAGES)
-        tails += ["xtails tail vbn_ring 0 oscillator_core_tail"]
-    else:
-        tails = ring_start.tail_cell(env["SIGNOFF_NETLIST"])
-        tails += [f"xtail{stage} tail vbn_ring 0 ring_stage_tail" for stage in range(TAIL_STAGES)]
+    tails = tail_lines(env["SIGNOFF_NETLIST"])
 
     # three runs side by side
     runs = {name: os.path.join(folder, name) for name in ("ramp", "opening", "gain")}
