@@ -43,26 +43,27 @@ The analog macro `anitri` (`spice/anitri.sp`) takes its codes from the logic (`d
 
 ## Results
 
-A clean-clone `CI=true bash .ci/run` of 068294e (the time-outs raised to three times the extracted core's CPU minutes) then ended with rc 0, SIGNOFF OPEN for anitri and SIGNOFF PASS for oscillator_core, after 39.5 minutes of wall time and 215.7 CPU minutes in all (12855.0 s user plus 87.8 s system), over the 210 of the architecture's table. The band step deck's bit-order fix came after it and was run by signoff sim alone.
+The latest clean-clone `CI=true bash .ci/run`, of commit afc19eb beside the locked files on all eight cores with an empty HOME, ended with rc 0 after 44.6 minutes of wall time and 294.4 CPU minutes in all (17553 s user plus 111 s system), in SIGNOFF OPEN for `signoff/anitri.toml` and SIGNOFF PASS for `signoff/oscillator_core.toml`. In `signoff/anitri.toml` 20 of 40 specification items passed and the varactor and drift-direction faults were caught, while the filter fault stands pending because its row cannot be read at slow and fast. In `signoff/oscillator_core.toml` the drawn core passed DRC, LVS, extraction and the missing-via fault, and the core bench read core_fmax as met. The 294.4 CPU minutes are over the 210 of the architecture's table. Every bench's own count is 25 to 45 % above the clean-clone run of 8742901 (214.3 CPU minutes in all), those of the benches that did not change among them (tune 36.5, varactor 30.0, quad 14.5, monitor 14.3, pump 12.3, range 3.8), while the settle bench added 1.7, the model bench's power-up runs about 0.4 a corner and the start-up bench, whose slow corner now completes, took 13.5 in all. The step bench run alone after it took 7.15 CPU minutes against 7.76 in the run. The figures of that run on the extracted core are below. Every other row, and the table after them, still come from the schematic run of 65432bc.
 
-The latest clean-clone `bash .ci/run`, of commit 8742901 beside the locked files on all eight cores, ran both configurations with the extracted core in the whole IP and ended with rc 0, in SIGNOFF OPEN for `signoff/anitri.toml` and SIGNOFF PASS for `signoff/oscillator_core.toml`, after 38.4 minutes of wall time and 214.3 CPU minutes in all (user plus system time of the whole run), over the 198 that the drawn core's stage allows. In `signoff/anitri.toml` 15 of 36 specification items passed, and the varactor and drift-direction faults were caught, while the filter fault stands pending because its row cannot be read at slow and fast. Its benches took tune 29.4, loop 35.1, model 21.1, varactor 20.8, monitor 11.0, quad 10.4, pump 8.9, startup 7.7, step 5.9 and range 2.3 CPU minutes as they printed them, without the runs that stopped at slow (loop, model and startup). In `signoff/oscillator_core.toml` the drawn core passed DRC, LVS, extraction and the missing-via fault, and the core bench read core_fmax as met. The figures of that run on the extracted core are below; every other row, and the table after them, still come from the schematic run of 65432bc.
-
-| Row (figure), extracted core, run of 8742901 | Limit | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C | Status |
+| Row (figure), extracted core, run of afc19eb | Limit | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C | Status |
 |---|---|---|---|---|---|
 | range_low (tune fmin_ghz) | at most 0.80 GHz | 0.5116 | 0.3957 | 0.7267 | met |
 | range_high (tune fmax_ghz) | at least 1.00 GHz | 1.3413 | 1.1210 | 1.7270 | met |
 | band_overlap (worst pair) | at least 30 % | 139.2 | 73.2 | 190.2 | met |
 | largest band step (band_step_max_pct) | design, at most 2.7 % at slow | 2.384 | 2.627 | 2.076 | met |
 | range_low_crossing, range_high_crossing (range) | 0.80 and 1.00 GHz | 0.5514, 1.3252 | 0.4205, 1.0698 | 0.7316, 1.6618 (125 C, 1.14 V stopped) | pending |
-| quadrature (worst of 20 samples) | at most 5 deg | 5.399 (1.050 to 5.399, 2 outside) | | | pending, three attempts |
+| quadrature (worst of 20 samples) | at most 5 deg | 5.31 (1.058 to 5.31, 1 outside) | | | pending, three attempts |
 | varactor_ratio (band near 1.0 GHz) | at most 1.5 | met at every corner | | | met |
 | varactor_window, varactor_window_crossing | at most 1.25 | 1.17 to 1.33 at the corners, up to 2.05 at the crossings | | | pending |
-| lock_corners (loop lock_error_ns) | at most 0.5 ns | 0.1211 | stopped | 0.0540 | pending at slow |
-| model_agreement (loop model_error_pct) | at most 20 % | 13.37 | stopped | 9.80 | pending at slow |
+| lock_corners (loop lock_error_ns) | at most 0.5 ns | 0.1141 | stopped | 0.1668 | pending at slow |
+| model_agreement (loop model_error_pct) | at most 20 % | 13.84 | stopped | 10.41 | pending at slow |
 | power (loop power_mw, with 200 fF on each clock output) | at most 15 mW | 12.867 | | | met |
 | lock_time, bandwidth, phase_margin (model) | 20 us, 1.5 to 4.5 MHz, 55 deg | 16.48 us, 1.551 to 2.581 MHz, 58.6 deg | 16.62 us, 1.965 to 2.958 MHz, 54.8 deg, then stopped in the noise budget | At fast the calibration fails at the low end of the range: at N = 16 and 17 the code that the measured gain asks for passes the DAC's 31, cal_fail is set with preset on the centre tap and the loop does not lock, and N = 18 sits at the DAC's top and fails too when its span reads a count low. | pending |
-| startup_time, startup_mode | 0.64 us, 25 to 35 deg | 0.343 us, 29.87 deg | stopped | 0.133 us, 29.86 deg | pending at slow |
-| band_step_typical (step relock_us) | at most 2 us | 0.4220 (signoff sim of the step bench after its gain bits were put in the right order; the run of 8742901 read 0.8427 with them reversed) | | | met |
+| startup_time, startup_mode | 0.64 us, 25 to 35 deg | 0.161 us, 29.87 deg | 0.378 us, 29.89 deg | 0.034 us, 29.86 deg | met |
+| bias_settle, bias_settle_crossing (settle settle_pct) | at most 0.25 % | 0.00031 | 0.00021, and 0.00046 at -40 C, 1.14 V | 0.00039 | met |
+| powerup_lock (model powerup_lock_us) | at most 20 us | 15.84 | stopped in the noise budget (15.98 printed before) | N = 16 sets cal_fail on the DAC's top | pending |
+| powerup_lock_crossing (logic powerup_lock_us, set fitted at slow, -40 C, 1.14 V) | at most 20 us | 14.70 | | | met |
+| band_step_typical (step relock_us) | at most 2 us | 0.422 | | | met |
 | core_fmax (core bench, fmax_ghz) | at least 1.00 GHz | met at every corner | | | met |
 
 Every figure below comes from one clean-clone `bash .ci/run` (`signoff run signoff/anitri.toml`) of commit 65432bc, beside the locked files, on six of this machine's eight cores (`taskset`), while a second clean clone of the same commit ran on the other two. It took 37.7 minutes of wall time, 31.5 of them in the specification rows and 5.9 in the fault runs, and 174.9 CPU minutes in all (user and system time of the whole `.ci/run`, build and unit tests included), and ended in SIGNOFF OPEN with rc 0. The three planted faults were caught: the varactor fault on varactor_ratio (gain_ratio 38.8 / 33.4 / 33.1), the filter fault on phase_margin at every corner (40.4 / 35.7 / 44.4 deg) and the drift-direction fault on logic_bench (10 failures). The commits after it change documents, the pending list and the two plots, which were redrawn from this run, and raise the time-outs of the tune, step, model, startup and pump benches to three times their largest CPU minutes in this run and the two-core run below (33, 19, 24, 15 and 5 minutes). A clean-clone `bash .ci/run` of 42c4326, which carries those time-outs, then ran alone on all eight cores and ended in SIGNOFF OPEN with rc 0 and all three faults caught, after 29.4 minutes of wall time (24.0 in the specification rows and 5.0 in the fault runs) and 154.5 CPU minutes in all (user plus system time). The source column says whether a figure comes from a noiseless transient of the schematic with estimated wire loads, from the real-number model fitted to schematic blocks at the same corner, or from the noise budget, which gives estimates only. Nothing comes from an extracted layout.
