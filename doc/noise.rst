@@ -257,8 +257,9 @@ the ring's own, about 150 dB. That is still short of the 158 dB in the budget, b
 share of the jitter is under half of its 7 ps line.
 
 The filter would hold vbn_ring low for about 150 us after power-up, so a bypass across its resistor
-is closed while the bias starts and opens about 4 us later. The operating point has the bypass
-open, so every run above sees the filtered bias, and the bypass added nothing measurable to the
+is closed while the bias starts and opens about 4 us later, and the logic's bias_hold keeps the
+filter shorted from its reset until the loop is released, so the filter's noise corner applies only
+in lock. The operating point has both open, so every run above sees the filtered bias, and the bypass added nothing measurable to the
 estimate (3.20, 2.95 and 2.96 ps before it). These runs were made with an earlier timer for the
 bypass (a pmos on vbp). A model bench run at typical with the final timer (an nmos on vbn), on a trial copy that still
 had the 4-bit pump, gave 2.61 ps and a FoM of 149.69 dB for its own calibrated loop. In the
