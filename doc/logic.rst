@@ -100,11 +100,13 @@ Sequencer
 ---------
 
 rst_n must be asserted at power-up. bias_hold is then 1 and shorts the filter between the bias cell's
-ring diode and the tails' gates, so the tails sit on their final bias within 1 us of the supply after
-any ramp at every corner and crossing, and they stay there through every calibration. bias_hold falls
+ring diode and the tails' gates, so the tails sit on their final bias within 1 us of a 10 ns supply
+ramp at every corner and crossing, and by the end of a 100 us ramp, and they stay there through every
+calibration. Enable may therefore follow power-up at once. bias_hold falls
 one reference cycle after preset is released, when the filter takes over with its own noise corner.
-The tails' gate leakage then lowers vbn_ring by 0.2 to 0.8 mV over about 20 us, which moves the ring by
-0.06 to 0.47 % and is taken up in vctrl like a drift of temperature (settle bench).
+The tails' gate leakage then lowers vbn_ring by 0.15 to 1.4 mV over 17 to 34 us, which moves the ring by
+0.06 to 0.47 % and is taken up in vctrl like a drift of temperature (settle bench and the model
+bench's fits).
 
 Setting enable starts the sequencer. The bias and the ring start at power-up, so the sequencer
 does not wait a fixed time but for the ring to run. It starts a 64-cycle count at once and waits for
