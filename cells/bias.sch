@@ -189,9 +189,9 @@ C {lab_pin.sym} 480 1420 0 0 {name=lh1 lab=hold}
 C {lab_pin.sym} 520 1450 0 0 {name=lh2 lab=vbn_ring}
 C {lab_pin.sym} 520 1420 0 1 {name=lh3 lab=vss}
 T {the logic holds the filter closed from its reset until the loop is released,
-with the whole supply on the gate, so vbn_ring reaches vring within 1 us at
-every corner after any supply ramp. 4 um keeps the step at the release
-near 0.1 mV} 560 1480 0 0 0.2 0.2 {}
+with the whole supply on the gate, so vbn_ring reaches vring within 1 us of
+a 10 ns supply ramp at every corner, and by the end of a 100 us ramp. 4 um
+keeps the step at the release near 0.1 mV} 560 1480 0 0 0.2 0.2 {}
 C {opin.sym} -300 -280 0 0 {name=p1 lab=vbn}
 C {opin.sym} -300 -265 0 0 {name=p7 lab=vbn_ring}
 C {opin.sym} -300 -250 0 0 {name=p2 lab=vbp}
