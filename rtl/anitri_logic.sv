@@ -134,8 +134,8 @@ module anitri_logic #(
     .locked(lock_state), .loss
   );
 
-  // The tails' bias filter stays closed from reset until the loop is released, so every calibration
-  // counts the ring on its settled bias, whatever the supply ramp or the time since power-up.
+  // The tails' bias filter stays shorted from reset until the loop is released, because through it
+  // alone the tails' bias takes tens of microseconds to settle at slow, cold corners.
   always_ff @(posedge ref_clk or negedge rst_ref_n)
     if (!rst_ref_n)
       bias_hold <= 1'b1;

@@ -10,7 +10,7 @@ The start-up bench's slow corner is at 125 C, where vbn_ring settles at once, an
 
 ## Fix
 
-The logic drives a new input of the bias cell, bias_hold, from a flip-flop that resets to 1 and follows !tracking afterwards. A 4/0.13 um nmos from vring to vbn_ring takes it on its gate, with the whole supply as drive. The filter is therefore shorted from the logic's reset until one reference cycle after the loop's release, and again from any restart, so every calibration counts the ring on its settled bias, whatever the supply ramp. The timer's bypass stays for a ring that powers up before the logic is reset.
+The logic drives a new input of the bias cell, bias_hold, from a flip-flop that resets to 1 and follows !tracking afterwards. A 4/0.13 um nmos from vring to vbn_ring takes it on its gate, with the whole supply as drive. The filter is therefore shorted from the logic's reset until one reference cycle after the loop's release, and again from any restart, so every calibration counts the ring on its settled bias after a fast or a 100 us supply ramp. The timer's bypass stays for a ring that powers up before the logic is reset.
 
 ## Results
 
