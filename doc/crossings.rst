@@ -475,7 +475,8 @@ from the start of the band search (enable 1 us after the ramp, plus the sequence
 run. settle_pct is the largest move over that span, offset the held value against the operating
 point in lock, and release the step 0.3 us after the release. Each of the twelve crossings of -40
 and 125 C with 1.14 and 1.26 V at each process, with that corner's passives, was run once with
-``signoff sim`` on the extracted core (commit 1463f7c, 0.22 to 0.40 CPU minutes each).
+``signoff sim`` with the schematic bias cell and the extracted core for the gain run (commit 1463f7c,
+0.22 to 0.40 CPU minutes each).
 
 =======  =======  ======  ===========  ===========  ===========  ============  ============
 Process  vdd (V)  T (C)   settle (%)   offset (mV)  offset (%)   release (%)   gain (%/mV)
@@ -496,6 +497,6 @@ ff       1.26     125     0.0003       1.410        0.456        -0.052        0
 
 Before bias_hold shorted the filter, the same bench at ss, -40 C, 1.14 V read a move of 3.80 % with
 vbn_ring 21.4 mV under its operating point (14.3 % of frequency). A scratch copy of the deck with a
-100 us supply ramp put vbn_ring within 0.1 mV of its held value at the end of the ramp, and on it at
+100 us supply ramp and the schematic bias cell put vbn_ring within 0.1 mV of its held value at the end of the ramp, and on it at
 enable 1 us later, at typ_1p20V_25C, ss_1p14V_m40C_wcs, ss_1p14V_125C_wcs, ff_1p26V_m40C_bcs and
 ff_1p14V_125C_bcs, so enable may follow power-up at once after any ramp.

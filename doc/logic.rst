@@ -101,12 +101,16 @@ Sequencer
 
 rst_n must be asserted at power-up. bias_hold is then 1 and shorts the filter between the bias cell's
 ring diode and the tails' gates, so the tails sit on their final bias within 1 us of a 10 ns supply
-ramp at every corner and crossing, and by the end of a 100 us ramp, and they stay there through every
+ramp at every corner and crossing, and by the end of a 100 us ramp at the five corners and crossings
+where that ramp was run (crossings page, Tail bias after power-up), and they stay there through every
 calibration. Enable may therefore follow power-up at once. bias_hold falls
 one reference cycle after preset is released, when the filter takes over with its own noise corner.
-The tails' gate leakage then lowers vbn_ring by 0.15 to 1.4 mV over 17 to 34 us, which moves the ring by
-0.06 to 0.47 % and is taken up in vctrl like a drift of temperature (settle bench and the model
-bench's fits).
+The tails' gate leakage then lowers vbn_ring by 0.15 to 1.4 mV, which moves the ring by 0.06 to 0.47 %
+and is taken up in vctrl like a drift of temperature. These figures come from the settle bench at
+the three corners and the twelve supply and temperature crossings (bias cell schematic, oscillator
+core extracted, ``signoff sim`` on commit 1463f7c). The model bench's fits of the same runs put the
+filter's time constant after the release at 21.6, 23.2 and 17.1 us at typical, slow and fast (clean-clone
+CI run of afc19eb) and 34.0 us at slow transistors, -40 C and 1.14 V (``signoff sim`` on 7846c71).
 
 Setting enable starts the sequencer. The bias and the ring start at power-up, so the sequencer
 does not wait a fixed time but for the ring to run. It starts a 64-cycle count at once and waits for
@@ -455,7 +459,7 @@ times below leave out the architecture's 1.5 us of settling.
        write of N while locked, a slip hidden from the phase windows, drift in both directions,
        trim, pslverr, disable, bias_hold high after reset, low in lock and high again after a write
        of N
-     - 261 pass, 0 fail
+     - 261 pass, 0 fail (``make logic-tests`` on commit c15746f)
 
 Every calibration in the logic testbench ended within one band of the band nearest the target and
 with the target inside the chosen band's window. The worst lock was 15.28 us after the enable

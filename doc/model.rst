@@ -274,7 +274,7 @@ logic's reset test.
        later, at the divide ratio given. Lock within 20 us of enable and no cal_fail. The logic bench
        runs it at N = 16 and 20 on the set fitted at slow transistors, -40 C and 1.14 V
        (``model/params/ss_1p14V_m40C_wcs``), and the model bench at N = 16 and 20 at its corner
-     - set fitted at slow, -40 C, 1.14 V: 14.70 us (band 11) at N = 16 and 14.56 us (band 1) at N = 20
+     - set fitted at slow, -40 C, 1.14 V: 14.70 us (band 11) at N = 16 and 14.56 us (band 1) at N = 20 (model, logic bench run by hand on commit 96c80ff, and powerup_lock_us 14.699 in the clean-clone CI run of afc19eb)
 
 The lock case at each corner's set gave these figures (model, placeholder parameters, logic bench
 run by ``signoff sim`` on commit d1ff9a1, lock detector's quiet count of 64 cycles).

@@ -23,9 +23,9 @@ Settle bench (`benches/settle.py`), extracted core, run by `signoff sim` on comm
 | offset_pct (%) | -14.3 | 0.10 | 0.06 to 0.47 |
 | release_pct, step at the release (%) | | -0.05 | -0.03 to -0.08 |
 
-The offset is the tails' gate leakage through the filter resistor, which the loop takes up in vctrl over about 20 us after the release. Before the fix, at the three corners the bench read 0.086, 0.005 and 0.202 % (typical, slow, fast). A scratch copy of the deck with a 100 us supply ramp and the hold following the supply, as the logic's reset drives it, put vbn_ring within 0.1 mV of its held value at the end of the ramp, and on it at enable 1 us later, at typ_1p20V_25C, ss_1p14V_m40C_wcs, ss_1p14V_125C_wcs, ff_1p26V_m40C_bcs and ff_1p14V_125C_bcs.
+The offset is the tails' gate leakage through the filter resistor, which the loop takes up in vctrl over about 20 us after the release. Before the fix, at the three corners the bench read 0.086, 0.005 and 0.202 % (typical, slow, fast). A scratch copy of the deck with a 100 us supply ramp, the schematic bias cell and the hold following the supply, as the logic's reset drives it, put vbn_ring within 0.1 mV of its held value at the end of the ramp, and on it at enable 1 us later, at typ_1p20V_25C, ss_1p14V_m40C_wcs, ss_1p14V_125C_wcs, ff_1p26V_m40C_bcs and ff_1p14V_125C_bcs.
 
-The start-up bench now holds the filter with the logic's reset value too, and at slow_1p14V_125C it read startup_us 0.378 and mode_deg 29.89, where the ring had not settled in its ramp run before, and 0.161 us and 29.87 deg at typical.
+The start-up bench now holds the filter with the logic's reset value too, and at slow_1p14V_125C it read startup_us 0.378 and mode_deg 29.89, where the ring had not settled in its ramp run before, and 0.161 us and 29.87 deg at typical (extracted core, clean-clone CI run of afc19eb).
 
-In the model, `model/tail_bias.sv` plays vbn_ring's distance from its operating point from a table that the model bench fits to the settle run at its corner, and the oscillator moves with the ring's tail gain. On the parameter set fitted at slow, -40 C, 1.14 V (`model/params/ss_1p14V_m40C_wcs`), with enable 1 us after power-up, a table from the cell before the fix gave cal_fail at band 0 at N = 20 and a lock in 14.16 us at N = 16 (band 5). With the fix the logic bench reads 14.70 us at N = 16 (band 11) and 14.56 us at N = 20 (band 1). The model bench's power-up cases (`signoff sim` on 44fb1e4) read 13.98 and 15.84 us at typical and 14.18 and 15.98 us at slow at N = 16 and 20. At fast N = 20 locks in 15.10 us, and N = 16 sets cal_fail because its pump code passes the DAC's 31, as in the lock cases.
+In the model, `model/tail_bias.sv` plays vbn_ring's distance from its operating point from a table that the model bench fits to the settle run at its corner, and the oscillator moves with the ring's tail gain. On the parameter set fitted at slow, -40 C, 1.14 V (`model/params/ss_1p14V_m40C_wcs`), with enable 1 us after power-up, a table from the cell before the fix gave cal_fail at band 0 at N = 20 and a lock in 14.16 us at N = 16 (band 5). With the fix the logic bench reads 14.70 us at N = 16 (band 11) and 14.56 us at N = 20 (band 1). The model bench's power-up cases (model on the extracted core's fits, `signoff sim` on 44fb1e4 and the same in the clean-clone CI run of afc19eb) read 13.98 and 15.84 us at typical and 14.18 and 15.98 us at slow at N = 16 and 20. At fast N = 20 locks in 15.10 us, and N = 16 sets cal_fail because its pump code passes the DAC's 31, as in the lock cases.
 
