@@ -499,4 +499,4 @@ Before bias_hold shorted the filter, the same bench at ss, -40 C, 1.14 V read a 
 vbn_ring 21.4 mV under its operating point (14.3 % of frequency). A scratch copy of the deck with a
 100 us supply ramp and the schematic bias cell put vbn_ring within 0.1 mV of its held value at the end of the ramp, and on it at
 enable 1 us later, at typ_1p20V_25C, ss_1p14V_m40C_wcs, ss_1p14V_125C_wcs, ff_1p26V_m40C_bcs and
-ff_1p14V_125C_bcs, so enable may follow power-up at once after any ramp.
+ff_1p14V_125C_bcs, so enable may follow power-up at once after a ramp of up to 100 us there.
